@@ -1,0 +1,47 @@
+nqm_rx offset with a DC step in series with the I channel's positive input
+.include ip/lo_core.spice
+
+* The receiver is built here from its blocks, as nqm_rx is, so that vstep can sit between bb0
+* and the I TIA. The change of the I output per volt of vstep is the offset noise gain.
+.param flo=9e8 settle=300n tmax=5p vstep=0
+.param lo_duty=0.5 lo_delay=0
+.csparam tstart={settle}
+.csparam tstop={settle+10/flo}
+.csparam vstep={vstep}
+
+vdd vdd 0 {vdd}
+ven ensrc 0 pulse(0 {vdd} 5n 100p 100p 1 2)
+ren ensrc en 100
+vlo losrc 0 pulse(0 1.0 {lo_delay} 40p 40p {lo_duty/(2*flo)-40p} {1/(2*flo)})
+rlo losrc lo2x 50
+rrf rfin 0 50
+cpad rfin 0 1p
+
+xrfin rfin rf 0 rfin
+xlo lo2x en vc0 vc1 vc2 vc3 rf bb0 bb1 bb2 bb3 lo0 lo1 lo2 lo3 vdd 0 lo_core
+xdcc lo0 lo1 lo2 lo3 ibias_dcc en vc0 vc1 vc2 vc3 vdd 0 dcc
+xbias en ibias_tia_i ibias_tia_q ibias_dcc vcm vdd 0 bias
+vstep bb0 bb0s dc {vstep}
+xtiai bb0s bb2 bbip bbin vcm ibias_tia_i en vdd 0 tia
+xtiaq bb1 bb3 bbqp bbqn vcm ibias_tia_q en vdd 0 tia
+
+cli bbip 0 1p
+cln bbin 0 1p
+clqp bbqp 0 1p
+clqn bbqn 0 1p
+rli bbip bbin 40k
+rlq bbqp bbqn 40k
+
+.save v(bbip) v(bbin) v(bbqp) v(bbqn)
+.tran 10p {settle+10/flo} {settle-1n} {tmax}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat v(bbip) v(bbin) v(bbqp) v(bbqn)
+echo "tstart $&tstart" > offset.param
+echo "tstop $&tstop" >> offset.param
+echo "vstep $&vstep" >> offset.param
+.endc
+.end

@@ -1,0 +1,33 @@
+nqm_rx whole chain, tone 5 MHz above the LO
+.include ip/nqm_rx.spice
+.include ip/lo_core.spice
+
+* tone of 2 mV available (EMF 4 mV), one IF period measured once the loop and baseband settle
+.param flo=9e8 fif=5e6 window=200n settle=300n tmax=5p
+.param vrf1=4m frf1={flo+fif} vrf2=0 frf2={flo+55e6} vrf3=0 frf3={flo-fif}
+.param lo_duty=0.5 lo_delay=0
+.csparam flo={flo}
+.csparam fif={fif}
+.csparam vrf1={vrf1}
+.csparam tstart={settle}
+.csparam tstop={settle+window}
+.csparam supply={vdd}
+
+.include benches/include/chain.inc
+
+.save v(rfin) v(rfsrc) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)
+.tran 10p {settle+window} {settle-1n} {tmax}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata rx.dat v(rfin) v(rfsrc) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)
+echo "flo $&flo" > rx.param
+echo "fif $&fif" >> rx.param
+echo "vrf1 $&vrf1" >> rx.param
+echo "tstart $&tstart" >> rx.param
+echo "tstop $&tstop" >> rx.param
+echo "vdd $&supply" >> rx.param
+.endc
+.end

@@ -1,0 +1,180 @@
+"""Figures of the whole-chain benches, computed from what each deck wrote in its run folder."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+from .iq import iq_errors, irr_db
+from .rf import average_power, s11_db
+from .timing import duty_series, settling_time
+from .tone import phasor
+from .waveform import read_wrdata
+
+SOURCE_OHMS = 50.0
+
+# An upper-sideband tone comes out with Q leading I, because the Q phases lag the I phases.
+UPPER_SIDEBAND_Q_LAGS = False
+
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no parameter file {path}")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}:{number}: expected 'name value'")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+    return params
+
+
+def need(params, *names):
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise MeasurementError(f"missing parameters: {', '.join(missing)}")
+    return [params[name] for name in names]
+
+
+def emit(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def rx(folder):
+    folder = Path(folder)
+    params = read_params(folder / "rx.param")
+    flo, fif, vrf, start, stop, volts = need(params, "flo", "fif", "vrf1", "tstart", "tstop", "vdd")
+    waves = read_wrdata(folder / "rx.dat", required=[
+        "v(rfin)", "v(rfsrc)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)", "i(vdd)"])
+    time = waves.time
+    available = vrf / 2
+
+    i_tone = phasor(time, waves["v(bbip)"] - waves["v(bbin)"], fif, start, stop)
+    q_tone = phasor(time, waves["v(bbqp)"] - waves["v(bbqn)"], fif, start, stop)
+    emit("gain_db", 20 * math.log10(abs(i_tone) / available))
+    emit("gain_db", 20 * math.log10(abs(q_tone) / available))
+
+    frf = flo + fif
+    port = phasor(time, waves["v(rfin)"], frf, start, stop)
+    current = phasor(time, (waves["v(rfsrc)"] - waves["v(rfin)"]) / SOURCE_OHMS, frf, start, stop)
+    emit("s11_db", s11_db(port, current, SOURCE_OHMS))
+    emit("rin_ohm", (port / current).real)
+
+    # the supply source's current is negative while it delivers power
+    supply = np.full(time.size, volts)
+    emit("power_mw", -1e3 * average_power(time, supply, waves["i(vdd)"], start, stop))
+
+    ratio, error = iq_errors(i_tone, q_tone, q_lags=UPPER_SIDEBAND_Q_LAGS)
+    emit("iq_phase_err_deg", error)
+    emit("iq_gain_err_db", 20 * math.log10(ratio))
+    emit("iq_irr_db", irr_db(ratio, error))
+
+
+def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
+    folder = Path(folder)
+    params = read_params(folder / "phase.param")
+    flo, stop, volts = need(params, "flo", "tstop", "vdd")
+    period = 1 / flo
+    names = [f"v(xdut.lo{k})" for k in range(4)]
+    averages = [f"v(xdut.xdcc.avg{k})" for k in range(4)]
+    controls = [f"v(xdut.vc{k})" for k in range(4)]
+    waves = read_wrdata(folder / "phase.dat", required=names + averages + controls + ["v(xdut.xdcc.tap)"])
+    time = waves.time
+    start = stop - window_periods * period
+
+    series = [duty_series(time, waves[name], volts / 2, period, enable_at, stop) for name in names]
+    for one in series:
+        late = [duty for rise, duty in one if rise >= start]
+        if len(late) < window_periods - 2:
+            raise MeasurementError(f"only {len(late)} pulses in the last {window_periods} periods")
+        emit("high_pct", float(np.mean(late)))
+    emit("settle_ns", 1e9 * settling_time(series, low, high, enable_at, stop, period))
+    emit("iq_centre_err_deg", quadrature_centre_error(series, period, start))
+
+    inside = time >= start
+    tap = float(np.mean(waves["v(xdut.xdcc.tap)"][inside]))
+    for average, control in zip(averages, controls):
+        emit("avg_pct", 100 * float(np.mean(waves[average][inside])) / volts)
+        emit("avg_err_mv", 1e3 * (float(np.mean(waves[average][inside])) - tap))
+        emit("vc_v", float(np.mean(waves[control][inside])))
+    emit("tap_pct", 100 * tap / volts)
+
+
+def pulse_centre_angle(series, period, start):
+    """Circular mean of the pulse centres after start, in radians of the LO period."""
+    angles = [2 * np.pi * ((rise + duty / 100 * period / 2) % period) / period
+              for rise, duty in series if rise >= start]
+    if not angles:
+        raise MeasurementError("no pulse after the start of the window")
+    return float(np.angle(np.mean(np.exp(1j * np.array(angles)))))
+
+
+def quadrature_centre_error(series, period, start):
+    """Error from 90 degrees between the I pair's (lo0, lo2) and the Q pair's (lo1, lo3) centres."""
+    if len(series) != 4:
+        raise MeasurementError("four phases are needed")
+    theta = [pulse_centre_angle(one, period, start) for one in series]
+    i_centre = np.angle(np.exp(1j * theta[0]) + np.exp(1j * (theta[2] - np.pi)))
+    q_centre = np.angle(np.exp(1j * theta[1]) + np.exp(1j * (theta[3] - np.pi)))
+    error = np.degrees(q_centre - i_centre) - 90.0
+    return float((error + 180.0) % 360.0 - 180.0)
+
+
+def offset(folder):
+    folder = Path(folder)
+    params = read_params(folder / "offset.param")
+    start, stop = need(params, "tstart", "tstop")
+    waves = read_wrdata(folder / "offset.dat", required=["v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"])
+    for plus, minus in (("v(bbip)", "v(bbin)"), ("v(bbqp)", "v(bbqn)")):
+        mean = phasor(waves.time, waves[plus] - waves[minus], 0, start, stop).real
+        emit("offset_mv", abs(1e3 * mean))
+
+
+def offset_step(folder):
+    """Signed I output offset, for the noise-gain run with a DC step at one input."""
+    folder = Path(folder)
+    params = read_params(folder / "offset.param")
+    start, stop, step = need(params, "tstart", "tstop", "vstep")
+    waves = read_wrdata(folder / "offset.dat", required=["v(bbip)", "v(bbin)"])
+    mean = phasor(waves.time, waves["v(bbip)"] - waves["v(bbin)"], 0, start, stop).real
+    emit("vstep_mv", 1e3 * step)
+    emit("offset_i_mv", 1e3 * mean)
+
+
+def available_dbm(amplitude):
+    return 10 * math.log10(amplitude**2 / (2 * SOURCE_OHMS) / 1e-3)
+
+
+def iip3(folder, fif=5e6):
+    folder = Path(folder)
+    params = read_params(folder / "iip3.param")
+    vtone, vpilot, start, stop = need(params, "vtone", "vpilot", "tstart", "tstop")
+    waves = read_wrdata(folder / "iip3.dat", required=["v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"])
+    i_tone = phasor(waves.time, waves["v(bbip)"] - waves["v(bbin)"], fif, start, stop)
+    q_tone = phasor(waves.time, waves["v(bbqp)"] - waves["v(bbqn)"], fif, start, stop)
+
+    # I + jQ at +fif and -fif: one sideband holds the product, the other the pilot
+    positive = 0.5 * (i_tone + 1j * q_tone)
+    negative = 0.5 * (np.conj(i_tone) + 1j * np.conj(q_tone))
+    upper, lower = (positive, negative) if UPPER_SIDEBAND_Q_LAGS else (negative, positive)
+    if abs(lower) == 0 or abs(upper) == 0:
+        raise MeasurementError("no pilot or no product at the IF")
+
+    gain = abs(lower) / (vpilot / 2)
+    tone_dbm = available_dbm(vtone / 2)
+    product_dbm = available_dbm(abs(upper) / gain)
+    emit("pilot_gain_db", 20 * math.log10(gain))
+    emit("im3_in_dbm", product_dbm)
+    emit("iip3_dbm", tone_dbm + (tone_dbm - product_dbm) / 2)
+
+
+BENCHES = {"rx": rx, "phase": phase, "offset": offset, "offset_step": offset_step, "iip3": iip3}

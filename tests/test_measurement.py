@@ -1,0 +1,293 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measurement import posts
+from measurement.posts import quadrature_centre_error
+from measurement import (MeasurementError, average_power, duty_series, high_times, iq_errors,
+                         irr_db, irr_from_phasors, phasor, read_wrdata, s11_db, settling_time,
+                         worst)
+
+CASES = Path(__file__).parent / "cases"
+
+
+# tone phasors
+
+def dense(stop, points=20001):
+    return np.linspace(0.0, stop, points)
+
+
+def test_phasor_amplitude_and_phase():
+    time = dense(200e-9)
+    values = 0.3 * np.cos(2 * np.pi * 25e6 * time + 0.7) + 0.1 * np.cos(2 * np.pi * 5e6 * time - 1.0)
+    tone = phasor(time, values, 25e6, 0.0, 200e-9)
+    assert abs(tone) == pytest.approx(0.3, rel=1e-4)
+    assert math.atan2(tone.imag, tone.real) == pytest.approx(0.7, abs=1e-3)
+    other = phasor(time, values, 5e6, 0.0, 200e-9)
+    assert abs(other) == pytest.approx(0.1, rel=1e-4)
+    assert math.atan2(other.imag, other.real) == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_phasor_sine_lags_cosine():
+    time = dense(100e-9)
+    tone = phasor(time, np.sin(2 * np.pi * 50e6 * time), 50e6, 0.0, 100e-9)
+    assert tone.imag == pytest.approx(-1.0, abs=1e-3)
+    assert tone.real == pytest.approx(0.0, abs=1e-3)
+
+
+def test_phasor_mean_is_not_doubled():
+    time = dense(10e-9, 101)
+    assert phasor(time, np.full(time.size, 0.45), 0, 0.0, 10e-9).real == pytest.approx(0.45)
+
+
+def test_phasor_late_window_on_uneven_grid():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate(([0.0, 600e-9], rng.uniform(0, 600e-9, 60000))))
+    values = 2e-3 * np.cos(2 * np.pi * 905e6 * time + 2.0)
+    tone = phasor(time, values, 905e6, 400e-9, 600e-9)
+    assert abs(tone) == pytest.approx(2e-3, rel=2e-3)
+    assert math.atan2(tone.imag, tone.real) == pytest.approx(2.0, abs=2e-3)
+
+
+def test_phasor_rejects_partial_periods_and_outside_windows():
+    time = dense(200e-9)
+    values = np.cos(2 * np.pi * 5e6 * time)
+    with pytest.raises(MeasurementError):
+        phasor(time, values, 5e6, 0.0, 150e-9)
+    with pytest.raises(MeasurementError):
+        phasor(time, values, 5e6, 100e-9, 300e-9)
+
+
+# high time and settling
+
+def test_high_time_of_a_25_percent_clock():
+    waves = read_wrdata(CASES / "clock_25pct.dat", required=["v(lo0)"])
+    series = duty_series(waves.time, waves["v(lo0)"], 0.9, 1e-9, 0.0, 4e-9)
+    assert len(series) == 4
+    for rise, duty in series:
+        assert duty == pytest.approx(25.0, abs=0.05)
+
+
+def test_high_time_is_not_low_time():
+    waves = read_wrdata(CASES / "clock_25pct.dat")
+    inverted = 1.8 - waves["v(lo0)"]
+    series = duty_series(waves.time, inverted, 0.9, 1e-9, 0.0, 4e-9)
+    assert all(duty == pytest.approx(75.0, abs=0.05) for _, duty in series)
+
+
+def test_high_times_drop_a_pulse_cut_by_the_window():
+    waves = read_wrdata(CASES / "clock_25pct.dat")
+    pulses = high_times(waves.time, waves["v(lo0)"], 0.9, 0.0, 3.1e-9)
+    assert len(pulses) == 3
+
+
+def test_no_pulse_fails():
+    time = dense(5e-9, 51)
+    with pytest.raises(MeasurementError):
+        duty_series(time, np.zeros(time.size), 0.9, 1e-9, 0.0, 5e-9)
+
+
+def make_series(duties, period=1e-9, start=0.0):
+    return [(start + index * period, duty) for index, duty in enumerate(duties)]
+
+
+def test_settling_is_the_end_of_the_last_bad_pulse():
+    good = make_series([25.0] * 10)
+    late = make_series([20.0, 22.0, 23.9, 25.0, 24.5, 25.5, 25.0, 25.0, 25.0, 25.0])
+    # last bad pulse rises at 2 ns and ends at 3 ns; reference 0.5 ns
+    assert settling_time([good, late], 24, 26, 0.5e-9, 10e-9, 1e-9) == pytest.approx(2.5e-9)
+    assert settling_time([late, good], 24, 26, 0.5e-9, 10e-9, 1e-9) == pytest.approx(2.5e-9)
+
+
+def test_settling_fails_when_a_phase_ends_out_of_range():
+    ends_bad = make_series([25.0] * 9 + [26.5])
+    with pytest.raises(MeasurementError):
+        settling_time([make_series([25.0] * 10), ends_bad], 24, 26, 0.0, 10e-9, 1e-9)
+
+
+def test_settling_fails_when_a_phase_stops():
+    stopped = make_series([25.0] * 4)
+    with pytest.raises(MeasurementError):
+        settling_time([stopped], 24, 26, 0.0, 10e-9, 1e-9)
+
+
+def test_settling_counts_a_missing_pulse():
+    gap = [(index * 1e-9, 25.0) for index in (0, 1, 2, 5, 6, 7, 8, 9)]
+    assert settling_time([gap], 24, 26, 0.0, 10e-9, 1e-9) == pytest.approx(5e-9)
+
+
+# S11 and power
+
+def test_s11_of_matched_and_mismatched_ports():
+    # 25 ohm load: gamma = -1/3
+    assert s11_db(25.0 + 0j, 1.0 + 0j) == pytest.approx(20 * math.log10(1 / 3))
+    # 100 ohm load: gamma = +1/3, same magnitude
+    assert s11_db(100.0 + 0j, 1.0 + 0j) == pytest.approx(20 * math.log10(1 / 3))
+    # 45 ohm: -25.6 dB
+    assert s11_db(45.0, 1.0) == pytest.approx(20 * math.log10(5 / 95))
+
+
+def test_s11_sign_of_current_matters():
+    # current out of the port (a source) must not read as a match
+    assert s11_db(50.0, -0.5) == pytest.approx(20 * math.log10(3))
+
+
+def test_s11_reactive_load():
+    # 50 ohm in series with -j50: |gamma| = |(-j50)/(100 - j50)| = 0.447
+    assert s11_db(50 - 50j, 1.0) == pytest.approx(20 * math.log10(50 / math.hypot(100, 50)))
+
+
+def test_average_power_of_a_square_current():
+    time = np.array([0, 1e-9, 1e-9 + 1e-15, 2e-9, 2e-9 + 1e-15, 3e-9, 3e-9 + 1e-15, 4e-9])
+    current = np.array([1e-3, 1e-3, 3e-3, 3e-3, 1e-3, 1e-3, 3e-3, 3e-3])
+    voltage = np.full(time.size, 1.8)
+    assert average_power(time, voltage, current, 0.0, 4e-9) == pytest.approx(1.8 * 2e-3, rel=1e-5)
+    assert average_power(time, voltage, current, 1.5e-9, 2.5e-9) == pytest.approx(1.8 * 2e-3, rel=1e-5)
+
+
+def test_average_power_window_outside_fails():
+    with pytest.raises(MeasurementError):
+        average_power(np.array([0, 1e-9]), np.ones(2), np.ones(2), 0.0, 2e-9)
+
+
+# image rejection
+
+def test_irr_phase_error_only():
+    # 1 degree, no amplitude error: 20 log10(cot(0.5 deg)) = 41.18 dB
+    assert irr_db(1.0, 1.0) == pytest.approx(41.18, abs=0.01)
+    assert irr_db(1.0, -1.0) == pytest.approx(41.18, abs=0.01)
+
+
+def test_irr_amplitude_error_only():
+    ratio = 10 ** (0.1 / 20)
+    # (1 + g) / (g - 1) with g = 1.01158: 44.79 dB
+    assert irr_db(ratio, 0.0) == pytest.approx(44.79, abs=0.01)
+    assert irr_db(1 / ratio, 0.0) == pytest.approx(44.79, abs=0.01)
+
+
+def test_irr_both_errors():
+    # 0.3 dB and 2 degrees: the small-error form 4 / (eps^2 + phi^2) gives 32.1 dB
+    ratio = 10 ** (0.3 / 20)
+    assert irr_db(ratio, 2.0) == pytest.approx(32.1, abs=0.15)
+    assert irr_db(ratio, 2.0) < irr_db(ratio, 1.0) < irr_db(ratio, 0.0)
+
+
+def test_irr_perfect_quadrature_fails():
+    with pytest.raises(MeasurementError):
+        irr_db(1.0, 0.0)
+
+
+def test_irr_bad_inputs_fail():
+    for ratio, phase in [(0.0, 1.0), (-1.0, 1.0), (float("nan"), 1.0), (1.0, float("inf"))]:
+        with pytest.raises(MeasurementError):
+            irr_db(ratio, phase)
+
+
+def test_iq_errors_from_phasors():
+    i_tone = 1.0 + 0j
+    q_tone = 1.02 * np.exp(-1j * math.radians(88.0))
+    ratio, error = iq_errors(i_tone, q_tone)
+    assert ratio == pytest.approx(1.02)
+    assert error == pytest.approx(-2.0)
+    # a Q that leads reads as 180 degrees off
+    _, swapped = iq_errors(i_tone, np.conj(q_tone))
+    assert abs(swapped) == pytest.approx(178.0)
+    assert irr_from_phasors(i_tone, q_tone) == pytest.approx(irr_db(1.02, 2.0))
+
+
+def test_iq_errors_missing_channel_fails():
+    with pytest.raises(MeasurementError):
+        iq_errors(1.0 + 0j, 0j)
+
+
+# worst of samples
+
+@pytest.mark.parametrize("values", [[31.0, 29.5, 40.0], [40.0, 29.5, 31.0]])
+def test_worst_of_a_lower_bound_in_both_orders(values):
+    assert worst(values, "min") == 29.5
+
+
+@pytest.mark.parametrize("values", [[12.0, 48.0, 3.0], [3.0, 48.0, 12.0]])
+def test_worst_of_an_upper_bound_in_both_orders(values):
+    assert worst(values, "max") == 48.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, None], [1.0, float("nan")]])
+def test_worst_of_missing_samples_fails(values):
+    with pytest.raises(MeasurementError):
+        worst(values, "max")
+
+
+def test_worst_needs_a_sense():
+    with pytest.raises(MeasurementError):
+        worst([1.0], "mean")
+
+
+# reading waveform files
+
+@pytest.mark.parametrize("name", ["clock_nan.dat", "clock_short_row.dat", "no_header.dat",
+                                  "empty.dat", "absent.dat"])
+def test_damaged_waveform_files_fail(name):
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / name)
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "clock_25pct.dat", required=["v(lo1)"])
+
+
+# quadrature of the four phases
+
+def four_phases(period=1e-9, skew=(0.0, 0.0, 0.0, 0.0), count=10):
+    return [[(index * period + k * period / 4 + skew[k], 25.0) for index in range(count)]
+            for k in range(4)]
+
+
+def test_quadrature_centre_error_is_zero_for_ideal_phases():
+    assert quadrature_centre_error(four_phases(), 1e-9, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_quadrature_centre_error_sign_and_size():
+    # Q pair 5 ps late at 1 GHz is +1.8 degrees; I pair late is -1.8
+    late_q = four_phases(skew=(0.0, 5e-12, 0.0, 5e-12))
+    assert quadrature_centre_error(late_q, 1e-9, 0.0) == pytest.approx(1.8, abs=1e-6)
+    late_i = four_phases(skew=(5e-12, 0.0, 5e-12, 0.0))
+    assert quadrature_centre_error(late_i, 1e-9, 0.0) == pytest.approx(-1.8, abs=1e-6)
+    # one phase of a pair late moves its pair's centre by half
+    assert quadrature_centre_error(four_phases(skew=(0, 0, 0, 10e-12)), 1e-9, 0.0) == pytest.approx(1.8, abs=1e-3)
+
+
+# whole-chain figures from a synthetic run
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def test_rx_figures_of_a_synthetic_run(capsys):
+    posts.rx(CASES / "rx_run")
+    found = figures(capsys.readouterr().out)
+    assert found["gain_db"][0] == pytest.approx(20 * math.log10(15), abs=0.02)
+    assert found["gain_db"][1] == pytest.approx(20 * math.log10(14), abs=0.02)
+    gamma = abs((45 + 10j - 50) / (45 + 10j + 50))
+    assert found["s11_db"][0] == pytest.approx(20 * math.log10(gamma), abs=0.1)
+    assert found["rin_ohm"][0] == pytest.approx(45, abs=0.5)
+    assert found["power_mw"][0] == pytest.approx(9.0, rel=1e-3)
+    assert found["iq_phase_err_deg"][0] == pytest.approx(2.0, abs=0.05)
+    assert found["iq_gain_err_db"][0] == pytest.approx(20 * math.log10(14 / 15), abs=0.01)
+
+
+def test_rx_fails_without_its_parameters(tmp_path):
+    (tmp_path / "rx.dat").write_text((CASES / "rx_run" / "rx.dat").read_text())
+    (tmp_path / "rx.param").write_text("flo 9e8\nfif 5e6\n")
+    with pytest.raises(MeasurementError):
+        posts.rx(tmp_path)
+    (tmp_path / "rx.param").write_text("flo 9e8 extra\n")
+    with pytest.raises(MeasurementError):
+        posts.rx(tmp_path)
