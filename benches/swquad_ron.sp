@@ -1,0 +1,17 @@
+* swquad on-resistance of one switch
+
+* Switch 0 on at VDD, both ends near vcm
+vvdd vdd 0 {vdd}
+vrf rf 0 0.455
+vbb bb0 0 0.445
+vbb1 bb1 0 0.45
+vbb2 bb2 0 0.45
+vbb3 bb3 0 0.45
+xdut rf vdd 0 0 0 bb0 bb1 bb2 bb3 0 swquad
+
+.control
+op
+let ron = 0.01 / abs(i(vbb))
+echo "ron_ohm = $&ron"
+.endc
+.end

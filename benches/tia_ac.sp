@@ -1,0 +1,119 @@
+* tia_ac: TIA loop gain by Tian's method, mixer baseband source, 1 pF loads
+
+* supplies and references
+vsup vdd 0 {vdd}
+vsupt vddt 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 1k
+rvcm1 vdd vcm 30k
+rvcm2 vcm 0 10k
+
+* bias sinks
+ibias1 ibias 0 dc 20u
+ibias2 ibiast 0 dc 20u
+
+* broken loop
+* The core and network of the tia cell are joined through the injection
+* sources, so one break at the core outputs serves both the differential
+* and the common-mode loop.
+xamp inp inn ap an vcms vcm ibias en vdd 0 tia_amp
+xnet inp inn outp outn vcms 0 tia_network
+vinjp outp ap dc 0 ac 0
+vinjn outn an dc 0 ac 0
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* mixer source, 380 ohm a side to the vcm level
+rsrcp1 vdd inp 1520
+rsrcp2 inp 0 506.67
+rsrcn1 vdd inn 1520
+rsrcn2 inn 0 506.67
+
+* whole cell for power and offset
+xtia tinp tinn toutp toutn vcm ibiast en vddt 0 tia
+ctloadp toutp 0 1p
+ctloadn toutn 0 1p
+rtsrcp1 vdd tinp 1520
+rtsrcp2 tinp 0 506.67
+rtsrcn1 vdd tinn 1520
+rtsrcn2 tinn 0 506.67
+
+.control
+set num_threads=1
+save v(ap) v(an) v(outp) v(outn) i(vinjp) i(vinjn) v(tinp) v(tinn) v(toutp) v(toutn) v(vddt) i(vsupt)
+
+* operating point
+* The closed loop holds the pair's gates apart by its offset, less vod/A0
+* (about 3 percent of it here), so vos_mv is the input-referred offset.
+op
+let vos = 1000*(v(tinn) - v(tinp))
+let vocm = 500*(v(toutp) + v(toutn))
+let power = -1000*v(vddt)*i(vsupt)
+echo "vos_mv = $&vos"
+echo "vocm_mv = $&vocm"
+echo "power_mw = $&power"
+
+* differential injections
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = 1
+alter @vinjn[acphase] = 180
+ac dec 40 1k 10g
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+alter @iinjn[acphase] = 180
+ac dec 40 1k 10g
+
+* common-mode injections
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @iinjn[acphase] = 0
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = 1
+alter @vinjn[acphase] = 0
+ac dec 40 1k 10g
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 40 1k 10g
+
+* Tian's combination
+* tv is the voltage return ratio and ti the current return ratio, with the
+* current into the core side over the current into the network side.
+let tvd = -(ac1.v(ap) - ac1.v(an))/(ac1.v(outp) - ac1.v(outn))
+let ibd = (ac2.i(vinjp) - ac2.i(vinjn))/2
+let tid = ibd/(1 - ibd)
+let tvc = -(ac3.v(ap) + ac3.v(an))/(ac3.v(outp) + ac3.v(outn))
+let ibc = (ac4.i(vinjp) + ac4.i(vinjn))/2
+let tic = ibc/(1 - ibc)
+let loopd = (tvd*tid - 1)/(tvd + tid + 2)
+let loopc = (tvc*tic - 1)/(tvc + tic + 2)
+let magd = db(loopd)
+let phd = 180/pi*cph(loopd)
+let magc = db(loopc)
+let phc = 180/pi*cph(loopc)
+
+* figures
+* A crossing that is not found fails its measure, and every figure that
+* rests on it is then left empty, never stale.
+meas ac ugf when magd=0 cross=1
+meas ac phd_ugf find phd at=ugf
+meas ac cm_ugf when magc=0 cross=1
+meas ac phc_ugf find phc at=cm_ugf
+meas ac lg5 find magd at=5e6
+let pm = 180 + phd_ugf
+let cm_pm = 180 + phc_ugf
+let ugf_mhz = ugf/1e6
+let cm_ugf_mhz = cm_ugf/1e6
+echo "pm_deg = $&pm"
+echo "cm_pm_deg = $&cm_pm"
+echo "lg5_db = $&lg5"
+echo "ugf_mhz = $&ugf_mhz"
+echo "cm_ugf_mhz = $&cm_ugf_mhz"
+.endc
+
+.end
