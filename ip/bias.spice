@@ -1,0 +1,62 @@
+* Constant-gm current reference with start-up, mirrors and vcm tap
+
+.subckt bias en ibias_tia_i ibias_tia_q ibias_dcc vcm vdd vss
+
+* Enable complement
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* PMOS mirror
+* Low-Vt devices leave the K = 4 side about 0.6 V of drain headroom at ss_cold.
+xp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS pair, unit W = 4 um L = 1 um at 10 uA
+* Moderate inversion at 2.5 uA/um (build/tables/nfet_01v8_tt.csv, L = 1 um, gm/ID near 12).
+xn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2a pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2b pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2c pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2d pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* About 7.7 kohm sets 10 uA a branch at tt.
+xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=22.5
+
+* Start-up
+* The weak pull-up only wins while the core carries no current. Once the sense device
+* mirrors 10 uA, node su sits at ground and the kick device is off.
+xsup su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsen su ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrst su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Power-down clamps
+xpgoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xngoff ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Outputs, two units each for 20 uA
+xoia ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoqa ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoda ibias_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xodb ibias_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vcm tap at a quarter of the supply
+* The switch is wide so that its on-resistance (about 0.1 kohm) stays under 0.1 % of the string.
+xvsw vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrv1 vtop vt1 vss sky130_fd_pr__res_high_po w=1 l=137
+xrv2 vt1 vt2 vss sky130_fd_pr__res_high_po w=1 l=137
+xrv3 vt2 vcm vss sky130_fd_pr__res_high_po w=1 l=137
+xrv4 vcm vss vss sky130_fd_pr__res_high_po w=1 l=137
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Wire loads
+cw_pg pg vss 5f
+cw_ng ng vss 5f
+* The three outputs run to the TIAs and dcc across the die.
+cw_ibias_tia_i ibias_tia_i vss 20f
+cw_ibias_tia_q ibias_tia_q vss 20f
+cw_ibias_dcc ibias_dcc vss 20f
+cw_vcm vcm vss 20f
+
+.ends bias
