@@ -35,29 +35,56 @@ signoff:
 pending:
 	@echo "--- signoff/pending"; cat signoff/pending
 
-# Recorded design runs. Each prints its figures and keeps them in build/runs/NAME.log; the
-# results are copied into doc/recorded_runs.rst with the date and the corner, failures too.
-.PHONY: ron offset-step duty-skew late-window step-size late-lo
-
-define record
-	@mkdir -p $(RUNS)
-	( $(2) ) 2>&1 | tee $(RUNS)/$(1).log
-endef
+# Recorded design runs. Each prints its figures and keeps them in build/runs/TARGET.log; the
+# results are copied into doc/recorded_runs.rst with the corner, failures too.
+.PHONY: ron offset-step duty-skew late-window step-size late-lo tia-bias preset-span
+RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 ron:
-	$(call record,ron,for corner in tt ss_cold ff_hot; do $(SIM) swquad_ron --corner $$corner --out $(RUNS)/ron.$$corner; done)
+	$(RECORD) for corner in tt ss_cold ff_hot; do \
+	    $(SIM) swquad_ron --corner $$corner --out $(RUNS)/$@.$$corner || exit 1; done
 
 offset-step:
-	$(call record,offset-step,$(SIM) offset_step --corner tt --at vstep=0,5m --out $(RUNS)/offset-step)
+	$(RECORD) $(SIM) offset_step --corner tt --at vstep=0,5m --out $(RUNS)/$@.sim
 
 duty-skew:
-	$(call record,duty-skew,for corner in ss_cold ff_hot; do $(SIM) phase --corner $$corner --at flo=9.6e8 --at lo_duty=0.48,0.5,0.52 --out $(RUNS)/duty-skew.$$corner; done)
+	$(RECORD) for corner in ss_cold ff_hot; do \
+	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at lo_duty=0.48,0.5,0.52 \
+	        --out $(RUNS)/$@.$$corner || exit 1; done
 
 late-window:
-	$(call record,late-window,for corner in tt ss_cold ff_hot; do $(SIM) rx_mid --corner $$corner --at settle=300n,500n --out $(RUNS)/late-window.$$corner; done)
+	$(RECORD) for corner in tt ss_cold ff_hot; do \
+	    $(SIM) rx_mid --corner $$corner --at settle=200n,400n --out $(RUNS)/$@.$$corner || exit 1; done
 
 step-size:
-	$(call record,step-size,$(SIM) rx_mid --corner tt --at tmax=2p,5p --out $(RUNS)/step-size)
+	$(RECORD) $(SIM) rx_mid --corner tt --at tmax=2p,5p,20p --out $(RUNS)/$@.sim
 
 late-lo:
-	$(call record,late-lo,$(SIM) phase --corner tt --at lo_delay=205n --at tstop=620n --out $(RUNS)/late-lo)
+	$(RECORD) $(SIM) phase --corner tt --at lo_delay=205n --at tstop=560n --out $(RUNS)/$@.sim
+
+# Variants of one cell, written to build/runs by tools/variant.py
+PRESET_DIODE := xpre vpre vpre vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+TIA_MIRROR_I := xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+TIA_MIRROR_Q := xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+
+# TIA bias at 0.7 and 1.3 times its value (one of the two mirror units resized): S11 and gain
+# at tt, both LO ends
+tia-bias:
+	$(RECORD) for scale in 0.7:1.6 1.3:6.4; do \
+	    width=$${scale#*:}; \
+	    config=$$($(PYTHON) tools/variant.py $@-$${scale%:*} bias \
+	        "$(TIA_MIRROR_I)=>$(subst w=4 ,w=$$width ,$(TIA_MIRROR_I))" \
+	        "$(TIA_MIRROR_Q)=>$(subst w=4 ,w=$$width ,$(TIA_MIRROR_Q))") || exit 1; \
+	    echo "TIA bias x$${scale%:*}"; \
+	    $(SIGNOFF) sim $$config rx --corner tt --at flo=7e8,9.6e8 --out $(RUNS)/$@-$${scale%:*}.sim || exit 1; \
+	done
+
+# Integrator preset moved to about 0.3 V and 1.2 V (a poly divider in place of the preset
+# diode), phase bench at ss_cold and 0.7 GHz, the slowest case
+preset-span:
+	$(RECORD) for end in low:98 high:1234; do \
+	    config=$$($(PYTHON) tools/variant.py preset-$${end%:*} dcc \
+	        "$(PRESET_DIODE)=>xpre vpre vss vss sky130_fd_pr__res_high_po w=0.35 l=$${end#*:}") || exit 1; \
+	    echo "preset $${end%:*}"; \
+	    $(SIGNOFF) sim $$config phase --corner ss_cold --at flo=7e8 --out $(RUNS)/preset-$${end%:*}.sim || exit 1; \
+	done
