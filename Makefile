@@ -54,7 +54,7 @@ duty-skew:
 
 late-window:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \
-	    $(SIM) rx_mid --corner $$corner --at settle=200n,400n --out $(RUNS)/$@.$$corner || exit 1; done
+	    $(SIM) rx_mid --corner $$corner --at settle=250n,450n --out $(RUNS)/$@.$$corner || exit 1; done
 
 step-size:
 	$(RECORD) $(SIM) rx_mid --corner tt --at tmax=2p,5p,20p --out $(RUNS)/$@.sim

@@ -4,7 +4,7 @@ nqm_rx out-of-band IIP3, tones at LO + 55 MHz and LO + 105 MHz
 
 * Two blockers of -20 dBm available each put their third-order product at LO + 5 MHz. A -50 dBm
 * pilot at LO - 5 MHz lands on the other sideband of I + jQ and gives the in-band gain.
-.param flo=9e8 window=200n settle=300n tmax=5p
+.param flo=9e8 window=200n settle=250n tmax=20p
 .param vrf1=63.246m frf1={flo+55e6} vrf2=63.246m frf2={flo+105e6} vrf3=2m frf3={flo-5e6}
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}
@@ -16,10 +16,11 @@ nqm_rx out-of-band IIP3, tones at LO + 55 MHz and LO + 105 MHz
 .include benches/include/chain.inc
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn)
-.tran 10p {settle+window} {settle-1n} {tmax}
+.tran 20p {settle+window} {settle-1n} {tmax}
 
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.dat v(bbip) v(bbin) v(bbqp) v(bbqn)

@@ -3,7 +3,7 @@ nqm_rx output offset with no RF input
 .include ip/lo_core.spice
 
 * no tone, LO at 0.9 GHz, outputs averaged over 10 LO periods once settled
-.param flo=9e8 settle=300n tmax=5p
+.param flo=9e8 settle=250n tmax=20p
 .param vrf1=0 frf1={flo} vrf2=0 frf2={flo} vrf3=0 frf3={flo}
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}
@@ -13,10 +13,11 @@ nqm_rx output offset with no RF input
 .include benches/include/chain.inc
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn)
-.tran 10p {settle+10/flo} {settle-1n} {tmax}
+.tran 20p {settle+10/flo} {settle-1n} {tmax}
 
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(bbip) v(bbin) v(bbqp) v(bbqn)

@@ -3,7 +3,7 @@ nqm_rx offset with a DC step in series with the I channel's positive input
 
 * The receiver is built here from its blocks, as nqm_rx is, so that vstep can sit between bb0
 * and the I TIA. The change of the I output per volt of vstep is the offset noise gain.
-.param flo=9e8 settle=300n tmax=5p vstep=0
+.param flo=9e8 settle=250n tmax=20p vstep=0
 .param lo_duty=0.5 lo_delay=0
 .csparam tstart={settle}
 .csparam tstop={settle+10/flo}
@@ -33,10 +33,11 @@ rli bbip bbin 40k
 rlq bbqp bbqn 40k
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn)
-.tran 10p {settle+10/flo} {settle-1n} {tmax}
+.tran 20p {settle+10/flo} {settle-1n} {tmax}
 
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(bbip) v(bbin) v(bbqp) v(bbqn)

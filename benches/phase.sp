@@ -4,7 +4,7 @@ nqm_rx phase bench: loop start-up from en and the high time at the switch gates
 
 * The whole chain runs with the RF port terminated and no tone, so the switch gates see their
 * real loads. Phases are judged over the last 20 LO periods.
-.param flo=9.6e8 tstop=420n tmax=5p
+.param flo=9.6e8 tstop=420n tmax=20p
 .param vrf1=0 frf1={flo} vrf2=0 frf2={flo} vrf3=0 frf3={flo}
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}
@@ -16,10 +16,11 @@ nqm_rx phase bench: loop start-up from en and the high time at the switch gates
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 .save v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3)
 .save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)
-.tran 10p {tstop} 0 {tmax}
+.tran 20p {tstop} 0 {tmax}
 
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata phase.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3) v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)

@@ -3,7 +3,7 @@ nqm_rx whole chain, tone 5 MHz above the LO
 .include ip/lo_core.spice
 
 * tone of 2 mV available (EMF 4 mV), one IF period measured once the loop and baseband settle
-.param flo=9e8 fif=5e6 window=200n settle=300n tmax=5p
+.param flo=9e8 fif=5e6 window=200n settle=250n tmax=20p
 .param vrf1=4m frf1={flo+fif} vrf2=0 frf2={flo+55e6} vrf3=0 frf3={flo-fif}
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}
@@ -16,10 +16,11 @@ nqm_rx whole chain, tone 5 MHz above the LO
 .include benches/include/chain.inc
 
 .save v(rfin) v(rfsrc) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)
-.tran 10p {settle+window} {settle-1n} {tmax}
+.tran 20p {settle+window} {settle-1n} {tmax}
 
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata rx.dat v(rfin) v(rfsrc) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)

@@ -2,7 +2,7 @@ import os
 import sys
 
 from .errors import MeasurementError
-from .posts import BENCHES
+from .posts import BENCHES, analysis_seconds, emit
 
 
 def main(argv):
@@ -15,6 +15,7 @@ def main(argv):
         return 2
     try:
         BENCHES[argv[1]](folder)
+        emit("sim_s", analysis_seconds(folder))
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,17 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def analysis_seconds(folder):
+    """ngspice's own analysis time, from the 'rusage all' report in the run's log."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"no simulator log {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("Total analysis time (seconds) ="):
+            return float(line.split("=")[1])
+    raise MeasurementError(f"{log} has no analysis time; the deck must call 'rusage all'")
+
+
 def rx(folder):
     folder = Path(folder)
     params = read_params(folder / "rx.param")

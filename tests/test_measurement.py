@@ -291,3 +291,11 @@ def test_rx_fails_without_its_parameters(tmp_path):
     (tmp_path / "rx.param").write_text("flo 9e8 extra\n")
     with pytest.raises(MeasurementError):
         posts.rx(tmp_path)
+
+
+def test_analysis_time_is_read_and_its_absence_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Transient timepoints = 10\nTotal analysis time (seconds) = 12.5\n")
+    assert posts.analysis_seconds(tmp_path) == 12.5
+    (tmp_path / "run.log").write_text("Transient timepoints = 10\n")
+    with pytest.raises(MeasurementError):
+        posts.analysis_seconds(tmp_path)

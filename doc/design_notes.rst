@@ -1,0 +1,59 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first cut, with its cause and the fix.
+Figures are schematic, from the run named in the entry.
+
+The DC block was 0.8 pF, not 20 pF
+----------------------------------
+
+The first rfin netlist used one 20 um MIM square with ``mult=25``. The kit's capacitor and
+transistor subcircuits use ``mult`` only in their mismatch terms, so the value stayed that of a
+single square. A DC check of one nfet_01v8 confirmed the same for transistors (``mult=16`` gave
+the current of one device). The fix is separate instances (rfin now has four 50 um squares), and
+``mult`` is used nowhere in ip/.
+
+The whole chain cost 10 ms of CPU a time point
+----------------------------------------------
+
+The first whole-chain netlist had about 420 MOSFETs, 183 of them in phasegen, where every
+current ratio was built from parallel unit devices. A 30 ns profile of rx_mid at tt spent 10.8 ms
+a time point with a 5 ps maximum step, so the 500 ns run would have taken about 20 CPU minutes.
+Each BSIM4 instance costs about 6 us a Newton iteration whatever its width. The fix is to use one
+multi-finger instance in place of a unit array, fewer power-down devices, and a 20 ps maximum
+step (the default in every whole-chain deck, checked against 2 ps and 5 ps by ``make step-size``).
+clkbuf and div2 went from 80 to 51 MOSFETs.
+
+The first phase generator could not reach 25 %
+----------------------------------------------
+
+With vc_k at the control centre the first phasegen gave 26.8 % at tt and 27.4 % at ff_hot
+(0.96 GHz), and vc_k from 0.3 to 1.2 V only moved the high time from 27.4 to 25.8 % at tt. In the
+first closed-loop run (rx_mid, tt) every vc_k ran to 1.13 V and the phases stayed at 27.5 and
+28.1 %. The starving devices sat next to the rails, so the charge stored on their inner nodes
+dumped into the starved node at each edge and swamped the current control.
+
+The slicer read the gate's high time low
+----------------------------------------
+
+The switch gate rises slowly above mid-supply (its C-V curve), so a two-stage slicer chain read
+the high time 1.0 % (tt) and 1.9 % (ss_cold) below the half-supply value, on recorded gate
+waveforms. A closed loop with it balanced with two phases at 26.8 % at ss_cold. The slicer was
+made smaller and faster (four stages, 5 fF of input capacitance), which leaves 0.47 % (tt) and
+0.82 % (ss_cold).
+
+The clock buffer's crossings were 25 ps apart
+---------------------------------------------
+
+The first clkbuf made ck and ckb through different gate types, and their crossings were 12 ps
+apart at tt and 25 ps at ss_cold, which costs I/Q phase. The second cut takes ckb through two
+inverters and ck through a pass gate and one inverter, and a cross-coupled pair at half the
+driver size aligns the crossings to within 4 ps at every corner.
+
+The TIA's loops had no break point
+----------------------------------
+
+With Rf, Cf, the baseband capacitors and the common-mode sense inside one subcircuit, no port lay
+in either loop, so Tian's method could not be applied from a bench. The TIA is now the amplifier
+core (tia_amp) and its passive network (tia_network) joined in tia, and tia_ac breaks both loops
+at the core outputs.
