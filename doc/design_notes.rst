@@ -33,6 +33,16 @@ first closed-loop run (rx_mid, tt) every vc_k ran to 1.13 V and the phases staye
 28.1 %. The starving devices sat next to the rails, so the charge stored on their inner nodes
 dumped into the starved node at each edge and swamped the current control.
 
+The second cut puts each current-source device on the output side of its switch, so that its
+inner node is not left charged at the rail, and adds fixed floor currents in both legs (25 uA up,
+20 uA down) beside the steered 10 uA tails. With vc_k at the control centre it gives 24.2 to
+26.3 % at every corner and LO end (lo_openloop), vc_k from 0.3 to 1.2 V moves the high time by
+8 to 22 % a volt, and phasegen went from 183 to 100 MOSFETs. Two cases still miss the control
+range (ff_hot at 0.7 GHz reaches only 22.3 % at 1.2 V, and at ss_cold and 0.96 GHz the pulse
+vanishes before 1.2 V), and the pulse centre moves 10 to 19 ps over the whole control range,
+because one edge's delay goes as 1/(I0 - dI) and the other's as 1/(I0 + dI). Near the centre,
+where the loop works, the move is second order. These stay open for the next cut.
+
 The slicer read the gate's high time low
 ----------------------------------------
 
