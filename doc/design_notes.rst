@@ -52,6 +52,22 @@ waveforms. A closed loop with it balanced with two phases at 26.8 % at ss_cold. 
 made smaller and faster (four stages, 5 fF of input capacitance), which leaves 0.47 % (tt) and
 0.82 % (ss_cold).
 
+In the first whole-chain sign-off run the loop still held the gates 0.6 % (tt) and 1.1 %
+(ss_cold, 0.7 GHz) above 25 %, with every averager on the tap, so ss_cold at 26.1 % failed the
+high-time row. The slicer's nfet was widened from 0.84 to 1.26 um, which moves its trip point
+below half supply and lengthens the high time it reports. The phase bench then gave 24.7 % at tt
+and 25.2 to 25.7 % at ss_cold.
+
+The loop ran a limit cycle at ss_cold and 0.96 GHz
+--------------------------------------------------
+
+In the same run the phases at ss_cold and 0.96 GHz swung between 25.8 and 27.2 % with a period of
+about 31 ns, and vc_k moved 30 mV peak to peak, so the run never settled. phasegen's slope there
+is about 20 %/V above the centre against the 5 %/V at which the loop was sized, so the crossover
+moved up to the averagers' poles near 20 MHz. Doubling the integrator capacitance (the zero
+resistor kept) ended the limit cycle, but the loop now takes 357 ns to settle in that case
+against the 300 ns limit. The next cut should flatten phasegen's slope at ss_cold instead.
+
 The clock buffer's crossings were 25 ps apart
 ---------------------------------------------
 

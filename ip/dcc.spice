@@ -40,8 +40,10 @@ cw_vpre vpre vss 10f
 * Channel 0
 
 * Slicer
-* A 2.4 to 1 pfet ratio trips within 30 mV of half supply at the three corners, at about 5 fF.
-xs1n0 sl0 lo0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The pfet is 1.6 times the nfet, which trips below half supply on purpose. The gate's slow
+* upper rise made a half-supply slicer read the high time 0.6 % (tt) to 1.1 % (ss_cold) short,
+* and the loop then widened every pulse by that much.
+xs1n0 sl0 lo0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xs1p0 sl0 lo0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Buffer and averager driver
@@ -78,11 +80,10 @@ xsa0 sa0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xsb0 sb0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Integrator
-* 290 fF with a 120 kohm zero and a 20 fF ripple shunt. With 5 to 20 %/V of phasegen
-* sensitivity the loop crosses over at 1.5 MHz at ss_cold and at 15 MHz with 63 degrees
-* of margin at ff_hot.
+* 580 fF with a 120 kohm zero and a 20 fF ripple shunt. At half this capacitance the loop
+* ran a 32 MHz limit cycle at ss_cold and 0.96 GHz, where phasegen's slope reaches 20 %/V.
 xrz0 vc0 iz0 vss sky130_fd_pr__res_high_po w=0.69 l=253
-xci0 iz0 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xci0 iz0 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcp0 vc0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xpv0 vc0 enb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpz0 iz0 enb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -95,7 +96,7 @@ cw_vc0 vc0 vss 5f
 * Channel 1, sizes as channel 0
 
 * Slicer
-xs1n1 sl1 lo1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs1n1 sl1 lo1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xs1p1 sl1 lo1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Buffer and averager driver
@@ -125,7 +126,7 @@ xsb1 sb1 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * Integrator
 xrz1 vc1 iz1 vss sky130_fd_pr__res_high_po w=0.69 l=253
-xci1 iz1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xci1 iz1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcp1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xpv1 vc1 enb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpz1 iz1 enb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -138,7 +139,7 @@ cw_vc1 vc1 vss 5f
 * Channel 2, sizes as channel 0
 
 * Slicer
-xs1n2 sl2 lo2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs1n2 sl2 lo2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xs1p2 sl2 lo2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Buffer and averager driver
@@ -168,7 +169,7 @@ xsb2 sb2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * Integrator
 xrz2 vc2 iz2 vss sky130_fd_pr__res_high_po w=0.69 l=253
-xci2 iz2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xci2 iz2 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcp2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xpv2 vc2 enb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpz2 iz2 enb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -181,7 +182,7 @@ cw_vc2 vc2 vss 5f
 * Channel 3, sizes as channel 0
 
 * Slicer
-xs1n3 sl3 lo3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs1n3 sl3 lo3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xs1p3 sl3 lo3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Buffer and averager driver
@@ -211,7 +212,7 @@ xsb3 sb3 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * Integrator
 xrz3 vc3 iz3 vss sky130_fd_pr__res_high_po w=0.69 l=253
-xci3 iz3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xci3 iz3 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcp3 vc3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xpv3 vc3 enb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpz3 iz3 enb vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

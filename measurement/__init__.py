@@ -1,6 +1,6 @@
 """Waveform measurements shared by the benches' post scripts and the model."""
 
-from .errors import MeasurementError
+from .errors import MeasurementError, NotSettled
 from .waveform import Waveforms, read_wrdata
 from .tone import phasor, tone_window
 from .timing import crossings, high_times, duty_series, settling_time
@@ -9,7 +9,7 @@ from .iq import irr_db, irr_from_phasors, iq_errors
 from .stats import worst
 
 __all__ = [
-    "MeasurementError", "Waveforms", "read_wrdata", "phasor", "tone_window", "crossings",
+    "MeasurementError", "NotSettled", "Waveforms", "read_wrdata", "phasor", "tone_window", "crossings",
     "high_times", "duty_series", "settling_time", "s11_db", "average_power", "irr_db",
     "irr_from_phasors", "iq_errors", "worst",
 ]

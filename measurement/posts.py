@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import MeasurementError
+from .errors import MeasurementError, NotSettled
 from .iq import iq_errors, irr_db
 from .rf import average_power, s11_db
 from .timing import duty_series, settling_time
@@ -108,7 +108,13 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
         if len(late) < window_periods - 2:
             raise MeasurementError(f"only {len(late)} pulses in the last {window_periods} periods")
         emit("high_pct", float(np.mean(late)))
-    emit("settle_ns", 1e9 * settling_time(series, low, high, enable_at, stop, period))
+    # A run that never settles prints its own length after en, a lower bound that fails the row.
+    try:
+        emit("settle_ns", 1e9 * settling_time(series, low, high, enable_at, stop, period))
+        emit("settled", 1)
+    except NotSettled:
+        emit("settle_ns", 1e9 * (stop - enable_at))
+        emit("settled", 0)
     emit("iq_centre_err_deg", quadrature_centre_error(series, period, start))
 
     inside = time >= start

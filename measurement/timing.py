@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .errors import MeasurementError
+from .errors import MeasurementError, NotSettled
 
 
 def crossings(time, values, threshold):
@@ -61,5 +61,5 @@ def settling_time(series_list, low, high, reference, stop, period):
                 last_bad = max(last_bad, rise)
             previous = rise
         if not (low <= series[-1][1] <= high):
-            raise MeasurementError("a phase is still outside its limits at the end of the run")
+            raise NotSettled("a phase is still outside its limits at the end of the run")
     return last_bad - reference

@@ -6,7 +6,7 @@ import pytest
 
 from measurement import posts
 from measurement.posts import quadrature_centre_error
-from measurement import (MeasurementError, average_power, duty_series, high_times, iq_errors,
+from measurement import (MeasurementError, NotSettled, average_power, duty_series, high_times, iq_errors,
                          irr_db, irr_from_phasors, phasor, read_wrdata, s11_db, settling_time,
                          worst)
 
@@ -103,14 +103,16 @@ def test_settling_is_the_end_of_the_last_bad_pulse():
 
 def test_settling_fails_when_a_phase_ends_out_of_range():
     ends_bad = make_series([25.0] * 9 + [26.5])
-    with pytest.raises(MeasurementError):
+    with pytest.raises(NotSettled):
         settling_time([make_series([25.0] * 10), ends_bad], 24, 26, 0.0, 10e-9, 1e-9)
 
 
 def test_settling_fails_when_a_phase_stops():
     stopped = make_series([25.0] * 4)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as caught:
         settling_time([stopped], 24, 26, 0.0, 10e-9, 1e-9)
+    # a dead phase is a broken run, not a slow loop
+    assert not isinstance(caught.value, NotSettled)
 
 
 def test_settling_counts_a_missing_pulse():
