@@ -35,14 +35,14 @@ signoff:
 pending:
 	@echo "--- signoff/pending"; cat signoff/pending
 
-# Recorded design runs. Each prints its figures and keeps them in build/runs/TARGET.log; the
+# Recorded design runs. A missed row does not stop a target. Each prints its figures and keeps them in build/runs/TARGET.log; the
 # results are copied into doc/recorded_runs.rst with the corner, failures too.
 .PHONY: ron offset-step duty-skew late-window step-size late-lo tia-bias preset-span
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 ron:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \
-	    $(SIM) swquad_ron --corner $$corner --out $(RUNS)/$@.$$corner || exit 1; done
+	    $(SIM) swquad_ron --corner $$corner --out $(RUNS)/$@.$$corner; done
 
 offset-step:
 	$(RECORD) $(SIM) offset_step --corner tt --at vstep=0,5m --out $(RUNS)/$@.sim
@@ -50,11 +50,11 @@ offset-step:
 duty-skew:
 	$(RECORD) for corner in ss_cold ff_hot; do \
 	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at lo_duty=0.48,0.5,0.52 \
-	        --out $(RUNS)/$@.$$corner || exit 1; done
+	        --out $(RUNS)/$@.$$corner; done
 
 late-window:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \
-	    $(SIM) rx_mid --corner $$corner --at settle=250n,450n --out $(RUNS)/$@.$$corner || exit 1; done
+	    $(SIM) rx_mid --corner $$corner --at settle=250n,450n --out $(RUNS)/$@.$$corner; done
 
 step-size:
 	$(RECORD) $(SIM) rx_mid --corner tt --at tmax=2p,5p,20p --out $(RUNS)/$@.sim
@@ -76,7 +76,7 @@ tia-bias:
 	        "$(TIA_MIRROR_I)=>$(subst w=4 ,w=$$width ,$(TIA_MIRROR_I))" \
 	        "$(TIA_MIRROR_Q)=>$(subst w=4 ,w=$$width ,$(TIA_MIRROR_Q))") || exit 1; \
 	    echo "TIA bias x$${scale%:*}"; \
-	    $(SIGNOFF) sim $$config rx --corner tt --at flo=7e8,9.6e8 --out $(RUNS)/$@-$${scale%:*}.sim || exit 1; \
+	    $(SIGNOFF) sim $$config rx --corner tt --at flo=7e8,9.6e8 --out $(RUNS)/$@-$${scale%:*}.sim; \
 	done
 
 # Integrator preset moved to about 0.3 V and 1.2 V (a poly divider in place of the preset
@@ -86,5 +86,5 @@ preset-span:
 	    config=$$($(PYTHON) tools/variant.py preset-$${end%:*} dcc \
 	        "$(PRESET_DIODE)=>xpre vpre vss vss sky130_fd_pr__res_high_po w=0.35 l=$${end#*:}") || exit 1; \
 	    echo "preset $${end%:*}"; \
-	    $(SIGNOFF) sim $$config phase --corner ss_cold --at flo=7e8 --out $(RUNS)/preset-$${end%:*}.sim || exit 1; \
+	    $(SIGNOFF) sim $$config phase --corner ss_cold --at flo=7e8 --out $(RUNS)/preset-$${end%:*}.sim; \
 	done

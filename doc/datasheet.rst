@@ -125,9 +125,12 @@ Curves
 
 .. image:: plots/startup.png
 
-Duty-loop start-up at tt and 0.96 GHz (schematic, phase bench). Every phase enters 24 to 26 %
-and vc_k settles near the control centre.
+Duty-loop start-up at tt and 0.96 GHz (schematic, phase bench of `signoff run` at commit
+c4a1335). The integrators start from their preset, vc_k first dips while the averagers and the
+tap come up from ground, and the loop then rings down into 24 to 26 % by 138 ns after en. The
+ringing shows a phase margin well short of the 60 degrees the loop was sized for.
 
 .. image:: plots/baseband.png
 
-I and Q outputs over the measurement window at tt and 0.9 GHz (schematic, rx_mid bench).
+I and Q outputs over the measurement window at tt and 0.9 GHz (schematic, rx_mid bench of the
+same run). Q leads I by 90 degrees for a tone above the LO.

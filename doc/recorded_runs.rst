@@ -22,4 +22,175 @@ One swquad switch with its gate at VDD and both ends at 0.45 V (benches/swquad_r
    * - ff_hot
      - 42.4
 
-The spread is +12 % and -6 % about tt, inside the 15 % the plan allowed for.
+The spread is +12 % and -6 % about tt, inside the 15 % that the gain and match budgets allow for.
+
+Offset noise gain (``make offset-step``)
+----------------------------------------
+
+benches/offset_step.sp builds the receiver from its blocks with a DC source in series with the I
+TIA's positive input, no RF tone, LO at 0.9 GHz, tt, and averages the I output over 10 LO
+periods from 250 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vstep
+     - I output offset
+   * - 0 mV
+     - 0.002 mV
+   * - 5 mV
+     - -18.13 mV
+
+The noise gain is 18.13 / 5 = 3.63. The expected figure, 1 + Rf/(4(Rs + Rsw)) with Rf of 1.59 kohm
+and Rsw of 45 ohm, is 5.18, so the check (within 10 %) fails. The measured gain corresponds to
+about 600 ohm of DC source resistance a side instead of 380 ohm. A lower noise gain is the benign
+direction for the offset row, but the assumed DC source model is not confirmed, and the
+tia_ac bench still drives the TIA from 380 ohm.
+
+I/Q centre error against 2xLO duty (``make duty-skew``)
+-------------------------------------------------------
+
+Phase bench at 0.96 GHz with the 2xLO at 48, 50 and 52 % duty. iq_centre_err_deg is the error
+from 90 degrees between the centres of the I pair (lo0, lo2) and the Q pair (lo1, lo3). The check
+asks for under 0.5 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 48 %
+     - 50 %
+     - 52 %
+   * - ss_cold
+     - -1.33 (fails)
+     - -0.58 (fails)
+     - +0.21
+   * - ff_hot
+     - -0.15
+     - +0.11
+     - +0.33
+
+At ss_cold the centres already sit 0.58 degrees from quadrature with a clean 2xLO, and a 2 %
+duty error moves them by a further 0.75 degrees. The centre-keeping trim does not hold the
+centres under the full-swing edges of clkbuf at ss_cold; the cause is not found yet.
+
+Later measurement window (``make late-window``)
+-----------------------------------------------
+
+rx_mid with its 200 ns window opening 250 ns after en (as signed off) and 450 ns after en. The
+check asks for the two gains to agree within 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db at 250 ns
+     - gain_db at 450 ns
+     - Change
+   * - tt
+     - 21.51 to 21.53
+     - 21.49 to 21.50
+     - 0.02 dB
+   * - ss_cold
+     - 21.51 to 21.60
+     - 21.38 to 21.45
+     - 0.13 to 0.15 dB (fails)
+   * - ff_hot
+     - 20.79 to 20.81
+     - 20.78 to 20.80
+     - 0.01 dB
+
+At ss_cold the duty loop is still settling when the signed-off window opens (the phase bench
+gives 357 ns at 0.96 GHz), so the ss_cold gains of the rx and rx_mid rows are read about 0.13 dB
+high. No ngspice log of these runs shows a transient operating point in place of the DC one.
+
+Start with the 2xLO 200 ns late (``make late-lo``)
+--------------------------------------------------
+
+Phase bench at tt with lo2x held low until 205 ns, 200 ns after en rose, and run to 560 ns.
+settle_ns counts from en.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - settle_ns
+     - high_pct
+   * - 0.7 GHz
+     - 381.8
+     - 24.82 to 24.96
+   * - 0.96 GHz
+     - 387.0
+     - 24.57 to 24.74
+
+The loop recovers about 180 ns after the clock starts, so a late clock at tt is survived, but the
+start-up figure no longer holds. The datasheet keeps the rule that the 2xLO runs before en rises.
+
+Integrator preset at the ends of its span (``make preset-span``)
+----------------------------------------------------------------
+
+Phase bench at ss_cold and 0.7 GHz with the preset diode replaced by a poly divider
+(tools/variant.py). The low divider gave 0.29 V; the high one gave 1.00 V, short of the 1.2 V it
+was sized for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preset (vc_start_v)
+     - settle_ns
+     - high_pct
+   * - 0.29 V
+     - 187.5
+     - 25.29 to 25.32
+   * - 1.00 V
+     - 168.5
+     - 25.17 to 25.21
+
+Both ends settle well inside 300 ns at the slowest LO end. The 1.2 V end was not reached and is
+not covered.
+
+TIA bias moved by 30 % (``make tia-bias``)
+------------------------------------------
+
+rx at tt with one of the two output units of each TIA mirror in bias resized, so that each TIA
+gets 0.7 or 1.3 times its 20 uA. The check asks S11 to move by under 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TIA bias
+     - LO
+     - s11_db
+     - gain_db
+     - power_mw
+   * - x0.7
+     - 0.7 GHz
+     - -11.52
+     - 21.74 to 21.76
+     - 7.69
+   * - x0.7
+     - 0.96 GHz
+     - -10.12
+     - 21.34 to 21.35
+     - 8.62
+   * - x1.3
+     - 0.7 GHz
+     - -11.12
+     - 21.77 to 21.78
+     - 11.41
+   * - x1.3
+     - 0.96 GHz
+     - -9.88
+     - 21.36 to 21.37
+     - 12.34
+
+Against the nominal run of the same commit (results document), S11 moves by under 0.5 dB, so
+the match does come from the switches, as intended.
+
+Maximum step (``make step-size``)
+---------------------------------
+
+Not run in this session. The target is defined (rx_mid at tt with 2, 5 and 20 ps maximum step);
+the CPU it needs (the 2 ps run alone is several times a signed-off run) was given to the sign-off
+run instead. The whole-chain decks use 20 ps, which is therefore not yet checked against 5 ps or
+2 ps.
