@@ -78,7 +78,8 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
      - en-low start, a fast loop, a CPU budget per run, the start-up row sharing the phase
        bench.
      - per-bench analysis times (sim_s, printed by every whole-chain bench); ``make step-size``
-       (rx at 2 ps and 5 ps maximum step, within 0.05 dB): not run yet.
+       (rx_mid at 2, 5 and 20 ps maximum step, within 0.05 dB): 5 and 20 ps agree within
+       0.005 dB, the 2 ps run not finished yet.
    * - R9
      - Gate drive for 10 to 14 ohm switches takes 5.6 mW, leaving the total at the 18 mW limit.
      - serious

@@ -190,7 +190,29 @@ the match does come from the switches, as intended.
 Maximum step (``make step-size``)
 ---------------------------------
 
-Not run in this session. The target is defined (rx_mid at tt with 2, 5 and 20 ps maximum step);
-the CPU it needs (the 2 ps run alone is several times a signed-off run) was given to the sign-off
-run instead. The whole-chain decks use 20 ps, which is therefore not yet checked against 5 ps or
-2 ps.
+rx_mid at tt with 20 ps (as signed off), 5 ps and 2 ps maximum step. The check asks the gains to
+agree within 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - gain_db
+     - s11_db
+     - sim_s
+   * - 20 ps
+     - 21.512 to 21.527
+     - -10.385
+     - 333
+   * - 5 ps
+     - 21.510 to 21.522
+     - -10.381
+     - 847
+   * - 2 ps
+     - not finished in this session
+     -
+     -
+
+The 5 ps and 20 ps runs agree within 0.005 dB in gain and S11, so the 20 ps step of the
+whole-chain decks costs no accuracy that the rows can see. The 2 ps run was still going when the
+session ended, so the 2 ps half of the check is not done.
