@@ -21,7 +21,8 @@ current ratio was built from parallel unit devices. A 30 ns profile of rx_mid at
 a time point with a 5 ps maximum step, so the 500 ns run would have taken about 20 CPU minutes.
 Each BSIM4 instance costs about 6 us a Newton iteration whatever its width. The fix is to use one
 multi-finger instance in place of a unit array, fewer power-down devices, and a 20 ps maximum
-step (the default in every whole-chain deck, checked against 2 ps and 5 ps by ``make step-size``).
+step (the default in every whole-chain deck; ``make step-size`` found 5 ps and 20 ps within
+0.005 dB of each other, and its 2 ps run has not finished).
 clkbuf and div2 went from 80 to 51 MOSFETs.
 
 The first phase generator could not reach 25 %
