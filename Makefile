@@ -35,8 +35,9 @@ signoff:
 pending:
 	@echo "--- signoff/pending"; cat signoff/pending
 
-# Recorded design runs. A missed row does not stop a target. Each prints its figures and keeps them in build/runs/TARGET.log; the
-# results are copied into doc/recorded_runs.rst with the corner, failures too.
+# Recorded design runs. A missed row does not stop a target. Each prints its figures and keeps
+# them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
+# corner, failures too.
 .PHONY: ron offset-step duty-skew late-window step-size late-lo tia-bias preset-span
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 

@@ -121,8 +121,9 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
     tap = float(np.mean(waves["v(xdut.xdcc.tap)"][inside]))
     for average, control in zip(averages, controls):
         emit("vc_start_v", float(np.interp(enable_at, time, waves[control])))
-        emit("avg_pct", 100 * float(np.mean(waves[average][inside])) / volts)
-        emit("avg_err_mv", 1e3 * (float(np.mean(waves[average][inside])) - tap))
+        level = float(np.mean(waves[average][inside]))
+        emit("avg_pct", 100 * level / volts)
+        emit("avg_err_mv", 1e3 * (level - tap))
         emit("vc_v", float(np.mean(waves[control][inside])))
     emit("tap_pct", 100 * tap / volts)
 
