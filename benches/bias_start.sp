@@ -17,6 +17,7 @@ xld idcc idcc ld ld sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 cvcm vcm 0 0.2p
 
 .save i(vmi) i(vmq) i(vmd) v(vcm) v(vdd)
+.options klu
 .tran 20n 12u 0 50n
 .control
 run

@@ -16,6 +16,7 @@ nqm_rx out-of-band IIP3, tones at LO + 55 MHz and LO + 105 MHz
 .include benches/include/chain.inc
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn)
+.options klu
 .tran 20p {settle+window} {settle-1n} {tmax}
 
 .control

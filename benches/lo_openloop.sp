@@ -50,6 +50,7 @@ xsl3p s3 lo3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xsl3n s3 lo3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .save v(lo0) v(lo1) v(lo2) v(lo3) v(vdd) i(vvdd) v(vc0) v(lo_src)
+.options klu
 .tran 2p {tend} 0 5p
 
 .control

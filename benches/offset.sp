@@ -13,6 +13,7 @@ nqm_rx output offset with no RF input
 .include benches/include/chain.inc
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn)
+.options klu
 .tran 20p {settle+10/flo} {settle-1n} {tmax}
 
 .control

@@ -33,6 +33,7 @@ rli bbip bbin 40k
 rlq bbqp bbqn 40k
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn)
+.options klu
 .tran 20p {settle+10/flo} {settle-1n} {tmax}
 
 .control

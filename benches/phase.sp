@@ -16,6 +16,7 @@ nqm_rx phase bench: loop start-up from en and the high time at the switch gates
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 .save v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3)
 .save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)
+.options klu
 .tran 20p {tstop} 0 {tmax}
 
 .control

@@ -16,6 +16,7 @@ nqm_rx whole chain, tone 5 MHz above the LO
 .include benches/include/chain.inc
 
 .save v(rfin) v(rfsrc) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)
+.options klu
 .tran 20p {settle+window} {settle-1n} {tmax}
 
 .control
