@@ -38,7 +38,7 @@ pending:
 # Recorded design runs. A missed row does not stop a target. Each prints its figures and keeps
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
-.PHONY: ron offset-step duty-skew late-window step-size late-lo tia-bias preset-span
+.PHONY: ron offset-step duty-skew late-window step-size late-lo tia-bias preset-span stuck-start
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 ron:
@@ -59,6 +59,11 @@ late-window:
 
 step-size:
 	$(RECORD) $(SIM) rx_mid --corner tt --at tmax=2p,5p,20p --out $(RUNS)/$@.sim
+
+# whole chain with every baseband node and output held at VDD before en rises
+stuck-start:
+	$(RECORD) for corner in tt ss_cold; do \
+	    $(SIM) rx_stuck --corner $$corner --out $(RUNS)/$@.$$corner; done
 
 late-lo:
 	$(RECORD) $(SIM) phase --corner tt --at lo_delay=205n --at tstop=560n --out $(RUNS)/$@.sim

@@ -21,6 +21,7 @@ cvcm vcm 0 0.2p
 .tran 20n 12u 0 50n
 .control
 run
+shell python3 $ROOT/measurement/cpu.py
 meas tran idcc avg i(vmd) from=11u to=12u
 meas tran vcmv avg v(vcm) from=11u to=12u
 let iref_ua = idcc*1e6

@@ -21,6 +21,7 @@ nqm_rx out-of-band IIP3, tones at LO + 55 MHz and LO + 105 MHz
 
 .control
 run
+shell python3 $ROOT/measurement/cpu.py
 rusage all
 set wr_singlescale
 set wr_vecnames

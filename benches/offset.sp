@@ -18,6 +18,7 @@ nqm_rx output offset with no RF input
 
 .control
 run
+shell python3 $ROOT/measurement/cpu.py
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -38,6 +38,7 @@ rlq bbqp bbqn 40k
 
 .control
 run
+shell python3 $ROOT/measurement/cpu.py
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -21,6 +21,7 @@ nqm_rx whole chain, tone 5 MHz above the LO
 
 .control
 run
+shell python3 $ROOT/measurement/cpu.py
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -90,6 +90,33 @@ def rx(folder):
     emit("iq_irr_db", irr_db(ratio, error))
 
 
+def recovery_time(time, values, target, band, start):
+    """Time after start from which values stay within band of target; raises if never."""
+    inside = np.abs(np.asarray(values) - np.asarray(target)) <= band
+    if not inside[-1]:
+        raise NotSettled("the waveform is outside its band at the end of the run")
+    outside = np.nonzero(~inside & (time >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    return float(time[outside[-1] + 1] - start)
+
+
+def rx_stuck(folder, band=0.05, enable_at=5e-9):
+    """The rx figures of a run started with the baseband nodes at VDD, and how long the outputs
+    took to come back to the common-mode reference."""
+    rx(folder)
+    waves = read_wrdata(Path(folder) / "rx.dat", required=["v(xdut.vcm)"])
+    for plus, minus in (("v(bbip)", "v(bbin)"), ("v(bbqp)", "v(bbqn)")):
+        common = (waves[plus] + waves[minus]) / 2
+        try:
+            emit("recover_ns", 1e9 * recovery_time(waves.time, common, waves["v(xdut.vcm)"], band, enable_at))
+        except NotSettled:
+            emit("recover_ns", 1e9 * (waves.time[-1] - enable_at))
+            emit("recovered", 0)
+        else:
+            emit("recovered", 1)
+
+
 def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
     folder = Path(folder)
     params = read_params(folder / "phase.param")
@@ -196,4 +223,4 @@ def iip3(folder, fif=5e6):
     emit("iip3_dbm", tone_dbm + (tone_dbm - product_dbm) / 2)
 
 
-BENCHES = {"rx": rx, "phase": phase, "offset": offset, "offset_step": offset_step, "iip3": iip3}
+BENCHES = {"rx": rx, "rx_stuck": rx_stuck, "phase": phase, "offset": offset, "offset_step": offset_step, "iip3": iip3}

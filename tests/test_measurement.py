@@ -301,3 +301,46 @@ def test_analysis_time_is_read_and_its_absence_fails(tmp_path):
     (tmp_path / "run.log").write_text("Transient timepoints = 10\n")
     with pytest.raises(MeasurementError):
         posts.analysis_seconds(tmp_path)
+
+
+# recovery of a stuck node
+
+def test_recovery_time_of_an_exponential():
+    time = np.linspace(0.0, 200e-9, 20001)
+    values = 0.45 + 1.35 * np.exp(-np.clip(time - 5e-9, 0, None) / 10e-9)
+    # 1.35 exp(-t/tau) falls to 0.05 after tau ln(27)
+    expected = 10e-9 * math.log(27)
+    assert posts.recovery_time(time, values, 0.45, 0.05, 5e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_recovery_time_counts_the_last_excursion():
+    time = np.linspace(0.0, 100e-9, 1001)
+    values = np.full(time.size, 0.45)
+    values[(time > 40e-9) & (time < 60e-9)] = 1.8
+    assert posts.recovery_time(time, values, 0.45, 0.05, 0.0) == pytest.approx(60e-9, abs=0.2e-9)
+
+
+def test_recovery_time_fails_on_a_node_left_at_the_rail():
+    time = np.linspace(0.0, 100e-9, 1001)
+    with pytest.raises(NotSettled):
+        posts.recovery_time(time, np.full(time.size, 1.8), 0.45, 0.05, 0.0)
+
+
+# CPU time of the simulator
+
+def test_cpu_time_needs_an_ngspice_parent():
+    from measurement import cpu
+    with pytest.raises(RuntimeError):
+        cpu.ngspice_user_seconds()
+
+
+def test_cpu_time_is_printed_from_a_deck(tmp_path):
+    import subprocess
+    script = Path(__file__).resolve().parents[1] / "measurement" / "cpu.py"
+    deck = tmp_path / "cpu.sp"
+    deck.write_text("cpu time\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n"
+                    f"shell python3 {script}\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("cpu_s = ")]
+    assert len(lines) == 1
+    assert 0.0 <= float(lines[0].split("=")[1]) < 60.0
