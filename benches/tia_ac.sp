@@ -1,5 +1,7 @@
 * tia_ac: TIA loop gain by Tian's method, mixer baseband source, 1 pF loads
 
+.param rsource=780
+
 * supplies and references
 vsup vdd 0 {vdd}
 vsupt vddt 0 {vdd}
@@ -25,24 +27,21 @@ iinjn 0 outn dc 0 ac 0
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* mixer source, 380 ohm a side to the vcm level
-rsrcp1 vdd inp 1520
-rsrcp2 inp 0 506.67
-rsrcn1 vdd inn 1520
-rsrcn2 inn 0 506.67
+* mixer source
+* Each input sees about 390 ohm to the floating RF node at DC (4 Rsw plus
+* the source through the LO harmonics, as offset_step measures), and nothing
+* for the common mode, because rf is DC-blocked.
+rsource inp inn {rsource}
 
 * whole cell for power and offset
 xtia tinp tinn toutp toutn vcm ibiast en vddt 0 tia
 ctloadp toutp 0 1p
 ctloadn toutn 0 1p
-rtsrcp1 vdd tinp 1520
-rtsrcp2 tinp 0 506.67
-rtsrcn1 vdd tinn 1520
-rtsrcn2 tinn 0 506.67
+rtsource tinp tinn {rsource}
 
 .control
 set num_threads=1
-save v(ap) v(an) v(outp) v(outn) i(vinjp) i(vinjn) v(tinp) v(tinn) v(toutp) v(toutn) v(vddt) i(vsupt)
+save @m.xtia.xamp.xc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xtia.xamp.xc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xtia.xamp.xc3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xtia.xamp.xc4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xtia.xamp.xc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtia.xamp.xc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtia.xamp.xc3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xtia.xamp.xc4.msky130_fd_pr__nfet_01v8_lvt[vds] v(ap) v(an) v(outp) v(outn) i(vinjp) i(vinjn) v(tinp) v(tinn) v(toutp) v(toutn) v(vddt) i(vsupt)
 
 * operating point
 * The closed loop holds the pair's gates apart by its offset, less vod/A0
@@ -54,6 +53,16 @@ let power = -1000*v(vddt)*i(vsupt)
 echo "vos_mv = $&vos"
 echo "vocm_mv = $&vocm"
 echo "power_mw = $&power"
+
+* CMFB headroom, least Vds above Vdsat of the pair and the diodes
+let hc1 = abs(@m.xtia.xamp.xc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtia.xamp.xc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hc2 = abs(@m.xtia.xamp.xc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtia.xamp.xc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hc3 = abs(@m.xtia.xamp.xc3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xtia.xamp.xc3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let hc4 = abs(@m.xtia.xamp.xc4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xtia.xamp.xc4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cmfb_pair_mv = 1000*min(hc1, hc2)
+let cmfb_diode_mv = 1000*min(hc3, hc4)
+echo "cmfb_pair_mv = $&cmfb_pair_mv"
+echo "cmfb_diode_mv = $&cmfb_diode_mv"
 
 * differential injections
 alter @vinjp[acmag] = 1

@@ -3,12 +3,15 @@
 .subckt swquad rf lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 vss
 
 * Switches
-* W = 22.5 um gives Ron of 45 ohm at tt with the gate at VDD and both ends at 0.45 V
-* (benches/swquad_ron.sp). LVT spreads less over the corners than the standard device.
-xsw0 rf lo0 bb0 vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
-xsw1 rf lo1 bb1 vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
-xsw2 rf lo2 bb2 vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
-xsw3 rf lo3 bb3 vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
+* W = 31.5 um gives Ron of 32 ohm at tt (23 to 44 ohm over the corners) with the
+* gate at VDD and both ends at 0.45 V (benches/swquad_ron.sp). Wider switches
+* flatten the gain over the corners but lower Rin and add capacitance on rf, and
+* S11 is best near this width at both ss_cold_1v98 and ff_hot_1v62. LVT spreads
+* less over the corners than the standard device.
+xsw0 rf lo0 bb0 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.58 ps=63.58
+xsw1 rf lo1 bb1 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.58 ps=63.58
+xsw2 rf lo2 bb2 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.58 ps=63.58
+xsw3 rf lo3 bb3 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.58 ps=63.58
 
 * End dummies
 * One finger each, sharing the rf diffusion of the outer switches

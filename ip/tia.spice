@@ -26,15 +26,17 @@ xp1 n1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=29 as=34.8
 xp2 n1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=29 as=34.8 pd=203 ps=243
 
 * first-stage loads
-* Each load is split between the two CMFB diodes, 10 um on vcmfb and 5.8 um on
+* Each load is split between the two CMFB diodes, 14.7 um on vcmfb and 8.52 um on
 * vcmref. Their sum tracks the tail through the same PMOS mirror, so the
 * output common mode lands on vcm, while only the difference of the two
 * ratios sets the CM loop gain and keeps the CM crossover near 35 MHz.
-* L = 1 at 7 uA/um, gm/ID 8 (nfet_01v8_tt.csv): low gm for a small offset share.
-xn3a n1p vcmref vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=1 ad=1.68 as=1.68 pd=12.2 ps=12.2
-xn4a n1n vcmref vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=1 ad=1.68 as=1.68 pd=12.2 ps=12.2
-xn3b n1p vcmfb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn4b n1n vcmfb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* L = 1 at 5.5 uA/um (nfet_01v8_lvt_tt.csv): low gm for a small offset share.
+* Low-Vt, like the CMFB diodes they mirror, because a standard diode's Vgs
+* left the CMFB pair in triode at ff_hot_1v62.
+xn3a n1p vcmref vss vss sky130_fd_pr__nfet_01v8_lvt w=8.52 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
+xn4a n1n vcmref vss vss sky130_fd_pr__nfet_01v8_lvt w=8.52 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
+xn3b n1p vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=14.7 l=1 nf=2 ad=2.13 as=4.26 pd=15.3 ps=30.6
+xn4b n1n vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=14.7 l=1 nf=2 ad=2.13 as=4.26 pd=15.3 ps=30.6
 
 * second stage
 * Low-Vt NMOS at 7 uA/um, gm/ID 12 at L = 0.5 (nfet_01v8_lvt_tt.csv), so n1p
@@ -56,15 +58,16 @@ xrz2 outn zn vss sky130_fd_pr__res_high_po w=2.85 l=1
 * CMFB amplifier
 * Low-Vt pair at 1.75 uA/um, gm/ID 9 (pfet_01v8_lvt_tt.csv). The 160 uA tail
 * keeps the two diode nodes fast against the load gates, which sets the CM
-* phase margin.
+* phase margin. The pair's headroom is vcm plus its own |Vth| less the diode's
+* Vgs, whatever the pair's size, so the diodes are low-Vt.
 xc1 vcmfb vcms ctail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
 xc2 vcmref vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
-xc3 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.78 as=2.78 pd=19.8 ps=19.8
-xc4 vcmref vcmref vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.78 as=2.78 pd=19.8 ps=19.8
+xc3 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=1 nf=2 ad=2.09 as=4.18 pd=15 ps=30
+xc4 vcmref vcmref vss vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=1 nf=2 ad=2.09 as=4.18 pd=15 ps=30
 
 * power-down clamps
-* With en low every mirror gate goes to vdd and every signal node to vss, so
-* the cell rests at a defined all-off state.
+* With en low every mirror gate goes to vdd and every signal node, the
+* inputs included, to vss, so each enable starts from the same state.
 xoff1 ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff2 tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff3 ctail enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -74,6 +77,22 @@ xoff6 vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xoff7 vcmref enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff8 outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff9 outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff10 inp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff11 inn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* start-up clamp
+* With the outputs near vdd the input pair is cut off and the cell can rest
+* there, because the mixer gives the inputs no DC path. xdet then loses to
+* its sink, a mirror of the CMFB reference diode, so kick rises and pulls
+* both inputs to ground. It lets go once the output common mode is about
+* 0.9 V below vdd (0.75 V at ff_hot, 1.05 V at ss_cold), which tracks the
+* input pair's own headroom because both are low-Vt PMOS.
+xdet sense vcms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsink sense vcmref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xkp kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkick1 inp kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick2 inn kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 cw_n1p n1p vss 10f
@@ -88,16 +107,20 @@ cw_vcmfb vcmfb vss 5f
 .subckt tia_network inp inn outp outn vcms vss
 
 * feedback resistors
-* Rf = 1.59 kohm at tt sets the gain. Resize only l of this pair.
-xrf1 inp outn vss sky130_fd_pr__res_high_po w=1.41 l=5.7
-xrf2 inn outp vss sky130_fd_pr__res_high_po w=1.41 l=5.7
+* Rf = 1.78 kohm at tt centres the gain at 23.5 dB. Resize only l of this pair.
+* N-diffusion rather than poly, because its positive temperature coefficient
+* follows the switch resistance in the gain's denominator and its process
+* corner is small, where high_po moved the gain by a further 1 dB each way.
+* The kit models no mismatch for this resistor.
+xrf1 inp outn vss sky130_fd_pr__res_generic_nd w=2 l=29.9
+xrf2 inn outp vss sky130_fd_pr__res_generic_nd w=2 l=29.9
 
 * feedback capacitors
-* Cf = 4.6 pF puts the Rf Cf pole at 22 MHz. Rf Cf also roughly equals the
-* 380 ohm source times Cbb, so the feedback factor stays flat near 0.19 up
-* to the loop crossover.
-xcf1 inp outn sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-xcf2 inn outp sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+* Cf = 4.13 pF puts the Rf Cf pole at 22 MHz. Rf Cf also roughly equals the
+* mixer's 390 ohm source times Cbb, so the feedback factor stays flat near
+* 0.18 up to the loop crossover.
+xcf1 inp outn sky130_fd_pr__cap_mim_m3_1 w=45.45 l=45.45
+xcf2 inn outp sky130_fd_pr__cap_mim_m3_1 w=45.45 l=45.45
 
 * baseband capacitors, 20 pF each
 xcbb1 inp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100

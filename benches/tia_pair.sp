@@ -1,0 +1,52 @@
+* tia_pair: I and Q TIAs, each with its own mismatch, closed loop at 5 MHz
+
+.param rsource=780 fif=5e6
+.csparam fif={fif}
+
+* supplies and references
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+rvcm1 vdd vcm 30k
+rvcm2 vcm 0 10k
+ibiasi ibiasi 0 dc 20u
+ibiasq ibiasq 0 dc 20u
+
+* mixer source as its Norton equivalent, open for the common mode
+* Both cells see the same stimulus and bench resistors that draw no mismatch,
+* so any difference between them is the cells' own.
+xtiai inpi inni outpi outni vcm ibiasi en vdd 0 tia
+rsourcei inpi inni {rsource}
+isignali inni inpi dc 0 ac 1u
+cloadpi outpi 0 1p
+cloadni outni 0 1p
+
+xtiaq inpq innq outpq outnq vcm ibiasq en vdd 0 tia
+rsourceq inpq innq {rsource}
+isignalq innq inpq dc 0 ac 1u
+cloadpq outpq 0 1p
+cloadnq outnq 0 1p
+
+.control
+op
+let vocm_i_mv = 500*(v(outpi) + v(outni))
+let vocm_q_mv = 500*(v(outpq) + v(outnq))
+echo "vocm_i_mv = $&vocm_i_mv"
+echo "vocm_q_mv = $&vocm_q_mv"
+
+ac lin 1 $&fif $&fif
+let zi = (v(outpi) - v(outni))/1e-6
+let zq = (v(outpq) - v(outnq))/1e-6
+let zt_i_db = db(zi)
+let zt_i_deg = 180/pi*cph(zi)
+let zt_q_db = db(zq)
+let zt_q_deg = 180/pi*cph(zq)
+let zt_ratio_db = db(zi/zq)
+let zt_phase_diff_deg = 180/pi*cph(zi/zq)
+echo "zt_i_db = $&zt_i_db"
+echo "zt_i_deg = $&zt_i_deg"
+echo "zt_q_db = $&zt_q_db"
+echo "zt_q_deg = $&zt_q_deg"
+echo "zt_ratio_db = $&zt_ratio_db"
+echo "zt_phase_diff_deg = $&zt_phase_diff_deg"
+.endc
+.end
