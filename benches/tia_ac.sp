@@ -28,9 +28,11 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * mixer source
-* Each input sees about 390 ohm to the floating RF node at DC (4 Rsw plus
-* the source through the LO harmonics, as offset_step measures), and nothing
-* for the common mode, because rf is DC-blocked.
+* At DC each input sees about 390 ohm to the floating RF node at tt, more
+* than 4(Rs + Rsw) = 330 ohm because the pad and rf capacitance keep the LO
+* harmonics from the source. offset_step puts its step outside Rf, so it reads
+* Rf/Rsrc (4.54 at tt), and the offset noise gain is one more than that. The
+* common mode sees nothing, because rf is DC-blocked.
 rsource inp inn {rsource}
 
 * whole cell for power and offset

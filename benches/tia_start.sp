@@ -1,5 +1,7 @@
 * tia_start: TIA recovery from the supply rail with en high
 
+* recover_ns is the last time either output of either cell lies more than
+* band from vcm, and the whole run if a cell never settles.
 .param rsource=780 band=20m tstop=1u
 .csparam band={band}
 .csparam tstop={tstop}

@@ -84,9 +84,10 @@ xoff11 inn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * With the outputs near vdd the input pair is cut off and the cell can rest
 * there, because the mixer gives the inputs no DC path. xdet then loses to
 * its sink, a mirror of the CMFB reference diode, so kick rises and pulls
-* both inputs to ground. It lets go once the output common mode is about
-* 0.9 V below vdd (0.75 V at ff_hot, 1.05 V at ss_cold), which tracks the
-* input pair's own headroom because both are low-Vt PMOS.
+* both inputs to ground. The clamp engages with the output common mode 0.85
+* to 1.05 V below vdd and lets go 0.65 to 0.9 V below it (ff to ss), which
+* tracks the input pair's own headroom because both are low-Vt PMOS. In
+* normal operation kick sits at ground.
 xdet sense vcms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdsink sense vcmref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
 xkp kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
