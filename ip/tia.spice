@@ -108,20 +108,20 @@ cw_vcmfb vcmfb vss 5f
 .subckt tia_network inp inn outp outn vcms vss
 
 * feedback resistors
-* Rf = 1.78 kohm at tt centres the gain at 23.5 dB. Resize only l of this pair.
+* Rf = 1.75 kohm at tt centres the gain at 23.5 dB. Resize only l of this pair.
 * N-diffusion rather than poly, because its positive temperature coefficient
 * follows the switch resistance in the gain's denominator and its process
 * corner is small, where high_po moved the gain by a further 1 dB each way.
 * The kit models no mismatch for this resistor.
-xrf1 inp outn vss sky130_fd_pr__res_generic_nd w=2 l=29.9
-xrf2 inn outp vss sky130_fd_pr__res_generic_nd w=2 l=29.9
+xrf1 inp outn vss sky130_fd_pr__res_generic_nd w=2 l=29.4
+xrf2 inn outp vss sky130_fd_pr__res_generic_nd w=2 l=29.4
 
 * feedback capacitors
-* Cf = 4.13 pF puts the Rf Cf pole at 22 MHz. Rf Cf also roughly equals the
+* Cf = 4.2 pF puts the Rf Cf pole at 22 MHz. Rf Cf also roughly equals the
 * mixer's 390 ohm source times Cbb, so the feedback factor stays flat near
 * 0.18 up to the loop crossover.
-xcf1 inp outn sky130_fd_pr__cap_mim_m3_1 w=45.45 l=45.45
-xcf2 inn outp sky130_fd_pr__cap_mim_m3_1 w=45.45 l=45.45
+xcf1 inp outn sky130_fd_pr__cap_mim_m3_1 w=45.8 l=45.8
+xcf2 inn outp sky130_fd_pr__cap_mim_m3_1 w=45.8 l=45.8
 
 * baseband capacitors, 20 pF each
 xcbb1 inp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
