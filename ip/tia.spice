@@ -32,7 +32,9 @@ xp2 n1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=29 as=34.8
 * ratios sets the CM loop gain and keeps the CM crossover near 35 MHz.
 * L = 1 at 5.5 uA/um (nfet_01v8_lvt_tt.csv): low gm for a small offset share.
 * Low-Vt, like the CMFB diodes they mirror, because a standard diode's Vgs
-* left the CMFB pair in triode at ff_hot_1v62.
+* left the CMFB pair in triode at ff_hot_1v62. The loads are 2 % narrower than
+* the diode ratio asks because they run at a higher Vds than the diodes, which
+* otherwise lifted the output common mode 20 mV above vcm.
 xn3a n1p vcmref vss vss sky130_fd_pr__nfet_01v8_lvt w=8.52 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
 xn4a n1n vcmref vss vss sky130_fd_pr__nfet_01v8_lvt w=8.52 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
 xn3b n1p vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=14.7 l=1 nf=2 ad=2.13 as=4.26 pd=15.3 ps=30.6
