@@ -13,5 +13,6 @@ xdut rf vdd 0 0 0 bb0 bb1 bb2 bb3 0 swquad
 op
 let ron = 0.01 / abs(i(vbb))
 echo "ron_ohm = $&ron"
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

@@ -125,6 +125,7 @@ echo "cm_pm_deg = $&cm_pm"
 echo "lg5_db = $&lg5"
 echo "ugf_mhz = $&ugf_mhz"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
+shell python3 $ROOT/measurement/cpu.py
 .endc
 
 .end

@@ -48,5 +48,6 @@ echo "zt_q_db = $&zt_q_db"
 echo "zt_q_deg = $&zt_q_deg"
 echo "zt_ratio_db = $&zt_ratio_db"
 echo "zt_phase_diff_deg = $&zt_phase_diff_deg"
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

@@ -53,5 +53,6 @@ let recover_ns = max(rail_ns, latched_ns)
 echo "recover_ns = $&recover_ns"
 echo "rail_ns = $&rail_ns"
 echo "latched_ns = $&latched_ns"
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

@@ -7,7 +7,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_1v98", "ff_hot_1v62"]
 ROWS = [
     ("function_tt", "Gain at LO 0.9 GHz, tt", "dB"),
     ("function", "Gain at LO 0.9 GHz", "dB"),
