@@ -64,7 +64,8 @@ late-lo:
 	$(RECORD) $(SIM) phase --corner tt --at lo_delay=205n --at tstop=560n --out $(RUNS)/$@.sim
 
 # Variants of one cell, written to build/runs by tools/variant.py
-PRESET_DIODE := xpre vpre vpre vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+PRESET_DIODE := xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+PRESET_OFFSET := xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=62
 TIA_MIRROR_I := xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 TIA_MIRROR_Q := xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 
@@ -81,11 +82,12 @@ tia-bias:
 	done
 
 # Integrator preset moved to about 0.3 V and 1.2 V (a poly divider in place of the preset
-# diode), phase bench at ss_cold and 0.7 GHz, the slowest case
+# diode and its offset resistor), phase bench at ss_cold and 0.7 GHz, the slowest case
 preset-span:
-	$(RECORD) for end in low:98 high:1234; do \
+	$(RECORD) for end in low:30 high:302; do \
 	    config=$$($(PYTHON) tools/variant.py preset-$${end%:*} dcc \
-	        "$(PRESET_DIODE)=>xpre vpre vss vss sky130_fd_pr__res_high_po w=0.35 l=$${end#*:}") || exit 1; \
+	        "$(PRESET_OFFSET)=>xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=0.5" \
+	        "$(PRESET_DIODE)=>xpre vpd vss vss sky130_fd_pr__res_high_po w=0.35 l=$${end#*:}") || exit 1; \
 	    echo "preset $${end%:*}"; \
 	    $(SIGNOFF) sim $$config phase --corner ss_cold --at flo=7e8 --out $(RUNS)/preset-$${end%:*}.sim; \
 	done

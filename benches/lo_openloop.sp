@@ -1,10 +1,13 @@
-* lo_core open-loop high time, vc_k at the control centre or forced to vcset
+* lo_core open-loop high time and control slope, vc_k at the control centre or forced to vcset
 
 .include ip/lo_core.spice
 .param flo=9.6e8
 .param t2={0.5/flo}
 .param vcset=-1
 .param tend={30n+5.5/flo}
+.csparam tsim={tend}
+.param sweep=1
+.csparam sweep={sweep}
 
 vvdd vdd 0 {vdd}
 
@@ -20,9 +23,11 @@ ren en_src en 100
 * A negative vcset selects the replica centre (diode at 5 uA), any other value forces
 * every vc_k through the same 1 kohm.
 xrc vdd vcref 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xnc vcref vcref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc vcref vcref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vstep moves every vc_k by the same amount for the slope runs.
 vforce vcforce 0 {max(vcset, 0)}
-rsel vcref vcsel {vcset < 0 ? 1 : 1e9}
+vstep vcstep vcref 0
+rsel vcstep vcsel {vcset < 0 ? 1 : 1e9}
 rfor vcforce vcsel {vcset < 0 ? 1e9 : 1}
 rc0 vcsel vc0 1k
 rc1 vcsel vc1 1k
@@ -51,52 +56,82 @@ xsl3n s3 lo3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 
 .save v(lo0) v(lo1) v(lo2) v(lo3) v(vdd) i(vvdd) v(vc0) v(lo_src)
 .options klu
-.tran 2p {tend} 0 5p
 
 .control
 set num_threads=1
-run
-let tbeg = 30n
-meas tran ta when v(lo_src)=0.5 rise=10
-meas tran tb when v(lo_src)=0.5 rise=12
-let tlo = tb - ta
-let tend = tbeg + 4 * tlo
-meas tran vsup avg v(vdd) from=$&tbeg to=$&tend
-meas tran isup avg i(vvdd) from=$&tbeg to=$&tend
-meas tran vcavg avg v(vc0) from=$&tbeg to=$&tend
-let half = vsup / 2
-let power = -1000 * vsup * isup
 
-* Four LO periods per phase. A failed meas keeps its old value, so every edge must
-* land after the one before it or the phase prints -1.
-* The centre is taken against the 2xLO source, so it compares runs at different vcset.
-foreach ph 0 1 2 3
-  let acc = 0
-  let cen = 0
-  let n = 0
-  let ok = 1
-  let t0 = tbeg
-  while n < 4
-    meas tran tr when v(lo$ph)=$&half rise=1 td=$&t0
-    meas tran tf when v(lo$ph)=$&half fall=1 td=$&tr
-    if tr <= t0
-      let ok = 0
+* Slope runs
+* vc_k 50 mV below and above the centre, then the centre itself, whose figures are printed.
+* sweep = 0 runs the centre alone, for mismatch sets.
+let widths = vector(12)
+let step = 0.05
+let run = 0
+set offsets = ( -0.05 0.05 0 )
+if sweep = 0
+  set offsets = ( 0 )
+end
+foreach offset $offsets
+  alter vstep dc = $offset
+  tran 2p $&tsim 0 5p
+  let tbeg = 30n
+  meas tran ta when v(lo_src)=0.5 rise=10
+  meas tran tb when v(lo_src)=0.5 rise=12
+  let tlo = tb - ta
+  let twin = tbeg + 4 * tlo
+  meas tran vsup avg v(vdd) from=$&tbeg to=$&twin
+  meas tran isup avg i(vvdd) from=$&tbeg to=$&twin
+  meas tran vcavg avg v(vc0) from=$&tbeg to=$&twin
+  let half = vsup / 2
+  let power = -1000 * vsup * isup
+
+  * Four LO periods per phase. A failed meas keeps its old value, so every edge must
+  * land after the one before it or the phase prints -1.
+  * The centre is taken against the 2xLO source, so it compares runs at different vcset.
+  let phase = 0
+  foreach ph 0 1 2 3
+    let acc = 0
+    let cen = 0
+    let n = 0
+    let ok = 1
+    let t0 = tbeg
+    while n < 4
+      meas tran tr when v(lo$ph)=$&half rise=1 td=$&t0
+      meas tran tf when v(lo$ph)=$&half fall=1 td=$&tr
+      if tr <= t0
+        let ok = 0
+      end
+      if tf <= tr
+        let ok = 0
+      end
+      let acc = acc + tf - tr
+      let cen = cen + (tr + tf) / 2 - tbeg - n * tlo
+      let t0 = tf
+      let n = n + 1
     end
-    if tf <= tr
-      let ok = 0
+    let pct = 100 * acc / (4 * tlo)
+    let cps = 1e12 * cen / 4
+    if ok eq 0
+      let pct = -1
     end
-    let acc = acc + tf - tr
-    let cen = cen + (tr + tf) / 2 - tbeg - n * tlo
-    let t0 = tf
-    let n = n + 1
+    let widths[4 * run + phase] = pct
+    if run eq 2 | sweep = 0
+      echo "open_pct = $&pct"
+      echo "centre_ps = $&cps"
+    end
+    let phase = phase + 1
   end
-  let pct = 100 * acc / (4 * tlo)
-  let cps = 1e12 * cen / 4
-  if ok eq 0
-    let pct = -1
-  end
-  echo "open_pct = $&pct"
-  echo "centre_ps = $&cps"
+  let run = run + 1
+end
+
+* Slope in % of the period per volt, phase by phase (negative: vc_k narrows the pulse)
+let phase = 0
+if sweep = 0
+  let phase = 4
+end
+while phase < 4
+  let slope = (widths[4 + phase] - widths[phase]) / (2 * step)
+  echo "slope_pct_per_v = $&slope"
+  let phase = phase + 1
 end
 let vcv = vcavg
 echo "vc_v = $&vcv"

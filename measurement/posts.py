@@ -126,6 +126,18 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
         emit("avg_err_mv", 1e3 * (level - tap))
         emit("vc_v", float(np.mean(waves[control][inside])))
     emit("tap_pct", 100 * tap / volts)
+    least, greatest = control_range(time, [waves[control] for control in controls], enable_at)
+    emit("vc_min_v", least)
+    emit("vc_max_v", greatest)
+
+
+def control_range(time, controls, after):
+    """Least and greatest value of any control voltage from time after on."""
+    late = np.asarray(time) >= after
+    if not late.any():
+        raise MeasurementError("no sample after the enable")
+    values = np.concatenate([np.asarray(control)[late] for control in controls])
+    return float(values.min()), float(values.max())
 
 
 def pulse_centre_angle(series, period, start):

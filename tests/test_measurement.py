@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measurement import posts
-from measurement.posts import quadrature_centre_error
+from measurement.posts import control_range, quadrature_centre_error
 from measurement import (MeasurementError, NotSettled, average_power, duty_series, high_times, iq_errors,
                          irr_db, irr_from_phasors, phasor, read_wrdata, s11_db, settling_time,
                          worst)
@@ -260,6 +260,24 @@ def test_quadrature_centre_error_sign_and_size():
     assert quadrature_centre_error(late_i, 1e-9, 0.0) == pytest.approx(-1.8, abs=1e-6)
     # one phase of a pair late moves its pair's centre by half
     assert quadrature_centre_error(four_phases(skew=(0, 0, 0, 10e-12)), 1e-9, 0.0) == pytest.approx(1.8, abs=1e-3)
+
+
+# control voltage range after the enable
+
+def test_control_range_ignores_the_preset_before_enable():
+    time = np.linspace(0.0, 100e-9, 101)
+    first = np.where(time < 5e-9, 1.5, 0.6 + 0.1 * np.sin(2e8 * time))
+    second = np.where(time < 5e-9, -0.2, 0.8 - 0.3 * (time > 50e-9))
+    least, greatest = control_range(time, [first, second], 5e-9)
+    assert least == pytest.approx(0.5, abs=2e-3)
+    assert greatest == pytest.approx(0.8)
+    assert control_range(time, [second, first], 5e-9) == (least, greatest)
+
+
+def test_control_range_without_samples_after_enable_fails():
+    time = np.linspace(0.0, 4e-9, 5)
+    with pytest.raises(MeasurementError):
+        control_range(time, [np.zeros(5)], 5e-9)
 
 
 # whole-chain figures from a synthetic run
