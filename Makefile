@@ -38,7 +38,7 @@ pending:
 # Recorded design runs. A missed row does not stop a target. Each prints its figures and keeps
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
-.PHONY: ron offset-step duty-skew late-window step-size late-lo tia-bias preset-span
+.PHONY: ron offset-step duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 ron:
@@ -62,6 +62,14 @@ step-size:
 
 late-lo:
 	$(RECORD) $(SIM) phase --corner tt --at lo_delay=205n --at tstop=560n --out $(RUNS)/$@.sim
+
+# en high at 5 ns, low at 400 ns, high at 500 ns with the 2xLO running, tt, 0.96 GHz
+en-toggle:
+	$(RECORD) $(SIM) phase_toggle --corner tt --out $(RUNS)/$@.sim
+
+# clkbuf input and supply current with en low and a full-swing 2xLO, at the fast corner
+clkbuf-idle:
+	$(RECORD) $(SIM) clkbuf_idle --corner ff_hot --out $(RUNS)/$@.sim
 
 # Variants of one cell, written to build/runs by tools/variant.py
 PRESET_DIODE := xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,7 +5,7 @@ nqm_rx short phase bench: lo_core, dcc and bias with a passive stand-in for the 
 * capacitor (the kit's MIM, as in tia_network) and a poly resistor of about 150 ohm to vcm,
 * the TIA's closed-loop input resistance near the IF (Rf over a loop gain of about 10).
 * The run stops 20 LO periods after the slowest corner has settled.
-.param flo=9e8 settle=130n tstop={settle+20/flo} tmax=20p
+.param flo=9e8 settle=110n tstop={settle+20/flo} tmax=20p
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}
 .csparam tstop={tstop}

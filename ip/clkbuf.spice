@@ -7,22 +7,35 @@
 xcin lo2x in sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrf in n1 vss sky130_fd_pr__res_high_po w=0.35 l=16
 
+* Enable complement
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Input hold
+* While en is low both input stages are cut at both rails and n1, and with it the input,
+* sits at half supply from a 200 kohm divider (about 9 uA). The coupled 2xLO then swings
+* around half supply inside the rails. Parking n1 at vdd lifted the input to 2.7 V (1 V
+* clock) and 3.5 V (1.8 V clock).
+xhp htop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrh1 htop n1 vss sky130_fd_pr__res_high_po w=0.35 l=104
+xrh2 n1 hbot vss sky130_fd_pr__res_high_po w=0.35 l=104
+xhn hbot enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * Input inverter
-* The footer cuts the trip-point current while en is low, and the pull-up then parks n1
-* and the input at vdd. With the 2xLO running the input then peaks near 2.7 V at ff_hot,
-* which the inverted channel keeps off the oxide.
-xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xp1h h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp1 n1 in h1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 xn1 n1 in f1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xn1e f1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp1off n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Second stage, copy of the input inverter
-* Its footer is always on so that it trips at the self-bias point of the first stage
-* at every corner. A plain inverter here trips away from that point at ss_cold and
-* shifts the ck duty.
-xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* Same header and footer as the input stage, so that it trips at the first stage's
+* self-bias point at every corner. While en is low n2 is held low, so ck stays low and
+* ckb high and neither stage draws current.
+xp2h h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 n2 n1 h2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 xn2 n2 n1 f2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xn2e f2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2e f2 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2off n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Split driver
 * Plain inverters from here on use P/N of 3 to 3.5, where the inverter table (delay.py)

@@ -73,12 +73,10 @@ xboff ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Always on (about 60 uA), so the tap is live before en and the averagers are held at it.
 * The low string resistance lets the tap recover within about 20 ns from the kick it gets
 * through the OTA gates when the bias comes up.
-* The switch, its gate tied on, stays in the string to keep the division exact.
-xtsw ttop vss vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrt1 ttop tt1 vss sky130_fd_pr__res_high_po w=1 l=22.75
-xrt2 tt1 tt2 vss sky130_fd_pr__res_high_po w=1 l=22.75
-xrt3 tt2 tap vss sky130_fd_pr__res_high_po w=1 l=22.75
-xrt4 tap vss vss sky130_fd_pr__res_high_po w=1 l=22.75
+xrt1 vdd tt1 vss sky130_fd_pr__res_high_po w=4 l=91
+xrt2 tt1 tt2 vss sky130_fd_pr__res_high_po w=4 l=91
+xrt3 tt2 tap vss sky130_fd_pr__res_high_po w=4 l=91
+xrt4 tap vss vss sky130_fd_pr__res_high_po w=4 l=91
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * Delayed release

@@ -94,6 +94,7 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
     folder = Path(folder)
     params = read_params(folder / "phase.param")
     flo, stop, volts = need(params, "flo", "tstop", "vdd")
+    enable_at = params.get("enable", enable_at)
     period = 1 / flo
     names = [f"v(xdut.lo{k})" for k in range(4)]
     averages = [f"v(xdut.xdcc.avg{k})" for k in range(4)]
@@ -138,6 +139,35 @@ def control_range(time, controls, after):
         raise MeasurementError("no sample after the enable")
     values = np.concatenate([np.asarray(control)[late] for control in controls])
     return float(values.min()), float(values.max())
+
+
+def phase_toggle(folder):
+    """The phase figures after the last rise of en, and the longest overlap of adjacent gates."""
+    phase(folder)
+    folder = Path(folder)
+    params = read_params(folder / "phase.param")
+    volts, = need(params, "vdd")
+    names = [f"v(xdut.lo{k})" for k in range(4)]
+    waves = read_wrdata(folder / "phase.dat", required=names)
+    emit("overlap_ps", 1e12 * longest_overlap(waves.time, [waves[name] for name in names], volts / 2))
+
+
+def longest_overlap(time, gates, threshold):
+    """Longest time for which any two gates are above the threshold together."""
+    time = np.asarray(time, dtype=float)
+    if len(gates) < 2:
+        raise MeasurementError("at least two gates are needed")
+    count = sum((np.asarray(gate, dtype=float) > threshold).astype(int) for gate in gates)
+    longest, begin = 0.0, None
+    for index, many in enumerate(count >= 2):
+        if many and begin is None:
+            begin = time[index]
+        elif not many and begin is not None:
+            longest = max(longest, time[index] - begin)
+            begin = None
+    if begin is not None:
+        longest = max(longest, time[-1] - begin)
+    return longest
 
 
 def pulse_centre_angle(series, period, start):
@@ -208,4 +238,4 @@ def iip3(folder, fif=5e6):
     emit("iip3_dbm", tone_dbm + (tone_dbm - product_dbm) / 2)
 
 
-BENCHES = {"rx": rx, "phase": phase, "offset": offset, "offset_step": offset_step, "iip3": iip3}
+BENCHES = {"rx": rx, "phase": phase, "phase_toggle": phase_toggle, "offset": offset, "offset_step": offset_step, "iip3": iip3}

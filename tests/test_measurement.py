@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measurement import posts
-from measurement.posts import control_range, quadrature_centre_error
+from measurement.posts import control_range, longest_overlap, quadrature_centre_error
 from measurement import (MeasurementError, NotSettled, average_power, duty_series, high_times, iq_errors,
                          irr_db, irr_from_phasors, phasor, read_wrdata, s11_db, settling_time,
                          worst)
@@ -278,6 +278,29 @@ def test_control_range_without_samples_after_enable_fails():
     time = np.linspace(0.0, 4e-9, 5)
     with pytest.raises(MeasurementError):
         control_range(time, [np.zeros(5)], 5e-9)
+
+
+# overlap of adjacent gates
+
+def square_phases(time, width, period=1e-9):
+    return [np.where(((time - k * period / 4) % period) < width, 1.8, 0.0) for k in range(4)]
+
+
+def test_overlap_of_clean_quarter_phases_is_zero():
+    time = np.linspace(0.0, 10e-9, 100001)
+    assert longest_overlap(time, square_phases(time, 0.24e-9), 0.9) == 0.0
+
+
+def test_overlap_of_wide_phases_and_a_stuck_pair():
+    time = np.linspace(0.0, 10e-9, 100001)
+    gates = square_phases(time, 0.27e-9)
+    assert longest_overlap(time, gates, 0.9) == pytest.approx(20e-12, abs=0.2e-12)
+    # two gates stuck high together for 3 ns, as at a bad restart
+    for k in (1, 3):
+        gates[k] = np.where((time > 4e-9) & (time < 7e-9), 1.8, gates[k])
+    assert longest_overlap(time, gates, 0.9) == pytest.approx(3e-9, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        longest_overlap(time, gates[:1], 0.9)
 
 
 # whole-chain figures from a synthetic run
