@@ -7,7 +7,7 @@
 .subckt phasegen_path a b vc vref vbias enb lo vdd vss
 
 * NAND
-* 2 um stack and 2.5 um pull-ups, about 6 mV of threshold spread each
+* 2 um stack and 2.5 um pull-ups, about 11 and 10 mV of threshold spread
 xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -40,8 +40,10 @@ xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Trim stage
 * A fixed inverter carries about half of each edge and the starved legs the rest, so the
 * legs supply only the trim range and their mismatch reaches the edge at half weight.
-* The fixed devices set most of each edge, so they get long channels for area: the kit's
-* nfet spread grows steeply below W = 2 um, and 0.5/0.15 alone gave 1.8 degrees at tt.
+* The fixed devices set most of each edge, so they get long channels for area. The kit's
+* nfet spread grows steeply below W = 2 um, and a 0.5/0.15 pull-down alone moved one tt
+* sample's I/Q centre by 1.8 degrees. The pull-up is low-Vt, because a standard one left
+* ss_cold 5 % narrower than tt.
 xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xfn x nd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.45 ad=0.638 as=0.638 pd=4.98 ps=4.98
