@@ -10,13 +10,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all tables run test pytest signoff pending
+.PHONY: all tables gds layout-plot run test pytest signoff pending
 
 all: tables
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
 	$(PYTHON) sizing/delay.py --out build/tables
+
+# lo_core layout (build/gds/lo_core.gds) and its picture for the docs
+gds:
+	$(PYTHON) layout/lo_core.py
+
+layout-plot: gds
+	$(PYTHON) doc/plots/layout_plot.py
 
 # whole chain at tt, LO 0.9 GHz
 run:

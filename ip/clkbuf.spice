@@ -53,9 +53,5 @@ xnx2 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 
 * Wire loads
 * Input node with its route from the cap, and the split node that runs to both paths
-cw_in in vss 3f
-cw_n3 n3 vss 2f
-cw_a1 a1 vss 1f
-cw_b0 b0 vss 1f
 
 .ends clkbuf

@@ -51,9 +51,5 @@ xrst3 ts vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * Wire loads
 * Storage nodes, short local routes inside each latch
-cw_sm sm vss 1f
-cw_tm tm vss 1f
-cw_ss ss vss 1f
-cw_ts ts vss 1f
 
 .ends div2

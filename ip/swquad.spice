@@ -17,6 +17,5 @@ xdum1 rf vss rf vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=
 
 * Wire load
 * rf trunk along the row, about 60 um of met2
-cw_rf rf vss 12f
 
 .ends swquad

@@ -1,0 +1,577 @@
+#!/usr/bin/env python3
+"""lo_core layout for SKY130, drawn with gdstk from the device sizes in ip/."""
+
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = ["ip/lo_core.spice", "ip/clkbuf.spice", "ip/div2.spice", "ip/phasegen.spice",
+              "ip/swquad.spice"]
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "polyres": (66, 13), "rpm": (86, 20),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# row section heights, from the bottom of every row
+VSS_RAIL = (0.0, 0.48)
+VDD_RAIL = (0.68, 1.16)
+VDD_VIA = 0.92
+BAR = 1.40
+DIFF = BAR + 0.55
+TRACK_PITCH = 0.5
+
+# device pitches
+SD = 0.36
+GATE_X = 0.30
+DIFF_X = GATE_X + 0.45
+SLOT_END = 0.35
+RES_PITCH = 0.85
+RES_HEAD = 2.1
+STRAP = 0.5
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    layer, datatype = LAYER[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer, datatype=datatype))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, layer, text, x, y):
+    layer, texttype = TEXT[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
+
+
+def column(start, stop, size, pitch):
+    """Centres of contacts of one size at one pitch, centred in [start, stop]."""
+    count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    return [first + k * pitch for k in range(count)]
+
+
+# Vias
+def via1(cell, x, y):
+    square(cell, "via", x, y, 0.15)
+    rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(cell, "met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+
+def via2(cell, x, y):
+    square(cell, "via2", x, y, 0.2)
+    rect(cell, "met2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+    square(cell, "met3", x, y, 0.5)
+
+
+def via3(cell, x, y):
+    square(cell, "via3", x, y, 0.2)
+    square(cell, "met3", x, y, 0.5)
+    square(cell, "met4", x, y, 0.5)
+
+
+# Netlist
+class Element:
+    def __init__(self, words):
+        self.name = words[0].lower()
+        self.params = {}
+        nodes = []
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                self.params[key.lower()] = float(value)
+            else:
+                nodes.append(word.lower())
+        self.model = nodes.pop()
+        self.nodes = nodes
+
+    def size(self, key, default=None):
+        return self.params.get(key, default)
+
+
+def read_subckts(files):
+    subckts = {}
+    for name in files:
+        lines = []
+        for raw in (ROOT / name).read_text().splitlines():
+            text = raw.split(";")[0].strip()
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+"):
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+        current = None
+        for text in lines:
+            words = text.split()
+            key = words[0].lower()
+            if key == ".subckt":
+                current = {"ports": [w.lower() for w in words[2:]], "elements": {}}
+                subckts[words[1].lower()] = current
+            elif key == ".ends":
+                current = None
+            elif current is not None and key[0] in "xrc":
+                element = Element(words)
+                current["elements"][element.name] = element
+    return subckts
+
+
+# Row of devices over one routing channel
+class Row:
+    """One row of devices above two supply rails, with one met2 track a net in the channel over
+    the devices and the MIM capacitors in a strip over the channel."""
+
+    def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=None,
+                 order=(), reach=None):
+        self.cell = gdstk.Cell(name)
+        self.reach = reach or {}
+        self.finger = finger
+        self.ports = set(ports)
+        self.right_ports = set(right_ports)
+        self.res_height = res_height
+        self.x = 0.4
+        self.top = 0
+        self.terminals = []
+        self.caps = []
+        self.nwells = []
+        self.lvt = []
+
+        nets = list(order)
+        for item in items:
+            if isinstance(item, Element):
+                nets += [n for n in item.nodes[:3] if n not in nets]
+        nets = [n for n in nets if n not in ("vdd", "vss")]
+        self.channel = DIFF + finger + 0.13 + 0.35
+        self.track = {net: self.channel + 0.25 + k * TRACK_PITCH for k, net in enumerate(nets)
+                      if net is not None}
+        self.tracks = len(nets)
+
+        for item in items:
+            if not isinstance(item, Element):
+                self.x += item
+            elif "cap_mim" in item.model:
+                self.caps.append((item, item.nodes[0], item.nodes[1]))
+            elif "res_" in item.model:
+                self.resistor(item)
+            else:
+                self.mos(item)
+        self.finish()
+
+    # Transistors
+    def mos(self, element):
+        drain, gate, source, body = element.nodes
+        model = element.model
+        pmos = "pfet" in model
+        assert body == ("vdd" if pmos else "vss"), element.name
+        width, length = element.size("w"), element.size("l")
+        fingers = int(element.size("nf", 1))
+        while width / fingers > self.finger + 1e-9:
+            fingers += 1
+        fw = snap(width / fingers)
+        cell, x = self.cell, self.x
+        gx, x0 = x + GATE_X, x + DIFF_X
+        pitch = length + SD
+        x1 = x0 + fingers * pitch + SD
+        top = DIFF + fw
+
+        rect(cell, "diff", x0, DIFF, x1, top)
+        rect(cell, "psdm" if pmos else "nsdm", x0 - 0.125, DIFF - 0.125,
+             x1 + (0.17 if pmos else 0.125), top + 0.125)
+        rect(cell, "poly", gx - 0.165, BAR, x0 + SD + (fingers - 1) * pitch + length, BAR + 0.33)
+        for k in range(fingers):
+            gate_left = x0 + SD + k * pitch
+            rect(cell, "poly", gate_left, BAR, gate_left + length, top + 0.13)
+
+        # gate contact
+        square(cell, "licon", gx, BAR + 0.165, 0.17)
+        rect(cell, "npc", gx - 0.185, BAR + 0.065, gx + 0.185, BAR + 0.35)
+        rect(cell, "li", gx - 0.165, BAR, gx + 0.165, BAR + 0.33)
+        square(cell, "mcon", gx, BAR + 0.165, 0.17)
+        self.terminals.append((gx, gate, BAR + 0.02, BAR + 0.31))
+
+        # source and drain stripes
+        for k in range(fingers + 1):
+            cx = x0 + SD / 2 + k * pitch
+            for cy in column(DIFF + 0.06, top - 0.06, 0.17, 0.34):
+                square(cell, "licon", cx, cy, 0.17)
+            for cy in column(DIFF + 0.06, top - 0.06, 0.17, 0.36):
+                square(cell, "mcon", cx, cy, 0.17)
+            rect(cell, "li", cx - 0.165, DIFF, cx + 0.165, top)
+            self.terminals.append((cx, source if k % 2 == 0 else drain, DIFF, top))
+
+        end = x1
+        if pmos:
+            # own n-tap beside every PMOS
+            tx0 = x1 + 0.34
+            tx1 = tx0 + 0.41
+            tap_top = DIFF + max(fw, 0.41)
+            rect(cell, "tap", tx0, DIFF, tx1, tap_top)
+            rect(cell, "nsdm", x1 + 0.17, DIFF - 0.125, tx1 + 0.125, tap_top + 0.125)
+            tcx = (tx0 + tx1) / 2
+            for cy in column(DIFF + 0.06, tap_top - 0.06, 0.17, 0.36):
+                square(cell, "licon", tcx, cy, 0.17)
+                square(cell, "mcon", tcx, cy, 0.17)
+            rect(cell, "li", tcx - 0.165, DIFF, tcx + 0.165, tap_top)
+            self.terminals.append((tcx, "vdd", DIFF, tap_top))
+            self.nwells.append((x0 - 0.18, DIFF - 0.18, tx1 + 0.18, max(top, tap_top) + 0.18))
+            end = tx1
+        if "lvt" in model:
+            self.lvt.append((x0 - 0.18, DIFF - 0.18, x1 + 0.18, top + 0.18))
+        self.x = end + SLOT_END
+
+    # res_high_po, w = 0.35, drawn as equal straight pieces in series
+    def resistor(self, element):
+        end_a, end_b, _ = element.nodes
+        width, length = element.size("w"), element.size("l")
+        height = self.res_height or self.channel_top() - BAR - 0.3
+        pieces = max(1, math.ceil(length / (height - 2 * RES_HEAD)))
+        body = snap(length / pieces)
+        cell = self.cell
+        x0 = self.x + 0.9
+        lo, hi = BAR, BAR + body + 2 * RES_HEAD
+        xs = [x0 + k * RES_PITCH for k in range(pieces)]
+        x1 = xs[-1] + width
+        rect(cell, "rpm", x0 - 0.46, lo - 0.2, x1 + 0.46, hi + 0.2)
+        rect(cell, "psdm", x0 - 0.11, lo - 0.11, x1 + 0.11, hi + 0.11)
+        rect(cell, "npc", x0 - 0.095, lo - 0.095, x1 + 0.095, hi + 0.095)
+        heads = []
+        for x in xs:
+            rect(cell, "poly", x, lo, x + width, hi)
+            rect(cell, "polyres", x, lo + RES_HEAD, x + width, hi - RES_HEAD)
+            for head_lo in (lo, hi - RES_HEAD):
+                rect(cell, "licon", x + width / 2 - 0.095, head_lo + 0.08,
+                     x + width / 2 + 0.095, head_lo + 2.08)
+            heads.append(((x, lo, lo + RES_HEAD), (x, hi - RES_HEAD, hi)))
+        # series links on li, alternately at the top and the bottom
+        for k in range(pieces - 1):
+            (xa, lo_a, hi_a), (xb, _, _) = heads[k][1 - k % 2], heads[k + 1][1 - k % 2]
+            rect(cell, "li", xa, lo_a, xb + width, hi_a)
+        ends = [(heads[0][0], end_a), (heads[-1][pieces % 2 if pieces > 1 else 1], end_b)]
+        for (x, head_lo, head_hi), net in ends:
+            rect(cell, "li", x, head_lo, x + width, head_hi)
+            cx = x + width / 2
+            for cy in column(head_lo + 0.1, head_hi - 0.1, 0.17, 0.36):
+                square(cell, "mcon", cx, cy, 0.17)
+            self.terminals.append((cx, net, head_lo + 0.04, head_hi - 0.04))
+        self.top = max(self.top, hi + 0.2)
+        self.x = x1 + 0.9
+
+    # Geometry
+    def channel_top(self):
+        return self.channel + self.tracks * TRACK_PITCH
+
+    def target(self, net):
+        if net == "vss":
+            return sum(VSS_RAIL) / 2
+        if net == "vdd":
+            return VDD_VIA
+        return self.track[net]
+
+    def finish(self):
+        cell = self.cell
+        spans = {net: list(self.reach.get(net, [])) for net in self.track}
+
+        # terminals to their rail or track
+        for x, net, lo, hi in self.terminals:
+            y = self.target(net)
+            if net == "vss":
+                rect(cell, "met1", x - 0.13, VSS_RAIL[1] - 0.1, x + 0.13, hi)
+                continue
+            rect(cell, "met1", x - 0.13, min(lo, y - 0.16), x + 0.13, max(hi, y + 0.16))
+            via1(cell, x, y)
+            if net in spans:
+                spans[net].append(x)
+
+        # capacitor strip
+        strip = max(self.channel_top(), self.top) + 0.8
+        x = 1.0
+        height = 0
+        for element, top_net, bottom_net in self.caps:
+            side_w, side_l = element.size("w"), element.size("l")
+            cx = x + 0.2
+            cy = strip + 0.2
+            rect(cell, "capm", cx, cy, cx + side_w, cy + side_l)
+            rect(cell, "met3", cx - 0.2, cy - 0.2, cx + side_w + 0.2, cy + side_l + 0.2)
+            rect(cell, "met4", cx + 0.195, cy + 0.195, cx + side_w - 0.195, cy + side_l - 0.195)
+            for vx in column(cx + 0.285, cx + side_w - 0.285, 0.2, 0.4):
+                for vy in column(cy + 0.285, cy + side_l - 0.285, 0.2, 0.4):
+                    square(cell, "via3", vx, vy, 0.2)
+            # bottom plate strap on met3, top plate strap on met4
+            bx, tx = cx + 0.5, cx + side_w - 0.5
+            by, ty = self.target(bottom_net), self.target(top_net)
+            rect(cell, "met3", bx - STRAP / 2, by - 0.25, bx + STRAP / 2, cy)
+            self.drop(bx, bottom_net)
+            rect(cell, "met4", tx - STRAP / 2, ty - 0.25, tx + STRAP / 2, cy + 0.6)
+            via3(cell, tx, ty)
+            self.drop(tx, top_net)
+            for net, sx in ((bottom_net, bx), (top_net, tx)):
+                if net in spans:
+                    spans[net].append(sx)
+            x = cx + side_w + 1.5
+            height = max(height, side_l + 0.6)
+            self.x = max(self.x, x)
+        self.width = self.x + 0.4
+        self.height = strip + height if self.caps else max(self.channel_top(), self.top) + 0.2
+
+        # tracks
+        for net, y in self.track.items():
+            xs = spans[net] or [self.width / 2]
+            x0 = 0 if net in self.ports else min(xs) - 0.2
+            x1 = self.width if net in self.right_ports else max(xs) + 0.2
+            rect(cell, "met2", x0, y - 0.15, x1, y + 0.15)
+
+        # rails and substrate taps
+        rect(cell, "met1", 0, VSS_RAIL[0], self.width, VSS_RAIL[1])
+        if any(net == "vdd" for _, net, _, _ in self.terminals) or any(
+                "vdd" in c[1:3] for c in self.caps):
+            rect(cell, "met2", 0, VDD_RAIL[0], self.width, VDD_RAIL[1])
+        rect(cell, "tap", 0.1, 0.1, self.width - 0.1, 0.38)
+        rect(cell, "psdm", -0.025, -0.025, self.width + 0.025, 0.505)
+        rect(cell, "li", 0.1, 0.065, self.width - 0.1, 0.415)
+        for cx in column(0.35, self.width - 0.35, 0.17, 0.36):
+            square(cell, "licon", cx, 0.24, 0.17)
+            square(cell, "mcon", cx, 0.24, 0.17)
+
+        # wells and low-Vt implant, merged where devices sit close
+        for layer, boxes, gap in (("nwell", self.nwells, 1.27), ("lvtn", self.lvt, 0.38)):
+            merged = []
+            for box in sorted(boxes):
+                if merged and box[0] - merged[-1][2] < gap:
+                    last = merged[-1]
+                    merged[-1] = (last[0], min(last[1], box[1]), box[2], max(last[3], box[3]))
+                else:
+                    merged.append(box)
+            for box in merged:
+                rect(cell, layer, *box)
+
+    def drop(self, x, net):
+        """From a met3 strap down to the net's track or rail."""
+        y = self.target(net)
+        via2(self.cell, x, y)
+        if net == "vss":
+            via1(self.cell, x, y)
+
+
+# Blocks
+def pick(subckt, names):
+    """Elements in the order given, then any the order does not name (new devices)."""
+    elements = subckt["elements"]
+    items = []
+    for name in names:
+        if isinstance(name, str):
+            if name in elements:
+                items.append(elements[name])
+        else:
+            items.append(name)
+    named = set(names)
+    return items + [e for n, e in elements.items()
+                    if n not in named and e.model.startswith("sky130_fd_pr__")]
+
+
+def path_row(subckts):
+    subckt = subckts["phasegen_path"]
+    # NAND, the starved stage, the steering pair and its legs, then the driver at the switch end
+    order = ["xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xsu", "xcu",
+             "xdu", "xdd", "xpm", "xdn", "xfu", "xfd", "xsr", "xsc", "xtr", "xtc", "xrd",
+             "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
+    return Row("phasegen_path", pick(subckt, order), ports=("a", "b", "vc", "vref", "vbias", "enb"),
+               right_ports=("lo",), order=("a", None, "b", None, "vc", "vref", "vbias", "enb"))
+
+
+def bias_row(subckts):
+    subckt = subckts["phasegen"]
+    order = ["xenn", "xenp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
+             "xbiasoff", "xcref", "xcbias"]
+    return Row("phasegen_bias", pick(subckt, order), ports=("en", "enb", "vref", "vbias"),
+               res_height=10, order=("en", "enb", "vref", "vbias"))
+
+
+def div2_row(subckts):
+    subckt = subckts["div2"]
+    order = ["xmd1", "xmd3", "xmk1", "xmk3", "xmn1", "xmn2", "xrst", "xrst1",
+             "xmd2", "xmd4", "xmk2", "xmk4", "xmp1", "xmp2",
+             "xenn", "xenp",
+             "xsd2", "xsd4", "xsk2", "xsk4", "xsp1", "xsp2",
+             "xsd1", "xsd3", "xsk1", "xsk3", "xsn1", "xsn2", "xrst2", "xrst3"]
+    # The four outputs run the whole row with an empty track either side, so that every line
+    # carries the same wire and none couples to another.
+    lines = ("i", "ib", "q", "qb")
+    tracks = ("ck", "ckb", "en", None, "i", None, "ib", None, "q", None, "qb", None)
+    return Row("div2", pick(subckt, order), finger=2.0, ports=("ck", "ckb", "en") + lines,
+               right_ports=lines, order=tracks)
+
+
+def clkbuf_row(subckts):
+    subckt = subckts["clkbuf"]
+    order = ["xrf", "xn1", "xn1e", "xp1", "xp1off", "xp2", "xn2", "xn2e", "xn3", "xp3",
+             "xpa", "xna", "xno1", "xpo1", "xtgn", "xtgp", "xpo2", "xno2",
+             "xnx1", "xpx1", "xpx2", "xnx2", "xcin"]
+    ports = ("lo2x", "en", "ck", "ckb")
+    return Row("clkbuf", pick(subckt, order), ports=ports, order=ports)
+
+
+def swquad_row(subckts, centres, length):
+    """Switches at the given distances along the row, a dummy against each outer one, and the
+    rail and taps over the whole length."""
+    subckt = subckts["swquad"]
+    elements = subckt["elements"]
+    switches = sorted(centres, key=centres.get)
+    probe = Row("probe", [elements[switches[0]]])
+    dummy = Row("probe", [elements["xdum0"]])
+    slot, dummy_slot = probe.x - 0.4, dummy.x - 0.4
+    items, x = [], 0.4
+    start = centres[switches[0]] - slot / 2 - dummy_slot
+    items.append(start - x)
+    items.append(elements["xdum0"])
+    x = start + dummy_slot
+    for name in switches:
+        items.append(centres[name] - slot / 2 - x)
+        items.append(elements[name])
+        x = centres[name] + slot / 2
+    items.append(elements["xdum1"])
+    items.append(length - 0.4 - x - dummy_slot)
+    # each gate track reaches out to where its driver's line comes in
+    reach = {f"lo{name[-1]}": [centres[name]] for name in switches}
+    order = ("rf", "bb0", "bb1", "bb2", "bb3", "lo0", "lo1", "lo2", "lo3")
+    return Row("swquad", items, order=order, reach=reach)
+
+
+# Top level
+class Placed:
+    def __init__(self, row, x, y, mirror=False):
+        self.row, self.x, self.y, self.mirror = row, x, y, mirror
+        self.ref = gdstk.Reference(row.cell, (x, y), x_reflection=mirror)
+
+    def at(self, local_y):
+        return self.y - local_y if self.mirror else self.y + local_y
+
+    def track(self, net):
+        return self.at(self.row.track[net])
+
+
+def build():
+    subckts = read_subckts(SCHEMATICS)
+    path, bias = path_row(subckts), bias_row(subckts)
+    div2, clkbuf = div2_row(subckts), clkbuf_row(subckts)
+    gap = 1.0
+
+    # I half below the divider, Q half mirrored above it
+    side = max(clkbuf.height, bias.height) + gap
+    p2 = Placed(path, 0, 0)
+    p0 = Placed(path, 0, path.height + gap)
+    axis = p0.y + path.height + gap + side + div2.height / 2
+    p1 = Placed(path, 0, 2 * axis - p0.y, mirror=True)
+    p3 = Placed(path, 0, 2 * axis - p2.y, mirror=True)
+    middle = Placed(div2, 0, axis - div2.height / 2)
+    below = Placed(clkbuf, 0, middle.y - gap - clkbuf.height)
+    above = Placed(bias, 0, middle.y + div2.height + gap)
+    paths = {"xpath0": p0, "xpath1": p1, "xpath2": p2, "xpath3": p3}
+
+    # switch quad turned upright beside the drivers, each switch level with its driver's output
+    lo_y = {f"xsw{k}": paths[f"xpath{k}"].track("lo") for k in range(4)}
+    offset = p3.y
+    quad = swquad_row(subckts, {name: offset - y for name, y in lo_y.items()}, offset)
+    quad_x = path.width + 2.0
+    quad_ref = gdstk.Reference(quad.cell, (quad_x, offset), rotation=-math.pi / 2)
+
+    phasegen = gdstk.Cell("phasegen")
+    for placed in (p0, p1, p2, p3, above):
+        phasegen.add(placed.ref)
+    top = gdstk.Cell("lo_core")
+    top.add(gdstk.Reference(phasegen), middle.ref, below.ref, quad_ref)
+
+    # spines on met3 at the left, one a net, and the cell tracks run out to them
+    # each quadrature line between two quiet ones
+    spines = ["ck", "ckb", "en", "vdd", "i", "enb", "ib", "vref", "q", "vbias", "qb", "vss"]
+    spine_x = {net: -1.0 - 1.0 * (len(spines) - k) for k, net in enumerate(spines)}
+    pin_x = min(spine_x.values()) - 1.5
+    reach = {net: [] for net in spines}
+    lead = {"xpath0": ("i", "qb"), "xpath1": ("q", "i"), "xpath2": ("ib", "q"),
+            "xpath3": ("qb", "ib")}
+    links = [(below, {"en": "en", "ck": "ck", "ckb": "ckb", "lo2x": "lo2x"}),
+             (middle, {n: n for n in ("ck", "ckb", "en", "i", "ib", "q", "qb")}),
+             (above, {n: n for n in ("en", "enb", "vref", "vbias")})]
+    for name, placed in paths.items():
+        a, b = lead[name]
+        links.append((placed, {"a": a, "b": b, "vref": "vref", "vbias": "vbias", "enb": "enb",
+                               "vc": "vc" + name[-1]}))
+    for placed, nets in links:
+        for local, net in nets.items():
+            y = placed.track(local)
+            x = spine_x.get(net, pin_x)
+            rect(top, "met2", x - 0.25, y - 0.15, 0, y + 0.15)
+            if net in spine_x:
+                via2(top, x, y)
+                reach[net].append(y)
+            else:
+                label(top, "met2", net, x, y)
+        vss_y, vdd_y = placed.at(sum(VSS_RAIL) / 2), placed.at(VDD_VIA)
+        rect(top, "met1", spine_x["vss"] - 0.3, placed.at(VSS_RAIL[0]), 0, placed.at(VSS_RAIL[1]))
+        via1(top, spine_x["vss"], vss_y)
+        via2(top, spine_x["vss"], vss_y)
+        reach["vss"].append(vss_y)
+        if placed.row.cell.name != "swquad":
+            rect(top, "met2", spine_x["vdd"] - 0.3, placed.at(VDD_RAIL[0]), 0,
+                 placed.at(VDD_RAIL[1]))
+            via2(top, spine_x["vdd"], vdd_y)
+            reach["vdd"].append(vdd_y)
+    # the four quadrature lines are one length, over all four paths
+    span = [y for net in ("i", "ib", "q", "qb") for y in reach[net]]
+    for net in ("i", "ib", "q", "qb"):
+        reach[net] += [min(span), max(span)]
+    for net, ys in reach.items():
+        half = 0.3 if net in ("vss", "vdd") else 0.2
+        rect(top, "met3", spine_x[net] - half, min(ys) - 0.25, spine_x[net] + half, max(ys) + 0.25)
+    for net in ("vss", "vdd", "en"):
+        label(top, "met3", net, spine_x[net], max(reach[net]))
+
+    # gate lines from each driver to its switch, and the switch row's ground
+    for k in range(4):
+        placed = paths[f"xpath{k}"]
+        y = placed.track("lo")
+        x_track = quad_x + quad.track[f"lo{k}"]
+        rect(top, "met2", path.width - 0.2, y - 0.15, path.width + 0.8, y + 0.15)
+        via2(top, path.width + 0.6, y)
+        rect(top, "met3", path.width + 0.6, y - 0.2, x_track, y + 0.2)
+        via2(top, x_track, y)
+        label(top, "met3", f"lo{k}", path.width + 1.2, y)
+        rect(top, "met1", path.width - 0.2, placed.at(VSS_RAIL[0]), quad_x + VSS_RAIL[1],
+             placed.at(VSS_RAIL[1]))
+    for k in range(4):
+        label(top, "met2", f"bb{k}", quad_x + quad.track[f"bb{k}"], lo_y[f"xsw{k}"])
+    label(top, "met2", "rf", quad_x + quad.track["rf"], lo_y["xsw0"])
+
+    library = gdstk.Library("lo_core")
+    for cell in top.dependencies(True) + [top]:
+        if cell.name not in [c.name for c in library.cells]:
+            library.add(cell)
+    return library, top
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build/gds/lo_core.gds"))
+    args = parser.parse_args()
+    library, top = build()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"lo_core {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
