@@ -36,6 +36,13 @@ SLOT_END = 0.35
 RES_PITCH = 0.85
 RES_HEAD = 2.1
 STRAP = 0.5
+CAP_GAP = 1.7
+
+# Vertical met3 lines through a band in every phase path row. Each quadrature line runs
+# between two quiet ones, so that all four see the same neighbours.
+BAND_NETS = ["vss", "i", "vref", "ib", "vbias", "q", "enb", "qb", "vss"]
+BAND_PITCH = 1.0
+BAND = 0.6 + len(BAND_NETS) * BAND_PITCH
 
 
 def snap(value):
@@ -136,9 +143,11 @@ class Row:
     the devices and the MIM capacitors in a strip over the channel."""
 
     def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=None,
-                 order=(), reach=None):
+                 order=(), reach=None, band=(), caps_left=False):
         self.cell = gdstk.Cell(name)
+        self.caps_left = caps_left
         self.reach = reach or {}
+        self.band = band
         self.finger = finger
         self.ports = set(ports)
         self.right_ports = set(right_ports)
@@ -149,6 +158,7 @@ class Row:
         self.caps = []
         self.nwells = []
         self.lvt = []
+        self.gaps = []
 
         nets = list(order)
         for item in items:
@@ -160,8 +170,14 @@ class Row:
                       if net is not None}
         self.tracks = len(nets)
 
+        if caps_left:
+            # capacitors at the start of the row, then one drop column a plate
+            caps = [i for i in items if isinstance(i, Element) and "cap_mim" in i.model]
+            self.drops = 0.8 + sum(c.size("w") + CAP_GAP for c in caps)
+            self.x = self.drops + 2 * len(caps) + 0.4
         for item in items:
             if not isinstance(item, Element):
+                self.gaps.append((self.x, self.x + item))
                 self.x += item
             elif "cap_mim" in item.model:
                 self.caps.append((item, item.nodes[0], item.nodes[1]))
@@ -284,6 +300,8 @@ class Row:
     def finish(self):
         cell = self.cell
         spans = {net: list(self.reach.get(net, [])) for net in self.track}
+        for net in self.band:
+            spans[net] += [self.gaps[0][0] + 0.3, self.gaps[0][1]]
 
         # terminals to their rail or track
         for x, net, lo, hi in self.terminals:
@@ -296,11 +314,13 @@ class Row:
             if net in spans:
                 spans[net].append(x)
 
+        if self.caps_left:
+            self.caps_at_start(spans)
         # capacitor strip
         strip = max(self.channel_top(), self.top) + 0.8
         x = 1.0
         height = 0
-        for element, top_net, bottom_net in self.caps:
+        for element, top_net, bottom_net in self.caps if not self.caps_left else []:
             side_w, side_l = element.size("w"), element.size("l")
             cx = x + 0.2
             cy = strip + 0.2
@@ -325,14 +345,19 @@ class Row:
             height = max(height, side_l + 0.6)
             self.x = max(self.x, x)
         self.width = self.x + 0.4
-        self.height = strip + height if self.caps else max(self.channel_top(), self.top) + 0.2
+        if self.caps and not self.caps_left:
+            self.height = strip + height
+        else:
+            self.height = max(self.channel_top(), self.top) + 0.2
 
         # tracks
+        self.span = {}
         for net, y in self.track.items():
             xs = spans[net] or [self.width / 2]
             x0 = 0 if net in self.ports else min(xs) - 0.2
             x1 = self.width if net in self.right_ports else max(xs) + 0.2
             rect(cell, "met2", x0, y - 0.15, x1, y + 0.15)
+            self.span[net] = (x0, x1)
 
         # rails and substrate taps
         rect(cell, "met1", 0, VSS_RAIL[0], self.width, VSS_RAIL[1])
@@ -357,6 +382,41 @@ class Row:
                     merged.append(box)
             for box in merged:
                 rect(cell, layer, *box)
+
+    def caps_at_start(self, spans):
+        """Capacitors side by side above the rails at the start of the row. Every plate is
+        strapped up over the capacitors and along to its own drop column: the leftmost capacitor
+        takes the highest run and the farthest column, so that no two straps cross."""
+        cell, count = self.cell, len(self.caps)
+        cy = VDD_RAIL[1] + 0.45
+        top = cy + max(c[0].size("l") for c in self.caps)
+        # runs clear of the capacitors and of every pad in the drop columns
+        targets = [self.target(n) for c in self.caps for n in c[1:3]]
+        base = max(top + 1.6, max(targets) + 0.85)
+        cx = 0.8
+        for k, (element, top_net, bottom_net) in enumerate(self.caps):
+            side_w, side_l = element.size("w"), element.size("l")
+            rect(cell, "capm", cx, cy, cx + side_w, cy + side_l)
+            rect(cell, "met3", cx - 0.2, cy - 0.2, cx + side_w + 0.2, cy + side_l + 0.2)
+            rect(cell, "met4", cx + 0.195, cy + 0.195, cx + side_w - 0.195, cy + side_l - 0.195)
+            for vx in column(cx + 0.285, cx + side_w - 0.285, 0.2, 0.4):
+                for vy in column(cy + 0.285, cy + side_l - 0.285, 0.2, 0.4):
+                    square(cell, "via3", vx, vy, 0.2)
+            run = base + (count - 1 - k) * 0.9
+            for kind, (layer, net, sx) in enumerate((("met3", bottom_net, cx + 0.5),
+                                                     ("met4", top_net, cx + side_w - 0.5))):
+                column_x = self.drops + 0.5 + ((count - 1 - k) * 2 + kind) * 1.0
+                y = self.target(net)
+                rect(cell, layer, sx - STRAP / 2, cy + side_l - 0.6, sx + STRAP / 2, run + 0.25)
+                rect(cell, layer, sx - STRAP / 2, run - 0.25, column_x + STRAP / 2, run + 0.25)
+                rect(cell, layer, column_x - STRAP / 2, y - 0.25, column_x + STRAP / 2, run + 0.25)
+                if layer == "met4":
+                    via3(cell, column_x, y)
+                self.drop(column_x, net)
+                if net in spans:
+                    spans[net].append(column_x)
+            self.top = max(self.top, run + 0.25)
+            cx += side_w + CAP_GAP
 
     def drop(self, x, net):
         """From a met3 strap down to the net's track or rail."""
@@ -384,35 +444,43 @@ def pick(subckt, names):
 
 def path_row(subckts):
     subckt = subckts["phasegen_path"]
-    # NAND, the starved stage, the steering pair and its legs, then the driver at the switch end
-    order = ["xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xsu", "xcu",
-             "xdu", "xdd", "xpm", "xdn", "xfu", "xfd", "xsr", "xsc", "xtr", "xtc", "xrd",
+    # Steering first, so that the NAND, the starved stage and the driver sit together and nd, x
+    # and y stay short. Only the static gp, gn and bias lines cross the row.
+    order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
+             BAND, "xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xcu", "xsu",
              "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
-    return Row("phasegen_path", pick(subckt, order), ports=("a", "b", "vc", "vref", "vbias", "enb"),
-               right_ports=("lo",), order=("a", None, "b", None, "vc", "vref", "vbias", "enb"))
+    # fast nodes on the lowest tracks, next to the devices
+    tracks = ("x", "mu", "md", "nd", "nm", "y", "lo", "a", None, "b", None, "tr", "tc", "gd",
+              "gp", "gn", "vc", "vref", "vbias", "enb")
+    return Row("phasegen_path", pick(subckt, order), right_ports=("lo",), order=tracks,
+               band=("a", "b", "vc", "vref", "vbias", "enb"), caps_left=True)
 
 
-def bias_row(subckts):
+def bias_row(subckts, band_end):
     subckt = subckts["phasegen"]
     order = ["xenn", "xenp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
              "xbiasoff", "xcref", "xcbias"]
-    return Row("phasegen_bias", pick(subckt, order), ports=("en", "enb", "vref", "vbias"),
-               res_height=10, order=("en", "enb", "vref", "vbias"))
+    return Row("phasegen_bias", pick(subckt, order), ports=("en",), res_height=10,
+               order=("en", "enb", "vref", "vbias"),
+               reach={net: [band_end] for net in ("enb", "vref", "vbias")})
 
 
-def div2_row(subckts):
+def div2_row(subckts, band_end):
     subckt = subckts["div2"]
-    order = ["xmd1", "xmd3", "xmk1", "xmk3", "xmn1", "xmn2", "xrst", "xrst1",
-             "xmd2", "xmd4", "xmk2", "xmk4", "xmp1", "xmp2",
+    # each storage node with its own devices, master then slave
+    order = ["xrst1", "xmd1", "xmk1", "xmn1", "xmd2", "xmk2", "xmp1",
+             "xmp2", "xmk4", "xmd4", "xmn2", "xmk3", "xmd3", "xrst",
              "xenn", "xenp",
-             "xsd2", "xsd4", "xsk2", "xsk4", "xsp1", "xsp2",
-             "xsd1", "xsd3", "xsk1", "xsk3", "xsn1", "xsn2", "xrst2", "xrst3"]
-    # The four outputs run the whole row with an empty track either side, so that every line
-    # carries the same wire and none couples to another.
+             "xrst2", "xsd1", "xsk1", "xsn1", "xsd2", "xsk2", "xsp1",
+             "xsp2", "xsk4", "xsd4", "xsn2", "xsk3", "xsd3", "xrst3"]
+    # The clocks and the four outputs run the whole row, the outputs with an empty track either
+    # side, so that every line carries the same wire and none couples to another.
     lines = ("i", "ib", "q", "qb")
-    tracks = ("ck", "ckb", "en", None, "i", None, "ib", None, "q", None, "qb", None)
-    return Row("div2", pick(subckt, order), finger=2.0, ports=("ck", "ckb", "en") + lines,
-               right_ports=lines, order=tracks)
+    tracks = ("sm", "tm", "ss", "ts", None, "ck", "ckb", None, "enb", "en", None, "i", None,
+              "ib", None, "q", None, "qb", None)
+    return Row("div2", pick(subckt, order), finger=2.0, ports=("en", "ck", "ckb"),
+               right_ports=("ck", "ckb"), order=tracks,
+               reach={net: [0.4, band_end] for net in lines})
 
 
 def clkbuf_row(subckts):
@@ -420,8 +488,9 @@ def clkbuf_row(subckts):
     order = ["xrf", "xn1", "xn1e", "xp1", "xp1off", "xp2", "xn2", "xn2e", "xn3", "xp3",
              "xpa", "xna", "xno1", "xpo1", "xtgn", "xtgp", "xpo2", "xno2",
              "xnx1", "xpx1", "xpx2", "xnx2", "xcin"]
-    ports = ("lo2x", "en", "ck", "ckb")
-    return Row("clkbuf", pick(subckt, order), ports=ports, order=ports)
+    # ck and ckb side by side with an empty track beyond each, as in div2 and the spines
+    return Row("clkbuf", pick(subckt, order), ports=("lo2x", "en", "ck", "ckb"),
+               right_ports=("ck", "ckb"), order=("lo2x", "en", None, "ck", "ckb", None))
 
 
 def swquad_row(subckts, centres, length):
@@ -465,26 +534,27 @@ class Placed:
 
 def build():
     subckts = read_subckts(SCHEMATICS)
-    path, bias = path_row(subckts), bias_row(subckts)
-    div2, clkbuf = div2_row(subckts), clkbuf_row(subckts)
+    path = path_row(subckts)
+    band_x = [path.gaps[0][0] + 0.8 + k * BAND_PITCH for k in range(len(BAND_NETS))]
+    bias, div2 = bias_row(subckts, band_x[-1]), div2_row(subckts, band_x[-1])
+    clkbuf = clkbuf_row(subckts)
     gap = 1.0
 
-    # I half below the divider, Q half mirrored above it
-    side = max(clkbuf.height, bias.height) + gap
-    p2 = Placed(path, 0, 0)
-    p0 = Placed(path, 0, path.height + gap)
-    axis = p0.y + path.height + gap + side + div2.height / 2
+    # I half below the divider, Q half mirrored above it, clock buffer and bias at the ends
+    below = Placed(clkbuf, 0, 0)
+    p2 = Placed(path, 0, clkbuf.height + gap)
+    p0 = Placed(path, 0, p2.y + path.height + gap)
+    middle = Placed(div2, 0, p0.y + path.height + gap)
+    axis = middle.y + div2.height / 2
     p1 = Placed(path, 0, 2 * axis - p0.y, mirror=True)
     p3 = Placed(path, 0, 2 * axis - p2.y, mirror=True)
-    middle = Placed(div2, 0, axis - div2.height / 2)
-    below = Placed(clkbuf, 0, middle.y - gap - clkbuf.height)
-    above = Placed(bias, 0, middle.y + div2.height + gap)
+    above = Placed(bias, 0, p3.y + gap)
     paths = {"xpath0": p0, "xpath1": p1, "xpath2": p2, "xpath3": p3}
 
     # switch quad turned upright beside the drivers, each switch level with its driver's output
     lo_y = {f"xsw{k}": paths[f"xpath{k}"].track("lo") for k in range(4)}
     offset = p3.y
-    quad = swquad_row(subckts, {name: offset - y for name, y in lo_y.items()}, offset)
+    quad = swquad_row(subckts, {name: offset - y for name, y in lo_y.items()}, offset - p2.y)
     quad_x = path.width + 2.0
     quad_ref = gdstk.Reference(quad.cell, (quad_x, offset), rotation=-math.pi / 2)
 
@@ -493,51 +563,64 @@ def build():
         phasegen.add(placed.ref)
     top = gdstk.Cell("lo_core")
     top.add(gdstk.Reference(phasegen), middle.ref, below.ref, quad_ref)
+    rows = [below, p2, p0, middle, p1, p3, above]
 
-    # spines on met3 at the left, one a net, and the cell tracks run out to them
-    # each quadrature line between two quiet ones
-    spines = ["ck", "ckb", "en", "vdd", "i", "enb", "ib", "vref", "q", "vbias", "qb", "vss"]
+    # spines on met3 at the left for the clocks, enable and supplies
+    spines = ["en", "ck", "ckb", "vdd", "vss"]
     spine_x = {net: -1.0 - 1.0 * (len(spines) - k) for k, net in enumerate(spines)}
     pin_x = min(spine_x.values()) - 1.5
     reach = {net: [] for net in spines}
-    lead = {"xpath0": ("i", "qb"), "xpath1": ("q", "i"), "xpath2": ("ib", "q"),
-            "xpath3": ("qb", "ib")}
-    links = [(below, {"en": "en", "ck": "ck", "ckb": "ckb", "lo2x": "lo2x"}),
-             (middle, {n: n for n in ("ck", "ckb", "en", "i", "ib", "q", "qb")}),
-             (above, {n: n for n in ("en", "enb", "vref", "vbias")})]
-    for name, placed in paths.items():
-        a, b = lead[name]
-        links.append((placed, {"a": a, "b": b, "vref": "vref", "vbias": "vbias", "enb": "enb",
-                               "vc": "vc" + name[-1]}))
+    links = [(below, ("en", "ck", "ckb")), (middle, ("ck", "ckb", "en")), (above, ("en",))]
     for placed, nets in links:
-        for local, net in nets.items():
-            y = placed.track(local)
-            x = spine_x.get(net, pin_x)
-            rect(top, "met2", x - 0.25, y - 0.15, 0, y + 0.15)
-            if net in spine_x:
-                via2(top, x, y)
-                reach[net].append(y)
-            else:
-                label(top, "met2", net, x, y)
+        for net in nets:
+            y = placed.track(net)
+            rect(top, "met2", spine_x[net] - 0.25, y - 0.15, 0, y + 0.15)
+            via2(top, spine_x[net], y)
+            reach[net].append(y)
+    y = below.track("lo2x")
+    rect(top, "met2", pin_x - 0.25, y - 0.15, 0, y + 0.15)
+    label(top, "met2", "lo2x", pin_x, y)
+    for placed in rows:
         vss_y, vdd_y = placed.at(sum(VSS_RAIL) / 2), placed.at(VDD_VIA)
         rect(top, "met1", spine_x["vss"] - 0.3, placed.at(VSS_RAIL[0]), 0, placed.at(VSS_RAIL[1]))
         via1(top, spine_x["vss"], vss_y)
         via2(top, spine_x["vss"], vss_y)
         reach["vss"].append(vss_y)
-        if placed.row.cell.name != "swquad":
-            rect(top, "met2", spine_x["vdd"] - 0.3, placed.at(VDD_RAIL[0]), 0,
-                 placed.at(VDD_RAIL[1]))
-            via2(top, spine_x["vdd"], vdd_y)
-            reach["vdd"].append(vdd_y)
-    # the four quadrature lines are one length, over all four paths
-    span = [y for net in ("i", "ib", "q", "qb") for y in reach[net]]
-    for net in ("i", "ib", "q", "qb"):
-        reach[net] += [min(span), max(span)]
+        rect(top, "met2", spine_x["vdd"] - 0.3, placed.at(VDD_RAIL[0]), 0, placed.at(VDD_RAIL[1]))
+        via2(top, spine_x["vdd"], vdd_y)
+        reach["vdd"].append(vdd_y)
     for net, ys in reach.items():
         half = 0.3 if net in ("vss", "vdd") else 0.2
         rect(top, "met3", spine_x[net] - half, min(ys) - 0.25, spine_x[net] + half, max(ys) + 0.25)
     for net in ("vss", "vdd", "en"):
         label(top, "met3", net, spine_x[net], max(reach[net]))
+
+    # the band through the phase paths: quadrature lines, bias lines and ground shields
+    lead = {"xpath0": ("i", "qb"), "xpath1": ("q", "i"), "xpath2": ("ib", "q"),
+            "xpath3": ("qb", "ib")}
+    taps = [(middle, net, net) for net in ("i", "ib", "q", "qb")]
+    taps += [(above, net, net) for net in ("vref", "vbias", "enb")]
+    for name, placed in paths.items():
+        taps += [(placed, pin, net) for pin, net in zip(("a", "b"), lead[name])]
+        taps += [(placed, net, net) for net in ("vref", "vbias", "enb")]
+        x0 = placed.row.span["vc"][0]
+        label(top, "met2", "vc" + name[-1], x0 + 0.2, placed.track("vc"))
+    band = dict(zip(band_x, BAND_NETS))
+    for placed, pin, net in taps:
+        x = next(x for x, n in band.items() if n == net)
+        via2(top, x, placed.track(pin))
+    for placed in [p2, p0, middle, p1, p3, above]:
+        for x, net in band.items():
+            if net == "vss" and x < placed.row.width - 0.4:
+                via1(top, x, placed.at(sum(VSS_RAIL) / 2))
+                via2(top, x, placed.at(sum(VSS_RAIL) / 2))
+    low, high = p2.at(sum(VSS_RAIL) / 2), p3.at(sum(VSS_RAIL) / 2)
+    for x, net in band.items():
+        if net in ("vref", "vbias", "enb"):
+            high = max(high, above.track(net))
+    for x, net in band.items():
+        top_y = high if net in ("vref", "vbias", "enb") else p3.at(sum(VSS_RAIL) / 2)
+        rect(top, "met3", x - 0.2, low - 0.25, x + 0.2, top_y + 0.25)
 
     # gate lines from each driver to its switch, and the switch row's ground
     for k in range(4):
