@@ -202,10 +202,12 @@ class Row:
         gx, x0 = x + GATE_X, x + DIFF_X
         pitch = length + SD
         x1 = x0 + fingers * pitch + SD
-        top = DIFF + fw
+        # diffusion against the channel, so that the risers of narrow devices stay short
+        top = DIFF + self.finger
+        bottom = top - fw
 
-        rect(cell, "diff", x0, DIFF, x1, top)
-        rect(cell, "psdm" if pmos else "nsdm", x0 - 0.125, DIFF - 0.125,
+        rect(cell, "diff", x0, bottom, x1, top)
+        rect(cell, "psdm" if pmos else "nsdm", x0 - 0.125, bottom - 0.125,
              x1 + (0.17 if pmos else 0.125), top + 0.125)
         rect(cell, "poly", gx - 0.165, BAR, x0 + SD + (fingers - 1) * pitch + length, BAR + 0.33)
         for k in range(fingers):
@@ -222,31 +224,31 @@ class Row:
         # source and drain stripes
         for k in range(fingers + 1):
             cx = x0 + SD / 2 + k * pitch
-            for cy in column(DIFF + 0.06, top - 0.06, 0.17, 0.34):
+            for cy in column(bottom + 0.06, top - 0.06, 0.17, 0.34):
                 square(cell, "licon", cx, cy, 0.17)
-            for cy in column(DIFF + 0.06, top - 0.06, 0.17, 0.36):
+            for cy in column(bottom + 0.06, top - 0.06, 0.17, 0.36):
                 square(cell, "mcon", cx, cy, 0.17)
-            rect(cell, "li", cx - 0.165, DIFF, cx + 0.165, top)
-            self.terminals.append((cx, source if k % 2 == 0 else drain, DIFF, top))
+            rect(cell, "li", cx - 0.165, bottom, cx + 0.165, top)
+            self.terminals.append((cx, source if k % 2 == 0 else drain, bottom, top))
 
         end = x1
         if pmos:
             # own n-tap beside every PMOS
             tx0 = x1 + 0.34
             tx1 = tx0 + 0.41
-            tap_top = DIFF + max(fw, 0.41)
-            rect(cell, "tap", tx0, DIFF, tx1, tap_top)
-            rect(cell, "nsdm", x1 + 0.17, DIFF - 0.125, tx1 + 0.125, tap_top + 0.125)
+            tap_bottom = top - max(fw, 0.41)
+            rect(cell, "tap", tx0, tap_bottom, tx1, top)
+            rect(cell, "nsdm", x1 + 0.17, tap_bottom - 0.125, tx1 + 0.125, top + 0.125)
             tcx = (tx0 + tx1) / 2
-            for cy in column(DIFF + 0.06, tap_top - 0.06, 0.17, 0.36):
+            for cy in column(tap_bottom + 0.06, top - 0.06, 0.17, 0.36):
                 square(cell, "licon", tcx, cy, 0.17)
                 square(cell, "mcon", tcx, cy, 0.17)
-            rect(cell, "li", tcx - 0.165, DIFF, tcx + 0.165, tap_top)
-            self.terminals.append((tcx, "vdd", DIFF, tap_top))
-            self.nwells.append((x0 - 0.18, DIFF - 0.18, tx1 + 0.18, max(top, tap_top) + 0.18))
+            rect(cell, "li", tcx - 0.165, tap_bottom, tcx + 0.165, top)
+            self.terminals.append((tcx, "vdd", tap_bottom, top))
+            self.nwells.append((x0 - 0.18, tap_bottom - 0.18, tx1 + 0.18, top + 0.18))
             end = tx1
         if "lvt" in model:
-            self.lvt.append((x0 - 0.18, DIFF - 0.18, x1 + 0.18, top + 0.18))
+            self.lvt.append((x0 - 0.18, bottom - 0.18, x1 + 0.18, top + 0.18))
         self.x = end + SLOT_END
 
     # res_high_po, w = 0.35, drawn as equal straight pieces in series
@@ -447,7 +449,7 @@ def path_row(subckts):
     # Steering first, so that the NAND, the starved stage and the driver sit together and nd, x
     # and y stay short. Only the static gp, gn and bias lines cross the row.
     order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
-             BAND, "xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xcu", "xsu",
+             BAND, "xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xsu", "xcu",
              "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
     # fast nodes on the lowest tracks, next to the devices
     tracks = ("x", "mu", "md", "nd", "nm", "y", "lo", "a", None, "b", None, "tr", "tc", "gd",
