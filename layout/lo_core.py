@@ -475,8 +475,8 @@ def div2_row(subckts, band_end):
              "xenn", "xenp",
              "xrst2", "xsd1", "xsk1", "xsn1", "xsd2", "xsk2", "xsp1",
              "xsp2", "xsk4", "xsd4", "xsn2", "xsk3", "xsd3", "xrst3"]
-    # The clocks and the four outputs run the whole row, the outputs with an empty track either
-    # side, so that every line carries the same wire and none couples to another.
+    # The clocks run the whole row and the four outputs from its start to the band, each output
+    # with an empty track either side, so that the lines of a pair carry the same wire.
     lines = ("i", "ib", "q", "qb")
     tracks = ("sm", "tm", "ss", "ts", None, "ck", "ckb", None, "enb", "en", None, "i", None,
               "ib", None, "q", None, "qb", None)
@@ -552,9 +552,13 @@ def build():
     p3 = Placed(path, 0, 2 * axis - p2.y, mirror=True)
     above = Placed(bias, 0, p3.y + gap)
     paths = {"xpath0": p0, "xpath1": p1, "xpath2": p2, "xpath3": p3}
+    pins = subckts["phasegen_path"]["ports"]
+    wiring = {name: dict(zip(pins, subckts["phasegen"]["elements"][name].nodes)) for name in paths}
+    switch = {e.nodes[1]: name for name, e in subckts["swquad"]["elements"].items()
+              if name.startswith("xsw")}
 
     # switch quad turned upright beside the drivers, each switch level with its driver's output
-    lo_y = {f"xsw{k}": paths[f"xpath{k}"].track("lo") for k in range(4)}
+    lo_y = {switch[wiring[name]["lo"]]: placed.track("lo") for name, placed in paths.items()}
     offset = p3.y
     quad = swquad_row(subckts, {name: offset - y for name, y in lo_y.items()}, offset - p2.y)
     quad_x = path.width + 2.0
@@ -598,15 +602,13 @@ def build():
         label(top, "met3", net, spine_x[net], max(reach[net]))
 
     # the band through the phase paths: quadrature lines, bias lines and ground shields
-    lead = {"xpath0": ("i", "qb"), "xpath1": ("q", "i"), "xpath2": ("ib", "q"),
-            "xpath3": ("qb", "ib")}
     taps = [(middle, net, net) for net in ("i", "ib", "q", "qb")]
     taps += [(above, net, net) for net in ("vref", "vbias", "enb")]
     for name, placed in paths.items():
-        taps += [(placed, pin, net) for pin, net in zip(("a", "b"), lead[name])]
+        taps += [(placed, pin, wiring[name][pin]) for pin in ("a", "b")]
         taps += [(placed, net, net) for net in ("vref", "vbias", "enb")]
         x0 = placed.row.span["vc"][0]
-        label(top, "met2", "vc" + name[-1], x0 + 0.2, placed.track("vc"))
+        label(top, "met2", wiring[name]["vc"], x0 + 0.2, placed.track("vc"))
     band = dict(zip(band_x, BAND_NETS))
     for placed, pin, net in taps:
         x = next(x for x, n in band.items() if n == net)
@@ -625,20 +627,20 @@ def build():
         rect(top, "met3", x - 0.2, low - 0.25, x + 0.2, top_y + 0.25)
 
     # gate lines from each driver to its switch, and the switch row's ground
-    for k in range(4):
-        placed = paths[f"xpath{k}"]
-        y = placed.track("lo")
-        x_track = quad_x + quad.track[f"lo{k}"]
+    for name, placed in paths.items():
+        y, gate = placed.track("lo"), wiring[name]["lo"]
+        x_track = quad_x + quad.track[gate]
         rect(top, "met2", path.width - 0.2, y - 0.15, path.width + 0.8, y + 0.15)
         via2(top, path.width + 0.6, y)
         rect(top, "met3", path.width + 0.6, y - 0.2, x_track, y + 0.2)
         via2(top, x_track, y)
-        label(top, "met3", f"lo{k}", path.width + 1.2, y)
+        label(top, "met3", gate, path.width + 1.2, y)
         rect(top, "met1", path.width - 0.2, placed.at(VSS_RAIL[0]), quad_x + VSS_RAIL[1],
              placed.at(VSS_RAIL[1]))
-    for k in range(4):
-        label(top, "met2", f"bb{k}", quad_x + quad.track[f"bb{k}"], lo_y[f"xsw{k}"])
-    label(top, "met2", "rf", quad_x + quad.track["rf"], lo_y["xsw0"])
+    for name, y in lo_y.items():
+        drain, _, source, _ = subckts["swquad"]["elements"][name].nodes
+        label(top, "met2", source, quad_x + quad.track[source], y)
+    label(top, "met2", drain, quad_x + quad.track[drain], y)
 
     library = gdstk.Library("lo_core")
     for cell in top.dependencies(True) + [top]:
