@@ -27,13 +27,13 @@ def main():
     library = gdstk.read_gds(str(gds))
     top = next(c for c in library.top_level() if c.name == "lo_core")
     polygons = top.get_polygons()
-    figure, axes = plt.subplots(figsize=(5.5, 7.5))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure, axes = plt.subplots(figsize=(7.5, 1.0 + 6.0 * (y1 - y0) / (x1 - x0)))
     for (layer, datatype), colour, name in LAYERS:
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
         alpha = 0.35 if layer in (70, 71, 89) else 0.8
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                            alpha=alpha, label=name))
-    (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
     axes.set_aspect("equal")
@@ -43,7 +43,7 @@ def main():
     handles = [h for h in axes.collections if not h.get_label().startswith("_")]
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
     figure.tight_layout()
-    figure.savefig(png, dpi=110)
+    figure.savefig(png, dpi=110, bbox_inches="tight")
 
 
 if __name__ == "__main__":
