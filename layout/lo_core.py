@@ -160,15 +160,19 @@ class Row:
         self.lvt = []
         self.gaps = []
 
-        nets = list(order)
+        # one track a net; nets grouped in the order share one, end to end
+        slots = [n if isinstance(n, tuple) else (n,) for n in order]
+        named = {n for slot in slots for n in slot}
         for item in items:
             if isinstance(item, Element):
-                nets += [n for n in item.nodes[:3] if n not in nets]
-        nets = [n for n in nets if n not in ("vdd", "vss")]
+                for net in item.nodes[:3]:
+                    if net not in named and net not in ("vdd", "vss"):
+                        slots.append((net,))
+                        named.add(net)
         self.channel = DIFF + finger + 0.13 + 0.35
-        self.track = {net: self.channel + 0.25 + k * TRACK_PITCH for k, net in enumerate(nets)
-                      if net is not None}
-        self.tracks = len(nets)
+        self.track = {net: self.channel + 0.25 + k * TRACK_PITCH
+                      for k, slot in enumerate(slots) for net in slot if net is not None}
+        self.tracks = len(slots)
 
         if caps_left:
             # capacitors at the start of the row, then one drop column a plate
@@ -469,7 +473,7 @@ def bias_row(subckts, band_end):
 
 def div2_row(subckts, band_end):
     subckt = subckts["div2"]
-    # each storage node with its own devices, master then slave
+    # each storage node with its own devices, master then slave, all four on one track
     order = ["xrst1", "xmd1", "xmk1", "xmn1", "xmd2", "xmk2", "xmp1",
              "xmp2", "xmk4", "xmd4", "xmn2", "xmk3", "xmd3", "xrst",
              "xenn", "xenp",
@@ -478,7 +482,7 @@ def div2_row(subckts, band_end):
     # The clocks run the whole row and the four outputs from its start to the band, each output
     # with an empty track either side, so that the lines of a pair carry the same wire.
     lines = ("i", "ib", "q", "qb")
-    tracks = ("sm", "tm", "ss", "ts", None, "ck", "ckb", None, "enb", "en", None, "i", None,
+    tracks = (("sm", "tm", "ss", "ts"), None, "ck", "ckb", None, "enb", "en", None, "i", None,
               "ib", None, "q", None, "qb", None)
     return Row("div2", pick(subckt, order), finger=2.0, ports=("en", "ck", "ckb"),
                right_ports=("ck", "ckb"), order=tracks,
@@ -490,9 +494,11 @@ def clkbuf_row(subckts):
     order = ["xrf", "xn1", "xn1e", "xp1", "xp1off", "xp2", "xn2", "xn2e", "xn3", "xp3",
              "xpa", "xna", "xno1", "xpo1", "xtgn", "xtgp", "xpo2", "xno2",
              "xnx1", "xpx1", "xpx2", "xnx2", "xcin"]
-    # ck and ckb side by side with an empty track beyond each, as in div2 and the spines
+    # ck and ckb side by side with an empty track beyond each, as in div2 and the spines, and
+    # the two split nodes end to end on one track
     return Row("clkbuf", pick(subckt, order), ports=("lo2x", "en", "ck", "ckb"),
-               right_ports=("ck", "ckb"), order=("lo2x", "en", None, "ck", "ckb", None))
+               right_ports=("ck", "ckb"),
+               order=("lo2x", "en", None, "ck", "ckb", None, ("a1", "b0")))
 
 
 def swquad_row(subckts, centres, length):
