@@ -44,6 +44,9 @@ BAND_NETS = ["vss", "i", "vref", "ib", "vbias", "q", "enb", "qb", "vss"]
 BAND_PITCH = 1.0
 BAND = 0.6 + len(BAND_NETS) * BAND_PITCH
 
+# the clocks and the enable climb just past the band, from clkbuf to div2 and the bias row
+CLOCK_NETS = ["vss", "ck", "en", "ckb", "vss"]
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -462,43 +465,38 @@ def path_row(subckts):
                band=("a", "b", "vc", "vref", "vbias", "enb"), caps_left=True)
 
 
-def bias_row(subckts, band_end):
+def bias_row(subckts, reach):
     subckt = subckts["phasegen"]
     order = ["xenn", "xenp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
              "xbiasoff", "xcref", "xcbias"]
-    return Row("phasegen_bias", pick(subckt, order), ports=("en",), res_height=10,
-               order=("en", "enb", "vref", "vbias"),
-               reach={net: [band_end] for net in ("enb", "vref", "vbias")})
+    return Row("phasegen_bias", pick(subckt, order), res_height=10,
+               order=("en", "enb", "vref", "vbias"), reach=reach)
 
 
-def div2_row(subckts, band_end):
+def div2_row(subckts, reach):
     subckt = subckts["div2"]
     # each storage node with its own devices, master then slave, all four on one track
-    order = ["xrst1", "xmd1", "xmk1", "xmn1", "xmd2", "xmk2", "xmp1",
+    order = ["xrst1", "xmd1", "xmk1", "xmn1", "xmd2", "xmk2", "xmp1", 1.0,
              "xmp2", "xmk4", "xmd4", "xmn2", "xmk3", "xmd3", "xrst",
              "xenn", "xenp",
-             "xrst2", "xsd1", "xsk1", "xsn1", "xsd2", "xsk2", "xsp1",
+             "xrst2", "xsd1", "xsk1", "xsn1", "xsd2", "xsk2", "xsp1", 1.0,
              "xsp2", "xsk4", "xsd4", "xsn2", "xsk3", "xsd3", "xrst3"]
-    # The clocks run the whole row and the four outputs from its start to the band, each output
-    # with an empty track either side, so that the lines of a pair carry the same wire.
-    lines = ("i", "ib", "q", "qb")
-    tracks = (("sm", "tm", "ss", "ts"), None, "ck", "ckb", None, "enb", "en", None, "i", None,
-              "ib", None, "q", None, "qb", None)
-    return Row("div2", pick(subckt, order), finger=2.0, ports=("en", "ck", "ckb"),
-               right_ports=("ck", "ckb"), order=tracks,
-               reach={net: [0.4, band_end] for net in lines})
+    # The clocks and the four outputs all run from the start of the row to their columns,
+    # each with an empty track either side, so that the lines of a pair carry the same wire.
+    tracks = (("sm", "tm", "ss", "ts"), None, "ck", None, "ckb", None, "enb", "en", None, "i",
+              None, "ib", None, "q", None, "qb", None)
+    return Row("div2", pick(subckt, order), finger=2.0, order=tracks, reach=reach)
 
 
-def clkbuf_row(subckts):
+def clkbuf_row(subckts, reach):
     subckt = subckts["clkbuf"]
     order = ["xrf", "xn1", "xn1e", "xp1", "xp1off", "xp2", "xn2", "xn2e", "xn3", "xp3",
              "xpa", "xna", "xno1", "xpo1", "xtgn", "xtgp", "xpo2", "xno2",
              "xnx1", "xpx1", "xpx2", "xnx2", "xcin"]
-    # ck and ckb side by side with an empty track beyond each, as in div2 and the spines, and
-    # the two split nodes end to end on one track
-    return Row("clkbuf", pick(subckt, order), ports=("lo2x", "en", "ck", "ckb"),
-               right_ports=("ck", "ckb"),
-               order=("lo2x", "en", None, "ck", "ckb", None, ("a1", "b0")))
+    # ck and ckb with empty tracks round each, as in div2, and the two split nodes end to end
+    # on one track
+    return Row("clkbuf", pick(subckt, order), ports=("lo2x",), reach=reach,
+               order=("lo2x", "en", None, "ck", None, "ckb", None, ("a1", "b0")))
 
 
 def swquad_row(subckts, centres, length):
@@ -544,8 +542,14 @@ def build():
     subckts = read_subckts(SCHEMATICS)
     path = path_row(subckts)
     band_x = [path.gaps[0][0] + 0.8 + k * BAND_PITCH for k in range(len(BAND_NETS))]
-    bias, div2 = bias_row(subckts, band_x[-1]), div2_row(subckts, band_x[-1])
-    clkbuf = clkbuf_row(subckts)
+    clock_x = [band_x[-1] + (k + 1) * BAND_PITCH for k in range(len(CLOCK_NETS))]
+    column = dict(zip(BAND_NETS + CLOCK_NETS, band_x + clock_x))
+    bias = bias_row(subckts, {net: [column[net]] for net in ("en", "enb", "vref", "vbias")})
+    # both clocks run to the far one of their columns, so that they carry the same wire
+    clocks = {"ck": [max(clock_x)], "ckb": [max(clock_x)], "en": [column["en"]]}
+    lines = {net: [0.4, band_x[-1]] for net in ("i", "ib", "q", "qb")}
+    div2 = div2_row(subckts, {net: [0.4] + x for net, x in clocks.items()} | lines)
+    clkbuf = clkbuf_row(subckts, clocks)
     gap = 1.0
 
     # I half below the divider, Q half mirrored above it, clock buffer and bias at the ends
@@ -577,18 +581,10 @@ def build():
     top.add(gdstk.Reference(phasegen), middle.ref, below.ref, quad_ref)
     rows = [below, p2, p0, middle, p1, p3, above]
 
-    # spines on met3 at the left for the clocks, enable and supplies
-    spines = ["en", "ck", "ckb", "vdd", "vss"]
-    spine_x = {net: -1.0 - 1.0 * (len(spines) - k) for k, net in enumerate(spines)}
-    pin_x = min(spine_x.values()) - 1.5
-    reach = {net: [] for net in spines}
-    links = [(below, ("en", "ck", "ckb")), (middle, ("ck", "ckb", "en")), (above, ("en",))]
-    for placed, nets in links:
-        for net in nets:
-            y = placed.track(net)
-            rect(top, "met2", spine_x[net] - 0.25, y - 0.15, 0, y + 0.15)
-            via2(top, spine_x[net], y)
-            reach[net].append(y)
+    # supply spines on met3 at the left, where every row's rails run out to them
+    spine_x = {"vdd": -3.0, "vss": -2.0}
+    pin_x = -4.5
+    reach = {net: [] for net in spine_x}
     y = below.track("lo2x")
     rect(top, "met2", pin_x - 0.25, y - 0.15, 0, y + 0.15)
     label(top, "met2", "lo2x", pin_x, y)
@@ -602,10 +598,25 @@ def build():
         via2(top, spine_x["vdd"], vdd_y)
         reach["vdd"].append(vdd_y)
     for net, ys in reach.items():
-        half = 0.3 if net in ("vss", "vdd") else 0.2
-        rect(top, "met3", spine_x[net] - half, min(ys) - 0.25, spine_x[net] + half, max(ys) + 0.25)
-    for net in ("vss", "vdd", "en"):
-        label(top, "met3", net, spine_x[net], max(reach[net]))
+        rect(top, "met3", spine_x[net] - 0.3, min(ys) - 0.25, spine_x[net] + 0.3, max(ys) + 0.25)
+        label(top, "met3", net, spine_x[net], max(ys))
+
+    # clock column: ck and ckb from clkbuf to div2 with en between them and a shield beyond
+    ends = {"ck": [], "ckb": [], "en": []}
+    for placed, nets in ((below, ("ck", "ckb", "en")), (middle, ("ck", "ckb", "en")),
+                         (above, ("en",))):
+        for net in nets:
+            via2(top, column[net], placed.track(net))
+            ends[net].append(placed.track(net))
+    for net, ys in ends.items():
+        rect(top, "met3", column[net] - 0.2, min(ys) - 0.25, column[net] + 0.2, max(ys) + 0.25)
+    ys = ends["ck"] + ends["ckb"]
+    for x in (x for x, net in zip(clock_x, CLOCK_NETS) if net == "vss"):
+        for placed in (p2, p0):
+            via1(top, x, placed.at(sum(VSS_RAIL) / 2))
+            via2(top, x, placed.at(sum(VSS_RAIL) / 2))
+        rect(top, "met3", x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
+    label(top, "met3", "en", column["en"], max(ends["en"]))
 
     # the band through the phase paths: quadrature lines, bias lines and ground shields
     taps = [(middle, net, net) for net in ("i", "ib", "q", "qb")]
