@@ -202,4 +202,4 @@ At tt the duty loop does not settle on the extracted core. Every vc_k keeps swin
 within 3 mV, so the extracted figures at tt are bounds. The I/Q centre error grows from +0.22 to
 -1.8 degrees, and the open-loop clocks show where it starts: the falling ck and rising ckb cross
 3.7 ps apart (0.7 ps on the schematic), and the spacing from ib to qb shrinks to 253.6 ps
-against 260.4 ps.
+against 257.7 ps (open loop, vc at 0.7 V, tt).
