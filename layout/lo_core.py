@@ -143,7 +143,7 @@ def read_subckts(files):
 # Row of devices over one routing channel
 class Row:
     """One row of devices above two supply rails, with one met2 track a net in the channel over
-    the devices and the MIM capacitors in a strip over the channel."""
+    the devices, and the MIM capacitors in a strip over the channel or at the start of the row."""
 
     def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=None,
                  order=(), reach=None, band=(), caps_left=False):
@@ -367,6 +367,11 @@ class Row:
             x1 = self.width if net in self.right_ports else max(xs) + 0.2
             rect(cell, "met2", x0, y - 0.15, x1, y + 0.15)
             self.span[net] = (x0, x1)
+        # a shared track must not short its nets once sizes change
+        for net, (x0, x1) in self.span.items():
+            for other, (u0, u1) in self.span.items():
+                if other != net and self.track[other] == self.track[net]:
+                    assert x1 + 0.3 < u0 or u1 + 0.3 < x0, f"{self.cell.name}: {net} meets {other}"
 
         # rails and substrate taps
         rect(cell, "met1", 0, VSS_RAIL[0], self.width, VSS_RAIL[1])
