@@ -2,63 +2,63 @@
 
 * One phase path
 * The NAND takes its leading edge on pin a (the upper NMOS) and its trailing edge on pin b.
-* The pair steers its tail current (about 14 uA at tt) between the pull-up leg (gp) and the
-* pull-down leg (gd, copied to gn).
 * Raising vc slows the pull-up edge that starts the pulse and speeds the pull-down edge that
 * ends it, so the pulse narrows about a nearly fixed centre.
 .subckt phasegen_path a b vc vref vbias enb lo vdd vss
 
-* n 1.5 stack and p 2.5, so every div2 line carries 8 um of gate
-xna nd a nm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* NAND
+* 2 um stack and 2.5 um pull-ups, about 6 mV of threshold spread each
+xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Steering
-* Two tails with 12.5 kohm between the sources soften the steering across the control range.
-* The low-Vt pair at 8/0.5 leaves the tails only about 0.15 V, so each gives nearer 7 uA than
-* its nominal 10 uA and the floors set most of the leg current.
-xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xrd tr tc vss sky130_fd_pr__res_high_po w=0.35 l=13
+* The pair steers its tails between the pull-up leg (gp) and the pull-down leg (gd, copied
+* to gn). Offsets here only move vc, which the loop absorbs.
+xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xrd tr tc vss sky130_fd_pr__res_high_po w=0.35 l=17
 xsr gp vref tr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsc gd vc tc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Floors of about 25 uA (pull-up) and 20 uA (pull-down) keep both edges alive at the ends of
-* the range. The larger pull-up floor stops the leading edge running away as vc_k rises.
-xfu gp vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
-xfd gd vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-* leg diodes, one finger of the starving devices' size
-xdu gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdd gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpm gn gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn gn gn vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-* The starving devices sit on the output side of their switches, so their sources step at
-* every edge and kick the gates through Cgs. The 200 fF caps hold gp and gn still.
+
+* Leg floors
+xfu gp vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xfd gd vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* Leg mirrors
+* Standard-Vt devices, because the low-Vt pfet has more than twice the threshold spread.
+* Each diode has the W/L of one starving finger at L = 1 um (ratio 6), so the leg current
+* follows the starving device's own spread alone.
+xdu gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
+xdd gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
+xpm gn gd vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
+xdn gn gn vss vss sky130_fd_pr__nfet_01v8 w=2.86 l=1 ad=0.83 as=0.83 pd=6.3 ps=6.3
 xcgp vdd gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Starved inverter
-* 8 and 12 fingers against one-finger diodes set the edge rate at x. With the series switch
-* and x at half supply the DC ratios fall to about 5.5 and 6.5 at tt (near 190 and 200 uA at
-* the centre), and the sizes were tuned with those real currents.
-* The low-Vt 8/0.35 pull-up switch lets x finish its swing inside the pulse at ss_cold and
-* 0.96 GHz, and it balances the ss_cold and ff_hot open-loop widths (lo_openloop).
-xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-xcd x gn md vss sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 nf=12 ad=2.227 as=2.227 pd=22.32 ps=22.32
-xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Trim stage
+* A fixed inverter carries about half of each edge and the starved legs the rest, so the
+* legs supply only the trim range and their mismatch reaches the edge at half weight.
+* The fixed devices set most of each edge, so they get long channels for area: the kit's
+* nfet spread grows steeply below W = 2 um, and 0.5/0.15 alone gave 1.8 degrees at tt.
+xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xfn x nd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.45 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcu x gp mu vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
+xcd x gn md vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 nf=6 ad=0.87 as=0.87 pd=9.48 ps=9.48
+xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Gate driver
-* 5/0.84 trips well above half supply, which trims the open-loop width toward 25 %.
-* 8/4 drives the 22.5 um switch, the slicer and the wire at a fanout of about 3.5.
-xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xyn y x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* P/N of 3 in both stages, so the switch gate rises about as fast as it falls.
+xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xyn y x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.32 ps=25.32
 xon lo y vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Wire loads
-* x and y are short local hops inside the path
 
 .ends phasegen_path
 
@@ -69,11 +69,11 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Replica reference
-* The 5 uA diode is the same device as the dcc OTA load, so the steering pairs balance at
-* the OTA's own operating point.
+* The 5 uA diode is the same device as the dcc OTA load (4/2), so the steering pairs balance
+* at the OTA's own operating point.
 xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrref rtop vref vss sky130_fd_pr__res_high_po w=0.35 l=250
-xref vref vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref vref vref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefoff vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 

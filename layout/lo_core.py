@@ -461,11 +461,11 @@ def path_row(subckts):
     # Steering first, so that the NAND, the starved stage and the driver sit together and nd, x
     # and y stay short. Only the static gp, gn and bias lines cross the row.
     order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
-             BAND, "xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xsu", "xcu",
-             "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
+             BAND, "xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xfn", "xfp", "xfe",
+             "xsu", "xcu", "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
     # fast nodes on the lowest tracks, next to the devices
-    tracks = ("x", "mu", "md", "nd", "nm", "y", "lo", "a", None, "b", None, "tr", "tc", "gd",
-              "gp", "gn", "vc", "vref", "vbias", "enb")
+    tracks = ("x", "mu", "md", "fe", "nd", "nm", "y", "lo", "a", None, "b", None, "tr", "tc",
+              "gd", "gp", "gn", "vc", "vref", "vbias", "enb")
     return Row("phasegen_path", pick(subckt, order), right_ports=("lo",), order=tracks,
                band=("a", "b", "vc", "vref", "vbias", "enb"), caps_left=True)
 
