@@ -43,20 +43,20 @@ the static gp, gn and bias lines cross the row.
      - Width (um)
      - Height (um)
    * - phasegen_path
-     - 124.1
-     - 14.9
+     - 140.8
+     - 15.4
    * - phasegen_bias
-     - 80.3
+     - 92.6
      - 16.7
    * - div2
-     - 82.3
+     - 94.6
      - 12.4
    * - clkbuf
-     - 82.3
+     - 94.6
      - 20.2
    * - swquad (upright)
      - 9.4
-     - 77.7
+     - 79.7
 
 Floorplan
 ---------
@@ -110,41 +110,44 @@ net (every coupling capacitor counted at its full value).
      - Extracted (fF)
    * - ck, ckb
      - 6
-     - 42.9, 45.0
+     - 45.7, 47.6
    * - i, ib, q, qb
      - 10
-     - 44.1, 44.6, 44.9, 44.0
+     - 45.7, 46.3, 46.8, 45.7
    * - lo0 to lo3
      - 15
-     - 8.0 to 8.4
+     - 9.4 to 9.8
    * - x (each path)
      - 1
-     - 10.6
+     - 11.1
    * - y (each path)
      - 2
-     - 5.8
+     - 5.7
    * - sm, tm, ss, ts (div2)
      - 1
-     - 6.2, 6.8, 6.1, 7.0
+     - 6.2, 6.8, 6.1, 6.6
    * - rf
      - 12
-     - 30.4
+     - 30.5
 
 The clock and quadrature lines come out four to seven times their estimates, because each runs
 the length of the divider row and the quadrature lines also the height of the four paths. The
-four quadrature lines agree within 0.9 fF and the four gate lines within 0.4 fF.
+four quadrature lines agree within 1.1 fF and the four gate lines within 0.4 fF.
 
-These loads are too heavy for the present div2 at ss_cold. In an open-loop run of the extracted
-core (vc at 0.7 V, 0.7 GHz, ss at 1.62 V and -40 C) the divider toggles only 18 times in 28 LO
-periods. The same run on the schematic with lumped loads in their place (37 fF on each clock and 9 fF
-between them, 6.5 fF on each storage node, 5 fF between the lines of a pair) divides correctly
-with 20 fF on each quadrature line and fails with 33 fF. The divider's
-output stage must therefore be sized for the extracted lines before the core can be signed off.
+These loads are too heavy for the present div2 at ss_cold. In an open-loop run of the
+extracted core (vc at 0.7 V, 0.7 GHz, ss at 1.62 V and -40 C) the divider toggles only 17 to
+18 times in 28 LO periods. The same run on the schematic with lumped loads in their place
+(37 fF on each clock and 9 fF between them, 6.5 fF on each storage node, 5 fF between the lines
+of a pair) divides correctly with 20 fF on each quadrature line and fails with 33 fF. The
+divider's output stage must therefore be sized for the extracted lines before the core can be
+signed off.
 
 Verification
 ------------
 
-.. list-table:: Checks on the drawn core (``signoff run signoff/lo_core.toml --only lock,drc,lvs,pex,faults``)
+The checks were run with ``signoff run signoff/lo_core.toml --only lock,drc,lvs,pex,faults``.
+
+.. list-table:: Checks on the drawn core
    :header-rows: 1
 
    * - Check
@@ -155,25 +158,28 @@ Verification
      - no violation
    * - lvs
      - Magic extraction, netgen against the five schematic files
-     - match (451 extracted devices, parallel fingers and series resistor pieces merged)
+     - match (464 extracted devices, parallel fingers and series resistor pieces merged)
    * - pex
      - Magic, capacitance only
-     - 1210 fF of wiring in total
+     - 1335 fF of wiring in total
    * - faults
      - tests/faults/layout_open_gate.patch, rebuilt with ``make gds``
      - LVS fails on the open gate, the clean layout passes
    * - area
      - bounding box
-     - 140.2 x 116.7 um, 16364 um2 (budget 20000 um2)
+     - 156.9 x 118.7 um, 18622 um2 (budget 20000 um2)
 
 The planted fault leaves out the via that lands the lo2 gate line on the switch quad, so the
 gate of xsw2 is open while its driver still reaches the lo2 port.
 
-The high_time row of signoff/lo_core.toml has not been run at its five corners. Single runs of
-the phase bench (``signoff sim signoff/lo_core.toml phase``, 0.96 GHz) on the extracted core of
-this layout give the figures below, beside the schematic without wire loads.
+The high_time row of signoff/lo_core.toml runs on benches/phase_short.sp, taken from the
+phase-generator work together with its phasegen, and it has not been run at its five corners.
+The short bench expects that work's dcc (delayed release, faster integrators), which is not on
+this branch. Single runs with that dcc in a scratch copy, on the extracted core of this layout
+and on the schematic without wire loads, give the figures below (0.96 GHz at tt, 0.7 GHz at
+ss_cold).
 
-.. list-table:: Phase bench at 0.96 GHz, extracted core against schematic
+.. list-table:: phase_short on the extracted core against the schematic
    :header-rows: 1
 
    * - Netlist
@@ -181,25 +187,30 @@ this layout give the figures below, beside the schematic without wire loads.
      - high_pct (%)
      - settle_ns
      - iq_centre_err_deg
+     - vc (V)
    * - schematic
      - tt
-     - 24.92 to 25.07
-     - 100
-     - +0.22
+     - 25.07 to 25.08
+     - 38
+     - 0.00
+     - 0.57 to 0.63
    * - extracted
      - tt
-     - 24.13 to 24.93
-     - not settled by 415
-     - -1.77
+     - 23.81 to 25.46
+     - not settled by 146
+     - -1.50
+     - 0.12 to 0.46
    * - extracted
-     - ff_hot
-     - 24.60 to 24.72
-     - 110
-     - -1.26
+     - ss_cold
+     - no value (12 pulses in the last 20 periods)
+     -
+     -
+     -
 
-At tt the duty loop does not settle on the extracted core. Every vc_k keeps swinging by about
-70 mV peak to peak with a period near 42 ns up to the end of the run, where the schematic holds
-within 3 mV, so the extracted figures at tt are bounds. The I/Q centre error grows from +0.22 to
--1.8 degrees, and the open-loop clocks show where it starts: the falling ck and rising ckb cross
-3.7 ps apart (0.7 ps on the schematic), and the spacing from ib to qb shrinks to 253.6 ps
-against 257.7 ps (open loop, vc at 0.7 V, tt).
+On the extracted core at tt every vc_k runs towards the wide end of its range and the loop has
+not settled when the window closes, so those figures are bounds. At ss_cold the divider fails
+as described above. An earlier phase path (before the fixed inverter was added) on the same
+floorplan settled at ff_hot (24.60 to 24.72 %, 110 ns) but rang at tt with about 70 mV on every
+vc_k and a 42 ns period, and the open-loop clocks of that layout show where the I/Q error
+starts: the falling ck and the rising ckb cross 3.7 ps apart (0.7 ps on the schematic), and the
+spacing from ib to qb shrinks to 253.6 ps against 257.7 ps (vc at 0.7 V, tt).

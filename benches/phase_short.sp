@@ -1,0 +1,67 @@
+nqm_rx short phase bench: lo_core, dcc and bias with a passive stand-in for the TIAs
+.include ip/lo_core.spice
+
+* The TIAs are left out to save CPU time. Each baseband node keeps the TIA's own 20 pF
+* capacitor (the kit's MIM, as in tia_network) and a poly resistor of about 150 ohm to vcm,
+* the TIA's closed-loop input resistance near the IF (Rf over a loop gain of about 10).
+* The run stops 20 LO periods after the slowest corner has settled.
+.param flo=9e8 settle=130n tstop={settle+20/flo} tmax=20p
+.param lo_duty=0.5 lo_delay=0
+.csparam flo={flo}
+.csparam tstop={tstop}
+.csparam supply={vdd}
+
+.subckt phase_short_dut rfin lo2x en vdd vss
+xrfin rfin rf vss rfin
+xlo lo2x en vc0 vc1 vc2 vc3 rf bb0 bb1 bb2 bb3 lo0 lo1 lo2 lo3 vdd vss lo_core
+xdcc lo0 lo1 lo2 lo3 ibias_dcc en vc0 vc1 vc2 vc3 vdd vss dcc
+xbias en ibias_tia_i ibias_tia_q ibias_dcc vcm vdd vss bias
+
+* TIA stand-in
+xcbb0 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcbb1 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcbb2 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcbb3 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrin0 bb0 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin1 bb1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin2 bb2 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin3 bb3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+
+* TIA bias loads, about the TIA's mirror diode
+xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xldq ibias_tia_q ibias_tia_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+.ends phase_short_dut
+
+vdd vdd 0 {vdd}
+
+* en rises at 5 ns with the 2xLO already running, from a CMOS driver
+ven ensrc 0 pulse(0 {vdd} 5n 100p 100p 1 2)
+ren ensrc en 100
+
+* 2xLO: 0 to 1 V square wave, 40 ps edges, from 50 ohm
+vlo losrc 0 pulse(0 1.0 {lo_delay} 40p 40p {lo_duty/(2*flo)-40p} {1/(2*flo)})
+rlo losrc lo2x 50
+
+* RF port terminated in 50 ohm behind the 1 pF pad
+rrf rfin 0 50
+cpad rfin 0 1p
+
+xdut rfin lo2x en vdd 0 phase_short_dut
+
+.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
+.save v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3)
+.save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)
+.options klu
+.tran 20p {tstop} 0 {tmax}
+
+.control
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata phase.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3) v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)
+echo "flo $&flo" > phase.param
+echo "tstop $&tstop" >> phase.param
+echo "vdd $&supply" >> phase.param
+.endc
+.end
