@@ -18,8 +18,4 @@ xsw3 rf lo3 bb3 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd
 xdum0 rf vss rf vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xdum1 rf vss rf vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
-* Wire load
-* rf trunk along the row, about 60 um of met2
-cw_rf rf vss 12f
-
 .ends swquad
