@@ -18,9 +18,14 @@ tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
 	$(PYTHON) sizing/delay.py --out build/tables
 
-# lo_core layout (build/gds/lo_core.gds) and its picture for the docs
+# lo_core layout (build/gds/lo_core.gds) and its picture for the docs. LVS compares the layout
+# with build/lvs/, the five lo_core files less their estimated wire loads (cw_ lines).
+LO_CORE := lo_core clkbuf div2 phasegen swquad
+
 gds:
 	$(PYTHON) layout/lo_core.py
+	mkdir -p build/lvs
+	for cell in $(LO_CORE); do grep -v '^cw_' ip/$$cell.spice > build/lvs/$$cell.spice; done
 
 layout-plot: gds
 	$(PYTHON) doc/plots/layout_plot.py
@@ -29,7 +34,7 @@ layout-plot: gds
 run:
 	$(SIM) rx_mid --corner tt
 
-test: tables pytest signoff
+test: tables gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -64,4 +64,12 @@ xnx1 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xpx2 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xnx2 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* Wire loads
+* The floorplan's wire budget. The first drawn core exceeds it several times over (the
+* layout notes give the extracted figures), so these stay until the core is redrawn to it.
+cw_in in vss 3f
+cw_n3 n3 vss 2f
+cw_a1 a1 vss 1f
+cw_b0 b0 vss 1f
+
 .ends clkbuf

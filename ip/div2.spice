@@ -49,4 +49,12 @@ xrst1 sm vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xrst2 ss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrst3 ts vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Wire loads
+* The floorplan's wire budget. The first drawn core exceeds it several times over (the
+* layout notes give the extracted figures), so these stay until the core is redrawn to it.
+cw_sm sm vss 1f
+cw_tm tm vss 1f
+cw_ss ss vss 1f
+cw_ts ts vss 1f
+
 .ends div2

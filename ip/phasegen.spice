@@ -54,11 +54,18 @@ xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Gate driver
-* P/N of 3 in both stages, so the switch gate rises about as fast as it falls.
-xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xyn y x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.32 ps=25.32
-xon lo y vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* P/N of 3 in both stages, so the switch gate rises about as fast as it falls. Sized
+* for the 31.5 um switch, its slicer and the drawn gate line.
+xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xyn y x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 nf=6 ad=2.436 as=3.248 pd=19.94 ps=26.6
+xon lo y vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
+
+* Wire loads
+* The floorplan's wire budget. The first drawn core exceeds it several times over (the
+* layout notes give the extracted figures), so these stay until the core is redrawn to it.
+cw_x x vss 1f
+cw_y y vss 2f
 
 .ends phasegen_path
 

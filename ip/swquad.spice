@@ -18,4 +18,9 @@ xsw3 rf lo3 bb3 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd
 xdum0 rf vss rf vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xdum1 rf vss rf vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
+* Wire loads
+* The floorplan's wire budget. The first drawn core exceeds it several times over (the
+* layout notes give the extracted figures), so these stay until the core is redrawn to it.
+cw_rf rf vss 12f
+
 .ends swquad

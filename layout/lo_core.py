@@ -134,6 +134,8 @@ def read_subckts(files):
                 subckts[words[1].lower()] = current
             elif key == ".ends":
                 current = None
+            elif key.startswith("cw_"):
+                continue
             elif current is not None and key[0] in "xrc":
                 element = Element(words)
                 current["elements"][element.name] = element
