@@ -84,3 +84,123 @@ With Rf, Cf, the baseband capacitors and the common-mode sense inside one subcir
 in either loop, so Tian's method could not be applied from a bench. The TIA is now the amplifier
 core (tia_amp) and its passive network (tia_network) joined in tia, and tia_ac breaks both loops
 at the core outputs.
+
+The TIA latched with its nodes at VDD
+-------------------------------------
+
+With the outputs high, Rf holds the inputs high and cuts off the PMOS input pair. The CMFB acts
+only through the first-stage loads, which have nothing to steer without pair current, and the
+DC-blocked mixer gives the common mode no path of its own, so the cell rests there. The whole
+chain started with its baseband nodes at VDD stayed dead at tt (``make stuck-start`` at 9583fce:
+gain -43 dB). We added a detector that compares the output common mode with a mirror of the CMFB
+diode current and grounds both inputs until the pair conducts, and both inputs are now clamped
+low while en is low. Note that tia_start must also start from the latched state (signal nodes
+at VDD, first stage at ground), because the all-VDD start alone recovered even in the first cut.
+
+The CMFB pair was in triode at ff_hot_1v62
+------------------------------------------
+
+The pair's drain headroom is vcm plus its own threshold less the diode's Vgs, whatever the
+pair's size, so standard-Vt diodes left it -63 mV at ff_hot_1v62. Low-Vt diodes and first-stage
+loads, 1.5 times wider, give 100 mV or more. The loads then run at a higher Vds than the diodes,
+which lifted the output common mode by 20 mV, so they are 2 % narrower than the diode ratio.
+
+The gain spread over the crossed corners
+----------------------------------------
+
+The poly Rf (+14 % and -15 % at its corners) and the switch resistance (up at low supply and
+high temperature) add at ff_hot_1v62 and ss_cold_1v98. Wider switches (31.5 um, 32 ohm at tt)
+help a little and cost S11 at ss_cold_1v98 if taken further. An n-diffusion Rf, whose positive
+temperature coefficient follows the switches, roughly halved the spread (21.8 to 24.6 dB), but
+the kit models no mismatch for that resistor, so the I/Q balance that it sets could not be
+simulated. We kept poly at 106 um2 (0.2 % per resistor) and centred the gain at 23.7 dB, which
+leaves 21.0 dB at ff_hot_1v62 and 25.7 dB at ss_cold_1v98 (rx at 54988d6). A series poly
+resistor at each TIA input cut the spread to about 2 dB but brought S11 near -8.1 dB.
+
+The offset-step bench read the noise gain less one
+--------------------------------------------------
+
+benches/offset_step.sp places its source between the mixer and the TIA, outside the feedback
+network, so it reads Rf over the DC source resistance and not 1 + Rf/Rsource. The first cut's
+3.6 was therefore a noise gain of 4.6. The mixer's DC source per input is about 1.2 times
+4(Rs + Rsw), because the RF node's capacitance keeps the LO harmonics from seeing the 50 ohm
+source, so the TIA benches now use 780 ohm across the inputs, the figure that this bench gives.
+
+Small standard nfets set the edge mismatch
+------------------------------------------
+
+The kit scales the standard nfet's threshold spread up at small width, length and area, to about
+44 mV at 0.5/0.15. The first trim-stage pull-down of that size set most of the I/Q error, which
+we found by switching mismatch off one device group at a time. A 2.2/0.45 pull-down and a
+1.8/0.35 low-Vt pull-up brought the open-loop I/Q standard deviation at tt from 3.3 to 0.58
+degrees.
+
+The ck duty spread at ss_cold beats the trim range
+--------------------------------------------------
+
+Open loop at ss_cold, the width split between even and odd phases has a standard deviation of
+2.7 % of the LO period under mismatch, almost all from clkbuf's first two stages, while the
+trim covers about 2 % each way, so vc rails and the centre-keeping fails (C1 at ss_cold). Four
+and two times larger stages cut the split to 1.6 %, but narrowed the ss_cold widths by 2 %, and
+were not kept. This is still open.
+
+Four averagers pulled the held tap down
+---------------------------------------
+
+With both averager nodes clamped to the tap while the slicer outputs sat at 0 V, four 40 kohm
+loads pulled the tap to 0.1 V. A gate between the two sections now leaves only the output node
+on the tap, and the first section already holds the pulse average at release.
+
+The tap was kicked at start-up
+------------------------------
+
+The OTAs turning on at the release, and the bias coming up, kicked the tap by 25 to 57 mV, which
+took 60 to 100 ns to decay. The OTAs now run from en, and the string has a quarter of its former
+resistance (with four times the area, which also cut the tap's mismatch).
+
+The averager path moved the average
+-----------------------------------
+
+A transmission gate in series with the averager's driver, and each extra inverter after the
+slicer, moved the average against the high time by up to 0.6 %. The gate moved to the quiet
+middle node, and a single P/N 3 driver follows the slicer.
+
+The trim runs out at ss_cold_1v98
+---------------------------------
+
+At ss and 1.98 V the fixed inverter is at its strongest, so the slope falls to 4 to 6 %/V and
+the open-loop width to 22.8 %, and vc reaches its low rail before 25 %. This needs more leg
+share at high supply, or a bias that tracks the fixed inverter, and it is tied to the slope
+spread of D3. It is still open.
+
+En retiming did not start at ss_cold
+------------------------------------
+
+A two-flop retimer of en, clocked from the clkbuf input stage, never started in one of 12
+mismatch samples at ss_cold and shifted the nominal ck duty, so it was not kept (C7 is open).
+
+The first drawn core dropped pulses
+-----------------------------------
+
+The first extraction lost LO pulses at tt because the starved node x carried 33 fF, with the
+steering section placed between the starved stage and the driver. Putting the steering first
+and drawing each diffusion against the channel brought x to 11 fF. The quadrature lines then
+differed by 7 fF, because their neighbours and track heights differed, and now run in a band
+with quiet neighbours and equal spans. The switch-gate tracks ran the full 163 um of the quad
+(42 fF) and now stop at their ends (10 fF).
+
+The drawn core is wired far over its budget
+-------------------------------------------
+
+Every block of the first drawn core is one row under a channel with one track a net, so most
+nets span their whole row. The extraction gives 49 to 51 fF on ck and ckb against a 6 fF budget,
+52 to 54 fF on each quadrature line against 10 fF, 11 fF on x against 1 fF, and 32 fF on clkbuf's
+second-stage node. On that extraction the clkbuf chain lost its swing at tt, and div2 skipped
+cycles at ss_cold (8 output edges in 14 clock periods at 0.7 GHz). Line drivers after the latches,
+tried on the schematic, narrowed every pulse by about 2.5 % at tt, beyond the trim range, so they
+were taken out. Doubling div2 and clkbuf's input stages brought back the clock at tt and the
+division at ss_cold and 0.7 GHz on the extraction, but the phases still did not settle at tt
+and ss_cold, and div2 stopped at ss_cold and 0.96 GHz, so that change was not kept either.
+The schematic therefore keeps the floorplan's wire budget, and the drawn core fails its own
+high-time row (lo_core:spec:high_time) until it is redrawn to that budget, with each latch and
+the clock buffer drawn compactly rather than as one long row.

@@ -102,3 +102,199 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
      - Datasheet rule: the 2xLO runs before en rises, and en stays low across LO gaps.
      - ``make late-lo`` (lo2x starting 200 ns after en at tt: settled 382 to 387 ns after
        en).
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was reviewed from its netlists, its benches and fresh single-bench
+runs (schematic, kit mismatch where named). Each finding below was fixed in the circuit or the
+bench where the table says so. Figures are schematic unless marked extracted, and each names its
+bench, corner and commit. "Open" means the fix is not done or the check still fails, and the
+item is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Mismatch moved the phases and no row looked. Over 20 kit samples at tt the I/Q centre
+       error had a standard deviation of 4.2 degrees and the high times spread from 23.0 to
+       29.3 %, so the worst sample alone limited IRR to 22.5 dB.
+     - fatal
+     - The starved stage now carries only the trim, beside a fixed inverter that sets half of
+       each edge. The fixed devices got long channels, because the kit's nfet spread grows
+       steeply below 2 um (a 0.5/0.15 pull-down alone gave 1.8 degrees). Mirror diodes match
+       one starving finger.
+     - Project rows mismatch_high_time and mismatch_centre_error on irr_est (phase_short, 20
+       sets at tt and ss_cold). phase_short at d398489: tt meets them (0.54 degree standard
+       deviation, -0.76 to 1.16 degrees, 24.34 to 25.22 %); ss_cold fails (-4.1 to 2.7
+       degrees, 21.8 to 27.3 %, 3 sets unsettled), because clkbuf's first two stages set the
+       ck duty spread there. Open.
+   * - C2
+     - The duty loop rang with a damping factor near 0.08 at ss_cold and never settled at ss
+       and 1.98 V.
+     - serious
+     - Faster integrator (0.35 pF with a 57 kohm zero), larger OTA pair, a single slicer
+       driver.
+     - phase (phase_short) at five corners and both LO ends, 5f5b1d7: settled in 50 to
+       84 ns where measured, but ss_cold_1v98 at 0.96 GHz runs out of trim range and never
+       settles. The 1 us run and the overshoot figure were not made. Open.
+   * - C3
+     - The integrators were released at en, 15 to 25 ns before the first pulse reached the
+       averagers, and vc left its preset by 0.6 V.
+     - serious
+     - One delayed enable (about 20 ns) releases averagers and integrators together.
+     - phase post prints vc_start_v, vc_min_v and vc_max_v; at 75d1c47 the least vc after en
+       is 0.41 to 0.66 V in nine of the ten corner and LO-end runs, and falls to 0.06 V at
+       ss_cold_1v98 and 0.96 GHz, where the trim range runs out (C2).
+   * - C4
+     - Rows were read while the loop still rang (ss_cold, 0.96 GHz: 25.69 % at 420 ns and
+       25.38 % at 1 us).
+     - serious
+     - Loop settling cut to under 90 ns where it settles, against whole-chain windows that
+       open at 250 ns.
+     - ``make late-window`` was not rerun on this cut. Open.
+   * - C5
+     - The TIA had a second stable state with every node at VDD, which the whole chain kept
+       for 1 us (gain -108 dB).
+     - fatal
+     - A start-up clamp in tia_amp grounds both inputs while the output common mode is within
+       about 0.9 V of VDD, and both inputs are clamped low while en is low. tia_ac's source is
+       open for the common mode.
+     - Project row tia_recovery (tia_start, every node at VDD and the latched state, five
+       corners): 80.6 to 92.8 ns at 0851320. ``make stuck-start`` at 9583fce, before the
+       fix: tt stayed dead (gain -43 dB, recovered 0). Its rerun is in the recorded runs.
+   * - C6
+     - The gain sat 2 dB under its centre and followed the supply: 18.8 dB at ff_hot_1v62.
+     - fatal
+     - Switches widened to 31.5 um (32 ohm at tt), Rf in poly at 1.79 kohm, gain centred at
+       23.7 dB so that the ff_hot_1v62 and ss_cold_1v98 ends keep equal margins.
+     - gain and s11 rows at five corners. rx at 54988d6: 21.00 to 21.72 dB at ff_hot_1v62
+       and 25.33 to 25.74 dB at ss_cold_1v98, S11 -9.32 dB or better.
+   * - C7
+     - A second rise of en with the 2xLO running put all four gates high together for 2.4 to
+       3.5 ns.
+     - serious
+     - en retimed to the 2xLO inside clkbuf: tried and not kept, because one of 12 samples
+       never started at ss_cold.
+     - ``make en-toggle`` at 75d1c47 (tt, 0.96 GHz, no retiming): settled 38 ns after the
+       second rise, but two gates overlap for up to 20 ps. Open.
+   * - C8
+     - The gate driver's P/N of 2 made the gates rise twice as slowly as they fall, and
+       adjacent phases overlapped.
+     - serious
+     - Gate driver at P/N 3 in both stages, sized 1.4 times for the wider switch; slicer back
+       at half supply with one driver.
+     - phase post avg_pct beside high_pct: 0.3 % (tt) to 0.6 % (ss_cold) apart, against
+       0.3 %. Open (review_r6_average).
+   * - C9
+     - The clkbuf input rose to 2.73 V (1 V clock) and 3.47 V (1.8 V clock) while en was low.
+     - serious
+     - While en is low a 200 kohm divider holds n1, and with it the input, at half supply,
+       and both input stages are cut at both rails.
+     - ``make clkbuf-idle`` at 75d1c47 (ff_hot, 1.8 V clock): input peak 2.00 V against
+       VDD + 0.3 V = 2.28 V, 10.5 uA from the supply.
+   * - C10
+     - The CMFB pair had 1 to 13 mV of Vds above Vdsat at ff_hot.
+     - minor
+     - Low-Vt CMFB diodes and first-stage loads, 1.5 times wider.
+     - tia_ac prints cmfb_pair_mv: 100 mV at ff_hot_1v62 and 226 mV at ff_hot (0851320),
+       against -63 mV before at ff_hot_1v62.
+   * - C11
+     - A whole-chain run cost about 380 CPU seconds and the offset samples dominated a
+       34 minute CI.
+     - serious
+     - KLU in every transient deck, the rows' phase bench on phase_short, the mismatch sets
+       made once in irr_est, and every deck prints its own user CPU time (cpu_s).
+     - The CPU time table (doc/cpu_time.rst) and the CI wall time.
+   * - C12
+     - The IRR row took one TIA per sample, so the I and Q TIA mismatch cancelled.
+     - serious
+     - tia_pair holds two TIAs, each with its own draw of Rf, Cf and the amplifier, and
+       irr_est takes its ratio and phase for each set. Rf stays in poly, whose mismatch the
+       kit models, at 106 um2.
+     - tia_pair, 20 sets at 54988d6: tt -0.046 to 0.024 dB and -0.32 to 0.33 degrees, ss_cold
+       -0.040 to 0.022 dB and -0.39 to 0.40 degrees, against 0.1 dB and 0.5 degrees. The
+       model's irr row is not built yet.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The sign-off did not fit 30 minutes at five corners with 40 mismatch sets.
+     - serious
+     - Mismatch sets made once (irr_est), the rows' phase bench on phase_short, faults aimed
+       at short checks.
+     - CI wall time and the CPU table.
+   * - D2
+     - A delayed release of the integrators alone left the averagers 0.23 to 0.41 V from the
+       tap.
+     - serious
+     - The VDD/4 string is always on (about 60 uA, four times the planned current, because a
+       higher string impedance recovered too slowly from the start-up kick), and the second
+       averager node is held at the live tap until the common release.
+     - vc_min_v and vc_max_v in the phase post at every corner; preset 0.15 V on the narrow
+       side.
+   * - D3
+     - A slope spread of four times over the corners left the loop too slow at its shallowest
+       corner.
+     - serious
+     - Not met: lo_openloop at 75d1c47 gives -4.25 %/V (ss_cold_1v98, 0.7 GHz) to -16 %/V
+       (ss_cold, 0.96 GHz), 3.8 times, against 2.5. No third averager section was added.
+     - ``lo_openloop`` slope at every corner and LO end; startup row. Open.
+   * - D4
+     - An asynchronous en gave a first pulse of any length.
+     - minor
+     - Retiming not kept (see C7).
+     - ``make en-toggle``. Open.
+   * - D5
+     - No bench entered the TIA's all-VDD state.
+     - minor
+     - tia_start starts one cell from every node at VDD and one from the latched state.
+     - tia_recovery row at every corner.
+
+Second review of the plan
+-------------------------
+
+Two cases came from a second reading of the plan and the specification, without simulation.
+Both held, and both are the same faults as C5 and C12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With en low nothing set the TIA's nodes, and leakage through Rf could leave inputs and
+       outputs at VDD, where the PMOS pair has no drive and the CMFB nothing to steer. Every
+       bench started from one computed en-low operating point, so no row could see it.
+     - fatal
+     - As C5: inputs and outputs clamped low while en is low, and a start-up clamp that acts
+       with the input pair cut off.
+     - tia_recovery row (tia_start) at every corner; ``make stuck-start`` at tt and ss_cold.
+   * - S2
+     - The IRR sample used one TIA for I and Q, so a 0.5 dB Rf and Cf mismatch with 2.5
+       degrees of LO error read 33.2 dB against a true 28.8 dB.
+     - serious
+     - As C12: two TIAs with their own draws, each one's transimpedance at 5 MHz kept for its
+       own channel.
+     - mismatch_tia_ratio and mismatch_tia_phase rows, irr_schematic_estimate; the model's
+       irr row is not built yet.

@@ -60,6 +60,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -71,7 +72,8 @@ def label(cell, layer, text, x, y):
 def column(start, stop, size, pitch):
     """Centres of contacts of one size at one pitch, centred in [start, stop]."""
     count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    # on the grid, so that snapping keeps every contact its size and its pitch
+    first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
     return [first + k * pitch for k in range(count)]
 
 
@@ -254,7 +256,9 @@ class Row:
                 square(cell, "mcon", tcx, cy, 0.17)
             rect(cell, "li", tcx - 0.165, tap_bottom, tcx + 0.165, top)
             self.terminals.append((tcx, "vdd", tap_bottom, top))
-            self.nwells.append((x0 - 0.18, tap_bottom - 0.18, tx1 + 0.18, top + 0.18))
+            # a lone narrow PMOS still needs the 0.84 um least nwell width
+            self.nwells.append((x0 - 0.18, min(tap_bottom - 0.18, top + 0.18 - 0.84), tx1 + 0.18,
+                                top + 0.18))
             end = tx1
         if "lvt" in model:
             self.lvt.append((x0 - 0.18, bottom - 0.18, x1 + 0.18, top + 0.18))
