@@ -98,49 +98,48 @@ every row's rails meet them.
 Extracted wire loads
 --------------------
 
-The schematics carried estimated wire loads (cw_* capacitors) until the layout existed. They
-are removed now, and the table compares them with the capacitance that Magic extracts on each
-net (every coupling capacitor counted at its full value).
+The schematics keep the floorplan's wire budget (the cw_* capacitors), and LVS compares the
+layout with build/lvs/, which ``make gds`` writes as the five lo_core files less those lines.
+The table compares the budget with the capacitance that Magic extracts on each net at a3b0ede
+(every coupling capacitor counted at its full value).
 
-.. list-table:: Wire loads, estimate against extraction
+.. list-table:: Wire loads, budget against extraction
    :header-rows: 1
 
    * - Net
-     - Estimate (fF)
+     - Budget (fF)
      - Extracted (fF)
    * - ck, ckb
      - 6
-     - 45.7, 47.6
+     - 47.2, 49.1
    * - i, ib, q, qb
      - 10
      - 45.7, 46.3, 46.8, 45.7
    * - lo0 to lo3
      - 15
-     - 9.4 to 9.8
+     - 12.2 to 12.6
    * - x (each path)
      - 1
-     - 11.1
+     - 11.0
    * - y (each path)
      - 2
-     - 5.7
+     - 6.9
    * - sm, tm, ss, ts (div2)
      - 1
      - 6.2, 6.8, 6.1, 6.6
+   * - n2 (clkbuf), no budget line
+     - none
+     - 28.2
    * - rf
      - 12
-     - 30.5
+     - 39.6
 
-The clock and quadrature lines come out four to seven times their estimates, because each runs
-the length of the divider row and the quadrature lines also the height of the four paths. The
-four quadrature lines agree within 1.1 fF and the four gate lines within 0.4 fF.
-
-These loads are too heavy for the present div2 at ss_cold. In an open-loop run of the
-extracted core (vc at 0.7 V, 0.7 GHz, ss at 1.62 V and -40 C) the divider toggles only 17 to
-18 times in 28 LO periods. The same run on the schematic with lumped loads in their place
-(37 fF on each clock and 9 fF between them, 6.5 fF on each storage node, 5 fF between the lines
-of a pair) divides correctly with 20 fF on each quadrature line and fails with 33 fF. The
-divider's output stage must therefore be sized for the extracted lines before the core can be
-signed off.
+The clock and quadrature lines come out four to eight times their budget, because every block
+is one row under a channel with one track a net, so each of these nets runs the length of its
+row and the quadrature lines also the height of the four paths. The four quadrature lines agree
+within 1.1 fF and the four gate lines within 0.4 fF, so the mirroring holds, but the core has to
+be redrawn to its budget (each latch and the clock buffer drawn compactly) before the
+extraction can stand in for the schematic. The design notes give what the extracted core does.
 
 Verification
 ------------
@@ -158,16 +157,16 @@ The checks were run with ``signoff run signoff/lo_core.toml --only lock,drc,lvs,
      - no violation
    * - lvs
      - Magic extraction, netgen against the five schematic files
-     - match (464 extracted devices, parallel fingers and series resistor pieces merged)
+     - match (529 extracted devices at a3b0ede, parallel fingers and series resistor pieces merged)
    * - pex
      - Magic, capacitance only
-     - 1335 fF of wiring in total
+     - 873 fF of wiring in total at a3b0ede
    * - faults
      - tests/faults/layout_open_gate.patch, rebuilt with ``make gds``
      - LVS fails on the open gate, the clean layout passes
    * - area
      - bounding box
-     - 156.9 x 118.7 um, 18622 um2 (budget 20000 um2)
+     - 158.4 x 121.2 um, 19199 um2 at a3b0ede (budget 20000 um2)
 
 The planted fault leaves out the via that lands the lo2 gate line on the switch quad, so the
 gate of xsw2 is open while its driver still reaches the lo2 port.

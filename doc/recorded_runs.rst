@@ -2,8 +2,10 @@ Recorded runs
 =============
 
 These are design runs that no sign-off row judges. Each is a make target, and its log is kept in
-build/runs/TARGET.log (not committed). All figures here are schematic, from the netlists of the
-commit that holds this file, unless an entry says otherwise. Failures stay in the list.
+build/runs/TARGET.log (not committed). All figures here are schematic unless an entry says
+otherwise. The entries of the first cut ran on its netlists (commits c4a1335 to b469b1c) and
+stay as its record; the entries under "Second cut" name the commit they ran on. Failures stay
+in the list.
 
 Switch on-resistance (``make ron``)
 -----------------------------------
@@ -216,3 +218,90 @@ agree within 0.05 dB.
 The 5 ps and 20 ps runs agree within 0.005 dB in gain and S11, so the 20 ps step of the
 whole-chain decks costs no accuracy that the rows can see. The 2 ps run was still going when the
 session ended, so the 2 ps half of the check is not done.
+
+Second cut
+----------
+
+Start with every baseband node at VDD (``make stuck-start``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/rx_stuck.sp solves the en-low operating point with the four baseband nodes and the four
+outputs held at VDD (.ic without uic), releases them, raises en at 5 ns and measures as rx_mid.
+recover_ns is the time from en after which each channel's output common mode stays within
+50 mV of vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Corner
+     - gain_db
+     - recover_ns
+     - recovered
+   * - 9583fce (first-cut TIA)
+     - tt
+     - -43.6 to -40.4
+     - 445 (the whole run)
+     - 0
+   * - 5f5b1d7
+     - tt
+     - 24.03 to 24.17
+     - 92.6 to 96.4
+     - 1
+   * - 5f5b1d7
+     - ss_cold
+     - 24.52 to 24.62
+     - 149.1 to 158.5
+     - 1
+
+TIA pair under mismatch (tia_pair, 20 sets)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two TIAs, each with its own draw of Rf, Cf and the amplifier, closed loop from the same 780 ohm
+source, at 54988d6 (``signoff sim ... tia_pair --samples 20``). The budget for the TIAs in the
+IRR is 0.1 dB and 0.5 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - zt_ratio_db
+     - zt_phase_diff_deg
+   * - tt
+     - -0.046 to 0.024 (sigma 0.016)
+     - -0.32 to 0.33 (sigma 0.18)
+   * - ss_cold
+     - -0.040 to 0.022 (sigma 0.015)
+     - -0.39 to 0.40 (sigma 0.22)
+
+With Rf in n-diffusion, which the kit gives no mismatch, the same bench read a sigma of
+0.008 dB at tt, and with the first cut's 8 um2 poly Rf it read 0.062 dB (worst -0.163 dB), both
+at 0851320.
+
+Clock input while en is low (``make clkbuf-idle``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+clkbuf alone at ff_hot with en low and a 1.8 V 2xLO, at 75d1c47: the input peaks at 2.00 V
+against VDD + 0.3 V = 2.28 V, its least value is 0.14 V, and the block draws 10.5 uA.
+
+Enable toggled with the 2xLO running (``make en-toggle``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+phase_toggle at tt and 0.96 GHz (en high at 5 ns, low at 400 ns, high at 500 ns), at 75d1c47,
+without en retiming: the loop settles 38 ns after the second rise, but two switch gates are high
+together for up to 20 ps. This fails the check (no overlap).
+
+LO power (lo_power)
+~~~~~~~~~~~~~~~~~~~
+
+At tt and 0.96 GHz, at 75d1c47 with the 22.5 um switches: clkbuf 1.19 mW, div2 0.52 mW,
+phasegen with its gate drive 2.33 mW, against 1.5, 1.5 and 3.5 mW. The gate drive for the
+31.5 um switches was not measured apart; the whole-chain power row covers it.
+
+Open-loop width and slope (lo_openloop)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 75d1c47, over the five corners and both LO ends: the width at mid control is 22.8 to 26.6 %
+(ss_cold_1v98 at 0.96 GHz falls under the 23 % asked) and the control slope runs from -4.25 %/V
+(ss_cold_1v98, 0.7 GHz) to -16 %/V (ss_cold, 0.96 GHz), a spread of 3.8 times against 2.5.
+
