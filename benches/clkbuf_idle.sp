@@ -33,5 +33,6 @@ echo "in_peak_v = $&in_peak_v"
 echo "in_min_v = $&in_min_v"
 echo "in_limit_v = $&limit"
 echo "idle_ua = $&idle"
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

@@ -39,10 +39,14 @@ def deck_text(name, header, netlist, overrides):
 
 def simulate(name, header, netlist, folder, overrides):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # The kit's mismatch expressions need the HSPICE-compatible parser, and every run gets one
+    # thread, so ngspice reads its start-up file from this folder.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     (folder / "run.sp").write_text(deck_text(name, header, netlist, overrides))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", text):
         raise MeasurementError(f"{name}: ngspice failed, see {folder / 'run.log'}")
@@ -97,7 +101,7 @@ def main():
         return 2
     folder = Path(folder)
     try:
-        simulate("phase_short", header, netlist, folder / "phase_short", {"flo": "9e8"})
+        simulate("phase_short", header, netlist, folder / "phase_short", {"flo": "9e8", "settle": "110n"})
         lo = phase_figures(folder / "phase_short")
         tia = printed(simulate("tia_pair", header, netlist, folder / "tia_pair", {}),
                       ["zt_i_db", "zt_i_deg", "zt_q_db", "zt_q_deg", "zt_ratio_db", "zt_phase_diff_deg"])

@@ -136,5 +136,6 @@ end
 let vcv = vcavg
 echo "vc_v = $&vcv"
 echo "power_mw = $&power"
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

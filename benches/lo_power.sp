@@ -71,5 +71,6 @@ let ppg = -1000 * supply * ipg
 echo "clkbuf_mw = $&pclk"
 echo "div2_mw = $&pdiv"
 echo "phasegen_mw = $&ppg"
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

@@ -28,5 +28,6 @@ wrdata phase.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(x
 echo "flo $&flo" > phase.param
 echo "tstop $&tstop" >> phase.param
 echo "vdd $&supply" >> phase.param
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

@@ -4,8 +4,10 @@ nqm_rx short phase bench: lo_core, dcc and bias with a passive stand-in for the 
 * The TIAs are left out to save CPU time. Each baseband node keeps the TIA's own 20 pF
 * capacitor (the kit's MIM, as in tia_network) and a poly resistor of about 150 ohm to vcm,
 * the TIA's closed-loop input resistance near the IF (Rf over a loop gain of about 10).
-* The run stops 20 LO periods after the slowest corner has settled.
-.param flo=9e8 settle=110n tstop={settle+20/flo} tmax=20p
+* By default the run lasts the start-up limit plus 20 LO periods, so that a corner that never
+* settles reports more than the limit. The mismatch sets, at corners that settle within
+* 90 ns, set settle to 110 ns.
+.param flo=9e8 settle=300n tstop={settle+20/flo} tmax=20p
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}
 .csparam tstop={tstop}
@@ -63,5 +65,6 @@ wrdata phase.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(x
 echo "flo $&flo" > phase.param
 echo "tstop $&tstop" >> phase.param
 echo "vdd $&supply" >> phase.param
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

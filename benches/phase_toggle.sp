@@ -65,5 +65,6 @@ echo "flo $&flo" > phase.param
 echo "tstop $&tstop" >> phase.param
 echo "vdd $&supply" >> phase.param
 echo "enable 5e-7" >> phase.param
+shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

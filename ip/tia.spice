@@ -110,14 +110,14 @@ cw_vcmfb vcmfb vss 5f
 .subckt tia_network inp inn outp outn vcms vss
 
 * feedback resistors
-* Rf = 1.79 kohm at tt puts the gain at 23.7 dB, midway between the ff_hot_1v62 and
-* ss_cold_1v98 ends. Resize only l of this pair.
+* Rf = 1.73 kohm at tt puts the gain midway between its ff_hot_1v62 and ss_cold_1v98 ends
+* (21.7 and 25.9 dB at 1.79 kohm). Resize only l of this pair.
 * Poly, whose mismatch the kit models, because this pair sets the I/Q gain balance.
-* The 106 um2 body keeps one resistor's spread near 0.2 %, so the I/Q ratio stays
+* The 102 um2 body keeps one resistor's spread near 0.2 %, so the I/Q ratio stays
 * within 0.1 dB worst of 20. An n-diffusion Rf tracked the switches better over the
 * corners, but the kit gives it no mismatch, so no bench could show its share.
-xrf1 inp outn vss sky130_fd_pr__res_high_po w=4.5 l=23.6
-xrf2 inn outp vss sky130_fd_pr__res_high_po w=4.5 l=23.6
+xrf1 inp outn vss sky130_fd_pr__res_high_po w=4.5 l=22.65
+xrf2 inn outp vss sky130_fd_pr__res_high_po w=4.5 l=22.65
 
 * feedback capacitors
 * Cf = 4.2 pF puts the Rf Cf pole at 22 MHz. Rf Cf also roughly equals the
