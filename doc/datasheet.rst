@@ -8,8 +8,9 @@ an analog duty-cycle loop holds each LO phase at 25 % of the LO period. The rece
 the supply.
 
 Every figure in this datasheet says whether it comes from the schematic, the extracted layout or
-the model. This release has figures from the schematic only: lo_core is not drawn yet and the
-real-number model is not built yet.
+the model. The curves below are from the first cut (schematic, commit c4a1335), and the current
+figures of every row at the five corners are in the results document (Results). lo_core is drawn
+now, but its extraction does not yet meet its rows, and the real-number model is not built yet.
 
 Pins
 ----
@@ -63,8 +64,11 @@ Operation
 The 2xLO must be running before en rises, and en must stay low across any gap in the 2xLO.
 With en high and no clock, every integrator of the duty loop runs to a rail and the receiver
 draws milliamps, and the restart is not covered by the start-up figure below. With en low the
-bias is off, ck is held low, the divider is held in a known state, every switch is off and the
-loop's integrators and averagers are preset, so the receiver rests at a defined DC state.
+bias is off, ck is held low, the clock input is held at half supply, the divider is held in a
+known state, every switch is off, the TIA inputs and outputs are clamped low, and the loop's
+integrators and the averagers' output nodes are preset (the averagers to the live VDD/4 tap), so
+the receiver rests at a defined DC state. en is not yet retimed to the 2xLO, so a rise of en
+while the 2xLO runs can leave two switch gates high together for up to 20 ps (recorded runs).
 
 After en rises, the bias settles within about 30 ns, the duty loop brings every phase within
 24 to 26 % of the LO period (the start-up figure), and the baseband common mode settles through
@@ -75,8 +79,8 @@ Electrical characteristics
 --------------------------
 
 The table in the results document (Results) holds every figure of the last sign-off run at each
-corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The limits
-are the specification's:
+corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C), ss_cold_1v98
+(ss, 1.98 V, -40 C) and ff_hot_1v62 (ff, 1.62 V, 85 C). The limits are the specification's:
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +122,12 @@ are the specification's:
 Area
 ----
 
-Area is not reported yet, because no block is drawn.
+lo_core (clock buffer, divider, phase generator and switch quad) is drawn: 158.4 x 121.2 um,
+19,199 um2 (bounding box of build/gds/lo_core.gds, layout script at a3b0ede). The rest is not
+drawn. Its MIM capacitors alone take about 62,000 um2 (the DC block 10,000, the two TIAs 50,400
+with their 20 pF baseband capacitors, the duty loop 1,800), so with the TIA, loop and bias
+devices and routing the whole IP is estimated at about 0.12 mm2. This is an estimate from the
+schematic's device sizes, not a layout.
 
 Curves
 ------

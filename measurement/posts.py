@@ -88,6 +88,7 @@ def rx(folder):
     emit("iq_phase_err_deg", error)
     emit("iq_gain_err_db", 20 * math.log10(ratio))
     emit("iq_irr_db", irr_db(ratio, error))
+    return waves
 
 
 def recovery_time(time, values, target, band, start):
@@ -104,8 +105,7 @@ def recovery_time(time, values, target, band, start):
 def rx_stuck(folder, band=0.05, enable_at=5e-9):
     """The rx figures of a run started with the baseband nodes at VDD, and how long the outputs
     took to come back to the common-mode reference."""
-    rx(folder)
-    waves = read_wrdata(Path(folder) / "rx.dat", required=["v(xdut.vcm)"])
+    waves = rx(folder)
     for plus, minus in (("v(bbip)", "v(bbin)"), ("v(bbqp)", "v(bbqn)")):
         common = (waves[plus] + waves[minus]) / 2
         try:
