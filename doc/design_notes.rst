@@ -113,8 +113,9 @@ high temperature) add at ff_hot_1v62 and ss_cold_1v98. Wider switches (31.5 um, 
 help a little and cost S11 at ss_cold_1v98 if taken further. An n-diffusion Rf, whose positive
 temperature coefficient follows the switches, roughly halved the spread (21.8 to 24.6 dB), but
 the kit models no mismatch for that resistor, so the I/Q balance that it sets could not be
-simulated. We kept poly at 106 um2 (0.2 % per resistor) and centred the gain at 23.7 dB, which
-leaves 21.0 dB at ff_hot_1v62 and 25.7 dB at ss_cold_1v98 (rx at 54988d6). A series poly
+simulated. We kept poly at 102 um2 (0.2 % per resistor) and set Rf to 1.73 kohm, midway between
+the two ends, which leaves 21.40 dB at ff_hot_1v62 and 25.64 dB at ss_cold_1v98 (make test at
+176fe5f). A series poly
 resistor at each TIA input cut the spread to about 2 dB but brought S11 near -8.1 dB.
 
 The offset-step bench read the noise gain less one

@@ -141,9 +141,10 @@ item is listed in signoff/pending.
      - serious
      - Faster integrator (0.35 pF with a 57 kohm zero), larger OTA pair, a single slicer
        driver.
-     - phase (phase_short) at five corners and both LO ends, 5f5b1d7: settled in 50 to
-       84 ns where measured, but ss_cold_1v98 at 0.96 GHz runs out of trim range and never
-       settles. The 1 us run and the overshoot figure were not made. Open.
+     - phase (phase_short) at five corners and both LO ends, make test at 176fe5f: settled
+       in 26 to 90 ns at nine of the ten points, but ss_cold_1v98 at 0.96 GHz runs out of
+       trim range and never settles. The 1 us run and the overshoot figure were not made.
+       Open.
    * - C3
      - The integrators were released at en, 15 to 25 ns before the first pulse reached the
        averagers, and vc left its preset by 0.6 V.
@@ -172,10 +173,11 @@ item is listed in signoff/pending.
    * - C6
      - The gain sat 2 dB under its centre and followed the supply: 18.8 dB at ff_hot_1v62.
      - fatal
-     - Switches widened to 31.5 um (32 ohm at tt), Rf in poly at 1.79 kohm, gain centred at
-       23.7 dB so that the ff_hot_1v62 and ss_cold_1v98 ends keep equal margins.
-     - gain and s11 rows at five corners. rx at 54988d6: 21.00 to 21.72 dB at ff_hot_1v62
-       and 25.33 to 25.74 dB at ss_cold_1v98, S11 -9.32 dB or better.
+     - Switches widened to 31.5 um (32 ohm at tt), Rf in poly at 1.73 kohm, so that the
+       ff_hot_1v62 and ss_cold_1v98 ends keep equal margins.
+     - gain and s11 rows at five corners, make test at 176fe5f: 21.40 dB (ff_hot_1v62,
+       0.96 GHz) to 25.64 dB (ss_cold_1v98, 0.7 GHz), 23.60 to 24.01 dB at tt, S11 -9.96 dB
+       or better.
    * - C7
      - A second rise of en with the 2xLO running put all four gates high together for 2.4 to
        3.5 ns.

@@ -27,45 +27,66 @@ process, supply and temperature.
 
 ## Results
 
-Every figure below is from the schematic (every analog block as transistors, with junction areas
-and estimated wire loads) in `signoff run signoff/nextquadmixer.toml` at commit c4a1335, at the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). No block is
-drawn yet, so no figure is extracted, and the real-number model is not built yet. The full table
-per corner is in doc/results.rst, and the design runs that no row judges are in
-doc/recorded_runs.rst.
+The rows below are from `make test` (the sign-off run of both configurations) at commit 176fe5f,
+on a clean clone, unless a row says otherwise. Every transistor row of signoff/nextquadmixer.toml
+runs on the schematic, with the floorplan's wire budget as estimated wire loads, at the five
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C), ss_cold_1v98
+(ss, 1.98 V, -40 C) and ff_hot_1v62 (ff, 1.62 V, 85 C). lo_core is drawn and passes DRC and LVS,
+but its extraction misses its high-time row, so no figure here is extracted except that row's.
+The real-number model is not built yet. The full table per corner is in doc/results.rst, the
+design runs that no row judges are in doc/recorded_runs.rst, and the CPU time of every bench is
+in doc/cpu_time.rst.
 
-| Row (limit) | tt | ss_cold | ff_hot | Status |
+| Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
-| Gain at 0.9 GHz, I and Q (20 to 27 dB) | 21.51 to 21.53 | 21.51 to 21.60 | 20.79 to 20.81 | met |
-| Gain at 0.7 and 0.96 GHz (20 to 27 dB) | 21.36 to 21.78 | 21.39 to 22.14 | 20.71 to 21.07 | met |
-| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -11.27 to -9.98 | -11.09 to -9.05 | -10.89 to -10.07 | met |
-| Supply power, 0.96 GHz (18 mW) | 10.41 | | | met |
-| High time of each phase (24 to 26 %) | 24.67 to 24.90 | 25.22 to 25.69 | 24.63 to 25.05 | met |
-| Start-up from en (300 ns) | 106 to 138 | 176 to 357 | 49 to 82 | missed at ss_cold, 0.96 GHz |
-| Output offset, worst of 20 (50 mV) | 0.31 to 20.91 | | | met |
-| TIA phase margin (55 deg) | 69.6 | 71.0 | 67.6 | met |
-| TIA CMFB phase margin (55 deg) | 68.8 | 69.3 | 69.4 | met |
-| Reference current after a 10 us ramp (1 uA) | 19.6 | 12.6 | 28.8 | met |
-| Out-of-band IIP3, stretch (+5 dBm) | 6.69 | | | met |
+| Gain at 0.9 GHz, tt (20 to 27 dB) | 23.72 (tt) | 23.87 (tt) | schematic | met |
+| Gain at 0.9 GHz, five corners (20 to 27 dB) | 21.47 (ff_hot_1v62) | 25.47 (ss_cold_1v98) | schematic | met |
+| Gain at 0.7 and 0.96 GHz (20 to 27 dB) | 21.4 (ff_hot_1v62 0.96 GHz) | 25.64 (ss_cold_1v98 0.7 GHz) | schematic | met |
+| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -12.87 (ss_cold 0.7 GHz) | -9.963 (ff_hot 0.7 GHz) | schematic | met |
+| Supply power, tt, 0.96 GHz (18 mW) | 10.64 (tt 0.96 GHz) | 10.64 (tt 0.96 GHz) | schematic | met |
+| High time of each phase (24 to 26 %) | 23.4 (ss_cold_1v98 0.96 GHz) | 25.57 (ss_cold 0.96 GHz) | schematic | missed at ss_cold_1v98, 0.96 GHz (pending) |
+| High time on the drawn core (24 to 26 %) | | | | missed on the drawn core (pending) |
+| Start-up from en (300 ns) | 26.27 (ff_hot 0.7 GHz) | 315.8 (ss_cold_1v98 0.96 GHz) | schematic | missed at ss_cold_1v98, 0.96 GHz (pending) |
+| Output offset, worst of 20 (50 mV) | 0.5772 (tt sample 18) | 18.7 (tt sample 9) | schematic | met |
+| TIA phase margin (55 deg) | 68.66 (ff_hot) | 72.7 (ss_cold) | schematic | met |
+| TIA CMFB phase margin (55 deg) | 66.97 (ff_hot) | 69.76 (ss_cold) | schematic | met |
+| Reference current after a 10 us ramp (1 uA) | 12.57 (ss_cold) | 28.84 (ff_hot) | schematic | met |
+| Out-of-band IIP3, stretch (+5 dBm) | 5.737 (tt) | 5.737 (tt) | schematic | stretch, met |
 | IRR, model, worst of 20 (30 dB) | | | | not built (model) |
 | Gain, model against transistors (1 dB) | | | | not built (model) |
+| Own: TIA recovery from VDD (200 ns) | 63.76 (ff_hot) | 91.69 (tt) | schematic | met |
+| Own: high time, 20 sets at tt and ss_cold (24 to 26 %) | 17.04 (ss_cold sample 15) | 31.63 (ss_cold sample 15) | schematic | missed at tt and ss_cold (pending) |
+| Own: I/Q centre error, 20 sets (2 deg) | -7.059 (ss_cold sample 7) | 8.962 (ss_cold sample 9) | schematic | missed at ss_cold (pending) |
+| Own: TIA I/Q ratio, 20 sets (0.1 dB) | -0.04672 (tt sample 17) | 0.02444 (tt sample 5) | schematic | met |
+| Own: TIA I/Q phase, 20 sets (0.5 deg) | -0.38 (ss_cold sample 11) | 0.3889 (ss_cold sample 14) | schematic | met |
+| Own, stretch: IRR schematic estimate, 20 sets (30 dB) | 12.41 (ss_cold sample 15) | 48.4 (ss_cold sample 16) | schematic | stretch, missed |
 
-The transistor-level I/Q balance of the same rx runs (one nominal run each, not the IRR row)
-gives phase errors under 0.5 degrees, gain errors under 0.1 dB and an image rejection of 45.7 dB
-(ss_cold) to 68.3 dB (tt). Everything that is not met or not built is listed, with its reason, in
-signoff/pending, which `make test` prints.
+On the drawn core (extracted lo_core with the duty loop, bias and DC block as schematics) the
+high time is met only at tt, ff_hot and ff_hot_1v62 at 0.7 GHz (24.29 to 25.44 %); five of the
+ten runs lose their pulses, because the core's wiring overloads the clock buffer and the divider
+(signoff/pending). The whole `make test` took 3013 s of wall time on 8 cores in that run; a
+whole-chain run costs 356 to 419 CPU seconds on average, a phase_short run 184 (the drawn core's
+422), and each mismatch set 41 (doc/cpu_time.rst).
 
-Each whole-chain bench prints ngspice's analysis time as sim_s. In the CI run above, with every
-core loaded, the whole-chain runs took 670 to 890 s each; development runs with fewer runs sharing
-the machine took 370 to 490 s. Both are over the 4 CPU minutes budgeted for a whole-chain run.
+Everything that is not met or not built is listed, with its reason, in signoff/pending, which
+`make test` prints. The design's own targets, tighter than the rows, are gain within 21 to 26 dB,
+high time within 24.5 to 25.5 %, start-up under 200 ns, S11 at -9 dB or better and phase margins
+of 60 degrees or more; a figure that meets its row but misses its target is listed there too.
+
+The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 158.4 x 121.2 um (19,199 um2)
+and is mirrored about the divider, with the four phase paths drawn as one cell. Its wiring is
+four to eight times the floorplan's budget, and the layout notes (doc/layout.rst) give what that
+does. The whole IP, not drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
 
 ## Set-up
 
-The project needs ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command. Two commands matter:
+The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3
+with NumPy, pytest, gdstk and matplotlib (requirements.txt), and `signoff`, the project's
+sign-off command. Three commands matter:
 
     make run     # the whole chain at tt, LO 0.9 GHz: gain, S11, power, I/Q phase and IRR
-    make test    # tables, pytest, then signoff run on every configuration in signoff/
+    make gds     # the drawn core, build/gds/lo_core.gds, and its LVS netlists in build/lvs
+    make test    # tables, layout, pytest, then signoff run on every configuration in signoff/
 
 `make test` is the test command that CI runs (`bash .ci/run` installs what it needs first). The
 last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -76,9 +97,10 @@ means that everything that failed is listed in signoff/pending, which `make test
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block; nqm_rx.spice and lo_core.spice are the parents |
+| layout/ | lo_core.py, the gdstk script that draws lo_core |
 | benches/ | ngspice decks, one a bench |
 | measurement/ | the measurement package that the benches' post scripts call |
 | sizing/ | scripts that build the gm/ID and delay tables (`make tables`, into build/tables) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement package, their cases in tests/cases/ |
-| doc/ | datasheet, design notes and the design review |
+| signoff/ | the two sign-off configurations (nextquadmixer, lo_core), the locked limits and the pending list |
+| tests/ | pytest tests of the measurement package, their cases in tests/cases/, and the planted layout fault in tests/faults/ |
+| doc/ | datasheet, results, CPU time, layout notes, design notes and the design review |
