@@ -22,11 +22,11 @@ def deck_text(name, header, netlist, overrides):
     """The bench's deck with the sample's models and cells in front and its parameters at the end."""
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     # A parent that the sample's netlist already holds (a drawn cell's extraction) is not read again.
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+    defined = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     body = []
     for line in lines[1:]:
         own = re.match(r"^\.include\s+ip/(\S+)\.spice\s*$", line)
-        if own and own.group(1).lower() in {cell.lower() for cell in defined}:
+        if own and own.group(1).lower() in defined:
             continue
         line = re.sub(r"^\.include\s+(ip|benches)/", lambda match: f".include {ROOT}/{match.group(1)}/", line)
         line = line.replace("$ROOT", str(ROOT))

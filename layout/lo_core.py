@@ -77,6 +77,16 @@ def column(start, stop, size, pitch):
     return [first + k * pitch for k in range(count)]
 
 
+def mim(cell, x, y, width, length):
+    """MIM body: capm with met3 below, met4 above and the via3 array between the plates."""
+    rect(cell, "capm", x, y, x + width, y + length)
+    rect(cell, "met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
+    rect(cell, "met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    for vx in column(x + 0.285, x + width - 0.285, 0.2, 0.4):
+        for vy in column(y + 0.285, y + length - 0.285, 0.2, 0.4):
+            square(cell, "via3", vx, vy, 0.2)
+
+
 # Vias
 def via1(cell, x, y):
     square(cell, "via", x, y, 0.15)
@@ -339,12 +349,7 @@ class Row:
             side_w, side_l = element.size("w"), element.size("l")
             cx = x + 0.2
             cy = strip + 0.2
-            rect(cell, "capm", cx, cy, cx + side_w, cy + side_l)
-            rect(cell, "met3", cx - 0.2, cy - 0.2, cx + side_w + 0.2, cy + side_l + 0.2)
-            rect(cell, "met4", cx + 0.195, cy + 0.195, cx + side_w - 0.195, cy + side_l - 0.195)
-            for vx in column(cx + 0.285, cx + side_w - 0.285, 0.2, 0.4):
-                for vy in column(cy + 0.285, cy + side_l - 0.285, 0.2, 0.4):
-                    square(cell, "via3", vx, vy, 0.2)
+            mim(cell, cx, cy, side_w, side_l)
             # bottom plate strap on met3, top plate strap on met4
             bx, tx = cx + 0.5, cx + side_w - 0.5
             by, ty = self.target(bottom_net), self.target(top_net)
@@ -416,12 +421,7 @@ class Row:
         cx = 0.8
         for k, (element, top_net, bottom_net) in enumerate(self.caps):
             side_w, side_l = element.size("w"), element.size("l")
-            rect(cell, "capm", cx, cy, cx + side_w, cy + side_l)
-            rect(cell, "met3", cx - 0.2, cy - 0.2, cx + side_w + 0.2, cy + side_l + 0.2)
-            rect(cell, "met4", cx + 0.195, cy + 0.195, cx + side_w - 0.195, cy + side_l - 0.195)
-            for vx in column(cx + 0.285, cx + side_w - 0.285, 0.2, 0.4):
-                for vy in column(cy + 0.285, cy + side_l - 0.285, 0.2, 0.4):
-                    square(cell, "via3", vx, vy, 0.2)
+            mim(cell, cx, cy, side_w, side_l)
             run = base + (count - 1 - k) * 0.9
             for kind, (layer, net, sx) in enumerate((("met3", bottom_net, cx + 0.5),
                                                      ("met4", top_net, cx + side_w - 0.5))):
