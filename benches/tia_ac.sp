@@ -27,6 +27,11 @@ iinjn 0 outn dc 0 ac 0
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* operating point guess
+* The outputs start at vcm, because from ngspice's all-zero start the start-up clamp gives
+* Newton a second state to fall into and gmin stepping takes over at ss_cold.
+.nodeset v(outp)={vdd/4} v(outn)={vdd/4} v(ap)={vdd/4} v(an)={vdd/4} v(vcms)={vdd/4}
+
 * mixer source
 * At DC each input sees about 390 ohm to the floating RF node at tt, more
 * than 4(Rs + Rsw) = 330 ohm because the pad and rf capacitance keep the LO
@@ -40,6 +45,7 @@ xtia tinp tinn toutp toutn vcm ibiast en vddt 0 tia
 ctloadp toutp 0 1p
 ctloadn toutn 0 1p
 rtsource tinp tinn {rsource}
+.nodeset v(toutp)={vdd/4} v(toutn)={vdd/4} v(xtia.vcms)={vdd/4}
 
 .control
 set num_threads=1

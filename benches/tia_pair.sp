@@ -26,6 +26,10 @@ isignalq innq inpq dc 0 ac 1u
 cloadpq outpq 0 1p
 cloadnq outnq 0 1p
 
+* operating point guess, the outputs at vcm as in tia_ac
+.nodeset v(outpi)={vdd/4} v(outni)={vdd/4} v(xtiai.vcms)={vdd/4}
+.nodeset v(outpq)={vdd/4} v(outnq)={vdd/4} v(xtiaq.vcms)={vdd/4}
+
 .control
 op
 let vocm_i_mv = 500*(v(outpi) + v(outni))

@@ -97,6 +97,16 @@ diode current and grounds both inputs until the pair conducts, and both inputs a
 low while en is low. Note that tia_start must also start from the latched state (signal nodes
 at VDD, first stage at ground), because the all-VDD start alone recovered even in the first cut.
 
+The TIA's operating point needed gmin stepping
+----------------------------------------------
+
+Since the start-up clamp went in, tia_ac's operating point at every corner failed Newton from
+ngspice's all-zero start and was found only by gmin stepping, because the clamp gives the
+solver a second state near the rails. The point it reached was the normal one. The TIA benches
+now give the outputs and the sense node a .nodeset at vcm, and Newton converges directly at all
+five corners with the same figures (ss_cold: vocm 406.44 mV and 72.7 degrees either way, tia_ac,
+schematic).
+
 The CMFB pair was in triode at ff_hot_1v62
 ------------------------------------------
 
