@@ -50,7 +50,7 @@ pending:
 # Recorded design runs. A missed row does not stop a target. Each prints its figures and keeps
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
-.PHONY: ron offset-step duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start
+.PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 ron:
@@ -68,6 +68,9 @@ duty-skew:
 late-window:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \
 	    $(SIM) rx_mid --corner $$corner --at settle=250n,450n --out $(RUNS)/$@.$$corner; done
+
+offset-settle:
+	$(RECORD) $(SIM) offset --corner tt --samples 2 --at settle=150n,250n --out $(RUNS)/$@.sim
 
 step-size:
 	$(RECORD) $(SIM) rx_mid --corner tt --at tmax=2p,5p,20p --out $(RUNS)/$@.sim

@@ -3,7 +3,9 @@ nqm_rx output offset with no RF input
 .include ip/lo_core.spice
 
 * no tone, LO at 0.9 GHz, outputs averaged over 10 LO periods once settled
-.param flo=9e8 settle=250n tmax=20p
+* The offset window opens at 150 ns, earlier than the gain window, because the offsets read
+* there agree with a 250 ns window within 0.2 mV (make offset-settle).
+.param flo=9e8 settle=150n tmax=20p
 .param vrf1=0 frf1={flo} vrf2=0 frf2={flo} vrf3=0 frf3={flo}
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}

@@ -305,3 +305,24 @@ At 75d1c47, over the five corners and both LO ends: the width at mid control is 
 (ss_cold_1v98 at 0.96 GHz falls under the 23 % asked) and the control slope runs from -4.25 %/V
 (ss_cold_1v98, 0.7 GHz) to -16 %/V (ss_cold, 0.96 GHz), a spread of 3.8 times against 2.5.
 
+
+Offset window (``make offset-settle``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+offset at tt on the first two mismatch sets, with the window opening at 150 ns and at 250 ns,
+at cf3dd56 (schematic). Every channel's offset agrees within 0.18 mV between the two, against a
+worst of 13.0 mV in these sets, so the offset deck now opens its window at 150 ns and each run
+costs 120 to 125 CPU seconds instead of 197 to 219.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - offset_mv at 150 ns (I, Q)
+     - offset_mv at 250 ns (I, Q)
+   * - 1
+     - 12.90, 7.90
+     - 13.05, 7.78
+   * - 2
+     - 5.41, 1.02
+     - 5.33, 0.84
