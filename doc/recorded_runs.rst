@@ -326,3 +326,69 @@ costs 120 to 125 CPU seconds instead of 197 to 219.
    * - 2
      - 5.41, 1.02
      - 5.33, 0.84
+
+Maximum step, second cut (``make step-size``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rx_mid at tt with 2, 5 and 20 ps maximum step, at cf3dd56 (schematic). The 2 ps run did not
+finish inside signoff's 30 minute time-out, so it was run again from the same deck with ngspice
+alone (1762 CPU seconds) and measured with the same post-processing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - gain_db (I, Q)
+     - s11_db
+     - iq_phase_err_deg
+     - cpu_s
+   * - 2 ps
+     - 23.740, 23.901
+     - -11.218
+     - -0.034
+     - 1762
+   * - 5 ps
+     - 23.738, 23.900
+     - -11.219
+     - -0.037
+     - 890
+   * - 20 ps
+     - 23.722, 23.872
+     - -11.243
+     - -0.294
+     - 364
+
+The 2 ps and 5 ps runs agree within 0.002 dB, which meets the check (0.05 dB). The 20 ps step of
+the signed-off decks reads the gains 0.017 to 0.029 dB low and S11 0.024 dB low, and the I/Q
+phase error 0.26 degrees off, so phase errors from rx at 20 ps are good to about a quarter of a
+degree. The mismatch rows take their phases from phase_short, whose step is also 20 ps.
+
+Window opening, tt only
+~~~~~~~~~~~~~~~~~~~~~~~
+
+rx_mid at tt with its window opening at 150, 250 (as signed off, from the step-size run) and
+350 ns, at cf3dd56 (schematic). The late-window check itself (a window 200 ns later at three
+corners) was not run on this cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window opens at
+     - gain_db (I, Q)
+     - s11_db
+     - cpu_s
+   * - 150 ns
+     - 23.774, 23.953
+     - -11.235
+     - 276
+   * - 250 ns
+     - 23.722, 23.872
+     - -11.243
+     - 364
+   * - 350 ns
+     - 23.713, 23.859
+     - -11.254
+     - 402
+
+250 and 350 ns agree within 0.013 dB, but 150 ns reads up to 0.09 dB high, so the gain window
+stays at 250 ns.
