@@ -38,14 +38,20 @@ RES_HEAD = 2.1
 STRAP = 0.5
 CAP_GAP = 1.7
 
-# Vertical met3 lines through a band in every phase path row. Each quadrature line runs
-# between two quiet ones, so that all four see the same neighbours.
-BAND_NETS = ["vss", "i", "vref", "ib", "vbias", "q", "enb", "qb", "vss"]
-BAND_PITCH = 1.0
-BAND = 0.6 + len(BAND_NETS) * BAND_PITCH
+# Vertical met3 lines through gaps in every phase path row. The quadrature lines keep wide
+# spaces between them, because every coupling loads the divider. The static lines (and en
+# for the bias row) share the other gap.
+QUAD_NETS = ["i", "ib", "q", "qb"]
+QUAD_PITCH = 2.0
+STATIC_NETS = ["en", "vref", "vbias", "enb"]
+STATIC_PITCH = 1.0
+COLUMN_PITCH = 1.0
+RES_FOLD = 9.0
+CENTRE_RES = (RES_FOLD, 11.5)
 
-# the clocks and the enable climb just past the band, from clkbuf to div2 and the bias row
-CLOCK_NETS = ["vss", "ck", "en", "ckb", "vss"]
+
+def gap_width(count, pitch):
+    return 0.6 + count * pitch
 
 
 def snap(value):
@@ -156,19 +162,20 @@ def read_subckts(files):
 
 # Row of devices over one routing channel
 class Row:
-    """One row of devices above two supply rails, with one met2 track a net in the channel over
-    the devices, and the MIM capacitors in a strip over the channel or at the start of the row."""
+    """One row of devices above two supply rails, with a routing channel over the devices and
+    the MIM capacitors either in a strip over the channel or at the start of the row."""
 
-    def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=None,
-                 order=(), reach=None, band=(), caps_left=False):
+    def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=RES_FOLD,
+                 reach=None, band=None, caps_left=False, quiet=(), first=()):
         self.cell = gdstk.Cell(name)
         self.caps_left = caps_left
         self.reach = reach or {}
-        self.band = band
+        self.band = band or {}
         self.finger = finger
         self.ports = set(ports)
         self.right_ports = set(right_ports)
         self.res_height = res_height
+        self.quiet = set(quiet)
         self.x = 0.4
         self.top = 0
         self.terminals = []
@@ -176,27 +183,18 @@ class Row:
         self.nwells = []
         self.lvt = []
         self.gaps = []
-
-        # one track a net; nets grouped in the order share one, end to end
-        slots = [n if isinstance(n, tuple) else (n,) for n in order]
-        named = {n for slot in slots for n in slot}
-        for item in items:
-            if isinstance(item, Element):
-                for net in item.nodes[:3]:
-                    if net not in named and net not in ("vdd", "vss"):
-                        slots.append((net,))
-                        named.add(net)
         self.channel = DIFF + finger + 0.13 + 0.35
-        self.track = {net: self.channel + 0.25 + k * TRACK_PITCH
-                      for k, slot in enumerate(slots) for net in slot if net is not None}
-        self.tracks = len(slots)
 
         if caps_left:
             # capacitors at the start of the row, then one drop column a plate
             caps = [i for i in items if isinstance(i, Element) and "cap_mim" in i.model]
             self.drops = 0.8 + sum(c.size("w") + CAP_GAP for c in caps)
             self.x = self.drops + 2 * len(caps) + 0.4
+        self.start = self.x
+        self.origin = {}
         for item in items:
+            if isinstance(item, Element):
+                self.origin[item.name] = self.x
             if not isinstance(item, Element):
                 self.gaps.append((self.x, self.x + item))
                 self.x += item
@@ -206,7 +204,57 @@ class Row:
                 self.resistor(item)
             else:
                 self.mos(item)
+        self.assign_tracks(first)
         self.finish()
+
+    def extent(self, net):
+        """Horizontal run of a net's track before it is drawn."""
+        xs = [x for x, n, _, _ in self.terminals if n == net] + list(self.reach.get(net, []))
+        if net in self.band:
+            xs += [self.gaps[self.band[net]][0] + 0.3, self.gaps[self.band[net]][1]]
+        if any(net in c[1:3] for c in self.caps):
+            # plate straps and drop columns, over the capacitors or just past them
+            xs += [0.5, self.start if self.caps_left else
+                   1.5 + sum(c[0].size("w") + 1.5 for c in self.caps)]
+        x0 = 0 if net in self.ports else min(xs) - 0.2
+        x1 = max(self.x + 0.4, max(xs) + 0.2) if net in self.right_ports else max(xs) + 0.2
+        return x0, x1
+
+    def assign_tracks(self, first):
+        """Tracks by the left-edge rule, the given nets first. A quiet net keeps the tracks
+        either side of it empty along its run, so that it couples to nothing beside it."""
+        nets = []
+        for _, net, _, _ in self.terminals:
+            if net not in nets and net not in ("vdd", "vss"):
+                nets.append(net)
+        for element, top_net, bottom_net in self.caps:
+            for net in (top_net, bottom_net):
+                if net not in nets and net not in ("vdd", "vss"):
+                    nets.append(net)
+        spans = {net: self.extent(net) for net in nets}
+        ordered = [n for n in first if n in spans]
+        ordered += sorted((n for n in nets if n not in ordered), key=lambda n: spans[n][0])
+        placed = []
+        self.track = {}
+        for net in ordered:
+            x0, x1 = spans[net]
+            level = 0
+            while True:
+                clash = False
+                for other, k in placed:
+                    u0, u1 = spans[other]
+                    apart = x1 + 0.4 < u0 or u1 + 0.4 < x0
+                    near = k == level or (abs(k - level) == 1 and (
+                        net in self.quiet or other in self.quiet))
+                    if near and not apart:
+                        clash = True
+                        break
+                if not clash:
+                    break
+                level += 1
+            placed.append((net, level))
+            self.track[net] = self.channel + 0.25 + level * TRACK_PITCH
+        self.tracks = 1 + max((k for _, k in placed), default=0)
 
     # Transistors
     def mos(self, element):
@@ -278,7 +326,7 @@ class Row:
     def resistor(self, element):
         end_a, end_b, _ = element.nodes
         width, length = element.size("w"), element.size("l")
-        height = self.res_height or self.channel_top() - BAR - 0.3
+        height = self.res_height
         pieces = max(1, math.ceil(length / (height - 2 * RES_HEAD)))
         body = snap(length / pieces)
         cell = self.cell
@@ -324,9 +372,7 @@ class Row:
 
     def finish(self):
         cell = self.cell
-        spans = {net: list(self.reach.get(net, [])) for net in self.track}
-        for net in self.band:
-            spans[net] += [self.gaps[0][0] + 0.3, self.gaps[0][1]]
+        spans = {net: [] for net in self.track}
 
         # terminals to their rail or track
         for x, net, lo, hi in self.terminals:
@@ -373,9 +419,11 @@ class Row:
         # tracks
         self.span = {}
         for net, y in self.track.items():
-            xs = spans[net] or [self.width / 2]
-            x0 = 0 if net in self.ports else min(xs) - 0.2
-            x1 = self.width if net in self.right_ports else max(xs) + 0.2
+            x0, x1 = self.extent(net)
+            if spans[net]:
+                x0, x1 = min(x0, min(spans[net]) - 0.2), max(x1, max(spans[net]) + 0.2)
+            if net in self.right_ports:
+                x1 = self.width
             rect(cell, "met2", x0, y - 0.15, x1, y + 0.15)
             self.span[net] = (x0, x1)
         # a shared track must not short its nets once sizes change
@@ -462,78 +510,155 @@ def pick(subckt, names):
                     if n not in named and e.model.startswith("sky130_fd_pr__")]
 
 
+def instance(subckts, parent, name):
+    """The elements of one instance, its inner nets and device names prefixed with its own."""
+    element = subckts[parent]["elements"][name]
+    child = subckts[element.model]
+    nets = dict(zip(child["ports"], element.nodes))
+    elements = {}
+    for key, original in child["elements"].items():
+        copy = Element([f"{name}.{key}", original.model])
+        copy.params = original.params
+        copy.nodes = [nets.get(n, f"{name}.{n}") for n in original.nodes]
+        elements[key] = copy
+    return {"ports": element.nodes, "elements": elements}
+
+
 def path_row(subckts):
     subckt = subckts["phasegen_path"]
-    # Steering first, so that the NAND, the starved stage and the driver sit together and nd, x
-    # and y stay short. Only the static gp, gn and bias lines cross the row.
-    order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
-             BAND, "xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xfn", "xfp", "xfe",
-             "xsu", "xcu", "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
-    # fast nodes on the lowest tracks, next to the devices
-    tracks = ("x", "mu", "md", "fe", "nd", "nm", "y", "lo", "a", None, "b", None, "tr", "tc",
-              "gd", "gp", "gn", "vc", "vref", "vbias", "enb")
-    return Row("phasegen_path", pick(subckt, order), right_ports=("lo",), order=tracks,
-               band=("a", "b", "vc", "vref", "vbias", "enb"), caps_left=True)
+    # The static lines come in before the steering and the quadrature lines just before the
+    # NAND, so that the NAND, the starved stage and the driver sit together and only the
+    # static gp, gn and enb lines cross the row.
+    order = [gap_width(len(STATIC_NETS), STATIC_PITCH),
+             "xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
+             gap_width(len(QUAD_NETS), QUAD_PITCH),
+             "xna", "xnb", "xpa", "xpb", "xsd", "xsu", "xfe",
+             "xcd", "xxoff", "xfn", "xfp", "xcu", "xyp", "xyn", "xon", "xop", "xcgp", "xcgn"]
+    fast = ("a", "b", "nd", "x", "y", "lo")
+    return Row("phasegen_path", pick(subckt, order), right_ports=("lo",), caps_left=True,
+               band={"vref": 0, "vbias": 0, "enb": 0, "a": 1, "b": 1}, quiet=fast, first=fast)
 
 
 def bias_row(subckts, reach):
     subckt = subckts["phasegen"]
     order = ["xenn", "xenp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
              "xbiasoff", "xcref", "xcbias"]
-    return Row("phasegen_bias", pick(subckt, order), res_height=10,
-               order=("en", "enb", "vref", "vbias"), reach=reach)
+    return Row("phasegen_bias", pick(subckt, order), res_height=10, reach=reach)
 
 
-def div2_row(subckts, reach):
-    subckt = subckts["div2"]
-    # each storage node with its own devices, master then slave, all four on one track
-    order = ["xrst1", "xmd1", "xmk1", "xmn1", "xmd2", "xmk2", "xmp1", 1.0,
-             "xmp2", "xmk4", "xmd4", "xmn2", "xmk3", "xmd3", "xrst",
-             "xenn", "xenp",
-             "xrst2", "xsd1", "xsk1", "xsn1", "xsd2", "xsk2", "xsp1", 1.0,
-             "xsp2", "xsk4", "xsd4", "xsn2", "xsk3", "xsd3", "xrst3"]
-    # The clocks and the four outputs all run from the start of the row to their columns,
-    # each with an empty track either side, so that the lines of a pair carry the same wire.
-    tracks = (("sm", "tm", "ss", "ts"), None, "ck", None, "ckb", None, "enb", "en", None, "i",
-              None, "ib", None, "q", None, "qb", None)
-    return Row("div2", pick(subckt, order), finger=2.0, order=tracks, reach=reach)
+def centre_levels(subckts):
+    """Clock buffer and divider in two rows, the clock buffer's chain running towards the
+    divider. The master latch is drawn below and the slave above, each storage node with its
+    own devices and the clocked devices of both nodes side by side."""
+    blocks = {"xclkbuf": instance(subckts, "lo_core", "xclkbuf"),
+              "xdiv2": instance(subckts, "lo_core", "xdiv2")}
+    # The hold resistors sit above the input stage, their n1 ends together over it.
+    orders = [
+        [("xclkbuf", ["xcin", "xrf", "xn1e", "xn1", "xp1", "xp1h", "xn2off", "xp2h", "xp2",
+                      "xn2", "xn2e"]),
+         ("xdiv2", ["xenn", "xenp", "xrst1", "xmp1", "xmn1", "xmk1", "xmd1", "xmd2", "xmk2",
+                    "xmk4", "xmd4", "xmd3", "xmk3", "xmn2", "xmp2", "xrst"])],
+        [("xclkbuf", ["xhp", "xrh1", "xrh2", "xhn", "xenp", "xenn", "xp3", "xn3", "xpa", "xna",
+                      "xpo1", "xno1", "xtgn", "xtgp", "xpo2", "xno2", "xpx1", "xnx1", "xpx2",
+                      "xnx2"]),
+         ("xdiv2", ["xrst2", "xsp1", "xsn1", "xsk1", "xsd1", "xsd2", "xsk2",
+                    "xsk4", "xsd4", "xsd3", "xsk3", "xsn2", "xsp2", "xrst3"])]]
+    levels, named = [], set()
+    for order in orders:
+        items = []
+        for block, names in order:
+            elements = blocks[block]["elements"]
+            items += [elements[n] for n in names if n in elements]
+            named |= {(block, n) for n in names}
+        levels.append(items)
+    # devices that the orders do not name go at the end of the upper row
+    for block, subckt in blocks.items():
+        levels[-1] += [e for n, e in subckt["elements"].items()
+                       if (block, n) not in named and e.model.startswith("sky130_fd_pr__")]
+    return levels
 
 
-def clkbuf_row(subckts, reach):
-    subckt = subckts["clkbuf"]
-    order = ["xrf", "xn1", "xn1e", "xp1", "xp1off", "xp2", "xn2", "xn2e", "xn3", "xp3",
-             "xpa", "xna", "xno1", "xpo1", "xtgn", "xtgp", "xpo2", "xno2",
-             "xnx1", "xpx1", "xpx2", "xnx2", "xcin"]
-    # ck and ckb with empty tracks round each, as in div2, and the two split nodes end to end
-    # on one track
-    return Row("clkbuf", pick(subckt, order), ports=("lo2x",), reach=reach,
-               order=("lo2x", "en", None, "ck", None, "ckb", None, ("a1", "b0")))
+# local nodes on the lowest tracks, then the clocks and the quadrature lines
+CENTRE_QUIET = ("xdiv2.sm", "xdiv2.tm", "xdiv2.ss", "xdiv2.ts", "xclkbuf.in", "xclkbuf.n1",
+                "xclkbuf.n2", "xclkbuf.n3", "xclkbuf.a1", "xclkbuf.b0", "ck", "ckb",
+                "i", "ib", "q", "qb")
 
 
-def swquad_row(subckts, centres, length):
-    """Switches at the given distances along the row, a dummy against each outer one, and the
-    rail and taps over the whole length."""
+def centre_rows(levels, reach=None):
+    reach = reach or {}
+    rows = []
+    for k, items in enumerate(levels):
+        rows.append(Row(f"centre{k}", items, caps_left=(k == 0), ports=("lo2x",),
+                        res_height=CENTRE_RES[k], reach={net: [x] for net, x in reach.items()},
+                        quiet=CENTRE_QUIET, first=CENTRE_QUIET))
+    return rows
+
+
+def align(levels):
+    """Spacer before the divider in the row where it starts sooner, so that both latches
+    start at one column and the clock lines between the rows stay short."""
+    probe = centre_rows(levels)
+    starts = [next(row.origin[e.name] for e in items if e.name.startswith("xdiv2."))
+              for row, items in zip(probe, levels)]
+    late = max(starts)
+    for items, start in zip(levels, starts):
+        if start < late - 0.01:
+            first = next(k for k, e in enumerate(items) if e.name.startswith("xdiv2."))
+            items.insert(first, late - start)
+    return levels
+
+
+def columns(rows, lines, floor):
+    """A met3 column for every net with terminals in more than one row, near the middle of
+    its terminals, kept a pitch from every other column and line."""
+    where = {}
+    for k, row in enumerate(rows):
+        for x, net, _, _ in row.terminals:
+            if net not in ("vdd", "vss"):
+                where.setdefault(net, {}).setdefault(k, []).append(x)
+    taken = list(lines.values())
+    chosen = {}
+    for net in lines:
+        if net in where:
+            chosen[net] = lines[net]
+    shared = sorted((n for n, levels in where.items() if len(levels) > 1 and n not in lines),
+                    key=lambda n: -len(where[n]))
+    for net in shared:
+        xs = [x for level in where[net].values() for x in level]
+        want = max(floor, sum(xs) / len(xs))
+        for step in range(400):
+            for x in (want + step * 0.5, want - step * 0.5):
+                if x >= floor and all(abs(x - t) >= COLUMN_PITCH for t in taken):
+                    break
+            else:
+                continue
+            break
+        chosen[net] = snap(x)
+        taken.append(chosen[net])
+    return chosen
+
+
+def swquad_row(subckts, levels):
+    """Switches level with the given heights, a dummy against each outer one, and the rail and
+    taps over the whole length. Returns the row and the height of its start."""
     subckt = subckts["swquad"]
     elements = subckt["elements"]
-    switches = sorted(centres, key=centres.get)
-    probe = Row("probe", [elements[switches[0]]])
+    probe = Row("probe", [elements[min(levels)]])
     dummy = Row("probe", [elements["xdum0"]])
     slot, dummy_slot = probe.x - 0.4, dummy.x - 0.4
-    items, x = [], 0.4
-    start = centres[switches[0]] - slot / 2 - dummy_slot
-    items.append(start - x)
-    items.append(elements["xdum0"])
-    x = start + dummy_slot
+    offset = max(levels.values()) + slot / 2 + dummy_slot + 0.4
+    centres = {name: offset - y for name, y in levels.items()}
+    switches = sorted(centres, key=centres.get)
+    items = [0.0, elements["xdum0"]]
+    x = 0.4 + dummy_slot
     for name in switches:
         items.append(centres[name] - slot / 2 - x)
         items.append(elements[name])
         x = centres[name] + slot / 2
     items.append(elements["xdum1"])
-    items.append(length - 0.4 - x - dummy_slot)
     # each gate track reaches out to where its driver's line comes in
     reach = {f"lo{name[-1]}": [centres[name]] for name in switches}
-    order = ("rf", "bb0", "bb1", "bb2", "bb3", "lo0", "lo1", "lo2", "lo3")
-    return Row("swquad", items, order=order, reach=reach)
+    return Row("swquad", items, reach=reach, first=("rf",)), offset
 
 
 # Top level
@@ -552,23 +677,26 @@ class Placed:
 def build():
     subckts = read_subckts(SCHEMATICS)
     path = path_row(subckts)
-    band_x = [path.gaps[0][0] + 0.8 + k * BAND_PITCH for k in range(len(BAND_NETS))]
-    clock_x = [band_x[-1] + (k + 1) * BAND_PITCH for k in range(len(CLOCK_NETS))]
-    column = dict(zip(BAND_NETS + CLOCK_NETS, band_x + clock_x))
-    bias = bias_row(subckts, {net: [column[net]] for net in ("en", "enb", "vref", "vbias")})
-    # both clocks run to the far one of their columns, so that they carry the same wire
-    clocks = {"ck": [max(clock_x)], "ckb": [max(clock_x)], "en": [column["en"]]}
-    lines = {net: [0.4, band_x[-1]] for net in ("i", "ib", "q", "qb")}
-    div2 = div2_row(subckts, {net: [0.4] + x for net, x in clocks.items()} | lines)
-    clkbuf = clkbuf_row(subckts, clocks)
+    static_gap, quad_gap = path.gaps
+    lines = {net: static_gap[0] + 0.8 + k * STATIC_PITCH for k, net in enumerate(STATIC_NETS)}
+    lines |= {net: quad_gap[0] + 0.8 + k * QUAD_PITCH for k, net in enumerate(QUAD_NETS)}
+    bias = bias_row(subckts, {net: [lines[net]] for net in STATIC_NETS})
+
+    # centre rows: a first build finds the shared nets, the second runs them to their columns
+    levels = align(centre_levels(subckts))
+    probe = centre_rows(levels)
+    assert max(r.start for r in probe) < path.start, "centre capacitors under the lines"
+    column = columns(probe, lines, max(r.start for r in probe) + 0.5)
+    rows = centre_rows(levels, column)
+    own = {net: x for net, x in column.items() if net not in lines}
     gap = 1.0
 
-    # I half below the divider, Q half mirrored above it, clock buffer and bias at the ends
-    below = Placed(clkbuf, 0, 0)
-    p2 = Placed(path, 0, clkbuf.height + gap)
-    p0 = Placed(path, 0, p2.y + path.height + gap)
-    middle = Placed(div2, 0, p0.y + path.height + gap)
-    axis = middle.y + div2.height / 2
+    # I half below the divider, Q half mirrored above it, the bias row at the top
+    p2 = Placed(path, 0, 0)
+    p0 = Placed(path, 0, path.height + gap)
+    centre = [Placed(rows[0], 0, p0.y + path.height + gap)]
+    centre.append(Placed(rows[1], 0, centre[0].y + rows[0].height + gap))
+    axis = (centre[0].y + centre[1].y + rows[1].height) / 2
     p1 = Placed(path, 0, 2 * axis - p0.y, mirror=True)
     p3 = Placed(path, 0, 2 * axis - p2.y, mirror=True)
     above = Placed(bias, 0, p3.y + gap)
@@ -577,29 +705,29 @@ def build():
     wiring = {name: dict(zip(pins, subckts["phasegen"]["elements"][name].nodes)) for name in paths}
     switch = {e.nodes[1]: name for name, e in subckts["swquad"]["elements"].items()
               if name.startswith("xsw")}
+    width = max(path.width, rows[0].width, rows[1].width)
 
     # switch quad turned upright beside the drivers, each switch level with its driver's output
     lo_y = {switch[wiring[name]["lo"]]: placed.track("lo") for name, placed in paths.items()}
-    offset = p3.y
-    quad = swquad_row(subckts, {name: offset - y for name, y in lo_y.items()}, offset - p2.y)
-    quad_x = path.width + 2.0
+    quad, offset = swquad_row(subckts, lo_y)
+    quad_x = width + 2.0
     quad_ref = gdstk.Reference(quad.cell, (quad_x, offset), rotation=-math.pi / 2)
 
     phasegen = gdstk.Cell("phasegen")
     for placed in (p0, p1, p2, p3, above):
         phasegen.add(placed.ref)
     top = gdstk.Cell("lo_core")
-    top.add(gdstk.Reference(phasegen), middle.ref, below.ref, quad_ref)
-    rows = [below, p2, p0, middle, p1, p3, above]
+    top.add(gdstk.Reference(phasegen), quad_ref, *(placed.ref for placed in centre))
+    placed_rows = [p2, p0, *centre, p1, p3, above]
 
     # supply spines on met3 at the left, where every row's rails run out to them
     spine_x = {"vdd": -3.0, "vss": -2.0}
     pin_x = -4.5
     reach = {net: [] for net in spine_x}
-    y = below.track("lo2x")
+    y = centre[0].track("lo2x")
     rect(top, "met2", pin_x - 0.25, y - 0.15, 0, y + 0.15)
     label(top, "met2", "lo2x", pin_x, y)
-    for placed in rows:
+    for placed in placed_rows:
         vss_y, vdd_y = placed.at(sum(VSS_RAIL) / 2), placed.at(VDD_VIA)
         rect(top, "met1", spine_x["vss"] - 0.3, placed.at(VSS_RAIL[0]), 0, placed.at(VSS_RAIL[1]))
         via1(top, spine_x["vss"], vss_y)
@@ -612,47 +740,27 @@ def build():
         rect(top, "met3", spine_x[net] - 0.3, min(ys) - 0.25, spine_x[net] + 0.3, max(ys) + 0.25)
         label(top, "met3", net, spine_x[net], max(ys))
 
-    # clock column: ck and ckb from clkbuf to div2 with en between them and a shield beyond
-    ends = {"ck": [], "ckb": [], "en": []}
-    for placed, nets in ((below, ("ck", "ckb", "en")), (middle, ("ck", "ckb", "en")),
-                         (above, ("en",))):
-        for net in nets:
-            via2(top, column[net], placed.track(net))
-            ends[net].append(placed.track(net))
-    for net, ys in ends.items():
-        rect(top, "met3", column[net] - 0.2, min(ys) - 0.25, column[net] + 0.2, max(ys) + 0.25)
-    ys = ends["ck"] + ends["ckb"]
-    for x in (x for x, net in zip(clock_x, CLOCK_NETS) if net == "vss"):
-        for placed in (p2, p0):
-            via1(top, x, placed.at(sum(VSS_RAIL) / 2))
-            via2(top, x, placed.at(sum(VSS_RAIL) / 2))
-        rect(top, "met3", x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
-    label(top, "met3", "en", column["en"], max(ends["en"]))
-
-    # the band through the phase paths: quadrature lines, bias lines and ground shields
-    taps = [(middle, net, net) for net in ("i", "ib", "q", "qb")]
-    taps += [(above, net, net) for net in ("vref", "vbias", "enb")]
+    # Vertical lines: the quadrature and static lines through the path rows' gaps, and the
+    # centre rows' own columns. Each lands with a via on every track of its net.
+    landings = {net: [] for net in list(lines) + list(own)}
     for name, placed in paths.items():
-        taps += [(placed, pin, wiring[name][pin]) for pin in ("a", "b")]
-        taps += [(placed, net, net) for net in ("vref", "vbias", "enb")]
+        for pin in ("a", "b"):
+            landings[wiring[name][pin]].append(placed.track(pin))
+        for net in ("vref", "vbias", "enb"):
+            landings[net].append(placed.track(net))
+    for placed in centre + [above]:
+        for net in landings:
+            if net in placed.row.track:
+                landings[net].append(placed.track(net))
+    xs = lines | own
+    for net, ys in landings.items():
+        for y in ys:
+            via2(top, xs[net], y)
+        rect(top, "met3", xs[net] - 0.2, min(ys) - 0.25, xs[net] + 0.2, max(ys) + 0.25)
+    label(top, "met3", "en", lines["en"], max(landings["en"]))
+    for name, placed in paths.items():
         x0 = placed.row.span["vc"][0]
         label(top, "met2", wiring[name]["vc"], x0 + 0.2, placed.track("vc"))
-    band = dict(zip(band_x, BAND_NETS))
-    for placed, pin, net in taps:
-        x = next(x for x, n in band.items() if n == net)
-        via2(top, x, placed.track(pin))
-    for placed in [p2, p0, middle, p1, p3, above]:
-        for x, net in band.items():
-            if net == "vss" and x < placed.row.width - 0.4:
-                via1(top, x, placed.at(sum(VSS_RAIL) / 2))
-                via2(top, x, placed.at(sum(VSS_RAIL) / 2))
-    low, high = p2.at(sum(VSS_RAIL) / 2), p3.at(sum(VSS_RAIL) / 2)
-    for x, net in band.items():
-        if net in ("vref", "vbias", "enb"):
-            high = max(high, above.track(net))
-    for x, net in band.items():
-        top_y = high if net in ("vref", "vbias", "enb") else p3.at(sum(VSS_RAIL) / 2)
-        rect(top, "met3", x - 0.2, low - 0.25, x + 0.2, top_y + 0.25)
 
     # gate lines from each driver to its switch, and the switch row's ground
     for name, placed in paths.items():
