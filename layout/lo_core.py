@@ -753,9 +753,13 @@ def build():
             if net in placed.row.track:
                 landings[net].append(placed.track(net))
     xs = lines | own
+    # every quadrature line runs the whole height of the paths, so all four carry one length
+    quad_ys = [y for net in QUAD_NETS for y in landings[net]]
     for net, ys in landings.items():
         for y in ys:
             via2(top, xs[net], y)
+        if net in QUAD_NETS:
+            ys = quad_ys
         rect(top, "met3", xs[net] - 0.2, min(ys) - 0.25, xs[net] + 0.2, max(ys) + 0.25)
     label(top, "met3", "en", lines["en"], max(landings["en"]))
     for name, placed in paths.items():
