@@ -643,18 +643,19 @@ def swquad_row(subckts, levels):
     taps over the whole length. Returns the row and the height of its start."""
     subckt = subckts["swquad"]
     elements = subckt["elements"]
-    probe = Row("probe", [elements[min(levels)]])
-    dummy = Row("probe", [elements["xdum0"]])
-    slot, dummy_slot = probe.x - 0.4, dummy.x - 0.4
-    offset = max(levels.values()) + slot / 2 + dummy_slot + 0.4
+    slot = {name: Row("probe", [elements[name]]).x - 0.4 for name in levels}
+    dummy_slot = Row("probe", [elements["xdum0"]]).x - 0.4
+    highest = max(levels, key=levels.get)
+    offset = levels[highest] + slot[highest] / 2 + dummy_slot + 0.4
     centres = {name: offset - y for name, y in levels.items()}
     switches = sorted(centres, key=centres.get)
     items = [0.0, elements["xdum0"]]
     x = 0.4 + dummy_slot
     for name in switches:
-        items.append(centres[name] - slot / 2 - x)
+        assert centres[name] - slot[name] / 2 >= x, "switches wider than the path pitch"
+        items.append(centres[name] - slot[name] / 2 - x)
         items.append(elements[name])
-        x = centres[name] + slot / 2
+        x = centres[name] + slot[name] / 2
     items.append(elements["xdum1"])
     # each gate track reaches out to where its driver's line comes in
     reach = {f"lo{name[-1]}": [centres[name]] for name in switches}
