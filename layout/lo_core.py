@@ -26,6 +26,8 @@ VDD_RAIL = (0.68, 1.16)
 VDD_VIA = 0.92
 BAR = 1.40
 DIFF = BAR + 0.55
+# gate bar just over the diffusion, under the channel
+GATE_BAR = 0.22
 TRACK_PITCH = 0.5
 
 # device pitches
@@ -183,7 +185,7 @@ class Row:
         self.nwells = []
         self.lvt = []
         self.gaps = []
-        self.channel = DIFF + finger + 0.13 + 0.35
+        self.channel = DIFF + finger + GATE_BAR + 0.33 + 0.1
 
         if caps_left:
             # capacitors at the start of the row, then one drop column a plate
@@ -278,17 +280,18 @@ class Row:
         rect(cell, "diff", x0, bottom, x1, top)
         rect(cell, "psdm" if pmos else "nsdm", x0 - 0.125, bottom - 0.125,
              x1 + (0.17 if pmos else 0.125), top + 0.125)
-        rect(cell, "poly", gx - 0.165, BAR, x0 + SD + (fingers - 1) * pitch + length, BAR + 0.33)
+        bar = top + GATE_BAR
+        rect(cell, "poly", gx - 0.165, bar, x0 + SD + (fingers - 1) * pitch + length, bar + 0.33)
         for k in range(fingers):
             gate_left = x0 + SD + k * pitch
-            rect(cell, "poly", gate_left, BAR, gate_left + length, top + 0.13)
+            rect(cell, "poly", gate_left, bottom - 0.13, gate_left + length, bar)
 
         # gate contact
-        square(cell, "licon", gx, BAR + 0.165, 0.17)
-        rect(cell, "npc", gx - 0.185, BAR + 0.065, gx + 0.185, BAR + 0.35)
-        rect(cell, "li", gx - 0.165, BAR, gx + 0.165, BAR + 0.33)
-        square(cell, "mcon", gx, BAR + 0.165, 0.17)
-        self.terminals.append((gx, gate, BAR + 0.02, BAR + 0.31))
+        square(cell, "licon", gx, bar + 0.165, 0.17)
+        rect(cell, "npc", gx - 0.185, bar - 0.02, gx + 0.185, bar + 0.265)
+        rect(cell, "li", gx - 0.165, bar, gx + 0.165, bar + 0.33)
+        square(cell, "mcon", gx, bar + 0.165, 0.17)
+        self.terminals.append((gx, gate, bar + 0.02, bar + 0.31))
 
         # source and drain stripes
         for k in range(fingers + 1):
