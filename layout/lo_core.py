@@ -40,13 +40,15 @@ RES_HEAD = 2.1
 STRAP = 0.5
 CAP_GAP = 1.7
 
-# Vertical met3 lines through gaps in every phase path row. The quadrature lines keep wide
+# Vertical met3 lines through a gap in every phase path row. The quadrature lines keep wide
 # spaces between them, because every coupling loads the divider. The static lines (and en
-# for the bias row) share the other gap.
+# for the bias row) run outside the rows, left of the supply spines.
 QUAD_NETS = ["i", "ib", "q", "qb"]
 QUAD_PITCH = 2.0
 STATIC_NETS = ["en", "vref", "vbias", "enb"]
+STATIC_X = -6.0
 STATIC_PITCH = 1.0
+ROW_GAP = 0.4
 COLUMN_PITCH = 1.0
 RES_FOLD = 9.0
 CENTRE_RES = (RES_FOLD, 11.5)
@@ -527,19 +529,19 @@ def instance(subckts, parent, name):
     return {"ports": element.nodes, "elements": elements}
 
 
-def path_row(subckts):
+def path_row(subckts, lines, lead=0.0):
     subckt = subckts["phasegen_path"]
-    # The static lines come in before the steering and the quadrature lines just before the
-    # NAND, so that the NAND, the starved stage and the driver sit together and only the
-    # static gp, gn and enb lines cross the row.
-    order = [gap_width(len(STATIC_NETS), STATIC_PITCH),
-             "xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
-             gap_width(len(QUAD_NETS), QUAD_PITCH),
+    # Steering first and the quadrature lines just before the NAND, so that the NAND, the
+    # starved stage and the driver sit together and only the static gp, gn and enb lines
+    # cross the row. The lead puts the quadrature lines over the middle of the divider.
+    order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
+             lead, gap_width(len(QUAD_NETS), QUAD_PITCH),
              "xna", "xnb", "xpa", "xpb", "xsd", "xsu", "xfe",
              "xcd", "xxoff", "xfn", "xfp", "xcu", "xyp", "xyn", "xon", "xop", "xcgp", "xcgn"]
     fast = ("a", "b", "nd", "x", "y", "lo")
     return Row("phasegen_path", pick(subckt, order), right_ports=("lo",), caps_left=True,
-               band={"vref": 0, "vbias": 0, "enb": 0, "a": 1, "b": 1}, quiet=fast, first=fast)
+               reach={net: [lines[net]] for net in ("vref", "vbias", "enb")},
+               band={"a": 1, "b": 1}, quiet=fast, first=fast)
 
 
 def bias_row(subckts, reach):
@@ -601,14 +603,17 @@ def align(levels):
     """Spacer before the divider in the row where it starts sooner, so that both latches
     start at one column and the clock lines between the rows stay short."""
     probe = centre_rows(levels)
-    starts = [next(row.origin[e.name] for e in items if e.name.startswith("xdiv2."))
-              for row, items in zip(probe, levels)]
+    starts = [row.origin[divider(items).name] for row, items in zip(probe, levels)]
     late = max(starts)
     for items, start in zip(levels, starts):
         if start < late - 0.01:
-            first = next(k for k, e in enumerate(items) if e.name.startswith("xdiv2."))
-            items.insert(first, late - start)
+            items.insert(items.index(divider(items)), late - start)
     return levels
+
+
+def divider(items):
+    """First divider device of a centre row."""
+    return next(e for e in items if isinstance(e, Element) and e.name.startswith("xdiv2."))
 
 
 def columns(rows, lines, floor):
@@ -680,20 +685,30 @@ class Placed:
 
 def build():
     subckts = read_subckts(SCHEMATICS)
-    path = path_row(subckts)
-    static_gap, quad_gap = path.gaps
-    lines = {net: static_gap[0] + 0.8 + k * STATIC_PITCH for k, net in enumerate(STATIC_NETS)}
-    lines |= {net: quad_gap[0] + 0.8 + k * QUAD_PITCH for k, net in enumerate(QUAD_NETS)}
+    lines = {net: STATIC_X - k * STATIC_PITCH for k, net in enumerate(STATIC_NETS)}
     bias = bias_row(subckts, {net: [lines[net]] for net in STATIC_NETS})
 
-    # centre rows: a first build finds the shared nets, the second runs them to their columns
+    # quadrature lines over the middle of the divider, whichever row has to give way
     levels = align(centre_levels(subckts))
     probe = centre_rows(levels)
-    assert max(r.start for r in probe) < path.start, "centre capacitors under the lines"
+    middle = sum((row.origin[divider(items).name] + row.x) / 2
+                 for row, items in zip(probe, levels)) / len(levels)
+    natural = path_row(subckts, lines).gaps[1][0]
+    lead = middle - gap_width(len(QUAD_NETS), QUAD_PITCH) / 2 - natural
+    if lead < 0:
+        for items in levels:
+            items.insert(items.index(divider(items)), -lead)
+        lead = 0.0
+    path = path_row(subckts, lines, lead)
+    quad_gap = path.gaps[1]
+    lines |= {net: quad_gap[0] + 0.8 + k * QUAD_PITCH for k, net in enumerate(QUAD_NETS)}
+
+    # centre rows: a first build finds the shared nets, the second runs them to their columns
+    probe = centre_rows(levels)
     column = columns(probe, lines, max(r.start for r in probe) + 0.5)
     rows = centre_rows(levels, column)
     own = {net: x for net, x in column.items() if net not in lines}
-    gap = 1.0
+    gap = ROW_GAP
 
     # I half below the divider, Q half mirrored above it, the bias row at the top
     p2 = Placed(path, 0, 0)
