@@ -673,6 +673,7 @@ def swquad_row(subckts, levels):
 # Top level
 class Placed:
     def __init__(self, row, x, y, mirror=False):
+        x, y = snap(x), snap(y)
         self.row, self.x, self.y, self.mirror = row, x, y, mirror
         self.ref = gdstk.Reference(row.cell, (x, y), x_reflection=mirror)
 
@@ -718,7 +719,8 @@ def build():
     axis = (centre[0].y + centre[1].y + rows[1].height) / 2
     p1 = Placed(path, 0, 2 * axis - p0.y, mirror=True)
     p3 = Placed(path, 0, 2 * axis - p2.y, mirror=True)
-    above = Placed(bias, 0, p3.y + gap)
+    # the bias row's rails face those of path 3, so their implants need the wider space
+    above = Placed(bias, 0, p3.y + 1.0)
     paths = {"xpath0": p0, "xpath1": p1, "xpath2": p2, "xpath3": p3}
     pins = subckts["phasegen_path"]["ports"]
     wiring = {name: dict(zip(pins, subckts["phasegen"]["elements"][name].nodes)) for name in paths}
@@ -729,7 +731,8 @@ def build():
     # switch quad turned upright beside the drivers, each switch level with its driver's output
     lo_y = {switch[wiring[name]["lo"]]: placed.track("lo") for name, placed in paths.items()}
     quad, offset = swquad_row(subckts, lo_y)
-    quad_x = width + 2.0
+    quad_x = snap(width + 2.0)
+    offset = snap(offset)
     quad_ref = gdstk.Reference(quad.cell, (quad_x, offset), rotation=-math.pi / 2)
 
     phasegen = gdstk.Cell("phasegen")
