@@ -32,9 +32,13 @@ TRACK_PITCH = 0.5
 
 # device pitches
 SD = 0.36
-GATE_X = 0.30
-DIFF_X = GATE_X + 0.45
-SLOT_END = 0.35
+DIFF_X = 0.75
+GATE_IN = 0.25
+# diffusion after diffusion, of one type and of two types (the nwell's space to ndiff)
+SAME_TYPE = 0.5
+OTHER_TYPE = 0.6
+# longest run of PMOS that shares one n-tap
+TAP_RUN = 8.0
 RES_PITCH = 0.85
 RES_HEAD = 2.1
 STRAP = 0.5
@@ -196,18 +200,21 @@ class Row:
             self.x = self.drops + 2 * len(caps) + 0.4
         self.start = self.x
         self.origin = {}
-        for item in items:
+        self.previous = None
+        for k, item in enumerate(items):
             if isinstance(item, Element):
                 self.origin[item.name] = self.x
             if not isinstance(item, Element):
                 self.gaps.append((self.x, self.x + item))
                 self.x += item
+                self.previous = None
             elif "cap_mim" in item.model:
                 self.caps.append((item, item.nodes[0], item.nodes[1]))
             elif "res_" in item.model:
                 self.resistor(item)
+                self.previous = None
             else:
-                self.mos(item)
+                self.mos(item, items[k + 1] if k + 1 < len(items) else None)
         self.assign_tracks(first)
         self.finish()
 
@@ -261,27 +268,39 @@ class Row:
         self.tracks = 1 + max((k for _, k in placed), default=0)
 
     # Transistors
-    def mos(self, element):
+    def mos(self, element, following):
         drain, gate, source, body = element.nodes
         model = element.model
         pmos = "pfet" in model
+        kind = "p" if pmos else "n"
         assert body == ("vdd" if pmos else "vss"), element.name
         width, length = element.size("w"), element.size("l")
         fingers = int(element.size("nf", 1))
         while width / fingers > self.finger + 1e-9:
             fingers += 1
         fw = snap(width / fingers)
-        cell, x = self.cell, self.x
-        gx, x0 = x + GATE_X, x + DIFF_X
+        cell = self.cell
+        if self.previous is None:
+            x0 = self.x + DIFF_X
+        else:
+            x0 = self.x + (SAME_TYPE if self.previous == kind else OTHER_TYPE)
+        if pmos and self.previous != "p":
+            self.run_start = x0
+        gx = x0 - GATE_IN
         pitch = length + SD
         x1 = x0 + fingers * pitch + SD
         # diffusion against the channel, so that the risers of narrow devices stay short
         top = DIFF + self.finger
         bottom = top - fw
+        # one n-tap at the end of a run of PMOS
+        tap = pmos and not (isinstance(following, Element) and "pfet" in following.model
+                            and x1 - self.run_start < TAP_RUN)
 
         rect(cell, "diff", x0, bottom, x1, top)
-        rect(cell, "psdm" if pmos else "nsdm", x0 - 0.125, bottom - 0.125,
-             x1 + (0.17 if pmos else 0.125), top + 0.125)
+        # an implant runs on from the one before it, being too close to stand apart
+        joined = self.previous == kind or (self.previous == "tap" and not pmos)
+        rect(cell, "psdm" if pmos else "nsdm", self.x if joined else x0 - 0.125, bottom - 0.125,
+             x1 + (0.17 if tap else 0.125), top + 0.125)
         bar = top + GATE_BAR
         rect(cell, "poly", gx - 0.165, bar, x0 + SD + (fingers - 1) * pitch + length, bar + 0.33)
         for k in range(fingers):
@@ -307,25 +326,30 @@ class Row:
 
         end = x1
         if pmos:
-            # own n-tap beside every PMOS
-            tx0 = x1 + 0.34
-            tx1 = tx0 + 0.41
-            tap_bottom = top - max(fw, 0.41)
-            rect(cell, "tap", tx0, tap_bottom, tx1, top)
-            rect(cell, "nsdm", x1 + 0.17, tap_bottom - 0.125, tx1 + 0.125, top + 0.125)
-            tcx = (tx0 + tx1) / 2
-            for cy in column(tap_bottom + 0.06, top - 0.06, 0.17, 0.36):
-                square(cell, "licon", tcx, cy, 0.17)
-                square(cell, "mcon", tcx, cy, 0.17)
-            rect(cell, "li", tcx - 0.165, tap_bottom, tcx + 0.165, top)
-            self.terminals.append((tcx, "vdd", tap_bottom, top))
+            nwell_right = x1 + 0.18
+            tap_bottom = bottom
+            if tap:
+                tx0 = x1 + 0.34
+                tx1 = tx0 + 0.41
+                tap_bottom = top - max(fw, 0.41)
+                rect(cell, "tap", tx0, tap_bottom, tx1, top)
+                rect(cell, "nsdm", x1 + 0.17, tap_bottom - 0.125, tx1 + 0.125, top + 0.125)
+                tcx = (tx0 + tx1) / 2
+                for cy in column(tap_bottom + 0.06, top - 0.06, 0.17, 0.36):
+                    square(cell, "licon", tcx, cy, 0.17)
+                    square(cell, "mcon", tcx, cy, 0.17)
+                rect(cell, "li", tcx - 0.165, tap_bottom, tcx + 0.165, top)
+                self.terminals.append((tcx, "vdd", tap_bottom, top))
+                nwell_right = tx1 + 0.18
+                end = tx1
+                kind = "tap"
             # a lone narrow PMOS still needs the 0.84 um least nwell width
-            self.nwells.append((x0 - 0.18, min(tap_bottom - 0.18, top + 0.18 - 0.84), tx1 + 0.18,
+            self.nwells.append((x0 - 0.18, min(tap_bottom - 0.18, top + 0.18 - 0.84), nwell_right,
                                 top + 0.18))
-            end = tx1
         if "lvt" in model:
             self.lvt.append((x0 - 0.18, bottom - 0.18, x1 + 0.18, top + 0.18))
-        self.x = end + SLOT_END
+        self.x = end
+        self.previous = kind
 
     # res_high_po, w = 0.35, drawn as equal straight pieces in series
     def resistor(self, element):
