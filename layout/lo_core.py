@@ -563,8 +563,8 @@ def path_row(subckts, lines, lead=0.0):
              "xna", "xnb", "xpa", "xpb", "xsd", "xsu", "xfe",
              "xcd", "xxoff", "xfn", "xfp", "xcu", "xyp", "xyn", "xon", "xop", "xcgp", "xcgn"]
     fast = ("a", "b", "nd", "x", "y", "lo")
-    return Row("phasegen_path", pick(subckt, order), right_ports=("lo",), caps_left=True,
-               reach={net: [lines[net]] for net in ("vref", "vbias", "enb")},
+    return Row("phasegen_path", pick(subckt, order), finger=2.8, right_ports=("lo",),
+               caps_left=True, reach={net: [lines[net]] for net in ("vref", "vbias", "enb")},
                band={"a": 1, "b": 1}, quiet=fast, first=fast)
 
 
@@ -581,15 +581,16 @@ def centre_levels(subckts):
     own devices and the clocked devices of both nodes side by side."""
     blocks = {"xclkbuf": instance(subckts, "lo_core", "xclkbuf"),
               "xdiv2": instance(subckts, "lo_core", "xdiv2")}
-    # The hold resistors sit above the input stage, their n1 ends together over it.
+    # The whole clock chain runs along the lower row into the master latch. The hold
+    # resistors and the enable complement sit above the input stage, the resistors' n1 ends
+    # together over it.
     orders = [
         [("xclkbuf", ["xcin", "xrf", "xn1e", "xn1", "xp1", "xp1h", "xn2off", "xp2h", "xp2",
-                      "xn2", "xn2e"]),
+                      "xn2", "xn2e", "xn3", "xp3", "xpa", "xna", "xpo1", "xno1", "xtgn",
+                      "xtgp", "xpo2", "xno2", "xpx1", "xnx1", "xpx2", "xnx2"]),
          ("xdiv2", ["xenn", "xenp", "xrst1", "xmp1", "xmn1", "xmk1", "xmd1", "xmd2", "xmk2",
                     "xmk4", "xmd4", "xmd3", "xmk3", "xmn2", "xmp2", "xrst"])],
-        [("xclkbuf", ["xhp", "xrh1", "xrh2", "xhn", "xenp", "xenn", "xp3", "xn3", "xpa", "xna",
-                      "xpo1", "xno1", "xtgn", "xtgp", "xpo2", "xno2", "xpx1", "xnx1", "xpx2",
-                      "xnx2"]),
+        [("xclkbuf", ["xhp", "xrh1", "xrh2", "xhn", "xenp", "xenn"]),
          ("xdiv2", ["xrst2", "xsp1", "xsn1", "xsk1", "xsd1", "xsd2", "xsk2",
                     "xsk4", "xsd4", "xsd3", "xsk3", "xsn2", "xsp2", "xrst3"])]]
     levels, named = [], set()
@@ -609,7 +610,7 @@ def centre_levels(subckts):
 
 # local nodes on the lowest tracks, then the clocks and the quadrature lines
 CENTRE_QUIET = ("xdiv2.sm", "xdiv2.tm", "xdiv2.ss", "xdiv2.ts", "xclkbuf.in", "xclkbuf.n1",
-                "xclkbuf.n2", "xclkbuf.n3", "xclkbuf.a1", "xclkbuf.b0", "ck", "ckb",
+                "xclkbuf.n2", "xclkbuf.n3", "xclkbuf.a1", "xclkbuf.b0", "ckb", "ck",
                 "i", "ib", "q", "qb")
 
 
