@@ -281,9 +281,9 @@ class Row:
         fw = snap(width / fingers)
         cell = self.cell
         if self.previous is None:
-            x0 = self.x + DIFF_X
+            x0 = snap(self.x + DIFF_X)
         else:
-            x0 = self.x + (SAME_TYPE if self.previous == kind else OTHER_TYPE)
+            x0 = snap(self.x + (SAME_TYPE if self.previous == kind else OTHER_TYPE))
         if pmos and self.previous != "p":
             self.run_start = x0
         gx = x0 - GATE_IN
@@ -359,7 +359,7 @@ class Row:
         pieces = max(1, math.ceil(length / (height - 2 * RES_HEAD)))
         body = snap(length / pieces)
         cell = self.cell
-        x0 = self.x + 0.9
+        x0 = snap(self.x + 0.9)
         lo, hi = BAR, BAR + body + 2 * RES_HEAD
         xs = [x0 + k * RES_PITCH for k in range(pieces)]
         x1 = xs[-1] + width
