@@ -55,7 +55,7 @@ STATIC_PITCH = 1.0
 ROW_GAP = 0.4
 COLUMN_PITCH = 1.0
 RES_FOLD = 9.0
-CENTRE_RES = (RES_FOLD, 11.5)
+CENTRE_RES = (RES_FOLD, 8.0)
 
 
 def gap_width(count, pitch):
@@ -499,7 +499,7 @@ class Row:
         for k, (element, top_net, bottom_net) in enumerate(self.caps):
             side_w, side_l = element.size("w"), element.size("l")
             mim(cell, cx, cy, side_w, side_l)
-            run = base + (count - 1 - k) * 0.9
+            run = base + (count - 1 - k) * 0.8
             for kind, (layer, net, sx) in enumerate((("met3", bottom_net, cx + 0.5),
                                                      ("met4", top_net, cx + side_w - 0.5))):
                 column_x = self.drops + 0.5 + ((count - 1 - k) * 2 + kind) * 1.0
