@@ -586,8 +586,8 @@ def centre_levels(subckts):
     # together over it.
     orders = [
         [("xclkbuf", ["xcin", "xrf", "xn1e", "xn1", "xp1", "xp1h", "xn2off", "xp2h", "xp2",
-                      "xn2", "xn2e", "xn3", "xp3", "xpa", "xna", "xpo1", "xno1", "xtgn",
-                      "xtgp", "xpo2", "xno2", "xpx1", "xnx1", "xpx2", "xnx2"]),
+                      "xn2", "xn2e", "xn3", "xp3", "xpa", "xna", "xno1", "xpo1", "xtgn",
+                      "xtgp", "xno2", "xpo2", "xpx1", "xnx1", "xpx2", "xnx2"]),
          ("xdiv2", ["xenn", "xenp", "xrst1", "xmp1", "xmn1", "xmk1", "xmd1", "xmd2", "xmk2",
                     "xmk4", "xmd4", "xmd3", "xmk3", "xmn2", "xmp2", "xrst"])],
         [("xclkbuf", ["xhp", "xrh1", "xrh2", "xhn", "xenp", "xenn"]),
