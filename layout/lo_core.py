@@ -280,18 +280,33 @@ class Row:
             fingers += 1
         fw = snap(width / fingers)
         cell = self.cell
-        if self.previous is None:
-            x0 = snap(self.x + DIFF_X)
-        else:
-            x0 = snap(self.x + (SAME_TYPE if self.previous == kind else OTHER_TYPE))
-        if pmos and self.previous != "p":
-            self.run_start = x0
-        gx = x0 - GATE_IN
-        pitch = length + SD
-        x1 = x0 + fingers * pitch + SD
-        # diffusion against the channel, so that the risers of narrow devices stay short
         top = DIFF + self.finger
         bottom = top - fw
+        pitch = length + SD
+
+        # A device shares its first stripe with the last one of the device before it when
+        # both are of one model and carry that net, and then takes its gate contact at its
+        # right end. Between diffusions of two widths the gate keeps 0.08 from the step.
+        last = self.last if self.previous == kind else None
+        shared = last and last["model"] == model and not last["pad_right"] and (
+            last["net"] in (source, drain))
+        if shared:
+            if last["net"] == drain:
+                source, drain = drain, source
+            x0 = snap(last["x1"] - SD + (0 if last["fw"] == fw else 0.08))
+        else:
+            x0 = snap(self.x + (DIFF_X if self.previous is None else
+                                SAME_TYPE if self.previous == kind else OTHER_TYPE))
+            # face the stripe that the next device can share
+            if isinstance(following, Element) and following.model == model:
+                ends = set(following.nodes[0:3:2])
+                last_net = drain if fingers % 2 else source
+                if last_net not in ends and fingers % 2 and source in ends:
+                    source, drain = drain, source
+        x1 = x0 + fingers * pitch + SD
+        gx = x1 + GATE_IN if shared else x0 - GATE_IN
+        if pmos and self.previous != "p":
+            self.run_start = x0
         # one n-tap at the end of a run of PMOS
         tap = pmos and not (isinstance(following, Element) and "pfet" in following.model
                             and x1 - self.run_start < TAP_RUN)
@@ -299,10 +314,14 @@ class Row:
         rect(cell, "diff", x0, bottom, x1, top)
         # an implant runs on from the one before it, being too close to stand apart
         joined = self.previous == kind or (self.previous == "tap" and not pmos)
-        rect(cell, "psdm" if pmos else "nsdm", self.x if joined else x0 - 0.125, bottom - 0.125,
-             x1 + (0.17 if tap else 0.125), top + 0.125)
+        rect(cell, "psdm" if pmos else "nsdm", min(self.x, x0 - 0.125) if joined else x0 - 0.125,
+             bottom - 0.125, x1 + (0.17 if tap else 0.125), top + 0.125)
         bar = top + GATE_BAR
-        rect(cell, "poly", gx - 0.165, bar, x0 + SD + (fingers - 1) * pitch + length, bar + 0.33)
+        if shared:
+            rect(cell, "poly", x0 + SD, bar, gx + 0.165, bar + 0.33)
+        else:
+            rect(cell, "poly", gx - 0.165, bar, x0 + SD + (fingers - 1) * pitch + length,
+                 bar + 0.33)
         for k in range(fingers):
             gate_left = x0 + SD + k * pitch
             rect(cell, "poly", gate_left, bottom - 0.13, gate_left + length, bar)
@@ -314,8 +333,8 @@ class Row:
         square(cell, "mcon", gx, bar + 0.165, 0.17)
         self.terminals.append((gx, gate, bar + 0.02, bar + 0.31))
 
-        # source and drain stripes
-        for k in range(fingers + 1):
+        # source and drain stripes, less the one shared with the device before
+        for k in range(1 if shared else 0, fingers + 1):
             cx = x0 + SD / 2 + k * pitch
             for cy in column(bottom + 0.06, top - 0.06, 0.17, 0.34):
                 square(cell, "licon", cx, cy, 0.17)
@@ -324,7 +343,7 @@ class Row:
             rect(cell, "li", cx - 0.165, bottom, cx + 0.165, top)
             self.terminals.append((cx, source if k % 2 == 0 else drain, bottom, top))
 
-        end = x1
+        end = max(x1, gx + 0.4) if shared else x1
         if pmos:
             nwell_right = x1 + 0.18
             tap_bottom = bottom
@@ -341,13 +360,15 @@ class Row:
                 rect(cell, "li", tcx - 0.165, tap_bottom, tcx + 0.165, top)
                 self.terminals.append((tcx, "vdd", tap_bottom, top))
                 nwell_right = tx1 + 0.18
-                end = tx1
+                end = max(end, tx1)
                 kind = "tap"
             # a lone narrow PMOS still needs the 0.84 um least nwell width
             self.nwells.append((x0 - 0.18, min(tap_bottom - 0.18, top + 0.18 - 0.84), nwell_right,
                                 top + 0.18))
         if "lvt" in model:
             self.lvt.append((x0 - 0.18, bottom - 0.18, x1 + 0.18, top + 0.18))
+        self.last = {"x1": x1, "net": drain if fingers % 2 else source, "fw": fw,
+                     "model": model, "pad_right": bool(shared)}
         self.x = end
         self.previous = kind
 
