@@ -205,3 +205,54 @@ and ss_cold, and div2 stopped at ss_cold and 0.96 GHz, so that change was not ke
 The schematic therefore keeps the floorplan's wire budget, and the drawn core fails its own
 high-time row (lo_core:spec:high_time) until it is redrawn to that budget, with each latch and
 the clock buffer drawn compactly rather than as one long row.
+
+The redrawn core still misses some design loads
+-----------------------------------------------
+
+The second drawing (layout/lo_core.py at a6b3e51) puts the clock buffer and the divider in two
+rows between the path halves, runs the quadrature lines straight up over the middle of the
+divider, moves the gate contacts between the diffusion and the channel, and lets neighbouring
+devices share diffusion stripes and n-taps. ck and the quadrature lines came down from 46 to
+49 fF to 20 to 25 fF, but x (8.1 fF against 4), the div2 storage nodes (4.1 to 4.4 fF against
+3) and clkbuf's in, n1, n3, a1 and b0 stay over (layout notes, extracted wire loads). x is
+mostly the drain stripes of the two six-finger trim devices, and in is mostly the wiring
+between the input capacitor's own plates, so neither moves much with placement. Meeting them
+needs latches and a trim stage drawn by hand or fewer fingers in the schematic.
+
+A wider quadrature pitch did not help
+-------------------------------------
+
+Magic's sidewall coupling falls off slowly with distance, so at a 2 um pitch each quadrature
+line couples 4 to 5 fF to its nearest neighbour. On a trial layout (extracted, with div2's
+enable complement in the slave row) i carried 25.9 fF at a 2 um pitch, 26.3 fF at 3 um,
+27.1 fF at 4 um and 28.2 fF at 5 um, while its coupling to ib fell from 4.5 to 2.7 fF. The
+leading-edge and trailing-edge tracks that cross the wider gap added more than the spacing
+saved, so the pitch stays at 2 um.
+
+The divider's enable inverter in the slave row spread the quadrature lines
+--------------------------------------------------------------------------
+
+Moving div2's enable complement from the master row to the slave row took en off the clock
+chain and cut ckb by 0.6 fF, but the slave shifted against the lines and the four quadrature
+loads spread to 1.25 fF against the 1 fF allowed, so the move was not kept.
+
+Grid, implant and capacitor rules after closing the rows up
+-----------------------------------------------------------
+
+Three DRC failures came with the denser drawing. Spacers of any length put devices off the
+5 nm grid, which Magic read as tap contacts short of their 0.12 um enclosure and which cost
+LVS the gate driver's fingers in a build with wider devices, so every device and resistor
+now starts on the grid. Devices of one type 0.5 um apart left their implants 0.25 um apart
+(nsdm.1, psdm.1 need 0.38 um), so each implant runs on from the one before it, and a shared
+stripe between two widths starts the second implant at its own diffusion edge, because the
+taller diffusion's lower corner was otherwise left bare. Capacitor straps closer than 1.6 um
+over a MIM failed capm.11 (1.34 um to unrelated met3 and 0.4 um beside wide met3), so the
+runs keep 1.6 um and only their pitch went down to 0.8 um.
+
+The switch quad lost a dummy and its labels with resized switches
+-----------------------------------------------------------------
+
+The quad used to start at the top path's row, so when the rows moved the upper dummy fell
+outside the rail and its gate floated, and in a build with wider switches the switches were
+spaced by the first switch's width, so the bb labels fell off their tracks. The quad now
+starts from the highest switch, and each switch is placed by its own width.

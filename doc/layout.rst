@@ -5,7 +5,9 @@ lo_core (clkbuf, div2, phasegen and swquad) is drawn by one gdstk script, layout
 which reads every device size and every connection from the five schematic files in ip/ and
 writes build/gds/lo_core.gds (``make gds``). Nothing in the script holds a size, so a resized
 device drops in at the next build, and a device that the script does not place by name is
-appended to the end of its row.
+appended to the end of its row. A scratch build with about twenty devices made 1.8 to 2 times
+wider (switches, starved devices, gate drivers, every clkbuf and div2 transistor) and one new
+div2 device passed DRC and LVS unchanged.
 
 .. image:: plots/lo_core_layout.png
    :width: 80 %
@@ -15,26 +17,38 @@ The picture is made by ``make layout-plot`` (doc/plots/layout_plot.py).
 Rows
 ----
 
-Every block is one row of devices in the order the script gives, over two rails: vss on met1
-with a continuous substrate tap beneath it, and vdd on met2 just above. Each transistor has its
-gate contact at its left end and its source and drain stripes on li, each stripe with its own
-met1 riser. Above the devices runs a channel with one met2 track a net, and a few nets whose
-spans do not overlap share a track end to end. Every riser climbs to its net's track and lands
-there with a via, while supply terminals drop straight to their rail. Every diffusion is drawn
-against the channel, so that a narrow device has short risers and its poly runs down to the
-gate contact instead. A PMOS carries its own n-tap beside it, neighbouring PMOS share one
-nwell, and every low-Vt device has its own lvtn box. A wide device is split into fingers of at
-most 2.5 um (2 um in div2) unless the schematic already asks for more fingers. The res_high_po
-resistors are drawn as equal straight pieces in series, joined on li. The MIM capacitors sit
-where nothing lies beneath them, because the kit's deck flags any nwell, diffusion, poly, li or
-met1 edge inside capm.
+Every block is drawn as rows of devices over two rails, vss on met1 with a continuous substrate
+tap beneath it and vdd on met2 just above. Each diffusion is drawn against a routing channel
+above it, and the gate bar with its contact runs between the diffusion and the channel, so
+that gate risers are a fraction of a micron long. Source and drain stripes rise on met1 to
+their nets' met2 tracks, and supply terminals drop to their rail.
+
+The script assigns tracks by the left-edge rule, so nets whose runs do not overlap share a
+track. The fast nets go on the lowest tracks first, and each of them keeps the tracks beside
+it empty along its run, because the extraction counts every coupling at its full value.
+
+Two neighbouring devices of one model share the diffusion stripe of a common net. The second
+device then takes its gate contact at its right end, and where the two widths differ its gate
+keeps 0.08 um from the step in the diffusion. A run of PMOS shares one n-tap at its end, at
+most 8 um from the farthest device. A wide device is split into fingers of at most 2.5 um
+(2.8 um in the phase path) unless the schematic already asks for more fingers. The
+res_high_po resistors are equal straight pieces in series joined on li, and the MIM capacitors
+sit at the start of their rows, with nothing beneath them, because the kit's deck flags any
+nwell, diffusion, poly, li or met1 edge inside capm.
 
 The phase path (phasegen_path) is one cell placed four times, like the subcircuit in the
-schematic. Its two 10 um capacitors stand side by side at the start of the row, above the
-rails, and each plate is strapped over the capacitors to its own drop column. The steering
-pair and its legs come next, then a band left free for vertical lines, then the NAND, the
-starved stage and the gate driver, so that the fast nodes nd, x, y and lo stay short and only
-the static gp, gn and bias lines cross the row.
+schematic. Its two 10 um capacitors stand side by side at the start of the row, then come the
+steering pair and its legs, a gap for the quadrature lines, the NAND, the trim stage and the
+gate driver, whose output track runs to the right edge.
+
+The clock buffer and the divider share two centre rows. The lower row carries the whole clock
+chain, from the input capacitor through the two inverting stages, the split driver and the
+crossing pair, straight into the master latch. The upper row carries the hold resistors and
+the enable complement above the input stage, with the resistors' n1 ends together over it,
+and the slave latch above the master. Within each latch the clocked devices of both storage
+nodes stand side by side in the middle, with the output inverters and reset devices outside
+them. Nets with terminals in both rows cross on met3 columns, each near the middle of its
+terminals.
 
 .. list-table:: Cells (current schematics, bounding boxes with their track ends)
    :header-rows: 1
@@ -43,39 +57,38 @@ the static gp, gn and bias lines cross the row.
      - Width (um)
      - Height (um)
    * - phasegen_path
-     - 140.8
-     - 15.4
+     - 128.3
+     - 14.3
    * - phasegen_bias
-     - 92.6
+     - 79.5
      - 16.7
-   * - div2
-     - 94.6
-     - 12.4
-   * - clkbuf
-     - 94.6
-     - 20.2
+   * - centre0 (clock chain and master latch)
+     - 98.1
+     - 11.5
+   * - centre1 (hold, enable and slave latch)
+     - 94.4
+     - 11.5
    * - swquad (upright)
-     - 9.4
-     - 79.7
+     - 6.5
+     - 83.6
 
 Floorplan
 ---------
 
-The rows are stacked from the bottom as clkbuf, path 2, path 0, div2, path 1, path 3 and the
-phasegen bias row. Paths 1 and 3 are mirror images of paths 0 and 2 about the centre line of
-div2, so the I half (lo0, lo2) lies below the divider and the Q half (lo1, lo3) above it. The
-switch quad is one row of four switches with a dummy against each outer switch, turned upright
-at the right of the stack. Each switch is placed level with the output track of its own path,
-so every gate line runs straight from its driver to its switch over the same length.
+The rows are stacked from the bottom as path 2, path 0, the two centre rows, path 1, path 3
+and the phasegen bias row. Paths 1 and 3 are mirror images of paths 0 and 2 about the middle
+of the centre rows, so the I half (lo0, lo2) lies below the divider and the Q half (lo1, lo3)
+above it. The switch quad is one row of four switches with a dummy against each outer switch,
+turned upright at the right of the stack. Each switch is centred on the output track of its
+own path, so every gate line runs straight from its driver to its switch over the same length.
 
-The four quadrature lines i, ib, q and qb leave div2 on tracks of one length and climb on met3
-through the band of the path rows. In the band each line runs between two quiet lines (vss,
-vref, vbias, enb, vss) at a 1 um pitch, and all four lines have the same length, so each line
-carries the same wire and the same two taps, one on a NAND's leading-edge pin and one on a
-trailing-edge pin. Just past the band a second column carries ck and ckb from clkbuf to div2,
-with en between them and a grounded shield on either side, and both clock tracks run to the far
-end of that column in both blocks. The supplies run on two met3 spines at the left edge, where
-every row's rails meet them.
+The four quadrature lines i, ib, q and qb climb on met3 at a 2 um pitch through the gap of
+every path row, which the script places over the middle of the divider, so each line leaves
+the latches over a few microns. All four lines run the whole height of the paths, and each
+lands on one NAND's leading-edge pin and on another's trailing-edge pin, so each carries the
+same wire and the same taps. The static lines (en, vref, vbias and enb) run on met3 outside the
+rows, left of the supply spines, and the supplies run on two met3 spines at the left edge,
+where every row's rails meet them.
 
 .. list-table:: Ports of lo_core, all labelled in the top cell
    :header-rows: 1
@@ -83,11 +96,11 @@ every row's rails meet them.
    * - Port
      - Where the label sits
    * - lo2x
-     - met2, clkbuf's input track at the left edge
+     - met2, the input track of the lower centre row at the left edge
    * - vdd, vss
      - met3, the spines at the left edge
    * - en
-     - met3, the clock column
+     - met3, its line left of the spines
    * - vc0 to vc3
      - met2, each path's vc track
    * - lo0 to lo3
@@ -98,53 +111,88 @@ every row's rails meet them.
 Extracted wire loads
 --------------------
 
-The schematics keep the floorplan's wire budget (the cw_* capacitors), and LVS compares the
-layout with build/lvs/, which ``make gds`` writes as the five lo_core files less those lines.
-The table compares the budget with the capacitance that Magic extracts on each net at a3b0ede
-(every coupling capacitor counted at its full value).
+The design loads are the wire loads that the schematics are sized for. LVS compares the layout
+with build/lvs/, which ``make gds`` writes as the five lo_core files less their cw_* lines. The
+table gives the capacitance that Magic extracts on each net, with every coupling capacitor
+counted at its full value, for the first drawn core (cf3dd56) and for this layout (a6b3e51).
 
-.. list-table:: Wire loads, budget against extraction
+.. list-table:: Wire loads, design load against extraction
    :header-rows: 1
 
    * - Net
-     - Budget (fF)
-     - Extracted (fF)
+     - Design load (fF)
+     - First drawn core (fF)
+     - This layout (fF)
    * - ck, ckb
-     - 6
+     - 20
      - 47.2, 49.1
+     - 20.5, 23.0
    * - i, ib, q, qb
-     - 10
+     - 25
      - 45.7, 46.3, 46.8, 45.7
+     - 25.1, 24.7, 25.2, 25.0
    * - lo0 to lo3
      - 15
      - 12.2 to 12.6
+     - 10.08 to 10.11
    * - x (each path)
-     - 1
+     - 4
      - 11.0
+     - 8.1
    * - y (each path)
-     - 2
+     - 4
      - 6.9
+     - 4.5
    * - sm, tm, ss, ts (div2)
-     - 1
+     - 3
      - 6.2, 6.8, 6.1, 6.6
-   * - n2 (clkbuf), no budget line
-     - none
+     - 4.4, 4.1, 4.4, 4.2
+   * - in (clkbuf)
+     - 5
+     - 13.1
+     - 13.5
+   * - n1 (clkbuf)
+     - 4
+     - 20.0
+     - 9.8
+   * - n2 (clkbuf)
+     - 6
      - 28.2
+     - 4.8
+   * - n3 (clkbuf)
+     - 5
+     - 14.8
+     - 7.6
+   * - a1, b0 (clkbuf)
+     - 3
+     - 6.3, 8.2
+     - 3.6, 4.2
    * - rf
-     - 12
+     - none
      - 39.6
+     - 42.1
 
-The clock and quadrature lines come out four to eight times their budget, because every block
-is one row under a channel with one track a net, so each of these nets runs the length of its
-row and the quadrature lines also the height of the four paths. The four quadrature lines agree
-within 1.1 fF and the four gate lines within 0.4 fF, so the mirroring holds, but the core has to
-be redrawn to its budget (each latch and the clock buffer drawn compactly) before the
-extraction can stand in for the schematic. The design notes give what the extracted core does.
+The gate lines and n2 come in under their design loads, and ib just under. ck, i, q, qb and y
+are over by 0.5 fF or less, and the four quadrature lines agree within 0.6 fF and the four gate
+lines within 0.03 fF. ckb is 3 fF over, because its driver stands further from the divider
+than that of ck. About 6 fF of in lies between the two plates of the input capacitor, in
+parallel with it. The starved node x carries the drain stripes of the two six-finger devices
+of the trim stage, three each, whose li and met1 lie between the stripes of mu and md, so
+these two devices alone give x most of its load. Each storage node still joins five device
+terminals once the shared stripes are counted. n1 also climbs to the hold resistors in the
+upper row, n3 spans the ckb driver between its inverter and the pass gate, and a1 and b0 each
+drive the gate bars of a 9 um and a 3 um driver, whose bars and the risers crossing them make
+up most of their loads.
+
+The extraction also holds 1153 fF of wiring in all against 873 fF for the first drawn core,
+because the static lines now run from the left edge to the steering devices, and vref and
+vbias couple 33 fF to each other there. Neither is a fast node.
 
 Verification
 ------------
 
-The checks were run with ``signoff run signoff/lo_core.toml --only lock,drc,lvs,pex,faults``.
+The checks were run with ``signoff run signoff/lo_core.toml --only lock,drc,lvs,pex,faults``
+at a6b3e51.
 
 .. list-table:: Checks on the drawn core
    :header-rows: 1
@@ -157,59 +205,53 @@ The checks were run with ``signoff run signoff/lo_core.toml --only lock,drc,lvs,
      - no violation
    * - lvs
      - Magic extraction, netgen against the five schematic files
-     - match (529 extracted devices at a3b0ede, parallel fingers and series resistor pieces merged)
+     - match (553 extracted devices, parallel fingers and series resistor pieces merged)
    * - pex
      - Magic, capacitance only
-     - 873 fF of wiring in total at a3b0ede
+     - 1153 fF of wiring in total
    * - faults
      - tests/faults/layout_open_gate.patch, rebuilt with ``make gds``
      - LVS fails on the open gate, the clean layout passes
    * - area
      - bounding box
-     - 158.4 x 121.2 um, 19199 um2 at a3b0ede (budget 20000 um2)
+     - 136.9 x 101.2 um, 13845 um2 (budget 20000 um2)
 
 The planted fault leaves out the via that lands the lo2 gate line on the switch quad, so the
 gate of xsw2 is open while its driver still reaches the lo2 port.
 
-The high_time row of signoff/lo_core.toml runs on benches/phase_short.sp, taken from the
-phase-generator work together with its phasegen, and it has not been run at its five corners.
-The short bench expects that work's dcc (delayed release, faster integrators), which is not on
-this branch. Single runs with that dcc in a scratch copy, on the extracted core of this layout
-and on the schematic without wire loads, give the figures below (0.96 GHz at tt, 0.7 GHz at
-ss_cold).
+Extracted phase runs
+--------------------
 
-.. list-table:: phase_short on the extracted core against the schematic
+The high_time row of signoff/lo_core.toml runs benches/phase_short.sp on the extracted core
+with dcc, bias and rfin as schematics. Two single runs were made at a6b3e51 with
+``signoff sim signoff/lo_core.toml phase``, and the high times below are read off the saved
+gate waveforms over the last 20 LO periods at half supply.
+
+.. list-table:: phase_short on the extracted core (a6b3e51)
    :header-rows: 1
 
-   * - Netlist
-     - Corner
-     - high_pct (%)
+   * - Corner, LO
+     - lo0, lo1, lo2, lo3 high (%)
+     - vc0 to vc3 at the end (V)
      - settle_ns
      - iq_centre_err_deg
-     - vc (V)
-   * - schematic
-     - tt
-     - 25.07 to 25.08
-     - 38
-     - 0.00
-     - 0.57 to 0.63
-   * - extracted
-     - tt
-     - 23.81 to 25.46
-     - not settled by 146
-     - -1.50
-     - 0.12 to 0.46
-   * - extracted
-     - ss_cold
-     - no value (12 pulses in the last 20 periods)
+   * - tt, 0.96 GHz
+     - 22.98, 23.38, 23.60, 23.87
+     - 0.073 to 0.093
+     - not settled by 316
+     - 0.21
+   * - ss_cold, 0.7 GHz
+     - no pulses (lo0 stays high, the others low)
      -
      -
      -
 
-On the extracted core at tt every vc_k runs towards the wide end of its range and the loop has
-not settled when the window closes, so those figures are bounds. At ss_cold the divider fails
-as described above. An earlier phase path (before the fixed inverter was added) on the same
-floorplan settled at ff_hot (24.60 to 24.72 %, 110 ns) but rang at tt with about 70 mV on every
-vc_k and a 42 ns period, and the open-loop clocks of that layout show where the I/Q error
-starts: the falling ck and the rising ckb cross 3.7 ps apart (0.7 ps on the schematic), and the
-spacing from ib to qb shrinks to 253.6 ps against 257.7 ps (vc at 0.7 V, tt).
+At tt every phase is a clean 20 pulses in 20 periods, but every vc_k sits at its low rail,
+which is the widest pulse, and the phases stay 1.1 to 2.0 % short of 25 %. An earlier drawing
+(51c941a, extracted, with heavier wire on every fast node, such as 10 fF on x and 27 to 31 fF
+on the clocks) held lo1 to lo3 at 25.3 % with lo0 on the rail at 24.17 %, and the schematic
+with the floorplan's budget gave 24.42 % at this corner (make test at 176fe5f), so the open-loop
+width falls as the wire loads fall and the trim no longer reaches 25 % here. At ss_cold the
+clock buffer stalls: a scratch copy of the same deck saving the inner nodes (40 ns) shows n1
+swinging 0.22 to 1.14 V and n2 0.43 to 1.44 V, while n3 never rises above 0.82 V, so ck stays
+high after en, the master latch switches once and the divider stops.
