@@ -41,20 +41,19 @@ OTHER_TYPE = 0.6
 TAP_RUN = 8.0
 RES_PITCH = 0.85
 RES_HEAD = 2.1
+RES_FOLD = 9.0
 STRAP = 0.5
 CAP_GAP = 1.7
 
-# Vertical met3 lines through a gap in every phase path row. The quadrature lines keep wide
-# spaces between them, because every coupling loads the divider. The static lines (and en
-# for the bias row) run outside the rows, left of the supply spines.
+# Floorplan. The quadrature lines climb through a gap in every phase path row, the static
+# lines (and en for the bias row) outside the rows, left of the supply spines.
 QUAD_NETS = ["i", "ib", "q", "qb"]
 QUAD_PITCH = 2.0
 STATIC_NETS = ["en", "vref", "vbias", "enb"]
 STATIC_X = -6.0
 STATIC_PITCH = 1.0
-ROW_GAP = 0.4
 COLUMN_PITCH = 1.0
-RES_FOLD = 9.0
+ROW_GAP = 0.4
 CENTRE_RES = (RES_FOLD, 8.0)
 
 
@@ -202,13 +201,13 @@ class Row:
         self.origin = {}
         self.previous = None
         for k, item in enumerate(items):
-            if isinstance(item, Element):
-                self.origin[item.name] = self.x
             if not isinstance(item, Element):
                 self.gaps.append((self.x, self.x + item))
                 self.x += item
                 self.previous = None
-            elif "cap_mim" in item.model:
+                continue
+            self.origin[item.name] = self.x
+            if "cap_mim" in item.model:
                 self.caps.append((item, item.nodes[0], item.nodes[1]))
             elif "res_" in item.model:
                 self.resistor(item)
@@ -248,24 +247,22 @@ class Row:
         placed = []
         self.track = {}
         for net in ordered:
-            x0, x1 = spans[net]
             level = 0
-            while True:
-                clash = False
-                for other, k in placed:
-                    u0, u1 = spans[other]
-                    apart = x1 + 0.4 < u0 or u1 + 0.4 < x0
-                    near = k == level or (abs(k - level) == 1 and (
-                        net in self.quiet or other in self.quiet))
-                    if near and not apart:
-                        clash = True
-                        break
-                if not clash:
-                    break
+            while not self.fits(net, level, placed, spans):
                 level += 1
             placed.append((net, level))
             self.track[net] = self.channel + 0.25 + level * TRACK_PITCH
         self.tracks = 1 + max((k for _, k in placed), default=0)
+
+    def fits(self, net, level, placed, spans):
+        x0, x1 = spans[net]
+        for other, k in placed:
+            u0, u1 = spans[other]
+            near = k == level or (abs(k - level) == 1 and (
+                net in self.quiet or other in self.quiet))
+            if near and not (x1 + 0.4 < u0 or u1 + 0.4 < x0):
+                return False
+        return True
 
     # Transistors
     def mos(self, element, following):
@@ -513,7 +510,8 @@ class Row:
         cell, count = self.cell, len(self.caps)
         cy = VDD_RAIL[1] + 0.45
         top = cy + max(c[0].size("l") for c in self.caps)
-        # runs clear of the capacitors and of every pad in the drop columns
+        # runs past the 1.34 um that capm.11 asks of unrelated met3, and clear of every pad in
+        # the drop columns
         targets = [self.target(n) for c in self.caps for n in c[1:3]]
         base = max(top + 1.6, max(targets) + 0.85)
         cx = 0.8
@@ -671,22 +669,15 @@ def columns(rows, lines, floor):
             if net not in ("vdd", "vss"):
                 where.setdefault(net, {}).setdefault(k, []).append(x)
     taken = list(lines.values())
-    chosen = {}
-    for net in lines:
-        if net in where:
-            chosen[net] = lines[net]
+    chosen = {net: x for net, x in lines.items() if net in where}
     shared = sorted((n for n, levels in where.items() if len(levels) > 1 and n not in lines),
                     key=lambda n: -len(where[n]))
+    steps = [0.5 * (k // 2) * (1 if k % 2 == 0 else -1) for k in range(800)]
     for net in shared:
         xs = [x for level in where[net].values() for x in level]
         want = max(floor, sum(xs) / len(xs))
-        for step in range(400):
-            for x in (want + step * 0.5, want - step * 0.5):
-                if x >= floor and all(abs(x - t) >= COLUMN_PITCH for t in taken):
-                    break
-            else:
-                continue
-            break
+        x = next(want + d for d in steps
+                 if want + d >= floor and all(abs(want + d - t) >= COLUMN_PITCH for t in taken))
         chosen[net] = snap(x)
         taken.append(chosen[net])
     return chosen
@@ -808,8 +799,8 @@ def build():
         rect(top, "met3", spine_x[net] - 0.3, min(ys) - 0.25, spine_x[net] + 0.3, max(ys) + 0.25)
         label(top, "met3", net, spine_x[net], max(ys))
 
-    # Vertical lines: the quadrature and static lines through the path rows' gaps, and the
-    # centre rows' own columns. Each lands with a via on every track of its net.
+    # Vertical lines: the quadrature lines through the path rows' gap, the static lines left
+    # of the spines and the centre rows' own columns, each landing on every track of its net.
     landings = {net: [] for net in list(lines) + list(own)}
     for name, placed in paths.items():
         for pin in ("a", "b"):
