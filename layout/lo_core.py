@@ -47,12 +47,14 @@ CAP_GAP = 1.7
 
 # Floorplan. The quadrature lines climb through a gap in every phase path row, the static
 # lines (and en for the bias row) outside the rows, left of the supply spines.
-QUAD_NETS = ["i", "ib", "q", "qb"]
+QUAD_NETS = ["q", "i", "ib", "qb"]
 QUAD_PITCH = 2.0
 STATIC_NETS = ["en", "vref", "vbias", "enb"]
 STATIC_X = -6.0
 STATIC_PITCH = 1.0
 COLUMN_PITCH = 1.0
+# other columns keep clear of the quadrature lines, whose loads must match
+QUAD_CLEAR = 3.0
 ROW_GAP = 0.4
 CENTRE_RES = (RES_FOLD, 8.0)
 
@@ -607,10 +609,10 @@ def centre_levels(subckts):
         [("xclkbuf", ["xcin", "xrf", "xn1e", "xn1", "xp1", "xp1h", "xn2off", "xp2h", "xp2",
                       "xn2", "xn2e", "xn3", "xp3", "xpa", "xna", "xno1", "xpo1", "xtgn",
                       "xtgp", "xno2", "xpo2", "xpx1", "xnx1", "xpx2", "xnx2"]),
-         ("xdiv2", ["xenn", "xenp", "xrst1", "xmp1", "xmn1", "xmk1", "xmd1", "xmd2", "xmk2",
+         ("xdiv2", ["xrst1", "xmp1", "xmn1", "xmk1", "xmd1", "xmd2", "xmk2",
                     "xmk4", "xmd4", "xmd3", "xmk3", "xmn2", "xmp2", "xrst"])],
         [("xclkbuf", ["xhp", "xrh1", "xrh2", "xhn", "xenp", "xenn"]),
-         ("xdiv2", ["xrst2", "xsp1", "xsn1", "xsk1", "xsd1", "xsd2", "xsk2",
+         ("xdiv2", ["xenn", "xenp", "xrst2", "xsp1", "xsn1", "xsk1", "xsd1", "xsd2", "xsk2",
                     "xsk4", "xsd4", "xsd3", "xsk3", "xsn2", "xsp2", "xrst3"])]]
     levels, named = [], set()
     for order in orders:
@@ -656,8 +658,9 @@ def align(levels):
 
 
 def divider(items):
-    """First divider device of a centre row."""
-    return next(e for e in items if isinstance(e, Element) and e.name.startswith("xdiv2."))
+    """First latch device of a centre row (the divider's enable complement stands apart)."""
+    return next(e for e in items if isinstance(e, Element) and e.name.startswith("xdiv2.")
+                and e.name not in ("xdiv2.xenn", "xdiv2.xenp"))
 
 
 def columns(rows, lines, floor):
@@ -676,8 +679,9 @@ def columns(rows, lines, floor):
     for net in shared:
         xs = [x for level in where[net].values() for x in level]
         want = max(floor, sum(xs) / len(xs))
-        x = next(want + d for d in steps
-                 if want + d >= floor and all(abs(want + d - t) >= COLUMN_PITCH for t in taken))
+        x = next(want + d for d in steps if want + d >= floor
+                 and all(abs(want + d - t) >= COLUMN_PITCH for t in taken)
+                 and all(abs(want + d - lines[n]) >= QUAD_CLEAR for n in QUAD_NETS if n in lines))
         chosen[net] = snap(x)
         taken.append(chosen[net])
     return chosen
