@@ -224,13 +224,23 @@ class Row:
         xs = [x for x, n, _, _ in self.terminals if n == net] + list(self.reach.get(net, []))
         if net in self.band:
             xs += [self.gaps[self.band[net]][0] + 0.3, self.gaps[self.band[net]][1]]
-        if any(net in c[1:3] for c in self.caps):
-            # plate straps and drop columns, over the capacitors or just past them
-            xs += [0.5, self.start if self.caps_left else
-                   1.5 + sum(c[0].size("w") + 1.5 for c in self.caps)]
+        xs += [x for n, x in self.plate_columns() if n == net]
         x0 = 0 if net in self.ports else min(xs) - 0.2
         x1 = max(self.x + 0.4, max(xs) + 0.2) if net in self.right_ports else max(xs) + 0.2
         return x0, x1
+
+    def plate_columns(self):
+        """Where each capacitor plate comes down to its track, as drawn in finish."""
+        columns, count, x = [], len(self.caps), 1.0
+        for k, (element, top_net, bottom_net) in enumerate(self.caps):
+            if self.caps_left:
+                for kind, net in enumerate((bottom_net, top_net)):
+                    columns.append((net, self.drops + 0.5 + ((count - 1 - k) * 2 + kind) * 1.0))
+            else:
+                cx = x + 0.2
+                columns += [(bottom_net, cx + 0.5), (top_net, cx + element.size("w") - 0.5)]
+                x = cx + element.size("w") + 1.5
+        return columns
 
     def assign_tracks(self, first):
         """Tracks by the left-edge rule, the given nets first. A quiet net keeps the tracks
@@ -582,7 +592,7 @@ def path_row(subckts, lines, lead=0.0):
     order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
              lead, gap_width(len(QUAD_NETS), QUAD_PITCH),
              "xna", "xnb", "xpa", "xpb", "xsd", "xsu", "xfe",
-             "xcd", "xxoff", "xfn", "xfp", "xcu", "xyp", "xyn", "xon", "xop", "xcgp", "xcgn"]
+             "xcd", "xxoff", "xfn", "xfp", "xcu", "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
     fast = ("a", "b", "nd", "x", "y", "lo")
     return Row("phasegen_path", pick(subckt, order), finger=2.8, right_ports=("lo",),
                caps_left=True, reach={net: [lines[net]] for net in ("vref", "vbias", "enb")},
