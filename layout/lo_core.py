@@ -616,8 +616,8 @@ def centre_levels(subckts):
     # resistors and the enable complement sit above the input stage, the resistors' n1 ends
     # together over it.
     orders = [
-        [("xclkbuf", ["xcin", "xrf", "xn1e", "xn1", "xp1", "xp1h", "xn2off", "xp2h", "xp2",
-                      "xn2", "xn2e", "xn3", "xp3", "xpa", "xna", "xno1", "xpo1", "xtgn",
+        [("xclkbuf", ["xcin", "xrf", "xn1e", "xn1", "xp1", "xp1h", "xp2h", "xp2", "xn2",
+                      "xn2e", "xn2off", "xn3", "xp3", "xpa", "xna", "xno1", "xpo1", "xtgn",
                       "xtgp", "xno2", "xpo2", "xpx1", "xnx1", "xpx2", "xnx2"]),
          ("xdiv2", ["xrst1", "xmp1", "xmn1", "xmk1", "xmd1", "xmd2", "xmk2",
                     "xmk4", "xmd4", "xmd3", "xmk3", "xmn2", "xmp2", "xrst"])],
