@@ -32,6 +32,8 @@ TRACK_PITCH = 0.5
 
 # device pitches
 SD = 0.36
+# met1 on a source or drain stripe, two contacts long
+STRIPE_END = 0.65
 DIFF_X = 0.75
 GATE_IN = 0.25
 # diffusion after diffusion, of one type and of two types (the nwell's space to ndiff)
@@ -175,8 +177,9 @@ class Row:
     the MIM capacitors either in a strip over the channel or at the start of the row."""
 
     def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=RES_FOLD,
-                 reach=None, band=None, caps_left=False, quiet=(), first=()):
+                 reach=None, band=None, caps_left=False, quiet=(), first=(), short_stripes=True):
         self.cell = gdstk.Cell(name)
+        self.short_stripes = short_stripes
         self.caps_left = caps_left
         self.reach = reach or {}
         self.band = band or {}
@@ -342,15 +345,25 @@ class Row:
         square(cell, "mcon", gx, bar + 0.165, 0.17)
         self.terminals.append((gx, gate, bar + 0.02, bar + 0.31))
 
-        # source and drain stripes, less the one shared with the device before
+        # Source and drain stripes, less the one shared with the device before. Each stripe
+        # runs on li and meets met1 only at the end towards its rail or track, so that no met1
+        # lies alongside the next stripe over the diffusion. The switches keep met1 along
+        # their whole stripes, because li there would add to the switch resistance.
         for k in range(1 if shared else 0, fingers + 1):
             cx = x0 + SD / 2 + k * pitch
+            net = source if k % 2 == 0 else drain
             for cy in column(bottom + 0.06, top - 0.06, 0.17, 0.34):
                 square(cell, "licon", cx, cy, 0.17)
-            for cy in column(bottom + 0.06, top - 0.06, 0.17, 0.36):
-                square(cell, "mcon", cx, cy, 0.17)
             rect(cell, "li", cx - 0.165, bottom, cx + 0.165, top)
-            self.terminals.append((cx, source if k % 2 == 0 else drain, bottom, top))
+            if not self.short_stripes:
+                lo, hi = bottom, top
+            elif net in ("vdd", "vss"):
+                lo, hi = bottom, min(top, bottom + STRIPE_END)
+            else:
+                lo, hi = max(bottom, top - STRIPE_END), top
+            for cy in column(lo + 0.06, hi - 0.06, 0.17, 0.36):
+                square(cell, "mcon", cx, cy, 0.17)
+            self.terminals.append((cx, net, lo, hi))
 
         end = max(x1, gx + 0.4) if shared else x1
         if pmos:
@@ -718,7 +731,7 @@ def swquad_row(subckts, levels):
     items.append(elements["xdum1"])
     # each gate track reaches out to where its driver's line comes in
     reach = {f"lo{name[-1]}": [centres[name]] for name in switches}
-    return Row("swquad", items, reach=reach, first=("rf",)), offset
+    return Row("swquad", items, reach=reach, first=("rf",), short_stripes=False), offset
 
 
 # Top level
