@@ -630,8 +630,8 @@ def centre_levels(subckts):
     # together over it.
     orders = [
         [("xclkbuf", ["xcin", "xrf", "xn1e", "xn1", "xp1", "xp1h", "xp2h", "xp2", "xn2",
-                      "xn2e", "xn2off", "xn3", "xp3", "xtgn", "xtgp", "xno2", "xpo2", "xpa",
-                      "xna", "xno1", "xpo1", "xpx2", "xnx2", "xpx1", "xnx1"]),
+                      "xn2e", "xn2off", "xn3", "xp3", "xpa", "xna", "xno1", "xpo1", "xtgn",
+                      "xtgp", "xno2", "xpo2", "xpx1", "xnx1", "xpx2", "xnx2"]),
          ("xdiv2", ["xrst1", "xmp1", "xmn1", "xmk1", "xmd1", "xmd2", "xmk2",
                     "xmk4", "xmd4", "xmd3", "xmk3", "xmn2", "xmp2", "xrst"])],
         [("xclkbuf", ["xhp", "xrh1", "xrh2", "xhn", "xenp", "xenn"]),
@@ -654,7 +654,7 @@ def centre_levels(subckts):
 
 # local nodes on the lowest tracks, then the clocks and the quadrature lines
 CENTRE_QUIET = ("xdiv2.sm", "xdiv2.tm", "xdiv2.ss", "xdiv2.ts", "xclkbuf.in", "xclkbuf.n1",
-                "xclkbuf.n2", "xclkbuf.n3", "xclkbuf.a1", "xclkbuf.b0", "ck", "ckb",
+                "xclkbuf.n2", "xclkbuf.n3", "xclkbuf.a1", "xclkbuf.b0", "ckb", "ck",
                 "i", "ib", "q", "qb")
 
 
