@@ -209,15 +209,16 @@ the clock buffer drawn compactly rather than as one long row.
 The redrawn core still misses some design loads
 -----------------------------------------------
 
-The second drawing (layout/lo_core.py at a6b3e51) puts the clock buffer and the divider in two
+The second drawing (layout/lo_core.py at 5e0411b) puts the clock buffer and the divider in two
 rows between the path halves, runs the quadrature lines straight up over the middle of the
-divider, moves the gate contacts between the diffusion and the channel, and lets neighbouring
-devices share diffusion stripes and n-taps. ck and the quadrature lines came down from 46 to
-49 fF to 20 to 25 fF, but x (8.1 fF against 4), the div2 storage nodes (4.1 to 4.4 fF against
-3) and clkbuf's in, n1, n3, a1 and b0 stay over (layout notes, extracted wire loads). x is
-mostly the drain stripes of the two six-finger trim devices, and in is mostly the wiring
-between the input capacitor's own plates, so neither moves much with placement. Meeting them
-needs latches and a trim stage drawn by hand or fewer fingers in the schematic.
+divider, moves the gate contacts between the diffusion and the channel, lets neighbouring
+devices share diffusion stripes and n-taps, and keeps source and drain stripes on li. ck and
+the quadrature lines came down from 46 to 49 fF to 19 to 25 fF, but x (7.0 fF against 4), the
+div2 storage nodes (3.9 to 4.0 fF against 3) and clkbuf's in, n1, n3, a1 and b0 stay over
+(layout notes, extracted wire loads). x is mostly the drain stripes of the two six-finger trim
+devices, and in is mostly the wiring between the input capacitor's own plates, so neither
+moves much with placement. Meeting them needs latches and a trim stage drawn by hand or fewer
+fingers in the schematic.
 
 A wider quadrature pitch did not help
 -------------------------------------
@@ -233,8 +234,20 @@ The divider's enable inverter in the slave row spread the quadrature lines
 --------------------------------------------------------------------------
 
 Moving div2's enable complement from the master row to the slave row took en off the clock
-chain and cut ckb by 0.6 fF, but the slave shifted against the lines and the four quadrature
-loads spread to 1.25 fF against the 1 fF allowed, so the move was not kept.
+chain and cut ckb by 0.6 to 1.1 fF, but the four quadrature loads spread to 1.2 fF against the
+1 fF allowed (extracted). Keeping the other columns 3 um from the quadrature lines did not
+close it. Of the twelve line orders tried, q, i, ib, qb brought the spread to 0.6 fF, and the
+move was kept with that order.
+
+Long met1 on the stripes loaded every node
+------------------------------------------
+
+With met1 along every source and drain stripe, neighbouring stripes of different nets faced
+each other in met1 over the whole diffusion height. Keeping the stripes on li with met1 only
+over the two contacts at the end towards the track or rail cut ck by 1.6 fF, each quadrature
+line by about 1 fF, the gate lines by 2 fF and x by 1 fF. On the switches the same change
+lowered rf from 42 to 32 fF, but the li along each 2.5 um stripe would add several ohms to the
+32 ohm switch, which the capacitance-only extraction does not show, so the switches keep met1.
 
 Grid, implant and capacitor rules after closing the rows up
 -----------------------------------------------------------
@@ -256,3 +269,13 @@ The quad used to start at the top path's row, so when the rows moved the upper d
 outside the rail and its gate floated, and in a build with wider switches the switches were
 spaced by the first switch's width, so the bb labels fell off their tracks. The quad now
 starts from the highest switch, and each switch is placed by its own width.
+
+Swapping the split driver's branches split the phases
+-----------------------------------------------------
+
+With the ck branch of clkbuf's split driver placed first and the ckb branch next to the
+crossing pair (391ed93), ck came to 20.2 fF and ckb to 18.7 fF, but the extracted phase_short
+run at tt and 0.96 GHz split the phases in pairs: lo1 and lo3 held at 25.2 % with vc near
+0.48 V, while lo0 and lo2 sat at 22.2 % with their vc on the low rail, and the I/Q centre error
+grew to 1.1 degrees. The branches went back to their first order (5e0411b), with ckb first,
+which leaves ckb 0.5 fF over its design load.

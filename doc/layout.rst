@@ -5,9 +5,10 @@ lo_core (clkbuf, div2, phasegen and swquad) is drawn by one gdstk script, layout
 which reads every device size and every connection from the five schematic files in ip/ and
 writes build/gds/lo_core.gds (``make gds``). Nothing in the script holds a size, so a resized
 device drops in at the next build, and a device that the script does not place by name is
-appended to the end of its row. A scratch build with about twenty devices made 1.8 to 2 times
-wider (switches, starved devices, gate drivers, every clkbuf and div2 transistor) and one new
-div2 device passed DRC and LVS unchanged.
+appended to the end of its row. Two scratch builds passed DRC and LVS with the script
+unchanged, one with 17 devices 1.8 times wider or longer (two switches, the starved pull-up,
+the gate driver and a clkbuf resistor among them), and one with every clkbuf and div2
+transistor twice as wide and one extra div2 device.
 
 .. image:: plots/lo_core_layout.png
    :width: 80 %
@@ -20,8 +21,10 @@ Rows
 Every block is drawn as rows of devices over two rails, vss on met1 with a continuous substrate
 tap beneath it and vdd on met2 just above. Each diffusion is drawn against a routing channel
 above it, and the gate bar with its contact runs between the diffusion and the channel, so
-that gate risers are a fraction of a micron long. Source and drain stripes rise on met1 to
-their nets' met2 tracks, and supply terminals drop to their rail.
+that gate risers are a fraction of a micron long. Source and drain stripes run on li and meet
+met1 only over their last two contacts, at the end towards their track or rail, so that no
+met1 lies alongside the next stripe over the diffusion. The switches are the exception and
+keep met1 along their whole stripes, because li there would add to the switch resistance.
 
 The script assigns tracks by the left-edge rule, so nets whose runs do not overlap share a
 track. The fast nets go on the lowest tracks first, and each of them keeps the tracks beside
@@ -42,13 +45,14 @@ steering pair and its legs, a gap for the quadrature lines, the NAND, the trim s
 gate driver, whose output track runs to the right edge.
 
 The clock buffer and the divider share two centre rows. The lower row carries the whole clock
-chain, from the input capacitor through the two inverting stages, the split driver and the
-crossing pair, straight into the master latch. The upper row carries the hold resistors and
-the enable complement above the input stage, with the resistors' n1 ends together over it,
-and the slave latch above the master. Within each latch the clocked devices of both storage
-nodes stand side by side in the middle, with the output inverters and reset devices outside
-them. Nets with terminals in both rows cross on met3 columns, each near the middle of its
-terminals.
+chain, from the input capacitor through the two inverting stages, the split driver (the ckb
+branch first, then the ck branch) and the crossing pair, straight into the master latch. The
+upper row carries the hold resistors and both enable complements above the input stage, with
+the resistors' n1 ends together over it, and the slave latch above the master. Within each
+latch the clocked devices of both storage nodes stand side by side in the middle, with the
+output inverters and reset devices outside them. Nets with terminals in both rows cross on
+met3 columns, each near the middle of its terminals, 2 um from the next column and 3 um from
+the quadrature lines.
 
 .. list-table:: Cells (current schematics, bounding boxes with their track ends)
    :header-rows: 1
@@ -57,16 +61,16 @@ terminals.
      - Width (um)
      - Height (um)
    * - phasegen_path
-     - 128.3
+     - 129.4
      - 14.3
    * - phasegen_bias
      - 79.5
      - 16.7
    * - centre0 (clock chain and master latch)
-     - 98.1
+     - 95.3
      - 11.5
-   * - centre1 (hold, enable and slave latch)
-     - 94.4
+   * - centre1 (hold, enables and slave latch)
+     - 95.3
      - 11.5
    * - swquad (upright)
      - 6.5
@@ -82,9 +86,10 @@ above it. The switch quad is one row of four switches with a dummy against each 
 turned upright at the right of the stack. Each switch is centred on the output track of its
 own path, so every gate line runs straight from its driver to its switch over the same length.
 
-The four quadrature lines i, ib, q and qb climb on met3 at a 2 um pitch through the gap of
-every path row, which the script places over the middle of the divider, so each line leaves
-the latches over a few microns. All four lines run the whole height of the paths, and each
+The four quadrature lines climb on met3 at a 2 um pitch, in the order q, i, ib, qb, through
+the gap of every path row, which the script places over the middle of the divider, so each
+line leaves the latches over a few microns. That order balances the four loads best of the
+twelve orders tried on the extraction. All four lines run the whole height of the paths, and each
 lands on one NAND's leading-edge pin and on another's trailing-edge pin, so each carries the
 same wire and the same taps. The static lines (en, vref, vbias and enb) run on met3 outside the
 rows, left of the supply spines, and the supplies run on two met3 spines at the left edge,
@@ -114,7 +119,7 @@ Extracted wire loads
 The design loads are the wire loads that the schematics are sized for. LVS compares the layout
 with build/lvs/, which ``make gds`` writes as the five lo_core files less their cw_* lines. The
 table gives the capacitance that Magic extracts on each net, with every coupling capacitor
-counted at its full value, for the first drawn core (cf3dd56) and for this layout (a6b3e51).
+counted at its full value, for the first drawn core (cf3dd56) and for this layout (5e0411b).
 
 .. list-table:: Wire loads, design load against extraction
    :header-rows: 1
@@ -126,73 +131,71 @@ counted at its full value, for the first drawn core (cf3dd56) and for this layou
    * - ck, ckb
      - 20
      - 47.2, 49.1
-     - 20.5, 23.0
+     - 18.6, 20.5
    * - i, ib, q, qb
      - 25
      - 45.7, 46.3, 46.8, 45.7
-     - 25.1, 24.7, 25.2, 25.0
+     - 24.5, 24.0, 24.1, 23.8
    * - lo0 to lo3
      - 15
      - 12.2 to 12.6
-     - 10.08 to 10.11
+     - 8.15 to 8.18
    * - x (each path)
      - 4
      - 11.0
-     - 8.1
+     - 7.0
    * - y (each path)
      - 4
      - 6.9
-     - 4.5
+     - 3.9
    * - sm, tm, ss, ts (div2)
      - 3
      - 6.2, 6.8, 6.1, 6.6
-     - 4.4, 4.1, 4.4, 4.2
+     - 3.9, 3.9, 4.0, 3.9
    * - in (clkbuf)
      - 5
      - 13.1
-     - 13.5
+     - 12.7
    * - n1 (clkbuf)
      - 4
      - 20.0
-     - 9.8
+     - 9.4
    * - n2 (clkbuf)
      - 6
      - 28.2
-     - 4.8
+     - 3.9
    * - n3 (clkbuf)
      - 5
      - 14.8
-     - 7.6
+     - 6.3
    * - a1, b0 (clkbuf)
      - 3
      - 6.3, 8.2
-     - 3.6, 4.2
+     - 3.2, 3.8
    * - rf
      - none
      - 39.6
      - 42.1
 
-The gate lines and n2 come in under their design loads, and ib just under. ck, i, q, qb and y
-are over by 0.5 fF or less, and the four quadrature lines agree within 0.6 fF and the four gate
-lines within 0.03 fF. ckb is 3 fF over, because its driver stands further from the divider
-than that of ck. About 6 fF of in lies between the two plates of the input capacitor, in
-parallel with it. The starved node x carries the drain stripes of the two six-finger devices
-of the trim stage, three each, whose li and met1 lie between the stripes of mu and md, so
-these two devices alone give x most of its load. Each storage node still joins five device
-terminals once the shared stripes are counted. n1 also climbs to the hold resistors in the
-upper row, n3 spans the ckb driver between its inverter and the pass gate, and a1 and b0 each
-drive the gate bars of a 9 um and a 3 um driver, whose bars and the risers crossing them make
-up most of their loads.
+ck, the four quadrature lines, the gate lines, y and n2 come in under their design loads, and
+ckb is 0.5 fF over. The four quadrature lines agree within 0.7 fF and the four gate lines within
+0.03 fF. About 6 fF of in lies between the two plates of the input capacitor, in parallel with
+it. The starved node x carries the drain stripes of the two six-finger devices of the trim
+stage, three each, whose li lies between the stripes of mu and md, so these two devices alone
+give x most of its load. Each storage node still joins five device terminals once the shared
+stripes are counted. n1 also climbs to the hold resistors in the upper row, n3 spans the ckb
+driver between its inverter and the pass gate, and a1 and b0 each drive the gate bars of a
+9 um and a 3 um driver, whose bars and the risers crossing them make up most of their loads.
 
-The extraction also holds 1153 fF of wiring in all against 873 fF for the first drawn core,
+The extraction also holds 1073 fF of wiring in all against 873 fF for the first drawn core,
 because the static lines now run from the left edge to the steering devices, and vref and
-vbias couple 33 fF to each other there. Neither is a fast node.
+vbias couple to each other there. Neither is a fast node.
 
 Verification
 ------------
 
 The checks were run with ``signoff run signoff/lo_core.toml --only lock,drc,lvs,pex,faults``
-at a6b3e51.
+at 5e0411b.
 
 .. list-table:: Checks on the drawn core
    :header-rows: 1
@@ -208,13 +211,13 @@ at a6b3e51.
      - match (553 extracted devices, parallel fingers and series resistor pieces merged)
    * - pex
      - Magic, capacitance only
-     - 1153 fF of wiring in total
+     - 1073 fF of wiring in total
    * - faults
      - tests/faults/layout_open_gate.patch, rebuilt with ``make gds``
      - LVS fails on the open gate, the clean layout passes
    * - area
      - bounding box
-     - 136.9 x 101.2 um, 13845 um2 (budget 20000 um2)
+     - 138.0 x 101.1 um, 13954 um2 (budget 20000 um2)
 
 The planted fault leaves out the via that lands the lo2 gate line on the switch quad, so the
 gate of xsw2 is open while its driver still reaches the lo2 port.

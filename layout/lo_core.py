@@ -49,7 +49,8 @@ CAP_GAP = 1.7
 
 # Floorplan. The quadrature lines climb through a gap in every phase path row, the static
 # lines (and en for the bias row) outside the rows, left of the supply spines.
-QUAD_NETS = ["q", "i", "ib", "qb"]
+# No line runs beside its complement, which switches the other way at the same time.
+QUAD_NETS = ["i", "q", "ib", "qb"]
 QUAD_PITCH = 2.0
 STATIC_NETS = ["en", "vref", "vbias", "enb"]
 STATIC_X = -6.0
