@@ -49,9 +49,12 @@ CAP_GAP = 1.7
 
 # Floorplan. The quadrature lines climb through a gap in every phase path row, the static
 # lines (and en for the bias row) outside the rows, left of the supply spines.
-# No line runs beside its complement, which switches the other way at the same time.
-QUAD_NETS = ["i", "q", "ib", "qb"]
+# Each line runs beside its complement, which kept the I and Q halves together in the
+# extracted phase runs. The lines sit 1 um left of the divider's middle, where their four
+# extracted loads agree within 1 fF.
+QUAD_NETS = ["i", "ib", "q", "qb"]
 QUAD_PITCH = 2.0
+QUAD_SHIFT = -1.0
 STATIC_NETS = ["en", "vref", "vbias", "enb"]
 STATIC_X = -6.0
 STATIC_PITCH = 1.0
@@ -760,7 +763,7 @@ def build():
     middle = sum((row.origin[divider(items).name] + row.x) / 2
                  for row, items in zip(probe, levels)) / len(levels)
     natural = path_row(subckts, lines).gaps[1][0]
-    lead = middle - gap_width(len(QUAD_NETS), QUAD_PITCH) / 2 - natural
+    lead = middle + QUAD_SHIFT - gap_width(len(QUAD_NETS), QUAD_PITCH) / 2 - natural
     if lead < 0:
         for items in levels:
             items.insert(items.index(divider(items)), -lead)
