@@ -209,7 +209,7 @@ the clock buffer drawn compactly rather than as one long row.
 The redrawn core still misses some design loads
 -----------------------------------------------
 
-The second drawing (layout/lo_core.py at 5e0411b) puts the clock buffer and the divider in two
+The second drawing (layout/lo_core.py at 25651c5) puts the clock buffer and the divider in two
 rows between the path halves, runs the quadrature lines straight up over the middle of the
 divider, moves the gate contacts between the diffusion and the channel, lets neighbouring
 devices share diffusion stripes and n-taps, and keeps source and drain stripes on li. ck and
@@ -236,8 +236,7 @@ The divider's enable inverter in the slave row spread the quadrature lines
 Moving div2's enable complement from the master row to the slave row took en off the clock
 chain and cut ckb by 0.6 to 1.1 fF, but the four quadrature loads spread to 1.2 fF against the
 1 fF allowed (extracted). Keeping the other columns 3 um from the quadrature lines did not
-close it. Of the twelve line orders tried, q, i, ib, qb brought the spread to 0.6 fF, and the
-move was kept with that order.
+close it. The move was kept, and the spread was closed by the line order and position below.
 
 Long met1 on the stripes loaded every node
 ------------------------------------------
@@ -270,12 +269,17 @@ outside the rail and its gate floated, and in a build with wider switches the sw
 spaced by the first switch's width, so the bb labels fell off their tracks. The quad now
 starts from the highest switch, and each switch is placed by its own width.
 
-Swapping the split driver's branches split the phases
------------------------------------------------------
+A line order chosen for the static loads split the I and Q halves
+-----------------------------------------------------------------
 
-With the ck branch of clkbuf's split driver placed first and the ckb branch next to the
-crossing pair (391ed93), ck came to 20.2 fF and ckb to 18.7 fF, but the extracted phase_short
-run at tt and 0.96 GHz split the phases in pairs: lo1 and lo3 held at 25.2 % with vc near
-0.48 V, while lo0 and lo2 sat at 22.2 % with their vc on the low rail, and the I/Q centre error
-grew to 1.1 degrees. The branches went back to their first order (5e0411b), with ckb first,
-which leaves ckb 0.5 fF over its design load.
+Of twelve orders of the quadrature lines, q, i, ib, qb matched the four extracted loads best
+(0.6 fF), but in the extracted phase_short runs at tt and 0.96 GHz the I half fell behind the
+Q half. At 5e0411b lo0 and lo2 sat at 21.6 and 22.1 % with their vc on the low rail while lo1
+and lo3 held at 24.7 and 25.1 %, and the I/Q centre error was 1.2 degrees (391ed93, with the
+split driver's branches swapped, gave the same split, so the driver was put back). The order
+i, q, ib, qb, which keeps every line away from its complement, left 22.5 to 24.5 % and 0.56
+degrees (2c75f90). The order i, ib, q, qb, with each line beside its complement, gave 23.0 to
+24.0 % and 0.02 degrees on a trial build, so the halves stay together, but its static loads
+spread 1.1 fF. Shifting the lines 1 um left of the divider's middle brings that spread to
+0.98 fF (25651c5). The static figure counts every coupling once, while the lines switch
+against each other in different ways, so the order has to be checked in the phase run.

@@ -67,10 +67,10 @@ the quadrature lines.
      - 79.5
      - 16.7
    * - centre0 (clock chain and master latch)
-     - 95.3
+     - 96.3
      - 11.5
    * - centre1 (hold, enables and slave latch)
-     - 95.3
+     - 96.3
      - 11.5
    * - swquad (upright)
      - 6.5
@@ -86,10 +86,11 @@ above it. The switch quad is one row of four switches with a dummy against each 
 turned upright at the right of the stack. Each switch is centred on the output track of its
 own path, so every gate line runs straight from its driver to its switch over the same length.
 
-The four quadrature lines climb on met3 at a 2 um pitch, in the order q, i, ib, qb, through
-the gap of every path row, which the script places over the middle of the divider, so each
-line leaves the latches over a few microns. That order balances the four loads best of the
-twelve orders tried on the extraction. All four lines run the whole height of the paths, and each
+The four quadrature lines climb on met3 at a 2 um pitch, in the order i, ib, q, qb, through
+the gap of every path row, which the script places 1 um left of the middle of the divider, so
+each line leaves the latches over a few microns. Each line runs beside its complement, which
+kept the I and Q halves together in the extracted phase runs, and the 1 um shift brings the
+four extracted loads within 1 fF of each other. All four lines run the whole height of the paths, and each
 lands on one NAND's leading-edge pin and on another's trailing-edge pin, so each carries the
 same wire and the same taps. The static lines (en, vref, vbias and enb) run on met3 outside the
 rows, left of the supply spines, and the supplies run on two met3 spines at the left edge,
@@ -119,7 +120,7 @@ Extracted wire loads
 The design loads are the wire loads that the schematics are sized for. LVS compares the layout
 with build/lvs/, which ``make gds`` writes as the five lo_core files less their cw_* lines. The
 table gives the capacitance that Magic extracts on each net, with every coupling capacitor
-counted at its full value, for the first drawn core (cf3dd56) and for this layout (5e0411b).
+counted at its full value, for the first drawn core (cf3dd56) and for this layout (25651c5).
 
 .. list-table:: Wire loads, design load against extraction
    :header-rows: 1
@@ -131,11 +132,11 @@ counted at its full value, for the first drawn core (cf3dd56) and for this layou
    * - ck, ckb
      - 20
      - 47.2, 49.1
-     - 18.6, 20.5
+     - 18.8, 20.6
    * - i, ib, q, qb
      - 25
      - 45.7, 46.3, 46.8, 45.7
-     - 24.5, 24.0, 24.1, 23.8
+     - 24.44, 23.66, 24.64, 23.87
    * - lo0 to lo3
      - 15
      - 12.2 to 12.6
@@ -151,7 +152,7 @@ counted at its full value, for the first drawn core (cf3dd56) and for this layou
    * - sm, tm, ss, ts (div2)
      - 3
      - 6.2, 6.8, 6.1, 6.6
-     - 3.9, 3.9, 4.0, 3.9
+     - 3.9, 3.9, 4.1, 3.9
    * - in (clkbuf)
      - 5
      - 13.1
@@ -178,8 +179,8 @@ counted at its full value, for the first drawn core (cf3dd56) and for this layou
      - 42.1
 
 ck, the four quadrature lines, the gate lines, y and n2 come in under their design loads, and
-ckb is 0.5 fF over. The four quadrature lines agree within 0.7 fF and the four gate lines within
-0.03 fF. About 6 fF of in lies between the two plates of the input capacitor, in parallel with
+ckb is 0.6 fF over. The four quadrature lines agree within 0.98 fF and the four gate lines
+within 0.03 fF. About 6 fF of in lies between the two plates of the input capacitor, in parallel with
 it. The starved node x carries the drain stripes of the two six-finger devices of the trim
 stage, three each, whose li lies between the stripes of mu and md, so these two devices alone
 give x most of its load. Each storage node still joins five device terminals once the shared
@@ -187,15 +188,15 @@ stripes are counted. n1 also climbs to the hold resistors in the upper row, n3 s
 driver between its inverter and the pass gate, and a1 and b0 each drive the gate bars of a
 9 um and a 3 um driver, whose bars and the risers crossing them make up most of their loads.
 
-The extraction also holds 1073 fF of wiring in all against 873 fF for the first drawn core,
+The extraction also holds 1074 fF of wiring in all against 873 fF for the first drawn core,
 because the static lines now run from the left edge to the steering devices, and vref and
-vbias couple to each other there. Neither is a fast node.
+vbias couple 33 fF to each other there. Neither is a fast node.
 
 Verification
 ------------
 
 The checks were run with ``signoff run signoff/lo_core.toml --only lock,drc,lvs,pex,faults``
-at 5e0411b.
+at 25651c5.
 
 .. list-table:: Checks on the drawn core
    :header-rows: 1
@@ -211,7 +212,7 @@ at 5e0411b.
      - match (553 extracted devices, parallel fingers and series resistor pieces merged)
    * - pex
      - Magic, capacitance only
-     - 1073 fF of wiring in total
+     - 1074 fF of wiring in total
    * - faults
      - tests/faults/layout_open_gate.patch, rebuilt with ``make gds``
      - LVS fails on the open gate, the clean layout passes
@@ -226,11 +227,11 @@ Extracted phase runs
 --------------------
 
 The high_time row of signoff/lo_core.toml runs benches/phase_short.sp on the extracted core
-with dcc, bias and rfin as schematics. Two single runs were made at a6b3e51 with
+with dcc, bias and rfin as schematics. Two single runs were made at 25651c5 with
 ``signoff sim signoff/lo_core.toml phase``, and the high times below are read off the saved
 gate waveforms over the last 20 LO periods at half supply.
 
-.. list-table:: phase_short on the extracted core (a6b3e51)
+.. list-table:: phase_short on the extracted core (25651c5)
    :header-rows: 1
 
    * - Corner, LO
@@ -239,10 +240,10 @@ gate waveforms over the last 20 LO periods at half supply.
      - settle_ns
      - iq_centre_err_deg
    * - tt, 0.96 GHz
-     - 22.98, 23.38, 23.60, 23.87
-     - 0.073 to 0.093
+     - 23.05, 23.27, 23.85, 23.96
+     - 0.074 to 0.096
      - not settled by 316
-     - 0.21
+     - -0.04
    * - ss_cold, 0.7 GHz
      - no pulses (lo0 stays high, the others low)
      -
@@ -250,11 +251,12 @@ gate waveforms over the last 20 LO periods at half supply.
      -
 
 At tt every phase is a clean 20 pulses in 20 periods, but every vc_k sits at its low rail,
-which is the widest pulse, and the phases stay 1.1 to 2.0 % short of 25 %. An earlier drawing
+which is the widest pulse, and the phases stay 1.0 to 2.0 % short of 25 %. An earlier drawing
 (51c941a, extracted, with heavier wire on every fast node, such as 10 fF on x and 27 to 31 fF
 on the clocks) held lo1 to lo3 at 25.3 % with lo0 on the rail at 24.17 %, and the schematic
 with the floorplan's budget gave 24.42 % at this corner (make test at 176fe5f), so the open-loop
 width falls as the wire loads fall and the trim no longer reaches 25 % here. At ss_cold the
-clock buffer stalls: a scratch copy of the same deck saving the inner nodes (40 ns) shows n1
-swinging 0.22 to 1.14 V and n2 0.43 to 1.44 V, while n3 never rises above 0.82 V, so ck stays
-high after en, the master latch switches once and the divider stops.
+clock buffer stalls. A scratch copy of the same deck that saves the inner nodes (40 ns) shows
+n1 swinging 0.21 to 1.15 V, n2 0.37 to 1.44 V and n3 only up to 1.15 V, so a1 never falls below
+0.61 V and b0 never rises above 0.71 V. ck then stays high after en, the master latch switches
+once and the divider stops.
