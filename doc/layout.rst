@@ -86,15 +86,15 @@ above it. The switch quad is one row of four switches with a dummy against each 
 turned upright at the right of the stack. Each switch is centred on the output track of its
 own path, so every gate line runs straight from its driver to its switch over the same length.
 
-The four quadrature lines climb on met3 at a 2 um pitch, in the order i, ib, q, qb, through
-the gap of every path row, which the script places 1 um left of the middle of the divider, so
-each line leaves the latches over a few microns. Each line runs beside its complement, which
-kept the I and Q halves together in the extracted phase runs, and the 1 um shift brings the
-four extracted loads within 1 fF of each other. All four lines run the whole height of the paths, and each
-lands on one NAND's leading-edge pin and on another's trailing-edge pin, so each carries the
-same wire and the same taps. The static lines (en, vref, vbias and enb) run on met3 outside the
-rows, left of the supply spines, and the supplies run on two met3 spines at the left edge,
-where every row's rails meet them.
+The four quadrature lines climb on met3 at a 2 um pitch, in the order i, ib, q, qb, through the
+gap of every path row, which the script places 1 um left of the middle of the divider, so each
+line leaves the latches over a few microns. Each line runs beside its complement, which kept
+the I and Q halves together in the extracted phase runs, and the 1 um shift brings the four
+extracted loads within 1 fF of each other. All four lines run the whole height of the paths,
+and each lands on one NAND's leading-edge pin and on another's trailing-edge pin, so each
+carries the same wire and the same taps. The static lines (en, vref, vbias and enb) run on met3
+outside the rows, left of the supply spines, and the supplies run on two met3 spines at the
+left edge, where every row's rails meet them.
 
 .. list-table:: Ports of lo_core, all labelled in the top cell
    :header-rows: 1
