@@ -180,13 +180,14 @@ counted at its full value, for the first drawn core (cf3dd56) and for this layou
 
 ck, the four quadrature lines, the gate lines, y and n2 come in under their design loads, and
 ckb is 0.6 fF over. The four quadrature lines agree within 0.98 fF and the four gate lines
-within 0.03 fF. About 6 fF of in lies between the two plates of the input capacitor, in parallel with
-it. The starved node x carries the drain stripes of the two six-finger devices of the trim
-stage, three each, whose li lies between the stripes of mu and md, so these two devices alone
-give x most of its load. Each storage node still joins five device terminals once the shared
-stripes are counted. n1 also climbs to the hold resistors in the upper row, n3 spans the ckb
-driver between its inverter and the pass gate, and a1 and b0 each drive the gate bars of a
-9 um and a 3 um driver, whose bars and the risers crossing them make up most of their loads.
+within 0.03 fF. About 6 fF of in lies between the two plates of the input capacitor, in
+parallel with it. The starved node x carries the drain stripes of the two six-finger devices of
+the trim stage, three each, whose li lies between the stripes of mu and md, so these two
+devices alone give x most of its load. Each storage node still joins five device terminals once
+the shared stripes are counted. n1 also climbs to the hold resistors in the upper row, n3 spans
+the ckb driver between its inverter and the pass gate, and a1 and b0 each drive the gate bars
+of a 9 um and a 3 um driver, whose bars and the risers crossing them make up most of their
+loads.
 
 The extraction also holds 1074 fF of wiring in all against 873 fF for the first drawn core,
 because the static lines now run from the left edge to the steering devices, and vref and
