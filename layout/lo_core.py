@@ -47,11 +47,10 @@ RES_FOLD = 9.0
 STRAP = 0.5
 CAP_GAP = 1.7
 
-# Floorplan. The quadrature lines climb through a gap in every phase path row, the static
-# lines (and en for the bias row) outside the rows, left of the supply spines.
-# Each line runs beside its complement, which kept the I and Q halves together in the
-# extracted phase runs. The lines sit 1 um left of the divider's middle, where their four
-# extracted loads agree within 1 fF.
+# Floorplan. The quadrature lines climb through a gap in every phase path row, each beside
+# its complement, which kept the I and Q halves together in the extracted phase runs, and
+# 1 um left of the divider's middle, where their four extracted loads agree within 1 fF. The
+# static lines (and en for the bias row) run outside the rows, left of the supply spines.
 QUAD_NETS = ["i", "ib", "q", "qb"]
 QUAD_PITCH = 2.0
 QUAD_SHIFT = -1.0
