@@ -215,3 +215,81 @@ and ss_cold, and div2 stopped at ss_cold and 0.96 GHz, so that change was not ke
 The schematic therefore keeps the floorplan's wire budget, and the drawn core fails its own
 high-time row (lo_core:spec:high_time) until it is redrawn to that budget, with each latch and
 the clock buffer drawn compactly rather than as one long row.
+
+The redrawn core still misses some design loads
+-----------------------------------------------
+
+The second drawing (layout/lo_core.py at 25651c5) puts the clock buffer and the divider in two
+rows between the path halves, runs the quadrature lines straight up over the middle of the
+divider, moves the gate contacts between the diffusion and the channel, lets neighbouring
+devices share diffusion stripes and n-taps, and keeps source and drain stripes on li. ck and
+the quadrature lines came down from 46 to 49 fF to 19 to 25 fF, but x (7.0 fF against 4), the
+div2 storage nodes (3.9 to 4.0 fF against 3) and clkbuf's in, n1, n3, a1 and b0 stay over
+(layout notes, extracted wire loads). x is mostly the drain stripes of the two six-finger trim
+devices, and in is mostly the wiring between the input capacitor's own plates, so neither
+moves much with placement. Meeting them needs latches and a trim stage drawn by hand or fewer
+fingers in the schematic.
+
+A wider quadrature pitch did not help
+-------------------------------------
+
+Magic's sidewall coupling falls off slowly with distance, so at a 2 um pitch each quadrature
+line couples 4 to 5 fF to its nearest neighbour. On a trial layout (extracted, with div2's
+enable complement in the slave row) i carried 25.9 fF at a 2 um pitch, 26.3 fF at 3 um,
+27.1 fF at 4 um and 28.2 fF at 5 um, while its coupling to ib fell from 4.5 to 2.7 fF. The
+leading-edge and trailing-edge tracks that cross the wider gap added more than the spacing
+saved, so the pitch stays at 2 um.
+
+The divider's enable inverter in the slave row spread the quadrature lines
+--------------------------------------------------------------------------
+
+Moving div2's enable complement from the master row to the slave row took en off the clock
+chain and cut ckb by 0.6 to 1.1 fF, but the four quadrature loads spread to 1.2 fF against the
+1 fF allowed (extracted). Keeping the other columns 3 um from the quadrature lines did not
+close it. The move was kept, and the spread was closed by the line order and position below.
+
+Long met1 on the stripes loaded every node
+------------------------------------------
+
+With met1 along every source and drain stripe, neighbouring stripes of different nets faced
+each other in met1 over the whole diffusion height. Keeping the stripes on li with met1 only
+over the two contacts at the end towards the track or rail cut ck by 1.6 fF, each quadrature
+line by about 1 fF, the gate lines by 2 fF and x by 1 fF. On the switches the same change
+lowered rf from 42 to 32 fF, but the li along each 2.5 um stripe would add several ohms to the
+32 ohm switch, which the capacitance-only extraction does not show, so the switches keep met1.
+
+Grid, implant and capacitor rules after closing the rows up
+-----------------------------------------------------------
+
+Three DRC failures came with the denser drawing. Spacers of any length put devices off the
+5 nm grid, which Magic read as tap contacts short of their 0.12 um enclosure and which cost
+LVS the gate driver's fingers in a build with wider devices, so every device and resistor
+now starts on the grid. Devices of one type 0.5 um apart left their implants 0.25 um apart
+(nsdm.1, psdm.1 need 0.38 um), so each implant runs on from the one before it, and a shared
+stripe between two widths starts the second implant at its own diffusion edge, because the
+taller diffusion's lower corner was otherwise left bare. Capacitor straps closer than 1.6 um
+over a MIM failed capm.11 (1.34 um to unrelated met3 and 0.4 um beside wide met3), so the
+runs keep 1.6 um and only their pitch went down to 0.8 um.
+
+The switch quad lost a dummy and its labels with resized switches
+-----------------------------------------------------------------
+
+The quad used to start at the top path's row, so when the rows moved the upper dummy fell
+outside the rail and its gate floated, and in a build with wider switches the switches were
+spaced by the first switch's width, so the bb labels fell off their tracks. The quad now
+starts from the highest switch, and each switch is placed by its own width.
+
+A line order chosen for the static loads split the I and Q halves
+-----------------------------------------------------------------
+
+Of twelve orders of the quadrature lines, q, i, ib, qb matched the four extracted loads best
+(0.6 fF), but in the extracted phase_short runs at tt and 0.96 GHz the I half fell behind the
+Q half. At 5e0411b lo0 and lo2 sat at 21.6 and 22.1 % with their vc on the low rail while lo1
+and lo3 held at 24.7 and 25.1 %, and the I/Q centre error was 1.2 degrees (391ed93, with the
+split driver's branches swapped, gave the same split, so the driver was put back). The order
+i, q, ib, qb, which keeps every line away from its complement, left 22.5 to 24.5 % and 0.56
+degrees (2c75f90). The order i, ib, q, qb, with each line beside its complement, gave 23.0 to
+24.0 % and 0.02 degrees on a trial build, so the halves stay together, but its static loads
+spread 1.1 fF. Shifting the lines 1 um left of the divider's middle brings that spread to
+0.98 fF (25651c5). The static figure counts every coupling once, while the lines switch
+against each other in different ways, so the order has to be checked in the phase run.

@@ -26,26 +26,46 @@ VDD_RAIL = (0.68, 1.16)
 VDD_VIA = 0.92
 BAR = 1.40
 DIFF = BAR + 0.55
+# gate bar just over the diffusion, under the channel
+GATE_BAR = 0.22
 TRACK_PITCH = 0.5
 
 # device pitches
 SD = 0.36
-GATE_X = 0.30
-DIFF_X = GATE_X + 0.45
-SLOT_END = 0.35
+# met1 on a source or drain stripe, two contacts long
+STRIPE_END = 0.65
+DIFF_X = 0.75
+GATE_IN = 0.25
+# diffusion after diffusion, of one type and of two types (the nwell's space to ndiff)
+SAME_TYPE = 0.5
+OTHER_TYPE = 0.6
+# longest run of PMOS that shares one n-tap
+TAP_RUN = 8.0
 RES_PITCH = 0.85
 RES_HEAD = 2.1
+RES_FOLD = 9.0
 STRAP = 0.5
 CAP_GAP = 1.7
 
-# Vertical met3 lines through a band in every phase path row. Each quadrature line runs
-# between two quiet ones, so that all four see the same neighbours.
-BAND_NETS = ["vss", "i", "vref", "ib", "vbias", "q", "enb", "qb", "vss"]
-BAND_PITCH = 1.0
-BAND = 0.6 + len(BAND_NETS) * BAND_PITCH
+# Floorplan. The quadrature lines climb through a gap in every phase path row, each beside
+# its complement, which kept the I and Q halves together in the extracted phase runs, and
+# 1 um left of the divider's middle, where their four extracted loads agree within 1 fF. The
+# static lines (and en for the bias row) run outside the rows, left of the supply spines.
+QUAD_NETS = ["i", "ib", "q", "qb"]
+QUAD_PITCH = 2.0
+QUAD_SHIFT = -1.0
+STATIC_NETS = ["en", "vref", "vbias", "enb"]
+STATIC_X = -6.0
+STATIC_PITCH = 1.0
+COLUMN_PITCH = 2.0
+# other columns keep clear of the quadrature lines, whose loads must match
+QUAD_CLEAR = 3.0
+ROW_GAP = 0.4
+CENTRE_RES = (RES_FOLD, 8.0)
 
-# the clocks and the enable climb just past the band, from clkbuf to div2 and the bias row
-CLOCK_NETS = ["vss", "ck", "en", "ckb", "vss"]
+
+def gap_width(count, pitch):
+    return 0.6 + count * pitch
 
 
 def snap(value):
@@ -156,19 +176,21 @@ def read_subckts(files):
 
 # Row of devices over one routing channel
 class Row:
-    """One row of devices above two supply rails, with one met2 track a net in the channel over
-    the devices, and the MIM capacitors in a strip over the channel or at the start of the row."""
+    """One row of devices above two supply rails, with a routing channel over the devices and
+    the MIM capacitors either in a strip over the channel or at the start of the row."""
 
-    def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=None,
-                 order=(), reach=None, band=(), caps_left=False):
+    def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=RES_FOLD,
+                 reach=None, band=None, caps_left=False, quiet=(), first=(), short_stripes=True):
         self.cell = gdstk.Cell(name)
+        self.short_stripes = short_stripes
         self.caps_left = caps_left
         self.reach = reach or {}
-        self.band = band
+        self.band = band or {}
         self.finger = finger
         self.ports = set(ports)
         self.right_ports = set(right_ports)
         self.res_height = res_height
+        self.quiet = set(quiet)
         self.x = 0.4
         self.top = 0
         self.terminals = []
@@ -176,113 +198,214 @@ class Row:
         self.nwells = []
         self.lvt = []
         self.gaps = []
-
-        # one track a net; nets grouped in the order share one, end to end
-        slots = [n if isinstance(n, tuple) else (n,) for n in order]
-        named = {n for slot in slots for n in slot}
-        for item in items:
-            if isinstance(item, Element):
-                for net in item.nodes[:3]:
-                    if net not in named and net not in ("vdd", "vss"):
-                        slots.append((net,))
-                        named.add(net)
-        self.channel = DIFF + finger + 0.13 + 0.35
-        self.track = {net: self.channel + 0.25 + k * TRACK_PITCH
-                      for k, slot in enumerate(slots) for net in slot if net is not None}
-        self.tracks = len(slots)
+        self.channel = DIFF + finger + GATE_BAR + 0.33 + 0.1
 
         if caps_left:
             # capacitors at the start of the row, then one drop column a plate
             caps = [i for i in items if isinstance(i, Element) and "cap_mim" in i.model]
             self.drops = 0.8 + sum(c.size("w") + CAP_GAP for c in caps)
             self.x = self.drops + 2 * len(caps) + 0.4
-        for item in items:
+        self.start = self.x
+        self.origin = {}
+        self.previous = None
+        for k, item in enumerate(items):
             if not isinstance(item, Element):
                 self.gaps.append((self.x, self.x + item))
                 self.x += item
-            elif "cap_mim" in item.model:
+                self.previous = None
+                continue
+            self.origin[item.name] = self.x
+            if "cap_mim" in item.model:
                 self.caps.append((item, item.nodes[0], item.nodes[1]))
             elif "res_" in item.model:
                 self.resistor(item)
+                self.previous = None
             else:
-                self.mos(item)
+                self.mos(item, items[k + 1] if k + 1 < len(items) else None)
+        self.assign_tracks(first)
         self.finish()
 
+    def extent(self, net):
+        """Horizontal run of a net's track before it is drawn."""
+        xs = [x for x, n, _, _ in self.terminals if n == net] + list(self.reach.get(net, []))
+        if net in self.band:
+            xs += [self.gaps[self.band[net]][0] + 0.3, self.gaps[self.band[net]][1]]
+        xs += [x for n, x in self.plate_columns() if n == net]
+        x0 = 0 if net in self.ports else min(xs) - 0.2
+        x1 = max(self.x + 0.4, max(xs) + 0.2) if net in self.right_ports else max(xs) + 0.2
+        return x0, x1
+
+    def plate_columns(self):
+        """Where each capacitor plate comes down to its track, as drawn in finish."""
+        columns, count, x = [], len(self.caps), 1.0
+        for k, (element, top_net, bottom_net) in enumerate(self.caps):
+            if self.caps_left:
+                for kind, net in enumerate((bottom_net, top_net)):
+                    columns.append((net, self.drops + 0.5 + ((count - 1 - k) * 2 + kind) * 1.0))
+            else:
+                cx = x + 0.2
+                columns += [(bottom_net, cx + 0.5), (top_net, cx + element.size("w") - 0.5)]
+                x = cx + element.size("w") + 1.5
+        return columns
+
+    def assign_tracks(self, first):
+        """Tracks by the left-edge rule, the given nets first. A quiet net keeps the tracks
+        either side of it empty along its run, so that it couples to nothing beside it."""
+        nets = []
+        for _, net, _, _ in self.terminals:
+            if net not in nets and net not in ("vdd", "vss"):
+                nets.append(net)
+        for element, top_net, bottom_net in self.caps:
+            for net in (top_net, bottom_net):
+                if net not in nets and net not in ("vdd", "vss"):
+                    nets.append(net)
+        spans = {net: self.extent(net) for net in nets}
+        ordered = [n for n in first if n in spans]
+        ordered += sorted((n for n in nets if n not in ordered), key=lambda n: spans[n][0])
+        placed = []
+        self.track = {}
+        for net in ordered:
+            level = 0
+            while not self.fits(net, level, placed, spans):
+                level += 1
+            placed.append((net, level))
+            self.track[net] = self.channel + 0.25 + level * TRACK_PITCH
+        self.tracks = 1 + max((k for _, k in placed), default=0)
+
+    def fits(self, net, level, placed, spans):
+        x0, x1 = spans[net]
+        for other, k in placed:
+            u0, u1 = spans[other]
+            near = k == level or (abs(k - level) == 1 and (
+                net in self.quiet or other in self.quiet))
+            if near and not (x1 + 0.4 < u0 or u1 + 0.4 < x0):
+                return False
+        return True
+
     # Transistors
-    def mos(self, element):
+    def mos(self, element, following):
         drain, gate, source, body = element.nodes
         model = element.model
         pmos = "pfet" in model
+        kind = "p" if pmos else "n"
         assert body == ("vdd" if pmos else "vss"), element.name
         width, length = element.size("w"), element.size("l")
         fingers = int(element.size("nf", 1))
         while width / fingers > self.finger + 1e-9:
             fingers += 1
         fw = snap(width / fingers)
-        cell, x = self.cell, self.x
-        gx, x0 = x + GATE_X, x + DIFF_X
-        pitch = length + SD
-        x1 = x0 + fingers * pitch + SD
-        # diffusion against the channel, so that the risers of narrow devices stay short
+        cell = self.cell
         top = DIFF + self.finger
         bottom = top - fw
+        pitch = length + SD
+
+        # A device shares its first stripe with the last one of the device before it when
+        # both are of one model and carry that net, and then takes its gate contact at its
+        # right end. Between diffusions of two widths the gate keeps 0.08 from the step.
+        last = self.last if self.previous == kind else None
+        shared = last and last["model"] == model and not last["pad_right"] and (
+            last["net"] in (source, drain))
+        if shared:
+            if last["net"] == drain:
+                source, drain = drain, source
+            x0 = snap(last["x1"] - SD + (0 if last["fw"] == fw else 0.08))
+        else:
+            x0 = snap(self.x + (DIFF_X if self.previous is None else
+                                SAME_TYPE if self.previous == kind else OTHER_TYPE))
+            # face the stripe that the next device can share
+            if isinstance(following, Element) and following.model == model:
+                ends = set(following.nodes[0:3:2])
+                last_net = drain if fingers % 2 else source
+                if last_net not in ends and fingers % 2 and source in ends:
+                    source, drain = drain, source
+        x1 = x0 + fingers * pitch + SD
+        gx = x1 + GATE_IN if shared else x0 - GATE_IN
+        if pmos and self.previous != "p":
+            self.run_start = x0
+        # one n-tap at the end of a run of PMOS
+        tap = pmos and not (isinstance(following, Element) and "pfet" in following.model
+                            and x1 - self.run_start < TAP_RUN)
 
         rect(cell, "diff", x0, bottom, x1, top)
-        rect(cell, "psdm" if pmos else "nsdm", x0 - 0.125, bottom - 0.125,
-             x1 + (0.17 if pmos else 0.125), top + 0.125)
-        rect(cell, "poly", gx - 0.165, BAR, x0 + SD + (fingers - 1) * pitch + length, BAR + 0.33)
+        # an implant runs on from the one before it, being too close to stand apart
+        joined = self.previous == kind or (self.previous == "tap" and not pmos)
+        rect(cell, "psdm" if pmos else "nsdm", min(self.x, x0 - 0.125) if joined else x0 - 0.125,
+             bottom - 0.125, x1 + (0.17 if tap else 0.125), top + 0.125)
+        bar = top + GATE_BAR
+        if shared:
+            rect(cell, "poly", x0 + SD, bar, gx + 0.165, bar + 0.33)
+        else:
+            rect(cell, "poly", gx - 0.165, bar, x0 + SD + (fingers - 1) * pitch + length,
+                 bar + 0.33)
         for k in range(fingers):
             gate_left = x0 + SD + k * pitch
-            rect(cell, "poly", gate_left, BAR, gate_left + length, top + 0.13)
+            rect(cell, "poly", gate_left, bottom - 0.13, gate_left + length, bar)
 
         # gate contact
-        square(cell, "licon", gx, BAR + 0.165, 0.17)
-        rect(cell, "npc", gx - 0.185, BAR + 0.065, gx + 0.185, BAR + 0.35)
-        rect(cell, "li", gx - 0.165, BAR, gx + 0.165, BAR + 0.33)
-        square(cell, "mcon", gx, BAR + 0.165, 0.17)
-        self.terminals.append((gx, gate, BAR + 0.02, BAR + 0.31))
+        square(cell, "licon", gx, bar + 0.165, 0.17)
+        rect(cell, "npc", gx - 0.185, bar - 0.02, gx + 0.185, bar + 0.265)
+        rect(cell, "li", gx - 0.165, bar, gx + 0.165, bar + 0.33)
+        square(cell, "mcon", gx, bar + 0.165, 0.17)
+        self.terminals.append((gx, gate, bar + 0.02, bar + 0.31))
 
-        # source and drain stripes
-        for k in range(fingers + 1):
+        # Source and drain stripes, less the one shared with the device before. Each stripe
+        # runs on li and meets met1 only at the end towards its rail or track, so that no met1
+        # lies alongside the next stripe over the diffusion. The switches keep met1 along
+        # their whole stripes, because li there would add to the switch resistance.
+        for k in range(1 if shared else 0, fingers + 1):
             cx = x0 + SD / 2 + k * pitch
+            net = source if k % 2 == 0 else drain
             for cy in column(bottom + 0.06, top - 0.06, 0.17, 0.34):
                 square(cell, "licon", cx, cy, 0.17)
-            for cy in column(bottom + 0.06, top - 0.06, 0.17, 0.36):
-                square(cell, "mcon", cx, cy, 0.17)
             rect(cell, "li", cx - 0.165, bottom, cx + 0.165, top)
-            self.terminals.append((cx, source if k % 2 == 0 else drain, bottom, top))
+            if not self.short_stripes:
+                lo, hi = bottom, top
+            elif net in ("vdd", "vss"):
+                lo, hi = bottom, min(top, bottom + STRIPE_END)
+            else:
+                lo, hi = max(bottom, top - STRIPE_END), top
+            for cy in column(lo + 0.06, hi - 0.06, 0.17, 0.36):
+                square(cell, "mcon", cx, cy, 0.17)
+            self.terminals.append((cx, net, lo, hi))
 
-        end = x1
+        end = max(x1, gx + 0.4) if shared else x1
         if pmos:
-            # own n-tap beside every PMOS
-            tx0 = x1 + 0.34
-            tx1 = tx0 + 0.41
-            tap_bottom = top - max(fw, 0.41)
-            rect(cell, "tap", tx0, tap_bottom, tx1, top)
-            rect(cell, "nsdm", x1 + 0.17, tap_bottom - 0.125, tx1 + 0.125, top + 0.125)
-            tcx = (tx0 + tx1) / 2
-            for cy in column(tap_bottom + 0.06, top - 0.06, 0.17, 0.36):
-                square(cell, "licon", tcx, cy, 0.17)
-                square(cell, "mcon", tcx, cy, 0.17)
-            rect(cell, "li", tcx - 0.165, tap_bottom, tcx + 0.165, top)
-            self.terminals.append((tcx, "vdd", tap_bottom, top))
+            nwell_right = x1 + 0.18
+            tap_bottom = bottom
+            if tap:
+                tx0 = x1 + 0.34
+                tx1 = tx0 + 0.41
+                tap_bottom = top - max(fw, 0.41)
+                rect(cell, "tap", tx0, tap_bottom, tx1, top)
+                rect(cell, "nsdm", x1 + 0.17, tap_bottom - 0.125, tx1 + 0.125, top + 0.125)
+                tcx = (tx0 + tx1) / 2
+                for cy in column(tap_bottom + 0.06, top - 0.06, 0.17, 0.36):
+                    square(cell, "licon", tcx, cy, 0.17)
+                    square(cell, "mcon", tcx, cy, 0.17)
+                rect(cell, "li", tcx - 0.165, tap_bottom, tcx + 0.165, top)
+                self.terminals.append((tcx, "vdd", tap_bottom, top))
+                nwell_right = tx1 + 0.18
+                end = max(end, tx1)
+                kind = "tap"
             # a lone narrow PMOS still needs the 0.84 um least nwell width
-            self.nwells.append((x0 - 0.18, min(tap_bottom - 0.18, top + 0.18 - 0.84), tx1 + 0.18,
+            self.nwells.append((x0 - 0.18, min(tap_bottom - 0.18, top + 0.18 - 0.84), nwell_right,
                                 top + 0.18))
-            end = tx1
         if "lvt" in model:
             self.lvt.append((x0 - 0.18, bottom - 0.18, x1 + 0.18, top + 0.18))
-        self.x = end + SLOT_END
+        self.last = {"x1": x1, "net": drain if fingers % 2 else source, "fw": fw,
+                     "model": model, "pad_right": bool(shared)}
+        self.x = end
+        self.previous = kind
 
     # res_high_po, w = 0.35, drawn as equal straight pieces in series
     def resistor(self, element):
         end_a, end_b, _ = element.nodes
         width, length = element.size("w"), element.size("l")
-        height = self.res_height or self.channel_top() - BAR - 0.3
+        height = self.res_height
         pieces = max(1, math.ceil(length / (height - 2 * RES_HEAD)))
         body = snap(length / pieces)
         cell = self.cell
-        x0 = self.x + 0.9
+        x0 = snap(self.x + 0.9)
         lo, hi = BAR, BAR + body + 2 * RES_HEAD
         xs = [x0 + k * RES_PITCH for k in range(pieces)]
         x1 = xs[-1] + width
@@ -324,9 +447,7 @@ class Row:
 
     def finish(self):
         cell = self.cell
-        spans = {net: list(self.reach.get(net, [])) for net in self.track}
-        for net in self.band:
-            spans[net] += [self.gaps[0][0] + 0.3, self.gaps[0][1]]
+        spans = {net: [] for net in self.track}
 
         # terminals to their rail or track
         for x, net, lo, hi in self.terminals:
@@ -373,9 +494,11 @@ class Row:
         # tracks
         self.span = {}
         for net, y in self.track.items():
-            xs = spans[net] or [self.width / 2]
-            x0 = 0 if net in self.ports else min(xs) - 0.2
-            x1 = self.width if net in self.right_ports else max(xs) + 0.2
+            x0, x1 = self.extent(net)
+            if spans[net]:
+                x0, x1 = min(x0, min(spans[net]) - 0.2), max(x1, max(spans[net]) + 0.2)
+            if net in self.right_ports:
+                x1 = self.width
             rect(cell, "met2", x0, y - 0.15, x1, y + 0.15)
             self.span[net] = (x0, x1)
         # a shared track must not short its nets once sizes change
@@ -415,14 +538,15 @@ class Row:
         cell, count = self.cell, len(self.caps)
         cy = VDD_RAIL[1] + 0.45
         top = cy + max(c[0].size("l") for c in self.caps)
-        # runs clear of the capacitors and of every pad in the drop columns
+        # runs past the 1.34 um that capm.11 asks of unrelated met3, and clear of every pad in
+        # the drop columns
         targets = [self.target(n) for c in self.caps for n in c[1:3]]
         base = max(top + 1.6, max(targets) + 0.85)
         cx = 0.8
         for k, (element, top_net, bottom_net) in enumerate(self.caps):
             side_w, side_l = element.size("w"), element.size("l")
             mim(cell, cx, cy, side_w, side_l)
-            run = base + (count - 1 - k) * 0.9
+            run = base + (count - 1 - k) * 0.8
             for kind, (layer, net, sx) in enumerate((("met3", bottom_net, cx + 0.5),
                                                      ("met4", top_net, cx + side_w - 0.5))):
                 column_x = self.drops + 0.5 + ((count - 1 - k) * 2 + kind) * 1.0
@@ -462,83 +586,161 @@ def pick(subckt, names):
                     if n not in named and e.model.startswith("sky130_fd_pr__")]
 
 
-def path_row(subckts):
+def instance(subckts, parent, name):
+    """The elements of one instance, its inner nets and device names prefixed with its own."""
+    element = subckts[parent]["elements"][name]
+    child = subckts[element.model]
+    nets = dict(zip(child["ports"], element.nodes))
+    elements = {}
+    for key, original in child["elements"].items():
+        copy = Element([f"{name}.{key}", original.model])
+        copy.params = original.params
+        copy.nodes = [nets.get(n, f"{name}.{n}") for n in original.nodes]
+        elements[key] = copy
+    return {"ports": element.nodes, "elements": elements}
+
+
+def path_row(subckts, lines, lead=0.0):
     subckt = subckts["phasegen_path"]
-    # Steering first, so that the NAND, the starved stage and the driver sit together and nd, x
-    # and y stay short. Only the static gp, gn and bias lines cross the row.
+    # Steering first and the quadrature lines just before the NAND, so that the NAND, the
+    # starved stage and the driver sit together and only the static gp, gn and enb lines
+    # cross the row. The lead puts the quadrature lines over the middle of the divider.
     order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
-             BAND, "xna", "xnb", "xpa", "xpb", "xsd", "xcd", "xxoff", "xfn", "xfp", "xfe",
-             "xsu", "xcu", "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
-    # fast nodes on the lowest tracks, next to the devices
-    tracks = ("x", "mu", "md", "fe", "nd", "nm", "y", "lo", "a", None, "b", None, "tr", "tc",
-              "gd", "gp", "gn", "vc", "vref", "vbias", "enb")
-    return Row("phasegen_path", pick(subckt, order), right_ports=("lo",), order=tracks,
-               band=("a", "b", "vc", "vref", "vbias", "enb"), caps_left=True)
+             lead, gap_width(len(QUAD_NETS), QUAD_PITCH),
+             "xna", "xnb", "xpa", "xpb", "xsd", "xsu", "xfe",
+             "xcd", "xxoff", "xfn", "xfp", "xcu", "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
+    fast = ("a", "b", "nd", "x", "y", "lo")
+    return Row("phasegen_path", pick(subckt, order), finger=2.8, right_ports=("lo",),
+               caps_left=True, reach={net: [lines[net]] for net in ("vref", "vbias", "enb")},
+               band={"a": 1, "b": 1}, quiet=fast, first=fast)
 
 
 def bias_row(subckts, reach):
     subckt = subckts["phasegen"]
     order = ["xenn", "xenp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
              "xbiasoff", "xcref", "xcbias"]
-    return Row("phasegen_bias", pick(subckt, order), res_height=10,
-               order=("en", "enb", "vref", "vbias"), reach=reach)
+    return Row("phasegen_bias", pick(subckt, order), res_height=10, reach=reach)
 
 
-def div2_row(subckts, reach):
-    subckt = subckts["div2"]
-    # each storage node with its own devices, master then slave, all four on one track
-    order = ["xrst1", "xmd1", "xmk1", "xmn1", "xmd2", "xmk2", "xmp1", 1.0,
-             "xmp2", "xmk4", "xmd4", "xmn2", "xmk3", "xmd3", "xrst",
-             "xenn", "xenp",
-             "xrst2", "xsd1", "xsk1", "xsn1", "xsd2", "xsk2", "xsp1", 1.0,
-             "xsp2", "xsk4", "xsd4", "xsn2", "xsk3", "xsd3", "xrst3"]
-    # The clocks and the four outputs all run from the start of the row to their columns,
-    # each with an empty track either side, so that the lines of a pair carry the same wire.
-    tracks = (("sm", "tm", "ss", "ts"), None, "ck", None, "ckb", None, "enb", "en", None, "i",
-              None, "ib", None, "q", None, "qb", None)
-    return Row("div2", pick(subckt, order), finger=2.0, order=tracks, reach=reach)
+def centre_levels(subckts):
+    """Clock buffer and divider in two rows, the clock buffer's chain running towards the
+    divider. The master latch is drawn below and the slave above, each storage node with its
+    own devices and the clocked devices of both nodes side by side."""
+    blocks = {"xclkbuf": instance(subckts, "lo_core", "xclkbuf"),
+              "xdiv2": instance(subckts, "lo_core", "xdiv2")}
+    # The whole clock chain runs along the lower row into the master latch. The hold
+    # resistors and the enable complement sit above the input stage, the resistors' n1 ends
+    # together over it.
+    orders = [
+        [("xclkbuf", ["xcin", "xrf", "xn1e", "xn1", "xp1", "xp1h", "xp2h", "xp2", "xn2",
+                      "xn2e", "xn2off", "xn3", "xp3", "xpa", "xna", "xno1", "xpo1", "xtgn",
+                      "xtgp", "xno2", "xpo2", "xpx1", "xnx1", "xpx2", "xnx2"]),
+         ("xdiv2", ["xrst1", "xmp1", "xmn1", "xmk1", "xmd1", "xmd2", "xmk2",
+                    "xmk4", "xmd4", "xmd3", "xmk3", "xmn2", "xmp2", "xrst"])],
+        [("xclkbuf", ["xhp", "xrh1", "xrh2", "xhn", "xenp", "xenn"]),
+         ("xdiv2", ["xenn", "xenp", "xrst2", "xsp1", "xsn1", "xsk1", "xsd1", "xsd2", "xsk2",
+                    "xsk4", "xsd4", "xsd3", "xsk3", "xsn2", "xsp2", "xrst3"])]]
+    levels, named = [], set()
+    for order in orders:
+        items = []
+        for block, names in order:
+            elements = blocks[block]["elements"]
+            items += [elements[n] for n in names if n in elements]
+            named |= {(block, n) for n in names}
+        levels.append(items)
+    # devices that the orders do not name go at the end of the upper row
+    for block, subckt in blocks.items():
+        levels[-1] += [e for n, e in subckt["elements"].items()
+                       if (block, n) not in named and e.model.startswith("sky130_fd_pr__")]
+    return levels
 
 
-def clkbuf_row(subckts, reach):
-    subckt = subckts["clkbuf"]
-    order = ["xrf", "xn1", "xn1e", "xp1", "xp1off", "xp2", "xn2", "xn2e", "xn3", "xp3",
-             "xpa", "xna", "xno1", "xpo1", "xtgn", "xtgp", "xpo2", "xno2",
-             "xnx1", "xpx1", "xpx2", "xnx2", "xcin"]
-    # ck and ckb with empty tracks round each, as in div2, and the two split nodes end to end
-    # on one track
-    return Row("clkbuf", pick(subckt, order), ports=("lo2x",), reach=reach,
-               order=("lo2x", "en", None, "ck", None, "ckb", None, ("a1", "b0")))
+# local nodes on the lowest tracks, then the clocks and the quadrature lines
+CENTRE_QUIET = ("xdiv2.sm", "xdiv2.tm", "xdiv2.ss", "xdiv2.ts", "xclkbuf.in", "xclkbuf.n1",
+                "xclkbuf.n2", "xclkbuf.n3", "xclkbuf.a1", "xclkbuf.b0", "ckb", "ck",
+                "i", "ib", "q", "qb")
 
 
-def swquad_row(subckts, centres, length):
-    """Switches at the given distances along the row, a dummy against each outer one, and the
-    rail and taps over the whole length."""
+def centre_rows(levels, reach=None):
+    reach = reach or {}
+    rows = []
+    for k, items in enumerate(levels):
+        rows.append(Row(f"centre{k}", items, caps_left=(k == 0), ports=("lo2x",),
+                        res_height=CENTRE_RES[k], reach={net: [x] for net, x in reach.items()},
+                        quiet=CENTRE_QUIET, first=CENTRE_QUIET))
+    return rows
+
+
+def align(levels):
+    """Spacer before the divider in the row where it starts sooner, so that both latches
+    start at one column and the clock lines between the rows stay short."""
+    probe = centre_rows(levels)
+    starts = [row.origin[divider(items).name] for row, items in zip(probe, levels)]
+    late = max(starts)
+    for items, start in zip(levels, starts):
+        if start < late - 0.01:
+            items.insert(items.index(divider(items)), late - start)
+    return levels
+
+
+def divider(items):
+    """First latch device of a centre row (the divider's enable complement stands apart)."""
+    return next(e for e in items if isinstance(e, Element) and e.name.startswith("xdiv2.")
+                and e.name not in ("xdiv2.xenn", "xdiv2.xenp"))
+
+
+def columns(rows, lines, floor):
+    """A met3 column for every net with terminals in more than one row, near the middle of
+    its terminals, kept a pitch from every other column and line."""
+    where = {}
+    for k, row in enumerate(rows):
+        for x, net, _, _ in row.terminals:
+            if net not in ("vdd", "vss"):
+                where.setdefault(net, {}).setdefault(k, []).append(x)
+    taken = list(lines.values())
+    chosen = {net: x for net, x in lines.items() if net in where}
+    shared = sorted((n for n, levels in where.items() if len(levels) > 1 and n not in lines),
+                    key=lambda n: -len(where[n]))
+    steps = [0.5 * (k // 2) * (1 if k % 2 == 0 else -1) for k in range(800)]
+    for net in shared:
+        xs = [x for level in where[net].values() for x in level]
+        want = max(floor, sum(xs) / len(xs))
+        x = next(want + d for d in steps if want + d >= floor
+                 and all(abs(want + d - t) >= COLUMN_PITCH for t in taken)
+                 and all(abs(want + d - lines[n]) >= QUAD_CLEAR for n in QUAD_NETS if n in lines))
+        chosen[net] = snap(x)
+        taken.append(chosen[net])
+    return chosen
+
+
+def swquad_row(subckts, levels):
+    """Switches level with the given heights, a dummy against each outer one, and the rail and
+    taps over the whole length. Returns the row and the height of its start."""
     subckt = subckts["swquad"]
     elements = subckt["elements"]
+    slot = {name: Row("probe", [elements[name]]).x - 0.4 for name in levels}
+    dummy_slot = Row("probe", [elements["xdum0"]]).x - 0.4
+    highest = max(levels, key=levels.get)
+    offset = levels[highest] + slot[highest] / 2 + dummy_slot + 0.4
+    centres = {name: offset - y for name, y in levels.items()}
     switches = sorted(centres, key=centres.get)
-    probe = Row("probe", [elements[switches[0]]])
-    dummy = Row("probe", [elements["xdum0"]])
-    slot, dummy_slot = probe.x - 0.4, dummy.x - 0.4
-    items, x = [], 0.4
-    start = centres[switches[0]] - slot / 2 - dummy_slot
-    items.append(start - x)
-    items.append(elements["xdum0"])
-    x = start + dummy_slot
+    items = [0.0, elements["xdum0"]]
+    x = 0.4 + dummy_slot
     for name in switches:
-        items.append(centres[name] - slot / 2 - x)
+        assert centres[name] - slot[name] / 2 >= x, "switches wider than the path pitch"
+        items.append(centres[name] - slot[name] / 2 - x)
         items.append(elements[name])
-        x = centres[name] + slot / 2
+        x = centres[name] + slot[name] / 2
     items.append(elements["xdum1"])
-    items.append(length - 0.4 - x - dummy_slot)
     # each gate track reaches out to where its driver's line comes in
     reach = {f"lo{name[-1]}": [centres[name]] for name in switches}
-    order = ("rf", "bb0", "bb1", "bb2", "bb3", "lo0", "lo1", "lo2", "lo3")
-    return Row("swquad", items, order=order, reach=reach)
+    return Row("swquad", items, reach=reach, first=("rf",), short_stripes=False), offset
 
 
 # Top level
 class Placed:
     def __init__(self, row, x, y, mirror=False):
+        x, y = snap(x), snap(y)
         self.row, self.x, self.y, self.mirror = row, x, y, mirror
         self.ref = gdstk.Reference(row.cell, (x, y), x_reflection=mirror)
 
@@ -551,55 +753,70 @@ class Placed:
 
 def build():
     subckts = read_subckts(SCHEMATICS)
-    path = path_row(subckts)
-    band_x = [path.gaps[0][0] + 0.8 + k * BAND_PITCH for k in range(len(BAND_NETS))]
-    clock_x = [band_x[-1] + (k + 1) * BAND_PITCH for k in range(len(CLOCK_NETS))]
-    column = dict(zip(BAND_NETS + CLOCK_NETS, band_x + clock_x))
-    bias = bias_row(subckts, {net: [column[net]] for net in ("en", "enb", "vref", "vbias")})
-    # both clocks run to the far one of their columns, so that they carry the same wire
-    clocks = {"ck": [max(clock_x)], "ckb": [max(clock_x)], "en": [column["en"]]}
-    lines = {net: [0.4, band_x[-1]] for net in ("i", "ib", "q", "qb")}
-    div2 = div2_row(subckts, {net: [0.4] + x for net, x in clocks.items()} | lines)
-    clkbuf = clkbuf_row(subckts, clocks)
-    gap = 1.0
+    lines = {net: STATIC_X - k * STATIC_PITCH for k, net in enumerate(STATIC_NETS)}
+    bias = bias_row(subckts, {net: [lines[net]] for net in STATIC_NETS})
 
-    # I half below the divider, Q half mirrored above it, clock buffer and bias at the ends
-    below = Placed(clkbuf, 0, 0)
-    p2 = Placed(path, 0, clkbuf.height + gap)
-    p0 = Placed(path, 0, p2.y + path.height + gap)
-    middle = Placed(div2, 0, p0.y + path.height + gap)
-    axis = middle.y + div2.height / 2
+    # quadrature lines over the middle of the divider, whichever row has to give way
+    levels = align(centre_levels(subckts))
+    probe = centre_rows(levels)
+    middle = sum((row.origin[divider(items).name] + row.x) / 2
+                 for row, items in zip(probe, levels)) / len(levels)
+    natural = path_row(subckts, lines).gaps[1][0]
+    lead = middle + QUAD_SHIFT - gap_width(len(QUAD_NETS), QUAD_PITCH) / 2 - natural
+    if lead < 0:
+        for items in levels:
+            items.insert(items.index(divider(items)), -lead)
+        lead = 0.0
+    path = path_row(subckts, lines, lead)
+    quad_gap = path.gaps[1]
+    lines |= {net: quad_gap[0] + 0.8 + k * QUAD_PITCH for k, net in enumerate(QUAD_NETS)}
+
+    # centre rows: a first build finds the shared nets, the second runs them to their columns
+    probe = centre_rows(levels)
+    column = columns(probe, lines, max(r.start for r in probe) + 0.5)
+    rows = centre_rows(levels, column)
+    own = {net: x for net, x in column.items() if net not in lines}
+    gap = ROW_GAP
+
+    # I half below the divider, Q half mirrored above it, the bias row at the top
+    p2 = Placed(path, 0, 0)
+    p0 = Placed(path, 0, path.height + gap)
+    centre = [Placed(rows[0], 0, p0.y + path.height + gap)]
+    centre.append(Placed(rows[1], 0, centre[0].y + rows[0].height + gap))
+    axis = (centre[0].y + centre[1].y + rows[1].height) / 2
     p1 = Placed(path, 0, 2 * axis - p0.y, mirror=True)
     p3 = Placed(path, 0, 2 * axis - p2.y, mirror=True)
-    above = Placed(bias, 0, p3.y + gap)
+    # the bias row's rails face those of path 3, so their implants need the wider space
+    above = Placed(bias, 0, p3.y + 1.0)
     paths = {"xpath0": p0, "xpath1": p1, "xpath2": p2, "xpath3": p3}
     pins = subckts["phasegen_path"]["ports"]
     wiring = {name: dict(zip(pins, subckts["phasegen"]["elements"][name].nodes)) for name in paths}
     switch = {e.nodes[1]: name for name, e in subckts["swquad"]["elements"].items()
               if name.startswith("xsw")}
+    width = max(path.width, rows[0].width, rows[1].width)
 
     # switch quad turned upright beside the drivers, each switch level with its driver's output
     lo_y = {switch[wiring[name]["lo"]]: placed.track("lo") for name, placed in paths.items()}
-    offset = p3.y
-    quad = swquad_row(subckts, {name: offset - y for name, y in lo_y.items()}, offset - p2.y)
-    quad_x = path.width + 2.0
+    quad, offset = swquad_row(subckts, lo_y)
+    quad_x = snap(width + 2.0)
+    offset = snap(offset)
     quad_ref = gdstk.Reference(quad.cell, (quad_x, offset), rotation=-math.pi / 2)
 
     phasegen = gdstk.Cell("phasegen")
     for placed in (p0, p1, p2, p3, above):
         phasegen.add(placed.ref)
     top = gdstk.Cell("lo_core")
-    top.add(gdstk.Reference(phasegen), middle.ref, below.ref, quad_ref)
-    rows = [below, p2, p0, middle, p1, p3, above]
+    top.add(gdstk.Reference(phasegen), quad_ref, *(placed.ref for placed in centre))
+    placed_rows = [p2, p0, *centre, p1, p3, above]
 
     # supply spines on met3 at the left, where every row's rails run out to them
     spine_x = {"vdd": -3.0, "vss": -2.0}
     pin_x = -4.5
     reach = {net: [] for net in spine_x}
-    y = below.track("lo2x")
+    y = centre[0].track("lo2x")
     rect(top, "met2", pin_x - 0.25, y - 0.15, 0, y + 0.15)
     label(top, "met2", "lo2x", pin_x, y)
-    for placed in rows:
+    for placed in placed_rows:
         vss_y, vdd_y = placed.at(sum(VSS_RAIL) / 2), placed.at(VDD_VIA)
         rect(top, "met1", spine_x["vss"] - 0.3, placed.at(VSS_RAIL[0]), 0, placed.at(VSS_RAIL[1]))
         via1(top, spine_x["vss"], vss_y)
@@ -612,47 +829,31 @@ def build():
         rect(top, "met3", spine_x[net] - 0.3, min(ys) - 0.25, spine_x[net] + 0.3, max(ys) + 0.25)
         label(top, "met3", net, spine_x[net], max(ys))
 
-    # clock column: ck and ckb from clkbuf to div2 with en between them and a shield beyond
-    ends = {"ck": [], "ckb": [], "en": []}
-    for placed, nets in ((below, ("ck", "ckb", "en")), (middle, ("ck", "ckb", "en")),
-                         (above, ("en",))):
-        for net in nets:
-            via2(top, column[net], placed.track(net))
-            ends[net].append(placed.track(net))
-    for net, ys in ends.items():
-        rect(top, "met3", column[net] - 0.2, min(ys) - 0.25, column[net] + 0.2, max(ys) + 0.25)
-    ys = ends["ck"] + ends["ckb"]
-    for x in (x for x, net in zip(clock_x, CLOCK_NETS) if net == "vss"):
-        for placed in (p2, p0):
-            via1(top, x, placed.at(sum(VSS_RAIL) / 2))
-            via2(top, x, placed.at(sum(VSS_RAIL) / 2))
-        rect(top, "met3", x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
-    label(top, "met3", "en", column["en"], max(ends["en"]))
-
-    # the band through the phase paths: quadrature lines, bias lines and ground shields
-    taps = [(middle, net, net) for net in ("i", "ib", "q", "qb")]
-    taps += [(above, net, net) for net in ("vref", "vbias", "enb")]
+    # Vertical lines: the quadrature lines through the path rows' gap, the static lines left
+    # of the spines and the centre rows' own columns, each landing on every track of its net.
+    landings = {net: [] for net in list(lines) + list(own)}
     for name, placed in paths.items():
-        taps += [(placed, pin, wiring[name][pin]) for pin in ("a", "b")]
-        taps += [(placed, net, net) for net in ("vref", "vbias", "enb")]
+        for pin in ("a", "b"):
+            landings[wiring[name][pin]].append(placed.track(pin))
+        for net in ("vref", "vbias", "enb"):
+            landings[net].append(placed.track(net))
+    for placed in centre + [above]:
+        for net in landings:
+            if net in placed.row.track:
+                landings[net].append(placed.track(net))
+    xs = lines | own
+    # every quadrature line runs the whole height of the paths, so all four carry one length
+    quad_ys = [y for net in QUAD_NETS for y in landings[net]]
+    for net, ys in landings.items():
+        for y in ys:
+            via2(top, xs[net], y)
+        if net in QUAD_NETS:
+            ys = quad_ys
+        rect(top, "met3", xs[net] - 0.2, min(ys) - 0.25, xs[net] + 0.2, max(ys) + 0.25)
+    label(top, "met3", "en", lines["en"], max(landings["en"]))
+    for name, placed in paths.items():
         x0 = placed.row.span["vc"][0]
         label(top, "met2", wiring[name]["vc"], x0 + 0.2, placed.track("vc"))
-    band = dict(zip(band_x, BAND_NETS))
-    for placed, pin, net in taps:
-        x = next(x for x, n in band.items() if n == net)
-        via2(top, x, placed.track(pin))
-    for placed in [p2, p0, middle, p1, p3, above]:
-        for x, net in band.items():
-            if net == "vss" and x < placed.row.width - 0.4:
-                via1(top, x, placed.at(sum(VSS_RAIL) / 2))
-                via2(top, x, placed.at(sum(VSS_RAIL) / 2))
-    low, high = p2.at(sum(VSS_RAIL) / 2), p3.at(sum(VSS_RAIL) / 2)
-    for x, net in band.items():
-        if net in ("vref", "vbias", "enb"):
-            high = max(high, above.track(net))
-    for x, net in band.items():
-        top_y = high if net in ("vref", "vbias", "enb") else p3.at(sum(VSS_RAIL) / 2)
-        rect(top, "met3", x - 0.2, low - 0.25, x + 0.2, top_y + 0.25)
 
     # gate lines from each driver to its switch, and the switch row's ground
     for name, placed in paths.items():
