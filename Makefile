@@ -51,6 +51,7 @@ pending:
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
 .PHONY: ron offset-step duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start
+.PHONY: clock-mismatch divider-margin
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 ron:
@@ -87,6 +88,15 @@ en-toggle:
 # clkbuf input and supply current with en low and a full-swing 2xLO, at the fast corner
 clkbuf-idle:
 	$(RECORD) $(SIM) clkbuf_idle --corner ff_hot --out $(RUNS)/$@.sim
+
+# clkbuf and div2 alone at their wire loads, open loop, LO 0.9 GHz, 20 mismatch sets
+clock-mismatch:
+	$(RECORD) for corner in tt ss_cold; do \
+	    $(SIM) clock_path --corner $$corner --at flo=9e8 --samples 20 --out $(RUNS)/$@.$$corner; done
+
+# The same at ss_cold without mismatch, up to a 2.3 GHz 2xLO
+divider-margin:
+	$(RECORD) $(SIM) clock_path --corner ss_cold --at flo=7e8,9.6e8,1.15e9 --out $(RUNS)/$@.sim
 
 # Variants of one cell, written to build/runs by tools/variant.py
 PRESET_DIODE := xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -14,8 +14,8 @@ rlo losrc lo2x 50
 
 xclk lo2x en ck ckb vdd 0 clkbuf
 xdiv ck ckb en i ib q qb vdd 0 div2
-cw_ck ck 0 6f
-cw_ckb ckb 0 6f
+cw_ck ck 0 20f
+cw_ckb ckb 0 20f
 
 .save v(xclk.in) i(vdd)
 .options klu

@@ -25,12 +25,12 @@ xclkbuf lo2x en ck ckb vclk 0 clkbuf
 xdiv2 ck ckb en i ib q qb vdiv 0 div2
 xphasegen i ib q qb vcref vcref vcref vcref en lo0 lo1 lo2 lo3 vpg 0 phasegen
 xswquad rf lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 0 swquad
-cw_ck ck 0 6f
-cw_ckb ckb 0 6f
-cw_i i 0 10f
-cw_ib ib 0 10f
-cw_q q 0 10f
-cw_qb qb 0 10f
+cw_ck ck 0 20f
+cw_ckb ckb 0 20f
+cw_i i 0 25f
+cw_ib ib 0 25f
+cw_q q 0 25f
+cw_qb qb 0 25f
 cw_lo0 lo0 0 15f
 cw_lo1 lo1 0 15f
 cw_lo2 lo2 0 15f
