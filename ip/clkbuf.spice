@@ -3,9 +3,10 @@
 .subckt clkbuf lo2x en ck ckb vdd vss
 
 * Coupling and self-bias
-* About 200 fF and 15 kohm, a time constant near 3 ns. The coupling cap is twice the first
-* cut's so that the wider input inverter still sees most of the 2xLO swing.
-xcin lo2x in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* About 100 fF and 15 kohm, a time constant near 1.5 ns. Twice the capacitance changed the
+* ck duty by under 0.1 % but lifted the held input to 2.13 V at tt with a 1.8 V 2xLO, over
+* VDD + 0.3 V, because its start from the clock's first edge decays twice as slowly.
+xcin lo2x in sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrf in n1 vss sky130_fd_pr__res_high_po w=0.35 l=16
 
 * Enable complement
