@@ -85,9 +85,10 @@ late-lo:
 en-toggle:
 	$(RECORD) $(SIM) phase_toggle --corner tt --out $(RUNS)/$@.sim
 
-# clkbuf input and supply current with en low and a full-swing 2xLO, at the fast corner
+# clkbuf input and supply current with en low and a full-swing 2xLO, at every corner
 clkbuf-idle:
-	$(RECORD) $(SIM) clkbuf_idle --corner ff_hot --out $(RUNS)/$@.sim
+	$(RECORD) for corner in tt ss_cold ff_hot ss_cold_1v98 ff_hot_1v62; do \
+	    $(SIM) clkbuf_idle --corner $$corner --out $(RUNS)/$@.$$corner; done
 
 # clkbuf and div2 alone at their wire loads, open loop, LO 0.9 GHz, 20 mismatch sets
 clock-mismatch:

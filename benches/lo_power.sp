@@ -1,5 +1,8 @@
 nqm_rx LO path supply power by block
 .include ip/clkbuf.spice
+.include ip/div2.spice
+.include ip/phasegen.spice
+.include ip/swquad.spice
 
 * lo_core's blocks on separate supplies, vc_k at the replica centre, switches loaded as in
 * lo_openloop. Power is averaged over eight LO periods once the phase paths are biased.

@@ -143,7 +143,8 @@ Open loop at ss_cold, the width split between even and odd phases has a standard
 2.7 % of the LO period under mismatch, almost all from clkbuf's first two stages, while the
 trim covers about 2 % each way, so vc rails and the centre-keeping fails (C1 at ss_cold). Four
 and two times larger stages cut the split to 1.6 %, but narrowed the ss_cold widths by 2 %, and
-were not kept. This is still open.
+were not kept at the time. The entries on the design wire loads below give the fix that was
+kept.
 
 Four averagers pulled the held tap down
 ---------------------------------------
@@ -205,3 +206,58 @@ and ss_cold, and div2 stopped at ss_cold and 0.96 GHz, so that change was not ke
 The schematic therefore keeps the floorplan's wire budget, and the drawn core fails its own
 high-time row (lo_core:spec:high_time) until it is redrawn to that budget, with each latch and
 the clock buffer drawn compactly rather than as one long row.
+
+The clock path stopped at the design wire loads
+-----------------------------------------------
+
+With the redraw's design loads in the cw_ lines (ck and ckb 20 fF, each quadrature line
+25 fF, clkbuf's n2 6 fF), the first-cut clkbuf no longer switched at ss_cold and 0.96 GHz. n1
+swung only from 0.19 to 1.16 V and n2 from 0.51 to 1.26 V, so ck sat at VDD (clock_path,
+schematic, with the first-cut sizes). The two input stages are now four times wider and the
+split driver twice, and n1 and n2 swing rail to rail at every corner. div2 at scale 1.0 then skipped cycles at ss_cold and
+0.96 GHz. At scale 2.0 it divides at every corner, and at ss_cold still with a 2.3 GHz 2xLO.
+Line drivers after the latches were not tried again, because they narrowed every pulse by
+about 2.5 % in the earlier attempt.
+
+The doubled coupling capacitor lifted the held input
+----------------------------------------------------
+
+A 200 fF coupling capacitor, tried beside the wider input stages, changed the ck duty by under
+0.1 % but lifted the input held while en is low to 2.13 V at tt with a 1.8 V 2xLO (clkbuf_idle,
+schematic), over VDD + 0.3 V. The input starts from the clock's first edge offset by half the
+clock's swing and returns to half supply with the hold divider's time constant, which the
+larger capacitor doubles. The capacitor stays at 100 fF.
+
+The input stages were sized for the ck duty
+-------------------------------------------
+
+The AND of two quadrature signals keeps its pulse centres in quadrature whatever the ck duty,
+so the duty only sets how far the even phases (lo0, lo2) and the odd ones (lo1, lo3) start from
+each other, and the loops must trim half that split. A divider that takes one clock edge type
+alone would need a 4xLO, so the duty is held by sizing instead. It follows the offset between
+the two input stages' trip points over the slope of n1. With four-times stages the crossing
+duty of ck and ckb has a standard deviation of 0.56 % at ss_cold, and six-times stages gave
+0.50 % for 0.25 mW more at tt, so four was kept (clock_path, 20 mismatch sets at 0.9 GHz,
+schematic).
+
+n1 rises more slowly than it falls, and with the second stage an exact copy of the first the
+crossings sat at 52.4 % duty at ss_cold and 51.0 % at tt, a fixed trim that the loops would
+have carried on top of the spread. A second-stage pull-up 14 % narrower lowers its trip point
+and brings the crossings to within 1.2 % of 50 % at the five corners.
+
+The ss_cold mismatch rows still miss
+------------------------------------
+
+With the resized clock path, irr_est at ss_cold (20 sets, schematic, at 42f4870) gives high
+times of 23.68 to 25.98 % and I/Q centre errors of -2.02 to 3.34 degrees (standard deviation
+1.27), against 17.0 to 31.6 % and -7.1 to 9.0 degrees from the first-cut clock path at the
+floorplan's wire budget. Three values still miss their rows. The one low high time is a set
+whose loop had not settled when its 110 ns run ended (settle_ns 127).
+
+The centre errors correlate with half the difference between the even and odd phases' vc at
+only -0.44. That half difference has a standard deviation of 0.098 V, while two phases of one
+parity differ by 0.069 V, so some of it is common to each parity. div2's master and slave
+outputs lead the pulses of opposite parities, and ck's duty splits them too, but the open-loop
+clock_path runs put the whole clock path at 0.28 % of the period a phase and 0.34 degrees of
+centre error (standard deviation, ss_cold). Where the rest arises is not found yet. At tt every
+row is met.

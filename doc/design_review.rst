@@ -199,8 +199,9 @@ item is listed in signoff/pending.
      - serious
      - While en is low a 200 kohm divider holds n1, and with it the input, at half supply,
        and both input stages are cut at both rails.
-     - ``make clkbuf-idle`` at 75d1c47 (ff_hot, 1.8 V clock): input peak 2.00 V against
-       VDD + 0.3 V = 2.28 V, 10.5 uA from the supply.
+     - ``make clkbuf-idle`` at 4bb18b6 (every corner, 1.8 V clock): input peak 1.77 to
+       2.05 V, each under VDD + 0.3 V (closest at ss_cold, 1.87 V against 1.92 V), 5.7 to
+       11.2 uA from the supply.
    * - C10
      - The CMFB pair had 1 to 13 mV of Vds above Vdsat at ff_hot.
      - minor

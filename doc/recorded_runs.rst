@@ -305,3 +305,168 @@ At 75d1c47, over the five corners and both LO ends: the width at mid control is 
 (ss_cold_1v98 at 0.96 GHz falls under the 23 % asked) and the control slope runs from -4.25 %/V
 (ss_cold_1v98, 0.7 GHz) to -16 %/V (ss_cold, 0.96 GHz), a spread of 3.8 times against 2.5.
 
+
+Clock path under mismatch (``make clock-mismatch``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+clkbuf and div2 alone at the design wire loads, each quadrature line loaded by copies of the two
+phasegen NANDs it drives, open loop at 0.9 GHz, 20 mismatch sets, at 4bb18b6
+(benches/clock_path.sp). The crossing duty is the share of the 2xLO period from a rising to a
+falling crossing of ck against ckb. The trim a phase needs is half the difference between the
+even and odd widths of the AND of div2's outputs at half supply, and the centre error is that of
+the same AND pulses. Each cell gives the mean, the range and the standard deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossing duty (%)
+     - Trim a phase (% of the LO period)
+     - Centre error (deg)
+   * - tt
+     - 49.84, 49.33 to 50.28 (0.27)
+     - -0.08, -0.39 to 0.21 (0.15)
+     - 0.00, -0.29 to 0.27 (0.15)
+   * - ss_cold
+     - 50.70, 49.73 to 51.46 (0.57)
+     - 0.26, -0.35 to 0.73 (0.29)
+     - -0.04, -0.79 to 0.49 (0.34)
+
+With the first-cut sizes at the same loads, the same bench gave a ck duty at half supply of
+48.4 % with a standard deviation of 1.24 % at tt, and ss_cold did not toggle.
+
+Divider at the slow corner (``make divider-margin``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same bench at ss_cold without mismatch, at 4bb18b6. The divider still divides a 2.3 GHz
+2xLO, 20 % above the top of the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Crossing duty (%)
+     - Centre error (deg)
+     - clkbuf, div2 and loads (mW)
+   * - 0.7 GHz
+     - 51.29
+     - -0.11
+     - 1.82
+   * - 0.96 GHz
+     - 50.48
+     - -0.10
+     - 2.44
+   * - 1.15 GHz
+     - 49.14
+     - 0.25
+     - 2.85
+
+Clock input while en is low, every corner (``make clkbuf-idle``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+clkbuf_idle with a 1.8 V 2xLO at 4bb18b6. The input stays between 0.06 V and VDD + 0.3 V at
+every corner, closest at ss_cold (0.05 V under), and no corner draws crowbar current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - in_peak_v
+     - in_limit_v
+     - in_min_v
+     - idle_ua
+   * - tt
+     - 1.91
+     - 2.10
+     - 0.16
+     - 7.4
+   * - ss_cold
+     - 1.87
+     - 1.92
+     - 0.08
+     - 5.7
+   * - ff_hot
+     - 1.95
+     - 2.28
+     - 0.24
+     - 11.2
+   * - ss_cold_1v98
+     - 2.05
+     - 2.28
+     - 0.26
+     - 7.3
+   * - ff_hot_1v62
+     - 1.77
+     - 1.92
+     - 0.06
+     - 8.3
+
+Phase bench at the design wire loads (phase_short)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+phase_short at the five corners and both LO ends at 4bb18b6, with the design wire loads in
+lo_core, clkbuf and div2 (``signoff sim ... phase_short --at flo=7e8,9.6e8``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO
+     - high_pct
+     - settle_ns
+     - iq_centre_err_deg
+   * - tt
+     - 0.7 GHz
+     - 25.20 to 25.22
+     - 32.8
+     - -0.09
+   * - tt
+     - 0.96 GHz
+     - 25.23 to 25.29
+     - 47.2
+     - -0.03
+   * - ss_cold
+     - 0.7 GHz
+     - 25.28 to 25.41
+     - 57.7
+     - -0.30
+   * - ss_cold
+     - 0.96 GHz
+     - 25.54 to 25.61
+     - 51.9
+     - -0.40
+   * - ff_hot
+     - 0.7 GHz
+     - 25.13 to 25.25
+     - 22.7
+     - -0.05
+   * - ff_hot
+     - 0.96 GHz
+     - 25.34 to 25.40
+     - 28.4
+     - -0.19
+   * - ss_cold_1v98
+     - 0.7 GHz
+     - 24.22 to 25.02
+     - 101.0
+     - 0.05
+   * - ss_cold_1v98
+     - 0.96 GHz
+     - 23.92 to 24.42 (fails)
+     - 315.8 (not settled)
+     - -0.14
+   * - ff_hot_1v62
+     - 0.7 GHz
+     - 25.34 to 25.46
+     - 35.7
+     - -0.37
+   * - ff_hot_1v62
+     - 0.96 GHz
+     - 25.30 to 25.45
+     - 50.9
+     - -0.44
+
+At ss_cold_1v98 and 0.96 GHz every vc_k sits at its low rail (0.07 to 0.30 V), the open item of
+phasegen's trim at that corner. The first switch-gate pulse after en at ss_cold is about 1.3 ns
+long, because the clock starts only once the input has moved from the held half supply to the
+first stage's trip point.

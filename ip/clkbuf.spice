@@ -3,9 +3,9 @@
 .subckt clkbuf lo2x en ck ckb vdd vss
 
 * Coupling and self-bias
-* About 100 fF and 15 kohm, a time constant near 1.5 ns. Twice the capacitance changed the
-* ck duty by under 0.1 % but lifted the held input to 2.13 V at tt with a 1.8 V 2xLO, over
-* VDD + 0.3 V, because its start from the clock's first edge decays twice as slowly.
+* About 100 fF and 15 kohm, a time constant near 1.5 ns. A 200 fF capacitor lifted the
+* input held while en is low over VDD + 0.3 V at tt with a 1.8 V 2xLO, because the offset
+* that the clock's first edge leaves on it decays twice as slowly.
 xcin lo2x in sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrf in n1 vss sky130_fd_pr__res_high_po w=0.35 l=16
 
@@ -24,9 +24,9 @@ xrh2 n1 hbot vss sky130_fd_pr__res_high_po w=0.35 l=104
 xhn hbot enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Input inverter
-* Four times the first cut. The ck duty follows the offset between the two stages' trip
-* points over the slope of n1, and at ss_cold the first cut's 1.26 um nfets left a duty
-* spread of 2.7 % (standard deviation). Here it is 0.58 %.
+* Four times the first cut, for matching. The ck duty follows the offset between the two
+* stages' trip points over the slope of n1, and the first cut's 1.26 um nfets set most of
+* that offset.
 xp1h h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xp1 n1 in h1 vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.924 as=2.924 pd=20.74 ps=20.74
 xn1 n1 in f1 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
