@@ -205,3 +205,39 @@ and ss_cold, and div2 stopped at ss_cold and 0.96 GHz, so that change was not ke
 The schematic therefore keeps the floorplan's wire budget, and the drawn core fails its own
 high-time row (lo_core:spec:high_time) until it is redrawn to that budget, with each latch and
 the clock buffer drawn compactly rather than as one long row.
+
+The redrawn core's wire loads narrowed every phase
+--------------------------------------------------
+
+With the redrawn core's design loads on x and y (4 fF each, against 1 and 2 fF before), the
+open-loop width at the control centre fell to 21.5 % at ss_cold_1v98 and 0.96 GHz, and even full
+trim left the even phases of tt at 0.96 GHz below 24 % (vc staircase on lo_core, schematic).
+Larger starving devices did not win it back. Pull-up legs of 18 and 24 um made the phases
+narrower at ss_cold and ss_cold_1v98, because their drains add to the same node, and a pull-down
+leg twice as wide narrowed ss_cold by 3.4 % without widening its range. The fixed inverter now
+carries more of each edge (a 3.2/0.35 low-Vt pull-up and a 3.6/0.45 low-Vt pull-down).
+
+The pull-up mirror had no headroom at ss_cold
+---------------------------------------------
+
+At ss_cold and 1.62 V the standard-Vt leg diodes needed about 1.4 V at the leg current, so gp sat
+near 0.2 V, the steering pair and its tails ran in triode, and gp moved by only 50 mV over the
+whole control range, gn by 110 mV. The pull-up leg was then a switch rather than a
+current source, and ss_cold could hardly be trimmed narrower. Low-Vt diodes and a low-Vt pull-up
+starving device lift gp to about 0.6 V there. A four times wider steering pair gave the tails
+little more headroom (they sit near 0.1 V under vref at ss_cold), and its gate load on vref
+stretched the reference's settling after en from 25 to 60 ns, so it was not kept.
+
+The leg floors were dropped and the tails raised from 20 to 60 uA, so that the whole leg current
+is steered. Wider NAND pull-ups (4 um) narrowed ss_cold at 0.96 GHz by 8 %, because the NAND's
+rising output sets the trailing edge, and were not kept.
+
+A standard fixed pull-down made the width follow the supply
+-----------------------------------------------------------
+
+With a standard-Vt 3.6/0.45 pull-down beside the low-Vt pull-up, ss_cold at 1.62 V came out 2.6 %
+wider than ss_cold_1v98 at 0.96 GHz, more than the trim spans. A low-Vt pull-down of the same size
+cut the difference to 1.6 % (vc staircase on lo_core, schematic). The low-Vt leg diodes that
+came after it raised the difference to 2.4 % again, which the wider trim now covers. The even and
+odd phases still differ by up to 1.9 % open loop, narrow-even at tt and ff and wide-even at
+ss_cold, which comes from the clock's duty ahead of phasegen and takes most of the remaining trim.

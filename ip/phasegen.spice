@@ -16,39 +16,39 @@ xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 
 * Steering
 * The pair steers its tails between the pull-up leg (gp) and the pull-down leg (gd, copied
 * to gn). Offsets here only move vc, which the loop absorbs.
-xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xrd tr tc vss sky130_fd_pr__res_high_po w=0.35 l=17
+* The legs have no floor current, so the whole 120 uA is steered and a leg can be cut off.
+xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
+xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
+xrd tr tc vss sky130_fd_pr__res_high_po w=0.35 l=12
 xsr gp vref tr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsc gd vc tc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Leg floors
-xfu gp vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xfd gd vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-
 * Leg mirrors
-* Standard-Vt devices, because the low-Vt pfet has more than twice the threshold spread.
+* Low-Vt pfets, although their threshold spread is more than twice the standard one. A
+* standard diode needed 1.4 V at ss_cold for the leg current, which held gp and gd near
+* 0.2 V and left the pull-up leg almost unsteered.
 * Each diode has the W/L of one starving finger at L = 1 um (ratio 6), so the leg current
 * follows the starving device's own spread alone.
-xdu gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
-xdd gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
-xpm gn gd vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
+xdu gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
+xdd gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
+xpm gn gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
 xdn gn gn vss vss sky130_fd_pr__nfet_01v8 w=2.86 l=1 ad=0.83 as=0.83 pd=6.3 ps=6.3
 xcgp vdd gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Trim stage
-* A fixed inverter carries about half of each edge and the starved legs the rest, so the
-* legs supply only the trim range and their mismatch reaches the edge at half weight.
+* A fixed inverter carries most of each edge and the starved legs the rest, so the legs
+* supply only the trim range and their mismatch reaches the edge at part weight.
 * The fixed devices set most of each edge, so they get long channels for area. The kit's
 * nfet spread grows steeply below W = 2 um, and a 0.5/0.15 pull-down alone moved one tt
 * sample's I/Q centre by 1.8 degrees. The pull-up is low-Vt, because a standard one left
-* ss_cold 5 % narrower than tt.
+* ss_cold 5 % narrower than tt. The pull-down is low-Vt as well, because a standard one
+* left ss_cold 2.6 % wider at 1.62 V than at 1.98 V, against 1.6 % with this one.
 xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xfn x nd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.45 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfn x nd vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.45 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcu x gp mu vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
+xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
 xcd x gn md vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 nf=6 ad=0.87 as=0.87 pd=9.48 ps=9.48
 xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -62,10 +62,9 @@ xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 nf=6 ad=2.436 as=3.248 pd
 xon lo y vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
 * Wire loads
-* The floorplan's wire budget. The first drawn core exceeds it several times over (the
-* layout notes give the extracted figures), so these stay until the core is redrawn to it.
-cw_x x vss 1f
-cw_y y vss 2f
+* Design loads of the redrawn core, which its extraction must come in under
+cw_x x vss 4f
+cw_y y vss 4f
 
 .ends phasegen_path
 
@@ -86,7 +85,7 @@ xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Tail bias
 * About 20 uA into four 2/0.5 fingers, so every finger of that size below carries 5 uA.
-* L = 0.5 keeps the gate load small enough for the bias to settle within 10 ns of en.
+* L = 0.5 keeps the gate load small enough for the bias to settle within about 25 ns of en.
 xbsw btop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbias btop vbias vss sky130_fd_pr__res_high_po w=0.35 l=55
 xbias vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
