@@ -241,3 +241,93 @@ cut the difference to 1.6 % (vc staircase on lo_core, schematic). The low-Vt leg
 came after it raised the difference to 2.4 % again, which the wider trim now covers. The even and
 odd phases still differ by up to 1.9 % open loop, narrow-even at tt and ff and wide-even at
 ss_cold, which comes from the clock's duty ahead of phasegen and takes most of the remaining trim.
+
+The slicer read ss_cold's high time short again
+-----------------------------------------------
+
+With the new trim the loop held every averager within 1.2 mV of the tap at ss_cold and 0.96 GHz,
+yet the phases stood at 25.52 to 25.67 %, because the averaged slicer output read the high time
+at half supply 0.6 % short (0.45 % at tt). An nfet of 1.5 um in the slicer (P/N 2.5) overshot,
+giving 24.67 to 24.95 % at ss_cold, and it drove one vc_k to 0.95 V, where the OTA no longer
+held its average on the tap. At 1.35 um (P/N 2.8) ss_cold gives 25.16 to 25.38 % and tt 24.80 to
+25.07 % at 0.96 GHz, with the average and the high time within 0.25 % of each other
+(phase_short, schematic).
+
+The ten corner and LO cases on phase_short (schematic) then give the figures below. High - avg
+is the high time less the averaged slicer output, phase by phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO (GHz)
+     - High time (%)
+     - Settle (ns)
+     - I/Q centre (deg)
+     - High - avg (%)
+   * - tt
+     - 0.7
+     - 24.97 to 25.04
+     - 57.1
+     - 0.15
+     - 0.10 to 0.18
+   * - tt
+     - 0.96
+     - 24.80 to 25.07
+     - 71.7
+     - 0.90
+     - 0.16 to 0.22
+   * - ss_cold
+     - 0.7
+     - 25.06 to 25.27
+     - 45.6
+     - -0.52
+     - 0.09 to 0.14
+   * - ss_cold
+     - 0.96
+     - 25.16 to 25.38
+     - 41.0
+     - -0.88
+     - 0.18 to 0.24
+   * - ff_hot
+     - 0.7
+     - 25.02 to 25.15
+     - 35.6
+     - -0.06
+     - 0.16 to 0.17
+   * - ff_hot
+     - 0.96
+     - 25.06 to 25.22
+     - 41.4
+     - 0.14
+     - 0.24 to 0.25
+   * - ss_cold_1v98
+     - 0.7
+     - 24.88 to 24.89
+     - 61.0
+     - -0.28
+     - 0.01 to 0.06
+   * - ss_cold_1v98
+     - 0.96
+     - 24.86 to 24.91
+     - 79.0
+     - 0.45
+     - 0.03 to 0.14
+   * - ff_hot_1v62
+     - 0.7
+     - 25.08 to 25.20
+     - 59.3
+     - -0.20
+     - 0.27 to 0.28
+   * - ff_hot_1v62
+     - 0.96
+     - 25.03 to 25.20
+     - 61.9
+     - 0.18
+     - 0.34
+
+The loop still approaches 25 % slowly once it is inside the row. Between 150 and 300 ns after
+the start the phases move by up to 0.3 % (tt and ss_cold_1v98 at 0.96 GHz), where vc_k settles
+towards the wide end of the trim (down to 0.32 V at tt) and the control slope is shallow. The
+integrator is unchanged. At ff_hot_1v62 and 0.7 GHz adjacent gates overlap by up to 8 ps at half supply once the
+phases sit above 25 %.

@@ -5,8 +5,9 @@
 .subckt dcc_channel lo ibias en rel relb tap vpre avg vc vdd vss
 
 * Slicer
-* P/N of 3 trips at half supply, where the high time is defined.
-xs1n sl lo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* P/N of 2.8 trips a little below half supply. At P/N 3 the averaged output read the high
+* time at half supply 0.45 % short at tt and 0.6 % short at ss_cold.
+xs1n sl lo vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.392 as=0.392 pd=3.28 ps=3.28
 xs1p sl lo vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
 
 * Averager driver
