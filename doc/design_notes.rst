@@ -222,10 +222,10 @@ The pull-up mirror had no headroom at ss_cold
 
 At ss_cold and 1.62 V the standard-Vt leg diodes needed about 1.4 V at the leg current, so gp sat
 near 0.2 V, the steering pair and its tails ran in triode, and gp moved by only 50 mV over the
-whole control range, gn by 110 mV. The pull-up leg was then a switch rather than a
-current source, and ss_cold could hardly be trimmed narrower. Low-Vt diodes and a low-Vt pull-up
+whole control range, gn by 110 mV (vc staircase on lo_core, schematic). The pull-up leg was
+then a switch rather than a current source, and ss_cold could hardly be trimmed narrower. Low-Vt diodes and a low-Vt pull-up
 starving device lift gp to about 0.6 V there. A four times wider steering pair gave the tails
-little more headroom (they sit near 0.1 V under vref at ss_cold), and its gate load on vref
+little more headroom (their drains sit near 0.1 V at ss_cold), and its gate load on vref
 stretched the reference's settling after en from 25 to 60 ns, so it was not kept.
 
 The leg floors were dropped and the tails raised from 20 to 60 uA, so that the whole leg current
@@ -329,5 +329,7 @@ is the high time less the averaged slicer output, phase by phase.
 The loop still approaches 25 % slowly once it is inside the row. Between 150 and 300 ns after
 the start the phases move by up to 0.3 % (tt and ss_cold_1v98 at 0.96 GHz), where vc_k settles
 towards the wide end of the trim (down to 0.32 V at tt) and the control slope is shallow. The
-integrator is unchanged. At ff_hot_1v62 and 0.7 GHz adjacent gates overlap by up to 8 ps at half supply once the
+integrator is unchanged. Run to 1 us at 0.96 GHz, ss_cold holds within 0.02 % between 420 ns
+and 1 us and overshoots its start-up step by about 5 %, but the even phases at tt still gain
+0.09 % in that time (phase_short, schematic). At ff_hot_1v62 and 0.7 GHz adjacent gates overlap by up to 8 ps at half supply once the
 phases sit above 25 %.
