@@ -349,3 +349,131 @@ outputs lead the pulses of opposite parities, and ck's duty splits them too, but
 clock_path runs put the whole clock path at 0.28 % of the period a phase and 0.34 degrees of
 centre error (standard deviation, ss_cold). Where the rest arises is not found yet. At tt every
 row is met.
+
+The redrawn core's wire loads narrowed every phase
+--------------------------------------------------
+
+With the redrawn core's design loads on x and y (4 fF each, against 1 and 2 fF before), the
+open-loop width at the control centre fell to 21.5 % at ss_cold_1v98 and 0.96 GHz, and even full
+trim left the even phases of tt at 0.96 GHz below 24 % (vc staircase on lo_core, schematic).
+Larger starving devices did not win it back. Pull-up legs of 18 and 24 um made the phases
+narrower at ss_cold and ss_cold_1v98, because their drains add to the same node, and a pull-down
+leg twice as wide narrowed ss_cold by 3.4 % without widening its range. The fixed inverter now
+carries more of each edge (a 3.2/0.35 low-Vt pull-up and a 3.6/0.45 low-Vt pull-down).
+
+The pull-up mirror had no headroom at ss_cold
+---------------------------------------------
+
+At ss_cold and 1.62 V the standard-Vt leg diodes needed about 1.4 V at the leg current, so gp sat
+near 0.2 V, the steering pair and its tails ran in triode, and gp moved by only 50 mV over the
+whole control range, gn by 110 mV (vc staircase on lo_core, schematic). The pull-up leg was
+then a switch rather than a current source, and ss_cold could hardly be trimmed narrower. Low-Vt diodes and a low-Vt pull-up
+starving device lift gp to about 0.6 V there. A four times wider steering pair gave the tails
+little more headroom (their drains sit near 0.1 V at ss_cold), and its gate load on vref
+stretched the reference's settling after en from 25 to 60 ns, so it was not kept.
+
+The leg floors were dropped and the tails raised from 20 to 60 uA, so that the whole leg current
+is steered. Wider NAND pull-ups (4 um) narrowed ss_cold at 0.96 GHz by 8 %, because the NAND's
+rising output sets the trailing edge, and were not kept.
+
+A standard fixed pull-down made the width follow the supply
+-----------------------------------------------------------
+
+With a standard-Vt 3.6/0.45 pull-down beside the low-Vt pull-up, ss_cold at 1.62 V came out 2.6 %
+wider than ss_cold_1v98 at 0.96 GHz, more than the trim spans. A low-Vt pull-down of the same size
+cut the difference to 1.6 % (vc staircase on lo_core, schematic). The low-Vt leg diodes that
+came after it raised the difference to 2.4 % again, which the wider trim now covers. The even and
+odd phases still differ by up to 1.9 % open loop, narrow-even at tt and ff and wide-even at
+ss_cold, which comes from the clock's duty ahead of phasegen and takes most of the remaining trim.
+
+The slicer read ss_cold's high time short again
+-----------------------------------------------
+
+With the new trim the loop held every averager within 1.2 mV of the tap at ss_cold and 0.96 GHz,
+yet the phases stood at 25.52 to 25.67 %, because the averaged slicer output read the high time
+at half supply 0.6 % short (0.45 % at tt). An nfet of 1.5 um in the slicer (P/N 2.5) overshot,
+giving 24.67 to 24.95 % at ss_cold, and it drove one vc_k to 0.95 V, where the OTA no longer
+held its average on the tap. At 1.35 um (P/N 2.8) ss_cold gives 25.16 to 25.38 % and tt 24.80 to
+25.07 % at 0.96 GHz, with the average and the high time within 0.25 % of each other
+(phase_short, schematic).
+
+The ten corner and LO cases on phase_short (schematic) then give the figures below. High - avg
+is the high time less the averaged slicer output, phase by phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO (GHz)
+     - High time (%)
+     - Settle (ns)
+     - I/Q centre (deg)
+     - High - avg (%)
+   * - tt
+     - 0.7
+     - 24.97 to 25.04
+     - 57.1
+     - 0.15
+     - 0.10 to 0.18
+   * - tt
+     - 0.96
+     - 24.80 to 25.07
+     - 71.7
+     - 0.90
+     - 0.16 to 0.22
+   * - ss_cold
+     - 0.7
+     - 25.06 to 25.27
+     - 45.6
+     - -0.52
+     - 0.09 to 0.14
+   * - ss_cold
+     - 0.96
+     - 25.16 to 25.38
+     - 41.0
+     - -0.88
+     - 0.18 to 0.24
+   * - ff_hot
+     - 0.7
+     - 25.02 to 25.15
+     - 35.6
+     - -0.06
+     - 0.16 to 0.17
+   * - ff_hot
+     - 0.96
+     - 25.06 to 25.22
+     - 41.4
+     - 0.14
+     - 0.24 to 0.25
+   * - ss_cold_1v98
+     - 0.7
+     - 24.88 to 24.89
+     - 61.0
+     - -0.28
+     - 0.01 to 0.06
+   * - ss_cold_1v98
+     - 0.96
+     - 24.86 to 24.91
+     - 79.0
+     - 0.45
+     - 0.03 to 0.14
+   * - ff_hot_1v62
+     - 0.7
+     - 25.08 to 25.20
+     - 59.3
+     - -0.20
+     - 0.27 to 0.28
+   * - ff_hot_1v62
+     - 0.96
+     - 25.03 to 25.20
+     - 61.9
+     - 0.18
+     - 0.34
+
+The loop still approaches 25 % slowly once it is inside the row. Between 150 and 300 ns after
+the start the phases move by up to 0.3 % (tt and ss_cold_1v98 at 0.96 GHz), where vc_k settles
+towards the wide end of the trim (down to 0.32 V at tt) and the control slope is shallow. The
+integrator is unchanged. Run to 1 us at 0.96 GHz, ss_cold holds within 0.02 % between 420 ns
+and 1 us and overshoots its start-up step by about 5 %, but the even phases at tt still gain
+0.09 % in that time (phase_short, schematic). At ff_hot_1v62 and 0.7 GHz adjacent gates overlap by up to 8 ps at half supply once the
+phases sit above 25 %.
