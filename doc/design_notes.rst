@@ -248,16 +248,17 @@ and brings the crossings to within 1.2 % of 50 % at the five corners.
 The ss_cold mismatch rows still miss
 ------------------------------------
 
-With the resized clock path, irr_est at ss_cold (20 sets, schematic, at 42f4870) gives high
-times of 23.68 to 25.98 % and I/Q centre errors of -2.02 to 3.34 degrees (standard deviation
-1.27), against 17.0 to 31.6 % and -7.1 to 9.0 degrees from the first-cut clock path at the
-floorplan's wire budget. Three values still miss their rows. The one low high time is a set
-whose loop had not settled when its 110 ns run ended (settle_ns 127).
+With the resized clock path, irr_est at ss_cold (20 sets, schematic, at 4bb18b6) gives high
+times of 23.56 to 26.02 % and I/Q centre errors of -2.17 to 3.21 degrees (standard deviation
+1.29), against 17.0 to 31.6 % and -7.1 to 9.0 degrees from the first-cut clock path at the
+floorplan's wire budget. Two of 80 high times and two of 20 centre errors still miss their
+rows. Both high times that miss belong to sets whose loops had not settled when their 110 ns
+runs ended (settle_ns 127).
 
 The centre errors correlate with half the difference between the even and odd phases' vc at
 only -0.44. That half difference has a standard deviation of 0.098 V, while two phases of one
-parity differ by 0.069 V, so some of it is common to each parity. div2's master and slave
+parity differ by 0.070 V, so some of it is common to each parity. div2's master and slave
 outputs lead the pulses of opposite parities, and ck's duty splits them too, but the open-loop
-clock_path runs put the whole clock path at 0.28 % of the period a phase and 0.34 degrees of
+clock_path runs put the whole clock path at 0.29 % of the period a phase and 0.34 degrees of
 centre error (standard deviation, ss_cold). Where the rest arises is not found yet. At tt every
 row is met.

@@ -134,7 +134,9 @@ item is listed in signoff/pending.
        sets at tt and ss_cold). phase_short at d398489: tt meets them (0.54 degree standard
        deviation, -0.76 to 1.16 degrees, 24.34 to 25.22 %); ss_cold fails (-4.1 to 2.7
        degrees, 21.8 to 27.3 %, 3 sets unsettled), because clkbuf's first two stages set the
-       ck duty spread there. Open.
+       ck duty spread there. With the input stages resized, irr_est at 4bb18b6 gives ss_cold
+       23.56 to 26.02 % and -2.17 to 3.21 degrees (2 high times and 2 centre errors
+       outside). Open.
    * - C2
      - The duty loop rang with a damping factor near 0.08 at ss_cold and never settled at ss
        and 1.98 V.

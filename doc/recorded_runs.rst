@@ -468,5 +468,36 @@ lo_core, clkbuf and div2 (``signoff sim ... phase_short --at flo=7e8,9.6e8``).
 
 At ss_cold_1v98 and 0.96 GHz every vc_k sits at its low rail (0.07 to 0.30 V), the open item of
 phasegen's trim at that corner. The first switch-gate pulse after en at ss_cold is about 1.3 ns
-long, because the clock starts only once the input has moved from the held half supply to the
+long, because the clock starts only once the input has moved from its held level to the
 first stage's trip point.
+
+Mismatch sets at the design wire loads (irr_est, 20 sets)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+irr_est at 4bb18b6 (``signoff sim ... irr_est --corner C``), phase_short at 0.9 GHz and tia_pair
+on each set. The rows ask for 24 to 26 %, within 2 degrees and 30 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - high_pct
+     - iq_centre_err_deg
+     - irr_est_db
+   * - tt
+     - 24.32 to 25.49 (sigma 0.23)
+     - -0.99 to 1.10 (sigma 0.53)
+     - 37.6 to 48.0
+   * - ss_cold
+     - 23.56 to 26.02 (sigma 0.43), 2 of 80 outside
+     - -2.17 to 3.21 (sigma 1.29), 2 of 20 outside
+     - 30.4 to 49.3
+
+Before the clock path was resized, ss_cold gave 17.0 to 31.6 % and -7.1 to 9.0 degrees.
+
+LO power at the design wire loads (lo_power)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt and 0.96 GHz, at 4bb18b6: clkbuf 1.97 mW, div2 0.98 mW, phasegen with its gate drive
+2.60 mW, against budgets of 1.5, 1.5 and 3.5 mW. clkbuf is over its own budget by 0.47 mW, and
+with div2 it stays inside the 3.0 mW the two have together.
