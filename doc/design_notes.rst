@@ -251,7 +251,7 @@ The ss_cold mismatch rows still miss
 With the resized clock path, irr_est at ss_cold (20 sets, schematic, at 4bb18b6) gives high
 times of 23.56 to 26.02 % and I/Q centre errors of -2.17 to 3.21 degrees (standard deviation
 1.29), against 17.0 to 31.6 % and -7.1 to 9.0 degrees from the first-cut clock path at the
-floorplan's wire budget. Two of 80 high times and two of 20 centre errors still miss their
+floorplan's wire budget (irr_est at 37ace62). Two of 80 high times and two of 20 centre errors still miss their
 rows. Both high times that miss belong to sets whose loops had not settled when their 110 ns
 runs ended (settle_ns 127).
 

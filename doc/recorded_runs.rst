@@ -493,7 +493,8 @@ on each set. The rows ask for 24 to 26 %, within 2 degrees and 30 dB.
      - -2.17 to 3.21 (sigma 1.29), 2 of 20 outside
      - 30.4 to 49.3
 
-Before the clock path was resized, ss_cold gave 17.0 to 31.6 % and -7.1 to 9.0 degrees.
+Before the clock path was resized, ss_cold gave 17.0 to 31.6 % and -7.1 to 9.0 degrees (irr_est
+at 37ace62, at the floorplan's wire budget).
 
 LO power at the design wire loads (lo_power)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
