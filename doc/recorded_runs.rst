@@ -501,4 +501,5 @@ LO power at the design wire loads (lo_power)
 
 At tt and 0.96 GHz, at 4bb18b6: clkbuf 1.97 mW, div2 0.98 mW, phasegen with its gate drive
 2.60 mW, against budgets of 1.5, 1.5 and 3.5 mW. clkbuf is over its own budget by 0.47 mW, and
-with div2 it stays inside the 3.0 mW the two have together.
+with div2 it stays inside the 3.0 mW the two have together. The whole chain draws 11.90 mW
+(rx, tt, 0.96 GHz, at 4bb18b6) against the 18 mW row, up from 10.64 mW.
