@@ -333,3 +333,9 @@ integrator is unchanged. Run to 1 us at 0.96 GHz, ss_cold holds within 0.02 % be
 and 1 us and overshoots its start-up step by about 5 %, but the even phases at tt still gain
 0.09 % in that time (phase_short, schematic). At ff_hot_1v62 and 0.7 GHz adjacent gates overlap by up to 8 ps at half supply once the
 phases sit above 25 %.
+
+Over 19 of the 20 mismatch sets at tt (irr_est, schematic) the high times span 23.55 to 25.32 %,
+with 6 of 76 phases under 24 %, all in the 4 sets that had not settled in the bench's 110 ns. The
+I/Q centre error spans -0.80 to 1.52 degrees (standard deviation 0.67), against -0.97 to 1.33
+degrees (0.60) and 23.14 to 25.56 % at 37ace62. The twentieth set ended without output (signal 7)
+and was not rerun.
