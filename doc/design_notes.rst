@@ -338,7 +338,7 @@ The control slope now spreads further than before. lo_openloop (schematic) gives
 ss_cold and 0.96 GHz, -11 %/V at ff_hot_1v62 and 0.96 GHz, -9.5 %/V at tt and 0.96 GHz and
 -5 %/V at ss_cold_1v98 and 0.7 GHz, 5.7 times from end to end against 3.8 before. Its window opens
 25 ns after en, while the widths at a forced vc are still moving, and a settled staircase with
-0.1 V steps gives about -10 %/V at ss_cold. The 1 us run at ss_cold and 0.96 GHz shows no ringing.
+0.1 V steps on a near copy of this trim gives about -10 %/V at ss_cold. The 1 us run at ss_cold and 0.96 GHz shows no ringing.
 
 Over 19 of the 20 mismatch sets at tt (irr_est, schematic) the high times span 23.55 to 25.32 %,
 with 6 of 76 phases under 24 %, all in the 4 sets that had not settled in the bench's 110 ns. The
