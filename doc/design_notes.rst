@@ -331,14 +331,15 @@ the start the phases move by up to 0.3 % (tt and ss_cold_1v98 at 0.96 GHz), wher
 towards the wide end of the trim (down to 0.32 V at tt) and the control slope is shallow. The
 integrator is unchanged. Run to 1 us at 0.96 GHz, ss_cold holds within 0.02 % between 420 ns
 and 1 us and overshoots its start-up step by about 5 %, but the even phases at tt still gain
-0.09 % in that time (phase_short, schematic). At ff_hot_1v62 and 0.7 GHz adjacent gates overlap by up to 8 ps at half supply once the
-phases sit above 25 %.
+0.09 % in that time (phase_short, schematic). At ff_hot_1v62 and 0.7 GHz adjacent gates overlap
+by up to 8 ps at half supply once the phases sit above 25 %.
 
 The control slope now spreads further than before. lo_openloop (schematic) gives -28 %/V at
 ss_cold and 0.96 GHz, -11 %/V at ff_hot_1v62 and 0.96 GHz, -9.5 %/V at tt and 0.96 GHz and
 -5 %/V at ss_cold_1v98 and 0.7 GHz, 5.7 times from end to end against 3.8 before. Its window opens
 25 ns after en, while the widths at a forced vc are still moving, and a settled staircase with
-0.1 V steps on a near copy of this trim gives about -10 %/V at ss_cold. The 1 us run at ss_cold and 0.96 GHz shows no ringing.
+0.1 V steps on a near copy of this trim gives about -10 %/V at ss_cold. The 1 us run at ss_cold
+and 0.96 GHz shows no ringing.
 
 Over 19 of the 20 mismatch sets at tt (irr_est, schematic) the high times span 23.55 to 25.32 %,
 with 6 of 76 phases under 24 %, all in the 4 sets that had not settled in the bench's 110 ns. The
