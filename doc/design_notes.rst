@@ -222,11 +222,11 @@ The pull-up mirror had no headroom at ss_cold
 
 At ss_cold and 1.62 V the standard-Vt leg diodes needed about 1.4 V at the leg current, so gp sat
 near 0.2 V, the steering pair and its tails ran in triode, and gp moved by only 50 mV over the
-whole control range, gn by 110 mV (vc staircase on lo_core, schematic). The pull-up leg was
-then a switch rather than a current source, and ss_cold could hardly be trimmed narrower.
-Low-Vt diodes and a low-Vt pull-up starving device lift gp to about 0.6 V there. A four times wider steering pair gave the tails
-little more headroom (their drains sit near 0.1 V at ss_cold), and its gate load on vref
-stretched the reference's settling after en from 25 to 60 ns, so it was not kept.
+whole control range, gn by 110 mV (vc staircase on lo_core, schematic). The pull-up leg was then a
+switch rather than a current source, and ss_cold could hardly be trimmed narrower. Low-Vt diodes
+and a low-Vt pull-up starving device lift gp to about 0.6 V there. A four times wider steering pair
+gave the tails little more headroom (their drains sit near 0.1 V at ss_cold), and its gate load on
+vref stretched the reference's settling after en from 25 to 60 ns, so it was not kept.
 
 The leg floors were dropped and the tails raised from 20 to 60 uA, so that the whole leg current
 is steered. Wider NAND pull-ups (4 um) narrowed ss_cold at 0.96 GHz by 8 %, because the NAND's
