@@ -345,4 +345,7 @@ Over 19 of the 20 mismatch sets at tt (irr_est, schematic) the high times span 2
 with 6 of 76 phases under 24 %, all in the 4 sets that had not settled in the bench's 110 ns. The
 I/Q centre error spans -0.80 to 1.52 degrees (standard deviation 0.67), against -0.97 to 1.33
 degrees (0.60) and 23.14 to 25.56 % at 37ace62. The twentieth set ended without output (signal 7)
-and was not rerun.
+and was not rerun. At ss_cold the 20 sets still give 19.6 to 31.6 % (37 of 80 phases outside
+24 to 26 %) and -7.3 to 8.7 degrees (12 of 20 outside 2 degrees), with 15 sets unsettled in
+110 ns, against 42 and 13 outside at 37ace62. The clock's duty spread under mismatch still
+exceeds the trim there.
