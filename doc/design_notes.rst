@@ -367,11 +367,11 @@ The pull-up mirror had no headroom at ss_cold
 
 At ss_cold and 1.62 V the standard-Vt leg diodes needed about 1.4 V at the leg current, so gp sat
 near 0.2 V, the steering pair and its tails ran in triode, and gp moved by only 50 mV over the
-whole control range, gn by 110 mV (vc staircase on lo_core, schematic). The pull-up leg was
-then a switch rather than a current source, and ss_cold could hardly be trimmed narrower. Low-Vt diodes and a low-Vt pull-up
-starving device lift gp to about 0.6 V there. A four times wider steering pair gave the tails
-little more headroom (their drains sit near 0.1 V at ss_cold), and its gate load on vref
-stretched the reference's settling after en from 25 to 60 ns, so it was not kept.
+whole control range, gn by 110 mV (vc staircase on lo_core, schematic). The pull-up leg was then a
+switch rather than a current source, and ss_cold could hardly be trimmed narrower. Low-Vt diodes
+and a low-Vt pull-up starving device lift gp to about 0.6 V there. A four times wider steering pair
+gave the tails little more headroom (their drains sit near 0.1 V at ss_cold), and its gate load on
+vref stretched the reference's settling after en from 25 to 60 ns, so it was not kept.
 
 The leg floors were dropped and the tails raised from 20 to 60 uA, so that the whole leg current
 is steered. Wider NAND pull-ups (4 um) narrowed ss_cold at 0.96 GHz by 8 %, because the NAND's
@@ -476,5 +476,21 @@ the start the phases move by up to 0.3 % (tt and ss_cold_1v98 at 0.96 GHz), wher
 towards the wide end of the trim (down to 0.32 V at tt) and the control slope is shallow. The
 integrator is unchanged. Run to 1 us at 0.96 GHz, ss_cold holds within 0.02 % between 420 ns
 and 1 us and overshoots its start-up step by about 5 %, but the even phases at tt still gain
-0.09 % in that time (phase_short, schematic). At ff_hot_1v62 and 0.7 GHz adjacent gates overlap by up to 8 ps at half supply once the
-phases sit above 25 %.
+0.09 % in that time (phase_short, schematic). At ff_hot_1v62 and 0.7 GHz adjacent gates overlap
+by up to 8 ps at half supply once the phases sit above 25 %.
+
+The control slope now spreads further than before. lo_openloop (schematic) gives -28 %/V at
+ss_cold and 0.96 GHz, -11 %/V at ff_hot_1v62 and 0.96 GHz, -9.5 %/V at tt and 0.96 GHz and
+-5 %/V at ss_cold_1v98 and 0.7 GHz, 5.7 times from end to end against 3.8 before. Its window opens
+25 ns after en, while the widths at a forced vc are still moving, and a settled staircase with
+0.1 V steps on a near copy of this trim gives about -10 %/V at ss_cold. The 1 us run at ss_cold
+and 0.96 GHz shows no ringing.
+
+Over 19 of the 20 mismatch sets at tt (irr_est, schematic) the high times span 23.55 to 25.32 %,
+with 6 of 76 phases under 24 %, all in the 4 sets that had not settled in the bench's 110 ns. The
+I/Q centre error spans -0.80 to 1.52 degrees (standard deviation 0.67), against -0.97 to 1.33
+degrees (0.60) and 23.14 to 25.56 % at 37ace62. The twentieth set ended without output (signal 7)
+and was not rerun. At ss_cold the 20 sets still give 19.6 to 31.6 % (37 of 80 phases outside
+24 to 26 %) and -7.3 to 8.7 degrees (12 of 20 outside 2 degrees), with 15 sets unsettled in
+110 ns, against 42 and 13 outside at 37ace62. The clock's duty spread under mismatch still
+exceeds the trim there.
