@@ -494,3 +494,21 @@ and was not rerun. At ss_cold the 20 sets still give 19.6 to 31.6 % (37 of 80 ph
 24 to 26 %) and -7.3 to 8.7 degrees (12 of 20 outside 2 degrees), with 15 sets unsettled in
 110 ns, against 42 and 13 outside at 37ace62. The clock's duty spread under mismatch still
 exceeds the trim there.
+
+The extracted core runs out of narrowing trim at ss_cold
+--------------------------------------------------------
+
+With the clock path, the new trim stage and the redrawn core together (806c0f0), the schematic
+with the design wire loads meets the high-time target at all ten corner and LO-end points
+(24.80 to 25.48 %, settled in 28 to 78 ns, phase_short). The extracted core meets it at tt
+(25.00 to 25.16 % at both LO ends, settled in 40 ns), but at ss_cold it comes out about 1 %
+wider. At 0.96 GHz the phases sit at 25.5 to 26.3 % after 300 ns, with vc still creeping up at
+about 6 mV in 50 ns and the averagers up to 15 mV above the tap, so the steering is close to
+fully on its narrowing side. At 0.7 GHz the loop reaches 25.2 to 25.7 % but takes 192 ns.
+The schematic with every extracted load of the table in the layout notes lumped into its cw_
+lines does not show this (25.12 to 25.35 %, vc at most 0.91 V, ss_cold and 0.96 GHz), so the
+difference is not the loads to ground alone. The likely part is the coupling between nodes that
+switch in opposite directions in the trim stage and the driver (x against nd and y), which the
+lumped loads count once and the extraction counts with its Miller gain, but that has not been
+shown yet. The open-loop width at ss_cold needs about 1 % more narrowing range, or the trim
+stage drawn with less coupling, before the extracted core can stand in for the schematic.

@@ -79,7 +79,8 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
        bench.
      - per-bench analysis times (sim_s, printed by every whole-chain bench); ``make step-size``
        (rx_mid at 2, 5 and 20 ps maximum step, within 0.05 dB): 5 and 20 ps agree within
-       0.005 dB, the 2 ps run not finished yet.
+       0.005 dB on the first cut; on the second cut (cf3dd56) 2 and 5 ps agree within
+       0.002 dB (met), and 20 ps reads the gains up to 0.03 dB low.
    * - R9
      - Gate drive for 10 to 14 ohm switches takes 5.6 mW, leaving the total at the 18 mW limit.
      - serious
@@ -136,17 +137,21 @@ item is listed in signoff/pending.
        degrees, 21.8 to 27.3 %, 3 sets unsettled), because clkbuf's first two stages set the
        ck duty spread there. With the input stages resized, irr_est at 4bb18b6 gives ss_cold
        23.56 to 26.02 % and -2.17 to 3.21 degrees (2 high times and 2 centre errors
-       outside). Open.
+       outside). With the new trim stage as well (make test at 806c0f0) tt meets both rows
+       (24.20 to 25.13 %, -1.11 to 0.88 degrees, standard deviation 0.49) and ss_cold gives
+       24.41 to 26.26 % and -2.63 to 2.25 degrees (3 of 80 high times and 5 of 20 centre
+       errors outside). Open.
    * - C2
      - The duty loop rang with a damping factor near 0.08 at ss_cold and never settled at ss
        and 1.98 V.
      - serious
      - Faster integrator (0.35 pF with a 57 kohm zero), larger OTA pair, a single slicer
        driver.
-     - phase (phase_short) at five corners and both LO ends, make test at 176fe5f: settled
-       in 26 to 90 ns at nine of the ten points, but ss_cold_1v98 at 0.96 GHz runs out of
-       trim range and never settles. The 1 us run and the overshoot figure were not made.
-       Open.
+     - phase_short at five corners and both LO ends at 806c0f0 (schematic): settled in 28 to
+       78 ns at all ten points. Runs to 1 us at 0.96 GHz on the new trim stage (schematic):
+       ss_cold overshoots about 5 % and holds within 0.02 % from 420 ns to 1 us (met), but tt
+       still creeps by 0.09 % (fails 0.05 %), because vc settles near the wide end where the
+       slope is shallow. The other eight points were not run to 1 us. Open.
    * - C3
      - The integrators were released at en, 15 to 25 ns before the first pulse reached the
        averagers, and vc left its preset by 0.6 V.
@@ -177,9 +182,9 @@ item is listed in signoff/pending.
      - fatal
      - Switches widened to 31.5 um (32 ohm at tt), Rf in poly at 1.73 kohm, so that the
        ff_hot_1v62 and ss_cold_1v98 ends keep equal margins.
-     - gain and s11 rows at five corners, make test at 176fe5f: 21.40 dB (ff_hot_1v62,
-       0.96 GHz) to 25.64 dB (ss_cold_1v98, 0.7 GHz), 23.60 to 24.01 dB at tt, S11 -9.96 dB
-       or better.
+     - gain and s11 rows at five corners, make test at 806c0f0: 21.29 dB (ff_hot_1v62,
+       0.96 GHz) to 25.71 dB (ss_cold_1v98, 0.7 GHz), 23.72 to 23.95 dB at tt, S11 -10.02 dB
+       or better (schematic).
    * - C7
      - A second rise of en with the 2xLO running put all four gates high together for 2.4 to
        3.5 ns.
@@ -194,8 +199,9 @@ item is listed in signoff/pending.
      - serious
      - Gate driver at P/N 3 in both stages, sized 1.4 times for the wider switch; slicer back
        at half supply with one driver.
-     - phase post avg_pct beside high_pct: 0.3 % (tt) to 0.6 % (ss_cold) apart, against
-       0.3 %. Open (review_r6_average).
+     - phase post avg_pct beside high_pct: with the slicer nfet at 1.35 um, 0.01 to 0.28 %
+       apart at nine of the ten points and 0.34 % at ff_hot_1v62 and 0.96 GHz, against 0.3 %
+       (phase_short, schematic, new trim stage). Open (review_r6_average).
    * - C9
      - The clkbuf input rose to 2.73 V (1 V clock) and 3.47 V (1.8 V clock) while en was low.
      - serious
@@ -244,7 +250,10 @@ Review of the changed plan
      - serious
      - Mismatch sets made once (irr_est), the rows' phase bench on phase_short, faults aimed
        at short checks.
-     - CI wall time and the CPU table.
+     - CI wall time and the CPU table: make test at 806c0f0 took 49 minutes on 8 cores, of
+       which the drawn core's ten phase runs (570 CPU seconds each) take 18; the offset
+       window opens at 150 ns (make offset-settle). Open, with the rows not yet on the
+       extracted core.
    * - D2
      - A delayed release of the integrators alone left the averagers 0.23 to 0.41 V from the
        tap.
@@ -258,8 +267,11 @@ Review of the changed plan
      - A slope spread of four times over the corners left the loop too slow at its shallowest
        corner.
      - serious
-     - Not met: lo_openloop at 75d1c47 gives -4.25 %/V (ss_cold_1v98, 0.7 GHz) to -16 %/V
-       (ss_cold, 0.96 GHz), 3.8 times, against 2.5. No third averager section was added.
+     - Not met: lo_openloop at 75d1c47 gave -4.25 %/V (ss_cold_1v98, 0.7 GHz) to -16 %/V
+       (ss_cold, 0.96 GHz), 3.8 times, against 2.5. With the low-Vt leg mirrors it reads
+       -5.0 to -28 %/V at four points, 5.7 times, though lo_openloop opens its window 25 ns
+       after en while the widths at a fixed vc still settle, and a settled sweep gave about
+       -10 %/V at ss_cold. No third averager section was added.
      - ``lo_openloop`` slope at every corner and LO end; startup row. Open.
    * - D4
      - An asynchronous en gave a first pulse of any length.

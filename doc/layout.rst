@@ -219,7 +219,8 @@ at 25651c5.
      - LVS fails on the open gate, the clean layout passes
    * - area
      - bounding box
-     - 138.0 x 101.1 um, 13954 um2 (budget 20000 um2)
+     - 160.0 x 101.2 um, 16185 um2 at 806c0f0 with the resized clock path (budget 20000 um2);
+       138.0 x 101.1 um at 25651c5
 
 The planted fault leaves out the via that lands the lo2 gate line on the switch quad, so the
 gate of xsw2 is open while its driver still reaches the lo2 port.
@@ -261,3 +262,42 @@ clock buffer stalls. A scratch copy of the same deck that saves the inner nodes 
 n1 swinging 0.21 to 1.15 V, n2 0.37 to 1.44 V and n3 only up to 1.15 V, so a1 never falls below
 0.61 V and b0 never rises above 0.71 V. ck then stays high after en, the master latch switches
 once and the divider stops.
+
+With the resized clock path (clkbuf input stages four times wider, div2 twice) and the new trim
+stage, the same script drew a core that passes DRC and LVS unchanged, and four runs were made at
+806c0f0 with ``signoff sim signoff/lo_core.toml phase --corner ss_cold,tt --at
+flo=7e8,9.6e8`` (extracted, figures from the phase post).
+
+.. list-table:: phase_short on the extracted core (806c0f0)
+   :header-rows: 1
+
+   * - Corner, LO
+     - lo0, lo1, lo2, lo3 high (%)
+     - settle_ns
+     - iq_centre_err_deg
+     - cpu_s
+   * - tt, 0.7 GHz
+     - 25.13, 25.10, 25.16, 25.13
+     - 39.7
+     - 0.06
+     - 507
+   * - tt, 0.96 GHz
+     - 25.00, 25.01, 25.04, 25.05
+     - 40.5
+     - 0.20
+     - 549
+   * - ss_cold, 0.7 GHz
+     - 25.42, 25.17, 25.74, 25.22
+     - 192.5
+     - -1.28
+     - 471
+   * - ss_cold, 0.96 GHz
+     - 25.67, 25.54, 26.35, 25.94
+     - not settled by 316
+     - -0.53
+     - 532
+
+The clock buffer now runs at ss_cold and every phase is a whole pulse, and tt meets the design
+target at both LO ends. At ss_cold the phases come out about 1 % wider than on the schematic and
+the steering runs out of narrowing range (design notes), so lo2 fails the row at 0.96 GHz.
+

@@ -30,6 +30,10 @@ ROWS = [
     ("nextquadmixer", "irr_schematic_estimate", "IRR schematic estimate, 20 sets (stretch)", "dB"),
 ]
 
+# signoff labels a run schematic while any cell on its bench is one, so the drawn core's rows
+# say which part was extracted
+NETLIST = {"lo_core": "lo_core extracted, dcc, bias and rfin schematic"}
+
 
 def span(values):
     low, high = min(values), max(values)
@@ -75,7 +79,7 @@ def main(commit, folders):
         if config not in runs or row not in runs[config][0]:
             continue
         table, kinds = runs[config]
-        lines += [f"   * - {title}", f"     - {unit}", f"     - {', '.join(sorted(kinds[row]))}"]
+        lines += [f"   * - {title}", f"     - {unit}", f"     - {NETLIST.get(config, ', '.join(sorted(kinds[row])))}"]
         lines += [f"     - {span(table[row][corner]) if table[row][corner] else ''}" for corner in CORNERS]
     Path(__file__).with_name("results.rst").write_text("\n".join(lines) + "\n")
 

@@ -27,56 +27,58 @@ process, supply and temperature.
 
 ## Results
 
-The rows below are from `make test` (the sign-off run of both configurations) at commit 176fe5f,
-on a clean clone, unless a row says otherwise. Every transistor row of signoff/nextquadmixer.toml
-runs on the schematic, with the floorplan's wire budget as estimated wire loads, at the five
+The rows below are from `make test` (the sign-off run of both configurations) at commit 806c0f0,
+unless a row says otherwise. Every transistor row of signoff/nextquadmixer.toml runs on the
+schematic, with the design wire loads of the drawn core as estimated wire loads, at the five
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C), ss_cold_1v98
-(ss, 1.98 V, -40 C) and ff_hot_1v62 (ff, 1.62 V, 85 C). lo_core is drawn and passes DRC and LVS,
-but its extraction misses its high-time row, so no figure here is extracted except that row's.
-The real-number model is not built yet. The full table per corner is in doc/results.rst, the
-design runs that no row judges are in doc/recorded_runs.rst, and the CPU time of every bench is
-in doc/cpu_time.rst.
+(ss, 1.98 V, -40 C) and ff_hot_1v62 (ff, 1.62 V, 85 C). The high time on the drawn core is the
+one extracted figure (lo_core extracted, the duty loop, bias and DC block as schematics). The
+real-number model is not built yet. The full table per corner is in doc/results.rst, the design
+runs that no row judges are in doc/recorded_runs.rst, and the CPU time of every bench is in
+doc/cpu_time.rst.
 
 | Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
-| Gain at 0.9 GHz, tt (20 to 27 dB) | 23.72 (tt) | 23.87 (tt) | schematic | met |
-| Gain at 0.9 GHz, five corners (20 to 27 dB) | 21.47 (ff_hot_1v62) | 25.47 (ss_cold_1v98) | schematic | met |
-| Gain at 0.7 and 0.96 GHz (20 to 27 dB) | 21.4 (ff_hot_1v62 0.96 GHz) | 25.64 (ss_cold_1v98 0.7 GHz) | schematic | met |
-| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -12.87 (ss_cold 0.7 GHz) | -9.963 (ff_hot 0.7 GHz) | schematic | met |
-| Supply power, tt, 0.96 GHz (18 mW) | 10.64 (tt 0.96 GHz) | 10.64 (tt 0.96 GHz) | schematic | met |
-| High time of each phase (24 to 26 %) | 23.4 (ss_cold_1v98 0.96 GHz) | 25.57 (ss_cold 0.96 GHz) | schematic | missed at ss_cold_1v98, 0.96 GHz (pending) |
-| High time on the drawn core (24 to 26 %) | | | | missed on the drawn core (pending) |
-| Start-up from en (300 ns) | 26.27 (ff_hot 0.7 GHz) | 315.8 (ss_cold_1v98 0.96 GHz) | schematic | missed at ss_cold_1v98, 0.96 GHz (pending) |
-| Output offset, worst of 20 (50 mV) | 0.5772 (tt sample 18) | 18.7 (tt sample 9) | schematic | met |
-| TIA phase margin (55 deg) | 68.66 (ff_hot) | 72.7 (ss_cold) | schematic | met |
+| Gain at 0.9 GHz, tt (20 to 27 dB) | 23.80 (tt) | 23.82 (tt) | schematic | met |
+| Gain at 0.9 GHz, five corners (20 to 27 dB) | 21.37 (ff_hot_1v62) | 25.65 (ss_cold_1v98) | schematic | met |
+| Gain at 0.7 and 0.96 GHz (20 to 27 dB) | 21.29 (ff_hot_1v62 0.96 GHz) | 25.71 (ss_cold_1v98 0.7 GHz) | schematic | met |
+| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -12.87 (ss_cold 0.7 GHz) | -10.02 (ff_hot 0.7 GHz) | schematic | met |
+| Supply power, tt, 0.96 GHz (18 mW) | 12.18 (tt 0.96 GHz) | 12.18 (tt 0.96 GHz) | schematic | met |
+| High time of each phase (24 to 26 %) | 24.80 (ss_cold_1v98 0.96 GHz) | 25.48 (ss_cold 0.7 GHz) | schematic | met |
+| High time on the drawn core (24 to 26 %) | 24.74 (ss_cold_1v98 0.96 GHz) | 26.35 (ss_cold 0.96 GHz) | extracted lo_core | missed at ss_cold, 0.96 GHz (pending) |
+| Start-up from en (300 ns) | 28.40 (ff_hot 0.7 GHz) | 78.13 (ss_cold_1v98 0.7 GHz) | schematic | met |
+| Output offset, worst of 20 (50 mV) | 0.48 (tt sample 2) | 25.03 (tt sample 4) | schematic | met |
+| TIA phase margin (55 deg) | 68.67 (ff_hot) | 72.70 (ss_cold) | schematic | met |
 | TIA CMFB phase margin (55 deg) | 66.97 (ff_hot) | 69.76 (ss_cold) | schematic | met |
 | Reference current after a 10 us ramp (1 uA) | 12.57 (ss_cold) | 28.84 (ff_hot) | schematic | met |
-| Out-of-band IIP3, stretch (+5 dBm) | 5.737 (tt) | 5.737 (tt) | schematic | stretch, met |
+| Out-of-band IIP3, stretch (+5 dBm) | 6.22 (tt) | 6.22 (tt) | schematic | stretch, met |
 | IRR, model, worst of 20 (30 dB) | | | | not built (model) |
 | Gain, model against transistors (1 dB) | | | | not built (model) |
 | Own: TIA recovery from VDD (200 ns) | 63.76 (ff_hot) | 91.69 (tt) | schematic | met |
-| Own: high time, 20 sets at tt and ss_cold (24 to 26 %) | 17.04 (ss_cold sample 15) | 31.63 (ss_cold sample 15) | schematic | missed at tt and ss_cold (pending) |
-| Own: I/Q centre error, 20 sets (2 deg) | -7.059 (ss_cold sample 7) | 8.962 (ss_cold sample 9) | schematic | missed at ss_cold (pending) |
-| Own: TIA I/Q ratio, 20 sets (0.1 dB) | -0.04672 (tt sample 17) | 0.02444 (tt sample 5) | schematic | met |
-| Own: TIA I/Q phase, 20 sets (0.5 deg) | -0.38 (ss_cold sample 11) | 0.3889 (ss_cold sample 14) | schematic | met |
-| Own, stretch: IRR schematic estimate, 20 sets (30 dB) | 12.41 (ss_cold sample 15) | 48.4 (ss_cold sample 16) | schematic | stretch, missed |
+| Own: high time, 20 sets at tt and ss_cold (24 to 26 %) | 24.20 (tt sample 6) | 26.26 (ss_cold sample 3) | schematic | missed at ss_cold, 3 of 80 (pending) |
+| Own: I/Q centre error, 20 sets (2 deg) | -2.63 (ss_cold sample 5) | 2.25 (ss_cold sample 9) | schematic | missed at ss_cold, 5 of 20 (pending) |
+| Own: TIA I/Q ratio, 20 sets (0.1 dB) | -0.047 (tt sample 17) | 0.024 (tt sample 5) | schematic | met |
+| Own: TIA I/Q phase, 20 sets (0.5 deg) | -0.38 (ss_cold sample 11) | 0.39 (ss_cold sample 14) | schematic | met |
+| Own, stretch: IRR schematic estimate, 20 sets (30 dB) | 30.79 (ss_cold sample 5) | 52.59 (tt sample 3) | schematic | stretch, met |
 
-On the drawn core (extracted lo_core with the duty loop, bias and DC block as schematics) the
-high time is met only at tt, ff_hot and ff_hot_1v62 at 0.7 GHz (24.29 to 25.44 %); five of the
-ten runs lose their pulses, because the core's wiring overloads the clock buffer and the divider
-(signoff/pending). The whole `make test` took 3013 s of wall time on 8 cores in that run; a
-whole-chain run costs 356 to 419 CPU seconds on average, a phase_short run 184 (the drawn core's
-422), and each mismatch set 41 (doc/cpu_time.rst).
+At tt every mismatch row is met (high times 24.20 to 25.13 %, centre error -1.11 to 0.88
+degrees). The schematic meets the design's own targets at every corner and LO end (gain within
+21 to 26 dB, high time within 24.5 to 25.5 %, start-up under 200 ns, S11 at -9 dB or better and
+phase margins of 60 degrees or more). The supply power is judged at tt only; at ff_hot and
+0.96 GHz the same run reads 18.17 mW, mostly from the wider clock path. On the drawn core 39 of
+the 40 high times are met, and ss_cold at 0.96 GHz comes out about 1 % wider than on the
+schematic (doc/design_notes.rst). The whole `make test` took 2952 s of wall time on 8 cores in
+that run; a whole-chain run costs 361 to 367 CPU seconds on average, a phase_short run 176 on
+the schematic and 570 on the drawn core, and each mismatch set 37 (doc/cpu_time.rst).
 
 Everything that is not met or not built is listed, with its reason, in signoff/pending, which
-`make test` prints. The design's own targets, tighter than the rows, are gain within 21 to 26 dB,
-high time within 24.5 to 25.5 %, start-up under 200 ns, S11 at -9 dB or better and phase margins
-of 60 degrees or more; a figure that meets its row but misses its target is listed there too.
+`make test` prints.
 
-The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 158.4 x 121.2 um (19,199 um2)
-and is mirrored about the divider, with the four phase paths drawn as one cell. Its wiring is
-four to eight times the floorplan's budget, and the layout notes (doc/layout.rst) give what that
-does. The whole IP, not drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
+The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 160.0 x 101.2 um (16,185 um2)
+at 806c0f0 and is mirrored about the divider, with the four phase paths drawn as one cell and
+the clock buffer and divider in two rows between the path halves. The layout notes
+(doc/layout.rst) give the extracted wire loads against the design loads. The whole IP, not
+drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
 
 ## Set-up
 
