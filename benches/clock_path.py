@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measurement import MeasurementError  # noqa: E402
 from measurement.posts import emit, need, quadrature_centre_error, read_params  # noqa: E402
+from measurement.rf import average_power  # noqa: E402
 from measurement.timing import crossings, duty_series  # noqa: E402
 from measurement.waveform import read_wrdata  # noqa: E402
 
@@ -60,9 +61,8 @@ def main():
         emit("and_high_pct", float(np.mean([duty for rise, duty in one if rise >= start])))
     emit("and_centre_err_deg", quadrature_centre_error(series, period, start))
 
-    inside = time >= start
-    charge = np.trapezoid(waves["i(vdd)"][inside], time[inside])
-    emit("power_mw", -1e3 * volts * float(charge / (time[inside][-1] - time[inside][0])))
+    supply = np.full(time.size, volts)
+    emit("power_mw", -1e3 * average_power(time, supply, waves["i(vdd)"], start, stop))
 
 
 def following_gap(first, second, start):
