@@ -8,20 +8,20 @@
 
 * NAND
 * 2 um stack and 2.5 um pull-ups, about 11 and 10 mV of threshold spread
-xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.36 as=0.72 pd=2.36 ps=4.72
+xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.36 pd=4.72 ps=2.36
+xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72
+xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.9 as=0.45 pd=5.72 ps=2.86
 
 * Steering
 * The pair steers its tails between the pull-up leg (gp) and the pull-down leg (gd, copied
 * to gn). Offsets here only move vc, which the loop absorbs.
 * The legs have no floor current, so the whole 120 uA is steered and a leg can be cut off.
-xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
-xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
+xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.36 as=0.39 pd=2.36 ps=2.557
+xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.39 as=0.36 pd=2.557 ps=2.36
 xrd tr tc vss sky130_fd_pr__res_high_po w=0.35 l=12
-xsr gp vref tr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsc gd vc tc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsr gp vref tr vss sky130_fd_pr__nfet_01v8_lvt w=2.665 l=0.5 m=3 mult=3 ad=0.6397 as=0.6397 pd=4.033 ps=4.033
+xsc gd vc tc vss sky130_fd_pr__nfet_01v8_lvt w=2.665 l=0.5 m=3 mult=3 ad=0.6397 as=0.6397 pd=4.033 ps=4.033
 
 * Leg mirrors
 * Low-Vt pfets, although their threshold spread is more than twice the standard one. A
@@ -29,10 +29,10 @@ xsc gd vc tc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 * 0.2 V and left the pull-up leg almost unsteered.
 * Each diode has the W/L of one starving finger at L = 1 um (ratio 6), so the leg current
 * follows the starving device's own spread alone.
-xdu gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
-xdd gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
-xpm gn gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
-xdn gn gn vss vss sky130_fd_pr__nfet_01v8 w=2.86 l=1 ad=0.83 as=0.83 pd=6.3 ps=6.3
+xdu gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.456 as=0.456 pd=3.013 ps=3.013
+xdd gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.456 as=0.342 pd=3.013 ps=2.26
+xpm gn gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.342 as=0.456 pd=2.26 ps=3.013
+xdn gn gn vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 m=2 mult=2 ad=0.3861 as=0.3861 pd=2.685 ps=2.685
 xcgp vdd gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -44,22 +44,22 @@ xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * sample's I/Q centre by 1.8 degrees. The pull-up is low-Vt, because a standard one left
 * ss_cold 5 % narrower than tt. The pull-down is low-Vt as well, because a standard one
 * left ss_cold 2.6 % wider at 1.62 V than at 1.98 V, against 1.6 % with this one.
-xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xfn x nd vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.45 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
-xcd x gn md vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 nf=6 ad=0.87 as=0.87 pd=9.48 ps=9.48
-xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=2 mult=2 ad=0.594 as=0.426 pd=3.84 ps=2.6
+xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 m=2 mult=2 ad=0.432 as=0.432 pd=2.94 ps=2.94
+xfn x nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.45 m=2 mult=2 ad=0.486 as=0.486 pd=3.24 ps=3.24
+xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.363 as=0.405 pd=2.25 ps=2.79
+xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=6 mult=6 ad=0.42 as=0.42 pd=2.753 ps=2.753
+xcd x gn md vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=6 mult=6 ad=0.21 as=0.21 pd=1.587 ps=1.587
+xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.405 pd=2.79 ps=2.79
+xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Gate driver
 * P/N of 3 in both stages, so the switch gate rises about as fast as it falls. Sized
 * for the 31.5 um switch, its slicer and the drawn gate line.
-xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xyn y x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 nf=6 ad=2.436 as=3.248 pd=19.94 ps=26.6
-xon lo y vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
+xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 m=2 mult=2 ad=0.567 as=0.567 pd=3.69 ps=3.69
+xyn y x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.504 as=0.504 pd=3.52 ps=3.52
+xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=6 mult=6 ad=0.588 as=0.588 pd=3.687 ps=3.687
+xon lo y vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=2 mult=2 ad=0.756 as=0.756 pd=4.74 ps=4.74
 
 * Wire loads
 * Design loads of the redrawn core, which its extraction must come in under
@@ -71,25 +71,25 @@ cw_y y vss 4f
 .subckt phasegen i ib q qb vc0 vc1 vc2 vc3 en lo0 lo1 lo2 lo3 vdd vss
 
 * Enable complement
-xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Replica reference
 * The 5 uA diode is the same device as the dcc OTA load (4/2), so the steering pairs balance
 * at the OTA's own operating point.
-xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xrref rtop vref vss sky130_fd_pr__res_high_po w=0.35 l=250
-xref vref vref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrefoff vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xref vref vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.54 as=0.3684 pd=3.54 ps=2.4
+xrefoff vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.3768 as=0.1512 pd=2.44 ps=1.56
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Tail bias
 * About 20 uA into four 2/0.5 fingers, so every finger of that size below carries 5 uA.
 * L = 0.5 keeps the gate load small enough for the bias to settle within about 25 ns of en.
-xbsw btop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbsw btop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xrbias btop vbias vss sky130_fd_pr__res_high_po w=0.35 l=55
-xbias vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xbiasoff vbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.3643 as=0.45 pd=2.38 ps=2.95
+xbiasoff vbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.3768 pd=1.56 ps=2.44
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Phase paths

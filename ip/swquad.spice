@@ -8,10 +8,10 @@
 * flatten the gain over the corners but lower Rin and add capacitance on rf, and
 * S11 is best near this width at both ss_cold_1v98 and ff_hot_1v62. LVT spreads
 * less over the corners than the standard device.
-xsw0 rf lo0 bb0 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.58 ps=63.58
-xsw1 rf lo1 bb1 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.58 ps=63.58
-xsw2 rf lo2 bb2 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.58 ps=63.58
-xsw3 rf lo3 bb3 vss sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.58 ps=63.58
+xsw0 rf lo0 bb0 vss sky130_fd_pr__nfet_01v8_lvt w=2.425 l=0.15 m=13 mult=13 ad=0.4701 as=0.4701 pd=2.999 ps=2.999
+xsw1 rf lo1 bb1 vss sky130_fd_pr__nfet_01v8_lvt w=2.425 l=0.15 m=13 mult=13 ad=0.4701 as=0.4701 pd=2.999 ps=2.999
+xsw2 rf lo2 bb2 vss sky130_fd_pr__nfet_01v8_lvt w=2.425 l=0.15 m=13 mult=13 ad=0.4701 as=0.445 pd=2.999 ps=2.797
+xsw3 rf lo3 bb3 vss sky130_fd_pr__nfet_01v8_lvt w=2.425 l=0.15 m=13 mult=13 ad=0.4701 as=0.4701 pd=2.999 ps=2.999
 
 * End dummies
 * One finger each, sharing the rf diffusion of the outer switches

@@ -289,11 +289,11 @@ class Row:
         pmos = "pfet" in model
         kind = "p" if pmos else "n"
         assert body == ("vdd" if pmos else "vss"), element.name
-        width, length = element.size("w"), element.size("l")
-        fingers = int(element.size("nf", 1))
-        while width / fingers > self.finger + 1e-9:
-            fingers += 1
-        fw = snap(width / fingers)
+        length = element.size("l")
+        # the schematic gives each finger's width and the count in m
+        fingers = int(element.size("m", 1))
+        fw = snap(element.size("w"))
+        assert fw <= self.finger + 1e-9, element.name
         cell = self.cell
         top = DIFF + self.finger
         bottom = top - fw
