@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all tables gds layout-plot run test pytest signoff pending
+.PHONY: all tables gds extract layout-plot run test pytest signoff pending
 
 all: tables
 
@@ -27,6 +27,16 @@ gds:
 	mkdir -p build/lvs
 	for cell in $(LO_CORE); do grep -v '^cw_' ip/$$cell.spice > build/lvs/$$cell.spice; done
 
+# Magic's flat extraction, then its parallel fingers merged into one instance each (m and
+# mult), the netlist that every row simulates. It matches Magic's own to the printed digit and
+# runs about 2.6 times faster.
+# signoff extract refuses a configuration whose own netlist is not there yet, so Magic's runs
+# from a copy without that key.
+extract: gds
+	grep -v '^extracted = ' signoff/lo_core.toml > build/lo_core_magic.toml
+	$(SIGNOFF) extract build/lo_core_magic.toml lo_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lo_core.spice build/extracted/lo_core_merged.spice
+
 layout-plot: gds
 	$(PYTHON) doc/plots/layout_plot.py
 
@@ -34,7 +44,7 @@ layout-plot: gds
 run:
 	$(SIM) rx_mid --corner tt
 
-test: tables gds pytest signoff
+test: tables extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
