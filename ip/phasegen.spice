@@ -49,7 +49,9 @@ xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 m=2 mult=2 ad=0.432 as=
 xfn x nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.45 m=2 mult=2 ad=0.486 as=0.486 pd=3.24 ps=3.24
 xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.363 as=0.405 pd=2.25 ps=2.79
 xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=6 mult=6 ad=0.42 as=0.42 pd=2.753 ps=2.753
-xcd x gn md vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 m=6 mult=6 ad=0.21 as=0.21 pd=1.587 ps=1.587
+* The narrowing leg is low-Vt against a standard diode, so its current rises at the slow,
+* cold corner, where the drawn core needs most of the narrowing range.
+xcd x gn md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=6 mult=6 ad=0.21 as=0.21 pd=1.587 ps=1.587
 xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.405 pd=2.79 ps=2.79
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 

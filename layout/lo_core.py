@@ -52,7 +52,9 @@ CAP_GAP = 1.7
 # 1 um left of the divider's middle, where their four extracted loads agree within 1 fF. The
 # static lines (and en for the bias row) run outside the rows, left of the supply spines.
 QUAD_NETS = ["i", "ib", "q", "qb"]
-QUAD_PITCH = 2.0
+# 3 um between the lines, because at 2 um their coupling left the drawn core's ib 1.3 % of duty
+# wider than i at ss_cold
+QUAD_PITCH = 3.0
 QUAD_SHIFT = -1.0
 STATIC_NETS = ["en", "vref", "vbias", "enb"]
 STATIC_X = -6.0
