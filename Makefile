@@ -60,7 +60,7 @@ pending:
 # Recorded design runs. A missed row does not stop a target. Each prints its figures and keeps
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
-.PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start
+.PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check
 .PHONY: clock-mismatch divider-margin
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
@@ -102,6 +102,14 @@ en-toggle:
 clkbuf-idle:
 	$(RECORD) for corner in tt ss_cold ff_hot ss_cold_1v98 ff_hot_1v62; do \
 	    $(SIM) clkbuf_idle --corner $$corner --out $(RUNS)/$@.$$corner; done
+
+# the phase bench on Magic's own extraction and on the merged one, tt and ss_cold, 0.96 GHz
+merge-check: extract
+	$(RECORD) for corner in tt ss_cold; do \
+	    $(SIGNOFF) sim build/lo_core_magic.toml phase --corner $$corner --at flo=9.6e8 -j 1 \
+	        --out $(RUNS)/$@.magic.$$corner; \
+	    $(SIGNOFF) sim signoff/lo_core.toml phase --corner $$corner --at flo=9.6e8 -j 1 \
+	        --out $(RUNS)/$@.merged.$$corner; done
 
 # clkbuf and div2 alone at their wire loads, open loop, LO 0.9 GHz, 20 mismatch sets
 clock-mismatch:

@@ -93,6 +93,11 @@ def estimate(high, lo_error_deg, tia_ratio_db, tia_phase_deg):
     return lo_only, combined
 
 
+# The drawn core settles within about 50 ns at tt, but at ss_cold its mismatch sets take up to
+# 230 ns, so every other corner runs the whole start-up limit.
+SETTLE = {"tt": "110n"}
+
+
 def main():
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -101,7 +106,8 @@ def main():
         return 2
     folder = Path(folder)
     try:
-        simulate("phase_short", header, netlist, folder / "phase_short", {"flo": "9e8", "settle": "110n"})
+        simulate("phase_short", header, netlist, folder / "phase_short",
+                 {"flo": "9e8", "settle": SETTLE.get(os.environ.get("SIGNOFF_CORNER"), "300n")})
         lo = phase_figures(folder / "phase_short")
         tia = printed(simulate("tia_pair", header, netlist, folder / "tia_pair", {}),
                       ["zt_i_db", "zt_i_deg", "zt_q_db", "zt_q_deg", "zt_ratio_db", "zt_phase_diff_deg"])

@@ -5,8 +5,8 @@ nqm_rx short phase bench: lo_core, dcc and bias with a passive stand-in for the 
 * capacitor (the kit's MIM, as in tia_network) and a poly resistor of about 150 ohm to vcm,
 * the TIA's closed-loop input resistance near the IF (Rf over a loop gain of about 10).
 * By default the run lasts the start-up limit plus 20 LO periods, so that a corner that never
-* settles reports more than the limit. The mismatch sets, at corners that settle within
-* 90 ns, set settle to 110 ns.
+* settles reports more than the limit. The mismatch sets at tt, which settle within 90 ns,
+* set settle to 110 ns.
 .param flo=9e8 settle=300n tstop={settle+20/flo} tmax=20p
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}

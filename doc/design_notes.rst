@@ -512,3 +512,81 @@ switch in opposite directions in the trim stage and the driver (x against nd and
 lumped loads count once and the extraction counts with its Miller gain, but that has not been
 shown yet. The open-loop width at ss_cold needs about 1 % more narrowing range, or the trim
 stage drawn with less coupling, before the extracted core can stand in for the schematic.
+
+The schematic did not simulate the drawn fingers
+------------------------------------------------
+
+The kit's MOSFET subcircuit takes its model bin and its narrow-width threshold term from the
+instance's own w. A device written as w=6 nf=3 or as one 6 um device is therefore not the same
+as the three 2 um fingers that the layout draws and that Magic extracts as three devices. At
+ss_cold and 0.9 V on gate and drain, three 2 um low-Vt nfets (l=0.35) carry 235 uA, one 6 um
+device 277 uA, and w=6 nf=3 picked a bin whose parameters ngspice refused. For the standard
+nfet the figures are 101 uA, 123 uA and 107 uA. This, and not the coupling in the trim stage
+that the note above suspected, is why the schematic with the extracted loads lumped in did not
+reproduce the drawn core. Every MOSFET of the five lo_core files is now written as its drawn
+fingers: w is one finger, m and mult are the count (m for the current, mult for the kit's
+mismatch term, so the device keeps the spread of its whole area), and ad, as, pd and ps are one
+finger's share of the drawn junctions. The layout takes the finger count from m. The other
+blocks are not drawn and still use nf, so their figures will move when they are.
+
+With the fingers in the schematic the extracted loads lumped into the cw_ lines do reproduce the
+drawn core at ss_cold and 0.96 GHz (25.63 to 25.93 % against 25.54 to 26.35 % extracted, phase
+bench). Bisecting the lumped loads put the cause on the top-level clock nets (ck, ckb, the four
+quadrature lines and the lighter gate lines together), not on the trim stage.
+
+The drawn quadrature lines lost their duty match at ss_cold
+-----------------------------------------------------------
+
+On the extraction at ss_cold and 0.96 GHz (with the low-Vt narrowing leg below, at a 2 um pitch) the four
+quadrature lines have 53.4 % (i), 54.7 % (ib), 54.0 % (q) and 54.2 % (qb) duty at half supply
+and ck 48.1 %, against 52.9 to 53.0 % and 49.7 % on the schematic of the same circuit. The lines couple 3.5 to 5 fF
+to each other, ib most to q, so at the slow corner, where their edges overlap, ib stays high
+longest. lo2 (ib rising to q falling) then needs most of the narrowing range (vc 1.16 V against
+0.88 to 1.07 V for the others) and the loop runs out of it. These changes were tried, each on
+the schematic with the extracted loads lumped in (ss_cold, 0.96 GHz, unless said):
+
+- steering tails of 16 fingers instead of 12: no change (25.67 to 26.13 %, unsettled), because
+  the leg current is not what limits the narrowing;
+- NAND pull-ups of 3.5 um instead of 2.5 um: every corner 1 to 3 % narrower, and ss_cold_1v98
+  ran out of widening range (21.3 to 22.6 %);
+- half of the fixed pull-up standard-Vt: the same, with tt at 0.96 GHz at 22.7 to 23.2 %;
+- the fixed pull-up at l=0.38: ss_cold 25.48 to 25.73 %, settled in 199 ns, but ss_cold_1v98
+  down to 24.61 %;
+- the narrowing leg (xcd) low-Vt against its standard diode (extracted): 25.32 to 25.92 %,
+  settled in 254 ns, with the other corners in place;
+- with that, a 3 um quadrature pitch (extracted): 25.35 to 25.86 %, settled in 233 ns.
+
+The last two are kept. Two more were tried on the extraction and not kept, because neither moved
+the worst phase by more than 0.03 %:
+
+- a grounded met3 shield between ib and q along the band (ib to q coupling from 4.5 to 2.7 fF):
+  25.37 to 25.89 %;
+- 0.64 and 0.58 fF added to div2's tm and ts, to match sm and ss: 25.38 to 25.83 %.
+
+The margin at ss_cold and 0.96 GHz is thin (0.14 % under the row's 26 %, and 0.36 % over the
+25.5 % target). The coupling that remains lies in the centre rows and the path rows, where
+every quadrature line still meets the other three (2.2 to 3.5 fF each), and that is where the
+next drawing has to start.
+
+Magic's fingers tripled the cost of every extracted run
+-------------------------------------------------------
+
+Magic writes each finger as its own device, so the drawn core came out with 530 MOSFETs
+against 166 in the schematic, and an extracted phase run cost 3.2 times a schematic one.
+layout/merge_fingers.py merges the fingers that share all four nets back into one instance with
+m and mult, keeps every capacitor, and shares the junction areas out per net. At tt and
+0.96 GHz the merged and the raw netlist give the same figures to the printed digit
+(24.998 to 25.046 %, I/Q centre 0.1963 degrees) at 84 against 219 CPU seconds; at ss_cold and
+0.96 GHz, where the loop is still creeping, they differ by 0.03 to 0.06 %. Both sign-off
+configurations run on the merged netlist (make extract).
+
+The drawn resistors read higher than the schematic's
+----------------------------------------------------
+
+The layout draws each poly resistor as equal pieces in series, each with its own heads, and
+the kit adds a head resistance for every piece. The extracted 250 um reference resistor (44
+pieces) reads 18 % above the schematic's single device and the tail-bias resistor (10 pieces)
+about 16 % above, so the drawn core runs its phasegen bias 14 to 16 % lower. Written as pieces
+in the schematic, the change moved the ss_cold high times by under 0.06 %, because the loop
+takes it up, so the schematic keeps one device a resistor. The whole rows run on the extraction,
+which has the pieces.

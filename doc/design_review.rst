@@ -313,5 +313,5 @@ Both held, and both are the same faults as C5 and C12.
      - serious
      - As C12: two TIAs with their own draws, each one's transimpedance at 5 MHz kept for its
        own channel.
-     - mismatch_tia_ratio and mismatch_tia_phase rows, irr_schematic_estimate; the model's
+     - mismatch_tia_ratio and mismatch_tia_phase rows, irr_transistor_estimate; the model's
        irr row is not built yet.

@@ -33,8 +33,9 @@ it empty along its run, because the extraction counts every coupling at its full
 Two neighbouring devices of one model share the diffusion stripe of a common net. The second
 device then takes its gate contact at its right end, and where the two widths differ its gate
 keeps 0.08 um from the step in the diffusion. A run of PMOS shares one n-tap at its end, at
-most 8 um from the farthest device. A wide device is split into fingers of at most 2.5 um
-(2.8 um in the phase path) unless the schematic already asks for more fingers. The
+most 8 um from the farthest device. The schematic gives each device as its fingers (w one
+finger, m the count), and the script draws them so and refuses a finger over 2.5 um (2.8 um in
+the phase path). The
 res_high_po resistors are equal straight pieces in series joined on li, and the MIM capacitors
 sit at the start of their rows, with nothing beneath them, because the kit's deck flags any
 nwell, diffusion, poly, li or met1 edge inside capm.
@@ -86,11 +87,11 @@ above it. The switch quad is one row of four switches with a dummy against each 
 turned upright at the right of the stack. Each switch is centred on the output track of its
 own path, so every gate line runs straight from its driver to its switch over the same length.
 
-The four quadrature lines climb on met3 at a 2 um pitch, in the order i, ib, q, qb, through the
+The four quadrature lines climb on met3 at a 3 um pitch, in the order i, ib, q, qb, through the
 gap of every path row, which the script places 1 um left of the middle of the divider, so each
 line leaves the latches over a few microns. Each line runs beside its complement, which kept
 the I and Q halves together in the extracted phase runs, and the 1 um shift brings the four
-extracted loads within 1 fF of each other. All four lines run the whole height of the paths,
+extracted loads within about 1 fF of each other. All four lines run the whole height of the paths,
 and each lands on one NAND's leading-edge pin and on another's trailing-edge pin, so each
 carries the same wire and the same taps. The static lines (en, vref, vbias and enb) run on met3
 outside the rows, left of the supply spines, and the supplies run on two met3 spines at the
@@ -119,79 +120,86 @@ Extracted wire loads
 
 The design loads are the wire loads that the schematics are sized for. LVS compares the layout
 with build/lvs/, which ``make gds`` writes as the five lo_core files less their cw_* lines. The
-table gives the capacitance that Magic extracts on each net, with every coupling capacitor
-counted at its full value, for the first drawn core (cf3dd56) and for this layout (25651c5).
+table gives, for each net, the sum of every capacitor that Magic extracts on it (to ground, to
+the supplies and to other nets, each at its full value), from ``signoff extract`` at 806c0f0
+and at f584e4f, which widened the quadrature pitch from 2 to 3 um.
 
 .. list-table:: Wire loads, design load against extraction
    :header-rows: 1
 
    * - Net
      - Design load (fF)
-     - First drawn core (fF)
-     - This layout (fF)
+     - 806c0f0 (fF)
+     - f584e4f (fF)
    * - ck, ckb
      - 20
-     - 47.2, 49.1
-     - 18.8, 20.6
+     - 20.24, 22.29
+     - 20.68, 22.40
    * - i, ib, q, qb
      - 25
-     - 45.7, 46.3, 46.8, 45.7
-     - 24.44, 23.66, 24.64, 23.87
+     - 27.17, 26.76, 27.71, 26.64
+     - 27.51, 26.44, 27.48, 26.98
    * - lo0 to lo3
      - 15
-     - 12.2 to 12.6
-     - 8.15 to 8.18
+     - 8.16 to 8.18
+     - 8.16 to 8.18
    * - x (each path)
      - 4
-     - 11.0
-     - 7.0
+     - 7.58
+     - 7.58
    * - y (each path)
      - 4
-     - 6.9
-     - 3.9
+     - 3.85
+     - 3.85
+   * - nd (each path)
+     - none
+     - 8.34
+     - 8.33
    * - sm, tm, ss, ts (div2)
      - 3
-     - 6.2, 6.8, 6.1, 6.6
-     - 3.9, 3.9, 4.1, 3.9
+     - 6.86, 6.20, 6.85, 6.17
+     - 6.86, 6.22, 6.78, 6.20
    * - in (clkbuf)
      - 5
-     - 13.1
-     - 12.7
+     - 14.00
+     - 14.00
    * - n1 (clkbuf)
      - 4
-     - 20.0
-     - 9.4
+     - 13.88
+     - 13.88
    * - n2 (clkbuf)
      - 6
-     - 28.2
-     - 3.9
+     - 7.10
+     - 7.10
    * - n3 (clkbuf)
      - 5
-     - 14.8
-     - 6.3
+     - 7.72
+     - 7.72
    * - a1, b0 (clkbuf)
      - 3
-     - 6.3, 8.2
-     - 3.2, 3.8
+     - 3.22, 3.84
+     - 3.22, 3.84
    * - rf
-     - none
-     - 39.6
-     - 42.1
+     - 12
+     - 42.12
+     - 42.12
 
-ck, the four quadrature lines, the gate lines, y and n2 come in under their design loads, and
-ckb is 0.6 fF over. The four quadrature lines agree within 0.98 fF and the four gate lines
-within 0.03 fF. About 6 fF of in lies between the two plates of the input capacitor, in
-parallel with it. The starved node x carries the drain stripes of the two six-finger devices of
-the trim stage, three each, whose li lies between the stripes of mu and md, so these two
-devices alone give x most of its load. Each storage node still joins five device terminals once
-the shared stripes are counted. n1 also climbs to the hold resistors in the upper row, n3 spans
-the ckb driver between its inverter and the pass gate, and a1 and b0 each drive the gate bars
-of a 9 um and a 3 um driver, whose bars and the risers crossing them make up most of their
+Counted this way, only the gate lines and y come in under their design loads. The quadrature
+lines are 1.4 to 2.5 fF over and ck and ckb 0.7 and 2.4 fF over, and 3.5 to 4.5 fF of each
+quadrature line is coupling to another quadrature line. At ss_cold that coupling, and not the
+load itself, set the drawn core's worst phase (design notes), which is why the wider pitch was
+taken although it adds load. About 6 fF of in lies between the two plates of the input
+capacitor, in parallel with it. The starved node x carries the drain stripes of the two
+six-finger devices of the trim stage, whose li lies between the stripes of mu and md, so these
+two devices alone give x most of its load. Each storage node still joins five device terminals
+once the shared stripes are counted. n1 also climbs to the hold resistors in the upper row, n3
+spans the ckb driver between its inverter and the pass gate, and a1 and b0 each drive the gate
+bars of a 9 um and a 3 um driver, whose bars and the risers crossing them make up most of their
 loads.
 
-The extraction also holds 1074 fF of wiring in all against 873 fF for the first drawn core,
-because the static lines now run from the left edge to the steering devices, and vref and
-vbias couple 33 fF to each other there. Neither is a fast node.
+The extraction holds 1204 fF of wiring in all at f584e4f. The static lines run from the left
+edge to the steering devices, where vref and vbias couple 36 fF to each other. Neither is a
+fast node.
 
 Verification
 ------------

@@ -27,12 +27,14 @@ ROWS = [
     ("nextquadmixer", "mismatch_centre_error", "I/Q centre error, 20 sets (own row)", "deg"),
     ("nextquadmixer", "mismatch_tia_ratio", "TIA I/Q ratio, 20 sets (own row)", "dB"),
     ("nextquadmixer", "mismatch_tia_phase", "TIA I/Q phase, 20 sets (own row)", "deg"),
-    ("nextquadmixer", "irr_schematic_estimate", "IRR schematic estimate, 20 sets (stretch)", "dB"),
+    ("nextquadmixer", "irr_transistor_estimate", "IRR transistor estimate, 20 sets (stretch)", "dB"),
 ]
 
-# signoff labels a run schematic while any cell on its bench is one, so the drawn core's rows
-# say which part was extracted
-NETLIST = {"lo_core": "lo_core extracted, dcc, bias and rfin schematic"}
+# signoff labels a run schematic while any cell on its bench is one, so the rows whose bench
+# holds the drawn core say which part was extracted
+DRAWN = "lo_core extracted, other blocks schematic"
+WITH_CORE = {"function_tt", "function", "gain", "s11", "power", "high_time", "startup", "offset",
+             "iip3", "mismatch_high_time", "mismatch_centre_error", "irr_transistor_estimate"}
 
 
 def span(values):
@@ -79,7 +81,7 @@ def main(commit, folders):
         if config not in runs or row not in runs[config][0]:
             continue
         table, kinds = runs[config]
-        lines += [f"   * - {title}", f"     - {unit}", f"     - {NETLIST.get(config, ', '.join(sorted(kinds[row])))}"]
+        lines += [f"   * - {title}", f"     - {unit}", f"     - {DRAWN if row in WITH_CORE else ', '.join(sorted(kinds[row]))}"]
         lines += [f"     - {span(table[row][corner]) if table[row][corner] else ''}" for corner in CORNERS]
     Path(__file__).with_name("results.rst").write_text("\n".join(lines) + "\n")
 
