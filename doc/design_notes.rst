@@ -574,11 +574,11 @@ Magic's fingers tripled the cost of every extracted run
 Magic writes each finger as its own device, so the drawn core came out with 530 MOSFETs
 against 166 in the schematic, and an extracted phase run cost 3.2 times a schematic one.
 layout/merge_fingers.py merges the fingers that share all four nets back into one instance with
-m and mult, keeps every capacitor, and shares the junction areas out per net. At tt and
-0.96 GHz the merged and the raw netlist give the same figures to the printed digit
-(24.998 to 25.046 %, I/Q centre 0.1963 degrees) at 84 against 219 CPU seconds; at ss_cold and
-0.96 GHz, where the loop is still creeping, they differ by 0.03 to 0.06 %. Both sign-off
-configurations run on the merged netlist (make extract).
+m and mult, keeps every capacitor, and shares the junction areas out per net. The two
+netlists give the same high times, settling times and vc to the printed digit at tt and at
+ss_cold (``make merge-check``, recorded runs) at a third of the CPU time. On the earlier core,
+whose loop was still creeping at ss_cold after 300 ns, they differed there by 0.03 to 0.06 %.
+Both sign-off configurations run on the merged netlist (``make extract``).
 
 The drawn resistors read higher than the schematic's
 ----------------------------------------------------

@@ -590,3 +590,46 @@ At tt and 0.96 GHz, at 4bb18b6: clkbuf 1.97 mW, div2 0.98 mW, phasegen with its 
 2.60 mW, against budgets of 1.5, 1.5 and 3.5 mW. clkbuf is over its own budget by 0.47 mW, and
 with div2 it stays inside the 3.0 mW the two have together. The whole chain draws 11.90 mW
 (rx, tt, 0.96 GHz, at 4bb18b6) against the 18 mW row, up from 10.64 mW.
+
+Merged extraction against Magic's own (``make merge-check``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase bench at 0.96 GHz on lo_core's extraction as Magic writes it (530 MOSFETs, one a
+finger) and as layout/merge_fingers.py merges it (166), at the circuit of f584e4f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - high_pct
+     - settle_ns
+     - iq_centre_err_deg
+     - CPU (s)
+   * - tt
+     - Magic
+     - 24.967 to 24.998
+     - 45.735
+     - 0.22239
+     - 266
+   * - tt
+     - merged
+     - 24.967 to 24.998
+     - 45.735
+     - 0.22237
+     - 96
+   * - ss_cold
+     - Magic
+     - 25.353 to 25.859
+     - 233.02
+     - -0.29258
+     - 292
+   * - ss_cold
+     - merged
+     - 25.353 to 25.859
+     - 233.02
+     - -0.29272
+     - 83
+
+The figures agree to the printed digit but for the fourth decimal of the centre error, so every
+row runs on the merged netlist.
