@@ -76,9 +76,11 @@ duty-skew:
 	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at lo_duty=0.48,0.5,0.52 \
 	        --out $(RUNS)/$@.$$corner; done
 
+# each corner's own window against one 200 ns later (rx opens at 450 ns below 1.7 V)
 late-window:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \
-	    $(SIM) rx_mid --corner $$corner --at settle=250n,450n --out $(RUNS)/$@.$$corner; done
+	    case $$corner in ss_cold) windows=450n,650n ;; *) windows=250n,450n ;; esac; \
+	    $(SIM) rx_mid --corner $$corner --at settle=$$windows --out $(RUNS)/$@.$$corner; done
 
 offset-settle:
 	$(RECORD) $(SIM) offset --corner tt --samples 2 --at settle=150n,250n --out $(RUNS)/$@.sim

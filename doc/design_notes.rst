@@ -590,3 +590,21 @@ about 16 % above, so the drawn core runs its phasegen bias 14 to 16 % lower. Wri
 in the schematic, the change moved the ss_cold high times by under 0.06 %, because the loop
 takes it up, so the schematic keeps one device a resistor. The whole rows run on the extraction,
 which has the pieces.
+
+The whole-chain window opened before the drawn core settled at ss_cold
+---------------------------------------------------------------------
+
+On the extracted core the duty loop takes up to 233 ns at ss and 1.62 V, and rx_mid's window at
+250 ns read the gain up to 0.12 dB higher than a window 200 ns later (``make late-window`` at
+13dce48). rx now opens its window at 450 ns wherever the supply is under 1.7 V, which costs
+about 45 % more CPU time on those runs. The 450 ns window agrees with one at 650 ns within
+0.006 dB at ss_cold.
+
+The mismatch sets at ss_cold ran out of time
+--------------------------------------------
+
+irr_est ran every mismatch set for 110 ns plus 20 LO periods, which was enough while the loop
+settled within 90 ns everywhere. On the extracted core 14 of the 20 sets at ss_cold were not
+settled by then, and 19 high times fell outside 24 to 26 % (sign-off run at f584e4f). The sets
+off tt now run the whole 300 ns of the start-up limit, which leaves 6 high times outside and 7
+sets not settled (irr_est at 13dce48).

@@ -40,7 +40,9 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
        takes its leading edge from the same AND pin.
      - ``make duty-skew`` (phase bench at ss_cold and ff_hot, 0.96 GHz, 2xLO at 48 % and 52 %,
        I/Q centre error under 0.5 degrees): met at ff_hot, fails at ss_cold (-1.33 degrees at
-       48 %); irr row, worst of 20: not yet (needs the model).
+       48 %). On the extracted core at 13dce48: ff_hot -0.39 and 0.35 degrees (met), ss_cold
+       -1.93 and 0.86 degrees (fails; at 48 % lo2 runs out of narrowing range). irr row, worst
+       of 20: not yet (needs the model).
    * - R4
      - With en high at the DC operating point nothing toggles, integrators rail, latches may sit
        metastable and settling from there is bounded by no row.
@@ -49,6 +51,8 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
        Every whole-chain and phase bench starts with en low and raises it at 5 ns.
      - ``make late-window`` (rx_mid against a window 200 ns later, within 0.05 dB): met at tt
        and ff_hot, fails at ss_cold (0.13 dB); no run log shows a transient operating point.
+       On the extracted core, with rx opening at 450 ns below 1.7 V: met at all three corners
+       (C4).
    * - R5
      - The loop is slowest at ss_cold and 0.7 GHz; sized at tt it needs about 500 ns.
      - serious
@@ -63,8 +67,9 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
      - Each averager is fed from a half-supply slicer at the gate; the phase bench prints the
        average beside high_pct.
      - phase bench (avg_pct beside high_pct) on the schematic: they differ by 0.1 to 0.65 %
-       with the slicer's trip point lowered (by up to 1.1 % before), against the 0.3 % asked;
-       the extracted run: not yet (no layout).
+       with the slicer's trip point lowered (by up to 1.1 % before), against the 0.3 % asked.
+       On the extracted core (sign-off run at f584e4f): 0.04 to 0.27 % at seven of the ten
+       points, 0.32, 0.34 and 0.41 % at ff_hot, ss_cold and ff_hot_1v62 at 0.96 GHz. Open.
    * - R7
      - A 5T OTA with 30 to 35 dB of gain, held 0.4 V from its balance point, leaves 0.4 to 0.8 %
        of duty error.
@@ -140,7 +145,10 @@ item is listed in signoff/pending.
        outside). With the new trim stage as well (make test at 806c0f0) tt meets both rows
        (24.20 to 25.13 %, -1.11 to 0.88 degrees, standard deviation 0.49) and ss_cold gives
        24.41 to 26.26 % and -2.63 to 2.25 degrees (3 of 80 high times and 5 of 20 centre
-       errors outside). Open.
+       errors outside). On the extracted core (irr_est, signoff sim at 13dce48, with the
+       ss_cold sets run for the whole 300 ns start-up limit) ss_cold gives 24.88 to 26.72 %
+       and -2.07 to 1.29 degrees (standard deviation 0.97): 6 of 80 high times, all of them
+       lo2, and 1 of 20 centre errors outside, with 7 sets not settled in 300 ns. Open.
    * - C2
      - The duty loop rang with a damping factor near 0.08 at ss_cold and never settled at ss
        and 1.98 V.
@@ -151,7 +159,9 @@ item is listed in signoff/pending.
        78 ns at all ten points. Runs to 1 us at 0.96 GHz on the new trim stage (schematic):
        ss_cold overshoots about 5 % and holds within 0.02 % from 420 ns to 1 us (met), but tt
        still creeps by 0.09 % (fails 0.05 %), because vc settles near the wide end where the
-       slope is shallow. The other eight points were not run to 1 us. Open.
+       slope is shallow. The other eight points were not run to 1 us. On the extracted core
+       (sign-off run at f584e4f) the ten points settle in 35 to 233 ns, the longest at
+       ss_cold and 0.96 GHz. Open.
    * - C3
      - The integrators were released at en, 15 to 25 ns before the first pulse reached the
        averagers, and vc left its preset by 0.6 V.
@@ -166,7 +176,11 @@ item is listed in signoff/pending.
      - serious
      - Loop settling cut to under 90 ns where it settles, against whole-chain windows that
        open at 250 ns.
-     - ``make late-window`` was not rerun on this cut. Open.
+     - ``make late-window`` (rx_mid, extracted lo_core, each corner's window against one
+       200 ns later): at 13dce48 tt agreed within 0.017 dB, but ss_cold differed by up to
+       0.12 dB, because the drawn core's loop was still settling at 250 ns. rx now opens at
+       450 ns below 1.7 V, and the rerun gives tt 0.017 dB, ss_cold 0.006 dB and ff_hot
+       0.007 dB, inside 0.05 dB.
    * - C5
      - The TIA had a second stable state with every node at VDD, which the whole chain kept
        for 1 us (gain -108 dB).
@@ -182,9 +196,9 @@ item is listed in signoff/pending.
      - fatal
      - Switches widened to 31.5 um (32 ohm at tt), Rf in poly at 1.73 kohm, so that the
        ff_hot_1v62 and ss_cold_1v98 ends keep equal margins.
-     - gain and s11 rows at five corners, make test at 806c0f0: 21.29 dB (ff_hot_1v62,
-       0.96 GHz) to 25.71 dB (ss_cold_1v98, 0.7 GHz), 23.72 to 23.95 dB at tt, S11 -10.02 dB
-       or better (schematic).
+     - gain and s11 rows at five corners, sign-off run at f584e4f on the extracted core:
+       21.38 dB (ff_hot_1v62, 0.96 GHz) to 25.55 dB (ss_cold_1v98, 0.7 GHz), 23.68 to
+       23.69 dB at tt and 0.9 GHz, S11 -9.81 dB or better.
    * - C7
      - A second rise of en with the 2xLO running put all four gates high together for 2.4 to
        3.5 ns.

@@ -204,8 +204,7 @@ fast node.
 Verification
 ------------
 
-The checks were run with ``signoff run signoff/lo_core.toml --only lock,drc,lvs,pex,faults``
-at 25651c5.
+The checks ran in the sign-off run of signoff/lo_core.toml at 8a9a455 (``make test``).
 
 .. list-table:: Checks on the drawn core
    :header-rows: 1
@@ -217,18 +216,17 @@ at 25651c5.
      - the kit's KLayout deck and Magic's full rules
      - no violation
    * - lvs
-     - Magic extraction, netgen against the five schematic files
-     - match (553 extracted devices, parallel fingers and series resistor pieces merged)
+     - Magic extraction, netgen against the five schematic files less their wire budget
+     - match, with parallel fingers and series resistor pieces merged
    * - pex
      - Magic, capacitance only
-     - 1074 fF of wiring in total
+     - 1204 fF of wiring in total
    * - faults
      - tests/faults/layout_open_gate.patch, rebuilt with ``make gds``
      - LVS fails on the open gate, the clean layout passes
    * - area
      - bounding box
-     - 160.0 x 101.2 um, 16185 um2 at 806c0f0 with the resized clock path (budget 20000 um2);
-       138.0 x 101.1 um at 25651c5
+     - 162.0 x 101.2 um, 16388 um2 at f584e4f with the 3 um quadrature pitch (budget 20000 um2)
 
 The planted fault leaves out the via that lands the lo2 gate line on the switch quad, so the
 gate of xsw2 is open while its driver still reaches the lo2 port.
@@ -236,76 +234,59 @@ gate of xsw2 is open while its driver still reaches the lo2 port.
 Extracted phase runs
 --------------------
 
-The high_time row of signoff/lo_core.toml runs benches/phase_short.sp on the extracted core
-with dcc, bias and rfin as schematics. Two single runs were made at 25651c5 with
-``signoff sim signoff/lo_core.toml phase``, and the high times below are read off the saved
-gate waveforms over the last 20 LO periods at half supply.
+The high_time rows of both configurations run benches/phase_short.sp on the merged extraction
+with dcc, bias and rfin as schematics. The figures below are from the sign-off run at f584e4f,
+whose core is the one drawn now, with the settling times from single ``signoff sim`` runs of
+the same circuit.
 
-.. list-table:: phase_short on the extracted core (25651c5)
+.. list-table:: phase_short on the extracted core (f584e4f)
    :header-rows: 1
 
    * - Corner, LO
-     - lo0, lo1, lo2, lo3 high (%)
-     - vc0 to vc3 at the end (V)
+     - High time, four phases (%)
      - settle_ns
      - iq_centre_err_deg
-   * - tt, 0.96 GHz
-     - 23.05, 23.27, 23.85, 23.96
-     - 0.074 to 0.096
-     - not settled by 316
-     - -0.04
-   * - ss_cold, 0.7 GHz
-     - no pulses (lo0 stays high, the others low)
-     -
-     -
-     -
-
-At tt every phase is a clean 20 pulses in 20 periods, but every vc_k sits at its low rail,
-which is the widest pulse, and the phases stay 1.0 to 2.0 % short of 25 %. An earlier drawing
-(51c941a, extracted, with heavier wire on every fast node, such as 10 fF on x and 27 to 31 fF
-on the clocks) held lo1 to lo3 at 25.3 % with lo0 on the rail at 24.17 %, and the schematic
-with the floorplan's budget gave 24.42 % at this corner (make test at 176fe5f), so the open-loop
-width falls as the wire loads fall and the trim no longer reaches 25 % here. At ss_cold the
-clock buffer stalls. A scratch copy of the same deck that saves the inner nodes (40 ns) shows
-n1 swinging 0.21 to 1.15 V, n2 0.37 to 1.44 V and n3 only up to 1.15 V, so a1 never falls below
-0.61 V and b0 never rises above 0.71 V. ck then stays high after en, the master latch switches
-once and the divider stops.
-
-With the resized clock path (clkbuf input stages four times wider, div2 twice) and the new trim
-stage, the same script drew a core that passes DRC and LVS unchanged, and four runs were made at
-806c0f0 with ``signoff sim signoff/lo_core.toml phase --corner ss_cold,tt --at
-flo=7e8,9.6e8`` (extracted, figures from the phase post).
-
-.. list-table:: phase_short on the extracted core (806c0f0)
-   :header-rows: 1
-
-   * - Corner, LO
-     - lo0, lo1, lo2, lo3 high (%)
-     - settle_ns
-     - iq_centre_err_deg
-     - cpu_s
    * - tt, 0.7 GHz
-     - 25.13, 25.10, 25.16, 25.13
-     - 39.7
-     - 0.06
-     - 507
+     - 25.04 to 25.09
+     - 42.5
+     - 0.110
    * - tt, 0.96 GHz
-     - 25.00, 25.01, 25.04, 25.05
-     - 40.5
-     - 0.20
-     - 549
+     - 24.97 to 25.00
+     - 45.7
+     - 0.222
    * - ss_cold, 0.7 GHz
-     - 25.42, 25.17, 25.74, 25.22
-     - 192.5
-     - -1.28
-     - 471
+     - 25.19 to 25.46
+     - 111.0
+     - -0.926
    * - ss_cold, 0.96 GHz
-     - 25.67, 25.54, 26.35, 25.94
-     - not settled by 316
-     - -0.53
-     - 532
+     - 25.35 to 25.86
+     - 233.0
+     - -0.293
+   * - ff_hot, 0.7 GHz
+     - 25.05 to 25.16
+     - 34.9
+     - 0.032
+   * - ff_hot, 0.96 GHz
+     - 25.11 to 25.21
+     - 36.2
+     - -0.113
+   * - ss_cold_1v98, 0.7 GHz
+     - 24.83 to 25.05
+     - 71.1
+     - -0.388
+   * - ss_cold_1v98, 0.96 GHz
+     - 24.75 to 24.91
+     - 57.4
+     - -0.176
+   * - ff_hot_1v62, 0.7 GHz
+     - 25.04 to 25.10
+     - 52.2
+     - -0.008
+   * - ff_hot_1v62, 0.96 GHz
+     - 25.07 to 25.21
+     - 49.9
+     - 0.233
 
-The clock buffer now runs at ss_cold and every phase is a whole pulse, and tt meets the design
-target at both LO ends. At ss_cold the phases come out about 1 % wider than on the schematic and
-the steering runs out of narrowing range (design notes), so lo2 fails the row at 0.96 GHz.
-
+Every point meets the row (24 to 26 %) and the start-up limit. ss_cold at 0.96 GHz misses the
+design's 25.5 % and 200 ns targets, with lo2 the widest phase, for the reasons in the design
+notes.

@@ -633,3 +633,51 @@ finger) and as layout/merge_fingers.py merges it (166), at the circuit of f584e4
 
 The figures agree to the printed digit but for the fourth decimal of the centre error, so every
 row runs on the merged netlist.
+
+I/Q centre error against 2xLO duty, extracted core (``make duty-skew``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase bench at 0.96 GHz with the 2xLO at 48, 50 and 52 % duty, on the extracted lo_core at
+13dce48.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2xLO duty (%)
+     - high_pct
+     - settle_ns
+     - iq_centre_err_deg
+   * - ss_cold
+     - 48
+     - 25.26 to 26.32
+     - not settled by 316
+     - -1.93
+   * - ss_cold
+     - 50
+     - 25.35 to 25.86
+     - 233.0
+     - -0.29
+   * - ss_cold
+     - 52
+     - 25.23 to 25.80
+     - 185.9
+     - 0.86
+   * - ff_hot
+     - 48
+     - 25.01 to 25.08
+     - 42.5
+     - -0.39
+   * - ff_hot
+     - 50
+     - 25.11 to 25.21
+     - 36.2
+     - -0.11
+   * - ff_hot
+     - 52
+     - 24.92 to 25.13
+     - 34.4
+     - 0.35
+
+ff_hot holds the centre within 0.4 degrees, but ss_cold moves it by 0.6 degrees for 1 % of
+2xLO duty, and at 48 % lo2 runs out of narrowing range, so the check (0.5 degrees) fails there.

@@ -27,55 +27,52 @@ process, supply and temperature.
 
 ## Results
 
-The rows below are from `make test` (the sign-off run of both configurations) at commit 806c0f0,
-unless a row says otherwise. Every transistor row of signoff/nextquadmixer.toml runs on the
-schematic, with the design wire loads of the drawn core as estimated wire loads, at the five
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C), ss_cold_1v98
-(ss, 1.98 V, -40 C) and ff_hot_1v62 (ff, 1.62 V, 85 C). The high time on the drawn core is the
-one extracted figure (lo_core extracted, the duty loop, bias and DC block as schematics). The
-real-number model is not built yet. The full table per corner is in doc/results.rst, the design
-runs that no row judges are in doc/recorded_runs.rst, and the CPU time of every bench is in
-doc/cpu_time.rst.
+The rows below are from the sign-off run of both configurations (`make test`, run by `bash .ci/run`
+on a clean clone) at commit 8a9a455, unless a row says otherwise. Every row whose bench holds lo_core
+runs on its extraction (layout/lo_core.py, Magic, with the parallel fingers merged by
+layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at the five corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C), ss_cold_1v98 (ss, 1.98 V,
+-40 C) and ff_hot_1v62 (ff, 1.62 V, 85 C). The TIA rows run on the schematic. The real-number model
+is not built yet. The full table per corner is in doc/results.rst, the design runs that no row
+judges are in doc/recorded_runs.rst, and the CPU time of every bench is in doc/cpu_time.rst.
 
 | Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
-| Gain at 0.9 GHz, tt (20 to 27 dB) | 23.80 (tt) | 23.82 (tt) | schematic | met |
-| Gain at 0.9 GHz, five corners (20 to 27 dB) | 21.37 (ff_hot_1v62) | 25.65 (ss_cold_1v98) | schematic | met |
-| Gain at 0.7 and 0.96 GHz (20 to 27 dB) | 21.29 (ff_hot_1v62 0.96 GHz) | 25.71 (ss_cold_1v98 0.7 GHz) | schematic | met |
-| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -12.87 (ss_cold 0.7 GHz) | -10.02 (ff_hot 0.7 GHz) | schematic | met |
-| Supply power, tt, 0.96 GHz (18 mW) | 12.18 (tt 0.96 GHz) | 12.18 (tt 0.96 GHz) | schematic | met |
-| High time of each phase (24 to 26 %) | 24.80 (ss_cold_1v98 0.96 GHz) | 25.48 (ss_cold 0.7 GHz) | schematic | met |
-| High time on the drawn core (24 to 26 %) | 24.74 (ss_cold_1v98 0.96 GHz) | 26.35 (ss_cold 0.96 GHz) | extracted lo_core | missed at ss_cold, 0.96 GHz (pending) |
-| Start-up from en (300 ns) | 28.40 (ff_hot 0.7 GHz) | 78.13 (ss_cold_1v98 0.7 GHz) | schematic | met |
-| Output offset, worst of 20 (50 mV) | 0.48 (tt sample 2) | 25.03 (tt sample 4) | schematic | met |
+| Gain at 0.9 GHz, tt (20 to 27 dB) | 23.68 (tt) | 23.69 (tt) | lo_core extracted | met |
+| Gain at 0.9 GHz, five corners (20 to 27 dB) | 21.43 (ff_hot_1v62) | 25.38 (ss_cold_1v98) | lo_core extracted | met |
+| Gain at 0.7 and 0.96 GHz (20 to 27 dB) | 21.38 (ff_hot_1v62 0.96 GHz) | 25.55 (ss_cold_1v98 0.7 GHz) | lo_core extracted | met |
+| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -12.68 (ss_cold 0.7 GHz) | -9.81 (ff_hot 0.7 GHz) | lo_core extracted | met |
+| Supply power, tt, 0.96 GHz (18 mW) | 12.23 (tt 0.96 GHz) | 12.23 (tt 0.96 GHz) | lo_core extracted | met |
+| High time of each phase (24 to 26 %) | 24.75 (ss_cold_1v98 0.96 GHz) | 25.86 (ss_cold 0.96 GHz) | lo_core extracted | met |
+| High time, lo_core configuration (24 to 26 %) | 24.75 (ss_cold_1v98 0.96 GHz) | 25.86 (ss_cold 0.96 GHz) | lo_core extracted | met, open (tool) |
+| Start-up from en (300 ns) | 34.89 (ff_hot 0.7 GHz) | 233.0 (ss_cold 0.96 GHz) | lo_core extracted | met |
+| Output offset, worst of 20 (50 mV) | 0.46 (tt sample 1) | 31.53 (tt sample 3) | lo_core extracted | met |
 | TIA phase margin (55 deg) | 68.67 (ff_hot) | 72.70 (ss_cold) | schematic | met |
 | TIA CMFB phase margin (55 deg) | 66.97 (ff_hot) | 69.76 (ss_cold) | schematic | met |
 | Reference current after a 10 us ramp (1 uA) | 12.57 (ss_cold) | 28.84 (ff_hot) | schematic | met |
-| Out-of-band IIP3, stretch (+5 dBm) | 6.22 (tt) | 6.22 (tt) | schematic | stretch, met |
+| Out-of-band IIP3, stretch (+5 dBm) | 6.15 (tt) | 6.15 (tt) | lo_core extracted | stretch, met |
 | IRR, model, worst of 20 (30 dB) | | | | not built (model) |
 | Gain, model against transistors (1 dB) | | | | not built (model) |
 | Own: TIA recovery from VDD (200 ns) | 63.76 (ff_hot) | 91.69 (tt) | schematic | met |
-| Own: high time, 20 sets at tt and ss_cold (24 to 26 %) | 24.20 (tt sample 6) | 26.26 (ss_cold sample 3) | schematic | missed at ss_cold, 3 of 80 (pending) |
-| Own: I/Q centre error, 20 sets (2 deg) | -2.63 (ss_cold sample 5) | 2.25 (ss_cold sample 9) | schematic | missed at ss_cold, 5 of 20 (pending) |
+| Own: high time, 20 sets at tt and ss_cold (24 to 26 %) | TT_HIGH_LOW | 26.72 (ss_cold sample 20) | lo_core extracted | missed at ss_cold, 6 of 80 (pending) |
+| Own: I/Q centre error, 20 sets (2 deg) | -2.07 (ss_cold sample 20) | CENTRE_HIGH | lo_core extracted | missed at ss_cold, 1 of 20 (pending) |
 | Own: TIA I/Q ratio, 20 sets (0.1 dB) | -0.047 (tt sample 17) | 0.024 (tt sample 5) | schematic | met |
 | Own: TIA I/Q phase, 20 sets (0.5 deg) | -0.38 (ss_cold sample 11) | 0.39 (ss_cold sample 14) | schematic | met |
-| Own, stretch: IRR schematic estimate, 20 sets (30 dB) | 30.79 (ss_cold sample 5) | 52.59 (tt sample 3) | schematic | stretch, met |
+| Own, stretch: IRR transistor estimate, 20 sets (30 dB) | 32.22 (ss_cold sample 20) | IRR_HIGH | lo_core extracted | stretch, met |
 
-At tt every mismatch row is met (high times 24.20 to 25.13 %, centre error -1.11 to 0.88
-degrees). The schematic meets the design's own targets at every corner and LO end (gain within
-21 to 26 dB, high time within 24.5 to 25.5 %, start-up under 200 ns, S11 at -9 dB or better and
-phase margins of 60 degrees or more). The supply power is judged at tt only; at ff_hot and
-0.96 GHz the same run reads 18.17 mW, mostly from the wider clock path. On the drawn core 39 of
-the 40 high times are met, and ss_cold at 0.96 GHz comes out about 1 % wider than on the
-schematic (doc/design_notes.rst). The whole `make test` took 2952 s of wall time on 8 cores in
-that run; a whole-chain run costs 361 to 367 CPU seconds on average, a phase_short run 176 on
-the schematic and 570 on the drawn core, and each mismatch set 37 (doc/cpu_time.rst).
+At tt every mismatch row is met. The design's own targets (gain within 21 to 26 dB, high time
+within 24.5 to 25.5 %, start-up under 200 ns, S11 at -9 dB or better and phase margins of
+60 degrees or more) are met at every corner and LO end but one: at ss_cold and 0.96 GHz the drawn
+core reaches 25.86 % and settles in 233 ns. The high-time row holds there with only 0.14 % to
+spare, which is a finding in itself (doc/design_notes.rst). At ss_cold 7 of the 20 mismatch sets
+do not settle within the 300 ns of the start-up limit, and their lo2 makes up every high time
+outside the row. The supply power is judged at tt only.
 
 Everything that is not met or not built is listed, with its reason, in signoff/pending, which
 `make test` prints.
 
-The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 160.0 x 101.2 um (16,185 um2)
-at 806c0f0 and is mirrored about the divider, with the four phase paths drawn as one cell and
+The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 162.0 x 101.2 um (16,388 um2)
+at f584e4f and is mirrored about the divider, with the four phase paths drawn as one cell and
 the clock buffer and divider in two rows between the path halves. The layout notes
 (doc/layout.rst) give the extracted wire loads against the design loads. The whole IP, not
 drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
@@ -84,11 +81,12 @@ drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
 
 The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3
 with NumPy, pytest, gdstk and matplotlib (requirements.txt), and `signoff`, the project's
-sign-off command. Three commands matter:
+sign-off command. Four commands matter:
 
     make run     # the whole chain at tt, LO 0.9 GHz: gain, S11, power, I/Q phase and IRR
     make gds     # the drawn core, build/gds/lo_core.gds, and its LVS netlists in build/lvs
-    make test    # tables, layout, pytest, then signoff run on every configuration in signoff/
+    make extract # its extraction, build/extracted/lo_core_merged.spice, which the rows simulate
+    make test    # tables, extraction, pytest, then signoff run on every configuration in signoff/
 
 `make test` is the test command that CI runs (`bash .ci/run` installs what it needs first). The
 last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -99,7 +97,7 @@ means that everything that failed is listed in signoff/pending, which `make test
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block; nqm_rx.spice and lo_core.spice are the parents |
-| layout/ | lo_core.py, the gdstk script that draws lo_core |
+| layout/ | lo_core.py, the gdstk script that draws lo_core, and merge_fingers.py, which merges its extraction's parallel fingers |
 | benches/ | ngspice decks, one a bench |
 | measurement/ | the measurement package that the benches' post scripts call |
 | sizing/ | scripts that build the gm/ID and delay tables (`make tables`, into build/tables) |
