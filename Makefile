@@ -60,7 +60,7 @@ pending:
 # Recorded design runs. A missed row does not stop a target. Each prints its figures and keeps
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
-.PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check
+.PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check long-run
 .PHONY: clock-mismatch divider-margin
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
@@ -75,6 +75,11 @@ duty-skew:
 	$(RECORD) for corner in ss_cold ff_hot; do \
 	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at lo_duty=0.48,0.5,0.52 \
 	        --out $(RUNS)/$@.$$corner; done
+
+# the phase bench run to 1 us at every corner and LO end, against the rows' 300 ns
+long-run:
+	$(RECORD) $(SIM) phase --corner tt,ss_cold,ff_hot,ss_cold_1v98,ff_hot_1v62 \
+	    --at flo=7e8,9.6e8 --at settle=300n,1u --out $(RUNS)/$@.sim
 
 # each corner's own window against one 200 ns later (rx opens at 450 ns below 1.7 V)
 late-window:

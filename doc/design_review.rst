@@ -159,9 +159,10 @@ item is listed in signoff/pending.
        78 ns at all ten points. Runs to 1 us at 0.96 GHz on the new trim stage (schematic):
        ss_cold overshoots about 5 % and holds within 0.02 % from 420 ns to 1 us (met), but tt
        still creeps by 0.09 % (fails 0.05 %), because vc settles near the wide end where the
-       slope is shallow. The other eight points were not run to 1 us. On the extracted core
-       (sign-off run at f584e4f) the ten points settle in 35 to 233 ns, the longest at
-       ss_cold and 0.96 GHz. Open.
+       slope is shallow. On the extracted core (sign-off run at f584e4f) the ten points
+       settle in 35 to 233 ns, the longest at ss_cold and 0.96 GHz, and ``make long-run`` at
+       686aa6c moves each phase by 0.004 to 0.150 % between 300 ns and 1 us, within 0.05 %
+       at four of the ten points. Open.
    * - C3
      - The integrators were released at en, 15 to 25 ns before the first pulse reached the
        averagers, and vc left its preset by 0.6 V.

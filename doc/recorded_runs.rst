@@ -681,3 +681,40 @@ The phase bench at 0.96 GHz with the 2xLO at 48, 50 and 52 % duty, on the extrac
 
 ff_hot holds the centre within 0.4 degrees, but ss_cold moves it by 0.6 degrees for 1 % of
 2xLO duty, and at 48 % lo2 runs out of narrowing range, so the check (0.5 degrees) fails there.
+
+Loop held to 1 us, extracted core (``make long-run``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase bench on the extracted lo_core at every corner and LO end, measured over the last 20 LO
+periods before 300 ns plus 20 periods (the rows' window) and before 1 us, at 686aa6c. The
+figure is each phase's high time at 1 us less the one at 300 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - lo0, lo1, lo2, lo3 (%)
+   * - tt, 0.7 GHz
+     - +0.037, +0.040, +0.038, +0.039
+   * - tt, 0.96 GHz
+     - +0.033, +0.032, +0.058, +0.035
+   * - ss_cold, 0.7 GHz
+     - +0.007, +0.043, -0.053, +0.042
+   * - ss_cold, 0.96 GHz
+     - +0.015, +0.004, -0.072, -0.067
+   * - ff_hot, 0.7 GHz
+     - +0.034, +0.036, +0.029, +0.033
+   * - ff_hot, 0.96 GHz
+     - +0.029, +0.013, +0.014, +0.007
+   * - ss_cold_1v98, 0.7 GHz
+     - +0.077, +0.150, +0.056, +0.049
+   * - ss_cold_1v98, 0.96 GHz
+     - +0.066, +0.109, +0.055, +0.069
+   * - ff_hot_1v62, 0.7 GHz
+     - +0.029, +0.024, +0.021, +0.028
+   * - ff_hot_1v62, 0.96 GHz
+     - +0.046, +0.052, +0.043, +0.034
+
+Four of the ten points hold within the 0.05 % asked. Nearly every phase still widens slowly
+after the loop has settled, by the most at ss_cold_1v98, and at ss_cold the wide lo2 and lo3
+still narrow. Every figure at 1 us stays inside the high-time row.
