@@ -122,8 +122,8 @@ corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C)
 Area
 ----
 
-lo_core (clock buffer, divider, phase generator and switch quad) is drawn: 160.0 x 101.2 um,
-16,185 um2 (bounding box of build/gds/lo_core.gds at 806c0f0). The rest is not
+lo_core (clock buffer, divider, phase generator and switch quad) is drawn: 162.0 x 101.2 um,
+16,388 um2 (bounding box of build/gds/lo_core.gds at f584e4f). The rest is not
 drawn. Its MIM capacitors alone take about 62,000 um2 (the DC block 10,000, the two TIAs 50,400
 with their 20 pF baseband capacitors, the duty loop 1,800), so with the TIA, loop and bias
 devices and routing the whole IP is estimated at about 0.12 mm2. This is an estimate from the

@@ -237,7 +237,8 @@ item is listed in signoff/pending.
      - serious
      - KLU in every transient deck, the rows' phase bench on phase_short, the mismatch sets
        made once in irr_est, and every deck prints its own user CPU time (cpu_s).
-     - The CPU time table (doc/cpu_time.rst) and the CI wall time.
+     - The CPU time table (doc/cpu_time.rst) and the CI wall time: a whole-chain run costs
+       150 CPU seconds on average at 4c1d35d, and CI 16.5 minutes.
    * - C12
      - The IRR row took one TIA per sample, so the I and Q TIA mismatch cancelled.
      - serious
@@ -264,11 +265,12 @@ Review of the changed plan
      - The sign-off did not fit 30 minutes at five corners with 40 mismatch sets.
      - serious
      - Mismatch sets made once (irr_est), the rows' phase bench on phase_short, faults aimed
-       at short checks.
-     - CI wall time and the CPU table: make test at 806c0f0 took 49 minutes on 8 cores, of
-       which the drawn core's ten phase runs (570 CPU seconds each) take 18; the offset
-       window opens at 150 ns (make offset-settle). Open, with the rows not yet on the
-       extracted core.
+       at short checks, and the extraction's parallel fingers merged back into one instance
+       each (layout/merge_fingers.py), a third of the CPU time for the same figures.
+     - CI wall time and the CPU table: at 4c1d35d, with every row that holds lo_core on its
+       merged extraction and the ss_cold mismatch sets run for 300 ns, ``make test`` took
+       16.5 minutes on 8 cores (``bash .ci/run`` on a clean clone), 112 CPU minutes in all,
+       of which the 80 irr_est runs take 35. Met.
    * - D2
      - A delayed release of the integrators alone left the averagers 0.23 to 0.41 V from the
        tap.

@@ -204,7 +204,7 @@ fast node.
 Verification
 ------------
 
-The checks ran in the sign-off run of signoff/lo_core.toml at 8a9a455 (``make test``).
+The checks ran in the sign-off run of signoff/lo_core.toml at 4c1d35d (``make test``).
 
 .. list-table:: Checks on the drawn core
    :header-rows: 1

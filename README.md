@@ -28,7 +28,7 @@ process, supply and temperature.
 ## Results
 
 The rows below are from the sign-off run of both configurations (`make test`, run by `bash .ci/run`
-on a clean clone) at commit 8a9a455, unless a row says otherwise. Every row whose bench holds lo_core
+on a clean clone) at commit 4c1d35d, unless a row says otherwise. Every row whose bench holds lo_core
 runs on its extraction (layout/lo_core.py, Magic, with the parallel fingers merged by
 layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at the five corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C), ss_cold_1v98 (ss, 1.98 V,
@@ -41,7 +41,7 @@ judges are in doc/recorded_runs.rst, and the CPU time of every bench is in doc/c
 | Gain at 0.9 GHz, tt (20 to 27 dB) | 23.68 (tt) | 23.69 (tt) | lo_core extracted | met |
 | Gain at 0.9 GHz, five corners (20 to 27 dB) | 21.43 (ff_hot_1v62) | 25.38 (ss_cold_1v98) | lo_core extracted | met |
 | Gain at 0.7 and 0.96 GHz (20 to 27 dB) | 21.38 (ff_hot_1v62 0.96 GHz) | 25.55 (ss_cold_1v98 0.7 GHz) | lo_core extracted | met |
-| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -12.68 (ss_cold 0.7 GHz) | -9.81 (ff_hot 0.7 GHz) | lo_core extracted | met |
+| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -12.66 (ss_cold 0.7 GHz) | -9.81 (ff_hot 0.7 GHz) | lo_core extracted | met |
 | Supply power, tt, 0.96 GHz (18 mW) | 12.23 (tt 0.96 GHz) | 12.23 (tt 0.96 GHz) | lo_core extracted | met |
 | High time of each phase (24 to 26 %) | 24.75 (ss_cold_1v98 0.96 GHz) | 25.86 (ss_cold 0.96 GHz) | lo_core extracted | met |
 | High time, lo_core configuration (24 to 26 %) | 24.75 (ss_cold_1v98 0.96 GHz) | 25.86 (ss_cold 0.96 GHz) | lo_core extracted | met, open (tool) |
@@ -54,11 +54,11 @@ judges are in doc/recorded_runs.rst, and the CPU time of every bench is in doc/c
 | IRR, model, worst of 20 (30 dB) | | | | not built (model) |
 | Gain, model against transistors (1 dB) | | | | not built (model) |
 | Own: TIA recovery from VDD (200 ns) | 63.76 (ff_hot) | 91.69 (tt) | schematic | met |
-| Own: high time, 20 sets at tt and ss_cold (24 to 26 %) | TT_HIGH_LOW | 26.72 (ss_cold sample 20) | lo_core extracted | missed at ss_cold, 6 of 80 (pending) |
-| Own: I/Q centre error, 20 sets (2 deg) | -2.07 (ss_cold sample 20) | CENTRE_HIGH | lo_core extracted | missed at ss_cold, 1 of 20 (pending) |
+| Own: high time, 20 sets at tt and ss_cold (24 to 26 %) | 24.25 (tt sample 12) | 26.72 (ss_cold sample 20) | lo_core extracted | missed at ss_cold, 6 of 80 (pending) |
+| Own: I/Q centre error, 20 sets (2 deg) | -2.07 (ss_cold sample 20) | 1.29 (ss_cold sample 13) | lo_core extracted | missed at ss_cold, 1 of 20 (pending) |
 | Own: TIA I/Q ratio, 20 sets (0.1 dB) | -0.047 (tt sample 17) | 0.024 (tt sample 5) | schematic | met |
 | Own: TIA I/Q phase, 20 sets (0.5 deg) | -0.38 (ss_cold sample 11) | 0.39 (ss_cold sample 14) | schematic | met |
-| Own, stretch: IRR transistor estimate, 20 sets (30 dB) | 32.22 (ss_cold sample 20) | IRR_HIGH | lo_core extracted | stretch, met |
+| Own, stretch: IRR transistor estimate, 20 sets (30 dB) | 32.22 (ss_cold sample 20) | 54.31 (tt sample 8) | lo_core extracted | stretch, met |
 
 At tt every mismatch row is met. The design's own targets (gain within 21 to 26 dB, high time
 within 24.5 to 25.5 %, start-up under 200 ns, S11 at -9 dB or better and phase margins of
@@ -66,7 +66,9 @@ within 24.5 to 25.5 %, start-up under 200 ns, S11 at -9 dB or better and phase m
 core reaches 25.86 % and settles in 233 ns. The high-time row holds there with only 0.14 % to
 spare, which is a finding in itself (doc/design_notes.rst). At ss_cold 7 of the 20 mismatch sets
 do not settle within the 300 ns of the start-up limit, and their lo2 makes up every high time
-outside the row. The supply power is judged at tt only.
+outside the row. The supply power is judged at tt only. The whole `make test` took 987 s of
+wall time on 8 cores in that run; a whole-chain run costs 150 CPU seconds on average, a phase run
+on the drawn core 71 and a mismatch set 26 (doc/cpu_time.rst).
 
 Everything that is not met or not built is listed, with its reason, in signoff/pending, which
 `make test` prints.
