@@ -191,7 +191,9 @@ item is listed in signoff/pending.
        open for the common mode.
      - Project row tia_recovery (tia_start, every node at VDD and the latched state, five
        corners): 80.6 to 92.8 ns at 0851320. ``make stuck-start`` at 9583fce, before the
-       fix: tt stayed dead (gain -43 dB, recovered 0). Its rerun is in the recorded runs.
+       fix: tt stayed dead (gain -43 dB, recovered 0). At e2c6fd2, on the extracted core, the
+       chain recovers from every baseband node at VDD in 92 to 97 ns at tt and 150 to 166 ns
+       at ss_cold.
    * - C6
      - The gain sat 2 dB under its centre and followed the supply: 18.8 dB at ff_hot_1v62.
      - fatal
@@ -222,9 +224,9 @@ item is listed in signoff/pending.
      - serious
      - While en is low a 200 kohm divider holds n1, and with it the input, at half supply,
        and both input stages are cut at both rails.
-     - ``make clkbuf-idle`` at 4bb18b6 (every corner, 1.8 V clock): input peak 1.77 to
-       2.05 V, each under VDD + 0.3 V (closest at ss_cold, 1.87 V against 1.92 V), 5.7 to
-       11.2 uA from the supply.
+     - ``make clkbuf-idle`` at e2c6fd2 (every corner, 1.8 V clock, clkbuf in its finger
+       form): input peak 1.76 to 2.05 V, each under VDD + 0.3 V (closest at ss_cold, 1.87 V
+       against 1.92 V), 5.7 to 11.5 uA from the supply.
    * - C10
      - The CMFB pair had 1 to 13 mV of Vds above Vdsat at ff_hot.
      - minor
@@ -323,7 +325,8 @@ Both held, and both are the same faults as C5 and C12.
      - fatal
      - As C5: inputs and outputs clamped low while en is low, and a start-up clamp that acts
        with the input pair cut off.
-     - tia_recovery row (tia_start) at every corner; ``make stuck-start`` at tt and ss_cold.
+     - tia_recovery row (tia_start) at every corner; ``make stuck-start`` at tt and ss_cold
+       (at e2c6fd2, extracted core: recovered in 92 to 97 and 150 to 166 ns).
    * - S2
      - The IRR sample used one TIA for I and Q, so a 0.5 dB Rf and Cf mismatch with 2.5
        degrees of LO error read 33.2 dB against a true 28.8 dB.

@@ -718,3 +718,14 @@ figure is each phase's high time at 1 us less the one at 300 ns.
 Four of the ten points hold within the 0.05 % asked. Nearly every phase still widens slowly
 after the loop has settled, by the most at ss_cold_1v98, and at ss_cold the wide lo2 and lo3
 still narrow. Every figure at 1 us stays inside the high-time row.
+
+Start from VDD and clock input with en low, extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make stuck-start`` at e2c6fd2 (rx_stuck, every baseband node and output at VDD before en
+rises, lo_core extracted): the chain recovers in 92.4 to 96.5 ns at tt and 150.0 to 166.3 ns at
+ss_cold, and then reads 23.66 to 23.67 dB and 23.82 to 23.94 dB of gain.
+
+``make clkbuf-idle`` at e2c6fd2 (clkbuf schematic in its finger form, en low, 1.8 V 2xLO): the
+input peaks at 1.91 V (tt), 1.87 V (ss_cold), 1.95 V (ff_hot), 2.05 V (ss_cold_1v98) and
+1.76 V (ff_hot_1v62), each under VDD + 0.3 V, and the block draws 5.7 to 11.5 uA.
