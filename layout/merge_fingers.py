@@ -7,13 +7,12 @@ again, and every parasitic capacitor and resistor is kept as extracted.
 """
 import argparse
 import re
-from collections import OrderedDict
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 
 
 def merge(lines):
-    devices = OrderedDict()
+    devices = {}
     out = []
     for line in lines:
         words = line.split()
