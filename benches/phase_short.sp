@@ -2,11 +2,13 @@ nqm_rx short phase bench: lo_core, dcc and bias with a passive stand-in for the 
 .include ip/lo_core.spice
 
 * The TIAs are left out to save CPU time. Each baseband node keeps the TIA's own 20 pF
-* capacitor (the kit's MIM, as in tia_network) and a poly resistor of about 150 ohm to vcm,
-* the TIA's closed-loop input resistance near the IF (Rf over a loop gain of about 10).
+* capacitor (the kit's MIM, as in tia_network) and a poly resistor of about 400 ohm (the kit's
+* figure for w=1.41 l=0.54) to a VDD/4 string of the stand-in's own. The string's Thevenin
+* resistance is about 800 ohm and the operating point puts every baseband node on it before
+* en rises, as the TIAs' virtual grounds hold them at vcm. Returning them to bias's vcm tap
+* instead (about 33 kohm into 80 pF) left them near ground for the whole run.
 * By default the run lasts the start-up limit plus 20 LO periods, so that a corner that never
-* settles reports more than the limit. The mismatch sets at tt, which settle within 90 ns,
-* set settle to 110 ns.
+* settles reports more than the limit.
 .param flo=9e8 settle=300n tstop={settle+20/flo} tmax=20p
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}
@@ -24,10 +26,16 @@ xcbb0 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbb1 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbb2 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbb3 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrin0 bb0 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
-xrin1 bb1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
-xrin2 bb2 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
-xrin3 bb3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin0 bb0 vbb vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin1 bb1 vbb vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin2 bb2 vbb vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin3 bb3 vbb vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+
+* Baseband return, about 1.1 kohm a piece
+xrs1 vdd vs1 vss sky130_fd_pr__res_high_po w=4 l=12
+xrs2 vs1 vs2 vss sky130_fd_pr__res_high_po w=4 l=12
+xrs3 vs2 vbb vss sky130_fd_pr__res_high_po w=4 l=12
+xrs4 vbb vss vss sky130_fd_pr__res_high_po w=4 l=12
 
 * TIA bias loads, about the TIA's mirror diode
 xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
