@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all tables gds extract layout-plot run test pytest signoff pending
+.PHONY: all venv tables gds extract layout-plot run test pytest signoff pending
 
 all: tables
 
@@ -40,9 +40,20 @@ extract: gds
 layout-plot: gds
 	$(PYTHON) doc/plots/layout_plot.py
 
-# whole chain at tt, LO 0.9 GHz
-run:
-	$(SIM) rx_mid --corner tt
+# Python packages in a venv of the project's own, so that a fresh clone with an empty HOME runs
+VENV := build/venv
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# whole chain at tt, LO 0.9 GHz, on the drawn core's extraction
+run: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(MAKE) --no-print-directory extract
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIM) rx_mid --corner tt -j 1 --out build/run
 
 test: tables extract pytest signoff
 
@@ -61,7 +72,7 @@ pending:
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
 .PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check long-run
-.PHONY: clock-mismatch divider-margin
+.PHONY: clock-mismatch divider-margin short-vs-chain
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 ron:
@@ -80,6 +91,18 @@ duty-skew:
 long-run:
 	$(RECORD) $(SIM) phase --corner tt,ss_cold,ff_hot,ss_cold_1v98,ff_hot_1v62 \
 	    --at flo=7e8,9.6e8 --at settle=300n,1u --out $(RUNS)/$@.sim
+
+# phase_short against the whole-chain phase bench (TIAs in), 0.96 GHz, over the same window
+# (phase_short runs to its settle plus 20 LO periods)
+short-vs-chain:
+	$(RECORD) for corner in tt ss_cold ss_hot; do \
+	    vdd=$$(case $$corner in tt) echo 1.8 ;; *) echo 1.62 ;; esac); \
+	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at vdd=$$vdd -j 1 --out $(RUNS)/$@.short.$$corner & \
+	    $(SIM) phase_chain --corner $$corner --at flo=9.6e8 --at vdd=$$vdd --at tstop=320.833n -j 1 \
+	        --out $(RUNS)/$@.chain.$$corner & \
+	done; wait; \
+	for corner in tt ss_cold ss_hot; do \
+	    $(PYTHON) tools/compare_phase.py $(RUNS)/$@.short.$$corner $(RUNS)/$@.chain.$$corner; done
 
 # each corner's own window against one 200 ns later (rx opens at 450 ns below 1.7 V)
 late-window:
