@@ -53,7 +53,7 @@ $(VENV)/installed: requirements.txt
 # whole chain at tt, LO 0.9 GHz, on the drawn core's extraction
 run: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(MAKE) --no-print-directory extract
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIM) rx_mid --corner tt -j 1 --out build/run
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIM) rx_mid --corner tt --at vdd=1.8 -j 1 --out build/run
 
 test: tables extract pytest signoff
 
