@@ -82,10 +82,18 @@ drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
 ## Set-up
 
 The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3
-with NumPy, pytest, gdstk and matplotlib (requirements.txt), and `signoff`, the project's
-sign-off command. Four commands matter:
+with NumPy, pytest, gdstk and matplotlib (requirements.txt), Icarus Verilog for the model, and
+`signoff`, the project's sign-off command. The first command on a fresh clone is `make run`. It
+installs the Python packages into a venv of the project's own (build/venv), draws and extracts
+lo_core, and runs the whole chain at tt with the LO at 0.9 GHz and a tone 5 MHz above it. On a
+clean clone with an empty HOME it took about 6 minutes and printed, among the bench's lines,
 
-    make run     # the whole chain at tt, LO 0.9 GHz: gain, S11, power, I/Q phase and IRR
+    rx_mid tt vdd=1.8: cpu_s=364.55, gain_db=23.675..23.689, s11_db=-11.125, rin_ohm=36.536,
+    power_mw=11.912, iq_phase_err_deg=0.0094607, iq_gain_err_db=0.013982, iq_irr_db=61.84
+
+with gain_db for I and Q in dB, S11 in dB, the input resistance, the supply power in mW and the
+I/Q errors, then a line for each row that this bench holds. The other commands are:
+
     make gds     # the drawn core, build/gds/lo_core.gds, and its LVS netlists in build/lvs
     make extract # its extraction, build/extracted/lo_core_merged.spice, which the rows simulate
     make test    # tables, extraction, pytest, then signoff run on every configuration in signoff/
@@ -93,6 +101,10 @@ sign-off command. Four commands matter:
 `make test` is the test command that CI runs (`bash .ci/run` installs what it needs first). The
 last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which `make test` prints.
+
+Note that the crossed supply rows (ss_cold at 1.98 V, ff_hot at 1.62 V) sit on the phase and
+rx_mid benches, so `signoff sim ... --corner C` runs those benches at three supplies unless
+`--at vdd=` names one.
 
 ## Layout of the repository
 
