@@ -1,5 +1,8 @@
 * swquad on-resistance of one switch
 
+* swquad is inside the drawn lo_core, so its schematic is read here; the switch devices are the same.
+.include ip/swquad.spice
+
 * Switch 0 on at VDD, both ends near vcm
 vvdd vdd 0 {vdd}
 vrf rf 0 0.455

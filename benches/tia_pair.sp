@@ -52,6 +52,18 @@ echo "zt_q_db = $&zt_q_db"
 echo "zt_q_deg = $&zt_q_deg"
 echo "zt_ratio_db = $&zt_ratio_db"
 echo "zt_phase_diff_deg = $&zt_phase_diff_deg"
+
+* loaded amplifier gain of each TIA, for the model's input impedance
+let ai = (v(outpi) - v(outni))/(v(inpi) - v(inni))
+let aq = (v(outpq) - v(outnq))/(v(inpq) - v(innq))
+let amp_i_db = db(ai)
+let amp_i_deg = 180/pi*cph(ai)
+let amp_q_db = db(aq)
+let amp_q_deg = 180/pi*cph(aq)
+echo "amp_i_db = $&amp_i_db"
+echo "amp_i_deg = $&amp_i_deg"
+echo "amp_q_db = $&amp_q_db"
+echo "amp_q_deg = $&amp_q_deg"
 shell python3 $ROOT/measurement/cpu.py
 .endc
 .end

@@ -1,0 +1,1 @@
+"""Real-number model of the receiver: its parameters and its runner."""

@@ -1,0 +1,159 @@
+"""Model parameters from the block simulations of one corner."""
+
+import argparse
+import cmath
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from measurement import MeasurementError  # noqa: E402
+from measurement.posts import need, read_params  # noqa: E402
+from measurement.timing import crossings  # noqa: E402
+from measurement.waveform import read_wrdata  # noqa: E402
+
+# Schematic values that no block simulation changes
+DESIGN = {
+    "rs": 50.0,
+    # 1 pF pad and the DC block's bottom-plate load (rfin's cw_bottom)
+    "c_pad": 1.3e-12,
+    "c_block": 20e-12,
+    # Estimate: rfin's and swquad's wire loads, the extracted rf wiring and the four switches'
+    # junctions and overlaps. It barely moves the gain, because the pad is six times larger.
+    "c_rf": 0.2e-12,
+    # tia_network's 20 pF baseband capacitor and its 30 fF wire load
+    "c_bb": 20.03e-12,
+}
+
+NAMES = (["flo", "rs", "c_pad", "c_block", "c_rf", "ron"]
+         + [f"{edge}{k}" for edge in ("rise", "fall") for k in range(4)]
+         + ["c_bb"] + [f"{name}_{channel}" for channel in "iq" for name in ("rf", "cf", "a0", "fp")])
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def printed(path, names):
+    """Figures a bench printed as 'name = value' in its log; each name must appear once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no log {path}")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in figures:
+                raise MeasurementError(f"{path}: {match.group(1)} is printed twice")
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{path}: {match.group(1)} = {match.group(2)} is not a number") from None
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise MeasurementError(f"{path}: not printed: {', '.join(missing)}")
+    return figures
+
+
+def deck_parameter(deck, name):
+    match = re.search(rf"(?im)^\.param\b.*\b{name}\s*=\s*([0-9.eE+-]+)", Path(deck).read_text())
+    if not match:
+        raise MeasurementError(f"{deck} sets no {name}")
+    return float(match.group(1))
+
+
+def circular_fraction(times, period):
+    """Mean position of a set of edge times within the period, as a fraction in [0, 1)."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(times) / period)))
+    return float((angle / (2 * np.pi)) % 1.0)
+
+
+def phase_edges(folder, periods=20):
+    """Half-supply rise and fall of lo0..lo3 over the last periods of a phase_short run, as
+    fractions of the LO period from lo0's rise, and the run's LO frequency."""
+    folder = Path(folder)
+    flo, stop, volts = need(read_params(folder / "phase.param"), "flo", "tstop", "vdd")
+    names = [f"v(xdut.lo{k})" for k in range(4)]
+    waves = read_wrdata(folder / "phase.dat", required=names)
+    period = 1 / flo
+    start = stop - periods * period
+    if start < waves.time[0]:
+        raise MeasurementError(f"the run is shorter than {periods} LO periods")
+
+    edges = {}
+    for k, name in enumerate(names):
+        rising, falling = crossings(waves.time, waves[name], volts / 2)
+        for edge, times in (("rise", rising), ("fall", falling)):
+            late = times[times >= start]
+            if late.size < periods - 1:
+                raise MeasurementError(f"lo{k} has {late.size} {edge} edges in the last {periods} periods")
+            edges[f"{edge}{k}"] = circular_fraction(late, period)
+
+    origin = edges["rise0"]
+    shifted = {name: (value - origin) % 1.0 for name, value in edges.items()}
+    # a fall just before lo0's rise must not wrap to 1
+    return flo, {name: 0.0 if value > 1 - 1e-12 else value for name, value in shifted.items()}
+
+
+def tia_fit(zt_db, zt_deg, amp_db, amp_deg, rsource, c_bb, frequency):
+    """Rf, Cf and a single-pole amplifier (a0, fp) that give a TIA's transimpedance and loaded
+    gain at one frequency, as tia_pair measures them from a Norton source of rsource.
+
+    Half circuit of the differential mode: each input carries 2/rsource and c_bb to ground and
+    Yf = 1/Rf + jwCf to an output at -A v, so zt = 2A / (Ysh + (1 + A) Yf)."""
+    omega = 2 * math.pi * frequency
+    zt = 10 ** (zt_db / 20) * cmath.exp(1j * math.radians(zt_deg))
+    gain = 10 ** (amp_db / 20) * cmath.exp(1j * math.radians(amp_deg))
+    if not -90 < amp_deg < 0:
+        raise MeasurementError(f"an amplifier phase of {amp_deg:g} degrees has no single-pole fit")
+    shunt = 2 / rsource + 1j * omega * c_bb
+    feedback = (2 * gain / zt - shunt) / (1 + gain)
+    if feedback.real <= 0 or feedback.imag < 0:
+        raise MeasurementError(f"the transimpedance gives a feedback admittance of {feedback:.4g} S")
+    pole = frequency / math.tan(math.radians(-amp_deg))
+    return {"rf": 1 / feedback.real, "cf": feedback.imag / omega,
+            "a0": abs(gain) * math.hypot(1, frequency / pole), "fp": pole}
+
+
+def collect(phase_folder, ron_log, tia_log, deck=ROOT / "benches" / "tia_pair.sp"):
+    flo, edges = phase_edges(phase_folder)
+    values = {"flo": flo, **DESIGN, **edges}
+    values["ron"] = printed(ron_log, ["ron_ohm"])["ron_ohm"]
+    names = [f"{figure}_{channel}_{unit}" for channel in "iq" for figure in ("zt", "amp") for unit in ("db", "deg")]
+    figures = printed(tia_log, names)
+    rsource, frequency = deck_parameter(deck, "rsource"), deck_parameter(deck, "fif")
+    for channel in "iq":
+        fit = tia_fit(*(figures[f"{figure}_{channel}_{unit}"] for figure in ("zt", "amp") for unit in ("db", "deg")),
+                      rsource, values["c_bb"], frequency)
+        values.update({f"{name}_{channel}": value for name, value in fit.items()})
+    return values
+
+
+def write(path, values):
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise MeasurementError(f"missing parameters: {', '.join(missing)}")
+    Path(path).write_text("".join(f"{name} {values[name]:.9g}\n" for name in NAMES))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--phase", required=True, help="phase_short run folder (phase.dat, phase.param)")
+    parser.add_argument("--ron", required=True, help="swquad_ron run log")
+    parser.add_argument("--tia", required=True, help="tia_pair run log")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    args = parser.parse_args(argv)
+    try:
+        write(args.out, collect(args.phase, args.ron, args.tia))
+    except (MeasurementError, OSError) as error:
+        print(f"model parameters failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
