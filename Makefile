@@ -155,3 +155,18 @@ preset-span:
 	    echo "preset $${end%:*}"; \
 	    $(SIGNOFF) sim $$config phase --corner ss_cold --at flo=7e8 --out $(RUNS)/preset-$${end%:*}.sim; \
 	done
+
+# Long records on the real-number model, with its parameters from block simulations at tt that
+# the target runs itself: swquad_ron, tia_pair, and phase_short on the extracted core at five
+# LO frequencies and at 48 and 52 % 2xLO duty (0.9 GHz). Every phase_short run costs about
+# 250 CPU s, so the target takes about half an hour.
+.PHONY: model-records
+MODEL_RUNS := $(RUNS)/model-records
+
+model-records: extract
+	$(RECORD) rm -rf $(MODEL_RUNS) && \
+	$(SIM) swquad_ron --corner tt -j 1 --out $(MODEL_RUNS)/ron && \
+	$(SIM) tia_pair --corner tt -j 1 --out $(MODEL_RUNS)/tia && \
+	$(SIM) phase_short --corner tt --at flo=7e8,7.8e8,8.6e8,9e8,9.6e8 -j 1 --out $(MODEL_RUNS)/flo && \
+	$(SIM) phase_short --corner tt --at flo=9e8 --at lo_duty=0.48,0.52 -j 1 --out $(MODEL_RUNS)/duty && \
+	$(PYTHON) model/records.py $(MODEL_RUNS)
