@@ -20,6 +20,15 @@ conductance 1/``ron`` between rf and its baseband node. The phases may overlap o
 exactly as the block simulation drew them. An ideal closed switch (``ron`` = 0) is taken as
 1 milliohm.
 
+A real switch does not close at once. It starts to conduct near half supply (0.45 V at its
+source plus its threshold), and its conductance grows with the overdrive until the gate
+reaches VDD, where swquad_ron measures ``ron``. We therefore narrow each window by half of
+``ramp`` at each end, where ``ramp`` is the on-time that the gate's ramps cost, the half-supply
+width less the integral of the gate's overdrive above half supply normalized to VDD/2. At tt
+and 0.9 GHz the gates take about 39 ps to rise from half supply to 90 % and 31 ps to fall,
+and ``ramp`` is 0.037 to 0.038 of the period. Without it the model read the gain 0.65 dB higher
+than the transistors.
+
 Each TIA is a fully differential amplifier with a single pole, vod = a0/(1 + jf/fp) times the
 input difference, with Rf and Cf from each input to the opposite output and its output common
 mode held at zero as by an ideal CMFB. bb0 and bb1 are the positive inputs of the I and Q TIAs,
@@ -57,6 +66,10 @@ to ``+out=FILE``. model/params.py writes the file from the block simulations of 
    * - rise0 .. rise3, fall0 .. fall3
      - period
      - half-supply crossings of lo0 .. lo3, mean over the last 20 LO periods, from lo0's rise
+     - phase_short (phase.dat)
+   * - ramp0 .. ramp3
+     - period
+     - on-time lost on the gate's ramps, same window
      - phase_short (phase.dat)
    * - ron
      - ohm
@@ -143,7 +156,7 @@ Testbench
 ---------
 
 model/tb_nqm_rx.sv runs the model with ideal 25 % phases, ``ron`` = 0, no pad or rf
-capacitance, a 1 nF DC block and flat amplifiers (a0 = 20), Rs = 50 ohm, 20 pF baseband
+capacitance, no ramp loss, a 1 nF DC block and flat amplifiers (a0 = 20), Rs = 50 ohm, 20 pF baseband
 capacitors, Rf = 1.73 kohm and Cf = 4.2 pF, with a tone at 905 MHz and a 900 MHz LO. It
 compares the result with the passive mixer-first analysis of M. Kaltiokallio, "Integrated
 radio frequency circuits for wideband receivers", doctoral dissertation, Aalto University,
@@ -175,6 +188,7 @@ any impedance moves the gain by several dB, and two swapped phases turn the I/Q 
 Limits
 ------
 
-Each switch is a fixed resistance that opens and closes at the half-supply crossings of its
-gate, so the slope of the gate edge and the switch's nonlinearity are not modeled. The CMFB is
+Each switch is a fixed resistance in a window narrowed for its gate's ramps, which assumes a
+conductance linear in the overdrive and a threshold at half supply. The switch's nonlinearity
+and its charge injection are not modeled. The CMFB is
 ideal and the model has no noise or offset. The rf node's load is an estimate.

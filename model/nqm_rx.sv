@@ -28,6 +28,7 @@ module nqm_rx;
   real ron = UNSET;
   real rise [0:3];
   real fall [0:3];
+  real ramp [0:3];
 
   // baseband and TIAs (index 0 is I, 1 is Q)
   real c_bb = UNSET;
@@ -51,6 +52,7 @@ module nqm_rx;
     for (k = 0; k < 4; k = k + 1) begin
       rise[k] = UNSET;
       fall[k] = UNSET;
+      ramp[k] = UNSET;
     end
     for (k = 0; k < 2; k = k + 1) begin
       rf_tia[k] = UNSET;
@@ -96,6 +98,10 @@ module nqm_rx;
             "fall1": fall[1] = value;
             "fall2": fall[2] = value;
             "fall3": fall[3] = value;
+            "ramp0": ramp[0] = value;
+            "ramp1": ramp[1] = value;
+            "ramp2": ramp[2] = value;
+            "ramp3": ramp[3] = value;
             "c_bb": c_bb = value;
             "rf_i": rf_tia[0] = value;
             "rf_q": rf_tia[1] = value;
@@ -133,6 +139,10 @@ module nqm_rx;
       require("fall1", fall[1]);
       require("fall2", fall[2]);
       require("fall3", fall[3]);
+      require("ramp0", ramp[0]);
+      require("ramp1", ramp[1]);
+      require("ramp2", ramp[2]);
+      require("ramp3", ramp[3]);
       require("c_bb", c_bb);
       require("rf_i", rf_tia[0]);
       require("rf_q", rf_tia[1]);
@@ -144,8 +154,9 @@ module nqm_rx;
       require("fp_q", fp_tia[1]);
 
       for (k = 0; k < 4; k = k + 1)
-        if (rise[k] < 0 || rise[k] >= 1 || fall[k] < 0 || fall[k] >= 1)
-          $fatal(1, "nqm_rx: phase %0d edges must be fractions of the period in [0, 1)", k);
+        if (rise[k] < 0 || rise[k] >= 1 || fall[k] < 0 || fall[k] >= 1 || ramp[k] < 0 ||
+            ramp[k] >= width(k))
+          $fatal(1, "nqm_rx: phase %0d edges must be fractions of the period in [0, 1), its ramp less than its width", k);
       if (flo <= 0 || steps < 8 || steps > MAX_STEPS || steps != $rtoi(steps) || t_stop <= t_start || t_start < 0 || rs <= 0 || ron < 0)
         $fatal(1, "nqm_rx: flo, steps, t_start, t_stop, rs or ron out of range");
       for (k = 0; k < 2; k = k + 1)
@@ -158,12 +169,25 @@ module nqm_rx;
     if (value == UNSET) $fatal(1, "nqm_rx: missing parameter %0s", name);
   endtask
 
-  // switch k is on while the LO phase is inside its window, which may wrap past 1
+  function automatic real width(input integer phase);
+    width = fall[phase] - rise[phase] + (fall[phase] < rise[phase] ? 1.0 : 0.0);
+  endfunction
+
+  // Switch k is closed while the LO phase is inside its window, which may wrap past 1. The
+  // window is the half-supply pulse narrowed by half the ramp loss at each end.
+  function automatic real closing(input integer phase);
+    closing = rise[phase] + ramp[phase] / 2.0 - ((rise[phase] + ramp[phase] / 2.0) >= 1.0 ? 1.0 : 0.0);
+  endfunction
+
+  function automatic real opening(input integer phase);
+    opening = fall[phase] - ramp[phase] / 2.0 + ((fall[phase] - ramp[phase] / 2.0) < 0.0 ? 1.0 : 0.0);
+  endfunction
+
   function automatic integer switch_on(input integer phase, input real position);
-    if (rise[phase] <= fall[phase])
-      switch_on = (position >= rise[phase] && position < fall[phase]);
+    if (closing(phase) <= opening(phase))
+      switch_on = (position >= closing(phase) && position < opening(phase));
     else
-      switch_on = (position >= rise[phase] || position < fall[phase]);
+      switch_on = (position >= closing(phase) || position < opening(phase));
   endfunction
 
   // One TIA reduced to its two input nodes as seen from rf: given the switch conductances
@@ -251,12 +275,12 @@ module nqm_rx;
         // edges strictly inside this step, in order
         count = 0;
         for (phase = 0; phase < 4; phase = phase + 1) begin
-          if (rise[phase] > position + 1e-9 / steps && rise[phase] < next_position - 1e-9 / steps) begin
-            edges[count] = rise[phase];
+          if (closing(phase) > position + 1e-9 / steps && closing(phase) < next_position - 1e-9 / steps) begin
+            edges[count] = closing(phase);
             count = count + 1;
           end
-          if (fall[phase] > position + 1e-9 / steps && fall[phase] < next_position - 1e-9 / steps) begin
-            edges[count] = fall[phase];
+          if (opening(phase) > position + 1e-9 / steps && opening(phase) < next_position - 1e-9 / steps) begin
+            edges[count] = opening(phase);
             count = count + 1;
           end
         end

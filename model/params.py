@@ -32,7 +32,7 @@ DESIGN = {
 }
 
 NAMES = (["flo", "rs", "c_pad", "c_block", "c_rf", "ron"]
-         + [f"{edge}{k}" for edge in ("rise", "fall") for k in range(4)]
+         + [f"{edge}{k}" for edge in ("rise", "fall", "ramp") for k in range(4)]
          + ["c_bb"] + [f"{name}_{channel}" for channel in "iq" for name in ("rf", "cf", "a0", "fp")])
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -74,7 +74,8 @@ def circular_fraction(times, period):
 
 def phase_edges(folder, periods=20):
     """Half-supply rise and fall of lo0..lo3 over the last periods of a phase_short run, as
-    fractions of the LO period from lo0's rise, and the run's LO frequency."""
+    fractions of the LO period from lo0's rise, the on-time each phase loses on its gate's
+    ramps (ramp0..ramp3, also in periods), and the run's LO frequency."""
     folder = Path(folder)
     flo, stop, volts = need(read_params(folder / "phase.param"), "flo", "tstop", "vdd")
     names = [f"v(xdut.lo{k})" for k in range(4)]
@@ -96,7 +97,18 @@ def phase_edges(folder, periods=20):
     origin = edges["rise0"]
     shifted = {name: (value - origin) % 1.0 for name, value in edges.items()}
     # a fall just before lo0's rise must not wrap to 1
-    return flo, {name: 0.0 if value > 1 - 1e-12 else value for name, value in shifted.items()}
+    shifted = {name: 0.0 if value > 1 - 1e-12 else value for name, value in shifted.items()}
+
+    # The switch conducts from about half supply (0.45 V at its source plus its threshold),
+    # and its conductance grows with the overdrive up to VDD. The on-time lost on the gate's
+    # ramps is the half-supply width less the integral of that normalized conductance.
+    inside = waves.time >= start
+    for k, name in enumerate(names):
+        drive = np.clip((waves[name][inside] - volts / 2) / (volts / 2), 0.0, 1.0)
+        conducting = float(np.sum(0.5 * (drive[1:] + drive[:-1]) * np.diff(waves.time[inside]))) / periods / period
+        width = (shifted[f"fall{k}"] - shifted[f"rise{k}"]) % 1.0
+        shifted[f"ramp{k}"] = max(width - conducting, 0.0)
+    return flo, shifted
 
 
 def tia_fit(zt_db, zt_deg, amp_db, amp_deg, rsource, c_bb, frequency):

@@ -143,6 +143,8 @@ def test_edges_are_fractions_from_lo0_rise(tmp_path):
     for k in range(4):
         assert edges[f"rise{k}"] == pytest.approx((rises[k] - 0.1) % 1, abs=1e-4)
         assert edges[f"fall{k}"] == pytest.approx((falls[k] - 0.1) % 1, abs=1e-4)
+        # each 2 % ramp conducts half its upper half
+        assert edges[f"ramp{k}"] == pytest.approx(0.01, abs=2e-4)
 
 
 def test_a_wider_phase_is_not_taken_for_another(tmp_path):
