@@ -608,3 +608,30 @@ settled within 90 ns everywhere. On the extracted core 14 of the 20 sets at ss_c
 settled by then, and 19 high times fell outside 24 to 26 % (sign-off run at f584e4f). The sets
 off tt now run the whole 300 ns of the start-up limit, which leaves 6 high times outside and 7
 sets not settled (irr_est at 13dce48).
+
+The model read the gain 0.65 dB high
+------------------------------------
+
+The first model closed each switch at full conductance for the whole half-supply width of its
+gate pulse. At tt and 0.9 GHz it read 24.33 dB against the transistors' 23.68 dB (rx_mid,
+sign-off run at 4c1d35d), because the gate takes about 39 ps to rise from half supply to 90 %
+of VDD and 31 ps to fall, and the switch conducts only partly on those ramps. With ``ron``
+5 ohm higher the model moved by 0.47 dB, the size of the gap. The fix narrows each window by
+the on-time that its ramps cost, taken from the gate waveform in phase_short (``ramp0`` to
+``ramp3``, about 0.037 of the period at tt), and the model now reads 23.74 and 23.76 dB.
+
+The model solved its network in 1.5 ms a step
+---------------------------------------------
+
+The first model built the eight-node nodal matrix and solved it by Gaussian elimination at
+every step. In Icarus that cost 1.5 ms a step, 2 minutes 18 s for 400 ns at 256 steps a LO
+period. Each TIA is now reduced by hand to its two inputs as seen from rf, which leaves a
+two-node solve for the port and rf, and the same run takes 7.9 s with the same output to the
+printed digit.
+
+swquad_ron lost its cell to the drawn core
+------------------------------------------
+
+Once lo_core ran as its extraction, swquad existed only inside the flat lo_core, and
+swquad_ron stopped with "unknown subckt swquad". The deck now reads ip/swquad.spice itself.
+The switch devices are the same in both, and extraction adds no resistance.
