@@ -312,7 +312,8 @@ module nqm_rx;
     end
   endtask
 
-  // Runs from rest to t_stop; every grid point from t_start on goes to the output file.
+  // Runs from rest to just past t_stop. The output file holds every grid point from one step
+  // before t_start on, so the window is covered whatever the step.
   task run(input [8*256-1:0] out_path);
     integer file, grid, last, slot, split, per_period, cycle;
     real period, dt, from, to;
@@ -320,7 +321,7 @@ module nqm_rx;
       period = 1.0 / flo;
       per_period = $rtoi(steps);
       dt = period / per_period;
-      last = $rtoi(t_stop / dt + 0.5);
+      last = $rtoi(t_stop / dt) + 2;
       v_port = 0.0;
       v_rf = 0.0;
       for (slot = 0; slot < 4; slot = slot + 1) bb[slot] = 0.0;
@@ -349,7 +350,7 @@ module nqm_rx;
         v_i = out[0];
         v_q = out[1];
         -> sample;
-        if (file != 0 && t >= t_start - 0.5 * dt)
+        if (file != 0 && t > t_start - 2.0 * dt)
           $fdisplay(file, "%.12e %.9e %.9e %.9e %.9e %.9e", t, v_i, v_q, v_port, v_source, v_rf);
       end
       if (file != 0) $fclose(file);
