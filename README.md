@@ -81,7 +81,7 @@ drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
 
 ## Set-up
 
-The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3
+The project needs ngspice, Magic, Netgen, KLayout and Icarus Verilog (for the model), the SKY130 PDK under `PDK_ROOT`, Python 3
 with NumPy, pytest, gdstk and matplotlib (requirements.txt), and `signoff`, the project's
 sign-off command. Four commands matter:
 
@@ -102,6 +102,7 @@ means that everything that failed is listed in signoff/pending, which `make test
 | layout/ | lo_core.py, the gdstk script that draws lo_core, and merge_fingers.py, which merges its extraction's parallel fingers |
 | benches/ | ngspice decks, one a bench |
 | measurement/ | the measurement package that the benches' post scripts call |
+| model/ | the real-number model (nqm_rx.sv), its ideal testbench, parameters from block simulations (params.py), runner (run.py) and long records (records.py); doc/model.rst describes it |
 | sizing/ | scripts that build the gm/ID and delay tables (`make tables`, into build/tables) |
 | signoff/ | the two sign-off configurations (nextquadmixer, lo_core), the locked limits and the pending list |
 | tests/ | pytest tests of the measurement package, their cases in tests/cases/, and the planted layout fault in tests/faults/ |
