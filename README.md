@@ -81,9 +81,9 @@ drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
 
 ## Set-up
 
-The project needs ngspice, Magic, Netgen, KLayout and Icarus Verilog (for the model), the SKY130 PDK under `PDK_ROOT`, Python 3
-with NumPy, pytest, gdstk and matplotlib (requirements.txt), and `signoff`, the project's
-sign-off command. Four commands matter:
+The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog (for the model), the SKY130
+PDK under `PDK_ROOT`, Python 3 with NumPy, pytest, gdstk and matplotlib (requirements.txt), and
+`signoff`, the project's sign-off command. Four commands matter:
 
     make run     # the whole chain at tt, LO 0.9 GHz: gain, S11, power, I/Q phase and IRR
     make gds     # the drawn core, build/gds/lo_core.gds, and its LVS netlists in build/lvs
