@@ -26,8 +26,8 @@ cloadn outn 0 1p
 op
 noise v(outp,outn) isignal lin 1 $&fif $&fif
 setplot noise1
-let out_nv = 1e9*onoise_spectrum[0]
-let in_pa = 1e12*inoise_spectrum[0]
+let out_nv = 1e9*onoise_spectrum
+let in_pa = 1e12*inoise_spectrum
 echo "tia_onoise_nv = $&out_nv"
 echo "tia_inoise_pa = $&in_pa"
 shell python3 $ROOT/measurement/cpu.py
