@@ -185,6 +185,60 @@ any impedance moves the gain by several dB, and two swapped phases turn the I/Q 
      - 0
      - -0.005 degrees
 
+Agreement with the transistors
+------------------------------
+
+With its parameters from phase_short (extracted lo_core), swquad_ron and tia_pair at tt and
+0.9 GHz (``make model-records`` at 7274f1c), the model reads 23.74 dB (I) and 23.76 dB (Q) and
+S11 of -11.22 dB. The whole chain on the extracted core read 23.68 and 23.69 dB at tt and
+0.9 GHz in the sign-off run at 4c1d35d, and S11 from -11.30 to -10.97 dB at 0.7 and 0.96 GHz.
+Halving the step (512 a period) moves the model's gain by 0.02 dB. The long records that run
+on the model are in doc/recorded_runs.rst.
+
+Noise figure estimate
+---------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise
+figure of this clocked circuit is an estimate and is labelled as one wherever it is quoted.
+The ``nf`` command bench (benches/nf.py, tt only) runs the block simulations of the model at
+0.9 GHz, the model itself, and benches/tia_noise.sp. That deck is one TIA driven from a
+noiseless 780 ohm differential source, the mixer's baseband source impedance that tia_pair
+also uses, and gives the TIA's own differential output noise at 5 MHz by ``.noise`` (without
+KLU, which breaks ``.noise``). The bench combines it in the form of the noise factor of the
+passive mixer-first receiver in section 4.2 of the wideband receiver dissertation cited above:
+
+    F = 1 + (Rsw/Rs)(T/T0) + (Rs + Rsw)^2 / (Rs Z_sh) + S_tia / (2 G^2 4 k T0 Rs)
+
+Rsw is the model's switch as one resistance over the half-supply window (``ron`` scaled up by
+the window's share that the ramps leave conducting), Z_sh = 4 gamma/(1 - 4 gamma) (Rs + Rsw)
+is the harmonic shunt, T is the corner's temperature and T0 = 290 K. The last term is the
+TIA's output noise S_tia over the source's own noise at the output, both sidebands (DSB) at
+the model's gain G from the EMF. The pad, the DC block and the rf load are left out of the
+first three terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (estimate, tt, 0.9 GHz, ``signoff sim ... nf`` at 479cb2b)
+     - Value
+   * - Model gain (lower of I and Q)
+     - 23.69 dB
+   * - Rsw
+     - 39.4 ohm
+   * - TIA output noise at 5 MHz
+     - 34.6 nV/sqrt(Hz)
+   * - Switch, shunt and TIA terms
+     - 0.82, 0.42, 12.8
+   * - nf_db
+     - 11.8 dB
+
+The stretch row asks for 8 dB or less, so it is missed. The TIA's term is 12.8 of the noise
+factor's 15.1. Per device in the same ``.noise`` point (a rerun of the nf bench's tia_noise deck
+with a per-device summary), the MOSFETs give 96 % of the TIA's output noise power, and of that
+the first-stage loads (xn3a, xn3b, xn4a, xn4b) 62 % and the input pair 38 %, with flicker noise
+3.5 %. The two Rf together give 7.3 nV/sqrt(Hz), so the poly resistors do make noise in
+``.noise``.
+
 Limits
 ------
 

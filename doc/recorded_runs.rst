@@ -729,3 +729,180 @@ ss_cold, and then reads 23.66 to 23.67 dB and 23.82 to 23.94 dB of gain.
 ``make clkbuf-idle`` at e2c6fd2 (clkbuf schematic in its finger form, en low, 1.8 V 2xLO): the
 input peaks at 1.91 V (tt), 1.87 V (ss_cold), 1.95 V (ff_hot), 2.05 V (ss_cold_1v98) and
 1.76 V (ff_hot_1v62), each under VDD + 0.3 V, and the block draws 5.7 to 11.5 uA.
+
+Real-number model at tt (``make model-records``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The target, started at 8bb4d70, ran swquad_ron (33.4 ohm), tia_pair (70.20 dB and
+-17.17 degrees of transimpedance, 36.06 dB and -63.66 degrees of loaded amplifier gain, both
+TIAs alike) and phase_short on the extracted lo_core at tt, at five LO frequencies and at 48
+and 52 % 2xLO duty (139 to 232 CPU s each). Its last step, model/records.py, ran on the tree
+of 7274f1c, and every figure below is model (doc/model.rst), with a 2 mV EMF tone. With no
+mismatch the I/Q errors come from the drawn core's own edges, so these IRR figures are not the
+mismatch row's.
+
+.. list-table:: IRR against LO frequency, tone at LO + 5 MHz
+   :header-rows: 1
+
+   * - LO
+     - High time
+     - Gain I, Q
+     - I/Q phase error
+     - Q over I
+     - IRR
+     - S11
+   * - 0.70 GHz
+     - 25.14 to 25.22 %
+     - 23.90, 23.90 dB
+     - 0.067 deg
+     - -0.001 dB
+     - 64.7 dB
+     - -11.38 dB
+   * - 0.78 GHz
+     - 25.16 to 25.19 %
+     - 23.83, 23.83 dB
+     - 0.069 deg
+     - 0.000 dB
+     - 64.4 dB
+     - -11.41 dB
+   * - 0.86 GHz
+     - 25.15 to 25.19 %
+     - 23.77, 23.77 dB
+     - 0.077 deg
+     - 0.006 dB
+     - 62.4 dB
+     - -11.31 dB
+   * - 0.90 GHz
+     - 25.06 to 25.15 %
+     - 23.74, 23.76 dB
+     - 0.077 deg
+     - 0.019 dB
+     - 58.0 dB
+     - -11.22 dB
+   * - 0.96 GHz
+     - 25.13 to 25.20 %
+     - 23.68, 23.71 dB
+     - 0.174 deg
+     - 0.031 dB
+     - 52.6 dB
+     - -11.08 dB
+
+.. list-table:: IRR against 2xLO duty, LO 0.9 GHz
+   :header-rows: 1
+
+   * - 2xLO duty
+     - High time
+     - Gain I, Q
+     - I/Q phase error
+     - Q over I
+     - IRR
+   * - 48 %
+     - 25.04 to 25.21 %
+     - 23.78, 23.74 dB
+     - 0.158 deg
+     - -0.041 dB
+     - 51.3 dB
+   * - 50 %
+     - 25.06 to 25.15 %
+     - 23.74, 23.76 dB
+     - 0.077 deg
+     - 0.019 dB
+     - 58.0 dB
+   * - 52 %
+     - 25.03 to 25.22 %
+     - 23.73, 23.79 dB
+     - -0.016 deg
+     - 0.062 dB
+     - 48.9 dB
+
+A skewed 2xLO alternates the pulse widths, and the loop's residue shows as an I/Q gain error of
+0.04 to 0.06 dB, which costs about 7 to 9 dB of IRR. Every point stays far above 30 dB.
+
+.. list-table:: Gain against IF, LO 0.9 GHz
+   :header-rows: 1
+
+   * - IF
+     - 1 MHz
+     - 2 MHz
+     - 5 MHz
+     - 10 MHz
+     - 15 MHz
+     - 20 MHz
+   * - Gain I
+     - 23.93 dB
+     - 23.91 dB
+     - 23.74 dB
+     - 23.08 dB
+     - 22.08 dB
+     - 20.90 dB
+   * - S11
+     - -10.22 dB
+     - -10.47 dB
+     - -11.22 dB
+     - -12.09 dB
+     - -12.07 dB
+     - -11.43 dB
+
+The 5 MHz IF loses 0.19 dB against 1 MHz and the gain is 3.0 dB down at 20 MHz. At 128, 256
+and 512 steps a LO period the 5 MHz gain reads 23.70, 23.74 and 23.76 dB.
+
+.. list-table:: Spectrum with the tone at LO + 5 MHz (512 steps), dB from the available source voltage
+   :header-rows: 1
+
+   * - Line
+     - I output
+     - Port
+     - rf node
+   * - 5 MHz
+     - 23.8
+     - 
+     - -51.3
+   * - LO - 5 MHz, LO + 5 MHz
+     - -83.3, -82.7
+     - -61.0, -0.6
+     - -60.3, -0.8
+   * - 2LO - 5 MHz, 2LO + 5 MHz
+     - -51.0, -43.4
+     - -59.2, -52.6
+     - -58.6, -52.0
+   * - 3LO - 5 MHz, 3LO + 5 MHz
+     - -116.9, -93.7
+     - -23.4, -61.6
+     - -22.8, -61.1
+   * - 4LO - 5 MHz, 4LO + 5 MHz
+     - -71.4, -61.6
+     - -61.4, -54.7
+     - -60.9, -54.1
+   * - 5LO - 5 MHz, 5LO + 5 MHz
+     - -104.3, -112.6
+     - -64.1, -22.8
+     - -63.6, -22.3
+
+The mixer sends the tone back out of the port at 3LO - 5 MHz and 5LO + 5 MHz, 23 dB below the
+available voltage. In an ideal four-phase mixer the even lines cancel in each differential
+output, so these come from the phases' unequal edges.
+
+.. list-table:: Tone at n LO + 5 MHz, LO 0.9 GHz (512 steps)
+   :header-rows: 1
+
+   * - n
+     - Gain I, Q
+     - Q from I
+     - Against the fundamental
+   * - 1
+     - 23.76, 23.78 dB
+     - +90.1 deg
+     - 0
+   * - 3
+     - 14.95, 14.90 dB
+     - -89.7 deg
+     - -8.8 dB
+   * - 5
+     - 4.50, 4.64 dB
+     - +90.5 deg
+     - -19.3 dB
+
+The third harmonic comes down on the other sideband, as the four-phase mixer predicts, and the
+fifth on the same one. An ideal 25 % switch passes each at 1/n of the fundamental (-9.5 and
+-14.0 dB). The 3rd reads 0.7 dB more than that and the 5th 5.3 dB less. The 1.3 pF at the
+port and the narrowed windows both move these figures, and the records do not separate the two.
