@@ -1,5 +1,4 @@
-"""DSB noise figure estimate at LO 0.9 GHz: the TIA's .noise with the mixer's baseband source,
-combined in the model's terms with the source and switch noise."""
+"""DSB noise figure estimate at LO 0.9 GHz from the TIA's .noise and the model."""
 
 import math
 import os

@@ -1,11 +1,4 @@
 // Ideal four-phase receiver against the hand result of the mixer-first analysis
-//
-// The parameter file (model/tb_nqm_rx.par) holds ideal 25 % phases, ron = 0, no pad or rf
-// capacitance and flat amplifiers. We take the tone phasors of I, Q and the port over the
-// output window and compare them with the gain and input resistance of the four-phase
-// mixer-first receiver ("Integrated radio frequency circuits for wideband receivers",
-// section 4.2), with Zin = Rsw + gamma*Z_L || Z_sh and
-// gain = (pi/sqrt(2)) A Z_p / (Rs + Rsw + Z_p) from the EMF, gamma = 2/pi^2.
 
 `timescale 1ps / 1fs
 
@@ -63,7 +56,9 @@ module tb_nqm_rx;
         dut.rf_tia[0] != dut.rf_tia[1] || dut.cf_tia[0] != dut.cf_tia[1] || dut.a0_tia[0] != dut.a0_tia[1])
       $fatal(1, "FAIL: the hand result needs ron = 0, no pad or rf capacitance and equal flat TIAs");
 
-    // hand result at the IF
+    // Hand result at the IF, from the passive mixer-first analysis ("Integrated radio frequency
+    // circuits for wideband receivers", section 4.2): Zin = Rsw + (gamma Z_L) || Z_sh and an
+    // output of (pi/sqrt(2)) A Z_p / (Rs + Rsw + Z_p) times the EMF, with Z_p = (gamma Z_L) || Z_sh.
     gamma = 2.0 / (PI * PI);
     w = 2.0 * PI * (dut.tone_f - dut.flo);
     a = dut.a0_tia[0];
