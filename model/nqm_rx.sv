@@ -3,7 +3,8 @@
 // The model integrates the small-signal network with backward Euler at a fixed fraction of
 // the LO period, and also stops on every switch edge, so edges are not quantized to the step.
 // In each step a switch is a conductance 1/ron between rf and its baseband node while its
-// phase is inside its own window (rise_k to fall_k, fractions of the LO period). Each TIA is
+// phase is inside its own window (rise_k to fall_k as fractions of the LO period, narrowed by
+// the on-time ramp_k that its gate's edges cost). Each TIA is
 // a single-pole amplifier with its own Rf and Cf, so the mixer sees its input impedance, and
 // its output common mode is held at zero as by an ideal CMFB.
 
@@ -15,7 +16,7 @@ module nqm_rx;
   localparam integer MAX_STEPS = 4096;
   localparam real PI = 3.14159265358979323846;
 
-  // A closed ideal switch (ron = 0) is taken as 1 milliohm, so the nodal matrix stays finite.
+  // A closed ideal switch (ron = 0) is taken as 1 milliohm, so every conductance stays finite.
   localparam real RON_FLOOR = 1.0e-3;
 
   // run controls
@@ -156,8 +157,9 @@ module nqm_rx;
       for (k = 0; k < 4; k = k + 1)
         if (rise[k] < 0 || rise[k] >= 1 || fall[k] < 0 || fall[k] >= 1 || ramp[k] < 0 ||
             ramp[k] >= width(k))
-          $fatal(1, "nqm_rx: phase %0d edges must be fractions of the period in [0, 1), its ramp less than its width", k);
-      if (flo <= 0 || steps < 8 || steps > MAX_STEPS || steps != $rtoi(steps) || t_stop <= t_start || t_start < 0 || rs <= 0 || ron < 0)
+          $fatal(1, "nqm_rx: phase %0d needs edges in [0, 1) and a ramp less than its width", k);
+      if (flo <= 0 || steps < 8 || steps > MAX_STEPS || steps != $rtoi(steps) || t_stop <= t_start ||
+          t_start < 0 || rs <= 0 || ron < 0)
         $fatal(1, "nqm_rx: flo, steps, t_start, t_stop, rs or ron out of range");
       for (k = 0; k < 2; k = k + 1)
         if (rf_tia[k] <= 0 || cf_tia[k] < 0 || a0_tia[k] <= 0 || fp_tia[k] <= 0)
