@@ -188,12 +188,35 @@ any impedance moves the gain by several dB, and two swapped phases turn the I/Q 
 Agreement with the transistors
 ------------------------------
 
-With its parameters from phase_short (extracted lo_core), swquad_ron and tia_pair at tt and
-0.9 GHz (``make model-records`` at 7274f1c), the model reads 23.74 dB (I) and 23.76 dB (Q) and
-S11 of -11.22 dB. The whole chain on the extracted core read 23.68 and 23.69 dB at tt and
-0.9 GHz in the sign-off run at 4c1d35d, and S11 from -11.30 to -10.97 dB at 0.7 and 0.96 GHz.
-Halving the step (512 a period) moves the model's gain by 0.02 dB. The long records that run
-on the model are in doc/recorded_runs.rst.
+The model's parameters came from phase_short (extracted lo_core), swquad_ron and tia_pair at
+tt and 0.9 GHz (``make model-records`` at 7274f1c), and the whole chain ran on the extracted
+core at the same point (``signoff sim ... rx_mid --corner tt`` at 479cb2b, with the same
+benches and cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt, 0.9 GHz
+     - Model
+     - Whole chain, lo_core extracted
+   * - Gain I, Q
+     - 23.74, 23.76 dB
+     - 23.68, 23.69 dB
+   * - S11
+     - -11.22 dB
+     - -11.13 dB
+   * - Rin
+     - 36.1 ohm
+     - 36.5 ohm
+   * - I/Q phase error
+     - 0.077 deg
+     - 0.009 deg
+   * - Q over I
+     - 0.019 dB
+     - 0.014 dB
+
+The model reads the gain 0.07 dB high. Halving the step (512 a period) moves it by another
+0.02 dB. The long records that run on the model are in doc/recorded_runs.rst.
 
 Noise figure estimate
 ---------------------
