@@ -76,12 +76,36 @@ def parameters():
     return values
 
 
-def test_runner_refuses_a_missing_parameter(tmp_path):
+def block_file(tmp_path, values):
+    path = tmp_path / "block.par"
+    path.write_text("".join(f"{name} {value}\n" for name, value in values.items()))
+    return path
+
+
+def test_runner_prints_the_bench_figures(tmp_path, capsys):
+    icarus()
+    # a slightly late lo1, because perfect quadrature has no finite image rejection
+    values = dict(parameters(), rise1=0.2505)
+    assert run.main([str(block_file(tmp_path, values)), str(tmp_path / "run"), "--steps", "64",
+                     "--settle", "100e-9"]) == 0
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    assert [name for name, _ in printed] == ["gain_db", "gain_db", "iq_phase_err_deg", "iq_gain_err_db", "irr_db",
+                                             "rin_ohm", "s11_db"]
+    figures = dict(printed[1:])
+    assert float(printed[0][1]) == pytest.approx(26.28, abs=0.3)
+    assert float(figures["iq_phase_err_deg"]) == pytest.approx(0, abs=0.5)
+    assert float(figures["rin_ohm"]) == pytest.approx(14.5, rel=0.1)
+    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["model.dat", "model.log", "model.par",
+                                                                          "nqm_rx.vvp"]
+
+
+def test_runner_refuses_a_missing_parameter(tmp_path, capsys):
     values = parameters()
     del values["ron"]
     with pytest.raises(MeasurementError, match="missing parameters: ron"):
         run.simulate(values, tmp_path)
-    assert run.main([str(edited(tmp_path, drop=("ron",))), str(tmp_path / "run")]) == 1
+    assert run.main([str(block_file(tmp_path, values)), str(tmp_path / "run")]) == 1
+    assert "missing parameters: ron" in capsys.readouterr().err
 
 
 def test_runner_reports_a_failed_compile(tmp_path, monkeypatch):
