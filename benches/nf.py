@@ -31,8 +31,9 @@ def switch_resistance(values):
 
 
 def noise_factor(rs, rsw, gain_db, tia_output_nv, kelvin=REFERENCE_KELVIN):
-    """Noise factor of the passive mixer-first receiver in the form of the wideband receiver
-    thesis, section 4.2: 1 + Rsw/Rs + the harmonic shunt's share + the TIA's share.
+    """Noise factor of the passive mixer-first receiver in the form of "Integrated radio
+    frequency circuits for wideband receivers", section 4.2: 1 + Rsw/Rs + the harmonic shunt's
+    share + the TIA's share.
 
     gain_db is from the available source voltage to one differential output, so a tone of EMF
     E gives 10^(gain_db/20) E/2 there. Both sidebands of the source's noise reach the output

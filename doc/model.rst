@@ -24,10 +24,11 @@ A real switch does not close at once. It starts to conduct near half supply (0.4
 source plus its threshold), and its conductance grows with the overdrive until the gate
 reaches VDD, where swquad_ron measures ``ron``. We therefore narrow each window by half of
 ``ramp`` at each end, where ``ramp`` is the on-time that the gate's ramps cost, the half-supply
-width less the integral of the gate's overdrive above half supply normalized to VDD/2. At tt
-and 0.9 GHz the gates take about 39 ps to rise from half supply to 90 % and 31 ps to fall,
-and ``ramp`` is 0.037 to 0.038 of the period. Without it the model read the gain 0.65 dB higher
-than the transistors.
+width less the integral of the gate's overdrive above half supply normalized to VDD/2. In
+phase_short at tt and 0.9 GHz (extracted lo_core, ``make model-records`` at 8bb4d70) the gates
+take about 39 ps to rise from half supply to 90 % and 31 ps to fall, and ``ramp`` is 0.037 to
+0.038 of the period. Without it the model read the gain 0.65 dB higher
+than the transistors (doc/design_notes.rst).
 
 Each TIA is a fully differential amplifier with a single pole, vod = a0/(1 + jf/fp) times the
 input difference, with Rf and Cf from each input to the opposite output and its output common
@@ -42,7 +43,8 @@ gives the IF roll-off for the gain-against-IF record. The four values of each TI
 tia_pair, so that the model's own closed loop from tia_pair's 780 ohm Norton source gives
 exactly the measured transimpedance (magnitude and phase) and loaded amplifier gain at 5 MHz.
 The I and Q TIAs therefore keep their own mismatch. At tt the fit gives Rf = 1726 ohm and
-Cf = 4.23 pF against the schematic's 1.73 kohm and 4.2 pF, with a0 = 143 and fp = 2.48 MHz.
+Cf = 4.23 pF against the schematic's 1.73 kohm and 4.2 pF, with a0 = 143 and fp = 2.48 MHz
+(tia_pair, schematic, in ``make model-records`` at 8bb4d70).
 
 Parameters
 ----------
@@ -172,7 +174,7 @@ any impedance moves the gain by several dB, and two swapped phases turn the I/Q 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model, ideal)
+   * - Figure (model, ideal, testbench at 71709f0)
      - Hand result
      - Model
    * - Gain, I and Q
@@ -183,7 +185,7 @@ any impedance moves the gain by several dB, and two swapped phases turn the I/Q 
      - 14.58 ohm
    * - I/Q phase error
      - 0
-     - -0.005 degrees
+     - 0.000 degrees
 
 Agreement with the transistors
 ------------------------------
