@@ -27,8 +27,8 @@ reaches VDD, where swquad_ron measures ``ron``. We therefore narrow each window 
 width less the integral of the gate's overdrive above half supply normalized to VDD/2. In
 phase_short at tt and 0.9 GHz (extracted lo_core, ``make model-records`` at 8bb4d70) the gates
 take about 39 ps to rise from half supply to 90 % and 31 ps to fall, and ``ramp`` is 0.037 to
-0.038 of the period. Without it the model read the gain 0.65 dB higher
-than the transistors (doc/design_notes.rst).
+0.038 of the period. Without it the model read the gain 0.65 dB higher than the transistors
+(doc/design_notes.rst).
 
 Each TIA is a fully differential amplifier with a single pole, vod = a0/(1 + jf/fp) times the
 input difference, with Rf and Cf from each input to the opposite output and its output common
@@ -37,9 +37,9 @@ bb2 and bb3 the negative ones. The I output is bbip - bbin and the Q output bbqp
 
 We model each TIA by Rf, Cf and its amplifier rather than by one transimpedance at the IF for
 two reasons. The mixer sees the TIA's input impedance, 2 Zf/(1 + A), which at 5 MHz is about
-50 ohm differential at tt and is mostly inductive, and at the slow corner the loop gain falls
-towards 10, where a bare transimpedance would read the gain high. An Rf and Cf network also
-gives the IF roll-off for the gain-against-IF record. The four values of each TIA are fitted to
+53 ohm differential with a phase of 50 degrees at tt, against a mixer source of about 780 ohm,
+and which grows as the loop gain falls at the slow corner. A bare transimpedance would leave
+it out. An Rf and Cf network also gives the IF roll-off for the gain-against-IF record. The four values of each TIA are fitted to
 tia_pair, so that the model's own closed loop from tia_pair's 780 ohm Norton source gives
 exactly the measured transimpedance (magnitude and phase) and loaded amplifier gain at 5 MHz.
 The I and Q TIAs therefore keep their own mismatch. At tt the fit gives Rf = 1726 ohm and
