@@ -157,8 +157,8 @@ build on the model.
 Testbench
 ---------
 
-model/tb_nqm_rx.sv runs the model with ideal 25 % phases, ``ron`` = 0, no pad or rf
-capacitance, no ramp loss, a 1 nF DC block and flat amplifiers (a0 = 20), Rs = 50 ohm, 20 pF baseband
+model/tb_nqm_rx.sv runs the model with ideal 25 % phases, ``ron`` = 0, no ramp loss, no pad or
+rf capacitance, a 1 nF DC block and flat amplifiers (a0 = 20), Rs = 50 ohm, 20 pF baseband
 capacitors, Rf = 1.73 kohm and Cf = 4.2 pF, with a tone at 905 MHz and a 900 MHz LO. It
 compares the result with the passive mixer-first analysis of M. Kaltiokallio, "Integrated
 radio frequency circuits for wideband receivers", doctoral dissertation, Aalto University,
@@ -230,7 +230,7 @@ The ``nf`` command bench (benches/nf.py, tt only) runs the block simulations of 
 noiseless 780 ohm differential source, the mixer's baseband source impedance that tia_pair
 also uses, and gives the TIA's own differential output noise at 5 MHz by ``.noise`` (without
 KLU, which breaks ``.noise``). The bench combines it in the form of the noise factor of the
-passive mixer-first receiver in section 4.2 of the wideband receiver dissertation cited above:
+passive mixer-first receiver in section 4.2 of the wideband receiver dissertation cited above::
 
     F = 1 + (Rsw/Rs)(T/T0) + (Rs + Rsw)^2 / (Rs Z_sh) + S_tia / (2 G^2 4 k T0 Rs)
 
@@ -269,5 +269,5 @@ Limits
 
 Each switch is a fixed resistance in a window narrowed for its gate's ramps, which assumes a
 conductance linear in the overdrive and a threshold at half supply. The switch's nonlinearity
-and its charge injection are not modeled. The CMFB is
-ideal and the model has no noise or offset. The rf node's load is an estimate.
+and its charge injection are not modeled. The CMFB is ideal and the model has no noise or
+offset. The rf node's load is an estimate.
