@@ -222,3 +222,28 @@ def test_a_log_without_a_figure_fails(tmp_path):
         params.printed(log, ["ron_ohm", "zt_i_db"])
     with pytest.raises(MeasurementError):
         params.printed(log, ["amp_i_db"])
+
+
+# mismatch reaches the I/Q errors
+
+def mismatched(tmp_path, **changes):
+    icarus()
+    values = dict(parameters(), ron=30.0, c_pad=1.3e-12, a0_i=1e3, a0_q=1e3, fp_i=1e6, fp_q=1e6, **changes)
+    model_values, waves = run.simulate(values, tmp_path, steps=64, settle=100e-9)
+    return run.figures(model_values, waves)
+
+
+def test_each_tia_keeps_its_own_gain(tmp_path):
+    figures = mismatched(tmp_path, rf_q=1730 * 1.01)
+    # 1 % more Rf in Q alone, less the share that its input impedance takes back
+    assert 0.07 < figures["iq_gain_err_db"] < 0.0865
+    _, unchanged_q = mismatched(tmp_path, rf_i=1730 * 1.01)["gain_db"]
+    assert unchanged_q == pytest.approx(figures["gain_db"][0], abs=0.01)
+
+
+def test_late_q_phases_turn_q_further_from_i(tmp_path):
+    late = 0.5 / 360
+    figures = mismatched(tmp_path, rise1=0.25 + late, fall1=0.5 + late, rise3=0.75 + late, fall3=late)
+    assert 0.1 < figures["iq_phase_err_deg"] < 0.6
+    early = mismatched(tmp_path, rise1=0.25 - late, fall1=0.5 - late, rise3=0.75 - late, fall3=1 - late)
+    assert early["iq_phase_err_deg"] == pytest.approx(-figures["iq_phase_err_deg"], abs=0.05)
