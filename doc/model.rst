@@ -221,8 +221,9 @@ The model reads the gain 0.07 dB high. Halving the step (512 a period) moves it 
 0.02 dB. Note that neither output's I/Q phase error equals the error of the pulse centres,
 0.124 degrees in the same phase_short run. The baseband nodes charge within each window and
 the phases share the rf node, so part of an edge error does not reach the outputs. In the
-model's own test a 0.5 degree delay of both Q phases turns Q by 0.2 to 0.4 degrees, depending
-on the baseband impedance. The long records that run on the model are in doc/recorded_runs.rst.
+model, with the testbench's network, ron = 30 ohm, the 1.3 pF pad and amplifiers of 60 dB
+with a 1 MHz pole, a 0.5 degree delay of both Q phases turns Q by only 0.21 degrees
+(tests/test_model.py). The long records that run on the model are in doc/recorded_runs.rst.
 
 Noise figure estimate
 ---------------------
