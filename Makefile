@@ -158,8 +158,8 @@ preset-span:
 
 # Long records on the real-number model, with its parameters from block simulations at tt that
 # the target runs itself: swquad_ron, tia_pair, and phase_short on the extracted core at five
-# LO frequencies and at 48 and 52 % 2xLO duty (0.9 GHz). Every phase_short run costs about
-# 250 CPU s, so the target takes about half an hour.
+# LO frequencies and at 48 and 52 % 2xLO duty (0.9 GHz). Every phase_short run costs 140 to
+# 230 CPU s, so the target takes about 25 minutes on one core.
 .PHONY: model-records
 MODEL_RUNS := $(RUNS)/model-records
 

@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
 
 from measurement import MeasurementError  # noqa: E402
 from measurement.iq import iq_errors, irr_db  # noqa: E402
-from measurement.posts import emit, read_params  # noqa: E402
+from measurement.posts import UPPER_SIDEBAND_Q_LAGS, emit, read_params  # noqa: E402
 from measurement.rf import s11_db  # noqa: E402
 from measurement.tone import phasor  # noqa: E402
 from measurement.waveform import read_wrdata  # noqa: E402
@@ -20,9 +20,6 @@ from model.params import NAMES  # noqa: E402
 
 SOURCE = ROOT / "model" / "nqm_rx.sv"
 COLUMNS = ["vi", "vq", "vport", "vsource", "vrf"]
-
-# An upper-sideband tone comes out with Q leading I, as in the whole-chain bench.
-UPPER_SIDEBAND_Q_LAGS = False
 
 
 def compile_model(folder):
