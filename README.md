@@ -114,6 +114,7 @@ rx_mid benches, so `signoff sim ... --corner C` runs those benches at three supp
 | layout/ | lo_core.py, the gdstk script that draws lo_core, and merge_fingers.py, which merges its extraction's parallel fingers |
 | benches/ | ngspice decks, one a bench |
 | measurement/ | the measurement package that the benches' post scripts call |
+| model/ | the real-number model (nqm_rx.sv), its ideal testbench, parameters from block simulations (params.py), runner (run.py) and long records (records.py); doc/model.rst describes it |
 | sizing/ | scripts that build the gm/ID and delay tables (`make tables`, into build/tables) |
 | signoff/ | the two sign-off configurations (nextquadmixer, lo_core), the locked limits and the pending list |
 | tests/ | pytest tests of the measurement package, their cases in tests/cases/, and the planted layout fault in tests/faults/ |
