@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all venv tables gds extract layout-plot run test pytest signoff pending
+.PHONY: all venv tables gds extract layout-plot plots run test pytest signoff pending
 
 all: tables
 
@@ -39,6 +39,13 @@ extract: gds
 
 layout-plot: gds
 	$(PYTHON) doc/plots/layout_plot.py
+
+# The datasheet's plots from the last sign-off run of nextquadmixer (make test) and the drawn
+# core. COMMIT names that run in the captions, so give it when the tree has moved on since.
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py $(COMMIT) build/signoff/nextquadmixer
 
 # Python packages in a venv of the project's own, so that a fresh clone with an empty HOME runs
 VENV := build/venv

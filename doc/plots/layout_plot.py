@@ -21,11 +21,18 @@ LAYERS = [
 ]
 
 
-def main():
-    gds = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build/gds/lo_core.gds"
-    png = Path(sys.argv[2]) if len(sys.argv) > 2 else root / "doc/plots/lo_core_layout.png"
+def top_cell(gds):
+    if not Path(gds).is_file():
+        raise LookupError(f"no layout {gds} (make gds)")
     library = gdstk.read_gds(str(gds))
-    top = next(c for c in library.top_level() if c.name == "lo_core")
+    top = next((cell for cell in library.top_level() if cell.name == "lo_core"), None)
+    if top is None:
+        raise LookupError(f"{gds} has no top cell lo_core")
+    return top
+
+
+def draw(gds, png, note=None):
+    top = top_cell(gds)
     polygons = top.get_polygons()
     (x0, y0), (x1, y1) = top.bounding_box()
     figure, axes = plt.subplots(figsize=(7.5, 1.0 + 6.0 * (y1 - y0) / (x1 - x0)))
@@ -39,11 +46,22 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"lo_core, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    title = f"lo_core, {x1 - x0:.1f} x {y1 - y0:.1f} um"
+    if note:
+        axes.set_title(f"{title}\n{note}", fontsize=9)
+    else:
+        axes.set_title(title)
     handles = [h for h in axes.collections if not h.get_label().startswith("_")]
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
     figure.tight_layout()
     figure.savefig(png, dpi=110, bbox_inches="tight")
+    plt.close(figure)
+
+
+def main():
+    gds = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build/gds/lo_core.gds"
+    png = Path(sys.argv[2]) if len(sys.argv) > 2 else root / "doc/plots/lo_core_layout.png"
+    draw(gds, png)
 
 
 if __name__ == "__main__":

@@ -44,3 +44,46 @@ for values in zip(time, port.real, source.real, common + i_channel / 2, common -
 (folder / "rx.dat").write_text("\n".join(rows) + "\n")
 (folder / "rx.param").write_text(
     f"flo {flo}\nfif {fif}\nvrf1 {emf}\ntstart {start}\ntstop {stop}\nvdd 1.8\n")
+
+# Synthetic sign-off run for the datasheet plots: every row that they read at the five corners,
+# the 0.9 GHz rx_mid folders, and a start-up at ss_cold and 0.96 GHz in which every phase opens
+# at 20 % and closes on 25 % with a 4 ns time constant after en at 5 ns.
+run = here / "plots_run" / "spec"
+corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+records = ["row,where,value,unit,netlist"]
+for number, corner in enumerate(corners):
+    for flo in (7e8, 9.6e8):
+        where = f"{corner} flo={flo}"
+        records += [f"gain,{where},{23 + 0.5 * number + 0.01 * k:g},dB,extracted" for k in range(2)]
+        records += [f"s11,{where},{-11 + 0.3 * number:g},dB,extracted"]
+        records += [f"high_time,{where},{25 + 0.1 * k:g},%,extracted" for k in range(4)]
+        records += [f"startup,{where},{15 + 5 * number:g},ns,extracted"]
+    records += [f"function,{corner},{23.2 + 0.5 * number + 0.01 * k:g},dB,extracted" for k in range(2)]
+    point = run / "rx_mid" / corner
+    point.mkdir(parents=True, exist_ok=True)
+    (point / "rx.param").write_text("flo 9E+08\nfif 5E+06\nvrf1 0.004\ntstart 2.5E-07\ntstop 4.5E-07\nvdd 1.8\n")
+    (point / "post.log").write_text(f"gain_db = 23.2\ngain_db = 23.21\ns11_db = {-11.2 + 0.3 * number:g}\n")
+for corner in ("tt", "ss_cold"):
+    records += [f"irr,{corner} sample {sample},{40 - sample},dB,extracted" for sample in range(1, 4)]
+(run / "values.csv").write_text("\n".join(records) + "\n")
+
+flo, supply, enable, stop = 9.6e8, 1.62, 5e-9, 25e-9
+period, edge = 1 / flo, 40e-12
+time = np.arange(0, stop + 1e-15, 25e-12)
+columns = []
+for k in range(4):
+    wave = np.zeros_like(time)
+    rise = enable + k * period / 4
+    while rise + period < stop:
+        width = period * (0.25 - 0.05 * np.exp(-(rise - enable) / 4e-9))
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
+        wave += supply * (up - down)
+        rise += period
+    columns.append(wave)
+point = run / "phase" / f"ss_cold_flo_{flo}"
+point.mkdir(parents=True, exist_ok=True)
+rows = ["time v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)"]
+rows += [" ".join(f"{value:.5e}" for value in values) for values in zip(time, *columns)]
+(point / "phase.dat").write_text("\n".join(rows) + "\n")
+(point / "phase.param").write_text(f"flo {flo}\ntstop {stop}\nvdd {supply}\n")
