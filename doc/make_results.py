@@ -43,6 +43,12 @@ ROWS = [
     ("nextquadmixer", "mismatch_tia_phase", "TIA I/Q phase, 20 sets (own row)", "deg"),
 ]
 DRAWN = "lo_core extracted, other blocks schematic"
+# rows whose figure comes from the model, whatever netlists its block simulations ran on
+MODEL_ROWS = {
+    "irr": "model",
+    "model_gain": "model against transistors",
+    "nf": "estimate, model and TIA .noise",
+}
 
 
 def configuration(name):
@@ -68,6 +74,8 @@ def holds_core(bench):
 
 
 def netlist_label(name, row, kinds):
+    if row in MODEL_ROWS:
+        return MODEL_ROWS[row]
     rows, benches = configuration(name)
     bench = benches.get(rows[row]["figure"].split(".")[0], {})
     if "extracted" in kinds and holds_core(bench):

@@ -24,7 +24,6 @@ from measurement.posts import read_params
 import layout_plot
 
 CONFIG = "nextquadmixer"
-MODEL_ROWS = {"irr", "model_gain"}
 PHASES = 4
 ENABLE_AT = 5e-9
 SIZE = (6, 4)
@@ -95,12 +94,7 @@ class Run:
         return grouped
 
     def label(self, *rows):
-        labels = set()
-        for row in rows:
-            if row in MODEL_ROWS:
-                labels.add("model")
-            else:
-                labels.add(netlist_label(CONFIG, row, {netlist for _, _, netlist in self.records[row]}))
+        labels = {netlist_label(CONFIG, row, {netlist for _, _, netlist in self.records[row]}) for row in rows}
         return ", ".join(sorted(labels))
 
     def limits(self, row):
