@@ -1,16 +1,37 @@
 nextquadmixer datasheet
 =======================
 
-nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130
-(1.8 V devices). A four-phase passive NMOS mixer drives two fully differential TIAs directly, and
-an analog duty-cycle loop holds each LO phase at 25 % of the LO period. The receiver takes a
-2xLO clock and delivers differential I and Q baseband outputs at a common mode of a quarter of
-the supply.
+.. The commit of the sign-off run that made the characteristics table and every plot below is
+   set here and nowhere else. The integrator replaces the text in brackets after the final
+   run (make test, then python3 doc/make_results.py COMMIT build/signoff/nextquadmixer
+   build/signoff/lo_core, then make plots COMMIT=COMMIT).
 
-Every figure in this datasheet says whether it comes from the schematic, the extracted layout or
-the model. The curves below are from the first cut (schematic, commit c4a1335), and the current
-figures of every row at the five corners are in the results document (Results). lo_core is drawn
-now, but its extraction does not yet meet its rows, and the real-number model is not built yet.
+.. |run| replace:: ``signoff run`` at [commit of the final sign-off run]
+
+nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
+1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
+onto four baseband capacitors, and two fully differential TIAs turn the baseband currents into
+the I and Q outputs. The phases come from a 2xLO clock through a static divide-by-2 and a phase
+generator. An analog duty-cycle loop averages each switch-gate waveform and holds its high time
+at 25 % of the LO period against a quarter-supply tap, so the phases neither overlap nor leave
+gaps over process, supply and temperature.
+
+::
+
+               rfin (50 ohm source, 1 pF pad)
+                 |
+              [rfin] DC block              bb0 --+--[tia i]-- bbip, bbin
+                 |                         bb2 --+
+           rf ---+--[swquad]-- bb0..bb3 ---bb1 --+--[tia q]-- bbqp, bbqn
+                     ^ lo0..lo3            bb3 --+
+      lo2x -> [clkbuf] -> ck,ckb -> [div2] -> i,ib,q,qb -> [phasegen] -> lo0..lo3
+                                                     ^ vc0..vc3      |
+                                                  [dcc] <---- slicer and RC average of lo0..lo3
+      en -> every block            [bias] -> currents, vcm
+      lo_core = clkbuf + div2 + phasegen + swquad
+
+lo_core is drawn, and every figure of a bench that holds it comes from its extraction. The duty
+loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
 Pins
 ----
@@ -23,23 +44,25 @@ Pins
      - Description
    * - rfin
      - in
-     - RF input, 0.7 to 0.96 GHz, for a 50 ohm source through a 1 pF pad, DC-blocked inside
+     - RF input, single-ended, DC-blocked inside
    * - lo2x
      - in
-     - 2xLO clock, 1.4 to 1.92 GHz, from a 50 ohm source, AC-coupled inside (the benches use
-       0 to 1 V with 40 ps edges)
+     - 2xLO clock, AC-coupled inside
    * - en
      - in
-     - Enable, CMOS level. Low powers every block down and presets the duty loop
+     - Enable, CMOS level, active high
    * - bbip, bbin
      - out
-     - I channel, differential, common mode vcm
+     - I output, differential, common mode a quarter of the supply
    * - bbqp, bbqn
      - out
-     - Q channel, differential, common mode vcm; Q leads I for a tone above the LO
-   * - vdd, vss
+     - Q output, differential, same common mode. Q leads I for a tone above the LO
+   * - vdd
      - supply
-     - 1.62 to 1.98 V, ground
+     - Supply
+   * - vss
+     - supply
+     - Ground
 
 Operating conditions
 --------------------
@@ -54,92 +77,221 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - LO frequency
-     - 0.7 to 0.96 GHz (2xLO 1.4 to 1.92 GHz)
+     - 0.7 to 0.96 GHz
+   * - 2xLO input
+     - 1.4 to 1.92 GHz from a 50 ohm source (the testbenches drive 0 to 1 V square waves with
+       40 ps edges)
+   * - RF source
+     - 50 ohm, behind a 1 pF pad
    * - Baseband load
-     - 1 pF to ground on each output and 40 kohm across each pair (the benches' next stage)
+     - 1 pF to ground on each output and 40 kohm across each pair
+
+The characteristics are given at five corners. The resistors and capacitors follow the
+transistors, high at ss and low at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+
+The crossed supplies (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C) are covered by rows of the
+project's own at LO 0.9 GHz (gain and S11) and 0.96 GHz (high time), listed in the table below.
 
 Operation
 ---------
 
-The 2xLO must be running before en rises, and en must stay low across any gap in the 2xLO.
-With en high and no clock, every integrator of the duty loop runs to a rail and the receiver
-draws milliamps, and the restart is not covered by the start-up figure below. With en low the
-bias is off, ck is held low, the clock input is held at half supply, the divider is held in a
-known state, every switch is off, the TIA inputs and outputs are clamped low, and the loop's
-integrators and the averagers' output nodes are preset (the averagers to the live VDD/4 tap), so
-the receiver rests at a defined DC state. en is not yet retimed to the 2xLO, so a rise of en
-while the 2xLO runs can leave two switch gates high together for up to 20 ps (recorded runs).
+In normal use the 2xLO is running when en is asserted. The bias then comes up, and about 20 ns
+after en the duty loop's averagers and integrators are released from their preset. The loop
+pulls every phase into 24 to 26 % of the LO period, and the start-up row gives the time from en
+until every phase stays there. The baseband common mode settles through the TIAs' feedback
+resistors and the 20 pF baseband capacitors. Our whole-chain testbenches raise en at 5 ns and
+read the outputs from 250 ns on, or from 450 ns on below 1.7 V, where the loop is slowest.
 
-After en rises, the bias settles within about 30 ns, the duty loop brings every phase within
-24 to 26 % of the LO period (the start-up figure), and the baseband common mode settles through
-Rf and the 20 pF baseband capacitors within about 200 ns. The benches open their measurement
-windows 250 ns after en.
+Two rules must be kept:
+
+- The 2xLO must run before en rises. A 2xLO started 200 ns after en at tt was recovered about
+  180 ns after its first edge, but the start-up figure does not hold then (Recorded runs, start
+  with the 2xLO 200 ns late).
+- en must stay low across any gap in the 2xLO. With en high and no clock the loop's integrators
+  run to a rail, and the restart from there is not covered by the start-up row.
+
+.. The next paragraph describes en at the commit of this datasheet. Check it against the duty
+   loop of the final sign-off run (en retiming, release and preset in dcc and phasegen).
+
+en is not retimed to the 2xLO, so a rise of en while the 2xLO runs can leave two adjacent
+switch gates high together for a short time. The en-toggle run at tt and 0.96 GHz showed up to
+20 ps (Recorded runs, enable toggled with the 2xLO running).
+
+With en low the receiver rests in a defined DC state:
+
+- the bias is off and its mirrors are clamped
+- both stages of the clock buffer are cut, its input is held at half supply by a 200 kohm
+  divider so that the coupled 2xLO swings inside the rails, and ck is held low
+- the divider holds its state, and every switch is off
+- every node of the TIAs, the inputs included, is pulled to ground and every mirror gate to vdd
+- the loop's integrators are preset and the averagers are held at the VDD/4 tap
+
+Note that en low is not a zero-current state. The loop's VDD/4 string stays on (about 60 uA)
+so that the tap is live at release, and the clock buffer's input divider draws about 9 uA.
 
 Electrical characteristics
 --------------------------
 
-The table in the results document (Results) holds every figure of the last sign-off run at each
-corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C), ss_cold_1v98
-(ss, 1.98 V, -40 C) and ff_hot_1v62 (ff, 1.62 V, 85 C). The limits are the specification's:
+Each row of the table is defined as follows.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Limit
      - Conditions
    * - Conversion gain
-     - 20 to 27 dB
-     - available source voltage to differential output, 5 MHz IF, I and Q
+     - Available source voltage (half the EMF of the 50 ohm source) to the differential output
+       of each channel, tone 5 MHz above the LO, I and Q each
    * - S11
-     - -8 dB or better
-     - 0.7 to 0.96 GHz, in transient
+     - At the tone, 5 MHz above the LO, measured in transient
    * - High time of each phase
-     - 24 to 26 %
-     - at the switch gates, at half supply
-   * - Start-up
-     - 300 ns
-     - every phase within 24 to 26 % after en
+     - At the switch gates, crossing half the supply, share of the LO period, mean of the last
+       20 LO periods of the run
+   * - Start-up from en
+     - Supply steady and 2xLO running, until every phase stays within 24 to 26 %
    * - Output offset
-     - 50 mV
-     - no RF input, untrimmed, worst of 20 mismatch runs
+     - No RF input, untrimmed, I and Q, worst of 20 fixed-seed mismatch sets at tt
    * - TIA phase margins
-     - 55 deg
-     - differential and common mode, mixer as source
+     - Differential loop and common-mode loop, with the mixer as the TIA's source
+   * - Reference current after ramp
+     - The self-biased reference after a 10 us supply ramp, which shows that it has left the
+       zero-current state
    * - Supply power
-     - 18 mW
-     - 1.8 V, tt, LO 0.96 GHz
+     - At 1.8 V, tt, LO 0.96 GHz, from a transient
    * - IRR
-     - 30 dB
-     - 0.9 GHz, model, worst of 20 mismatch sets (not measured yet)
-   * - Out-of-band IIP3 (stretch)
-     - +5 dBm
-     - tones at LO + 55 and LO + 105 MHz, tt
-   * - DSB noise figure (stretch)
-     - 8 dB
-     - estimate from TIA .noise and the model (not measured yet)
+     - LO 0.9 GHz, model, with parameters from the extracted phase benches and the TIA
+       benches of each of 20 mismatch sets at tt and ss_cold, polyphase formula
+   * - Out-of-band IIP3
+     - Tones 55 and 105 MHz above the LO, tt
+   * - DSB noise figure
+     - Estimate at tt (see below)
+
+The table is generated from the values of |run| by doc/make_results.py. Min and Max are taken
+over the five corners, both LO ends, every phase and channel and every mismatch set, and Typ is
+the range at tt. The netlist column says whether a figure comes from the schematic, from the
+extracted lo_core with the other blocks as schematics, or from the model. Rows marked stretch
+are targets beyond the specification's binding rows, and rows marked own are the project's.
+
+.. include:: datasheet_table.rst
+
+Noise figure
+------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+figure of this clocked receiver is an estimate, and it is labelled as one in the table. The nf
+bench takes the TIA's own output noise from ``.noise`` with the mixer's equivalent baseband
+source (780 ohm differential) and combines it with the source, switch and harmonic-shunt terms
+in the noise factor of the passive mixer-first receiver, with the gain and switch resistance
+from the model (Real-number model, noise figure estimate).
+
+.. Last known figure, from signoff sim nf at 479cb2b. Replace it with the nf row of the final
+   sign-off run, or remove the paragraph if the table carries it unchanged.
+
+At 479cb2b the estimate read 11.8 dB at tt against the stretch target of 8 dB. The TIA's own
+noise makes 12.8 of the noise factor's 15.1, mostly from its first-stage loads and input pair.
 
 Area
 ----
 
-lo_core (clock buffer, divider, phase generator and switch quad) is drawn: 162.0 x 101.2 um,
-16,388 um2 (bounding box of build/gds/lo_core.gds at f584e4f). The rest is not
-drawn. Its MIM capacitors alone take about 62,000 um2 (the DC block 10,000, the two TIAs 50,400
-with their 20 pF baseband capacitors, the duty loop 1,800), so with the TIA, loop and bias
-devices and routing the whole IP is estimated at about 0.12 mm2. This is an estimate from the
-schematic's device sizes, not a layout.
+lo_core measures 162.0 x 101.2 um (16,388 um2), the bounding box of its GDS as ``make gds``
+prints it. The rest of the IP is not drawn, so its area is an estimate, and most of it is MIM
+capacitance: the DC block and the two TIAs' 20 pF baseband capacitors alone are over half of
+it. doc/area_estimate.py sums the plate area (w times l) of every MIM capacitor in the
+schematics. For the transistors and poly resistors of the blocks outside lo_core it takes their
+gate and body area and scales it by the ratio that the drawn core shows between its bounding
+box, less its own MIM plates, and its own gate and resistor area (6.3).
 
-Curves
-------
+.. From python3 doc/area_estimate.py on the schematics at ae10830. Rerun it once the duty loop
+   and input match changes are in, and update the table.
 
-.. image:: plots/startup.png
+.. list-table::
+   :header-rows: 1
 
-Duty-loop start-up at tt and 0.96 GHz (schematic, phase bench of `signoff run` at commit
-c4a1335). The integrators start from their preset, vc_k first dips while the averagers and the
-tap come up from ground, and the loop then rings down into 24 to 26 % by 138 ns after en. The
-ringing shows a phase margin well short of the 60 degrees the loop was sized for.
+   * - Part
+     - Area (um2)
+     - Basis
+   * - lo_core
+     - 16,388
+     - drawn
+   * - MIM plates of rfin, two TIAs, dcc and bias
+     - 62,254
+     - schematics (rfin 10,000, TIAs 50,439, dcc 1,767, bias 49)
+   * - Other devices of those blocks
+     - 33,303
+     - schematics, at the drawn core's ratio
+   * - Whole IP, before the routing between blocks
+     - about 112,000
+     - estimate
 
-.. image:: plots/baseband.png
+The estimate leaves out the wiring between the blocks and the spacing around the MIM plates,
+so the whole IP will come out somewhat over 0.11 mm2.
 
-I and Q outputs over the measurement window at tt and 0.9 GHz (schematic, rx_mid bench of the
-same run). Q leads I by 90 degrees for a tone above the LO.
+Plots
+-----
+
+Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the run folders of
+|run|, and each plot's title says which netlists it ran on.
+
+.. figure:: plots/gain.png
+
+   Conversion gain against LO frequency at each corner (rows gain at 0.7 and 0.96 GHz and
+   function at 0.9 GHz). The markers span I and Q, |run|.
+
+.. figure:: plots/high_time.png
+
+   High time of each of the four phases at each corner, at LO 0.7 GHz (left of each pair) and
+   0.96 GHz (right), |run|.
+
+.. The IRR plot reads the irr row. If the final run still lacks the model's irr bench, make
+   plots fails on it. Then run make_plots.py with --irr-row irr_transistor_estimate and change
+   this caption to say that the figure is the transistor estimate, not the model's.
+
+.. figure:: plots/irr.png
+
+   Image rejection at LO 0.9 GHz of each of the 20 mismatch sets at tt and ss_cold (row irr,
+   model), |run|.
+
+.. figure:: plots/s11.png
+
+   S11 against LO frequency at each corner, with the tone 5 MHz above the LO (row s11 at 0.7
+   and 0.96 GHz, and the 0.9 GHz whole-chain run of each corner), |run|.
+
+.. figure:: plots/startup.png
+
+   Start-up of the duty loop at ss_cold and LO 0.96 GHz, where it is slowest. Each point is the
+   high time of one pulse at half supply, and the dotted line is the start-up row's figure,
+   |run|.
+
+.. figure:: plots/lo_core_layout.png
+   :width: 80 %
+
+   The drawn lo_core, with the I half (lo0, lo2) below the divider and the Q half (lo1, lo3)
+   above it. The layout notes (lo_core layout) describe the floorplan.
