@@ -53,10 +53,14 @@ def copy_case(tmp_path):
     return run
 
 
+def drop_lines(path, text):
+    lines = path.read_text().splitlines(True)
+    path.write_text("".join(line for line in lines if text not in line))
+
+
 def test_missing_row_fails(tmp_path, gds):
     run = copy_case(tmp_path)
-    values = run / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("irr,")))
+    drop_lines(run / "spec" / "values.csv", "irr,")
     with pytest.raises(SystemExit, match="row irr is not in"):
         plot(run, gds, tmp_path / "plots")
     assert not (tmp_path / "plots").exists()
@@ -64,8 +68,7 @@ def test_missing_row_fails(tmp_path, gds):
 
 def test_missing_corner_fails(tmp_path, gds):
     run = copy_case(tmp_path)
-    values = run / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(True) if "ff_cold flo" not in line))
+    drop_lines(run / "spec" / "values.csv", "ff_cold flo")
     with pytest.raises(SystemExit, match="row gain has no value at ff_cold"):
         plot(run, gds, tmp_path / "plots")
 
@@ -84,3 +87,12 @@ def test_missing_run_folder_fails(tmp_path, gds):
     shutil.rmtree(run / "spec" / "rx_mid" / "ss_hot")
     with pytest.raises(SystemExit, match="no run folder .*rx_mid at ss_hot"):
         plot(run, gds, tmp_path / "plots")
+
+
+def test_crossed_supply_left_out(tmp_path):
+    run = copy_case(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "".join(
+        f"high_time,ss_cold flo=960000000.0 vdd=1.98,{30 + k},%,extracted\n" for k in range(4)))
+    data = make_plots.high_time_data(make_plots.Run(run), partial=False)
+    assert data["points"]["ss_cold"][9.6e8] == [25, 25.1, 25.2, 25.3]

@@ -40,7 +40,7 @@ def corner_supplies():
     path = ROOT / "signoff" / f"{CONFIG}.toml"
     while path:
         data = tomllib.loads(path.read_text())
-        supplies.update({corner["name"]: corner["vdd"] for corner in data.get("corner", [])})
+        supplies.update({corner["name"]: float(corner["vdd"]) for corner in data.get("corner", [])})
         path = ROOT / data["include"] if "include" in data else None
     return supplies
 
@@ -82,19 +82,30 @@ class Run:
                 except (TypeError, ValueError):
                     raise PlotError(f"{path}:{number}: value {record['value']!r} is not a number") from None
                 self.records[record["row"]].append((record["where"], value, record["netlist"]))
-        self.rows, self.benches = configuration(CONFIG)
+        self.rows = configuration(CONFIG)[0]
+        self.supplies = corner_supplies()
 
     def values(self, row):
-        """Values of a row grouped by where, in file order."""
+        """Values of a row grouped by where, in file order, at each corner's own supply.
+
+        A design run with --at vdd= also holds the crossed supplies under the same rows, and
+        these are left out so that every plot shows the corners as they are defined."""
         if not self.records.get(row):
             raise PlotError(f"row {row} is not in {self.folder / 'spec' / 'values.csv'}")
         grouped = defaultdict(list)
         for where, value, _ in self.records[row]:
+            corner, params, _ = parse_where(where)
+            own = self.supplies.get(corner)
+            if "vdd" in params and own is not None and not math.isclose(params["vdd"], own):
+                continue
             grouped[where].append(value)
         return grouped
 
     def label(self, *rows):
-        labels = {netlist_label(CONFIG, row, {netlist for _, _, netlist in self.records[row]}) for row in rows}
+        labels = set()
+        for row in rows:
+            kinds = {netlist for _, _, netlist in self.records[row]}
+            labels.add(netlist_label(CONFIG, row, kinds))
         return ", ".join(sorted(labels))
 
     def limits(self, row):
@@ -104,7 +115,7 @@ class Run:
         return spec.get("min"), spec.get("max")
 
     def corners(self, row):
-        return self.rows[row].get("corners", CORNERS)
+        return self.rows.get(row, {}).get("corners", CORNERS)
 
     def point(self, bench, where):
         folder = self.folder / "spec" / bench / where.replace(" ", "_").replace("=", "_")
@@ -129,7 +140,10 @@ def post_figure(folder, name):
     for line in log.read_text().splitlines():
         fields = line.split("=")
         if len(fields) == 2 and fields[0].strip() == name:
-            values.append(float(fields[1]))
+            try:
+                values.append(float(fields[1]))
+            except ValueError:
+                raise PlotError(f"{log}: {line.strip()!r} is not a number") from None
     if not values:
         raise PlotError(f"{log} prints no {name}")
     return values
@@ -167,6 +181,8 @@ def high_time_data(run, partial):
             raise PlotError(f"row high_time has {len(values)} values at {where}, expected one a phase")
         if "flo" not in params:
             raise PlotError(f"row high_time at {where} names no LO frequency")
+        if params["flo"] in points[corner]:
+            raise PlotError(f"row high_time holds {corner} at LO {params['flo']:g} Hz twice")
         points[corner][params["flo"]] = values
     check_corners(run, "high_time", points, partial)
     return {"points": points, "limits": run.limits("high_time"), "label": run.label("high_time")}
@@ -203,15 +219,11 @@ def s11_data(run, partial):
 
 
 def startup_data(run, corner, flo):
-    supplies = corner_supplies()
     chosen = []
     for where, values in run.values("startup").items():
         here, params, _ = parse_where(where)
-        if here != corner or not math.isclose(params.get("flo", 0.0), flo, rel_tol=1e-6):
-            continue
-        if not math.isclose(params.get("vdd", supplies.get(corner, 0.0)), supplies.get(corner, 0.0)):
-            continue
-        chosen.append((where, values))
+        if here == corner and math.isclose(params.get("flo", 0.0), flo, rel_tol=1e-6):
+            chosen.append((where, values))
     if len(chosen) != 1:
         raise PlotError(f"row startup has {len(chosen)} points at {corner} and LO {flo:g} Hz, expected one")
     where, (settle_ns, *_) = chosen[0]
@@ -257,8 +269,11 @@ def draw_gain(data, commit, path):
         if not points:
             continue
         ghz = [flo / 1e9 for flo, _, _ in points]
-        axes.plot(ghz, [(low + high) / 2 for _, low, high in points], "o-", color=COLOURS[corner], label=corner)
-        axes.vlines(ghz, [low for _, low, _ in points], [high for _, _, high in points], color=COLOURS[corner])
+        lows = [low for _, low, _ in points]
+        highs = [high for _, _, high in points]
+        middles = [(low + high) / 2 for low, high in zip(lows, highs)]
+        axes.plot(ghz, middles, "o-", color=COLOURS[corner], label=corner)
+        axes.vlines(ghz, lows, highs, color=COLOURS[corner])
     limit_lines(axes, data["limits"])
     axes.set_xlabel("LO frequency (GHz)")
     axes.set_ylabel("conversion gain, I and Q (dB)")
@@ -280,7 +295,8 @@ def draw_high_time(data, commit, path):
                 continue
             x = position - 0.3 + width * (index + 0.5)
             for phase, value in enumerate(values):
-                axes.plot(x, value, markers[phase], color=f"C{phase}", label=f"lo{phase}" if position == index == 0 else None)
+                label = f"lo{phase}" if position == index == 0 else None
+                axes.plot(x, value, markers[phase], color=f"C{phase}", label=label)
     limit_lines(axes, data["limits"])
     axes.set_xticks(range(len(corners)), corners)
     axes.set_ylabel("high time at half supply (% of LO period)")
@@ -296,7 +312,8 @@ def draw_irr(data, commit, path):
     for corner in CORNERS:
         points = sorted(data["samples"].get(corner, []))
         if points:
-            axes.plot([s for s, _ in points], [v for _, v in points], "o", color=COLOURS[corner], label=corner)
+            sets, values = zip(*points)
+            axes.plot(sets, values, "o", color=COLOURS[corner], label=corner)
     limit_lines(axes, data["limits"])
     axes.xaxis.set_major_locator(MaxNLocator(integer=True))
     axes.set_xlabel("mismatch set")
@@ -312,7 +329,9 @@ def draw_s11(data, commit, path):
     for corner in CORNERS:
         points = sorted(data["curves"].get(corner, []))
         if points:
-            axes.plot([flo / 1e9 for flo, _ in points], [v for _, v in points], "o-", color=COLOURS[corner], label=corner)
+            frequencies, values = zip(*points)
+            ghz = [flo / 1e9 for flo in frequencies]
+            axes.plot(ghz, values, "o-", color=COLOURS[corner], label=corner)
     limit_lines(axes, data["limits"])
     axes.set_xlabel("LO frequency (GHz), tone 5 MHz above")
     axes.set_ylabel("S11 (dB)")
@@ -331,14 +350,15 @@ def draw_startup(data, commit, path):
     axes.set_xlabel("time after en rises (ns)")
     axes.set_ylabel("high time (% of LO period)")
     axes.legend(fontsize=8, ncol=5)
-    caption(axes, f"Duty loop start-up, {data['corner']}, LO {data['flo'] / 1e9:.2f} GHz", data["label"], commit)
+    title = f"Duty loop start-up, {data['corner']}, LO {data['flo'] / 1e9:.2f} GHz"
+    caption(axes, title, data["label"], commit)
     save(figure, path)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("commit", help="commit of the sign-off run, for the captions")
-    parser.add_argument("run", help="the run folder of signoff/nextquadmixer.toml, build/signoff/nextquadmixer")
+    parser.add_argument("run", help="run folder of signoff/nextquadmixer.toml (build/signoff/nextquadmixer)")
     parser.add_argument("--gds", default=ROOT / "build/gds/lo_core.gds", type=Path)
     parser.add_argument("--out", default=Path(__file__).parent, type=Path)
     parser.add_argument("--startup-corner", default="ss_cold")

@@ -97,6 +97,7 @@ I/Q errors, then a line for each row that this bench holds. The other commands a
     make gds     # the drawn core, build/gds/lo_core.gds, and its LVS netlists in build/lvs
     make extract # its extraction, build/extracted/lo_core_merged.spice, which the rows simulate
     make test    # tables, extraction, pytest, then signoff run on every configuration in signoff/
+    make plots   # the datasheet's plots from the last sign-off run, into doc/plots (COMMIT= names it)
 
 `make test` is the test command that CI runs (`bash .ci/run` installs what it needs first). The
 last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
