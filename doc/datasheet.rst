@@ -263,7 +263,8 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
 .. figure:: plots/gain.png
 
    Conversion gain against LO frequency at each corner (rows gain at 0.7 and 0.96 GHz and
-   function at 0.9 GHz). The markers span I and Q, |run|.
+   function at 0.9 GHz). Each marker is the mean of I and Q, and its bar spans the two,
+   |run|.
 
 .. figure:: plots/high_time.png
 
