@@ -27,6 +27,7 @@ CONFIG = "nextquadmixer"
 PHASES = 4
 ENABLE_AT = 5e-9
 SIZE = (6, 4)
+STARTUP_TOP = 50
 DPI = 100
 COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:red", "tab:cyan", "tab:orange"]))
 
@@ -288,6 +289,7 @@ def draw_high_time(data, commit, path):
     frequencies = sorted({flo for points in data["points"].values() for flo in points})
     width = 0.6 / max(1, len(frequencies))
     markers = ["o", "s", "^", "v"]
+    labelled = set()
     for position, corner in enumerate(corners):
         for index, flo in enumerate(frequencies):
             values = data["points"][corner].get(flo)
@@ -295,7 +297,8 @@ def draw_high_time(data, commit, path):
                 continue
             x = position - 0.3 + width * (index + 0.5)
             for phase, value in enumerate(values):
-                label = f"lo{phase}" if position == index == 0 else None
+                label = None if phase in labelled else f"lo{phase}"
+                labelled.add(phase)
                 axes.plot(x, value, markers[phase], color=f"C{phase}", label=label)
     limit_lines(axes, data["limits"])
     axes.set_xticks(range(len(corners)), corners)
@@ -343,13 +346,23 @@ def draw_s11(data, commit, path):
 def draw_startup(data, commit, path):
     figure, axes = plt.subplots(figsize=SIZE)
     for phase, series in enumerate(data["series"]):
-        axes.plot([1e9 * (rise - data["enable"]) for rise, _ in series], [duty for _, duty in series],
-                  ".-", markersize=3, linewidth=0.8, label=f"lo{phase}")
-    limit_lines(axes, data["limits"])
+        times = [1e9 * (rise - data["enable"]) for rise, _ in series]
+        duties = [duty for _, duty in series]
+        axes.plot(times, duties, ".-", markersize=3, linewidth=0.8, color=f"C{phase}", label=f"lo{phase}")
+
+        # The first pulses after en can be far wider than the LO period (two gates high
+        # together), which would squash the settling, so they are pinned to the top edge.
+        over = [(time, duty) for time, duty in zip(times, duties) if duty > STARTUP_TOP]
+        for time, duty in over:
+            axes.plot(time, STARTUP_TOP, "^", color=f"C{phase}", clip_on=False)
+            axes.annotate(f"{duty:.0f} %", (time, STARTUP_TOP), textcoords="offset points",
+                          xytext=(4, -10), fontsize=7, color=f"C{phase}")
+    axes.set_ylim(0, STARTUP_TOP)
+    axes.axhspan(*data["limits"], color="0.9", zorder=0)
     axes.axvline(data["settle_ns"], color="0.3", linestyle=":", label=f"start-up {data['settle_ns']:.0f} ns")
     axes.set_xlabel("time after en rises (ns)")
     axes.set_ylabel("high time (% of LO period)")
-    axes.legend(fontsize=8, ncol=5)
+    axes.legend(fontsize=8, ncol=5, loc="lower right")
     title = f"Duty loop start-up, {data['corner']}, LO {data['flo'] / 1e9:.2f} GHz"
     caption(axes, title, data["label"], commit)
     save(figure, path)
