@@ -128,7 +128,8 @@ after en the duty loop's averagers and integrators are released from their prese
 pulls every phase into 24 to 26 % of the LO period, and the start-up row gives the time from en
 until every phase stays there. The baseband common mode settles through the TIAs' feedback
 resistors and the 20 pF baseband capacitors. Our whole-chain testbenches raise en at 5 ns and
-read the outputs from 250 ns on, or from 450 ns on below 1.7 V, where the loop is slowest.
+read the outputs from 250 ns on, or from 450 ns on below 1.7 V, where the loop takes longest
+to settle.
 
 Two rules must be kept:
 
@@ -287,9 +288,9 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
 
 .. figure:: plots/startup.png
 
-   Start-up of the duty loop at ss_cold and LO 0.96 GHz, where it is slowest. Each point is the
-   high time of one pulse at half supply, and the dotted line is the start-up row's figure,
-   |run|.
+   Start-up of the duty loop at ss_cold and LO 0.96 GHz. Each point is the high time of one
+   pulse at half supply, a pulse wider than half the LO period is pinned to the top edge with
+   its value, and the dotted line is the start-up row's figure, |run|.
 
 .. figure:: plots/lo_core_layout.png
    :width: 80 %
