@@ -60,8 +60,8 @@ to ``+out=FILE``. model/params.py writes the file from the block simulations of 
      - phase_short (phase.dat)
    * - ron
      - ohm
-     - switch on-resistance, gate at VDD, both ends near 0.45 V
-     - swquad_ron
+     - on-resistance of one switch with rfin's series floor, gate at VDD, both ends near 0.45 V
+     - swquad_ron (ron_ohm)
    * - rf_i, cf_i, a0_i, fp_i
      - ohm, F, 1, Hz
      - I TIA: Rf, Cf, amplifier gain and pole

@@ -116,8 +116,8 @@ cw_vcmfb vcmfb vss 5f
 * The 102 um2 body keeps one resistor's spread near 0.2 %, so the I/Q ratio stays
 * within 0.1 dB worst of 20. An n-diffusion Rf tracked the switches better over the
 * corners, but the kit gives it no mismatch, so no bench could show its share.
-xrf1 inp outn vss sky130_fd_pr__res_high_po w=4.5 l=22.65
-xrf2 inn outp vss sky130_fd_pr__res_high_po w=4.5 l=22.65
+xrf1 inp outn vss sky130_fd_pr__res_high_po w=4.5 l=23.9
+xrf2 inn outp vss sky130_fd_pr__res_high_po w=4.5 l=23.9
 
 * feedback capacitors
 * Cf = 4.2 pF puts the Rf Cf pole at 22 MHz. Rf Cf also roughly equals the

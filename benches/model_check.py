@@ -1,0 +1,60 @@
+"""The real-number model against the whole chain at LO 0.9 GHz, its parameters from this corner's blocks."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.block_runs import environment, phase_settle, post_figures, simulate  # noqa: E402
+from measurement import MeasurementError  # noqa: E402
+from measurement.posts import emit, rx  # noqa: E402
+from model import params as model_params  # noqa: E402
+from model import run as model_run  # noqa: E402
+
+FLO = "9e8"
+
+
+def model_parameters(header, netlist, folder, corner):
+    """Run phase_short, swquad_ron and tia_pair in folder and write the model's parameter file."""
+    simulate("phase_short", header, netlist, folder / "phase_short", {"flo": FLO, "settle": phase_settle(corner)})
+    simulate("swquad_ron", header, netlist, folder / "swquad_ron", {})
+    simulate("tia_pair", header, netlist, folder / "tia_pair", {})
+    values = model_params.collect(folder / "phase_short", folder / "swquad_ron" / "run.log",
+                                  folder / "tia_pair" / "run.log")
+    model_params.write(folder / "model_params.txt", values)
+    return values
+
+
+def gain_errors(model_gains, chain_gains):
+    """Absolute gain difference of each channel, I then Q."""
+    if len(model_gains) != 2 or len(chain_gains) != 2:
+        raise MeasurementError("both the model and the chain must give an I and a Q gain")
+    return [abs(model - chain) for model, chain in zip(model_gains, chain_gains)]
+
+
+def main():
+    try:
+        header, netlist, folder = environment()
+        folder = Path(folder)
+        values = model_parameters(header, netlist, folder, os.environ.get("SIGNOFF_CORNER"))
+
+        values, waves = model_run.simulate(values, folder / "model")
+        model_gains = model_run.figures(values, waves)["gain_db"]
+
+        simulate("rx", header, netlist, folder / "rx", {"flo": FLO})
+        chain_gains = post_figures(rx, folder / "rx").get("gain_db", [])
+
+        for name, gains in (("model_gain_db", model_gains), ("chain_gain_db", chain_gains),
+                            ("gain_err_db", gain_errors(model_gains, chain_gains))):
+            for value in gains:
+                emit(name, value)
+    except (MeasurementError, OSError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
