@@ -608,3 +608,125 @@ settled within 90 ns everywhere. On the extracted core 14 of the 20 sets at ss_c
 settled by then, and 19 high times fell outside 24 to 26 % (sign-off run at f584e4f). The sets
 off tt now run the whole 300 ns of the start-up limit, which leaves 6 high times outside and 7
 sets not settled (irr_est at 13dce48).
+
+The input match missed -9 dB at ff_cold
+---------------------------------------
+
+At ff_cold (ff, 1.98 V, -40 C) rx_mid at 0.9 GHz gave S11 = -7.54 dB with Rin = 22.5 ohm and rx
+at 0.7 GHz gave -7.30 dB, against the specification's -8 dB and the design's -9 dB (lo_core
+extracted, other blocks schematic, before the change below). The input resistance follows the
+switches far more than the TIAs. swquad_ron gives the switch alone as:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ff_cold
+     - tt at 1.98 V
+     - ss_cold_1v98
+     - ff_hot
+     - tt
+     - ss_cold
+     - ff_hot_1v62
+     - ss_hot
+   * - Switch, ohm
+     - 20.2
+     - 28.4
+     - 25.3
+     - 29.6
+     - 33.4
+     - 40.6
+     - 43.2
+     - 58.9
+
+The TIA adds only a few ohm on top. Its input impedance at 5 MHz is about 26 ohm differential at
+ff_cold and 58 ohm at ss_hot (an AC deck of the tia cell alone, schematic, not kept), and the
+port sees roughly a tenth of that. So ff_cold sets the least Rin, with the strongest switches and
+the highest TIA loop gain together, and ss_hot (ss, 1.62 V, 85 C) sets the greatest, with the
+weakest switches and the lowest loop gain. Among the points where the duty loop regulates, the
+greatest Rin is at ff_hot_1v62.
+
+We mapped the window on the model (model/run.py with ideal 25 % phases, the tt TIA fit of
+Rf = 1726 ohm, Cf = 4.23 pF, a0 = 143 and fp = 2.48 MHz, and ``ron`` swept). S11 is -9 dB or
+better at 0.7, 0.9 and 0.96 GHz for a series resistance from about 28 ohm to about 75 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ron, ohm (model)
+     - 20
+     - 26
+     - 28
+     - 45
+     - 60
+     - 70
+     - 78
+   * - S11 at 0.7 GHz, dB
+     - -7.17
+     - -8.81
+     - -9.31
+     - -11.74
+     - -10.98
+     - -9.97
+     - -9.17
+   * - S11 at 0.9 GHz, dB
+     - -7.28
+     - -8.87
+     - -9.35
+     - -11.29
+     - -10.33
+     -
+     -
+   * - S11 at 0.96 GHz, dB
+     - -7.28
+     -
+     -
+     - -11.09
+     - -10.10
+     -
+     -
+
+The switches span 2.9 times and the window about 2.7 times, so a floor of about 8 ohm at ff_cold
+fits both ends only if the duty loop holds 25 % at ss_hot.
+
+Attempts, each on the whole chain with lo_core extracted and the other blocks schematic:
+
+1. A poly resistor in series with each TIA input (high_po w=12 l=1, 53 ohm at ff_cold, 62 ohm at
+   tt, 72 ohm at ss_hot), with the baseband capacitor on the mixer side. At ff_cold rx_mid gave
+   Rin = 29.0 ohm and -9.07 dB, but the gain fell by 1.5 dB to 22.34 dB, and at ss_hot it gave
+   Rin = 54.5 ohm, -6.79 dB and 20.46 to 21.08 dB. tia_ac gave pm_deg 89.2, 86.1 and 92.7 and
+   cm_pm_deg 68.5, 66.5 and 70.3 at tt, ff_cold and ss_hot. The resistor reaches the port only
+   through the baseband path, so it costs more gain than the same Rin bought at RF, and it is
+   largest at the slow corners, where Rin is already highest. Not kept.
+2. A floor of 9.4 ohm at tt in rfin, between the DC block and the switch node (high_po w=80 l=1,
+   7.96 ohm at ff_cold and 10.8 ohm at ss_hot), with Rf 5.5 % longer (l = 23.9 um) to give back
+   the gain at ff_hot_1v62. This is the kept fix. The figures are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (rfin floor, Rf l = 23.9)
+     - Gain I, Q (dB)
+     - S11 (dB)
+     - Rin (ohm)
+   * - rx, ff_cold, 0.7 GHz
+     - 23.41, 23.42
+     - -9.23
+     - 29.1
+   * - rx_mid, ff_hot_1v62
+     - 21.18, 21.21
+     - -9.59
+     - 45.9
+   * - rx_mid, ss_cold_1v98
+     - 24.71, 24.76
+     - -12.08
+     - 39.4
+   * - rx_mid, ss_hot
+     - 21.20, 21.90
+     - -7.09
+     - 56.5
+
+ss_hot misses even the specification's -8 dB, against -8.07 dB before the floor. There the
+duty loop runs its controls to the rail and leaves the phases short of 25 %, so the port sees
+gaps between the phases, and the I/Q errors (0.70 dB and 1.25 degrees) show the same cause. The
+floor can only be judged at ss_hot once the loop holds 25 % there.

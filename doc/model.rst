@@ -32,8 +32,9 @@ towards 10, where a bare transimpedance would read the gain high. An Rf and Cf n
 gives the IF roll-off for the gain-against-IF record. The four values of each TIA are fitted to
 tia_pair, so that the model's own closed loop from tia_pair's 780 ohm Norton source gives
 exactly the measured transimpedance (magnitude and phase) and loaded amplifier gain at 5 MHz.
-The I and Q TIAs therefore keep their own mismatch. At tt the fit gives Rf = 1726 ohm and
-Cf = 4.23 pF against the schematic's 1.73 kohm and 4.2 pF, with a0 = 143 and fp = 2.48 MHz.
+The I and Q TIAs therefore keep their own mismatch. At tt the fit gives Rf = 1816 ohm and
+Cf = 4.23 pF against the schematic's 1.82 kohm and 4.2 pF, with a0 = 149 and fp = 2.39 MHz
+(model bench at tt, schematic TIA).
 
 Parameters
 ----------

@@ -110,8 +110,8 @@ cw_vcmfb vcmfb vss 5f
 .subckt tia_network inp inn outp outn vcms vss
 
 * feedback resistors
-* Rf = 1.73 kohm at tt puts the gain midway between its ff_hot_1v62 and ss_cold_1v98 ends
-* (21.7 and 25.9 dB at 1.79 kohm). Resize only l of this pair.
+* Rf = 1.82 kohm at tt. rfin's series floor costs 0.6 to 0.9 dB of gain, and this
+* length gives it back at ff_hot_1v62, the least gain (21.2 dB). Resize only l of this pair.
 * Poly, whose mismatch the kit models, because this pair sets the I/Q gain balance.
 * The 102 um2 body keeps one resistor's spread near 0.2 %, so the I/Q ratio stays
 * within 0.1 dB worst of 20. An n-diffusion Rf tracked the switches better over the
