@@ -20,6 +20,15 @@ conductance 1/``ron`` between rf and its baseband node. The phases may overlap o
 exactly as the block simulation drew them. An ideal closed switch (``ron`` = 0) is taken as
 1 milliohm.
 
+A real switch does not close at once. It starts to conduct near half supply (0.45 V at its
+source plus its threshold), and its conductance grows with the overdrive until the gate
+reaches VDD, where swquad_ron measures ``ron``. We therefore narrow each window by half of
+``ramp`` at each end, where ``ramp`` is the on-time that the gate's ramps cost, the half-supply
+width less the integral of the gate's overdrive above half supply normalized to VDD/2. At tt
+and 0.9 GHz the gates take about 39 ps to rise from half supply to 90 % and 31 ps to fall,
+and ``ramp`` is 0.037 to 0.038 of the period. Without it the model read the gain 0.65 dB higher
+than the transistors.
+
 Each TIA is a fully differential amplifier with a single pole, vod = a0/(1 + jf/fp) times the
 input difference, with Rf and Cf from each input to the opposite output and its output common
 mode held at zero as by an ideal CMFB. bb0 and bb1 are the positive inputs of the I and Q TIAs,
@@ -58,6 +67,10 @@ to ``+out=FILE``. model/params.py writes the file from the block simulations of 
    * - rise0 .. rise3, fall0 .. fall3
      - period
      - half-supply crossings of lo0 .. lo3, mean over the last 20 LO periods, from lo0's rise
+     - phase_short (phase.dat)
+   * - ramp0 .. ramp3
+     - period
+     - on-time lost on the gate's ramps, same window
      - phase_short (phase.dat)
    * - ron
      - ohm
@@ -144,7 +157,7 @@ Testbench
 ---------
 
 model/tb_nqm_rx.sv runs the model with ideal 25 % phases, ``ron`` = 0, no pad or rf
-capacitance, a 1 nF DC block and flat amplifiers (a0 = 20), Rs = 50 ohm, 20 pF baseband
+capacitance, no ramp loss, a 1 nF DC block and flat amplifiers (a0 = 20), Rs = 50 ohm, 20 pF baseband
 capacitors, Rf = 1.73 kohm and Cf = 4.2 pF, with a tone at 905 MHz and a 900 MHz LO. It
 compares the result with the passive mixer-first analysis of M. Kaltiokallio, "Integrated
 radio frequency circuits for wideband receivers", doctoral dissertation, Aalto University,
@@ -173,9 +186,87 @@ any impedance moves the gain by several dB, and two swapped phases turn the I/Q 
      - 0
      - -0.005 degrees
 
+Agreement with the transistors
+------------------------------
+
+The model's parameters came from phase_short (extracted lo_core), swquad_ron and tia_pair at
+tt and 0.9 GHz (``make model-records`` at 7274f1c), and the whole chain ran on the extracted
+core at the same point (``signoff sim ... rx_mid --corner tt`` at 479cb2b, with the same
+benches and cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt, 0.9 GHz
+     - Model
+     - Whole chain, lo_core extracted
+   * - Gain I, Q
+     - 23.74, 23.76 dB
+     - 23.68, 23.69 dB
+   * - S11
+     - -11.22 dB
+     - -11.13 dB
+   * - Rin
+     - 36.1 ohm
+     - 36.5 ohm
+   * - I/Q phase error
+     - 0.077 deg
+     - 0.009 deg
+   * - Q over I
+     - 0.019 dB
+     - 0.014 dB
+
+The model reads the gain 0.07 dB high. Halving the step (512 a period) moves it by another
+0.02 dB. The long records that run on the model are in doc/recorded_runs.rst.
+
+Noise figure estimate
+---------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise
+figure of this clocked circuit is an estimate and is labelled as one wherever it is quoted.
+The ``nf`` command bench (benches/nf.py, tt only) runs the block simulations of the model at
+0.9 GHz, the model itself, and benches/tia_noise.sp. That deck is one TIA driven from a
+noiseless 780 ohm differential source, the mixer's baseband source impedance that tia_pair
+also uses, and gives the TIA's own differential output noise at 5 MHz by ``.noise`` (without
+KLU, which breaks ``.noise``). The bench combines it in the form of the noise factor of the
+passive mixer-first receiver in section 4.2 of the wideband receiver dissertation cited above:
+
+    F = 1 + (Rsw/Rs)(T/T0) + (Rs + Rsw)^2 / (Rs Z_sh) + S_tia / (2 G^2 4 k T0 Rs)
+
+Rsw is the model's switch as one resistance over the half-supply window (``ron`` scaled up by
+the window's share that the ramps leave conducting), Z_sh = 4 gamma/(1 - 4 gamma) (Rs + Rsw)
+is the harmonic shunt, T is the corner's temperature and T0 = 290 K. The last term is the
+TIA's output noise S_tia over the source's own noise at the output, both sidebands (DSB) at
+the model's gain G from the EMF. The pad, the DC block and the rf load are left out of the
+first three terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (estimate, tt, 0.9 GHz, ``signoff sim ... nf`` at 479cb2b)
+     - Value
+   * - Model gain (lower of I and Q)
+     - 23.69 dB
+   * - Rsw
+     - 39.4 ohm
+   * - TIA output noise at 5 MHz
+     - 34.6 nV/sqrt(Hz)
+   * - Switch, shunt and TIA terms
+     - 0.82, 0.42, 12.8
+   * - nf_db
+     - 11.8 dB
+
+The stretch row asks for 8 dB or less, so it is missed. The TIA's term is 12.8 of the noise
+factor's 15.1. Per device in the same ``.noise`` point (a rerun of the nf bench's tia_noise deck
+with a per-device summary), the MOSFETs give 96 % of the TIA's output noise power, and of that
+the first-stage loads (xn3a, xn3b, xn4a, xn4b) 62 % and the input pair 38 %, with flicker noise
+3.5 %. The two Rf together give 7.3 nV/sqrt(Hz), so the poly resistors do make noise in
+``.noise``.
+
 Limits
 ------
 
-Each switch is a fixed resistance that opens and closes at the half-supply crossings of its
-gate, so the slope of the gate edge and the switch's nonlinearity are not modeled. The CMFB is
+Each switch is a fixed resistance in a window narrowed for its gate's ramps, which assumes a
+conductance linear in the overdrive and a threshold at half supply. The switch's nonlinearity
+and its charge injection are not modeled. The CMFB is
 ideal and the model has no noise or offset. The rf node's load is an estimate.
