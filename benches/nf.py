@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.irr_estimate import SETTLE, simulate  # noqa: E402
+from benches.block_runs import phase_settle, simulate  # noqa: E402
 from measurement import MeasurementError  # noqa: E402
 from measurement.posts import emit  # noqa: E402
 from model import params, run  # noqa: E402
@@ -61,7 +61,7 @@ def main():
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     try:
         simulate("phase_short", header, netlist, folder / "phase_short",
-                 {"flo": "9e8", "settle": SETTLE.get(corner, "300n")})
+                 {"flo": "9e8", "settle": phase_settle(corner)})
         simulate("swquad_ron", header, netlist, folder / "swquad_ron", {})
         simulate("tia_pair", header, netlist, folder / "tia_pair", {})
         simulate("tia_noise", header, netlist, folder / "tia_noise", {})
