@@ -673,9 +673,10 @@ the highest TIA loop gain together, and ss_hot (ss, 1.62 V, 85 C) sets the great
 weakest switches and the lowest loop gain. Among the points where the duty loop regulates, the
 greatest Rin is at ff_hot_1v62.
 
-We mapped the window on the model (model/run.py with ideal 25 % phases, the tt TIA fit of
-Rf = 1726 ohm, Cf = 4.23 pF, a0 = 143 and fp = 2.48 MHz, and ``ron`` swept). S11 is -9 dB or
-better at 0.7, 0.9 and 0.96 GHz for a series resistance from about 28 ohm to about 75 ohm.
+We mapped the window on the model (model/run.py with ideal 25 % phases and no ramp loss, the
+tt TIA fit of Rf = 1726 ohm, Cf = 4.23 pF, a0 = 143 and fp = 2.48 MHz, and ``ron`` swept). With
+these TIAs, S11 is -9 dB or better at 0.7, 0.9 and 0.96 GHz for a series resistance from about
+28 ohm to about 70 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -702,19 +703,19 @@ better at 0.7, 0.9 and 0.96 GHz for a series resistance from about 28 ohm to abo
      - -9.35
      - -11.29
      - -10.33
-     -
-     -
+     - -9.34
+     - -8.59
    * - S11 at 0.96 GHz, dB
      - -7.28
-     -
-     -
+     - -8.86
+     - -9.31
      - -11.09
      - -10.10
-     -
-     -
+     - -9.12
+     - -8.39
 
-The switches span 2.9 times and the window about 2.7 times, so a floor of about 8 ohm at ff_cold
-fits both ends only if the duty loop holds 25 % at ss_hot.
+The switches span 2.9 times and this window 2.5 times, so a floor of about 8 ohm at ff_cold
+could fit both ends only if ss_hot's port behaved like this map.
 
 Attempts, each on the whole chain with lo_core extracted and the other blocks schematic:
 
@@ -753,7 +754,70 @@ Attempts, each on the whole chain with lo_core extracted and the other blocks sc
      - -7.09
      - 56.5
 
-ss_hot misses even the specification's -8 dB, against -8.07 dB before the floor. There the
-duty loop runs its controls to the rail and leaves the phases short of 25 %, so the port sees
-gaps between the phases, and the I/Q errors (0.70 dB and 1.25 degrees) show the same cause. The
-floor can only be judged at ss_hot once the loop holds 25 % there.
+ss_hot misses even the specification's -8 dB, against -8.07 dB before the floor (rx_mid at
+0.9 GHz on the earlier netlist). The duty loop leaves the phases short of 25 % there (21.9 to
+24.9 % in the model bench's phase_short), but that is not the main cause. The model with the
+ss_hot parameters from the model bench (``ron`` 69.7 ohm, Rf 2134 ohm) reads -7.06 dB at
+0.9 GHz with the drawn edges, close to the chain's -7.09 dB, and still -7.59 dB with ideal
+25 % edges. Doubling the TIA's amplifier gain in the model moved it by 0.1 dB, and taking the
+0.3 pF bottom-plate load off the port by 0.5 dB. What matters is the series resistance. With
+ideal edges and the same TIAs the model gives -9.17 dB at 0.96 GHz for ``ron`` = 53.5 ohm and
+-10.28 dB for 45 ohm.
+
+So no floor outside lo_core holds -9 dB at both ends, because the switches alone spread 2.9
+times over the range and the port's window at ss_hot is narrower than the model's tt map
+shows. The floor is kept, because ss_hot misses -8 dB at 0.96 GHz without it too (-7.81 dB,
+model, drawn edges, ``ron`` 9.4 ohm lower) and ff_cold now meets -9 dB. The fix that
+closes both ends is wider switches with a larger floor, since the poly floor spreads only
+about 1.35 times. Switches twice as wide (10.1 to 29.5 ohm) with a floor of about 21 ohm at tt
+(18 ohm at ff_cold, 24 ohm at ss_hot) would give 28 ohm at ff_cold and 53.5 ohm at ss_hot,
+where the model reads -9.17 dB. The phase drivers would then see twice the gate load. That
+change is inside the drawn lo_core and has not been made.
+
+With Rf at l = 23.9 um the TIA rows hold at every corner and crossed pair (tia_ac and tia_start,
+schematic). tia_ac still drives the loop from its 780 ohm mixer source, which the floor would
+raise by about 45 ohm, and that has not been rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - pm_deg
+     - cm_pm_deg
+     - lg5_db
+     - recover_ns
+   * - tt
+     - 71.7
+     - 68.1
+     - 21.6
+     - 96.7
+   * - ss_cold
+     - 73.2
+     - 69.7
+     - 21.7
+     - 89.1
+   * - ss_hot
+     - 75.7
+     - 70.0
+     - 18.6
+     - 79.7
+   * - ff_cold
+     - 67.4
+     - 66.1
+     - 25.2
+     - 72.8
+   * - ff_hot
+     - 69.5
+     - 66.9
+     - 21.9
+     - 63.8
+   * - ss_cold_1v98
+     - 72.6
+     - 69.0
+     - 22.2
+     - 83.2
+   * - ff_hot_1v62
+     - 73.2
+     - 68.5
+     - 19.8
+     - 65.0

@@ -219,6 +219,52 @@ benches and cells).
 The model reads the gain 0.07 dB high. Halving the step (512 a period) moves it by another
 0.02 dB. The long records that run on the model are in doc/recorded_runs.rst.
 
+Command benches
+---------------
+
+Two command benches of signoff/nextquadmixer.toml run the model from block simulations made in
+their own run folder, through the corner's or the sample's header and netlist, so that no
+figure comes from a shared file. benches/block_runs.py builds their decks, with the phase_short
+window (``PHASE_SETTLE``) that both use.
+
+The ``model`` bench (benches/model_check.py) runs phase_short at 0.9 GHz, swquad_ron and
+tia_pair, writes model_params.txt, runs the model and then the whole chain (rx at 0.9 GHz),
+and prints model_gain_db, chain_gain_db and gain_err_db, each for I and then Q. The locked
+model_gain row holds gain_err_db within 1 dB at every corner.
+
+The ``irr`` bench (benches/irr.py) runs phase_short, tia_pair and swquad_ron on one mismatch
+draw, writes the parameters, and runs the model with the tone 5 MHz above the LO and again
+5 MHz below. It prints irr_db for each sideband, from the I/Q amplitude ratio and phase error
+of the model's outputs by the polyphase formula. It also prints the set's four high_pct,
+iq_centre_err_deg, settled, settle_ns, zt_ratio_db and zt_phase_diff_deg, which the project's
+mismatch rows judge. Both benches exit non-zero when a simulation, the parameter fit or the
+model fails.
+
+The model bench was run at tt and ss_hot with rfin's series floor in (``signoff sim ... model``,
+lo_core extracted, other blocks schematic) and has not run at the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 0.9 GHz
+     - Model gain I, Q
+     - Whole chain I, Q
+     - gain_err_db
+   * - tt
+     - 23.19, 23.21 dB
+     - 23.24, 23.26 dB
+     - 0.048, 0.057
+   * - ss_hot
+     - 21.11, 21.78 dB
+     - 21.20, 21.90 dB
+     - 0.090, 0.120
+
+At ss_hot the duty loop leaves the phases at 21.9 to 24.9 %, and the model follows the chain's
+0.7 dB I/Q gain error that this gives. The irr bench ran two sets at tt (``--samples 2``, the
+least that signoff sim takes), which gave irr_db from 42.8 to 47.1 dB over both sidebands
+(model, parameters from the extracted lo_core and the schematic TIAs). The 20 sets at tt and
+ss_cold have not run.
+
 Noise figure estimate
 ---------------------
 
