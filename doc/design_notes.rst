@@ -741,6 +741,10 @@ Attempts, each on the whole chain with lo_core extracted and the other blocks sc
      - 23.41, 23.42
      - -9.23
      - 29.1
+   * - rx, ff_cold, 0.96 GHz
+     - 23.34, 23.42
+     - -9.32
+     - 28.4
    * - rx_mid, ff_hot_1v62
      - 21.18, 21.21
      - -9.59
@@ -759,8 +763,8 @@ ss_hot misses even the specification's -8 dB, against -8.07 dB before the floor 
 24.9 % in the model bench's phase_short), but that is not the main cause. The model with the
 ss_hot parameters from the model bench (``ron`` 69.7 ohm, Rf 2134 ohm) reads -7.06 dB at
 0.9 GHz with the drawn edges, close to the chain's -7.09 dB, and still -7.59 dB with ideal
-25 % edges. Doubling the TIA's amplifier gain in the model moved it by 0.1 dB, and taking the
-0.3 pF bottom-plate load off the port by 0.5 dB. What matters is the series resistance. With
+25 % edges. At 0.96 GHz, doubling the TIA's amplifier gain in the model moved it by 0.1 dB, and
+taking the 0.3 pF bottom-plate load off the port by 0.5 dB. What matters is the series resistance. With
 ideal edges and the same TIAs the model gives -9.17 dB at 0.96 GHz for ``ron`` = 53.5 ohm and
 -10.28 dB for 45 ohm.
 
@@ -775,8 +779,9 @@ where the model reads -9.17 dB. The phase drivers would then see twice the gate 
 change is inside the drawn lo_core and has not been made.
 
 With Rf at l = 23.9 um the TIA rows hold at every corner and crossed pair (tia_ac and tia_start,
-schematic). tia_ac still drives the loop from its 780 ohm mixer source, which the floor would
-raise by about 45 ohm, and that has not been rerun.
+schematic). tia_ac still drives the loop from its 780 ohm mixer source, which the floor raises by
+about 45 ohm by the 4(Rs + Rsw) estimate. With 825 ohm (``--at rsource=825``) pm_deg reads
+66.6 at ff_cold and 74.7 at ss_hot, and cm_pm_deg does not move.
 
 .. list-table::
    :header-rows: 1
@@ -821,3 +826,7 @@ raise by about 45 ohm, and that has not been rerun.
      - 68.5
      - 19.8
      - 65.0
+
+The offset bench at tt with three mismatch samples (``--samples 3``, lo_core extracted, other
+blocks schematic) gave 3.4 to 22.3 mV for I and Q against the specification's 50 mV. The 20
+samples at every corner have not run.

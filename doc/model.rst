@@ -261,7 +261,7 @@ lo_core extracted, other blocks schematic) and has not run at the other corners.
 
 At ss_hot the duty loop leaves the phases at 21.9 to 24.9 %, and the model follows the chain's
 0.7 dB I/Q gain error that this gives. The irr bench ran two sets at tt (``--samples 2``, the
-least that signoff sim takes), which gave irr_db from 42.8 to 47.1 dB over both sidebands
+least that signoff sim takes), which gave irr_db from 40.9 to 43.7 dB over both sidebands
 (model, parameters from the extracted lo_core and the schematic TIAs). The 20 sets at tt and
 ss_cold have not run.
 
