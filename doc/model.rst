@@ -315,4 +315,6 @@ Limits
 Each switch is a fixed resistance in a window narrowed for its gate's ramps, which assumes a
 conductance linear in the overdrive and a threshold at half supply. The switch's nonlinearity
 and its charge injection are not modeled. The CMFB is
-ideal and the model has no noise or offset. The rf node's load is an estimate.
+ideal and the model has no noise or offset. The rf node's load is an estimate. rfin's series
+floor is lumped into ``ron``, so the model's rf load sits on the DC block's side of the floor,
+where the circuit has most of it on the switches' side.
