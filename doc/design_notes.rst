@@ -737,6 +737,10 @@ Attempts, each on the whole chain with lo_core extracted and the other blocks sc
      - Gain I, Q (dB)
      - S11 (dB)
      - Rin (ohm)
+   * - rx, tt, 0.96 GHz (12.23 mW)
+     - 23.20, 23.21
+     - -10.79
+     - 41.9
    * - rx, ff_cold, 0.7 GHz
      - 23.41, 23.42
      - -9.23
@@ -749,6 +753,10 @@ Attempts, each on the whole chain with lo_core extracted and the other blocks sc
      - 21.18, 21.21
      - -9.59
      - 45.9
+   * - rx, ff_hot_1v62, 0.96 GHz
+     - 21.13, 21.16
+     - -9.38
+     - 44.8
    * - rx_mid, ss_cold_1v98
      - 24.71, 24.76
      - -12.08
