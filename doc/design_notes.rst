@@ -757,6 +757,10 @@ Attempts, each on the whole chain with lo_core extracted and the other blocks sc
      - 21.13, 21.16
      - -9.38
      - 44.8
+   * - rx, ss_cold, 0.96 GHz
+     - 23.13, 23.19
+     - -10.00
+     - 48.7
    * - rx_mid, ss_cold_1v98
      - 24.71, 24.76
      - -12.08
