@@ -635,3 +635,210 @@ swquad_ron lost its cell to the drawn core
 Once lo_core ran as its extraction, swquad existed only inside the flat lo_core, and
 swquad_ron stopped with "unknown subckt swquad". The deck now reads ip/swquad.spice itself.
 The switch devices are the same in both, and extraction adds no resistance.
+
+The input match missed -9 dB at ff_cold
+---------------------------------------
+
+At ff_cold (ff, 1.98 V, -40 C) rx_mid at 0.9 GHz gave S11 = -7.54 dB with Rin = 22.5 ohm and rx
+at 0.7 GHz gave -7.30 dB, against the specification's -8 dB and the design's -9 dB (lo_core
+extracted, other blocks schematic, before the change below). The input resistance follows the
+switches far more than the TIAs. swquad_ron gives the switch alone as:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ff_cold
+     - tt at 1.98 V
+     - ss_cold_1v98
+     - ff_hot
+     - tt
+     - ss_cold
+     - ff_hot_1v62
+     - ss_hot
+   * - Switch, ohm
+     - 20.2
+     - 28.4
+     - 25.3
+     - 29.6
+     - 33.4
+     - 40.6
+     - 43.2
+     - 58.9
+
+The TIA adds only a few ohm on top. Its input impedance at 5 MHz is about 26 ohm differential at
+ff_cold and 58 ohm at ss_hot (an AC deck of the tia cell alone, schematic, not kept), and the
+port sees roughly a tenth of that. So ff_cold sets the least Rin, with the strongest switches and
+the highest TIA loop gain together, and ss_hot (ss, 1.62 V, 85 C) sets the greatest, with the
+weakest switches and the lowest loop gain. Among the points where the duty loop regulates, the
+greatest Rin is at ff_hot_1v62.
+
+We mapped the window on the model (model/run.py with ideal 25 % phases and no ramp loss, the
+tt TIA fit of Rf = 1726 ohm, Cf = 4.23 pF, a0 = 143 and fp = 2.48 MHz, and ``ron`` swept). With
+these TIAs, S11 is -9 dB or better at 0.7, 0.9 and 0.96 GHz for a series resistance from about
+28 ohm to about 70 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ron, ohm (model)
+     - 20
+     - 26
+     - 28
+     - 45
+     - 60
+     - 70
+     - 78
+   * - S11 at 0.7 GHz, dB
+     - -7.17
+     - -8.81
+     - -9.31
+     - -11.74
+     - -10.98
+     - -9.97
+     - -9.17
+   * - S11 at 0.9 GHz, dB
+     - -7.28
+     - -8.87
+     - -9.35
+     - -11.29
+     - -10.33
+     - -9.34
+     - -8.59
+   * - S11 at 0.96 GHz, dB
+     - -7.28
+     - -8.86
+     - -9.31
+     - -11.09
+     - -10.10
+     - -9.12
+     - -8.39
+
+The switches span 2.9 times and this window 2.5 times, so a floor of about 8 ohm at ff_cold
+could fit both ends only if ss_hot's port behaved like this map.
+
+Attempts, each on the whole chain with lo_core extracted and the other blocks schematic:
+
+1. A poly resistor in series with each TIA input (high_po w=12 l=1, 53 ohm at ff_cold, 62 ohm at
+   tt, 72 ohm at ss_hot), with the baseband capacitor on the mixer side. At ff_cold rx_mid gave
+   Rin = 29.0 ohm and -9.07 dB, but the gain fell by 1.5 dB to 22.34 dB, and at ss_hot it gave
+   Rin = 54.5 ohm, -6.79 dB and 20.46 to 21.08 dB. tia_ac gave pm_deg 89.2, 86.1 and 92.7 and
+   cm_pm_deg 68.5, 66.5 and 70.3 at tt, ff_cold and ss_hot. The resistor reaches the port only
+   through the baseband path, so it costs more gain than the same Rin bought at RF, and it is
+   largest at the slow corners, where Rin is already highest. Not kept.
+2. A floor of 9.4 ohm at tt in rfin, between the DC block and the switch node (high_po w=80 l=1,
+   7.96 ohm at ff_cold and 10.8 ohm at ss_hot), with Rf 5.5 % longer (l = 23.9 um) to give back
+   the gain at ff_hot_1v62. This is the kept fix. The figures are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (rfin floor, Rf l = 23.9)
+     - Gain I, Q (dB)
+     - S11 (dB)
+     - Rin (ohm)
+   * - rx, tt, 0.96 GHz (12.23 mW)
+     - 23.20, 23.21
+     - -10.79
+     - 41.9
+   * - rx, ff_cold, 0.7 GHz
+     - 23.41, 23.42
+     - -9.23
+     - 29.1
+   * - rx, ff_cold, 0.96 GHz
+     - 23.34, 23.42
+     - -9.32
+     - 28.4
+   * - rx_mid, ff_hot_1v62
+     - 21.18, 21.21
+     - -9.59
+     - 45.9
+   * - rx, ff_hot_1v62, 0.96 GHz
+     - 21.13, 21.16
+     - -9.38
+     - 44.8
+   * - rx, ss_cold, 0.96 GHz
+     - 23.13, 23.19
+     - -10.00
+     - 48.7
+   * - rx_mid, ss_cold_1v98
+     - 24.71, 24.76
+     - -12.08
+     - 39.4
+   * - rx_mid, ss_hot
+     - 21.20, 21.90
+     - -7.09
+     - 56.5
+
+ss_hot misses even the specification's -8 dB, against -8.07 dB before the floor (rx_mid at
+0.9 GHz on the earlier netlist). The duty loop leaves the phases short of 25 % there (21.9 to
+24.9 % in the model bench's phase_short), but that is not the main cause. The model with the
+ss_hot parameters from the model bench (``ron`` 69.7 ohm, Rf 2134 ohm) reads -7.06 dB at
+0.9 GHz with the drawn edges, close to the chain's -7.09 dB, and still -7.59 dB with ideal
+25 % edges. At 0.96 GHz, doubling the TIA's amplifier gain in the model moved it by 0.1 dB, and
+taking the 0.3 pF bottom-plate load off the port by 0.5 dB. What matters is the series resistance. With
+ideal edges and the same TIAs the model gives -9.17 dB at 0.96 GHz for ``ron`` = 53.5 ohm and
+-10.28 dB for 45 ohm.
+
+So no floor outside lo_core holds -9 dB at both ends, because the switches alone spread 2.9
+times over the range and the port's window at ss_hot is narrower than the model's tt map
+shows. The floor is kept, because ss_hot misses -8 dB at 0.96 GHz without it too (-7.81 dB,
+model, drawn edges, ``ron`` 9.4 ohm lower) and ff_cold now meets -9 dB. The fix that
+closes both ends is wider switches with a larger floor, since the poly floor spreads only
+about 1.35 times. Switches twice as wide (10.1 to 29.5 ohm) with a floor of about 21 ohm at tt
+(18 ohm at ff_cold, 24 ohm at ss_hot) would give 28 ohm at ff_cold and 53.5 ohm at ss_hot,
+where the model reads -9.17 dB. The phase drivers would then see twice the gate load. That
+change is inside the drawn lo_core and has not been made.
+
+With Rf at l = 23.9 um the TIA rows hold at every corner and crossed pair (tia_ac and tia_start,
+schematic). tia_ac still drives the loop from its 780 ohm mixer source, which the floor raises by
+about 45 ohm by the 4(Rs + Rsw) estimate. With 825 ohm (``--at rsource=825``) pm_deg reads
+66.6 at ff_cold and 74.7 at ss_hot, and cm_pm_deg does not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - pm_deg
+     - cm_pm_deg
+     - lg5_db
+     - recover_ns
+   * - tt
+     - 71.7
+     - 68.1
+     - 21.6
+     - 96.7
+   * - ss_cold
+     - 73.2
+     - 69.7
+     - 21.7
+     - 89.1
+   * - ss_hot
+     - 75.7
+     - 70.0
+     - 18.6
+     - 79.7
+   * - ff_cold
+     - 67.4
+     - 66.1
+     - 25.2
+     - 72.8
+   * - ff_hot
+     - 69.5
+     - 66.9
+     - 21.9
+     - 63.8
+   * - ss_cold_1v98
+     - 72.6
+     - 69.0
+     - 22.2
+     - 83.2
+   * - ff_hot_1v62
+     - 73.2
+     - 68.5
+     - 19.8
+     - 65.0
+
+The offset bench at tt with three mismatch samples (``--samples 3``, lo_core extracted, other
+blocks schematic) gave 3.4 to 22.3 mV for I and Q against the specification's 50 mV. The 20
+samples at every corner have not run.

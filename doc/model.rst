@@ -42,9 +42,9 @@ and which grows as the loop gain falls at the slow corner. A bare transimpedance
 it out. An Rf and Cf network also gives the IF roll-off for the gain-against-IF record. The four values of each TIA are fitted to
 tia_pair, so that the model's own closed loop from tia_pair's 780 ohm Norton source gives
 exactly the measured transimpedance (magnitude and phase) and loaded amplifier gain at 5 MHz.
-The I and Q TIAs therefore keep their own mismatch. At tt the fit gives Rf = 1726 ohm and
-Cf = 4.23 pF against the schematic's 1.73 kohm and 4.2 pF, with a0 = 143 and fp = 2.48 MHz
-(tia_pair, schematic, in ``make model-records`` at 8bb4d70).
+The I and Q TIAs therefore keep their own mismatch. At tt the fit gives Rf = 1816 ohm and
+Cf = 4.23 pF against the schematic's 1.82 kohm and 4.2 pF, with a0 = 149 and fp = 2.39 MHz
+(model bench at tt, schematic TIA).
 
 Parameters
 ----------
@@ -75,8 +75,8 @@ to ``+out=FILE``. model/params.py writes the file from the block simulations of 
      - phase_short (phase.dat)
    * - ron
      - ohm
-     - switch on-resistance, gate at VDD, both ends near 0.45 V
-     - swquad_ron
+     - on-resistance of one switch with rfin's series floor, gate at VDD, both ends near 0.45 V
+     - swquad_ron (ron_ohm)
    * - rf_i, cf_i, a0_i, fp_i
      - ohm, F, 1, Hz
      - I TIA: Rf, Cf, amplifier gain and pole
@@ -225,6 +225,52 @@ model, with the testbench's network, ron = 30 ohm, the 1.3 pF pad and amplifiers
 with a 1 MHz pole, a 0.5 degree delay of both Q phases turns Q by only 0.21 degrees
 (tests/test_model.py). The long records that run on the model are in doc/recorded_runs.rst.
 
+Command benches
+---------------
+
+Two command benches of signoff/nextquadmixer.toml run the model from block simulations made in
+their own run folder, through the corner's or the sample's header and netlist, so that no
+figure comes from a shared file. benches/block_runs.py builds their decks, with the phase_short
+window (``PHASE_SETTLE``) that both use.
+
+The ``model`` bench (benches/model_check.py) runs phase_short at 0.9 GHz, swquad_ron and
+tia_pair, writes model_params.txt, runs the model and then the whole chain (rx at 0.9 GHz),
+and prints model_gain_db, chain_gain_db and gain_err_db, each for I and then Q. The locked
+model_gain row holds gain_err_db within 1 dB at every corner.
+
+The ``irr`` bench (benches/irr.py) runs phase_short, tia_pair and swquad_ron on one mismatch
+draw, writes the parameters, and runs the model with the tone 5 MHz above the LO and again
+5 MHz below. It prints irr_db for each sideband, from the I/Q amplitude ratio and phase error
+of the model's outputs by the polyphase formula. It also prints the set's four high_pct,
+iq_centre_err_deg, settled, settle_ns, zt_ratio_db and zt_phase_diff_deg, which the project's
+mismatch rows judge. Both benches exit non-zero when a simulation, the parameter fit or the
+model fails.
+
+The model bench was run at tt and ss_hot with rfin's series floor in (``signoff sim ... model``,
+lo_core extracted, other blocks schematic) and has not run at the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 0.9 GHz
+     - Model gain I, Q
+     - Whole chain I, Q
+     - gain_err_db
+   * - tt
+     - 23.19, 23.21 dB
+     - 23.24, 23.26 dB
+     - 0.048, 0.057
+   * - ss_hot
+     - 21.11, 21.78 dB
+     - 21.20, 21.90 dB
+     - 0.090, 0.120
+
+At ss_hot the duty loop leaves the phases at 21.9 to 24.9 %, and the model follows the chain's
+0.7 dB I/Q gain error that this gives. The irr bench ran two sets at tt (``--samples 2``, the
+least that signoff sim takes), which gave irr_db from 40.9 to 43.7 dB over both sidebands
+(model, parameters from the extracted lo_core and the schematic TIAs). The 20 sets at tt and
+ss_cold have not run.
+
 Noise figure estimate
 ---------------------
 
@@ -275,4 +321,6 @@ Limits
 Each switch is a fixed resistance in a window narrowed for its gate's ramps, which assumes a
 conductance linear in the overdrive and a threshold at half supply. The switch's nonlinearity
 and its charge injection are not modeled. The CMFB is ideal and the model has no noise or
-offset. The rf node's load is an estimate.
+offset. The rf node's load is an estimate. rfin's series
+floor is lumped into ``ron``, so the model's rf load sits on the DC block's side of the floor,
+where the circuit has most of it on the switches' side.
