@@ -61,7 +61,7 @@ pending:
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
 .PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check long-run
-.PHONY: clock-mismatch divider-margin
+.PHONY: clock-mismatch divider-margin pvt-scan
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 ron:
@@ -109,6 +109,18 @@ en-toggle:
 clkbuf-idle:
 	$(RECORD) for corner in tt ss_cold ff_hot ss_cold_1v98 ff_hot_1v62; do \
 	    $(SIM) clkbuf_idle --corner $$corner --out $(RUNS)/$@.$$corner; done
+
+# phase and rx_mid over process, supply and temperature, each process at its own res/cap corner.
+# PVT_BENCHES=phase runs the phase half alone.
+PVT_BENCHES ?= phase rx_mid
+PVT_POINTS := --at vdd=1.62,1.98 --at temp=-40,27,85
+
+pvt-scan:
+	$(RECORD) for corner in ss_cold tt ff_cold; do \
+	    for bench in $(PVT_BENCHES); do \
+	        case $$bench in phase) lo="--at flo=7e8,9.6e8" ;; *) lo= ;; esac; \
+	        $(SIM) $$bench --corner $$corner $(PVT_POINTS) $$lo --out $(RUNS)/$@.$$bench.$$corner; \
+	    done; done
 
 # the phase bench on Magic's own extraction and on the merged one, tt and ss_cold, 0.96 GHz
 merge-check: extract
