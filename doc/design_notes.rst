@@ -644,9 +644,11 @@ said). Each one was drawn by layout/lo_core.py and passed DRC and LVS before its
   28.00 %, not settled, vc 1.17 to 1.24 V, while ss_cold at 1.98 V gives 25.15 to 25.27 %
   (s2_ss_hot, s2_ss_cold).
 
-Held open loop on the extraction with single devices changed, the narrowing switch six fingers
-wide gave ss_cold 4.5 % more narrowing, but its gate load on nd made lo0 at ss_hot 8 % narrower.
-Wider NAND pull-ups narrowed ss_hot slightly more than ss_cold (about 7 and 6.5 % for each
+Held open loop on the extraction with single devices changed, narrowing switches of four and
+six fingers (with the four-finger enable switch) gave 26.48 to 28.54 % and 24.26 to 26.79 % at
+ss_cold with vc at 1.4 V. With a pull-up switch of six fingers, the six-finger narrowing switch
+took lo0 at ss_hot with vc at 0 from 26.39 to 13.30 %, through its gate load on nd. Wider NAND
+pull-ups narrowed ss_hot slightly more than ss_cold (about 7 and 6.5 % for each
 added um). A shorter degeneration resistor (4 or 6 um against 12 um) moved the pull-up cut-off
 by only about 0.15 V. The drawn phasegen is therefore unchanged. The slow-hot corner needs
 either the quadrature lines' duty and phase spread taken out ahead of phasegen, or a trim
