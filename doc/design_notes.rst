@@ -650,7 +650,11 @@ ss_cold with vc at 1.4 V. With a pull-up switch of six fingers, the six-finger n
 took lo0 at ss_hot with vc at 0 from 26.39 to 13.30 %, through its gate load on nd. Wider NAND
 pull-ups narrowed ss_hot slightly more than ss_cold (about 7 and 6.5 % for each
 added um). A shorter degeneration resistor (4 or 6 um against 12 um) moved the pull-up cut-off
-by only about 0.15 V. The drawn phasegen is therefore unchanged. The slow-hot corner needs
+by only about 0.15 V. The drawn phasegen is therefore unchanged. On the unchanged core the same bench gives 19.69 to
+24.21 % at ss_hot (vc 0.04 to 0.11 V, not settled), 22.82 to 24.42 % at ss and 1.98 V and 85 C,
+23.97 to 25.27 % at tt and 1.62 V and 85 C (not settled) and 25.27 to 25.76 % at ss_cold
+(settled in 207 ns, vc 0.81 to 1.105 V, avg_err up to 9.7 mV), all at 8e319b9
+(build/runs/base_ss_hot, base_tt_hot, base_ss_cold). The slow-hot corner needs
 either the quadrature lines' duty and phase spread taken out ahead of phasegen, or a trim
 stage whose range does not follow the temperature this steeply.
 
@@ -659,7 +663,7 @@ The dcc OTA is short of gain
 
 dcc_ota runs channel 0's OTA with a servo on its slicer input that holds vc0 at a set value,
 and reads the gain from the averaged input to vc0. It gives 36.4 to 39.2 dB at vc = 0.7 V at
-the five corners, with the balance point at 0.65 to 0.74 V. At vc = 1.08 V the gain falls to
-28.1 dB at ss_cold and 4.5 dB at ss_hot and ff_hot, where the input pair leaves saturation
-(schematic, build/runs/dcc_ota). Loads of 8/4 instead of 4/2 raise the gain by about 1.5 dB,
+the five corners, with the balance point at 0.65 to 0.74 V. At vc = 1.105 V, where lo2 settles at ss_cold and 0.96 GHz (phase, extracted lo_core at
+8e319b9), the gain falls to 24.9 dB at ss_cold and 3.3 dB at ss_hot, where the input pair leaves
+saturation (schematic, build/runs/dcc_ota and dcc_ota_1v105). Loads of 8/4 instead of 4/2 raise the gain by about 1.5 dB,
 which still leaves ss_hot and ff_hot under 40 dB, so they were not kept.
