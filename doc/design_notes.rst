@@ -667,3 +667,66 @@ the five corners, with the balance point at 0.65 to 0.74 V. At vc = 1.105 V, whe
 8e319b9), the gain falls to 24.9 dB at ss_cold and 3.3 dB at ss_hot, where the input pair leaves
 saturation (schematic, build/runs/dcc_ota and dcc_ota_1v105). Loads of 8/4 instead of 4/2 raise the gain by about 1.5 dB,
 which still leaves ss_hot and ff_hot under 40 dB, so they were not kept.
+
+The loop is released before phasegen's legs are biased
+------------------------------------------------------
+
+A probe run of the phase bench at ss_cold and 0.96 GHz (extracted lo_core at 8e319b9, run to
+81 ns with vref, vbias, the leg gates, ibias_dcc, the tap, vpre and channel 0's OTA saved)
+shows the start-up order below. The table gives each node averaged over one LO period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - vref (V)
+     - vbias (V)
+     - gp0 (V)
+     - gn0 (V)
+     - tap (V)
+     - vc0 (V)
+   * - 20
+     - 0.448
+     - 0.543
+     - 1.417
+     - 0.294
+     - 0.405
+     - 0.831
+   * - 30
+     - 0.564
+     - 0.687
+     - 1.417
+     - 0.295
+     - 0.427
+     - 0.852
+   * - 39 (release)
+     - 0.667
+     - 0.738
+     - 1.289
+     - 0.911
+     - 0.416
+     - 0.861
+   * - 60
+     - 0.717
+     - 0.744
+     - 0.638
+     - 0.758
+     - 0.408
+     - 0.613
+   * - 80
+     - 0.720
+     - 0.745
+     - 0.638
+     - 0.890
+     - 0.407
+     - 0.734
+
+The release comes 34 ns after en, while the pull-up leg gate gp0 is still at 1.29 V on its way
+to 0.64 V and vref is 53 mV short of its final value. The pulses are therefore narrow at
+release, the first averager section already holds that narrow average (mb falls from 0.418 to
+0.298 V within 3 ns of release), and the loop drives vc0 down to 0.61 V. Once gp0 settles about
+20 ns later the phases come out wide, which is the overshoot. ibias_dcc comes up only about
+25 ns after en and lifts the tap by 22 mV, which has decayed to 11 mV at release. The release
+kick therefore has its cause in the order of start-up, not in the release switches. The fix
+must bring vref and the leg gates to their final values before release (smaller leg and
+reference capacitors, or a later release), and it has not been tried yet.
