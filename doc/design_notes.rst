@@ -730,3 +730,9 @@ release, the first averager section already holds that narrow average (mb falls 
 kick therefore has its cause in the order of start-up, not in the release switches. The fix
 must bring vref and the leg gates to their final values before release (smaller leg and
 reference capacitors, or a later release), and it has not been tried yet.
+
+A release delay resistor of 300 um instead of 140 um (phase, extracted lo_core at 8e319b9, LO
+0.96 GHz) settled ss_cold in 193 ns against 207 ns, but ss_cold at 1.98 V in 102 ns against
+50 ns, with tt at 85 to 88 ns and ff_hot at 67 to 74 ns (build/runs/rel300_ss_cold, rel300_tt,
+rel300_ff_hot). It was not kept, because the narrow start still comes from the legs and not
+from the release time alone.
