@@ -644,72 +644,6 @@ at 0.7 GHz gave -7.30 dB, against the specification's -8 dB and the design's -9 
 extracted, other blocks schematic, before the change below). The input resistance follows the
 switches far more than the TIAs. swquad_ron gives the switch alone as:
 
-The trim range does not reach slow and hot
-------------------------------------------
-
-At ss_hot (ss, 1.62 V, 85 C) and 0.96 GHz the extracted core stays too narrow with every vc at
-the bottom rail. Held open loop (lo_core extracted, each vc forced through 1 kohm for 70 ns,
-mixer loads to VDD/4), the widest it gets at vc = 0 is 19.3 to 24.1 %, and lo0 is the narrowest
-phase by 3 to 5 %. Two causes were found. The quadrature lines already give lo0 the shortest
-NAND output there (nd0 low for 27.4 % against 29.3 % for the other paths, with i, ib, q and qb
-at 52.9 to 54.3 % duty), and the trim stage and driver then take 8.4 % off each pulse at ss_hot
-against 4.4 % at ss_cold. Note also that the narrowing leg is never fully off when hot, because
-its low-Vt device sits on a standard diode whose gate decays only slowly to about 0.5 V once
-the leg current is steered away.
-
-The width depends on temperature far more than the trim can follow. At a mid-range vc the
-same held run gives about 30 % at ss_cold and 17 to 21 % at ss_hot, and lo0 at ss_hot and lo2
-at ss_cold add about 3 % of phase spread on each side. The OTA can hold vc only between about
-0.15 and 1.25 V at 1.62 V, so the whole span must fit there. Every change tried below moved
-ss_cold at least as far as ss_hot.
-
-These were tried on the drawn core (phase, extracted lo_core, LO 0.96 GHz, 1.62 V unless
-said). Each one was drawn by layout/lo_core.py and passed DRC and LVS before its runs:
-
-- a 1.9/1 pull-up diode of two fingers instead of three, a low-Vt pull-down diode of one finger,
-  a fixed pull-up of four fingers and a narrowing leg of twelve: ss_hot 22.90 to 25.74 %, not
-  settled, lo0's vc at 0.076 V; ss_cold 25.33 to 26.12 %, not settled, lo2's vc at 1.18 V
-  (build/runs/g4_ss_hot, g4_ss_cold);
-- with that, an enable switch of four fingers instead of two: ss_hot 25.60 to 25.69 %, settled
-  in 137 ns with vc at 0.49 to 0.63 V, and 25.37 to 25.43 % at 1.98 V, but ss_cold 29.71 to
-  31.60 % and ff_cold 27.60 to 28.16 %, every vc near 1.3 V (fe4_ss_hot, fe4_ss_cold, fe4_ff_cold);
-- with that, a standard-Vt reference side of the steering pair, a low-Vt switch under the
-  narrowing leg and a narrowing leg of sixteen: ss_hot 25.02 to 25.61 %, settled in 188 ns but
-  with lo0 at vc 0.15 V and 12.4 mV below the tap, 1.98 V at 25.35 to 25.39 %; ss_cold 26.02 to
-  28.00 %, not settled, vc 1.17 to 1.24 V, while ss_cold at 1.98 V gives 25.15 to 25.27 %
-  (s2_ss_hot, s2_ss_cold).
-
-Held open loop on the extraction with single devices changed, narrowing switches of four and
-six fingers (with the four-finger enable switch) gave 26.48 to 28.54 % and 24.26 to 26.79 % at
-ss_cold with vc at 1.4 V. With a pull-up switch of six fingers, the six-finger narrowing switch
-took lo0 at ss_hot with vc at 0 from 26.39 to 13.30 %, through its gate load on nd. Wider NAND
-pull-ups narrowed ss_hot slightly more than ss_cold (about 7 and 6.5 % for each
-added um). A shorter degeneration resistor (4 or 6 um against 12 um) moved the pull-up cut-off
-by only about 0.15 V. The drawn phasegen is therefore unchanged. On the unchanged core the same bench gives 19.69 to
-24.21 % at ss_hot (vc 0.04 to 0.11 V, not settled), 22.82 to 24.42 % at ss and 1.98 V and 85 C,
-23.97 to 25.27 % at tt and 1.62 V and 85 C (not settled) and 25.27 to 25.76 % at ss_cold
-(settled in 207 ns, vc 0.81 to 1.105 V, avg_err up to 9.7 mV), all at 8e319b9
-(build/runs/base_ss_hot, base_tt_hot, base_ss_cold). The slow-hot corner needs
-either the quadrature lines' duty and phase spread taken out ahead of phasegen, or a trim
-stage whose range does not follow the temperature this steeply.
-
-The dcc OTA is short of gain
-----------------------------
-
-dcc_ota runs channel 0's OTA with a servo on its slicer input that holds vc0 at a set value,
-and reads the gain from the averaged input to vc0. It gives 36.4 to 39.2 dB at vc = 0.7 V at
-the five corners, with the balance point at 0.65 to 0.74 V. At vc = 1.105 V, where lo2 settles at ss_cold and 0.96 GHz (phase, extracted lo_core at
-8e319b9), the gain falls to 24.9 dB at ss_cold and 3.3 dB at ss_hot, where the input pair leaves
-saturation (schematic, build/runs/dcc_ota and dcc_ota_1v105). Loads of 8/4 instead of 4/2 raise the gain by about 1.5 dB,
-which still leaves ss_hot and ff_hot under 40 dB, so they were not kept.
-
-The loop is released before phasegen's legs are biased
-------------------------------------------------------
-
-A probe run of the phase bench at ss_cold and 0.96 GHz (extracted lo_core at 8e319b9, run to
-81 ns with vref, vbias, the leg gates, ibias_dcc, the tap, vpre and channel 0's OTA saved)
-shows the start-up order below. The table gives each node averaged over one LO period.
-
 .. list-table::
    :header-rows: 1
 
@@ -908,6 +842,75 @@ about 45 ohm by the 4(Rs + Rsw) estimate. With 825 ohm (``--at rsource=825``) pm
 The offset bench at tt with three mismatch samples (``--samples 3``, lo_core extracted, other
 blocks schematic) gave 3.4 to 22.3 mV for I and Q against the specification's 50 mV. The 20
 samples at every corner have not run.
+
+The trim range does not reach slow and hot
+------------------------------------------
+
+At ss_hot (ss, 1.62 V, 85 C) and 0.96 GHz the extracted core stays too narrow with every vc at
+the bottom rail. Held open loop (lo_core extracted, each vc forced through 1 kohm for 70 ns,
+mixer loads to VDD/4), the widest it gets at vc = 0 is 19.3 to 24.1 %, and lo0 is the narrowest
+phase by 3 to 5 %. Two causes were found. The quadrature lines already give lo0 the shortest
+NAND output there (nd0 low for 27.4 % against 29.3 % for the other paths, with i, ib, q and qb
+at 52.9 to 54.3 % duty), and the trim stage and driver then take 8.4 % off each pulse at ss_hot
+against 4.4 % at ss_cold. Note also that the narrowing leg is never fully off when hot, because
+its low-Vt device sits on a standard diode whose gate decays only slowly to about 0.5 V once
+the leg current is steered away.
+
+The width depends on temperature far more than the trim can follow. At a mid-range vc the
+same held run gives about 30 % at ss_cold and 17 to 21 % at ss_hot, and lo0 at ss_hot and lo2
+at ss_cold add about 3 % of phase spread on each side. The OTA can hold vc only between about
+0.15 and 1.25 V at 1.62 V, so the whole span must fit there. Every change tried below moved
+ss_cold at least as far as ss_hot.
+
+These were tried on the drawn core (phase, extracted lo_core, LO 0.96 GHz, 1.62 V unless
+said). Each one was drawn by layout/lo_core.py and passed DRC and LVS before its runs:
+
+- a 1.9/1 pull-up diode of two fingers instead of three, a low-Vt pull-down diode of one finger,
+  a fixed pull-up of four fingers and a narrowing leg of twelve: ss_hot 22.90 to 25.74 %, not
+  settled, lo0's vc at 0.076 V; ss_cold 25.33 to 26.12 %, not settled, lo2's vc at 1.18 V
+  (build/runs/g4_ss_hot, g4_ss_cold);
+- with that, an enable switch of four fingers instead of two: ss_hot 25.60 to 25.69 %, settled
+  in 137 ns with vc at 0.49 to 0.63 V, and 25.37 to 25.43 % at 1.98 V, but ss_cold 29.71 to
+  31.60 % and ff_cold 27.60 to 28.16 %, every vc near 1.3 V (fe4_ss_hot, fe4_ss_cold, fe4_ff_cold);
+- with that, a standard-Vt reference side of the steering pair, a low-Vt switch under the
+  narrowing leg and a narrowing leg of sixteen: ss_hot 25.02 to 25.61 %, settled in 188 ns but
+  with lo0 at vc 0.15 V and 12.4 mV below the tap, 1.98 V at 25.35 to 25.39 %; ss_cold 26.02 to
+  28.00 %, not settled, vc 1.17 to 1.24 V, while ss_cold at 1.98 V gives 25.15 to 25.27 %
+  (s2_ss_hot, s2_ss_cold).
+
+Held open loop on the extraction with single devices changed, narrowing switches of four and
+six fingers (with the four-finger enable switch) gave 26.48 to 28.54 % and 24.26 to 26.79 % at
+ss_cold with vc at 1.4 V. With a pull-up switch of six fingers, the six-finger narrowing switch
+took lo0 at ss_hot with vc at 0 from 26.39 to 13.30 %, through its gate load on nd. Wider NAND
+pull-ups narrowed ss_hot slightly more than ss_cold (about 7 and 6.5 % for each
+added um). A shorter degeneration resistor (4 or 6 um against 12 um) moved the pull-up cut-off
+by only about 0.15 V. The drawn phasegen is therefore unchanged. On the unchanged core the same bench gives 19.69 to
+24.21 % at ss_hot (vc 0.04 to 0.11 V, not settled), 22.82 to 24.42 % at ss and 1.98 V and 85 C,
+23.97 to 25.27 % at tt and 1.62 V and 85 C (not settled) and 25.27 to 25.76 % at ss_cold
+(settled in 207 ns, vc 0.81 to 1.105 V, avg_err up to 9.7 mV), all at 8e319b9
+(build/runs/base_ss_hot, base_tt_hot, base_ss_cold). The slow-hot corner needs
+either the quadrature lines' duty and phase spread taken out ahead of phasegen, or a trim
+stage whose range does not follow the temperature this steeply.
+
+The dcc OTA is short of gain
+----------------------------
+
+dcc_ota runs channel 0's OTA with a servo on its slicer input that holds vc0 at a set value,
+and reads the gain from the averaged input to vc0. It gives 36.4 to 39.2 dB at vc = 0.7 V at
+the five corners, with the balance point at 0.65 to 0.74 V. At vc = 1.105 V, where lo2 settles at ss_cold and 0.96 GHz (phase, extracted lo_core at
+8e319b9), the gain falls to 24.9 dB at ss_cold and 3.3 dB at ss_hot, where the input pair leaves
+saturation (schematic, build/runs/dcc_ota and dcc_ota_1v105). Loads of 8/4 instead of 4/2 raise the gain by about 1.5 dB,
+which still leaves ss_hot and ff_hot under 40 dB, so they were not kept.
+
+The loop is released before phasegen's legs are biased
+------------------------------------------------------
+
+A probe run of the phase bench at ss_cold and 0.96 GHz (extracted lo_core at 8e319b9, run to
+81 ns with vref, vbias, the leg gates, ibias_dcc, the tap, vpre and channel 0's OTA saved)
+shows the start-up order below. The table gives each node averaged over one LO period.
+
+.. list-table::
+   :header-rows: 1
 
    * - Time (ns)
      - vref (V)
