@@ -131,17 +131,24 @@ def tia_fit(zt_db, zt_deg, amp_db, amp_deg, rsource, c_bb, frequency):
             "a0": abs(gain) * math.hypot(1, frequency / pole), "fp": pole}
 
 
+def tia_values(tia_log, c_bb, deck=ROOT / "benches" / "tia_pair.sp"):
+    """rf, cf, a0 and fp of the I and Q TIAs, fitted to a tia_pair log."""
+    names = [f"{figure}_{channel}_{unit}" for channel in "iq" for figure in ("zt", "amp") for unit in ("db", "deg")]
+    figures = printed(tia_log, names)
+    rsource, frequency = deck_parameter(deck, "rsource"), deck_parameter(deck, "fif")
+    values = {}
+    for channel in "iq":
+        fit = tia_fit(*(figures[f"{figure}_{channel}_{unit}"] for figure in ("zt", "amp") for unit in ("db", "deg")),
+                      rsource, c_bb, frequency)
+        values.update({f"{name}_{channel}": value for name, value in fit.items()})
+    return values
+
+
 def collect(phase_folder, ron_log, tia_log, deck=ROOT / "benches" / "tia_pair.sp"):
     flo, edges = phase_edges(phase_folder)
     values = {"flo": flo, **DESIGN, **edges}
     values["ron"] = printed(ron_log, ["ron_ohm"])["ron_ohm"]
-    names = [f"{figure}_{channel}_{unit}" for channel in "iq" for figure in ("zt", "amp") for unit in ("db", "deg")]
-    figures = printed(tia_log, names)
-    rsource, frequency = deck_parameter(deck, "rsource"), deck_parameter(deck, "fif")
-    for channel in "iq":
-        fit = tia_fit(*(figures[f"{figure}_{channel}_{unit}"] for figure in ("zt", "amp") for unit in ("db", "deg")),
-                      rsource, values["c_bb"], frequency)
-        values.update({f"{name}_{channel}": value for name, value in fit.items()})
+    values.update(tia_values(tia_log, values["c_bb"], deck))
     return values
 
 
