@@ -144,6 +144,8 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
         emit("settle_ns", 1e9 * (stop - enable_at))
         emit("settled", 0)
     emit("iq_centre_err_deg", quadrature_centre_error(series, period, start))
+    after = time >= enable_at
+    emit("overlap_ps", 1e12 * longest_overlap(time[after], [waves[name][after] for name in names], volts / 2))
 
     inside = time >= start
     tap = float(np.mean(waves["v(xdut.xdcc.tap)"][inside]))
@@ -169,14 +171,8 @@ def control_range(time, controls, after):
 
 
 def phase_toggle(folder):
-    """The phase figures after the last rise of en, and the longest overlap of adjacent gates."""
+    """The phase figures, overlap_ps among them, from the last rise of en on."""
     phase(folder)
-    folder = Path(folder)
-    params = read_params(folder / "phase.param")
-    volts, = need(params, "vdd")
-    names = [f"v(xdut.lo{k})" for k in range(4)]
-    waves = read_wrdata(folder / "phase.dat", required=names)
-    emit("overlap_ps", 1e12 * longest_overlap(waves.time, [waves[name] for name in names], volts / 2))
 
 
 def longest_overlap(time, gates, threshold):
