@@ -139,12 +139,10 @@ Two rules must be kept:
 - en must stay low across any gap in the 2xLO. With en high and no clock the loop's integrators
   run to a rail, and the restart from there is not covered by the start-up row.
 
-.. The next paragraph describes en at the commit of this datasheet. Check it against the duty
-   loop of the final sign-off run (en retiming, release and preset in dcc and phasegen).
-
-en is not retimed to the 2xLO, so a rise of en while the 2xLO runs can leave two adjacent
-switch gates high together for a short time. The en-toggle run at tt and 0.96 GHz showed up to
-20 ps (Recorded runs, enable toggled with the 2xLO running).
+en is not retimed to the 2xLO, so a rise of en can leave two switch gates high together for a
+short time: up to 120 ps on the first rise at ss_cold and 0.96 GHz, and 20 ps on a second rise
+with the 2xLO running at tt (design review, E4). The phase bench prints this time as
+overlap_ps.
 
 With en low the receiver rests in a defined DC state:
 
@@ -230,8 +228,7 @@ schematics. For the transistors and poly resistors of the blocks outside lo_core
 gate and body area and scales it by the ratio that the drawn core shows between its bounding
 box, less its own MIM plates, and its own gate and resistor area (6.3).
 
-.. From python3 doc/area_estimate.py on the schematics at ae10830. Rerun it once the duty loop
-   and input match changes are in, and update the table.
+The table is from ``python3 doc/area_estimate.py`` on the schematics at b2e8d33.
 
 .. list-table::
    :header-rows: 1
@@ -246,10 +243,10 @@ box, less its own MIM plates, and its own gate and resistor area (6.3).
      - 62,254
      - schematics (rfin 10,000, TIAs 50,439, dcc 1,767, bias 49)
    * - Other devices of those blocks
-     - 33,303
+     - 33,946
      - schematics, at the drawn core's ratio
    * - Whole IP, before the routing between blocks
-     - about 112,000
+     - about 112,600
      - estimate
 
 The estimate leaves out the wiring between the blocks and the spacing around the MIM plates,

@@ -335,3 +335,91 @@ Both held, and both are the same faults as C5 and C12.
        own channel.
      - mismatch_tia_ratio and mismatch_tia_phase rows, irr_transistor_estimate; the model's
        irr row is not built yet.
+
+Review of the drawn core
+------------------------
+
+The landed design (lo_core drawn and extracted, every row on its extraction) was read again from
+its netlists, the sign-off run's waveforms and single-bench runs at d3cd983, including points
+of the operating range that no corner held. The corners then paired slow process with cold and
+fast with heat. The sign-off's corners are now tt, ss_cold, ss_hot, ff_cold and ff_hot, and
+the crossed supply pairs (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C) are rows of the
+project's own. Figures below are on the extracted lo_core with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - phase_short returned each baseband node to bias's vcm tap, about 33 kohm into 80 pF, so
+       the baseband sat near ground and the switch gates saw a different C-V step. At 0.96 GHz
+       the rows' high times read 0.17 to 0.21 % low at tt against the whole chain.
+     - serious
+     - Each baseband node goes through the kit's 400 ohm resistor (w=1.41 l=0.54, as the
+       deck now states) to a VDD/4 string of the stand-in's own (about 800 ohm Thevenin), on
+       which the operating point puts it before en rises.
+     - ``make short-vs-chain`` (phase_short against phase.sp at tt, ss_cold and ss_hot,
+       0.96 GHz, high_pct within 0.1 % and settle_ns within 20 ns), recorded runs.
+   * - E2
+     - The dcc OTA's gain is short: 36.4 to 39.2 dB at vc = 0.7 V, near its balance point, and
+       3.3 dB (ss_hot) to 24.9 dB (ss_cold) at vc = 1.105 V, where lo2 settles at ss_cold.
+     - serious
+     - Not fixed. Loads of 8/4 gave about 1.5 dB more, still short when hot. The settled vc
+       can only move toward the balance point once phasegen's trim covers the range (E8).
+     - dcc_ota bench and the dcc_ota_gain row (40 dB at the highest settled vc, every
+       corner), on the pending list.
+   * - E3
+     - The loop is released while phasegen's leg gates still settle (ss_cold, 0.96 GHz: gp0
+       at 1.29 V against a final 0.64 V), so the phases fall to 18 to 23 %, then overshoot,
+       and ss_cold settles in 207 ns. Mismatch sets at ss_cold do not all settle in 300 ns.
+     - serious
+     - Not fixed. A later release (a 300 um delay resistor) settled ss_cold in 193 ns but
+       slowed ss_cold at 1.98 V from 50 to 102 ns, so it was not kept.
+     - startup row; mismatch rows on the irr bench at ss_cold; on the pending list.
+   * - E4
+     - The first enable at ss_cold leaves two gates above half supply together for 120 ps
+       (lo0's first pulse 131 % of the LO period), and a second rise of en at tt for 20 ps.
+     - minor
+     - Not fixed. phase now prints overlap_ps, the longest time any two gates stay above
+       half supply together after en. Its 15 ps row comes with the retimer.
+     - overlap_ps on phase at every corner and LO end; ``make en-toggle``.
+   * - E5
+     - ``make run`` failed on a fresh clone, because the rows need the drawn core and gdstk.
+     - serious
+     - ``make run`` builds a venv of the project's own from requirements.txt, draws and
+       extracts lo_core, then runs the whole chain at tt.
+     - A fresh clone with an empty HOME printed the gain after about 6 minutes (README).
+   * - E6
+     - CI took 3614 s at d3cd983 on an 8-core machine, about 410 CPU minutes, before the
+       model's benches were added.
+     - serious
+     - The irr bench replaces irr_est and makes the 40 mismatch phase runs once. The fault
+       that moves a model figure is aimed at model_ideal (seconds a corner), not at the
+       whole-chain model bench. The windows cannot be shortened until E3 and E8 are fixed.
+     - CPU table (CPU time document) against the same benches at d3cd983.
+   * - E7
+     - At ff_cold (ff, 1.98 V, -40 C) S11 was -7.54 dB at 0.9 GHz and -7.30 dB at 0.7 GHz,
+       with Rin 22.5 ohm, because the switches run from 20 ohm (ff_cold) to 59 ohm (ss_hot).
+     - serious
+     - A 9.4 ohm poly floor in series with the switches in rfin and Rf 5.5 % longer:
+       ff_cold reaches -9.23 and -9.32 dB at 0.7 and 0.96 GHz. ss_hot then reads -7.09 dB at
+       0.9 GHz, and -7.59 dB in the model even with ideal 25 % phases. Wider switches with a
+       floor near 21 ohm would close both ends in the model, but that is a change inside
+       lo_core that the phase drivers must carry.
+     - s11 and gain at every corner and both LO ends; s11 is on the pending list for ss_hot.
+   * - E8
+     - Hot at low supply the duty loop runs out of widening range: ss_hot gives 19.69 to
+       24.21 % at 0.96 GHz with every vc at the bottom rail. The width at a mid-range vc runs
+       from about 30 % at ss_cold to 17 to 21 % at ss_hot, and the trim spans only a few
+       percent beside the fixed path.
+     - fatal
+     - Not fixed. Three drawn trim changes (leg mirrors, the fixed pull-up's enable switch,
+       the steering pair's reference side and the narrowing leg) each held one slow corner
+       and lost the other (design notes). The fix needs the quadrature lines' duty spread
+       taken out ahead of phasegen, or a trim stage with about twice the range.
+     - high_time and startup rows at ss_hot, on the pending list; ``make pvt-scan``.
