@@ -906,3 +906,13 @@ The third harmonic comes down on the other sideband, as the four-phase mixer pre
 fifth on the same one. An ideal 25 % switch passes each at 1/n of the fundamental (-9.5 and
 -14.0 dB). The 3rd reads 0.7 dB more than that and the 5th 5.3 dB less. The 1.3 pF at the
 port and the narrowed windows both move these figures, and the records do not separate the two.
+
+Whole temperature range
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make run`` on a fresh clone of cf217a1 with an empty HOME (only /usr/local/bin, /usr/bin,
+/bin and /opt/eda/bin on PATH) built build/venv from requirements.txt, drew lo_core
+(162.02 x 101.15 um), extracted and merged it, and ran rx_mid at tt and 1.8 V in 6 minutes 16 s
+of wall time: gain 23.675 and 23.689 dB, S11 -11.125 dB, Rin 36.5 ohm, 11.91 mW, I/Q phase
+error 0.009 degrees (lo_core extracted, other blocks schematic). That commit is before rfin's
+series floor, which moves the tt gain to about 23.2 dB.
