@@ -96,8 +96,9 @@ duty-skew:
 
 # the phase bench run to 1 us at every corner and LO end, against the rows' 300 ns
 long-run:
-	$(RECORD) $(SIM) phase --corner tt,ss_cold,ff_hot,ss_cold_1v98,ff_hot_1v62 \
-	    --at flo=7e8,9.6e8 --at settle=300n,1u --out $(RUNS)/$@.sim
+	$(RECORD) for point in tt:1.8 ss_cold:1.62 ss_hot:1.62 ff_cold:1.98 ff_hot:1.98; do \
+	    $(SIM) phase --corner $${point%:*} --at vdd=$${point#*:} --at flo=7e8,9.6e8 \
+	        --at settle=300n,1u --out $(RUNS)/$@.$${point%:*}; done
 
 # phase_short against the whole-chain phase bench (TIAs in), 0.96 GHz, over the same window
 # (phase_short runs to its settle plus 20 LO periods)
@@ -137,7 +138,7 @@ en-toggle:
 
 # clkbuf input and supply current with en low and a full-swing 2xLO, at every corner
 clkbuf-idle:
-	$(RECORD) for corner in tt ss_cold ff_hot ss_cold_1v98 ff_hot_1v62; do \
+	$(RECORD) for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	    $(SIM) clkbuf_idle --corner $$corner --out $(RUNS)/$@.$$corner; done
 
 # phase and rx_mid over process, supply and temperature, each process at its own res/cap corner.
