@@ -82,6 +82,10 @@ pending:
 .PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
+# A corner's own supply. The phase and rx_mid benches also hold the crossed-supply rows, so a
+# run at one corner names its supply to stay a single point.
+CORNER_VDD = f() { case $$1 in tt) echo 1.8 ;; ss_*) echo 1.62 ;; ff_*) echo 1.98 ;; esac; }; f
+
 ron:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \
 	    $(SIM) swquad_ron --corner $$corner --out $(RUNS)/$@.$$corner; done
@@ -91,8 +95,8 @@ offset-step:
 
 duty-skew:
 	$(RECORD) for corner in ss_cold ff_hot; do \
-	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at lo_duty=0.48,0.5,0.52 \
-	        --out $(RUNS)/$@.$$corner; done
+	    $(SIM) phase --corner $$corner --at vdd=$$($(CORNER_VDD) $$corner) --at flo=9.6e8 \
+	        --at lo_duty=0.48,0.5,0.52 --out $(RUNS)/$@.$$corner; done
 
 # the phase bench run to 1 us at every corner and LO end, against the rows' 300 ns
 long-run:
@@ -116,13 +120,14 @@ short-vs-chain:
 late-window:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \
 	    case $$corner in ss_cold) windows=450n,650n ;; *) windows=250n,450n ;; esac; \
-	    $(SIM) rx_mid --corner $$corner --at settle=$$windows --out $(RUNS)/$@.$$corner; done
+	    $(SIM) rx_mid --corner $$corner --at vdd=$$($(CORNER_VDD) $$corner) --at settle=$$windows \
+	        --out $(RUNS)/$@.$$corner; done
 
 offset-settle:
 	$(RECORD) $(SIM) offset --corner tt --samples 2 --at settle=150n,250n --out $(RUNS)/$@.sim
 
 step-size:
-	$(RECORD) $(SIM) rx_mid --corner tt --at tmax=2p,5p,20p --out $(RUNS)/$@.sim
+	$(RECORD) $(SIM) rx_mid --corner tt --at vdd=1.8 --at tmax=2p,5p,20p --out $(RUNS)/$@.sim
 
 # whole chain with every baseband node and output held at VDD before en rises
 stuck-start:
@@ -130,7 +135,7 @@ stuck-start:
 	    $(SIM) rx_stuck --corner $$corner --out $(RUNS)/$@.$$corner; done
 
 late-lo:
-	$(RECORD) $(SIM) phase --corner tt --at lo_delay=205n --at tstop=560n --out $(RUNS)/$@.sim
+	$(RECORD) $(SIM) phase --corner tt --at vdd=1.8 --at lo_delay=205n --at tstop=560n --out $(RUNS)/$@.sim
 
 # en high at 5 ns, low at 400 ns, high at 500 ns with the 2xLO running, tt, 0.96 GHz
 en-toggle:
