@@ -916,3 +916,151 @@ Whole temperature range
 of wall time: gain 23.675 and 23.689 dB, S11 -11.125 dB, Rin 36.5 ohm, 11.91 mW, I/Q phase
 error 0.009 degrees (lo_core extracted, other blocks schematic). That commit is before rfin's
 series floor, which moves the tt gain to about 23.2 dB.
+
+``make pvt-scan``, its phase half at 0.96 GHz only, at b2e8d33 (phase, lo_core extracted, dcc,
+bias and rfin schematics, each process at its own resistor and capacitor corner). The 0.7 GHz
+half and rx_mid at these points are listed further down where they ran. A point is inside when
+every phase settled and stayed within the design's 24.5 to 25.5 %.
+
+.. list-table:: Phase bench over process, supply and temperature, LO 0.96 GHz
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - High time (%)
+     - vc (V)
+     - Settled (ns)
+     - Inside
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 25.27 to 25.76
+     - 0.81 to 1.11
+     - 207
+     - no
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 24.87 to 25.38
+     - 0.15 to 0.52
+     - 129
+     - yes
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 19.69 to 24.21
+     - 0.04 to 0.11
+     - not settled
+     - no
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.91 to 25.08
+     - 0.46 to 0.60
+     - 49
+     - yes
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.16 to 24.71
+     - 0.11 to 0.25
+     - 186
+     - no
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 22.83 to 24.41
+     - 0.08 to 0.14
+     - not settled
+     - no
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 25.09 to 25.27
+     - 0.71 to 0.98
+     - 75
+     - yes
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 25.20 to 25.27
+     - 0.47 to 0.55
+     - 45
+     - yes
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 23.96 to 25.26
+     - 0.12 to 0.41
+     - not settled
+     - no
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 25.03 to 25.11
+     - 0.59 to 0.67
+     - 36
+     - yes
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 25.14 to 25.25
+     - 0.41 to 0.51
+     - 43
+     - yes
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 24.59 to 25.14
+     - 0.16 to 0.43
+     - 62
+     - yes
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 25.06 to 25.55
+     - 0.72 to 0.94
+     - 69
+     - no
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 25.12 to 25.20
+     - 0.53 to 0.60
+     - 41
+     - yes
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 25.19 to 25.31
+     - 0.38 to 0.52
+     - 47
+     - yes
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 25.09 to 25.21
+     - 0.72 to 0.80
+     - 26
+     - yes
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 25.09 to 25.25
+     - 0.57 to 0.62
+     - 30
+     - yes
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 25.05 to 25.24
+     - 0.45 to 0.59
+     - 35
+     - yes
+
+Six of the 18 points miss. Hot at 1.62 V the loop runs out of widening range at ss and at tt,
+and ss at 1.98 V and 85 C does as well, each with every vc near the bottom rail (E8). ss at
+1.98 V and 27 C settles, but lo0 sits at 24.16 %, which is inside the specification's 24 % with
+only 0.16 % to spare. ss_cold (25.76 %) and ff at 1.62 V and -40 C (25.55 %) are wide of the
+design's 25.5 %, each with lo2 the widest phase.
