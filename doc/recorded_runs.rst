@@ -1064,3 +1064,37 @@ and ss at 1.98 V and 85 C does as well, each with every vc near the bottom rail 
 1.98 V and 27 C settles, but lo0 sits at 24.16 %, which is inside the specification's 24 % with
 only 0.16 % to spare. ss_cold (25.76 %) and ff at 1.62 V and -40 C (25.55 %) are wide of the
 design's 25.5 %, each with lo2 the widest phase.
+
+``make short-vs-chain`` at 898bf55 (lo_core extracted, dcc, bias and rfin schematics, the
+whole chain with the TIAs as schematics) runs phase_short and phase.sp at 0.96 GHz over the
+same window (phase.sp's tstop set to phase_short's 320.8 ns), and tools/compare_phase.py
+compares them.
+
+.. list-table:: phase_short against the whole chain, LO 0.96 GHz
+   :header-rows: 1
+
+   * - Corner
+     - phase_short high time (%)
+     - Whole chain high time (%)
+     - Worst difference
+     - Settled (ns), short and chain
+   * - tt
+     - 25.131, 25.145, 25.202, 25.176
+     - 25.129, 25.146, 25.201, 25.177
+     - 0.002 %
+     - 44.7, 45.7
+   * - ss_cold
+     - 25.284, 25.268, 25.759, 25.483
+     - 25.313, 25.295, 25.785, 25.520
+     - 0.037 %
+     - 207.0, 225.7
+   * - ss_hot
+     - 19.692, 23.491, 22.586, 24.212
+     - 19.692, 23.491, 22.586, 24.213
+     - 0.000 %
+     - not settled in either
+
+The stand-in now holds the high times within 0.04 % of the whole chain, against 0.17 to 0.21 %
+before at tt. ss_cold settles 18.7 ns sooner on phase_short, inside the 20 ns aimed at but close
+to it. At ss_hot neither bench settles (E8), so the two agree only on how far the loop falls
+short.

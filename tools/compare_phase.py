@@ -18,7 +18,10 @@ def figures(post_log):
 
 
 def points(folder):
-    found = {path.parent.name: figures(path) for path in sorted(Path(folder).rglob("post.log"))}
+    """Figures of every point under a folder, keyed by the point's name less its tstop, which
+    the whole-chain run sets to match phase_short's window."""
+    found = {re.sub(r"_tstop_[^_]+", "", path.parent.name): figures(path)
+             for path in sorted(Path(folder).rglob("post.log"))}
     if not found:
         raise SystemExit(f"no post.log under {folder}")
     return found
