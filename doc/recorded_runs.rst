@@ -1065,7 +1065,7 @@ and ss at 1.98 V and 85 C does as well, each with every vc near the bottom rail 
 only 0.16 % to spare. ss_cold (25.76 %) and ff at 1.62 V and -40 C (25.55 %) are wide of the
 design's 25.5 %, each with lo2 the widest phase.
 
-``make short-vs-chain`` at 898bf55 (lo_core extracted, dcc, bias and rfin schematics, the
+``make short-vs-chain`` at 104a720 (lo_core extracted, dcc, bias and rfin schematics, the
 whole chain with the TIAs as schematics) runs phase_short and phase.sp at 0.96 GHz over the
 same window (phase.sp's tstop set to phase_short's 320.8 ns), and tools/compare_phase.py
 compares them.
