@@ -1,6 +1,7 @@
 """Writes doc/results.rst and doc/datasheet_table.rst from the spec/values.csv of sign-off runs.
 
-python3 doc/make_results.py COMMIT build/signoff/nextquadmixer build/signoff/lo_core"""
+python3 doc/make_results.py COMMIT build/signoff/nextquadmixer build/signoff/lo_core
+python3 doc/make_results.py --readme build/signoff/nextquadmixer build/signoff/lo_core prints the README's table"""
 
 import csv
 import re
@@ -28,14 +29,14 @@ ROWS = [
     ("nextquadmixer", "model_gain", "Model gain against transistors", "dB"),
     ("nextquadmixer", "iip3", "Out-of-band IIP3 (stretch)", "dBm"),
     ("nextquadmixer", "nf", "DSB noise figure, estimate (stretch)", "dB"),
+    ("nextquadmixer", "model_ideal_gain", "Model gain, ideal phases (own row)", "dB"),
     ("nextquadmixer", "gain_ss_cold_1v98", "Gain at 0.9 GHz, ss, 1.98 V, -40 C (own row)", "dB"),
     ("nextquadmixer", "gain_ff_hot_1v62", "Gain at 0.9 GHz, ff, 1.62 V, 85 C (own row)", "dB"),
     ("nextquadmixer", "s11_ss_cold_1v98", "S11 at 0.9 GHz, ss, 1.98 V, -40 C (own row)", "dB"),
     ("nextquadmixer", "s11_ff_hot_1v62", "S11 at 0.9 GHz, ff, 1.62 V, 85 C (own row)", "dB"),
     ("nextquadmixer", "high_time_ss_cold_1v98", "High time at 0.96 GHz, ss, 1.98 V, -40 C (own row)", "%"),
     ("nextquadmixer", "high_time_ff_hot_1v62", "High time at 0.96 GHz, ff, 1.62 V, 85 C (own row)", "%"),
-    ("nextquadmixer", "overlap", "Adjacent gate overlap after en (own row)", "ps"),
-    ("nextquadmixer", "dcc_ota_gain", "Duty-loop OTA gain at the settled vc (own row)", "dB"),
+        ("nextquadmixer", "dcc_ota_gain", "Duty-loop OTA gain at the settled vc (own row)", "dB"),
     ("nextquadmixer", "tia_recovery", "TIA recovery from VDD (own row)", "ns"),
     ("nextquadmixer", "mismatch_high_time", "High time, 20 mismatch sets (own row)", "%"),
     ("nextquadmixer", "mismatch_centre_error", "I/Q centre error, 20 sets (own row)", "deg"),
@@ -48,6 +49,7 @@ MODEL_ROWS = {
     "irr": "model",
     "model_gain": "model against transistors",
     "nf": "estimate, model and TIA .noise",
+    "model_ideal_gain": "model",
 }
 
 
@@ -78,7 +80,8 @@ def netlist_label(name, row, kinds):
         return MODEL_ROWS[row]
     rows, benches = configuration(name)
     bench = benches.get(rows[row]["figure"].split(".")[0], {})
-    if "extracted" in kinds and holds_core(bench):
+    # signoff calls a run schematic while any cell on its bench is one
+    if holds_core(bench):
         return DRAWN
     return ", ".join(sorted(kinds))
 
@@ -94,6 +97,45 @@ def limit_text(row):
 def span(values):
     low, high = min(values), max(values)
     return f"{low:.4g}" if abs(high - low) < 1e-9 * max(1.0, abs(low)) else f"{low:.4g} to {high:.4g}"
+
+
+def read_where(folder):
+    """Each row's values with where they came from, for the README's least and greatest."""
+    path = Path(folder) / "spec" / "values.csv"
+    found = defaultdict(list)
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            found[record["row"]].append((float(record["value"]), record["where"]))
+    return found
+
+
+def statuses(folder):
+    """Each spec item's status and pending reason from the run's report.json."""
+    import json
+    report = json.loads((Path(folder) / "report.json").read_text())
+    items = report["checks"].get("spec", {}).get("items", [])
+    return {item["name"]: (item["status"], item.get("pending")) for item in items}
+
+
+def readme(folders):
+    """The README's results table, in Markdown, printed for pasting."""
+    lines = ["| Row (limit) | Least | Greatest | Netlist | Status |", "|---|---|---|---|---|"]
+    for folder in folders:
+        config = Path(folder).name
+        where, state = read_where(folder), statuses(folder)
+        rows = configuration(config)[0]
+        kinds = read(folder)[1]
+        for name, title, unit in [(row, title, unit) for owner, row, title, unit in ROWS if owner == config]:
+            if name not in where:
+                continue
+            low, high = min(where[name]), max(where[name])
+            status, pending = state.get(name, ("", None))
+            label = {"pass": "met", "fail": "missed (pending)" if pending else "missed"}.get(status, status)
+            if rows[name].get("stretch"):
+                label = f"stretch, {'met' if status == 'pass' else 'missed'}"
+            lines.append(f"| {title} ({limit_text(rows[name])} {unit}) | {low[0]:.4g} ({low[1]}) | "
+                         f"{high[0]:.4g} ({high[1]}) | {netlist_label(config, name, kinds[name])} | {label} |")
+    print("\n".join(lines))
 
 
 def read(folder):
@@ -183,6 +225,9 @@ def main(commit, folders):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
+    if len(sys.argv) >= 3 and sys.argv[1] == "--readme":
+        readme(sys.argv[2:])
+    elif len(sys.argv) < 3:
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2:])
+    else:
+        main(sys.argv[1], sys.argv[2:])
