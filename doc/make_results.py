@@ -132,7 +132,9 @@ def readme(folders):
             status, pending = state.get(name, ("", None))
             label = {"pass": "met", "fail": "missed (pending)" if pending else "missed"}.get(status, status)
             if rows[name].get("stretch"):
-                label = f"stretch, {'met' if status == 'pass' else 'missed'}"
+                values = [value for value, _ in where[name]]
+                inside = all(rows[name].get("min", value) <= value <= rows[name].get("max", value) for value in values)
+                label = f"stretch, {'met' if inside else 'missed'}"
             lines.append(f"| {title} ({limit_text(rows[name])} {unit}) | {low[0]:.4g} ({low[1]}) | "
                          f"{high[0]:.4g} ({high[1]}) | {netlist_label(config, name, kinds[name])} | {label} |")
     print("\n".join(lines))
