@@ -1,12 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. The commit of the sign-off run that made the characteristics table and every plot below is
-   set here and nowhere else. The integrator replaces the text in brackets after the final
-   run (make test, then python3 doc/make_results.py COMMIT build/signoff/nextquadmixer
-   build/signoff/lo_core, then make plots COMMIT=COMMIT).
-
-.. |run| replace:: ``signoff run`` at [commit of the final sign-off run]
+.. |run| replace:: the sign-off run at b2e8d33
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -32,6 +27,11 @@ gaps over process, supply and temperature.
 
 lo_core is drawn, and every figure of a bench that holds it comes from its extraction. The duty
 loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
+
+The design does not meet its specification yet. Slow and hot (ss, 1.62 V, 85 C) the duty loop
+runs out of widening range, so the high time, start-up and S11 rows miss there, and at ss_cold
+some mismatch sets settle late. The table below marks each row, and the project's pending
+list gives every open item with its reason.
 
 Pins
 ----
@@ -211,11 +211,8 @@ source (780 ohm differential) and combines it with the source, switch and harmon
 in the noise factor of the passive mixer-first receiver, with the gain and switch resistance
 from the model (Real-number model, noise figure estimate).
 
-.. Last known figure, from signoff sim nf at 479cb2b. Replace it with the nf row of the final
-   sign-off run, or remove the paragraph if the table carries it unchanged.
-
-At 479cb2b the estimate read 11.8 dB at tt against the stretch target of 8 dB. The TIA's own
-noise makes 12.8 of the noise factor's 15.1, mostly from its first-stage loads and input pair.
+In |run| the estimate reads 12.56 dB at tt against the stretch target of 8 dB. The TIA's own
+noise, mostly from its first-stage loads and input pair, makes most of the noise factor.
 
 Area
 ----
@@ -269,14 +266,11 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
    High time of each of the four phases at each corner, at LO 0.7 GHz (left of each pair) and
    0.96 GHz (right), |run|.
 
-.. The IRR plot reads the irr row. If the final run still lacks the model's irr bench, make
-   plots fails on it. Then run make_plots.py with --irr-row irr_transistor_estimate and change
-   this caption to say that the figure is the transistor estimate, not the model's.
-
 .. figure:: plots/irr.png
 
    Image rejection at LO 0.9 GHz of each of the 20 mismatch sets at tt and ss_cold (row irr,
-   model), |run|.
+   model), for the tone above and below the LO, |run|. The worst, 30.58 dB, is in an ss_cold set
+   whose loop had not settled within 300 ns.
 
 .. figure:: plots/s11.png
 
