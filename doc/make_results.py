@@ -50,6 +50,8 @@ MODEL_ROWS = {
     "model_gain": "model against transistors",
     "nf": "estimate, model and TIA .noise",
     "model_ideal_gain": "model",
+    "mismatch_tia_ratio": "schematic (tia_pair)",
+    "mismatch_tia_phase": "schematic (tia_pair)",
 }
 
 

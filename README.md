@@ -28,56 +28,63 @@ process, supply and temperature.
 ## Results
 
 The rows below are from the sign-off run of both configurations (`make test`, run by `bash .ci/run`
-on a clean clone) at commit 4c1d35d, unless a row says otherwise. Every row whose bench holds lo_core
-runs on its extraction (layout/lo_core.py, Magic, with the parallel fingers merged by
-layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at the five corners tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C), ss_cold_1v98 (ss, 1.98 V,
--40 C) and ff_hot_1v62 (ff, 1.62 V, 85 C). The TIA rows run on the schematic. The real-number model
-is not built yet. The full table per corner is in doc/results.rst, the design runs that no row
-judges are in doc/recorded_runs.rst, and the CPU time of every bench is in doc/cpu_time.rst.
+on a clean clone) at commit b2e8d33. Every row whose bench holds lo_core runs on its extraction
+(layout/lo_core.py, Magic, with the parallel fingers merged by layout/merge_fingers.py), with
+dcc, bias, rfin and the TIAs as schematics, at the five corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V,
+85 C). The crossed supply pairs are rows of the project's own. The TIA rows run on the
+schematic, and the IRR and model rows come from the real-number model (doc/model.rst). The
+full table per corner is in doc/results.rst, the datasheet is doc/datasheet.rst, the design
+runs that no row judges are in doc/recorded_runs.rst, and the CPU time of every bench is in
+doc/cpu_time.rst.
 
 | Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
-| Gain at 0.9 GHz, tt (20 to 27 dB) | 23.68 (tt) | 23.69 (tt) | lo_core extracted | met |
-| Gain at 0.9 GHz, five corners (20 to 27 dB) | 21.43 (ff_hot_1v62) | 25.38 (ss_cold_1v98) | lo_core extracted | met |
-| Gain at 0.7 and 0.96 GHz (20 to 27 dB) | 21.38 (ff_hot_1v62 0.96 GHz) | 25.55 (ss_cold_1v98 0.7 GHz) | lo_core extracted | met |
-| S11 at 0.7 and 0.96 GHz (-8 dB or better) | -12.66 (ss_cold 0.7 GHz) | -9.81 (ff_hot 0.7 GHz) | lo_core extracted | met |
-| Supply power, tt, 0.96 GHz (18 mW) | 12.23 (tt 0.96 GHz) | 12.23 (tt 0.96 GHz) | lo_core extracted | met |
-| High time of each phase (24 to 26 %) | 24.75 (ss_cold_1v98 0.96 GHz) | 25.86 (ss_cold 0.96 GHz) | lo_core extracted | met |
-| High time, lo_core configuration (24 to 26 %) | 24.75 (ss_cold_1v98 0.96 GHz) | 25.86 (ss_cold 0.96 GHz) | lo_core extracted | met, open (tool) |
-| Start-up from en (300 ns) | 34.89 (ff_hot 0.7 GHz) | 233.0 (ss_cold 0.96 GHz) | lo_core extracted | met |
-| Output offset, worst of 20 (50 mV) | 0.46 (tt sample 1) | 31.53 (tt sample 3) | lo_core extracted | met |
-| TIA phase margin (55 deg) | 68.67 (ff_hot) | 72.70 (ss_cold) | schematic | met |
-| TIA CMFB phase margin (55 deg) | 66.97 (ff_hot) | 69.76 (ss_cold) | schematic | met |
-| Reference current after a 10 us ramp (1 uA) | 12.57 (ss_cold) | 28.84 (ff_hot) | schematic | met |
-| Out-of-band IIP3, stretch (+5 dBm) | 6.15 (tt) | 6.15 (tt) | lo_core extracted | stretch, met |
-| IRR, model, worst of 20 (30 dB) | | | | not built (model) |
-| Gain, model against transistors (1 dB) | | | | not built (model) |
-| Own: TIA recovery from VDD (200 ns) | 63.76 (ff_hot) | 91.69 (tt) | schematic | met |
-| Own: high time, 20 sets at tt and ss_cold (24 to 26 %) | 24.25 (tt sample 12) | 26.72 (ss_cold sample 20) | lo_core extracted | missed at ss_cold, 6 of 80 (pending) |
-| Own: I/Q centre error, 20 sets (2 deg) | -2.07 (ss_cold sample 20) | 1.29 (ss_cold sample 13) | lo_core extracted | missed at ss_cold, 1 of 20 (pending) |
-| Own: TIA I/Q ratio, 20 sets (0.1 dB) | -0.047 (tt sample 17) | 0.024 (tt sample 5) | schematic | met |
-| Own: TIA I/Q phase, 20 sets (0.5 deg) | -0.38 (ss_cold sample 11) | 0.39 (ss_cold sample 14) | schematic | met |
-| Own, stretch: IRR transistor estimate, 20 sets (30 dB) | 32.22 (ss_cold sample 20) | 54.31 (tt sample 8) | lo_core extracted | stretch, met |
+| Gain at LO 0.9 GHz, tt (20 to 27 dB) | 23.24 (tt) | 23.26 (tt) | lo_core extracted | met |
+| Gain at LO 0.9 GHz (20 to 27 dB) | 21.2 (ss_hot) | 23.45 (ff_cold) | lo_core extracted | met |
+| Gain, LO 0.7 and 0.96 GHz (20 to 27 dB) | 20.27 (ss_hot 0.96 GHz) | 23.63 (ss_cold 0.7 GHz) | lo_core extracted | met |
+| S11, LO 0.7 and 0.96 GHz (at most -8 dB) | -11.72 (tt 0.7 GHz) | -6.255 (ss_hot 0.96 GHz) | lo_core extracted | missed (pending) |
+| Supply power, LO 0.96 GHz (at most 18 mW) | 12.23 (tt 0.96 GHz) | 12.23 (tt 0.96 GHz) | lo_core extracted | met |
+| High time of each phase (24 to 26 %) | 19.69 (ss_hot 0.96 GHz) | 25.76 (ss_cold 0.96 GHz) | lo_core extracted | missed (pending) |
+| Start-up from en (at most 300 ns) | 25.91 (ff_cold 0.7 GHz) | 323.6 (ss_hot 0.7 GHz) | lo_core extracted | missed (pending) |
+| Output offset, worst of 20 (at most 50 mV) | 0.06438 (tt sample 4) | 24.89 (tt sample 12) | lo_core extracted | met |
+| TIA loop phase margin (at least 55 deg) | 67.36 (ff_cold) | 75.7 (ss_hot) | schematic | met |
+| TIA CMFB phase margin (at least 55 deg) | 66.07 (ff_cold) | 69.99 (ss_hot) | schematic | met |
+| Reference current after ramp (at least 1 uA) | 12.57 (ss_cold) | 28.84 (ff_hot) | schematic | met |
+| IRR at 0.9 GHz, model, worst of 20 (at least 30 dB) | 30.58 (ss_cold sample 9) | 67.62 (ss_cold sample 5) | model | met |
+| Model gain against transistors (at most 1 dB) | 0.04797 (tt) | 0.1203 (ss_hot) | model against transistors | met |
+| Out-of-band IIP3 (stretch) (at least 5 dBm) | 7.155 (tt) | 7.155 (tt) | lo_core extracted | stretch, met |
+| DSB noise figure, estimate (stretch) (at most 8 dB) | 12.56 (tt) | 12.56 (tt) | estimate, model and TIA .noise | stretch, missed |
+| Model gain, ideal phases (own row) (20 to 27 dB) | 22.85 (ss_hot) | 23.95 (ss_cold) | model | met |
+| Gain at 0.9 GHz, ss, 1.98 V, -40 C (own row) (20 to 27 dB) | 24.71 (ss_cold vdd=1.98) | 24.75 (ss_cold vdd=1.98) | lo_core extracted | met |
+| Gain at 0.9 GHz, ff, 1.62 V, 85 C (own row) (20 to 27 dB) | 21.18 (ff_hot vdd=1.62) | 21.21 (ff_hot vdd=1.62) | lo_core extracted | met |
+| S11 at 0.9 GHz, ss, 1.98 V, -40 C (own row) (at most -8 dB) | -12.08 (ss_cold vdd=1.98) | -12.08 (ss_cold vdd=1.98) | lo_core extracted | met |
+| S11 at 0.9 GHz, ff, 1.62 V, 85 C (own row) (at most -8 dB) | -9.589 (ff_hot vdd=1.62) | -9.589 (ff_hot vdd=1.62) | lo_core extracted | met |
+| High time at 0.96 GHz, ss, 1.98 V, -40 C (own row) (24 to 26 %) | 24.91 (ss_cold 0.96 GHz vdd=1.98) | 25.08 (ss_cold 0.96 GHz vdd=1.98) | lo_core extracted | met |
+| High time at 0.96 GHz, ff, 1.62 V, 85 C (own row) (24 to 26 %) | 25.19 (ff_hot 0.96 GHz vdd=1.62) | 25.31 (ff_hot 0.96 GHz vdd=1.62) | lo_core extracted | met |
+| Duty-loop OTA gain at the settled vc (own row) (at least 40 dB) | 3.277 (ss_hot vc=1.105) | 24.9 (ss_cold vc=1.105) | schematic | missed (pending) |
+| TIA recovery from VDD (own row) (at most 200 ns) | 63.81 (ff_hot) | 96.73 (tt) | schematic | met |
+| High time, 20 mismatch sets (own row) (24 to 26 %) | 24.36 (tt sample 14) | 26.56 (ss_cold sample 9) | lo_core extracted | missed (pending) |
+| I/Q centre error, 20 sets (own row) (-2 to 2 deg) | -3.109 (ss_cold sample 4) | 2.744 (ss_cold sample 1) | lo_core extracted | missed (pending) |
+| TIA I/Q ratio, 20 sets (own row) (-0.1 to 0.1 dB) | -0.04507 (tt sample 17) | 0.02435 (tt sample 5) | schematic (tia_pair) | met |
+| TIA I/Q phase, 20 sets (own row) (-0.5 to 0.5 deg) | -0.3907 (ss_cold sample 11) | 0.3979 (ss_cold sample 14) | schematic (tia_pair) | met |
+| High time of each phase, drawn core (24 to 26 %) | 19.69 (ss_hot 0.96 GHz) | 25.76 (ss_cold 0.96 GHz) | lo_core extracted | missed (pending) |
 
-At tt every mismatch row is met. The design's own targets (gain within 21 to 26 dB, high time
-within 24.5 to 25.5 %, start-up under 200 ns, S11 at -9 dB or better and phase margins of
-60 degrees or more) are met at every corner and LO end but one: at ss_cold and 0.96 GHz the drawn
-core reaches 25.86 % and settles in 233 ns. The high-time row holds there with only 0.14 % to
-spare, which is a finding in itself (doc/design_notes.rst). At ss_cold 7 of the 20 mismatch sets
-do not settle within the 300 ns of the start-up limit, and their lo2 makes up every high time
-outside the row. The supply power is judged at tt only. The whole `make test` took 987 s of
-wall time on 8 cores in that run; a whole-chain run costs 150 CPU seconds on average, a phase run
-on the drawn core 71 and a mismatch set 26 (doc/cpu_time.rst).
-
-Everything that is not met or not built is listed, with its reason, in signoff/pending, which
-`make test` prints.
+The design does not meet its specification yet. Slow and hot at 1.62 V the duty loop runs out
+of widening range (19.69 % at ss_hot and 0.96 GHz, every vc near the bottom rail), so the high
+time and start-up rows miss there, and the switches and floor reach about 70 ohm, so S11 misses
+as well (-6.26 dB). At ss_cold some mismatch sets settle late or not at all within 300 ns, which
+leaves 4 of 160 high times and 5 of 20 I/Q centre errors outside their rows, and the IRR holds
+with only 0.58 dB to spare (30.58 dB). The gain at ss_hot and 0.96 GHz is 20.27 dB, 0.27 dB
+inside the row. The dcc OTA gives under 40 dB at the settled vc everywhere. The design review
+(doc/design_review.rst, E1 to E8) and the design notes give the cause of each, and
+signoff/pending, which `make test` prints, lists every open item with its figure.
 
 The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 162.0 x 101.2 um (16,388 um2)
-at f584e4f and is mirrored about the divider, with the four phase paths drawn as one cell and
-the clock buffer and divider in two rows between the path halves. The layout notes
-(doc/layout.rst) give the extracted wire loads against the design loads. The whole IP, not
-drawn, is estimated at about 0.12 mm2, most of it MIM capacitance.
+and is mirrored about the divider, with the four phase paths drawn as one cell and the clock
+buffer and divider in two rows between the path halves. The layout notes (doc/layout.rst) give
+the extracted wire loads against the design loads. The whole IP, not drawn, is estimated at
+about 0.11 mm2 before the routing between blocks, most of it MIM capacitance (datasheet, Area).
 
 ## Set-up
 
@@ -86,7 +93,8 @@ with NumPy, pytest, gdstk and matplotlib (requirements.txt), Icarus Verilog for 
 `signoff`, the project's sign-off command. The first command on a fresh clone is `make run`. It
 installs the Python packages into a venv of the project's own (build/venv), draws and extracts
 lo_core, and runs the whole chain at tt with the LO at 0.9 GHz and a tone 5 MHz above it. On a
-clean clone with an empty HOME it took about 6 minutes and printed, among the bench's lines,
+clean clone of cf217a1 with an empty HOME it took about 6 minutes and printed, among the bench's
+lines,
 
     rx_mid tt vdd=1.8: cpu_s=364.55, gain_db=23.675..23.689, s11_db=-11.125, rin_ohm=36.536,
     power_mw=11.912, iq_phase_err_deg=0.0094607, iq_gain_err_db=0.013982, iq_irr_db=61.84
