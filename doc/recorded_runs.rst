@@ -1098,3 +1098,208 @@ The stand-in now holds the high times within 0.04 % of the whole chain, against 
 before at tt. ss_cold settles 18.7 ns sooner on phase_short, inside the 20 ns aimed at but close
 to it. At ss_hot neither bench settles (E8), so the two agree only on how far the loop falls
 short.
+
+rx_mid at the same 18 points (whole chain, LO 0.9 GHz, tone at LO + 5 MHz, lo_core extracted,
+other blocks schematic). Six points are sign-off points and come from the sign-off run at b2e8d33
+(S in the last column). The other twelve ran as ``signoff sim ... rx_mid`` at b2e8d33 with the
+point's supply and temperature (P), which is what the rx_mid half of ``make pvt-scan`` runs.
+
+.. list-table:: Whole chain over process, supply and temperature, LO 0.9 GHz
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - Gain I, Q (dB)
+     - S11 (dB)
+     - Rin (ohm)
+     - I/Q phase error (deg)
+     - Q over I (dB)
+     - IRR, no mismatch (dB)
+     - Run
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 23.31, 23.21
+     - -10.38
+     - 49.6
+     - -0.43
+     - -0.099
+     - 43.3
+     - S
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 22.54, 22.56
+     - -8.88
+     - 53.4
+     - 0.35
+     - 0.021
+     - 49.8
+     - P
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 21.20, 21.90
+     - -7.09
+     - 56.5
+     - 1.25
+     - 0.702
+     - 27.6
+     - S
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.75, 24.71
+     - -12.08
+     - 39.4
+     - -0.17
+     - -0.046
+     - 50.3
+     - S
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.10, 24.15
+     - -11.40
+     - 44.8
+     - 0.08
+     - 0.046
+     - 51.3
+     - P
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 23.41, 23.64
+     - -10.03
+     - 49.7
+     - 0.15
+     - 0.227
+     - 37.6
+     - P
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 23.08, 23.02
+     - -11.13
+     - 42.8
+     - -0.28
+     - -0.064
+     - 47.1
+     - P
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 22.42, 22.41
+     - -10.02
+     - 47.6
+     - 0.02
+     - -0.005
+     - 69.7
+     - P
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 21.78, 21.92
+     - -8.86
+     - 51.1
+     - 0.59
+     - 0.137
+     - 40.5
+     - P
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 24.32, 24.26
+     - -10.88
+     - 33.5
+     - -0.21
+     - -0.061
+     - 48.1
+     - P
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 23.76, 23.78
+     - -11.29
+     - 38.7
+     - 0.13
+     - 0.018
+     - 56.4
+     - P
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 23.36, 23.45
+     - -10.92
+     - 42.8
+     - 0.20
+     - 0.093
+     - 45.0
+     - P
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 22.47, 22.36
+     - -10.64
+     - 36.5
+     - -0.31
+     - -0.112
+     - 43.1
+     - P
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 21.82, 21.83
+     - -10.42
+     - 41.5
+     - 0.03
+     - 0.009
+     - 64.8
+     - P
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 21.18, 21.21
+     - -9.59
+     - 45.9
+     - 0.04
+     - 0.028
+     - 55.7
+     - S
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 23.45, 23.44
+     - -9.35
+     - 28.6
+     - 0.17
+     - -0.014
+     - 55.6
+     - S
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 22.98, 23.01
+     - -10.31
+     - 33.4
+     - 0.23
+     - 0.029
+     - 51.6
+     - P
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 22.64, 22.72
+     - -10.60
+     - 37.2
+     - -0.06
+     - 0.080
+     - 46.6
+     - S
+
+The gain stays within 21.18 to 24.75 dB at every point, and only ss_hot misses S11 (-7.09 dB).
+Two more points come within 1.2 dB of the specification's -8 dB: ss at 1.62 V and 27 C
+(-8.88 dB) and tt at 1.62 V and 85 C (-8.86 dB), both short of the design's -9 dB, because Rin
+rises past 50 ohm hot at low supply. The I/Q phase error is largest at ss_hot (1.25 degrees,
+27.6 dB of IRR with no mismatch), where the phases never settle.
