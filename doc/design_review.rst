@@ -363,8 +363,9 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - Each baseband node goes through the kit's 400 ohm resistor (w=1.41 l=0.54, as the
        deck now states) to a VDD/4 string of the stand-in's own (about 800 ohm Thevenin), on
        which the operating point puts it before en rises.
-     - ``make short-vs-chain`` (phase_short against phase.sp at tt, ss_cold and ss_hot,
-       0.96 GHz, high_pct within 0.1 % and settle_ns within 20 ns), recorded runs.
+     - ``make short-vs-chain`` at 104a720: high times within 0.002 % at tt, 0.037 % at
+       ss_cold and 0.000 % at ss_hot of the whole chain; settled 1.0 and 18.7 ns sooner at tt
+       and ss_cold, and not settled on either bench at ss_hot (recorded runs).
    * - E2
      - The dcc OTA's gain is short: 36.4 to 39.2 dB at vc = 0.7 V, near its balance point, and
        3.3 dB (ss_hot) to 24.9 dB (ss_cold) at vc = 1.105 V, where lo2 settles at ss_cold.
@@ -372,7 +373,7 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - Not fixed. Loads of 8/4 gave about 1.5 dB more, still short when hot. The settled vc
        can only move toward the balance point once phasegen's trim covers the range (E8).
      - dcc_ota bench and the dcc_ota_gain row (40 dB at the highest settled vc, every
-       corner), on the pending list.
+       corner): 3.28 to 24.90 dB in the sign-off run at b2e8d33, on the pending list.
    * - E3
      - The loop is released while phasegen's leg gates still settle (ss_cold, 0.96 GHz: gp0
        at 1.29 V against a final 0.64 V), so the phases fall to 18 to 23 %, then overshoot,
@@ -380,20 +381,24 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - serious
      - Not fixed. A later release (a 300 um delay resistor) settled ss_cold in 193 ns but
        slowed ss_cold at 1.98 V from 50 to 102 ns, so it was not kept.
-     - startup row; mismatch rows on the irr bench at ss_cold; on the pending list.
+     - startup row (207 ns at ss_cold, 0.96 GHz); mismatch rows on the irr bench at ss_cold,
+       4 of 160 high times and 5 of 20 centre errors outside in the sign-off run at b2e8d33;
+       on the pending list.
    * - E4
      - The first enable at ss_cold leaves two gates above half supply together for 120 ps
        (lo0's first pulse 131 % of the LO period), and a second rise of en at tt for 20 ps.
      - minor
      - Not fixed. phase now prints overlap_ps, the longest time any two gates stay above
        half supply together after en. Its 15 ps row comes with the retimer.
-     - overlap_ps on phase at every corner and LO end; ``make en-toggle``.
+     - overlap_ps on phase at every corner and LO end (120 ps at ss_cold and 0.96 GHz in
+       ``make short-vs-chain``); ``make en-toggle``.
    * - E5
      - ``make run`` failed on a fresh clone, because the rows need the drawn core and gdstk.
      - serious
      - ``make run`` builds a venv of the project's own from requirements.txt, draws and
        extracts lo_core, then runs the whole chain at tt.
-     - A fresh clone with an empty HOME printed the gain after about 6 minutes (README).
+     - A fresh clone of cf217a1 with an empty HOME printed the gain after 6 minutes 16 s
+       (README, recorded runs).
    * - E6
      - CI took 3614 s at d3cd983 on an 8-core machine, about 410 CPU minutes, before the
        model's benches were added.
@@ -401,7 +406,8 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - The irr bench replaces irr_est and makes the 40 mismatch phase runs once. The fault
        that moves a model figure is aimed at model_ideal (seconds a corner), not at the
        whole-chain model bench. The windows cannot be shortened until E3 and E8 are fixed.
-     - CPU table (CPU time document) against the same benches at d3cd983.
+     - CPU table (CPU time document) against about 410 CPU minutes at d3cd983; on the
+       pending list, since the sum has not come down.
    * - E7
      - At ff_cold (ff, 1.98 V, -40 C) S11 was -7.54 dB at 0.9 GHz and -7.30 dB at 0.7 GHz,
        with Rin 22.5 ohm, because the switches run from 20 ohm (ff_cold) to 59 ohm (ss_hot).
@@ -411,7 +417,9 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
        0.9 GHz, and -7.59 dB in the model even with ideal 25 % phases. Wider switches with a
        floor near 21 ohm would close both ends in the model, but that is a change inside
        lo_core that the phase drivers must carry.
-     - s11 and gain at every corner and both LO ends; s11 is on the pending list for ss_hot.
+     - s11 and gain at every corner and both LO ends (sign-off run at b2e8d33: ff_cold -9.35
+       dB at 0.9 GHz, ss_hot -6.26 dB at 0.96 GHz); rx_mid over the PVT scan; s11 is on the
+       pending list for ss_hot.
    * - E8
      - Hot at low supply the duty loop runs out of widening range: ss_hot gives 19.69 to
        24.21 % at 0.96 GHz with every vc at the bottom rail. The width at a mid-range vc runs
@@ -422,4 +430,6 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
        the steering pair's reference side and the narrowing leg) each held one slow corner
        and lost the other (design notes). The fix needs the quadrature lines' duty spread
        taken out ahead of phasegen, or a trim stage with about twice the range.
-     - high_time and startup rows at ss_hot, on the pending list; ``make pvt-scan``.
+     - high_time and startup rows at ss_hot, on the pending list (19.69 % at 0.96 GHz in the
+       sign-off run at b2e8d33); ``make pvt-scan``'s phase half at 0.96 GHz misses at 6 of
+       18 points (recorded runs).
