@@ -406,8 +406,8 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - The irr bench replaces irr_est and makes the 40 mismatch phase runs once. The fault
        that moves a model figure is aimed at model_ideal (seconds a corner), not at the
        whole-chain model bench. The windows cannot be shortened until E3 and E8 are fixed.
-     - CPU table (CPU time document) against about 410 CPU minutes at d3cd983; on the
-       pending list, since the sum has not come down.
+     - CPU table (CPU time document): the clean-clone CI at e08daca summed 423 CPU minutes
+       and took 3814 s, against about 410 and 3614 s at d3cd983; on the pending list.
    * - E7
      - At ff_cold (ff, 1.98 V, -40 C) S11 was -7.54 dB at 0.9 GHz and -7.30 dB at 0.7 GHz,
        with Rin 22.5 ohm, because the switches run from 20 ohm (ff_cold) to 59 ohm (ss_hot).

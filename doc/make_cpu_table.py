@@ -11,17 +11,22 @@ LINE = re.compile(r"^cpu_s = ([0-9.]+)\s*$", re.M)
 
 
 def collect(folder):
-    """CPU seconds of every simulation under spec/, grouped by bench (the first folder level)."""
+    """CPU seconds of every simulation under spec/, grouped by bench (the first folder level),
+    and the benches whose decks print no CPU figure."""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise SystemExit(f"no spec folder in {folder}")
-    benches = defaultdict(list)
+    benches, unmeasured = defaultdict(list), set()
     for log in sorted(spec.rglob("run.log")):
         found = LINE.findall(log.read_text(errors="replace"))
-        if len(found) != 1:
+        bench = log.relative_to(spec).parts[0]
+        if len(found) > 1:
             raise SystemExit(f"{log}: expected one cpu_s line, found {len(found)}")
-        benches[log.relative_to(spec).parts[0]].append(float(found[0]))
-    return benches
+        if found:
+            benches[bench].append(float(found[0]))
+        else:
+            unmeasured.add(bench)
+    return benches, unmeasured
 
 
 def main(commit, wall, folders):
@@ -33,12 +38,11 @@ def main(commit, wall, folders):
         "========",
         "",
         "Each figure is the user CPU time of one ngspice process, read from /proc when the deck's",
-        "analysis ends (measurement/cpu.py). It follows the machine's load much less than ngspice's",
-        "own analysis time does, but not exactly. The whole-chain deck read 361 s a run in the",
-        "sign-off at 806c0f0 and 100 to 157 s in single runs at 2b00f2e, more than the circuit",
-        "change between them explains, so figures are compared within one run only. The runs are",
-        f"those of the sign-off at {commit}, whose `make test` took {wall} minutes of wall time on",
-        "8 cores.",
+        "analysis ends (measurement/cpu.py). A command bench (irr, model, model_ideal, nf) counts",
+        "each of its ngspice runs. Machines differ about four times in speed, and a process's CPU",
+        "time also grows with the load on the others, so figures are compared within one machine",
+        f"and one kind of run only. The runs are those of the sign-off at {commit}, whose `make test`",
+        f"took {wall} minutes of wall time on 8 cores.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -50,8 +54,12 @@ def main(commit, wall, folders):
         "     - Longest (s)",
         "     - Total (min)",
     ]
+    total, missing = 0.0, set()
     for folder in folders:
-        for bench, seconds in sorted(collect(folder).items()):
+        benches, unmeasured = collect(folder)
+        missing |= unmeasured
+        for bench, seconds in sorted(benches.items()):
+            total += sum(seconds)
             lines += [
                 f"   * - {Path(folder).name}",
                 f"     - {bench}",
@@ -60,6 +68,9 @@ def main(commit, wall, folders):
                 f"     - {max(seconds):.0f}",
                 f"     - {sum(seconds) / 60:.1f}",
             ]
+    lines += ["", f"The runs sum to {total / 60:.0f} CPU minutes."]
+    if missing:
+        lines += [f"Not counted, because their decks print no CPU figure: {', '.join(sorted(missing))}."]
     Path(__file__).with_name("cpu_time.rst").write_text("\n".join(lines) + "\n")
 
 

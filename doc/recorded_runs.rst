@@ -1303,3 +1303,11 @@ Two more points come within 1.2 dB of the specification's -8 dB: ss at 1.62 V an
 (-8.88 dB) and tt at 1.62 V and 85 C (-8.86 dB), both short of the design's -9 dB, because Rin
 rises past 50 ohm hot at low supply. The I/Q phase error is largest at ss_hot (1.25 degrees,
 27.6 dB of IRR with no mismatch), where the phases never settle.
+
+CPU against d3cd983. One run of each sign-off bench at tt (the mismatch sets at tt and ss_cold),
+at d3cd983 in its own clone, one ngspice thread each, while about five other simulations ran:
+rx 303 s, rx_mid 333 s, phase 169 s, offset 96 s, iip3 422 s, an irr_est set 61 s at tt and
+154 s at ss_cold. Times the run counts of that sign-off this gives 246 CPU minutes. The same
+reckoning from the clean-clone CI at e08daca, whose runs shared all eight cores, gives 380, and
+its whole sum is 423 CPU minutes (CPU time document). The two reckonings ran under different
+loads, so only the CI sums compare, and those are 423 against about 410 at d3cd983.
