@@ -1311,3 +1311,149 @@ rx 303 s, rx_mid 333 s, phase 169 s, offset 96 s, iip3 422 s, an irr_est set 61 
 reckoning from the clean-clone CI at e08daca, whose runs shared all eight cores, gives 380, and
 its whole sum is 423 CPU minutes (CPU time document). The two reckonings ran under different
 loads, so only the CI sums compare, and those are 423 against about 410 at d3cd983.
+
+The phase half at 0.7 GHz ran at 85eb18f (the circuits of b2e8d33), each point as
+``signoff sim ... phase --corner C --at vdd=V --at temp=-40,27,85 --at flo=7e8``, which is what
+``make pvt-scan`` runs.
+
+.. list-table:: Phase bench over process, supply and temperature, LO 0.7 GHz
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - High time (%)
+     - vc (V)
+     - Settled (ns)
+     - Inside
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 25.06 to 25.54
+     - 0.64 to 1.01
+     - 112
+     - no
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 25.07 to 25.29
+     - 0.42 to 0.56
+     - 61
+     - yes
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 23.98 to 24.86
+     - 0.12 to 0.28
+     - not settled
+     - no
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.92 to 25.20
+     - 0.43 to 0.68
+     - 61
+     - yes
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.93 to 25.12
+     - 0.40 to 0.50
+     - 54
+     - yes
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 24.49 to 24.95
+     - 0.16 to 0.34
+     - 94
+     - no
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 24.96 to 25.64
+     - 0.64 to 0.99
+     - 114
+     - no
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 25.10 to 25.19
+     - 0.51 to 0.59
+     - 48
+     - yes
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 24.99 to 25.14
+     - 0.34 to 0.45
+     - 60
+     - yes
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 25.12 to 25.17
+     - 0.57 to 0.75
+     - 38
+     - yes
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 24.95 to 25.03
+     - 0.52 to 0.58
+     - 42
+     - yes
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 25.00 to 25.12
+     - 0.40 to 0.47
+     - 52
+     - yes
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 25.30 to 25.89
+     - 0.72 to 1.03
+     - 117
+     - no
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 25.22 to 25.27
+     - 0.60 to 0.65
+     - 38
+     - yes
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 25.11 to 25.19
+     - 0.49 to 0.57
+     - 49
+     - yes
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 25.02 to 25.16
+     - 0.71 to 0.91
+     - 26
+     - yes
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 25.18 to 25.20
+     - 0.60 to 0.64
+     - 29
+     - yes
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 25.17 to 25.26
+     - 0.50 to 0.59
+     - 33
+     - yes
+
+Five of the 18 points miss at 0.7 GHz. ss at 1.62 V and 85 C never settles (23.98 %), and ss at
+1.98 V and 85 C settles with lo0 at 24.49 %. Cold at 1.62 V the widest phase passes 25.5 % at
+ss, tt and ff (25.54, 25.64 and 25.89 %), with vc near 1 V. Every point stays inside the
+specification's 24 to 26 % but ss at 1.62 V and 85 C.
