@@ -100,15 +100,15 @@ duty-skew:
 
 # the phase bench run to 1 us at every corner and LO end, against the rows' 300 ns
 long-run:
-	$(RECORD) for point in tt:1.8 ss_cold:1.62 ss_hot:1.62 ff_cold:1.98 ff_hot:1.98; do \
-	    $(SIM) phase --corner $${point%:*} --at vdd=$${point#*:} --at flo=7e8,9.6e8 \
-	        --at settle=300n,1u --out $(RUNS)/$@.$${point%:*}; done
+	$(RECORD) for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    $(SIM) phase --corner $$corner --at vdd=$$($(CORNER_VDD) $$corner) --at flo=7e8,9.6e8 \
+	        --at settle=300n,1u --out $(RUNS)/$@.$$corner; done
 
 # phase_short against the whole-chain phase bench (TIAs in), 0.96 GHz, over the same window
 # (phase_short runs to its settle plus 20 LO periods)
 short-vs-chain:
 	$(RECORD) for corner in tt ss_cold ss_hot; do \
-	    vdd=$$(case $$corner in tt) echo 1.8 ;; *) echo 1.62 ;; esac); \
+	    vdd=$$($(CORNER_VDD) $$corner); \
 	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at vdd=$$vdd -j 1 --out $(RUNS)/$@.short.$$corner & \
 	    $(SIM) phase_chain --corner $$corner --at flo=9.6e8 --at vdd=$$vdd --at tstop=320.833n -j 1 \
 	        --out $(RUNS)/$@.chain.$$corner & \
