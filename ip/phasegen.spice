@@ -7,20 +7,27 @@
 .subckt phasegen_path a b vc vref vbias enb lo vdd vss
 
 * NAND
-* 2 um stack and 2.5 um pull-ups, about 11 and 10 mV of threshold spread
-xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.36 as=0.72 pd=2.36 ps=4.72
-xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.36 pd=4.72 ps=2.36
-xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72
-xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.9 as=0.45 pd=5.72 ps=2.86
+* The NAND's own delay is the largest part of the width's temperature shift. Its stack
+* pulls down slower when hot and its pull-ups pull up slower when cold, so the pulse came
+* out 4 % wider at ss_cold than at ss_hot with the 2 um stack and 2.5 um pull-ups. A 2.8 um
+* stack and 4 um pull-ups take both edges faster and cut that to about 2.5 %.
+xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.5 as=0.81 pd=3.16 ps=6.18
+xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.81 as=0.5 pd=6.18 ps=3.16
+xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.36 as=0.45 pd=2.36 ps=2.95
+xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.45 as=0.36 pd=2.95 ps=2.36
 
 * Steering
 * The pair steers its tails between the pull-up leg (gp) and the pull-down leg (gd, copied
 * to gn). Offsets here only move vc, which the loop absorbs.
 * The legs have no floor current, so the whole 120 uA is steered and a leg can be cut off.
+* The reference side is standard-Vt and the reference diode low-Vt, which puts the settled
+* vc 0.3 V lower than with both sides alike: ss_cold settles near 0.8 to 1.1 V, inside the
+* range the OTA can hold, and ss_hot near 0.25 to 0.5 V. The shorter degeneration (6 um)
+* steepens the control so the hot and cold settled vc lie closer together.
 xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.36 as=0.39 pd=2.36 ps=2.557
 xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.39 as=0.36 pd=2.557 ps=2.36
-xrd tr tc vss sky130_fd_pr__res_high_po w=0.35 l=12
-xsr gp vref tr vss sky130_fd_pr__nfet_01v8_lvt w=2.665 l=0.5 m=3 mult=3 ad=0.6397 as=0.6397 pd=4.033 ps=4.033
+xrd tr tc vss sky130_fd_pr__res_high_po w=0.35 l=6
+xsr gp vref tr vss sky130_fd_pr__nfet_01v8 w=2.665 l=0.5 m=3 mult=3 ad=0.6397 as=0.6397 pd=4.033 ps=4.033
 xsc gd vc tc vss sky130_fd_pr__nfet_01v8_lvt w=2.665 l=0.5 m=3 mult=3 ad=0.6397 as=0.6397 pd=4.033 ps=4.033
 
 * Leg mirrors
@@ -33,8 +40,10 @@ xdu gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.456 as=0
 xdd gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.456 as=0.342 pd=3.013 ps=2.26
 xpm gn gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.342 as=0.456 pd=2.26 ps=3.013
 xdn gn gn vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 m=2 mult=2 ad=0.3861 as=0.3861 pd=2.685 ps=2.685
-xcgp vdd gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Leg gate caps of 4 x 4 um. With 10 x 10 um the pull-up gate took about 300 ns to reach its
+* final value at ss_cold, where the loop holds that leg near cut-off.
+xcgp vdd gp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Trim stage
 * A fixed inverter carries most of each edge and the starved legs the rest, so the legs
@@ -44,10 +53,12 @@ xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * sample's I/Q centre by 1.8 degrees. The pull-up is low-Vt, because a standard one left
 * ss_cold 5 % narrower than tt. The pull-down is low-Vt as well, because a standard one
 * left ss_cold 2.6 % wider at 1.62 V than at 1.98 V, against 1.6 % with this one.
-xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=2 mult=2 ad=0.594 as=0.426 pd=3.84 ps=2.6
+xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=3 mult=3 ad=0.594 as=0.426 pd=3.84 ps=2.6
 xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 m=2 mult=2 ad=0.432 as=0.432 pd=2.94 ps=2.94
 xfn x nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.45 m=2 mult=2 ad=0.486 as=0.486 pd=3.24 ps=3.24
-xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.363 as=0.405 pd=2.25 ps=2.79
+* Three switch fingers on the widening leg, because lo0 at ss_hot sits at the bottom of the
+* trim with two.
+xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=3 mult=3 ad=0.363 as=0.405 pd=2.25 ps=2.79
 xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=6 mult=6 ad=0.42 as=0.42 pd=2.753 ps=2.753
 * The narrowing leg is low-Vt against a standard diode, so its current rises at the slow,
 * cold corner, where the drawn core needs most of the narrowing range.
@@ -56,10 +67,11 @@ xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Gate driver
-* P/N of 3 in both stages, so the switch gate rises about as fast as it falls. Sized
-* for the 31.5 um switch, its slicer and the drawn gate line.
+* P/N of 3 at the output, so the switch gate rises about as fast as it falls. Sized for the
+* 31.5 um switch, its slicer and the drawn gate line. The first stage's pull-down is twice
+* the P/N-3 size, because its edge starts the pulse and slows when hot.
 xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 m=2 mult=2 ad=0.567 as=0.567 pd=3.69 ps=3.69
-xyn y x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.504 as=0.504 pd=3.52 ps=3.52
+xyn y x vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=6 mult=6 ad=0.588 as=0.588 pd=3.687 ps=3.687
 xon lo y vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=2 mult=2 ad=0.756 as=0.756 pd=4.74 ps=4.74
 
@@ -81,7 +93,7 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd
 * at the OTA's own operating point.
 xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xrref rtop vref vss sky130_fd_pr__res_high_po w=0.35 l=250
-xref vref vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.54 as=0.3684 pd=3.54 ps=2.4
+xref vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=2 mult=2 ad=0.54 as=0.3684 pd=3.54 ps=2.4
 xrefoff vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.3768 as=0.1512 pd=2.44 ps=1.56
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
