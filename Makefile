@@ -137,9 +137,10 @@ stuck-start:
 late-lo:
 	$(RECORD) $(SIM) phase --corner tt --at vdd=1.8 --at lo_delay=205n --at tstop=560n --out $(RUNS)/$@.sim
 
-# en high at 5 ns, low at 400 ns, high at 500 ns with the 2xLO running, tt, 0.96 GHz
+# en high at 5 ns, low at 400 ns, high at 500 ns with the 2xLO running, tt and ss_cold, 0.96 GHz
 en-toggle:
-	$(RECORD) $(SIM) phase_toggle --corner tt --out $(RUNS)/$@.sim
+	$(RECORD) for corner in tt ss_cold; do \
+	    $(SIM) phase_toggle --corner $$corner -j 1 --out $(RUNS)/$@.$$corner; done
 
 # clkbuf input and supply current with en low and a full-swing 2xLO, at every corner
 clkbuf-idle:

@@ -1,9 +1,9 @@
 nqm_rx phase bench with en toggled while the 2xLO runs
 .include ip/lo_core.spice
 
-* The TIAs are left out to save CPU time. Each baseband node keeps the TIA's own 20 pF
-* capacitor (the kit's MIM, as in tia_network) and a poly resistor of about 150 ohm to vcm,
-* the TIA's closed-loop input resistance near the IF (Rf over a loop gain of about 10).
+* The TIA stand-in is phase_short's. Each baseband node keeps the TIA's own 20 pF capacitor
+* and a poly resistor of about 400 ohm (the kit's figure for w=1.41 l=0.54) to a VDD/4 string of
+* the stand-in's own, which holds it near vcm before en rises.
 * en rises at 5 ns, falls at 400 ns and rises again at 500 ns. The figures are taken after
 * the second rise, and overlap_ps covers the whole run.
 .param flo=9.6e8 settle=150n tstop={500n+settle+20/flo} tmax=20p
@@ -23,10 +23,16 @@ xcbb0 bb0 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbb1 bb1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbb2 bb2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbb3 bb3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrin0 bb0 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
-xrin1 bb1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
-xrin2 bb2 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
-xrin3 bb3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin0 bb0 vbb vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin1 bb1 vbb vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin2 bb2 vbb vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+xrin3 bb3 vbb vss sky130_fd_pr__res_high_po w=1.41 l=0.54
+
+* Baseband return, about 1.1 kohm a piece
+xrs1 vdd vs1 vss sky130_fd_pr__res_high_po w=4 l=12
+xrs2 vs1 vs2 vss sky130_fd_pr__res_high_po w=4 l=12
+xrs3 vs2 vbb vss sky130_fd_pr__res_high_po w=4 l=12
+xrs4 vbb vss vss sky130_fd_pr__res_high_po w=4 l=12
 
 * TIA bias loads, about the TIA's mirror diode
 xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6

@@ -180,17 +180,28 @@ def longest_overlap(time, gates, threshold):
     time = np.asarray(time, dtype=float)
     if len(gates) < 2:
         raise MeasurementError("at least two gates are needed")
-    count = sum((np.asarray(gate, dtype=float) > threshold).astype(int) for gate in gates)
-    longest, begin = 0.0, None
-    for index, many in enumerate(count >= 2):
-        if many and begin is None:
-            begin = time[index]
-        elif not many and begin is not None:
-            longest = max(longest, time[index] - begin)
+    # Each crossing is placed between its two samples by linear interpolation, because the
+    # simulator's steps (up to 20 ps) are as long as the overlaps that matter.
+    edges, count = [], 0
+    for gate in gates:
+        values = np.asarray(gate, dtype=float)
+        above = values > threshold
+        count += int(above[0])
+        index = np.nonzero(above[1:] != above[:-1])[0]
+        left, right = values[index], values[index + 1]
+        at = time[index] + (threshold - left) / (right - left) * (time[index + 1] - time[index])
+        edges += [(crossing, 1 if above[k + 1] else -1) for crossing, k in zip(at, index)]
+    longest, begin = 0.0, time[0] if count >= 2 else None
+    for crossing, step in sorted(edges):
+        count += step
+        if count >= 2 and begin is None:
+            begin = crossing
+        elif count < 2 and begin is not None:
+            longest = max(longest, crossing - begin)
             begin = None
     if begin is not None:
         longest = max(longest, time[-1] - begin)
-    return longest
+    return float(longest)
 
 
 def pulse_centre_angle(series, period, start):

@@ -303,6 +303,16 @@ def test_overlap_of_wide_phases_and_a_stuck_pair():
         longest_overlap(time, gates[:1], 0.9)
 
 
+def test_overlap_between_coarse_samples():
+    # 20 ps steps and 60 ps edges, as the phase bench writes them. The gates are above half
+    # supply together from 515 to 525 ps, and the samples alone would read the whole step.
+    time = np.arange(0.0, 2e-9, 20e-12)
+    ramp = lambda start: np.clip((time - start) / 60e-12, 0.0, 1.0) * 1.8
+    first = ramp(0.2e-9) - ramp(0.495e-9)
+    second = ramp(0.485e-9) - ramp(0.8e-9)
+    assert longest_overlap(time, [first, second], 0.9) == pytest.approx(10e-12, abs=0.1e-12)
+
+
 # whole-chain figures from a synthetic run
 
 def figures(text):
