@@ -19,8 +19,8 @@ tables:
 	$(PYTHON) sizing/delay.py --out build/tables
 
 # lo_core layout (build/gds/lo_core.gds) and its picture for the docs. LVS compares the layout
-# with build/lvs/, the five lo_core files less their estimated wire loads (cw_ lines).
-LO_CORE := lo_core clkbuf div2 phasegen swquad
+# with build/lvs/, the six lo_core files less their estimated wire loads (cw_ lines).
+LO_CORE := lo_core clkbuf div2 enretime phasegen swquad
 
 gds:
 	$(PYTHON) layout/lo_core.py

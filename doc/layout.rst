@@ -119,7 +119,7 @@ Extracted wire loads
 --------------------
 
 The design loads are the wire loads that the schematics are sized for. LVS compares the layout
-with build/lvs/, which ``make gds`` writes as the five lo_core files less their cw_* lines. The
+with build/lvs/, which ``make gds`` writes as the six lo_core files less their cw_* lines. The
 table gives, for each net, the sum of every capacitor that Magic extracts on it (to ground, to
 the supplies and to other nets, each at its full value), from ``signoff extract`` at 806c0f0
 and at f584e4f, which widened the quadrature pitch from 2 to 3 um.

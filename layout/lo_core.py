@@ -8,8 +8,8 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATICS = ["ip/lo_core.spice", "ip/clkbuf.spice", "ip/div2.spice", "ip/phasegen.spice",
-              "ip/swquad.spice"]
+SCHEMATICS = ["ip/lo_core.spice", "ip/clkbuf.spice", "ip/div2.spice", "ip/enretime.spice",
+              "ip/phasegen.spice", "ip/swquad.spice"]
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -50,7 +50,8 @@ CAP_GAP = 1.7
 # Floorplan. The quadrature lines climb through a gap in every phase path row, each beside
 # its complement, which kept the I and Q halves together in the extracted phase runs, and
 # 1 um left of the divider's middle, where their four extracted loads agree within 1 fF. The
-# static lines (and en for the bias row) run outside the rows, left of the supply spines.
+# static lines (and en, which carries enpg above the centre rows) run outside the rows, left
+# of the supply spines.
 QUAD_NETS = ["i", "ib", "q", "qb"]
 # 3 um between the lines, because at 2 um their coupling left the drawn core's ib 1.3 % of duty
 # wider than i at ss_cold
@@ -739,6 +740,81 @@ def swquad_row(subckts, levels):
     return Row("swquad", items, reach=reach, first=("rf",), short_stripes=False), offset
 
 
+# Enable retimer
+RETIMER_ORDERS = [
+    ["xna1", "xna2", "xna3", "xia1", "xpa1", "xpa2", "xpa3", "xia2"],
+    ["xnb1", "xnb2", "xnb3", "xnb4", "xib1", "xon", "xpb1", "xpb2", "xpb3", "xpb4", "xib2", "xop"]]
+# nets that leave the retimer rows, each on a met3 column of its own
+RETIMER_NETS = ["ck", "xenretime.a", "en", "ckb", "enpg"]
+RETIMER_PITCH = 1.0
+
+
+def retimer_rows(subckts, reach=None):
+    """The enable retimer in two short rows beyond the divider's end, the ck stage beside the
+    master latch and the ckb stage with the driver beside the slave."""
+    elements = instance(subckts, "lo_core", "xenretime")["elements"]
+    reach = reach or {}
+    return [Row(f"enretime{k}", [elements[name] for name in order],
+                reach={net: [x] for net, x in reach.items()}, quiet=("ck", "ckb"))
+            for k, order in enumerate(RETIMER_ORDERS)]
+
+
+def retimer_columns(rows):
+    """Local x of each outgoing net's column, near its terminals and a pitch apart."""
+    chosen = {}
+    width = min(row.width for row in rows)
+    steps = [0.5 * (k // 2) * (1 if k % 2 == 0 else -1) for k in range(80)]
+    for net in RETIMER_NETS:
+        xs = [x for row in rows for x, n, _, _ in row.terminals if n == net]
+        want = min(max(sum(xs) / len(xs), 0.8), width - 0.8)
+        x = next(want + d for d in steps if 0.8 <= want + d <= width - 0.8
+                 and all(abs(want + d - t) >= RETIMER_PITCH for t in chosen.values()))
+        chosen[net] = snap(x)
+    return chosen
+
+
+def retimer(top, subckts, rows, centre, xs):
+    """Draws the retimer beside the centre rows, on their rails, and wires it with met4 runs
+    that cross the quadrature lines square and run beside no track. ck runs in the gap between
+    the centre rows, ckb over the slave row's devices and en under the master row. enpg goes
+    back along the slave row's top edge to the static line's upper part. Returns the runs."""
+    local = retimer_columns(retimer_rows(subckts))
+    built = retimer_rows(subckts, local)
+    x0 = snap(max(row.width for row in rows) + 0.5)
+    placed = [Placed(row, x0, c.y) for row, c in zip(built, centre)]
+    for one, row, c in zip(placed, rows, centre):
+        assert one.row.height <= row.height, "retimer row taller than its centre row"
+        top.add(one.ref)
+
+        # rails, tap and implant carried across the gap
+        x1 = x0 + 0.2
+        rect(top, "met1", row.width - 0.2, c.at(VSS_RAIL[0]), x1, c.at(VSS_RAIL[1]))
+        rect(top, "met2", row.width - 0.2, c.at(VDD_RAIL[0]), x1, c.at(VDD_RAIL[1]))
+        rect(top, "tap", row.width - 0.2, c.at(0.1), x1, c.at(0.38))
+        rect(top, "li", row.width - 0.2, c.at(0.065), x1, c.at(0.415))
+        rect(top, "psdm", row.width - 0.2, c.at(-0.025), x1, c.at(0.505))
+
+    # en keeps 0.35 um from the capacitor straps of the path row below
+    runs = {"ck": (xs["ck"], centre[1].y - 0.2), "ckb": (xs["ckb"], centre[1].y + 3.0),
+            "en": (xs["en"], centre[0].y - 0.1),
+            "enpg": (xs["en"], centre[1].y + rows[1].height - 0.1)}
+    for net, (x_from, y) in runs.items():
+        via3(top, x_from, y)
+        rect(top, "met4", x_from, y - 0.15, x0 + local[net], y + 0.15)
+        via3(top, x0 + local[net], y)
+
+    # columns
+    for net in RETIMER_NETS:
+        x = x0 + local[net]
+        ys = [one.track(net) for one in placed if net in one.row.track]
+        for y in ys:
+            via2(top, x, y)
+        if net in runs:
+            ys.append(runs[net][1])
+        rect(top, "met3", x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
+    return runs
+
+
 # Top level
 class Placed:
     def __init__(self, row, x, y, mirror=False):
@@ -833,17 +909,20 @@ def build():
 
     # Vertical lines: the quadrature lines through the path rows' gap, the static lines left
     # of the spines and the centre rows' own columns, each landing on every track of its net.
-    landings = {net: [] for net in list(lines) + list(own)}
+    # The static en line runs over the centre rows alone. Above them the same line carries
+    # enpg, the retimed enable, to the bias row, where phasegen's own en track lands on it.
+    landings = {net: [] for net in list(lines) + list(own) + ["enpg"]}
     for name, placed in paths.items():
         for pin in ("a", "b"):
             landings[wiring[name][pin]].append(placed.track(pin))
         for net in ("vref", "vbias", "enb"):
             landings[net].append(placed.track(net))
     for placed in centre + [above]:
-        for net in landings:
-            if net in placed.row.track:
-                landings[net].append(placed.track(net))
-    xs = lines | own
+        for net in placed.row.track:
+            name = "enpg" if placed is above and net == "en" else net
+            if name in landings:
+                landings[name].append(placed.track(net))
+    xs = lines | own | {"enpg": lines["en"]}
     # every quadrature line runs the whole height of the paths, so all four carry one length
     quad_ys = [y for net in QUAD_NETS for y in landings[net]]
     for net, ys in landings.items():
@@ -853,6 +932,10 @@ def build():
             ys = quad_ys
         rect(top, "met3", xs[net] - 0.2, min(ys) - 0.25, xs[net] + 0.2, max(ys) + 0.25)
     label(top, "met3", "en", lines["en"], max(landings["en"]))
+    runs = retimer(top, subckts, rows, centre, xs)
+    rect(top, "met3", xs["en"] - 0.2, runs["en"][1] - 0.25, xs["en"] + 0.2, min(landings["en"]))
+    rect(top, "met3", xs["enpg"] - 0.2, runs["enpg"][1] - 0.25, xs["enpg"] + 0.2,
+         max(landings["enpg"]) + 0.25)
     for name, placed in paths.items():
         x0 = placed.row.span["vc"][0]
         label(top, "met2", wiring[name]["vc"], x0 + 0.2, placed.track("vc"))
