@@ -5,7 +5,7 @@ nqm_rx phase bench with en toggled while the 2xLO runs
 * and a poly resistor of about 400 ohm (the kit's figure for w=1.41 l=0.54) to a VDD/4 string of
 * the stand-in's own, which holds it near vcm before en rises.
 * en rises at 5 ns, falls at 400 ns and rises again at 500 ns. The figures are taken after
-* the second rise, and overlap_ps covers the whole run.
+* the second rise, overlap_ps among them.
 .param flo=9.6e8 settle=150n tstop={500n+settle+20/flo} tmax=20p
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}

@@ -970,3 +970,81 @@ A release delay resistor of 300 um instead of 140 um (phase, extracted lo_core a
 50 ns, with tt at 85 to 88 ns and ff_hot at 67 to 74 ns (build/runs/rel300_ss_cold, rel300_tt,
 rel300_ff_hot). It was not kept, because the narrow start still comes from the legs and not
 from the release time alone.
+
+The first enable released phasegen before the clock ran
+-------------------------------------------------------
+
+en released phasegen together with div2 and clkbuf. At ss_cold div2 then sits in its reset
+state, with lo3's inputs qb and ib both high, until clkbuf's first edge, and that first ck high
+lasts about 1.8 ns. lo0's first pulse therefore came out at 131 % of the LO period at 0.96 GHz,
+and two gates stayed above half supply together for 129.6 ps (90.7 ps at 0.7 GHz). These are
+phase runs on the extracted core with the circuits of de4e149 (build/runs/base_phase_ss_cold).
+The 20 ps that the design review gave for the second rise of en at tt was one simulator step,
+because overlap_ps counted samples and the phase benches step by up to 20 ps. It now places
+each crossing by interpolation (91b5b40), and the same run reads 3.3 ps, which is the settled
+overlap of lo1 and lo2 (build/runs/base_toggle_tt).
+
+enretime (ip/enretime.spice) now drives phasegen's enable as enpg. It is two static set/reset
+stages, a = en and (ck or a), then b = en and a and (ckb or b), and en low clears both at once.
+phasegen therefore starts on the first ckb phase after the first ck rise that is long enough to
+set the second stage. A 16 ns probe of the phase bench at ss_cold and 0.96 GHz with the clock
+nets saved (build/runs/probe_retime_ss_cold, 94d6a2b, extracted) shows the order. The first ck
+high runs from 0.61 to 2.42 ns after en and div2's q glitches once near 3.0 ns. a sets at
+0.97 ns, and enpg rises at 4.08 ns on the fourth ckb phase, the first that lasts 240 ps.
+The first pulses are then 18 to 26 %. The retimer is drawn as two short rows beyond the
+divider's end, ck and ckb come to it from their own columns on met4, en comes from its static
+line, and enpg goes back to that line's upper part, which now carries it to the bias row. The
+core keeps its 162.0 x 101.2 um, and lo_core passes DRC and LVS at 94d6a2b.
+
+.. list-table:: First enable, extracted core, de4e149 against 94d6a2b (with enretime)
+   :header-rows: 1
+
+   * - Run
+     - High time (%)
+     - Settled (ns)
+     - overlap_ps
+   * - phase, ss_cold, 0.7 GHz
+     - 25.06 to 25.54, then 24.99 to 25.55
+     - 112.5, then 131.8
+     - 90.7, then 18.0
+   * - phase, ss_cold, 0.96 GHz
+     - 25.27 to 25.76, then 25.32 to 26.19
+     - 207.0, then not settled
+     - 129.6, then 31.5
+   * - phase, tt, 0.96 GHz
+     - 25.13 to 25.20, then 25.09 to 25.19
+     - 44.7, then 43.7
+     - 3.5, then 3.6
+   * - phase_toggle, tt, after the second rise
+     - 25.06 to 25.19, then 25.04 to 25.12
+     - 38.8, then 38.8
+     - 3.3, then 3.3
+   * - phase_toggle, ss_cold, after the second rise
+     - 25.30 to 25.78, then 25.39 to 26.21
+     - 83.3, then not settled
+     - 11.0, then 16.9
+
+The runs are build/runs/base_* (circuits of de4e149, phase_toggle with the stand-in of
+91b5b40) and build/runs/retime_* (94d6a2b). The base overlaps are read from the runs' data with
+the interpolating overlap_ps of 91b5b40. ss_hot, ff_cold and ff_hot were not run.
+
+The retimer is not ready to keep, for three reasons.
+
+* ck and ckb carry 6.9 and 7.3 fF more wire (20.7 and 22.4 fF before) and one 0.42 um gate
+  pair each. That widens every phase at ss_cold and 0.96 GHz, where lo2 is already near the
+  end of its narrowing trim, so lo2 reaches 26.19 % and does not settle in 300 ns. The same
+  7 fF added to ck and ckb of the unchanged extraction gives 26.05 % (build/runs/exp_ck), while
+  0.5 fF on each quadrature line leaves 25.76 % (build/runs/exp_quad), so the clock lines are
+  the sensitive nets. A first drawing that carried the clock tracks on past the divider (3.7
+  and 4.2 fF more) gave 26.04 % in a run that was not kept, and it also coupled ck to qb and
+  ckb to ib.
+* The stop path now passes two more gates. At tt one more lo0 pulse gets through after en
+  falls (400.93 to 401.12 ns), above half supply together with lo3 for 185 ps
+  (build/runs/retime_toggle_tt). phasegen's own enable inverter needs en directly, for example
+  as a NAND of en and enpg, so that the stop keeps its former timing.
+* The loop's overshoot 50 to 60 ns after en still leaves 18.0 and 31.5 ps at ss_cold (the
+  release kick above), so the gate_overlap row is met at tt but not at ss_cold.
+
+The next cut should clock the retimer from the divider's own outputs (i on the first stage, q on
+the second), with equal dummy gate loads on ib and qb, and give phasegen's enable inverter en
+directly.

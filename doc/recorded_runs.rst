@@ -291,6 +291,15 @@ phase_toggle at tt and 0.96 GHz (en high at 5 ns, low at 400 ns, high at 500 ns)
 without en retiming: the loop settles 38 ns after the second rise, but two switch gates are high
 together for up to 20 ps. This fails the check (no overlap).
 
+The 20 ps was one simulator step (design notes, 'The first enable released phasegen before the
+clock ran'). The target now runs tt and ss_cold with phase_short's TIA stand-in. With the
+circuits of de4e149 (extracted, build/runs/base_toggle_tt and base_toggle_ss_cold) the second
+rise settles in 38.8 and 83.3 ns with overlaps of 3.3 and 11.0 ps. With enretime at 94d6a2b
+(build/runs/retime_toggle_tt and retime_toggle_ss_cold, the target's runs under other names) it
+settles in 38.8 ns at tt with 3.3 ps, and ss_cold does not settle (lo2 at 26.21 %, 16.9 ps). At
+tt one lo0 pulse gets through after en falls and overlaps lo3 for 185 ps, which overlap_ps does
+not see, because it starts at the second rise. This fails the check at both corners.
+
 LO power (lo_power)
 ~~~~~~~~~~~~~~~~~~~
 
