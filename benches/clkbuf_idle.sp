@@ -13,7 +13,7 @@ vlo losrc 0 pulse(0 {vlo} 0 40p 40p {0.5/(2*flo)-40p} {1/(2*flo)})
 rlo losrc lo2x 50
 
 xclk lo2x en ck ckb vdd 0 clkbuf
-xdiv ck ckb en i ib q qb vdd 0 div2
+xdiv ck ckb en i ib q qb enb vdd 0 div2
 cw_ck ck 0 20f
 cw_ckb ckb 0 20f
 

@@ -29,7 +29,7 @@ vlo losrc 0 pulse(0 1.0 0 40p 40p {lo_duty/(2*flo)-40p} {1/(2*flo)})
 rlo losrc lo2x 50
 
 xclk lo2x en ck ckb vdd 0 clkbuf
-xdiv ck ckb en i ib q qb vdd 0 div2
+xdiv ck ckb en i ib q qb enb vdd 0 div2
 xl0 i qb vdd 0 load_nand
 xl1 q i vdd 0 load_nand
 xl2 ib q vdd 0 load_nand

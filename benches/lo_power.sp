@@ -25,8 +25,8 @@ xrc vpg vcref 0 sky130_fd_pr__res_high_po w=0.35 l=250
 xnc vcref vcref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xclkbuf lo2x en ck ckb vclk 0 clkbuf
-xdiv2 ck ckb en i ib q qb vdiv 0 div2
-xphasegen i ib q qb vcref vcref vcref vcref en lo0 lo1 lo2 lo3 vpg 0 phasegen
+xdiv2 ck ckb en i ib q qb enb vdiv 0 div2
+xphasegen i ib q qb vcref vcref vcref vcref en en lo0 lo1 lo2 lo3 vpg 0 phasegen
 xswquad rf lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 0 swquad
 cw_ck ck 0 20f
 cw_ckb ckb 0 20f

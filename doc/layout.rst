@@ -93,9 +93,16 @@ line leaves the latches over a few microns. Each line runs beside its complement
 the I and Q halves together in the extracted phase runs, and the 1 um shift brings the four
 extracted loads within about 1 fF of each other. All four lines run the whole height of the paths,
 and each lands on one NAND's leading-edge pin and on another's trailing-edge pin, so each
-carries the same wire and the same taps. The static lines (en, vref, vbias and enb) run on met3
-outside the rows, left of the supply spines, and the supplies run on two met3 spines at the
+carries the same wire and the same taps. The static lines (en, vref, vbias, enb and enpg) run on
+met3 outside the rows, left of the supply spines, and the supplies run on two met3 spines at the
 left edge, where every row's rails meet them.
+
+The enable retimer (enretime) stands in two short rows beyond the divider's end, on the rails
+of the two centre rows. Its clock gates on i and q, and the dummy gates on ib and qb, come first
+in those rows. Each of the four nets drops on met3 from the end of its own divider track to a
+met4 run over the divider's devices, and all four runs span one length. div2's reset comes to
+the retimer the same way, and enpg goes back on met4 along the slave row's top edge to its
+static line, which carries it up to the bias row.
 
 .. list-table:: Ports of lo_core, all labelled in the top cell
    :header-rows: 1

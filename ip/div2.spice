@@ -1,6 +1,6 @@
 * Static master-slave divide-by-2 with quadrature outputs
 
-.subckt div2 ck ckb en i ib q qb vdd vss
+.subckt div2 ck ckb en i ib q qb enb vdd vss
 
 * Each latch is a differential pass-gate latch. The data gates write both storage nodes
 * at once from the other latch's outputs, and the keeper gates close the loop through the

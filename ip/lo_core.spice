@@ -3,11 +3,11 @@
 .subckt lo_core lo2x en vc0 vc1 vc2 vc3 rf bb0 bb1 bb2 bb3 lo0 lo1 lo2 lo3 vdd vss
 
 xclkbuf lo2x en ck ckb vdd vss clkbuf
-xdiv2 ck ckb en i ib q qb vdd vss div2
+xdiv2 ck ckb en i ib q qb reset vdd vss div2
 
-* phasegen starts on the second clock edge after en, once div2 is dividing
-xenretime en ck ckb enpg vdd vss enretime
-xphasegen i ib q qb vc0 vc1 vc2 vc3 enpg lo0 lo1 lo2 lo3 vdd vss phasegen
+* phasegen starts once div2 is dividing and stops as soon as en falls
+xenretime reset i ib q qb enpg vdd vss enretime
+xphasegen i ib q qb vc0 vc1 vc2 vc3 en enpg lo0 lo1 lo2 lo3 vdd vss phasegen
 xswquad rf lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 vss swquad
 
 * Wire loads

@@ -70,11 +70,15 @@ cw_y y vss 4f
 
 .ends phasegen_path
 
-.subckt phasegen i ib q qb vc0 vc1 vc2 vc3 en lo0 lo1 lo2 lo3 vdd vss
+.subckt phasegen i ib q qb vc0 vc1 vc2 vc3 en enpg lo0 lo1 lo2 lo3 vdd vss
 
 * Enable complement
+* A NAND of en and the retimed enpg. en keeps its own pull-up, so a falling en stops the
+* paths in one gate delay. enpg falls only after en, so its pull-up is the least width.
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
-xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+xenn enb en ens vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+xpgp enb enpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+xpgn ens enpg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Replica reference
 * The 5 uA diode is the same device as the dcc OTA load (4/2), so the steering pairs balance

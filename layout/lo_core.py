@@ -50,14 +50,13 @@ CAP_GAP = 1.7
 # Floorplan. The quadrature lines climb through a gap in every phase path row, each beside
 # its complement, which kept the I and Q halves together in the extracted phase runs, and
 # 1 um left of the divider's middle, where their four extracted loads agree within 1 fF. The
-# static lines (and en, which carries enpg above the centre rows) run outside the rows, left
-# of the supply spines.
+# static lines run outside the rows, left of the supply spines.
 QUAD_NETS = ["i", "ib", "q", "qb"]
 # 3 um between the lines, because at 2 um their coupling left the drawn core's ib 1.3 % of duty
 # wider than i at ss_cold
 QUAD_PITCH = 3.0
 QUAD_SHIFT = -1.0
-STATIC_NETS = ["en", "vref", "vbias", "enb"]
+STATIC_NETS = ["en", "vref", "vbias", "enb", "enpg"]
 STATIC_X = -6.0
 STATIC_PITCH = 1.0
 COLUMN_PITCH = 2.0
@@ -620,7 +619,7 @@ def path_row(subckts, lines, lead=0.0):
 
 def bias_row(subckts, reach):
     subckt = subckts["phasegen"]
-    order = ["xenn", "xenp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
+    order = ["xpgn", "xenn", "xenp", "xpgp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
              "xbiasoff", "xcref", "xcbias"]
     return Row("phasegen_bias", pick(subckt, order), res_height=10, reach=reach)
 
@@ -741,32 +740,41 @@ def swquad_row(subckts, levels):
 
 
 # Enable retimer
+# The gates on the quadrature lines come first, so that their runs end at the retimer's start.
 RETIMER_ORDERS = [
-    ["xna1", "xna2", "xna3", "xia1", "xpa1", "xpa2", "xpa3", "xia2"],
-    ["xnb1", "xnb2", "xnb3", "xnb4", "xib1", "xon", "xpb1", "xpb2", "xpb3", "xpb4", "xib2", "xop"]]
+    ["xna2", "xdi1", "xna3", "xna1", "xia1", "xenn", "xdi2", "xpa3", "xpa2", "xpa1", "xia2",
+     "xenp"],
+    ["xnb3", "xdq1", "xnb4", "xnb2", "xnb1", "xib1", "xon", "xdq2", "xpb1", "xpb2", "xpb3",
+     "xpb4", "xib2", "xop"]]
 # nets that leave the retimer rows, each on a met3 column of its own
-RETIMER_NETS = ["ck", "xenretime.a", "en", "ckb", "enpg"]
+RETIMER_NETS = ["i", "ib", "q", "qb", "xenretime.a", "xenretime.en", "reset", "enpg"]
 RETIMER_PITCH = 1.0
+# Centre row and height of each run from the end of a divider track, over the devices. The
+# quadrature runs start there, because runs from the quadrature lines added 7 fF to each.
+QUAD_RUNS = {"i": (0, 2.7), "ib": (0, 4.6), "q": (1, 2.7), "qb": (1, 4.6)}
+RESET_RUN = (0, 1.5)
 
 
 def retimer_rows(subckts, reach=None):
-    """The enable retimer in two short rows beyond the divider's end, the ck stage beside the
-    master latch and the ckb stage with the driver beside the slave."""
+    """The enable retimer in two short rows beyond the divider's end, the i stage and the qb
+    dummy beside the master latch, the q stage, the ib dummy and the driver beside the slave."""
     elements = instance(subckts, "lo_core", "xenretime")["elements"]
     reach = reach or {}
     return [Row(f"enretime{k}", [elements[name] for name in order],
-                reach={net: [x] for net, x in reach.items()}, quiet=("ck", "ckb"))
+                reach={net: [x] for net, x in reach.items()}, quiet=QUAD_NETS)
             for k, order in enumerate(RETIMER_ORDERS)]
 
 
 def retimer_columns(rows):
-    """Local x of each outgoing net's column, near its terminals and a pitch apart."""
+    """Local x of each outgoing net's column, near its terminals and a pitch apart. A
+    quadrature net's column stands at its first terminal, nearest the lines."""
     chosen = {}
     width = min(row.width for row in rows)
     steps = [0.5 * (k // 2) * (1 if k % 2 == 0 else -1) for k in range(80)]
     for net in RETIMER_NETS:
         xs = [x for row in rows for x, n, _, _ in row.terminals if n == net]
-        want = min(max(sum(xs) / len(xs), 0.8), width - 0.8)
+        want = min(xs) if net in QUAD_NETS else sum(xs) / len(xs)
+        want = min(max(want, 0.8), width - 0.8)
         x = next(want + d for d in steps if 0.8 <= want + d <= width - 0.8
                  and all(abs(want + d - t) >= RETIMER_PITCH for t in chosen.values()))
         chosen[net] = snap(x)
@@ -775,9 +783,11 @@ def retimer_columns(rows):
 
 def retimer(top, subckts, rows, centre, xs):
     """Draws the retimer beside the centre rows, on their rails, and wires it with met4 runs
-    that cross the quadrature lines square and run beside no track. ck runs in the gap between
-    the centre rows, ckb over the slave row's devices and en under the master row. enpg goes
-    back along the slave row's top edge to the static line's upper part. Returns the runs."""
+    that cross the lines below square and run beside no track. Each quadrature net drops from
+    the end of its track in the centre rows to a run over the divider's devices. All four runs
+    span one length, so each carries the same wire. div2's reset comes the same way from the
+    master row, and enpg goes along the slave row's top edge to its static line. Returns the
+    runs."""
     local = retimer_columns(retimer_rows(subckts))
     built = retimer_rows(subckts, local)
     x0 = snap(max(row.width for row in rows) + 0.5)
@@ -794,14 +804,26 @@ def retimer(top, subckts, rows, centre, xs):
         rect(top, "li", row.width - 0.2, c.at(0.065), x1, c.at(0.415))
         rect(top, "psdm", row.width - 0.2, c.at(-0.025), x1, c.at(0.505))
 
-    # en keeps 0.35 um from the capacitor straps of the path row below
-    runs = {"ck": (xs["ck"], centre[1].y - 0.2), "ckb": (xs["ckb"], centre[1].y + 3.0),
-            "en": (xs["en"], centre[0].y - 0.1),
-            "enpg": (xs["en"], centre[1].y + rows[1].height - 0.1)}
-    for net, (x_from, y) in runs.items():
-        via3(top, x_from, y)
-        rect(top, "met4", x_from, y - 0.15, x0 + local[net], y + 0.15)
+    runs = {"enpg": (xs["enpg"], centre[1].y + rows[1].height - 0.1)}
+    x_from, y = runs["enpg"]
+    via3(top, x_from, y)
+    rect(top, "met4", x_from, y - 0.15, x0 + local["enpg"], y + 0.15)
+    via3(top, x0 + local["enpg"], y)
+    starts = QUAD_RUNS | {"reset": RESET_RUN}
+    drops = {net: snap(rows[level].span[net][1] - 0.25) for net, (level, _) in starts.items()}
+    quad_from = min(drops[net] for net in QUAD_NETS) - 0.5
+    quad_to = x0 + max(local[net] for net in QUAD_NETS) + 0.6
+    for net, (level, height) in starts.items():
+        y, track = centre[level].at(height), centre[level].track(net)
+        via2(top, drops[net], track)
+        rect(top, "met3", drops[net] - 0.2, y - 0.25, drops[net] + 0.2, track + 0.25)
+        via3(top, drops[net], y)
+        if net == "reset":
+            rect(top, "met4", drops[net] - 0.25, y - 0.15, x0 + local[net] + 0.25, y + 0.15)
+        else:
+            rect(top, "met4", quad_from, y - 0.15, quad_to, y + 0.15)
         via3(top, x0 + local[net], y)
+        runs[net] = (drops[net], y)
 
     # columns
     for net in RETIMER_NETS:
@@ -909,20 +931,17 @@ def build():
 
     # Vertical lines: the quadrature lines through the path rows' gap, the static lines left
     # of the spines and the centre rows' own columns, each landing on every track of its net.
-    # The static en line runs over the centre rows alone. Above them the same line carries
-    # enpg, the retimed enable, to the bias row, where phasegen's own en track lands on it.
-    landings = {net: [] for net in list(lines) + list(own) + ["enpg"]}
+    landings = {net: [] for net in list(lines) + list(own)}
     for name, placed in paths.items():
         for pin in ("a", "b"):
             landings[wiring[name][pin]].append(placed.track(pin))
         for net in ("vref", "vbias", "enb"):
             landings[net].append(placed.track(net))
     for placed in centre + [above]:
-        for net in placed.row.track:
-            name = "enpg" if placed is above and net == "en" else net
-            if name in landings:
-                landings[name].append(placed.track(net))
-    xs = lines | own | {"enpg": lines["en"]}
+        for net in landings:
+            if net in placed.row.track:
+                landings[net].append(placed.track(net))
+    xs = lines | own
     # every quadrature line runs the whole height of the paths, so all four carry one length
     quad_ys = [y for net in QUAD_NETS for y in landings[net]]
     for net, ys in landings.items():
@@ -933,9 +952,8 @@ def build():
         rect(top, "met3", xs[net] - 0.2, min(ys) - 0.25, xs[net] + 0.2, max(ys) + 0.25)
     label(top, "met3", "en", lines["en"], max(landings["en"]))
     runs = retimer(top, subckts, rows, centre, xs)
-    rect(top, "met3", xs["en"] - 0.2, runs["en"][1] - 0.25, xs["en"] + 0.2, min(landings["en"]))
     rect(top, "met3", xs["enpg"] - 0.2, runs["enpg"][1] - 0.25, xs["enpg"] + 0.2,
-         max(landings["enpg"]) + 0.25)
+         min(landings["enpg"]))
     for name, placed in paths.items():
         x0 = placed.row.span["vc"][0]
         label(top, "met2", wiring[name]["vc"], x0 + 0.2, placed.track("vc"))
