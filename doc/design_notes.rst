@@ -984,19 +984,53 @@ because overlap_ps counted samples and the phase benches step by up to 20 ps. It
 each crossing by interpolation (91b5b40), and the same run reads 3.3 ps, which is the settled
 overlap of lo1 and lo2 (build/runs/base_toggle_tt).
 
-enretime (ip/enretime.spice) now drives phasegen's enable as enpg. It is two static set/reset
-stages, a = en and (ck or a), then b = en and a and (ckb or b), and en low clears both at once.
-phasegen therefore starts on the first ckb phase after the first ck rise that is long enough to
-set the second stage. A 16 ns probe of the phase bench at ss_cold and 0.96 GHz with the clock
-nets saved (build/runs/probe_retime_ss_cold, 94d6a2b, extracted) shows the order. The first ck
-high runs from 0.61 to 2.42 ns after en and div2's q glitches once near 3.0 ns. a sets at
-0.97 ns, and enpg rises at 4.08 ns on the fourth ckb phase, the first that lasts 240 ps.
-The first pulses are then 18 to 26 %. The retimer is drawn as two short rows beyond the
-divider's end, ck and ckb come to it from their own columns on met4, en comes from its static
-line, and enpg goes back to that line's upper part, which now carries it to the bias row. The
-core keeps its 162.0 x 101.2 um, and lo_core passes DRC and LVS at 94d6a2b.
+enretime (ip/enretime.spice) now holds phasegen until div2 is dividing. It is two static
+set/reset stages clocked by the divider's own outputs, a = en and (i or a), then
+b = en and a and (q or b), and its output enpg goes to phasegen's enable complement, which is
+now a NAND of en and enpg. i rises on the first ck rise after en and q on the first ck fall
+after that, so phasegen starts a whole divider cycle after en. en keeps its own pull-up in the
+NAND (the former 0.84 um device), so a falling en stops phasegen through the one gate it passed
+before. The retimer takes its en from div2's reset through an inverter of its own, for the
+reason given below, and ib and qb carry one dummy gate pair each to match the clock gates on i
+and q. The circuits are those of e50e72e, extracted.
 
-.. list-table:: First enable, extracted core, de4e149 against 94d6a2b (with enretime)
+A 16 ns probe of the phase bench at ss_cold and 0.96 GHz (build/runs/probe3_ss_cold) shows the
+order. The first ck high runs from 0.60 to 2.42 ns after en, i rises at 0.77 ns and q at
+2.59 ns, a sets at 1.22 ns and enpg rises at 3.36 ns. phasegen's enb then falls through the
+NAND's two 0.42 um nfets in series and crosses half supply at 5.23 ns, which only delays the
+start. The first pulses come out from 7.27 ns, lo3 at 15.9 % and then lo0 to lo2 at 18.9 to
+23.9 %, all narrower than settled ones, so no two gates overlap on the first rise. At 0.7 GHz
+they are 17.0 to 22.7 %, and at tt 16.4 to 19.5 % from 3.6 ns after en.
+
+When en falls, the core stops as the unchanged one does. At tt and ss_cold (phase_toggle, en low
+at 400 ns) lo3 stays high alone for 2.1 and 3.2 periods, its inputs ib and qb both high in
+div2's reset state (2.4 and 3.6 periods before), and no other gate rises. At tt phasegen's enb
+crosses half supply 0.99 ns after en does, against 0.95 ns before (build/runs/probe3_fall_tt and
+probe_fall_tt_base, 17.5 ns probes of phase_toggle's bench with the clock nodes saved). On the
+second rise at tt the first lo1 pulse is cut short to 2.2 % (23 ps above half supply), because
+enpg rises while i and q are both high. That is not an overlap.
+
+The extra lo0 pulse of the first cut did not come from its slower stop path. A drawing of this
+cut that still took en to the retimer, about 24 fF more on en, passed the same pulse with the
+NAND in place (206 ps with lo3, build/runs/retime2_toggle_tt). The probes show why. When en
+falls, clkbuf's footers open at once but its enb rises about 320 ps later, and in between the
+second stage pulls n2 up from the input that is now held near half supply. In the unchanged
+core n2 peaks at 0.99 V and ck does not move (build/runs/probe_fall_tt_base). With en falling
+about 3 ps later n2 peaks at 1.12 V, ck gives one more full pulse, div2 steps once and lo0
+fires while phasegen's enb is still rising (build/runs/probe_fall_tt_retime2). clkbuf's stop is
+therefore marginal at tt, and en is kept off the retimer.
+
+The retimer adds no clock load. Magic gives ck and ckb 0.10 and 0.09 fF more, from crossings.
+The quadrature lines carry its gates and 5.4 to 6.5 fF more each (27.5, 26.4, 27.5 and 27.0 fF
+before). The first drawings took the four nets from the quadrature lines across the divider,
+which added 6.6 to 9.5 fF to each, up to 3.5 fF of it between i and ib, and gave 25.01 to
+25.10 % at tt (build/runs/retime2_phase_tt). The runs now start at the ends of the divider's own
+tracks. Their load lowers the settled high time at tt by about 0.1 %, and the
+same 6 fF added to each line of the unchanged extraction gives 25.00 to 25.05 % against
+25.13 to 25.20 % (build/runs/exp_quad6_tt), so the load accounts for the whole shift. The
+retimer rows widen the core to 163.0 x 101.2 um, and lo_core passes DRC and LVS at e50e72e.
+
+.. list-table:: First enable, extracted core, de4e149 against e50e72e (enretime from i and q)
    :header-rows: 1
 
    * - Run
@@ -1004,47 +1038,44 @@ core keeps its 162.0 x 101.2 um, and lo_core passes DRC and LVS at 94d6a2b.
      - Settled (ns)
      - overlap_ps
    * - phase, ss_cold, 0.7 GHz
-     - 25.06 to 25.54, then 24.99 to 25.55
-     - 112.5, then 131.8
-     - 90.7, then 18.0
+     - 25.06 to 25.54, then 24.98 to 25.39
+     - 112.5, then 96.8
+     - 90.7, then 14.5
    * - phase, ss_cold, 0.96 GHz
-     - 25.27 to 25.76, then 25.32 to 26.19
-     - 207.0, then not settled
-     - 129.6, then 31.5
+     - 25.27 to 25.76, then 25.24 to 25.61
+     - 207.0, then 188.3
+     - 129.6, then 33.1
    * - phase, tt, 0.96 GHz
-     - 25.13 to 25.20, then 25.09 to 25.19
-     - 44.7, then 43.7
-     - 3.5, then 3.6
+     - 25.13 to 25.20, then 25.03 to 25.11
+     - 44.7, then 45.7
+     - 3.5, then 1.7
    * - phase_toggle, tt, after the second rise
-     - 25.06 to 25.19, then 25.04 to 25.12
+     - 25.06 to 25.19, then 24.95 to 25.14
      - 38.8, then 38.8
-     - 3.3, then 3.3
+     - 3.3, then 1.6
    * - phase_toggle, ss_cold, after the second rise
-     - 25.30 to 25.78, then 25.39 to 26.21
-     - 83.3, then not settled
-     - 11.0, then 16.9
+     - 25.30 to 25.78, then 25.30 to 25.66
+     - 83.3, then 81.3
+     - 11.0, then 14.0
 
 The runs are build/runs/base_* (circuits of de4e149, phase_toggle with the stand-in of
-91b5b40) and build/runs/retime_* (94d6a2b). The base overlaps are read from the runs' data with
+91b5b40) and build/runs/retime3_* (e50e72e). The base overlaps are read from the runs' data with
 the interpolating overlap_ps of 91b5b40. ss_hot, ff_cold and ff_hot were not run.
 
-The retimer is not ready to keep, for three reasons.
+The first cut (94d6a2b) clocked the same stages from ck and ckb, and en cleared them and
+drove phasegen's enable through the retimer's driver. It was not kept, for two reasons.
 
-* ck and ckb carry 6.9 and 7.3 fF more wire (20.7 and 22.4 fF before) and one 0.42 um gate
-  pair each. That widens every phase at ss_cold and 0.96 GHz, where lo2 is already near the
-  end of its narrowing trim, so lo2 reaches 26.19 % and does not settle in 300 ns. The same
-  7 fF added to ck and ckb of the unchanged extraction gives 26.05 % (build/runs/exp_ck), while
-  0.5 fF on each quadrature line leaves 25.76 % (build/runs/exp_quad), so the clock lines are
-  the sensitive nets. A first drawing that carried the clock tracks on past the divider (3.7
-  and 4.2 fF more) gave 26.04 % in a run that was not kept, and it also coupled ck to qb and
-  ckb to ib.
-* The stop path now passes two more gates. At tt one more lo0 pulse gets through after en
-  falls (400.93 to 401.12 ns), above half supply together with lo3 for 185 ps
-  (build/runs/retime_toggle_tt). phasegen's own enable inverter needs en directly, for example
-  as a NAND of en and enpg, so that the stop keeps its former timing.
-* The loop's overshoot 50 to 60 ns after en still leaves 18.0 and 31.5 ps at ss_cold (the
-  release kick above), so the gate_overlap row is met at tt but not at ss_cold.
+* ck and ckb carried 6.9 and 7.3 fF more wire (20.7 and 22.4 fF before) and one 0.42 um gate
+  pair each. That widened every phase at ss_cold and 0.96 GHz, where lo2 is already near the
+  end of its narrowing trim, so lo2 reached 26.19 % and did not settle in 300 ns
+  (build/runs/retime_phase_ss_cold). The same 7 fF added to ck and ckb of the unchanged
+  extraction gives 26.05 % (build/runs/exp_ck), while 0.5 fF on each quadrature line leaves
+  25.76 % (build/runs/exp_quad).
+* At tt one more lo0 pulse got through after en fell (400.93 to 401.12 ns), above half supply
+  together with lo3 for 185 ps (build/runs/retime_toggle_tt), from the clkbuf race above.
 
-The next cut should clock the retimer from the divider's own outputs (i on the first stage, q on
-the second), with equal dummy gate loads on ib and qb, and give phasegen's enable inverter en
-directly.
+Two things are still open. The loop's overshoot 55 to 62 ns after en leaves 33.1 ps at ss_cold
+and 0.96 GHz (the release kick above), so the gate_overlap row is met at tt and at 0.7 GHz but
+not there. The high time at tt moves by about 0.1 % rather than a few hundredths, and that
+needs the retimer's load on the quadrature lines down to about 2 fF, for example with its clock
+gates placed against the divider's last devices in the centre rows.

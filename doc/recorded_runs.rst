@@ -300,6 +300,14 @@ settles in 38.8 ns at tt with 3.3 ps, and ss_cold does not settle (lo2 at 26.21 
 tt one lo0 pulse gets through after en falls and overlaps lo3 for 185 ps, which overlap_ps does
 not see, because it starts at the second rise. This fails the check at both corners.
 
+With enretime clocked from i and q at e50e72e (extracted, build/runs/retime3_toggle_tt and
+retime3_toggle_ss_cold, the target's runs under other names) the second rise settles in 38.8 and
+81.3 ns with overlaps of 1.6 and 14.0 ps, at 24.95 to 25.14 % and 25.30 to 25.66 %. When en
+falls only lo3 stays high, as with the unchanged core, at both corners. Both overlaps are within
+the gate_overlap row's 15 ps, but the check (no overlap) still fails: 1.6 ps at tt is the
+settled overlap of lo1 and lo2, and 14.0 ps at ss_cold comes from the loop's overshoot 52 to 56 ns
+after the second rise.
+
 LO power (lo_power)
 ~~~~~~~~~~~~~~~~~~~
 
