@@ -8,8 +8,8 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATICS = ["ip/lo_core.spice", "ip/clkbuf.spice", "ip/div2.spice", "ip/phasegen.spice",
-              "ip/swquad.spice"]
+SCHEMATICS = ["ip/lo_core.spice", "ip/clkbuf.spice", "ip/div2.spice", "ip/enretime.spice",
+              "ip/phasegen.spice", "ip/swquad.spice"]
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -50,13 +50,13 @@ CAP_GAP = 1.7
 # Floorplan. The quadrature lines climb through a gap in every phase path row, each beside
 # its complement, which kept the I and Q halves together in the extracted phase runs, and
 # 1 um left of the divider's middle, where their four extracted loads agree within 1 fF. The
-# static lines (and en for the bias row) run outside the rows, left of the supply spines.
+# static lines run outside the rows, left of the supply spines.
 QUAD_NETS = ["i", "ib", "q", "qb"]
 # 3 um between the lines, because at 2 um their coupling left the drawn core's ib 1.3 % of duty
 # wider than i at ss_cold
 QUAD_PITCH = 3.0
 QUAD_SHIFT = -1.0
-STATIC_NETS = ["en", "vref", "vbias", "enb"]
+STATIC_NETS = ["en", "vref", "vbias", "enb", "enpg"]
 STATIC_X = -6.0
 STATIC_PITCH = 1.0
 COLUMN_PITCH = 2.0
@@ -619,7 +619,7 @@ def path_row(subckts, lines, lead=0.0):
 
 def bias_row(subckts, reach):
     subckt = subckts["phasegen"]
-    order = ["xenn", "xenp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
+    order = ["xpgn", "xenn", "xenp", "xpgp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
              "xbiasoff", "xcref", "xcbias"]
     return Row("phasegen_bias", pick(subckt, order), res_height=10, reach=reach)
 
@@ -739,6 +739,104 @@ def swquad_row(subckts, levels):
     return Row("swquad", items, reach=reach, first=("rf",), short_stripes=False), offset
 
 
+# Enable retimer
+# The gates on the quadrature lines come first, so that their runs end at the retimer's start.
+RETIMER_ORDERS = [
+    ["xna2", "xdi1", "xna3", "xna1", "xia1", "xenn", "xdi2", "xpa3", "xpa2", "xpa1", "xia2",
+     "xenp"],
+    ["xnb3", "xdq1", "xnb4", "xnb2", "xnb1", "xib1", "xon", "xdq2", "xpb1", "xpb2", "xpb3",
+     "xpb4", "xib2", "xop"]]
+# nets that leave the retimer rows, each on a met3 column of its own
+RETIMER_NETS = ["i", "ib", "q", "qb", "xenretime.a", "xenretime.en", "reset", "enpg"]
+RETIMER_PITCH = 1.0
+# Centre row and height of each run from the end of a divider track, over the devices. The
+# quadrature runs start there, because runs from the quadrature lines added 7 fF to each.
+QUAD_RUNS = {"i": (0, 2.7), "ib": (0, 4.6), "q": (1, 2.7), "qb": (1, 4.6)}
+RESET_RUN = (0, 1.5)
+
+
+def retimer_rows(subckts, reach=None):
+    """The enable retimer in two short rows beyond the divider's end, the i stage and the qb
+    dummy beside the master latch, the q stage, the ib dummy and the driver beside the slave."""
+    elements = instance(subckts, "lo_core", "xenretime")["elements"]
+    reach = reach or {}
+    return [Row(f"enretime{k}", [elements[name] for name in order],
+                reach={net: [x] for net, x in reach.items()}, quiet=QUAD_NETS)
+            for k, order in enumerate(RETIMER_ORDERS)]
+
+
+def retimer_columns(rows):
+    """Local x of each outgoing net's column, near its terminals and a pitch apart. A
+    quadrature net's column stands at its first terminal, nearest the lines."""
+    chosen = {}
+    width = min(row.width for row in rows)
+    steps = [0.5 * (k // 2) * (1 if k % 2 == 0 else -1) for k in range(80)]
+    for net in RETIMER_NETS:
+        xs = [x for row in rows for x, n, _, _ in row.terminals if n == net]
+        want = min(xs) if net in QUAD_NETS else sum(xs) / len(xs)
+        want = min(max(want, 0.8), width - 0.8)
+        x = next(want + d for d in steps if 0.8 <= want + d <= width - 0.8
+                 and all(abs(want + d - t) >= RETIMER_PITCH for t in chosen.values()))
+        chosen[net] = snap(x)
+    return chosen
+
+
+def retimer(top, subckts, rows, centre, xs):
+    """Draws the retimer beside the centre rows, on their rails, and wires it with met4 runs
+    that cross the lines below square and run beside no track. Each quadrature net drops from
+    the end of its track in the centre rows to a run over the divider's devices. All four runs
+    span one length, so each carries the same wire. div2's reset comes the same way from the
+    master row, and enpg goes along the slave row's top edge to its static line. Returns the
+    runs."""
+    local = retimer_columns(retimer_rows(subckts))
+    built = retimer_rows(subckts, local)
+    x0 = snap(max(row.width for row in rows) + 0.5)
+    placed = [Placed(row, x0, c.y) for row, c in zip(built, centre)]
+    for one, row, c in zip(placed, rows, centre):
+        assert one.row.height <= row.height, "retimer row taller than its centre row"
+        top.add(one.ref)
+
+        # rails, tap and implant carried across the gap
+        x1 = x0 + 0.2
+        rect(top, "met1", row.width - 0.2, c.at(VSS_RAIL[0]), x1, c.at(VSS_RAIL[1]))
+        rect(top, "met2", row.width - 0.2, c.at(VDD_RAIL[0]), x1, c.at(VDD_RAIL[1]))
+        rect(top, "tap", row.width - 0.2, c.at(0.1), x1, c.at(0.38))
+        rect(top, "li", row.width - 0.2, c.at(0.065), x1, c.at(0.415))
+        rect(top, "psdm", row.width - 0.2, c.at(-0.025), x1, c.at(0.505))
+
+    runs = {"enpg": (xs["enpg"], centre[1].y + rows[1].height - 0.1)}
+    x_from, y = runs["enpg"]
+    via3(top, x_from, y)
+    rect(top, "met4", x_from, y - 0.15, x0 + local["enpg"], y + 0.15)
+    via3(top, x0 + local["enpg"], y)
+    starts = QUAD_RUNS | {"reset": RESET_RUN}
+    drops = {net: snap(rows[level].span[net][1] - 0.25) for net, (level, _) in starts.items()}
+    quad_from = min(drops[net] for net in QUAD_NETS) - 0.5
+    quad_to = x0 + max(local[net] for net in QUAD_NETS) + 0.6
+    for net, (level, height) in starts.items():
+        y, track = centre[level].at(height), centre[level].track(net)
+        via2(top, drops[net], track)
+        rect(top, "met3", drops[net] - 0.2, y - 0.25, drops[net] + 0.2, track + 0.25)
+        via3(top, drops[net], y)
+        if net == "reset":
+            rect(top, "met4", drops[net] - 0.25, y - 0.15, x0 + local[net] + 0.25, y + 0.15)
+        else:
+            rect(top, "met4", quad_from, y - 0.15, quad_to, y + 0.15)
+        via3(top, x0 + local[net], y)
+        runs[net] = (drops[net], y)
+
+    # columns
+    for net in RETIMER_NETS:
+        x = x0 + local[net]
+        ys = [one.track(net) for one in placed if net in one.row.track]
+        for y in ys:
+            via2(top, x, y)
+        if net in runs:
+            ys.append(runs[net][1])
+        rect(top, "met3", x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
+    return runs
+
+
 # Top level
 class Placed:
     def __init__(self, row, x, y, mirror=False):
@@ -853,6 +951,9 @@ def build():
             ys = quad_ys
         rect(top, "met3", xs[net] - 0.2, min(ys) - 0.25, xs[net] + 0.2, max(ys) + 0.25)
     label(top, "met3", "en", lines["en"], max(landings["en"]))
+    runs = retimer(top, subckts, rows, centre, xs)
+    rect(top, "met3", xs["enpg"] - 0.2, runs["enpg"][1] - 0.25, xs["enpg"] + 0.2,
+         min(landings["enpg"]))
     for name, placed in paths.items():
         x0 = placed.row.span["vc"][0]
         label(top, "met2", wiring[name]["vc"], x0 + 0.2, placed.track("vc"))
