@@ -37,6 +37,9 @@ xsc gd vc tc vss sky130_fd_pr__nfet_01v8_lvt w=2.665 l=0.5 m=3 mult=3 ad=0.6397 
 * Each diode has the W/L of one starving finger at L = 1 um (ratio 6), so the leg current
 * follows the starving device's own spread alone.
 xdu gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.456 as=0.456 pd=3.013 ps=3.013
+* About 2.5 uA of floor under the pull-up diode. ss_cold holds this leg near cut-off, where
+* its gate drifted for 150 ns and the widths with it.
+xgf gp vbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdd gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.456 as=0.342 pd=3.013 ps=2.26
 xpm gn gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 m=3 mult=3 ad=0.342 as=0.456 pd=2.26 ps=3.013
 xdn gn gn vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 m=2 mult=2 ad=0.3861 as=0.3861 pd=2.685 ps=2.685
@@ -61,8 +64,9 @@ xfn x nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.45 m=2 mult=2 ad=0.486 as
 xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=3 mult=3 ad=0.363 as=0.405 pd=2.25 ps=2.79
 xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=6 mult=6 ad=0.42 as=0.42 pd=2.753 ps=2.753
 * The narrowing leg is low-Vt against a standard diode, so its current rises at the slow,
-* cold corner, where the drawn core needs most of the narrowing range.
-xcd x gn md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=6 mult=6 ad=0.21 as=0.21 pd=1.587 ps=1.587
+* cold corner, where the drawn core needs most of the narrowing range. Ten fingers, so that
+* ss_cold narrows with the widening leg still above its floor.
+xcd x gn md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=10 mult=10 ad=0.21 as=0.21 pd=1.587 ps=1.587
 xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.405 pd=2.79 ps=2.79
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
