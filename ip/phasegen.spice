@@ -56,12 +56,13 @@ xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Gate driver
-* P/N of 3 in both stages, so the switch gate rises about as fast as it falls. Sized
-* for the 31.5 um switch, its slicer and the drawn gate line.
-xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 m=2 mult=2 ad=0.567 as=0.567 pd=3.69 ps=3.69
-xyn y x vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.504 as=0.504 pd=3.52 ps=3.52
-xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=6 mult=6 ad=0.588 as=0.588 pd=3.687 ps=3.687
-xon lo y vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=2 mult=2 ad=0.756 as=0.756 pd=4.74 ps=4.74
+* P/N of 3 in both stages, so the switch gate rises about as fast as it falls. Both stages
+* scale with the switch (78.75 um), which keeps the gate edges, and so the on-time lost on
+* them, where they were for the 31.5 um switch.
+xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 m=5 mult=5 ad=0.4536 as=0.4536 pd=2.952 ps=2.952
+xyn y x vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=2 mult=2 ad=0.4725 as=0.4725 pd=3.165 ps=3.165
+xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=15 mult=15 ad=0.5376 as=0.5376 pd=3.371 ps=3.371
+xon lo y vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=5 mult=5 ad=0.6048 as=0.6048 pd=3.792 ps=3.792
 
 * Wire loads
 * Design loads of the redrawn core, which its extraction must come in under
