@@ -787,8 +787,8 @@ model, drawn edges, ``ron`` 9.4 ohm lower) and ff_cold now meets -9 dB. The fix 
 closes both ends is wider switches with a larger floor, since the poly floor spreads only
 about 1.35 times. Switches twice as wide (10.1 to 29.5 ohm) with a floor of about 21 ohm at tt
 (18 ohm at ff_cold, 24 ohm at ss_hot) would give 28 ohm at ff_cold and 53.5 ohm at ss_hot,
-where the model reads -9.17 dB. The phase drivers would then see twice the gate load. That
-change is inside the drawn lo_core and has not been made.
+where the model reads -9.17 dB. The phase drivers would then see twice the gate load. The
+entry 'Wider switches for the input match' below makes that change.
 
 With Rf at l = 23.9 um the TIA rows hold at every corner and crossed pair (tia_ac and tia_start,
 schematic). tia_ac still drives the loop from its 780 ohm mixer source, which the floor raises by
@@ -842,6 +842,182 @@ about 45 ohm by the 4(Rs + Rsw) estimate. With 825 ohm (``--at rsource=825``) pm
 The offset bench at tt with three mismatch samples (``--samples 3``, lo_core extracted, other
 blocks schematic) gave 3.4 to 22.3 mV for I and Q against the specification's 50 mV. The 20
 samples at every corner have not run.
+
+Wider switches for the input match
+----------------------------------
+
+The switches are now 2.5 times wider (25 fingers of 3.15 um, 78.75 um), rfin's floor is 23 ohm
+at tt (high_po w=32.5 l=1), and both stages of the gate driver grew by the same 2.5 times. The
+floor now carries most of the series resistance. The switches alone spread 2.9 times from
+ff_cold to ss_hot and the poly floor only 1.36 times, so the larger its share, the narrower
+the spread of Rin.
+
+The least series resistance is at ff_cold, where the switches are strongest, the floor sits at
+the low end of its process spread and the TIA has its highest loop gain, so ff_cold sets the
+least Rin. ss_hot sets the greatest, with the weakest switches, the floor at its high end and
+the lowest loop gain. Every run folder named in this entry is under build/runs. swquad_ron at
+2171b34 (ron_k25_CORNER, and ron_k25_CORNER_VDD at the other supply) gives, in ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Switch
+     - Floor
+     - Series
+   * - ff_cold
+     - 7.99
+     - 19.58
+     - 27.57
+   * - ff_hot
+     - 11.73
+     - 20.24
+     - 31.97
+   * - tt at 1.98 V
+     - 11.18
+     - 23.04
+     - 34.23
+   * - ss_cold_1v98
+     - 9.91
+     - 25.68
+     - 35.59
+   * - tt
+     - 13.13
+     - 23.04
+     - 36.18
+   * - ff_hot_1v62
+     - 17.05
+     - 20.24
+     - 37.30
+   * - ss_cold
+     - 15.76
+     - 25.68
+     - 41.43
+   * - ss_hot
+     - 23.03
+     - 26.56
+     - 49.58
+
+Against 28.1 and 69.7 ohm before, the spread fell from 2.5 to 1.8 times.
+
+We sized it on the model first, with ideal 25 % phases narrowed by the on-time that the gate
+ramps cost (0.048 of the period at ss_hot and 0.030 at ff_cold at 0.9 GHz, from phase_short on
+the extraction in ps_k25_ss_hot and ps_k25_ff_cold, scaled with the LO) and each corner's own
+TIA fit. The wider switches also load
+rf. The quad alone, one switch on, gives 112, 200 and 249 fF at ss_hot for 1, 2 and 2.5 times
+the width (94, 167 and 206 fF at ff_cold, an AC deck at 0.9 GHz in quad_crf), and every 0.1 pF
+costs ss_hot about 0.35 dB at 0.96 GHz (match_map/crf_sweep, model). The model's c_rf is now 0.33 pF. With the
+series resistance at ff_cold held at 27.57 ohm, the map (match_map, model) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Series at ss_hot (ohm)
+     - c_rf at ss_hot (pF)
+     - S11 ss_hot, 0.7 / 0.9 / 0.96 GHz (dB)
+     - S11 ff_cold, 0.7 / 0.9 / 0.96 GHz (dB)
+   * - 1 (floor 9.4 ohm, 28.13 ohm at ff_cold)
+     - 69.65
+     - 0.20
+     - -8.53 / -7.61 / -7.33
+     - -9.72 / -9.87 / -9.85
+   * - 2
+     - 53.19
+     - 0.29
+     - -10.21 / -9.13 / -8.79
+     - -9.48 / -9.60 / -9.58
+   * - 2.5
+     - 49.58
+     - 0.34
+     - -10.51 / -9.41 / -9.06
+     - -9.42 / -9.52 / -9.49
+   * - 3
+     - 47.55
+     - 0.38
+     - -10.61 / -9.50 / -9.14
+     - -9.36 / -9.44 / -9.41
+
+Beyond 2.5 times the capacitance takes back most of what the narrower spread gives, and the
+driver and the switch gates cost power (13.92 mW at tt against 12.23 mW before), so we stopped
+there. The model gain with ideal phases
+is 23.3 to 23.7 dB at ss_hot.
+
+On transistors (2171b34, lo_core extracted, other blocks schematic) the figures are below. The
+baseband is settled in every window we read (a fitted drift under 1 mV against a 20 to 30 mV
+tone), except that I at ss_hot and 0.96 GHz carries only 4 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gain (dB)
+     - S11 (dB)
+     - Rin (ohm)
+     - Power (mW)
+   * - rx, tt, 0.96 GHz (rx_k25_tt)
+     - 23.78 to 23.86
+     - -11.22
+     - 38.2
+     - 13.92
+   * - rx, ff_cold, 0.7 GHz (rx_k25_ff_cold)
+     - 23.52 to 23.56
+     - -8.73
+     - 27.1
+     - 15.05
+   * - rx_mid, ff_cold (rxmid_k25_ff_cold)
+     - 23.57 to 23.59
+     - -9.11
+     - 27.5
+     - 16.78
+   * - rx, ff_cold, 0.96 GHz (rx_k25_ff_cold)
+     - 23.53 to 23.69
+     - -8.93
+     - 26.8
+     - 17.36
+   * - rx, ss_hot, 0.7 GHz (rx_k25_ss_hot)
+     - 23.33 to 23.47
+     - -10.37
+     - 55.9
+     - 9.53
+   * - rx_mid, ss_hot (rxmid_k25_ss_hot)
+     - 20.46 (I), 22.38 (Q)
+     - -6.80
+     - 54.7
+     - 10.45
+   * - rx, ss_hot, 0.96 GHz (rx_k25_ss_hot)
+     - 5.86 (I), 20.25 (Q)
+     - -2.80
+     - 33.0
+     - 10.26
+
+ff_cold meets the specification's -8 dB but not the design's -9 dB at 0.7 and 0.96 GHz. The
+chain there reads 0.3 to 0.6 dB worse than the model, as it did before the change (-9.23 dB at
+0.7 GHz against the model's -9.72 dB). tia_ac is unchanged by the resize (pm_deg 75.7 and 67.4,
+cm_pm_deg 70.0 and 66.1 at ss_hot and ff_cold, tia_ac_k25_CORNER), and with the mixer source
+lowered to 725 ohm by the 4(Rs + Rsw) estimate it reads 77.1 and 68.4 degrees
+(tia_ac725_k25_CORNER).
+
+At ss_hot the chain is worse than before, because the phases are narrower. phase_short at
+0.9 GHz gives 14.8 to 20.4 % with every vc at the bottom rail (ps_k25_ss_hot), against 21.9 to
+24.9 % at de4e149 (ps_base_ss_hot), and at 0.96 GHz lo0 peaks at 0.69 V and never crosses half
+supply (ps96_k25_ss_hot). The driver's first stage is 2.5 times the gate load on x, and the trim
+stage, already short of widening range there, loses a further 4.5 to 7 % of the period. At ff_cold the
+phases hold at 25.13 to 25.18 % (ps_k25_ff_cold), with vc at 0.52 to 0.62 V against 0.67 to
+0.79 V before (ps_base_ff_cold), 11 ps of overlap and settling in 31 ns. Two other driver splits
+of 2171b34 were drawn, passed DRC and LVS and were run at ss_hot, and neither was kept:
+
+- the first stage at its former size and only the output stage 2.5 times wider, so that y
+  drives 2.5 times its former load: no pulse on lo0 or lo2 at 0.9 GHz (peaks 0.53 and
+  0.81 V, ps_A_ss_hot), and 25.24 to 25.28 % at ff_cold (ps_A_ff_cold);
+- both stages tapered, the first 1.6 times and the output stage 2.5 times: lo0 still peaks at
+  only 0.79 V at 0.96 GHz (ps96_T_ss_hot).
+
+So the driver cannot be split to spare the trim stage, and the trim stage must widen against
+about 2.5 times the first stage's gate load before ss_hot meets S11 and gain on the chain. The
+core now measures 170.8 x 104.1 um (17,777 um2). Its rf net carries 86 fF of wiring against
+42 fF before, the gate lines 16.5 fF against 8.2 fF (their design load is now 17 fF), and y
+7.6 fF against a 4 fF design load.
 
 The trim range does not reach slow and hot
 ------------------------------------------

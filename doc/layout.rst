@@ -35,7 +35,7 @@ device then takes its gate contact at its right end, and where the two widths di
 keeps 0.08 um from the step in the diffusion. A run of PMOS shares one n-tap at its end, at
 most 8 um from the farthest device. The schematic gives each device as its fingers (w one
 finger, m the count), and the script draws them so and refuses a finger over 2.5 um (2.8 um in
-the phase path). The
+the phase path, and the switches' own finger of 3.15 um in the quad). The
 res_high_po resistors are equal straight pieces in series joined on li, and the MIM capacitors
 sit at the start of their rows, with nothing beneath them, because the kit's deck flags any
 nwell, diffusion, poly, li or met1 edge inside capm.
@@ -62,7 +62,7 @@ the quadrature lines.
      - Width (um)
      - Height (um)
    * - phasegen_path
-     - 129.4
+     - 161.6
      - 14.3
    * - phasegen_bias
      - 79.5
@@ -74,8 +74,8 @@ the quadrature lines.
      - 96.3
      - 11.5
    * - swquad (upright)
-     - 6.5
-     - 83.6
+     - 7.2
+     - 89.7
 
 Floorplan
 ---------

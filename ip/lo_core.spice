@@ -16,9 +16,10 @@ cw_i i vss 25f
 cw_ib ib vss 25f
 cw_q q vss 25f
 cw_qb qb vss 25f
-cw_lo0 lo0 vss 15f
-cw_lo1 lo1 vss 15f
-cw_lo2 lo2 vss 15f
-cw_lo3 lo3 vss 15f
+* The gate lines run along the 78.75 um switches' gate bars, 16.5 fF extracted.
+cw_lo0 lo0 vss 17f
+cw_lo1 lo1 vss 17f
+cw_lo2 lo2 vss 17f
+cw_lo3 lo3 vss 17f
 
 .ends lo_core

@@ -8,7 +8,8 @@
 * series resistance. The switches spread 2.9 times from ff_cold to ss_hot and the
 * floor only 1.36 times, so the wider the switches, the narrower the spread of Rin.
 * Beyond this width their capacitance on rf costs ss_hot more S11 than the narrower
-* spread gains. LVT spreads less over the corners than the standard device.
+* spread gains. 25 fingers fill the pitch of the phase paths, hence 3.15 um each.
+* LVT spreads less over the corners than the standard device.
 xsw0 rf lo0 bb0 vss sky130_fd_pr__nfet_01v8_lvt w=3.15 l=0.15 m=25 mult=25 ad=0.5897 as=0.5897 pd=3.65 ps=3.65
 xsw1 rf lo1 bb1 vss sky130_fd_pr__nfet_01v8_lvt w=3.15 l=0.15 m=25 mult=25 ad=0.5897 as=0.5897 pd=3.65 ps=3.65
 xsw2 rf lo2 bb2 vss sky130_fd_pr__nfet_01v8_lvt w=3.15 l=0.15 m=25 mult=25 ad=0.5897 as=0.5897 pd=3.65 ps=3.65
