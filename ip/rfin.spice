@@ -21,10 +21,11 @@ cw_rf rf vss 30f
 
 
 * switch floor
-* About 23 ohm at tt in series with whichever switch is on (19.6 ohm at ff_cold, 26.6 ohm at
-* ss_hot). For -9 dB the port needs about 28 ohm or more at ff_cold and about 50 ohm or less
-* at ss_hot, and the switches alone give 8 and 23 ohm there.
+* About 24 ohm at tt in series with whichever switch is on (20.5 ohm at ff_cold, 27.7 ohm at
+* ss_hot). For -9 dB the port needs about 29 ohm or more at ff_cold and about 50 ohm or less
+* at ss_hot, and the switches alone give 8 and 23 ohm there. This width splits the shortfall
+* between the two ends.
 * A subcircuit of its own so that swquad_ron can measure it with a switch.
 .subckt rfin_floor a b vss
-xrfloor a b vss sky130_fd_pr__res_high_po w=32.5 l=1
+xrfloor a b vss sky130_fd_pr__res_high_po w=31.1 l=1
 .ends rfin_floor
