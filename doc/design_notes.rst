@@ -846,8 +846,8 @@ samples at every corner have not run.
 Wider switches for the input match
 ----------------------------------
 
-The switches are now 2.5 times wider (25 fingers of 3.15 um, 78.75 um), rfin's floor is 23 ohm
-at tt (high_po w=32.5 l=1), and both stages of the gate driver grew by the same 2.5 times. The
+The switches are now 2.5 times wider (25 fingers of 3.15 um, 78.75 um), rfin's floor is 24 ohm
+at tt (high_po w=31.1 l=1), and both stages of the gate driver grew by the same 2.5 times. The
 floor now carries most of the series resistance. The switches alone spread 2.9 times from
 ff_cold to ss_hot and the poly floor only 1.36 times, so the larger its share, the narrower
 the spread of Rin.
@@ -856,7 +856,7 @@ The least series resistance is at ff_cold, where the switches are strongest, the
 the low end of its process spread and the TIA has its highest loop gain, so ff_cold sets the
 least Rin. ss_hot sets the greatest, with the weakest switches, the floor at its high end and
 the lowest loop gain. Every run folder named in this entry is under build/runs. swquad_ron at
-2171b34 (ron_k25_CORNER, and ron_k25_CORNER_VDD at the other supply) gives, in ohm:
+1d9965d (ron_f31_CORNER, and ron_f31_CORNER_VDD at the other supply) gives, in ohm:
 
 .. list-table::
    :header-rows: 1
@@ -867,47 +867,47 @@ the lowest loop gain. Every run folder named in this entry is under build/runs. 
      - Series
    * - ff_cold
      - 7.99
-     - 19.58
-     - 27.57
+     - 20.46
+     - 28.45
    * - ff_hot
-     - 11.73
-     - 20.24
-     - 31.97
+     - 11.72
+     - 21.15
+     - 32.88
    * - tt at 1.98 V
      - 11.18
-     - 23.04
-     - 34.23
+     - 24.08
+     - 35.26
    * - ss_cold_1v98
      - 9.91
-     - 25.68
-     - 35.59
+     - 26.83
+     - 36.74
    * - tt
      - 13.13
-     - 23.04
-     - 36.18
+     - 24.08
+     - 37.21
    * - ff_hot_1v62
      - 17.05
-     - 20.24
-     - 37.30
+     - 21.15
+     - 38.20
    * - ss_cold
-     - 15.76
-     - 25.68
-     - 41.43
+     - 15.75
+     - 26.83
+     - 42.58
    * - ss_hot
      - 23.03
-     - 26.56
-     - 49.58
+     - 27.75
+     - 50.77
 
 Against 28.1 and 69.7 ohm before, the spread fell from 2.5 to 1.8 times.
 
 We sized it on the model first, with ideal 25 % phases narrowed by the on-time that the gate
 ramps cost (0.048 of the period at ss_hot and 0.030 at ff_cold at 0.9 GHz, from phase_short on
 the extraction in ps_k25_ss_hot and ps_k25_ff_cold, scaled with the LO) and each corner's own
-TIA fit. The wider switches also load
-rf. The quad alone, one switch on, gives 112, 200 and 249 fF at ss_hot for 1, 2 and 2.5 times
-the width (94, 167 and 206 fF at ff_cold, an AC deck at 0.9 GHz in quad_crf), and every 0.1 pF
-costs ss_hot about 0.35 dB at 0.96 GHz (match_map/crf_sweep, model). The model's c_rf is now 0.33 pF. With the
-series resistance at ff_cold held at 27.57 ohm, the map (match_map, model) reads:
+TIA fit. The wider switches also load rf. The quad alone, one switch on, gives 112, 200 and
+249 fF at ss_hot for 1, 2 and 2.5 times the width (94, 167 and 206 fF at ff_cold, an AC deck at
+0.9 GHz in quad_crf), and every 0.1 pF costs ss_hot about 0.35 dB at 0.96 GHz
+(match_map/crf_sweep, model). The model's c_rf is now 0.33 pF. With the series resistance at
+ff_cold held at 27.57 ohm, the map (match_map, model) reads:
 
 .. list-table::
    :header-rows: 1
@@ -940,12 +940,18 @@ series resistance at ff_cold held at 27.57 ohm, the map (match_map, model) reads
 
 Beyond 2.5 times the capacitance takes back most of what the narrower spread gives, and the
 driver and the switch gates cost power (13.92 mW at tt against 12.23 mW before), so we stopped
-there. The model gain with ideal phases
-is 23.3 to 23.7 dB at ss_hot.
+there. The chain at ff_cold reads 0.4 to 0.6 dB worse than the model, as it did before the
+change (-9.23 dB at 0.7 GHz against the model's -9.72 dB). The first floor, 23 ohm at tt
+(w=32.5, 27.57 ohm at ff_cold, 2171b34), therefore gave only -8.73, -9.11 and -8.93 dB at ff_cold
+on the chain (rx_k25_ff_cold, rxmid_k25_ff_cold). A floor 4 % narrower moves 0.9 ohm to ff_cold
+and 1.2 ohm to ss_hot, which splits the shortfall between the two ends. With it the model with
+ideal phases reads -10.36, -9.26 and -8.91 dB at ss_hot, with a gain of 23.2 to 23.6 dB
+(match_map/f31.txt).
 
-On transistors (2171b34, lo_core extracted, other blocks schematic) the figures are below. The
-baseband is settled in every window we read (a fitted drift under 1 mV against a 20 to 30 mV
-tone), except that I at ss_hot and 0.96 GHz carries only 4 mV.
+On transistors (lo_core extracted, other blocks schematic) the figures are below, at 1d9965d
+unless the run ends in k25 (2171b34, the first floor). The baseband is settled in every window
+we read (a fitted drift under 1 mV against a 20 to 30 mV tone), except that I at ss_hot and
+0.96 GHz carries only 4 mV.
 
 .. list-table::
    :header-rows: 1
@@ -960,52 +966,53 @@ tone), except that I at ss_hot and 0.96 GHz carries only 4 mV.
      - -11.22
      - 38.2
      - 13.92
-   * - rx, ff_cold, 0.7 GHz (rx_k25_ff_cold)
-     - 23.52 to 23.56
-     - -8.73
-     - 27.1
+   * - rx, ff_cold, 0.7 GHz (rx_f31_ff_cold)
+     - 23.49 to 23.52
+     - -9.01
+     - 27.9
      - 15.05
-   * - rx_mid, ff_cold (rxmid_k25_ff_cold)
-     - 23.57 to 23.59
+   * - rx_mid, ff_cold (rxmid_f31_ff_cold)
+     - 23.51 to 23.52
+     - -9.24
+     - 28.0
+     - 16.78
+   * - rx, ff_cold, 0.96 GHz (rx_f31_ff_cold)
+     - 23.44 to 23.61
      - -9.11
      - 27.5
-     - 16.78
-   * - rx, ff_cold, 0.96 GHz (rx_k25_ff_cold)
-     - 23.53 to 23.69
-     - -8.93
-     - 26.8
      - 17.36
-   * - rx, ss_hot, 0.7 GHz (rx_k25_ss_hot)
-     - 23.33 to 23.47
-     - -10.37
-     - 55.9
+   * - rx, ss_hot, 0.7 GHz (rx_f31_ss_hot)
+     - 23.24 to 23.38
+     - -10.23
+     - 56.6
      - 9.53
-   * - rx_mid, ss_hot (rxmid_k25_ss_hot)
-     - 20.46 (I), 22.38 (Q)
-     - -6.80
-     - 54.7
+   * - rx_mid, ss_hot (rxmid_f31_ss_hot)
+     - 20.37 (I), 22.29 (Q)
+     - -6.71
+     - 54.9
      - 10.45
-   * - rx, ss_hot, 0.96 GHz (rx_k25_ss_hot)
-     - 5.86 (I), 20.25 (Q)
-     - -2.80
-     - 33.0
+   * - rx, ss_hot, 0.96 GHz (rx_f31_ss_hot)
+     - 5.82 (I), 20.16 (Q)
+     - -2.77
+     - 32.9
      - 10.26
 
-ff_cold meets the specification's -8 dB but not the design's -9 dB at 0.7 and 0.96 GHz. The
-chain there reads 0.3 to 0.6 dB worse than the model, as it did before the change (-9.23 dB at
-0.7 GHz against the model's -9.72 dB). tia_ac is unchanged by the resize (pm_deg 75.7 and 67.4,
-cm_pm_deg 70.0 and 66.1 at ss_hot and ff_cold, tia_ac_k25_CORNER), and with the mixer source
-lowered to 725 ohm by the 4(Rs + Rsw) estimate it reads 77.1 and 68.4 degrees
-(tia_ac725_k25_CORNER).
+ff_cold meets the design's -9 dB at all three LO frequencies, with 0.01 dB to spare at 0.7 GHz.
+On the chain ss_hot meets the specification's -8 dB only at 0.7 GHz, for the reason below.
+
+tia_ac is unchanged by the resize (pm_deg 75.7 and 67.4, cm_pm_deg 70.0 and 66.1 at ss_hot and
+ff_cold, tia_ac_k25_CORNER), and with the mixer source lowered to 725 ohm by the 4(Rs + Rsw)
+estimate it reads 77.1 and 68.4 degrees (tia_ac725_k25_CORNER).
 
 At ss_hot the chain is worse than before, because the phases are narrower. phase_short at
 0.9 GHz gives 14.8 to 20.4 % with every vc at the bottom rail (ps_k25_ss_hot), against 21.9 to
 24.9 % at de4e149 (ps_base_ss_hot), and at 0.96 GHz lo0 peaks at 0.69 V and never crosses half
 supply (ps96_k25_ss_hot). The driver's first stage is 2.5 times the gate load on x, and the trim
-stage, already short of widening range there, loses a further 4.5 to 7 % of the period. At ff_cold the
-phases hold at 25.13 to 25.18 % (ps_k25_ff_cold), with vc at 0.52 to 0.62 V against 0.67 to
-0.79 V before (ps_base_ff_cold), 11 ps of overlap and settling in 31 ns. Two other driver splits
-of 2171b34 were drawn, passed DRC and LVS and were run at ss_hot, and neither was kept:
+stage, already short of widening range there, loses a further 4.5 to 7 % of the period. At
+ff_cold the phases hold at 25.13 to 25.18 % (ps_k25_ff_cold), with vc at 0.52 to 0.62 V against
+0.67 to 0.79 V before (ps_base_ff_cold), 11 ps of overlap and settling in 31 ns. Two other
+driver splits of 2171b34 were drawn, passed DRC and LVS and were run at ss_hot, and neither was
+kept:
 
 - the first stage at its former size and only the output stage 2.5 times wider, so that y
   drives 2.5 times its former load: no pulse on lo0 or lo2 at 0.9 GHz (peaks 0.53 and
