@@ -892,6 +892,117 @@ by only about 0.15 V. The drawn phasegen is therefore unchanged. On the unchange
 either the quadrature lines' duty and phase spread taken out ahead of phasegen, or a trim
 stage whose range does not follow the temperature this steeply.
 
+A trim range that follows the temperature
+-----------------------------------------
+
+The fourth attempt at the slow-hot corner started from where each edge's delay goes. An
+open-loop deck (every vc forced through 1 kohm, schematic lo_core, 0.96 GHz, vc = 0) timed each
+stage's leading and trailing edge at ss_cold and ss_hot. The chain's edges take about 400 ps,
+40 % of the LO period, and they move with temperature in opposite senses. At ss and 1.62 V the
+NMOS pull-downs are slower hot and the PMOS pull-ups slower cold. The NAND and the driver's
+first stage start the pulse with an NMOS edge and end it with a PMOS edge, so both make the
+pulse narrower hot. The NAND alone moved the width by 42 ps (4 %) between the two corners, out
+of 80 ps in all, and the driver's first stage by 20 ps. The quadrature lines add 0.8 %, because
+qb falls 33 to 35 ps after q rises. The extraction adds about 1 % at ss_cold and takes 1 to
+2.4 % off at ss_hot on top of that (the same deck on the extraction, 150 ns after en).
+
+The changes, each measured on the extracted core with the loop closed (phase, 0.96 GHz):
+
+- A 2.8 um NAND stack, 4 um NAND pull-ups and a 2.8 um pull-down in the driver's first stage
+  take those edges faster, and the schematic's width at vc = 0 then spreads 3.6 % between
+  ss_cold and ss_hot against 6.4 %. A three-finger enable switch and a 6 um degeneration
+  resistor come with them. With these alone (build/scratch/c1) ss_hot settled at 25.30 to 25.44 % in 100 ns,
+  but ss_cold sat at the top of vc (1.19 to 1.25 V) at 26.37 to 28.05 %.
+- A standard-Vt reference side in the steering pair and a low-Vt reference diode lower every
+  settled vc by about 0.3 V, so ss_cold settled in 69 ns at 25.20 to 25.32 % (vc 0.77 to
+  1.01 V) and ss_hot at 24.46 to 25.19 %, lo0 at the bottom of vc (build/scratch/k8).
+- Three fingers on the widening switch gave lo0 more range at ss_hot (24.85 %, build/scratch/k9).
+- The probe of the legs showed the pull-up gate gp0 falling from 1.47 to 1.02 V between 50 and
+  200 ns at ss_cold, where the loop holds that leg near cut-off, and every phase widening with
+  it. Leg gate caps of 4 x 4 um instead of 10 x 10 um cut ss_hot's start-up from 223 to 75 ns
+  (build/scratch/k11, committed as 7995aaa), and the enable retimer that was merged next moved ss_cold's lo2 to 25.91 %.
+- A floor of about 2.5 uA under the pull-up diode with a ten-finger narrowing leg brings
+  ss_cold back inside (build/scratch/m6, the kept design). A 5 uA floor, or 2.5 uA with eight or nine
+  narrowing fingers, left ss_cold at 25.9 to 29.3 %, and a bleed of 2.5 uA on the narrowing
+  gate made ss_hot ring for 100 ns. A standard-Vt OTA pair in the dcc (43 dB at vc = 1.05 V in
+  dcc_ota against 31 dB) slowed the loop's start to 166 to 197 ns at ss_cold and was not kept.
+
+The kept design at 0918fb5 (phase on the extraction, build/scratch/m6 runs of the same netlist,
+which was extracted again at 0918fb5 to the same file):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - LO (GHz)
+     - High time (%)
+     - Settled (ns)
+     - vc (V)
+   * - tt
+     - 0.96
+     - 24.94 to 24.98
+     - 57
+     - 0.45 to 0.50
+   * - ss_cold
+     - 0.96
+     - 24.98 to 25.46
+     - 136
+     - 0.76 to 1.04
+   * - ss_cold
+     - 0.7
+     - 24.79 to 25.05
+     - 74
+     - 0.55 to 0.71
+   * - ss_hot
+     - 0.96
+     - 24.29 to 25.11
+     - 145
+     - 0.13 to 0.42
+   * - ss_hot
+     - 0.7
+     - 24.85 to 24.99
+     - 89
+     - 0.32 to 0.41
+   * - ff_cold
+     - 0.96
+     - 25.03 to 25.07
+     - 43
+     - 0.63 to 0.68
+   * - ff_hot
+     - 0.96
+     - 24.93 to 25.11
+     - 45
+     - 0.46 to 0.55
+   * - ss, 1.98 V, -40 C
+     - 0.96
+     - 24.75 to 24.82
+     - 63
+     - 0.45 to 0.56
+   * - ff, 1.62 V, 85 C
+     - 0.96
+     - 24.90 to 25.05
+     - 60
+     - 0.40 to 0.49
+
+Every point meets the 24 to 26 % row and settles within 150 ns. Two points miss the design's
+24.5 to 25.5 %. At ss_hot and 0.96 GHz lo0 ends at the bottom of vc at 24.29 %, because the
+quadrature lines make lo0's NAND output 1.4 to 2.4 % shorter there than the other three
+(27.56 % against 28.73 to 29.36 %, open loop). At ss_cold lo2 is the widest phase by about
+1.9 % for the same reason, and it is still approaching its final value at 300 ns (vc 1.04 V,
+8 mV above the tap). Taking that spread out of div2 would give both ends about 0.3 V of vc.
+The release still kicks ss_hot to the narrow side (the averaged error reaches -290 mV 55 ns
+after en), because the preset of 0.83 V lies far above the 0.13 to 0.42 V where ss_hot
+settles.
+
+The wider switches were tried on top of the previous phasegen (branch wip5-match, 2171b34 and
+1d9965d): 2.5 times the width with a 24 ohm floor and the gate driver scaled with them. The
+model with ideal phases read -8.91 dB at ss_hot and 0.96 GHz, and ff_cold met -9 dB on the
+extracted chain (-9.01 to -9.24 dB), but the driver's first stage loaded the trim stage 2.5
+times as heavily. phase_short at ss_hot and 0.9 GHz gave 14.8 to 20.4 % and at 0.96 GHz lo0 never
+crossed half supply, so rx at ss_hot read 5.82 dB gain on I and -2.77 dB S11. Driver splits
+of 1 and 1.6 times in the first stage did no better. It was not kept, and s11 at ss_hot stays
+open until the trim stage can drive a larger first stage.
+
 The dcc OTA is short of gain
 ----------------------------
 
