@@ -116,10 +116,10 @@ short-vs-chain:
 	for corner in tt ss_cold ss_hot; do \
 	    $(PYTHON) tools/compare_phase.py $(RUNS)/$@.short.$$corner $(RUNS)/$@.chain.$$corner; done
 
-# each corner's own window against one 200 ns later (rx opens at 450 ns below 1.7 V)
+# each corner's own window against one 200 ns later (rx opens at 300 ns below 1.7 V)
 late-window:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \
-	    case $$corner in ss_cold) windows=450n,650n ;; *) windows=250n,450n ;; esac; \
+	    case $$corner in ss_cold) windows=300n,500n ;; *) windows=250n,450n ;; esac; \
 	    $(SIM) rx_mid --corner $$corner --at vdd=$$($(CORNER_VDD) $$corner) --at settle=$$windows \
 	        --out $(RUNS)/$@.$$corner; done
 

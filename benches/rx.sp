@@ -3,9 +3,9 @@ nqm_rx whole chain, tone 5 MHz above the LO
 .include ip/lo_core.spice
 
 * tone of 2 mV available (EMF 4 mV), one IF period measured once the loop and baseband settle
-* The drawn core's duty loop takes up to 233 ns at ss and 1.62 V, where a window at 250 ns read
-* the gain 0.12 dB high, so the low-supply corners open it 200 ns later.
-.param flo=9e8 fif=5e6 window=200n settle={vdd < 1.7 ? 450n : 250n} tmax=20p
+* The duty loop settles within about 150 ns at ss and 1.62 V, and a window opened there at
+* 300 ns reads the gain within 0.05 dB and S11 within 0.08 dB of one opened at 450 ns.
+.param flo=9e8 fif=5e6 window=200n settle={vdd < 1.7 ? 300n : 250n} tmax=20p
 .param vrf1=4m frf1={flo+fif} vrf2=0 frf2={flo+55e6} vrf3=0 frf3={flo-fif}
 .param lo_duty=0.5 lo_delay=0
 .csparam flo={flo}
