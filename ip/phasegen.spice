@@ -59,25 +59,29 @@ xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=3 mult=3 ad=0.594 as=0.426 pd=3.84 ps=2.6
 xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 m=2 mult=2 ad=0.432 as=0.432 pd=2.94 ps=2.94
 xfn x nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.45 m=2 mult=2 ad=0.486 as=0.486 pd=3.24 ps=3.24
-* Three switch fingers on the widening leg, because lo0 at ss_hot sits at the bottom of the
-* trim with two.
-xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=3 mult=3 ad=0.363 as=0.405 pd=2.25 ps=2.79
+* Four switch fingers on the widening leg, because lo0 at ss_hot sat at the bottom of the
+* trim with three behind the driver for the 63 um switch. At cold this leg is held near its
+* floor, so the fourth finger widens ss_cold less than ss_hot.
+xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 mult=4 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
 xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=6 mult=6 ad=0.42 as=0.42 pd=2.753 ps=2.753
 * The narrowing leg is low-Vt against a standard diode, so its current rises at the slow,
-* cold corner, where the drawn core needs most of the narrowing range. Ten fingers, so that
-* ss_cold narrows with the widening leg still above its floor.
-xcd x gn md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=10 mult=10 ad=0.21 as=0.21 pd=1.587 ps=1.587
+* cold corner, where the drawn core needs most of the narrowing range. Twelve fingers hold
+* ss_cold inside the row behind the larger driver. Fourteen narrowed ss_hot as well, because
+* this leg is never fully off when hot, and left lo0 there at the bottom of vc.
+xcd x gn md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=12 mult=12 ad=0.21 as=0.21 pd=1.587 ps=1.587
 xsd md nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.405 pd=2.79 ps=2.79
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Gate driver
-* P/N of 3 at the output, so the switch gate rises about as fast as it falls. Sized for the
-* 31.5 um switch, its slicer and the drawn gate line. The first stage's pull-down is twice
-* the P/N-3 size, because its edge starts the pulse and slows when hot.
-xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 m=2 mult=2 ad=0.567 as=0.567 pd=3.69 ps=3.69
-xyn y x vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=6 mult=6 ad=0.588 as=0.588 pd=3.687 ps=3.687
-xon lo y vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=2 mult=2 ad=0.756 as=0.756 pd=4.74 ps=4.74
+* The output stage scales with the 63 um switch (P/N of 3, so the gate rises about as fast
+* as it falls). The first stage grows less, because x carries its gates and the trim legs
+* must move x against them. Its pull-down starts the pulse and slows when hot, so it keeps
+* twice the P/N-3 size against the doubled load. The pull-up ends the pulse. At 4.2 um ss_cold
+* came out near 30 % with vc at the top, and at 6.3 um lo0 at ss_hot ran out of widening range.
+xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 m=2 mult=2 ad=0.702 as=0.702 pd=4.31 ps=4.31
+xyn y x vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=2 mult=2 ad=0.756 as=0.756 pd=4.74 ps=4.74
+xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=12 mult=12 ad=0.546 as=0.546 pd=3.424 ps=3.424
+xon lo y vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=4 mult=4 ad=0.63 as=0.63 pd=3.95 ps=3.95
 
 * Wire loads
 * Design loads of the redrawn core, which its extraction must come in under

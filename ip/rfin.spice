@@ -21,9 +21,10 @@ cw_rf rf vss 30f
 
 
 * switch floor
-* About 9.4 ohm in series with whichever switch is on. The switches alone run from 20 ohm
-* at ff_cold to 59 ohm at ss_hot, and the port needs about 28 ohm or more for -9 dB.
+* About 21 ohm at tt in series with whichever switch is on (17.9 ohm at ff_cold, 24.2 ohm
+* at ss_hot). With the 63 um switches the series resistance runs from 27.9 ohm at ff_cold to
+* 53.1 ohm at ss_hot, the two ends of the port's -9 dB window in the model.
 * A subcircuit of its own so that swquad_ron can measure it with a switch.
 .subckt rfin_floor a b vss
-xrfloor a b vss sky130_fd_pr__res_high_po w=80 l=1
+xrfloor a b vss sky130_fd_pr__res_high_po w=35.6 l=1
 .ends rfin_floor

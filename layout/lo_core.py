@@ -720,8 +720,9 @@ def swquad_row(subckts, levels):
     taps over the whole length. Returns the row and the height of its start."""
     subckt = subckts["swquad"]
     elements = subckt["elements"]
-    slot = {name: Row("probe", [elements[name]]).x - 0.4 for name in levels}
-    dummy_slot = Row("probe", [elements["xdum0"]]).x - 0.4
+    finger = max(2.5, *(elements[name].size("w") for name in levels))
+    slot = {name: Row("probe", [elements[name]], finger=finger).x - 0.4 for name in levels}
+    dummy_slot = Row("probe", [elements["xdum0"]], finger=finger).x - 0.4
     highest = max(levels, key=levels.get)
     offset = levels[highest] + slot[highest] / 2 + dummy_slot + 0.4
     centres = {name: offset - y for name, y in levels.items()}
@@ -736,7 +737,7 @@ def swquad_row(subckts, levels):
     items.append(elements["xdum1"])
     # each gate track reaches out to where its driver's line comes in
     reach = {f"lo{name[-1]}": [centres[name]] for name in switches}
-    return Row("swquad", items, reach=reach, first=("rf",), short_stripes=False), offset
+    return Row("swquad", items, finger=finger, reach=reach, first=("rf",), short_stripes=False), offset
 
 
 # Enable retimer

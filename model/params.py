@@ -25,8 +25,9 @@ DESIGN = {
     "c_pad": 1.3e-12,
     "c_block": 20e-12,
     # Estimate: rfin's and swquad's wire loads, the extracted rf wiring and the four switches'
-    # junctions and overlaps. It barely moves the gain, because the pad is six times larger.
-    "c_rf": 0.2e-12,
+    # junctions and overlaps (about 0.2 pF of it at ss_hot for the 63 um switches, an AC run of
+    # the quad with one switch on). It barely moves the gain, but it costs S11 at 0.96 GHz.
+    "c_rf": 0.29e-12,
     # tia_network's 20 pF baseband capacitor and its 30 fF wire load
     "c_bb": 20.03e-12,
 }
