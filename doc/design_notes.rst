@@ -1000,8 +1000,240 @@ model with ideal phases read -8.91 dB at ss_hot and 0.96 GHz, and ff_cold met -9
 extracted chain (-9.01 to -9.24 dB), but the driver's first stage loaded the trim stage 2.5
 times as heavily. phase_short at ss_hot and 0.9 GHz gave 14.8 to 20.4 % and at 0.96 GHz lo0 never
 crossed half supply, so rx at ss_hot read 5.82 dB gain on I and -2.77 dB S11. Driver splits
-of 1 and 1.6 times in the first stage did no better. It was not kept, and s11 at ss_hot stays
-open until the trim stage can drive a larger first stage.
+of 1 and 1.6 times in the first stage did no better. It was not kept. The next section makes
+the change with a first stage that grows less than the switch.
+
+Twice the switch width behind a tapered gate driver
+---------------------------------------------------
+
+The switches are now twice as wide (20 fingers of 3.15 um, 63 um) and rfin's floor is about
+22.5 ohm at tt (high_po w=33.3 l=1). The model map of 'The input match missed -9 dB at ff_cold'
+put the floor near 21 ohm for this width, and the chain moved it up (below). The quad row takes
+the switches' own finger height, as on the earlier trial. The model's c_rf is 0.29 pF, because
+the quad alone with one switch on gives about 200 fF at ss_hot for this width against 112 fF
+before (build/runs/quad_crf at 2171b34, an AC deck, schematic). swquad_ron at ad8142f
+(build/runs/ron_m2f_CORNER, and ron_m2f_CORNER_VDD at the crossed supplies) gives, in ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Switch
+     - Floor
+     - Series
+   * - ff_cold
+     - 9.99
+     - 19.11
+     - 29.10
+   * - ff_hot
+     - 14.66
+     - 19.76
+     - 34.42
+   * - ss, 1.98 V, -40 C
+     - 12.40
+     - 25.06
+     - 37.46
+   * - tt
+     - 16.43
+     - 22.49
+     - 38.92
+   * - ff, 1.62 V, 85 C
+     - 21.33
+     - 19.76
+     - 41.09
+   * - ss_cold
+     - 19.71
+     - 25.06
+     - 44.77
+   * - ss_hot
+     - 28.80
+     - 25.92
+     - 54.72
+
+The output stage of the gate driver doubles with the switch (twelve and four fingers of
+2.8 um). The earlier trial scaled the first stage as well, and x then carried 2.5 times its
+gate load. Here the first stage's pull-down doubles to two fingers of 2.8 um, because its edge
+starts the pulse and must keep pace with y's doubled load, while the pull-up grows only from
+4.2 to 5.2 um. x carries 10.8 um of gate against 7.0 um. The pull-up decides where the trim
+range falls between hot and cold, and it does so steeply. Each trial below was drawn, passed
+DRC and LVS, and ran phase on its extraction with the loop closed (LO 0.96 GHz, 1.62 V,
+build/runs/NAME_ph_CORNER_9.6e8). The high times are the four phases, with the settled vc in
+parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - First stage P / N (um)
+     - xsu / xcd fingers
+     - ss_hot (%)
+     - ss_cold (%)
+   * - A
+     - 4.2 / 5.6
+     - 3 / 10
+     - 25.07 to 25.21 (0.47 to 0.58 V)
+     - 28.01 to 31.66 (1.26 to 1.33 V), not settled
+   * - B
+     - 6.3 / 5.6
+     - 3 / 10
+     - 22.75 to 25.44, lo0 at 0.08 V, not settled
+     - 24.79 to 25.10 (0.73 to 1.03 V)
+   * - C
+     - 8.4 / 5.6
+     - 3 / 10
+     - 16.60 to 21.74 (0.02 to 0.07 V)
+     - 24.96 to 25.10 (0.56 to 0.66 V)
+   * - D
+     - 6.3 / 8.4
+     - 3 / 10
+     - 23.81 to 25.11, lo0 at 0.11 V, not settled
+     - not run
+   * - F
+     - 5.2 / 5.6
+     - 3 / 12
+     - 24.48 to 25.26, lo0 at 0.14 V
+     - 24.78 to 25.11 (0.76 to 1.09 V)
+   * - G
+     - 5.2 / 8.4
+     - 3 / 12
+     - 24.97 to 25.64, lo0 at 0.29 V and still rising
+     - 24.72 to 25.24 (0.77 to 1.12 V)
+   * - H, kept
+     - 5.2 / 5.6
+     - 4 / 12
+     - 24.98 to 25.25 (0.18 to 0.45 V)
+     - 24.77 to 25.55 (0.80 to 1.16 V)
+   * - J
+     - 5.2 / 5.6
+     - 4 / 14
+     - 22.63 to 25.50, lo0 at 0.08 V, not settled
+     - 24.72 to 24.93 (0.70 to 0.87 V)
+
+The larger pull-down of G widened ss_hot but also ff_cold, which then ran out of narrowing
+range (25.08 to 25.99 % with vc at 1.06 to 1.20 V and 5 to 22 mV left on the averagers,
+G_ph_ff_cold_9.6e8). A fourth widening switch finger (H) gave lo0 at ss_hot the range it
+lacked and moved ss_cold's lo2 up by 0.44 %. Fourteen narrowing fingers (J) brought ss_cold well
+inside but took lo0 at ss_hot back to the bottom of vc, because the narrowing leg is never fully
+off when hot. H is committed as b52dc84 with a 21 ohm floor (w=35.6). On the chain that floor
+left ff_cold at 0.7 GHz at -8.78 dB (rx, m2a_rx_ff_cold_7e8), against -9.20 dB at 0.96 GHz
+(m2a_rx_ff_cold_9.6e8) and -11.10 dB at ss_hot and 0.7 GHz (m2a_rx_ss_hot_7e8), so ad8142f
+moves the floor to 22.5 ohm. ad8142f's lo_core extraction is the same file as b52dc84's, on
+which the H runs were made.
+
+The kept trim at b52dc84 (phase on the extraction, build/runs/H_ph_CORNER_9.6e8 and
+H_ph_CORNER_7e8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - LO (GHz)
+     - High time (%)
+     - Settled (ns)
+     - vc (V)
+   * - ss_hot
+     - 0.96
+     - 24.98 to 25.25
+     - 207
+     - 0.18 to 0.45
+   * - ss_hot
+     - 0.7
+     - 24.96 to 25.00
+     - 65
+     - 0.51 to 0.55
+   * - ss_cold
+     - 0.96
+     - 24.77 to 25.55
+     - 165
+     - 0.80 to 1.16
+   * - ss_cold
+     - 0.7
+     - 24.76 to 25.24
+     - 93
+     - 0.70 to 1.02
+   * - ff_cold
+     - 0.96
+     - 25.08 to 25.27
+     - 36
+     - 0.86 to 1.08
+   * - ff_cold
+     - 0.7
+     - 25.05 to 25.33
+     - 32
+     - 0.86 to 1.11
+
+Every point meets the 24 to 26 % row and settles within 210 ns, and every point but ss_hot at
+0.96 GHz within the design's 200 ns. Only ss_cold at 0.96 GHz misses the design's 24.5 to
+25.5 %, with lo2 at 25.55 %.
+
+At ss_hot and 0.96 GHz lo0 still creeps towards its final value at 300 ns (vc0 from 0.14 to
+0.18 V between 200 and 300 ns, 6 mV below the tap), and the other three ring by about 10 mV on
+their averagers until 250 ns. At ss_cold lo2 sits at the top of the narrowing range, 15 mV above
+the tap. ff_cold now settles at 0.86 to 1.11 V against 0.63 to 0.68 V before, and G showed its
+ceiling near 1.2 V, so the fast, cold corner has only about 0.1 V of narrowing left.
+
+The gate overlap from en on, which the gate_overlap row holds to 15 ps, is worse than on the
+earlier core (33.1 ps at ss_cold at e50e72e). It reads 85 ps at ss_cold, from the
+overshoot 50 to 100 ns after en, 31 ps at ss_hot, where the ringing holds it at 27 to 31 ps
+until 200 ns, and 38 ps at ff_cold within 50 ns of en. From 200 ns on the same measure, applied
+to the runs' gate waveforms, gives 6.0, 13.6 and 2.9 ps.
+
+On the chain at ad8142f (lo_core extracted, other blocks schematic) ff_cold and ss_hot meet the
+design's -9 dB at 0.7, 0.9 and 0.96 GHz, and the gain at ss_hot and 0.96 GHz, 20.27 dB in the
+sign-off run at b2e8d33, is now 23.13 to 23.19 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gain I and Q (dB)
+     - S11 (dB)
+     - Rin (ohm)
+     - Power (mW)
+   * - rx, tt, 0.96 GHz (m3_rx_tt_9.6e8)
+     - 23.66 to 23.67
+     - -11.27
+     - 39.3
+     - 13.73
+   * - rx, ff_cold, 0.7 GHz (m3_rx_ff_cold_7e8)
+     - 23.51 to 23.58
+     - -9.05
+     - 28.3
+     - 15.61
+   * - rx_mid, ff_cold (m3_rx_mid_ff_cold)
+     - 23.35 to 23.41
+     - -9.51
+     - 29.1
+     - 17.35
+   * - rx, ff_cold, 0.96 GHz (m3_rx_ff_cold_9.6e8)
+     - 23.35 to 23.44
+     - -9.43
+     - 28.6
+     - 17.91
+   * - rx, ss_hot, 0.7 GHz (m3_rx_ss_hot_7e8)
+     - 23.53
+     - -10.90
+     - 54.8
+     - 9.35
+   * - rx_mid, ss_hot (m3_rx_mid_ss_hot)
+     - 23.19 to 23.27
+     - -9.68
+     - 51.6
+     - 10.33
+   * - rx, ss_hot, 0.96 GHz (m3_rx_ss_hot_9.6e8)
+     - 23.13 to 23.19
+     - -9.36
+     - 50.1
+     - 10.57
+
+ff_cold at 0.7 GHz keeps the least margin (0.05 dB). The power at tt rises by 1.5 mW, against
+12.23 mW in the floor's table above, and ff_cold at 0.96 GHz draws 17.91 mW, although the power
+row is judged at tt alone.
+
+The core now measures 176.89 x 94.08 um (16,642 um2) against 169.72 x 92.31 um (15,666 um2) at
+9912afd (make gds). Its rf net carries 69.8 fF (extracted, every capacitor at its full value)
+against 41.4 fF, the gate lines 13.5 fF against 8.4 fF (design load 15 fF), y 6.0 fF against
+4.1 fF and x 9.7 fF against 8.9 fF (design loads 4 fF).
 
 The dcc OTA is short of gain
 ----------------------------
