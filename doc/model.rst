@@ -99,7 +99,7 @@ to ``+out=FILE``. model/params.py writes the file from the block simulations of 
      - rfin schematic
    * - c_rf
      - F
-     - rf node load, 0.2 pF
+     - rf node load, 0.29 pF
      - estimate (wire loads, extracted rf wiring, switch junctions and overlaps)
    * - c_bb
      - F
