@@ -927,8 +927,9 @@ The changes, each measured on the extracted core with the loop closed (phase, 0.
   gate made ss_hot ring for 100 ns. A standard-Vt OTA pair in the dcc (43 dB at vc = 1.05 V in
   dcc_ota against 31 dB) slowed the loop's start to 166 to 197 ns at ss_cold and was not kept.
 
-The kept design at 0918fb5 (phase on the extraction, build/scratch/m6 runs of the same netlist,
-which was extracted again at 0918fb5 to the same file):
+The design kept at 0918fb5 (phase on the extraction, build/scratch/m6 runs of the same netlist,
+which was extracted again at 0918fb5 to the same file) is below. The trim was retuned once more
+for the wider switches (the entry on the tapered gate driver further down).
 
 .. list-table::
    :header-rows: 1
