@@ -21,11 +21,10 @@ cw_rf rf vss 30f
 
 
 * switch floor
-* About 22.5 ohm at tt in series with whichever switch is on (19.1 ohm at ff_cold, 25.9 ohm
-* at ss_hot). With the 63 um switches the series resistance runs from 29.1 ohm at ff_cold to
-* 54.7 ohm at ss_hot. ff_cold at 0.7 GHz sets the least floor (-8.78 dB with 21 ohm), and
-* ss_hot at 0.96 GHz keeps about half a dB to spare at this one.
+* About 21 ohm at tt in series with whichever switch is on (17.9 ohm at ff_cold, 24.2 ohm
+* at ss_hot). With the 63 um switches the series resistance runs from 27.9 ohm at ff_cold to
+* 53.1 ohm at ss_hot, the two ends of the port's -9 dB window in the model.
 * A subcircuit of its own so that swquad_ron can measure it with a switch.
 .subckt rfin_floor a b vss
-xrfloor a b vss sky130_fd_pr__res_high_po w=33.3 l=1
+xrfloor a b vss sky130_fd_pr__res_high_po w=35.6 l=1
 .ends rfin_floor
