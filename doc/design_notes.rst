@@ -1008,11 +1008,12 @@ Twice the switch width behind a tapered gate driver
 ---------------------------------------------------
 
 The switches are now twice as wide (20 fingers of 3.15 um, 63 um) and rfin's floor is about
-22.5 ohm at tt (high_po w=33.3 l=1). The model map of 'The input match missed -9 dB at ff_cold'
-put the floor near 21 ohm for this width, and the chain moved it up (below). The quad row takes
+21 ohm at tt (high_po w=35.6 l=1), as the model map of 'The input match missed -9 dB at ff_cold'
+put it for this width. A 22.5 ohm floor was tried on the chain (below) and is not in the
+sign-off run at bee5a35, which was made with 21 ohm. The quad row takes
 the switches' own finger height, as on the earlier trial. The model's c_rf is 0.29 pF, because
 the quad alone with one switch on gives about 200 fF at ss_hot for this width against 112 fF
-before (build/runs/quad_crf at 2171b34, an AC deck, schematic). swquad_ron at ad8142f
+before (build/runs/quad_crf at 2171b34, an AC deck, schematic). swquad_ron at ad8142f (22.5 ohm floor)
 (build/runs/ron_m2f_CORNER, and ron_m2f_CORNER_VDD at the crossed supplies) gives, in ohm:
 
 .. list-table::
@@ -1118,8 +1119,10 @@ inside but took lo0 at ss_hot back to the bottom of vc, because the narrowing le
 off when hot. H is committed as b52dc84 with a 21 ohm floor (w=35.6). On the chain that floor
 left ff_cold at 0.7 GHz at -8.78 dB (rx, m2a_rx_ff_cold_7e8), against -9.20 dB at 0.96 GHz
 (m2a_rx_ff_cold_9.6e8) and -11.10 dB at ss_hot and 0.7 GHz (m2a_rx_ss_hot_7e8), so ad8142f
-moves the floor to 22.5 ohm. ad8142f's lo_core extraction is the same file as b52dc84's, on
-which the H runs were made.
+tried a floor of 22.5 ohm. ad8142f's lo_core extraction is the same file as b52dc84's, on
+which the H runs were made. The sign-off run at bee5a35 keeps b52dc84's 21 ohm, because there
+was no time left for a second sign-off run with the other floor, and both meet the
+specification's -8 dB at every corner.
 
 The kept trim at b52dc84 (phase on the extraction, build/runs/H_ph_CORNER_9.6e8 and
 H_ph_CORNER_7e8):
@@ -1179,8 +1182,8 @@ overshoot 50 to 100 ns after en, 31 ps at ss_hot, where the ringing holds it at 
 until 200 ns, and 38 ps at ff_cold within 50 ns of en. From 200 ns on the same measure, applied
 to the runs' gate waveforms, gives 6.0, 13.6 and 2.9 ps.
 
-On the chain at ad8142f (lo_core extracted, other blocks schematic) ff_cold and ss_hot meet the
-design's -9 dB at 0.7, 0.9 and 0.96 GHz, and the gain at ss_hot and 0.96 GHz, 20.27 dB in the
+On the chain with ad8142f's 22.5 ohm floor (lo_core extracted, other blocks schematic), which
+is not kept, ff_cold and ss_hot meet the design's -9 dB at 0.7, 0.9 and 0.96 GHz, and the gain at ss_hot and 0.96 GHz, 20.27 dB in the
 sign-off run at b2e8d33, is now 23.13 to 23.19 dB:
 
 .. list-table::
