@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at b2e8d33
+.. |run| replace:: the sign-off run at bee5a35
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -23,15 +23,15 @@ gaps over process, supply and temperature.
                                                      ^ vc0..vc3      |
                                                   [dcc] <---- slicer and RC average of lo0..lo3
       en -> every block            [bias] -> currents, vcm
-      lo_core = clkbuf + div2 + phasegen + swquad
+      lo_core = clkbuf + div2 + enretime + phasegen + swquad
 
 lo_core is drawn, and every figure of a bench that holds it comes from its extraction. The duty
 loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
-The design does not meet its specification yet. Slow and hot (ss, 1.62 V, 85 C) the duty loop
-runs out of widening range, so the high time, start-up and S11 rows miss there, and at ss_cold
-some mismatch sets settle late. The table below marks each row, and the project's pending
-list gives every open item with its reason.
+The design does not meet its specification yet. The high time, start-up, S11 and gain rows
+hold at every corner, but at ss_cold one mismatch set in 20 runs out of the duty loop's
+narrowing range, so the IRR misses there (28.04 dB against 30 dB). The table below marks each
+row, and the project's pending list gives every open item with its reason.
 
 Pins
 ----
@@ -211,21 +211,21 @@ source (780 ohm differential) and combines it with the source, switch and harmon
 in the noise factor of the passive mixer-first receiver, with the gain and switch resistance
 from the model (Real-number model, noise figure estimate).
 
-In |run| the estimate reads 12.56 dB at tt against the stretch target of 8 dB. The TIA's own
+In |run| the estimate reads 12.07 dB at tt against the stretch target of 8 dB. The TIA's own
 noise, mostly from its first-stage loads and input pair, makes most of the noise factor.
 
 Area
 ----
 
-lo_core measures 162.0 x 101.2 um (16,388 um2), the bounding box of its GDS as ``make gds``
+lo_core measures 176.9 x 94.1 um (16,642 um2), the bounding box of its GDS as ``make gds``
 prints it. The rest of the IP is not drawn, so its area is an estimate, and most of it is MIM
 capacitance: the DC block and the two TIAs' 20 pF baseband capacitors alone are over half of
 it. doc/area_estimate.py sums the plate area (w times l) of every MIM capacitor in the
 schematics. For the transistors and poly resistors of the blocks outside lo_core it takes their
 gate and body area and scales it by the ratio that the drawn core shows between its bounding
-box, less its own MIM plates, and its own gate and resistor area (6.3).
+box, less its own MIM plates, and its own gate and resistor area (4.9).
 
-The table is from ``python3 doc/area_estimate.py`` on the schematics at b2e8d33.
+The table is from ``python3 doc/area_estimate.py`` on the schematics at bee5a35.
 
 .. list-table::
    :header-rows: 1
@@ -234,20 +234,20 @@ The table is from ``python3 doc/area_estimate.py`` on the schematics at b2e8d33.
      - Area (um2)
      - Basis
    * - lo_core
-     - 16,388
+     - 16,642
      - drawn
    * - MIM plates of rfin, two TIAs, dcc and bias
      - 62,254
      - schematics (rfin 10,000, TIAs 50,439, dcc 1,767, bias 49)
    * - Other devices of those blocks
-     - 33,946
+     - 26,235
      - schematics, at the drawn core's ratio
    * - Whole IP, before the routing between blocks
-     - about 112,600
+     - about 105,100
      - estimate
 
 The estimate leaves out the wiring between the blocks and the spacing around the MIM plates,
-so the whole IP will come out somewhat over 0.11 mm2.
+so the whole IP will come out somewhat over 0.105 mm2.
 
 Plots
 -----
@@ -269,8 +269,8 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
 .. figure:: plots/irr.png
 
    Image rejection at LO 0.9 GHz of each of the 20 mismatch sets at tt and ss_cold (row irr,
-   model), for the tone above and below the LO, |run|. The worst, 30.58 dB, is in an ss_cold set
-   whose loop had not settled within 300 ns.
+   model), for the tone above and below the LO, |run|. The worst, 28.04 dB, is in an ss_cold set
+   with one phase out of narrowing range (27.19 %), under the specification's 30 dB.
 
 .. figure:: plots/s11.png
 

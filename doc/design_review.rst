@@ -370,28 +370,38 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - The dcc OTA's gain is short: 36.4 to 39.2 dB at vc = 0.7 V, near its balance point, and
        3.3 dB (ss_hot) to 24.9 dB (ss_cold) at vc = 1.105 V, where lo2 settles at ss_cold.
      - serious
-     - Not fixed. Loads of 8/4 gave about 1.5 dB more, still short when hot. The settled vc
-       can only move toward the balance point once phasegen's trim covers the range (E8).
+     - Not fixed. Loads of 8/4 gave about 1.5 dB more, still short when hot. With the new
+       trim the loop settles at vc 0.13 to 1.16 V. A standard-Vt pair gave 41 to 43 dB from
+       0.5 to 1.15 V but slowed the loop's start at ss_cold to 166 to 197 ns, so it was not
+       kept (design notes).
      - dcc_ota bench and the dcc_ota_gain row (40 dB at the highest settled vc, every
-       corner): 3.28 to 24.90 dB in the sign-off run at b2e8d33, on the pending list.
+       corner): 3.28 to 24.90 dB in the sign-off run at bee5a35, on the pending list.
    * - E3
      - The loop is released while phasegen's leg gates still settle (ss_cold, 0.96 GHz: gp0
        at 1.29 V against a final 0.64 V), so the phases fall to 18 to 23 %, then overshoot,
        and ss_cold settles in 207 ns. Mismatch sets at ss_cold do not all settle in 300 ns.
      - serious
-     - Not fixed. A later release (a 300 um delay resistor) settled ss_cold in 193 ns but
-       slowed ss_cold at 1.98 V from 50 to 102 ns, so it was not kept.
-     - startup row (207 ns at ss_cold, 0.96 GHz); mismatch rows on the irr bench at ss_cold,
-       4 of 160 high times and 5 of 20 centre errors outside in the sign-off run at b2e8d33;
-       on the pending list.
+     - Partly fixed. Leg gate caps of 4 x 4 um and a 2.5 uA floor under the widening leg's
+       diode took the slow drift of gp0 out (it fell from 1.47 to 1.02 V over 150 ns at
+       ss_cold), and every corner now settles within 207 ns. The release still kicks: at
+       ss_cold the pulses are 30 to 33 % wide before release, because phasegen's leg bias
+       comes up after its pulses, then fall to 2 to 13 % and overshoot to 32 %. Three times
+       the bias current and a higher preset did not change it (design notes).
+     - startup row, 32 to 207 ns in the sign-off run at bee5a35 (ss_hot, 0.96 GHz, the
+       slowest); at ss_cold the 20 mismatch sets all settle, but one runs out of narrowing
+       range (27.19 %) and 4 of 40 centre errors lie outside 2 degrees, on the pending list
+       with the irr row (28.04 dB).
    * - E4
      - The first enable at ss_cold leaves two gates above half supply together for 120 ps
        (lo0's first pulse 131 % of the LO period), and a second rise of en at tt for 20 ps.
      - minor
-     - Not fixed. phase now prints overlap_ps, the longest time any two gates stay above
-       half supply together after en. Its 15 ps row comes with the retimer.
-     - overlap_ps on phase at every corner and LO end (120 ps at ss_cold and 0.96 GHz in
-       ``make short-vs-chain``); ``make en-toggle``.
+     - enretime holds phasegen until the divider has run a cycle, clocked from i and q with
+       dummy gates on ib and qb, and en still stops phasegen through one gate. The first
+       pulses are clean. The overlap now comes from the pulses before release (E3), so the
+       gate_overlap row (15 ps, every corner and LO end) misses.
+     - gate_overlap row: 12.0 to 84.6 ps in the sign-off run at bee5a35, 9 of 10 points
+       outside, on the pending list; ``make en-toggle`` at tt and ss_cold (recorded runs,
+       e50e72e).
    * - E5
      - ``make run`` failed on a fresh clone, because the rows need the drawn core and gdstk.
      - serious
@@ -405,31 +415,37 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - serious
      - The irr bench replaces irr_est and makes the 40 mismatch phase runs once. The fault
        that moves a model figure is aimed at model_ideal (seconds a corner), not at the
-       whole-chain model bench. The windows cannot be shortened until E3 and E8 are fixed.
-     - CPU table (CPU time document): the clean-clone CI at e08daca summed 423 CPU minutes
-       and took 3814 s, against about 410 and 3614 s at d3cd983; on the pending list.
+       whole-chain model bench. rx opens its window at 300 ns below 1.7 V instead of 450 ns,
+       now that the loop settles within about 150 ns there (gain within 0.05 dB, S11 within
+       0.08 dB of the later window at ss_cold and ss_hot).
+     - CPU table (CPU time document): the clean-clone run at bee5a35 summed 235 CPU minutes
+       with a make test wall time of 40.6 minutes, but benches of unchanged length (iip3,
+       offset) also ran 1.7 to 1.8 times faster than in the CI at e08daca, so most of the drop
+       is the machine's state; d3cd983 was not run side by side. On the pending list.
    * - E7
      - At ff_cold (ff, 1.98 V, -40 C) S11 was -7.54 dB at 0.9 GHz and -7.30 dB at 0.7 GHz,
        with Rin 22.5 ohm, because the switches run from 20 ohm (ff_cold) to 59 ohm (ss_hot).
      - serious
-     - A 9.4 ohm poly floor in series with the switches in rfin and Rf 5.5 % longer:
-       ff_cold reaches -9.23 and -9.32 dB at 0.7 and 0.96 GHz. ss_hot then reads -7.09 dB at
-       0.9 GHz, and -7.59 dB in the model even with ideal 25 % phases. Wider switches with a
-       floor near 21 ohm would close both ends in the model, but that is a change inside
-       lo_core that the phase drivers must carry.
-     - s11 and gain at every corner and both LO ends (sign-off run at b2e8d33: ff_cold -9.35
-       dB at 0.9 GHz, ss_hot -6.26 dB at 0.96 GHz); rx_mid over the PVT scan; s11 is on the
-       pending list for ss_hot.
+     - Switches twice as wide (63 um) behind a 21 ohm poly floor in rfin, with the gate
+       driver's output stage doubled and its first stage grown only at the pull-down, and the
+       trim retuned for the heavier load. The switches and floor now span 29 to 55 ohm over
+       the range against 28 to 70 ohm.
+     - s11 and gain at every corner and both LO ends (sign-off run at bee5a35: S11 -8.79 dB
+       worst, at ff_cold and 0.7 GHz, and -9.56 dB at ss_hot and 0.96 GHz; gain 23.24 to
+       24.25 dB); rx_mid over the PVT scan (recorded runs). The design's -9 dB is missed at
+       ff_cold and 0.7 GHz; a 22.5 ohm floor (ad8142f, not in the sign-off run) gave -9.05
+       dB there.
    * - E8
      - Hot at low supply the duty loop runs out of widening range: ss_hot gives 19.69 to
        24.21 % at 0.96 GHz with every vc at the bottom rail. The width at a mid-range vc runs
        from about 30 % at ss_cold to 17 to 21 % at ss_hot, and the trim spans only a few
        percent beside the fixed path.
      - fatal
-     - Not fixed. Three drawn trim changes (leg mirrors, the fixed pull-up's enable switch,
-       the steering pair's reference side and the narrowing leg) each held one slow corner
-       and lost the other (design notes). The fix needs the quadrature lines' duty spread
-       taken out ahead of phasegen, or a trim stage with about twice the range.
-     - high_time and startup rows at ss_hot, on the pending list (19.69 % at 0.96 GHz in the
-       sign-off run at b2e8d33); ``make pvt-scan``'s phase half at 0.96 GHz misses at 6 of
-       18 points (recorded runs).
+     - The fourth attempt held. The NAND and the driver's first stage start the pulse with an
+       NMOS edge and end it with a PMOS edge, so both narrowed the pulse when hot; faster
+       NAND edges cut the width's spread over temperature from 6.4 to 3.6 % (schematic). A
+       standard-Vt reference side and a low-Vt reference diode moved every settled vc 0.3 V
+       down, and the legs were resized for range (design notes, 'A trim range that follows
+       the temperature').
+     - high_time 24.73 to 25.55 % and startup 32 to 207 ns at every corner and LO end in the
+       sign-off run at bee5a35; ``make pvt-scan`` (recorded runs).

@@ -28,59 +28,61 @@ process, supply and temperature.
 ## Results
 
 The rows below are from the sign-off run of both configurations (`make test`, run by `bash .ci/run`
-on a clean clone) at commit b2e8d33. Every row whose bench holds lo_core runs on its extraction
-(layout/lo_core.py, Magic, with the parallel fingers merged by layout/merge_fingers.py), with
-dcc, bias, rfin and the TIAs as schematics, at the five corners tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V,
-85 C). The crossed supply pairs are rows of the project's own. The TIA rows run on the
-schematic, and the IRR and model rows come from the real-number model (doc/model.rst). The
-full table per corner is in doc/results.rst, the datasheet is doc/datasheet.rst, the design
-runs that no row judges are in doc/recorded_runs.rst, and the CPU time of every bench is in
-doc/cpu_time.rst.
+on a clean clone with an empty HOME) at commit bee5a35. Every row whose bench holds lo_core runs
+on its extraction (layout/lo_core.py, Magic, with the parallel fingers merged by
+layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at the five corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V,
+-40 C) and ff_hot (ff, 1.98 V, 85 C). The crossed supply pairs are rows of the project's own. The
+TIA rows run on the schematic, and the IRR and model rows come from the real-number model
+(doc/model.rst). The full table per corner is in doc/results.rst, the datasheet is
+doc/datasheet.rst, the design runs that no row judges are in doc/recorded_runs.rst, and the CPU
+time of every bench is in doc/cpu_time.rst. The commits after bee5a35 change only documents and
+signoff/pending.
 
 | Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
-| Gain at LO 0.9 GHz, tt (20 to 27 dB) | 23.24 (tt) | 23.26 (tt) | lo_core extracted | met |
-| Gain at LO 0.9 GHz (20 to 27 dB) | 21.2 (ss_hot) | 23.45 (ff_cold) | lo_core extracted | met |
-| Gain, LO 0.7 and 0.96 GHz (20 to 27 dB) | 20.27 (ss_hot 0.96 GHz) | 23.63 (ss_cold 0.7 GHz) | lo_core extracted | met |
-| S11, LO 0.7 and 0.96 GHz (at most -8 dB) | -11.72 (tt 0.7 GHz) | -6.255 (ss_hot 0.96 GHz) | lo_core extracted | missed (pending) |
-| Supply power, LO 0.96 GHz (at most 18 mW) | 12.23 (tt 0.96 GHz) | 12.23 (tt 0.96 GHz) | lo_core extracted | met |
-| High time of each phase (24 to 26 %) | 19.69 (ss_hot 0.96 GHz) | 25.76 (ss_cold 0.96 GHz) | lo_core extracted | missed (pending) |
-| Start-up from en (at most 300 ns) | 25.91 (ff_cold 0.7 GHz) | 323.6 (ss_hot 0.7 GHz) | lo_core extracted | missed (pending) |
-| Output offset, worst of 20 (at most 50 mV) | 0.06438 (tt sample 4) | 24.89 (tt sample 12) | lo_core extracted | met |
+| Gain at LO 0.9 GHz, tt (20 to 27 dB) | 23.83 (tt) | 23.84 (tt) | lo_core extracted, other blocks schematic | met |
+| Gain at LO 0.9 GHz (20 to 27 dB) | 23.21 (ff_hot) | 24.01 (ss_cold) | lo_core extracted, other blocks schematic | met |
+| Gain, LO 0.7 and 0.96 GHz (20 to 27 dB) | 23.24 (ff_hot flo=960000000.0) | 24.25 (ss_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
+| S11, LO 0.7 and 0.96 GHz (at most -8 dB) | -12.68 (ss_cold flo=700000000.0) | -8.785 (ff_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
+| Supply power, LO 0.96 GHz (at most 18 mW) | 13.72 (tt flo=960000000.0) | 13.72 (tt flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| High time of each phase (24 to 26 %) | 24.76 (ss_cold flo=700000000.0) | 25.55 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| Start-up from en (at most 300 ns) | 32.35 (ff_cold flo=700000000.0) | 206.7 (ss_hot flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| Output offset, worst of 20 (at most 50 mV) | 1.113 (tt sample 2) | 34.63 (tt sample 9) | lo_core extracted, other blocks schematic | met |
 | TIA loop phase margin (at least 55 deg) | 67.36 (ff_cold) | 75.7 (ss_hot) | schematic | met |
 | TIA CMFB phase margin (at least 55 deg) | 66.07 (ff_cold) | 69.99 (ss_hot) | schematic | met |
 | Reference current after ramp (at least 1 uA) | 12.57 (ss_cold) | 28.84 (ff_hot) | schematic | met |
-| IRR at 0.9 GHz, model, worst of 20 (at least 30 dB) | 30.58 (ss_cold sample 9) | 67.62 (ss_cold sample 5) | model | met |
-| Model gain against transistors (at most 1 dB) | 0.04797 (tt) | 0.1203 (ss_hot) | model against transistors | met |
-| Out-of-band IIP3 (stretch) (at least 5 dBm) | 7.155 (tt) | 7.155 (tt) | lo_core extracted | stretch, met |
-| DSB noise figure, estimate (stretch) (at most 8 dB) | 12.56 (tt) | 12.56 (tt) | estimate, model and TIA .noise | stretch, missed |
-| Model gain, ideal phases (own row) (20 to 27 dB) | 22.85 (ss_hot) | 23.95 (ss_cold) | model | met |
-| Gain at 0.9 GHz, ss, 1.98 V, -40 C (own row) (20 to 27 dB) | 24.71 (ss_cold vdd=1.98) | 24.75 (ss_cold vdd=1.98) | lo_core extracted | met |
-| Gain at 0.9 GHz, ff, 1.62 V, 85 C (own row) (20 to 27 dB) | 21.18 (ff_hot vdd=1.62) | 21.21 (ff_hot vdd=1.62) | lo_core extracted | met |
-| S11 at 0.9 GHz, ss, 1.98 V, -40 C (own row) (at most -8 dB) | -12.08 (ss_cold vdd=1.98) | -12.08 (ss_cold vdd=1.98) | lo_core extracted | met |
-| S11 at 0.9 GHz, ff, 1.62 V, 85 C (own row) (at most -8 dB) | -9.589 (ff_hot vdd=1.62) | -9.589 (ff_hot vdd=1.62) | lo_core extracted | met |
-| High time at 0.96 GHz, ss, 1.98 V, -40 C (own row) (24 to 26 %) | 24.91 (ss_cold 0.96 GHz vdd=1.98) | 25.08 (ss_cold 0.96 GHz vdd=1.98) | lo_core extracted | met |
-| High time at 0.96 GHz, ff, 1.62 V, 85 C (own row) (24 to 26 %) | 25.19 (ff_hot 0.96 GHz vdd=1.62) | 25.31 (ff_hot 0.96 GHz vdd=1.62) | lo_core extracted | met |
+| IRR at 0.9 GHz, model, worst of 20 (at least 30 dB) | 28.04 (ss_cold sample 5) | 61.75 (tt sample 3) | model | missed (pending since this run) |
+| Model gain against transistors (at most 1 dB) | 0.07472 (ff_cold) | 0.237 (ss_hot) | model against transistors | met |
+| Out-of-band IIP3 (stretch) (at least 5 dBm) | 7.698 (tt) | 7.698 (tt) | lo_core extracted, other blocks schematic | stretch, met |
+| DSB noise figure, estimate (stretch) (at most 8 dB) | 12.07 (tt) | 12.07 (tt) | estimate, model and TIA .noise | stretch, missed |
+| Model gain, ideal phases (own row) (20 to 27 dB) | 23.67 (ff_hot) | 24.59 (ss_cold) | model | met |
+| Gain at 0.9 GHz, ss, 1.98 V, -40 C (own row) (20 to 27 dB) | 24.94 (ss_cold vdd=1.98) | 24.94 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| Gain at 0.9 GHz, ff, 1.62 V, 85 C (own row) (20 to 27 dB) | 22.18 (ff_hot vdd=1.62) | 22.24 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
+| S11 at 0.9 GHz, ss, 1.98 V, -40 C (own row) (at most -8 dB) | -12.23 (ss_cold vdd=1.98) | -12.23 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| S11 at 0.9 GHz, ff, 1.62 V, 85 C (own row) (at most -8 dB) | -10.55 (ff_hot vdd=1.62) | -10.55 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
+| High time at 0.96 GHz, ss, 1.98 V, -40 C (own row) (24 to 26 %) | 24.73 (ss_cold flo=960000000.0 vdd=1.98) | 24.79 (ss_cold flo=960000000.0 vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| High time at 0.96 GHz, ff, 1.62 V, 85 C (own row) (24 to 26 %) | 25 (ff_hot flo=960000000.0 vdd=1.62) | 25.06 (ff_hot flo=960000000.0 vdd=1.62) | lo_core extracted, other blocks schematic | met |
 | Duty-loop OTA gain at the settled vc (own row) (at least 40 dB) | 3.277 (ss_hot vc=1.105) | 24.9 (ss_cold vc=1.105) | schematic | missed (pending) |
 | TIA recovery from VDD (own row) (at most 200 ns) | 63.81 (ff_hot) | 96.73 (tt) | schematic | met |
-| High time, 20 mismatch sets (own row) (24 to 26 %) | 24.36 (tt sample 14) | 26.56 (ss_cold sample 9) | lo_core extracted | missed (pending) |
-| I/Q centre error, 20 sets (own row) (-2 to 2 deg) | -3.109 (ss_cold sample 4) | 2.744 (ss_cold sample 1) | lo_core extracted | missed (pending) |
+| High time, 20 mismatch sets (own row) (24 to 26 %) | 24.14 (ss_cold sample 10) | 27.19 (ss_cold sample 5) | lo_core extracted, other blocks schematic | missed (pending) |
+| I/Q centre error, 20 sets (own row) (-2 to 2 deg) | -4.355 (ss_cold sample 1) | 1.146 (ss_cold sample 7) | lo_core extracted, other blocks schematic | missed (pending) |
 | TIA I/Q ratio, 20 sets (own row) (-0.1 to 0.1 dB) | -0.04507 (tt sample 17) | 0.02435 (tt sample 5) | schematic (tia_pair) | met |
 | TIA I/Q phase, 20 sets (own row) (-0.5 to 0.5 deg) | -0.3907 (ss_cold sample 11) | 0.3979 (ss_cold sample 14) | schematic (tia_pair) | met |
-| High time of each phase, drawn core (24 to 26 %) | 19.69 (ss_hot 0.96 GHz) | 25.76 (ss_cold 0.96 GHz) | lo_core extracted | missed (pending) |
+| High time of each phase, drawn core (24 to 26 %) | 24.76 (ss_cold flo=700000000.0) | 25.55 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
 
-The design does not meet its specification yet. Slow and hot at 1.62 V the duty loop runs out
-of widening range (19.69 % at ss_hot and 0.96 GHz, every vc near the bottom rail), so the high
-time and start-up rows miss there, and the switches and floor reach about 70 ohm, so S11 misses
-as well (-6.26 dB). At ss_cold some mismatch sets settle late or not at all within 300 ns, which
-leaves 4 of 160 high times and 5 of 20 I/Q centre errors outside their rows, and the IRR holds
-with only 0.58 dB to spare (30.58 dB). The gain at ss_hot and 0.96 GHz is 20.27 dB, 0.27 dB
-inside the row. The dcc OTA gives under 40 dB at the settled vc everywhere. The design review
-(doc/design_review.rst, E1 to E8) and the design notes give the cause of each, and
-signoff/pending, which `make test` prints, lists every open item with its figure.
+The design does not meet its specification yet. The duty loop now holds every phase within 24.76
+to 25.55 % and settles within 207 ns at every corner and LO end, and S11 holds -8.79 dB or
+better with switches twice as wide behind a 21 ohm floor. At ss_cold the widest phase sits near
+the top of its trim range, so under mismatch one set in 20 runs out of narrowing range (27.19 %)
+and the IRR misses (28.04 dB worst of 20, met with 30.58 dB before the trim was redesigned), and
+4 of 40 I/Q centre errors lie outside 2 degrees. Adjacent gates overlap for up to 85 ps in the
+first tens of ns after en, before phasegen's leg bias is up. The dcc OTA gives under 40 dB at the
+highest settled vc. The design review (doc/design_review.rst, E1 to E8) and the design notes give
+the cause of each, and signoff/pending, which `make test` prints, lists every open item with its
+figure.
 
-The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 162.0 x 101.2 um (16,388 um2)
+The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 176.9 x 94.1 um (16,642 um2)
 and is mirrored about the divider, with the four phase paths drawn as one cell and the clock
 buffer and divider in two rows between the path halves. The layout notes (doc/layout.rst) give
 the extracted wire loads against the design loads. The whole IP, not drawn, is estimated at
