@@ -1004,6 +1004,34 @@ crossed half supply, so rx at ss_hot read 5.82 dB gain on I and -2.77 dB S11. Dr
 of 1 and 1.6 times in the first stage did no better. It was not kept. The next section makes
 the change with a first stage that grows less than the switch.
 
+The pulses before release
+-------------------------
+
+With the redesigned trim at ss_cold and 0.96 GHz the pulses come out 28 to 30 % wide from about
+10 to 25 ns after en, then the narrowing leg takes hold and they fall to 19 to 22 %, and adjacent
+gates overlap for about 49 ps in that first stretch (phase at 0918fb5, extracted, the gate
+crossings read from the waveforms with build/scratch/ovl.py). phasegen's enable complement
+starts its leg bias and its pulses together, and the tail bias (20 uA into about 1 pF of tail
+gates) and the reference (5 uA into about 250 fF) take 15 to 20 ns to come up, so the first
+pulses are those of the fixed path alone, which is wide when cold. Two trials changed nothing
+there:
+
+- three times the current in the tail bias and the reference, at the same current density
+  (xrbias l=18.3 with twelve diode fingers, xrref l=83.3 with six), build/scratch/m9 on
+  0918fb5: the same 28 to 30 % before 25 ns and 49 ps of overlap, start-up 131 ns at
+  ss_cold and 151 ns at ss_hot against 136 and 145 ns;
+- the dcc preset raised by 0.1 and 0.15 V (xrofs l=140 and 220, build/runs/pre140 and
+  pre220, tools/variant.py): 49 ps at ss_cold as before, start-up 118 and 109 ns.
+
+Neither was kept. The pulses need to wait for the bias, for example a retimer that counts
+enough clock edges for it, or a bias started from en ahead of enpg.
+
+rx opened its window at 450 ns below 1.7 V while the loop took up to 233 ns there. With the
+redesigned trim, rx_mid at ss_cold with the window at 300 and 450 ns (build/runs/win_ss_cold at
+0918fb5) reads 23.31 and 23.28 dB on I, -10.44 and -10.36 dB S11, and at ss_hot (win300_ss_hot
+and rxmid_ss_hot) 22.05 and 22.03 dB, -7.90 and -7.85 dB, so rx now opens at 300 ns below
+1.7 V (ccf408b). Those ss_hot figures are from before the switches were widened.
+
 Twice the switch width behind a tapered gate driver
 ---------------------------------------------------
 

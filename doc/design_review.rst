@@ -388,9 +388,9 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
        comes up after its pulses, then fall to 2 to 13 % and overshoot to 32 %. Three times
        the bias current and a higher preset did not change it (design notes).
      - startup row, 32 to 207 ns in the sign-off run at bee5a35 (ss_hot, 0.96 GHz, the
-       slowest); at ss_cold the 20 mismatch sets all settle, but one runs out of narrowing
-       range (27.19 %) and 4 of 40 centre errors lie outside 2 degrees, on the pending list
-       with the irr row (28.04 dB).
+       slowest); at ss_cold 18 of the 20 mismatch sets settle within 300 ns, and sets 5 and 12
+       do not (27.19 and 26.54 %, out of narrowing range), with 4 of 40 centre errors outside
+       2 degrees, on the pending list with the irr row (28.04 dB).
    * - E4
      - The first enable at ss_cold leaves two gates above half supply together for 120 ps
        (lo0's first pulse 131 % of the LO period), and a second rise of en at tt for 20 ps.
