@@ -1010,7 +1010,7 @@ The pulses before release
 With the redesigned trim at ss_cold and 0.96 GHz the pulses come out 28 to 30 % wide from about
 10 to 25 ns after en, then the narrowing leg takes hold and they fall to 19 to 22 %, and adjacent
 gates overlap for about 49 ps in that first stretch (phase at 0918fb5, extracted, the gate
-crossings read from the waveforms with build/scratch/ovl.py). phasegen's enable complement
+crossings read from its waveforms). phasegen's enable complement
 starts its leg bias and its pulses together, and the tail bias (20 uA into about 1 pF of tail
 gates) and the reference (5 uA into about 250 fF) take 15 to 20 ns to come up, so the first
 pulses are those of the fixed path alone, which is wide when cold. Two trials changed nothing
