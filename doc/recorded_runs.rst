@@ -1474,3 +1474,431 @@ Five of the 18 points miss at 0.7 GHz. ss at 1.62 V and 85 C never settles (23.9
 1.98 V and 85 C settles with lo0 at 24.49 %. Cold at 1.62 V the widest phase passes 25.5 % at
 ss, tt and ff (25.54, 25.64 and 25.89 %), with vc near 1 V. Every point stays inside the
 specification's 24 to 26 % but ss at 1.62 V and 85 C.
+
+Whole temperature range, redesigned trim and wider switches
+-----------------------------------------------------------
+
+``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of bee5a35
+(the trim of b52dc84, switches twice as wide, rfin's 21 ohm floor), run at 97283bc, whose
+circuits are those of bee5a35. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs
+schematics, each process at its own resistor and capacitor corner. A point is inside when every
+phase settled and stayed within the design's 24.5 to 25.5 %.
+
+.. list-table:: Phase bench over process, supply and temperature, LO 0.70 GHz, design of bee5a35
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - High time (%)
+     - vc (V)
+     - Settled (ns)
+     - Inside
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 24.76 to 25.24
+     - 0.70 to 1.02
+     - 93
+     - yes
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 24.84 to 24.92
+     - 0.59 to 0.65
+     - 70
+     - yes
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 24.96 to 25.00
+     - 0.51 to 0.55
+     - 65
+     - yes
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.89 to 25.01
+     - 0.64 to 0.80
+     - 55
+     - yes
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.98 to 25.03
+     - 0.60 to 0.66
+     - 58
+     - yes
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 25.05 to 25.09
+     - 0.56 to 0.60
+     - 55
+     - yes
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 24.74 to 25.66
+     - 0.72 to 1.08
+     - 103
+     - no
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 25.02 to 25.07
+     - 0.61 to 0.68
+     - 62
+     - yes
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 25.04 to 25.07
+     - 0.55 to 0.58
+     - 60
+     - yes
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 24.74 to 25.11
+     - 0.74 to 0.95
+     - 47
+     - yes
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 25.08 to 25.10
+     - 0.65 to 0.71
+     - 47
+     - yes
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 24.95 to 25.03
+     - 0.59 to 0.64
+     - 49
+     - yes
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 25.10 to 26.31
+     - 0.88 to 1.06
+     - not in 324
+     - no
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 25.01 to 25.09
+     - 0.69 to 0.74
+     - 51
+     - yes
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 24.98 to 25.04
+     - 0.59 to 0.64
+     - 56
+     - yes
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 25.05 to 25.33
+     - 0.86 to 1.11
+     - 32
+     - yes
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 24.90 to 24.98
+     - 0.76 to 0.79
+     - 35
+     - yes
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 24.95 to 25.01
+     - 0.65 to 0.73
+     - 36
+     - yes
+
+.. list-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of bee5a35
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - High time (%)
+     - vc (V)
+     - Settled (ns)
+     - Inside
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 24.77 to 25.55
+     - 0.80 to 1.16
+     - 165
+     - no
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 24.97 to 25.00
+     - 0.53 to 0.60
+     - 171
+     - yes
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 24.98 to 25.25
+     - 0.18 to 0.45
+     - 207
+     - yes
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.73 to 24.79
+     - 0.64 to 0.70
+     - 56
+     - yes
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.79 to 24.83
+     - 0.57 to 0.60
+     - 54
+     - yes
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 25.02 to 25.08
+     - 0.48 to 0.54
+     - 66
+     - yes
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 24.76 to 25.28
+     - 0.82 to 1.10
+     - 102
+     - yes
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 24.76 to 24.79
+     - 0.60 to 0.64
+     - 81
+     - yes
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 24.98 to 25.02
+     - 0.48 to 0.55
+     - 99
+     - yes
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 24.70 to 24.76
+     - 0.71 to 0.79
+     - 49
+     - yes
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 24.72 to 24.80
+     - 0.62 to 0.65
+     - 48
+     - yes
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 24.84 to 24.88
+     - 0.54 to 0.61
+     - 47
+     - yes
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 24.88 to 25.70
+     - 0.83 to 1.04
+     - 65
+     - no
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 25.00 to 25.06
+     - 0.63 to 0.68
+     - 52
+     - yes
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 25.00 to 25.06
+     - 0.53 to 0.60
+     - 49
+     - yes
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 25.08 to 25.27
+     - 0.86 to 1.08
+     - 36
+     - yes
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 25.14 to 25.22
+     - 0.69 to 0.74
+     - 38
+     - yes
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 25.17 to 25.23
+     - 0.58 to 0.67
+     - 41
+     - yes
+
+32 of the 36 points are inside. All four misses are cold at 1.62 V, where the widest phase needs
+the most narrowing: tt at 0.7 GHz (25.66 %), ss at 0.96 GHz (25.55 %), ff at 0.96 GHz (25.70 %)
+and ff at 0.7 GHz, which does not settle within 300 ns and reads 26.31 %, outside the
+specification's 24 to 26 % at a point of the operating range that no locked corner holds.
+
+.. list-table:: rx_mid over process, supply and temperature, LO 0.9 GHz, design of bee5a35
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - Gain I and Q (dB)
+     - S11 (dB)
+     - I/Q phase error (deg)
+     - I/Q gain error (dB)
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 23.90 to 24.01
+     - -11.65
+     - -0.75
+     - -0.102
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 23.61 to 23.62
+     - -10.70
+     - 0.11
+     - 0.014
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 23.34 to 23.43
+     - -9.91
+     - 0.65
+     - 0.091
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.94 to 24.94
+     - -12.23
+     - -0.27
+     - -0.004
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.66 to 24.68
+     - -12.15
+     - -0.03
+     - 0.014
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 24.51 to 24.53
+     - -11.78
+     - 0.06
+     - 0.026
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 23.52 to 23.72
+     - -11.49
+     - -0.75
+     - -0.206
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 23.32 to 23.32
+     - -11.27
+     - -0.04
+     - 0.003
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 23.04 to 23.07
+     - -10.67
+     - 0.36
+     - 0.033
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 24.36 to 24.41
+     - -10.85
+     - -0.26
+     - -0.050
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 24.19 to 24.21
+     - -11.31
+     - 0.07
+     - 0.016
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 24.07 to 24.09
+     - -11.45
+     - 0.17
+     - 0.023
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 22.85 to 23.05
+     - -10.28
+     - -0.28
+     - -0.202
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 22.63 to 22.63
+     - -10.65
+     - 0.02
+     - 0.005
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 22.18 to 22.24
+     - -10.55
+     - 0.27
+     - 0.060
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 23.47 to 23.54
+     - -9.28
+     - -0.12
+     - -0.070
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 23.47 to 23.48
+     - -9.83
+     - -0.42
+     - -0.003
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 23.21 to 23.29
+     - -10.36
+     - 0.23
+     - 0.075
+
+The gain runs from 22.18 to 24.94 dB, S11 is -9.28 dB or better (worst at ff,
+1.98 V and -40 C) and the I/Q phase error stays within 0.75 degrees at every point.
