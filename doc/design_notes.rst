@@ -1454,3 +1454,43 @@ and 0.96 GHz (the release kick above), so the gate_overlap row is met at tt and 
 not there. The high time at tt moves by about 0.1 % rather than a few hundredths, and that
 needs the retimer's load on the quadrature lines down to about 2 fF, for example with its clock
 gates placed against the divider's last devices in the centre rows.
+
+Narrowing range when cold at 1.62 V
+-----------------------------------
+
+The sign-off run at bee5a35 misses the IRR at ss_cold because one mismatch set in 20 runs out
+of narrowing range (27.19 %), and the PVT scan finds ff at 1.62 V and -40 C unsettled at 26.31 %
+at 0.7 GHz (recorded runs). Even without mismatch the widest phase there sits near the top of vc
+(lo2 at ss_cold and 0.96 GHz, 25.55 % at vc 1.16 V). A thirteenth narrowing finger (xcd m=13 on the design of
+bee5a35, not committed, drawn, DRC and LVS passed, phase on the extraction, runs
+build/runs/x13_*) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - LO (GHz)
+     - High time (%)
+     - Settled (ns)
+   * - ss, 1.62 V, -40 C
+     - 0.96
+     - 24.73 to 24.99
+     - 117
+   * - ff, 1.62 V, -40 C
+     - 0.7
+     - 24.97 to 25.97
+     - 120
+   * - tt, 1.62 V, -40 C
+     - 0.7
+     - 24.73 to 25.40
+     - 63
+   * - ss, 1.62 V, 85 C
+     - 0.96
+     - 23.37 to 25.62
+     - not in 316
+
+so the cold end came inside while lo0 at ss_hot fell to the bottom of vc (0.09 V) and missed the
+specification, as fourteen fingers did in the trials above. It was not kept. The trim's span is
+spent on the quadrature lines' per-phase spread (lo0 narrowest when hot, lo2 widest when cold),
+so the next step is to take that spread out of div2 rather than to move the range again.
+
