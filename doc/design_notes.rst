@@ -298,7 +298,7 @@ against each other in different ways, so the order has to be checked in the phas
 The clock path stopped at the design wire loads
 -----------------------------------------------
 
-With the redraw's design loads in the cw_ lines (ck and ckb 20 fF, each quadrature line
+With the redraw's design loads in the ``cw_`` lines (ck and ckb 20 fF, each quadrature line
 25 fF, clkbuf's n2 6 fF), the first-cut clkbuf no longer switched at ss_cold and 0.96 GHz. n1
 swung only from 0.19 to 1.16 V and n2 from 0.51 to 1.26 V, so ck sat at VDD (clock_path,
 schematic, with the first-cut sizes). The two input stages are now four times wider and the
@@ -505,7 +505,7 @@ with the design wire loads meets the high-time target at all ten corner and LO-e
 wider. At 0.96 GHz the phases sit at 25.5 to 26.3 % after 300 ns, with vc still creeping up at
 about 6 mV in 50 ns and the averagers up to 15 mV above the tap, so the steering is close to
 fully on its narrowing side. At 0.7 GHz the loop reaches 25.2 to 25.7 % but takes 192 ns.
-The schematic with every extracted load of the table in the layout notes lumped into its cw_
+The schematic with every extracted load of the table in the layout notes lumped into its ``cw_``
 lines does not show this (25.12 to 25.35 %, vc at most 0.91 V, ss_cold and 0.96 GHz), so the
 difference is not the loads to ground alone. The likely part is the coupling between nodes that
 switch in opposite directions in the trim stage and the driver (x against nd and y), which the
@@ -529,7 +529,7 @@ mismatch term, so the device keeps the spread of its whole area), and ad, as, pd
 finger's share of the drawn junctions. The layout takes the finger count from m. The other
 blocks are not drawn and still use nf, so their figures will move when they are.
 
-With the fingers in the schematic the extracted loads lumped into the cw_ lines do reproduce the
+With the fingers in the schematic the extracted loads lumped into the ``cw_`` lines do reproduce the
 drawn core at ss_cold and 0.96 GHz (25.63 to 25.93 % against 25.54 to 26.35 % extracted, phase
 bench). Bisecting the lumped loads put the cause on the top-level clock nets (ck, ckb, the four
 quadrature lines and the lighter gate lines together), not on the trim stage.
@@ -592,7 +592,7 @@ takes it up, so the schematic keeps one device a resistor. The whole rows run on
 which has the pieces.
 
 The whole-chain window opened before the drawn core settled at ss_cold
----------------------------------------------------------------------
+----------------------------------------------------------------------
 
 On the extracted core the duty loop takes up to 233 ns at ss and 1.62 V, and rx_mid's window at
 250 ns read the gain up to 0.12 dB higher than a window 200 ns later (``make late-window`` at
