@@ -8,7 +8,7 @@ import numpy as np
 from .errors import MeasurementError, NotSettled
 from .iq import iq_errors, irr_db
 from .rf import average_power, s11_db
-from .timing import duty_series, settling_time
+from .timing import crossings, duty_series, settling_time
 from .tone import phasor
 from .waveform import read_wrdata
 
@@ -180,17 +180,13 @@ def longest_overlap(time, gates, threshold):
     time = np.asarray(time, dtype=float)
     if len(gates) < 2:
         raise MeasurementError("at least two gates are needed")
-    # Each crossing is placed between its two samples by linear interpolation, because the
-    # simulator's steps (up to 20 ps) are as long as the overlaps that matter.
+    # Interpolated crossings, because the simulator's steps (up to 20 ps) are as long as the
+    # overlaps that matter.
     edges, count = [], 0
     for gate in gates:
-        values = np.asarray(gate, dtype=float)
-        above = values > threshold
-        count += int(above[0])
-        index = np.nonzero(above[1:] != above[:-1])[0]
-        left, right = values[index], values[index + 1]
-        at = time[index] + (threshold - left) / (right - left) * (time[index + 1] - time[index])
-        edges += [(crossing, 1 if above[k + 1] else -1) for crossing, k in zip(at, index)]
+        count += int(np.asarray(gate, dtype=float)[0] > threshold)
+        rising, falling = crossings(time, gate, threshold)
+        edges += [(when, 1) for when in rising] + [(when, -1) for when in falling]
     longest, begin = 0.0, time[0] if count >= 2 else None
     for crossing, step in sorted(edges):
         count += step
