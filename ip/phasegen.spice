@@ -8,9 +8,10 @@
 
 * NAND
 * The NAND's own delay is the largest part of the width's temperature shift. Its stack
-* pulls down slower when hot and its pull-ups pull up slower when cold, so the pulse came
-* out 4 % wider at ss_cold than at ss_hot with the 2 um stack and 2.5 um pull-ups. A 2.8 um
-* stack and 4 um pull-ups take both edges faster and cut that to about 2.5 %.
+* pulls down slower when hot and its pull-ups pull up slower when cold. With the 2 um stack
+* and 2.5 um pull-ups the pulse at vc = 0 came out 6.4 % wider at ss_cold than at ss_hot
+* (schematic). A 2.8 um stack and 4 um pull-ups, with the driver's first-stage pull-down,
+* take those edges faster and cut that to 3.6 %.
 xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.5 as=0.81 pd=3.16 ps=6.18
 xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.81 as=0.5 pd=6.18 ps=3.16
 xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.36 as=0.45 pd=2.36 ps=2.95
@@ -21,8 +22,8 @@ xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.45 as=0.36 p
 * to gn). Offsets here only move vc, which the loop absorbs.
 * The legs have no floor current, so the whole 120 uA is steered and a leg can be cut off.
 * The reference side is standard-Vt and the reference diode low-Vt, which puts the settled
-* vc 0.3 V lower than with both sides alike: ss_cold settles near 0.8 to 1.1 V, inside the
-* range the OTA can hold, and ss_hot near 0.25 to 0.5 V. The shorter degeneration (6 um)
+* vc 0.3 V lower than with both sides alike: ss_cold settles near 0.8 to 1.16 V, inside the
+* range the OTA can hold, and ss_hot near 0.18 to 0.45 V. The shorter degeneration (6 um)
 * steepens the control so the hot and cold settled vc lie closer together.
 xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.36 as=0.39 pd=2.36 ps=2.557
 xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.39 as=0.36 pd=2.557 ps=2.36
@@ -101,8 +102,8 @@ xpgp enb enpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 
 xpgn ens enpg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Replica reference
-* The 5 uA diode is the same device as the dcc OTA load (4/2), so the steering pairs balance
-* at the OTA's own operating point.
+* A 5 uA low-Vt diode of the dcc OTA load's size (4/2). It sits below the OTA's balance
+* point, which moves the settled vc down into the range the OTA can hold.
 xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xrref rtop vref vss sky130_fd_pr__res_high_po w=0.35 l=250
 xref vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=2 mult=2 ad=0.54 as=0.3684 pd=3.54 ps=2.4
