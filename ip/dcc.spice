@@ -1,4 +1,4 @@
-* Duty-cycle loop, four channels referred to one VDD/4 tap
+* Duty-cycle loop, four channels referred to one tap at 0.45 of the supply
 
 * One channel
 * avg is a port only so that benches probe it under the same name in every channel.
@@ -21,7 +21,28 @@ xs2p dr sl vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.09 as=2.18 pd=
 * 100 MHz, ripple near 0.1 % of VDD at 0.7 GHz. Until release the gate between the sections
 * is open and avg is held at the live tap. The first section stays on the slicer so that
 * it already holds the average at release, and nothing hangs on the tap.
-xra dr mid vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+* The 110 kohm pull-up lifts the average of a 25 % pulse to 0.45 of the supply, where the
+* OTA keeps its gain up to vc = 1.1 V at 1.62 V. At VDD/4 the input pair left saturation
+* above about 0.85 V, and ss_cold settles higher than that. The pull-up and the series
+* resistor are drawn from one 10 kohm unit, 11 and 4 of them, so their ratio matches. It
+* costs a quarter of the loop gain.
+* series resistor, 4 units
+xra1 dr ra1 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xra4 ra3 mid vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+* pull-up, 11 units
+xru1 vdd ru1 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru2 ru1 ru2 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru3 ru2 ru3 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru4 ru3 ru4 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru5 ru4 ru5 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru6 ru5 ru6 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru7 ru6 ru7 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru8 ru7 ru8 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru9 ru8 ru9 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru10 ru9 ru10 vss sky130_fd_pr__res_high_po w=0.35 l=9.8
+xru11 ru10 mid vss sky130_fd_pr__res_high_po w=0.35 l=9.8
 xcm mid vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xgn mid rel mb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgp mid relb mb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -29,16 +50,17 @@ xrb mb avg vss sky130_fd_pr__res_high_po w=0.35 l=19.6
 xaa avg relb tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OTA
-* Low-Vt pair for headroom at VDD/4, 60 um2 a side for about 1.8 mV of threshold spread.
-* The loads are 8 um2 each and their share of the offset is cut by gm_load/gm_pair of about
+* Low-Vt pair, 80 um2 a side for about 1.6 mV of threshold spread. L = 4 um on the pair and
+* the loads gives 40 dB from vc = 0.45 to 1.03 V at 1.62 V, about 2 dB more than L = 3 and 2.
+* The loads are 32 um2 each and their share of the offset is cut by gm_load/gm_pair of about
 * 0.4. The OTA runs from en, with its input balanced while avg is held at the tap. Turning
 * it on at release kicked the tap by 25 mV through the pair's gates, which then took
 * 100 ns to decay.
 xt tl ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xia m avg tl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-xib vc tap tl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-xla m m sa vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlb vc m sb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xia m avg tl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xib vc tap tl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xla m m sa vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlb vc m sb vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsa sa en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsb sb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -70,14 +92,31 @@ xbd1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.5
 xbd2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xboff ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* VDD/4 reference string
+* Reference string
 * Always on (about 60 uA), so the tap is live before en and the averagers are held at it.
 * The low string resistance lets the tap recover within about 20 ns from the kick it gets
-* through the OTA gates when the bias comes up.
-xrt1 vdd tt1 vss sky130_fd_pr__res_high_po w=4 l=91
-xrt2 tt1 tt2 vss sky130_fd_pr__res_high_po w=4 l=91
-xrt3 tt2 tap vss sky130_fd_pr__res_high_po w=4 l=91
-xrt4 tap vss vss sky130_fd_pr__res_high_po w=4 l=91
+* through the OTA gates when the bias comes up. The tap sits 9 of 20 units up, at 0.45 of
+* the supply, which is a 25 % pulse through the averager.
+xrt1 vdd s1 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt2 s1 s2 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt3 s2 s3 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt4 s3 s4 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt5 s4 s5 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt6 s5 s6 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt7 s6 s7 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt8 s7 s8 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt9 s8 s9 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt10 s9 s10 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt11 s10 tap vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt12 tap s11 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt13 s11 s12 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt14 s12 s13 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt15 s13 s14 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt16 s14 s15 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt17 s15 s16 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt18 s16 s17 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt19 s17 s18 vss sky130_fd_pr__res_high_po w=4 l=18.2
+xrt20 s18 vss vss sky130_fd_pr__res_high_po w=4 l=18.2
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * Delayed release

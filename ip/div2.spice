@@ -6,9 +6,10 @@
 * at once from the other latch's outputs, and the keeper gates close the loop through the
 * output inverters, so i and ib (q and qb) switch together. The output inverters drive
 * phasegen directly (two NAND inputs and wire), which saves the buffers of the first cut.
-* Sizes are scale 2.0 of the latch table (delay.py). With 25 fF of wire on each output,
-* scale 1.0 skips cycles at ss_cold and 0.96 GHz, and scale 2.0 still divides a 2.3 GHz
-* 2xLO there.
+* Sizes are scale 2.0 of the latch table (delay.py), with the output inverters at 1.5 times
+* that for the larger phasegen NAND. With 25 fF of wire on each output, scale 1.0 skips
+* cycles at ss_cold and 0.96 GHz. The larger NAND on the scale 2.0 outputs skipped cycles
+* there as well.
 
 * Master latch, transparent while ck is high
 xmd1 sm ck q vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.345 pd=2.79 ps=2.15
@@ -19,10 +20,10 @@ xmk1 sm ckb ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.42 as=0.72 pd=2.44 ps
 xmk2 sm ck ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xmk3 tm ckb i vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xmk4 tm ck i vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.72 pd=2.36 ps=4.72
-xmn1 i sm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
-xmp1 i sm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.45 as=0.45 pd=2.95 ps=2.95
-xmn2 ib tm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
-xmp2 ib tm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.45 as=0.45 pd=2.95 ps=2.95
+xmn1 i sm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.54 as=0.54 pd=3.54 ps=3.54
+xmp1 i sm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.45 as=0.45 pd=2.95 ps=2.95
+xmn2 ib tm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.54 as=0.54 pd=3.54 ps=3.54
+xmp2 ib tm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.45 as=0.45 pd=2.95 ps=2.95
 
 * Slave latch, transparent while ckb is high
 xsd1 ss ckb ib vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.345 pd=2.79 ps=2.15
@@ -33,10 +34,10 @@ xsk1 ss ck qb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.42 as=0.72 pd=2.44 ps=
 xsk2 ss ckb qb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xsk3 ts ck q vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xsk4 ts ckb q vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.72 pd=2.36 ps=4.72
-xsn1 q ss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
-xsp1 q ss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.45 as=0.45 pd=2.95 ps=2.95
-xsn2 qb ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
-xsp2 qb ts vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.45 as=0.45 pd=2.95 ps=2.95
+xsn1 q ss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.54 as=0.54 pd=3.54 ps=3.54
+xsp1 q ss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.45 as=0.45 pd=2.95 ps=2.95
+xsn2 qb ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.54 as=0.54 pd=3.54 ps=3.54
+xsp2 qb ts vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.45 as=0.45 pd=2.95 ps=2.95
 
 * Reset while en is low
 * clkbuf holds ck low, so the master holds. The pull-down on tm must beat the keeper

@@ -8,27 +8,30 @@
 
 * NAND
 * The NAND's own delay is the largest part of the width's temperature shift. Its stack
-* pulls down slower when hot and its pull-ups pull up slower when cold. With the 2 um stack
-* and 2.5 um pull-ups the pulse at vc = 0 came out 6.4 % wider at ss_cold than at ss_hot
-* (schematic). A 2.8 um stack and 4 um pull-ups, with the driver's first-stage pull-down,
-* take those edges faster and cut that to 3.6 %.
-xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.5 as=0.81 pd=3.16 ps=6.18
-xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.81 as=0.5 pd=6.18 ps=3.16
-xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.36 as=0.45 pd=2.36 ps=2.95
-xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.45 as=0.36 pd=2.95 ps=2.36
+* pulls down slower when hot and its pull-ups pull up slower when cold, so a stronger stack
+* widens ss_hot most and stronger pull-ups narrow ss_cold most. nd also carries the whole
+* trim stage, and its slow rise stretched any difference between the quadrature lines about
+* three times by the switch gate. With a 2.8 um stack and 4 um pull-ups the settled vc spread
+* 0.36 V over the four phases at ss_cold (drawn core); a 4 um stack and 7 um pull-ups cut
+* that to 0.2 V, and div2's output stage is grown to drive them.
+xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 m=3 mult=3 ad=0.34 as=0.34 pd=2.64 ps=2.64
+xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 m=3 mult=3 ad=0.34 as=0.34 pd=2.64 ps=2.64
 
 * Steering
 * The pair steers its tails between the pull-up leg (gp) and the pull-down leg (gd, copied
 * to gn). Offsets here only move vc, which the loop absorbs.
 * The legs have no floor current, so the whole 120 uA is steered and a leg can be cut off.
-* The reference side is standard-Vt and the reference diode low-Vt, which puts the settled
-* vc 0.3 V lower than with both sides alike: ss_cold settles near 0.8 to 1.16 V, inside the
-* range the OTA can hold, and ss_hot near 0.18 to 0.45 V. The shorter degeneration (6 um)
-* steepens the control so the hot and cold settled vc lie closer together.
+* Both sides are low-Vt and vref is a fixed share of the supply, so the steering's balance
+* point does not follow the threshold. With a diode reference the control moved down by
+* the threshold's shift when hot, on top of the width's own shift, and ss_hot settled
+* 0.7 V below ss_cold. The shorter degeneration (6 um) steepens the control so the hot and
+* cold settled vc lie closer together.
 xtr tr vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.36 as=0.39 pd=2.36 ps=2.557
 xtc tc vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.39 as=0.36 pd=2.557 ps=2.36
 xrd tr tc vss sky130_fd_pr__res_high_po w=0.35 l=6
-xsr gp vref tr vss sky130_fd_pr__nfet_01v8 w=2.665 l=0.5 m=3 mult=3 ad=0.6397 as=0.6397 pd=4.033 ps=4.033
+xsr gp vref tr vss sky130_fd_pr__nfet_01v8_lvt w=2.665 l=0.5 m=3 mult=3 ad=0.6397 as=0.6397 pd=4.033 ps=4.033
 xsc gd vc tc vss sky130_fd_pr__nfet_01v8_lvt w=2.665 l=0.5 m=3 mult=3 ad=0.6397 as=0.6397 pd=4.033 ps=4.033
 
 * Leg mirrors
@@ -101,12 +104,12 @@ xenn enb en ens vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd
 xpgp enb enpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xpgn ens enpg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
-* Replica reference
-* A 5 uA low-Vt diode of the dcc OTA load's size (4/2). It sits below the OTA's balance
-* point, which moves the settled vc down into the range the OTA can hold.
+* Steering reference
+* A divider at 0.36 of the supply, about 4 uA. Its share was set so that the settled vc of
+* ss_cold and ss_hot lie on either side of 0.7 V, where the dcc OTA has most gain.
 xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xrref rtop vref vss sky130_fd_pr__res_high_po w=0.35 l=250
-xref vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=2 mult=2 ad=0.54 as=0.3684 pd=3.54 ps=2.4
+xrlow vref vss vss sky130_fd_pr__res_high_po w=0.35 l=141
 xrefoff vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.3768 as=0.1512 pd=2.44 ps=1.56
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 

@@ -619,7 +619,7 @@ def path_row(subckts, lines, lead=0.0):
 
 def bias_row(subckts, reach):
     subckt = subckts["phasegen"]
-    order = ["xpgn", "xenn", "xenp", "xpgp", "xrefoff", "xref", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
+    order = ["xpgn", "xenn", "xenp", "xpgp", "xrefoff", "xrlow", "xrsw", "xrref", "xrbias", "xbsw", "xbias",
              "xbiasoff", "xcref", "xcbias"]
     return Row("phasegen_bias", pick(subckt, order), res_height=10, reach=reach)
 
