@@ -1494,3 +1494,97 @@ specification, as fourteen fingers did in the trials above. It was not kept. The
 spent on the quadrature lines' per-phase spread (lo0 narrowest when hot, lo2 widest when cold),
 so the next step is to take that spread out of div2 rather than to move the range again.
 
+
+Settled vc outside the OTA's range when hot and cold
+----------------------------------------------------
+
+On the design of bee5a35 the loop settled at vc 0.18 to 0.45 V at ss_hot and 0.80 to 1.16 V at
+ss_cold (0.96 GHz), so lo0 sat near the bottom of its widening range when hot, lo2 at the top of
+its narrowing range when cold, and the OTA held neither end with 40 dB. Every trial that moved
+one end moved the other with it. Three causes were found, each with its own runs (phase and an
+open-loop deck with every vc forced, on variant extractions under build/scratch; drawn, not
+checked by DRC or LVS unless said).
+
+* The quadrature lines' windows differ on the drawn core. At ss_cold and vc = 0.8 V the four
+  phases are 25.82, 25.01, 28.91 and 26.95 % open loop on the extraction and 25.54 to 25.79 % on
+  the schematic (build/scratch/olp_ss_cold, s0/olp_ss_cold). ib rises about 10 ps early against
+  i, which widens lo2's window by 8 to 10 ps, and phasegen stretches that about three times by
+  the switch gate, because nd rises in about 300 ps and its pulse never settles. Turning the
+  clock-to-latch couplings of the extraction (sm to ck 1.06 fF, ss to ckb 1.11 fF) into ground
+  capacitance halves the spread (build/scratch/cpl4), and turning every coupling of the lines
+  into ground capacitance does not remove it (cpl3).
+* The steering reference was a low-Vt diode and the reference side standard-Vt, so the point
+  where the narrowing leg takes over followed the threshold down when hot, on top of the width's
+  own shift with temperature.
+* The NAND's stack widens the pulse most when hot and its pull-ups narrow it most when cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial (build/scratch)
+     - ss_cold, 0.96 GHz
+     - ss_hot, 0.96 GHz
+   * - t1 to t3: 13 narrowing fingers, 5 or 6 widening switch fingers, 6 to 8 widening fingers
+     - settled, vc 0.73 to 1.08 V
+     - lo0 22.4 to 23.3 %, vc 0.07 to 0.09 V, not settled
+   * - t4 to t6: a 2.5 or 5 uA sink beside the narrowing leg's diode, to cut that leg off when hot
+     - not run
+     - not settled, 23.0 to 28.1 %
+   * - t14, t15: the pull-up floor halved or quartered
+     - lo2 at vc 1.14 V, or settled at 0.75 to 1.00 V
+     - settled, or lo0 23.8 % at 0.11 V
+   * - t7, t8, t10: NAND stack 3.5 or 4 um, pull-ups 4 to 6 um, div2 unchanged
+     - div2 skips cycles (t7, t8), or 27.6 to 30.8 % at vc 1.24 to 1.31 V (t10)
+     - settled, vc 0.34 to 0.61 V
+   * - t11 to t13: stack 2.8 or 3.2 um, pull-ups 5 or 6 um, div2 outputs 1.5 times
+     - settled, vc 0.62 to 0.88 V, spread 0.08 to 0.17 V
+     - lo0 at the bottom of vc
+   * - t16 to t18: stack 3.6 or 4 um, pull-ups 6 or 7 um, div2 outputs 1.5 times
+     - t17: settled, vc 0.74 to 0.93 V
+     - t17: settled, vc 0.21 to 0.43 V
+   * - t19 to t22: t17 or bee5a35 with a divider reference at 0.36 to 0.48 of the supply and a
+       low-Vt reference side (netlist edit of the extraction)
+     - t22: settled, vc 0.75 to 0.95 V
+     - t22: settled, vc 0.44 to 0.53 V
+
+t22 was drawn as f8b3335 (4 um stack, 7 um pull-ups, div2 outputs 1.5 times, a divider at 0.36
+of the supply, both steering sides low-Vt), and lo_core passed DRC and LVS. With the old OTA it
+held 1.62 V, but at 1.98 V the divider moves vc up with the supply, and ff_cold and ff_hot did
+not regulate (25.37 to 25.98 %, the averaged error up to 19 mV, build/runs/n1_*). The dcc OTA was
+therefore moved up with it. Its tap went from VDD/4 to 0.45 of the supply, with a 110 kohm
+pull-up on each averager's first section so that a 25 % pulse still averages to the tap, and
+its pair and loads got L = 4 um. dcc_ota then gives 40.2 dB or more from vc 0.45 to 0.95 V at
+every corner and 40.8 dB at 1.105 V at ss_cold, where the VDD/4 tap gave 24.9 dB
+(build/runs/ls4, ls7). A tap at 0.4 of the supply (ls1) left 37.8 dB at 1.1 V, and wider loads
+(ls5, ls6) did not bring ss_hot at 0.2 V above 30 dB.
+
+On the drawn core of f8b3335 with that OTA (build/runs/n2_*, extracted lo_core) every phase
+settles within 24.67 to 25.27 % at the five corners, both LO ends and the crossed supply points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled vc (V)
+     - Start-up (ns)
+   * - tt
+     - 0.77 to 0.94
+     - 75 to 78
+   * - ss_cold
+     - 0.70 to 1.03
+     - 130 to 214
+   * - ss_hot
+     - 0.54 to 0.65
+     - 147
+   * - ff_cold
+     - 1.12 to 1.27
+     - 35 to 106
+   * - ff_hot
+     - 0.94 to 1.09
+     - 58 to 63
+
+Two things are left. ff_cold and ff_hot settle above 1.05 V, where dcc_ota gives 36.2 to 38.0 dB,
+because the reference follows the supply. And at ss_cold and 0.96 GHz the loop undershoots
+to vc 0.49 V after release and then creeps up with a time constant of about 60 ns, so start-up
+is 214 ns against the design's 200 ns target. The bee5a35 OTA shows the same creep on this
+core (build/runs/n1_ss_cold_1.62_9.6e8, 144 ns to its band but still 6 mV off at 300 ns).
