@@ -8,8 +8,9 @@ nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz
 onto four baseband capacitors, and two fully differential TIAs turn the baseband currents into
 the I and Q outputs. The phases come from a 2xLO clock through a static divide-by-2 and a phase
 generator. An analog duty-cycle loop averages each switch-gate waveform and holds its high time
-at 25 % of the LO period against a quarter-supply tap, so the phases neither overlap nor leave
-gaps over process, supply and temperature.
+at 25 % of the LO period against a reference tap, so the phases neither overlap nor leave gaps
+over process, supply and temperature. The averager lifts a 25 % pulse to 0.45 of the supply,
+where the tap sits, so that the loop's amplifier keeps its gain over the whole control range.
 
 ::
 
@@ -151,9 +152,9 @@ With en low the receiver rests in a defined DC state:
   divider so that the coupled 2xLO swings inside the rails, and ck is held low
 - the divider holds its state, and every switch is off
 - every node of the TIAs, the inputs included, is pulled to ground and every mirror gate to vdd
-- the loop's integrators are preset and the averagers are held at the VDD/4 tap
+- the loop's integrators are preset and the averagers are held at the tap
 
-Note that en low is not a zero-current state. The loop's VDD/4 string stays on (about 60 uA)
+Note that en low is not a zero-current state. The loop's reference string stays on (about 60 uA)
 so that the tap is live at release, and the clock buffer's input divider draws about 9 uA.
 
 Electrical characteristics

@@ -8,8 +8,8 @@ Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF node 
 baseband capacitors, and two fully differential TIAs turn the baseband currents into the I and Q
 outputs. The four phases come from a 2xLO clock through a static divide-by-2 and a phase
 generator. An analog duty-cycle loop averages each switch-gate waveform and holds its pulse width
-at 25 % against a quarter-supply tap, so that the phases neither overlap nor leave gaps over
-process, supply and temperature.
+at 25 % against a reference tap, so that the phases neither overlap nor leave gaps over process,
+supply and temperature.
 
 ```
             rfin (50 ohm source, 1 pF pad)
