@@ -1588,3 +1588,19 @@ because the reference follows the supply. And at ss_cold and 0.96 GHz the loop u
 to vc 0.49 V after release and then creeps up with a time constant of about 60 ns, so start-up
 is 214 ns against the design's 200 ns target. The bee5a35 OTA shows the same creep on this
 core (build/runs/n1_ss_cold_1.62_9.6e8, 144 ns to its band but still 6 mV off at 300 ns).
+
+The start-up order on the trim of f8b3335
+-----------------------------------------
+
+The start-up order of branch wip8-start (phasegen's bias from en, its pulses held until the duty
+loop's enlo, then the release, a preset at 0.75 VDD through transmission gates, a slow-start
+integrator capacitor, and enb above every other track of the path rows) was built on the trim
+of bee5a35, where it took gate_overlap down to 11.0 ps or less at the four points it was run at.
+It was merged onto f8b3335 as branch wip9-merge (aa564fc), drawn, and passed lo_core DRC and
+LVS. Phase on that extraction at 0.96 GHz (build/runs/m1_* in that worktree) gives 0 ps of
+overlap at ss_cold and 2 ps at ss_hot. But at ss_cold the pulses now start about 95 ns after en,
+and from there the loop's slow tail (the 60 ns creep of the entry above) leaves every phase at
+24.34 to 24.50 % at the end of the 300 ns run, still approaching from below, with start-up at
+245 ns. The mismatch sets of the irr bench run in the same 300 ns, so the change was not taken
+into the sign-off. It needs the loop's bandwidth at ss_cold raised first, where the control
+slope is shallowest.
