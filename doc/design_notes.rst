@@ -1589,6 +1589,11 @@ to vc 0.49 V after release and then creeps up with a time constant of about 60 n
 is 214 ns against the design's 200 ns target. The bee5a35 OTA shows the same creep on this
 core (build/runs/n1_ss_cold_1.62_9.6e8, 144 ns to its band but still 6 mV off at 300 ns).
 
+Halving the integrator capacitor (build/runs/ci_half, phase at 0.96 GHz) took ss_cold's start-up
+from 214 to 176 ns, but ss_hot went from 147 to 239 ns and ff at 1.62 V and 85 C from 83 to
+118 ns, so it was not kept. The loop's bandwidth follows phasegen's control slope, which is
+steepest at ff_hot_1v62 and shallowest at ss_cold, and the integrator is sized at the steep end.
+
 The start-up order on the trim of f8b3335
 -----------------------------------------
 
