@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at bee5a35
+.. |run| replace:: the sign-off run at 9b5ce86
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -30,9 +30,9 @@ lo_core is drawn, and every figure of a bench that holds it comes from its extra
 loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
 The design does not meet its specification yet. The high time, start-up, S11 and gain rows
-hold at every corner, but at ss_cold one mismatch set in 20 runs out of the duty loop's
-narrowing range, so the IRR misses there (28.04 dB against 30 dB). The table below marks each
-row, and the project's pending list gives every open item with its reason.
+hold at every corner, but at ss_cold the I/Q centre error of one mismatch set in 20 is 4.8
+degrees, so the IRR misses there (28.56 dB against 30 dB). The table below marks each row, and
+the project's pending list gives every open item with its reason.
 
 Pins
 ----
@@ -129,7 +129,7 @@ after en the duty loop's averagers and integrators are released from their prese
 pulls every phase into 24 to 26 % of the LO period, and the start-up row gives the time from en
 until every phase stays there. The baseband common mode settles through the TIAs' feedback
 resistors and the 20 pF baseband capacitors. Our whole-chain testbenches raise en at 5 ns and
-read the outputs from 250 ns on, or from 450 ns on below 1.7 V, where the loop takes longest
+read the outputs from 250 ns on, or from 300 ns on below 1.7 V, where the loop takes longest
 to settle.
 
 Two rules must be kept:
@@ -140,10 +140,10 @@ Two rules must be kept:
 - en must stay low across any gap in the 2xLO. With en high and no clock the loop's integrators
   run to a rail, and the restart from there is not covered by the start-up row.
 
-en is not retimed to the 2xLO, so a rise of en can leave two switch gates high together for a
-short time: up to 120 ps on the first rise at ss_cold and 0.96 GHz, and 20 ps on a second rise
-with the 2xLO running at tt (design review, E4). The phase bench prints this time as
-overlap_ps.
+phasegen starts a divider cycle after en (enretime), so its first pulses are whole. Until the
+loop is released they are as wide as the trim gives at the preset, and two adjacent switch
+gates can then be high together for up to 72 ps at ss_cold and 0.96 GHz in |run| (design
+review, E3 and E4). The phase bench prints this time as overlap_ps.
 
 With en low the receiver rests in a defined DC state:
 
@@ -212,13 +212,13 @@ source (780 ohm differential) and combines it with the source, switch and harmon
 in the noise factor of the passive mixer-first receiver, with the gain and switch resistance
 from the model (Real-number model, noise figure estimate).
 
-In |run| the estimate reads 12.07 dB at tt against the stretch target of 8 dB. The TIA's own
+In |run| the estimate reads 12.13 dB at tt against the stretch target of 8 dB. The TIA's own
 noise, mostly from its first-stage loads and input pair, makes most of the noise factor.
 
 Area
 ----
 
-lo_core measures 176.9 x 94.1 um (16,642 um2), the bounding box of its GDS as ``make gds``
+lo_core measures 180.5 x 94.1 um (16,978 um2), the bounding box of its GDS as ``make gds``
 prints it. The rest of the IP is not drawn, so its area is an estimate, and most of it is MIM
 capacitance: the DC block and the two TIAs' 20 pF baseband capacitors alone are over half of
 it. doc/area_estimate.py sums the plate area (w times l) of every MIM capacitor in the
@@ -226,7 +226,7 @@ schematics. For the transistors and poly resistors of the blocks outside lo_core
 gate and body area and scales it by the ratio that the drawn core shows between its bounding
 box, less its own MIM plates, and its own gate and resistor area (4.9).
 
-The table is from ``python3 doc/area_estimate.py`` on the schematics at bee5a35.
+The table is from ``python3 doc/area_estimate.py`` on the schematics at f8b3335.
 
 .. list-table::
    :header-rows: 1
@@ -235,20 +235,20 @@ The table is from ``python3 doc/area_estimate.py`` on the schematics at bee5a35.
      - Area (um2)
      - Basis
    * - lo_core
-     - 16,642
+     - 16,978
      - drawn
    * - MIM plates of rfin, two TIAs, dcc and bias
      - 62,254
      - schematics (rfin 10,000, TIAs 50,439, dcc 1,767, bias 49)
    * - Other devices of those blocks
-     - 26,235
+     - 28,554
      - schematics, at the drawn core's ratio
    * - Whole IP, before the routing between blocks
-     - about 105,100
+     - about 107,800
      - estimate
 
 The estimate leaves out the wiring between the blocks and the spacing around the MIM plates,
-so the whole IP will come out somewhat over 0.105 mm2.
+so the whole IP will come out somewhat over 0.108 mm2.
 
 Plots
 -----
@@ -270,8 +270,8 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
 .. figure:: plots/irr.png
 
    Image rejection at LO 0.9 GHz of each of the 20 mismatch sets at tt and ss_cold (row irr,
-   model), for the tone above and below the LO, |run|. The worst, 28.04 dB, is in an ss_cold set
-   with one phase out of narrowing range (27.19 %), under the specification's 30 dB.
+   model), for the tone above and below the LO, |run|. The worst, 28.56 dB, is in an ss_cold set
+   with an I/Q centre error of 4.8 degrees, under the specification's 30 dB.
 
 .. figure:: plots/s11.png
 

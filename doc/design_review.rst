@@ -370,27 +370,36 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - The dcc OTA's gain is short: 36.4 to 39.2 dB at vc = 0.7 V, near its balance point, and
        3.3 dB (ss_hot) to 24.9 dB (ss_cold) at vc = 1.105 V, where lo2 settles at ss_cold.
      - serious
-     - Not fixed. Loads of 8/4 gave about 1.5 dB more, still short when hot. With the new
-       trim the loop settles at vc 0.13 to 1.16 V. A standard-Vt pair gave 41 to 43 dB from
-       0.5 to 1.15 V but slowed the loop's start at ss_cold to 166 to 197 ns, so it was not
-       kept (design notes).
-     - dcc_ota bench and the dcc_ota_gain row (40 dB at the highest settled vc, every
-       corner): 3.28 to 24.90 dB in the sign-off run at bee5a35, on the pending list.
+     - Partly fixed. The trim of f8b3335 (a 4 um NAND stack, 7 um pull-ups, div2's output
+       stage 1.5 times, a steering reference at 0.36 of the supply with both steering sides
+       low-Vt) holds the settled vc at 0.54 to 1.27 V over the corners instead of 0.13 to
+       1.16 V. The OTA's tap moved from VDD/4 to 0.45 of the supply, with a pull-up on each
+       averager so that a 25 % pulse still averages to it, and its pair and loads got L = 4 um.
+       It now gives 40.4 to 41.9 dB over the settled range at tt, ss_cold and ss_hot, but
+       36.2 and 38.0 dB at the top of that range at ff_hot and ff_cold, where the reference
+       moves the settled vc up with the supply (design notes, 'Settled vc outside the OTA's
+       range when hot and cold').
+     - dcc_ota bench, the dcc_ota_gain row at 1.105 V and a row for each corner's own settled
+       range (sign-off run at 9b5ce86): met at tt, ss_cold and ss_hot; ff_cold (38.04 dB),
+       ff_hot (36.20 dB) and the 1.105 V row (31.6 dB at ss_hot) on the pending list.
    * - E3
      - The loop is released while phasegen's leg gates still settle (ss_cold, 0.96 GHz: gp0
        at 1.29 V against a final 0.64 V), so the phases fall to 18 to 23 %, then overshoot,
        and ss_cold settles in 207 ns. Mismatch sets at ss_cold do not all settle in 300 ns.
      - serious
      - Partly fixed. Leg gate caps of 4 x 4 um and a 2.5 uA floor under the widening leg's
-       diode took the slow drift of gp0 out (it fell from 1.47 to 1.02 V over 150 ns at
-       ss_cold), and every corner now settles within 207 ns. The release still kicks: at
-       ss_cold the pulses are 30 to 33 % wide before release, because phasegen's leg bias
-       comes up after its pulses, then fall to 2 to 13 % and overshoot to 32 %. Three times
-       the bias current and a higher preset did not change it (design notes).
-     - startup row, 32 to 207 ns in the sign-off run at bee5a35 (ss_hot, 0.96 GHz, the
-       slowest); at ss_cold 18 of the 20 mismatch sets settle within 300 ns, and sets 5 and 12
-       do not (27.19 and 26.54 %, out of narrowing range), with 4 of 40 centre errors outside
-       2 degrees, on the pending list with the irr row (28.04 dB).
+       diode took the slow drift of gp0 out. On the trim of f8b3335 the preset lies on the
+       narrow side at ss_hot, but the pulses before release are still as wide as the trim gives
+       at the preset, because phasegen's bias comes up after its first pulses, and at ss_cold
+       the loop undershoots to vc 0.49 V and then creeps to its final vc with a time constant
+       of about 60 ns. A start-up order that holds the pulses until the bias has settled
+       (branch wip8-start, merged onto f8b3335 as wip9-merge) removes the early pulses, but on
+       this trim it leaves ss_cold at 245 ns and 24.34 % at the end of the run, so it is not in
+       the sign-off (design notes).
+     - startup row, 35 to 214 ns in the sign-off run at 9b5ce86 (ss_cold, 0.96 GHz, the
+       slowest; the design's 200 ns target is on the pending list); at ss_cold 19 of the 20
+       mismatch sets settle within 300 ns, and the irr and centre-error rows miss there (28.56
+       dB, -4.81 degrees), on the pending list.
    * - E4
      - The first enable at ss_cold leaves two gates above half supply together for 120 ps
        (lo0's first pulse 131 % of the LO period), and a second rise of en at tt for 20 ps.
@@ -399,9 +408,8 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
        dummy gates on ib and qb, and en still stops phasegen through one gate. The first
        pulses are clean. The overlap now comes from the pulses before release (E3), so the
        gate_overlap row (15 ps, every corner and LO end) misses.
-     - gate_overlap row: 12.0 to 84.6 ps in the sign-off run at bee5a35, 9 of 10 points
-       outside, on the pending list; ``make en-toggle`` at tt and ss_cold (recorded runs,
-       e50e72e).
+     - gate_overlap row: 0 to 71.8 ps in the sign-off run at 9b5ce86, 8 of 10 points outside,
+       on the pending list; ``make en-toggle`` at tt and ss_cold (recorded runs, e50e72e).
    * - E5
      - ``make run`` failed on a fresh clone, because the rows need the drawn core and gdstk.
      - serious
@@ -418,10 +426,10 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
        whole-chain model bench. rx opens its window at 300 ns below 1.7 V instead of 450 ns,
        now that the loop settles within about 150 ns there (gain within 0.05 dB, S11 within
        0.08 dB of the later window at ss_cold and ss_hot).
-     - CPU table (CPU time document): the clean-clone run at bee5a35 summed 235 CPU minutes
-       with a make test wall time of 40.6 minutes, but benches of unchanged length (iip3,
-       offset) also ran 1.7 to 1.8 times faster than in the CI at e08daca, so most of the drop
-       is the machine's state; d3cd983 was not run side by side. On the pending list.
+     - Not met. Side by side on this machine, one run of each bench at tt times its run count,
+       the circuits of bee5a35 take 152 CPU minutes against 110 at d3cd983 (CPU time document,
+       side-by-side comparison). The clean-clone sign-off at 9b5ce86 ran make test in 31.8
+       minutes of wall time. On the pending list.
    * - E7
      - At ff_cold (ff, 1.98 V, -40 C) S11 was -7.54 dB at 0.9 GHz and -7.30 dB at 0.7 GHz,
        with Rin 22.5 ohm, because the switches run from 20 ohm (ff_cold) to 59 ohm (ss_hot).
@@ -430,22 +438,22 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
        driver's output stage doubled and its first stage grown only at the pull-down, and the
        trim retuned for the heavier load. The switches and floor now span 29 to 55 ohm over
        the range against 28 to 70 ohm.
-     - s11 and gain at every corner and both LO ends (sign-off run at bee5a35: S11 -8.79 dB
-       worst, at ff_cold and 0.7 GHz, and -9.56 dB at ss_hot and 0.96 GHz; gain 23.24 to
-       24.25 dB); rx_mid over the PVT scan (recorded runs). The design's -9 dB is missed at
-       ff_cold and 0.7 GHz; a 22.5 ohm floor (ad8142f, not in the sign-off run) gave -9.05
-       dB there.
+     - s11 and gain at every corner and both LO ends (sign-off run at 9b5ce86: S11 -8.93 dB
+       worst, at ff_cold and 0.7 GHz, and -9.53 dB at ss_hot and 0.96 GHz; gain 23.20 to
+       24.26 dB); rx_mid over the PVT scan (recorded runs). The design's -9 dB is missed at
+       ff_cold and 0.7 GHz; a 22.5 ohm floor (ad8142f, on the trim of b52dc84, not in a
+       sign-off run) gave -9.05 dB there.
    * - E8
      - Hot at low supply the duty loop runs out of widening range: ss_hot gives 19.69 to
        24.21 % at 0.96 GHz with every vc at the bottom rail. The width at a mid-range vc runs
        from about 30 % at ss_cold to 17 to 21 % at ss_hot, and the trim spans only a few
        percent beside the fixed path.
      - fatal
-     - The fourth attempt held. The NAND and the driver's first stage start the pulse with an
-       NMOS edge and end it with a PMOS edge, so both narrowed the pulse when hot; faster
-       NAND edges cut the width's spread over temperature from 6.4 to 3.6 % (schematic). A
-       standard-Vt reference side and a low-Vt reference diode moved every settled vc 0.3 V
-       down, and the legs were resized for range (design notes, 'A trim range that follows
-       the temperature').
-     - high_time 24.73 to 25.55 % and startup 32 to 207 ns at every corner and LO end in the
-       sign-off run at bee5a35; ``make pvt-scan`` (recorded runs).
+     - Fixed at bee5a35 (faster NAND edges, a standard-Vt reference side), and reworked at
+       f8b3335 so that the settled vc stays inside the OTA's range: the quadrature lines'
+       window differences, which the NAND's slow nd stretched about three times, are cut by a
+       4 um stack and 7 um pull-ups, and a supply divider with both steering sides low-Vt takes
+       the threshold's shift out of the control (design notes, 'Settled vc outside the OTA's
+       range when hot and cold').
+     - high_time 24.67 to 25.28 % and startup 35 to 214 ns at every corner and LO end in the
+       sign-off run at 9b5ce86; ``make pvt-scan`` (recorded runs).
