@@ -1594,6 +1594,13 @@ from 214 to 176 ns, but ss_hot went from 147 to 239 ns and ff at 1.62 V and 85 C
 118 ns, so it was not kept. The loop's bandwidth follows phasegen's control slope, which is
 steepest at ff_hot_1v62 and shallowest at ss_cold, and the integrator is sized at the steep end.
 
+A tap at half the supply, with the pull-up cut to 8 units (build/runs/tap50, dcc_ota at each
+corner's settled vc), gave 40.1 dB at ff_cold and 1.27 V but still 39.2 dB at ff_hot and
+1.09 V, and the OTA's input error at the top of the range grew to 4 to 5 mV, 0.3 to 0.4 % of
+duty at 1.98 V, because those corners settle 0.4 to 0.6 V above the OTA's balance point near
+0.7 V. It was not kept. The fast corners need a steering reference that rises less with the
+supply than the 0.36 divider does, so that they settle nearer the balance point.
+
 The start-up order on the trim of f8b3335
 -----------------------------------------
 
