@@ -934,6 +934,12 @@ of wall time: gain 23.675 and 23.689 dB, S11 -11.125 dB, Rin 36.5 ohm, 11.91 mW,
 error 0.009 degrees (lo_core extracted, other blocks schematic). That commit is before rfin's
 series floor, which moves the tt gain to about 23.2 dB.
 
+The same on a fresh clone of ad8d23c (the circuits of f8b3335), with the same empty HOME and
+PATH, drew lo_core (180.5 x 94.1 um) and ran rx_mid at tt in 5 minutes of wall time while
+``make pvt-scan`` ran eight simulations beside it: gain 23.878 and 23.901 dB, S11 -11.473 dB,
+Rin 38.3 ohm, 14.48 mW, I/Q phase error -0.035 degrees (lo_core extracted, other blocks
+schematic).
+
 ``make pvt-scan``, its phase half at 0.96 GHz only, at b2e8d33 (phase, lo_core extracted, dcc,
 bias and rfin schematics, each process at its own resistor and capacitor corner). The 0.7 GHz
 half and rx_mid at these points are listed further down where they ran. A point is inside when

@@ -101,11 +101,11 @@ with NumPy, pytest, gdstk and matplotlib (requirements.txt), Icarus Verilog for 
 `signoff`, the project's sign-off command. The first command on a fresh clone is `make run`. It
 installs the Python packages into a venv of the project's own (build/venv), draws and extracts
 lo_core, and runs the whole chain at tt with the LO at 0.9 GHz and a tone 5 MHz above it. On a
-clean clone of cf217a1 with an empty HOME it took about 6 minutes and printed, among the bench's
-lines,
+clean clone of ad8d23c with an empty HOME it took 5 minutes (with eight other simulations on
+the machine) and printed, among the bench's lines,
 
-    rx_mid tt vdd=1.8: cpu_s=364.55, gain_db=23.675..23.689, s11_db=-11.125, rin_ohm=36.536,
-    power_mw=11.912, iq_phase_err_deg=0.0094607, iq_gain_err_db=0.013982, iq_irr_db=61.84
+    rx_mid tt vdd=1.8: cpu_s=247.05, gain_db=23.878..23.901, s11_db=-11.473, rin_ohm=38.257,
+    power_mw=14.482, iq_phase_err_deg=-0.035109, iq_gain_err_db=0.022574, iq_irr_db=57.49
 
 with gain_db for I and Q in dB, S11 in dB, the input resistance, the supply power in mW and the
 I/Q errors, then a line for each row that this bench holds. The other commands are:
