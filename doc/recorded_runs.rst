@@ -1908,3 +1908,434 @@ specification's 24 to 26 % at a point of the operating range that no locked corn
 
 The gain runs from 22.18 to 24.94 dB, S11 is -9.28 dB or better (worst at ff,
 1.98 V and -40 C) and the I/Q phase error stays within 0.75 degrees at every point.
+
+Whole temperature range, trim of f8b3335
+----------------------------------------
+
+``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of f8b3335
+(the trim with the 4 um NAND stack, 7 um pull-ups, div2's output stage 1.5 times, the steering
+reference at 0.36 of the supply and the dcc OTA at 0.45 of the supply), run at ad8d23c, whose
+circuits are those of f8b3335. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs
+schematics, each process at its own resistor and capacitor corner. A point is inside when every
+phase settled and stayed within the design's 24.5 to 25.5 %.
+
+.. list-table:: Phase bench over process, supply and temperature, LO 0.70 GHz, design of f8b3335
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - High time (%)
+     - vc (V)
+     - Settled (ns)
+     - Inside
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 24.67 to 25.10
+     - 0.70 to 0.91
+     - 130
+     - yes
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 24.71 to 24.75
+     - 0.66 to 0.72
+     - 110
+     - yes
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 24.88 to 24.91
+     - 0.61 to 0.65
+     - 147
+     - yes
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.89 to 25.24
+     - 0.82 to 1.05
+     - 68
+     - yes
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.99 to 25.07
+     - 0.83 to 0.91
+     - 68
+     - yes
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 24.92 to 24.97
+     - 0.81 to 0.88
+     - 101
+     - yes
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 24.72 to 25.38
+     - 0.79 to 1.02
+     - 86
+     - yes
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 24.86 to 24.90
+     - 0.72 to 0.82
+     - 107
+     - yes
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 24.88 to 24.90
+     - 0.68 to 0.74
+     - 154
+     - yes
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 25.03 to 25.08
+     - 0.94 to 1.18
+     - 45
+     - yes
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 24.87 to 24.94
+     - 0.96 to 1.03
+     - 52
+     - yes
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 24.83 to 24.90
+     - 0.91 to 0.97
+     - 76
+     - yes
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 25.06 to 25.44
+     - 0.92 to 1.15
+     - 55
+     - yes
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 25.01 to 25.09
+     - 0.87 to 0.92
+     - 72
+     - yes
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 24.97 to 25.07
+     - 0.78 to 0.87
+     - 94
+     - yes
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 25.15 to 25.22
+     - 1.12 to 1.26
+     - 35
+     - yes
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 25.15 to 25.19
+     - 1.06 to 1.11
+     - 41
+     - yes
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 25.11 to 25.28
+     - 0.96 to 1.08
+     - 58
+     - yes
+
+.. list-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of f8b3335
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - High time (%)
+     - vc (V)
+     - Settled (ns)
+     - Inside
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 24.68 to 25.27
+     - 0.86 to 1.03
+     - 214
+     - yes
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 24.61 to 24.68
+     - 0.63 to 0.68
+     - 141
+     - yes
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 24.80 to 24.92
+     - 0.54 to 0.61
+     - 147
+     - yes
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.77 to 24.85
+     - 0.82 to 0.93
+     - 66
+     - yes
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.71 to 24.78
+     - 0.77 to 0.82
+     - 67
+     - yes
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 24.82 to 24.88
+     - 0.71 to 0.79
+     - 69
+     - yes
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 24.56 to 24.62
+     - 0.83 to 0.98
+     - 72
+     - yes
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 24.65 to 24.69
+     - 0.70 to 0.74
+     - 118
+     - yes
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 24.83 to 24.88
+     - 0.62 to 0.69
+     - 118
+     - yes
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 24.94 to 25.12
+     - 1.00 to 1.11
+     - 48
+     - yes
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 25.06 to 25.14
+     - 0.88 to 0.96
+     - 55
+     - yes
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 25.10 to 25.16
+     - 0.79 to 0.92
+     - 81
+     - yes
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 24.71 to 24.98
+     - 0.94 to 1.06
+     - 60
+     - yes
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 24.72 to 24.82
+     - 0.79 to 0.86
+     - 79
+     - yes
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 24.78 to 24.95
+     - 0.69 to 0.81
+     - 83
+     - yes
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 25.11 to 25.20
+     - 1.17 to 1.27
+     - 106
+     - yes
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 25.05 to 25.09
+     - 1.06 to 1.11
+     - 46
+     - yes
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 25.17 to 25.26
+     - 0.94 to 1.09
+     - 63
+     - yes
+
+All 36 points are inside, from 24.56 to 25.44 %, and every point settles within 214 ns (ss at
+1.62 V and -40 C, 0.96 GHz, the slowest). The four cold points at 1.62 V that missed on the
+design of bee5a35 now read 24.67 to 25.44 %. The settled vc runs from 0.54 V (ss, 1.62 V, 85 C)
+to 1.27 V (ff, 1.98 V, -40 C), and every point at 1.98 V but ss settles above 0.9 V, where the
+OTA's gain falls under 40 dB at the top of the range (the dcc_ota rows of ff_cold and ff_hot).
+
+.. list-table:: rx_mid over process, supply and temperature, LO 0.9 GHz, design of f8b3335
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - Gain I and Q (dB)
+     - S11 (dB)
+     - I/Q phase error (deg)
+     - I/Q gain error (dB)
+   * - ss
+     - 1.62 V
+     - -40 C
+     - 23.88 to 23.98
+     - -11.54
+     - -1.20
+     - -0.098
+   * - ss
+     - 1.62 V
+     - 27 C
+     - 23.60 to 23.63
+     - -10.69
+     - 0.11
+     - 0.027
+   * - ss
+     - 1.62 V
+     - 85 C
+     - 23.34 to 23.40
+     - -9.87
+     - 0.56
+     - 0.060
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 24.83 to 24.93
+     - -12.24
+     - -0.39
+     - -0.102
+   * - ss
+     - 1.98 V
+     - 27 C
+     - 24.64 to 24.68
+     - -12.15
+     - -0.29
+     - 0.033
+   * - ss
+     - 1.98 V
+     - 85 C
+     - 24.49 to 24.53
+     - -11.78
+     - 0.16
+     - 0.039
+   * - tt
+     - 1.62 V
+     - -40 C
+     - 23.54 to 23.66
+     - -11.55
+     - -0.43
+     - -0.118
+   * - tt
+     - 1.62 V
+     - 27 C
+     - 23.32 to 23.32
+     - -11.23
+     - -0.04
+     - 0.000
+   * - tt
+     - 1.62 V
+     - 85 C
+     - 23.02 to 23.07
+     - -10.66
+     - 0.49
+     - 0.045
+   * - tt
+     - 1.98 V
+     - -40 C
+     - 24.32 to 24.40
+     - -10.95
+     - 0.67
+     - -0.084
+   * - tt
+     - 1.98 V
+     - 27 C
+     - 24.13 to 24.20
+     - -11.28
+     - 0.74
+     - -0.070
+   * - tt
+     - 1.98 V
+     - 85 C
+     - 23.96 to 24.19
+     - -11.46
+     - -0.06
+     - 0.224
+   * - ff
+     - 1.62 V
+     - -40 C
+     - 22.81 to 22.97
+     - -10.36
+     - -0.81
+     - -0.159
+   * - ff
+     - 1.62 V
+     - 27 C
+     - 22.59 to 22.61
+     - -10.66
+     - 0.17
+     - 0.022
+   * - ff
+     - 1.62 V
+     - 85 C
+     - 22.18 to 22.24
+     - -10.53
+     - 0.48
+     - 0.068
+   * - ff
+     - 1.98 V
+     - -40 C
+     - 23.53 to 23.53
+     - -9.23
+     - 0.43
+     - 0.003
+   * - ff
+     - 1.98 V
+     - 27 C
+     - 23.44 to 23.57
+     - -9.99
+     - -1.53
+     - 0.128
+   * - ff
+     - 1.98 V
+     - 85 C
+     - 23.26 to 23.34
+     - -10.27
+     - 0.55
+     - 0.078
+
+The gain runs from 22.18 to 24.93 dB, S11 is -9.23 dB or better (worst at ff, 1.98 V and
+-40 C) and the I/Q phase error stays within 1.53 degrees (ff, 1.98 V and 27 C; -1.20 degrees at
+ss, 1.62 V and -40 C), against 0.75 degrees on the design of bee5a35.
