@@ -4,7 +4,9 @@
 .param flo=9.6e8
 .param t2={0.5/flo}
 .param vcset=-1
-.param tend={30n+5.5/flo}
+* The window opens at 120 ns. phasegen's tail bias takes about 45 ns after en to come up at
+* ss_cold and its leg gates up to 75 ns, and a 30 ns window read no control slope at all there.
+.param tend={120n+5.5/flo}
 .csparam tsim={tend}
 .param sweep=1
 .csparam sweep={sweep}
@@ -20,10 +22,11 @@ ven en_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ren en_src en 100
 
 * Control voltage
-* A negative vcset selects the replica centre (diode at 5 uA), any other value forces
-* every vc_k through the same 1 kohm.
+* A negative vcset selects the control centre, a copy of phasegen's steering reference (the
+* same 250 and 141 um divider), where both steering sides carry the same current. Any other
+* value forces every vc_k through the same 1 kohm.
 xrc vdd vcref 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xnc vcref vcref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrl vcref 0 0 sky130_fd_pr__res_high_po w=0.35 l=141
 * vstep moves every vc_k by the same amount for the slope runs.
 vforce vcforce 0 {max(vcset, 0)}
 vstep vcstep vcref 0
@@ -73,7 +76,7 @@ end
 foreach offset $offsets
   alter vstep dc = $offset
   tran 2p $&tsim 0 5p
-  let tbeg = 30n
+  let tbeg = 120n
   meas tran ta when v(lo_src)=0.5 rise=10
   meas tran tb when v(lo_src)=0.5 rise=12
   let tlo = tb - ta

@@ -322,6 +322,44 @@ At 75d1c47, over the five corners and both LO ends: the width at mid control is 
 (ss_cold_1v98 at 0.96 GHz falls under the 23 % asked) and the control slope runs from -4.25 %/V
 (ss_cold_1v98, 0.7 GHz) to -16 %/V (ss_cold, 0.96 GHz), a spread of 3.8 times against 2.5.
 
+At f8b3335 the bench's window opens at 120 ns instead of 30 ns, because phasegen's tail bias
+now takes about 45 ns to come up at ss_cold, and its centre is a copy of phasegen's 0.36
+supply divider (build/runs/d3b_openloop_*, extracted lo_core). With the 30 ns window every
+corner but ff read a slope near 0 %/V (build/runs/d3_openloop_*). The control slope at the
+centre, lo0 to lo3 within 1 %/V of each other except at ss_hot and 0.96 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slope at 0.7 GHz (%/V)
+     - Slope at 0.96 GHz (%/V)
+     - Width at the centre (%)
+   * - tt
+     - -11.5 to -11.6
+     - -16.2 to -16.3
+     - 26.5 to 27.2
+   * - ss_cold
+     - -17.0 to -17.2
+     - -23.3 to -24.3
+     - 26.7 to 32.7
+   * - ss_hot
+     - -19.3 to -19.4
+     - -33.1 to -41.2
+     - 22.9 to 26.1
+   * - ff_cold
+     - -6.0 to -6.1
+     - -8.3 to -8.5
+     - 26.8 to 28.2
+   * - ff_hot
+     - -7.1
+     - -9.9 to -10.0
+     - 26.5 to 27.8
+
+The spread is 6.8 times (ff_cold at 0.7 GHz against ss_hot at 0.96 GHz), against the 2.5
+asked, and the fast corners at 1.98 V, where the centre follows the supply up to 0.71 V, are
+the shallow end.
+
 
 Offset window (``make offset-settle``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
