@@ -76,6 +76,33 @@ At ss_cold the centres already sit 0.58 degrees from quadrature with a clean 2xL
 duty error moves them by a further 0.75 degrees. The centre-keeping trim does not hold the
 centres under the full-swing edges of clkbuf at ss_cold; the cause is not found yet.
 
+The same target on the design of f8b3335 at ad8d23c (phase on the extracted lo_core,
+build/runs/duty-skew.*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 48 %
+     - 50 %
+     - 52 %
+   * - ss_cold
+     - -6.07 (fails)
+     - -1.31 (fails)
+     - +2.05 (fails)
+   * - ff_hot
+     - +1.30 (fails)
+     - +0.71 (fails)
+     - +0.04
+
+At ss_cold a 2 % change of the 2xLO duty moves the I/Q centre by -4.8 and +3.4 degrees, close
+to the 3.6 degrees that a divide-by-2 gives when ck's duty follows the input one for one, and
+ck itself runs at 48.1 % there with a clean 2xLO (open loop on the extraction,
+build/scratch/ck_ss_cold). So at ss_cold the centre follows ck's duty almost fully, and the
+mismatch of clkbuf's stages, each of whose rise against fall delay moves that duty, is the
+likely lead of the centre error's spread over the mismatch sets (sigma 1.75 degrees at ss_cold
+against 0.55 at tt, sign-off run at 9b5ce86). That was not run apart.
+
 Later measurement window (``make late-window``)
 -----------------------------------------------
 
