@@ -22,7 +22,7 @@ xs2p dr sl vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.09 as=2.18 pd=
 * is open and avg is held at the live tap. The first section stays on the slicer so that
 * it already holds the average at release, and nothing hangs on the tap.
 * The 110 kohm pull-up lifts the average of a 25 % pulse to 0.45 of the supply, where the
-* OTA keeps its gain up to vc = 1.1 V at 1.62 V. At VDD/4 the input pair left saturation
+* OTA keeps 40 dB up to vc = 1.1 V at ss_cold. At VDD/4 the input pair left saturation
 * above about 0.85 V, and ss_cold settles higher than that. The pull-up and the series
 * resistor are drawn from one 10 kohm unit, 11 and 4 of them, so their ratio matches. It
 * costs a quarter of the loop gain.
@@ -51,7 +51,8 @@ xaa avg relb tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * OTA
 * Low-Vt pair, 80 um2 a side for about 1.6 mV of threshold spread. L = 4 um on the pair and
-* the loads gives 40 dB from vc = 0.45 to 1.03 V at 1.62 V, about 2 dB more than L = 3 and 2.
+* the loads gives 40 dB from vc = 0.45 to 1.03 V at ss_cold, about 2 dB more than L = 3 and 2.
+* When hot the pair leaves saturation sooner (39.5 dB at 0.95 V at ss_hot).
 * The loads are 32 um2 each and their share of the offset is cut by gm_load/gm_pair of about
 * 0.4. The OTA runs from en, with its input balanced while avg is held at the tap. Turning
 * it on at release kicked the tap by 25 mV through the pair's gates, which then took
