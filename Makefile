@@ -79,8 +79,27 @@ pending:
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
 .PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check long-run
-.PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan
+.PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan window-step
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
+
+# lo_core open loop on the extraction, every vc_k forced: each pulse's width change over its
+# window change for a 48, 50 and 52 % 2xLO at the middle of the corner's settled vc range, and
+# the widths at both ends of the OTA's range, at every corner and LO end.
+WINDOW_VC = f() { case $$1 in tt) echo 0.85 ;; ss_cold) echo 0.87 ;; ss_hot) echo 0.6 ;; \
+    ff_cold) echo 1.2 ;; ff_hot) echo 1.0 ;; esac; }; f
+
+window-step:
+	$(RECORD) for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    for flo in 7e8 9.6e8; do \
+	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcall=$$($(WINDOW_VC) $$corner) \
+	            --at lo_duty=0.48,0.5,0.52 --out $(RUNS)/$@.$$corner.$$flo & \
+	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcall=0.4,1.3 \
+	            --out $(RUNS)/$@.ends.$$corner.$$flo & \
+	    done; wait; done; \
+	status=0; for corner in tt ss_cold ss_hot ff_cold ff_hot; do for flo in 7e8 9.6e8; do \
+	    echo "== $$corner $$flo"; \
+	    $(PYTHON) tools/window_step.py $(RUNS)/$@.$$corner.$$flo $(RUNS)/$@.ends.$$corner.$$flo || status=1; \
+	done; done; exit $$status
 
 # A corner's own supply. The phase and rx_mid benches also hold the crossed-supply rows, so a
 # run at one corner names its supply to stay a single point.

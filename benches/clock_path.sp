@@ -6,6 +6,8 @@ nqm_rx clock path: clkbuf and div2 at their wire loads, open loop
 * and the trailing-edge pin of another, so the NANDs are copied here with their trim-stage
 * gates as a lumped capacitor.
 .param flo=9.6e8 lo_duty=0.5 tstop=40n
+.param lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
+.param lo_step=0 lo_step_time=60n
 .csparam flo={flo}
 .csparam tstop={tstop}
 .csparam supply={vdd}
@@ -24,8 +26,19 @@ vdd vdd 0 {vdd}
 ven ensrc 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 ren ensrc en 100
 
-* 2xLO as in phase_short: 0 to 1 V, 40 ps edges, from 50 ohm
-vlo losrc 0 pulse(0 1.0 0 40p 40p {lo_duty/(2*flo)-40p} {1/(2*flo)})
+* 2xLO as in phase_short, from 50 ohm
+vlo losrc lostep pulse(0 {lo_amp*(1-lo_sine)} {lo_delay} {lo_edge} {lo_edge} {lo_duty/(2*flo)-lo_edge} {1/(2*flo)})
+vlosine lobase 0 sin({lo_amp*lo_sine/2} {lo_amp*lo_sine/2} {2*flo} {lo_delay})
+
+* Duty step
+* From the first 2xLO period after lo_step_time the square's duty is lo_duty + lo_step. The
+* source adds the difference of the two trapezoids, a trapezoid of its own, so that the
+* stepped square keeps the same edges. With lo_step=0 it starts after the run.
+.param lo_shift={abs(lo_step)/(2*flo)}
+.param lo_step_edge={max(min(lo_shift, lo_edge), 1e-13)}
+vlostep lostep lobase pulse(0 {lo_amp*(1-lo_sine)*sgn(lo_step)*lo_step_edge/lo_edge}
++ {lo_step == 0 ? 1 : lo_delay+(ceil(lo_step_time*2*flo)+min(lo_duty, lo_duty+lo_step))/(2*flo)}
++ {lo_step_edge} {lo_step_edge} {max(abs(lo_shift-lo_edge), 1e-13)} {1/(2*flo)})
 rlo losrc lo2x 50
 
 xclk lo2x en ck ckb vdd 0 clkbuf

@@ -6,7 +6,7 @@ nqm_rx out-of-band IIP3, tones at LO + 55 MHz and LO + 105 MHz
 * pilot at LO - 5 MHz lands on the other sideband of I + jQ and gives the in-band gain.
 .param flo=9e8 window=200n settle=250n tmax=20p
 .param vrf1=63.246m frf1={flo+55e6} vrf2=63.246m frf2={flo+105e6} vrf3=2m frf3={flo-5e6}
-.param lo_duty=0.5 lo_delay=0
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
 .csparam vtone={vrf1}
 .csparam vpilot={vrf3}

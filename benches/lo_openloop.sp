@@ -3,6 +3,7 @@
 .include ip/lo_core.spice
 .param flo=9.6e8
 .param t2={0.5/flo}
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .param vcset=-1
 * The window opens at 120 ns. phasegen's tail bias takes about 45 ns after en to come up at
 * ss_cold and its leg gates up to 75 ns, and a 30 ns window read no control slope at all there.
@@ -13,8 +14,10 @@
 
 vvdd vdd 0 {vdd}
 
-* 2xLO through 50 ohm
-vlo lo_src 0 pulse(0 1.0 0 40p 40p {t2/2-40p} {t2})
+* 2xLO from 50 ohm, a square of lo_amp (0 to 1 V, 40 ps edges by default) or with lo_sine=1 a
+* sine of lo_amp peak to peak. The source that is not selected has zero amplitude.
+vlo lo_src lobase pulse(0 {lo_amp*(1-lo_sine)} {lo_delay} {lo_edge} {lo_edge} {lo_duty*t2-lo_edge} {t2})
+vlosine lobase 0 sin({lo_amp*lo_sine/2} {lo_amp*lo_sine/2} {1/t2} {lo_delay})
 rlo lo_src lo2x 50
 
 * Enable at 5 ns

@@ -8,6 +8,7 @@ nqm_rx LO path supply power by block
 * lo_openloop. Power is averaged over eight LO periods once the phase paths are biased.
 .param flo=9.6e8
 .param t2={0.5/flo}
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
 .csparam supply={vdd}
 
@@ -16,7 +17,10 @@ vdiv vdiv 0 {vdd}
 vpg vpg 0 {vdd}
 vsl vsl 0 {vdd}
 
-vlo lo_src 0 pulse(0 1.0 0 40p 40p {t2/2-40p} {t2})
+* 2xLO from 50 ohm, a square of lo_amp (0 to 1 V, 40 ps edges by default) or with lo_sine=1 a
+* sine of lo_amp peak to peak. The source that is not selected has zero amplitude.
+vlo lo_src lobase pulse(0 {lo_amp*(1-lo_sine)} {lo_delay} {lo_edge} {lo_edge} {lo_duty*t2-lo_edge} {t2})
+vlosine lobase 0 sin({lo_amp*lo_sine/2} {lo_amp*lo_sine/2} {1/t2} {lo_delay})
 rlo lo_src lo2x 50
 ven en_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ren en_src en 100

@@ -7,7 +7,7 @@ nqm_rx output offset with no RF input
 * there agree with a 250 ns window within 0.2 mV (make offset-settle).
 .param flo=9e8 settle=150n tmax=20p
 .param vrf1=0 frf1={flo} vrf2=0 frf2={flo} vrf3=0 frf3={flo}
-.param lo_duty=0.5 lo_delay=0
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
 .csparam tstart={settle}
 .csparam tstop={settle+10/flo}

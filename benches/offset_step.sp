@@ -4,7 +4,7 @@ nqm_rx offset with a DC step in series with the I channel's positive input
 * The receiver is built here from its blocks, as nqm_rx is, so that vstep can sit between bb0
 * and the I TIA. The change of the I output per volt of vstep is the offset noise gain.
 .param flo=9e8 settle=250n tmax=20p vstep=0
-.param lo_duty=0.5 lo_delay=0
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam tstart={settle}
 .csparam tstop={settle+10/flo}
 .csparam vstep={vstep}
@@ -12,7 +12,11 @@ nqm_rx offset with a DC step in series with the I channel's positive input
 vdd vdd 0 {vdd}
 ven ensrc 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 ren ensrc en 100
-vlo losrc 0 pulse(0 1.0 {lo_delay} 40p 40p {lo_duty/(2*flo)-40p} {1/(2*flo)})
+
+* 2xLO from 50 ohm, a square of lo_amp (0 to 1 V, 40 ps edges by default) or with lo_sine=1 a
+* sine of lo_amp peak to peak. The source that is not selected has zero amplitude.
+vlo losrc lobase pulse(0 {lo_amp*(1-lo_sine)} {lo_delay} {lo_edge} {lo_edge} {lo_duty/(2*flo)-lo_edge} {1/(2*flo)})
+vlosine lobase 0 sin({lo_amp*lo_sine/2} {lo_amp*lo_sine/2} {2*flo} {lo_delay})
 rlo losrc lo2x 50
 rrf rfin 0 50
 cpad rfin 0 1p

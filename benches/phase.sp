@@ -6,7 +6,7 @@ nqm_rx phase bench: loop start-up from en and the high time at the switch gates
 * real loads. Phases are judged over the last 20 LO periods.
 .param flo=9.6e8 tstop=420n tmax=20p
 .param vrf1=0 frf1={flo} vrf2=0 frf2={flo} vrf3=0 frf3={flo}
-.param lo_duty=0.5 lo_delay=0
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
 .csparam tstop={tstop}
 .csparam supply={vdd}

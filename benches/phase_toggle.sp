@@ -7,7 +7,7 @@ nqm_rx phase bench with en toggled while the 2xLO runs
 * en rises at 5 ns, falls at 400 ns and rises again at 500 ns. The figures are taken after
 * the second rise, overlap_ps among them.
 .param flo=9.6e8 settle=150n tstop={500n+settle+20/flo} tmax=20p
-.param lo_duty=0.5 lo_delay=0
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
 .csparam tstop={tstop}
 .csparam supply={vdd}
@@ -45,8 +45,10 @@ vdd vdd 0 {vdd}
 ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd} 400n {vdd} 400.1n 0 500n 0 500.1n {vdd})
 ren ensrc en 100
 
-* 2xLO: 0 to 1 V square wave, 40 ps edges, from 50 ohm
-vlo losrc 0 pulse(0 1.0 {lo_delay} 40p 40p {lo_duty/(2*flo)-40p} {1/(2*flo)})
+* 2xLO from 50 ohm, a square of lo_amp (0 to 1 V, 40 ps edges by default) or with lo_sine=1 a
+* sine of lo_amp peak to peak. The source that is not selected has zero amplitude.
+vlo losrc lobase pulse(0 {lo_amp*(1-lo_sine)} {lo_delay} {lo_edge} {lo_edge} {lo_duty/(2*flo)-lo_edge} {1/(2*flo)})
+vlosine lobase 0 sin({lo_amp*lo_sine/2} {lo_amp*lo_sine/2} {2*flo} {lo_delay})
 rlo losrc lo2x 50
 
 * RF port terminated in 50 ohm behind the 1 pF pad

@@ -7,7 +7,7 @@ nqm_rx whole chain, tone 5 MHz above the LO
 * 300 ns reads the gain within 0.05 dB and S11 within 0.08 dB of one opened at 450 ns.
 .param flo=9e8 fif=5e6 window=200n settle={vdd < 1.7 ? 300n : 250n} tmax=20p
 .param vrf1=4m frf1={flo+fif} vrf2=0 frf2={flo+55e6} vrf3=0 frf3={flo-fif}
-.param lo_duty=0.5 lo_delay=0
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
 .csparam fif={fif}
 .csparam vrf1={vrf1}

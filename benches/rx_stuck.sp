@@ -7,7 +7,7 @@ nqm_rx whole chain started with every baseband node held at the supply
 * whole-chain run. A TIA that keeps its all-VDD state shows a dead gain here.
 .param flo=9e8 fif=5e6 window=200n settle=250n tmax=20p
 .param vrf1=4m frf1={flo+fif} vrf2=0 frf2={flo+55e6} vrf3=0 frf3={flo-fif}
-.param lo_duty=0.5 lo_delay=0
+.param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
 .csparam fif={fif}
 .csparam vrf1={vrf1}

@@ -8,7 +8,7 @@ import numpy as np
 from .errors import MeasurementError, NotSettled
 from .iq import iq_errors, irr_db
 from .rf import average_power, s11_db
-from .timing import crossings, duty_series, settling_time
+from .timing import crossings, duty_series, high_times, settling_time
 from .tone import phasor
 from .waveform import read_wrdata
 
@@ -161,6 +161,73 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
     emit("vc_max_v", greatest)
 
 
+# leading and trailing input of each phase path
+PATH_INPUTS = (("i", "qb"), ("q", "i"), ("ib", "q"), ("qb", "ib"))
+
+
+def pulse_extremes(time, values, threshold, high):
+    """Extreme of every pulse between its own crossings (the highest value of a high pulse, the
+    lowest of a low one)."""
+    rising, falling = crossings(time, values, threshold)
+    starts, stops = (rising, falling) if high else (falling, rising)
+    extremes = []
+    for begin in starts:
+        later = stops[stops > begin]
+        if not later.size:
+            break
+        inside = (time >= begin) & (time <= later[0])
+        if inside.any():
+            part = values[inside]
+            extremes.append((begin, float(part.max() if high else part.min())))
+    return extremes
+
+
+def window_step(folder):
+    """Each phase's width and centre against its window (both div2 inputs high), and the
+    share of the rail that each path node reaches within its own pulse."""
+    folder = Path(folder)
+    params = read_params(folder / "window.param")
+    flo, begin, stop, volts = need(params, "flo", "tbeg", "tstop", "vdd")
+    period = 1 / flo
+    nodes = {"nd": False, "x": True, "y": False}
+    names = [f"v(lo{k})" for k in range(4)] + [f"v(xcore.{n})" for n in ("i", "ib", "q", "qb")]
+    names += [f"v(xcore.xphasegen_xpath{k}_{n})" for n in nodes for k in range(4)]
+    waves = read_wrdata(folder / "window.dat", required=names)
+    keep = waves.time >= begin
+    time = waves.time[keep]
+    half = volts / 2
+    for k, (lead, trail) in enumerate(PATH_INPUTS):
+        window = np.minimum(waves[f"v(xcore.{lead})"][keep], waves[f"v(xcore.{trail})"][keep])
+        windows = high_times(time, window, half, begin, stop)
+        pulses = high_times(time, waves[f"v(lo{k})"][keep], half, begin, stop)
+        pairs = []
+        for rise, width in windows:
+            match = [p for p in pulses if rise < p[0] < rise + period]
+            if match:
+                pairs.append((rise, width, *match[0]))
+        if len(pairs) < 4:
+            raise MeasurementError(f"lo{k}: only {len(pairs)} pulses follow their windows")
+        pairs = np.array(pairs)
+        emit("window_pct", 100 * float(np.mean(pairs[:, 1])) / period)
+        emit("width_pct", 100 * float(np.mean(pairs[:, 3])) / period)
+        centre = (pairs[:, 2] + pairs[:, 3] / 2) - (pairs[:, 0] + pairs[:, 1] / 2)
+        emit("delay_ps", 1e12 * float(np.mean(centre)))
+        emit("lead_ps", 1e12 * float(np.mean(pairs[:, 2] - pairs[:, 0])))
+        emit("trail_ps", 1e12 * float(np.mean(pairs[:, 2] + pairs[:, 3] - pairs[:, 0] - pairs[:, 1])))
+        for node, high in nodes.items():
+            values = waves[f"v(xcore.xphasegen_xpath{k}_{node})"][keep]
+            # the pulse and the rest between pulses, each against its own rail
+            reach = []
+            for side in (high, not high):
+                extremes = [value for _, value in pulse_extremes(time, values, half, side)]
+                if not extremes:
+                    raise MeasurementError(f"path {k}: node {node} has no whole pulse")
+                reach += [value / volts if side else 1 - value / volts for value in extremes]
+            emit(f"{node}_peak_pct", 100 * min(reach))
+        lo = [value / volts for _, value in pulse_extremes(time, waves[f"v(lo{k})"][keep], half, True)]
+        emit("lo_peak_pct", 100 * min(lo))
+
+
 def control_range(time, controls, after):
     """Least and greatest value of any control voltage from time after on."""
     late = np.asarray(time) >= after
@@ -269,4 +336,4 @@ def iip3(folder, fif=5e6):
 
 
 BENCHES = {"rx": rx, "rx_stuck": rx_stuck, "phase": phase, "phase_toggle": phase_toggle, "offset": offset,
-           "offset_step": offset_step, "iip3": iip3}
+           "offset_step": offset_step, "iip3": iip3, "window_step": window_step}

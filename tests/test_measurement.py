@@ -395,3 +395,61 @@ def test_cpu_time_is_printed_from_a_deck(tmp_path):
     lines = [line for line in result.stdout.splitlines() if line.startswith("cpu_s = ")]
     assert len(lines) == 1
     assert 0.0 <= float(lines[0].split("=")[1]) < 60.0
+
+
+# open-loop pulse widths against their windows
+
+def trapezoid(time, period, start, duty, high, edge=20e-12):
+    """A periodic trapezoid from 0 to high that starts rising at start, duty at half height."""
+    phase = np.mod(time - start, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - duty * period) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+def write_window_run(folder, volts=1.8, period=1e-9, lead=100e-12, width=0.23):
+    time = np.arange(0, 131e-9, 2e-12)
+    lines = {"i": trapezoid(time, period, 0, 0.5, volts), "q": trapezoid(time, period, period / 4, 0.5, volts)}
+    lines["ib"] = volts - lines["i"]
+    lines["qb"] = volts - lines["q"]
+    columns = {}
+    for k in range(4):
+        start = k * period / 4 + lead
+        columns[f"v(lo{k})"] = trapezoid(time, period, start, width, volts)
+        columns[f"v(xcore.xphasegen_xpath{k}_x)"] = trapezoid(time, period, start, width, 0.9 * volts)
+        columns[f"v(xcore.xphasegen_xpath{k}_y)"] = volts - trapezoid(time, period, start, width, volts)
+        columns[f"v(xcore.xphasegen_xpath{k}_nd)"] = volts - trapezoid(time, period, start, width, 0.95 * volts)
+    for name, values in lines.items():
+        columns[f"v(xcore.{name})"] = values
+    names = list(columns)
+    data = np.column_stack([time] + [columns[name] for name in names])
+    np.savetxt(folder / "window.dat", data, header="time " + " ".join(names), comments="", fmt="%.9e")
+    (folder / "window.param").write_text(f"flo {1 / period}\ntbeg 120e-9\ntstop 130.5e-9\nvdd {volts}\n")
+
+
+def test_window_step_of_a_synthetic_run(tmp_path, capsys):
+    write_window_run(tmp_path)
+    posts.window_step(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["window_pct"] == pytest.approx([25.0] * 4, abs=0.05)
+    assert found["width_pct"] == pytest.approx([23.0] * 4, abs=0.05)
+    assert found["lead_ps"] == pytest.approx([100.0] * 4, abs=1)
+    assert found["trail_ps"] == pytest.approx([80.0] * 4, abs=1)
+    assert found["x_peak_pct"] == pytest.approx([90.0] * 4, abs=0.1)
+    assert found["nd_peak_pct"] == pytest.approx([95.0] * 4, abs=0.1)
+    assert found["y_peak_pct"] == pytest.approx([100.0] * 4, abs=0.1)
+
+
+def test_window_step_fails_without_a_path_node(tmp_path):
+    write_window_run(tmp_path)
+    text = (tmp_path / "window.dat").read_text().replace("v(xcore.xphasegen_xpath2_x)", "v(xcore.other)")
+    (tmp_path / "window.dat").write_text(text)
+    with pytest.raises(MeasurementError):
+        posts.window_step(tmp_path)
+
+
+def test_window_step_fails_when_no_pulse_follows_its_window(tmp_path):
+    write_window_run(tmp_path, lead=2e-9)
+    (tmp_path / "window.param").write_text("flo 1e9\ntbeg 120e-9\ntstop 122.5e-9\nvdd 1.8\n")
+    with pytest.raises(MeasurementError):
+        posts.window_step(tmp_path)

@@ -7,8 +7,11 @@ vdd vdd 0 {vdd}
 ven ensrc 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 ren ensrc en 100
 
-* 2xLO: 0 to 1 V square wave, 40 ps edges, from 50 ohm; the deck sets lo_duty and lo_delay
-vlo losrc 0 pulse(0 1.0 {lo_delay} 40p 40p {lo_duty/(2*flo)-40p} {1/(2*flo)})
+* 2xLO from 50 ohm, a square of lo_amp (0 to 1 V, 40 ps edges by default) or with lo_sine=1 a
+* sine of lo_amp peak to peak. The source that is not selected has zero amplitude. The
+* deck sets lo_duty, lo_delay, lo_amp, lo_sine and lo_edge.
+vlo losrc lobase pulse(0 {lo_amp*(1-lo_sine)} {lo_delay} {lo_edge} {lo_edge} {lo_duty/(2*flo)-lo_edge} {1/(2*flo)})
+vlosine lobase 0 sin({lo_amp*lo_sine/2} {lo_amp*lo_sine/2} {2*flo} {lo_delay})
 rlo losrc lo2x 50
 
 * RF: three tones in series behind 50 ohm and the 1 pF pad

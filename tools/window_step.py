@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Width change over window change of each phase, from window_step runs at 48, 50 and 52 % 2xLO duty."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+RATIO_BOUND = 1.2
+PEAK_BOUND = 98.0
+
+
+def figures(post_log):
+    values = {}
+    for line in Path(post_log).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    for name in ("window_pct", "width_pct", "delay_ps", "x_peak_pct"):
+        if len(values.get(name, [])) != 4:
+            raise SystemExit(f"{post_log}: expected four values of {name}")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folders", nargs="+", help="window_step runs of one corner (signoff sim --out)")
+    args = parser.parse_args()
+    runs, ends = {}, {}
+    logs = [log for folder in args.folders for log in sorted(Path(folder).glob("spec/window_step/*/post.log"))]
+    for log in logs:
+        match = re.search(r"lo_duty_([0-9.]+)", log.parent.name)
+        vcs = re.search(r"vcall_([0-9.]+)", log.parent.name)
+        flo = re.search(r"flo_([0-9.e+]+)", log.parent.name)
+        key = (flo.group(1) if flo else "", vcs.group(1) if vcs else "")
+        if match:
+            runs.setdefault(key, {})[float(match.group(1))] = figures(log)
+        else:
+            ends[key] = figures(log)
+    if not runs:
+        raise SystemExit(f"no window_step runs under {args.folder}")
+    failed = False
+    for (flo, vcs), duties in sorted(runs.items()):
+        if not {0.48, 0.52} <= set(duties):
+            raise SystemExit(f"flo {flo} vcs {vcs}: the 48 and 52 % runs are both needed")
+        low, high = duties[0.48], duties[0.52]
+        nodes = sorted(name for name in high if name.endswith("_peak_pct"))
+        print(f"flo {flo} vc {vcs or 'as set'}")
+        print("phase  window_48  window_52  width_48  width_52  ratio  delay_shift_ps  " +
+              "  ".join(n.replace("_peak_pct", "") + "_peak" for n in nodes))
+        for k in range(4):
+            dwin = high["window_pct"][k] - low["window_pct"][k]
+            dwid = high["width_pct"][k] - low["width_pct"][k]
+            ratio = dwid / dwin if abs(dwin) > 1e-3 else float("nan")
+            shift = high["delay_ps"][k] - low["delay_ps"][k]
+            peaks = [min(d[n][k] for d in duties.values()) for n in nodes]
+            bad = not (abs(ratio) <= RATIO_BOUND) or min(peaks) < PEAK_BOUND
+            failed |= bad
+            print(f"lo{k}    {low['window_pct'][k]:9.3f}  {high['window_pct'][k]:9.3f}  "
+                  f"{low['width_pct'][k]:8.3f}  {high['width_pct'][k]:8.3f}  {ratio:5.2f}  "
+                  f"{shift:14.2f}  " + "  ".join(f"{p:6.1f}" for p in peaks) + ("  miss" if bad else ""))
+    for (flo, vcs), one in sorted(ends.items()):
+        print(f"flo {flo} vc {vcs}: widths " + "  ".join(f"{w:.3f}" for w in one["width_pct"]) + " %")
+    print(f"bounds: ratio within {RATIO_BOUND}, every node within {100 - PEAK_BOUND:.0f} % of its rail")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
