@@ -3,105 +3,64 @@ Recorded runs
 
 These are design runs that no sign-off row judges. Each is a make target, and its log is kept in
 build/runs/TARGET.log (not committed). All figures here are schematic unless an entry says
-otherwise. The entries of the first cut ran on its netlists (commits c4a1335 to b469b1c) and
-stay as its record; the entries under "Second cut" name the commit they ran on. Failures stay
-in the list.
+otherwise. The entries of the first cut ran on its netlists (commits c4a1335 to b469b1c) and stay
+as its record; the entries under "Second cut" name the commit they ran on. Failures stay in the
+list.
 
 Switch on-resistance (``make ron``)
 -----------------------------------
 
-One swquad switch with its gate at VDD and both ends at 0.45 V (benches/swquad_ron.sp).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - ron_ohm
-   * - tt
-     - 45.2
-   * - ss_cold
-     - 50.6
-   * - ff_hot
-     - 42.4
-
-The spread is +12 % and -6 % about tt, inside the 15 % that the gain and match budgets allow for.
+One swquad switch with its gate at VDD and both ends at 0.45 V (benches/swquad_ron.sp) gives
+ron_ohm = 45.2 at tt, 50.6 at ss_cold and 42.4 at ff_hot. The spread is +12 % and -6 % about tt,
+inside the 15 % that the gain and match budgets allow for.
 
 Offset noise gain (``make offset-step``)
 ----------------------------------------
 
 benches/offset_step.sp builds the receiver from its blocks with a DC source in series with the I
-TIA's positive input, no RF tone, LO at 0.9 GHz, tt, and averages the I output over 10 LO
-periods from 250 ns.
-
-.. list-table::
-   :header-rows: 1
-
-   * - vstep
-     - I output offset
-   * - 0 mV
-     - 0.002 mV
-   * - 5 mV
-     - -18.13 mV
-
-The noise gain is 18.13 / 5 = 3.63. The expected figure, 1 + Rf/(4(Rs + Rsw)) with Rf of 1.59 kohm
-and Rsw of 45 ohm, is 5.18, so the check (within 10 %) fails. The measured gain corresponds to
-about 600 ohm of DC source resistance a side instead of 380 ohm. A lower noise gain is the benign
-direction for the offset row, but the assumed DC source model is not confirmed, and the
-tia_ac bench still drives the TIA from 380 ohm.
+TIA's positive input, no RF tone, LO at 0.9 GHz, tt, and averages the I output over 10 LO periods
+from 250 ns. With vstep at 0 and 5 mV the I output offset is 0.002 and -18.13 mV. The noise gain is
+18.13 / 5 = 3.63. The expected figure, 1 + Rf/(4(Rs + Rsw)) with Rf of 1.59 kohm and Rsw of 45 ohm,
+is 5.18, so the check (within 10 %) fails. The measured gain corresponds to about 600 ohm of DC
+source resistance a side instead of 380 ohm. A lower noise gain is the benign direction for the
+offset row, but the assumed DC source model is not confirmed, and the tia_ac bench still drives the
+TIA from 380 ohm.
 
 I/Q centre error against 2xLO duty (``make duty-skew``)
 -------------------------------------------------------
 
-Phase bench at 0.96 GHz with the 2xLO at 48, 50 and 52 % duty. iq_centre_err_deg is the error
-from 90 degrees between the centres of the I pair (lo0, lo2) and the Q pair (lo1, lo3). The check
-asks for under 0.5 degrees.
+Phase bench at 0.96 GHz with the 2xLO at 48, 50 and 52 % duty. iq_centre_err_deg is the error from
+90 degrees between the centres of the I pair (lo0, lo2) and the Q pair (lo1, lo3). The check asks
+for under 0.5 degrees.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - 48 %
-     - 50 %
-     - 52 %
-   * - ss_cold
-     - -1.33 (fails)
-     - -0.58 (fails)
-     - +0.21
-   * - ff_hot
-     - -0.15
-     - +0.11
-     - +0.33
+   Corner, 48 %, 50 %, 52 %
+   ss_cold, -1.33 (fails), -0.58 (fails), +0.21
+   ff_hot, -0.15, +0.11, +0.33
 
-At ss_cold the centres already sit 0.58 degrees from quadrature with a clean 2xLO, and a 2 %
-duty error moves them by a further 0.75 degrees. The centre-keeping trim does not hold the
-centres under the full-swing edges of clkbuf at ss_cold; the cause is not found yet.
+At ss_cold the centres already sit 0.58 degrees from quadrature with a clean 2xLO, and a 2 % duty
+error moves them by a further 0.75 degrees. The centre-keeping trim does not hold the centres under
+the full-swing edges of clkbuf at ss_cold; the cause is not found yet.
 
 The same target on the design of f8b3335 at ad8d23c (phase on the extracted lo_core,
 build/runs/duty-skew.*):
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - 48 %
-     - 50 %
-     - 52 %
-   * - ss_cold
-     - -6.07 (fails)
-     - -1.31 (fails)
-     - +2.05 (fails)
-   * - ff_hot
-     - +1.30 (fails)
-     - +0.71 (fails)
-     - +0.04
+   Corner, 48 %, 50 %, 52 %
+   ss_cold, -6.07 (fails), -1.31 (fails), +2.05 (fails)
+   ff_hot, +1.30 (fails), +0.71 (fails), +0.04
 
-At ss_cold a 2 % change of the 2xLO duty moves the I/Q centre by -4.8 and +3.4 degrees, close
-to the 3.6 degrees that a divide-by-2 gives when ck's duty follows the input one for one, and
-ck itself runs at 48.1 % there with a clean 2xLO (open loop on the extraction,
+At ss_cold a 2 % change of the 2xLO duty moves the I/Q centre by -4.8 and +3.4 degrees, close to
+the 3.6 degrees that a divide-by-2 gives when ck's duty follows the input one for one, and ck
+itself runs at 48.1 % there with a clean 2xLO (open loop on the extraction,
 build/scratch/ck_ss_cold). So at ss_cold the centre follows ck's duty almost fully, and the
-mismatch of clkbuf's stages, each of whose rise against fall delay moves that duty, is the
-likely lead of the centre error's spread over the mismatch sets (sigma 1.75 degrees at ss_cold
-against 0.55 at tt, sign-off run at 9b5ce86). That was not run apart.
+mismatch of clkbuf's stages, each of whose rise against fall delay moves that duty, is the likely
+lead of the centre error's spread over the mismatch sets (sigma 1.75 degrees at ss_cold against
+0.55 at tt, sign-off run at 9b5ce86). That was not run apart.
 
 Later measurement window (``make late-window``)
 -----------------------------------------------
@@ -109,142 +68,62 @@ Later measurement window (``make late-window``)
 rx_mid with its 200 ns window opening 250 ns after en (as signed off) and 450 ns after en. The
 check asks for the two gains to agree within 0.05 dB.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - gain_db at 250 ns
-     - gain_db at 450 ns
-     - Change
-   * - tt
-     - 21.51 to 21.53
-     - 21.49 to 21.50
-     - 0.02 dB
-   * - ss_cold
-     - 21.51 to 21.60
-     - 21.38 to 21.45
-     - 0.13 to 0.15 dB (fails)
-   * - ff_hot
-     - 20.79 to 20.81
-     - 20.78 to 20.80
-     - 0.01 dB
+   Corner, gain_db at 250 ns, gain_db at 450 ns, Change
+   tt, 21.51 to 21.53, 21.49 to 21.50, 0.02 dB
+   ss_cold, 21.51 to 21.60, 21.38 to 21.45, 0.13 to 0.15 dB (fails)
+   ff_hot, 20.79 to 20.81, 20.78 to 20.80, 0.01 dB
 
-At ss_cold the duty loop is still settling when the signed-off window opens (the phase bench
-gives 357 ns at 0.96 GHz), so the ss_cold gains of the rx and rx_mid rows are read about 0.13 dB
-high. No ngspice log of these runs shows a transient operating point in place of the DC one.
+At ss_cold the duty loop is still settling when the signed-off window opens (the phase bench gives
+357 ns at 0.96 GHz), so the ss_cold gains of the rx and rx_mid rows are read about 0.13 dB high. No
+ngspice log of these runs shows a transient operating point in place of the DC one.
 
 Start with the 2xLO 200 ns late (``make late-lo``)
 --------------------------------------------------
 
 Phase bench at tt with lo2x held low until 205 ns, 200 ns after en rose, and run to 560 ns.
-settle_ns counts from en.
-
-.. list-table::
-   :header-rows: 1
-
-   * - LO
-     - settle_ns
-     - high_pct
-   * - 0.7 GHz
-     - 381.8
-     - 24.82 to 24.96
-   * - 0.96 GHz
-     - 387.0
-     - 24.57 to 24.74
-
-The loop recovers about 180 ns after the clock starts, so a late clock at tt is survived, but the
-start-up figure no longer holds. The datasheet keeps the rule that the 2xLO runs before en rises.
+settle_ns counts from en. It reads 381.8 ns at 0.7 GHz (24.82 to 24.96 %) and 387.0 ns at 0.96 GHz
+(24.57 to 24.74 %). The loop recovers about 180 ns after the clock starts, so a late clock at tt is
+survived, but the start-up figure no longer holds. The datasheet keeps the rule that the 2xLO runs
+before en rises.
 
 Integrator preset at the ends of its span (``make preset-span``)
 ----------------------------------------------------------------
 
 Phase bench at ss_cold and 0.7 GHz with the preset diode replaced by a poly divider
 (tools/variant.py). The low divider gave 0.29 V; the high one gave 1.00 V, short of the 1.2 V it
-was sized for.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Preset (vc_start_v)
-     - settle_ns
-     - high_pct
-   * - 0.29 V
-     - 187.5
-     - 25.29 to 25.32
-   * - 1.00 V
-     - 168.5
-     - 25.17 to 25.21
-
-Both ends settle well inside 300 ns at the slowest LO end. The 1.2 V end was not reached and is
-not covered.
+was sized for. With vc_start_v at 0.29 V the loop settles in 187.5 ns at 25.29 to 25.32 %, and at
+1.00 V in 168.5 ns at 25.17 to 25.21 %. Both ends settle well inside 300 ns at the slowest LO end.
+The 1.2 V end was not reached and is not covered.
 
 TIA bias moved by 30 % (``make tia-bias``)
 ------------------------------------------
 
-rx at tt with one of the two output units of each TIA mirror in bias resized, so that each TIA
-gets 0.7 or 1.3 times its 20 uA. The check asks S11 to move by under 1 dB.
+rx at tt with one of the two output units of each TIA mirror in bias resized, so that each TIA gets
+0.7 or 1.3 times its 20 uA. The check asks S11 to move by under 1 dB.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - TIA bias
-     - LO
-     - s11_db
-     - gain_db
-     - power_mw
-   * - x0.7
-     - 0.7 GHz
-     - -11.52
-     - 21.74 to 21.76
-     - 7.69
-   * - x0.7
-     - 0.96 GHz
-     - -10.12
-     - 21.34 to 21.35
-     - 8.62
-   * - x1.3
-     - 0.7 GHz
-     - -11.12
-     - 21.77 to 21.78
-     - 11.41
-   * - x1.3
-     - 0.96 GHz
-     - -9.88
-     - 21.36 to 21.37
-     - 12.34
+   TIA bias, LO, s11_db, gain_db, power_mw
+   x0.7, 0.7 GHz, -11.52, 21.74 to 21.76, 7.69
+   x0.7, 0.96 GHz, -10.12, 21.34 to 21.35, 8.62
+   x1.3, 0.7 GHz, -11.12, 21.77 to 21.78, 11.41
+   x1.3, 0.96 GHz, -9.88, 21.36 to 21.37, 12.34
 
-Against the nominal run of the same commit (results document), S11 moves by under 0.5 dB, so
-the match does come from the switches, as intended.
+Against the nominal run of the same commit (results document), S11 moves by under 0.5 dB, so the
+match does come from the switches, as intended.
 
 Maximum step (``make step-size``)
 ---------------------------------
 
 rx_mid at tt with 20 ps (as signed off), 5 ps and 2 ps maximum step. The check asks the gains to
-agree within 0.05 dB.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Maximum step
-     - gain_db
-     - s11_db
-     - sim_s
-   * - 20 ps
-     - 21.512 to 21.527
-     - -10.385
-     - 333
-   * - 5 ps
-     - 21.510 to 21.522
-     - -10.381
-     - 847
-   * - 2 ps
-     - not finished in this session
-     -
-     -
-
-The 5 ps and 20 ps runs agree within 0.005 dB in gain and S11, so the 20 ps step of the
-whole-chain decks costs no accuracy that the rows can see. The 2 ps run was still going when the
-session ended, so the 2 ps half of the check is not done.
+agree within 0.05 dB. At 20 ps gain_db reads 21.512 to 21.527 and s11_db -10.385 (sim_s 333), at 5
+ps 21.510 to 21.522 and -10.381 (sim_s 847). The 5 ps and 20 ps runs agree within 0.005 dB in gain
+and S11, so the 20 ps step of the whole-chain decks costs no accuracy that the rows can see. The 2
+ps run was still going when the session ended, so the 2 ps half of the check is not done.
 
 Second cut
 ----------
@@ -254,62 +133,39 @@ Start with every baseband node at VDD (``make stuck-start``)
 
 benches/rx_stuck.sp solves the en-low operating point with the four baseband nodes and the four
 outputs held at VDD (.ic without uic), releases them, raises en at 5 ns and measures as rx_mid.
-recover_ns is the time from en after which each channel's output common mode stays within
-50 mV of vcm.
+recover_ns is the time from en after which each channel's output common mode stays within 50 mV of
+vcm.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Commit
-     - Corner
-     - gain_db
-     - recover_ns
-     - recovered
-   * - 9583fce (first-cut TIA)
-     - tt
-     - -43.6 to -40.4
-     - 445 (the whole run)
-     - 0
-   * - 5f5b1d7
-     - tt
-     - 24.03 to 24.17
-     - 92.6 to 96.4
-     - 1
-   * - 5f5b1d7
-     - ss_cold
-     - 24.52 to 24.62
-     - 149.1 to 158.5
-     - 1
+   Commit, Corner, gain_db, recover_ns, recovered
+   9583fce (first-cut TIA), tt, -43.6 to -40.4, 445 (the whole run), 0
+   5f5b1d7, tt, 24.03 to 24.17, 92.6 to 96.4, 1
+   5f5b1d7, ss_cold, 24.52 to 24.62, 149.1 to 158.5, 1
 
 TIA pair under mismatch (tia_pair, 20 sets)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two TIAs, each with its own draw of Rf, Cf and the amplifier, closed loop from the same 780 ohm
-source, at 54988d6 (``signoff sim ... tia_pair --samples 20``). The budget for the TIAs in the
-IRR is 0.1 dB and 0.5 degrees.
+source, at 54988d6 (``signoff sim ... tia_pair --samples 20``). The budget for the TIAs in the IRR
+is 0.1 dB and 0.5 degrees.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - zt_ratio_db
-     - zt_phase_diff_deg
-   * - tt
-     - -0.046 to 0.024 (sigma 0.016)
-     - -0.32 to 0.33 (sigma 0.18)
-   * - ss_cold
-     - -0.040 to 0.022 (sigma 0.015)
-     - -0.39 to 0.40 (sigma 0.22)
+   Corner, zt_ratio_db, zt_phase_diff_deg
+   tt, -0.046 to 0.024 (sigma 0.016), -0.32 to 0.33 (sigma 0.18)
+   ss_cold, -0.040 to 0.022 (sigma 0.015), -0.39 to 0.40 (sigma 0.22)
 
-With Rf in n-diffusion, which the kit gives no mismatch, the same bench read a sigma of
-0.008 dB at tt, and with the first cut's 8 um2 poly Rf it read 0.062 dB (worst -0.163 dB), both
-at 0851320.
+With Rf in n-diffusion, which the kit gives no mismatch, the same bench read a sigma of 0.008 dB at
+tt, and with the first cut's 8 um2 poly Rf it read 0.062 dB (worst -0.163 dB), both at 0851320.
 
 Clock input while en is low (``make clkbuf-idle``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-clkbuf alone at ff_hot with en low and a 1.8 V 2xLO, at 75d1c47: the input peaks at 2.00 V
-against VDD + 0.3 V = 2.28 V, its least value is 0.14 V, and the block draws 10.5 uA.
+clkbuf alone at ff_hot with en low and a 1.8 V 2xLO, at 75d1c47: the input peaks at 2.00 V against
+VDD + 0.3 V = 2.28 V, its least value is 0.14 V, and the block draws 10.5 uA.
 
 Enable toggled with the 2xLO running (``make en-toggle``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -319,28 +175,28 @@ without en retiming: the loop settles 38 ns after the second rise, but two switc
 together for up to 20 ps. This fails the check (no overlap).
 
 The 20 ps was one simulator step (design notes, 'The first enable released phasegen before the
-clock ran'). The target now runs tt and ss_cold with phase_short's TIA stand-in. With the
-circuits of de4e149 (extracted, build/runs/base_toggle_tt and base_toggle_ss_cold) the second
-rise settles in 38.8 and 83.3 ns with overlaps of 3.3 and 11.0 ps. With enretime at 94d6a2b
+clock ran'). The target now runs tt and ss_cold with phase_short's TIA stand-in. With the circuits
+of de4e149 (extracted, build/runs/base_toggle_tt and base_toggle_ss_cold) the second rise settles
+in 38.8 and 83.3 ns with overlaps of 3.3 and 11.0 ps. With enretime at 94d6a2b
 (build/runs/retime_toggle_tt and retime_toggle_ss_cold, the target's runs under other names) it
-settles in 38.8 ns at tt with 3.3 ps, and ss_cold does not settle (lo2 at 26.21 %, 16.9 ps). At
-tt one lo0 pulse gets through after en falls and overlaps lo3 for 185 ps, which overlap_ps does
-not see, because it starts at the second rise. This fails the check at both corners.
+settles in 38.8 ns at tt with 3.3 ps, and ss_cold does not settle (lo2 at 26.21 %, 16.9 ps). At tt
+one lo0 pulse gets through after en falls and overlaps lo3 for 185 ps, which overlap_ps does not
+see, because it starts at the second rise. This fails the check at both corners.
 
 With enretime clocked from i and q at e50e72e (extracted, build/runs/retime3_toggle_tt and
 retime3_toggle_ss_cold, the target's runs under other names) the second rise settles in 38.8 and
-81.3 ns with overlaps of 1.6 and 14.0 ps, at 24.95 to 25.14 % and 25.30 to 25.66 %. When en
-falls only lo3 stays high, as with the unchanged core, at both corners. Both overlaps are within
-the gate_overlap row's 15 ps, but the check (no overlap) still fails: 1.6 ps at tt is the
-settled overlap of lo1 and lo2, and 14.0 ps at ss_cold comes from the loop's overshoot 52 to 56 ns
-after the second rise.
+81.3 ns with overlaps of 1.6 and 14.0 ps, at 24.95 to 25.14 % and 25.30 to 25.66 %. When en falls
+only lo3 stays high, as with the unchanged core, at both corners. Both overlaps are within the
+gate_overlap row's 15 ps, but the check (no overlap) still fails: 1.6 ps at tt is the settled
+overlap of lo1 and lo2, and 14.0 ps at ss_cold comes from the loop's overshoot 52 to 56 ns after
+the second rise.
 
 LO power (lo_power)
 ~~~~~~~~~~~~~~~~~~~
 
-At tt and 0.96 GHz, at 75d1c47 with the 22.5 um switches: clkbuf 1.19 mW, div2 0.52 mW,
-phasegen with its gate drive 2.33 mW, against 1.5, 1.5 and 3.5 mW. The gate drive for the
-31.5 um switches was not measured apart; the whole-chain power row covers it.
+At tt and 0.96 GHz, at 75d1c47 with the 22.5 um switches: clkbuf 1.19 mW, div2 0.52 mW, phasegen
+with its gate drive 2.33 mW, against 1.5, 1.5 and 3.5 mW. The gate drive for the 31.5 um switches
+was not measured apart; the whole-chain power row covers it.
 
 Open-loop width and slope (lo_openloop)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -349,131 +205,71 @@ At 75d1c47, over the five corners and both LO ends: the width at mid control is 
 (ss_cold_1v98 at 0.96 GHz falls under the 23 % asked) and the control slope runs from -4.25 %/V
 (ss_cold_1v98, 0.7 GHz) to -16 %/V (ss_cold, 0.96 GHz), a spread of 3.8 times against 2.5.
 
-At f8b3335 the bench's window opens at 120 ns instead of 30 ns, because phasegen's tail bias
-now takes about 45 ns to come up at ss_cold, and its centre is a copy of phasegen's 0.36
-supply divider (build/runs/d3b_openloop_*, extracted lo_core). With the 30 ns window every
-corner but ff read a slope near 0 %/V (build/runs/d3_openloop_*). The control slope at the
-centre, lo0 to lo3 within 1 %/V of each other except at ss_hot and 0.96 GHz:
+At f8b3335 the bench's window opens at 120 ns instead of 30 ns, because phasegen's tail bias now
+takes about 45 ns to come up at ss_cold, and its centre is a copy of phasegen's 0.36 supply divider
+(build/runs/d3b_openloop_*, extracted lo_core). With the 30 ns window every corner but ff read a
+slope near 0 %/V (build/runs/d3_openloop_*). The control slope at the centre, lo0 to lo3 within 1
+%/V of each other except at ss_hot and 0.96 GHz:
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - Slope at 0.7 GHz (%/V)
-     - Slope at 0.96 GHz (%/V)
-     - Width at the centre (%)
-   * - tt
-     - -11.5 to -11.6
-     - -16.2 to -16.3
-     - 26.5 to 27.2
-   * - ss_cold
-     - -17.0 to -17.2
-     - -23.3 to -24.3
-     - 26.7 to 32.7
-   * - ss_hot
-     - -19.3 to -19.4
-     - -33.1 to -41.2
-     - 22.9 to 26.1
-   * - ff_cold
-     - -6.0 to -6.1
-     - -8.3 to -8.5
-     - 26.8 to 28.2
-   * - ff_hot
-     - -7.1
-     - -9.9 to -10.0
-     - 26.5 to 27.8
+   Corner, Slope at 0.7 GHz (%/V), Slope at 0.96 GHz (%/V), Width at the centre (%)
+   tt, -11.5 to -11.6, -16.2 to -16.3, 26.5 to 27.2
+   ss_cold, -17.0 to -17.2, -23.3 to -24.3, 26.7 to 32.7
+   ss_hot, -19.3 to -19.4, -33.1 to -41.2, 22.9 to 26.1
+   ff_cold, -6.0 to -6.1, -8.3 to -8.5, 26.8 to 28.2
+   ff_hot, -7.1, -9.9 to -10.0, 26.5 to 27.8
 
-The spread is 6.8 times (ff_cold at 0.7 GHz against ss_hot at 0.96 GHz), against the 2.5
-asked, and the fast corners at 1.98 V, where the centre follows the supply up to 0.71 V, are
-the shallow end.
-
+The spread is 6.8 times (ff_cold at 0.7 GHz against ss_hot at 0.96 GHz), against the 2.5 asked, and
+the fast corners at 1.98 V, where the centre follows the supply up to 0.71 V, are the shallow end.
 
 Offset window (``make offset-settle``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-offset at tt on the first two mismatch sets, with the window opening at 150 ns and at 250 ns,
-at cf3dd56 (schematic). Every channel's offset agrees within 0.18 mV between the two, against a
-worst of 13.0 mV in these sets, so the offset deck now opens its window at 150 ns and each run
-costs 120 to 125 CPU seconds instead of 197 to 219.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Set
-     - offset_mv at 150 ns (I, Q)
-     - offset_mv at 250 ns (I, Q)
-   * - 1
-     - 12.90, 7.90
-     - 13.05, 7.78
-   * - 2
-     - 5.41, 1.02
-     - 5.33, 0.84
+offset at tt on the first two mismatch sets, with the window opening at 150 ns and at 250 ns, at
+cf3dd56 (schematic). Every channel's offset agrees within 0.18 mV between the two, against a worst
+of 13.0 mV in these sets, so the offset deck now opens its window at 150 ns and each run costs 120
+to 125 CPU seconds instead of 197 to 219. offset_mv (I, Q) reads 12.90 and 7.90 at 150 ns against
+13.05 and 7.78 at 250 ns in the first set, and 5.41 and 1.02 against 5.33 and 0.84 in the second.
 
 Maximum step, second cut (``make step-size``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-rx_mid at tt with 2, 5 and 20 ps maximum step, at cf3dd56 (schematic). The 2 ps run did not
-finish inside signoff's 30 minute time-out, so it was run again from the same deck with ngspice
-alone (1762 CPU seconds) and measured with the same post-processing.
+rx_mid at tt with 2, 5 and 20 ps maximum step, at cf3dd56 (schematic). The 2 ps run did not finish
+inside signoff's 30 minute time-out, so it was run again from the same deck with ngspice alone
+(1762 CPU seconds) and measured with the same post-processing.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Maximum step
-     - gain_db (I, Q)
-     - s11_db
-     - iq_phase_err_deg
-     - cpu_s
-   * - 2 ps
-     - 23.740, 23.901
-     - -11.218
-     - -0.034
-     - 1762
-   * - 5 ps
-     - 23.738, 23.900
-     - -11.219
-     - -0.037
-     - 890
-   * - 20 ps
-     - 23.722, 23.872
-     - -11.243
-     - -0.294
-     - 364
+   Maximum step, "gain_db (I, Q)", s11_db, iq_phase_err_deg, cpu_s
+   2 ps, "23.740, 23.901", -11.218, -0.034, 1762
+   5 ps, "23.738, 23.900", -11.219, -0.037, 890
+   20 ps, "23.722, 23.872", -11.243, -0.294, 364
 
 The 2 ps and 5 ps runs agree within 0.002 dB, which meets the check (0.05 dB). The 20 ps step of
-the signed-off decks reads the gains 0.017 to 0.029 dB low and S11 0.024 dB low, and the I/Q
-phase error 0.26 degrees off, so phase errors from rx at 20 ps are good to about a quarter of a
-degree. The mismatch rows take their phases from phase_short, whose step is also 20 ps.
+the signed-off decks reads the gains 0.017 to 0.029 dB low and S11 0.024 dB low, and the I/Q phase
+error 0.26 degrees off, so phase errors from rx at 20 ps are good to about a quarter of a degree.
+The mismatch rows take their phases from phase_short, whose step is also 20 ps.
 
 Window opening, tt only
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-rx_mid at tt with its window opening at 150, 250 (as signed off, from the step-size run) and
-350 ns, at cf3dd56 (schematic). The late-window check itself (a window 200 ns later at three
-corners) was not run on this cut.
+rx_mid at tt with its window opening at 150, 250 (as signed off, from the step-size run) and 350
+ns, at cf3dd56 (schematic). The late-window check itself (a window 200 ns later at three corners)
+was not run on this cut.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Window opens at
-     - gain_db (I, Q)
-     - s11_db
-     - cpu_s
-   * - 150 ns
-     - 23.774, 23.953
-     - -11.235
-     - 276
-   * - 250 ns
-     - 23.722, 23.872
-     - -11.243
-     - 364
-   * - 350 ns
-     - 23.713, 23.859
-     - -11.254
-     - 402
+   Window opens at, "gain_db (I, Q)", s11_db, cpu_s
+   150 ns, "23.774, 23.953", -11.235, 276
+   250 ns, "23.722, 23.872", -11.243, 364
+   350 ns, "23.713, 23.859", -11.254, 402
 
-250 and 350 ns agree within 0.013 dB, but 150 ns reads up to 0.09 dB high, so the gain window
-stays at 250 ns.
+250 and 350 ns agree within 0.013 dB, but 150 ns reads up to 0.09 dB high, so the gain window stays
+at 250 ns.
 
 Clock path under mismatch (``make clock-mismatch``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -481,240 +277,117 @@ Clock path under mismatch (``make clock-mismatch``)
 clkbuf and div2 alone at the design wire loads, each quadrature line loaded by copies of the two
 phasegen NANDs it drives, open loop at 0.9 GHz, 20 mismatch sets, at 4bb18b6
 (benches/clock_path.sp). The crossing duty is the share of the 2xLO period from a rising to a
-falling crossing of ck against ckb. The trim a phase needs is half the difference between the
-even and odd widths of the AND of div2's outputs at half supply, and the centre error is that of
-the same AND pulses. Each cell gives the mean, the range and the standard deviation.
+falling crossing of ck against ckb. The trim a phase needs is half the difference between the even
+and odd widths of the AND of div2's outputs at half supply, and the centre error is that of the
+same AND pulses. Each cell gives the mean, the range and the standard deviation.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - Crossing duty (%)
-     - Trim a phase (% of the LO period)
-     - Centre error (deg)
-   * - tt
-     - 49.84, 49.33 to 50.28 (0.27)
-     - -0.08, -0.39 to 0.21 (0.15)
-     - 0.00, -0.29 to 0.27 (0.15)
-   * - ss_cold
-     - 50.70, 49.73 to 51.46 (0.57)
-     - 0.26, -0.35 to 0.73 (0.29)
-     - -0.04, -0.79 to 0.49 (0.34)
+   Corner, Crossing duty (%), Trim a phase (% of the LO period), Centre error (deg)
+   tt, "49.84, 49.33 to 50.28 (0.27)", "-0.08, -0.39 to 0.21 (0.15)", "0.00, -0.29 to 0.27 (0.15)"
+   ss_cold, "50.70, 49.73 to 51.46 (0.57)", "0.26, -0.35 to 0.73 (0.29)", "-0.04, -0.79 to 0.49 (0.34)"
 
-With the first-cut sizes at the same loads, the same bench gave a ck duty at half supply of
-48.4 % with a standard deviation of 1.24 % at tt, and ss_cold did not toggle.
+With the first-cut sizes at the same loads, the same bench gave a ck duty at half supply of 48.4 %
+with a standard deviation of 1.24 % at tt, and ss_cold did not toggle.
 
 Divider at the slow corner (``make divider-margin``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same bench at ss_cold without mismatch, at 4bb18b6. The divider still divides a 2.3 GHz
-2xLO, 20 % above the top of the band.
+The same bench at ss_cold without mismatch, at 4bb18b6. The divider still divides a 2.3 GHz 2xLO,
+20 % above the top of the band.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - LO
-     - Crossing duty (%)
-     - Centre error (deg)
-     - clkbuf, div2 and loads (mW)
-   * - 0.7 GHz
-     - 51.29
-     - -0.11
-     - 1.82
-   * - 0.96 GHz
-     - 50.48
-     - -0.10
-     - 2.44
-   * - 1.15 GHz
-     - 49.14
-     - 0.25
-     - 2.85
+   LO, Crossing duty (%), Centre error (deg), "clkbuf, div2 and loads (mW)"
+   0.7 GHz, 51.29, -0.11, 1.82
+   0.96 GHz, 50.48, -0.10, 2.44
+   1.15 GHz, 49.14, 0.25, 2.85
 
 Clock input while en is low, every corner (``make clkbuf-idle``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-clkbuf_idle with a 1.8 V 2xLO at 4bb18b6. The input stays between 0.06 V and VDD + 0.3 V at
-every corner, closest at ss_cold (0.05 V under), and no corner draws crowbar current.
+clkbuf_idle with a 1.8 V 2xLO at 4bb18b6. The input stays between 0.06 V and VDD + 0.3 V at every
+corner, closest at ss_cold (0.05 V under), and no corner draws crowbar current.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - in_peak_v
-     - in_limit_v
-     - in_min_v
-     - idle_ua
-   * - tt
-     - 1.91
-     - 2.10
-     - 0.16
-     - 7.4
-   * - ss_cold
-     - 1.87
-     - 1.92
-     - 0.08
-     - 5.7
-   * - ff_hot
-     - 1.95
-     - 2.28
-     - 0.24
-     - 11.2
-   * - ss_cold_1v98
-     - 2.05
-     - 2.28
-     - 0.26
-     - 7.3
-   * - ff_hot_1v62
-     - 1.77
-     - 1.92
-     - 0.06
-     - 8.3
+   Corner, in_peak_v, in_limit_v, in_min_v, idle_ua
+   tt, 1.91, 2.10, 0.16, 7.4
+   ss_cold, 1.87, 1.92, 0.08, 5.7
+   ff_hot, 1.95, 2.28, 0.24, 11.2
+   ss_cold_1v98, 2.05, 2.28, 0.26, 7.3
+   ff_hot_1v62, 1.77, 1.92, 0.06, 8.3
 
 Phase bench at the design wire loads (phase_short)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-phase_short at the five corners and both LO ends at 4bb18b6, with the design wire loads in
-lo_core, clkbuf and div2 (``signoff sim ... phase_short --at flo=7e8,9.6e8``).
+phase_short at the five corners and both LO ends at 4bb18b6, with the design wire loads in lo_core,
+clkbuf and div2 (``signoff sim ... phase_short --at flo=7e8,9.6e8``).
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - LO
-     - high_pct
-     - settle_ns
-     - iq_centre_err_deg
-   * - tt
-     - 0.7 GHz
-     - 25.20 to 25.22
-     - 32.8
-     - -0.09
-   * - tt
-     - 0.96 GHz
-     - 25.23 to 25.29
-     - 47.2
-     - -0.03
-   * - ss_cold
-     - 0.7 GHz
-     - 25.28 to 25.41
-     - 57.7
-     - -0.30
-   * - ss_cold
-     - 0.96 GHz
-     - 25.54 to 25.61
-     - 51.9
-     - -0.40
-   * - ff_hot
-     - 0.7 GHz
-     - 25.13 to 25.25
-     - 22.7
-     - -0.05
-   * - ff_hot
-     - 0.96 GHz
-     - 25.34 to 25.40
-     - 28.4
-     - -0.19
-   * - ss_cold_1v98
-     - 0.7 GHz
-     - 24.22 to 25.02
-     - 101.0
-     - 0.05
-   * - ss_cold_1v98
-     - 0.96 GHz
-     - 23.92 to 24.42 (fails)
-     - 315.8 (not settled)
-     - -0.14
-   * - ff_hot_1v62
-     - 0.7 GHz
-     - 25.34 to 25.46
-     - 35.7
-     - -0.37
-   * - ff_hot_1v62
-     - 0.96 GHz
-     - 25.30 to 25.45
-     - 50.9
-     - -0.44
+   Corner, LO, high_pct, settle_ns, iq_centre_err_deg
+   tt, 0.7 GHz, 25.20 to 25.22, 32.8, -0.09
+   tt, 0.96 GHz, 25.23 to 25.29, 47.2, -0.03
+   ss_cold, 0.7 GHz, 25.28 to 25.41, 57.7, -0.30
+   ss_cold, 0.96 GHz, 25.54 to 25.61, 51.9, -0.40
+   ff_hot, 0.7 GHz, 25.13 to 25.25, 22.7, -0.05
+   ff_hot, 0.96 GHz, 25.34 to 25.40, 28.4, -0.19
+   ss_cold_1v98, 0.7 GHz, 24.22 to 25.02, 101.0, 0.05
+   ss_cold_1v98, 0.96 GHz, 23.92 to 24.42 (fails), 315.8 (not settled), -0.14
+   ff_hot_1v62, 0.7 GHz, 25.34 to 25.46, 35.7, -0.37
+   ff_hot_1v62, 0.96 GHz, 25.30 to 25.45, 50.9, -0.44
 
 At ss_cold_1v98 and 0.96 GHz every vc_k sits at its low rail (0.07 to 0.30 V), the open item of
 phasegen's trim at that corner. The first switch-gate pulse after en at ss_cold is about 1.3 ns
-long, because the clock starts only once the input has moved from its held level to the
-first stage's trip point.
+long, because the clock starts only once the input has moved from its held level to the first
+stage's trip point.
 
 Mismatch sets at the design wire loads (irr_est, 20 sets)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-irr_est at 4bb18b6 (``signoff sim ... irr_est --corner C``), phase_short at 0.9 GHz and tia_pair
-on each set. The rows ask for 24 to 26 %, within 2 degrees and 30 dB.
+irr_est at 4bb18b6 (``signoff sim ... irr_est --corner C``), phase_short at 0.9 GHz and tia_pair on
+each set. The rows ask for 24 to 26 %, within 2 degrees and 30 dB.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - high_pct
-     - iq_centre_err_deg
-     - irr_est_db
-   * - tt
-     - 24.32 to 25.49 (sigma 0.23)
-     - -0.99 to 1.10 (sigma 0.53)
-     - 37.6 to 48.0
-   * - ss_cold
-     - 23.56 to 26.02 (sigma 0.43), 2 of 80 outside
-     - -2.17 to 3.21 (sigma 1.29), 2 of 20 outside
-     - 30.4 to 49.3
+   Corner, high_pct, iq_centre_err_deg, irr_est_db
+   tt, 24.32 to 25.49 (sigma 0.23), -0.99 to 1.10 (sigma 0.53), 37.6 to 48.0
+   ss_cold, "23.56 to 26.02 (sigma 0.43), 2 of 80 outside", "-2.17 to 3.21 (sigma 1.29), 2 of 20 outside", 30.4 to 49.3
 
-Before the clock path was resized, ss_cold gave 17.0 to 31.6 % and -7.1 to 9.0 degrees (irr_est
-at 37ace62, at the floorplan's wire budget).
+Before the clock path was resized, ss_cold gave 17.0 to 31.6 % and -7.1 to 9.0 degrees (irr_est at
+37ace62, at the floorplan's wire budget).
 
 LO power at the design wire loads (lo_power)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At tt and 0.96 GHz, at 4bb18b6: clkbuf 1.97 mW, div2 0.98 mW, phasegen with its gate drive
-2.60 mW, against budgets of 1.5, 1.5 and 3.5 mW. clkbuf is over its own budget by 0.47 mW, and
-with div2 it stays inside the 3.0 mW the two have together. The whole chain draws 11.90 mW
-(rx, tt, 0.96 GHz, at 4bb18b6) against the 18 mW row, up from 10.64 mW.
+At tt and 0.96 GHz, at 4bb18b6: clkbuf 1.97 mW, div2 0.98 mW, phasegen with its gate drive 2.60 mW,
+against budgets of 1.5, 1.5 and 3.5 mW. clkbuf is over its own budget by 0.47 mW, and with div2 it
+stays inside the 3.0 mW the two have together. The whole chain draws 11.90 mW (rx, tt, 0.96 GHz, at
+4bb18b6) against the 18 mW row, up from 10.64 mW.
 
 Merged extraction against Magic's own (``make merge-check``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The phase bench at 0.96 GHz on lo_core's extraction as Magic writes it (530 MOSFETs, one a
-finger) and as layout/merge_fingers.py merges it (166), at the circuit of f584e4f.
+The phase bench at 0.96 GHz on lo_core's extraction as Magic writes it (530 MOSFETs, one a finger)
+and as layout/merge_fingers.py merges it (166), at the circuit of f584e4f.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - Netlist
-     - high_pct
-     - settle_ns
-     - iq_centre_err_deg
-     - CPU (s)
-   * - tt
-     - Magic
-     - 24.967 to 24.998
-     - 45.735
-     - 0.22239
-     - 266
-   * - tt
-     - merged
-     - 24.967 to 24.998
-     - 45.735
-     - 0.22237
-     - 96
-   * - ss_cold
-     - Magic
-     - 25.353 to 25.859
-     - 233.02
-     - -0.29258
-     - 292
-   * - ss_cold
-     - merged
-     - 25.353 to 25.859
-     - 233.02
-     - -0.29272
-     - 83
+   Corner, Netlist, high_pct, settle_ns, iq_centre_err_deg, CPU (s)
+   tt, Magic, 24.967 to 24.998, 45.735, 0.22239, 266
+   tt, merged, 24.967 to 24.998, 45.735, 0.22237, 96
+   ss_cold, Magic, 25.353 to 25.859, 233.02, -0.29258, 292
+   ss_cold, merged, 25.353 to 25.859, 233.02, -0.29272, 83
 
-The figures agree to the printed digit but for the fourth decimal of the centre error, so every
-row runs on the merged netlist.
+The figures agree to the printed digit but for the fourth decimal of the centre error, so every row
+runs on the merged netlist.
 
 I/Q centre error against 2xLO duty, extracted core (``make duty-skew``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -722,1720 +395,901 @@ I/Q centre error against 2xLO duty, extracted core (``make duty-skew``)
 The phase bench at 0.96 GHz with the 2xLO at 48, 50 and 52 % duty, on the extracted lo_core at
 13dce48.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - 2xLO duty (%)
-     - high_pct
-     - settle_ns
-     - iq_centre_err_deg
-   * - ss_cold
-     - 48
-     - 25.26 to 26.32
-     - not settled by 316
-     - -1.93
-   * - ss_cold
-     - 50
-     - 25.35 to 25.86
-     - 233.0
-     - -0.29
-   * - ss_cold
-     - 52
-     - 25.23 to 25.80
-     - 185.9
-     - 0.86
-   * - ff_hot
-     - 48
-     - 25.01 to 25.08
-     - 42.5
-     - -0.39
-   * - ff_hot
-     - 50
-     - 25.11 to 25.21
-     - 36.2
-     - -0.11
-   * - ff_hot
-     - 52
-     - 24.92 to 25.13
-     - 34.4
-     - 0.35
+   Corner, 2xLO duty (%), high_pct, settle_ns, iq_centre_err_deg
+   ss_cold, 48, 25.26 to 26.32, not settled by 316, -1.93
+   ss_cold, 50, 25.35 to 25.86, 233.0, -0.29
+   ss_cold, 52, 25.23 to 25.80, 185.9, 0.86
+   ff_hot, 48, 25.01 to 25.08, 42.5, -0.39
+   ff_hot, 50, 25.11 to 25.21, 36.2, -0.11
+   ff_hot, 52, 24.92 to 25.13, 34.4, 0.35
 
-ff_hot holds the centre within 0.4 degrees, but ss_cold moves it by 0.6 degrees for 1 % of
-2xLO duty, and at 48 % lo2 runs out of narrowing range, so the check (0.5 degrees) fails there.
+ff_hot holds the centre within 0.4 degrees, but ss_cold moves it by 0.6 degrees for 1 % of 2xLO
+duty, and at 48 % lo2 runs out of narrowing range, so the check (0.5 degrees) fails there.
 
 Loop held to 1 us, extracted core (``make long-run``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The phase bench on the extracted lo_core at every corner and LO end, measured over the last 20 LO
-periods before 300 ns plus 20 periods (the rows' window) and before 1 us, at 686aa6c. The
-figure is each phase's high time at 1 us less the one at 300 ns.
+periods before 300 ns plus 20 periods (the rows' window) and before 1 us, at 686aa6c. The figure is
+each phase's high time at 1 us less the one at 300 ns.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - Corner, LO
-     - lo0, lo1, lo2, lo3 (%)
-   * - tt, 0.7 GHz
-     - +0.037, +0.040, +0.038, +0.039
-   * - tt, 0.96 GHz
-     - +0.033, +0.032, +0.058, +0.035
-   * - ss_cold, 0.7 GHz
-     - +0.007, +0.043, -0.053, +0.042
-   * - ss_cold, 0.96 GHz
-     - +0.015, +0.004, -0.072, -0.067
-   * - ff_hot, 0.7 GHz
-     - +0.034, +0.036, +0.029, +0.033
-   * - ff_hot, 0.96 GHz
-     - +0.029, +0.013, +0.014, +0.007
-   * - ss_cold_1v98, 0.7 GHz
-     - +0.077, +0.150, +0.056, +0.049
-   * - ss_cold_1v98, 0.96 GHz
-     - +0.066, +0.109, +0.055, +0.069
-   * - ff_hot_1v62, 0.7 GHz
-     - +0.029, +0.024, +0.021, +0.028
-   * - ff_hot_1v62, 0.96 GHz
-     - +0.046, +0.052, +0.043, +0.034
+   "Corner, LO", "lo0, lo1, lo2, lo3 (%)"
+   "tt, 0.7 GHz", "+0.037, +0.040, +0.038, +0.039"
+   "tt, 0.96 GHz", "+0.033, +0.032, +0.058, +0.035"
+   "ss_cold, 0.7 GHz", "+0.007, +0.043, -0.053, +0.042"
+   "ss_cold, 0.96 GHz", "+0.015, +0.004, -0.072, -0.067"
+   "ff_hot, 0.7 GHz", "+0.034, +0.036, +0.029, +0.033"
+   "ff_hot, 0.96 GHz", "+0.029, +0.013, +0.014, +0.007"
+   "ss_cold_1v98, 0.7 GHz", "+0.077, +0.150, +0.056, +0.049"
+   "ss_cold_1v98, 0.96 GHz", "+0.066, +0.109, +0.055, +0.069"
+   "ff_hot_1v62, 0.7 GHz", "+0.029, +0.024, +0.021, +0.028"
+   "ff_hot_1v62, 0.96 GHz", "+0.046, +0.052, +0.043, +0.034"
 
-Four of the ten points hold within the 0.05 % asked. Nearly every phase still widens slowly
-after the loop has settled, by the most at ss_cold_1v98, and at ss_cold the wide lo2 and lo3
-still narrow. Every figure at 1 us stays inside the high-time row.
+Four of the ten points hold within the 0.05 % asked. Nearly every phase still widens slowly after
+the loop has settled, by the most at ss_cold_1v98, and at ss_cold the wide lo2 and lo3 still
+narrow. Every figure at 1 us stays inside the high-time row.
 
-The same target on the design of f8b3335 at ad8d23c (the corners of the new lock, each at its
-own supply, build/runs/long-run.*):
+The same target on the design of f8b3335 at ad8d23c (the corners of the new lock, each at its own
+supply, build/runs/long-run.*):
 
-.. list-table:: make long-run on the design of f8b3335, high time at 1 us less at 300 ns
+.. csv-table:: make long-run on the design of f8b3335, high time at 1 us less at 300 ns
    :header-rows: 1
 
-   * - Corner, LO
-     - lo0, lo1, lo2, lo3 (%)
-   * - tt, 0.7 GHz
-     - +0.003, +0.028, -0.015, -0.005
-   * - tt, 0.96 GHz
-     - -0.002, -0.005, -0.008, -0.010
-   * - ss_cold, 0.7 GHz
-     - +0.003, +0.078, -0.092, +0.105
-   * - ss_cold, 0.96 GHz
-     - -0.262, -0.127, -0.430, -0.328
-   * - ss_hot, 0.7 GHz
-     - +0.030, +0.034, +0.048, +0.047
-   * - ss_hot, 0.96 GHz
-     - -0.007, -0.003, -0.006, -0.002
-   * - ff_cold, 0.7 GHz
-     - -0.013, -0.015, -0.027, -0.037
-   * - ff_cold, 0.96 GHz
-     - -0.004, -0.005, +0.002, -0.005
-   * - ff_hot, 0.7 GHz
-     - +0.051, +0.022, +0.018, +0.008
-   * - ff_hot, 0.96 GHz
-     - +0.007, -0.003, +0.001, -0.004
+   "Corner, LO", "lo0, lo1, lo2, lo3 (%)"
+   "tt, 0.7 GHz", "+0.003, +0.028, -0.015, -0.005"
+   "tt, 0.96 GHz", "-0.002, -0.005, -0.008, -0.010"
+   "ss_cold, 0.7 GHz", "+0.003, +0.078, -0.092, +0.105"
+   "ss_cold, 0.96 GHz", "-0.262, -0.127, -0.430, -0.328"
+   "ss_hot, 0.7 GHz", "+0.030, +0.034, +0.048, +0.047"
+   "ss_hot, 0.96 GHz", "-0.007, -0.003, -0.006, -0.002"
+   "ff_cold, 0.7 GHz", "-0.013, -0.015, -0.027, -0.037"
+   "ff_cold, 0.96 GHz", "-0.004, -0.005, +0.002, -0.005"
+   "ff_hot, 0.7 GHz", "+0.051, +0.022, +0.018, +0.008"
+   "ff_hot, 0.96 GHz", "+0.007, -0.003, +0.001, -0.004"
 
-Eight of the ten points hold within 0.05 % (ff_hot at 0.7 GHz by 0.051 %). ss_cold misses at
-both LO ends, by 0.105 % at 0.7 GHz and 0.430 % at 0.96 GHz, where the loop's slow tail after
-its undershoot is still running at 300 ns. At 1 us ss_cold at 0.96 GHz reads 24.55 to 24.84 %,
-inside the high-time row, and below 25 % by the averager's offset against the half-supply
-high time.
+Eight of the ten points hold within 0.05 % (ff_hot at 0.7 GHz by 0.051 %). ss_cold misses at both
+LO ends, by 0.105 % at 0.7 GHz and 0.430 % at 0.96 GHz, where the loop's slow tail after its
+undershoot is still running at 300 ns. At 1 us ss_cold at 0.96 GHz reads 24.55 to 24.84 %, inside
+the high-time row, and below 25 % by the averager's offset against the half-supply high time.
 
 Start from VDD and clock input with en low, extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make stuck-start`` at e2c6fd2 (rx_stuck, every baseband node and output at VDD before en
-rises, lo_core extracted): the chain recovers in 92.4 to 96.5 ns at tt and 150.0 to 166.3 ns at
-ss_cold, and then reads 23.66 to 23.67 dB and 23.82 to 23.94 dB of gain.
+``make stuck-start`` at e2c6fd2 (rx_stuck, every baseband node and output at VDD before en rises,
+lo_core extracted): the chain recovers in 92.4 to 96.5 ns at tt and 150.0 to 166.3 ns at ss_cold,
+and then reads 23.66 to 23.67 dB and 23.82 to 23.94 dB of gain.
 
 ``make clkbuf-idle`` at e2c6fd2 (clkbuf schematic in its finger form, en low, 1.8 V 2xLO): the
-input peaks at 1.91 V (tt), 1.87 V (ss_cold), 1.95 V (ff_hot), 2.05 V (ss_cold_1v98) and
-1.76 V (ff_hot_1v62), each under VDD + 0.3 V, and the block draws 5.7 to 11.5 uA.
+input peaks at 1.91 V (tt), 1.87 V (ss_cold), 1.95 V (ff_hot), 2.05 V (ss_cold_1v98) and 1.76 V
+(ff_hot_1v62), each under VDD + 0.3 V, and the block draws 5.7 to 11.5 uA.
 
 Real-number model at tt (``make model-records``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The target, started at 8bb4d70, ran swquad_ron (33.4 ohm), tia_pair (70.20 dB and
--17.17 degrees of transimpedance, 36.06 dB and -63.66 degrees of loaded amplifier gain, both
-TIAs alike) and phase_short on the extracted lo_core at tt, at five LO frequencies and at 48
-and 52 % 2xLO duty (139 to 232 CPU s each). Its last step, model/records.py, ran on the tree
-of 7274f1c, and every figure below is model (doc/model.rst), with a 2 mV EMF tone. With no
-mismatch the I/Q errors come from the drawn core's own edges, so these IRR figures are not the
-mismatch row's.
+The target, started at 8bb4d70, ran swquad_ron (33.4 ohm), tia_pair (70.20 dB and -17.17 degrees of
+transimpedance, 36.06 dB and -63.66 degrees of loaded amplifier gain, both TIAs alike) and
+phase_short on the extracted lo_core at tt, at five LO frequencies and at 48 and 52 % 2xLO duty
+(139 to 232 CPU s each). Its last step, model/records.py, ran on the tree of 7274f1c, and every
+figure below is model (doc/model.rst), with a 2 mV EMF tone. With no mismatch the I/Q errors come
+from the drawn core's own edges, so these IRR figures are not the mismatch row's.
 
-.. list-table:: IRR against LO frequency, tone at LO + 5 MHz
+.. csv-table:: IRR against LO frequency, tone at LO + 5 MHz
    :header-rows: 1
 
-   * - LO
-     - High time
-     - Gain I, Q
-     - I/Q phase error
-     - Q over I
-     - IRR
-     - S11
-   * - 0.70 GHz
-     - 25.14 to 25.22 %
-     - 23.90, 23.90 dB
-     - 0.067 deg
-     - -0.001 dB
-     - 64.7 dB
-     - -11.38 dB
-   * - 0.78 GHz
-     - 25.16 to 25.19 %
-     - 23.83, 23.83 dB
-     - 0.069 deg
-     - 0.000 dB
-     - 64.4 dB
-     - -11.41 dB
-   * - 0.86 GHz
-     - 25.15 to 25.19 %
-     - 23.77, 23.77 dB
-     - 0.077 deg
-     - 0.006 dB
-     - 62.4 dB
-     - -11.31 dB
-   * - 0.90 GHz
-     - 25.06 to 25.15 %
-     - 23.74, 23.76 dB
-     - 0.077 deg
-     - 0.019 dB
-     - 58.0 dB
-     - -11.22 dB
-   * - 0.96 GHz
-     - 25.13 to 25.20 %
-     - 23.68, 23.71 dB
-     - 0.174 deg
-     - 0.031 dB
-     - 52.6 dB
-     - -11.08 dB
+   LO, High time, "Gain I, Q", I/Q phase error, Q over I, IRR, S11
+   0.70 GHz, 25.14 to 25.22 %, "23.90, 23.90 dB", 0.067 deg, -0.001 dB, 64.7 dB, -11.38 dB
+   0.78 GHz, 25.16 to 25.19 %, "23.83, 23.83 dB", 0.069 deg, 0.000 dB, 64.4 dB, -11.41 dB
+   0.86 GHz, 25.15 to 25.19 %, "23.77, 23.77 dB", 0.077 deg, 0.006 dB, 62.4 dB, -11.31 dB
+   0.90 GHz, 25.06 to 25.15 %, "23.74, 23.76 dB", 0.077 deg, 0.019 dB, 58.0 dB, -11.22 dB
+   0.96 GHz, 25.13 to 25.20 %, "23.68, 23.71 dB", 0.174 deg, 0.031 dB, 52.6 dB, -11.08 dB
 
-.. list-table:: IRR against 2xLO duty, LO 0.9 GHz
+.. csv-table:: IRR against 2xLO duty, LO 0.9 GHz
    :header-rows: 1
 
-   * - 2xLO duty
-     - High time
-     - Gain I, Q
-     - I/Q phase error
-     - Q over I
-     - IRR
-   * - 48 %
-     - 25.04 to 25.21 %
-     - 23.78, 23.74 dB
-     - 0.158 deg
-     - -0.041 dB
-     - 51.3 dB
-   * - 50 %
-     - 25.06 to 25.15 %
-     - 23.74, 23.76 dB
-     - 0.077 deg
-     - 0.019 dB
-     - 58.0 dB
-   * - 52 %
-     - 25.03 to 25.22 %
-     - 23.73, 23.79 dB
-     - -0.016 deg
-     - 0.062 dB
-     - 48.9 dB
+   2xLO duty, High time, "Gain I, Q", I/Q phase error, Q over I, IRR
+   48 %, 25.04 to 25.21 %, "23.78, 23.74 dB", 0.158 deg, -0.041 dB, 51.3 dB
+   50 %, 25.06 to 25.15 %, "23.74, 23.76 dB", 0.077 deg, 0.019 dB, 58.0 dB
+   52 %, 25.03 to 25.22 %, "23.73, 23.79 dB", -0.016 deg, 0.062 dB, 48.9 dB
 
 A skewed 2xLO alternates the pulse widths, and the loop's residue shows as an I/Q gain error of
 0.04 to 0.06 dB, which costs about 7 to 9 dB of IRR. Every point stays far above 30 dB.
 
-.. list-table:: Gain against IF, LO 0.9 GHz
+.. csv-table:: Gain against IF, LO 0.9 GHz
    :header-rows: 1
 
-   * - IF
-     - 1 MHz
-     - 2 MHz
-     - 5 MHz
-     - 10 MHz
-     - 15 MHz
-     - 20 MHz
-   * - Gain I
-     - 23.93 dB
-     - 23.91 dB
-     - 23.74 dB
-     - 23.08 dB
-     - 22.08 dB
-     - 20.90 dB
-   * - S11
-     - -10.22 dB
-     - -10.47 dB
-     - -11.22 dB
-     - -12.09 dB
-     - -12.07 dB
-     - -11.43 dB
+   IF, 1 MHz, 2 MHz, 5 MHz, 10 MHz, 15 MHz, 20 MHz
+   Gain I, 23.93 dB, 23.91 dB, 23.74 dB, 23.08 dB, 22.08 dB, 20.90 dB
+   S11, -10.22 dB, -10.47 dB, -11.22 dB, -12.09 dB, -12.07 dB, -11.43 dB
 
-The 5 MHz IF loses 0.19 dB against 1 MHz and the gain is 3.0 dB down at 20 MHz. At 128, 256
-and 512 steps a LO period the 5 MHz gain reads 23.70, 23.74 and 23.76 dB.
+The 5 MHz IF loses 0.19 dB against 1 MHz and the gain is 3.0 dB down at 20 MHz. At 128, 256 and 512
+steps a LO period the 5 MHz gain reads 23.70, 23.74 and 23.76 dB.
 
-.. list-table:: Spectrum with the tone at LO + 5 MHz (512 steps), dB from the available source voltage
+.. csv-table:: Spectrum with the tone at LO + 5 MHz (512 steps), dB from the available source voltage
    :header-rows: 1
 
-   * - Line
-     - I output
-     - Port
-     - rf node
-   * - 5 MHz
-     - 23.8
-     - 
-     - -51.3
-   * - LO - 5 MHz, LO + 5 MHz
-     - -83.3, -82.7
-     - -61.0, -0.6
-     - -60.3, -0.8
-   * - 2LO - 5 MHz, 2LO + 5 MHz
-     - -51.0, -43.4
-     - -59.2, -52.6
-     - -58.6, -52.0
-   * - 3LO - 5 MHz, 3LO + 5 MHz
-     - -116.9, -93.7
-     - -23.4, -61.6
-     - -22.8, -61.1
-   * - 4LO - 5 MHz, 4LO + 5 MHz
-     - -71.4, -61.6
-     - -61.4, -54.7
-     - -60.9, -54.1
-   * - 5LO - 5 MHz, 5LO + 5 MHz
-     - -104.3, -112.6
-     - -64.1, -22.8
-     - -63.6, -22.3
+   Line, I output, Port, rf node
+   5 MHz, 23.8, "", -51.3
+   "LO - 5 MHz, LO + 5 MHz", "-83.3, -82.7", "-61.0, -0.6", "-60.3, -0.8"
+   "2LO - 5 MHz, 2LO + 5 MHz", "-51.0, -43.4", "-59.2, -52.6", "-58.6, -52.0"
+   "3LO - 5 MHz, 3LO + 5 MHz", "-116.9, -93.7", "-23.4, -61.6", "-22.8, -61.1"
+   "4LO - 5 MHz, 4LO + 5 MHz", "-71.4, -61.6", "-61.4, -54.7", "-60.9, -54.1"
+   "5LO - 5 MHz, 5LO + 5 MHz", "-104.3, -112.6", "-64.1, -22.8", "-63.6, -22.3"
 
 The mixer sends the tone back out of the port at 3LO - 5 MHz and 5LO + 5 MHz, 23 dB below the
-available voltage. In an ideal four-phase mixer the even lines cancel in each differential
-output, so these come from the phases' unequal edges.
+available voltage. In an ideal four-phase mixer the even lines cancel in each differential output,
+so these come from the phases' unequal edges.
 
-.. list-table:: Tone at n LO + 5 MHz, LO 0.9 GHz (512 steps)
+.. csv-table:: Tone at n LO + 5 MHz, LO 0.9 GHz (512 steps)
    :header-rows: 1
 
-   * - n
-     - Gain I, Q
-     - Q from I
-     - Against the fundamental
-   * - 1
-     - 23.76, 23.78 dB
-     - +90.1 deg
-     - 0
-   * - 3
-     - 14.95, 14.90 dB
-     - -89.7 deg
-     - -8.8 dB
-   * - 5
-     - 4.50, 4.64 dB
-     - +90.5 deg
-     - -19.3 dB
+   n, "Gain I, Q", Q from I, Against the fundamental
+   1, "23.76, 23.78 dB", +90.1 deg, 0
+   3, "14.95, 14.90 dB", -89.7 deg, -8.8 dB
+   5, "4.50, 4.64 dB", +90.5 deg, -19.3 dB
 
 The third harmonic comes down on the other sideband, as the four-phase mixer predicts, and the
-fifth on the same one. An ideal 25 % switch passes each at 1/n of the fundamental (-9.5 and
--14.0 dB). The 3rd reads 0.7 dB more than that and the 5th 5.3 dB less. The 1.3 pF at the
-port and the narrowed windows both move these figures, and the records do not separate the two.
+fifth on the same one. An ideal 25 % switch passes each at 1/n of the fundamental (-9.5 and -14.0
+dB). The 3rd reads 0.7 dB more than that and the 5th 5.3 dB less. The 1.3 pF at the port and the
+narrowed windows both move these figures, and the records do not separate the two.
 
-Whole temperature range
-~~~~~~~~~~~~~~~~~~~~~~~
+Fresh clone (``make run``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make run`` on a fresh clone of cf217a1 with an empty HOME (only /usr/local/bin, /usr/bin,
-/bin and /opt/eda/bin on PATH) built build/venv from requirements.txt, drew lo_core
-(162.02 x 101.15 um), extracted and merged it, and ran rx_mid at tt and 1.8 V in 6 minutes 16 s
-of wall time: gain 23.675 and 23.689 dB, S11 -11.125 dB, Rin 36.5 ohm, 11.91 mW, I/Q phase
-error 0.009 degrees (lo_core extracted, other blocks schematic). That commit is before rfin's
-series floor, which moves the tt gain to about 23.2 dB.
+``make run`` on a fresh clone of cf217a1 with an empty HOME (only /usr/local/bin, /usr/bin, /bin
+and /opt/eda/bin on PATH) built build/venv from requirements.txt, drew lo_core (162.02 x 101.15
+um), extracted and merged it, and ran rx_mid at tt and 1.8 V in 6 minutes 16 s of wall time: gain
+23.675 and 23.689 dB, S11 -11.125 dB, Rin 36.5 ohm, 11.91 mW, I/Q phase error 0.009 degrees
+(lo_core extracted, other blocks schematic). That commit is before rfin's series floor, which moves
+the tt gain to about 23.2 dB.
 
-The same on a fresh clone of ad8d23c (the circuits of f8b3335), with the same empty HOME and
-PATH, drew lo_core (180.5 x 94.1 um) and ran rx_mid at tt in 5 minutes of wall time while
-``make pvt-scan`` ran eight simulations beside it: gain 23.878 and 23.901 dB, S11 -11.473 dB,
-Rin 38.3 ohm, 14.48 mW, I/Q phase error -0.035 degrees (lo_core extracted, other blocks
-schematic).
+The same on a fresh clone of ad8d23c (the circuits of f8b3335), with the same empty HOME and PATH,
+drew lo_core (180.5 x 94.1 um) and ran rx_mid at tt in 5 minutes of wall time while ``make
+pvt-scan`` ran eight simulations beside it: gain 23.878 and 23.901 dB, S11 -11.473 dB, Rin 38.3
+ohm, 14.48 mW, I/Q phase error -0.035 degrees (lo_core extracted, other blocks schematic).
 
-``make pvt-scan``, its phase half at 0.96 GHz only, at b2e8d33 (phase, lo_core extracted, dcc,
-bias and rfin schematics, each process at its own resistor and capacitor corner). The 0.7 GHz
-half and rx_mid at these points are listed further down where they ran. A point is inside when
-every phase settled and stayed within the design's 24.5 to 25.5 %.
+Stand-in against the whole chain (``make short-vs-chain``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Phase bench over process, supply and temperature, LO 0.96 GHz
+``make short-vs-chain`` at 104a720 (lo_core extracted, dcc, bias and rfin schematics, the whole
+chain with the TIAs as schematics) runs phase_short and phase.sp at 0.96 GHz over the same window
+(phase.sp's tstop set to phase_short's 320.8 ns), and tools/compare_phase.py compares them.
+
+.. csv-table:: phase_short against the whole chain, LO 0.96 GHz
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - High time (%)
-     - vc (V)
-     - Settled (ns)
-     - Inside
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 25.27 to 25.76
-     - 0.81 to 1.11
-     - 207
-     - no
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 24.87 to 25.38
-     - 0.15 to 0.52
-     - 129
-     - yes
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 19.69 to 24.21
-     - 0.04 to 0.11
-     - not settled
-     - no
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.91 to 25.08
-     - 0.46 to 0.60
-     - 49
-     - yes
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.16 to 24.71
-     - 0.11 to 0.25
-     - 186
-     - no
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 22.83 to 24.41
-     - 0.08 to 0.14
-     - not settled
-     - no
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 25.09 to 25.27
-     - 0.71 to 0.98
-     - 75
-     - yes
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 25.20 to 25.27
-     - 0.47 to 0.55
-     - 45
-     - yes
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 23.96 to 25.26
-     - 0.12 to 0.41
-     - not settled
-     - no
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 25.03 to 25.11
-     - 0.59 to 0.67
-     - 36
-     - yes
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 25.14 to 25.25
-     - 0.41 to 0.51
-     - 43
-     - yes
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 24.59 to 25.14
-     - 0.16 to 0.43
-     - 62
-     - yes
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 25.06 to 25.55
-     - 0.72 to 0.94
-     - 69
-     - no
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 25.12 to 25.20
-     - 0.53 to 0.60
-     - 41
-     - yes
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 25.19 to 25.31
-     - 0.38 to 0.52
-     - 47
-     - yes
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 25.09 to 25.21
-     - 0.72 to 0.80
-     - 26
-     - yes
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 25.09 to 25.25
-     - 0.57 to 0.62
-     - 30
-     - yes
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 25.05 to 25.24
-     - 0.45 to 0.59
-     - 35
-     - yes
-
-Six of the 18 points miss. Hot at 1.62 V the loop runs out of widening range at ss and at tt,
-and ss at 1.98 V and 85 C does as well, each with every vc near the bottom rail (E8). ss at
-1.98 V and 27 C settles, but lo0 sits at 24.16 %, which is inside the specification's 24 % with
-only 0.16 % to spare. ss_cold (25.76 %) and ff at 1.62 V and -40 C (25.55 %) are wide of the
-design's 25.5 %, each with lo2 the widest phase.
-
-``make short-vs-chain`` at 104a720 (lo_core extracted, dcc, bias and rfin schematics, the
-whole chain with the TIAs as schematics) runs phase_short and phase.sp at 0.96 GHz over the
-same window (phase.sp's tstop set to phase_short's 320.8 ns), and tools/compare_phase.py
-compares them.
-
-.. list-table:: phase_short against the whole chain, LO 0.96 GHz
-   :header-rows: 1
-
-   * - Corner
-     - phase_short high time (%)
-     - Whole chain high time (%)
-     - Worst difference
-     - Settled (ns), short and chain
-   * - tt
-     - 25.131, 25.145, 25.202, 25.176
-     - 25.129, 25.146, 25.201, 25.177
-     - 0.002 %
-     - 44.7, 45.7
-   * - ss_cold
-     - 25.284, 25.268, 25.759, 25.483
-     - 25.313, 25.295, 25.785, 25.520
-     - 0.037 %
-     - 207.0, 225.7
-   * - ss_hot
-     - 19.692, 23.491, 22.586, 24.212
-     - 19.692, 23.491, 22.586, 24.213
-     - 0.000 %
-     - not settled in either
+   Corner, phase_short high time (%), Whole chain high time (%), Worst difference, "Settled (ns), short and chain"
+   tt, "25.131, 25.145, 25.202, 25.176", "25.129, 25.146, 25.201, 25.177", 0.002 %, "44.7, 45.7"
+   ss_cold, "25.284, 25.268, 25.759, 25.483", "25.313, 25.295, 25.785, 25.520", 0.037 %, "207.0, 225.7"
+   ss_hot, "19.692, 23.491, 22.586, 24.212", "19.692, 23.491, 22.586, 24.213", 0.000 %, not settled in either
 
 The stand-in now holds the high times within 0.04 % of the whole chain, against 0.17 to 0.21 %
-before at tt. ss_cold settles 18.7 ns sooner on phase_short, inside the 20 ns aimed at but close
-to it. At ss_hot neither bench settles (E8), so the two agree only on how far the loop falls
-short.
+before at tt. ss_cold settles 18.7 ns sooner on phase_short, inside the 20 ns aimed at but close to
+it. At ss_hot neither bench settles (E8), so the two agree only on how far the loop falls short.
 
-rx_mid at the same 18 points (whole chain, LO 0.9 GHz, tone at LO + 5 MHz, lo_core extracted,
-other blocks schematic). Six points are sign-off points and come from the sign-off run at b2e8d33
-(S in the last column). The other twelve ran as ``signoff sim ... rx_mid`` at b2e8d33 with the
-point's supply and temperature (P), which is what the rx_mid half of ``make pvt-scan`` runs.
+CPU against d3cd983
+~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Whole chain over process, supply and temperature, LO 0.9 GHz
+One run of each sign-off bench at tt (the mismatch sets at tt and ss_cold), at d3cd983 in its own
+clone, one ngspice thread each, while about five other simulations ran: rx 303 s, rx_mid 333 s,
+phase 169 s, offset 96 s, iip3 422 s, an irr_est set 61 s at tt and 154 s at ss_cold. Times the run
+counts of that sign-off this gives 246 CPU minutes. The same reckoning from the clean-clone CI at
+e08daca, whose runs shared all eight cores, gives 380, and its whole sum is 423 CPU minutes (CPU
+time document). The two reckonings ran under different loads, so only the CI sums compare, and
+those are 423 against about 410 at d3cd983.
+
+Whole temperature range, design of b2e8d33 (``make pvt-scan``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make pvt-scan``, its phase half at 0.96 GHz only, at b2e8d33 (phase, lo_core extracted, dcc, bias
+and rfin schematics, each process at its own resistor and capacitor corner). The rx_mid half and
+the 0.7 GHz half follow. A point is inside when every phase settled and stayed within the design's
+24.5 to 25.5 %.
+
+.. csv-table:: Phase bench over process, supply and temperature, LO 0.96 GHz
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - Gain I, Q (dB)
-     - S11 (dB)
-     - Rin (ohm)
-     - I/Q phase error (deg)
-     - Q over I (dB)
-     - IRR, no mismatch (dB)
-     - Run
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 23.31, 23.21
-     - -10.38
-     - 49.6
-     - -0.43
-     - -0.099
-     - 43.3
-     - S
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 22.54, 22.56
-     - -8.88
-     - 53.4
-     - 0.35
-     - 0.021
-     - 49.8
-     - P
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 21.20, 21.90
-     - -7.09
-     - 56.5
-     - 1.25
-     - 0.702
-     - 27.6
-     - S
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.75, 24.71
-     - -12.08
-     - 39.4
-     - -0.17
-     - -0.046
-     - 50.3
-     - S
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.10, 24.15
-     - -11.40
-     - 44.8
-     - 0.08
-     - 0.046
-     - 51.3
-     - P
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 23.41, 23.64
-     - -10.03
-     - 49.7
-     - 0.15
-     - 0.227
-     - 37.6
-     - P
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 23.08, 23.02
-     - -11.13
-     - 42.8
-     - -0.28
-     - -0.064
-     - 47.1
-     - P
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 22.42, 22.41
-     - -10.02
-     - 47.6
-     - 0.02
-     - -0.005
-     - 69.7
-     - P
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 21.78, 21.92
-     - -8.86
-     - 51.1
-     - 0.59
-     - 0.137
-     - 40.5
-     - P
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 24.32, 24.26
-     - -10.88
-     - 33.5
-     - -0.21
-     - -0.061
-     - 48.1
-     - P
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 23.76, 23.78
-     - -11.29
-     - 38.7
-     - 0.13
-     - 0.018
-     - 56.4
-     - P
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 23.36, 23.45
-     - -10.92
-     - 42.8
-     - 0.20
-     - 0.093
-     - 45.0
-     - P
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 22.47, 22.36
-     - -10.64
-     - 36.5
-     - -0.31
-     - -0.112
-     - 43.1
-     - P
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 21.82, 21.83
-     - -10.42
-     - 41.5
-     - 0.03
-     - 0.009
-     - 64.8
-     - P
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 21.18, 21.21
-     - -9.59
-     - 45.9
-     - 0.04
-     - 0.028
-     - 55.7
-     - S
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 23.45, 23.44
-     - -9.35
-     - 28.6
-     - 0.17
-     - -0.014
-     - 55.6
-     - S
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 22.98, 23.01
-     - -10.31
-     - 33.4
-     - 0.23
-     - 0.029
-     - 51.6
-     - P
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 22.64, 22.72
-     - -10.60
-     - 37.2
-     - -0.06
-     - 0.080
-     - 46.6
-     - S
+   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
+   ss, 1.62 V, -40 C, 25.27 to 25.76, 0.81 to 1.11, 207, no
+   ss, 1.62 V, 27 C, 24.87 to 25.38, 0.15 to 0.52, 129, yes
+   ss, 1.62 V, 85 C, 19.69 to 24.21, 0.04 to 0.11, not settled, no
+   ss, 1.98 V, -40 C, 24.91 to 25.08, 0.46 to 0.60, 49, yes
+   ss, 1.98 V, 27 C, 24.16 to 24.71, 0.11 to 0.25, 186, no
+   ss, 1.98 V, 85 C, 22.83 to 24.41, 0.08 to 0.14, not settled, no
+   tt, 1.62 V, -40 C, 25.09 to 25.27, 0.71 to 0.98, 75, yes
+   tt, 1.62 V, 27 C, 25.20 to 25.27, 0.47 to 0.55, 45, yes
+   tt, 1.62 V, 85 C, 23.96 to 25.26, 0.12 to 0.41, not settled, no
+   tt, 1.98 V, -40 C, 25.03 to 25.11, 0.59 to 0.67, 36, yes
+   tt, 1.98 V, 27 C, 25.14 to 25.25, 0.41 to 0.51, 43, yes
+   tt, 1.98 V, 85 C, 24.59 to 25.14, 0.16 to 0.43, 62, yes
+   ff, 1.62 V, -40 C, 25.06 to 25.55, 0.72 to 0.94, 69, no
+   ff, 1.62 V, 27 C, 25.12 to 25.20, 0.53 to 0.60, 41, yes
+   ff, 1.62 V, 85 C, 25.19 to 25.31, 0.38 to 0.52, 47, yes
+   ff, 1.98 V, -40 C, 25.09 to 25.21, 0.72 to 0.80, 26, yes
+   ff, 1.98 V, 27 C, 25.09 to 25.25, 0.57 to 0.62, 30, yes
+   ff, 1.98 V, 85 C, 25.05 to 25.24, 0.45 to 0.59, 35, yes
 
-The gain stays within 21.18 to 24.75 dB at every point, and only ss_hot misses S11 (-7.09 dB).
-Two more points come within 1.2 dB of the specification's -8 dB: ss at 1.62 V and 27 C
-(-8.88 dB) and tt at 1.62 V and 85 C (-8.86 dB), both short of the design's -9 dB, because Rin
-rises past 50 ohm hot at low supply. The I/Q phase error is largest at ss_hot (1.25 degrees,
-27.6 dB of IRR with no mismatch), where the phases never settle.
+Six of the 18 points miss. Hot at 1.62 V the loop runs out of widening range at ss and at tt, and
+ss at 1.98 V and 85 C does as well, each with every vc near the bottom rail (E8). ss at 1.98 V and
+27 C settles, but lo0 sits at 24.16 %, which is inside the specification's 24 % with only 0.16 % to
+spare. ss_cold (25.76 %) and ff at 1.62 V and -40 C (25.55 %) are wide of the design's 25.5 %, each
+with lo2 the widest phase.
 
-CPU against d3cd983. One run of each sign-off bench at tt (the mismatch sets at tt and ss_cold),
-at d3cd983 in its own clone, one ngspice thread each, while about five other simulations ran:
-rx 303 s, rx_mid 333 s, phase 169 s, offset 96 s, iip3 422 s, an irr_est set 61 s at tt and
-154 s at ss_cold. Times the run counts of that sign-off this gives 246 CPU minutes. The same
-reckoning from the clean-clone CI at e08daca, whose runs shared all eight cores, gives 380, and
-its whole sum is 423 CPU minutes (CPU time document). The two reckonings ran under different
-loads, so only the CI sums compare, and those are 423 against about 410 at d3cd983.
+rx_mid at the same 18 points (whole chain, LO 0.9 GHz, tone at LO + 5 MHz, lo_core extracted, other
+blocks schematic). Six points are sign-off points and come from the sign-off run at b2e8d33 (S in
+the last column). The other twelve ran as ``signoff sim ... rx_mid`` at b2e8d33 with the point's
+supply and temperature (P), which is what the rx_mid half of ``make pvt-scan`` runs.
 
-The phase half at 0.7 GHz ran at 85eb18f (the circuits of b2e8d33), each point as
-``signoff sim ... phase --corner C --at vdd=V --at temp=-40,27,85 --at flo=7e8``, which is what
-``make pvt-scan`` runs.
-
-.. list-table:: Phase bench over process, supply and temperature, LO 0.7 GHz
+.. csv-table:: Whole chain over process, supply and temperature, LO 0.9 GHz
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - High time (%)
-     - vc (V)
-     - Settled (ns)
-     - Inside
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 25.06 to 25.54
-     - 0.64 to 1.01
-     - 112
-     - no
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 25.07 to 25.29
-     - 0.42 to 0.56
-     - 61
-     - yes
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 23.98 to 24.86
-     - 0.12 to 0.28
-     - not settled
-     - no
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.92 to 25.20
-     - 0.43 to 0.68
-     - 61
-     - yes
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.93 to 25.12
-     - 0.40 to 0.50
-     - 54
-     - yes
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 24.49 to 24.95
-     - 0.16 to 0.34
-     - 94
-     - no
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 24.96 to 25.64
-     - 0.64 to 0.99
-     - 114
-     - no
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 25.10 to 25.19
-     - 0.51 to 0.59
-     - 48
-     - yes
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 24.99 to 25.14
-     - 0.34 to 0.45
-     - 60
-     - yes
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 25.12 to 25.17
-     - 0.57 to 0.75
-     - 38
-     - yes
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 24.95 to 25.03
-     - 0.52 to 0.58
-     - 42
-     - yes
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 25.00 to 25.12
-     - 0.40 to 0.47
-     - 52
-     - yes
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 25.30 to 25.89
-     - 0.72 to 1.03
-     - 117
-     - no
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 25.22 to 25.27
-     - 0.60 to 0.65
-     - 38
-     - yes
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 25.11 to 25.19
-     - 0.49 to 0.57
-     - 49
-     - yes
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 25.02 to 25.16
-     - 0.71 to 0.91
-     - 26
-     - yes
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 25.18 to 25.20
-     - 0.60 to 0.64
-     - 29
-     - yes
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 25.17 to 25.26
-     - 0.50 to 0.59
-     - 33
-     - yes
+   Process, Supply, Temperature, "Gain I, Q (dB)", S11 (dB), Rin (ohm), I/Q phase error (deg), Q over I (dB), "IRR, no mismatch (dB)", Run
+   ss, 1.62 V, -40 C, "23.31, 23.21", -10.38, 49.6, -0.43, -0.099, 43.3, S
+   ss, 1.62 V, 27 C, "22.54, 22.56", -8.88, 53.4, 0.35, 0.021, 49.8, P
+   ss, 1.62 V, 85 C, "21.20, 21.90", -7.09, 56.5, 1.25, 0.702, 27.6, S
+   ss, 1.98 V, -40 C, "24.75, 24.71", -12.08, 39.4, -0.17, -0.046, 50.3, S
+   ss, 1.98 V, 27 C, "24.10, 24.15", -11.40, 44.8, 0.08, 0.046, 51.3, P
+   ss, 1.98 V, 85 C, "23.41, 23.64", -10.03, 49.7, 0.15, 0.227, 37.6, P
+   tt, 1.62 V, -40 C, "23.08, 23.02", -11.13, 42.8, -0.28, -0.064, 47.1, P
+   tt, 1.62 V, 27 C, "22.42, 22.41", -10.02, 47.6, 0.02, -0.005, 69.7, P
+   tt, 1.62 V, 85 C, "21.78, 21.92", -8.86, 51.1, 0.59, 0.137, 40.5, P
+   tt, 1.98 V, -40 C, "24.32, 24.26", -10.88, 33.5, -0.21, -0.061, 48.1, P
+   tt, 1.98 V, 27 C, "23.76, 23.78", -11.29, 38.7, 0.13, 0.018, 56.4, P
+   tt, 1.98 V, 85 C, "23.36, 23.45", -10.92, 42.8, 0.20, 0.093, 45.0, P
+   ff, 1.62 V, -40 C, "22.47, 22.36", -10.64, 36.5, -0.31, -0.112, 43.1, P
+   ff, 1.62 V, 27 C, "21.82, 21.83", -10.42, 41.5, 0.03, 0.009, 64.8, P
+   ff, 1.62 V, 85 C, "21.18, 21.21", -9.59, 45.9, 0.04, 0.028, 55.7, S
+   ff, 1.98 V, -40 C, "23.45, 23.44", -9.35, 28.6, 0.17, -0.014, 55.6, S
+   ff, 1.98 V, 27 C, "22.98, 23.01", -10.31, 33.4, 0.23, 0.029, 51.6, P
+   ff, 1.98 V, 85 C, "22.64, 22.72", -10.60, 37.2, -0.06, 0.080, 46.6, S
+
+The gain stays within 21.18 to 24.75 dB at every point, and only ss_hot misses S11 (-7.09 dB). Two
+more points come within 1.2 dB of the specification's -8 dB: ss at 1.62 V and 27 C (-8.88 dB) and
+tt at 1.62 V and 85 C (-8.86 dB), both short of the design's -9 dB, because Rin rises past 50 ohm
+hot at low supply. The I/Q phase error is largest at ss_hot (1.25 degrees, 27.6 dB of IRR with no
+mismatch), where the phases never settle.
+
+The phase half at 0.7 GHz ran at 85eb18f (the circuits of b2e8d33), each point as ``signoff sim ...
+phase --corner C --at vdd=V --at temp=-40,27,85 --at flo=7e8``, which is what ``make pvt-scan``
+runs.
+
+.. csv-table:: Phase bench over process, supply and temperature, LO 0.7 GHz
+   :header-rows: 1
+
+   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
+   ss, 1.62 V, -40 C, 25.06 to 25.54, 0.64 to 1.01, 112, no
+   ss, 1.62 V, 27 C, 25.07 to 25.29, 0.42 to 0.56, 61, yes
+   ss, 1.62 V, 85 C, 23.98 to 24.86, 0.12 to 0.28, not settled, no
+   ss, 1.98 V, -40 C, 24.92 to 25.20, 0.43 to 0.68, 61, yes
+   ss, 1.98 V, 27 C, 24.93 to 25.12, 0.40 to 0.50, 54, yes
+   ss, 1.98 V, 85 C, 24.49 to 24.95, 0.16 to 0.34, 94, no
+   tt, 1.62 V, -40 C, 24.96 to 25.64, 0.64 to 0.99, 114, no
+   tt, 1.62 V, 27 C, 25.10 to 25.19, 0.51 to 0.59, 48, yes
+   tt, 1.62 V, 85 C, 24.99 to 25.14, 0.34 to 0.45, 60, yes
+   tt, 1.98 V, -40 C, 25.12 to 25.17, 0.57 to 0.75, 38, yes
+   tt, 1.98 V, 27 C, 24.95 to 25.03, 0.52 to 0.58, 42, yes
+   tt, 1.98 V, 85 C, 25.00 to 25.12, 0.40 to 0.47, 52, yes
+   ff, 1.62 V, -40 C, 25.30 to 25.89, 0.72 to 1.03, 117, no
+   ff, 1.62 V, 27 C, 25.22 to 25.27, 0.60 to 0.65, 38, yes
+   ff, 1.62 V, 85 C, 25.11 to 25.19, 0.49 to 0.57, 49, yes
+   ff, 1.98 V, -40 C, 25.02 to 25.16, 0.71 to 0.91, 26, yes
+   ff, 1.98 V, 27 C, 25.18 to 25.20, 0.60 to 0.64, 29, yes
+   ff, 1.98 V, 85 C, 25.17 to 25.26, 0.50 to 0.59, 33, yes
 
 Five of the 18 points miss at 0.7 GHz. ss at 1.62 V and 85 C never settles (23.98 %), and ss at
-1.98 V and 85 C settles with lo0 at 24.49 %. Cold at 1.62 V the widest phase passes 25.5 % at
-ss, tt and ff (25.54, 25.64 and 25.89 %), with vc near 1 V. Every point stays inside the
+1.98 V and 85 C settles with lo0 at 24.49 %. Cold at 1.62 V the widest phase passes 25.5 % at ss,
+tt and ff (25.54, 25.64 and 25.89 %), with vc near 1 V. Every point stays inside the
 specification's 24 to 26 % but ss at 1.62 V and 85 C.
 
 Whole temperature range, redesigned trim and wider switches
------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of bee5a35
-(the trim of b52dc84, switches twice as wide, rfin's 21 ohm floor), run at 97283bc, whose
-circuits are those of bee5a35. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs
-schematics, each process at its own resistor and capacitor corner. A point is inside when every
-phase settled and stayed within the design's 24.5 to 25.5 %.
+``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of bee5a35 (the
+trim of b52dc84, switches twice as wide, rfin's 21 ohm floor), run at 97283bc, whose circuits are
+those of bee5a35. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs schematics,
+each process at its own resistor and capacitor corner. A point is inside when every phase settled
+and stayed within the design's 24.5 to 25.5 %.
 
-.. list-table:: Phase bench over process, supply and temperature, LO 0.70 GHz, design of bee5a35
+.. csv-table:: Phase bench over process, supply and temperature, LO 0.70 GHz, design of bee5a35
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - High time (%)
-     - vc (V)
-     - Settled (ns)
-     - Inside
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 24.76 to 25.24
-     - 0.70 to 1.02
-     - 93
-     - yes
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 24.84 to 24.92
-     - 0.59 to 0.65
-     - 70
-     - yes
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 24.96 to 25.00
-     - 0.51 to 0.55
-     - 65
-     - yes
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.89 to 25.01
-     - 0.64 to 0.80
-     - 55
-     - yes
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.98 to 25.03
-     - 0.60 to 0.66
-     - 58
-     - yes
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 25.05 to 25.09
-     - 0.56 to 0.60
-     - 55
-     - yes
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 24.74 to 25.66
-     - 0.72 to 1.08
-     - 103
-     - no
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 25.02 to 25.07
-     - 0.61 to 0.68
-     - 62
-     - yes
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 25.04 to 25.07
-     - 0.55 to 0.58
-     - 60
-     - yes
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 24.74 to 25.11
-     - 0.74 to 0.95
-     - 47
-     - yes
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 25.08 to 25.10
-     - 0.65 to 0.71
-     - 47
-     - yes
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 24.95 to 25.03
-     - 0.59 to 0.64
-     - 49
-     - yes
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 25.10 to 26.31
-     - 0.88 to 1.06
-     - not in 324
-     - no
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 25.01 to 25.09
-     - 0.69 to 0.74
-     - 51
-     - yes
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 24.98 to 25.04
-     - 0.59 to 0.64
-     - 56
-     - yes
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 25.05 to 25.33
-     - 0.86 to 1.11
-     - 32
-     - yes
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 24.90 to 24.98
-     - 0.76 to 0.79
-     - 35
-     - yes
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 24.95 to 25.01
-     - 0.65 to 0.73
-     - 36
-     - yes
+   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
+   ss, 1.62 V, -40 C, 24.76 to 25.24, 0.70 to 1.02, 93, yes
+   ss, 1.62 V, 27 C, 24.84 to 24.92, 0.59 to 0.65, 70, yes
+   ss, 1.62 V, 85 C, 24.96 to 25.00, 0.51 to 0.55, 65, yes
+   ss, 1.98 V, -40 C, 24.89 to 25.01, 0.64 to 0.80, 55, yes
+   ss, 1.98 V, 27 C, 24.98 to 25.03, 0.60 to 0.66, 58, yes
+   ss, 1.98 V, 85 C, 25.05 to 25.09, 0.56 to 0.60, 55, yes
+   tt, 1.62 V, -40 C, 24.74 to 25.66, 0.72 to 1.08, 103, no
+   tt, 1.62 V, 27 C, 25.02 to 25.07, 0.61 to 0.68, 62, yes
+   tt, 1.62 V, 85 C, 25.04 to 25.07, 0.55 to 0.58, 60, yes
+   tt, 1.98 V, -40 C, 24.74 to 25.11, 0.74 to 0.95, 47, yes
+   tt, 1.98 V, 27 C, 25.08 to 25.10, 0.65 to 0.71, 47, yes
+   tt, 1.98 V, 85 C, 24.95 to 25.03, 0.59 to 0.64, 49, yes
+   ff, 1.62 V, -40 C, 25.10 to 26.31, 0.88 to 1.06, not in 324, no
+   ff, 1.62 V, 27 C, 25.01 to 25.09, 0.69 to 0.74, 51, yes
+   ff, 1.62 V, 85 C, 24.98 to 25.04, 0.59 to 0.64, 56, yes
+   ff, 1.98 V, -40 C, 25.05 to 25.33, 0.86 to 1.11, 32, yes
+   ff, 1.98 V, 27 C, 24.90 to 24.98, 0.76 to 0.79, 35, yes
+   ff, 1.98 V, 85 C, 24.95 to 25.01, 0.65 to 0.73, 36, yes
 
-.. list-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of bee5a35
+.. csv-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of bee5a35
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - High time (%)
-     - vc (V)
-     - Settled (ns)
-     - Inside
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 24.77 to 25.55
-     - 0.80 to 1.16
-     - 165
-     - no
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 24.97 to 25.00
-     - 0.53 to 0.60
-     - 171
-     - yes
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 24.98 to 25.25
-     - 0.18 to 0.45
-     - 207
-     - yes
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.73 to 24.79
-     - 0.64 to 0.70
-     - 56
-     - yes
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.79 to 24.83
-     - 0.57 to 0.60
-     - 54
-     - yes
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 25.02 to 25.08
-     - 0.48 to 0.54
-     - 66
-     - yes
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 24.76 to 25.28
-     - 0.82 to 1.10
-     - 102
-     - yes
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 24.76 to 24.79
-     - 0.60 to 0.64
-     - 81
-     - yes
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 24.98 to 25.02
-     - 0.48 to 0.55
-     - 99
-     - yes
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 24.70 to 24.76
-     - 0.71 to 0.79
-     - 49
-     - yes
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 24.72 to 24.80
-     - 0.62 to 0.65
-     - 48
-     - yes
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 24.84 to 24.88
-     - 0.54 to 0.61
-     - 47
-     - yes
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 24.88 to 25.70
-     - 0.83 to 1.04
-     - 65
-     - no
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 25.00 to 25.06
-     - 0.63 to 0.68
-     - 52
-     - yes
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 25.00 to 25.06
-     - 0.53 to 0.60
-     - 49
-     - yes
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 25.08 to 25.27
-     - 0.86 to 1.08
-     - 36
-     - yes
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 25.14 to 25.22
-     - 0.69 to 0.74
-     - 38
-     - yes
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 25.17 to 25.23
-     - 0.58 to 0.67
-     - 41
-     - yes
+   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
+   ss, 1.62 V, -40 C, 24.77 to 25.55, 0.80 to 1.16, 165, no
+   ss, 1.62 V, 27 C, 24.97 to 25.00, 0.53 to 0.60, 171, yes
+   ss, 1.62 V, 85 C, 24.98 to 25.25, 0.18 to 0.45, 207, yes
+   ss, 1.98 V, -40 C, 24.73 to 24.79, 0.64 to 0.70, 56, yes
+   ss, 1.98 V, 27 C, 24.79 to 24.83, 0.57 to 0.60, 54, yes
+   ss, 1.98 V, 85 C, 25.02 to 25.08, 0.48 to 0.54, 66, yes
+   tt, 1.62 V, -40 C, 24.76 to 25.28, 0.82 to 1.10, 102, yes
+   tt, 1.62 V, 27 C, 24.76 to 24.79, 0.60 to 0.64, 81, yes
+   tt, 1.62 V, 85 C, 24.98 to 25.02, 0.48 to 0.55, 99, yes
+   tt, 1.98 V, -40 C, 24.70 to 24.76, 0.71 to 0.79, 49, yes
+   tt, 1.98 V, 27 C, 24.72 to 24.80, 0.62 to 0.65, 48, yes
+   tt, 1.98 V, 85 C, 24.84 to 24.88, 0.54 to 0.61, 47, yes
+   ff, 1.62 V, -40 C, 24.88 to 25.70, 0.83 to 1.04, 65, no
+   ff, 1.62 V, 27 C, 25.00 to 25.06, 0.63 to 0.68, 52, yes
+   ff, 1.62 V, 85 C, 25.00 to 25.06, 0.53 to 0.60, 49, yes
+   ff, 1.98 V, -40 C, 25.08 to 25.27, 0.86 to 1.08, 36, yes
+   ff, 1.98 V, 27 C, 25.14 to 25.22, 0.69 to 0.74, 38, yes
+   ff, 1.98 V, 85 C, 25.17 to 25.23, 0.58 to 0.67, 41, yes
 
 32 of the 36 points are inside. All four misses are cold at 1.62 V, where the widest phase needs
-the most narrowing: tt at 0.7 GHz (25.66 %), ss at 0.96 GHz (25.55 %), ff at 0.96 GHz (25.70 %)
-and ff at 0.7 GHz, which does not settle within 300 ns and reads 26.31 %, outside the
-specification's 24 to 26 % at a point of the operating range that no locked corner holds.
+the most narrowing: tt at 0.7 GHz (25.66 %), ss at 0.96 GHz (25.55 %), ff at 0.96 GHz (25.70 %) and
+ff at 0.7 GHz, which does not settle within 300 ns and reads 26.31 %, outside the specification's
+24 to 26 % at a point of the operating range that no locked corner holds.
 
-.. list-table:: rx_mid over process, supply and temperature, LO 0.9 GHz, design of bee5a35
+.. csv-table:: rx_mid over process, supply and temperature, LO 0.9 GHz, design of bee5a35
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - Gain I and Q (dB)
-     - S11 (dB)
-     - I/Q phase error (deg)
-     - I/Q gain error (dB)
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 23.90 to 24.01
-     - -11.65
-     - -0.75
-     - -0.102
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 23.61 to 23.62
-     - -10.70
-     - 0.11
-     - 0.014
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 23.34 to 23.43
-     - -9.91
-     - 0.65
-     - 0.091
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.94 to 24.94
-     - -12.23
-     - -0.27
-     - -0.004
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.66 to 24.68
-     - -12.15
-     - -0.03
-     - 0.014
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 24.51 to 24.53
-     - -11.78
-     - 0.06
-     - 0.026
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 23.52 to 23.72
-     - -11.49
-     - -0.75
-     - -0.206
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 23.32 to 23.32
-     - -11.27
-     - -0.04
-     - 0.003
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 23.04 to 23.07
-     - -10.67
-     - 0.36
-     - 0.033
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 24.36 to 24.41
-     - -10.85
-     - -0.26
-     - -0.050
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 24.19 to 24.21
-     - -11.31
-     - 0.07
-     - 0.016
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 24.07 to 24.09
-     - -11.45
-     - 0.17
-     - 0.023
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 22.85 to 23.05
-     - -10.28
-     - -0.28
-     - -0.202
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 22.63 to 22.63
-     - -10.65
-     - 0.02
-     - 0.005
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 22.18 to 22.24
-     - -10.55
-     - 0.27
-     - 0.060
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 23.47 to 23.54
-     - -9.28
-     - -0.12
-     - -0.070
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 23.47 to 23.48
-     - -9.83
-     - -0.42
-     - -0.003
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 23.21 to 23.29
-     - -10.36
-     - 0.23
-     - 0.075
+   Process, Supply, Temperature, Gain I and Q (dB), S11 (dB), I/Q phase error (deg), I/Q gain error (dB)
+   ss, 1.62 V, -40 C, 23.90 to 24.01, -11.65, -0.75, -0.102
+   ss, 1.62 V, 27 C, 23.61 to 23.62, -10.70, 0.11, 0.014
+   ss, 1.62 V, 85 C, 23.34 to 23.43, -9.91, 0.65, 0.091
+   ss, 1.98 V, -40 C, 24.94 to 24.94, -12.23, -0.27, -0.004
+   ss, 1.98 V, 27 C, 24.66 to 24.68, -12.15, -0.03, 0.014
+   ss, 1.98 V, 85 C, 24.51 to 24.53, -11.78, 0.06, 0.026
+   tt, 1.62 V, -40 C, 23.52 to 23.72, -11.49, -0.75, -0.206
+   tt, 1.62 V, 27 C, 23.32 to 23.32, -11.27, -0.04, 0.003
+   tt, 1.62 V, 85 C, 23.04 to 23.07, -10.67, 0.36, 0.033
+   tt, 1.98 V, -40 C, 24.36 to 24.41, -10.85, -0.26, -0.050
+   tt, 1.98 V, 27 C, 24.19 to 24.21, -11.31, 0.07, 0.016
+   tt, 1.98 V, 85 C, 24.07 to 24.09, -11.45, 0.17, 0.023
+   ff, 1.62 V, -40 C, 22.85 to 23.05, -10.28, -0.28, -0.202
+   ff, 1.62 V, 27 C, 22.63 to 22.63, -10.65, 0.02, 0.005
+   ff, 1.62 V, 85 C, 22.18 to 22.24, -10.55, 0.27, 0.060
+   ff, 1.98 V, -40 C, 23.47 to 23.54, -9.28, -0.12, -0.070
+   ff, 1.98 V, 27 C, 23.47 to 23.48, -9.83, -0.42, -0.003
+   ff, 1.98 V, 85 C, 23.21 to 23.29, -10.36, 0.23, 0.075
 
-The gain runs from 22.18 to 24.94 dB, S11 is -9.28 dB or better (worst at ff,
-1.98 V and -40 C) and the I/Q phase error stays within 0.75 degrees at every point.
+The gain runs from 22.18 to 24.94 dB, S11 is -9.28 dB or better (worst at ff, 1.98 V and -40 C) and
+the I/Q phase error stays within 0.75 degrees at every point.
 
 Whole temperature range, trim of f8b3335
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of f8b3335
-(the trim with the 4 um NAND stack, 7 um pull-ups, div2's output stage 1.5 times, the steering
-reference at 0.36 of the supply and the dcc OTA at 0.45 of the supply), run at ad8d23c, whose
-circuits are those of f8b3335. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs
-schematics, each process at its own resistor and capacitor corner. A point is inside when every
-phase settled and stayed within the design's 24.5 to 25.5 %.
+``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of f8b3335 (the
+trim with the 4 um NAND stack, 7 um pull-ups, div2's output stage 1.5 times, the steering reference
+at 0.36 of the supply and the dcc OTA at 0.45 of the supply), run at ad8d23c, whose circuits are
+those of f8b3335. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs schematics,
+each process at its own resistor and capacitor corner. A point is inside when every phase settled
+and stayed within the design's 24.5 to 25.5 %.
 
-.. list-table:: Phase bench over process, supply and temperature, LO 0.70 GHz, design of f8b3335
+.. csv-table:: Phase bench over process, supply and temperature, LO 0.70 GHz, design of f8b3335
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - High time (%)
-     - vc (V)
-     - Settled (ns)
-     - Inside
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 24.67 to 25.10
-     - 0.70 to 0.91
-     - 130
-     - yes
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 24.71 to 24.75
-     - 0.66 to 0.72
-     - 110
-     - yes
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 24.88 to 24.91
-     - 0.61 to 0.65
-     - 147
-     - yes
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.89 to 25.24
-     - 0.82 to 1.05
-     - 68
-     - yes
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.99 to 25.07
-     - 0.83 to 0.91
-     - 68
-     - yes
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 24.92 to 24.97
-     - 0.81 to 0.88
-     - 101
-     - yes
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 24.72 to 25.38
-     - 0.79 to 1.02
-     - 86
-     - yes
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 24.86 to 24.90
-     - 0.72 to 0.82
-     - 107
-     - yes
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 24.88 to 24.90
-     - 0.68 to 0.74
-     - 154
-     - yes
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 25.03 to 25.08
-     - 0.94 to 1.18
-     - 45
-     - yes
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 24.87 to 24.94
-     - 0.96 to 1.03
-     - 52
-     - yes
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 24.83 to 24.90
-     - 0.91 to 0.97
-     - 76
-     - yes
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 25.06 to 25.44
-     - 0.92 to 1.15
-     - 55
-     - yes
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 25.01 to 25.09
-     - 0.87 to 0.92
-     - 72
-     - yes
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 24.97 to 25.07
-     - 0.78 to 0.87
-     - 94
-     - yes
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 25.15 to 25.22
-     - 1.12 to 1.26
-     - 35
-     - yes
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 25.15 to 25.19
-     - 1.06 to 1.11
-     - 41
-     - yes
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 25.11 to 25.28
-     - 0.96 to 1.08
-     - 58
-     - yes
+   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
+   ss, 1.62 V, -40 C, 24.67 to 25.10, 0.70 to 0.91, 130, yes
+   ss, 1.62 V, 27 C, 24.71 to 24.75, 0.66 to 0.72, 110, yes
+   ss, 1.62 V, 85 C, 24.88 to 24.91, 0.61 to 0.65, 147, yes
+   ss, 1.98 V, -40 C, 24.89 to 25.24, 0.82 to 1.05, 68, yes
+   ss, 1.98 V, 27 C, 24.99 to 25.07, 0.83 to 0.91, 68, yes
+   ss, 1.98 V, 85 C, 24.92 to 24.97, 0.81 to 0.88, 101, yes
+   tt, 1.62 V, -40 C, 24.72 to 25.38, 0.79 to 1.02, 86, yes
+   tt, 1.62 V, 27 C, 24.86 to 24.90, 0.72 to 0.82, 107, yes
+   tt, 1.62 V, 85 C, 24.88 to 24.90, 0.68 to 0.74, 154, yes
+   tt, 1.98 V, -40 C, 25.03 to 25.08, 0.94 to 1.18, 45, yes
+   tt, 1.98 V, 27 C, 24.87 to 24.94, 0.96 to 1.03, 52, yes
+   tt, 1.98 V, 85 C, 24.83 to 24.90, 0.91 to 0.97, 76, yes
+   ff, 1.62 V, -40 C, 25.06 to 25.44, 0.92 to 1.15, 55, yes
+   ff, 1.62 V, 27 C, 25.01 to 25.09, 0.87 to 0.92, 72, yes
+   ff, 1.62 V, 85 C, 24.97 to 25.07, 0.78 to 0.87, 94, yes
+   ff, 1.98 V, -40 C, 25.15 to 25.22, 1.12 to 1.26, 35, yes
+   ff, 1.98 V, 27 C, 25.15 to 25.19, 1.06 to 1.11, 41, yes
+   ff, 1.98 V, 85 C, 25.11 to 25.28, 0.96 to 1.08, 58, yes
 
-.. list-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of f8b3335
+.. csv-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of f8b3335
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - High time (%)
-     - vc (V)
-     - Settled (ns)
-     - Inside
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 24.68 to 25.27
-     - 0.86 to 1.03
-     - 214
-     - yes
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 24.61 to 24.68
-     - 0.63 to 0.68
-     - 141
-     - yes
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 24.80 to 24.92
-     - 0.54 to 0.61
-     - 147
-     - yes
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.77 to 24.85
-     - 0.82 to 0.93
-     - 66
-     - yes
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.71 to 24.78
-     - 0.77 to 0.82
-     - 67
-     - yes
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 24.82 to 24.88
-     - 0.71 to 0.79
-     - 69
-     - yes
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 24.56 to 24.62
-     - 0.83 to 0.98
-     - 72
-     - yes
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 24.65 to 24.69
-     - 0.70 to 0.74
-     - 118
-     - yes
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 24.83 to 24.88
-     - 0.62 to 0.69
-     - 118
-     - yes
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 24.94 to 25.12
-     - 1.00 to 1.11
-     - 48
-     - yes
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 25.06 to 25.14
-     - 0.88 to 0.96
-     - 55
-     - yes
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 25.10 to 25.16
-     - 0.79 to 0.92
-     - 81
-     - yes
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 24.71 to 24.98
-     - 0.94 to 1.06
-     - 60
-     - yes
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 24.72 to 24.82
-     - 0.79 to 0.86
-     - 79
-     - yes
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 24.78 to 24.95
-     - 0.69 to 0.81
-     - 83
-     - yes
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 25.11 to 25.20
-     - 1.17 to 1.27
-     - 106
-     - yes
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 25.05 to 25.09
-     - 1.06 to 1.11
-     - 46
-     - yes
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 25.17 to 25.26
-     - 0.94 to 1.09
-     - 63
-     - yes
+   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
+   ss, 1.62 V, -40 C, 24.68 to 25.27, 0.86 to 1.03, 214, yes
+   ss, 1.62 V, 27 C, 24.61 to 24.68, 0.63 to 0.68, 141, yes
+   ss, 1.62 V, 85 C, 24.80 to 24.92, 0.54 to 0.61, 147, yes
+   ss, 1.98 V, -40 C, 24.77 to 24.85, 0.82 to 0.93, 66, yes
+   ss, 1.98 V, 27 C, 24.71 to 24.78, 0.77 to 0.82, 67, yes
+   ss, 1.98 V, 85 C, 24.82 to 24.88, 0.71 to 0.79, 69, yes
+   tt, 1.62 V, -40 C, 24.56 to 24.62, 0.83 to 0.98, 72, yes
+   tt, 1.62 V, 27 C, 24.65 to 24.69, 0.70 to 0.74, 118, yes
+   tt, 1.62 V, 85 C, 24.83 to 24.88, 0.62 to 0.69, 118, yes
+   tt, 1.98 V, -40 C, 24.94 to 25.12, 1.00 to 1.11, 48, yes
+   tt, 1.98 V, 27 C, 25.06 to 25.14, 0.88 to 0.96, 55, yes
+   tt, 1.98 V, 85 C, 25.10 to 25.16, 0.79 to 0.92, 81, yes
+   ff, 1.62 V, -40 C, 24.71 to 24.98, 0.94 to 1.06, 60, yes
+   ff, 1.62 V, 27 C, 24.72 to 24.82, 0.79 to 0.86, 79, yes
+   ff, 1.62 V, 85 C, 24.78 to 24.95, 0.69 to 0.81, 83, yes
+   ff, 1.98 V, -40 C, 25.11 to 25.20, 1.17 to 1.27, 106, yes
+   ff, 1.98 V, 27 C, 25.05 to 25.09, 1.06 to 1.11, 46, yes
+   ff, 1.98 V, 85 C, 25.17 to 25.26, 0.94 to 1.09, 63, yes
 
-All 36 points are inside, from 24.56 to 25.44 %, and every point settles within 214 ns (ss at
-1.62 V and -40 C, 0.96 GHz, the slowest). The four cold points at 1.62 V that missed on the
-design of bee5a35 now read 24.67 to 25.44 %. The settled vc runs from 0.54 V (ss, 1.62 V, 85 C)
-to 1.27 V (ff, 1.98 V, -40 C), and every point at 1.98 V but ss settles above 0.9 V, where the
-OTA's gain falls under 40 dB at the top of the range (the dcc_ota rows of ff_cold and ff_hot).
+All 36 points are inside, from 24.56 to 25.44 %, and every point settles within 214 ns (ss at 1.62
+V and -40 C, 0.96 GHz, the slowest). The four cold points at 1.62 V that missed on the design of
+bee5a35 now read 24.67 to 25.44 %. The settled vc runs from 0.54 V (ss, 1.62 V, 85 C) to 1.27 V
+(ff, 1.98 V, -40 C), and every point at 1.98 V but ss settles above 0.9 V, where the OTA's gain
+falls under 40 dB at the top of the range (the dcc_ota rows of ff_cold and ff_hot).
 
-.. list-table:: rx_mid over process, supply and temperature, LO 0.9 GHz, design of f8b3335
+.. csv-table:: rx_mid over process, supply and temperature, LO 0.9 GHz, design of f8b3335
    :header-rows: 1
 
-   * - Process
-     - Supply
-     - Temperature
-     - Gain I and Q (dB)
-     - S11 (dB)
-     - I/Q phase error (deg)
-     - I/Q gain error (dB)
-   * - ss
-     - 1.62 V
-     - -40 C
-     - 23.88 to 23.98
-     - -11.54
-     - -1.20
-     - -0.098
-   * - ss
-     - 1.62 V
-     - 27 C
-     - 23.60 to 23.63
-     - -10.69
-     - 0.11
-     - 0.027
-   * - ss
-     - 1.62 V
-     - 85 C
-     - 23.34 to 23.40
-     - -9.87
-     - 0.56
-     - 0.060
-   * - ss
-     - 1.98 V
-     - -40 C
-     - 24.83 to 24.93
-     - -12.24
-     - -0.39
-     - -0.102
-   * - ss
-     - 1.98 V
-     - 27 C
-     - 24.64 to 24.68
-     - -12.15
-     - -0.29
-     - 0.033
-   * - ss
-     - 1.98 V
-     - 85 C
-     - 24.49 to 24.53
-     - -11.78
-     - 0.16
-     - 0.039
-   * - tt
-     - 1.62 V
-     - -40 C
-     - 23.54 to 23.66
-     - -11.55
-     - -0.43
-     - -0.118
-   * - tt
-     - 1.62 V
-     - 27 C
-     - 23.32 to 23.32
-     - -11.23
-     - -0.04
-     - 0.000
-   * - tt
-     - 1.62 V
-     - 85 C
-     - 23.02 to 23.07
-     - -10.66
-     - 0.49
-     - 0.045
-   * - tt
-     - 1.98 V
-     - -40 C
-     - 24.32 to 24.40
-     - -10.95
-     - 0.67
-     - -0.084
-   * - tt
-     - 1.98 V
-     - 27 C
-     - 24.13 to 24.20
-     - -11.28
-     - 0.74
-     - -0.070
-   * - tt
-     - 1.98 V
-     - 85 C
-     - 23.96 to 24.19
-     - -11.46
-     - -0.06
-     - 0.224
-   * - ff
-     - 1.62 V
-     - -40 C
-     - 22.81 to 22.97
-     - -10.36
-     - -0.81
-     - -0.159
-   * - ff
-     - 1.62 V
-     - 27 C
-     - 22.59 to 22.61
-     - -10.66
-     - 0.17
-     - 0.022
-   * - ff
-     - 1.62 V
-     - 85 C
-     - 22.18 to 22.24
-     - -10.53
-     - 0.48
-     - 0.068
-   * - ff
-     - 1.98 V
-     - -40 C
-     - 23.53 to 23.53
-     - -9.23
-     - 0.43
-     - 0.003
-   * - ff
-     - 1.98 V
-     - 27 C
-     - 23.44 to 23.57
-     - -9.99
-     - -1.53
-     - 0.128
-   * - ff
-     - 1.98 V
-     - 85 C
-     - 23.26 to 23.34
-     - -10.27
-     - 0.55
-     - 0.078
+   Process, Supply, Temperature, Gain I and Q (dB), S11 (dB), I/Q phase error (deg), I/Q gain error (dB)
+   ss, 1.62 V, -40 C, 23.88 to 23.98, -11.54, -1.20, -0.098
+   ss, 1.62 V, 27 C, 23.60 to 23.63, -10.69, 0.11, 0.027
+   ss, 1.62 V, 85 C, 23.34 to 23.40, -9.87, 0.56, 0.060
+   ss, 1.98 V, -40 C, 24.83 to 24.93, -12.24, -0.39, -0.102
+   ss, 1.98 V, 27 C, 24.64 to 24.68, -12.15, -0.29, 0.033
+   ss, 1.98 V, 85 C, 24.49 to 24.53, -11.78, 0.16, 0.039
+   tt, 1.62 V, -40 C, 23.54 to 23.66, -11.55, -0.43, -0.118
+   tt, 1.62 V, 27 C, 23.32 to 23.32, -11.23, -0.04, 0.000
+   tt, 1.62 V, 85 C, 23.02 to 23.07, -10.66, 0.49, 0.045
+   tt, 1.98 V, -40 C, 24.32 to 24.40, -10.95, 0.67, -0.084
+   tt, 1.98 V, 27 C, 24.13 to 24.20, -11.28, 0.74, -0.070
+   tt, 1.98 V, 85 C, 23.96 to 24.19, -11.46, -0.06, 0.224
+   ff, 1.62 V, -40 C, 22.81 to 22.97, -10.36, -0.81, -0.159
+   ff, 1.62 V, 27 C, 22.59 to 22.61, -10.66, 0.17, 0.022
+   ff, 1.62 V, 85 C, 22.18 to 22.24, -10.53, 0.48, 0.068
+   ff, 1.98 V, -40 C, 23.53 to 23.53, -9.23, 0.43, 0.003
+   ff, 1.98 V, 27 C, 23.44 to 23.57, -9.99, -1.53, 0.128
+   ff, 1.98 V, 85 C, 23.26 to 23.34, -10.27, 0.55, 0.078
 
-The gain runs from 22.18 to 24.93 dB, S11 is -9.23 dB or better (worst at ff, 1.98 V and
--40 C) and the I/Q phase error stays within 1.53 degrees (ff, 1.98 V and 27 C; -1.20 degrees at
-ss, 1.62 V and -40 C), against 0.75 degrees on the design of bee5a35.
+The gain runs from 22.18 to 24.93 dB, S11 is -9.23 dB or better (worst at ff, 1.98 V and -40 C) and
+the I/Q phase error stays within 1.53 degrees (ff, 1.98 V and 27 C; -1.20 degrees at ss, 1.62 V and
+-40 C), against 0.75 degrees on the design of bee5a35.
+
+Trials behind the design notes
+------------------------------
+
+These are the trials and tables behind the design notes, filed under each note's title. Each names
+its commit or run folder (build/runs or build/scratch, not committed), and each is extracted
+(lo_core extracted, the other blocks schematic) unless it says schematic or model.
+
+The slicer read ss_cold's high time short again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+phase_short (schematic) with the 1.35 um slicer nfet and the new trim stage, at the ten corner and
+LO points of that lock. High - avg is the high time less the averaged slicer output.
+
+.. csv-table::
+   :header-rows: 1
+
+   Corner, LO (GHz), High time (%), Settle (ns), I/Q centre (deg), High - avg (%)
+   tt, 0.7, 24.97 to 25.04, 57.1, 0.15, 0.10 to 0.18
+   tt, 0.96, 24.80 to 25.07, 71.7, 0.90, 0.16 to 0.22
+   ss_cold, 0.7, 25.06 to 25.27, 45.6, -0.52, 0.09 to 0.14
+   ss_cold, 0.96, 25.16 to 25.38, 41.0, -0.88, 0.18 to 0.24
+   ff_hot, 0.7, 25.02 to 25.15, 35.6, -0.06, 0.16 to 0.17
+   ff_hot, 0.96, 25.06 to 25.22, 41.4, 0.14, 0.24 to 0.25
+   ss_cold_1v98, 0.7, 24.88 to 24.89, 61.0, -0.28, 0.01 to 0.06
+   ss_cold_1v98, 0.96, 24.86 to 24.91, 79.0, 0.45, 0.03 to 0.14
+   ff_hot_1v62, 0.7, 25.08 to 25.20, 59.3, -0.20, 0.27 to 0.28
+   ff_hot_1v62, 0.96, 25.03 to 25.20, 61.9, 0.18, 0.34
+
+Between 150 and 300 ns the phases still moved by up to 0.3 % (tt and ss_cold_1v98 at 0.96 GHz),
+where vc_k settles towards the wide end (down to 0.32 V at tt) and the slope is shallow. Run to 1
+us at 0.96 GHz, ss_cold held within 0.02 % from 420 ns to 1 us and overshot its start-up step by
+about 5 %, but tt's even phases gained 0.09 % (phase_short). At ff_hot_1v62 and 0.7 GHz adjacent
+gates overlapped by up to 8 ps once the phases sat above 25 %.
+
+lo_openloop gave -28 %/V at ss_cold and 0.96 GHz, -11 %/V at ff_hot_1v62 and 0.96 GHz, -9.5 %/V at
+tt and 0.96 GHz and -5 %/V at ss_cold_1v98 and 0.7 GHz, 5.7 times against 3.8 before. Its window
+opened 25 ns after en while the widths still moved, and a settled staircase with 0.1 V steps on a
+near copy of this trim gave about -10 %/V at ss_cold.
+
+irr_est (schematic): over 19 of the 20 sets at tt the high times span 23.55 to 25.32 %, with 6 of
+76 phases under 24 %, all in the 4 sets unsettled in the bench's 110 ns, and the centre error -0.80
+to 1.52 degrees (standard deviation 0.67), against -0.97 to 1.33 degrees (0.60) and 23.14 to 25.56
+% at 37ace62. The twentieth set ended without output (signal 7) and was not rerun. At ss_cold the
+20 sets gave 19.6 to 31.6 % (37 of 80 outside 24 to 26 %) and -7.3 to 8.7 degrees (12 of 20 outside
+2 degrees), 15 sets unsettled in 110 ns, against 42 and 13 outside at 37ace62.
+
+The drawn quadrature lines lost their duty match at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ss_cold, 0.96 GHz, on the schematic with the extracted loads lumped in unless the row says
+extracted.
+
+.. csv-table::
+   :header-rows: 1
+
+   Change, Result, Kept
+   steering tails of 16 fingers instead of 12, "25.67 to 26.13 %, unsettled (the leg current is not the limit)", no
+   NAND pull-ups 3.5 um instead of 2.5 um, "every corner 1 to 3 % narrower, ss_cold_1v98 out of widening range (21.3 to 22.6 %)", no
+   half of the fixed pull-up standard-Vt, "as above, tt at 0.96 GHz at 22.7 to 23.2 %", no
+   fixed pull-up at l=0.38, "25.48 to 25.73 %, settled in 199 ns, ss_cold_1v98 down to 24.61 %", no
+   "narrowing leg (xcd) low-Vt against its standard diode, extracted", "25.32 to 25.92 %, settled in 254 ns, other corners in place", yes
+   "with that, a 3 um quadrature pitch, extracted", "25.35 to 25.86 %, settled in 233 ns", yes
+   "grounded met3 shield between ib and q (ib to q 4.5 to 2.7 fF), extracted", 25.37 to 25.89 %, no
+   "0.64 and 0.58 fF added to div2's tm and ts to match sm and ss, extracted", 25.38 to 25.83 %, no
+
+The coupling left lies in the centre rows and path rows, where every quadrature line still meets
+the other three (2.2 to 3.5 fF each).
+
+The input match missed -9 dB at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+swquad_ron, the switch alone (ohm), before the switches were widened:
+
+.. csv-table::
+   :header-rows: 1
+
+   ff_cold, tt at 1.98 V, ss_cold_1v98, ff_hot, tt, ss_cold, ff_hot_1v62, ss_hot
+   20.2, 28.4, 25.3, 29.6, 33.4, 40.6, 43.2, 58.9
+
+The TIA's input impedance at 5 MHz is about 26 ohm differential at ff_cold and 58 ohm at ss_hot (an
+AC deck of the tia cell alone, schematic, not kept), and the port sees roughly a tenth of it. Among
+the points where the loop regulates, the greatest Rin is at ff_hot_1v62. The model map
+(model/run.py, ideal 25 % phases, no ramp loss, the tt TIA fit Rf = 1726 ohm, Cf = 4.23 pF, a0 =
+143, fp = 2.48 MHz, ``ron`` swept) gives S11 in dB:
+
+.. csv-table::
+   :header-rows: 1
+
+   "ron, ohm (model)", 20, 26, 28, 45, 60, 70, 78
+   0.7 GHz, -7.17, -8.81, -9.31, -11.74, -10.98, -9.97, -9.17
+   0.9 GHz, -7.28, -8.87, -9.35, -11.29, -10.33, -9.34, -8.59
+   0.96 GHz, -7.28, -8.86, -9.31, -11.09, -10.10, -9.12, -8.39
+
+Trials on the whole chain:
+
+1. A poly resistor in series with each TIA input (high_po w=12 l=1, 53 ohm at ff_cold, 62 ohm at
+   tt, 72 ohm at ss_hot), with the baseband capacitor on the mixer side: rx_mid at ff_cold
+   Rin = 29.0 ohm, -9.07 dB and 22.34 dB of gain (1.5 dB less), at ss_hot Rin = 54.5 ohm,
+   -6.79 dB and 20.46 to 21.08 dB. tia_ac gave pm_deg 89.2, 86.1 and 92.7 and cm_pm_deg 68.5, 66.5
+   and 70.3 at tt, ff_cold and ss_hot. Not kept.
+2. A floor of 9.4 ohm at tt in rfin (high_po w=80 l=1, 7.96 ohm at ff_cold and 10.8 ohm at
+   ss_hot) with Rf at l = 23.9 um, kept until the switches were widened:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Run (rfin floor, Rf l = 23.9)", "Gain I, Q (dB)", S11 (dB), Rin (ohm)
+   "rx, tt, 0.96 GHz (12.23 mW)", "23.20, 23.21", -10.79, 41.9
+   "rx, ff_cold, 0.7 GHz", "23.41, 23.42", -9.23, 29.1
+   "rx, ff_cold, 0.96 GHz", "23.34, 23.42", -9.32, 28.4
+   "rx_mid, ff_hot_1v62", "21.18, 21.21", -9.59, 45.9
+   "rx, ff_hot_1v62, 0.96 GHz", "21.13, 21.16", -9.38, 44.8
+   "rx, ss_cold, 0.96 GHz", "23.13, 23.19", -10.00, 48.7
+   "rx_mid, ss_cold_1v98", "24.71, 24.76", -12.08, 39.4
+   "rx_mid, ss_hot", "21.20, 21.90", -7.09, 56.5
+
+ss_hot read -8.07 dB before the floor (rx_mid at 0.9 GHz on the earlier netlist). The loop left its
+phases short of 25 % there (21.9 to 24.9 % in the model bench's phase_short), but the model with
+the ss_hot parameters (``ron`` 69.7 ohm, Rf 2134 ohm) reads -7.06 dB at 0.9 GHz with the drawn
+edges and -7.59 dB with ideal 25 % edges. At 0.96 GHz doubling the TIA's amplifier gain in the
+model moved S11 by 0.1 dB and taking the 0.3 pF bottom-plate load off the port by 0.5 dB. With
+ideal edges the model gives -9.17 dB at 0.96 GHz for ``ron`` = 53.5 ohm and -10.28 dB for 45 ohm,
+and without the floor ss_hot reads -7.81 dB (model, drawn edges, ``ron`` 9.4 ohm lower). Switches
+twice as wide (10.1 to 29.5 ohm) with a floor of about 21 ohm at tt (18 ohm at ff_cold, 24 ohm at
+ss_hot) would give 28 ohm at ff_cold and 53.5 ohm at ss_hot, because the poly floor spreads only
+about 1.35 times.
+
+The TIA rows with Rf at l = 23.9 um (tia_ac and tia_start, schematic) hold at every corner and
+crossed pair. With the 825 ohm source that the floor implies by the 4(Rs + Rsw) estimate (``--at
+rsource=825``) pm_deg reads 66.6 at ff_cold and 74.7 at ss_hot, and cm_pm_deg does not move.
+
+.. csv-table::
+   :header-rows: 1
+
+   Point, pm_deg, cm_pm_deg, lg5_db, recover_ns
+   tt, 71.7, 68.1, 21.6, 96.7
+   ss_cold, 73.2, 69.7, 21.7, 89.1
+   ss_hot, 75.7, 70.0, 18.6, 79.7
+   ff_cold, 67.4, 66.1, 25.2, 72.8
+   ff_hot, 69.5, 66.9, 21.9, 63.8
+   ss_cold_1v98, 72.6, 69.0, 22.2, 83.2
+   ff_hot_1v62, 73.2, 68.5, 19.8, 65.0
+
+The offset bench at tt with three mismatch samples (``--samples 3``) gave 3.4 to 22.3 mV for I and
+Q against the specification's 50 mV. The 20 samples at every corner did not run then.
+
+The trim range does not reach slow and hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each change was drawn by layout/lo_core.py and passed DRC and LVS, phase at 0.96 GHz and 1.62 V
+unless said.
+
+.. csv-table::
+   :header-rows: 1
+
+   Change, ss_hot, ss_cold and others, Runs
+   "1.9/1 pull-up diode of two fingers, low-Vt pull-down diode of one, fixed pull-up of four, narrowing leg of twelve", "22.90 to 25.74 %, unsettled, lo0 vc 0.076 V", "25.33 to 26.12 %, unsettled, lo2 vc 1.18 V", "g4_ss_hot, g4_ss_cold"
+   "with that, an enable switch of four fingers", "25.60 to 25.69 %, 137 ns, vc 0.49 to 0.63 V (25.37 to 25.43 % at 1.98 V)", "ss_cold 29.71 to 31.60 %, ff_cold 27.60 to 28.16 %, vc near 1.3 V", "fe4_ss_hot, fe4_ss_cold, fe4_ff_cold"
+   "with that, a standard-Vt reference side, a low-Vt switch under the narrowing leg, sixteen narrowing fingers", "25.02 to 25.61 %, 188 ns, lo0 at vc 0.15 V and 12.4 mV below the tap (25.35 to 25.39 % at 1.98 V)", "26.02 to 28.00 %, unsettled, vc 1.17 to 1.24 V (25.15 to 25.27 % at 1.98 V)", "s2_ss_hot, s2_ss_cold"
+
+Held open loop with single devices changed: narrowing switches of four and six fingers (with the
+four-finger enable switch) gave 26.48 to 28.54 % and 24.26 to 26.79 % at ss_cold with vc at 1.4 V.
+With a six-finger pull-up switch the six-finger narrowing switch took lo0 at ss_hot and vc = 0 from
+26.39 to 13.30 % through its gate load on nd. Wider NAND pull-ups narrowed ss_hot by about 7 % and
+ss_cold by 6.5 % for each added um. A 4 or 6 um degeneration resistor against 12 um moved the
+pull-up cut-off by only about 0.15 V. The unchanged core at 8e319b9 gives 19.69 to 24.21 % at
+ss_hot (vc 0.04 to 0.11 V, unsettled), 22.82 to 24.42 % at ss, 1.98 V and 85 C, 23.97 to 25.27 % at
+tt, 1.62 V and 85 C (unsettled) and 25.27 to 25.76 % at ss_cold (207 ns, vc 0.81 to 1.105 V,
+avg_err up to 9.7 mV) (build/runs/base_ss_hot, base_tt_hot, base_ss_cold).
+
+A trim range that follows the temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the open-loop edge deck qb falls 33 to 35 ps after q rises, and the extraction adds about 1 % at
+ss_cold and takes 1 to 2.4 % off at ss_hot (the same deck on the extraction, 150 ns after en). Each
+change below ran with the loop closed (phase, 0.96 GHz):
+
+.. csv-table::
+   :header-rows: 1
+
+   Change (build/scratch), Result
+   "c1: 2.8 um NAND stack, 4 um NAND pull-ups, 2.8 um first-stage pull-down, three-finger enable switch, 6 um degeneration resistor", "schematic width at vc = 0 spreads 3.6 % between ss_cold and ss_hot against 6.4 %; ss_hot 25.30 to 25.44 % in 100 ns, ss_cold 26.37 to 28.05 % at vc 1.19 to 1.25 V"
+   "k8: with a standard-Vt reference side and a low-Vt reference diode", "settled vc about 0.3 V lower; ss_cold 25.20 to 25.32 % in 69 ns (vc 0.77 to 1.01 V), ss_hot 24.46 to 25.19 %, lo0 at the bottom of vc"
+   "k9: three fingers on the widening switch", "lo0 at ss_hot 24.85 %"
+   "k11 (7995aaa): leg gate caps of 4 x 4 um instead of 10 x 10 um", "gp0 no longer falls from 1.47 to 1.02 V between 50 and 200 ns at ss_cold; ss_hot start-up 223 to 75 ns; with the enable retimer merged, ss_cold lo2 25.91 %"
+   "m6 (kept): a floor of about 2.5 uA under the pull-up diode, ten narrowing fingers", "ss_cold back inside (table below)"
+   "a 5 uA floor, or 2.5 uA with eight or nine narrowing fingers", "ss_cold 25.9 to 29.3 %"
+   "a 2.5 uA bleed on the narrowing gate", "ss_hot rings for 100 ns"
+   "a standard-Vt OTA pair in the dcc (43 dB at vc = 1.05 V in dcc_ota against 31 dB)", "ss_cold start 166 to 197 ns"
+
+The design kept at 0918fb5 (build/scratch/m6 runs of the same netlist, extracted again at 0918fb5
+to the same file):
+
+.. csv-table::
+   :header-rows: 1
+
+   Point, LO (GHz), High time (%), Settled (ns), vc (V)
+   tt, 0.96, 24.94 to 24.98, 57, 0.45 to 0.50
+   ss_cold, 0.96, 24.98 to 25.46, 136, 0.76 to 1.04
+   ss_cold, 0.7, 24.79 to 25.05, 74, 0.55 to 0.71
+   ss_hot, 0.96, 24.29 to 25.11, 145, 0.13 to 0.42
+   ss_hot, 0.7, 24.85 to 24.99, 89, 0.32 to 0.41
+   ff_cold, 0.96, 25.03 to 25.07, 43, 0.63 to 0.68
+   ff_hot, 0.96, 24.93 to 25.11, 45, 0.46 to 0.55
+   "ss, 1.98 V, -40 C", 0.96, 24.75 to 24.82, 63, 0.45 to 0.56
+   "ff, 1.62 V, 85 C", 0.96, 24.90 to 25.05, 60, 0.40 to 0.49
+
+At ss_hot and 0.96 GHz the quadrature lines make lo0's NAND output 1.4 to 2.4 % shorter than the
+other three (27.56 % against 28.73 to 29.36 %, open loop), and at ss_cold lo2 is the widest phase
+by about 1.9 %, still approaching its final value at 300 ns (vc 1.04 V, 8 mV above the tap). The
+release kicks ss_hot to the narrow side (averaged error -290 mV 55 ns after en), because the 0.83 V
+preset lies far above where ss_hot settles.
+
+The wider switches on the previous phasegen (branch wip5-match, 2171b34 and 1d9965d, 2.5 times the
+width, a 24 ohm floor, the whole gate driver scaled): the model with ideal phases read -8.91 dB at
+ss_hot and 0.96 GHz, and ff_cold met -9 dB on the chain (-9.01 to -9.24 dB), but phase_short at
+ss_hot gave 14.8 to 20.4 % at 0.9 GHz, lo0 never crossed half supply at 0.96 GHz, and rx at ss_hot
+read 5.82 dB gain on I and -2.77 dB S11. First-stage splits of 1 and 1.6 times did no better.
+
+The pulses before release
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. csv-table::
+   :header-rows: 1
+
+   Trial on 0918fb5, Overlap at ss_cold, Start-up
+   "three times the tail bias and reference current at the same density (xrbias l=18.3, twelve diode fingers, xrref l=83.3, six), build/scratch/m9", "49 ps, 28 to 30 % before 25 ns as before", "131 ns ss_cold, 151 ns ss_hot (136 and 145 before)"
+   "dcc preset 0.1 and 0.15 V higher (xrofs l=140 and 220, tools/variant.py), build/runs/pre140, pre220", 49 ps, 118 and 109 ns
+
+rx_mid at ss_hot with the window at 300 and 450 ns ran as win300_ss_hot and rxmid_ss_hot.
+
+Twice the switch width behind a tapered gate driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+swquad_ron at ad8142f (22.5 ohm floor, build/runs/ron_m2f_CORNER and ron_m2f_CORNER_VDD), ohm:
+
+.. csv-table::
+   :header-rows: 1
+
+   Point, Switch, Floor, Series
+   ff_cold, 9.99, 19.11, 29.10
+   ff_hot, 14.66, 19.76, 34.42
+   "ss, 1.98 V, -40 C", 12.40, 25.06, 37.46
+   tt, 16.43, 22.49, 38.92
+   "ff, 1.62 V, 85 C", 21.33, 19.76, 41.09
+   ss_cold, 19.71, 25.06, 44.77
+   ss_hot, 28.80, 25.92, 54.72
+
+Trials of the driver's first stage, each drawn, DRC and LVS passed, phase with the loop closed
+(0.96 GHz, 1.62 V, build/runs/NAME_ph_CORNER_9.6e8), the four high times with the settled vc:
+
+.. csv-table::
+   :header-rows: 1
+
+   Trial, First stage P / N (um), xsu / xcd fingers, ss_hot (%), ss_cold (%)
+   A, 4.2 / 5.6, 3 / 10, 25.07 to 25.21 (0.47 to 0.58 V), "28.01 to 31.66 (1.26 to 1.33 V), not settled"
+   B, 6.3 / 5.6, 3 / 10, "22.75 to 25.44, lo0 at 0.08 V, not settled", 24.79 to 25.10 (0.73 to 1.03 V)
+   C, 8.4 / 5.6, 3 / 10, 16.60 to 21.74 (0.02 to 0.07 V), 24.96 to 25.10 (0.56 to 0.66 V)
+   D, 6.3 / 8.4, 3 / 10, "23.81 to 25.11, lo0 at 0.11 V, not settled", not run
+   F, 5.2 / 5.6, 3 / 12, "24.48 to 25.26, lo0 at 0.14 V", 24.78 to 25.11 (0.76 to 1.09 V)
+   G, 5.2 / 8.4, 3 / 12, "24.97 to 25.64, lo0 at 0.29 V and still rising", 24.72 to 25.24 (0.77 to 1.12 V)
+   "H, kept", 5.2 / 5.6, 4 / 12, 24.98 to 25.25 (0.18 to 0.45 V), 24.77 to 25.55 (0.80 to 1.16 V)
+   J, 5.2 / 5.6, 4 / 14, "22.63 to 25.50, lo0 at 0.08 V, not settled", 24.72 to 24.93 (0.70 to 0.87 V)
+
+G's larger pull-down widened ff_cold too, which ran out of narrowing range (25.08 to 25.99 %, vc
+1.06 to 1.20 V, 5 to 22 mV left on the averagers, G_ph_ff_cold_9.6e8). H's fourth widening finger
+gave lo0 at ss_hot its range and moved ss_cold's lo2 up by 0.44 %, and J's fourteen narrowing
+fingers took lo0 at ss_hot back to the bottom of vc. H is b52dc84 with the 21 ohm floor (w=35.6),
+and ad8142f's lo_core extraction is the same file. The kept trim at b52dc84
+(build/runs/H_ph_CORNER_9.6e8 and H_ph_CORNER_7e8):
+
+.. csv-table::
+   :header-rows: 1
+
+   Point, LO (GHz), High time (%), Settled (ns), vc (V)
+   ss_hot, 0.96, 24.98 to 25.25, 207, 0.18 to 0.45
+   ss_hot, 0.7, 24.96 to 25.00, 65, 0.51 to 0.55
+   ss_cold, 0.96, 24.77 to 25.55, 165, 0.80 to 1.16
+   ss_cold, 0.7, 24.76 to 25.24, 93, 0.70 to 1.02
+   ff_cold, 0.96, 25.08 to 25.27, 36, 0.86 to 1.08
+   ff_cold, 0.7, 25.05 to 25.33, 32, 0.86 to 1.11
+
+At ss_hot and 0.96 GHz lo0 still crept at 300 ns (vc0 from 0.14 to 0.18 V between 200 and 300 ns, 6
+mV below the tap), and the other three rang by about 10 mV on their averagers until 250 ns. At
+ss_cold lo2 sat at the top of the narrowing range, 15 mV above the tap. The gate overlap from en on
+was 85 ps at ss_cold (from the overshoot 50 to 100 ns after en), 31 ps at ss_hot (held at 27 to 31
+ps by ringing until 200 ns) and 38 ps at ff_cold within 50 ns of en, against 33.1 ps at ss_cold at
+e50e72e. From 200 ns on the same measure gives 6.0, 13.6 and 2.9 ps. On the chain the 21 ohm floor
+gave -9.20 dB at ff_cold and 0.96 GHz (m2a_rx_ff_cold_9.6e8) and -11.10 dB at ss_hot and 0.7 GHz
+(m2a_rx_ss_hot_7e8).
+
+The chain with ad8142f's 22.5 ohm floor, not kept (ss_hot at 0.96 GHz read 20.27 dB of gain in the
+sign-off run at b2e8d33):
+
+.. csv-table::
+   :header-rows: 1
+
+   Run, Gain I and Q (dB), S11 (dB), Rin (ohm), Power (mW)
+   "rx, tt, 0.96 GHz (m3_rx_tt_9.6e8)", 23.66 to 23.67, -11.27, 39.3, 13.73
+   "rx, ff_cold, 0.7 GHz (m3_rx_ff_cold_7e8)", 23.51 to 23.58, -9.05, 28.3, 15.61
+   "rx_mid, ff_cold (m3_rx_mid_ff_cold)", 23.35 to 23.41, -9.51, 29.1, 17.35
+   "rx, ff_cold, 0.96 GHz (m3_rx_ff_cold_9.6e8)", 23.35 to 23.44, -9.43, 28.6, 17.91
+   "rx, ss_hot, 0.7 GHz (m3_rx_ss_hot_7e8)", 23.53, -10.90, 54.8, 9.35
+   "rx_mid, ss_hot (m3_rx_mid_ss_hot)", 23.19 to 23.27, -9.68, 51.6, 10.33
+   "rx, ss_hot, 0.96 GHz (m3_rx_ss_hot_9.6e8)", 23.13 to 23.19, -9.36, 50.1, 10.57
+
+ff_cold at 0.7 GHz keeps the least margin (0.05 dB), and the tt power rises by 1.5 mW against 12.23
+mW with the 9.4 ohm floor. The core's y carried 6.0 fF against 4.1 fF and x 9.7 fF against 8.9 fF
+(design loads 4 fF, extracted, every capacitor at its full value).
+
+The loop is released before phasegen's legs are biased
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Phase at ss_cold and 0.96 GHz, extracted at 8e319b9, run to 81 ns with vref, vbias, the leg gates,
+ibias_dcc, the tap, vpre and channel 0's OTA saved, each node averaged over one LO period (V). mb
+falls from 0.418 to 0.298 V within 3 ns of release.
+
+.. csv-table::
+   :header-rows: 1
+
+   Time (ns), vref, vbias, gp0, gn0, tap, vc0
+   20, 0.448, 0.543, 1.417, 0.294, 0.405, 0.831
+   30, 0.564, 0.687, 1.417, 0.295, 0.427, 0.852
+   39 (release), 0.667, 0.738, 1.289, 0.911, 0.416, 0.861
+   60, 0.717, 0.744, 0.638, 0.758, 0.408, 0.613
+   80, 0.720, 0.745, 0.638, 0.890, 0.407, 0.734
+
+A release delay resistor of 300 um instead of 140 um (phase, 0.96 GHz, build/runs/rel300_ss_cold,
+rel300_tt, rel300_ff_hot) settled ss_cold in 193 ns against 207 ns and ss_cold at 1.98 V in 102 ns
+against 50 ns, with tt at 85 to 88 ns and ff_hot at 67 to 74 ns.
+
+The first enable released phasegen before the clock ran
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 16 ns probe at ss_cold and 0.96 GHz (build/runs/probe3_ss_cold): the first ck high runs from
+0.60 to 2.42 ns after en, i rises at 0.77 ns and q at 2.59 ns, a sets at 1.22 ns and enpg rises at
+3.36 ns. phasegen's enb falls through the NAND's two 0.42 um nfets in series and crosses half
+supply at 5.23 ns. The first pulses come from 7.27 ns, lo3 at 15.9 % and lo0 to lo2 at 18.9 to 23.9
+%. At 0.7 GHz they are 17.0 to 22.7 %, and at tt 16.4 to 19.5 % from 3.6 ns after en.
+
+When en falls (phase_toggle, en low at 400 ns) lo3 stays high alone for 2.1 and 3.2 periods at tt
+and ss_cold, its inputs ib and qb both high in div2's reset state (2.4 and 3.6 periods on the
+unchanged core), and no other gate rises. At tt phasegen's enb crosses half supply 0.99 ns after en
+against 0.95 ns before (build/runs/probe3_fall_tt and probe_fall_tt_base, 17.5 ns probes). On the
+second rise at tt the first lo1 pulse is cut to 2.2 % (23 ps above half supply), because enpg rises
+while i and q are both high. A drawing that still took en to the retimer passed the extra lo0 pulse
+with the NAND in place (206 ps with lo3, build/runs/retime2_toggle_tt).
+
+The retimer adds 0.10 and 0.09 fF to ck and ckb (from crossings), and its gates and 5.4 to 6.5 fF
+to each quadrature line (27.5, 26.4, 27.5 and 27.0 fF before). The first drawings took the four
+nets across the divider, which added 6.6 to 9.5 fF each, up to 3.5 fF of it between i and ib, and
+gave 25.01 to 25.10 % at tt (build/runs/retime2_phase_tt). The same 6 fF on each line of the
+unchanged extraction gives 25.00 to 25.05 % against 25.13 to 25.20 % (build/runs/exp_quad6_tt). The
+retimer rows widen the core to 163.0 x 101.2 um, and lo_core passes DRC and LVS at e50e72e.
+
+.. csv-table:: First enable, extracted core, de4e149 then e50e72e (enretime from i and q)
+   :header-rows: 1
+
+   Run, High time (%), Settled (ns), overlap_ps
+   "phase, ss_cold, 0.7 GHz", "25.06 to 25.54, then 24.98 to 25.39", "112.5, then 96.8", "90.7, then 14.5"
+   "phase, ss_cold, 0.96 GHz", "25.27 to 25.76, then 25.24 to 25.61", "207.0, then 188.3", "129.6, then 33.1"
+   "phase, tt, 0.96 GHz", "25.13 to 25.20, then 25.03 to 25.11", "44.7, then 45.7", "3.5, then 1.7"
+   "phase_toggle, tt, after the second rise", "25.06 to 25.19, then 24.95 to 25.14", "38.8, then 38.8", "3.3, then 1.6"
+   "phase_toggle, ss_cold, after the second rise", "25.30 to 25.78, then 25.30 to 25.66", "83.3, then 81.3", "11.0, then 14.0"
+
+The runs are build/runs/base_* (de4e149, phase_toggle with the stand-in of 91b5b40, overlaps read
+with the interpolating overlap_ps of 91b5b40) and build/runs/retime3_* (e50e72e). ss_hot, ff_cold
+and ff_hot were not run. The first cut (94d6a2b) clocked the same stages from ck and ckb, and was
+not kept for two reasons. ck and ckb carried 6.9 and 7.3 fF more wire (20.7 and 22.4 fF before) and
+one 0.42 um gate pair each, so lo2 at ss_cold and 0.96 GHz reached 26.19 % and did not settle in
+300 ns (build/runs/retime_phase_ss_cold), and the same 7 fF on ck and ckb of the unchanged
+extraction gives 26.05 % (exp_ck) against 25.76 % for 0.5 fF on each quadrature line (exp_quad). At
+tt one more lo0 pulse got through after en fell (400.93 to 401.12 ns), above half supply with lo3
+for 185 ps (build/runs/retime_toggle_tt). On e50e72e the overshoot 55 to 62 ns after en left 33.1
+ps at ss_cold and 0.96 GHz, and taking tt's 0.1 % shift back needs the retimer's load on the
+quadrature lines down to about 2 fF.
+
+Narrowing range when cold at 1.62 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A thirteenth narrowing finger (xcd m=13) on the design of bee5a35, not committed, drawn, DRC and
+LVS passed, phase on the extraction (build/runs/x13_*):
+
+.. csv-table::
+   :header-rows: 1
+
+   Point, LO (GHz), High time (%), Settled (ns)
+   "ss, 1.62 V, -40 C", 0.96, 24.73 to 24.99, 117
+   "ff, 1.62 V, -40 C", 0.7, 24.97 to 25.97, 120
+   "tt, 1.62 V, -40 C", 0.7, 24.73 to 25.40, 63
+   "ss, 1.62 V, 85 C", 0.96, 23.37 to 25.62, not in 316
+
+lo0 at ss_hot sat at vc 0.09 V.
+
+Settled vc outside the OTA's range when hot and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs are phase and an open-loop deck with every vc forced, on variant extractions under
+build/scratch, drawn and not checked by DRC or LVS unless said. The open-loop widths at ss_cold and
+vc = 0.8 V are from build/scratch/olp_ss_cold (extracted) and s0/olp_ss_cold (schematic). Turning
+the clock-to-latch couplings of the extraction (sm to ck 1.06 fF, ss to ckb 1.11 fF) into ground
+capacitance halves the spread (cpl4), and turning every coupling of the lines into ground
+capacitance does not remove it (cpl3).
+
+.. csv-table::
+   :header-rows: 1
+
+   Trial (build/scratch), "ss_cold, 0.96 GHz", "ss_hot, 0.96 GHz"
+   "t1 to t3: 13 narrowing fingers, 5 or 6 widening switch fingers, 6 to 8 widening fingers", "settled, vc 0.73 to 1.08 V", "lo0 22.4 to 23.3 %, vc 0.07 to 0.09 V, not settled"
+   "t4 to t6: a 2.5 or 5 uA sink beside the narrowing leg's diode", not run, "not settled, 23.0 to 28.1 %"
+   "t14, t15: the pull-up floor halved or quartered", "lo2 at vc 1.14 V, or settled at 0.75 to 1.00 V", "settled, or lo0 23.8 % at 0.11 V"
+   "t7, t8, t10: NAND stack 3.5 or 4 um, pull-ups 4 to 6 um, div2 unchanged", "div2 skips cycles (t7, t8), or 27.6 to 30.8 % at vc 1.24 to 1.31 V (t10)", "settled, vc 0.34 to 0.61 V"
+   "t11 to t13: stack 2.8 or 3.2 um, pull-ups 5 or 6 um, div2 outputs 1.5 times", "settled, vc 0.62 to 0.88 V, spread 0.08 to 0.17 V", lo0 at the bottom of vc
+   "t16 to t18: stack 3.6 or 4 um, pull-ups 6 or 7 um, div2 outputs 1.5 times", "t17: settled, vc 0.74 to 0.93 V", "t17: settled, vc 0.21 to 0.43 V"
+   "t19 to t22: t17 or bee5a35 with a divider reference at 0.36 to 0.48 of the supply and a low-Vt reference side (netlist edit of the extraction)", "t22: settled, vc 0.75 to 0.95 V", "t22: settled, vc 0.44 to 0.53 V"
+
+f8b3335 with the old OTA held 1.62 V, but ff_cold and ff_hot read 25.37 to 25.98 % with the
+averaged error up to 19 mV (build/runs/n1_*). The bee5a35 OTA on this core took ss_cold at 0.96 GHz
+to its band in 144 ns but was still 6 mV off at 300 ns (n1_ss_cold_1.62_9.6e8). The OTA trials
+(dcc_ota): the 0.45 tap gave 40.8 dB at 1.105 V at ss_cold where the VDD/4 tap gave 24.9 dB (ls4,
+ls7), a tap at 0.4 of the supply left 37.8 dB at 1.1 V (ls1), and wider loads (ls5, ls6) did not
+bring ss_hot at 0.2 V above 30 dB.
+
+.. csv-table::
+   :header-rows: 1
+
+   Trial on f8b3335, Result, Kept
+   "integrator capacitor halved (build/runs/ci_half, phase at 0.96 GHz)", "ss_cold start-up 214 to 176 ns, ss_hot 147 to 239 ns, ff at 1.62 V and 85 C 83 to 118 ns", no
+   "tap at half the supply, pull-up cut to 8 units (build/runs/tap50, dcc_ota at each corner's settled vc)", "40.1 dB at ff_cold and 1.27 V, 39.2 dB at ff_hot and 1.09 V, OTA input error at the top of the range 4 to 5 mV (0.3 to 0.4 % of duty at 1.98 V)", no
+
+The fast corners settle 0.4 to 0.6 V above the OTA's balance point near 0.7 V, which is why the tap
+at half the supply grew the input error.
