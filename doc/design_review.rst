@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed once before any circuit was designed. Each finding below is a case that
 was worked through the plan and failed, with the fix that went into the design and the run that
-now covers it. Runs named as make targets are recorded in the section on recorded runs below,
-failures too. Where a covering test does not exist yet, the table says "not yet".
+now covers it. Runs named as make targets are in the recorded runs document, failures too.
+Where a covering test does not exist yet, the table says "not yet".
 
 .. list-table::
    :header-rows: 1
@@ -21,45 +21,54 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
      - fatal
      - Switches sized for Rsw of about 45 ohm with vcm near 0.45 V, and TIA loop gain of 10 or
        more at 5 MHz at ss_cold. Fallback: 230 ohm in series with each TIA input.
-     - rx s11_db and gain_db at every corner and both LO ends (met); ``make ron`` (42 to 51 ohm
-       over the corners); ``make tia-bias`` (TIA bias x0.7 and x1.3, S11 moves under 0.5 dB).
+     - rx s11_db and gain_db at every corner and both LO ends (met in the sign-off run at
+       9b5ce86, S11 -8.93 dB worst); ``make ron`` on the first cut (42 to 51 ohm over the
+       corners), and on the 63 um switches 10.0 to 28.8 ohm for the switch alone (swquad_ron at
+       ad8142f); ``make tia-bias`` on the first cut (TIA bias x0.7 and x1.3, S11 moves under
+       0.5 dB).
    * - R2
      - The offset noise gain is about 5 to 10, because each TIA input sees 4(Rs + Rsw) at DC.
        10 mV of input offset gives 52 to 106 mV.
      - serious
      - Noise gain budgeted at about 5, TIA input offset under 5 mV worst of 20, LO feedthrough
        under 15 mV, tia_ac driven from 4(Rs + Rsw).
-     - offset row, 20 seeds (met); ``make offset-step`` (5 mV in series with one I input,
-       output change against 1 + Rf/(4(Rs + Rsw)) within 10 %): fails, the noise gain is 3.6
-       against 5.2.
+     - offset row, 20 seeds (met in the sign-off run at 9b5ce86, 33.59 mV worst);
+       ``make offset-step`` (5 mV in series with one I input): the bench reads the noise gain
+       less one, so the first cut's 3.6 is 4.6 against 5.2. The 1 + Rf/(4(Rs + Rsw)) estimate
+       is about 20 % high (392 ohm a side against 328 ohm), and the TIA benches use the
+       measured 780 ohm. Open (review_r2_noise_gain).
    * - R3
      - Moving one edge of each pulse turns 2xLO duty error and AND pin skew into I/Q phase
        error, about 5 degrees and an IRR near 27 dB in all.
      - serious
      - Centre-keeping trim: vc_k moves both edges by equal and opposite amounts, and every path
        takes its leading edge from the same AND pin.
-     - ``make duty-skew`` (phase bench at ss_cold and ff_hot, 0.96 GHz, 2xLO at 48 % and 52 %,
-       I/Q centre error under 0.5 degrees): met at ff_hot, fails at ss_cold (-1.33 degrees at
-       48 %). On the extracted core at 13dce48: ff_hot -0.39 and 0.35 degrees (met), ss_cold
-       -1.93 and 0.86 degrees (fails; at 48 % lo2 runs out of narrowing range). irr row, worst
-       of 20: not yet (needs the model).
+     - ``make duty-skew`` (phase bench at ss_cold and ff_hot, 0.96 GHz, 2xLO at 48, 50 and
+       52 %, I/Q centre error under 0.5 degrees). On the circuits of f8b3335 (run at ad8d23c,
+       extracted) it fails at both corners: ss_cold -6.07, -1.31 and +2.05 degrees, ff_hot
+       +1.30, +0.71 and +0.04 degrees. At ss_cold the centre follows ck's duty almost one for
+       one. irr row, worst of 20: missed at ss_cold (28.56 dB, sign-off run at 9b5ce86). Open
+       (review_r3_centre_error, irr).
    * - R4
      - With en high at the DC operating point nothing toggles, integrators rail, latches may sit
        metastable and settling from there is bounded by no row.
      - serious
      - Defined power-down state (ck low, ckb high, div2 held, integrators and averagers preset).
        Every whole-chain and phase bench starts with en low and raises it at 5 ns.
-     - ``make late-window`` (rx_mid against a window 200 ns later, within 0.05 dB): met at tt
-       and ff_hot, fails at ss_cold (0.13 dB); no run log shows a transient operating point.
-       On the extracted core, with rx opening at 450 ns below 1.7 V: met at all three corners
-       (C4).
+     - ``make late-window`` (rx_mid against a window 200 ns later, within 0.05 dB): on the
+       first cut met at tt and ff_hot, failed at ss_cold (0.13 dB); no run log shows a transient
+       operating point. On the extracted core at 13dce48, with rx opening at 450 ns below 1.7 V,
+       met at all three corners. rx now opens at 300 ns below 1.7 V (C4), and the target has
+       not been run on the circuits of f8b3335.
    * - R5
      - The loop is slowest at ss_cold and 0.7 GHz; sized at tt it needs about 500 ns.
      - serious
      - Loop sized at ss_cold and 0.7 GHz, open-loop duty 23 to 27 %, a zero in each integrator,
        averagers preset to the VDD/4 tap.
-     - startup row at every corner and both LO ends (fails at ss_cold, 0.96 GHz: 357 ns);
-       ``make preset-span`` (preset at 0.29 V and 1.00 V, ss_cold, 0.7 GHz: 187 and 169 ns).
+     - startup row at every corner and both LO ends: 35 to 214 ns in the sign-off run at
+       9b5ce86 (met, row 300 ns), with the design's 200 ns missed at ss_cold and 0.96 GHz
+       (target_startup_ss_cold); ``make preset-span`` on the first cut (preset at 0.29 V and
+       1.00 V, ss_cold, 0.7 GHz: 187 and 169 ns).
    * - R6
      - The switch gate's C-V curve bends the edges, so the gate's average differs from its high
        time at half supply by up to 0.7 %.
@@ -68,21 +77,24 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
        average beside high_pct.
      - phase bench (avg_pct beside high_pct) on the schematic: they differ by 0.1 to 0.65 %
        with the slicer's trip point lowered (by up to 1.1 % before), against the 0.3 % asked.
-       On the extracted core (sign-off run at f584e4f): 0.04 to 0.27 % at seven of the ten
-       points, 0.32, 0.34 and 0.41 % at ff_hot, ss_cold and ff_hot_1v62 at 0.96 GHz. Open.
+       In the sign-off run at 9b5ce86 (extracted) they differ by up to 0.65 % at ss_cold and
+       0.96 GHz, 0.42 % at ss_cold at 1.98 V and 0.32 % at tt. Open (review_r6_average).
    * - R7
      - A 5T OTA with 30 to 35 dB of gain, held 0.4 V from its balance point, leaves 0.4 to 0.8 %
        of duty error.
      - serious
      - Control law centred on the OTA's balance point (phasegen's steering reference is a
        replica of the OTA load), OTA gain 40 dB or more.
-     - phase bench prints vc_v and avg_err_mv; high_time row at every corner and LO end.
+     - phase bench prints vc_v and avg_err_mv; high_time row at every corner and LO end (24.67
+       to 25.28 %, met in the sign-off run at 9b5ce86); the dcc_ota rows miss 40 dB at ff_cold
+       (38.04 dB), ff_hot (36.20 dB) and vc = 1.105 V (E2). Open.
    * - R8
      - CPU time of all whole-chain and phase runs comes to 41 to 73 minutes on 8 cores.
      - serious
      - en-low start, a fast loop, a CPU budget per run, the start-up row sharing the phase
        bench.
-     - per-bench analysis times (sim_s, printed by every whole-chain bench); ``make step-size``
+     - per-bench CPU times (cpu_s, printed by every deck, in the CPU time document; the
+       sign-off at 9b5ce86 took 31.8 minutes against 30, E6 and H7); ``make step-size``
        (rx_mid at 2, 5 and 20 ps maximum step, within 0.05 dB): 5 and 20 ps agree within
        0.005 dB on the first cut; on the second cut (cf3dd56) 2 and 5 ps agree within
        0.002 dB (met), and 20 ps reads the gains up to 0.03 dB low.
@@ -90,13 +102,15 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
      - Gate drive for 10 to 14 ohm switches takes 5.6 mW, leaving the total at the 18 mW limit.
      - serious
      - 45 ohm switches keep the drive within 3.5 mW.
-     - power row (rx power_mw at tt, 0.96 GHz).
+     - power row (rx power_mw at tt, 0.96 GHz): 14.91 mW in the sign-off run at 9b5ce86, met.
    * - R10
      - With a TIA loop gain near 1 at the IF, a 5 % GBW mismatch between the I and Q TIAs costs
        1.3 degrees and 0.2 dB.
      - serious
      - Loop gain of 10 or more at 5 MHz.
-     - tia_ac prints lg5_db; irr row: not yet (needs the model).
+     - tia_ac prints lg5_db; the TIA I/Q ratio and phase rows are met (sign-off run at 9b5ce86,
+       tia_pair); the irr row misses at ss_cold (28.56 dB), where the LO's centre error is the
+       limit (R3, G1).
    * - R11
      - S11 left out the DC block: 10 pF at 0.7 GHz with Rin of 35 ohm gives -7.4 dB.
      - minor
@@ -106,8 +120,8 @@ failures too. Where a covering test does not exist yet, the table says "not yet"
      - If the 2xLO stops or starts late with en high, every integrator runs to a rail.
      - minor
      - Datasheet rule: the 2xLO runs before en rises, and en stays low across LO gaps.
-     - ``make late-lo`` (lo2x starting 200 ns after en at tt: settled 382 to 387 ns after
-       en).
+     - ``make late-lo`` on the first cut (lo2x starting 200 ns after en at tt: settled 382 to
+       387 ns after en).
 
 Review of the first cut
 -----------------------
@@ -148,7 +162,10 @@ item is listed in signoff/pending.
        errors outside). On the extracted core (irr_est, signoff sim at 13dce48, with the
        ss_cold sets run for the whole 300 ns start-up limit) ss_cold gives 24.88 to 26.72 %
        and -2.07 to 1.29 degrees (standard deviation 0.97): 6 of 80 high times, all of them
-       lo2, and 1 of 20 centre errors outside, with 7 sets not settled in 300 ns. Open.
+       lo2, and 1 of 20 centre errors outside, with 7 sets not settled in 300 ns. In the
+       sign-off run at 9b5ce86 (circuits of f8b3335) tt meets both rows, and ss_cold gives 23.94
+       to 25.41 % (1 of 80 outside, a set not settled in 300 ns) and -4.81 to 3.50 degrees (6 of
+       20 outside, standard deviation 1.75). Open (mismatch_high_time, mismatch_centre_error).
    * - C2
      - The duty loop rang with a damping factor near 0.08 at ss_cold and never settled at ss
        and 1.98 V.
@@ -162,7 +179,10 @@ item is listed in signoff/pending.
        slope is shallow. On the extracted core (sign-off run at f584e4f) the ten points
        settle in 35 to 233 ns, the longest at ss_cold and 0.96 GHz, and ``make long-run`` at
        686aa6c moves each phase by 0.004 to 0.150 % between 300 ns and 1 us, within 0.05 %
-       at four of the ten points. Open.
+       at four of the ten points. On the circuits of f8b3335 the sign-off run at 9b5ce86
+       settles in 35 to 214 ns, and ``make long-run`` at ad8d23c holds 8 of the 10 points
+       within 0.05 %, ss_cold moving by 0.105 % at 0.7 GHz and 0.430 % at 0.96 GHz. Open
+       (review_c2_long_run).
    * - C3
      - The integrators were released at en, 15 to 25 ns before the first pulse reached the
        averagers, and vc left its preset by 0.6 V.
@@ -170,18 +190,22 @@ item is listed in signoff/pending.
      - One delayed enable (about 20 ns) releases averagers and integrators together.
      - phase post prints vc_start_v, vc_min_v and vc_max_v; at 75d1c47 the least vc after en
        is 0.41 to 0.66 V in nine of the ten corner and LO-end runs, and falls to 0.06 V at
-       ss_cold_1v98 and 0.96 GHz, where the trim range runs out (C2).
+       ss_cold_1v98 and 0.96 GHz, where the trim range ran out then. In the sign-off run at
+       9b5ce86 the loop undershoots to vc 0.49 V after release at ss_cold and 0.96 GHz (E3).
    * - C4
      - Rows were read while the loop still rang (ss_cold, 0.96 GHz: 25.69 % at 420 ns and
        25.38 % at 1 us).
      - serious
-     - Loop settling cut to under 90 ns where it settles, against whole-chain windows that
-       open at 250 ns.
+     - The loop settles faster, and rx's window opens later below 1.7 V: first at 450 ns, after
+       the late-window run at 13dce48, and at 300 ns from ccf408b, once the redesigned trim
+       settled within about 150 ns there. Above 1.7 V it opens at 250 ns.
      - ``make late-window`` (rx_mid, extracted lo_core, each corner's window against one
        200 ns later): at 13dce48 tt agreed within 0.017 dB, but ss_cold differed by up to
-       0.12 dB, because the drawn core's loop was still settling at 250 ns. rx now opens at
-       450 ns below 1.7 V, and the rerun gives tt 0.017 dB, ss_cold 0.006 dB and ff_hot
-       0.007 dB, inside 0.05 dB.
+       0.12 dB, because the drawn core's loop was still settling at 250 ns. With rx at 450 ns
+       below 1.7 V the rerun gave tt 0.017 dB, ss_cold 0.006 dB and ff_hot 0.007 dB. rx now
+       opens at 300 ns below 1.7 V: rx_mid at 0918fb5 with the window at 300 and 450 ns agrees
+       within 0.03 dB at ss_cold and 0.02 dB at ss_hot (design notes, 'The pulses before
+       release'). The late-window target has not been run on the circuits of f8b3335.
    * - C5
      - The TIA had a second stable state with every node at VDD, which the whole chain kept
        for 1 us (gain -108 dB).
@@ -190,26 +214,32 @@ item is listed in signoff/pending.
        about 0.9 V of VDD, and both inputs are clamped low while en is low. tia_ac's source is
        open for the common mode.
      - Project row tia_recovery (tia_start, every node at VDD and the latched state, five
-       corners): 80.6 to 92.8 ns at 0851320. ``make stuck-start`` at 9583fce, before the
+       corners): 63.81 to 96.73 ns in the sign-off run at 9b5ce86 (met, 200 ns).
+       ``make stuck-start`` at 9583fce, before the
        fix: tt stayed dead (gain -43 dB, recovered 0). At e2c6fd2, on the extracted core, the
        chain recovers from every baseband node at VDD in 92 to 97 ns at tt and 150 to 166 ns
        at ss_cold.
    * - C6
      - The gain sat 2 dB under its centre and followed the supply: 18.8 dB at ff_hot_1v62.
      - fatal
-     - Switches widened to 31.5 um (32 ohm at tt), Rf in poly at 1.73 kohm, so that the
-       ff_hot_1v62 and ss_cold_1v98 ends keep equal margins.
-     - gain and s11 rows at five corners, sign-off run at f584e4f on the extracted core:
-       21.38 dB (ff_hot_1v62, 0.96 GHz) to 25.55 dB (ss_cold_1v98, 0.7 GHz), 23.68 to
-       23.69 dB at tt and 0.9 GHz, S11 -9.81 dB or better.
+     - Switches widened to 31.5 um (32 ohm at tt) and Rf in poly at 1.73 kohm, so that the
+       crossed supply ends keep equal margins. The switches are now 63 um behind a 21 ohm floor
+       in rfin, with Rf at l = 23.9 um (E7).
+     - gain and s11 rows at the five corners and the crossed supply rows, sign-off run at
+       9b5ce86 (extracted): 23.20 to 24.26 dB at the five corners, 24.83 to 24.93 dB at ss,
+       1.98 V, -40 C and 22.18 to 22.24 dB at ff, 1.62 V, 85 C, S11 -8.93 dB or better. Met.
    * - C7
      - A second rise of en with the 2xLO running put all four gates high together for 2.4 to
        3.5 ns.
      - serious
-     - en retimed to the 2xLO inside clkbuf: tried and not kept, because one of 12 samples
-       never started at ss_cold.
+     - en retimed to the 2xLO inside clkbuf was tried and not kept, because one of 12 samples
+       never started at ss_cold. enretime, clocked from div2's own outputs, holds phasegen
+       until the divider runs (e50e72e, E4).
      - ``make en-toggle`` at 75d1c47 (tt, 0.96 GHz, no retiming): settled 38 ns after the
-       second rise, but two gates overlap for up to 20 ps. Open.
+       second rise. Its 20 ps overlap was one simulator step, and the interpolating overlap_ps
+       reads 3.3 ps on the circuits of de4e149. At
+       e50e72e (extracted) the second rise settles in 38.8 and 81.3 ns at tt and ss_cold with
+       1.6 and 14.0 ps, against the check's no overlap. Open (review_e4_overlap).
    * - C8
      - The gate driver's P/N of 2 made the gates rise twice as slowly as they fall, and
        adjacent phases overlapped.
@@ -218,7 +248,8 @@ item is listed in signoff/pending.
        at half supply with one driver.
      - phase post avg_pct beside high_pct: with the slicer nfet at 1.35 um, 0.01 to 0.28 %
        apart at nine of the ten points and 0.34 % at ff_hot_1v62 and 0.96 GHz, against 0.3 %
-       (phase_short, schematic, new trim stage). Open (review_r6_average).
+       (phase_short, schematic, new trim stage); up to 0.65 % at ss_cold and 0.96 GHz in the
+       sign-off run at 9b5ce86 (extracted). Open (review_r6_average).
    * - C9
      - The clkbuf input rose to 2.73 V (1 V clock) and 3.47 V (1.8 V clock) while en was low.
      - serious
@@ -240,7 +271,8 @@ item is listed in signoff/pending.
      - KLU in every transient deck, the rows' phase bench on phase_short, the mismatch sets
        made once in irr_est, and every deck prints its own user CPU time (cpu_s).
      - The CPU time table (doc/cpu_time.rst) and the CI wall time: a whole-chain run costs
-       150 CPU seconds on average at 4c1d35d, and CI 16.5 minutes.
+       150 CPU seconds on average at 4c1d35d, and CI 16.5 minutes. The clean-clone sign-off at
+       9b5ce86 ran make test in 31.8 minutes (E6, open).
    * - C12
      - The IRR row took one TIA per sample, so the I and Q TIA mismatch cancelled.
      - serious
@@ -248,8 +280,9 @@ item is listed in signoff/pending.
        irr_est takes its ratio and phase for each set. Rf stays in poly, whose mismatch the
        kit models, at 106 um2.
      - tia_pair, 20 sets at 54988d6: tt -0.046 to 0.024 dB and -0.32 to 0.33 degrees, ss_cold
-       -0.040 to 0.022 dB and -0.39 to 0.40 degrees, against 0.1 dB and 0.5 degrees. The
-       model's irr row is not built yet.
+       -0.040 to 0.022 dB and -0.39 to 0.40 degrees, against 0.1 dB and 0.5 degrees; the same
+       rows are met in the sign-off run at 9b5ce86. The model's irr row is built and misses at
+       ss_cold (28.56 dB), from the LO's centre error (R3).
 
 Review of the changed plan
 --------------------------
@@ -272,7 +305,8 @@ Review of the changed plan
      - CI wall time and the CPU table: at 4c1d35d, with every row that holds lo_core on its
        merged extraction and the ss_cold mismatch sets run for 300 ns, ``make test`` took
        16.5 minutes on 8 cores (``bash .ci/run`` on a clean clone), 112 CPU minutes in all,
-       of which the 80 irr_est runs take 35. Met.
+       of which the 80 irr_est runs take 35. With the model's benches in, the clean-clone
+       sign-off at 9b5ce86 took 31.8 minutes against the 30 aimed at (E6, H7). Open.
    * - D2
      - A delayed release of the integrators alone left the averagers 0.23 to 0.41 V from the
        tap.
@@ -280,8 +314,8 @@ Review of the changed plan
      - The VDD/4 string is always on (about 60 uA, four times the planned current, because a
        higher string impedance recovered too slowly from the start-up kick), and the second
        averager node is held at the live tap until the common release.
-     - vc_min_v and vc_max_v in the phase post at every corner; preset 0.15 V on the narrow
-       side.
+     - vc_min_v and vc_max_v in the phase post at every corner. The preset lies on the narrow
+       side at ss_hot but not at ss_cold on the circuits of f8b3335 (E3, review_e3_release).
    * - D3
      - A slope spread of four times over the corners left the loop too slow at its shallowest
        corner.
@@ -291,17 +325,22 @@ Review of the changed plan
        -5.0 to -28 %/V at four points, 5.7 times, though lo_openloop opens its window 25 ns
        after en while the widths at a fixed vc still settle, and a settled sweep gave about
        -10 %/V at ss_cold. No third averager section was added.
-     - ``lo_openloop`` slope at every corner and LO end; startup row. Open.
+     - ``lo_openloop`` slope at every corner and LO end: at f8b3335, with the window at 120 ns,
+       -6.0 %/V (ff_cold, 0.7 GHz) to -41.2 %/V (ss_hot, 0.96 GHz), 6.8 times (extracted);
+       startup row. Open (review_d3_slope_spread).
    * - D4
      - An asynchronous en gave a first pulse of any length.
      - minor
-     - Retiming not kept (see C7).
-     - ``make en-toggle``. Open.
+     - enretime (e50e72e, C7) starts phasegen a whole divider cycle after en, so the first
+       pulses are whole. The pulses before release still overlap (E4).
+     - ``make en-toggle``; gate_overlap row, up to 71.8 ps in the sign-off run at 9b5ce86.
+       Open (gate_overlap).
    * - D5
      - No bench entered the TIA's all-VDD state.
      - minor
      - tia_start starts one cell from every node at VDD and one from the latched state.
-     - tia_recovery row at every corner.
+     - tia_recovery row at every corner (63.81 to 96.73 ns in the sign-off run at 9b5ce86,
+       met).
 
 Second review of the plan
 -------------------------
@@ -333,8 +372,8 @@ Both held, and both are the same faults as C5 and C12.
      - serious
      - As C12: two TIAs with their own draws, each one's transimpedance at 5 MHz kept for its
        own channel.
-     - mismatch_tia_ratio and mismatch_tia_phase rows, irr_transistor_estimate; the model's
-       irr row is not built yet.
+     - mismatch_tia_ratio and mismatch_tia_phase rows (met in the sign-off run at 9b5ce86);
+       the model's irr row misses at ss_cold (28.56 dB), from the LO's centre error (R3).
 
 Review of the drawn core
 ------------------------
@@ -415,8 +454,8 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
      - serious
      - ``make run`` builds a venv of the project's own from requirements.txt, draws and
        extracts lo_core, then runs the whole chain at tt.
-     - A fresh clone of cf217a1 with an empty HOME printed the gain after 6 minutes 16 s
-       (README, recorded runs).
+     - A fresh clone of cf217a1 with an empty HOME printed the gain after 6 minutes 16 s, and
+       one of ad8d23c after 5 minutes (README, recorded runs).
    * - E6
      - CI took 3614 s at d3cd983 on an 8-core machine, about 410 CPU minutes, before the
        model's benches were added.
@@ -457,3 +496,204 @@ project's own. Figures below are on the extracted lo_core with the other blocks 
        range when hot and cold').
      - high_time 24.67 to 25.28 % and startup 35 to 214 ns at every corner and LO end in the
        sign-off run at 9b5ce86; ``make pvt-scan`` (recorded runs).
+
+Review of the whole-range design
+--------------------------------
+
+The design of f8b3335, which holds every row at the five corners and keeps the PVT scan inside
+24.5 to 25.5 %, was read again as at a design review: its netlists, the waveforms of a
+clean-clone sign-off at 20d7600 and fresh single-bench runs, among them open-loop variants of
+the extracted core. Every finding below is open on the design of f8b3335 and its sign-off run
+at 9b5ce86. The status column says what covers each one today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 22 25 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - At ss_cold a phasegen pulse's trailing edge follows the window that div2 gives it, so an
+       I/Q window difference becomes a centre error that the width loop does not see. Open loop
+       on the extracted core (ss_cold, 0.9 GHz, vc 0.9 V) the leading edges follow their inputs
+       within 1 ps, but a pulse's width moves 2.1 to 2.3 times as much as its window (1.13 times
+       at tt), because x reaches only 84 to 87 % of VDD within a 25 % pulse. That gives -1.19
+       degrees with a 50 % 2xLO and -2.87 with 48 % (0.03 for an ideal AND), turns the clock
+       path's mismatch (a standard deviation of 0.61 % of the period in W_Q - W_I, clock_path,
+       20 sets) into 1.3 to 1.7 degrees, and gives 7.5 degrees with a 1 Vpp sine 2xLO at
+       ss_cold and 0.96 GHz.
+     - fatal
+     - The trim stage and the driver's first stage must settle within the shortest pulse at
+       ss_cold and 0.96 GHz, so that each pulse is delayed whole. H1 limits how.
+     - An open-loop run with the 2xLO at 48, 50 and 52 % at every corner and both LO ends,
+       printing width change over window change (1.2 at most) and the peak of x (98 % of VDD
+       at least): not yet. irr, 20 sets at tt and ss_cold: 28.56 dB at ss_cold, missed.
+     - open (irr on the pending list)
+   * - G2
+     - The clock path holds only near the benches' 1 V square 2xLO. Closed loop at ss_cold and
+       0.9 GHz (phase on the extracted core, review runs) the centre error is +1.26, -1.61 and +1.10 degrees for 0.85, 1.0 and 1.8 V and
+       +2.23 for a 1 Vpp sine. At 0.7 V the loop loses regulation (lo3 27.61 %, vc3 1.43 V,
+       +14.07 degrees). At 0.5 and 0.6 V clkbuf gives one ck pulse and stops, div2 rests at
+       i = q = 1, enretime releases phasegen, and lo1 stays high from 12.6 ns on, so a switch
+       is held on with en high. clkbuf's input inverter (series enable devices, 15 kohm
+       feedback) has a gain of about 1.6 at ss_cold, and no document states a 2xLO range.
+     - serious
+     - A stated 2xLO range (square and sine, amplitude, edges, duty) held at every corner,
+       more clkbuf gain at ss_cold, and every switch gate low for a 2xLO below the sensitivity.
+       H3 adds a duty servo for ck.
+     - phase at tt, ss_cold and ss_hot, both LO ends, at both ends of the range, square and
+       sine; irr at ss_cold at one end; a bench below the sensitivity that fails if a gate is
+       high after en: not yet.
+     - open (no range stated)
+   * - G3
+     - The irr row was met at b2e8d33 (30.58 dB worst of 20 at ss_cold) and missed after the
+       trim of f8b3335 (28.56 dB at 9b5ce86). CI stayed green, because the row went back onto
+       the pending list.
+     - serious
+     - A change that misses a met row is not merged, or is reverted, until the row is met
+       again. The trim of f8b3335 is still in.
+     - irr met and off the pending list.
+     - open (irr on the pending list)
+   * - G4
+     - dcc_ota, tia_ac and tia_pair take an ideal 20 uA, where the bias cell gives 12.85
+       (ss_cold), 17.9 (ss_hot), 20.0 (tt), 22.0 (ff_cold) and 29.3 uA (ff_hot). With the real
+       currents no row flips, but the TIA loop gain at 5 MHz at ss_cold is 18.5 dB against
+       21.7, the OTA gain at ff_hot and vc 1.09 V 35.93 dB against 36.20, and one TIA draws
+       4.75 mW at ff_hot against 3.25 mW (schematic).
+     - minor
+     - The three benches take their bias from the bias cell at each corner.
+     - tia_ac, tia_pair and dcc_ota with the bias cell in: not yet.
+     - open
+   * - G5
+     - The loop still moves when the ss_cold mismatch sets are read. At 0.9 GHz lo2's averaged
+       error is 11.4, 8.7, 7.3 and 6.2 mV at 250, 280, 300 and 320 ns (phase, extracted), a
+       tail of about 75 ns,
+       and at 0.96 GHz the 214 ns start-up follows an undershoot to about 1 % and an overshoot
+       to 31 % (datasheet, start-up plot).
+     - minor
+     - Remove the tail at its cause, the slow pole, and keep the overshoot under 15 % of the
+       step.
+     - phase at ss_cold at both LO ends: averaged error within 1 mV of its final value by
+       200 ns, startup under 200 ns. Today 214 ns (target_startup_ss_cold) and ``make long-run``
+       at ad8d23c moves ss_cold by 0.430 % between 300 ns and 1 us (review_c2_long_run).
+     - open
+   * - G6
+     - The documents drifted from the design. The README's narrative gave figures of an older
+       run beside the table of 9b5ce86 and an area of 176.9 x 94.1 um against the GDS's
+       180.5 x 94.1 um, R3 said met at ff_hot where the circuits miss it (+1.30 and +0.71
+       degrees), C4 said rx opens at 450 ns where it opens at 300 ns, and the design notes
+       (1618 lines) and recorded runs (2441) were mostly seven-line list-table rows.
+     - minor
+     - Every figure of the README and the datasheet from one named run, by a generator where
+       it can be; the design notes as short notes; the recorded runs in compact tables.
+     - A read of the README, the datasheet and this table against the named run. The README's
+       narrative, R3, C4 and the older rows now give the sign-off run at 9b5ce86, and the notes
+       and recorded runs use csv tables, but no generator makes the README's narrative.
+     - open (no generator)
+
+Review of the plan for G1 and G2
+--------------------------------
+
+The plan's fixes for G1 and G2, and its first steps beyond the specification, were read once by
+hand calculation against the specification, the plan, the review above and the landed netlists.
+The figures below are hand calculations, not runs. Every finding is open on the design of
+f8b3335, and none of its tests exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 22 25 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - Making x settle within the pulse removes ss_cold's narrowing. x rises with a time
+       constant of about 160 ps at ss_cold, and settling within 2 % in 260 ps needs about
+       66 ps. That starts the pulse about 65 ps earlier and widens ss_cold by about 7 % of the
+       period at 0.96 GHz (5 % at 0.7 GHz), where the narrowing leg is already fully on and lo2
+       sits at vc 1.03 V, the top of the OTA's range. The hot corner widens by only about 4 %,
+       so the hot-to-cold span the trim must cover grows by about 3 %.
+     - fatal
+     - The trim sets only the crossing time of its starved edge, and a restoring stage (a
+       keeper from the next stage or a second full-swing stage) takes the node to its rail
+       before the window ends, or the trim moves ahead of the AND. The rule holds at each
+       phase's settled width and vc, not at the start-up's short pulses.
+     - Open loop on the extracted core at ss_cold and ss_hot, both LO ends, vc at its settled
+       value and at both trim ends (peak of x, width change over window change, widths at the
+       trim ends), then the PVT scan and irr: not yet.
+     - open
+   * - H2
+     - The averager's 11:4 pull-up of 0.35 x 9.8 um units spreads each phase's duty by about
+       0.22 % (1.87 % a unit by the kit's model, 1.09 % in the ratio, times 0.20), the whole
+       0.2 % budget. The averager's gain of 0.733 VDD per unit of duty raises the OTA offset's
+       share to 0.135 %, so about 0.28 % a phase, and the worst of 80 phases reaches about
+       0.7 %, at the row's limits from ss_cold's nominals.
+     - serious
+     - The 15 units sized for 0.05 % or less (about 70 um2 of body each), the OTA offset
+       budgeted at 0.733 VDD per unit of duty, and the averaged error stated in duty.
+     - The mismatch rows at tt and ss_cold with the resistors' mismatch in, and a dcc bench
+       fed a 25 % pulse over 20 sets printing each channel's duty error: not yet.
+     - open
+   * - H3
+     - A stated 2xLO range needs 1 % more trim on every phase. The windows alternate between D
+       and 1 - D of the 2xLO period, so a 48 or 52 % ck widens one parity by 1 %. ff_cold's
+       widest phase already settles at vc 1.27 V, where the OTA gives 38.04 dB (sign-off run
+       at 9b5ce86), and one more percent needs 0.07 to 0.25 V more, past where the OTA pair
+       leaves saturation (about 1.3 V).
+     - serious
+     - A slow duty servo in clkbuf holds ck at 50 %, so that the 2xLO's duty and shape and the
+       buffer's own offset take no trim range.
+     - phase at ff_cold, ss_cold and ss_hot, both LO ends, with the 2xLO at 48 and 52 % and
+       as a 0.8 V sine: settled vc inside the OTA's 40 dB range, high times 24.4 to 25.6 %,
+       centre error printed. Not yet; ``make duty-skew`` covers ss_cold and ff_hot at
+       0.96 GHz only (R3).
+     - open
+   * - H4
+     - A held vc drifts. With the averagers on the tap the OTA still runs and drives vc
+       towards its mirror voltage (about 0.7 V) plus its gain times its offset, with a time
+       constant of about 0.6 to 1 us. Held vc lies above 0.7 V at four corners, so after a
+       1 us gap lo2 at ss_cold returns about 2.7 % wide with about 20 ps of overlap, and
+       ff_cold overlaps 15 to 65 ps.
+     - serious
+     - Hold vc by opening each integrator from its OTA, with the OTA kept balanced. State the
+       longest gap that leakage allows at ff_hot, and restart as from en past it.
+     - phase at ss_cold, ff_cold and ff_hot, 0.96 GHz, with the 2xLO stopped 0.1, 1 and 10 us
+       after settling (vc drift, overlap_ps, high_pct and settle time after the return): not
+       yet. Until then the datasheet keeps en low across any 2xLO gap.
+     - open
+   * - H5
+     - Pulling the gates low through phasegen's enable also grounds vref and vbias, which take
+       about 50 and 25 ns to return. Meanwhile the pulses run 28 to 30 % and then 19 to 22 %
+       with about 49 ps of overlap at ss_cold, and each averager's first section decays
+       towards 4/15 of VDD in about 3 ns, 0.30 to 0.36 V below the tap.
+     - serious
+     - Gate only the pulse path (x or y), keep the references and leg mirrors biased through
+       the gap, and rejoin the averagers and integrators through the delayed release about
+       15 ns after whole pulses return.
+     - The gap bench, probing vref, vbias, gp, gn, each first section and vc: overlap_ps of
+       15 ps or less, and vc within a few mV of its held value 20 ns after the return. Not
+       yet.
+     - open
+   * - H6
+     - The first ck high after en lasts 1.82 ns at ss_cold, 2.6 periods of the lowest 2xLO, so
+       a clock-present detector that trips after a few periods would trip at every enable.
+     - minor
+     - The detector is blanked until enretime has started phasegen.
+     - en rising at every corner at the small end of the stated range, the detector's output
+       printed: not yet (no detector is fitted).
+     - open
+   * - H7
+     - The CPU budget is spent already (31.8 minutes at 9b5ce86 against 30), and the 2xLO
+       range rows add phase runs.
+     - minor
+     - Few range rows (eight phase runs), paid for by cuts named in the CPU table.
+     - The CPU table side by side on one machine (152 CPU minutes for bee5a35 against 110 at
+       d3cd983 today, review_e6_cpu).
+     - open
