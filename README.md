@@ -77,21 +77,24 @@ the results table's generator.
 | TIA I/Q phase, 20 sets (own row) (-0.5 to 0.5 deg) | -0.3907 (ss_cold sample 11) | 0.3979 (ss_cold sample 14) | schematic (tia_pair) | met |
 | High time of each phase, drawn core (24 to 26 %) | 24.67 (ss_cold flo=700000000.0) | 25.28 (ff_hot flo=700000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
 
-The design does not meet its specification yet. The duty loop now holds every phase within 24.76
-to 25.55 % and settles within 207 ns at every corner and LO end, and S11 holds -8.79 dB or
-better with switches twice as wide behind a 21 ohm floor. At ss_cold the widest phase sits near
-the top of its trim range, so under mismatch one set in 20 runs out of narrowing range (27.19 %)
-and the IRR misses (28.04 dB worst of 20, met with 30.58 dB before the trim was redesigned), and
-4 of 40 I/Q centre errors lie outside 2 degrees. Adjacent gates overlap for up to 85 ps in the
-first tens of ns after en, before phasegen's leg bias is up. The dcc OTA gives under 40 dB at the
-highest settled vc. The design review (doc/design_review.rst, E1 to E8) and the design notes give
-the cause of each, and signoff/pending, which `make test` prints, lists every open item with its
-figure.
+The design does not meet its specification yet. In the sign-off run at 9b5ce86 the duty loop
+holds every phase within 24.67 to 25.28 % and settles within 214 ns at every corner and LO end,
+and S11 holds -8.93 dB or better with switches twice as wide behind a 21 ohm floor (lo_core
+extracted, other blocks schematic). At ss_cold the I/Q centre error under mismatch is the limit.
+Over the 20 sets it spans -4.81 to 3.50 degrees (extracted), 6 of them outside 2 degrees, so the
+IRR misses there (28.56 dB worst of 20, model), where it was met with 30.58 dB at b2e8d33 before
+the trim was redesigned. One ss_cold set has not settled in 300 ns, and its 23.94 % lies outside
+the 24 to 26 % row. Adjacent gates overlap for up to 72 ps after en, before the loop is
+released, because the pulses are then as wide as the trim gives at the preset. The dcc OTA gives
+under 40 dB where ff_cold and ff_hot settle (38.04 and 36.20 dB, schematic). The design review
+(doc/design_review.rst, E1 to E8, G1 to G6 and H1 to H7) and the design notes give the cause of
+each, and signoff/pending, which `make test` prints, lists every open item with its figure.
 
-The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 176.9 x 94.1 um (16,642 um2)
-and is mirrored about the divider, with the four phase paths drawn as one cell and the clock
-buffer and divider in two rows between the path halves. The layout notes (doc/layout.rst) give
-the extracted wire loads against the design loads. The whole IP, not drawn, is estimated at
+The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 180.5 x 94.1 um (16,978 um2),
+the bounding box of its GDS as drawn by `make run` on a fresh clone of ad8d23c (the circuits of
+f8b3335). It is mirrored about the divider, with the four phase paths drawn as one cell and the
+clock buffer and divider in two rows between the path halves. The layout notes (doc/layout.rst)
+give the extracted wire loads against the design loads. The whole IP, not drawn, is estimated at
 about 0.11 mm2 before the routing between blocks, most of it MIM capacitance (datasheet, Area).
 
 ## Set-up
