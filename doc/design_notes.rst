@@ -1,18 +1,19 @@
 Design notes
 ============
 
-Each note is a design failure met while building the receiver, with its cause, the fix and the
-run that shows it. Figures are schematic unless a note says extracted (lo_core extracted, the
-other blocks schematic) or model. The trials behind a note, with their figures and run folders,
-are in the recorded runs under "Trials behind the design notes", filed under the note's title.
+Each note is a design failure met while building the receiver, with its cause, the fix and the run
+that shows it. Figures are schematic unless a note says extracted (lo_core extracted, the other
+blocks schematic) or model. The trials behind a note, with their figures and run folders, are in
+the recorded runs under "Trials behind the design notes", filed under the note's title.
 
 The DC block was 0.8 pF, not 20 pF
 ----------------------------------
 
 The first rfin netlist used one 20 um MIM square with ``mult=25``. The kit's capacitor and
 transistor subcircuits use ``mult`` only in their mismatch terms, so the value stayed that of a
-single square (a DC check of one nfet_01v8 with ``mult=16`` gave the current of one device).
-rfin now has four separate 50 um squares, and ``mult`` is used nowhere in ip/ for a value.
+single square (a DC check of one nfet_01v8 with ``mult=16`` gave the current of one device). rfin
+now has four separate 50 um squares. In ip/ ``mult`` appears only beside m on the drawn fingers,
+for the mismatch term ('The schematic did not simulate the drawn fingers').
 
 The whole chain cost 10 ms of CPU a time point
 ----------------------------------------------
@@ -28,56 +29,55 @@ found 5 and 20 ps within 0.005 dB on the first cut, and at cf3dd56 the 20 ps ste
 The first phase generator could not reach 25 %
 ----------------------------------------------
 
-With vc_k at the control centre the first phasegen gave 26.8 % at tt and 27.4 % at ff_hot
-(0.96 GHz), and the whole control range moved tt only from 27.4 to 25.8 %. In the first
-closed-loop run (rx_mid, tt) every vc_k ran to 1.13 V with the phases at 27.5 and 28.1 %. The
-starving devices sat next to the rails, so the charge on their inner nodes dumped into the
-starved node at each edge and swamped the current control.
+With vc_k at the control centre the first phasegen gave 26.8 % at tt and 27.4 % at ff_hot (0.96
+GHz), and the whole control range moved tt only from 27.4 to 25.8 %. In the first closed-loop run
+(rx_mid, tt) every vc_k ran to 1.13 V with the phases at 27.5 and 28.1 %. The starving devices sat
+next to the rails, so the charge on their inner nodes dumped into the starved node at each edge and
+swamped the current control.
 
-The second cut puts each current source on the output side of its switch and adds fixed floors
-(25 uA up, 20 uA down) beside the steered 10 uA tails. lo_openloop then gave 24.2 to 26.3 % at
-the centre at every corner and LO end and 8 to 22 % a volt over 0.3 to 1.2 V, and phasegen went
-from 183 to 100 MOSFETs. ff_hot at 0.7 GHz (22.3 % at 1.2 V) and ss_cold at 0.96 GHz (no pulse
-before 1.2 V) still missed the range. The pulse centre moved 10 to 19 ps over the range, because
-one edge's delay goes as 1/(I0 - dI) and the other's as 1/(I0 + dI), but near the centre, where
-the loop works, the move is second order.
+The second cut puts each current source on the output side of its switch and adds fixed floors (25
+uA up, 20 uA down) beside the steered 10 uA tails. lo_openloop then gave 24.2 to 26.3 % at the
+centre at every corner and LO end and 8 to 22 % a volt over 0.3 to 1.2 V, and phasegen went from
+183 to 100 MOSFETs. ff_hot at 0.7 GHz (22.3 % at 1.2 V) and ss_cold at 0.96 GHz (no pulse before
+1.2 V) still missed the range. The pulse centre moved 10 to 19 ps over the range, because one
+edge's delay goes as 1/(I0 - dI) and the other's as 1/(I0 + dI), but near the centre, where the
+loop works, the move is second order.
 
 The slicer read the gate's high time low
 ----------------------------------------
 
-The switch gate rises slowly above mid-supply (its C-V curve), so a two-stage slicer read the
-high time 1.0 % (tt) and 1.9 % (ss_cold) below the half-supply value on recorded gate waveforms.
-A faster slicer (four stages, 5 fF of input) left 0.47 and 0.82 %. In the first whole-chain
-sign-off run the loop still held the gates 0.6 % (tt) and 1.1 % (ss_cold, 0.7 GHz) above 25 %,
-so ss_cold failed the high-time row at 26.1 %. Widening the slicer's nfet from 0.84 to 1.26 um
-moves its trip point below half supply, and the phase bench then gave 24.7 % at tt and 25.2 to
-25.7 % at ss_cold.
+The switch gate rises slowly above mid-supply (its C-V curve), so a two-stage slicer read the high
+time 1.0 % (tt) and 1.9 % (ss_cold) below the half-supply value on recorded gate waveforms. A
+faster slicer (four stages, 5 fF of input) left 0.47 and 0.82 %. In the first whole-chain sign-off
+run the loop still held the gates 0.6 % (tt) and 1.1 % (ss_cold, 0.7 GHz) above 25 %, so ss_cold
+failed the high-time row at 26.1 %. Widening the slicer's nfet from 0.84 to 1.26 um moves its trip
+point below half supply, and the phase bench then gave 24.7 % at tt and 25.2 to 25.7 % at ss_cold.
 
 The loop ran a limit cycle at ss_cold and 0.96 GHz
 --------------------------------------------------
 
-In the same run the phases at ss_cold and 0.96 GHz swung between 25.8 and 27.2 % with a period
-of about 31 ns (vc_k 30 mV peak to peak). phasegen's slope there is about 20 %/V above the
-centre against the 5 %/V the loop was sized at, so the crossover reached the averagers' poles
-near 20 MHz. Doubling the integrator capacitance ended the cycle but took 357 ns to settle
-against the 300 ns limit. The later integrator (0.35 pF with a 57 kohm zero) and larger OTA pair
-of the design review's C2 settled phase_short in 28 to 78 ns at all ten points at 806c0f0.
+In the same run the phases at ss_cold and 0.96 GHz swung between 25.8 and 27.2 % with a period of
+about 31 ns (vc_k 30 mV peak to peak). phasegen's slope there is about 20 %/V above the centre
+against the 5 %/V the loop was sized at, so the crossover reached the averagers' poles near 20 MHz.
+Doubling the integrator capacitance ended the cycle but took 357 ns to settle against the 300 ns
+limit. The later integrator (0.35 pF with a 57 kohm zero) and larger OTA pair of the design
+review's C2 settled phase_short in 28 to 78 ns at all ten points at 806c0f0.
 
 The clock buffer's crossings were 25 ps apart
 ---------------------------------------------
 
-The first clkbuf made ck and ckb through different gate types, and their crossings were 12 ps
-apart at tt and 25 ps at ss_cold, which costs I/Q phase. ckb now goes through two inverters and
-ck through a pass gate and one inverter, and a cross-coupled pair at half the driver size aligns
-the crossings within 4 ps at every corner.
+The first clkbuf made ck and ckb through different gate types, and their crossings were 12 ps apart
+at tt and 25 ps at ss_cold, which costs I/Q phase. ckb now goes through two inverters and ck
+through a pass gate and one inverter, and a cross-coupled pair at half the driver size aligns the
+crossings within 4 ps at every corner.
 
 The TIA's loops had no break point
 ----------------------------------
 
 With Rf, Cf, the baseband capacitors and the common-mode sense in one subcircuit, no port lay in
-either loop, so Tian's method could not be applied from a bench. The TIA is now the amplifier
-core (tia_amp) and its passive network (tia_network) joined in tia, and tia_ac breaks both loops
-at the core outputs.
+either loop, so Tian's method could not be applied from a bench. The TIA is now the amplifier core
+(tia_amp) and its passive network (tia_network) joined in tia, and tia_ac breaks both loops at the
+core outputs.
 
 The TIA latched with its nodes at VDD
 -------------------------------------
@@ -85,71 +85,71 @@ The TIA latched with its nodes at VDD
 With the outputs high, Rf holds the inputs high and cuts off the PMOS input pair. The CMFB acts
 only through the first-stage loads, which have nothing to steer without pair current, and the
 DC-blocked mixer gives the common mode no path, so the cell rests there. The whole chain started
-with its baseband nodes at VDD stayed dead at tt (``make stuck-start`` at 9583fce, gain -43 dB).
-A detector now compares the output common mode with a mirror of the CMFB diode current and
-grounds both inputs until the pair conducts, and both inputs are clamped low while en is low.
-Note that tia_start must also start from the latched state (signal nodes at VDD, first stage at
-ground), because the all-VDD start alone recovered even in the first cut.
+with its baseband nodes at VDD stayed dead at tt (``make stuck-start`` at 9583fce, gain -43 dB). A
+detector now compares the output common mode with a mirror of the CMFB diode current and grounds
+both inputs until the pair conducts, and both inputs are clamped low while en is low. Note that
+tia_start must also start from the latched state (signal nodes at VDD, first stage at ground),
+because the all-VDD start alone recovered even in the first cut.
 
 The TIA's operating point needed gmin stepping
 ----------------------------------------------
 
 Once the start-up clamp was in, tia_ac's operating point failed Newton from ngspice's all-zero
 start at every corner and was found only by gmin stepping, because the clamp gives the solver a
-second state near the rails. The TIA benches now give the outputs and the sense node a .nodeset
-at vcm, and Newton converges directly at all five corners with the same figures (ss_cold: vocm
-406.44 mV and 72.7 degrees either way, tia_ac).
+second state near the rails. The TIA benches now give the outputs and the sense node a .nodeset at
+vcm, and Newton converges directly at all five corners with the same figures (ss_cold: vocm 406.44
+mV and 72.7 degrees either way, tia_ac).
 
 The CMFB pair was in triode at ff_hot_1v62
 ------------------------------------------
 
-The pair's drain headroom is vcm plus its own threshold less the diode's Vgs, whatever its size,
-so standard-Vt diodes left it at -63 mV at ff_hot_1v62. Low-Vt diodes and first-stage loads,
-1.5 times wider, give 100 mV or more. The loads then run at a higher Vds than the diodes, which
-lifted the output common mode by 20 mV, so they are 2 % narrower than the diode ratio.
+The pair's drain headroom is vcm plus its own threshold less the diode's Vgs, whatever its size, so
+standard-Vt diodes left it at -63 mV at ff_hot_1v62. Low-Vt diodes and first-stage loads, 1.5 times
+wider, give 100 mV or more. The loads then run at a higher Vds than the diodes, which lifted the
+output common mode by 20 mV, so they are 2 % narrower than the diode ratio.
 
 The gain spread over the crossed corners
 ----------------------------------------
 
 The poly Rf (+14 % and -15 % at its corners) and the switch resistance (up at low supply and high
-temperature) add at ff_hot_1v62 and ss_cold_1v98. An n-diffusion Rf roughly halved the spread
-(21.8 to 24.6 dB), but the kit models no mismatch for it, and a series poly resistor at each TIA
-input cut the spread to about 2 dB with S11 near -8.1 dB. We kept poly at 102 um2 (0.2 % per
-resistor) with 31.5 um switches (32 ohm at tt) and set Rf to 1.73 kohm, midway between the two
-ends, which left 21.40 dB at ff_hot_1v62 and 25.64 dB at ss_cold_1v98 (make test at 176fe5f).
+temperature) add at ff_hot_1v62 and ss_cold_1v98. An n-diffusion Rf roughly halved the spread (21.8
+to 24.6 dB), but the kit models no mismatch for it, and a series poly resistor at each TIA input
+cut the spread to about 2 dB with S11 near -8.1 dB. We kept poly at 102 um2 (0.2 % per resistor)
+with 31.5 um switches (32 ohm at tt) and set Rf to 1.73 kohm, midway between the two ends, which
+left 21.40 dB at ff_hot_1v62 and 25.64 dB at ss_cold_1v98 (make test at 176fe5f).
 
 The offset-step bench read the noise gain less one
 --------------------------------------------------
 
 benches/offset_step.sp places its source between the mixer and the TIA, outside the feedback
-network, so it reads Rf over the DC source resistance and not 1 + Rf/Rsource. The first cut's
-3.6 was therefore a noise gain of 4.6. The mixer's DC source per input is about 1.2 times
-4(Rs + Rsw), because the RF node's capacitance keeps the LO harmonics from the 50 ohm source, so
-the TIA benches use 780 ohm across the inputs, the figure that this bench gives.
+network, so it reads Rf over the DC source resistance and not 1 + Rf/Rsource. The first cut's 3.6
+was therefore a noise gain of 4.6. The mixer's DC source per input is about 1.2 times 4(Rs + Rsw),
+because the RF node's capacitance keeps the LO harmonics from the 50 ohm source, so the TIA benches
+use 780 ohm across the inputs, the figure that this bench gives.
 
 Small standard nfets set the edge mismatch
 ------------------------------------------
 
-The kit scales the standard nfet's threshold spread up at small width, length and area, to about
-44 mV at 0.5/0.15. A trim-stage pull-down of that size set most of the I/Q error, which we found
-by switching mismatch off one device group at a time. A 2.2/0.45 pull-down and a 1.8/0.35 low-Vt
+The kit scales the standard nfet's threshold spread up at small width, length and area, to about 44
+mV at 0.5/0.15. A trim-stage pull-down of that size set most of the I/Q error, which we found by
+switching mismatch off one device group at a time. A 2.2/0.45 pull-down and a 1.8/0.35 low-Vt
 pull-up brought the open-loop I/Q standard deviation at tt from 3.3 to 0.58 degrees.
 
 The ck duty spread at ss_cold beats the trim range
 --------------------------------------------------
 
-Open loop at ss_cold the split between even and odd widths has a standard deviation of 2.7 % of
-the LO period under mismatch, almost all from clkbuf's first two stages, while the trim covers
-about 2 % each way, so vc rails and the centre-keeping fails (C1 at ss_cold). Four and two times
-larger stages cut the split to 1.6 % but narrowed ss_cold by 2 %, so they were not kept then.
-The fix that was kept is in 'The input stages were sized for the ck duty'.
+Open loop at ss_cold the split between even and odd widths has a standard deviation of 2.7 % of the
+LO period under mismatch, almost all from clkbuf's first two stages, while the trim covers about 2
+% each way, so vc rails and the centre-keeping fails (C1 at ss_cold). Four and two times larger
+stages cut the split to 1.6 % but narrowed ss_cold by 2 %, so they were not kept then. The fix that
+was kept is in 'The input stages were sized for the ck duty'.
 
 Four averagers pulled the held tap down
 ---------------------------------------
 
-With both averager nodes clamped to the tap while the slicer outputs sat at 0 V, four 40 kohm
-loads pulled the tap to 0.1 V. A gate between the two sections now leaves only the output node
-on the tap, and the first section already holds the pulse average at release.
+With both averager nodes clamped to the tap while the slicer outputs sat at 0 V, four 40 kohm loads
+pulled the tap to 0.1 V. A gate between the two sections now leaves only the output node on the
+tap, and the first section already holds the pulse average at release.
 
 The tap was kicked at start-up
 ------------------------------
@@ -161,70 +161,69 @@ resistance (with four times the area, which also cut the tap's mismatch).
 The averager path moved the average
 -----------------------------------
 
-A transmission gate in series with the averager's driver, and each extra inverter after the
-slicer, moved the average against the high time by up to 0.6 %. The gate moved to the quiet
-middle node, and a single P/N 3 driver follows the slicer.
+A transmission gate in series with the averager's driver, and each extra inverter after the slicer,
+moved the average against the high time by up to 0.6 %. The gate moved to the quiet middle node,
+and a single P/N 3 driver follows the slicer.
 
 The trim runs out at ss_cold_1v98
 ---------------------------------
 
 At ss and 1.98 V the fixed inverter is at its strongest, so the slope fell to 4 to 6 %/V and the
-open-loop width to 22.8 %, and vc reached its low rail before 25 % (lo_openloop at 75d1c47). It
-is tied to the slope spread of D3. The later trims hold that point, and the sign-off run at
-9b5ce86 gives 24.77 to 24.85 % there at 0.96 GHz (extracted).
+open-loop width to 22.8 %, and vc reached its low rail before 25 % (lo_openloop at 75d1c47). It is
+tied to the slope spread of D3. The later trims hold that point, and the sign-off run at 9b5ce86
+gives 24.77 to 24.85 % there at 0.96 GHz (extracted).
 
 En retiming did not start at ss_cold
 ------------------------------------
 
-A two-flop retimer of en, clocked from the clkbuf input stage, never started in one of 12
-mismatch samples at ss_cold and shifted the nominal ck duty, so it was not kept. enretime,
-clocked from the divider's own outputs, replaced it at e50e72e ('The first enable released
-phasegen before the clock ran').
+A two-flop retimer of en, clocked from the clkbuf input stage, never started in one of 12 mismatch
+samples at ss_cold and shifted the nominal ck duty, so it was not kept. enretime, clocked from the
+divider's own outputs, replaced it at e50e72e ('The first enable released phasegen before the clock
+ran').
 
 The first drawn core dropped pulses
 -----------------------------------
 
 The first extraction lost LO pulses at tt because the starved node x carried 33 fF, with the
-steering section between the starved stage and the driver. Putting the steering first and
-drawing each diffusion against the channel brought x to 11 fF. The quadrature lines differed by
-7 fF, because their neighbours and track heights differed, and now run in a band with quiet
-neighbours and equal spans. The switch-gate tracks ran the full 163 um of the quad (42 fF) and
-now stop at their ends (10 fF).
+steering section between the starved stage and the driver. Putting the steering first and drawing
+each diffusion against the channel brought x to 11 fF. The quadrature lines differed by 7 fF,
+because their neighbours and track heights differed, and now run in a band with quiet neighbours
+and equal spans. The switch-gate tracks ran the full 163 um of the quad (42 fF) and now stop at
+their ends (10 fF).
 
 The drawn core is wired far over its budget
 -------------------------------------------
 
-Every block of the first drawn core was one row under a channel with one track a net, so most
-nets spanned their whole row. The extraction gave 49 to 51 fF on ck and ckb against a 6 fF
-budget, 52 to 54 fF on each quadrature line against 10 fF, 11 fF on x against 1 fF and 32 fF on
-clkbuf's second-stage node. On it the clkbuf chain lost its swing at tt and div2 skipped cycles
-at ss_cold (8 output edges in 14 clock periods at 0.7 GHz). Line drivers after the latches
-narrowed every pulse by about 2.5 % at tt (schematic), and doubled div2 and clkbuf input stages
-still left the phases unsettled at tt and ss_cold, so neither was kept. The schematic keeps the
-floorplan's wire budget, and the core was redrawn compactly ('The redrawn core still misses
-some design loads').
+Every block of the first drawn core was one row under a channel with one track a net, so most nets
+spanned their whole row. The extraction gave 49 to 51 fF on ck and ckb against a 6 fF budget, 52 to
+54 fF on each quadrature line against 10 fF, 11 fF on x against 1 fF and 32 fF on clkbuf's
+second-stage node. On it the clkbuf chain lost its swing at tt and div2 skipped cycles at ss_cold
+(8 output edges in 14 clock periods at 0.7 GHz). Line drivers after the latches narrowed every
+pulse by about 2.5 % at tt (schematic), and doubled div2 and clkbuf input stages still left the
+phases unsettled at tt and ss_cold, so neither was kept. The schematic keeps the floorplan's wire
+budget, and the core was redrawn compactly ('The redrawn core still misses some design loads').
 
 The redrawn core still misses some design loads
 -----------------------------------------------
 
-The second drawing (layout/lo_core.py at 25651c5) puts the clock buffer and the divider in two
-rows between the path halves, runs the quadrature lines straight over the divider's middle,
-moves the gate contacts between diffusion and channel, shares diffusion stripes and n-taps, and
-keeps source and drain stripes on li. ck and the quadrature lines came down from 46 to 49 fF to
-19 to 25 fF, but x (7.0 fF against 4), the div2 storage nodes (3.9 to 4.0 fF against 3) and
-clkbuf's in, n1, n3, a1 and b0 stay over (layout notes, extracted wire loads). x is mostly the
-drain stripes of the two six-finger trim devices and in mostly the wiring between the input
-capacitor's own plates, so neither moves much with placement.
+The second drawing (layout/lo_core.py at 25651c5) puts the clock buffer and the divider in two rows
+between the path halves, runs the quadrature lines straight over the divider's middle, moves the
+gate contacts between diffusion and channel, shares diffusion stripes and n-taps, and keeps source
+and drain stripes on li. ck and the quadrature lines came down from 46 to 49 fF to 19 to 25 fF, but
+x (7.0 fF against 4), the div2 storage nodes (3.9 to 4.0 fF against 3) and clkbuf's in, n1, n3, a1
+and b0 stay over (layout notes, extracted wire loads). x is mostly the drain stripes of the two
+six-finger trim devices and in mostly the wiring between the input capacitor's own plates, so
+neither moves much with placement.
 
 A wider quadrature pitch did not help
 -------------------------------------
 
-Magic's sidewall coupling falls off slowly with distance, so at a 2 um pitch each quadrature
-line couples 4 to 5 fF to its nearest neighbour. On a trial layout i carried 25.9, 26.3, 27.1
-and 28.2 fF at a 2, 3, 4 and 5 um pitch while its coupling to ib fell from 4.5 to 2.7 fF,
-because the edge tracks that cross the wider gap add more than the spacing saves. The pitch
-stayed at 2 um then. The 3 um pitch came later for the duty match ('The drawn quadrature lines
-lost their duty match at ss_cold').
+Magic's sidewall coupling falls off slowly with distance, so at a 2 um pitch each quadrature line
+couples 4 to 5 fF to its nearest neighbour. On a trial layout i carried 25.9, 26.3, 27.1 and 28.2
+fF at a 2, 3, 4 and 5 um pitch while its coupling to ib fell from 4.5 to 2.7 fF, because the edge
+tracks that cross the wider gap add more than the spacing saves. The pitch stayed at 2 um then. The
+3 um pitch came later for the duty match ('The drawn quadrature lines lost their duty match at
+ss_cold').
 
 The divider's enable inverter in the slave row spread the quadrature lines
 --------------------------------------------------------------------------
@@ -237,10 +236,10 @@ Long met1 on the stripes loaded every node
 ------------------------------------------
 
 With met1 along every stripe, neighbouring stripes of different nets faced each other over the
-whole diffusion height. Keeping the stripes on li, with met1 only over the end contacts, cut ck
-by 1.6 fF, each quadrature line by about 1 fF, the gate lines by 2 fF and x by 1 fF. On the
-switches it lowered rf from 42 to 32 fF, but the li along each 2.5 um stripe would add several
-ohms that the capacitance-only extraction does not show, so the switches keep met1.
+whole diffusion height. Keeping the stripes on li, with met1 only over the end contacts, cut ck by
+1.6 fF, each quadrature line by about 1 fF, the gate lines by 2 fF and x by 1 fF. On the switches
+it lowered rf from 42 to 32 fF, but the li along each 2.5 um stripe would add several ohms that the
+capacitance-only extraction does not show, so the switches keep met1.
 
 Grid, implant and capacitor rules after closing the rows up
 -----------------------------------------------------------
@@ -249,150 +248,152 @@ Spacers of any length put devices off the 5 nm grid, which Magic read as tap con
 their 0.12 um enclosure, so every device and resistor now starts on the grid. Devices of one type
 0.5 um apart left their implants 0.25 um apart (nsdm.1 and psdm.1 need 0.38 um), so each implant
 runs on from the one before, and a shared stripe between two widths starts the second implant at
-its own diffusion edge. Capacitor straps closer than 1.6 um over a MIM failed capm.11, so the
-runs keep 1.6 um and only their pitch went down to 0.8 um.
+its own diffusion edge. Capacitor straps closer than 1.6 um over a MIM failed capm.11 (1.34 um to
+unrelated met3 and 0.4 um beside wide met3), so the runs keep 1.6 um and only their pitch went down
+to 0.8 um.
 
 The switch quad lost a dummy and its labels with resized switches
 -----------------------------------------------------------------
 
 The quad started at the top path's row, so when the rows moved the upper dummy fell outside the
-rail and its gate floated, and with wider switches the bb labels fell off their tracks because
-the switches were spaced by the first one's width. The quad now starts from the highest switch,
-and each switch is placed by its own width.
+rail and its gate floated, and with wider switches the bb labels fell off their tracks because the
+switches were spaced by the first one's width. The quad now starts from the highest switch, and
+each switch is placed by its own width.
 
 A line order chosen for the static loads split the I and Q halves
 -----------------------------------------------------------------
 
-The order q, i, ib, qb matched the four extracted loads best (0.6 fF), but on phase_short at tt
-and 0.96 GHz (extracted, 5e0411b) lo0 and lo2 sat at 21.6 and 22.1 % with vc on the low rail
-while lo1 and lo3 held at 24.7 and 25.1 %, with 1.2 degrees of centre error. The lines switch
-against each other, so the static figure does not rank the orders. i, q, ib, qb gave 22.5 to
-24.5 % and 0.56 degrees (2c75f90), and i, ib, q, qb, each line beside its complement, 23.0 to
-24.0 % and 0.02 degrees. That order is kept, shifted 1 um left of the divider's middle to bring
-its static spread from 1.1 to 0.98 fF (25651c5).
+The order q, i, ib, qb matched the four extracted loads best (0.6 fF), but on phase_short at tt and
+0.96 GHz (extracted, 5e0411b) lo0 and lo2 sat at 21.6 and 22.1 % with vc on the low rail while lo1
+and lo3 held at 24.7 and 25.1 %, with 1.2 degrees of centre error (391ed93, with the split driver's
+branches swapped, gave the same split). The lines switch against each other, so the static figure
+does not rank the orders. i, q, ib, qb gave 22.5 to 24.5 % and 0.56 degrees (2c75f90), and i, ib,
+q, qb, each line beside its complement, 23.0 to 24.0 % and 0.02 degrees. That order is kept,
+shifted 1 um left of the divider's middle to bring its static spread from 1.1 to 0.98 fF (25651c5).
 
 The clock path stopped at the design wire loads
 -----------------------------------------------
 
-With the redraw's design loads in the ``cw_`` lines (ck and ckb 20 fF, each quadrature line
-25 fF, clkbuf's n2 6 fF) the first-cut clkbuf no longer switched at ss_cold and 0.96 GHz. n1
-swung only from 0.19 to 1.16 V and n2 from 0.51 to 1.26 V, so ck sat at VDD (clock_path). The two
-input stages are now four times wider and the split driver twice, and n1 and n2 swing rail to
-rail at every corner. div2 at scale 2.0 divides at every corner, and at ss_cold still with a
-2.3 GHz 2xLO (``make divider-margin``, recorded runs), where scale 1.0 skipped cycles.
+With the redraw's design loads in the ``cw_`` lines (ck and ckb 20 fF, each quadrature line 25 fF,
+clkbuf's n2 6 fF) the first-cut clkbuf no longer switched at ss_cold and 0.96 GHz. n1 swung only
+from 0.19 to 1.16 V and n2 from 0.51 to 1.26 V, so ck sat at VDD (clock_path). The two input stages
+are now four times wider and the split driver twice, and n1 and n2 swing rail to rail at every
+corner. div2 at scale 2.0 divides at every corner, and at ss_cold still with a 2.3 GHz 2xLO (``make
+divider-margin``, recorded runs), where scale 1.0 skipped cycles.
 
 The doubled coupling capacitor lifted the held input
 ----------------------------------------------------
 
-A 200 fF coupling capacitor changed the ck duty by under 0.1 % but lifted the input held while
-en is low to 2.13 V at tt with a 1.8 V 2xLO (clkbuf_idle), over VDD + 0.3 V. The input starts
-from the first clock edge offset by half the swing and returns to half supply with the hold
-divider's time constant, which the larger capacitor doubles. The capacitor stays at 100 fF.
+A 200 fF coupling capacitor changed the ck duty by under 0.1 % but lifted the input held while en
+is low to 2.13 V at tt with a 1.8 V 2xLO (clkbuf_idle), over VDD + 0.3 V. The input starts from the
+first clock edge offset by half the swing and returns to half supply with the hold divider's time
+constant, which the larger capacitor doubles. The capacitor stays at 100 fF.
 
 The input stages were sized for the ck duty
 -------------------------------------------
 
 The AND of two quadrature signals keeps its pulse centres in quadrature whatever the ck duty, so
 the duty only sets how far the even phases (lo0, lo2) start from the odd ones (lo1, lo3), and the
-loops must trim half that split. A divider that takes one edge type alone would need a 4xLO, so
-the duty is held by sizing. It follows the offset between the two input stages' trip points
-over the slope of n1. With four-times stages ck's crossing duty has a standard deviation of
-0.56 % at ss_cold, and six-times stages gave 0.50 % for 0.25 mW more at tt, so four was kept
-(clock_path, 20 mismatch sets, 0.9 GHz). n1 rises more slowly than it falls, so an exact copy of
-the first stage put the crossings at 52.4 % at ss_cold and 51.0 % at tt. A second-stage pull-up
-14 % narrower brings them within 1.2 % of 50 % at the five corners.
+loops must trim half that split. A divider that takes one edge type alone would need a 4xLO, so the
+duty is held by sizing. It follows the offset between the two input stages' trip points over the
+slope of n1. With four-times stages ck's crossing duty has a standard deviation of 0.56 % at
+ss_cold, and six-times stages gave 0.50 % for 0.25 mW more at tt, so four was kept (clock_path, 20
+mismatch sets, 0.9 GHz). n1 rises more slowly than it falls, so an exact copy of the first stage
+put the crossings at 52.4 % at ss_cold and 51.0 % at tt. A second-stage pull-up 14 % narrower
+brings them within 1.2 % of 50 % at the five corners.
 
 The ss_cold mismatch rows still miss
 ------------------------------------
 
-With the resized clock path, irr_est at ss_cold (20 sets, 4bb18b6) gives 23.56 to 26.02 % and
--2.17 to 3.21 degrees (standard deviation 1.29), against 17.0 to 31.6 % and -7.1 to 9.0 degrees
-at 37ace62. The two high times that miss belong to sets that had not settled when their 110 ns
-runs ended. The centre errors correlate with half the even-odd vc difference at only -0.44, and
-the open-loop clock path accounts for only 0.29 % of the period a phase and 0.34 degrees
-(standard deviation, ss_cold), so the rest of the spread was not placed at that commit.
+With the resized clock path, irr_est at ss_cold (20 sets, 4bb18b6) gives 23.56 to 26.02 % and -2.17
+to 3.21 degrees (standard deviation 1.29), against 17.0 to 31.6 % and -7.1 to 9.0 degrees at
+37ace62. The two high times that miss belong to sets that had not settled when their 110 ns runs
+ended (settle_ns 127). The centre errors correlate with half the even-odd vc difference at only
+-0.44. That half difference has a standard deviation of 0.098 V against 0.070 V between two phases
+of one parity, so some of it is common to each parity, and the open-loop clock path accounts for
+only 0.29 % of the period a phase and 0.34 degrees (standard deviation, ss_cold), so the rest of
+the spread was not placed at that commit.
 
 The redrawn core's wire loads narrowed every phase
 --------------------------------------------------
 
-With the redrawn core's design loads on x and y (4 fF each, against 1 and 2 fF) the open-loop
-width at the centre fell to 21.5 % at ss_cold_1v98 and 0.96 GHz, and full trim left tt's even
-phases at 0.96 GHz below 24 % (vc staircase on lo_core). Larger starving devices did not win it
-back: 18 and 24 um pull-up legs narrowed ss_cold further through their drains on the same node,
-and a twice-wide pull-down leg narrowed ss_cold by 3.4 %. The fixed inverter now carries more of
-each edge (a 3.2/0.35 low-Vt pull-up and a 3.6/0.45 low-Vt pull-down).
+With the redrawn core's design loads on x and y (4 fF each, against 1 and 2 fF) the open-loop width
+at the centre fell to 21.5 % at ss_cold_1v98 and 0.96 GHz, and full trim left tt's even phases at
+0.96 GHz below 24 % (vc staircase on lo_core). Larger starving devices did not win it back: 18 and
+24 um pull-up legs narrowed ss_cold further through their drains on the same node, and a twice-wide
+pull-down leg narrowed ss_cold by 3.4 %. The fixed inverter now carries more of each edge (a
+3.2/0.35 low-Vt pull-up and a 3.6/0.45 low-Vt pull-down).
 
 The pull-up mirror had no headroom at ss_cold
 ---------------------------------------------
 
-At ss_cold the standard-Vt leg diodes needed about 1.4 V at the leg current, so gp sat near
-0.2 V, the steering pair ran in triode, and gp moved by only 50 mV over the whole control range
-(gn by 110 mV, vc staircase on lo_core). Low-Vt diodes and a low-Vt pull-up starving device lift
-gp to about 0.6 V there. A four times wider steering pair stretched vref's settling from 25 to
-60 ns and was not kept. The leg floors were dropped and the tails raised from 20 to 60 uA, so
-that the whole leg current is steered. 4 um NAND pull-ups narrowed ss_cold at 0.96 GHz by 8 %,
-because the NAND's rising output sets the trailing edge, and were not kept at this stage.
+At ss_cold the standard-Vt leg diodes needed about 1.4 V at the leg current, so gp sat near 0.2 V,
+the steering pair ran in triode, and gp moved by only 50 mV over the whole control range (gn by 110
+mV, vc staircase on lo_core). Low-Vt diodes and a low-Vt pull-up starving device lift gp to about
+0.6 V there. A four times wider steering pair stretched vref's settling from 25 to 60 ns and was
+not kept. The leg floors were dropped and the tails raised from 20 to 60 uA, so that the whole leg
+current is steered. 4 um NAND pull-ups narrowed ss_cold at 0.96 GHz by 8 %, because the NAND's
+rising output sets the trailing edge, and were not kept at this stage.
 
 A standard fixed pull-down made the width follow the supply
 -----------------------------------------------------------
 
-With a standard-Vt 3.6/0.45 pull-down, ss_cold at 1.62 V came out 2.6 % wider than ss_cold_1v98
-at 0.96 GHz, more than the trim spans. A low-Vt pull-down of the same size cut that to 1.6 %
-(vc staircase on lo_core), and the low-Vt leg diodes raised it to 2.4 % again, which the wider
-trim covers. The even and odd phases still differed by up to 1.9 % open loop, which comes from
-the clock's duty ahead of phasegen.
+With a standard-Vt 3.6/0.45 pull-down, ss_cold at 1.62 V came out 2.6 % wider than ss_cold_1v98 at
+0.96 GHz, more than the trim spans. A low-Vt pull-down of the same size cut that to 1.6 % (vc
+staircase on lo_core), and the low-Vt leg diodes raised it to 2.4 % again, which the wider trim
+covers. The even and odd phases still differed by up to 1.9 % open loop, which comes from the
+clock's duty ahead of phasegen.
 
 The slicer read ss_cold's high time short again
 -----------------------------------------------
 
 With the new trim the loop held every averager within 1.2 mV of the tap at ss_cold and 0.96 GHz,
 yet the phases stood at 25.52 to 25.67 %, because the slicer read the half-supply high time 0.6 %
-short (0.45 % at tt). A 1.5 um slicer nfet overshot to 24.67 to 24.95 % and drove one vc_k to
-0.95 V, out of the OTA's range. At 1.35 um (P/N 2.8) ss_cold gives 25.16 to 25.38 % and tt 24.80
-to 25.07 % at 0.96 GHz, with average and high time within 0.25 % (phase_short). The ten corner
-and LO points, the 1 us runs, the slopes and the mismatch sets of this trim are in the recorded
-runs. Its slope spread grew to 5.7 times against 3.8 (lo_openloop), and the mismatch sets at
-ss_cold still fell 37 of 80 high times outside 24 to 26 % in 110 ns.
+short (0.45 % at tt). A 1.5 um slicer nfet overshot to 24.67 to 24.95 % and drove one vc_k to 0.95
+V, out of the OTA's range. At 1.35 um (P/N 2.8) ss_cold gives 25.16 to 25.38 % and tt 24.80 to
+25.07 % at 0.96 GHz, with average and high time within 0.25 % (phase_short). The ten corner and LO
+points, the 1 us runs, the slopes and the mismatch sets of this trim are in the recorded runs. Its
+slope spread grew to 5.7 times against 3.8 (lo_openloop), and at ss_cold 37 of the 80 high times of
+the mismatch sets still lay outside 24 to 26 % in 110 ns (irr_est).
 
 The extracted core runs out of narrowing trim at ss_cold
 --------------------------------------------------------
 
-With the clock path, the new trim stage and the redrawn core together (806c0f0) the schematic
-meets the high-time target at all ten points (24.80 to 25.48 %, settled in 28 to 78 ns,
-phase_short), and the extracted core meets it at tt (25.00 to 25.16 %, 40 ns). At ss_cold and
-0.96 GHz the extracted phases sat at 25.5 to 26.3 % after 300 ns with vc still creeping and the
-averagers up to 15 mV above the tap, and at 0.7 GHz the loop reached 25.2 to 25.7 % in 192 ns.
-The schematic with every extracted load lumped in did not show it (25.12 to 25.35 %). The cause
-was found in the next note.
+With the clock path, the new trim stage and the redrawn core together (806c0f0) the schematic meets
+the high-time target at all ten points (24.80 to 25.48 %, settled in 28 to 78 ns, phase_short), and
+the extracted core meets it at tt (25.00 to 25.16 %, 40 ns). At ss_cold and 0.96 GHz the extracted
+phases sat at 25.5 to 26.3 % after 300 ns with vc still creeping and the averagers up to 15 mV
+above the tap, and at 0.7 GHz the loop reached 25.2 to 25.7 % in 192 ns. The schematic with every
+extracted load lumped in did not show it (25.12 to 25.35 %). The cause was found in the next note.
 
 The schematic did not simulate the drawn fingers
 ------------------------------------------------
 
 The kit's MOSFET subcircuit takes its model bin and its narrow-width threshold term from the
 instance's own w, so w=6 nf=3 or one 6 um device is not the three 2 um fingers that the layout
-draws and Magic extracts. At ss_cold with 0.9 V on gate and drain three 2 um low-Vt nfets
-(l=0.35) carry 235 uA against 277 uA for one 6 um device, and w=6 nf=3 picked a bin that ngspice
-refused (101, 123 and 107 uA for the standard nfet). Every MOSFET of the five lo_core files is
-now written as its drawn fingers: w is one finger, m and mult are the count (m for the current,
-mult for the kit's mismatch term), and ad, as, pd and ps are one finger's share. The layout takes
-the finger count from m. The blocks that are not drawn still use nf.
+draws and Magic extracts. At ss_cold with 0.9 V on gate and drain three 2 um low-Vt nfets (l=0.35)
+carry 235 uA against 277 uA for one 6 um device, and w=6 nf=3 picked a bin that ngspice refused
+(101, 123 and 107 uA for the standard nfet). Every MOSFET of the five lo_core files is now written
+as its drawn fingers: w is one finger, m and mult are the count (m for the current, mult for the
+kit's mismatch term), and ad, as, pd and ps are one finger's share. The layout takes the finger
+count from m. The blocks that are not drawn still use nf.
 
-With the fingers in, the schematic with the extracted loads lumped in reproduces the drawn core
-at ss_cold and 0.96 GHz (25.63 to 25.93 % against 25.54 to 26.35 % extracted, phase), and
-bisecting the lumped loads put the cause on the top-level clock nets (ck, ckb, the quadrature
-lines and the gate lines), not on the trim stage.
+With the fingers in, the schematic with the extracted loads lumped in reproduces the drawn core at
+ss_cold and 0.96 GHz (25.63 to 25.93 % against 25.54 to 26.35 % extracted, phase), and bisecting
+the lumped loads put the cause on the top-level clock nets (ck, ckb, the quadrature lines and the
+gate lines), not on the trim stage.
 
 The drawn quadrature lines lost their duty match at ss_cold
 -----------------------------------------------------------
 
-On the extraction at ss_cold and 0.96 GHz the quadrature lines have 53.4 % (i), 54.7 % (ib),
-54.0 % (q) and 54.2 % (qb) duty at half supply and ck 48.1 %, against 52.9 to 53.0 % and 49.7 %
-on the schematic. The lines couple 3.5 to 5 fF to each other, ib most to q, so at the slow
-corner, where their edges overlap, ib stays high longest, and lo2 (ib rising to q falling) needed
-vc 1.16 V against 0.88 to 1.07 V for the others. Of the trials (recorded runs) a low-Vt narrowing
-leg (xcd) and a 3 um quadrature pitch were kept, which gave 25.35 to 25.86 % settled in 233 ns
-(extracted), 0.14 % under the row's 26 %. A met3 shield between ib and q and matched div2 loads
-moved the worst phase by 0.03 % or less.
+On the extraction at ss_cold and 0.96 GHz the quadrature lines have 53.4 % (i), 54.7 % (ib), 54.0 %
+(q) and 54.2 % (qb) duty at half supply and ck 48.1 %, against 52.9 to 53.0 % and 49.7 % on the
+schematic. The lines couple 3.5 to 5 fF to each other, ib most to q, so at the slow corner, where
+their edges overlap, ib stays high longest, and lo2 (ib rising to q falling) needed vc 1.16 V
+against 0.88 to 1.07 V for the others. Of the trials (recorded runs) a low-Vt narrowing leg (xcd)
+and a 3 um quadrature pitch were kept, which gave 25.35 to 25.86 % settled in 233 ns (extracted),
+0.14 % under the row's 26 %. A met3 shield between ib and q and matched div2 loads moved the worst
+phase by 0.03 % or less.
 
 Magic's fingers tripled the cost of every extracted run
 -------------------------------------------------------
@@ -401,18 +402,18 @@ Magic writes each finger as its own device, so the drawn core had 530 MOSFETs ag
 schematic, and an extracted phase run cost 3.2 times a schematic one. layout/merge_fingers.py
 merges the fingers that share all four nets into one instance with m and mult, keeps every
 capacitor and shares the junction areas out per net. The two netlists give the same high times,
-settling times and vc to the printed digit at tt and ss_cold (``make merge-check``, recorded
-runs) at a third of the CPU time, so both sign-off configurations run on the merged netlist.
+settling times and vc to the printed digit at tt and ss_cold (``make merge-check``, recorded runs)
+at a third of the CPU time, so both sign-off configurations run on the merged netlist.
 
 The drawn resistors read higher than the schematic's
 ----------------------------------------------------
 
-The layout draws each poly resistor as equal pieces in series, and the kit adds a head
-resistance for every piece. The extracted 250 um reference resistor (44 pieces) reads 18 % above
-the schematic's single device and the tail-bias resistor (10 pieces) about 16 % above, so the
-drawn core runs phasegen's bias 14 to 16 % lower. Written as pieces in the schematic this moved
-the ss_cold high times by under 0.06 %, because the loop takes it up, so the schematic keeps one
-device a resistor. The rows run on the extraction, which has the pieces.
+The layout draws each poly resistor as equal pieces in series, and the kit adds a head resistance
+for every piece. The extracted 250 um reference resistor (44 pieces) reads 18 % above the
+schematic's single device and the tail-bias resistor (10 pieces) about 16 % above, so the drawn
+core runs phasegen's bias 14 to 16 % lower. Written as pieces in the schematic this moved the
+ss_cold high times by under 0.06 %, because the loop takes it up, so the schematic keeps one device
+a resistor. The rows run on the extraction, which has the pieces.
 
 The whole-chain window opened before the drawn core settled at ss_cold
 ----------------------------------------------------------------------
@@ -426,114 +427,115 @@ release').
 The mismatch sets at ss_cold ran out of time
 --------------------------------------------
 
-irr_est ran every set for 110 ns plus 20 LO periods, enough while the loop settled within 90 ns.
-On the extracted core 14 of the 20 ss_cold sets had not settled by then and 19 high times fell
-outside 24 to 26 % (sign-off run at f584e4f). The sets off tt now run the whole 300 ns of the
-start-up limit, which left 6 high times outside and 7 sets unsettled (irr_est at 13dce48).
+irr_est ran every set for 110 ns plus 20 LO periods, enough while the loop settled within 90 ns. On
+the extracted core 14 of the 20 ss_cold sets had not settled by then and 19 high times fell outside
+24 to 26 % (sign-off run at f584e4f). The sets off tt now run the whole 300 ns of the start-up
+limit, which left 6 high times outside and 7 sets unsettled (irr_est at 13dce48).
 
 The model read the gain 0.65 dB high
 ------------------------------------
 
 The first model closed each switch at full conductance for the whole half-supply width of its
 pulse. At tt and 0.9 GHz it read 24.33 dB against the transistors' 23.68 dB (rx_mid, sign-off run
-at 4c1d35d), because the gate takes about 39 ps to rise from half supply to 90 % of VDD and
-31 ps to fall, and the switch conducts only partly on those ramps (``ron`` 5 ohm higher moved the
-model by 0.47 dB). Each window is now narrowed by the on-time its ramps cost, taken from the gate
+at 4c1d35d), because the gate takes about 39 ps to rise from half supply to 90 % of VDD and 31 ps
+to fall, and the switch conducts only partly on those ramps (``ron`` 5 ohm higher moved the model
+by 0.47 dB). Each window is now narrowed by the on-time its ramps cost, taken from the gate
 waveform in phase_short (``ramp0`` to ``ramp3``, about 0.037 of the period at tt), and the model
 reads 23.74 and 23.76 dB.
 
 The model solved its network in 1.5 ms a step
 ---------------------------------------------
 
-The first model solved the eight-node nodal matrix by Gaussian elimination at every step, 1.5 ms
-a step in Icarus and 2 minutes 18 s for 400 ns at 256 steps a LO period. Each TIA is now reduced
-by hand to its two inputs as seen from rf, which leaves a two-node solve, and the same run takes
-7.9 s with the same output to the printed digit.
+The first model solved the eight-node nodal matrix by Gaussian elimination at every step, 1.5 ms a
+step in Icarus and 2 minutes 18 s for 400 ns at 256 steps a LO period. Each TIA is now reduced by
+hand to its two inputs as seen from rf, which leaves a two-node solve, and the same run takes 7.9 s
+with the same output to the printed digit.
 
 swquad_ron lost its cell to the drawn core
 ------------------------------------------
 
 Once lo_core ran as its extraction, swquad existed only inside the flat lo_core and swquad_ron
-stopped with "unknown subckt swquad". The deck now reads ip/swquad.spice itself. The switch
-devices are the same in both, and extraction adds no resistance.
+stopped with "unknown subckt swquad". The deck now reads ip/swquad.spice itself. The switch devices
+are the same in both, and extraction adds no resistance.
 
 The input match missed -9 dB at ff_cold
 ---------------------------------------
 
-At ff_cold (ff, 1.98 V, -40 C) rx_mid at 0.9 GHz gave S11 = -7.54 dB with Rin = 22.5 ohm and rx
-at 0.7 GHz -7.30 dB, against the specification's -8 dB and the design's -9 dB (extracted). The
-input resistance follows the switches far more than the TIAs: swquad_ron gives 20.2 ohm at
-ff_cold and 58.9 ohm at ss_hot, 2.9 times, and the TIA adds only a few ohm at the port. The
-model (ideal 25 % phases, the tt TIA fit) holds -9 dB at 0.7 to 0.96 GHz for a series resistance
-of about 28 to 70 ohm, a window of 2.5 times.
+At ff_cold (ff, 1.98 V, -40 C) rx_mid at 0.9 GHz gave S11 = -7.54 dB with Rin = 22.5 ohm and rx at
+0.7 GHz -7.30 dB, against the specification's -8 dB and the design's -9 dB (extracted). The input
+resistance follows the switches far more than the TIAs: swquad_ron gives 20.2 ohm at ff_cold and
+58.9 ohm at ss_hot, 2.9 times, and the TIA adds only a few ohm at the port. The model (ideal 25 %
+phases, the tt TIA fit) holds -9 dB at 0.7 to 0.96 GHz for a series resistance of about 28 to 70
+ohm, a window of 2.5 times.
 
 A poly resistor at each TIA input cost 1.5 dB of gain and failed at ss_hot, and was not kept. A
 floor of 9.4 ohm at tt in rfin (high_po w=80 l=1) with Rf 5.5 % longer (l = 23.9 um) met -9 dB at
 ff_cold (rx, -9.23 dB at 0.7 GHz), but ss_hot read -7.09 dB (rx_mid). The model with ss_hot's
-parameters gives -7.06 dB there and -7.59 dB even with ideal edges, so the series resistance,
-not the phases, sets ss_hot, and no floor outside lo_core holds both ends. The fix is wider
-switches behind a larger floor ('Twice the switch width behind a tapered gate driver'). The
-switch table, the model map, the trials and the TIA rows at l = 23.9 um are in the recorded runs.
+parameters gives -7.06 dB there and -7.59 dB even with ideal edges, so the series resistance, not
+the phases, sets ss_hot, and no floor outside lo_core holds both ends. The fix is wider switches
+behind a larger floor ('Twice the switch width behind a tapered gate driver'). The switch table,
+the model map, the trials and the TIA rows at l = 23.9 um are in the recorded runs.
 
 The trim range does not reach slow and hot
 ------------------------------------------
 
-At ss_hot and 0.96 GHz the extracted core stayed too narrow with every vc at the bottom rail
-(19.69 to 24.21 %, vc 0.04 to 0.11 V, not settled, phase at 8e319b9, build/runs/base_ss_hot). Held
-open loop (each vc forced through 1 kohm) the widest it reached at vc = 0 was 19.3 to 24.1 %,
-with lo0 the narrowest phase by 3 to 5 %. The quadrature lines give lo0 the shortest NAND output
-there (nd0 low for 27.4 % against 29.3 %), and the trim stage and driver take 8.4 % off each
-pulse at ss_hot against 4.4 % at ss_cold. The narrowing leg is never fully off when hot, because
-its low-Vt device sits on a standard diode whose gate decays only slowly to about 0.5 V. At a
-mid-range vc the width runs from about 30 % at ss_cold to 17 to 21 % at ss_hot, while the OTA
-holds vc only between about 0.15 and 1.25 V at 1.62 V. Every change to phasegen tried (recorded
-runs) moved ss_cold at least as far as ss_hot, so the drawn phasegen was left unchanged here.
+At ss_hot and 0.96 GHz the extracted core stayed too narrow with every vc at the bottom rail (19.69
+to 24.21 %, vc 0.04 to 0.11 V, not settled, phase at 8e319b9, build/runs/base_ss_hot). Held open
+loop (each vc forced through 1 kohm) the widest it reached at vc = 0 was 19.3 to 24.1 %, with lo0
+the narrowest phase by 3 to 5 %. The quadrature lines give lo0 the shortest NAND output there (nd0
+low for 27.4 % against 29.3 %, with i, ib, q and qb at 52.9 to 54.3 % duty), and the trim stage and
+driver take 8.4 % off each pulse at ss_hot against 4.4 % at ss_cold. The narrowing leg is never
+fully off when hot, because its low-Vt device sits on a standard diode whose gate decays only
+slowly to about 0.5 V. At a mid-range vc the width runs from about 30 % at ss_cold to 17 to 21 % at
+ss_hot, while the OTA holds vc only between about 0.15 and 1.25 V at 1.62 V. Every change to
+phasegen tried (recorded runs) moved ss_cold at least as far as ss_hot, so the drawn phasegen was
+left unchanged here.
 
 A trim range that follows the temperature
 -----------------------------------------
 
-An open-loop deck that timed each stage's edges at ss_cold and ss_hot (schematic lo_core,
-0.96 GHz, vc = 0) found the cause. The chain's edges take about 400 ps, 40 % of the LO period,
-and they move with temperature in opposite senses: at ss and 1.62 V the NMOS pull-downs are
-slower hot and the PMOS pull-ups slower cold. The NAND and the driver's first stage start the
-pulse with an NMOS edge and end it with a PMOS edge, so both narrow the pulse hot. The NAND moved
-the width by 42 ps (4 %) between the two corners out of 80 ps in all, the driver's first stage
-by 20 ps, and the quadrature lines add 0.8 %.
+An open-loop deck that timed each stage's edges at ss_cold and ss_hot (schematic lo_core, 0.96 GHz,
+vc = 0) found the cause. The chain's edges take about 400 ps, 40 % of the LO period, and they move
+with temperature in opposite senses: at ss and 1.62 V the NMOS pull-downs are slower hot and the
+PMOS pull-ups slower cold. The NAND and the driver's first stage start the pulse with an NMOS edge
+and end it with a PMOS edge, so both narrow the pulse hot. The NAND moved the width by 42 ps (4 %)
+between the two corners out of 80 ps in all, the driver's first stage by 20 ps, and the quadrature
+lines add 0.8 %.
 
-The kept design (0918fb5, build/scratch/m6, extracted) takes those edges faster with a 2.8 um
-NAND stack, 4 um NAND pull-ups and a 2.8 um first-stage pull-down, lowers every settled vc by
-about 0.3 V with a standard-Vt reference side and a low-Vt reference diode, gives the widening
-switch three fingers, cuts the leg gate caps to 4 x 4 um (7995aaa, ss_hot start-up 223 to 75 ns)
-and puts a floor of about 2.5 uA under the pull-up diode with a ten-finger narrowing leg. Every
-point then met the 24 to 26 % row and settled within 150 ns, but ss_hot at 0.96 GHz (lo0 at
-24.29 %, bottom of vc) and ss_cold (lo2 the widest) missed the design's 24.5 to 25.5 %, because
-of the quadrature lines' spread. The trials and the table of 0918fb5 are in the recorded runs.
+The kept design (0918fb5, build/scratch/m6, extracted) takes those edges faster with a 2.8 um NAND
+stack, 4 um NAND pull-ups and a 2.8 um first-stage pull-down, lowers every settled vc by about 0.3
+V with a standard-Vt reference side and a low-Vt reference diode, gives the widening switch three
+fingers, cuts the leg gate caps to 4 x 4 um (7995aaa, ss_hot start-up 223 to 75 ns) and puts a
+floor of about 2.5 uA under the pull-up diode with a ten-finger narrowing leg. Every point then met
+the 24 to 26 % row and settled within 150 ns, but ss_hot at 0.96 GHz (lo0 at 24.29 %, bottom of vc)
+and ss_cold (lo2 the widest) missed the design's 24.5 to 25.5 %, because of the quadrature lines'
+spread. The trials and the table of 0918fb5 are in the recorded runs.
 
 The pulses before release
 -------------------------
 
-With the redesigned trim at ss_cold and 0.96 GHz the pulses come out 28 to 30 % wide from about
-10 to 25 ns after en, then fall to 19 to 22 % as the narrowing leg takes hold, and adjacent gates
-overlap for about 49 ps in that stretch (phase at 0918fb5, extracted). phasegen's enable starts
-its leg bias and its pulses together, and the tail bias (20 uA into about 1 pF) and the reference
-(5 uA into about 250 fF) take 15 to 20 ns to come up, so the first pulses are those of the fixed
-path alone, which is wide when cold. Three times the bias currents and a higher dcc preset left
-the same 49 ps (recorded runs), so neither was kept. The pulses must wait for the bias.
+With the redesigned trim at ss_cold and 0.96 GHz the pulses come out 28 to 30 % wide from about 10
+to 25 ns after en, then fall to 19 to 22 % as the narrowing leg takes hold, and adjacent gates
+overlap for about 49 ps in that stretch (phase at 0918fb5, extracted). phasegen's enable starts its
+leg bias and its pulses together, and the tail bias (20 uA into about 1 pF) and the reference (5 uA
+into about 250 fF) take 15 to 20 ns to come up, so the first pulses are those of the fixed path
+alone, which is wide when cold. Three times the bias currents and a higher dcc preset left the same
+49 ps (recorded runs), so neither was kept. The pulses must wait for the bias.
 
-The faster loop let rx open its window earlier. rx_mid at ss_cold with the window at 300 and
-450 ns (build/runs/win_ss_cold at 0918fb5) reads 23.31 and 23.28 dB on I and -10.44 and
--10.36 dB S11, and at ss_hot 22.05 and 22.03 dB and -7.90 and -7.85 dB (before the switches were
-widened), so rx opens at 300 ns below 1.7 V (ccf408b).
+The faster loop let rx open its window earlier. rx_mid at ss_cold with the window at 300 and 450 ns
+(build/runs/win_ss_cold at 0918fb5) reads 23.31 and 23.28 dB on I and -10.44 and -10.36 dB S11, and
+at ss_hot 22.05 and 22.03 dB and -7.90 and -7.85 dB (before the switches were widened), so rx opens
+at 300 ns below 1.7 V (ccf408b).
 
 Twice the switch width behind a tapered gate driver
 ---------------------------------------------------
 
-The switches are now twice as wide (20 fingers of 3.15 um, 63 um) behind rfin's floor of about
-21 ohm at tt (high_po w=35.6 l=1), as the map of 'The input match missed -9 dB at ff_cold' put it
-for this width. The model's c_rf is 0.29 pF, because the quad with one switch on gives about
-200 fF at ss_hot against 112 fF before (build/runs/quad_crf at 2171b34). A first try scaled the
-gate driver's first stage with the switch (branch wip5-match), which loaded x 2.5 times, so lo0
-never crossed half supply at ss_hot and 0.96 GHz and was not kept.
+The switches are now twice as wide (20 fingers of 3.15 um, 63 um) behind rfin's floor of about 21
+ohm at tt (high_po w=35.6 l=1), as the map of 'The input match missed -9 dB at ff_cold' put it for
+this width. The model's c_rf is 0.29 pF, because the quad with one switch on gives about 200 fF at
+ss_hot against 112 fF before (build/runs/quad_crf at 2171b34). A first try scaled the gate driver's
+first stage with the switch (branch wip5-match), which loaded x 2.5 times, so lo0 never crossed
+half supply at ss_hot and 0.96 GHz and was not kept.
 
 The output stage now doubles with the switch (twelve and four fingers of 2.8 um), and the first
 stage's pull-down doubles to two fingers of 2.8 um, because its edge starts the pulse, while the
@@ -541,68 +543,66 @@ pull-up grows only from 4.2 to 5.2 um (x carries 10.8 um of gate against 7.0). T
 where the trim range falls between hot and cold, steeply, so it was found by trials A to J
 (recorded runs). H, with a fourth widening finger, was kept (b52dc84): at 0.96 GHz ss_hot gives
 24.98 to 25.25 % settled in 207 ns and ss_cold 24.77 to 25.55 % in 165 ns (phase, extracted,
-build/runs/H_ph_CORNER_9.6e8). ff_cold then settled at 0.86 to 1.11 V with its ceiling near
-1.2 V, and gate_overlap read 85 ps at ss_cold from the overshoot 50 to 100 ns after en.
+build/runs/H_ph_CORNER_9.6e8). ff_cold then settled at 0.86 to 1.11 V with its ceiling near 1.2 V,
+and gate_overlap read 85 ps at ss_cold from the overshoot 50 to 100 ns after en.
 
-The sign-off run at bee5a35 keeps b52dc84's 21 ohm floor, with which ff_cold at 0.7 GHz read
--8.78 dB (rx, m2a_rx_ff_cold_7e8). A 22.5 ohm floor (ad8142f, not in a sign-off run) met -9 dB
-at ff_cold and ss_hot at every LO end on the chain (-9.05 dB worst, recorded runs). The core
-measured 176.89 x 94.08 um (16,642 um2) at this point against 169.72 x 92.31 um at 9912afd (make
-gds), with 69.8 fF on rf against 41.4 fF and the gate lines at 13.5 fF against a 15 fF design
-load (extracted).
+The sign-off run at bee5a35 keeps b52dc84's 21 ohm floor, with which ff_cold at 0.7 GHz read -8.78
+dB (rx, m2a_rx_ff_cold_7e8). A 22.5 ohm floor (ad8142f, not in a sign-off run) met -9 dB at ff_cold
+and ss_hot at every LO end on the chain (-9.05 dB worst, recorded runs). The core measured 176.89 x
+94.08 um (16,642 um2) at this point against 169.72 x 92.31 um (15,666 um2) at 9912afd (make gds),
+with 69.8 fF on rf against 41.4 fF and the gate lines at 13.5 fF against a 15 fF design load
+(extracted).
 
 The dcc OTA is short of gain
 ----------------------------
 
 dcc_ota runs channel 0's OTA with a servo on its slicer input that holds vc0 at a set value and
-reads the gain from the averaged input to vc0. With the VDD/4 tap it gave 36.4 to 39.2 dB at
-vc = 0.7 V at the five corners, with the balance point at 0.65 to 0.74 V. At vc = 1.105 V, where
-lo2 settled at ss_cold and 0.96 GHz (phase, extracted, 8e319b9), the gain fell to 24.9 dB at
-ss_cold and 3.3 dB at ss_hot, where the input pair leaves saturation (build/runs/dcc_ota and
-dcc_ota_1v105). Loads of 8/4 instead of 4/2 raised the gain by about 1.5 dB, not enough at
-ss_hot and ff_hot. The OTA that was kept is in 'Settled vc outside the OTA's range when hot and
-cold'.
+reads the gain from the averaged input to vc0. With the VDD/4 tap it gave 36.4 to 39.2 dB at vc =
+0.7 V at the five corners, with the balance point at 0.65 to 0.74 V. At vc = 1.105 V, where lo2
+settled at ss_cold and 0.96 GHz (phase, extracted, 8e319b9), the gain fell to 24.9 dB at ss_cold
+and 3.3 dB at ss_hot, where the input pair leaves saturation (build/runs/dcc_ota and
+dcc_ota_1v105). Loads of 8/4 instead of 4/2 raised the gain by about 1.5 dB, not enough at ss_hot
+and ff_hot. The OTA that was kept is in 'Settled vc outside the OTA's range when hot and cold'.
 
 The loop is released before phasegen's legs are biased
 ------------------------------------------------------
 
-A probe of the phase bench at ss_cold and 0.96 GHz (extracted, 8e319b9, the nodes averaged over
-one LO period, recorded runs) shows the release 34 ns after en, while the pull-up leg gate gp0 is
-still at 1.29 V on its way to 0.64 V and vref is 53 mV short. The pulses are narrow at release,
-the first averager section already holds that narrow average, and the loop drives vc0 down to
-0.61 V. Once gp0 settles about 20 ns later the phases come out wide, which is the overshoot.
-ibias_dcc comes up about 25 ns after en and lifts the tap by 22 mV, 11 mV of it left at release.
-So the kick comes from the start-up order, not the release switches, and vref and the leg gates
-must reach their final values before release. A later release alone (a 300 um delay resistor)
-settled ss_cold in 193 ns against 207 ns but slowed ss_cold at 1.98 V from 50 to 102 ns, and was
-not kept.
+A probe of the phase bench at ss_cold and 0.96 GHz (extracted, 8e319b9, the nodes averaged over one
+LO period, recorded runs) shows the release 34 ns after en, while the pull-up leg gate gp0 is still
+at 1.29 V on its way to 0.64 V and vref is 53 mV short. The pulses are narrow at release, the first
+averager section already holds that narrow average, and the loop drives vc0 down to 0.61 V. Once
+gp0 settles about 20 ns later the phases come out wide, which is the overshoot. ibias_dcc comes up
+about 25 ns after en and lifts the tap by 22 mV, 11 mV of it left at release. So the kick comes
+from the start-up order, not the release switches, and vref and the leg gates must reach their
+final values before release. A later release alone (a 300 um delay resistor) settled ss_cold in 193
+ns against 207 ns but slowed ss_cold at 1.98 V from 50 to 102 ns, and was not kept.
 
 The first enable released phasegen before the clock ran
 -------------------------------------------------------
 
-en released phasegen together with div2 and clkbuf. At ss_cold div2 sits in its reset state,
-with lo3's inputs qb and ib both high, until clkbuf's first edge, and that first ck high lasts
-about 1.8 ns, so lo0's first pulse came out at 131 % of the LO period at 0.96 GHz and two gates
-stayed above half supply together for 129.6 ps (90.7 ps at 0.7 GHz, phase, extracted, circuits of
-de4e149, build/runs/base_phase_ss_cold). The 20 ps that the design review gave for the second
-rise of en at tt was one simulator step, because overlap_ps counted samples. It now interpolates
-each crossing (91b5b40), and the same run reads 3.3 ps, the settled overlap of lo1 and lo2.
+en released phasegen together with div2 and clkbuf. At ss_cold div2 sits in its reset state, with
+lo3's inputs qb and ib both high, until clkbuf's first edge, and that first ck high lasts about 1.8
+ns, so lo0's first pulse came out at 131 % of the LO period at 0.96 GHz and two gates stayed above
+half supply together for 129.6 ps (90.7 ps at 0.7 GHz, phase, extracted, circuits of de4e149,
+build/runs/base_phase_ss_cold). The 20 ps that the design review gave for the second rise of en at
+tt was one simulator step, because overlap_ps counted samples. It now interpolates each crossing
+(91b5b40), and the same run reads 3.3 ps, the settled overlap of lo1 and lo2.
 
 enretime (ip/enretime.spice, e50e72e) holds phasegen until div2 is dividing. It is two static
 set/reset stages clocked by the divider's own outputs, a = en and (i or a), then b = en and a and
 (q or b), and its output enpg goes to phasegen's enable, now a NAND of en and enpg, so phasegen
-starts a whole divider cycle after en and a falling en still stops it through one gate. The
-retimer takes its en from div2's reset through an inverter of its own, and ib and qb carry one
-dummy gate pair each to match the clock gates on i and q. A 16 ns probe at ss_cold
-(build/runs/probe3_ss_cold) shows the first pulses from 7.27 ns at 15.9 to 23.9 %, all narrower
-than settled ones, so no two gates overlap on the first rise. At ss_cold and 0.96 GHz the
-overlap fell from 129.6 to 33.1 ps, the rest from the release kick.
+starts a whole divider cycle after en and a falling en still stops it through one gate. The retimer
+takes its en from div2's reset through an inverter of its own, and ib and qb carry one dummy gate
+pair each to match the clock gates on i and q. A 16 ns probe at ss_cold (build/runs/probe3_ss_cold)
+shows the first pulses from 7.27 ns at 15.9 to 23.9 %, all narrower than settled ones, so no two
+gates overlap on the first rise. At ss_cold and 0.96 GHz the overlap fell from 129.6 to 33.1 ps,
+the rest from the release kick.
 
-en is kept off the retimer because clkbuf's stop is marginal at tt. When en falls, clkbuf's
-footers open at once but its enb rises about 320 ps later, and in between the second stage pulls
-n2 up from the held input. In the unchanged core n2 peaks at 0.99 V and ck does not move, but a
-drawing that took en to the retimer (about 24 fF more on en, 3 ps later) peaked n2 at 1.12 V,
-gave one more ck pulse and an extra lo0 pulse with lo3 for 206 ps (build/runs/probe_fall_tt_base,
+en is kept off the retimer because clkbuf's stop is marginal at tt. When en falls, clkbuf's footers
+open at once but its enb rises about 320 ps later, and in between the second stage pulls n2 up from
+the held input. In the unchanged core n2 peaks at 0.99 V and ck does not move, but a drawing that
+took en to the retimer (about 24 fF more on en, 3 ps later) peaked n2 at 1.12 V, gave one more ck
+pulse and an extra lo0 pulse with lo3 for 206 ps (build/runs/probe_fall_tt_base,
 probe_fall_tt_retime2). The retimer's 5.4 to 6.5 fF on each quadrature line lowers tt's settled
 high time by about 0.1 % (25.03 to 25.11 % against 25.13 to 25.20 %), all of it from the load
 (build/runs/exp_quad6_tt). The runs of both cuts are in the recorded runs.
@@ -614,18 +614,18 @@ The sign-off run at bee5a35 missed the IRR at ss_cold because one mismatch set i
 narrowing range (27.19 %), and the PVT scan found ff at 1.62 V and -40 C unsettled at 26.31 % at
 0.7 GHz (recorded runs). Even without mismatch the widest phase sat near the top of vc (lo2 at
 ss_cold and 0.96 GHz, 25.55 % at 1.16 V). A thirteenth narrowing finger (xcd m=13, drawn, DRC and
-LVS passed, build/runs/x13_*) brought the cold end inside but took lo0 at ss_hot to the bottom
-of vc (23.37 to 25.62 %, not settled, recorded runs), as fourteen did before, so it was not kept.
-The trim's span is spent on the quadrature lines' per-phase spread, lo0 narrowest when hot and
-lo2 widest when cold, which the next note takes out of div2 and the NAND.
+LVS passed, build/runs/x13_*) brought the cold end inside but took lo0 at ss_hot to the bottom of
+vc (23.37 to 25.62 %, not settled, recorded runs), as fourteen did before, so it was not kept. The
+trim's span is spent on the quadrature lines' per-phase spread, lo0 narrowest when hot and lo2
+widest when cold, which the next note takes out of div2 and the NAND.
 
 Settled vc outside the OTA's range when hot and cold
 ----------------------------------------------------
 
 On the design of bee5a35 the loop settled at vc 0.18 to 0.45 V at ss_hot and 0.80 to 1.16 V at
-ss_cold (0.96 GHz), at the two ends of the trim, where the OTA held neither with 40 dB. Every
-trial that moved one end moved the other with it. Three causes were found (phase and open-loop
-runs on variant extractions under build/scratch, recorded runs):
+ss_cold (0.96 GHz), at the two ends of the trim, where the OTA held neither with 40 dB. Every trial
+that moved one end moved the other with it. Three causes were found (phase and open-loop runs on
+variant extractions under build/scratch, recorded runs):
 
 * The quadrature lines' windows differ on the drawn core. At ss_cold and vc = 0.8 V the four
   phases are 25.82, 25.01, 28.91 and 26.95 % open loop on the extraction against 25.54 to
@@ -636,17 +636,16 @@ runs on variant extractions under build/scratch, recorded runs):
   the narrowing leg takes over followed the threshold down when hot.
 * The NAND's stack widens the pulse most when hot and its pull-ups narrow it most when cold.
 
-t22 of the trials was drawn as f8b3335 (a 4 um NAND stack, 7 um pull-ups, div2's outputs 1.5
-times, a supply divider at 0.36 of the supply as the steering reference, both steering sides
-low-Vt), and lo_core passed DRC and LVS. At 1.98 V the divider moves vc up with the supply, and
-with the old OTA ff_cold and ff_hot did not regulate (build/runs/n1_*). The OTA's tap therefore
-moved from VDD/4 to 0.45 of the supply, with a 110 kohm pull-up on each averager's first section
-so that a 25 % pulse still averages to the tap, and its pair and loads got L = 4 um. dcc_ota then
-gives 40.2 dB or more from vc 0.45 to 0.95 V at every corner and 40.8 dB at 1.105 V at ss_cold
-(build/runs/ls4, ls7).
+t22 of the trials was drawn as f8b3335 (a 4 um NAND stack, 7 um pull-ups, div2's outputs 1.5 times,
+a supply divider at 0.36 of the supply as the steering reference, both steering sides low-Vt), and
+lo_core passed DRC and LVS. At 1.98 V the divider moves vc up with the supply, and with the old OTA
+ff_cold and ff_hot did not regulate (build/runs/n1_*). The OTA's tap therefore moved from VDD/4 to
+0.45 of the supply, with a 110 kohm pull-up on each averager's first section so that a 25 % pulse
+still averages to the tap, and its pair and loads got L = 4 um. dcc_ota then gives 40.2 dB or more
+from vc 0.45 to 0.95 V at every corner and 40.8 dB at 1.105 V at ss_cold (build/runs/ls4, ls7).
 
-On the drawn core of f8b3335 with that OTA (build/runs/n2_*, extracted) every phase settles
-within 24.67 to 25.27 % at the five corners, both LO ends and the crossed supply points:
+On the drawn core of f8b3335 with that OTA (build/runs/n2_*, extracted) every phase settles within
+24.67 to 25.27 % at the five corners, both LO ends and the crossed supply points:
 
 .. csv-table::
    :header-rows: 1
@@ -659,25 +658,24 @@ within 24.67 to 25.27 % at the five corners, both LO ends and the crossed supply
    ff_hot, 0.94 to 1.09, 58 to 63
 
 Two things are left. ff_cold and ff_hot settle above 1.05 V, where dcc_ota gives 36.2 to 38.0 dB,
-because the reference follows the supply, and the fast corners need a steering reference that
-rises less with the supply. At ss_cold and 0.96 GHz the loop undershoots to vc 0.49 V after
-release and then creeps up with a time constant of about 60 ns, so start-up is 214 ns against
-the design's 200 ns target. The bee5a35 OTA shows the same creep on this core
-(build/runs/n1_ss_cold_1.62_9.6e8). A halved integrator capacitor and a tap at half the supply
-each traded one corner for another (recorded runs) and were not kept. The loop's bandwidth
-follows phasegen's control slope, which is steepest at ff_hot_1v62 and shallowest at ss_cold,
-and the integrator is sized at the steep end.
+because the reference follows the supply, and the fast corners need a steering reference that rises
+less with the supply. At ss_cold and 0.96 GHz the loop undershoots to vc 0.49 V after release and
+then creeps up with a time constant of about 60 ns, so start-up is 214 ns against the design's 200
+ns target. The bee5a35 OTA shows the same creep on this core (build/runs/n1_ss_cold_1.62_9.6e8). A
+halved integrator capacitor and a tap at half the supply each traded one corner for another
+(recorded runs) and were not kept. The loop's bandwidth follows phasegen's control slope, which is
+steepest at ff_hot_1v62 and shallowest at ss_cold, and the integrator is sized at the steep end.
 
 The start-up order on the trim of f8b3335
 -----------------------------------------
 
 The start-up order of branch wip8-start (phasegen's bias from en, its pulses held until the duty
 loop's enlo, then the release, a preset at 0.75 VDD through transmission gates, a slow-start
-integrator capacitor, and enb above every other track of the path rows) took gate_overlap down
-to 11.0 ps or less at the four points it was run at on the trim of bee5a35. Merged onto f8b3335
-as branch wip9-merge (aa564fc), drawn and passed by lo_core DRC and LVS, it gives 0 ps of overlap
-at ss_cold and 2 ps at ss_hot (phase at 0.96 GHz, build/runs/m1_* in that worktree). But at
-ss_cold the pulses now start about 95 ns after en, and the loop's 60 ns creep leaves every phase
-at 24.34 to 24.50 % at the end of the 300 ns run, still rising, with start-up at 245 ns. The
-irr bench's mismatch sets run in the same 300 ns, so the change is not in the sign-off. It needs
-the loop's bandwidth at ss_cold raised first, where the control slope is shallowest.
+integrator capacitor, and enb above every other track of the path rows) took gate_overlap down to
+11.0 ps or less at the four points it was run at on the trim of bee5a35. Merged onto f8b3335 as
+branch wip9-merge (aa564fc), drawn and passed by lo_core DRC and LVS, it gives 0 ps of overlap at
+ss_cold and 2 ps at ss_hot (phase at 0.96 GHz, build/runs/m1_* in that worktree). But at ss_cold
+the pulses now start about 95 ns after en, and the loop's 60 ns creep leaves every phase at 24.34
+to 24.50 % at the end of the 300 ns run, still rising, with start-up at 245 ns. The irr bench's
+mismatch sets run in the same 300 ns, so the change is not in the sign-off. It needs the loop's
+bandwidth at ss_cold raised first, where the control slope is shallowest.

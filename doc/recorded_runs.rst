@@ -1143,14 +1143,16 @@ and ad8142f's lo_core extraction is the same file. The kept trim at b52dc84
    ff_cold, 0.96, 25.08 to 25.27, 36, 0.86 to 1.08
    ff_cold, 0.7, 25.05 to 25.33, 32, 0.86 to 1.11
 
-At ss_hot and 0.96 GHz lo0 still crept at 300 ns (vc0 from 0.14 to 0.18 V between 200 and 300 ns, 6
-mV below the tap), and the other three rang by about 10 mV on their averagers until 250 ns. At
-ss_cold lo2 sat at the top of the narrowing range, 15 mV above the tap. The gate overlap from en on
-was 85 ps at ss_cold (from the overshoot 50 to 100 ns after en), 31 ps at ss_hot (held at 27 to 31
-ps by ringing until 200 ns) and 38 ps at ff_cold within 50 ns of en, against 33.1 ps at ss_cold at
-e50e72e. From 200 ns on the same measure gives 6.0, 13.6 and 2.9 ps. On the chain the 21 ohm floor
-gave -9.20 dB at ff_cold and 0.96 GHz (m2a_rx_ff_cold_9.6e8) and -11.10 dB at ss_hot and 0.7 GHz
-(m2a_rx_ss_hot_7e8).
+Every point meets the 24 to 26 % row and settles within 210 ns, and every point but ss_hot at 0.96
+GHz within the design's 200 ns. Only ss_cold at 0.96 GHz misses the design's 24.5 to 25.5 %, with
+lo2 at 25.55 %. At ss_hot and 0.96 GHz lo0 still crept at 300 ns (vc0 from 0.14 to 0.18 V between
+200 and 300 ns, 6 mV below the tap), and the other three rang by about 10 mV on their averagers
+until 250 ns. At ss_cold lo2 sat at the top of the narrowing range, 15 mV above the tap. The gate
+overlap from en on was 85 ps at ss_cold (from the overshoot 50 to 100 ns after en), 31 ps at ss_hot
+(held at 27 to 31 ps by ringing until 200 ns) and 38 ps at ff_cold within 50 ns of en, against 33.1
+ps at ss_cold at e50e72e. From 200 ns on the same measure gives 6.0, 13.6 and 2.9 ps. On the chain
+the 21 ohm floor gave -9.20 dB at ff_cold and 0.96 GHz (m2a_rx_ff_cold_9.6e8) and -11.10 dB at
+ss_hot and 0.7 GHz (m2a_rx_ss_hot_7e8).
 
 The chain with ad8142f's 22.5 ohm floor, not kept (ss_hot at 0.96 GHz read 20.27 dB of gain in the
 sign-off run at b2e8d33):
