@@ -17,6 +17,10 @@ SOURCE_OHMS = 50.0
 # An upper-sideband tone comes out with Q leading I, because the Q phases lag the I phases.
 UPPER_SIDEBAND_Q_LAGS = False
 
+# dcc's averager moves by 11/15 of the supply per unit of duty (its 11-unit pull-up against the
+# 4-unit series resistor), so an averaged error divides by that to read as duty.
+AVERAGER_GAIN = 11 / 15
+
 
 def read_params(path):
     path = Path(path)
@@ -154,6 +158,7 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
         level = float(np.mean(waves[average][inside]))
         emit("avg_pct", 100 * level / volts)
         emit("avg_err_mv", 1e3 * (level - tap))
+        emit("avg_err_pct", 100 * (level - tap) / (AVERAGER_GAIN * volts))
         emit("vc_v", float(np.mean(waves[control][inside])))
     emit("tap_pct", 100 * tap / volts)
     least, greatest = control_range(time, [waves[control] for control in controls], enable_at)

@@ -262,6 +262,38 @@ def test_quadrature_centre_error_sign_and_size():
     assert quadrature_centre_error(four_phases(skew=(0, 0, 0, 10e-12)), 1e-9, 0.0) == pytest.approx(1.8, abs=1e-3)
 
 
+# averaged error of the duty loop
+
+def write_phase_run(folder, volts, offsets, flo=1e9, stop=40e-9):
+    time = np.arange(0.0, stop + 1e-12, 5e-12)
+    period = 1 / flo
+    tap = 0.45 * volts
+    columns = {}
+    for k in range(4):
+        columns[f"v(xdut.lo{k})"] = np.where(((time - k * period / 4) % period) < period / 4, volts, 0.0)
+    for k in range(4):
+        columns[f"v(xdut.xdcc.avg{k})"] = np.full(time.size, tap + offsets[k])
+        columns[f"v(xdut.vc{k})"] = np.full(time.size, 0.7)
+    columns["v(xdut.xdcc.tap)"] = np.full(time.size, tap)
+    names = list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in names])
+    lines = ["time " + " ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    (folder / "phase.dat").write_text("\n".join(lines) + "\n")
+    (folder / "phase.param").write_text(f"flo {flo}\ntstop {stop}\nvdd {volts}\n")
+
+
+def test_averaged_error_reads_as_duty(tmp_path, capsys):
+    # 1 % of duty is 11/15 of 1.8 V over 100, 13.2 mV, above the tap
+    write_phase_run(tmp_path, 1.8, [13.2e-3, -6.6e-3, 0.0, 26.4e-3])
+    posts.phase(tmp_path)
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    assert figures["avg_err_mv"] == pytest.approx([13.2, -6.6, 0.0, 26.4], abs=1e-6)
+    assert figures["avg_err_pct"] == pytest.approx([1.0, -0.5, 0.0, 2.0], abs=1e-6)
+
+
 # control voltage range after the enable
 
 def test_control_range_ignores_the_preset_before_enable():
