@@ -7,8 +7,12 @@
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 
-* Tail bias from bias: 20 uA into dcc's two diode units
-ibias ibias 0 20u
+* Bias cell
+* dcc takes its tail current from the bias cell at each corner, 12.85 uA at ss_cold to 29.3 uA
+* at ff_hot. The TIA outputs end in diodes like the TIA's own mirror input.
+xbias en ibias_tia_i ibias_tia_q ibias vcm vdd 0 bias
+xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xldq ibias_tia_q ibias_tia_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * Servo
 * The slicer input of channel 0 is steered so that vc0 sits at the set value, which puts the
@@ -36,6 +40,10 @@ let vc_op = v(vc0)
 let input_mv = 1000 * (v(xdcc.avg0) - v(xdcc.tap))
 echo "vc_v = $&vc_op"
 echo "input_mv = $&input_mv"
+
+* Pair transconductance, which sets the loop gain with the integrator capacitor
+let gm = 1e6 * @m.xdcc.xch0.xib.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "gm_us = $&gm"
 
 ac dec 5 1 1k
 let ratio = v(vc0) / v(xdcc.avg0)

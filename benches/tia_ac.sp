@@ -7,12 +7,13 @@ vsup vdd 0 {vdd}
 vsupt vddt 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
-rvcm1 vdd vcm 30k
-rvcm2 vcm 0 10k
 
-* bias sinks
-ibias1 ibias 0 dc 20u
-ibias2 ibiast 0 dc 20u
+* bias cell
+* Both TIAs take their current and vcm from the bias cell at each corner, the broken loop
+* from the I output and the whole cell from the Q output. dcc's output ends in a diode like
+* dcc's own mirror input.
+xbias enable ibias ibiast ibias_dcc vcm vdd 0 bias
+xldd ibias_dcc ibias_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * broken loop
 * The core and network of the tia cell are joined through the injection
