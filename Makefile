@@ -90,12 +90,12 @@ WINDOW_VC = f() { case $$1 in tt) echo 0.85 ;; ss_cold) echo 0.87 ;; ss_hot) ech
 
 window-step:
 	$(RECORD) for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	    for flo in 7e8 9.6e8; do \
+	    pids=; for flo in 7e8 9.6e8; do \
 	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcall=$$($(WINDOW_VC) $$corner) \
-	            --at lo_duty=0.48,0.5,0.52 --out $(RUNS)/$@.$$corner.$$flo & \
+	            --at lo_duty=0.48,0.5,0.52 --out $(RUNS)/$@.$$corner.$$flo & pids="$$pids $$!"; \
 	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcall=0.4,1.3 \
-	            --out $(RUNS)/$@.ends.$$corner.$$flo & \
-	    done; wait; done; \
+	            --out $(RUNS)/$@.ends.$$corner.$$flo & pids="$$pids $$!"; \
+	    done; wait $$pids; done; \
 	status=0; for corner in tt ss_cold ss_hot ff_cold ff_hot; do for flo in 7e8 9.6e8; do \
 	    echo "== $$corner $$flo"; \
 	    $(PYTHON) tools/window_step.py $(RUNS)/$@.$$corner.$$flo $(RUNS)/$@.ends.$$corner.$$flo || status=1; \
@@ -126,12 +126,12 @@ long-run:
 # phase_short against the whole-chain phase bench (TIAs in), 0.96 GHz, over the same window
 # (phase_short runs to its settle plus 20 LO periods)
 short-vs-chain:
-	$(RECORD) for corner in tt ss_cold ss_hot; do \
+	$(RECORD) pids=; for corner in tt ss_cold ss_hot; do \
 	    vdd=$$($(CORNER_VDD) $$corner); \
-	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at vdd=$$vdd -j 1 --out $(RUNS)/$@.short.$$corner & \
+	    $(SIM) phase --corner $$corner --at flo=9.6e8 --at vdd=$$vdd -j 1 --out $(RUNS)/$@.short.$$corner & pids="$$pids $$!"; \
 	    $(SIM) phase_chain --corner $$corner --at flo=9.6e8 --at vdd=$$vdd --at tstop=320.833n -j 1 \
-	        --out $(RUNS)/$@.chain.$$corner & \
-	done; wait; \
+	        --out $(RUNS)/$@.chain.$$corner & pids="$$pids $$!"; \
+	done; wait $$pids; \
 	for corner in tt ss_cold ss_hot; do \
 	    $(PYTHON) tools/compare_phase.py $(RUNS)/$@.short.$$corner $(RUNS)/$@.chain.$$corner; done
 
