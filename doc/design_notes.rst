@@ -549,9 +549,8 @@ and gate_overlap read 85 ps at ss_cold from the overshoot 50 to 100 ns after en.
 The sign-off run at bee5a35 keeps b52dc84's 21 ohm floor, with which ff_cold at 0.7 GHz read -8.78
 dB (rx, m2a_rx_ff_cold_7e8). A 22.5 ohm floor (ad8142f, not in a sign-off run) met -9 dB at ff_cold
 and ss_hot at every LO end on the chain (-9.05 dB worst, recorded runs). The core measured 176.89 x
-94.08 um (16,642 um2) at this point against 169.72 x 92.31 um (15,666 um2) at 9912afd (make gds),
-with 69.8 fF on rf against 41.4 fF and the gate lines at 13.5 fF against a 15 fF design load
-(extracted).
+94.08 um at this point against 169.72 x 92.31 um at 9912afd (make gds), with 69.8 fF on rf
+against 41.4 fF and the gate lines at 13.5 fF against a 15 fF design load (extracted).
 
 The dcc OTA is short of gain
 ----------------------------
@@ -588,24 +587,19 @@ build/runs/base_phase_ss_cold). The 20 ps that the design review gave for the se
 tt was one simulator step, because overlap_ps counted samples. It now interpolates each crossing
 (91b5b40), and the same run reads 3.3 ps, the settled overlap of lo1 and lo2.
 
-enretime (ip/enretime.spice, e50e72e) holds phasegen until div2 is dividing. It is two static
-set/reset stages clocked by the divider's own outputs, a = en and (i or a), then b = en and a and
-(q or b), and its output enpg goes to phasegen's enable, now a NAND of en and enpg, so phasegen
-starts a whole divider cycle after en and a falling en still stops it through one gate. The retimer
-takes its en from div2's reset through an inverter of its own, and ib and qb carry one dummy gate
-pair each to match the clock gates on i and q. A 16 ns probe at ss_cold (build/runs/probe3_ss_cold)
-shows the first pulses from 7.27 ns at 15.9 to 23.9 %, all narrower than settled ones, so no two
-gates overlap on the first rise. At ss_cold and 0.96 GHz the overlap fell from 129.6 to 33.1 ps,
-the rest from the release kick.
+enretime (ip/enretime.spice, e50e72e) holds phasegen until div2 is dividing: two static
+set/reset stages clocked by the divider's own outputs release enpg a whole divider cycle after en,
+and a falling en still stops phasegen through one gate. A 16 ns probe at ss_cold
+(build/runs/probe3_ss_cold) shows the first pulses from 7.27 ns at 15.9 to 23.9 %, all narrower
+than settled ones. At ss_cold and 0.96 GHz the overlap fell from 129.6 to 33.1 ps, the rest from
+the release kick.
 
-en is kept off the retimer because clkbuf's stop is marginal at tt. When en falls, clkbuf's footers
-open at once but its enb rises about 320 ps later, and in between the second stage pulls n2 up from
-the held input. In the unchanged core n2 peaks at 0.99 V and ck does not move, but a drawing that
-took en to the retimer (about 24 fF more on en, 3 ps later) peaked n2 at 1.12 V, gave one more ck
-pulse and an extra lo0 pulse with lo3 for 206 ps (build/runs/probe_fall_tt_base,
-probe_fall_tt_retime2). The retimer's 5.4 to 6.5 fF on each quadrature line lowers tt's settled
-high time by about 0.1 % (25.03 to 25.11 % against 25.13 to 25.20 %), all of it from the load
-(build/runs/exp_quad6_tt). The runs of both cuts are in the recorded runs.
+en is kept off the retimer because clkbuf's stop is marginal at tt. When en falls, clkbuf's enb
+rises about 320 ps after its footers open, and a drawing that took en to the retimer (about 24 fF
+more on en) gave one more ck pulse and an extra lo0 pulse with lo3 for 206 ps
+(build/runs/probe_fall_tt_retime2). The retimer's 5.4 to 6.5 fF on each quadrature line lowers
+tt's settled high time by about 0.1 % (build/runs/exp_quad6_tt). The runs of both cuts are in the
+recorded runs.
 
 Narrowing range when cold at 1.62 V
 -----------------------------------
@@ -679,3 +673,26 @@ the pulses now start about 95 ns after en, and the loop's 60 ns creep leaves eve
 to 24.50 % at the end of the 300 ns run, still rising, with start-up at 245 ns. The irr bench's
 mismatch sets run in the same 300 ns, so the change is not in the sign-off. It needs the loop's
 bandwidth at ss_cold raised first, where the control slope is shallowest.
+
+Pulse widths that follow their windows at ss_cold
+-------------------------------------------------
+
+At ss_cold each pulse's width follows its div2 window several times over, so an I/Q window
+difference becomes a centre error that the width loop cannot see (the design review, G1). On the
+extraction of f8b3335 at ss_cold and 0.96 GHz, with every vc at 0.87 V, each width moved 3.53 to
+4.42 times as much as its window between a 48 and a 52 % 2xLO, x peaked at 82.8 to 85.7 % of VDD,
+and the centre error read -4.40 and +2.35 degrees (an ideal AND of the same div2 outputs -0.83 and
++0.61). ss_hot at 0.96 GHz gives 2.17 to 2.73 and the fast corners 1.01 to 1.12 (recorded runs,
+'Widths against their windows, open loop'). The cause is x's load: the schematic at its design
+loads (x 4 fF) gives 1.51 to 1.54, with the extracted 9.7 fF on x and 6 fF on y 3.06 to 3.35, and
+the extraction with every coupling capacitor grounded 2.93 to 3.50.
+
+Four fixes were tried and not kept (recorded runs, 'Trials on the pulse path at ss_cold'). The fix
+must bring x's drawn load towards 4 fF and x to its rail, with ss_cold's narrowing found elsewhere.
+
+The duty servo of clkbuf against mismatch
+-----------------------------------------
+
+A first duty servo in clkbuf (branch wip10-clk) held ck at 49.87 to 50.48 % over the 2xLO range,
+but over 20 mismatch sets at ss_cold it cut ck's duty spread only from 0.652 to 0.475 % and widened
+the ideal AND's centre spread from 0.297 to 0.384 degrees, as its own offsets replace the buffer's.

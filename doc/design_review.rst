@@ -529,10 +529,11 @@ at 9b5ce86. The status column says what covers each one today.
      - fatal
      - The trim stage and the driver's first stage must settle within the shortest pulse at
        ss_cold and 0.96 GHz, so that each pulse is delayed whole. H1 limits how.
-     - An open-loop run with the 2xLO at 48, 50 and 52 % at every corner and both LO ends,
-       printing width change over window change (1.2 at most) and the peak of x (98 % of VDD
-       at least): not yet. irr, 20 sets at tt and ss_cold: 28.56 dB at ss_cold, missed.
-     - open (irr on the pending list)
+     - ``make window-step`` (window_step, open loop on the extraction, 2xLO at 48, 50 and 52 %,
+       every corner and LO end): recorded, and it misses at the slow corners (recorded runs).
+       irr, 20 sets at tt and ss_cold: 28.56 dB at ss_cold, missed.
+     - open. A restoring pull-up on x and a trim ahead of the AND were tried and not kept
+       (design notes, 'Pulse widths that follow their windows at ss_cold')
    * - G2
      - The clock path holds only near the benches' 1 V square 2xLO. Closed loop at ss_cold and
        0.9 GHz (phase on the extracted core, review runs) the centre error is +1.26, -1.61 and +1.10 degrees for 0.85, 1.0 and 1.8 V and
@@ -566,8 +567,10 @@ at 9b5ce86. The status column says what covers each one today.
        4.75 mW at ff_hot against 3.25 mW (schematic).
      - minor
      - The three benches take their bias from the bias cell at each corner.
-     - tia_ac, tia_pair and dcc_ota with the bias cell in: not yet.
-     - open
+     - tia_ac and dcc_ota with the bias cell in (eb0bf64): no row flips. tia_pair
+       with it misses the mismatch_tia_phase row at ss_cold (-0.88 to +0.70 degrees over 20
+       sets, against 0.5), because the TIA runs at 12.85 uA there, so it keeps 20 uA.
+     - open for tia_pair
    * - G5
      - The loop still moves when the ss_cold mismatch sets are read. At 0.9 GHz lo2's averaged
        error is 11.4, 8.7, 7.3 and 6.2 mV at 250, 280, 300 and 320 ns (phase, extracted), a
@@ -627,7 +630,9 @@ f8b3335, and none of its tests exists yet.
        phase's settled width and vc, not at the start-up's short pulses.
      - Open loop on the extracted core at ss_cold and ss_hot, both LO ends, vc at its settled
        value and at both trim ends (peak of x, width change over window change, widths at the
-       trim ends), then the PVT scan and irr: not yet.
+       trim ends), then the PVT scan and irr. ``make window-step`` covers the open-loop part at
+       the middle of each corner's settled vc and at 0.4 and 1.3 V (recorded runs); the fix is
+       not in yet (G1).
      - open
    * - H2
      - The averager's 11:4 pull-up of 0.35 x 9.8 um units spreads each phase's duty by about
@@ -653,7 +658,9 @@ f8b3335, and none of its tests exists yet.
      - phase at ff_cold, ss_cold and ss_hot, both LO ends, with the 2xLO at 48 and 52 % and
        as a 0.8 V sine: settled vc inside the OTA's 40 dB range, high times 24.4 to 25.6 %,
        centre error printed. Not yet; ``make duty-skew`` covers ss_cold and ff_hot at
-       0.96 GHz only (R3).
+       0.96 GHz only (R3). A first servo held ck at 49.87 to 50.48 % over the range but did
+       not narrow its mismatch spread (design notes, 'The duty servo of clkbuf against
+       mismatch').
      - open
    * - H4
      - A held vc drifts. With the averagers on the tap the OTA still runs and drives vc

@@ -62,6 +62,86 @@ mismatch of clkbuf's stages, each of whose rise against fall delay moves that du
 lead of the centre error's spread over the mismatch sets (sigma 1.75 degrees at ss_cold against
 0.55 at tt, sign-off run at 9b5ce86). That was not run apart.
 
+Widths against their windows, open loop (``make window-step``)
+-----------------------------------------------------------------
+
+window_step runs lo_core's extraction with every vc forced (the middle of the corner's settled
+range) and the 2xLO at 48, 50 and 52 %, and again at vc 0.4 and 1.3 V with a 50 % 2xLO. Each
+phase's width change over its window change (both at half supply) should stay within 1.2, and
+every path node (nd, x, y) should reach its rail within 2 % over its pulse and over its rest. The
+run was at 29ab048 on the circuits of f8b3335 (build/runs/window-step.summary). Peaks are the
+least of the four phases and three duties, as a share of VDD.
+
+.. csv-table::
+   :header-rows: 1
+
+   Corner, LO (GHz), vc (V), Ratio, x peak (%), y peak (%), Widths at 0.4 V (%), Widths at 1.3 V (%), Result
+   tt, 0.7, 0.85, 1.06 to 1.07, 102.7, 101.7, 29.38 to 29.95, 22.06 to 22.64, met
+   tt, 0.96, 0.85, 1.14 to 1.21, 96.5 to 97.1, 101.5, 30.75 to 31.20, 20.17 to 20.68, misses (x; lo0's ratio)
+   ss_cold, 0.7, 0.87, 1.11 to 1.15, 96.3 to 99.5, 102.4, 28.89 to 31.22, 20.99 to 23.46, misses (x of lo1 and lo3)
+   ss_cold, 0.96, 0.87, 3.53 to 4.42, 82.8 to 85.7, 98.1, 33.61 to 35.61, 19.76 to 23.86, misses
+   ss_hot, 0.7, 0.6, 1.16 to 1.18, 97.4 to 98.2, 101.5, 28.36 to 29.10, 17.66 to 18.59, misses (x)
+   ss_hot, 0.96, 0.6, 2.17 to 2.73, 83.1 to 86.2, 93.2, 28.29 to 30.34, no whole pulse, misses
+   ff_cold, 0.7, 1.2, 1.01 to 1.02, 103.1, 101.5, 29.00 to 29.80, 24.40 to 25.20, met
+   ff_cold, 0.96, 1.2, 1.06 to 1.08, 101.7, 101.5, 30.65 to 31.32, 24.17 to 24.87, met
+   ff_hot, 0.7, 1.0, 1.04, 102.8, 101.1, 29.39 to 29.96, 23.61 to 24.18, met
+   ff_hot, 0.96, 1.0, 1.11 to 1.12, 98.6, 101.0, 30.64 to 31.75, 22.45 to 23.60, met
+
+nd reaches its rail everywhere. The I/Q centre error of the same runs at 0.96 GHz is -4.40, -1.12
+and +2.35 degrees at ss_cold for 48, 50 and 52 %, +1.71 to +2.37 at ss_hot and within 0.09 at tt,
+against -0.83 to +0.61 for an ideal AND of the same div2 outputs at ss_cold. The vc of each point is
+one value for all four phases, not each phase's own settled vc.
+
+Trials on the pulse path at ss_cold
+-----------------------------------
+
+window_step (or the same deck saving only the quadrature lines and gates) at ss_cold with a 48 and
+a 52 % 2xLO, in a worktree of 3c1c933. Ratios as above; centre errors at 48 and 52 %.
+
+.. csv-table::
+   :header-rows: 1
+
+   Run, Change, LO (GHz), Ratio, Other figures
+   ws0, none (f8b3335), 0.9, 2.09 to 2.21, "x 84.0 to 87.0 %, centre -2.87 / +0.55 degrees"
+   ws1, "pull-up from y onto x, gated by nd, 2 um", 0.9, 2.31 to 2.53, x 81.4 to 84.5 %
+   nor1, "trim ahead of a NOR, first sizes", 0.96, "tt 1.00 to 1.03", "div2 skips cycles at ss_cold, tt widths 35 %"
+   nor2 to nor4, "NOR, smaller input stages, sizes", 0.96, 1.86 to 2.07, "x 87.7 to 97.3 %, tt 1.11 to 1.15"
+   nor5, "NOR, each leg's switch at its output", 0.96, 2.01 to 2.10, "every node at its rail, centre -2.48 / +1.30, tt widths 35 to 36 %"
+   divA to divB, "div2 loop copies on small inverters", 0.96, none, div2 skips cycles at ss_cold
+   divC to divE, "div2 lines from a second inverter", 0.96, none, "clean lines, windows 18 to 21 %, pulses lost"
+   capA / capB, "leg caps 12 x 12 / 2 x 2 um", 0.96, 3.58 to 4.88 / 3.74 to 4.71, "as the baseline, 3.53 to 4.42"
+   wl_e1 / wl_e2, "extraction, ck-to-line / line-to-line caps to ground", 0.96, 3.63 to 4.48 / 3.55 to 3.85, centre -4.52 / +2.20 and -3.90 / +2.99
+   wl_eall, "extraction, every coupling cap to ground", 0.96, 2.93 to 3.50, centre -2.82 / +3.62
+   wls_design, "schematic at the design loads (x 4 fF)", 0.96, 1.51 to 1.54, centre -0.88 / +0.43
+   wls_xy, "schematic, x 9.7 fF and y 6 fF as extracted", 0.96, 3.06 to 3.35, "centre -2.00 / +1.26, widths 18 to 20 %"
+   wls_nd, "schematic, nd 11 fF as extracted", 0.96, 1.73 to 1.76, centre -1.01 / +0.54
+   ro1, "path row redrawn, leg pairs adjacent (mu 11.5 to 4.7 fF)", 0.96, 3.58 to 4.49, x 10.7 fF
+   x1, "legs of five 2.4 um fingers (x 9.7 to 8.2 fF)", 0.96, 3.68 to 4.63, centre -4.51 / +2.39
+
+On the schematic the extracted load on x (9.7 fF against a design load of 4 fF) turns the design's
+1.5 into 3 to 4 at ss_cold, and coupling between lines or from ck does not. Taking 1.5 fF off x in
+the layout (x1) did not lower the ratio, so the load must come down much further, or x must be
+driven to its rail whatever its load. clock_path (clkbuf and div2
+at their wire loads, schematic) moves every window by the same 6.0 to 6.3 ps at every threshold
+from 0.2 to 0.8 VDD for this duty step, so div2 alone does not shape its edges by the duty.
+
+A duty servo in clkbuf (branch wip10-clk, schematic clock_path) held ck at 49.87 to 50.48 % for
+a 0.8 and 1.8 V square, 0.8 and 1.8 Vpp sine and 48 and 52 % duty at ss_cold and ff_hot, 0.96 GHz,
+and settled within 0.5 % in 25 to 79 ns of en. Its 48 to 52 % step overshoots by about 40 % at
+ss_cold (28 ns at ff_hot without overshoot). Over 20 mismatch sets at ss_cold and 0.9 GHz the
+spread of ck's duty went from 0.652 to 0.475 % and the ideal AND's centre error from 0.297 to
+0.384 degrees (build/runs/mm_base_ss_cold and mm_servo_ss_cold).
+
+Block benches with the bias cell (eb0bf64)
+------------------------------------------
+
+dcc_ota and tia_ac with the bias cell in place of an ideal 20 uA (build/runs/g4_blocks, schematic):
+phase margins 67.12 to 76.16 degrees and common-mode 67.50 to 71.32, the 5 MHz loop gain 18.0 dB
+at ss_hot and 18.6 dB at ss_cold, one TIA's power 4.78 mW at ff_hot, and the OTA gains in the
+pending list. tia_pair with the bias cell gives a TIA phase difference of -0.39 to +0.31 degrees
+at tt but -0.88 to +0.70 at ss_cold over 20 sets (build/runs/tp_new_*), against 0.5, so it keeps
+its ideal current. Four times the area in the bias cell's TIA outputs gave -0.85 to +0.94.
+
 Later measurement window (``make late-window``)
 -----------------------------------------------
 
@@ -621,32 +701,10 @@ spare. ss_cold (25.76 %) and ff at 1.62 V and -40 C (25.55 %) are wide of the de
 with lo2 the widest phase.
 
 rx_mid at the same 18 points (whole chain, LO 0.9 GHz, tone at LO + 5 MHz, lo_core extracted, other
-blocks schematic). Six points are sign-off points and come from the sign-off run at b2e8d33 (S in
-the last column). The other twelve ran as ``signoff sim ... rx_mid`` at b2e8d33 with the point's
-supply and temperature (P), which is what the rx_mid half of ``make pvt-scan`` runs.
-
-.. csv-table:: Whole chain over process, supply and temperature, LO 0.9 GHz
-   :header-rows: 1
-
-   Process, Supply, Temperature, "Gain I, Q (dB)", S11 (dB), Rin (ohm), I/Q phase error (deg), Q over I (dB), "IRR, no mismatch (dB)", Run
-   ss, 1.62 V, -40 C, "23.31, 23.21", -10.38, 49.6, -0.43, -0.099, 43.3, S
-   ss, 1.62 V, 27 C, "22.54, 22.56", -8.88, 53.4, 0.35, 0.021, 49.8, P
-   ss, 1.62 V, 85 C, "21.20, 21.90", -7.09, 56.5, 1.25, 0.702, 27.6, S
-   ss, 1.98 V, -40 C, "24.75, 24.71", -12.08, 39.4, -0.17, -0.046, 50.3, S
-   ss, 1.98 V, 27 C, "24.10, 24.15", -11.40, 44.8, 0.08, 0.046, 51.3, P
-   ss, 1.98 V, 85 C, "23.41, 23.64", -10.03, 49.7, 0.15, 0.227, 37.6, P
-   tt, 1.62 V, -40 C, "23.08, 23.02", -11.13, 42.8, -0.28, -0.064, 47.1, P
-   tt, 1.62 V, 27 C, "22.42, 22.41", -10.02, 47.6, 0.02, -0.005, 69.7, P
-   tt, 1.62 V, 85 C, "21.78, 21.92", -8.86, 51.1, 0.59, 0.137, 40.5, P
-   tt, 1.98 V, -40 C, "24.32, 24.26", -10.88, 33.5, -0.21, -0.061, 48.1, P
-   tt, 1.98 V, 27 C, "23.76, 23.78", -11.29, 38.7, 0.13, 0.018, 56.4, P
-   tt, 1.98 V, 85 C, "23.36, 23.45", -10.92, 42.8, 0.20, 0.093, 45.0, P
-   ff, 1.62 V, -40 C, "22.47, 22.36", -10.64, 36.5, -0.31, -0.112, 43.1, P
-   ff, 1.62 V, 27 C, "21.82, 21.83", -10.42, 41.5, 0.03, 0.009, 64.8, P
-   ff, 1.62 V, 85 C, "21.18, 21.21", -9.59, 45.9, 0.04, 0.028, 55.7, S
-   ff, 1.98 V, -40 C, "23.45, 23.44", -9.35, 28.6, 0.17, -0.014, 55.6, S
-   ff, 1.98 V, 27 C, "22.98, 23.01", -10.31, 33.4, 0.23, 0.029, 51.6, P
-   ff, 1.98 V, 85 C, "22.64, 22.72", -10.60, 37.2, -0.06, 0.080, 46.6, S
+blocks schematic). Six points (ss at 1.62 V and -40 and 85 C, ss at 1.98 V and -40 C, ff at 1.62 V
+and 85 C, ff at 1.98 V and -40 and 85 C) come from the sign-off run at b2e8d33, and the other twelve
+ran as ``signoff sim ... rx_mid`` at b2e8d33 with the point's supply and temperature, which is what
+the rx_mid half of ``make pvt-scan`` runs.
 
 The gain stays within 21.18 to 24.75 dB at every point, and only ss_hot misses S11 (-7.09 dB). Two
 more points come within 1.2 dB of the specification's -8 dB: ss at 1.62 V and 27 C (-8.88 dB) and
@@ -658,33 +716,11 @@ The phase half at 0.7 GHz ran at 85eb18f (the circuits of b2e8d33), each point a
 phase --corner C --at vdd=V --at temp=-40,27,85 --at flo=7e8``, which is what ``make pvt-scan``
 runs.
 
-.. csv-table:: Phase bench over process, supply and temperature, LO 0.7 GHz
-   :header-rows: 1
-
-   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
-   ss, 1.62 V, -40 C, 25.06 to 25.54, 0.64 to 1.01, 112, no
-   ss, 1.62 V, 27 C, 25.07 to 25.29, 0.42 to 0.56, 61, yes
-   ss, 1.62 V, 85 C, 23.98 to 24.86, 0.12 to 0.28, not settled, no
-   ss, 1.98 V, -40 C, 24.92 to 25.20, 0.43 to 0.68, 61, yes
-   ss, 1.98 V, 27 C, 24.93 to 25.12, 0.40 to 0.50, 54, yes
-   ss, 1.98 V, 85 C, 24.49 to 24.95, 0.16 to 0.34, 94, no
-   tt, 1.62 V, -40 C, 24.96 to 25.64, 0.64 to 0.99, 114, no
-   tt, 1.62 V, 27 C, 25.10 to 25.19, 0.51 to 0.59, 48, yes
-   tt, 1.62 V, 85 C, 24.99 to 25.14, 0.34 to 0.45, 60, yes
-   tt, 1.98 V, -40 C, 25.12 to 25.17, 0.57 to 0.75, 38, yes
-   tt, 1.98 V, 27 C, 24.95 to 25.03, 0.52 to 0.58, 42, yes
-   tt, 1.98 V, 85 C, 25.00 to 25.12, 0.40 to 0.47, 52, yes
-   ff, 1.62 V, -40 C, 25.30 to 25.89, 0.72 to 1.03, 117, no
-   ff, 1.62 V, 27 C, 25.22 to 25.27, 0.60 to 0.65, 38, yes
-   ff, 1.62 V, 85 C, 25.11 to 25.19, 0.49 to 0.57, 49, yes
-   ff, 1.98 V, -40 C, 25.02 to 25.16, 0.71 to 0.91, 26, yes
-   ff, 1.98 V, 27 C, 25.18 to 25.20, 0.60 to 0.64, 29, yes
-   ff, 1.98 V, 85 C, 25.17 to 25.26, 0.50 to 0.59, 33, yes
-
-Five of the 18 points miss at 0.7 GHz. ss at 1.62 V and 85 C never settles (23.98 %), and ss at
-1.98 V and 85 C settles with lo0 at 24.49 %. Cold at 1.62 V the widest phase passes 25.5 % at ss,
-tt and ff (25.54, 25.64 and 25.89 %), with vc near 1 V. Every point stays inside the
-specification's 24 to 26 % but ss at 1.62 V and 85 C.
+Five of the 18 points miss at 0.7 GHz. ss at 1.62 V and 85 C never settles (23.98 to 24.86 %, vc
+0.12 to 0.28 V), and ss at 1.98 V and 85 C settles in 94 ns with lo0 at 24.49 %. Cold at 1.62 V the
+widest phase passes 25.5 % at ss (25.06 to 25.54 %, 112 ns), tt (24.96 to 25.64 %, 114 ns) and ff
+(25.30 to 25.89 %, 117 ns), with vc near 1 V. The other 13 points settle within 61 ns at 24.92 to
+25.29 %. Every point stays inside the specification's 24 to 26 % but ss at 1.62 V and 85 C.
 
 Whole temperature range, redesigned trim and wider switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -695,28 +731,9 @@ those of bee5a35. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the T
 each process at its own resistor and capacitor corner. A point is inside when every phase settled
 and stayed within the design's 24.5 to 25.5 %.
 
-.. csv-table:: Phase bench over process, supply and temperature, LO 0.70 GHz, design of bee5a35
-   :header-rows: 1
-
-   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
-   ss, 1.62 V, -40 C, 24.76 to 25.24, 0.70 to 1.02, 93, yes
-   ss, 1.62 V, 27 C, 24.84 to 24.92, 0.59 to 0.65, 70, yes
-   ss, 1.62 V, 85 C, 24.96 to 25.00, 0.51 to 0.55, 65, yes
-   ss, 1.98 V, -40 C, 24.89 to 25.01, 0.64 to 0.80, 55, yes
-   ss, 1.98 V, 27 C, 24.98 to 25.03, 0.60 to 0.66, 58, yes
-   ss, 1.98 V, 85 C, 25.05 to 25.09, 0.56 to 0.60, 55, yes
-   tt, 1.62 V, -40 C, 24.74 to 25.66, 0.72 to 1.08, 103, no
-   tt, 1.62 V, 27 C, 25.02 to 25.07, 0.61 to 0.68, 62, yes
-   tt, 1.62 V, 85 C, 25.04 to 25.07, 0.55 to 0.58, 60, yes
-   tt, 1.98 V, -40 C, 24.74 to 25.11, 0.74 to 0.95, 47, yes
-   tt, 1.98 V, 27 C, 25.08 to 25.10, 0.65 to 0.71, 47, yes
-   tt, 1.98 V, 85 C, 24.95 to 25.03, 0.59 to 0.64, 49, yes
-   ff, 1.62 V, -40 C, 25.10 to 26.31, 0.88 to 1.06, not in 324, no
-   ff, 1.62 V, 27 C, 25.01 to 25.09, 0.69 to 0.74, 51, yes
-   ff, 1.62 V, 85 C, 24.98 to 25.04, 0.59 to 0.64, 56, yes
-   ff, 1.98 V, -40 C, 25.05 to 25.33, 0.86 to 1.11, 32, yes
-   ff, 1.98 V, 27 C, 24.90 to 24.98, 0.76 to 0.79, 35, yes
-   ff, 1.98 V, 85 C, 24.95 to 25.01, 0.65 to 0.73, 36, yes
+At 0.70 GHz 16 of the 18 points are inside, at 24.74 to 25.33 % and settled within 93 ns. The
+two misses are cold at 1.62 V: tt (24.74 to 25.66 %, vc 0.72 to 1.08 V, 103 ns) and ff (25.10 to
+26.31 %, vc 0.88 to 1.06 V, not settled in 324 ns).
 
 .. csv-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of bee5a35
    :header-rows: 1
@@ -746,31 +763,9 @@ the most narrowing: tt at 0.7 GHz (25.66 %), ss at 0.96 GHz (25.55 %), ff at 0.9
 ff at 0.7 GHz, which does not settle within 300 ns and reads 26.31 %, outside the specification's
 24 to 26 % at a point of the operating range that no locked corner holds.
 
-.. csv-table:: rx_mid over process, supply and temperature, LO 0.9 GHz, design of bee5a35
-   :header-rows: 1
-
-   Process, Supply, Temperature, Gain I and Q (dB), S11 (dB), I/Q phase error (deg), I/Q gain error (dB)
-   ss, 1.62 V, -40 C, 23.90 to 24.01, -11.65, -0.75, -0.102
-   ss, 1.62 V, 27 C, 23.61 to 23.62, -10.70, 0.11, 0.014
-   ss, 1.62 V, 85 C, 23.34 to 23.43, -9.91, 0.65, 0.091
-   ss, 1.98 V, -40 C, 24.94 to 24.94, -12.23, -0.27, -0.004
-   ss, 1.98 V, 27 C, 24.66 to 24.68, -12.15, -0.03, 0.014
-   ss, 1.98 V, 85 C, 24.51 to 24.53, -11.78, 0.06, 0.026
-   tt, 1.62 V, -40 C, 23.52 to 23.72, -11.49, -0.75, -0.206
-   tt, 1.62 V, 27 C, 23.32 to 23.32, -11.27, -0.04, 0.003
-   tt, 1.62 V, 85 C, 23.04 to 23.07, -10.67, 0.36, 0.033
-   tt, 1.98 V, -40 C, 24.36 to 24.41, -10.85, -0.26, -0.050
-   tt, 1.98 V, 27 C, 24.19 to 24.21, -11.31, 0.07, 0.016
-   tt, 1.98 V, 85 C, 24.07 to 24.09, -11.45, 0.17, 0.023
-   ff, 1.62 V, -40 C, 22.85 to 23.05, -10.28, -0.28, -0.202
-   ff, 1.62 V, 27 C, 22.63 to 22.63, -10.65, 0.02, 0.005
-   ff, 1.62 V, 85 C, 22.18 to 22.24, -10.55, 0.27, 0.060
-   ff, 1.98 V, -40 C, 23.47 to 23.54, -9.28, -0.12, -0.070
-   ff, 1.98 V, 27 C, 23.47 to 23.48, -9.83, -0.42, -0.003
-   ff, 1.98 V, 85 C, 23.21 to 23.29, -10.36, 0.23, 0.075
-
-The gain runs from 22.18 to 24.94 dB, S11 is -9.28 dB or better (worst at ff, 1.98 V and -40 C) and
-the I/Q phase error stays within 0.75 degrees at every point.
+rx_mid at the same 18 points (LO 0.9 GHz): the gain runs from 22.18 to 24.94 dB, S11 is -9.28 dB or
+better (worst at ff, 1.98 V and -40 C), the I/Q phase error stays within 0.75 degrees and the I/Q
+gain error within 0.206 dB (tt, 1.62 V, -40 C) at every point.
 
 Whole temperature range, trim of f8b3335
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

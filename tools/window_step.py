@@ -36,7 +36,11 @@ def main():
         if match:
             runs.setdefault(key, {})[float(match.group(1))] = figures(log)
         else:
-            ends[key] = figures(log)
+            # a trim end may leave no whole pulse, which is a figure of its own
+            try:
+                ends[key] = figures(log)
+            except SystemExit as error:
+                ends[key] = str(error)
     if not runs:
         raise SystemExit(f"no window_step runs under {args.folder}")
     failed = False
@@ -60,6 +64,9 @@ def main():
                   f"{low['width_pct'][k]:8.3f}  {high['width_pct'][k]:8.3f}  {ratio:5.2f}  "
                   f"{shift:14.2f}  " + "  ".join(f"{p:6.1f}" for p in peaks) + ("  miss" if bad else ""))
     for (flo, vcs), one in sorted(ends.items()):
+        if isinstance(one, str):
+            print(f"flo {flo} vc {vcs}: no widths ({one})")
+            continue
         print(f"flo {flo} vc {vcs}: widths " + "  ".join(f"{w:.3f}" for w in one["width_pct"]) + " %")
     print(f"bounds: ratio within {RATIO_BOUND}, every node within {100 - PEAK_BOUND:.0f} % of its rail")
     return 1 if failed else 0
