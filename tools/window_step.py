@@ -6,16 +6,14 @@ import re
 import sys
 from pathlib import Path
 
+from compare_phase import figures as printed
+
 RATIO_BOUND = 1.2
 PEAK_BOUND = 98.0
 
 
 def figures(post_log):
-    values = {}
-    for line in Path(post_log).read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    values = printed(Path(post_log))
     for name in ("window_pct", "width_pct", "delay_ps", "x_peak_pct"):
         if len(values.get(name, [])) != 4:
             raise SystemExit(f"{post_log}: expected four values of {name}")
@@ -42,7 +40,7 @@ def main():
             except SystemExit as error:
                 ends[key] = str(error)
     if not runs:
-        raise SystemExit(f"no window_step runs under {args.folder}")
+        raise SystemExit(f"no window_step runs under {', '.join(args.folders)}")
     failed = False
     for (flo, vcs), duties in sorted(runs.items()):
         if not {0.48, 0.52} <= set(duties):
