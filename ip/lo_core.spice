@@ -11,14 +11,14 @@ xphasegen i ib q qb vc0 vc1 vc2 vc3 en enpg lo0 lo1 lo2 lo3 vdd vss phasegen
 xswquad rf lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 vss swquad
 
 * Wire loads
-* Design loads of the compact redraw, which the drawn core must come in under. They replace
-* the first floorplan's estimates, which the first drawn core exceeded four to eight times.
-cw_ck ck vss 20f
-cw_ckb ckb vss 20f
-cw_i i vss 25f
-cw_ib ib vss 25f
-cw_q q vss 25f
-cw_qb qb vss 25f
+* The drawn core's own loads, rounded up from its extraction, so that a schematic run sees the
+* slow quadrature edges that the extraction gives.
+cw_ck ck vss 22f
+cw_ckb ckb vss 23f
+cw_i i vss 40f
+cw_ib ib vss 40f
+cw_q q vss 40f
+cw_qb qb vss 40f
 cw_lo0 lo0 vss 15f
 cw_lo1 lo1 vss 15f
 cw_lo2 lo2 vss 15f

@@ -605,13 +605,13 @@ def instance(subckts, parent, name):
 def path_row(subckts, lines, lead=0.0):
     subckt = subckts["phasegen_path"]
     # Steering first and the quadrature lines just before the NAND, so that the NAND, the
-    # starved stage and the driver sit together and only the static gp, gn and enb lines
+    # starved stage and the driver sit together and only the static gp, gd and enb lines
     # cross the row. The lead puts the quadrature lines over the middle of the divider.
-    order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xfu", "xfd", "xdn", "xpm", "xdd", "xdu",
+    order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xdd", "xgk", "xdu", "xgf", "xgs",
              lead, gap_width(len(QUAD_NETS), QUAD_PITCH),
-             "xna", "xnb", "xpa", "xpb", "xsd", "xsu", "xfe",
-             "xcd", "xxoff", "xfn", "xfp", "xcu", "xyn", "xyp", "xon", "xop", "xcgp", "xcgn"]
-    fast = ("a", "b", "nd", "x", "y", "lo")
+             "xna", "xnb", "xpa", "xpb", "xsu", "xfe", "xxoff", "xfn", "xfp", "xcu",
+             "xs1n", "xs1p", "xs1s", "xs1c", "xs2n", "xs2p", "xyn", "xyp", "xon", "xop", "xcgp", "xcgd"]
+    fast = ("a", "b", "nd", "x", "s1", "s2", "y", "lo")
     return Row("phasegen_path", pick(subckt, order), finger=2.8, right_ports=("lo",),
                caps_left=True, reach={net: [lines[net]] for net in ("vref", "vbias", "enb")},
                band={"a": 1, "b": 1}, quiet=fast, first=fast)
