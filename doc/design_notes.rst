@@ -677,18 +677,37 @@ bandwidth at ss_cold raised first, where the control slope is shallowest.
 Pulse widths that follow their windows at ss_cold
 -------------------------------------------------
 
-At ss_cold each pulse's width follows its div2 window several times over, so an I/Q window
-difference becomes a centre error that the width loop cannot see (the design review, G1). On the
+At ss_cold each pulse's width followed its div2 window several times over, so an I/Q window
+difference became a centre error that the width loop cannot see (the design review, G1). On the
 extraction of f8b3335 at ss_cold and 0.96 GHz, with every vc at 0.87 V, each width moved 3.53 to
-4.42 times as much as its window between a 48 and a 52 % 2xLO, x peaked at 82.8 to 85.7 % of VDD,
-and the centre error read -4.40 and +2.35 degrees (an ideal AND of the same div2 outputs -0.83 and
-+0.61). ss_hot at 0.96 GHz gives 2.17 to 2.73 and the fast corners 1.01 to 1.12 (recorded runs,
-'Widths against their windows, open loop'). The cause is x's load: the schematic at its design
-loads (x 4 fF) gives 1.51 to 1.54, with the extracted 9.7 fF on x and 6 fF on y 3.06 to 3.35, and
-the extraction with every coupling capacitor grounded 2.93 to 3.50.
+4.42 times as much as its window between a 48 and a 52 % 2xLO, x peaked at 82.8 to 85.7 % of VDD
+and the centre error read -4.40 and +2.35 degrees. The schematic with the extracted loads gives
+4.5 to 5.0 (build/runs/base in the phasegen worktree). The trim narrowed ss_cold by a slow x: x
+ramped for about 300 ps from a starved pull-up into the driver's first stage, nd fell and rose in
+about 150 and 250 ps, and fe, the fixed pull-up's source behind the enable switch, sagged by
+0.3 V on every edge. Each pulse's trailing edge then started from wherever x had got to.
 
-Four fixes were tried and not kept (recorded runs, 'Trials on the pulse path at ss_cold'). The fix
-must bring x's drawn load towards 4 fF and x to its rail, with ss_cold's narrowing found elsewhere.
+The fix (59fcf0e) keeps every starved edge short and puts four restoring stages behind it:
+
+* x drives only the small inverter s1, so its load falls from 9.7 to 5.8 fF, and the enable
+  switch behind the fixed pull-up is 17.6 um wide, so fe no longer sags.
+* The leading edge is trimmed at x's rise by the gp leg and the trailing edge at s1's rise by a
+  copy of gd, which has the whole rest of the period to finish. x's own fall is a plain 4 um
+  pull-down, so the level that x reached hardly moves the trailing edge.
+* The pull-down leg's switch sits at its output, so the starved device holds its inner node at
+  the rail between pulses and every pulse starts it from the same state. With the old order that
+  node charged through the starved device during each pulse and remembered its length.
+* At ss_cold vref leaves its steering tail in triode, so gp hardly moved (0.82 to 0.91 V for vc
+  0.2 to 1.4 V) and only the trailing edge was ever trimmed there. gp is now fed by an 80 uA sink
+  less a copy of gd's current, and swings from 0.46 to 1.23 V over the same range.
+* The narrowing that the slow x gave now comes from s2's weak pull-up and from y's pull-up at four
+  times its pull-down, and div2's data-gate pfets (1.5 times the nfets) and wider output
+  pull-downs take its lines at ss_cold from 54.6 to 51.3 % high (49.5 % at ff_hot).
+
+On phasegen alone with ideal quadrature lines (ss_cold, vc 0.87 V) the width now moves 1.07 to
+1.22 times its window against 1.27 for the same stages in the old leg order, and on the schematic
+of lo_core with the drawn loads 1.24 to 1.29 (build/runs/Q3.*). The trials are in the recorded
+runs, 'Trials on the pulse path at ss_cold'.
 
 The duty servo of clkbuf against mismatch
 -----------------------------------------

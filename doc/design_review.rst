@@ -532,8 +532,11 @@ at 9b5ce86. The status column says what covers each one today.
      - ``make window-step`` (window_step, open loop on the extraction, 2xLO at 48, 50 and 52 %,
        every corner and LO end): recorded, and it misses at the slow corners (recorded runs).
        irr, 20 sets at tt and ss_cold: 28.56 dB at ss_cold, missed.
-     - open. A restoring pull-up on x and a trim ahead of the AND were tried and not kept
-       (design notes, 'Pulse widths that follow their windows at ss_cold')
+     - in part. 59fcf0e restores every path node within the pulse (four stages after the trim,
+       the trailing trim at s1's rise, legs that start each pulse from one state): on the
+       extraction at ss_cold and 0.96 GHz the ratio is 1.32 to 1.47 (from 3.53 to 4.42) with
+       every node at its rail; the bound of 1.2 is still missed (design notes, 'Pulse widths
+       that follow their windows at ss_cold')
    * - G2
      - The clock path holds only near the benches' 1 V square 2xLO. Closed loop at ss_cold and
        0.9 GHz (phase on the extracted core, review runs) the centre error is +1.26, -1.61 and +1.10 degrees for 0.85, 1.0 and 1.8 V and
@@ -631,9 +634,10 @@ f8b3335, and none of its tests exists yet.
      - Open loop on the extracted core at ss_cold and ss_hot, both LO ends, vc at its settled
        value and at both trim ends (peak of x, width change over window change, widths at the
        trim ends), then the PVT scan and irr. ``make window-step`` covers the open-loop part at
-       the middle of each corner's settled vc and at 0.4 and 1.3 V (recorded runs); the fix is
-       not in yet (G1).
-     - open
+       the middle of each corner's settled vc and at 0.4 and 1.3 V (recorded runs). 59fcf0e
+       takes the narrowing from s2's and y's skew and div2's line duty instead of a slow x, and
+       keeps a trim that moves both edges (about 1 to 2 at ss_cold).
+     - in part: only ss_cold at 0.96 GHz was rerun open loop on the extraction
    * - H2
      - The averager's 11:4 pull-up of 0.35 x 9.8 um units spreads each phase's duty by about
        0.22 % (1.87 % a unit by the kit's model, 1.09 % in the ratio, times 0.20), the whole

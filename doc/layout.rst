@@ -41,9 +41,10 @@ sit at the start of their rows, with nothing beneath them, because the kit's dec
 nwell, diffusion, poly, li or met1 edge inside capm.
 
 The phase path (phasegen_path) is one cell placed four times, like the subcircuit in the
-schematic. Its two 10 um capacitors stand side by side at the start of the row, then come the
-steering pair and its legs, a gap for the quadrature lines, the NAND, the trim stage and the
-gate driver, whose output track runs to the right edge.
+schematic. Its two 4 um capacitors stand side by side at the start of the row, then come the
+steering pair and its leg diodes, a gap for the quadrature lines, the NAND, the leading trim at
+x, the trailing trim at s1 and the rest of the gate driver, whose output track runs to the right
+edge.
 
 The clock buffer and the divider share two centre rows. The lower row carries the whole clock
 chain, from the input capacitor through the two inverting stages, the split driver (the ckb
@@ -55,27 +56,15 @@ output inverters and reset devices outside them. Nets with terminals in both row
 met3 columns, each near the middle of its terminals, 2 um from the next column and 3 um from
 the quadrature lines.
 
-.. list-table:: Cells (current schematics, bounding boxes with their track ends)
+.. csv-table:: Cells at 59fcf0e, bounding boxes with their track ends
    :header-rows: 1
 
-   * - Cell
-     - Width (um)
-     - Height (um)
-   * - phasegen_path
-     - 129.4
-     - 14.3
-   * - phasegen_bias
-     - 79.5
-     - 16.7
-   * - centre0 (clock chain and master latch)
-     - 96.3
-     - 11.5
-   * - centre1 (hold, enables and slave latch)
-     - 96.3
-     - 11.5
-   * - swquad (upright)
-     - 6.5
-     - 83.6
+   Cell, Width (um), Height (um)
+   phasegen_path, 175.2, 11.6
+   phasegen_bias, 99.5, 16.7
+   centre0 (clock chain and master latch), 124.9, 11.5
+   centre1 (hold, enables and slave latch), 125.3, 11.5
+   swquad (upright), 7.2, 76.5
 
 Floorplan
 ---------
@@ -125,88 +114,36 @@ static line, which carries it up to the bias row.
 Extracted wire loads
 --------------------
 
-The design loads are the wire loads that the schematics are sized for. LVS compares the layout
-with build/lvs/, which ``make gds`` writes as the six lo_core files less their cw_* lines. The
-table gives, for each net, the sum of every capacitor that Magic extracts on it (to ground, to
-the supplies and to other nets, each at its full value), from ``signoff extract`` at 806c0f0
-and at f584e4f, which widened the quadrature pitch from 2 to 3 um.
+The design loads are the wire loads that the schematics are simulated with, rounded up from the
+drawn core's own extraction. LVS compares the layout with build/lvs/, which ``make gds`` writes as
+the six lo_core files less their cw_* lines. The table gives, for each net, the sum of every
+capacitor that Magic extracts on it (to ground, to the supplies and to other nets, each at its
+full value), from ``make extract`` at 59fcf0e.
 
-.. list-table:: Wire loads, design load against extraction
+.. csv-table:: Wire loads, design load against extraction at 59fcf0e
    :header-rows: 1
 
-   * - Net
-     - Design load (fF)
-     - 806c0f0 (fF)
-     - f584e4f (fF)
-   * - ck, ckb
-     - 20
-     - 20.24, 22.29
-     - 20.68, 22.40
-   * - i, ib, q, qb
-     - 25
-     - 27.17, 26.76, 27.71, 26.64
-     - 27.51, 26.44, 27.48, 26.98
-   * - lo0 to lo3
-     - 15
-     - 8.16 to 8.18
-     - 8.16 to 8.18
-   * - x (each path)
-     - 4
-     - 7.58
-     - 7.58
-   * - y (each path)
-     - 4
-     - 3.85
-     - 3.85
-   * - nd (each path)
-     - none
-     - 8.34
-     - 8.33
-   * - sm, tm, ss, ts (div2)
-     - 3
-     - 6.86, 6.20, 6.85, 6.17
-     - 6.86, 6.22, 6.78, 6.20
-   * - in (clkbuf)
-     - 5
-     - 14.00
-     - 14.00
-   * - n1 (clkbuf)
-     - 4
-     - 13.88
-     - 13.88
-   * - n2 (clkbuf)
-     - 6
-     - 7.10
-     - 7.10
-   * - n3 (clkbuf)
-     - 5
-     - 7.72
-     - 7.72
-   * - a1, b0 (clkbuf)
-     - 3
-     - 3.22, 3.84
-     - 3.22, 3.84
-   * - rf
-     - 12
-     - 42.12
-     - 42.12
+   Net, Design load (fF), Extracted (fF)
+   "ck, ckb", "22, 24", "21.55, 23.64"
+   "i, ib, q, qb", 40, "39.67, 36.33, 38.96, 38.60"
+   lo0 to lo3, 15, 13.26 to 13.28
+   nd (each path), 12, 11.08 to 11.12
+   x (each path), 6, 5.76 to 5.77
+   s1 (each path), 5, 4.31 to 4.32
+   s2 (each path), 4, 3.82 to 3.83
+   y (each path), 8, 7.47 to 7.50
+   mu (each path), 6, 5.35 to 5.37
+   fe (each path), 8, 7.91 to 7.95
+   "sm, tm, ss, ts (div2)", 8, "7.96, 8.07, 7.96, 7.96"
+   in (clkbuf), 5, 13.97
+   n1 (clkbuf), 4, 13.84
+   "n2, n3 (clkbuf)", "6, 5", "7.10, 7.72"
+   "a1, b0 (clkbuf)", 3, "3.22, 3.84"
+   rf, 12, 69.60
 
-Counted this way, only the gate lines and y come in under their design loads. The quadrature
-lines are 1.4 to 2.5 fF over and ck and ckb 0.7 and 2.4 fF over, and 3.5 to 4.5 fF of each
-quadrature line is coupling to another quadrature line. At ss_cold that coupling, and not the
-load itself, set the drawn core's worst phase (design notes), which is why the wider pitch was
-taken although it adds load. About 6 fF of in lies between the two plates of the input
-capacitor, in parallel with it. The starved node x carries the drain stripes of the two
-six-finger devices of the trim stage, whose li lies between the stripes of mu and md, so these
-two devices alone give x most of its load. Each storage node still joins five device terminals
-once the shared stripes are counted. n1 also climbs to the hold resistors in the upper row, n3
-spans the ckb driver between its inverter and the pass gate, and a1 and b0 each drive the gate
-bars of a 9 um and a 3 um driver, whose bars and the risers crossing them make up most of their
-loads.
-
-The extraction holds 1204 fF of wiring in all at f584e4f. The static lines run from the left
-edge to the steering devices, where vref and vbias couple 36 fF to each other. Neither is a
-fast node.
+clkbuf keeps the design loads of its first floorplan, which its drawn nodes exceed (its rows are
+simulated on the extraction only). The extraction holds 1421 fF of wiring in all at 59fcf0e. The
+static lines run from the left edge to the steering devices and are not fast nodes.
 
 Verification
 ------------

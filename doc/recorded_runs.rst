@@ -118,6 +118,60 @@ a 52 % 2xLO, in a worktree of 3c1c933. Ratios as above; centre errors at 48 and 
    ro1, "path row redrawn, leg pairs adjacent (mu 11.5 to 4.7 fF)", 0.96, 3.58 to 4.49, x 10.7 fF
    x1, "legs of five 2.4 um fingers (x 9.7 to 8.2 fF)", 0.96, 3.68 to 4.63, centre -4.51 / +2.39
 
+Trials for the restored path (phasegen worktree of 59fcf0e, schematic of lo_core with the drawn
+loads unless named, ss_cold and 0.96 GHz, every vc at 0.87 V). "Ideal lines" is phasegen alone on
+four pulse sources with 100 ps edges through 50 ohm and 37 fF (build/pg_ideal.sp there), its
+window stepped by 10 ps.
+
+.. csv-table::
+   :header-rows: 1
+
+   Run, Change, Ratio, Other figures
+   base, "circuits of f8b3335, drawn loads on the schematic", 4.53 to 5.04, "x 79.1 to 80.0 %, centre shift 4.8 ps"
+   T1 / T2, "fixed pull-up doubled / and a keeper from y gated by nd", 2.58 to 2.65 / 2.67 to 2.74, "widths 32 to 34 %"
+   D2, "div2 data-gate pfets 1.5 times, output pull-downs 10 um", none, "lines 51.3 % high (54.6), 49.5 % at ff_hot (51.6)"
+   E1 / F1, "D2 with T1 / and a 6 um NAND stack", 2.02 to 2.05 / 1.62 to 1.65, "x 86 / 93 %"
+   G1, "F1 and a two-inverter buffer on the leading pin", none, "x 1.1 V, no pulse"
+   H1, "F1 with two more driver stages (x, s1, s2, y)", 1.56 to 1.62, "x at its rail, widths 23 to 24 %"
+   H3, "H1 with both legs' switches at x", 1.35 to 1.43, "trim 32.2 to 29.1 %, leading edge +4 ps only"
+   H4, "H3 and a keeper from s1 gated by nd", 1.44 to 1.48, x creeps as before
+   H5 / H7, "H1 with the pull-down leg's switch at x / and a 17.6 um enable switch (ideal lines)", 1.12 / 1.06, "fe sagged 0.3 V in H5"
+   J2, "H7, NAND trailing pull-up 11.75 um, y pull-up 12 um, 16 narrowing fingers", 1.24 to 1.28, "ideal lines 1.01 to 1.06, leading edge untrimmed"
+   K1 / K2, "J2 with a weaker fixed pull-up (and keeper) / more pull-up fingers (ideal lines)", 1.18 / 1.08, leading edge +6.5 / +1.6 ps over the trim
+   L2, "K2, gp from an 80 uA sink less a copy of gd (ideal lines)", 1.07, "gp 0.46 to 1.23 V, leading edge +15.7 ps"
+   M1 / N1 / N2, "L2 with the legs rebalanced / and keepers (ideal lines)", 1.22 / 1.27 / 1.20, not kept
+   Q1, "trailing trim moved to s1's rise, gn leg removed (ideal lines)", 1.35, "trim 34.9 to 2.8 %"
+   Q3, "Q1 with smaller legs", 1.24 to 1.29, "trim 27.3 to 22.9 %, centre 391.5 to 389.8 ps over it"
+   R1, "Q3 with the trailing trim on s2's fall from gn (ideal lines)", 1.23, "ss_hot 1.36, not kept"
+   W1, "Q3 with junction areas, s2 pull-up 3.5 um, y pull-up 16 um (drawn as 59fcf0e)", below, ""
+
+W1 closed loop (phase, schematic of lo_core with the drawn loads, each corner at its own supply,
+build/runs/ph.W1.* in the phasegen worktree):
+
+.. csv-table::
+   :header-rows: 1
+
+   Corner, LO (GHz), High time (%), Start-up (ns), Centre error (deg), Settled vc (V), Overlap (ps)
+   tt, 0.7, 24.84 to 24.91, 147, -0.10, 0.63 to 0.66, 0
+   tt, 0.96, 24.81 to 24.91, 151, -0.45, 0.55 to 0.66, 0.3
+   ss_cold, 0.7, 25.01 to 25.22, 85, -0.04, 0.78 to 0.95, 24.9
+   ss_cold, 0.96, 25.21 to 25.25, 66, +0.01, 0.89 to 0.93, 33.6
+   ss_hot, 0.7, 24.48 to 24.67, 242, -0.62, 0.61 to 0.69, 0
+   ss_hot, 0.96, 24.28 to 24.98, 206, -0.55, 0.43 to 0.60, 0
+   ff_cold, 0.7, 24.87 to 24.91, 29, +0.29, 0.73 to 0.81, 1.3
+   ff_cold, 0.96, 24.99 to 25.01, 50, -0.21, 0.66 to 0.70, 3.3
+   ff_hot, 0.7, 24.58 to 24.81, 166, -0.40, 0.53 to 0.65, 0
+   ff_hot, 0.96, 24.49 to 25.05, 163, -0.93, 0.38 to 0.62, 0.5
+
+The same with div2's data-gate pfets at twice the nfets (W1d3) took ss_hot at 0.96 GHz to
+22.22 to 24.28 % with vc down to 0.11 V, unsettled, and was not kept. dcc_ota (schematic, bias
+cell) gives 41.67 to 41.87 dB at ss_cold for vc 0.78 and 0.96 V, 41.28 to 41.69 at tt for 0.54
+and 0.66 V, 40.10 and 41.49 at ss_hot for 0.42 and 0.60 V, but 36.96 and 39.19 dB at ff_hot for
+0.37 and 0.45 V (build/runs/ota_*). window_step on the extraction of 59fcf0e at ss_cold and
+0.96 GHz (vc 0.9 V, build/runs/wsx.ss_cold): ratio 1.32 to 1.47, centre shift 2.2 to 2.5 ps for
+48 against 52 %, x at 104.2 to 104.3 %, nd 103.1 %, y 102.3 % of VDD at its lowest. The other
+nine points of ``make window-step`` were not rerun.
+
 On the schematic the extracted load on x (9.7 fF against a design load of 4 fF) turns the design's
 1.5 into 3 to 4 at ss_cold, and coupling between lines or from ck does not. Taking 1.5 fF off x in
 the layout (x1) did not lower the ratio, so the load must come down much further, or x must be

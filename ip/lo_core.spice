@@ -14,7 +14,7 @@ xswquad rf lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 vss swquad
 * The drawn core's own loads, rounded up from its extraction, so that a schematic run sees the
 * slow quadrature edges that the extraction gives.
 cw_ck ck vss 22f
-cw_ckb ckb vss 23f
+cw_ckb ckb vss 24f
 cw_i i vss 40f
 cw_ib ib vss 40f
 cw_q q vss 40f

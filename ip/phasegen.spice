@@ -75,7 +75,7 @@ cw_fe fe vss 8f
 cw_s1 s1 vss 5f
 cw_ms ms vss 3f
 cw_s2 s2 vss 4f
-cw_y y vss 7f
+cw_y y vss 8f
 
 .ends phasegen_path
 

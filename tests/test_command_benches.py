@@ -43,9 +43,8 @@ def test_a_deck_reads_the_kit_cells_it_does_not_hold(tmp_path):
     assert "ip/rfin.spice" not in text
 
 
-def test_the_phase_window_is_short_at_tt_alone():
-    assert block_runs.phase_settle("tt") == "110n"
-    for corner in ("ss_cold", "ss_hot", "ff_cold", "ff_hot", None):
+def test_the_phase_window_is_the_whole_start_up_limit_at_every_corner():
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", None):
         assert block_runs.phase_settle(corner) == "300n"
 
 
