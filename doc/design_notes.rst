@@ -479,37 +479,19 @@ the model map, the trials and the TIA rows at l = 23.9 um are in the recorded ru
 The trim range does not reach slow and hot
 ------------------------------------------
 
-At ss_hot and 0.96 GHz the extracted core stayed too narrow with every vc at the bottom rail (19.69
-to 24.21 %, vc 0.04 to 0.11 V, not settled, phase at 8e319b9, build/runs/base_ss_hot). Held open
-loop (each vc forced through 1 kohm) the widest it reached at vc = 0 was 19.3 to 24.1 %, with lo0
-the narrowest phase by 3 to 5 %. The quadrature lines give lo0 the shortest NAND output there (nd0
-low for 27.4 % against 29.3 %, with i, ib, q and qb at 52.9 to 54.3 % duty), and the trim stage and
-driver take 8.4 % off each pulse at ss_hot against 4.4 % at ss_cold. The narrowing leg is never
-fully off when hot, because its low-Vt device sits on a standard diode whose gate decays only
-slowly to about 0.5 V. At a mid-range vc the width runs from about 30 % at ss_cold to 17 to 21 % at
-ss_hot, while the OTA holds vc only between about 0.15 and 1.25 V at 1.62 V. Every change to
-phasegen tried (recorded runs) moved ss_cold at least as far as ss_hot, so the drawn phasegen was
-left unchanged here.
-
-A trim range that follows the temperature
------------------------------------------
-
-An open-loop deck that timed each stage's edges at ss_cold and ss_hot (schematic lo_core, 0.96 GHz,
-vc = 0) found the cause. The chain's edges take about 400 ps, 40 % of the LO period, and they move
-with temperature in opposite senses: at ss and 1.62 V the NMOS pull-downs are slower hot and the
-PMOS pull-ups slower cold. The NAND and the driver's first stage start the pulse with an NMOS edge
-and end it with a PMOS edge, so both narrow the pulse hot. The NAND moved the width by 42 ps (4 %)
-between the two corners out of 80 ps in all, the driver's first stage by 20 ps, and the quadrature
-lines add 0.8 %.
-
+At ss_hot and 0.96 GHz the extracted core of 8e319b9 stayed too narrow with every vc at the bottom
+rail (19.69 to 24.21 %, vc 0.04 to 0.11 V, build/runs/base_ss_hot), lo0 the narrowest by 3 to 5 %.
+An open-loop deck that timed each stage's edges at ss_cold and ss_hot found the cause. The chain's
+edges take about 400 ps, and at ss and 1.62 V the NMOS pull-downs are slower hot and the PMOS
+pull-ups slower cold. The NAND and the driver's first stage start the pulse with an NMOS edge and
+end it with a PMOS edge, so both narrow the pulse hot (the NAND by 42 ps, the first stage by 20 ps).
 The kept design (0918fb5, build/scratch/m6, extracted) takes those edges faster with a 2.8 um NAND
 stack, 4 um NAND pull-ups and a 2.8 um first-stage pull-down, lowers every settled vc by about 0.3
-V with a standard-Vt reference side and a low-Vt reference diode, gives the widening switch three
-fingers, cuts the leg gate caps to 4 x 4 um (7995aaa, ss_hot start-up 223 to 75 ns) and puts a
-floor of about 2.5 uA under the pull-up diode with a ten-finger narrowing leg. Every point then met
-the 24 to 26 % row and settled within 150 ns, but ss_hot at 0.96 GHz (lo0 at 24.29 %, bottom of vc)
-and ss_cold (lo2 the widest) missed the design's 24.5 to 25.5 %, because of the quadrature lines'
-spread. The trials and the table of 0918fb5 are in the recorded runs.
+V with a standard-Vt reference side and a low-Vt reference diode, cuts the leg gate caps to 4 x 4
+um (ss_hot start-up 223 to 75 ns) and puts a floor of about 2.5 uA under the pull-up diode. Every
+point then met the 24 to 26 % row and settled within 150 ns, but ss_hot at 0.96 GHz (lo0 at
+24.29 %) and ss_cold (lo2 the widest) missed the design's 24.5 to 25.5 %, because of the quadrature
+lines' spread (recorded runs).
 
 The pulses before release
 -------------------------
@@ -522,10 +504,9 @@ into about 250 fF) take 15 to 20 ns to come up, so the first pulses are those of
 alone, which is wide when cold. Three times the bias currents and a higher dcc preset left the same
 49 ps (recorded runs), so neither was kept. The pulses must wait for the bias.
 
-The faster loop let rx open its window earlier. rx_mid at ss_cold with the window at 300 and 450 ns
-(build/runs/win_ss_cold at 0918fb5) reads 23.31 and 23.28 dB on I and -10.44 and -10.36 dB S11, and
-at ss_hot 22.05 and 22.03 dB and -7.90 and -7.85 dB (before the switches were widened), so rx opens
-at 300 ns below 1.7 V (ccf408b).
+The faster loop let rx open its window at 300 ns below 1.7 V (ccf408b), where rx_mid at ss_cold
+and ss_hot reads within 0.05 dB and 0.08 dB of S11 of a 450 ns window (build/runs/win_ss_cold at
+0918fb5, before the switches were widened).
 
 Twice the switch width behind a tapered gate driver
 ---------------------------------------------------
@@ -689,14 +670,12 @@ about 150 and 250 ps, and fe, the fixed pull-up's source behind the enable switc
 
 The fix (59fcf0e) keeps every starved edge short and puts four restoring stages behind it:
 
-* x drives only the small inverter s1, so its load falls from 9.7 to 5.8 fF, and the enable
-  switch behind the fixed pull-up is 17.6 um wide, so fe no longer sags.
+* x drives only the small inverter s1 (9.7 to 5.8 fF), and fe's enable switch is 17.6 um wide.
 * The leading edge is trimmed at x's rise by the gp leg and the trailing edge at s1's rise by a
   copy of gd, which has the whole rest of the period to finish. x's own fall is a plain 4 um
   pull-down, so the level that x reached hardly moves the trailing edge.
-* The pull-down leg's switch sits at its output, so the starved device holds its inner node at
-  the rail between pulses and every pulse starts it from the same state. With the old order that
-  node charged through the starved device during each pulse and remembered its length.
+* The trailing leg's switch sits at its output, so its starved device holds the inner node at the
+  rail between pulses. In the old order that node charged during each pulse and kept its length.
 * At ss_cold vref leaves its steering tail in triode, so gp hardly moved (0.82 to 0.91 V for vc
   0.2 to 1.4 V) and only the trailing edge was ever trimmed there. gp is now fed by an 80 uA sink
   less a copy of gd's current, and swings from 0.46 to 1.23 V over the same range.
@@ -704,10 +683,9 @@ The fix (59fcf0e) keeps every starved edge short and puts four restoring stages 
   times its pull-down, and div2's data-gate pfets (1.5 times the nfets) and wider output
   pull-downs take its lines at ss_cold from 54.6 to 51.3 % high (49.5 % at ff_hot).
 
-On phasegen alone with ideal quadrature lines (ss_cold, vc 0.87 V) the width now moves 1.07 to
-1.22 times its window against 1.27 for the same stages in the old leg order, and on the schematic
-of lo_core with the drawn loads 1.24 to 1.29 (build/runs/Q3.*). The trials are in the recorded
-runs, 'Trials on the pulse path at ss_cold'.
+On the extraction at ss_cold and 0.96 GHz the width now moves 1.32 to 1.47 times its window with
+every node at its rail, and the centre 2.2 to 2.5 ps for 48 against 52 % (7.5 ps before). The
+trials and the closed-loop runs are in the recorded runs, 'Trials on the pulse path at ss_cold'.
 
 The duty servo of clkbuf against mismatch
 -----------------------------------------
@@ -715,3 +693,9 @@ The duty servo of clkbuf against mismatch
 A first duty servo in clkbuf (branch wip10-clk) held ck at 49.87 to 50.48 % over the 2xLO range,
 but over 20 mismatch sets at ss_cold it cut ck's duty spread only from 0.652 to 0.475 % and widened
 the ideal AND's centre spread from 0.297 to 0.384 degrees, as its own offsets replace the buffer's.
+Its low-gain input stage turned a 48 to 52 % step into a 1.6 % open-loop move that read as a 40 %
+overshoot. Branch wip11-clk (d223aa2, schematic clock_path) gives both stages low-Vt devices and
+sizes the integrator for its own offset: ck holds 49.77 to 50.31 % for 0.8 and 1.8 V squares and
+sines at ss_cold, ss_hot and ff_hot, the step overshoots 3 %, and ck's duty spread over 20 sets
+at ss_cold is 0.132 %. It costs 0.5 mW at tt and about 1700 um2 that the drawn core has no room
+for yet (appended to the centre rows, the core grew to 487 x 111 um), so it is not merged.
