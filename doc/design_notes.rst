@@ -662,11 +662,9 @@ At ss_cold each pulse's width followed its div2 window several times over, so an
 difference became a centre error that the width loop cannot see (the design review, G1). On the
 extraction of f8b3335 at ss_cold and 0.96 GHz, with every vc at 0.87 V, each width moved 3.53 to
 4.42 times as much as its window between a 48 and a 52 % 2xLO, x peaked at 82.8 to 85.7 % of VDD
-and the centre error read -4.40 and +2.35 degrees. The schematic with the extracted loads gives
-4.5 to 5.0 (build/runs/base in the phasegen worktree). The trim narrowed ss_cold by a slow x: x
-ramped for about 300 ps from a starved pull-up into the driver's first stage, nd fell and rose in
-about 150 and 250 ps, and fe, the fixed pull-up's source behind the enable switch, sagged by
-0.3 V on every edge. Each pulse's trailing edge then started from wherever x had got to.
+and the centre error read -4.40 and +2.35 degrees. The trim narrowed ss_cold by a slow x, which
+ramped for about 300 ps into the driver's first stage while fe, the fixed pull-up's source behind
+the enable switch, sagged by 0.3 V, so each trailing edge started from wherever x had got to.
 
 The fix (59fcf0e) keeps every starved edge short and puts four restoring stages behind it:
 
