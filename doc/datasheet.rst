@@ -218,15 +218,15 @@ noise, mostly from its first-stage loads and input pair, makes most of the noise
 Area
 ----
 
-lo_core measures 180.5 x 94.1 um (16,978 um2), the bounding box of its GDS as ``make gds``
+lo_core measures 185.4 x 92.1 um (17,067 um2), the bounding box of its GDS as ``make gds``
 prints it. The rest of the IP is not drawn, so its area is an estimate, and most of it is MIM
 capacitance: the DC block and the two TIAs' 20 pF baseband capacitors alone are over half of
 it. doc/area_estimate.py sums the plate area (w times l) of every MIM capacitor in the
 schematics. For the transistors and poly resistors of the blocks outside lo_core it takes their
 gate and body area and scales it by the ratio that the drawn core shows between its bounding
-box, less its own MIM plates, and its own gate and resistor area (4.9).
+box, less its own MIM plates, and its own gate and resistor area (3.8).
 
-The table is from ``python3 doc/area_estimate.py`` on the schematics at f8b3335.
+The table is from ``python3 doc/area_estimate.py`` on the schematics and GDS of 59fcf0e.
 
 .. list-table::
    :header-rows: 1
@@ -235,20 +235,20 @@ The table is from ``python3 doc/area_estimate.py`` on the schematics at f8b3335.
      - Area (um2)
      - Basis
    * - lo_core
-     - 16,978
+     - 17,067
      - drawn
    * - MIM plates of rfin, two TIAs, dcc and bias
      - 62,254
      - schematics (rfin 10,000, TIAs 50,439, dcc 1,767, bias 49)
    * - Other devices of those blocks
-     - 28,554
+     - 22,531
      - schematics, at the drawn core's ratio
    * - Whole IP, before the routing between blocks
-     - about 107,800
+     - about 101,900
      - estimate
 
 The estimate leaves out the wiring between the blocks and the spacing around the MIM plates,
-so the whole IP will come out somewhat over 0.108 mm2.
+so the whole IP will come out somewhat over 0.102 mm2.
 
 Plots
 -----

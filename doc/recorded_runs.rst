@@ -172,6 +172,24 @@ and 0.66 V, 40.10 and 41.49 at ss_hot for 0.42 and 0.60 V, but 36.96 and 39.19 d
 48 against 52 %, x at 104.2 to 104.3 %, nd 103.1 %, y 102.3 % of VDD at its lowest. The other
 nine points of ``make window-step`` were not rerun.
 
+On the extraction of 59fcf0e, ahead of the sign-off (phasegen worktree): phase at ss_hot 0.7 and
+0.96 GHz and at the two crossed supply points, and the irr bench over 20 sets at ss_cold (tt was
+stopped after 4 sets, which the sign-off run gives in full).
+
+.. csv-table::
+   :header-rows: 1
+
+   Run, High time (%), Start-up (ns), Centre error (deg), Settled vc (V), Other
+   "phase ss_hot, 0.7 GHz", 24.58 to 24.66, 227, -0.27, 0.68 to 0.73, overlap 0 ps
+   "phase ss_hot, 0.96 GHz", 25.12 to 25.24, 177, -0.72, 0.58 to 0.68, overlap 6.9 ps
+   "phase ss 1.98 V -40 C, 0.96 GHz", 25.06 to 25.13, 89, +0.61, 0.75 to 0.85, overlap 4.1 ps
+   "phase ff 1.62 V 85 C, 0.96 GHz", 25.06 to 25.15, 155, -1.17, 0.54 to 0.70, overlap 6.4 ps
+   "irr, ss_cold, 20 sets", 24.44 to 26.08, up to 317, -0.29 to +2.14, , "irr 32.42 dB worst (sample 12), centre sigma 0.73 about +0.69"
+   "irr, tt, sets 1 to 4", 24.39 to 25.28, up to 148, -0.03 to +0.35, , irr 44.04 dB worst
+
+Two ss_cold sets have lo0 over 26 %: sample 18 sits at vc 1.21 V, where the narrowing trim has
+flattened, and sample 13 reads 26.08 % with its averager only 0.26 % above the tap.
+
 On the schematic the extracted load on x (9.7 fF against a design load of 4 fF) turns the design's
 1.5 into 3 to 4 at ss_cold, and coupling between lines or from ck does not. Taking 1.5 fF off x in
 the layout (x1) did not lower the ratio, so the load must come down much further, or x must be
@@ -720,106 +738,29 @@ those are 423 against about 410 at d3cd983.
 Whole temperature range, design of b2e8d33 (``make pvt-scan``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make pvt-scan``, its phase half at 0.96 GHz only, at b2e8d33 (phase, lo_core extracted, dcc, bias
-and rfin schematics, each process at its own resistor and capacitor corner). The rx_mid half and
-the 0.7 GHz half follow. A point is inside when every phase settled and stayed within the design's
-24.5 to 25.5 %.
-
-.. csv-table:: Phase bench over process, supply and temperature, LO 0.96 GHz
-   :header-rows: 1
-
-   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
-   ss, 1.62 V, -40 C, 25.27 to 25.76, 0.81 to 1.11, 207, no
-   ss, 1.62 V, 27 C, 24.87 to 25.38, 0.15 to 0.52, 129, yes
-   ss, 1.62 V, 85 C, 19.69 to 24.21, 0.04 to 0.11, not settled, no
-   ss, 1.98 V, -40 C, 24.91 to 25.08, 0.46 to 0.60, 49, yes
-   ss, 1.98 V, 27 C, 24.16 to 24.71, 0.11 to 0.25, 186, no
-   ss, 1.98 V, 85 C, 22.83 to 24.41, 0.08 to 0.14, not settled, no
-   tt, 1.62 V, -40 C, 25.09 to 25.27, 0.71 to 0.98, 75, yes
-   tt, 1.62 V, 27 C, 25.20 to 25.27, 0.47 to 0.55, 45, yes
-   tt, 1.62 V, 85 C, 23.96 to 25.26, 0.12 to 0.41, not settled, no
-   tt, 1.98 V, -40 C, 25.03 to 25.11, 0.59 to 0.67, 36, yes
-   tt, 1.98 V, 27 C, 25.14 to 25.25, 0.41 to 0.51, 43, yes
-   tt, 1.98 V, 85 C, 24.59 to 25.14, 0.16 to 0.43, 62, yes
-   ff, 1.62 V, -40 C, 25.06 to 25.55, 0.72 to 0.94, 69, no
-   ff, 1.62 V, 27 C, 25.12 to 25.20, 0.53 to 0.60, 41, yes
-   ff, 1.62 V, 85 C, 25.19 to 25.31, 0.38 to 0.52, 47, yes
-   ff, 1.98 V, -40 C, 25.09 to 25.21, 0.72 to 0.80, 26, yes
-   ff, 1.98 V, 27 C, 25.09 to 25.25, 0.57 to 0.62, 30, yes
-   ff, 1.98 V, 85 C, 25.05 to 25.24, 0.45 to 0.59, 35, yes
-
-Six of the 18 points miss. Hot at 1.62 V the loop runs out of widening range at ss and at tt, and
-ss at 1.98 V and 85 C does as well, each with every vc near the bottom rail (E8). ss at 1.98 V and
-27 C settles, but lo0 sits at 24.16 %, which is inside the specification's 24 % with only 0.16 % to
-spare. ss_cold (25.76 %) and ff at 1.62 V and -40 C (25.55 %) are wide of the design's 25.5 %, each
-with lo2 the widest phase.
-
-rx_mid at the same 18 points (whole chain, LO 0.9 GHz, tone at LO + 5 MHz, lo_core extracted, other
-blocks schematic). Six points (ss at 1.62 V and -40 and 85 C, ss at 1.98 V and -40 C, ff at 1.62 V
-and 85 C, ff at 1.98 V and -40 and 85 C) come from the sign-off run at b2e8d33, and the other twelve
-ran as ``signoff sim ... rx_mid`` at b2e8d33 with the point's supply and temperature, which is what
-the rx_mid half of ``make pvt-scan`` runs.
-
-The gain stays within 21.18 to 24.75 dB at every point, and only ss_hot misses S11 (-7.09 dB). Two
-more points come within 1.2 dB of the specification's -8 dB: ss at 1.62 V and 27 C (-8.88 dB) and
-tt at 1.62 V and 85 C (-8.86 dB), both short of the design's -9 dB, because Rin rises past 50 ohm
-hot at low supply. The I/Q phase error is largest at ss_hot (1.25 degrees, 27.6 dB of IRR with no
-mismatch), where the phases never settle.
-
-The phase half at 0.7 GHz ran at 85eb18f (the circuits of b2e8d33), each point as ``signoff sim ...
-phase --corner C --at vdd=V --at temp=-40,27,85 --at flo=7e8``, which is what ``make pvt-scan``
-runs.
-
-Five of the 18 points miss at 0.7 GHz. ss at 1.62 V and 85 C never settles (23.98 to 24.86 %, vc
-0.12 to 0.28 V), and ss at 1.98 V and 85 C settles in 94 ns with lo0 at 24.49 %. Cold at 1.62 V the
-widest phase passes 25.5 % at ss (25.06 to 25.54 %, 112 ns), tt (24.96 to 25.64 %, 114 ns) and ff
-(25.30 to 25.89 %, 117 ns), with vc near 1 V. The other 13 points settle within 61 ns at 24.92 to
-25.29 %. Every point stays inside the specification's 24 to 26 % but ss at 1.62 V and 85 C.
+``make pvt-scan`` at b2e8d33 (phase at 0.96 GHz, lo_core extracted, each process at its own
+resistor and capacitor corner; the 0.7 GHz half at 85eb18f, the same circuits). A point is inside
+when every phase settled within the design's 24.5 to 25.5 %. At 0.96 GHz six of the 18 points
+missed: ss at 1.62 V and 85 C (19.69 to 24.21 %), ss at 1.98 V and 85 C (22.83 to 24.41 %) and tt
+at 1.62 V and 85 C (23.96 to 25.26 %) never settled with every vc near the bottom rail (E8), ss at
+1.98 V and 27 C settled with lo0 at 24.16 %, and ss_cold (25.76 %) and ff at 1.62 V and -40 C
+(25.55 %) were wide, lo2 the widest. At 0.7 GHz five missed, ss at 1.62 V and 85 C never settling
+(23.98 to 24.86 %) and the three processes cold at 1.62 V passing 25.5 % (up to 25.89 %). rx_mid
+at the same points kept the gain within 21.18 to 24.75 dB, and only ss_hot missed S11 (-7.09 dB),
+with an I/Q phase error of 1.25 degrees there (27.6 dB of IRR with no mismatch).
 
 Whole temperature range, redesigned trim and wider switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of bee5a35 (the
-trim of b52dc84, switches twice as wide, rfin's 21 ohm floor), run at 97283bc, whose circuits are
-those of bee5a35. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs schematics,
-each process at its own resistor and capacitor corner. A point is inside when every phase settled
-and stayed within the design's 24.5 to 25.5 %.
-
-At 0.70 GHz 16 of the 18 points are inside, at 24.74 to 25.33 % and settled within 93 ns. The
-two misses are cold at 1.62 V: tt (24.74 to 25.66 %, vc 0.72 to 1.08 V, 103 ns) and ff (25.10 to
-26.31 %, vc 0.88 to 1.06 V, not settled in 324 ns).
-
-.. csv-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of bee5a35
-   :header-rows: 1
-
-   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
-   ss, 1.62 V, -40 C, 24.77 to 25.55, 0.80 to 1.16, 165, no
-   ss, 1.62 V, 27 C, 24.97 to 25.00, 0.53 to 0.60, 171, yes
-   ss, 1.62 V, 85 C, 24.98 to 25.25, 0.18 to 0.45, 207, yes
-   ss, 1.98 V, -40 C, 24.73 to 24.79, 0.64 to 0.70, 56, yes
-   ss, 1.98 V, 27 C, 24.79 to 24.83, 0.57 to 0.60, 54, yes
-   ss, 1.98 V, 85 C, 25.02 to 25.08, 0.48 to 0.54, 66, yes
-   tt, 1.62 V, -40 C, 24.76 to 25.28, 0.82 to 1.10, 102, yes
-   tt, 1.62 V, 27 C, 24.76 to 24.79, 0.60 to 0.64, 81, yes
-   tt, 1.62 V, 85 C, 24.98 to 25.02, 0.48 to 0.55, 99, yes
-   tt, 1.98 V, -40 C, 24.70 to 24.76, 0.71 to 0.79, 49, yes
-   tt, 1.98 V, 27 C, 24.72 to 24.80, 0.62 to 0.65, 48, yes
-   tt, 1.98 V, 85 C, 24.84 to 24.88, 0.54 to 0.61, 47, yes
-   ff, 1.62 V, -40 C, 24.88 to 25.70, 0.83 to 1.04, 65, no
-   ff, 1.62 V, 27 C, 25.00 to 25.06, 0.63 to 0.68, 52, yes
-   ff, 1.62 V, 85 C, 25.00 to 25.06, 0.53 to 0.60, 49, yes
-   ff, 1.98 V, -40 C, 25.08 to 25.27, 0.86 to 1.08, 36, yes
-   ff, 1.98 V, 27 C, 25.14 to 25.22, 0.69 to 0.74, 38, yes
-   ff, 1.98 V, 85 C, 25.17 to 25.23, 0.58 to 0.67, 41, yes
-
-32 of the 36 points are inside. All four misses are cold at 1.62 V, where the widest phase needs
-the most narrowing: tt at 0.7 GHz (25.66 %), ss at 0.96 GHz (25.55 %), ff at 0.96 GHz (25.70 %) and
-ff at 0.7 GHz, which does not settle within 300 ns and reads 26.31 %, outside the specification's
-24 to 26 % at a point of the operating range that no locked corner holds.
-
-rx_mid at the same 18 points (LO 0.9 GHz): the gain runs from 22.18 to 24.94 dB, S11 is -9.28 dB or
-better (worst at ff, 1.98 V and -40 C), the I/Q phase error stays within 0.75 degrees and the I/Q
-gain error within 0.206 dB (tt, 1.62 V, -40 C) at every point.
+trim of b52dc84, switches twice as wide, rfin's 21 ohm floor), run at 97283bc, phase and rx_mid,
+lo_core extracted. 32 of the 36 points were inside the design's 24.5 to 25.5 %. All four misses
+were cold at 1.62 V, where the widest phase needs the most narrowing: tt at 0.7 GHz (24.74 to
+25.66 %, vc up to 1.08 V), ss at 0.96 GHz (24.77 to 25.55 %, vc up to 1.16 V), ff at 0.96 GHz
+(24.88 to 25.70 %) and ff at 0.7 GHz, which did not settle within 300 ns and read 26.31 %. Hot
+at 1.62 V ss settled at vc 0.18 to 0.45 V. rx_mid at the same 18 points (LO 0.9 GHz) kept the
+gain within 22.18 to 24.94 dB, S11 at -9.28 dB or better, the I/Q phase error within 0.75 degrees
+and the I/Q gain error within 0.206 dB.
 
 Whole temperature range, trim of f8b3335
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -90,12 +90,11 @@ under 40 dB where ff_cold and ff_hot settle (38.04 and 36.20 dB, schematic). The
 (doc/design_review.rst, E1 to E8, G1 to G6 and H1 to H7) and the design notes give the cause of
 each, and signoff/pending, which `make test` prints, lists every open item with its figure.
 
-The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 180.5 x 94.1 um (16,978 um2),
-the bounding box of its GDS as drawn by `make run` on a fresh clone of ad8d23c (the circuits of
-f8b3335). It is mirrored about the divider, with the four phase paths drawn as one cell and the
+The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 185.4 x 92.1 um (17,067 um2),
+the bounding box of its GDS as `make gds` draws it at 59fcf0e. It is mirrored about the divider, with the four phase paths drawn as one cell and the
 clock buffer and divider in two rows between the path halves. The layout notes (doc/layout.rst)
 give the extracted wire loads against the design loads. The whole IP, not drawn, is estimated at
-about 0.11 mm2 before the routing between blocks, most of it MIM capacitance (datasheet, Area).
+about 0.10 mm2 before the routing between blocks, most of it MIM capacitance (datasheet, Area).
 
 ## Set-up
 
