@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at 9b5ce86
+.. |run| replace:: the sign-off run at bb57e0d
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -29,10 +29,11 @@ where the tap sits, so that the loop's amplifier keeps its gain over the whole c
 lo_core is drawn, and every figure of a bench that holds it comes from its extraction. The duty
 loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
-The design does not meet its specification yet. The high time, start-up, S11 and gain rows
-hold at every corner, but at ss_cold the I/Q centre error of one mismatch set in 20 is 4.8
-degrees, so the IRR misses there (28.56 dB against 30 dB). The table below marks each row, and
-the project's pending list gives every open item with its reason.
+The design does not meet its specification yet. Every binding row holds at every corner, the IRR
+among them (32.42 dB worst of 20 at ss_cold), but at ss_cold two mismatch sets in 20 put one
+phase just over 26 % and one set's I/Q centre error is 2.14 degrees, against the project's own
+rows. The table below marks each row, and the project's pending list gives every open item with
+its reason.
 
 Pins
 ----

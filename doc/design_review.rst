@@ -67,7 +67,7 @@ Where a covering test does not exist yet, the table says "not yet".
        averagers preset to the VDD/4 tap.
      - startup row at every corner and both LO ends: 35 to 214 ns in the sign-off run at
        9b5ce86 (met, row 300 ns), with the design's 200 ns missed at ss_cold and 0.96 GHz
-       (target_startup_ss_cold); ``make preset-span`` on the first cut (preset at 0.29 V and
+       (target_startup); ``make preset-span`` on the first cut (preset at 0.29 V and
        1.00 V, ss_cold, 0.7 GHz: 187 and 169 ns).
    * - R6
      - The switch gate's C-V curve bends the edges, so the gate's average differs from its high
@@ -584,9 +584,10 @@ at 9b5ce86. The status column says what covers each one today.
      - Remove the tail at its cause, the slow pole, and keep the overshoot under 15 % of the
        step.
      - phase at ss_cold at both LO ends: averaged error within 1 mV of its final value by
-       200 ns, startup under 200 ns. Today 214 ns (target_startup_ss_cold) and ``make long-run``
-       at ad8d23c moves ss_cold by 0.430 % between 300 ns and 1 us (review_c2_long_run).
-     - open
+       200 ns, startup under 200 ns. On f8b3335 214 ns, and ``make long-run`` at ad8d23c
+       moved ss_cold by 0.430 % between 300 ns and 1 us (review_c2_long_run).
+     - in part: the restored path of 59fcf0e settles ss_cold within 87 ns (extracted), but
+       ss_hot at 0.7 GHz takes 227.5 ns (target_startup); long-run was not rerun
    * - G6
      - The documents drifted from the design. The README's narrative gave figures of an older
        run beside the table of 9b5ce86 and an area of 176.9 x 94.1 um against the GDS's
