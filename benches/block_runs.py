@@ -17,11 +17,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # phase_short's start-up window at 0.9 GHz, the whole start-up limit at every corner. tt ran
 # 110 ns while its loop settled in about 50 ns, but since the restoring path of 59fcf0e tt
 # settles near vc 0.6 V, 0.2 V below the preset, in about 150 ns.
-PHASE_SETTLE = {"default": "300n"}
+PHASE_SETTLE = "300n"
 
 
 def phase_settle(corner):
-    return PHASE_SETTLE.get(corner, PHASE_SETTLE["default"])
+    return PHASE_SETTLE
 
 
 def environment():
