@@ -37,7 +37,7 @@ xcgd vdd gd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Leading trim
 * A weak fixed pull-up and the gp leg set x's rise, which is the leading edge's crossing.
-* Each leg's switch is at the rail, so the starved device alone loads x.
+* The leg's switch is at the rail, so its starved device alone loads x.
 xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=8 mult=8 ad=0.594 as=0.426 pd=3.84 ps=2.6
 xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 m=2 mult=2 ad=0.432 as=0.432 pd=2.94 ps=2.94
 xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=3 mult=3 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
