@@ -36,8 +36,8 @@ layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at th
 TIA rows run on the schematic, and the IRR and model rows come from the real-number model
 (doc/model.rst). The full table per corner is in doc/results.rst, the datasheet is
 doc/datasheet.rst, the design runs that no row judges are in doc/recorded_runs.rst, and the CPU
-time of every bench is in doc/cpu_time.rst. The commits after bb57e0d change only documents and
-the pending list's reasons.
+time of every bench is in doc/cpu_time.rst. The commits after bb57e0d change only documents, the
+pending list's reasons, one comment and a same-valued constant in benches/block_runs.py.
 
 | Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
