@@ -67,9 +67,14 @@ test: tables extract pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs whole; the pending list is printed whatever the verdicts
+# Every configuration runs whole, all of them at once, because lo_core's ten runs would
+# otherwise wait for the other's last runs on a mostly idle machine. Each log is printed when
+# every run has ended, then the pending list, whatever the verdicts.
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build; pids=; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
