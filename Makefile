@@ -84,7 +84,7 @@ pending:
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
 .PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check long-run
-.PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan window-step
+.PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan window-step clock-range
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 # lo_core open loop on the extraction, every vc_k forced: each pulse's width change over its
@@ -121,6 +121,20 @@ duty-skew:
 	$(RECORD) for corner in ss_cold ff_hot; do \
 	    $(SIM) phase --corner $$corner --at vdd=$$($(CORNER_VDD) $$corner) --at flo=9.6e8 \
 	        --at lo_duty=0.48,0.5,0.52 --out $(RUNS)/$@.$$corner; done
+
+# The 2xLO at the ends of its stated range, LO 0.96 GHz: a 0.8 V square and 0.8 and 1.8 Vpp
+# sines at ss_cold and ss_hot, and 48 and 52 % duty at ss_cold and ff_cold
+clock-range:
+	$(RECORD) pids=; for corner in ss_cold ss_hot; do \
+	    vdd=$$($(CORNER_VDD) $$corner); \
+	    $(SIM) phase --corner $$corner --at vdd=$$vdd --at flo=9.6e8 --at lo_amp=0.8 -j 1 \
+	        --out $(RUNS)/$@.square.$$corner & pids="$$pids $$!"; \
+	    $(SIM) phase --corner $$corner --at vdd=$$vdd --at flo=9.6e8 --at lo_amp=0.8,1.8 --at lo_sine=1 -j 2 \
+	        --out $(RUNS)/$@.sine.$$corner & pids="$$pids $$!"; \
+	done; for corner in ss_cold ff_cold; do \
+	    $(SIM) phase --corner $$corner --at vdd=$$($(CORNER_VDD) $$corner) --at flo=9.6e8 --at lo_duty=0.48,0.52 -j 2 \
+	        --out $(RUNS)/$@.duty.$$corner & pids="$$pids $$!"; \
+	done; wait $$pids
 
 # the phase bench run to 1 us at every corner and LO end, against the rows' 300 ns
 long-run:
