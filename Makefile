@@ -198,17 +198,17 @@ divider-margin:
 # Variants of one cell, written to build/runs by tools/variant.py
 PRESET_DIODE := xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 PRESET_OFFSET := xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=62
-TIA_MIRROR_I := xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
-TIA_MIRROR_Q := xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+TIA_MIRROR_I := xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1
+TIA_MIRROR_Q := xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1
 
-# TIA bias at 0.7 and 1.3 times its value (one of the two mirror units resized): S11 and gain
+# TIA bias at 0.7 and 1.3 times its value (one of the two mirror devices resized): S11 and gain
 # at tt, both LO ends
 tia-bias:
-	$(RECORD) for scale in 0.7:1.6 1.3:6.4; do \
+	$(RECORD) for scale in 0.7:6.4 1.3:25.6; do \
 	    width=$${scale#*:}; \
 	    config=$$($(PYTHON) tools/variant.py $@-$${scale%:*} bias \
-	        "$(TIA_MIRROR_I)=>$(subst w=4 ,w=$$width ,$(TIA_MIRROR_I))" \
-	        "$(TIA_MIRROR_Q)=>$(subst w=4 ,w=$$width ,$(TIA_MIRROR_Q))") || exit 1; \
+	        "$(TIA_MIRROR_I)=>$(subst w=16 ,w=$$width ,$(TIA_MIRROR_I))" \
+	        "$(TIA_MIRROR_Q)=>$(subst w=16 ,w=$$width ,$(TIA_MIRROR_Q))") || exit 1; \
 	    echo "TIA bias x$${scale%:*}"; \
 	    $(SIGNOFF) sim $$config rx --corner tt --at flo=7e8,9.6e8 --out $(RUNS)/$@-$${scale%:*}.sim; \
 	done

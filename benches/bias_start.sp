@@ -11,8 +11,8 @@ xdut en itia_i itia_q idcc vcm vdd 0 bias
 vmi vdd li 0
 vmq vdd lq 0
 vmd vdd ld 0
-xli itia_i itia_i li li sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlq itia_q itia_q lq lq sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xli itia_i itia_i li li sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+xlq itia_q itia_q lq lq sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
 xld idcc idcc ld ld sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvcm vcm 0 0.2p
 

@@ -8,11 +8,11 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 
 * Bias cell
-* dcc takes its tail current from the bias cell at each corner, 12.85 uA at ss_cold to 29.3 uA
+* dcc takes its tail current from the bias cell at each corner, 14.8 uA at ss_cold to 24.4 uA
 * at ff_hot. The TIA outputs end in diodes like the TIA's own mirror input.
 xbias en ibias_tia_i ibias_tia_q ibias vcm vdd 0 bias
-xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xldq ibias_tia_q ibias_tia_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+xldq ibias_tia_q ibias_tia_q vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
 
 * Servo
 * The slicer input of channel 0 is steered so that vc0 sits at the set value, which puts the

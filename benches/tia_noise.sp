@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 rvcm1 vdd vcm 30k
 rvcm2 vcm 0 10k
-ibias ibias 0 dc 20u
+ibias ibias 0 dc 80u
 
 * mixer source as its Norton equivalent, open for the common mode
 * The source resistor is noiseless, so the output holds the TIA's own noise only (Rf, the

@@ -6,17 +6,16 @@
 * supplies and references
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-rvcm1 vdd vcm 30k
-rvcm2 vcm 0 10k
-* Still an ideal 20 uA, unlike tia_ac and dcc_ota. With the bias cell's own currents the
-* I-Q phase at 5 MHz spreads to -0.88 to +0.70 degrees over 20 sets at ss_cold, outside the
-* mismatch row, because the TIA runs at 12.85 uA there; the TIA must be fixed first.
-ibiasi ibiasi 0 dc 20u
-ibiasq ibiasq 0 dc 20u
+
+* bias cell
+* Each TIA takes its current from its own output of the bias cell, and both take vcm from it.
+* dcc's output ends in a diode like dcc's own mirror input.
+xbias en ibiasi ibiasq ibias_dcc vcm vdd 0 bias
+xldd ibias_dcc ibias_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * mixer source as its Norton equivalent, open for the common mode
 * Both cells see the same stimulus and bench resistors that draw no mismatch,
-* so any difference between them is the cells' own.
+* so any difference between them is the cells' own and that of their bias outputs.
 xtiai inpi inni outpi outni vcm ibiasi en vdd 0 tia
 rsourcei inpi inni {rsource}
 isignali inni inpi dc 0 ac 1u

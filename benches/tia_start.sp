@@ -11,8 +11,8 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 rvcm1 vdd vcm 30k
 rvcm2 vcm 0 10k
-ibias1 ibias1 0 dc 20u
-ibias2 ibias2 0 dc 20u
+ibias1 ibias1 0 dc 80u
+ibias2 ibias2 0 dc 80u
 
 * two cells, each with its own mixer source, open for the common mode
 xtia1 inp1 inn1 outp1 outn1 vcm ibias1 en vdd 0 tia

@@ -18,8 +18,10 @@ xn2a pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xn2b pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2c pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2d pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* About 7.7 kohm sets 10 uA a branch at tt.
-xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=22.5
+* About 7.7 kohm sets 10 uA a branch at tt. N-diffusion, because its temperature coefficient
+* (1.4e-3/K against 0.5e-3/K for high_po) lifts the current at ss_cold from 12.9 to 15 uA
+* and trims ff_hot from 29.5 to 24.4 uA. Its mismatch does not matter here.
+xrs ns vss vss sky130_fd_pr__res_generic_nd w=1 l=65
 
 * Start-up
 * The weak pull-up only wins while the core carries no current. Once the sense device
@@ -33,11 +35,13 @@ xkick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xpgoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngoff ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Outputs, two units each for 20 uA
-xoia ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoqa ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Outputs, 80 uA for each TIA and 20 uA for dcc
+* Each TIA output is eight units in two devices of 32 um2 together, so the I and Q
+* currents stay within about 0.7 % of each other, the TIA's own diode being the larger share.
+xoia ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xoqa ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 xoda ibias_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xodb ibias_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

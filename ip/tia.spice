@@ -9,11 +9,14 @@
 xen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bias mirror, 20 uA reference
+* bias mirror, 80 uA reference
 * Every PMOS mirror runs at 2.5 uA/um, gm/ID 9 to 11 at L = 0.5
 * (pfet_01v8_tt.csv, pfet_01v8_ss_cold.csv). The wide diode keeps ibias near
 * 0.35 V at ss_cold, which the sink in the bias block needs.
-xpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* The I-Q phase at 5 MHz follows each TIA's tail current, and a 4 um2 diode at 20 uA
+* spread it by 3 %, so the diode has 16 um2 and four times the current. Mirrors at
+* L = 1 matched as well, but their gate charge held the recovery from VDD past 200 ns.
+xpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
 xpt tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 xpc ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.9 pd=66.6 ps=99.9
 
