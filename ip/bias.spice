@@ -8,26 +8,28 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * PMOS mirror
 * Low-Vt devices leave the K = 4 side about 0.6 V of drain headroom at ss_cold.
-xp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* NMOS pair, unit W = 4 um L = 1 um at 10 uA
+* NMOS pair, unit W = 8 um L = 1 um at 20 uA
 * Moderate inversion at 2.5 uA/um (build/tables/nfet_01v8_tt.csv, L = 1 um, gm/ID near 12).
-xn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2a pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2b pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2c pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2d pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* About 7.7 kohm sets 10 uA a branch at tt. N-diffusion, because its temperature coefficient
-* (1.4e-3/K against 0.5e-3/K for high_po) lifts the current at ss_cold from 12.9 to 15 uA
-* and trims ff_hot from 29.5 to 24.4 uA. Its mismatch does not matter here.
-xrs ns vss vss sky130_fd_pr__res_generic_nd w=1 l=65
+* The core runs at 20 uA a branch because the TIA outputs load ng with 64 um2 of gate, which
+* at 10 uA held the outputs 60 ns from en to within 1 % at ss_cold.
+xn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2a pg ng ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2b pg ng ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2c pg ng ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2d pg ng ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* About 3.8 kohm sets 20 uA a branch at tt. N-diffusion, because its temperature coefficient
+* (1.4e-3/K against 0.5e-3/K for high_po) lifts the current at ss_cold by about 15 % and
+* trims ff_hot by about 15 %. Its mismatch does not matter here.
+xrs ns vss vss sky130_fd_pr__res_generic_nd w=1 l=31.75
 
 * Start-up
 * The weak pull-up only wins while the core carries no current. Once the sense device
-* mirrors 10 uA, node su sits at ground and the kick device is off.
+* mirrors 20 uA, node su sits at ground and the kick device is off.
 xsup su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsen su ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsen su ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsrst su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -36,14 +38,13 @@ xpgoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xngoff ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Outputs, 80 uA for each TIA and 20 uA for dcc
-* Each TIA output is eight units in two devices of 32 um2 together, so the I and Q
-* currents stay within about 0.7 % of each other, the TIA's own diode being the larger share.
-xoia ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xoqa ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xoda ibias_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xodb ibias_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each TIA output is four units in two devices, 32 um2 together, so that the I and Q
+* currents stay within about 0.7 % of each other. The TIA's own diode is the larger share.
+xoia ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xoqa ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xod ibias_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vcm tap at a quarter of the supply
 * The switch is wide so that its on-resistance (about 0.1 kohm) stays under 0.1 % of the string.
