@@ -35,8 +35,8 @@ xrs3 vs2 vbb vss sky130_fd_pr__res_high_po w=4 l=12
 xrs4 vbb vss vss sky130_fd_pr__res_high_po w=4 l=12
 
 * TIA bias loads, about the TIA's mirror diode
-xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xldq ibias_tia_q ibias_tia_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+xldq ibias_tia_q ibias_tia_q vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
 .ends phase_short_dut
 
 vdd vdd 0 {vdd}
