@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 
 * Bias cell
-* dcc takes its tail current from the bias cell at each corner, 14.8 uA at ss_cold to 24.4 uA
+* dcc takes its tail current from the bias cell at each corner, 14.9 uA at ss_cold to 24.1 uA
 * at ff_hot. The TIA outputs end in diodes like the TIA's own mirror input.
 xbias en ibias_tia_i ibias_tia_q ibias vcm vdd 0 bias
 xldi ibias_tia_i ibias_tia_i vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
