@@ -619,41 +619,21 @@ ff_cold and ff_hot did not regulate (build/runs/n1_*). The OTA's tap therefore m
 still averages to the tap, and its pair and loads got L = 4 um. dcc_ota then gives 40.2 dB or more
 from vc 0.45 to 0.95 V at every corner and 40.8 dB at 1.105 V at ss_cold (build/runs/ls4, ls7).
 
-On the drawn core of f8b3335 with that OTA (build/runs/n2_*, extracted) every phase settles within
-24.67 to 25.27 % at the five corners, both LO ends and the crossed supply points:
-
-.. csv-table::
-   :header-rows: 1
-
-   Corner, Settled vc (V), Start-up (ns)
-   tt, 0.77 to 0.94, 75 to 78
-   ss_cold, 0.70 to 1.03, 130 to 214
-   ss_hot, 0.54 to 0.65, 147
-   ff_cold, 1.12 to 1.27, 35 to 106
-   ff_hot, 0.94 to 1.09, 58 to 63
-
-Two things are left. ff_cold and ff_hot settle above 1.05 V, where dcc_ota gives 36.2 to 38.0 dB,
-because the reference follows the supply, and the fast corners need a steering reference that rises
-less with the supply. At ss_cold and 0.96 GHz the loop undershoots to vc 0.49 V after release and
-then creeps up with a time constant of about 60 ns, so start-up is 214 ns against the design's 200
-ns target. The bee5a35 OTA shows the same creep on this core (build/runs/n1_ss_cold_1.62_9.6e8). A
-halved integrator capacitor and a tap at half the supply each traded one corner for another
-(recorded runs) and were not kept. The loop's bandwidth follows phasegen's control slope, which is
-steepest at ff_hot_1v62 and shallowest at ss_cold, and the integrator is sized at the steep end.
+On the drawn core of f8b3335 with that OTA (build/runs/n2_*, extracted) every phase settled within
+24.67 to 25.27 % at every corner, LO end and crossed supply, with vc from 0.54 V (ss_hot) to
+1.27 V (ff_cold) and start-up within 214 ns. The fast corners then settled above 1.05 V, where
+dcc_ota gives 36.2 to 38.0 dB, because the reference follows the supply. The loop's bandwidth
+follows phasegen's control slope, steepest at ff_hot_1v62 and shallowest at ss_cold, and the
+integrator is sized at the steep end. A halved integrator capacitor and a tap at half the supply
+each traded one corner for another (recorded runs) and were not kept.
 
 The start-up order on the trim of f8b3335
 -----------------------------------------
 
-The start-up order of branch wip8-start (phasegen's bias from en, its pulses held until the duty
-loop's enlo, then the release, a preset at 0.75 VDD through transmission gates, a slow-start
-integrator capacitor, and enb above every other track of the path rows) took gate_overlap down to
-11.0 ps or less at the four points it was run at on the trim of bee5a35. Merged onto f8b3335 as
-branch wip9-merge (aa564fc), drawn and passed by lo_core DRC and LVS, it gives 0 ps of overlap at
-ss_cold and 2 ps at ss_hot (phase at 0.96 GHz, build/runs/m1_* in that worktree). But at ss_cold
-the pulses now start about 95 ns after en, and the loop's 60 ns creep leaves every phase at 24.34
-to 24.50 % at the end of the 300 ns run, still rising, with start-up at 245 ns. The irr bench's
-mismatch sets run in the same 300 ns, so the change is not in the sign-off. It needs the loop's
-bandwidth at ss_cold raised first, where the control slope is shallowest.
+Branch wip9-merge (aa564fc) holds phasegen's pulses until the duty loop's release, with a preset
+at 0.75 VDD through transmission gates. It took gate_overlap to 0 ps at ss_cold, but the pulses
+then start about 95 ns after en and ss_cold took 245 ns to start up, so it waits for a loop that
+is faster at ss_cold, where the control slope is shallowest (recorded runs).
 
 Pulse widths that follow their windows at ss_cold
 -------------------------------------------------
@@ -697,3 +677,15 @@ sizes the integrator for its own offset: ck holds 49.77 to 50.31 % for 0.8 and 1
 sines at ss_cold, ss_hot and ff_hot, the step overshoots 3 %, and ck's duty spread over 20 sets
 at ss_cold is 0.132 %. It costs 0.5 mW at tt and about 1700 um2 that the drawn core has no room
 for yet (appended to the centre rows, the core grew to 487 x 111 um), so it is not merged.
+
+The TIA pair's phase followed its tail current
+----------------------------------------------
+
+With the bias cell's own current, tia_pair's I-Q phase at 5 MHz spread to -0.88 to +0.70 degrees
+over 20 sets at ss_cold, against 0.5. A TIA's closed-loop phase sits about 1/|T| radian from the
+ideal one, so an I-Q difference in GBW moves it by (dT/T)/|T|, and the GBW follows the tail current,
+whose spread came mostly from the TIA's own 4 um2 mirror diode. The diode is now 16 um2 at 80 uA,
+each TIA output of the bias cell four 8 um units, and the bias core runs at 20 uA a branch on an
+n-diffusion resistor, whose temperature coefficient lifts ss_cold from 12.6 to 14.9 uA and trims
+ff_hot from 28.8 to 24.1 uA. tia_pair then reads -0.28 to +0.42 degrees at ss_cold (recorded runs,
+'Block benches after the TIA's tail matching').

@@ -570,10 +570,13 @@ at 9b5ce86. The status column says what covers each one today.
        4.75 mW at ff_hot against 3.25 mW (schematic).
      - minor
      - The three benches take their bias from the bias cell at each corner.
-     - tia_ac and dcc_ota with the bias cell in (eb0bf64): no row flips. tia_pair
-       with it misses the mismatch_tia_phase row at ss_cold (-0.88 to +0.70 degrees over 20
-       sets, against 0.5), because the TIA runs at 12.85 uA there, so it keeps 20 uA.
-     - open for tia_pair
+     - tia_ac and dcc_ota with the bias cell in (eb0bf64): no row flips. tia_pair with it
+       first missed the mismatch_tia_phase row at ss_cold (-0.88 to +0.70 degrees over 20
+       sets). With each TIA's tail current matched and the bias core reworked (design notes,
+       'The TIA pair's phase followed its tail current') tia_pair takes the bias cell since
+       258ed42 and reads -0.28 to +0.42 degrees at ss_cold and -0.14 to +0.20 at tt
+       (schematic, 20 sets).
+     - closed; the irr bench judges the row in the sign-off
    * - G5
      - The loop still moves when the ss_cold mismatch sets are read. At 0.9 GHz lo2's averaged
        error is 11.4, 8.7, 7.3 and 6.2 mV at 250, 280, 300 and 320 ns (phase, extracted), a

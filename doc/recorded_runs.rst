@@ -210,9 +210,40 @@ Block benches with the bias cell (eb0bf64)
 dcc_ota and tia_ac with the bias cell in place of an ideal 20 uA (build/runs/g4_blocks, schematic):
 phase margins 67.12 to 76.16 degrees and common-mode 67.50 to 71.32, the 5 MHz loop gain 18.0 dB
 at ss_hot and 18.6 dB at ss_cold, one TIA's power 4.78 mW at ff_hot, and the OTA gains in the
-pending list. tia_pair with the bias cell gives a TIA phase difference of -0.39 to +0.31 degrees
-at tt but -0.88 to +0.70 at ss_cold over 20 sets (build/runs/tp_new_*), against 0.5, so it keeps
-its ideal current. Four times the area in the bias cell's TIA outputs gave -0.85 to +0.94.
+pending list. tia_pair with the bias cell gave a TIA phase difference of -0.39 to +0.31 degrees
+at tt but -0.88 to +0.70 at ss_cold over 20 sets (build/runs/tp_new_*), against 0.5. Four times
+the area in the bias cell's TIA outputs gave -0.85 to +0.94.
+
+Block benches after the TIA's tail matching
+-------------------------------------------
+
+tia_pair takes its bias from the bias cell since 258ed42 (design notes, 'The TIA pair's phase
+followed its tail current'). The block figures are schematic, from ``signoff sim ... --corner C``
+(tia_pair with ``--samples 20``) in the worktree of wip12-tia at 901af67 (build/runs/blk_*, tp_*),
+against the sign-off run at bb57e0d and the branch's own runs of cc1944c. The phase, rx and offset
+runs use the extracted lo_core of bb57e0d with the other blocks schematic (build/runs/ph_*, rx_*,
+off_tt; offset over samples 1 to 4 only).
+
+.. csv-table::
+   :header-rows: 1
+
+   Figure, Corner, Before, 901af67
+   zt_phase_diff_deg (20 sets), tt, -0.39 to +0.31, -0.14 to +0.20
+   zt_phase_diff_deg (20 sets), ss_cold, -0.88 to +0.70, -0.28 to +0.42
+   zt_ratio_db (20 sets), ss_cold, -0.047 to +0.046, -0.024 to +0.051
+   "pm_deg, cm_pm_deg", worst (ff_cold), "67.12, 67.50", "67.18, 67.25"
+   recover_ns, worst corner, 96.7 (tt), 90.4 (ss_cold)
+   iref_ua, ss_cold and ff_hot, 12.57 and 28.84, 14.89 and 24.06
+   "settle_ns, LO 0.7 GHz", ss_hot and ff_hot, 227.5 and 174.9, 204.6 and 193.5
+   "settle_ns, LO 0.96 GHz", ss_cold and ff_hot, 74.5 and 161.7, 74.5 and 179.4
+   "overlap_ps, LO 0.7 and 0.96 GHz", ss_cold, 26.4 and 36.5, 27.4 and 37.6
+   "high_pct, LO 0.7 and 0.96 GHz", ss_cold, 25.07 to 25.48, 25.15 to 25.51
+   "rx power_mw, LO 0.96 GHz", tt, 15.68, 15.90
+   "offset_mv, samples 1 to 4", tt, 0.04 to 13.64, 1.30 to 28.47
+
+The offset sets draw differently once the TIA's devices change, so samples 1 to 4 are new draws,
+not the same four sets moved. The dcc output current falls at ff_hot with the new bias core, which
+slows ff_hot's start-up by 18 ns.
 
 Later measurement window (``make late-window``)
 -----------------------------------------------
@@ -312,12 +343,6 @@ is 0.1 dB and 0.5 degrees.
 
 With Rf in n-diffusion, which the kit gives no mismatch, the same bench read a sigma of 0.008 dB at
 tt, and with the first cut's 8 um2 poly Rf it read 0.062 dB (worst -0.163 dB), both at 0851320.
-
-Clock input while en is low (``make clkbuf-idle``)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-clkbuf alone at ff_hot with en low and a 1.8 V 2xLO, at 75d1c47: the input peaks at 2.00 V against
-VDD + 0.3 V = 2.28 V, its least value is 0.14 V, and the block draws 10.5 uA.
 
 Enable toggled with the 2xLO running (``make en-toggle``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -772,84 +797,14 @@ those of f8b3335. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the T
 each process at its own resistor and capacitor corner. A point is inside when every phase settled
 and stayed within the design's 24.5 to 25.5 %.
 
-.. csv-table:: Phase bench over process, supply and temperature, LO 0.70 GHz, design of f8b3335
-   :header-rows: 1
-
-   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
-   ss, 1.62 V, -40 C, 24.67 to 25.10, 0.70 to 0.91, 130, yes
-   ss, 1.62 V, 27 C, 24.71 to 24.75, 0.66 to 0.72, 110, yes
-   ss, 1.62 V, 85 C, 24.88 to 24.91, 0.61 to 0.65, 147, yes
-   ss, 1.98 V, -40 C, 24.89 to 25.24, 0.82 to 1.05, 68, yes
-   ss, 1.98 V, 27 C, 24.99 to 25.07, 0.83 to 0.91, 68, yes
-   ss, 1.98 V, 85 C, 24.92 to 24.97, 0.81 to 0.88, 101, yes
-   tt, 1.62 V, -40 C, 24.72 to 25.38, 0.79 to 1.02, 86, yes
-   tt, 1.62 V, 27 C, 24.86 to 24.90, 0.72 to 0.82, 107, yes
-   tt, 1.62 V, 85 C, 24.88 to 24.90, 0.68 to 0.74, 154, yes
-   tt, 1.98 V, -40 C, 25.03 to 25.08, 0.94 to 1.18, 45, yes
-   tt, 1.98 V, 27 C, 24.87 to 24.94, 0.96 to 1.03, 52, yes
-   tt, 1.98 V, 85 C, 24.83 to 24.90, 0.91 to 0.97, 76, yes
-   ff, 1.62 V, -40 C, 25.06 to 25.44, 0.92 to 1.15, 55, yes
-   ff, 1.62 V, 27 C, 25.01 to 25.09, 0.87 to 0.92, 72, yes
-   ff, 1.62 V, 85 C, 24.97 to 25.07, 0.78 to 0.87, 94, yes
-   ff, 1.98 V, -40 C, 25.15 to 25.22, 1.12 to 1.26, 35, yes
-   ff, 1.98 V, 27 C, 25.15 to 25.19, 1.06 to 1.11, 41, yes
-   ff, 1.98 V, 85 C, 25.11 to 25.28, 0.96 to 1.08, 58, yes
-
-.. csv-table:: Phase bench over process, supply and temperature, LO 0.96 GHz, design of f8b3335
-   :header-rows: 1
-
-   Process, Supply, Temperature, High time (%), vc (V), Settled (ns), Inside
-   ss, 1.62 V, -40 C, 24.68 to 25.27, 0.86 to 1.03, 214, yes
-   ss, 1.62 V, 27 C, 24.61 to 24.68, 0.63 to 0.68, 141, yes
-   ss, 1.62 V, 85 C, 24.80 to 24.92, 0.54 to 0.61, 147, yes
-   ss, 1.98 V, -40 C, 24.77 to 24.85, 0.82 to 0.93, 66, yes
-   ss, 1.98 V, 27 C, 24.71 to 24.78, 0.77 to 0.82, 67, yes
-   ss, 1.98 V, 85 C, 24.82 to 24.88, 0.71 to 0.79, 69, yes
-   tt, 1.62 V, -40 C, 24.56 to 24.62, 0.83 to 0.98, 72, yes
-   tt, 1.62 V, 27 C, 24.65 to 24.69, 0.70 to 0.74, 118, yes
-   tt, 1.62 V, 85 C, 24.83 to 24.88, 0.62 to 0.69, 118, yes
-   tt, 1.98 V, -40 C, 24.94 to 25.12, 1.00 to 1.11, 48, yes
-   tt, 1.98 V, 27 C, 25.06 to 25.14, 0.88 to 0.96, 55, yes
-   tt, 1.98 V, 85 C, 25.10 to 25.16, 0.79 to 0.92, 81, yes
-   ff, 1.62 V, -40 C, 24.71 to 24.98, 0.94 to 1.06, 60, yes
-   ff, 1.62 V, 27 C, 24.72 to 24.82, 0.79 to 0.86, 79, yes
-   ff, 1.62 V, 85 C, 24.78 to 24.95, 0.69 to 0.81, 83, yes
-   ff, 1.98 V, -40 C, 25.11 to 25.20, 1.17 to 1.27, 106, yes
-   ff, 1.98 V, 27 C, 25.05 to 25.09, 1.06 to 1.11, 46, yes
-   ff, 1.98 V, 85 C, 25.17 to 25.26, 0.94 to 1.09, 63, yes
-
-All 36 points are inside, from 24.56 to 25.44 %, and every point settles within 214 ns (ss at 1.62
-V and -40 C, 0.96 GHz, the slowest). The four cold points at 1.62 V that missed on the design of
-bee5a35 now read 24.67 to 25.44 %. The settled vc runs from 0.54 V (ss, 1.62 V, 85 C) to 1.27 V
-(ff, 1.98 V, -40 C), and every point at 1.98 V but ss settles above 0.9 V, where the OTA's gain
-falls under 40 dB at the top of the range (the dcc_ota rows of ff_cold and ff_hot).
-
-.. csv-table:: rx_mid over process, supply and temperature, LO 0.9 GHz, design of f8b3335
-   :header-rows: 1
-
-   Process, Supply, Temperature, Gain I and Q (dB), S11 (dB), I/Q phase error (deg), I/Q gain error (dB)
-   ss, 1.62 V, -40 C, 23.88 to 23.98, -11.54, -1.20, -0.098
-   ss, 1.62 V, 27 C, 23.60 to 23.63, -10.69, 0.11, 0.027
-   ss, 1.62 V, 85 C, 23.34 to 23.40, -9.87, 0.56, 0.060
-   ss, 1.98 V, -40 C, 24.83 to 24.93, -12.24, -0.39, -0.102
-   ss, 1.98 V, 27 C, 24.64 to 24.68, -12.15, -0.29, 0.033
-   ss, 1.98 V, 85 C, 24.49 to 24.53, -11.78, 0.16, 0.039
-   tt, 1.62 V, -40 C, 23.54 to 23.66, -11.55, -0.43, -0.118
-   tt, 1.62 V, 27 C, 23.32 to 23.32, -11.23, -0.04, 0.000
-   tt, 1.62 V, 85 C, 23.02 to 23.07, -10.66, 0.49, 0.045
-   tt, 1.98 V, -40 C, 24.32 to 24.40, -10.95, 0.67, -0.084
-   tt, 1.98 V, 27 C, 24.13 to 24.20, -11.28, 0.74, -0.070
-   tt, 1.98 V, 85 C, 23.96 to 24.19, -11.46, -0.06, 0.224
-   ff, 1.62 V, -40 C, 22.81 to 22.97, -10.36, -0.81, -0.159
-   ff, 1.62 V, 27 C, 22.59 to 22.61, -10.66, 0.17, 0.022
-   ff, 1.62 V, 85 C, 22.18 to 22.24, -10.53, 0.48, 0.068
-   ff, 1.98 V, -40 C, 23.53 to 23.53, -9.23, 0.43, 0.003
-   ff, 1.98 V, 27 C, 23.44 to 23.57, -9.99, -1.53, 0.128
-   ff, 1.98 V, 85 C, 23.26 to 23.34, -10.27, 0.55, 0.078
-
-The gain runs from 22.18 to 24.93 dB, S11 is -9.23 dB or better (worst at ff, 1.98 V and -40 C) and
-the I/Q phase error stays within 1.53 degrees (ff, 1.98 V and 27 C; -1.20 degrees at ss, 1.62 V and
--40 C), against 0.75 degrees on the design of bee5a35.
+All 36 phase points were inside, from 24.56 to 25.44 %, and every point settled within 214 ns (ss at
+1.62 V and -40 C, 0.96 GHz, the slowest). The four cold points at 1.62 V that missed on the design
+of bee5a35 read 24.67 to 25.44 %. The settled vc ran from 0.54 V (ss, 1.62 V, 85 C) to 1.27 V (ff,
+1.98 V, -40 C), and every point at 1.98 V but ss settled above 0.9 V, where the OTA's gain falls
+under 40 dB at the top of the range. rx_mid at the same 18 points (LO 0.9 GHz) kept the gain within
+22.18 to 24.93 dB, S11 at -9.23 dB or better (ff, 1.98 V and -40 C) and the I/Q phase error within
+1.53 degrees (ff, 1.98 V and 27 C), against 0.75 degrees on the design of bee5a35. The per-point
+tables of this scan are in the recorded runs of ad8d23c.
 
 Trials behind the design notes
 ------------------------------
