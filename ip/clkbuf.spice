@@ -24,23 +24,24 @@ xrh2 n1 hbot vss sky130_fd_pr__res_high_po w=0.35 l=104
 xhn hbot enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Input inverter
-* Four times the first cut, for matching. The ck duty follows the offset between the two
-* stages' trip points over the slope of n1, and the first cut's 1.26 um nfets set most of
-* that offset.
+* Low-Vt devices, because at ss_cold the standard ones sit near threshold at the self-bias
+* point, and the stage gave a gain of only about 1.4 with a 0.8 Vpp sine. The low-Vt pfet's
+* minimum length is 0.35 um, so it is twice as wide as the standard one was, in fingers of
+* 2.5 um, the drawn row's diffusion height.
 xp1h h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.46 l=0.15 m=13 mult=13 ad=0.4768 as=0.449 pd=3.037 ps=2.826
-xp1 n1 in h1 vdd sky130_fd_pr__pfet_01v8 w=2.015 l=0.15 m=5 mult=5 ad=0.3948 as=0.4352 pd=2.48 ps=2.85
-xn1 n1 in f1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 m=3 mult=3 ad=0.4033 as=0.361 pd=2.72 ps=2.268
+xp1 n1 in h1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xn1 n1 in f1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 m=3 mult=3 ad=0.4033 as=0.361 pd=2.72 ps=2.268
 xn1e f1 en vss vss sky130_fd_pr__nfet_01v8 w=2.285 l=0.15 m=7 mult=7 ad=0.4209 as=0.47 pd=2.656 ps=3.023
 
 * Second stage
-* Same devices, header and footer as the input stage, so that it trips near the first
-* stage's self-bias point at every corner, except a pull-up 14 % narrower. n1 rises more
-* slowly than it falls, and an exact copy left the ck/ckb crossings at 52.4 % duty at
-* ss_cold and 51.0 % at tt. While en is low n2 is held low, so ck stays low and ckb high
-* and neither stage draws current.
+* Same device types, header and footer as the input stage, so that it trips near the first
+* stage's self-bias point at every corner, with a pull-up 30 % narrower. With the 14 % of the
+* standard devices the open-loop duty ran 50.8 to 52.6 %, which took most of the servo's
+* range at ss_cold. While en is low n2 is held low, so ck stays low and ckb high and neither
+* stage draws current.
 xp2h h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.46 l=0.15 m=13 mult=13 ad=0.4495 as=0.4768 pd=2.826 ps=3.037
-xp2 n2 n1 h2 vdd sky130_fd_pr__pfet_01v8 w=2.175 l=0.15 m=4 mult=4 ad=0.4895 as=0.426 pd=3.17 ps=2.627
-xn2 n2 n1 f2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 m=3 mult=3 ad=0.361 as=0.4033 pd=2.268 ps=2.72
+xp2 n2 n1 h2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 n2 n1 f2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 m=3 mult=3 ad=0.361 as=0.4033 pd=2.268 ps=2.72
 xn2e f2 en vss vss sky130_fd_pr__nfet_01v8 w=2.285 l=0.15 m=7 mult=7 ad=0.47 as=0.4209 pd=3.023 ps=2.656
 xn2off n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.4668 as=0.1512 pd=2.94 ps=1.56
 
@@ -70,6 +71,73 @@ xpx1 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 m=2 mult=2 ad=0.6075 a
 xnx1 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.54 as=0.54 pd=3.72 ps=3.72
 xpx2 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 m=2 mult=2 ad=0.6075 as=0.6075 pd=3.915 ps=3.915
 xnx2 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.42 as=0.54 pd=2.44 ps=3.72
+
+* Duty servo
+* ck is averaged and the integrator compares that average with a half-supply reference (vref).
+* The injector turns vctl against vref into a current into in, which moves the self-bias
+* point of n1 by that current times the feedback resistor. ck is compared with vref rather than
+* with ckb's average, because ckb's high time carries the skew between the two paths (about
+* 10 ps at ss_cold, 1 % of duty). The ckb averager is a matching load only.
+xra ck avp vss sky130_fd_pr__res_high_po w=0.35 l=22
+xrb ckb avn vss sky130_fd_pr__res_high_po w=0.35 l=22
+xca avp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb avn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Integrator
+* The pair is 32 um2 because the integrator's offset over VDD is ck's duty error. The loads
+* are small low-Vt devices over 100 kohm source resistors, which divide their offset by
+* 1 + gm R (about seven) and still leave om near 0.55 V at ss_cold.
+xma om vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb vctl avp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xml om om sl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr vctl om sr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsl vdd sl vss sky130_fd_pr__res_high_po w=0.35 l=110
+xrsr vdd sr vss sky130_fd_pr__res_high_po w=0.35 l=110
+xrt tail tf vss sky130_fd_pr__res_high_po w=0.35 l=50
+xmt tf en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcint vctl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* Injector
+* Split tails with xrdeg between them give about 26 uS and a range of -4.7 to +16 uA at
+* ss_cold (-12 to +15 uA at ff_hot). A single 3.5 uA tail left the injector at its limit at
+* ss_cold with vctl 135 mV from vref, and the loop then crawled.
+xia oi vctl sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xib in vref sb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl oi oi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr in oi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdeg sa sb vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrta sa itf vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrtb sb itf vss sky130_fd_pr__res_high_po w=0.35 l=30
+xnit itf en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Servo reference
+* The string stays on while en is low (about 18 uA). Switched off, vref floated to 2.2 V at
+* ff_hot, over the pair's gate rating. Two legs of 90 kohm units give about 23 kohm at vref,
+* because the tails' fall at en kicks vref through the pair's gate capacitance and a 400 kohm
+* string took about 50 ns to recover. The lower legs are 1.6 % shorter, which sets vref 0.4 %
+* of VDD below half supply. ck's average runs 0.35 to 0.7 % below its duty at half supply
+* (its edges are not mirror images), and with vref 0.3 % low the servo held ck at 50.0 % at
+* ss_cold, 50.2 % at ff_hot and 50.4 % at ss_hot.
+xrv1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv2 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv3 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=98.4
+xrv4 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=98.4
+xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Servo preset
+* While en is low and for 10 to 20 ns after it rises, vctl is held at vref, so the injector
+* starts balanced. The delay lets vref recover from the pair's inversion charge and the
+* averager reach ck's average. Released at en, the integrator slewed on the averager's rise
+* from ground, and ck's duty swung between 48.4 and 51.8 % at ff_hot before settling.
+xrd1 en ed1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd2 ed1 ed vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcd ed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrp relb ed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn relb ed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp2 rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrn2 rel relb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn vctl relb vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp vctl rel vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads
 * Design loads of the compact redraw, which the drawn core must come in under. They replace
