@@ -13,12 +13,12 @@ xswquad rf lo0 lo1 lo2 lo3 bb0 bb1 bb2 bb3 vss swquad
 * Wire loads
 * The drawn core's own loads, rounded up from its extraction, so that a schematic run sees the
 * slow quadrature edges that the extraction gives.
-cw_ck ck vss 22f
-cw_ckb ckb vss 24f
-cw_i i vss 40f
-cw_ib ib vss 40f
-cw_q q vss 40f
-cw_qb qb vss 40f
+cw_ck ck vss 25f
+cw_ckb ckb vss 28f
+cw_i i vss 42f
+cw_ib ib vss 42f
+cw_q q vss 42f
+cw_qb qb vss 42f
 cw_lo0 lo0 vss 15f
 cw_lo1 lo1 vss 15f
 cw_lo2 lo2 vss 15f

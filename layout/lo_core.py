@@ -46,6 +46,10 @@ RES_HEAD = 2.1
 RES_FOLD = 9.0
 STRAP = 0.5
 CAP_GAP = 1.7
+# a capacitor over the devices, from where it stands in the row's order
+CAP_INSET = 0.5
+CAP_LANDING = 1.65
+CAP_CLEAR = 1.6
 
 # Floorplan. The quadrature lines climb through a gap in every phase path row, each beside
 # its complement, which kept the I and Q halves together in the extracted phase runs, and
@@ -179,13 +183,16 @@ def read_subckts(files):
 # Row of devices over one routing channel
 class Row:
     """One row of devices above two supply rails, with a routing channel over the devices and
-    the MIM capacitors either in a strip over the channel or at the start of the row."""
+    the MIM capacitors in a strip over the channel, at the start of the row, or over the
+    devices that follow them in the row (caps_over)."""
 
     def __init__(self, name, items, finger=2.5, ports=(), right_ports=(), res_height=RES_FOLD,
-                 reach=None, band=None, caps_left=False, quiet=(), first=(), short_stripes=True):
+                 reach=None, band=None, caps_left=False, caps_over=False, quiet=(), first=(),
+                 short_stripes=True):
         self.cell = gdstk.Cell(name)
         self.short_stripes = short_stripes
         self.caps_left = caps_left
+        self.caps_over = caps_over
         self.reach = reach or {}
         self.band = band or {}
         self.finger = finger
@@ -209,6 +216,8 @@ class Row:
             self.x = self.drops + 2 * len(caps) + 0.4
         self.start = self.x
         self.origin = {}
+        self.over_x = {}
+        self.over_next = 0.0
         self.previous = None
         for k, item in enumerate(items):
             if not isinstance(item, Element):
@@ -219,6 +228,9 @@ class Row:
             self.origin[item.name] = self.x
             if "cap_mim" in item.model:
                 self.caps.append((item, item.nodes[0], item.nodes[1]))
+                if caps_over:
+                    self.over_x[item.name] = max(self.x + CAP_INSET, self.over_next)
+                    self.over_next = self.landing(item) + CAP_CLEAR
             elif "res_" in item.model:
                 self.resistor(item)
                 self.previous = None
@@ -241,7 +253,9 @@ class Row:
         """Where each capacitor plate comes down to its track, as drawn in finish."""
         columns, count, x = [], len(self.caps), 1.0
         for k, (element, top_net, bottom_net) in enumerate(self.caps):
-            if self.caps_left:
+            if self.caps_over:
+                columns.append((top_net, self.landing(element)))
+            elif self.caps_left:
                 for kind, net in enumerate((bottom_net, top_net)):
                     columns.append((net, self.drops + 0.5 + ((count - 1 - k) * 2 + kind) * 1.0))
             else:
@@ -464,11 +478,14 @@ class Row:
 
         if self.caps_left:
             self.caps_at_start(spans)
+        if self.caps_over:
+            self.caps_over_devices(spans)
         # capacitor strip
         strip = max(self.channel_top(), self.top) + 0.8
         x = 1.0
         height = 0
-        for element, top_net, bottom_net in self.caps if not self.caps_left else []:
+        for element, top_net, bottom_net in self.caps if not (self.caps_left or
+                                                               self.caps_over) else []:
             side_w, side_l = element.size("w"), element.size("l")
             cx = x + 0.2
             cy = strip + 0.2
@@ -488,7 +505,7 @@ class Row:
             height = max(height, side_l + 0.6)
             self.x = max(self.x, x)
         self.width = self.x + 0.4
-        if self.caps and not self.caps_left:
+        if self.caps and not (self.caps_left or self.caps_over):
             self.height = strip + height
         else:
             self.height = max(self.channel_top(), self.top) + 0.2
@@ -563,6 +580,36 @@ class Row:
                     spans[net].append(column_x)
             self.top = max(self.top, run + 0.25)
             cx += side_w + CAP_GAP
+
+    def landing(self, element):
+        """Where a capacitor over the devices takes its top plate down to its track: past its
+        right edge by the 1.34 um that capm.11 asks of the track's unrelated met3 pad."""
+        return snap(self.over_x[element.name] + element.size("w") + CAP_LANDING)
+
+    def caps_over_devices(self, spans):
+        """Capacitors just above the rails, over the devices and the tracks that follow them.
+        Every bottom plate is on vss and drops straight to the rail, and every top plate runs
+        on met4 to a via stack on its track beside the capacitor."""
+        cell = self.cell
+        cy = VDD_RAIL[1] + 0.45
+        for element, top_net, bottom_net in self.caps:
+            assert bottom_net == "vss", element.name
+            side_w, side_l = element.size("w"), element.size("l")
+            cx = self.over_x[element.name]
+            mim(cell, cx, cy, side_w, side_l)
+            bx = cx + 0.5
+            rect(cell, "met3", bx - STRAP / 2, self.target("vss") - 0.25, bx + STRAP / 2, cy)
+            self.drop(bx, "vss")
+            tx, ty = self.landing(element), self.target(top_net)
+            strap_y = min(max(ty, cy + 0.6), cy + side_l - 0.6)
+            rect(cell, "met4", cx + side_w - 0.6, strap_y - STRAP / 2, tx + STRAP / 2,
+                 strap_y + STRAP / 2)
+            rect(cell, "met4", tx - STRAP / 2, min(ty, strap_y) - 0.25, tx + STRAP / 2,
+                 max(ty, strap_y) + 0.25)
+            via3(cell, tx, ty)
+            self.drop(tx, top_net)
+            spans[top_net].append(tx)
+            self.top = max(self.top, cy + side_l + 0.2)
 
     def drop(self, x, net):
         """From a met3 strap down to the net's track or rail."""
@@ -642,7 +689,7 @@ def centre_levels(subckts):
         [("xclkbuf", ["xhp", "xrh1", "xrh2", "xhn", "xenp", "xenn"]),
          ("xdiv2", ["xenn", "xenp", "xrst2", "xsp1", "xsn1", "xsk1", "xsd1", "xsd2", "xsk2",
                     "xsk4", "xsd4", "xsd3", "xsk3", "xsn2", "xsp2", "xrst3"])]]
-    levels, named = [], set()
+    levels, named = [], {("xclkbuf", n) for n in SERVO_LEFT + SERVO_RIGHT}
     for order in orders:
         items = []
         for block, names in order:
@@ -655,6 +702,34 @@ def centre_levels(subckts):
         levels[-1] += [e for n, e in subckt["elements"].items()
                        if (block, n) not in named and e.model.startswith("sky130_fd_pr__")]
     return levels
+
+
+# Duty servo of the clock buffer, in a row of its own under the lower centre row. The injector
+# comes first, under the input's column, and the averagers last before the quadrature lines,
+# under the clock columns. Each capacitor stands over the resistors that follow it.
+SERVO_LEFT = ["xnl", "xnr", "xia", "xib", "xnit", "xrta", "xrtb", "xcint", "xrdeg",
+              "xml", "xmr", "xma", "xmb", "xmt", "xrt", "xcv", "xrsl", "xca", "xrsr", "xcb",
+              "xsn", "xsp", "xrv1", "xrb", "xra"]
+SERVO_RIGHT = ["xrv2", "xrv3", "xrv4", "xcd", "xrd1", "xrd2", "xrp", "xrn", "xrp2", "xrn2"]
+# The resistors set this row's height, so a 4 um diffusion costs nothing and keeps the
+# integrator pair and the injector mirror in their 4 um fingers.
+SERVO_FINGER = 4.0
+# pieces of up to 10 um; shorter ones add a piece to most resistors, and the row then runs
+# past the phase paths into the switch quad
+SERVO_RES = 14.2
+
+
+def servo_row(subckts, band, reach=None):
+    """The injector, integrator and averagers left of the quadrature lines' band, the rest of
+    the reference string and the release delay right of it, with no device under the lines."""
+    elements = instance(subckts, "lo_core", "xclkbuf")["elements"]
+    left = [elements[n] for n in SERVO_LEFT]
+    right = [elements[n] for n in SERVO_RIGHT]
+    options = dict(finger=SERVO_FINGER, res_height=SERVO_RES, caps_over=True,
+                   reach={net: [x] for net, x in (reach or {}).items()})
+    end = Row("probe", left, **options).x
+    assert end < band[0], "servo row runs into the quadrature lines"
+    return Row("servo", left + [band[1] - end] + right, **options)
 
 
 # local nodes on the lowest tracks, then the clocks and the quadrature lines
@@ -874,17 +949,25 @@ def build():
 
     # centre rows: a first build finds the shared nets, the second runs them to their columns
     probe = centre_rows(levels)
-    column = columns(probe, lines, max(r.start for r in probe) + 0.5)
+    floor = max(r.start for r in probe) + 0.5
+    column = columns(probe, lines, floor)
+    # the servo's nets that it shares with the centre rows, leaving their own columns in place
+    servo_probe = servo_row(subckts, quad_gap)
+    column |= {net: x for net, x in columns([servo_probe] + probe, lines | column, floor).items()
+               if net not in lines}
     rows = centre_rows(levels, column)
+    servo = servo_row(subckts, quad_gap, column)
     own = {net: x for net, x in column.items() if net not in lines}
     gap = ROW_GAP
 
-    # I half below the divider, Q half mirrored above it, the bias row at the top
+    # I half below the divider, the servo and the centre rows, the Q half mirrored above them,
+    # the bias row at the top
     p2 = Placed(path, 0, 0)
     p0 = Placed(path, 0, path.height + gap)
-    centre = [Placed(rows[0], 0, p0.y + path.height + gap)]
+    below = Placed(servo, 0, p0.y + path.height + gap)
+    centre = [Placed(rows[0], 0, below.y + servo.height + gap)]
     centre.append(Placed(rows[1], 0, centre[0].y + rows[0].height + gap))
-    axis = (centre[0].y + centre[1].y + rows[1].height) / 2
+    axis = (below.y + centre[1].y + rows[1].height) / 2
     p1 = Placed(path, 0, 2 * axis - p0.y, mirror=True)
     p3 = Placed(path, 0, 2 * axis - p2.y, mirror=True)
     # the bias row's rails face those of path 3, so their implants need the wider space
@@ -894,7 +977,7 @@ def build():
     wiring = {name: dict(zip(pins, subckts["phasegen"]["elements"][name].nodes)) for name in paths}
     switch = {e.nodes[1]: name for name, e in subckts["swquad"]["elements"].items()
               if name.startswith("xsw")}
-    width = max(path.width, rows[0].width, rows[1].width)
+    width = max(path.width, rows[0].width, rows[1].width, servo.width)
 
     # switch quad turned upright beside the drivers, each switch level with its driver's output
     lo_y = {switch[wiring[name]["lo"]]: placed.track("lo") for name, placed in paths.items()}
@@ -907,8 +990,8 @@ def build():
     for placed in (p0, p1, p2, p3, above):
         phasegen.add(placed.ref)
     top = gdstk.Cell("lo_core")
-    top.add(gdstk.Reference(phasegen), quad_ref, *(placed.ref for placed in centre))
-    placed_rows = [p2, p0, *centre, p1, p3, above]
+    top.add(gdstk.Reference(phasegen), quad_ref, below.ref, *(placed.ref for placed in centre))
+    placed_rows = [p2, p0, below, *centre, p1, p3, above]
 
     # supply spines on met3 at the left, where every row's rails run out to them
     spine_x = {"vdd": -3.0, "vss": -2.0}
@@ -938,7 +1021,7 @@ def build():
             landings[wiring[name][pin]].append(placed.track(pin))
         for net in ("vref", "vbias", "enb"):
             landings[net].append(placed.track(net))
-    for placed in centre + [above]:
+    for placed in [below] + centre + [above]:
         for net in landings:
             if net in placed.row.track:
                 landings[net].append(placed.track(net))
