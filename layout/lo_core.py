@@ -717,6 +717,11 @@ SERVO_FINGER = 4.0
 # pieces of up to 10 um; shorter ones add a piece to most resistors, and the row then runs
 # past the phase paths into the switch quad
 SERVO_RES = 14.2
+# The channel has room for twice the tracks under the resistors' tops, so the nodes that the
+# servo compares and the clock buffer's own nets keep a free track either side. Beside rel,
+# vref took 6 fF from the release edge.
+SERVO_QUIET = ("xclkbuf.vref", "xclkbuf.vctl", "xclkbuf.avp", "xclkbuf.avn", "xclkbuf.in",
+               "ck", "ckb")
 
 
 def servo_row(subckts, band, reach=None):
@@ -726,7 +731,7 @@ def servo_row(subckts, band, reach=None):
     left = [elements[n] for n in SERVO_LEFT]
     right = [elements[n] for n in SERVO_RIGHT]
     options = dict(finger=SERVO_FINGER, res_height=SERVO_RES, caps_over=True,
-                   reach={net: [x] for net, x in (reach or {}).items()})
+                   quiet=SERVO_QUIET, reach={net: [x] for net, x in (reach or {}).items()})
     end = Row("probe", left, **options).x
     assert end < band[0], "servo row runs into the quadrature lines"
     return Row("servo", left + [band[1] - end] + right, **options)
