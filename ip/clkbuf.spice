@@ -26,8 +26,8 @@ xhn hbot enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 p
 * Input inverter
 * Low-Vt devices, because at ss_cold the standard ones sit near threshold at the self-bias
 * point, and the stage gave a gain of only about 1.4 with a 0.8 Vpp sine. The low-Vt pfet's
-* minimum length is 0.35 um, so it is twice as wide as the standard one was, in fingers of
-* 2.5 um, the drawn row's diffusion height.
+* minimum length is 0.35 um, so it is twice as wide as the standard one was. Both low-Vt
+* pull-ups are split into fingers no wider than the drawn row's 2.5 um diffusion.
 xp1h h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.46 l=0.15 m=13 mult=13 ad=0.4768 as=0.449 pd=3.037 ps=2.826
 xp1 n1 in h1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn1 n1 in f1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 m=3 mult=3 ad=0.4033 as=0.361 pd=2.72 ps=2.268

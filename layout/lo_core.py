@@ -46,7 +46,7 @@ RES_HEAD = 2.1
 RES_FOLD = 9.0
 STRAP = 0.5
 CAP_GAP = 1.7
-# a capacitor over the devices, from where it stands in the row's order
+# capacitors over the devices: inset, top plate landing and clearance to the next
 CAP_INSET = 0.5
 CAP_LANDING = 1.65
 CAP_CLEAR = 1.6
@@ -705,7 +705,7 @@ def centre_levels(subckts):
 
 
 # Duty servo of the clock buffer, in a row of its own under the lower centre row. The injector
-# comes first, under the input's column, and the averagers last before the quadrature lines,
+# comes first, next to the input's column, and the averagers last before the quadrature lines,
 # under the clock columns. Each capacitor stands over the resistors that follow it.
 SERVO_LEFT = ["xnl", "xnr", "xia", "xib", "xnit", "xrta", "xrtb", "xcint", "xrdeg",
               "xml", "xmr", "xma", "xmb", "xmt", "xrt", "xcv", "xrsl", "xca", "xrsr", "xcb",
@@ -714,8 +714,8 @@ SERVO_RIGHT = ["xrv2", "xrv3", "xrv4", "xcd", "xrd1", "xrd2", "xrp", "xrn", "xrp
 # The resistors set this row's height, so a 4 um diffusion costs nothing and keeps the
 # integrator pair and the injector mirror in their 4 um fingers.
 SERVO_FINGER = 4.0
-# pieces of up to 10 um; shorter ones add a piece to most resistors, and the row then runs
-# past the phase paths into the switch quad
+# Resistor pieces of up to 10 um. Shorter pieces add one to most resistors, and the row then
+# runs past the phase paths into the switch quad.
 SERVO_RES = 14.2
 # The channel has room for twice the tracks under the resistors' tops, so the nodes that the
 # servo compares and the clock buffer's own nets keep a free track either side. Beside rel,
