@@ -73,21 +73,21 @@ xpx2 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 m=2 mult=2 ad=0.6075 a
 xnx2 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.42 as=0.54 pd=2.44 ps=3.72
 
 * Duty servo
-* ck is averaged and the integrator compares that average with a half-supply reference (vref).
-* The injector turns vctl against vref into a current into in, which moves the self-bias
-* point of n1 by that current times the feedback resistor. ck is compared with vref rather than
-* with ckb's average, because ckb's high time carries the skew between the two paths (about
-* 10 ps at ss_cold, 1 % of duty). The ckb averager is a matching load only.
+* The integrator compares ck's average with ckb's, and the injector turns vctl against vref
+* into a current into in, which moves the self-bias point of n1 by that current times the
+* feedback resistor. div2 latches on the ck/ckb crossings, whose duty is about 50 % plus half
+* the difference of the two high times. Holding ck alone at half supply left ckb at 46.2 % on
+* the drawn core at ss_cold, and the crossings at 51.8 %.
 xra ck avp vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrb ckb avn vss sky130_fd_pr__res_high_po w=0.35 l=22
 xca avp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcb avn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Integrator
-* The pair is 32 um2 because the integrator's offset over VDD is ck's duty error. The loads
+* The pair is 32 um2 because the integrator's offset over VDD sets the crossings' duty error. The loads
 * are small low-Vt devices over 100 kohm source resistors, which divide their offset by
 * 1 + gm R (about seven) and still leave om near 0.55 V at ss_cold.
-xma om vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma om avn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb vctl avp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xml om om sl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr vctl om sr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -111,13 +111,12 @@ xrtb sb itf vss sky130_fd_pr__res_high_po w=0.35 l=30
 xnit itf en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Servo reference
-* The string stays on while en is low (about 18 uA). Switched off, vref floated to 2.2 V at
-* ff_hot, over the pair's gate rating. Two legs of 90 kohm units give about 23 kohm at vref,
-* because the tails' fall at en kicks vref through the pair's gate capacitance and a 400 kohm
-* string took about 50 ns to recover. The lower legs are 1.6 % shorter, which sets vref 0.4 %
-* of VDD below half supply. ck's average runs 0.35 to 0.7 % below its duty at half supply
-* (its edges are not mirror images), and with vref 0.3 % low the servo held ck at 50.0 % at
-* ss_cold, 50.2 % at ff_hot and 50.4 % at ss_hot.
+* vref is the injector's balance point and the preset's level. The integrator compares ck with
+* ckb, so the 0.4 % of VDD by which the 1.6 % shorter lower legs set vref below half supply no
+* longer moves the duty. The string stays on while en is low (about 18 uA), because switched
+* off vref floated to 2.2 V at ff_hot, over the gate rating. Two legs of 90 kohm units give
+* about 23 kohm at vref, because the tails' fall at en kicks vref through the injector pair's
+* gate capacitance and a 400 kohm string took about 50 ns to recover.
 xrv1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv2 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv3 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=98.4
