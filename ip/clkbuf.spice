@@ -84,9 +84,9 @@ xca avp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcb avn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Integrator
-* The pair is 32 um2 because the integrator's offset over VDD sets the crossings' duty error. The loads
-* are small low-Vt devices over 100 kohm source resistors, which divide their offset by
-* 1 + gm R (about seven) and still leave om near 0.55 V at ss_cold.
+* The pair is 32 um2 because the integrator's offset over VDD sets the crossings' duty
+* error. The loads are small low-Vt devices over 100 kohm source resistors, which divide their
+* offset by 1 + gm R (about seven) and still leave om near 0.55 V at ss_cold.
 xma om avn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb vctl avp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xml om om sl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
