@@ -665,18 +665,21 @@ On the extraction at ss_cold and 0.96 GHz the width now moves 1.32 to 1.47 times
 every node at its rail, and the centre 2.2 to 2.5 ps for 48 against 52 % (7.5 ps before). The
 trials and the closed-loop runs are in the recorded runs, 'Trials on the pulse path at ss_cold'.
 
-The duty servo of clkbuf against mismatch
------------------------------------------
+The duty servo of clkbuf held ck, not the crossings
+---------------------------------------------------
 
-A first duty servo in clkbuf (branch wip10-clk) held ck at 49.87 to 50.48 % over the 2xLO range,
-but over 20 mismatch sets at ss_cold it cut ck's duty spread only from 0.652 to 0.475 % and widened
-the ideal AND's centre spread from 0.297 to 0.384 degrees, as its own offsets replace the buffer's.
-Its low-gain input stage turned a 48 to 52 % step into a 1.6 % open-loop move that read as a 40 %
-overshoot. Branch wip11-clk (d223aa2, schematic clock_path) gives both stages low-Vt devices and
-sizes the integrator for its own offset: ck holds 49.77 to 50.31 % for 0.8 and 1.8 V squares and
-sines at ss_cold, ss_hot and ff_hot, the step overshoots 3 %, and ck's duty spread over 20 sets
-at ss_cold is 0.132 %. It costs 0.5 mW at tt and about 1700 um2 that the drawn core has no room
-for yet (appended to the centre rows, the core grew to 487 x 111 um), so it is not merged.
+A first duty servo in clkbuf (branch wip10-clk) cut ck's duty spread over 20 sets at ss_cold only
+from 0.652 to 0.475 %, as its own offsets replaced the buffer's, and its low-gain input stage made
+a 48 to 52 % step read as a 40 % overshoot. The kept servo (wip11-clk, d223aa2) has low-Vt input
+and second stages, so that a 0.8 Vpp sine still swings n1 at ss_cold, and an integrator sized for
+its own offset (ck's spread 0.132 % over 20 sets at ss_cold, schematic). Drawn in a row of its own
+(5c55a71), it compared ck's average with a half-supply reference, and on the extraction at
+ss_cold and 0.96 GHz lo2 ended at 26.28 % and the loop never settled. ck sat at 49.6 % but ckb at
+46.2 %, so the ck/ckb crossings, which div2 follows, ran at 51.8 % (main's open-loop buffer gave
+48.3, 48.2 and 50.05 %). The crossing duty is about 50 % plus half the difference of the two high
+times, so the integrator now compares ck's average with ckb's (8a631d6). On the same extraction
+ck and ckb then settle at 47.8 % each and the crossings at 50.05 %, and the phases at 25.31 to
+25.56 % (recorded runs, 'Clock buffer with its duty servo').
 
 The TIA pair's phase followed its tail current
 ----------------------------------------------

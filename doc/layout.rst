@@ -54,7 +54,16 @@ the resistors' n1 ends together over it, and the slave latch above the master. W
 latch the clocked devices of both storage nodes stand side by side in the middle, with the
 output inverters and reset devices outside them. Nets with terminals in both rows cross on
 met3 columns, each near the middle of its terminals, 2 um from the next column and 3 um from
-the quadrature lines.
+the quadrature lines. The low-Vt devices of the two inverting stages keep stripes of their own,
+because Magic asks 0.415 um across a diffusion from a standard gate to a low-Vt one.
+
+clkbuf's duty servo has a row of its own under the lower centre row: the injector under the
+input's column, the integrator, the load resistors, the preset switches and the two averagers,
+which end under the ck and ckb columns, then a 12.6 um gap for the quadrature lines and the rest
+of the reference string and the release delay. Its diffusion is 4 um high, because its 1058 um
+of poly resistor sets the row's height anyway. Its five MIM capacitors stand over the resistors,
+each top plate taken on met4 to a via stack 1.65 um past its capacitor, and the nodes that the
+servo compares keep a free track either side.
 
 .. csv-table:: Cells at 59fcf0e, bounding boxes with their track ends
    :header-rows: 1
@@ -66,12 +75,15 @@ the quadrature lines.
    centre1 (hold, enables and slave latch), 125.3, 11.5
    swquad (upright), 7.2, 76.5
 
+At b48eda9 the lower centre row is 7.9 um longer, for the low-Vt pull-ups in 2.5 and 2 um fingers
+and their own stripes, and the servo row is 172.0 x 16.0 um.
+
 Floorplan
 ---------
 
-The rows are stacked from the bottom as path 2, path 0, the two centre rows, path 1, path 3
-and the phasegen bias row. Paths 1 and 3 are mirror images of paths 0 and 2 about the middle
-of the centre rows, so the I half (lo0, lo2) lies below the divider and the Q half (lo1, lo3)
+The rows are stacked from the bottom as path 2, path 0, the servo row, the two centre rows,
+path 1, path 3 and the phasegen bias row. Paths 1 and 3 are mirror images of paths 0 and 2
+about the middle of the servo and centre rows, so the I half (lo0, lo2) lies below the divider and the Q half (lo1, lo3)
 above it. The switch quad is one row of four switches with a dummy against each outer switch,
 turned upright at the right of the stack. Each switch is centred on the output track of its
 own path, so every gate line runs straight from its driver to its switch over the same length.
@@ -118,14 +130,14 @@ The design loads are the wire loads that the schematics are simulated with, roun
 drawn core's own extraction. LVS compares the layout with build/lvs/, which ``make gds`` writes as
 the six lo_core files less their cw_* lines. The table gives, for each net, the sum of every
 capacitor that Magic extracts on it (to ground, to the supplies and to other nets, each at its
-full value), from ``make extract`` at 59fcf0e.
+full value), from ``make extract`` at b48eda9.
 
-.. csv-table:: Wire loads, design load against extraction at 59fcf0e
+.. csv-table:: Wire loads, design load against extraction at b48eda9
    :header-rows: 1
 
    Net, Design load (fF), Extracted (fF)
-   "ck, ckb", "22, 24", "21.55, 23.64"
-   "i, ib, q, qb", 40, "39.67, 36.33, 38.96, 38.60"
+   "ck, ckb", "25, 28", "24.68, 27.04"
+   "i, ib, q, qb", 42, "41.55, 38.08, 40.71, 40.35"
    lo0 to lo3, 15, 13.26 to 13.28
    nd (each path), 12, 11.08 to 11.12
    x (each path), 6, 5.76 to 5.77
@@ -134,16 +146,18 @@ full value), from ``make extract`` at 59fcf0e.
    y (each path), 8, 7.47 to 7.50
    mu (each path), 6, 5.35 to 5.37
    fe (each path), 8, 7.91 to 7.95
-   "sm, tm, ss, ts (div2)", 8, "7.96, 8.07, 7.96, 7.96"
-   in (clkbuf), 5, 13.97
-   n1 (clkbuf), 4, 13.84
-   "n2, n3 (clkbuf)", "6, 5", "7.10, 7.72"
+   "sm, tm, ss, ts (div2)", 8, "8.19, 8.07, 7.96, 7.96"
+   in (clkbuf), 5, 20.52
+   n1 (clkbuf), 4, 17.88
+   "n2, n3 (clkbuf)", "6, 5", "8.19, 7.68"
    "a1, b0 (clkbuf)", 3, "3.22, 3.84"
-   rf, 12, 69.60
+   rf, 12, 70.92
 
-clkbuf keeps the design loads of its first floorplan, which its drawn nodes exceed (its rows are
-simulated on the extraction only). The extraction holds 1421 fF of wiring in all at 59fcf0e. The
-static lines run from the left edge to the steering devices and are not fast nodes.
+The quadrature lines cross the servo row's tracks and run 16.4 um further, which adds 1.7 to 1.9 fF
+to each. clkbuf keeps the design loads of its first floorplan, which its drawn nodes exceed (its
+rows are simulated on the extraction only), and div2's sm lies 0.19 fF over its 8 fF. The
+extraction holds 1723 fF of wiring in all at b48eda9 (1421 fF at 59fcf0e). The static lines run
+from the left edge to the steering devices and are not fast nodes.
 
 Verification
 ------------

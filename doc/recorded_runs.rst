@@ -204,6 +204,53 @@ ss_cold (28 ns at ff_hot without overshoot). Over 20 mismatch sets at ss_cold an
 spread of ck's duty went from 0.652 to 0.475 % and the ideal AND's centre error from 0.297 to
 0.384 degrees (build/runs/mm_base_ss_cold and mm_servo_ss_cold).
 
+Clock buffer with its duty servo
+--------------------------------
+
+The servo of wip11-clk drawn into lo_core (wip12-clk, 5c55a71 to 860926b) and then changed to
+compare ck with ckb (8a631d6). The schematic runs are clock_path (clkbuf and div2 at their wire
+loads, ``--at tstop=150n``) in the worktree of wip12-clkx (build/runs/cp_*, cpd_*, cps_*). The
+extracted runs are phase on each commit's own extraction, at the corner's own supply, with dcc,
+bias, rfin and the TIAs schematic. The crossing duty is the share of each ck period for which ck
+is above ckb.
+
+.. csv-table:: clock_path with the servo on ck against ckb, schematic, LO 0.96 GHz
+   :header-rows: 1
+
+   Corner, 2xLO, ck_duty_pct, cross_duty_pct, and_centre_err_deg
+   ss_cold, "0.8 and 1.8 V square, 0.8 and 1.8 Vpp sine", 48.98 to 49.01, 50.11 to 50.13, -0.21 to -0.18
+   ss_hot, "the same four", 51.13 to 51.31, 49.88 to 50.04, -0.07 to -0.03
+   ff_hot, "the same four", 51.03 to 51.13, 49.98 to 50.07, 0.08 to 0.10
+   ss_cold, "1 V square, 48 and 52 %", 48.91 and 48.93, 50.04 and 50.05, -0.20
+   ff_cold, "1 V square, 48 and 52 %", 49.78 and 49.82, 50.01 and 50.04, 0.01 and 0.02
+
+A step of the 2xLO duty from 48 to 52 % at 100 ns (``--at lo_duty=0.48 --at lo_step=0.04``,
+crossing duty averaged over eight ck periods) moves the crossings to 51.84 % at ss_cold and
+52.05 % at ff_hot, after which they settle at 50.09 and 49.98 % with one undershoot to 49.72 and
+49.48 %, 9 and 13 % of the step, and no ringing.
+
+.. csv-table:: Extracted lo_core, phase at LO 0.96 GHz and ss_cold, 1.62 V
+   :header-rows: 1
+
+   Design, ck / ckb / crossing duty (%), high_pct, settle_ns, iq_centre_err_deg, overlap_ps
+   "main, bb57e0d (no servo)", 48.26 / 48.22 / 50.05, 25.22 to 25.47, 74.5, 0.19, 36.5
+   "ck against vref, f2db17b", 49.64 / 46.16 / 51.79, 25.33 to 26.28, "315.8, not settled", -1.17, 52.2
+   "ck against ckb, 8a631d6", 47.84 / 47.82 / 50.05, 25.31 to 25.56, 54.9, -0.74, 55.0
+
+The duties are 4-period means over 120 to 150 ns of a 150 ns copy of each deck with ck and ckb
+saved (build/probe in each worktree). On 8a631d6 vc settles at 0.99 to 1.07 V there, against 0.95
+to 0.99 V on main, so ss_cold sits nearer the end of its narrowing range. Its other points on the
+extraction: ss_cold at 0.7 GHz 25.06 to 25.38 % in 87.5 ns (overlap 32.0 ps), ss_hot at 0.7 GHz
+24.75 to 24.85 % in 217.1 ns, tt at 0.96 GHz 24.84 to 24.98 % in 141.3 ns (centre +0.47 degrees).
+The irr bench at ss_cold on 8a631d6, stopped after 9 of its 20 sets to free the machine for the
+sign-off, gave high times of 24.77 to 25.74 %, centre errors of -0.73 to +2.47 degrees (set 1) and
+an IRR of 36.4 dB or more.
+
+Without the servo (bb57e0d, ``make clock-range`` points run by hand at ss_cold, 0.96 GHz) a 0.8 V
+square gives 25.06 to 25.69 %, a centre error of +1.58 degrees and 46.9 ps of overlap, and with a
+0.8 Vpp sine clkbuf stops, lo1 stays at 1.62 V and the other gates at ground for the whole run
+(build/runs/cr_base.*).
+
 Block benches with the bias cell (eb0bf64)
 ------------------------------------------
 
