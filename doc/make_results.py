@@ -43,6 +43,7 @@ ROWS = [
     ("nextquadmixer", "dcc_ota_gain_ff_cold", "Duty-loop OTA gain, settled vc at ff_cold (own row)", "dB"),
     ("nextquadmixer", "dcc_ota_gain_ff_hot", "Duty-loop OTA gain, settled vc at ff_hot (own row)", "dB"),
     ("nextquadmixer", "gate_overlap", "Adjacent gates above half supply together (own row)", "ps"),
+    ("nextquadmixer", "centre_error", "I/Q pulse centre error, LO 0.7 and 0.96 GHz (own row)", "deg"),
     ("nextquadmixer", "tia_recovery", "TIA recovery from VDD (own row)", "ns"),
     ("nextquadmixer", "mismatch_high_time", "High time, 20 mismatch sets (own row)", "%"),
     ("nextquadmixer", "mismatch_centre_error", "I/Q centre error, 20 sets (own row)", "deg"),
