@@ -242,7 +242,9 @@ saved (build/probe in each worktree). On 8a631d6 vc settles at 0.99 to 1.07 V th
 to 0.99 V on main, so ss_cold sits nearer the end of its narrowing range. Its other points on the
 extraction: ss_cold at 0.7 GHz 25.06 to 25.38 % in 87.5 ns (overlap 32.0 ps), ss_hot at 0.7 GHz
 24.75 to 24.85 % in 217.1 ns, tt at 0.96 GHz 24.84 to 24.98 % in 141.3 ns (centre +0.47 degrees).
-The irr bench at ss_cold on 8a631d6, stopped after 9 of its 20 sets to free the machine for the
+The irr bench at ss_cold on f2db17b (ck against vref, 20 sets, build/runs/irr_ss_cold of
+wip12-clk) gave 24.52 to 26.24 % (three sets not settled), -2.22 to +2.20 degrees and 32.85 dB
+worst. The irr bench at ss_cold on 8a631d6, stopped after 9 of its 20 sets to free the machine for the
 sign-off, gave high times of 24.77 to 25.74 %, centre errors of -0.73 to +2.47 degrees (set 1) and
 an IRR of 36.4 dB or more.
 
@@ -251,15 +253,27 @@ square gives 25.06 to 25.69 %, a centre error of +1.58 degrees and 46.9 ps of ov
 0.8 Vpp sine clkbuf stops, lo1 stays at 1.62 V and the other gates at ground for the whole run
 (build/runs/cr_base.*).
 
+Duty-loop OTA and averager units (wip12-dcc, not merged)
+--------------------------------------------------------
+
+dcc with an OTA pair of 25/5 um and loads of 12/6 um, avg held at the tap by a transmission gate
+and the OTA's mirror node held on the preset diode until release (dec03c7), on the extraction of
+8f89371 (phase) and with the bias cell (dcc_ota), in /work/wt-dcc2/build/runs (H_*). dcc_ota gives
+40 dB or more from vc 0.4 to 1.0 V at every corner (40.01 dB at ss_hot and 1.0 V) and to 1.1 V at
+tt, ss_cold and ff_cold. Every phase stays within 24.66 to 25.42 % at the ten corner and LO-end
+points, and start-up improves where it was worst (ss_hot at 0.7 GHz, 198.9 against 227.5 ns) but
+slows at tt, ss_cold and ff_cold by 16 to 46 ns (ss_cold at 0.96 GHz 113.5 against 74.5 ns). The
+averager units of wip10-dcc (1.5 x 48.28 um) give a duty spread of 0.038 % against 0.138 % (make
+avg-spread, 20 sets at tt), but with them ss_cold at 0.96 GHz ends at 25.8 to 26.1 % with about
+0.4 % of cycle-to-cycle jitter and never settles, for a cause not found. Neither change is in the
+design yet.
+
 Block benches with the bias cell (eb0bf64)
 ------------------------------------------
 
-dcc_ota and tia_ac with the bias cell in place of an ideal 20 uA (build/runs/g4_blocks, schematic):
-phase margins 67.12 to 76.16 degrees and common-mode 67.50 to 71.32, the 5 MHz loop gain 18.0 dB
-at ss_hot and 18.6 dB at ss_cold, one TIA's power 4.78 mW at ff_hot, and the OTA gains in the
-pending list. tia_pair with the bias cell gave a TIA phase difference of -0.39 to +0.31 degrees
-at tt but -0.88 to +0.70 at ss_cold over 20 sets (build/runs/tp_new_*), against 0.5. Four times
-the area in the bias cell's TIA outputs gave -0.85 to +0.94.
+dcc_ota and tia_ac with the bias cell in place of an ideal 20 uA (build/runs/g4_blocks, schematic)
+kept every row, and tia_pair with it gave -0.88 to +0.70 degrees at ss_cold over 20 sets
+(build/runs/tp_new_*), against 0.5, also with four times the area in the bias cell's TIA outputs.
 
 Block benches after the TIA's tail matching
 -------------------------------------------
@@ -349,14 +363,8 @@ match does come from the switches, as intended.
 Maximum step (``make step-size``)
 ---------------------------------
 
-rx_mid at tt with 20 ps (as signed off), 5 ps and 2 ps maximum step. The check asks the gains to
-agree within 0.05 dB. At 20 ps gain_db reads 21.512 to 21.527 and s11_db -10.385 (sim_s 333), at 5
-ps 21.510 to 21.522 and -10.381 (sim_s 847). The 5 ps and 20 ps runs agree within 0.005 dB in gain
-and S11, so the 20 ps step of the whole-chain decks costs no accuracy that the rows can see. The 2
-ps run was still going when the session ended, so the 2 ps half of the check is not done.
-
-Second cut
-----------
+A first cut at 20 and 5 ps agreed within 0.005 dB in gain and S11 (rx_mid at tt), and its 2 ps run
+did not finish; the full check is the second cut below.
 
 Start with every baseband node at VDD (``make stuck-start``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
