@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at bb57e0d
+.. |run| replace:: the sign-off run at b48eda9
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -30,10 +30,10 @@ lo_core is drawn, and every figure of a bench that holds it comes from its extra
 loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
 The design does not meet its specification yet. Every binding row holds at every corner, the IRR
-among them (32.42 dB worst of 20 at ss_cold), but at ss_cold two mismatch sets in 20 put one
-phase just over 26 % and one set's I/Q centre error is 2.14 degrees, against the project's own
-rows. The table below marks each row, and the project's pending list gives every open item with
-its reason.
+among them (34.40 dB worst of 20 at ss_cold), and so do the project's own mismatch rows. Two
+adjacent switch gates overlap for up to 55.0 ps at ss_cold before the loop is released, and the
+duty loop's OTA has under 40 dB at the points where a previous design settled. The table below
+marks each row, and the project's pending list gives every open item with its reason.
 
 Pins
 ----
@@ -82,7 +82,10 @@ Operating conditions
      - 0.7 to 0.96 GHz
    * - 2xLO input
      - 1.4 to 1.92 GHz from a 50 ohm source (the testbenches drive 0 to 1 V square waves with
-       40 ps edges)
+       40 ps edges). clkbuf's duty servo holds the ck/ckb crossings within 49.88 to 50.13 % for
+       0.8 and 1.8 V squares and sines and for 48 and 52 % duty (schematic, recorded runs); the
+       phase rows are signed off with the 1 V square only, and the smallest swing that still
+       regulates has not been measured on the drawn core
    * - RF source
      - 50 ohm, behind a 1 pF pad
    * - Baseband load
@@ -143,7 +146,7 @@ Two rules must be kept:
 
 phasegen starts a divider cycle after en (enretime), so its first pulses are whole. Until the
 loop is released they are as wide as the trim gives at the preset, and two adjacent switch
-gates can then be high together for up to 72 ps at ss_cold and 0.96 GHz in |run| (design
+gates can then be high together for up to 55.0 ps at ss_cold and 0.96 GHz in |run| (design
 review, E3 and E4). The phase bench prints this time as overlap_ps.
 
 With en low the receiver rests in a defined DC state:
@@ -213,21 +216,21 @@ source (780 ohm differential) and combines it with the source, switch and harmon
 in the noise factor of the passive mixer-first receiver, with the gain and switch resistance
 from the model (Real-number model, noise figure estimate).
 
-In |run| the estimate reads 12.13 dB at tt against the stretch target of 8 dB. The TIA's own
+In |run| the estimate reads 11.93 dB at tt against the stretch target of 8 dB. The TIA's own
 noise, mostly from its first-stage loads and input pair, makes most of the noise factor.
 
 Area
 ----
 
-lo_core measures 185.4 x 92.1 um (17,067 um2), the bounding box of its GDS as ``make gds``
+lo_core measures 193.2 x 108.5 um (20,962 um2), the bounding box of its GDS as ``make gds``
 prints it. The rest of the IP is not drawn, so its area is an estimate, and most of it is MIM
 capacitance: the DC block and the two TIAs' 20 pF baseband capacitors alone are over half of
 it. doc/area_estimate.py sums the plate area (w times l) of every MIM capacitor in the
 schematics. For the transistors and poly resistors of the blocks outside lo_core it takes their
 gate and body area and scales it by the ratio that the drawn core shows between its bounding
-box, less its own MIM plates, and its own gate and resistor area (3.8).
+box, less its own MIM plates, and its own gate and resistor area (4.1).
 
-The table is from ``python3 doc/area_estimate.py`` on the schematics and GDS of 59fcf0e.
+The table is from ``python3 doc/area_estimate.py`` on the schematics and GDS of b48eda9.
 
 .. list-table::
    :header-rows: 1
@@ -236,20 +239,20 @@ The table is from ``python3 doc/area_estimate.py`` on the schematics and GDS of 
      - Area (um2)
      - Basis
    * - lo_core
-     - 17,067
+     - 20,962
      - drawn
    * - MIM plates of rfin, two TIAs, dcc and bias
      - 62,254
      - schematics (rfin 10,000, TIAs 50,439, dcc 1,767, bias 49)
    * - Other devices of those blocks
-     - 22,531
+     - 24,528
      - schematics, at the drawn core's ratio
    * - Whole IP, before the routing between blocks
-     - about 101,900
+     - about 107,700
      - estimate
 
 The estimate leaves out the wiring between the blocks and the spacing around the MIM plates,
-so the whole IP will come out somewhat over 0.102 mm2.
+so the whole IP will come out somewhat over 0.108 mm2.
 
 Plots
 -----
@@ -271,8 +274,8 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
 .. figure:: plots/irr.png
 
    Image rejection at LO 0.9 GHz of each of the 20 mismatch sets at tt and ss_cold (row irr,
-   model), for the tone above and below the LO, |run|. The worst, 28.56 dB, is in an ss_cold set
-   with an I/Q centre error of 4.8 degrees, under the specification's 30 dB.
+   model), for the tone above and below the LO, |run|. The worst, 34.40 dB, is in ss_cold set
+   19, whose I/Q centre error is -1.56 degrees.
 
 .. figure:: plots/s11.png
 

@@ -183,12 +183,16 @@ def results(commit, runs):
         "     - Unit",
         "     - Netlist",
     ] + [f"     - {corner}" for corner in CORNERS]
+    missing = []
     for config, row, title, unit in ROWS:
         if config not in runs or row not in runs[config][0]:
+            missing.append(f"{config}:{row}")
             continue
         table, kinds = runs[config]
         lines += [f"   * - {title}", f"     - {unit}", f"     - {netlist_label(config, row, kinds[row])}"]
         lines += [f"     - {span(table[row][corner]) if table[row][corner] else ''}" for corner in CORNERS]
+    if missing:
+        lines += ["", f"Rows with no figure in this run: {', '.join(missing)}."]
     return lines
 
 

@@ -28,7 +28,8 @@ supply and temperature.
 ## Results
 
 The rows below are from the sign-off run of both configurations (`make test`, run by `bash .ci/run`
-on a clean clone with an empty HOME, CI wall time 6457 s) at commit bb57e0d. Every row whose bench holds lo_core runs
+on a clean clone with an empty HOME, CI wall time 113.8 minutes with two other workers on the
+machine for its first 35 minutes) at commit b48eda9. Every row whose bench holds lo_core runs
 on its extraction (layout/lo_core.py, Magic, with the parallel fingers merged by
 layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at the five corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V,
@@ -36,64 +37,67 @@ layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at th
 TIA rows run on the schematic, and the IRR and model rows come from the real-number model
 (doc/model.rst). The full table per corner is in doc/results.rst, the datasheet is
 doc/datasheet.rst, the design runs that no row judges are in doc/recorded_runs.rst, and the CPU
-time of every bench is in doc/cpu_time.rst. The commits after bb57e0d change only documents, the
-pending list's reasons, one comment and a same-valued constant in benches/block_runs.py.
+time of every bench is in doc/cpu_time.rst. That run stopped at the model_ideal bench, whose cell
+list lacked the bias cell that tia_pair now takes; with it added (4c757b5) the row reads 23.68 to
+24.56 dB at the five corners (`signoff sim ... model_ideal`, schematic) and its planted fault is
+caught. The other commits after b48eda9 change documents and the pending list only.
 
 | Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
-| Gain at LO 0.9 GHz, tt (20 to 27 dB) | 23.88 (tt) | 24.05 (tt) | lo_core extracted, other blocks schematic | met |
-| Gain at LO 0.9 GHz (20 to 27 dB) | 23.29 (ff_hot) | 24.24 (ss_cold) | lo_core extracted, other blocks schematic | met |
-| Gain, LO 0.7 and 0.96 GHz (20 to 27 dB) | 23.23 (ff_hot flo=960000000.0) | 24.43 (ss_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
-| S11, LO 0.7 and 0.96 GHz (at most -8 dB) | -13.15 (ss_cold flo=700000000.0) | -8.867 (ff_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
-| Supply power, LO 0.96 GHz (at most 18 mW) | 15.68 (tt flo=960000000.0) | 15.68 (tt flo=960000000.0) | lo_core extracted, other blocks schematic | met |
-| High time of each phase (24 to 26 %) | 24.58 (ss_hot flo=700000000.0) | 25.48 (ss_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
-| Start-up from en (at most 300 ns) | 3.836 (ff_cold flo=700000000.0) | 227.5 (ss_hot flo=700000000.0) | lo_core extracted, other blocks schematic | met |
-| Output offset, worst of 20 (at most 50 mV) | 0.03793 (tt sample 1) | 20.6 (tt sample 13) | lo_core extracted, other blocks schematic | met |
-| TIA loop phase margin (at least 55 deg) | 67.12 (ff_cold) | 76.16 (ss_hot) | schematic | met |
-| TIA CMFB phase margin (at least 55 deg) | 67.5 (ff_cold) | 71.32 (ss_cold) | schematic | met |
-| Reference current after ramp (at least 1 uA) | 12.57 (ss_cold) | 28.84 (ff_hot) | schematic | met |
-| IRR at 0.9 GHz, model, worst of 20 (at least 30 dB) | 32.42 (ss_cold sample 12) | 66.74 (ss_cold sample 9) | model | met |
-| Model gain against transistors (at most 1 dB) | 0.02601 (tt) | 0.3855 (ff_cold) | model against transistors | met |
-| Out-of-band IIP3 (stretch) (at least 5 dBm) | 6.259 (tt) | 6.259 (tt) | lo_core extracted, other blocks schematic | stretch, met |
-| DSB noise figure, estimate (stretch) (at most 8 dB) | 11.94 (tt) | 11.94 (tt) | estimate, model and TIA .noise | stretch, missed |
-| Model gain, ideal phases (own row) (20 to 27 dB) | 23.67 (ff_hot) | 24.59 (ss_cold) | model | met |
-| Gain at 0.9 GHz, ss, 1.98 V, -40 C (own row) (20 to 27 dB) | 24.82 (ss_cold vdd=1.98) | 24.96 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
-| Gain at 0.9 GHz, ff, 1.62 V, 85 C (own row) (20 to 27 dB) | 22.28 (ff_hot vdd=1.62) | 22.42 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
-| S11 at 0.9 GHz, ss, 1.98 V, -40 C (own row) (at most -8 dB) | -11.87 (ss_cold vdd=1.98) | -11.87 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
-| S11 at 0.9 GHz, ff, 1.62 V, 85 C (own row) (at most -8 dB) | -10.73 (ff_hot vdd=1.62) | -10.73 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
-| High time at 0.96 GHz, ss, 1.98 V, -40 C (own row) (24 to 26 %) | 25.06 (ss_cold flo=960000000.0 vdd=1.98) | 25.12 (ss_cold flo=960000000.0 vdd=1.98) | lo_core extracted, other blocks schematic | met |
-| High time at 0.96 GHz, ff, 1.62 V, 85 C (own row) (24 to 26 %) | 25.06 (ff_hot flo=960000000.0 vdd=1.62) | 25.15 (ff_hot flo=960000000.0 vdd=1.62) | lo_core extracted, other blocks schematic | met |
-| Duty-loop OTA gain at vc = 1.105 V (own row) (at least 40 dB) | 31.59 (ss_hot vc=1.105) | 41.13 (ff_cold vc=1.105) | schematic | missed (pending) |
-| Duty-loop OTA gain, settled vc at tt (own row) (at least 40 dB) | 41.32 (tt vc=0.94) | 41.78 (tt vc=0.77) | schematic | met |
-| Duty-loop OTA gain, settled vc at ss_cold (own row) (at least 40 dB) | 41.39 (ss_cold vc=1.03) | 41.83 (ss_cold vc=0.7) | schematic | met |
-| Duty-loop OTA gain, settled vc at ss_hot (own row) (at least 40 dB) | 41.24 (ss_hot vc=0.54) | 41.6 (ss_hot vc=0.65) | schematic | met |
-| Duty-loop OTA gain, settled vc at ff_cold (own row) (at least 40 dB) | 37.99 (ff_cold vc=1.27) | 41 (ff_cold vc=1.12) | schematic | missed (pending) |
-| Duty-loop OTA gain, settled vc at ff_hot (own row) (at least 40 dB) | 35.93 (ff_hot vc=1.09) | 40.17 (ff_hot vc=0.94) | schematic | missed (pending) |
-| Adjacent gates above half supply together (own row) (at most 15 ps) | 0 (ss_hot flo=700000000.0) | 36.51 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
-| TIA recovery from VDD (own row) (at most 200 ns) | 63.81 (ff_hot) | 96.73 (tt) | schematic | met |
-| High time, 20 mismatch sets (own row) (24 to 26 %) | 24.34 (tt sample 12) | 26.08 (ss_cold sample 13) | lo_core extracted, other blocks schematic | missed (pending) |
-| I/Q centre error, 20 sets (own row) (-2 to 2 deg) | -0.9716 (tt sample 16) | 2.136 (ss_cold sample 17) | lo_core extracted, other blocks schematic | missed (pending) |
-| TIA I/Q ratio, 20 sets (own row) (-0.1 to 0.1 dB) | -0.04507 (tt sample 17) | 0.02435 (tt sample 5) | schematic (tia_pair) | met |
-| TIA I/Q phase, 20 sets (own row) (-0.5 to 0.5 deg) | -0.3907 (ss_cold sample 11) | 0.3979 (ss_cold sample 14) | schematic (tia_pair) | met |
-| High time of each phase, drawn core (24 to 26 %) | 24.58 (ss_hot flo=700000000.0) | 25.48 (ss_cold flo=700000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
+| Gain at LO 0.9 GHz, tt (20 to 27 dB) | 23.78 (tt) | 24.02 (tt) | lo_core extracted, other blocks schematic | met |
+| Gain at LO 0.9 GHz (20 to 27 dB) | 23.59 (ff_hot) | 24.27 (ss_cold) | lo_core extracted, other blocks schematic | met |
+| Gain, LO 0.7 and 0.96 GHz (20 to 27 dB) | 23.33 (ff_hot flo=960000000.0) | 24.4 (ss_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
+| S11, LO 0.7 and 0.96 GHz (at most -8 dB) | -12.73 (ss_cold flo=700000000.0) | -8.897 (ff_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
+| Supply power, LO 0.96 GHz (at most 18 mW) | 16.47 (tt flo=960000000.0) | 16.47 (tt flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| High time of each phase (24 to 26 %) | 24.62 (ff_hot flo=700000000.0) | 25.58 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| Start-up from en (at most 300 ns) | 50.57 (ff_cold flo=700000000.0) | 191.4 (ss_hot flo=700000000.0) | lo_core extracted, other blocks schematic | met |
+| Output offset, worst of 20 (at most 50 mV) | 0.9457 (tt sample 19) | 28.54 (tt sample 15) | lo_core extracted, other blocks schematic | met |
+| TIA loop phase margin (at least 55 deg) | 67.18 (ff_cold) | 76.05 (ss_hot) | schematic | met |
+| TIA CMFB phase margin (at least 55 deg) | 67.25 (ff_cold) | 70.89 (ss_cold) | schematic | met |
+| Reference current after ramp (at least 1 uA) | 14.89 (ss_cold) | 24.06 (ff_hot) | schematic | met |
+| IRR at 0.9 GHz, model, worst of 20 (at least 30 dB) | 34.4 (ss_cold sample 19) | 63.02 (ss_cold sample 18) | model | met |
+| Model gain against transistors (at most 1 dB) | 0.09495 (tt) | 0.3998 (ff_hot) | model against transistors | met |
+| Out-of-band IIP3 (stretch) (at least 5 dBm) | 7.268 (tt) | 7.268 (tt) | lo_core extracted, other blocks schematic | stretch, met |
+| DSB noise figure, estimate (stretch) (at most 8 dB) | 11.93 (tt) | 11.93 (tt) | estimate, model and TIA .noise | stretch, missed |
+| Gain at 0.9 GHz, ss, 1.98 V, -40 C (own row) (20 to 27 dB) | 25.21 (ss_cold vdd=1.98) | 25.27 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| Gain at 0.9 GHz, ff, 1.62 V, 85 C (own row) (20 to 27 dB) | 22.33 (ff_hot vdd=1.62) | 22.5 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
+| S11 at 0.9 GHz, ss, 1.98 V, -40 C (own row) (at most -8 dB) | -12.15 (ss_cold vdd=1.98) | -12.15 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| S11 at 0.9 GHz, ff, 1.62 V, 85 C (own row) (at most -8 dB) | -10.54 (ff_hot vdd=1.62) | -10.54 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
+| High time at 0.96 GHz, ss, 1.98 V, -40 C (own row) (24 to 26 %) | 24.89 (ss_cold flo=960000000.0 vdd=1.98) | 25 (ss_cold flo=960000000.0 vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| High time at 0.96 GHz, ff, 1.62 V, 85 C (own row) (24 to 26 %) | 25.1 (ff_hot flo=960000000.0 vdd=1.62) | 25.23 (ff_hot flo=960000000.0 vdd=1.62) | lo_core extracted, other blocks schematic | met |
+| Duty-loop OTA gain at vc = 1.105 V (own row) (at least 40 dB) | 31.59 (ss_hot vc=1.105) | 41.14 (ff_cold vc=1.105) | schematic | missed (pending) |
+| Duty-loop OTA gain, settled vc at tt (own row) (at least 40 dB) | 41.32 (tt vc=0.94) | 41.79 (tt vc=0.77) | schematic | met |
+| Duty-loop OTA gain, settled vc at ss_cold (own row) (at least 40 dB) | 41.42 (ss_cold vc=1.03) | 41.86 (ss_cold vc=0.7) | schematic | met |
+| Duty-loop OTA gain, settled vc at ss_hot (own row) (at least 40 dB) | 41.22 (ss_hot vc=0.54) | 41.59 (ss_hot vc=0.65) | schematic | met |
+| Duty-loop OTA gain, settled vc at ff_cold (own row) (at least 40 dB) | 38 (ff_cold vc=1.27) | 41.01 (ff_cold vc=1.12) | schematic | missed (pending) |
+| Duty-loop OTA gain, settled vc at ff_hot (own row) (at least 40 dB) | 36.07 (ff_hot vc=1.09) | 40.31 (ff_hot vc=0.94) | schematic | missed (pending) |
+| Adjacent gates above half supply together (own row) (at most 15 ps) | 0 (ff_hot flo=700000000.0) | 55.01 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
+| I/Q pulse centre error, LO 0.7 and 0.96 GHz (own row) (-1 to 1 deg) | -0.7594 (ss_cold flo=960000000.0) | 0.7184 (ff_hot flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| TIA recovery from VDD (own row) (at most 200 ns) | 49.82 (ff_cold) | 90.43 (ss_cold) | schematic | met |
+| High time, 20 mismatch sets (own row) (24 to 26 %) | 24.46 (tt sample 12) | 25.84 (ss_cold sample 19) | lo_core extracted, other blocks schematic | met |
+| I/Q centre error, 20 sets (own row) (-2 to 2 deg) | -1.562 (ss_cold sample 19) | 1.879 (ss_cold sample 8) | lo_core extracted, other blocks schematic | met |
+| TIA I/Q ratio, 20 sets (own row) (-0.1 to 0.1 dB) | -0.0238 (ss_cold sample 6) | 0.05069 (ss_cold sample 10) | schematic (tia_pair) | met |
+| TIA I/Q phase, 20 sets (own row) (-0.5 to 0.5 deg) | -0.2751 (ss_cold sample 20) | 0.422 (ss_cold sample 10) | schematic (tia_pair) | met |
+| High time of each phase, drawn core (24 to 26 %) | 24.62 (ff_hot flo=700000000.0) | 25.58 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
 
 The design does not meet its specification yet, though every binding row is met. In the sign-off
-run at bb57e0d (a clean clone, the circuits of 59fcf0e) the duty loop holds every phase within
-24.58 to 25.48 % and settles within 227.5 ns at every corner and LO end, S11 holds -8.87 dB or
-better and the IRR at 0.9 GHz is 32.42 dB worst of 20 at ss_cold (model), where it missed with
-28.56 dB before the phase paths were restored (lo_core extracted, other blocks schematic). The
-supply power is 15.68 mW at tt. What stays open: at ss_cold two of 80 mismatch high times lie
-just over 26 % (26.08 % worst) and one centre error over 2 degrees (2.14), adjacent gates overlap
-for up to 36.5 ps after en at ss_cold, before the loop is released, and the dcc OTA gives under
-40 dB at the points where the previous design settled. The design review (doc/design_review.rst)
-and the design notes give the cause of each, and signoff/pending, which `make test` prints, lists
-every open item with its figure.
+run at b48eda9 (a clean clone) the duty loop holds every phase within 24.62 to 25.58 % and settles
+within 191.4 ns at every corner and LO end, S11 holds -8.90 dB or better and the IRR at 0.9 GHz is
+34.40 dB worst of 20 at ss_cold (model), above the design's 33 dB target, with every mismatch high
+time within 24.46 to 25.84 % and every centre error within 1.88 degrees (lo_core extracted, other
+blocks schematic). clkbuf now holds the ck/ckb crossings at 50 % with a duty servo, and tia_pair
+takes the bias cell's own currents. The supply power is 16.47 mW at tt. What stays open: adjacent
+gates overlap for up to 55.0 ps after en at ss_cold, before the loop is released, the dcc OTA gives
+under 40 dB at the points where a previous design settled, the range rows over the whole 2xLO
+range are not CI rows yet, and `make test` takes far longer than its 30 minute aim. The design
+review (doc/design_review.rst) and the design notes give the cause of each, and signoff/pending,
+which `make test` prints, lists every open item with its figure.
 
-The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 185.4 x 92.1 um (17,067 um2),
-the bounding box of its GDS as `make gds` draws it at 59fcf0e. It is mirrored about the divider, with the four phase paths drawn as one cell and the
-clock buffer and divider in two rows between the path halves. The layout notes (doc/layout.rst)
+The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 193.2 x 108.5 um (20,962 um2),
+the bounding box of its GDS as `make gds` draws it at b48eda9. It is mirrored about the divider, with the four phase paths drawn as one cell and the
+clock buffer's duty servo, the clock buffer and the divider in three rows between the path halves. The layout notes (doc/layout.rst)
 give the extracted wire loads against the design loads. The whole IP, not drawn, is estimated at
-about 0.10 mm2 before the routing between blocks, most of it MIM capacitance (datasheet, Area).
+about 0.11 mm2 before the routing between blocks, most of it MIM capacitance (datasheet, Area).
 
 ## Set-up
 
