@@ -536,7 +536,9 @@ at 9b5ce86. The status column says what covers each one today.
        the trailing trim at s1's rise, legs that start each pulse from one state): on the
        extraction at ss_cold and 0.96 GHz the ratio is 1.32 to 1.47 (from 3.53 to 4.42) with
        every node at its rail; the bound of 1.2 is still missed (design notes, 'Pulse widths
-       that follow their windows at ss_cold')
+       that follow their windows at ss_cold'). With clkbuf's servo on ck against ckb
+       (b48eda9) the irr row reads 34.40 dB worst of 20 at ss_cold and both mismatch rows
+       are met (sign-off run at b48eda9); window-step was not rerun on that design
    * - G2
      - The clock path holds only near the benches' 1 V square 2xLO. Closed loop at ss_cold and
        0.9 GHz (phase on the extracted core, review runs) the centre error is +1.26, -1.61 and +1.10 degrees for 0.85, 1.0 and 1.8 V and
@@ -552,7 +554,10 @@ at 9b5ce86. The status column says what covers each one today.
      - phase at tt, ss_cold and ss_hot, both LO ends, at both ends of the range, square and
        sine; irr at ss_cold at one end; a bench below the sensitivity that fails if a gate is
        high after en: not yet.
-     - open (no range stated)
+     - in part: the range is stated in the plan and the benches take lo_amp, lo_sine,
+       lo_edge and lo_duty; clkbuf has low-Vt input stages and a duty servo (b48eda9), whose
+       crossings hold 49.88 to 50.13 % over the range on the schematic; ``make clock-range``
+       exists but the range rows, the sensitivity and the bench below it are not built
    * - G3
      - The irr row was met at b2e8d33 (30.58 dB worst of 20 at ss_cold) and missed after the
        trim of f8b3335 (28.56 dB at 9b5ce86). CI stayed green, because the row went back onto
@@ -589,8 +594,8 @@ at 9b5ce86. The status column says what covers each one today.
      - phase at ss_cold at both LO ends: averaged error within 1 mV of its final value by
        200 ns, startup under 200 ns. On f8b3335 214 ns, and ``make long-run`` at ad8d23c
        moved ss_cold by 0.430 % between 300 ns and 1 us (review_c2_long_run).
-     - in part: the restored path of 59fcf0e settles ss_cold within 87 ns (extracted), but
-       ss_hot at 0.7 GHz takes 227.5 ns (target_startup); long-run was not rerun
+     - in part: start-up is 191.4 ns worst (ss_hot, 0.7 GHz, sign-off run at b48eda9) and
+       ss_cold settles within 83 ns; the averaged error by 200 ns and long-run were not rerun
    * - G6
      - The documents drifted from the design. The README's narrative gave figures of an older
        run beside the table of 9b5ce86 and an area of 176.9 x 94.1 um against the GDS's
@@ -667,9 +672,11 @@ f8b3335, and none of its tests exists yet.
        as a 0.8 V sine: settled vc inside the OTA's 40 dB range, high times 24.4 to 25.6 %,
        centre error printed. Not yet; ``make duty-skew`` covers ss_cold and ff_hot at
        0.96 GHz only (R3). A first servo held ck at 49.87 to 50.48 % over the range but did
-       not narrow its mismatch spread (design notes, 'The duty servo of clkbuf against
-       mismatch').
-     - open
+       not narrow its mismatch spread (design notes, 'The duty servo of clkbuf held ck, not
+       the crossings'). The servo of b48eda9 compares ck with ckb: the crossings hold 49.88 to
+       50.13 % over the range on the schematic and 50.05 % on the extraction at ss_cold, and a
+       48 to 52 % step undershoots by 9 to 13 % of the step without ringing.
+     - in part: the phase runs at 48 and 52 % and as a 0.8 V sine on the drawn core are not run
    * - H4
      - A held vc drifts. With the averagers on the tap the OTA still runs and drives vc
        towards its mirror voltage (about 0.7 V) plus its gain times its offset, with a time
