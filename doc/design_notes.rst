@@ -664,6 +664,9 @@ The fix (59fcf0e) keeps every starved edge short and puts four restoring stages 
 On the extraction at ss_cold and 0.96 GHz the width now moves 1.32 to 1.47 times its window with
 every node at its rail, and the centre 2.2 to 2.5 ps for 48 against 52 % (7.5 ps before). The
 trials and the closed-loop runs are in the recorded runs, 'Trials on the pulse path at ss_cold'.
+With clkbuf's servo on ck against ckb as well (b48eda9) the irr bench reads 34.40 dB worst of 20 at
+ss_cold, every mismatch high time lies within 24.46 to 25.84 % and every centre error within 1.88
+degrees (sign-off run at b48eda9).
 
 The duty servo of clkbuf held ck, not the crossings
 ---------------------------------------------------
