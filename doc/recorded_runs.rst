@@ -244,14 +244,29 @@ extraction: ss_cold at 0.7 GHz 25.06 to 25.38 % in 87.5 ns (overlap 32.0 ps), ss
 24.75 to 24.85 % in 217.1 ns, tt at 0.96 GHz 24.84 to 24.98 % in 141.3 ns (centre +0.47 degrees).
 The irr bench at ss_cold on f2db17b (ck against vref, 20 sets, build/runs/irr_ss_cold of
 wip12-clk) gave 24.52 to 26.24 % (three sets not settled), -2.22 to +2.20 degrees and 32.85 dB
-worst. The irr bench at ss_cold on 8a631d6, stopped after 9 of its 20 sets to free the machine for the
-sign-off, gave high times of 24.77 to 25.74 %, centre errors of -0.73 to +2.47 degrees (set 1) and
-an IRR of 36.4 dB or more.
+worst. On b48eda9 the sign-off run gives 34.40 dB worst of 20 (results).
 
-Without the servo (bb57e0d, ``make clock-range`` points run by hand at ss_cold, 0.96 GHz) a 0.8 V
-square gives 25.06 to 25.69 %, a centre error of +1.58 degrees and 46.9 ps of overlap, and with a
-0.8 Vpp sine clkbuf stops, lo1 stays at 1.62 V and the other gates at ground for the whole run
-(build/runs/cr_base.*).
+``make clock-range`` on b48eda9 (extracted lo_core, LO 0.96 GHz, the corner's own supply,
+build/runs/clock-range.*, run after the sign-off): every point holds 24.99 to 25.65 % and a centre
+error within 0.80 degrees. Two points run by hand on bb57e0d, which has no servo (cr_base.*),
+follow; with a 0.8 Vpp sine there clkbuf stops and lo1 stays at 1.62 V for the whole run.
+
+.. csv-table::
+   :header-rows: 1
+
+   Corner, 2xLO, high_pct, settle_ns, iq_centre_err_deg, overlap_ps
+   ss_cold, 0.8 V square, 25.23 to 25.53, 98.7, 0.27, 56.1
+   ss_cold, 0.8 Vpp sine, 25.42 to 25.65, 98.7, 0.21, 63.1
+   ss_cold, 1.8 Vpp sine, 25.24 to 25.49, 55.4, 0.08, 59.4
+   ss_cold, "1 V square, 48 %", 25.37 to 25.58, 56.2, 0.80, 61.2
+   ss_cold, "1 V square, 52 %", 25.36 to 25.57, 111.7, 0.14, 52.0
+   ss_hot, 0.8 V square, 25.27 to 25.31, 160.1, 0.70, 7.8
+   ss_hot, 0.8 Vpp sine, 25.22 to 25.33, 166.6, 0.64, 7.0
+   ss_hot, 1.8 Vpp sine, 25.26 to 25.40, 155.4, 0.79, 8.7
+   ff_cold, "1 V square, 48 %", 25.11 to 25.18, 67.2, 0.15, 7.2
+   ff_cold, "1 V square, 52 %", 24.99 to 25.15, 71.4, 0.65, 6.8
+   "ss_cold, bb57e0d", 0.8 V square, 25.06 to 25.69, 114.6, 1.58, 46.9
+   "ss_cold, bb57e0d", 0.8 Vpp sine, "no pulses", , ,
 
 Duty-loop OTA and averager units (wip12-dcc, not merged)
 --------------------------------------------------------
@@ -278,12 +293,10 @@ kept every row, and tia_pair with it gave -0.88 to +0.70 degrees at ss_cold over
 Block benches after the TIA's tail matching
 -------------------------------------------
 
-tia_pair takes its bias from the bias cell since 258ed42 (design notes, 'The TIA pair's phase
-followed its tail current'). The block figures are schematic, from ``signoff sim ... --corner C``
-(tia_pair with ``--samples 20``) in the worktree of wip12-tia at 901af67 (build/runs/blk_*, tp_*),
-against the sign-off run at bb57e0d and the branch's own runs of cc1944c. The phase, rx and offset
-runs use the extracted lo_core of bb57e0d with the other blocks schematic (build/runs/ph_*, rx_*,
-off_tt; offset over samples 1 to 4 only).
+tia_pair takes the bias cell since 258ed42. Block figures are schematic (``signoff sim``, tia_pair
+with 20 samples) in the worktree of wip12-tia at 901af67 (build/runs/blk_*, tp_*), against bb57e0d
+and cc1944c; the phase, rx and offset runs (ph_*, rx_*, off_tt, offset samples 1 to 4 only) use the
+extracted lo_core of bb57e0d.
 
 .. csv-table::
    :header-rows: 1
@@ -773,17 +786,11 @@ narrowed windows both move these figures, and the records do not separate the tw
 Fresh clone (``make run``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make run`` on a fresh clone of cf217a1 with an empty HOME (only /usr/local/bin, /usr/bin, /bin
-and /opt/eda/bin on PATH) built build/venv from requirements.txt, drew lo_core (162.02 x 101.15
-um), extracted and merged it, and ran rx_mid at tt and 1.8 V in 6 minutes 16 s of wall time: gain
-23.675 and 23.689 dB, S11 -11.125 dB, Rin 36.5 ohm, 11.91 mW, I/Q phase error 0.009 degrees
-(lo_core extracted, other blocks schematic). That commit is before rfin's series floor, which moves
-the tt gain to about 23.2 dB.
-
-The same on a fresh clone of ad8d23c (the circuits of f8b3335), with the same empty HOME and PATH,
-drew lo_core (180.5 x 94.1 um) and ran rx_mid at tt in 5 minutes of wall time while ``make
-pvt-scan`` ran eight simulations beside it: gain 23.878 and 23.901 dB, S11 -11.473 dB, Rin 38.3
-ohm, 14.48 mW, I/Q phase error -0.035 degrees (lo_core extracted, other blocks schematic).
+``make run`` on a fresh clone of ad8d23c (the circuits of f8b3335) with an empty HOME (only
+/usr/local/bin, /usr/bin, /bin and /opt/eda/bin on PATH) built build/venv, drew lo_core (180.5 x
+94.1 um) and ran rx_mid at tt in 5 minutes of wall time while eight other simulations ran: gain
+23.878 and 23.901 dB, S11 -11.473 dB, Rin 38.3 ohm, 14.48 mW, I/Q phase error -0.035 degrees
+(lo_core extracted, other blocks schematic). The same on cf217a1 took 6 minutes 16 s.
 
 Stand-in against the whole chain (``make short-vs-chain``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -800,20 +807,15 @@ chain with the TIAs as schematics) runs phase_short and phase.sp at 0.96 GHz ove
    ss_cold, "25.284, 25.268, 25.759, 25.483", "25.313, 25.295, 25.785, 25.520", 0.037 %, "207.0, 225.7"
    ss_hot, "19.692, 23.491, 22.586, 24.212", "19.692, 23.491, 22.586, 24.213", 0.000 %, not settled in either
 
-The stand-in now holds the high times within 0.04 % of the whole chain, against 0.17 to 0.21 %
-before at tt. ss_cold settles 18.7 ns sooner on phase_short, inside the 20 ns aimed at but close to
-it. At ss_hot neither bench settles (E8), so the two agree only on how far the loop falls short.
+The stand-in holds the high times within 0.04 % of the whole chain (0.17 to 0.21 % before at tt),
+and ss_cold settles 18.7 ns sooner on it. At ss_hot neither bench settles (E8).
 
 CPU against d3cd983
 ~~~~~~~~~~~~~~~~~~~
 
-One run of each sign-off bench at tt (the mismatch sets at tt and ss_cold), at d3cd983 in its own
-clone, one ngspice thread each, while about five other simulations ran: rx 303 s, rx_mid 333 s,
-phase 169 s, offset 96 s, iip3 422 s, an irr_est set 61 s at tt and 154 s at ss_cold. Times the run
-counts of that sign-off this gives 246 CPU minutes. The same reckoning from the clean-clone CI at
-e08daca, whose runs shared all eight cores, gives 380, and its whole sum is 423 CPU minutes (CPU
-time document). The two reckonings ran under different loads, so only the CI sums compare, and
-those are 423 against about 410 at d3cd983.
+One run of each sign-off bench at tt at d3cd983, times the run counts of that sign-off, gives 246
+CPU minutes; the CI sums, the only figures that compare, were 423 at e08daca against about 410 at
+d3cd983 (CPU time document).
 
 Whole temperature range, design of b2e8d33 (``make pvt-scan``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
