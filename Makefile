@@ -67,12 +67,17 @@ test: tables extract pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole, all of them at once, because lo_core's ten runs would
-# otherwise wait for the other's last runs on a mostly idle machine. Each log is printed when
-# every run has ended, then the pending list, whatever the verdicts.
+# Every configuration runs whole, all of them at once, because lo_core's five runs would
+# otherwise wait for the other's last runs on a mostly idle machine. The cores are shared out so
+# that no more than 8 ngspice processes run together (two configurations at -j 8 each slowed
+# every run by 9 to 19 %). Each log is printed when every run has ended, then the pending list,
+# whatever the verdicts.
 signoff:
 	@mkdir -p build; pids=; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    name=$$(basename $$config .toml); \
+	    case $$name in nextquadmixer) jobs=7 ;; lo_core) jobs=1 ;; \
+	        *) echo "signoff: no share of the cores for $$name" >&2; exit 1 ;; esac; \
+	    $(SIGNOFF) run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -233,10 +233,13 @@ their own run folder, through the corner's or the sample's header and netlist, s
 figure comes from a shared file. benches/block_runs.py builds their decks, with the phase_short
 window (``PHASE_SETTLE``) that both use.
 
-The ``model`` bench (benches/model_check.py) runs phase_short at 0.9 GHz, swquad_ron and
-tia_pair, writes model_params.txt, runs the model and then the whole chain (rx at 0.9 GHz),
-and prints model_gain_db, chain_gain_db and gain_err_db, each for I and then Q. The locked
-model_gain row holds gain_err_db within 1 dB at every corner.
+The ``rx_mid`` bench (benches/rx_mid.py) first runs the whole chain at 0.9 GHz (rx, with
+the point's own settings, such as a crossed supply, passed on to the deck) and prints every
+figure of that run, then runs phase_short at 0.9 GHz, swquad_ron and tia_pair, writes
+model_params.txt, runs the model, and prints model_gain_db and model_gain_err_db, each for I
+and then Q. The chain run is the one that the gain rows at 0.9 GHz judge, so the model is
+compared with the very run that gives the gain. The locked model_gain row holds
+model_gain_err_db within 1 dB at every corner.
 
 The ``irr`` bench (benches/irr.py) runs phase_short, tia_pair and swquad_ron on one mismatch
 draw, writes the parameters, and runs the model with the tone 5 MHz above the LO and again
@@ -246,7 +249,7 @@ iq_centre_err_deg, settled, settle_ns, zt_ratio_db and zt_phase_diff_deg, which 
 mismatch rows judge. Both benches exit non-zero when a simulation, the parameter fit or the
 model fails.
 
-The model bench was run at tt and ss_hot with rfin's series floor in (``signoff sim ... model``,
+The model bench (then a bench of its own) was run at tt and ss_hot with rfin's series floor in (``signoff sim ... model``,
 lo_core extracted, other blocks schematic) and has not run at the other corners.
 
 .. list-table::

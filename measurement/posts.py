@@ -8,7 +8,7 @@ import numpy as np
 from .errors import MeasurementError, NotSettled
 from .iq import iq_errors, irr_db
 from .rf import average_power, s11_db
-from .timing import crossings, duty_series, high_times, settling_time
+from .timing import crossings, duty_series, high_times, settling_time, stationary_time
 from .tone import phasor
 from .waveform import read_wrdata
 
@@ -20,6 +20,9 @@ UPPER_SIDEBAND_Q_LAGS = False
 # dcc's averager moves by 11/15 of the supply per unit of duty (its 11-unit pull-up against the
 # 4-unit series resistor), so an averaged error divides by that to read as duty.
 AVERAGER_GAIN = 11 / 15
+
+# A run's final values are its last 20 LO periods.
+STATIONARY_FINAL_PERIODS = 20
 
 
 def read_params(path):
@@ -64,7 +67,20 @@ def analysis_seconds(folder):
     raise MeasurementError(f"{log} has no analysis time; the deck must call 'rusage all'")
 
 
-def rx(folder):
+def rx(folder, enable_at=5e-9):
+    """The tone figures, then those of the switch gates and the loop of the same run."""
+    folder = Path(folder)
+    waves = rx_tone(folder)
+    flo, start, stop, volts = need(read_params(folder / "rx.param"), "flo", "tstart", "tstop", "vdd")
+
+    # saved from t = 0, read over the gain window and its two halves
+    gates = read_wrdata(folder / "gates.dat", required=LOOP_NODES)
+    middle = (start + stop) / 2
+    gate_figures(gates, volts, 1 / flo, enable_at, gates.time[-1], (start, stop), ((start, middle), (middle, stop)))
+    return waves
+
+
+def rx_tone(folder):
     folder = Path(folder)
     params = read_params(folder / "rx.param")
     flo, fif, vrf, start, stop, volts = need(params, "flo", "fif", "vrf1", "tstart", "tstop", "vdd")
@@ -109,7 +125,7 @@ def recovery_time(time, values, target, band, start):
 def rx_stuck(folder, band=0.05, enable_at=5e-9):
     """The rx figures of a run started with the baseband nodes at VDD, and how long the outputs
     took to come back to the common-mode reference."""
-    waves = rx(folder)
+    waves = rx_tone(folder)
     for plus, minus in (("v(bbip)", "v(bbin)"), ("v(bbqp)", "v(bbqn)")):
         common = (waves[plus] + waves[minus]) / 2
         try:
@@ -121,25 +137,36 @@ def rx_stuck(folder, band=0.05, enable_at=5e-9):
             emit("recovered", 1)
 
 
-def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
-    folder = Path(folder)
-    params = read_params(folder / "phase.param")
-    flo, stop, volts = need(params, "flo", "tstop", "vdd")
-    enable_at = params.get("enable", enable_at)
-    period = 1 / flo
-    names = [f"v(xdut.lo{k})" for k in range(4)]
-    averages = [f"v(xdut.xdcc.avg{k})" for k in range(4)]
-    controls = [f"v(xdut.vc{k})" for k in range(4)]
-    waves = read_wrdata(folder / "phase.dat", required=names + averages + controls + ["v(xdut.xdcc.tap)"])
-    time = waves.time
-    start = stop - window_periods * period
+GATES = [f"v(xdut.lo{k})" for k in range(4)]
+CONTROLS = [f"v(xdut.vc{k})" for k in range(4)]
+AVERAGES = [f"v(xdut.xdcc.avg{k})" for k in range(4)]
+TAP = "v(xdut.xdcc.tap)"
+LOOP_NODES = GATES + CONTROLS + AVERAGES + [TAP]
 
-    series = [duty_series(time, waves[name], volts / 2, period, enable_at, stop) for name in names]
+
+def mean_duty(series, start, stop):
+    late = [duty for rise, duty in series if start <= rise < stop]
+    return float(np.mean(late)) if late else None
+
+
+def gate_figures(waves, volts, period, enable_at, stop, window, halves, low=24.0, high=26.0):
+    """Figures of the four switch gates and the duty loop, read over window (start, end), and
+    each high time's move from the first of two windows (halves) to the second. The run ends at
+    stop."""
+    time = waves.time
+    start, end = window
+    series = [duty_series(time, waves[name], volts / 2, period, enable_at, stop) for name in GATES]
+    wanted = int(round((end - start) / period))
     for one in series:
-        late = [duty for rise, duty in one if rise >= start]
-        if len(late) < window_periods - 2:
-            raise MeasurementError(f"only {len(late)} pulses in the last {window_periods} periods")
+        late = [duty for rise, duty in one if start <= rise < end]
+        if len(late) < wanted - 2:
+            raise MeasurementError(f"only {len(late)} pulses in a window of {wanted} periods")
         emit("high_pct", float(np.mean(late)))
+    for one in series:
+        earlier, later = (mean_duty(one, *half) for half in halves)
+        if earlier is None or later is None:
+            raise MeasurementError("a window for the high time's move holds no pulse")
+        emit("high_move_pct", later - earlier)
     # A run that never settles prints its own length after en, a lower bound that fails the row.
     try:
         emit("settle_ns", 1e9 * settling_time(series, low, high, enable_at, stop, period))
@@ -149,21 +176,38 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
         emit("settled", 0)
     emit("iq_centre_err_deg", quadrature_centre_error(series, period, start))
     after = time >= enable_at
-    emit("overlap_ps", 1e12 * longest_overlap(time[after], [waves[name][after] for name in names], volts / 2))
+    emit("overlap_ps", 1e12 * longest_overlap(time[after], [waves[name][after] for name in GATES], volts / 2))
 
-    inside = time >= start
-    tap = float(np.mean(waves["v(xdut.xdcc.tap)"][inside]))
-    for average, control in zip(averages, controls):
+    inside = (time >= start) & (time <= end)
+    tap = float(np.mean(waves[TAP][inside]))
+    for average, control in zip(AVERAGES, CONTROLS):
         emit("vc_start_v", float(np.interp(enable_at, time, waves[control])))
         level = float(np.mean(waves[average][inside]))
         emit("avg_pct", 100 * level / volts)
         emit("avg_err_mv", 1e3 * (level - tap))
         emit("avg_err_pct", 100 * (level - tap) / (AVERAGER_GAIN * volts))
         emit("vc_v", float(np.mean(waves[control][inside])))
+        emit("vc_move_v", float(np.mean(waves[control][inside]) - np.interp(enable_at, time, waves[control])))
     emit("tap_pct", 100 * tap / volts)
-    least, greatest = control_range(time, [waves[control] for control in controls], enable_at)
+    least, greatest = control_range(time, [waves[control] for control in CONTROLS], enable_at)
     emit("vc_min_v", least)
     emit("vc_max_v", greatest)
+    final_start = stop - STATIONARY_FINAL_PERIODS * period
+    emit("stationary_ns", 1e9 * (stationary_time(
+        series, [(time, waves[control]) for control in CONTROLS], period, final_start, stop) - enable_at))
+    return series
+
+
+def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
+    folder = Path(folder)
+    params = read_params(folder / "phase.param")
+    flo, stop, volts = need(params, "flo", "tstop", "vdd")
+    enable_at = params.get("enable", enable_at)
+    period = 1 / flo
+    waves = read_wrdata(folder / "phase.dat", required=LOOP_NODES)
+    start = stop - window_periods * period
+    halves = ((start - window_periods * period, start), (start, stop))
+    gate_figures(waves, volts, period, enable_at, stop, (start, stop), halves, low, high)
 
 
 # leading and trailing input of each phase path

@@ -63,3 +63,32 @@ def settling_time(series_list, low, high, reference, stop, period):
         if not (low <= series[-1][1] <= high):
             raise NotSettled("a phase is still outside its limits at the end of the run")
     return last_bad - reference
+
+
+def stationary_time(series_list, controls, period, final_start, stop, duty_band=0.05, volt_band=5e-3, group=10):
+    """Time after which every phase's high time, averaged over group consecutive pulses, stays
+    within duty_band (in % of the period) of its mean over final_start to stop, and every control
+    (time, values) within volt_band of its own mean there. A run still moving at its end gives stop."""
+    latest = None
+    for series in series_list:
+        rises = np.array([rise for rise, _ in series])
+        duties = np.array([duty for _, duty in series])
+        final = duties[(rises >= final_start) & (rises < stop)]
+        if final.size == 0 or duties.size < group:
+            raise MeasurementError("a phase has too few pulses to tell its final high time")
+        averaged = np.convolve(duties, np.ones(group) / group, mode="valid")
+        ends = rises[group - 1:] + period
+        away = np.nonzero(np.abs(averaged - final.mean()) > duty_band)[0]
+        moment = ends[away[-1]] if away.size else rises[0]
+        latest = moment if latest is None else max(latest, moment)
+    for time, values in controls:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+        inside = (time >= final_start) & (time <= stop)
+        if not inside.any():
+            raise MeasurementError("a control has no sample in the final window")
+        away = np.nonzero((np.abs(values - values[inside].mean()) > volt_band) & (time <= stop))[0]
+        if away.size:
+            moment = stop if away[-1] + 1 >= time.size else time[away[-1] + 1]
+            latest = max(latest, min(moment, stop))
+    return float(latest)

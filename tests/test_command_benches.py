@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import block_runs, irr, model_check
+from benches import block_runs, irr, rx_mid
 from measurement import MeasurementError, irr_db
 
 
@@ -59,15 +59,15 @@ def test_a_missing_environment_variable_fails(monkeypatch):
 # model against the chain
 
 def test_gain_errors_are_absolute_in_both_orders():
-    assert model_check.gain_errors([23.5, 23.0], [23.0, 23.4]) == pytest.approx([0.5, 0.4])
-    assert model_check.gain_errors([23.0, 23.4], [23.5, 23.0]) == pytest.approx([0.5, 0.4])
+    assert rx_mid.gain_errors([23.5, 23.0], [23.0, 23.4]) == pytest.approx([0.5, 0.4])
+    assert rx_mid.gain_errors([23.0, 23.4], [23.5, 23.0]) == pytest.approx([0.5, 0.4])
 
 
 def test_a_missing_channel_gain_fails():
     with pytest.raises(MeasurementError):
-        model_check.gain_errors([23.5], [23.0, 23.4])
+        rx_mid.gain_errors([23.5], [23.0, 23.4])
     with pytest.raises(MeasurementError):
-        model_check.gain_errors([23.5, 23.0], [])
+        rx_mid.gain_errors([23.5, 23.0], [])
 
 
 # image rejection of the model's outputs
@@ -110,3 +110,14 @@ def test_a_missing_channel_tone_fails():
 def test_a_phase_run_without_its_files_fails(tmp_path):
     with pytest.raises((MeasurementError, OSError)):
         irr.lo_figures(tmp_path)
+
+
+def test_the_chain_run_takes_the_run_settings_that_the_deck_defines(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold settle=500n vdd=1.98\n.param MC_MM_SWITCH=0\n.temp -40\n"
+                      ".param vdd=1.98\n.param settle=500n\n.param lo_amp=0.8\n")
+    names = rx_mid.deck_parameters(block_runs.ROOT / "benches" / "rx.sp")
+    assert {"flo", "settle", "window", "lo_amp"} <= names
+    assert rx_mid.run_overrides(header, names) == {"flo": "9e8", "settle": "500n", "lo_amp": "0.8"}
+    header.write_text(".param vdd=1.8\n.param flo=7e8\n")
+    assert rx_mid.run_overrides(header, names) == {"flo": "7e8"}

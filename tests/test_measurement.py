@@ -6,6 +6,7 @@ import pytest
 
 from measurement import posts
 from measurement.posts import control_range, longest_overlap, quadrature_centre_error
+from measurement.timing import stationary_time
 from measurement import (MeasurementError, NotSettled, average_power, duty_series, high_times, iq_errors,
                          irr_db, irr_from_phasors, phasor, read_wrdata, s11_db, settling_time,
                          worst)
@@ -355,9 +356,55 @@ def figures(text):
     return found
 
 
-def test_rx_figures_of_a_synthetic_run(capsys):
-    posts.rx(CASES / "rx_run")
+def write_gates(folder, duties, stop=500e-9, flo=9e8, step=10e-12, volts=1.8):
+    """Switch gates from t = 0, each duties[k](t) in % of the period, and a loop at rest."""
+    time = np.arange(0.0, stop + step / 2, step)
+    period = 1 / flo
+    columns = {}
+    edge = 2 * step
+    for k in range(4):
+        phase = (time - k * period / 4) % period
+        width = duties[k](time - phase) / 100 * period
+        # 20 ps ramps centred on each edge, so that the interpolated crossings are exact
+        ramp = np.maximum(np.minimum(phase, width - phase), phase - period) / edge + 0.5
+        columns[f"v(xdut.lo{k})"] = volts * np.clip(ramp, 0.0, 1.0)
+    for k in range(4):
+        columns[f"v(xdut.vc{k})"] = np.full(time.size, 0.7)
+    for k in range(4):
+        columns[f"v(xdut.xdcc.avg{k})"] = np.full(time.size, 0.45 * volts)
+    columns["v(xdut.xdcc.tap)"] = np.full(time.size, 0.45 * volts)
+    names = list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in names])
+    np.savetxt(folder / "gates.dat", rows, fmt="%.6g", header="time " + " ".join(names), comments="")
+
+
+def rx_folder(tmp_path, duties):
+    for name in ("rx.dat", "rx.param"):
+        (tmp_path / name).write_text((CASES / "rx_run" / name).read_text())
+    write_gates(tmp_path, duties)
+    return tmp_path
+
+
+def steady(value):
+    return lambda rise: np.full(np.shape(rise), value)
+
+
+def test_rx_figures_of_a_synthetic_run(tmp_path, capsys):
+    # lo2 widens from 24.3 to 24.7 % over the gain window (300 to 500 ns), so its second half
+    # reads 0.2 % above its first; lo3 narrows by the same
+    ramp = lambda sign: lambda rise: 24.5 + sign * 0.2 * np.clip((rise - 400e-9) / 100e-9, -1, 1)
+    posts.rx(rx_folder(tmp_path, [steady(25.0), steady(24.5), ramp(1), ramp(-1)]))
     found = figures(capsys.readouterr().out)
+    assert found["high_pct"][:2] == pytest.approx([25.0, 24.5], abs=0.02)
+    assert found["high_pct"][2:] == pytest.approx([24.5, 24.5], abs=0.02)
+    assert found["high_move_pct"] == pytest.approx([0.0, 0.0, 0.2, -0.2], abs=0.01)
+    assert found["settle_ns"] == [0.0]
+    assert found["overlap_ps"] == [0.0]
+    # lo1, lo2 and lo3 each 0.5 % narrow, so each centre comes 0.9 degrees early, the I pair's
+    # by half that and the Q pair's by all of it
+    assert found["iq_centre_err_deg"][0] == pytest.approx(-0.45, abs=0.02)
+    # lo2 and lo3 move until the end of the run
+    assert found["stationary_ns"][0] > 450
     assert found["gain_db"][0] == pytest.approx(20 * math.log10(15), abs=0.02)
     assert found["gain_db"][1] == pytest.approx(20 * math.log10(14), abs=0.02)
     gamma = abs((45 + 10j - 50) / (45 + 10j + 50))
@@ -366,6 +413,13 @@ def test_rx_figures_of_a_synthetic_run(capsys):
     assert found["power_mw"][0] == pytest.approx(9.0, rel=1e-3)
     assert found["iq_phase_err_deg"][0] == pytest.approx(2.0, abs=0.05)
     assert found["iq_gain_err_db"][0] == pytest.approx(20 * math.log10(14 / 15), abs=0.01)
+
+
+def test_rx_fails_without_its_gates(tmp_path):
+    for name in ("rx.dat", "rx.param"):
+        (tmp_path / name).write_text((CASES / "rx_run" / name).read_text())
+    with pytest.raises(MeasurementError):
+        posts.rx(tmp_path)
 
 
 def test_rx_fails_without_its_parameters(tmp_path):
@@ -485,3 +539,61 @@ def test_window_step_fails_when_no_pulse_follows_its_window(tmp_path):
     (tmp_path / "window.param").write_text("flo 1e9\ntbeg 120e-9\ntstop 122.5e-9\nvdd 1.8\n")
     with pytest.raises(MeasurementError):
         posts.window_step(tmp_path)
+
+
+# stationary time of the loop
+
+def stepped_series(step_at, before, after, period=1e-9, count=200, enable_at=5e-9):
+    return [(enable_at + index * period, before if enable_at + index * period < step_at else after)
+            for index in range(count)]
+
+
+def test_stationary_time_of_a_step_in_one_phase():
+    # lo1 steps from 24 to 25 % at 50 ns: the last 10-pulse average that holds a 24 % pulse
+    # starts at the pulse at 49 ns and ends one period after the pulse at 58 ns
+    series = [stepped_series(0, 25.0, 25.0) for _ in range(4)]
+    series[1] = stepped_series(50e-9, 24.0, 25.0)
+    controls = [(np.linspace(0, 205e-9, 2051), np.full(2051, 0.7))] * 4
+    assert stationary_time(series, controls, 1e-9, 185e-9, 205e-9) == pytest.approx(59e-9)
+    # a 0.04 % step is inside the band at once, and a 0.3 % one leaves it until the last
+    # average that holds two of its pulses
+    series[1] = stepped_series(50e-9, 24.96, 25.0)
+    assert stationary_time(series, controls, 1e-9, 185e-9, 205e-9) == pytest.approx(5e-9)
+    series[1] = stepped_series(50e-9, 24.7, 25.0)
+    assert stationary_time(series, controls, 1e-9, 185e-9, 205e-9) == pytest.approx(58e-9)
+    series[1] = stepped_series(50e-9, 25.3, 25.0)
+    assert stationary_time(series, controls, 1e-9, 185e-9, 205e-9) == pytest.approx(58e-9)
+    series[1] = stepped_series(0, 25.0, 25.0)
+    assert stationary_time(series, controls, 1e-9, 185e-9, 205e-9) == pytest.approx(5e-9)
+
+
+def test_stationary_time_takes_the_later_of_phases_and_controls():
+    time = np.linspace(0, 205e-9, 2051)
+    series = [stepped_series(50e-9, 24.0, 25.0) for _ in range(4)]
+    late = [(time, np.where(time < 120e-9, 0.9, 0.7))] + [(time, np.full(time.size, 0.7))] * 3
+    assert stationary_time(series, late, 1e-9, 185e-9, 205e-9) == pytest.approx(120e-9, abs=0.2e-9)
+    early = [(time, np.where(time < 20e-9, 0.9, 0.7))] * 4
+    assert stationary_time(series, early, 1e-9, 185e-9, 205e-9) == pytest.approx(59e-9)
+    # a control 6 mV off is away, 4 mV off is not
+    small = [(time, np.where(time < 120e-9, 0.704, 0.7))] * 4
+    assert stationary_time(series, small, 1e-9, 185e-9, 205e-9) == pytest.approx(59e-9)
+    off = [(time, np.where(time < 120e-9, 0.694, 0.7))] * 4
+    assert stationary_time(series, off, 1e-9, 185e-9, 205e-9) == pytest.approx(120e-9, abs=0.2e-9)
+
+
+def test_a_loop_still_moving_at_the_end_is_not_stationary():
+    time = np.linspace(0, 205e-9, 2051)
+    series = [stepped_series(0, 25.0, 25.0) for _ in range(4)]
+    # 1 mV a ns leaves the last sample 10 mV from the mean of the last 20 ns
+    drifting = [(time, 0.7 + 1e6 * time)] * 4
+    assert stationary_time(series, drifting, 1e-9, 185e-9, 205e-9) == pytest.approx(205e-9)
+
+
+def test_stationary_time_without_enough_pulses_fails():
+    time = np.linspace(0, 205e-9, 2051)
+    controls = [(time, np.full(time.size, 0.7))] * 4
+    with pytest.raises(MeasurementError):
+        stationary_time([stepped_series(0, 25.0, 25.0, count=5)] * 4, controls, 1e-9, 0, 205e-9)
+    with pytest.raises(MeasurementError):
+        stationary_time([stepped_series(0, 25.0, 25.0)] * 4, controls, 1e-9, 300e-9, 400e-9)
+

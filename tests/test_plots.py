@@ -75,7 +75,7 @@ def test_missing_corner_fails(tmp_path, gds):
 
 def test_missing_waveform_column_fails(tmp_path, gds):
     run = copy_case(tmp_path)
-    waves = run / "spec" / "phase" / "ss_cold_flo_960000000.0" / "phase.dat"
+    waves = run / "spec" / "rx" / "ss_cold_flo_960000000.0" / "gates.dat"
     lines = waves.read_text().splitlines()
     waves.write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
     with pytest.raises(SystemExit, match=r"no column v\(xdut.lo3\)"):

@@ -133,8 +133,8 @@ def check_corners(run, row, found, partial):
         print(f"make_plots: row {row} has no value at {corner}, left out", file=sys.stderr)
 
 
-def post_figure(folder, name):
-    log = folder / "post.log"
+def post_figure(folder, name, log_name="post.log"):
+    log = folder / log_name
     if not log.is_file():
         raise PlotError(f"no {log}")
     values = []
@@ -151,12 +151,18 @@ def post_figure(folder, name):
 
 
 def bench_flo(run, bench, where, params, file):
+    """A point's LO frequency, from its name or else from the parameter file that its deck
+    wrote (file may name a subfolder, as the command bench rx_mid keeps its chain run in rx/)."""
     if "flo" in params:
         return params["flo"]
     settings = read_params(run.point(bench, where) / file)
     if "flo" not in settings:
         raise PlotError(f"{run.point(bench, where) / file} has no flo")
     return settings["flo"]
+
+
+# where each bench's run keeps its deck's parameters
+RX_PARAM = {"rx": "rx.param", "rx_mid": "rx/rx.param"}
 
 
 # data
@@ -167,7 +173,7 @@ def gain_data(run, partial):
         found = set()
         for where, values in run.values(row).items():
             corner, params, _ = parse_where(where)
-            flo = bench_flo(run, bench, where, params, "rx.param")
+            flo = bench_flo(run, bench, where, params, RX_PARAM[bench])
             curves[corner].append((flo, min(values), max(values)))
             found.add(corner)
         check_corners(run, row, found, partial)
@@ -207,15 +213,16 @@ def s11_data(run, partial):
         curves[corner] += [(bench_flo(run, "rx", where, params, "rx.param"), value) for value in values]
     check_corners(run, "s11", curves, partial)
 
-    # rx_mid has no S11 row at the five corners, so its 0.9 GHz point is read from the post's
+    # rx_mid has no S11 row at the five corners, so its 0.9 GHz point is read from the command's
     # output in each run folder of the function row
     rows = ["s11"]
     if run.records.get("function"):
         rows.append("function")
         for where in run.values("function"):
             corner, params, _ = parse_where(where)
-            flo = bench_flo(run, "rx_mid", where, params, "rx.param")
-            curves[corner] += [(flo, value) for value in post_figure(run.point("rx_mid", where), "s11_db")]
+            flo = bench_flo(run, "rx_mid", where, params, RX_PARAM["rx_mid"])
+            curves[corner] += [(flo, value) for value in post_figure(run.point("rx_mid", where), "s11_db",
+                                                                     "command.log")]
     return {"curves": curves, "limits": run.limits("s11"), "label": run.label(*rows)}
 
 
@@ -229,16 +236,16 @@ def startup_data(run, corner, flo):
         raise PlotError(f"row startup has {len(chosen)} points at {corner} and LO {flo:g} Hz, expected one")
     where, (settle_ns, *_) = chosen[0]
 
-    folder = run.point("phase", where)
-    settings = read_params(folder / "phase.param")
+    folder = run.point("rx", where)
+    settings = read_params(folder / "rx.param")
     for name in ("flo", "vdd", "tstop"):
         if name not in settings:
-            raise PlotError(f"{folder / 'phase.param'} has no {name}")
+            raise PlotError(f"{folder / 'rx.param'} has no {name}")
     if not math.isclose(settings["flo"], flo, rel_tol=1e-6):
-        raise PlotError(f"{folder / 'phase.param'} holds flo {settings['flo']:g}, not {flo:g}")
+        raise PlotError(f"{folder / 'rx.param'} holds flo {settings['flo']:g}, not {flo:g}")
     enable = settings.get("enable", ENABLE_AT)
     names = [f"v(xdut.lo{k})" for k in range(PHASES)]
-    waves = read_wrdata(folder / "phase.dat", required=names)
+    waves = read_wrdata(folder / "gates.dat", required=names)
     series = [duty_series(waves.time, waves[name], settings["vdd"] / 2, 1 / flo, enable, settings["tstop"])
               for name in names]
     return {"series": series, "enable": enable, "settle_ns": settle_ns, "corner": corner, "flo": flo,

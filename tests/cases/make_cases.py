@@ -60,9 +60,9 @@ for number, corner in enumerate(corners):
         records += [f"startup,{where},{15 + 5 * number:g},ns,extracted"]
     records += [f"function,{corner},{23.2 + 0.5 * number + 0.01 * k:g},dB,extracted" for k in range(2)]
     point = run / "rx_mid" / corner
-    point.mkdir(parents=True, exist_ok=True)
-    (point / "rx.param").write_text("flo 9E+08\nfif 5E+06\nvrf1 0.004\ntstart 2.5E-07\ntstop 4.5E-07\nvdd 1.8\n")
-    (point / "post.log").write_text(f"gain_db = 23.2\ngain_db = 23.21\ns11_db = {-11.2 + 0.3 * number:g}\n")
+    (point / "rx").mkdir(parents=True, exist_ok=True)
+    (point / "rx" / "rx.param").write_text("flo 9E+08\nfif 5E+06\nvrf1 0.004\ntstart 2.5E-07\ntstop 4.5E-07\nvdd 1.8\n")
+    (point / "command.log").write_text(f"gain_db = 23.2\ngain_db = 23.21\ns11_db = {-11.2 + 0.3 * number:g}\n")
 for corner in ("tt", "ss_cold"):
     records += [f"irr,{corner} sample {sample},{40 - sample},dB,extracted" for sample in range(1, 4)]
 (run / "values.csv").write_text("\n".join(records) + "\n")
@@ -81,9 +81,9 @@ for k in range(4):
         wave += supply * (up - down)
         rise += period
     columns.append(wave)
-point = run / "phase" / f"ss_cold_flo_{flo}"
+point = run / "rx" / f"ss_cold_flo_{flo}"
 point.mkdir(parents=True, exist_ok=True)
 rows = ["time v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)"]
 rows += [" ".join(f"{value:.5e}" for value in values) for values in zip(time, *columns)]
-(point / "phase.dat").write_text("\n".join(rows) + "\n")
-(point / "phase.param").write_text(f"flo {flo}\ntstop {stop}\nvdd {supply}\n")
+(point / "gates.dat").write_text("\n".join(rows) + "\n")
+(point / "rx.param").write_text(f"flo {flo}\nfif 5E+06\nvrf1 0.004\ntstart 5E-09\ntstop {stop}\nvdd {supply}\n")
