@@ -9,7 +9,7 @@ from .errors import MeasurementError, NotSettled
 from .iq import iq_errors, irr_db
 from .rf import average_power, s11_db
 from .timing import crossings, duty_series, high_times, settling_time, stationary_time
-from .tone import phasor
+from .tone import phasor, phasor_detrended
 from .waveform import read_wrdata
 
 SOURCE_OHMS = 50.0
@@ -89,8 +89,10 @@ def rx_tone(folder):
     time = waves.time
     available = vrf / 2
 
-    i_tone = phasor(time, waves["v(bbip)"] - waves["v(bbin)"], fif, start, stop)
-    q_tone = phasor(time, waves["v(bbqp)"] - waves["v(bbqn)"], fif, start, stop)
+    # The baseband may still creep through the window, and a one-period fit turns a drift into
+    # gain and phase error, so the drift is fitted out with the tone.
+    i_tone = phasor_detrended(time, waves["v(bbip)"] - waves["v(bbin)"], fif, start, stop)
+    q_tone = phasor_detrended(time, waves["v(bbqp)"] - waves["v(bbqn)"], fif, start, stop)
     emit("gain_db", 20 * math.log10(abs(i_tone) / available))
     emit("gain_db", 20 * math.log10(abs(q_tone) / available))
 

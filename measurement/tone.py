@@ -60,3 +60,28 @@ def phasor(time, values, frequency, start, stop):
     total = _segment_integrals(window_time, window_values, omega).sum()
     scale = 1.0 if frequency == 0 else 2.0
     return complex(scale * total / length)
+
+
+def phasor_detrended(time, values, frequency, start, stop):
+    """The tone's complex amplitude fitted together with an offset and a linear drift over
+    [start, stop], by least squares over whole periods."""
+    if frequency <= 0:
+        raise MeasurementError("a drift can only be removed from a tone")
+    raw = phasor(time, values, frequency, start, stop)
+    window_time, window_values = _clip(np.asarray(time, dtype=float), np.asarray(values, dtype=float), start, stop)
+    length = stop - start
+    centre = (start + stop) / 2
+    omega = 2 * np.pi * frequency
+
+    # integral of the samples times (t - centre), exact for straight segments
+    u0 = window_time[:-1] - centre
+    u1 = window_time[1:] - centre
+    x0 = window_values[:-1]
+    x1 = window_values[1:]
+    step = u1 - u0
+    moment = float(np.sum(step * (x0 * (2 * u0 + u1) + x1 * (u0 + 2 * u1)) / 6))
+
+    # the tone's phasor of a unit drift, and the drift that the tone and the samples leave
+    drift = 2j * np.exp(-1j * omega * start) / omega
+    slope = (moment - length / 2 * (raw * np.conj(drift)).real) / (length**3 / 12 - length / 2 * abs(drift) ** 2)
+    return complex(raw - slope * drift)

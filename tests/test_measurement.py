@@ -8,7 +8,7 @@ from measurement import posts
 from measurement.posts import control_range, longest_overlap, quadrature_centre_error
 from measurement.timing import stationary_time
 from measurement import (MeasurementError, NotSettled, average_power, duty_series, high_times, iq_errors,
-                         irr_db, irr_from_phasors, phasor, read_wrdata, s11_db, settling_time,
+                         irr_db, irr_from_phasors, phasor, phasor_detrended, read_wrdata, s11_db, settling_time,
                          worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -597,3 +597,35 @@ def test_stationary_time_without_enough_pulses_fails():
     with pytest.raises(MeasurementError):
         stationary_time([stepped_series(0, 25.0, 25.0)] * 4, controls, 1e-9, 300e-9, 400e-9)
 
+
+# tone fit with a linear drift removed
+
+def drifting_tone(amplitude, angle, slope, start=300e-9, stop=500e-9, frequency=5e6):
+    time = np.linspace(start, stop, 4001)
+    return time, 0.45 + slope * (time - start) + amplitude * np.cos(2 * np.pi * frequency * time + angle)
+
+
+def test_a_drift_is_fitted_out_of_the_tone():
+    # 4 mV of drift over the window against a 30 mV tone: the plain fit is off by about 4 %
+    for slope in (2e4, -2e4):
+        time, values = drifting_tone(0.03, 0.7, slope)
+        plain = phasor(time, values, 5e6, 300e-9, 500e-9)
+        fitted = phasor_detrended(time, values, 5e6, 300e-9, 500e-9)
+        assert fitted == pytest.approx(0.03 * np.exp(0.7j), abs=1e-6)
+        assert abs(plain - 0.03 * np.exp(0.7j)) > 1e-3
+
+
+def test_the_drift_fit_keeps_amplitude_and_sign_of_the_phase():
+    time, values = drifting_tone(0.06, -0.7, 2e4)
+    assert phasor_detrended(time, values, 5e6, 300e-9, 500e-9) == pytest.approx(0.06 * np.exp(-0.7j), abs=1e-6)
+    time, values = drifting_tone(0.03, 0.7, 0.0)
+    assert phasor_detrended(time, values, 5e6, 300e-9, 500e-9) == pytest.approx(
+        phasor(time, values, 5e6, 300e-9, 500e-9), abs=1e-9)
+
+
+def test_the_drift_fit_needs_a_tone_and_whole_periods():
+    time, values = drifting_tone(0.03, 0.7, 2e4)
+    with pytest.raises(MeasurementError):
+        phasor_detrended(time, values, 0, 300e-9, 500e-9)
+    with pytest.raises(MeasurementError):
+        phasor_detrended(time, values, 5e6, 300e-9, 450e-9)
