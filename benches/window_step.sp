@@ -56,7 +56,13 @@ xsl3n s3 lo3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 * Path nodes of the extraction (a schematic run renames them)
 .save v(lo0) v(lo1) v(lo2) v(lo3) v(xcore.i) v(xcore.ib) v(xcore.q) v(xcore.qb)
 .save v(xcore.xphasegen_xpath0_nd) v(xcore.xphasegen_xpath1_nd) v(xcore.xphasegen_xpath2_nd) v(xcore.xphasegen_xpath3_nd)
+.save v(xcore.xphasegen_xpath0_nm) v(xcore.xphasegen_xpath1_nm) v(xcore.xphasegen_xpath2_nm) v(xcore.xphasegen_xpath3_nm)
 .save v(xcore.xphasegen_xpath0_x) v(xcore.xphasegen_xpath1_x) v(xcore.xphasegen_xpath2_x) v(xcore.xphasegen_xpath3_x)
+.save v(xcore.xphasegen_xpath0_fe) v(xcore.xphasegen_xpath1_fe) v(xcore.xphasegen_xpath2_fe) v(xcore.xphasegen_xpath3_fe)
+.save v(xcore.xphasegen_xpath0_mu) v(xcore.xphasegen_xpath1_mu) v(xcore.xphasegen_xpath2_mu) v(xcore.xphasegen_xpath3_mu)
+.save v(xcore.xphasegen_xpath0_s1) v(xcore.xphasegen_xpath1_s1) v(xcore.xphasegen_xpath2_s1) v(xcore.xphasegen_xpath3_s1)
+.save v(xcore.xphasegen_xpath0_ms) v(xcore.xphasegen_xpath1_ms) v(xcore.xphasegen_xpath2_ms) v(xcore.xphasegen_xpath3_ms)
+.save v(xcore.xphasegen_xpath0_s2) v(xcore.xphasegen_xpath1_s2) v(xcore.xphasegen_xpath2_s2) v(xcore.xphasegen_xpath3_s2)
 .save v(xcore.xphasegen_xpath0_y) v(xcore.xphasegen_xpath1_y) v(xcore.xphasegen_xpath2_y) v(xcore.xphasegen_xpath3_y)
 .options klu
 .tran 2p {tstop} 0 5p
@@ -67,7 +73,7 @@ run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata window.dat v(lo0) v(lo1) v(lo2) v(lo3) v(xcore.i) v(xcore.ib) v(xcore.q) v(xcore.qb) v(xcore.xphasegen_xpath0_nd) v(xcore.xphasegen_xpath1_nd) v(xcore.xphasegen_xpath2_nd) v(xcore.xphasegen_xpath3_nd) v(xcore.xphasegen_xpath0_x) v(xcore.xphasegen_xpath1_x) v(xcore.xphasegen_xpath2_x) v(xcore.xphasegen_xpath3_x) v(xcore.xphasegen_xpath0_y) v(xcore.xphasegen_xpath1_y) v(xcore.xphasegen_xpath2_y) v(xcore.xphasegen_xpath3_y)
+wrdata window.dat v(lo0) v(lo1) v(lo2) v(lo3) v(xcore.i) v(xcore.ib) v(xcore.q) v(xcore.qb) v(xcore.xphasegen_xpath0_nd) v(xcore.xphasegen_xpath1_nd) v(xcore.xphasegen_xpath2_nd) v(xcore.xphasegen_xpath3_nd) v(xcore.xphasegen_xpath0_nm) v(xcore.xphasegen_xpath1_nm) v(xcore.xphasegen_xpath2_nm) v(xcore.xphasegen_xpath3_nm) v(xcore.xphasegen_xpath0_x) v(xcore.xphasegen_xpath1_x) v(xcore.xphasegen_xpath2_x) v(xcore.xphasegen_xpath3_x) v(xcore.xphasegen_xpath0_fe) v(xcore.xphasegen_xpath1_fe) v(xcore.xphasegen_xpath2_fe) v(xcore.xphasegen_xpath3_fe) v(xcore.xphasegen_xpath0_mu) v(xcore.xphasegen_xpath1_mu) v(xcore.xphasegen_xpath2_mu) v(xcore.xphasegen_xpath3_mu) v(xcore.xphasegen_xpath0_s1) v(xcore.xphasegen_xpath1_s1) v(xcore.xphasegen_xpath2_s1) v(xcore.xphasegen_xpath3_s1) v(xcore.xphasegen_xpath0_ms) v(xcore.xphasegen_xpath1_ms) v(xcore.xphasegen_xpath2_ms) v(xcore.xphasegen_xpath3_ms) v(xcore.xphasegen_xpath0_s2) v(xcore.xphasegen_xpath1_s2) v(xcore.xphasegen_xpath2_s2) v(xcore.xphasegen_xpath3_s2) v(xcore.xphasegen_xpath0_y) v(xcore.xphasegen_xpath1_y) v(xcore.xphasegen_xpath2_y) v(xcore.xphasegen_xpath3_y)
 echo "flo $&flo" > window.param
 echo "tbeg $&tbeg" >> window.param
 echo "tstop $&tstop" >> window.param

@@ -240,9 +240,12 @@ def window_step(folder):
     params = read_params(folder / "window.param")
     flo, begin, stop, volts = need(params, "flo", "tbeg", "tstop", "vdd")
     period = 1 / flo
-    nodes = {"nd": False, "x": True, "y": False}
+    # the path's pulse nodes, each high (True) or low during its pulse, and the inner nodes of
+    # its stacks, which are only held to the rails
+    nodes = {"nd": False, "x": True, "s1": False, "s2": True, "y": False}
+    inner = ("nm", "fe", "mu", "ms")
     names = [f"v(lo{k})" for k in range(4)] + [f"v(xcore.{n})" for n in ("i", "ib", "q", "qb")]
-    names += [f"v(xcore.xphasegen_xpath{k}_{n})" for n in nodes for k in range(4)]
+    names += [f"v(xcore.xphasegen_xpath{k}_{n})" for n in (*nodes, *inner) for k in range(4)]
     waves = read_wrdata(folder / "window.dat", required=names)
     keep = waves.time >= begin
     time = waves.time[keep]
@@ -275,6 +278,12 @@ def window_step(folder):
                     raise MeasurementError(f"path {k}: node {node} has no whole pulse")
                 reach += [value / volts if side else 1 - value / volts for value in extremes]
             emit(f"{node}_peak_pct", 100 * min(reach))
+        # how far any node of the path is pushed beyond either rail
+        beyond = 0.0
+        for node in (*nodes, *inner):
+            values = waves[f"v(xcore.xphasegen_xpath{k}_{node})"][keep]
+            beyond = max(beyond, float(values.max()) - volts, -float(values.min()))
+        emit("beyond_rail_mv", 1e3 * beyond)
         lo = [value / volts for _, value in pulse_extremes(time, waves[f"v(lo{k})"][keep], half, True)]
         emit("lo_peak_pct", 100 * min(lo))
 

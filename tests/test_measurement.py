@@ -505,6 +505,12 @@ def write_window_run(folder, volts=1.8, period=1e-9, lead=100e-12, width=0.23):
         columns[f"v(xcore.xphasegen_xpath{k}_x)"] = trapezoid(time, period, start, width, 0.9 * volts)
         columns[f"v(xcore.xphasegen_xpath{k}_y)"] = volts - trapezoid(time, period, start, width, volts)
         columns[f"v(xcore.xphasegen_xpath{k}_nd)"] = volts - trapezoid(time, period, start, width, 0.95 * volts)
+        columns[f"v(xcore.xphasegen_xpath{k}_s1)"] = volts - trapezoid(time, period, start, width, volts)
+        columns[f"v(xcore.xphasegen_xpath{k}_s2)"] = trapezoid(time, period, start, width, 0.97 * volts)
+        # inner stack nodes: ms of path k overshoots the supply by 50 mV times k
+        columns[f"v(xcore.xphasegen_xpath{k}_ms)"] = volts + 0.05 * k * trapezoid(time, period, start, width, 1.0)
+        for inner in ("nm", "fe", "mu"):
+            columns[f"v(xcore.xphasegen_xpath{k}_{inner})"] = np.full(time.size, 0.5 * volts)
     for name, values in lines.items():
         columns[f"v(xcore.{name})"] = values
     names = list(columns)
@@ -524,14 +530,18 @@ def test_window_step_of_a_synthetic_run(tmp_path, capsys):
     assert found["x_peak_pct"] == pytest.approx([90.0] * 4, abs=0.1)
     assert found["nd_peak_pct"] == pytest.approx([95.0] * 4, abs=0.1)
     assert found["y_peak_pct"] == pytest.approx([100.0] * 4, abs=0.1)
+    assert found["s1_peak_pct"] == pytest.approx([100.0] * 4, abs=0.1)
+    assert found["s2_peak_pct"] == pytest.approx([97.0] * 4, abs=0.1)
+    assert found["beyond_rail_mv"] == pytest.approx([0.0, 50.0, 100.0, 150.0], abs=0.1)
 
 
 def test_window_step_fails_without_a_path_node(tmp_path):
     write_window_run(tmp_path)
-    text = (tmp_path / "window.dat").read_text().replace("v(xcore.xphasegen_xpath2_x)", "v(xcore.other)")
-    (tmp_path / "window.dat").write_text(text)
-    with pytest.raises(MeasurementError):
-        posts.window_step(tmp_path)
+    original = (tmp_path / "window.dat").read_text()
+    for node in ("v(xcore.xphasegen_xpath2_x)", "v(xcore.xphasegen_xpath3_ms)"):
+        (tmp_path / "window.dat").write_text(original.replace(node, "v(xcore.other)"))
+        with pytest.raises(MeasurementError):
+            posts.window_step(tmp_path)
 
 
 def test_window_step_fails_when_no_pulse_follows_its_window(tmp_path):

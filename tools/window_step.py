@@ -10,11 +10,12 @@ from compare_phase import figures as printed
 
 RATIO_BOUND = 1.2
 PEAK_BOUND = 98.0
+BEYOND_BOUND_MV = 100.0
 
 
 def figures(post_log):
     values = printed(Path(post_log))
-    for name in ("window_pct", "width_pct", "delay_ps", "x_peak_pct"):
+    for name in ("window_pct", "width_pct", "delay_ps", "x_peak_pct", "beyond_rail_mv"):
         if len(values.get(name, [])) != 4:
             raise SystemExit(f"{post_log}: expected four values of {name}")
     return values
@@ -48,7 +49,7 @@ def main():
         low, high = duties[0.48], duties[0.52]
         nodes = sorted(name for name in high if name.endswith("_peak_pct"))
         print(f"flo {flo} vc {vcs or 'as set'}")
-        print("phase  window_48  window_52  width_48  width_52  ratio  delay_shift_ps  " +
+        print("phase  window_48  window_52  width_48  width_52  ratio  delay_shift_ps  beyond_mv  " +
               "  ".join(n.replace("_peak_pct", "") + "_peak" for n in nodes))
         for k in range(4):
             dwin = high["window_pct"][k] - low["window_pct"][k]
@@ -56,17 +57,19 @@ def main():
             ratio = dwid / dwin if abs(dwin) > 1e-3 else float("nan")
             shift = high["delay_ps"][k] - low["delay_ps"][k]
             peaks = [min(d[n][k] for d in duties.values()) for n in nodes]
-            bad = not (abs(ratio) <= RATIO_BOUND) or min(peaks) < PEAK_BOUND
+            beyond = max(d["beyond_rail_mv"][k] for d in duties.values())
+            bad = not (abs(ratio) <= RATIO_BOUND) or min(peaks) < PEAK_BOUND or beyond > BEYOND_BOUND_MV
             failed |= bad
             print(f"lo{k}    {low['window_pct'][k]:9.3f}  {high['window_pct'][k]:9.3f}  "
                   f"{low['width_pct'][k]:8.3f}  {high['width_pct'][k]:8.3f}  {ratio:5.2f}  "
-                  f"{shift:14.2f}  " + "  ".join(f"{p:6.1f}" for p in peaks) + ("  miss" if bad else ""))
+                  f"{shift:14.2f}  {beyond:9.1f}  " + "  ".join(f"{p:6.1f}" for p in peaks) + ("  miss" if bad else ""))
     for (flo, vcs), one in sorted(ends.items()):
         if isinstance(one, str):
             print(f"flo {flo} vc {vcs}: no widths ({one})")
             continue
         print(f"flo {flo} vc {vcs}: widths " + "  ".join(f"{w:.3f}" for w in one["width_pct"]) + " %")
-    print(f"bounds: ratio within {RATIO_BOUND}, every node within {100 - PEAK_BOUND:.0f} % of its rail")
+    print(f"bounds: ratio within {RATIO_BOUND}, every node within {100 - PEAK_BOUND:.0f} % of its rail, "
+          f"none more than {BEYOND_BOUND_MV:.0f} mV beyond a rail")
     return 1 if failed else 0
 
 
