@@ -3,8 +3,8 @@ nqm_rx clock path: clkbuf and div2 at their wire loads, open loop
 .include ip/div2.spice
 
 * Loads as in lo_core. Each quadrature line drives the leading-edge pin of one phasegen NAND
-* and the trailing-edge pin of another, so the NANDs are copied here with their trim-stage
-* gates as a lumped capacitor.
+* and the trailing-edge pin of another, so phasegen's NANDs are copied here with their
+* fingers, and the trim stage's gates on nd as a lumped capacitor.
 .param flo=9.6e8 lo_duty=0.5 tstop=40n
 .param lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .param lo_step=0 lo_step_time=60n
@@ -13,10 +13,10 @@ nqm_rx clock path: clkbuf and div2 at their wire loads, open loop
 .csparam supply={vdd}
 
 .subckt load_nand a b vdd vss
-xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xna nd a nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xpa nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 m=3 mult=3 ad=0.34 as=0.34 pd=2.64 ps=2.64
+xpb nd b vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 m=5 mult=5 ad=0.34 as=0.34 pd=2.64 ps=2.64
 cnd nd vss 12f
 .ends load_nand
 
@@ -48,13 +48,13 @@ xl1 q i vdd 0 load_nand
 xl2 ib q vdd 0 load_nand
 xl3 qb ib vdd 0 load_nand
 
-* Wire loads of lo_core
-cw_ck ck 0 20f
-cw_ckb ckb 0 20f
-cw_i i 0 25f
-cw_ib ib 0 25f
-cw_q q 0 25f
-cw_qb qb 0 25f
+* Wire loads of lo_core, from its extraction
+cw_ck ck 0 25f
+cw_ckb ckb 0 28f
+cw_i i 0 42f
+cw_ib ib 0 42f
+cw_q q 0 42f
+cw_qb qb 0 42f
 
 .save v(ck) v(ckb) v(i) v(ib) v(q) v(qb) v(xclk.n1) v(xclk.n2) i(vdd)
 .options klu
