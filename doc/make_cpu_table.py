@@ -55,7 +55,7 @@ def main(commit, wall, folders):
         "========",
         "",
         "Each figure is the user CPU time of one ngspice process, read from /proc when the deck's",
-        "analysis ends (measurement/cpu.py). A command bench (irr, model, model_ideal, nf) counts",
+        "analysis ends (measurement/cpu.py). A command bench (irr, rx_mid, model_ideal, nf) counts",
         "each of its ngspice runs. Machines differ about four times in speed, and a process's CPU",
         "time also grows with the load on the others, so figures are compared within one machine",
         f"and one kind of run only. The runs are those of the sign-off at {commit}, whose `make test`",
