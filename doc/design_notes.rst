@@ -695,3 +695,30 @@ each TIA output of the bias cell four 8 um units, and the bias core runs at 20 u
 n-diffusion resistor, whose temperature coefficient lifts ss_cold from 12.6 to 14.9 uA and trims
 ff_hot from 28.8 to 24.1 uA. tia_pair then reads -0.28 to +0.42 degrees at ss_cold (recorded runs,
 'Block benches after the TIA's tail matching').
+
+The baseband started at ground
+------------------------------
+
+While en was low each TIA clamped its inputs and outputs to ground and the vcm string was switched
+off. On rx_mid at 0504cf7 the common mode then came back through Rf into the baseband and feedback
+capacitors, and 100 ns after en the baseband was still 91 mV below vcm at tt and 133 mV below at
+ss_cold. The string now stays on (about 10 uA), its tap has 2 pF, and NMOS holds on enb put the TIA
+inputs and outputs on vcm, so the operating point before en has the whole baseband at vcm. On the
+same bench the baseband is then within 5 mV of vcm 52 ns (I) and 104 ns (Q) after en at tt, but
+still 78 mV low at ss_cold. Note that the outputs, and with them the baseband, settle 0.6 to 5.1 mV
+above vcm over the corners (tia_ac's vocm), which leaves little of a 5 mV band above vcm at tt and
+none at ss_hot.
+
+Two start-up effects remain, and neither is in the holds. The switch side of the DC block has no DC
+path while every switch is off, and the operating point leaves it at 0.10 V at tt and at ground at
+ss_cold, so the first switch pulses take 61 mV (tt) and 76 mV (ss_cold) from the baseband. The
+TIA's output stage also comes on about 5 ns before the tail has charged and lifts the outputs up to
+0.46 V above vcm. At ss_cold this trips the start-up clamp for 10 ns, which pulls the baseband 137
+mV low.
+
+In a trial the switch side was held at vcm by one more switch while en was low, and the gates of
+xp5 and xp6 were fed from ibias through 51 kohm. The baseband then stayed within 5.4 mV of vcm from
+en on at tt and within 8.2 mV at ss_cold (5 mV from 94 ns), while the TIA passed its signal about
+30 ns later than without the resistor. The soft start is not kept on its own, because with the
+baseband pulled low by the DC block the output stage could not lift the outputs, and at tt the TIA
+passed no signal until 90 ns after en.

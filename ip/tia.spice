@@ -49,15 +49,8 @@ xn4b n1n vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=14.7 l=1 nf=2 ad=2.13 as=4.
 * puts the output pole well above the 65 MHz crossover with 1 pF and Cf.
 xn5 outp n1p vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.2 as=14.2 pd=87.5 ps=102
 xn6 outn n1n vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.2 as=14.2 pd=87.5 ps=102
-xp5 outp ibias_out vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267
-xp6 outn ibias_out vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267
-
-* output-stage soft start
-* About 51 kohm into the gates of xp5 and xp6 (time constant near 65 ns) holds the output
-* stage back until the first stage and the CMFB are up. Fed from ibias directly, xp5 and xp6
-* came on while the tail was still charging and lifted the outputs up to 0.43 V above vcm, and
-* 100 ns after en the baseband was still 9 to 68 mV from vcm. No DC flows in the resistor.
-xrsoft ibias ibias_out vss sky130_fd_pr__res_high_po w=0.35 l=50
+xp5 outp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267
+xp6 outn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267
 
 * Miller compensation
 * Cc = 0.5 pF sets the GBW near 350 MHz, and Rz of about 260 ohm (above
@@ -90,9 +83,9 @@ xoff6 vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xoff7 vcmref enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * common-mode holds
-* The input holds are 1.1 to 1.8 kohm on, far below the 34 kohm of the vcm tap, which therefore
-* sets how fast the baseband returns after en falls (about 3 us). Off, each hold adds under
-* 1 fF and leaks about 1 pA at ff_hot with the baseband 5 mV from vcm.
+* The input holds are 1.1 to 1.8 kohm on, far below the 34 kohm of the vcm tap, which
+* therefore sets how fast the baseband returns after en falls (time constant near 3 us).
+* Off, each hold adds under 1 fF and leaks about 1 pA at ff_hot with the baseband 5 mV from vcm.
 xhold1 outp enb vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold2 outn enb vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3 inp enb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
