@@ -722,3 +722,41 @@ en on at tt and within 8.2 mV at ss_cold (5 mV from 94 ns), while the TIA passed
 30 ns later than without the resistor. The soft start is not kept on its own, because with the
 baseband pulled low by the DC block the output stage could not lift the outputs, and at tt the TIA
 passed no signal until 90 ns after en.
+
+A counted start that did not land
+---------------------------------
+
+We tried the counted start of the plan in two halves, each on its own branch, and neither is on
+main. Both are kept as branches (wip23-clk at f747417, wip23-dcc at 85da488) with their runs in
+the recorded runs ('Counted start, first attempts').
+
+The clock buffer's servo was made to start balanced (avp and avn tied, vctl held at vref by 6 um
+switches, om held at vref while en is low, a zero on the integrating capacitor) and released by a
+six-stage ripple counter in lo_core, 32 divider cycles after phasegen starts. On the schematic
+it works at every corner at 0.96 GHz: om stays under the supply (2.01 V on 1.98 V at ff_hot, 2.71
+V on main), and the servo's step settles with 8 % overshoot or less. Two things keep it off main.
+The drawn counter toggles on about one edge in seven at ss_cold on the extraction, because its
+row's routing puts 8 to 21 fF on each node of the first stage, so the release comes at 138 ns and
+the start-up reads 307 ns, past the start-up row. The first stage needs a faster latch (a copy of
+div2's) or a slower clock. The counter row also grows lo_core from 20,962 to 28,931 um2. Before
+its release the servo sits at the buffer's own duty, +0.6 to +1.4 % at ss_cold and about -1.5 %
+at ff_hot and ss_hot, which one fixed preset cannot hold within 1 %.
+
+dcc was released on the 48th pulse of a seven-stage counter on channel 0's slicer, with avg held
+by a wide transmission gate, a second tap string running while en is high and a preset of 1.3
+times a substrate pnp's base-emitter voltage. At release the tap is within 1.3 mV of its final
+value and avg within 0.25 mV of the tap at nine of the ten corner and LO-end points (3.1 mV at
+ss_hot, 0.96 GHz), so the kick of the fixed release is gone. The loop is no faster for it: from a
+3 to 6 % start the present loop takes about 250 ns, the count alone puts the release at 72 to 78
+ns at 0.7 GHz, and the stationary times read 369 to 503 ns (261 and 295 ns on main at ss_cold and
+ff_hot). The counter's 190 transistors also doubled each time point's cost on the extracted
+bench, which the CPU budget cannot carry, and dcc_ota no longer finds its operating point with
+en high and no clock, because the release latch is bistable. The two-speed loop was not built.
+
+Two facts from this attempt change the plan's picture of the start. At ss_cold and 0.96 GHz the
+pulses from 10 to 38 ns after en are the same with presets of 0.84, 1.11 and 1.19 V, so the 55 ps
+overlap of the gate_overlap row comes from phasegen's fixed path running before its legs are
+biased, not from the dcc preset, and only holding phasegen's pulses until its bias is up can
+remove it. And vc does not hold its preset once the OTA tails are up: it drifts 0.1 to 0.3 V
+upward before release (ff_hot 0.89 to 1.10 V), most likely why ss_hot's early pulses ran at 19 %.
+The cause was not probed.

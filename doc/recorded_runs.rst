@@ -1297,3 +1297,73 @@ bring ss_hot at 0.2 V above 30 dB.
 
 The fast corners settle 0.4 to 0.6 V above the OTA's balance point near 0.7 V, which is why the tap
 at half the supply grew the input error.
+
+Counted start, first attempts
+-----------------------------
+
+Runs of the two branches that tried the counted start (design notes, 'A counted start that did
+not land'), made with copies of phase_short that save the start-up nodes, to about 500 ns, on
+each branch's own extraction. Neither branch is on main. The stationary time is the first moment
+after which every 10-period average of each high time stays within 0.05 % of its final value and
+every vc within 5 mV, stamped at the start of its window. The pre-release high time is read from
+50 ns after en to the release. Tap and avg are read 1 ns before the release.
+
+.. csv-table:: dcc released on the 48th pulse (wip23-dcc at efb6e0e), extracted lo_core of main
+   :header-rows: 1
+
+   Corner, LO (GHz), high_pct, stationary (ns), settle_ns, overlap_ps, release (ns), tap off (mV), pre-release high %
+   tt, 0.96, 25.06 to 25.13, 463, 168, 5.6, 55.2, -0.35, 22.5 to 23.2
+   tt, 0.70, 25.05 to 25.19, 460, 110, 4.6, 72.9, -0.07, 23.3 to 24.1
+   ss_cold, 0.96, 25.24 to 25.49, 369, 54, 55.0, 59.5, 1.27, 24.6 to 27.2
+   ss_cold, 0.70, 25.08 to 25.36, 445, 150, 31.6, 76.7, 0.13, 23.1 to 24.9
+   ss_hot, 0.96, 25.34 to 25.48, 377, 156, 7.9, 60.9, 3.13, 18.8 to 22.9
+   ss_hot, 0.70, 25.24 to 25.36, 414, 174, 7.1, 78.0, 0.19, 21.5 to 23.5
+   ff_cold, 0.96, 25.02 to 25.15, 470, 97, 8.1, 53.3, -0.14, 23.4 to 24.4
+   ff_cold, 0.70, 24.91 to 25.03, 503 (not stopped), 81, 6.3, 72.1, -0.01, 23.7 to 24.8
+   ff_hot, 0.96, 25.02 to 25.10, 412, 145, 4.4, 53.4, -0.53, 22.3 to 23.8
+   ff_hot, 0.70, 24.97 to 25.00, 466, 106, 2.6, 72.2, -0.10, 23.3 to 24.0
+
+On main's circuits the same bench gives at 0.96 GHz a stationary time of 261 ns at ss_cold (55.0
+ps of overlap, tap 17.6 mV high and avg 36 mV above it at the RC release) and 295 ns at ff_hot
+(tap 90 mV high, avg 106 mV above it). These runs cost 600 to 820 CPU s for 500 ns against 219 s
+for 321 ns on main, on a loaded machine and not side by side; the time points per ns are the same
+and each costs about 2.1 times as much, from the counter's 190 transistors.
+
+.. csv-table:: clkbuf servo released by a 32-cycle counter (wip23-clk at f747417), LO 0.96 GHz, dcc on its RC release
+   :header-rows: 1
+
+   Netlist, Corner, high_pct, settle_ns, overlap_ps, servo release (ns), crossings before release (%), overshoot within 60 ns
+   schematic, ss_cold, 25.30 to 25.43, 61.2, 27.9, 42.1, 50.64 to 51.07, none
+   schematic, ff_hot, 24.78 to 24.79, 152, 0, 39.4, 48.43 to 48.60, 8 %
+   schematic, tt, 24.79 to 25.01, 107.8, 1.6, 39.9, 49.20 to 49.63, none
+   schematic, ss_hot, 24.97 to 25.02, 198.7, 1.1, 41.9, 48.61 to 48.92, none
+   schematic, ff_cold, 24.90 to 24.99, 27.7, 8.9, 39.3, 49.54 to 49.90, 25 %
+   extracted, ff_hot, 23.79 to 24.20 (150 ns run), 165.8, 0, 44.6, 48.08 to 48.29, 0.5 %
+   extracted, tt, 24.11 to 24.64 (150 ns run), 148.1, 0, 47.0, 48.57 to 48.96, 2.3 %
+   extracted, ss_cold, 25.47 to 25.66, 307, 61.4, 138.5, 49.70 to 50.85, 2 %
+
+On the schematic at ss_cold the 2xLO range points (0.8 V square and sine, 48 and 52 %, 150 ns
+runs) held 25.04 to 25.35 % with the crossings at 50.05 to 50.12 % at the end. On the extraction
+at ss_cold the counter's first stage missed most edges and the release came at 138.5 ns.
+
+Baseband held at vcm while en is low (merged at f2c1356)
+--------------------------------------------------------
+
+rx_mid at 0.9 GHz with the baseband saved from t = 0 (a copy of the deck), extracted lo_core,
+against 0504cf7 on this machine. The common mode is the one-LO-period mean of the outputs from
+vcm.
+
+.. csv-table::
+   :header-rows: 1
+
+   Corner, Circuits, gain I/Q (dB), chain I/Q phase (deg), chain I/Q gain (dB), chain IRR (dB), CM at 20/50/100 ns (mV), within 5 mV from (ns)
+   tt, 0504cf7, 24.022 / 23.777, 0.888, -0.244, 35.89, -420 / -223 / -91, 237
+   tt, holds, 24.032 / 23.870, 0.480, -0.161, 39.84, -61 / +5.1 / +4.4, 52 (Q 104)
+   ss_cold, 0504cf7, 24.265 / 24.181, -0.105, -0.085, 46.10, -358 / -271 / -133, 323
+   ss_cold, holds, 24.242 / 24.176, -0.096, -0.066, 48.16, -76 / -73 / -78, 284
+
+tia_ac, tia_start and bias_start rows stay met at every corner (phase margins 67.18 to 76.06 and
+67.92 to 71.61 degrees, recovery 49.9 to 92.3 ns). tia_pair over 20 sets gives -0.464 to +0.286
+degrees and -0.033 to +0.052 dB, against -0.275 to +0.422 degrees before, because the changed
+device list draws other samples; -0.464 degrees is 0.036 degrees inside the row's limit. The
+offset bench at tt over 2 samples reads 11.15 mV worst against 14.71 mV before.
