@@ -138,3 +138,40 @@ too.
    H6, "The first ck high after en lasts 1.82 ns at ss_cold.", minor, "Blank the detector until
    phasegen starts.", "Not built. Open."
    H7, "The range rows add phase runs to a spent budget.", minor, "Seven phase runs.", "See J7."
+   J1, "dcc is released as its OTA tails come on: the tap is kicked 92 mV at ff_hot and every vc
+   slews from 0.83 to 1.39 V.", serious, "Release by a count of divider cycles, avg held firmly
+   to the tap.", "Tried (wip23-dcc): tap within 1.3 mV at release at 9 of 10 points, but the loop
+   is no faster and each time point costs 2.1 times. Open."
+   J2, "At ss_cold the pulses before release overlap for 55 ps, and the settled vc lie 0.3 to
+   0.37 V from the OTA's balance.", serious, "Narrow-side preset; settled vc within 0.15 V of
+   balance.", "gate_overlap row, 55.87 ps (rx). The early pulses are phasegen's fixed path before
+   its legs are biased, whatever the preset (wip23-dcc). Open."
+   J3, "The servo leaves its preset before release and rings 120 % at ff_hot.", serious,
+   "Averagers tied and vctl held until a counted release, a zero on xcint.", "Tried (wip23-clk):
+   met on the schematic; the drawn counter misses edges at ss_cold and releases at 138 ns. Open."
+   J4, "window_step saw only nd, x and y; ms reached 2.18 V on 1.98 V at ff_hot.", serious,
+   "Probe every path node, no node 0.1 V beyond a rail.", "window_step prints every node's reach
+   and beyond_rail_mv; make window-step not rerun. Open."
+   J5, "Netlists and comments misstate the evidence (clkbuf's loads, clock_path's NANDs, release
+   times).", minor, "Drawn blocks lose their loads, clock_path as drawn, comments corrected.",
+   "clock_path has phasegen's NANDs and the extracted line loads. The ``cw_`` lines of the drawn
+   cells and the OTA rows' points are not changed. Open."
+   J6, "Every row is read on a loop still moving 300 ns after en.", serious, "Stationary by
+   100 ns; every phase bench prints its moves and fails an unsettled run.", "rx and phase print
+   high_move_pct and stationary_ns, and rx fits out a linear drift; the loop is not stationary
+   by 100 ns. Open."
+   J7, "The sign-off costs 782 CPU minutes, and three groups of runs repeat one point.",
+   serious, "Shared benches, shorter windows, 8 ngspice at most.", "The lock reads shared rows,
+   the model bench is gone, make signoff runs 8 ngspice at most. The CPU table gives the rest."
+   K1, "A dcc release gated on the crossings can fire at once or never.", fatal, "Counts of
+   divider cycles, reset while en is low.", "Both counts tried, neither on main (J1, J3). Open."
+   K2, "One loop speed cannot be stationary by 100 ns inside the ripple bound.", serious, "A
+   two-speed loop.", "Not built. Open."
+   K3, "One preset cannot put every phase within 1 %, and a preset inside 24 to 26 % hides a dead
+   loop.", serious, "Narrow-side preset, the loop's own start printed and held by a row.",
+   "vc_move_v and stationary_ns printed; no row and no release time yet. Open."
+   K4, "On rx the baseband starts at ground, 80 mV low 100 ns after en.", serious, "TIAs hold the
+   baseband at vcm while en is low.", "Holds merged: within 5 mV from 52 ns at tt, but 78 mV low
+   at ss_cold from the DC block's floating side. rx against phase_short not run. In part."
+   K5, "The budget did not add up; 340 CPU minutes is the bottom-up figure.", serious, "The
+   bottom-up table, side by side on one machine.", "CPU table. Open."
