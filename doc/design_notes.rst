@@ -699,11 +699,17 @@ ff_hot from 28.8 to 24.1 uA. tia_pair then reads -0.28 to +0.42 degrees at ss_co
 The baseband started at ground
 ------------------------------
 
-While en was low each TIA clamped its inputs and outputs to ground and the vcm string was switched
-off. On rx_mid at 0504cf7 the common mode then came back through Rf into the baseband and feedback
-capacitors, and 100 ns after en the baseband was still 91 mV below vcm at tt and 133 mV below at
-ss_cold. The string now stays on (about 10 uA), its tap has 2 pF, and NMOS holds on enb put the TIA
-inputs and outputs on vcm, so the operating point before en has the whole baseband at vcm. On the
+While en is low each TIA clamps its inputs and outputs to ground and the vcm string is switched
+off. On rx_mid at 0504cf7 the common mode then comes back through Rf into the baseband and feedback
+capacitors, and 100 ns after en the baseband is still 91 mV below vcm at tt and 133 mV below at
+ss_cold. On branch wip23-tia (525a08b, not on main) the string stays on (about 10 uA), its tap has
+2 pF, and NMOS holds on enb put the TIA inputs and outputs on vcm, so the operating point before en
+has the whole baseband at vcm. It was merged and taken out again, because with it the phase bench's
+centre error at ff_cold with a 52 % 2xLO read 1.025 degrees against 0.645 without (range_duty row,
+1 degree), although phase_short holds no TIA. The only change that reaches phase_short is the
+bias cell's vcm string and its capacitor, and a loop that is still moving when the window opens
+turns any change of the start into a different figure. That is the most likely cause (not
+probed), so the holds wait for the stationary loop. On the
 same bench the baseband is then within 5 mV of vcm 52 ns (I) and 104 ns (Q) after en at tt, but
 still 78 mV low at ss_cold. Note that the outputs, and with them the baseband, settle 0.6 to 5.1 mV
 above vcm over the corners (tia_ac's vocm), which leaves little of a 5 mV band above vcm at tt and
