@@ -144,10 +144,11 @@ Two rules must be kept:
 - en must stay low across any gap in the 2xLO. With en high and no clock the loop's integrators
   run to a rail, and the restart from there is not covered by the start-up row.
 
-phasegen starts a divider cycle after en (enretime), so its first pulses are whole. Until the
-loop is released they are as wide as the trim gives at the preset, and two adjacent switch
-gates can then be high together for up to 55.0 ps at ss_cold and 0.96 GHz in |run| (design
-review, E3 and E4). The phase bench prints this time as overlap_ps.
+phasegen starts a divider cycle after en (enretime), so its first pulses are whole. At ss_cold
+they run wide until phasegen's own legs are biased, and two adjacent switch gates can then be
+high together for up to 55.87 ps at 0.96 GHz, 10 to 38 ns after en (rx, extracted, and the
+recorded runs' 'Counted start, first attempts'). The whole-chain bench prints this time as
+overlap_ps.
 
 With en low the receiver rests in a defined DC state:
 

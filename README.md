@@ -124,9 +124,10 @@ I/Q errors, then a line for each row that this bench holds. The other commands a
 last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which `make test` prints.
 
-Note that the crossed supply rows (ss_cold at 1.98 V, ff_hot at 1.62 V) sit on the phase and
+Note that the crossed supply rows (ss_cold at 1.98 V, ff_hot at 1.62 V) sit on the rx and
 rx_mid benches, so `signoff sim ... --corner C` runs those benches at three supplies unless
-`--at vdd=` names one.
+`--at vdd=` names one. In the same way `--corner` on the phase bench runs every point of the 2xLO
+range rows at that corner unless `--at` names every 2xLO setting (lo_amp, lo_sine and lo_duty).
 
 ## Layout of the repository
 
