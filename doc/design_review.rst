@@ -171,7 +171,8 @@ too.
    loop.", serious, "Narrow-side preset, the loop's own start printed and held by a row.",
    "vc_move_v and stationary_ns printed; no row and no release time yet. Open."
    K4, "On rx the baseband starts at ground, 80 mV low 100 ns after en.", serious, "TIAs hold the
-   baseband at vcm while en is low.", "Holds merged: within 5 mV from 52 ns at tt, but 78 mV low
-   at ss_cold from the DC block's floating side. rx against phase_short not run. In part."
+   baseband at vcm while en is low.", "Holds tried (wip23-tia): within 5 mV from 52 ns at tt, 78 mV
+   low at ss_cold from the DC block's floating side, and they moved a range row past its limit, so
+   they are not on main. Open."
    K5, "The budget did not add up; 340 CPU minutes is the bottom-up figure.", serious, "The
    bottom-up table, side by side on one machine.", "CPU table. Open."

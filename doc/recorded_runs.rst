@@ -1346,12 +1346,14 @@ On the schematic at ss_cold the 2xLO range points (0.8 V square and sine, 48 and
 runs) held 25.04 to 25.35 % with the crossings at 50.05 to 50.12 % at the end. On the extraction
 at ss_cold the counter's first stage missed most edges and the release came at 138.5 ns.
 
-Baseband held at vcm while en is low (merged at f2c1356)
---------------------------------------------------------
+Baseband held at vcm while en is low (branch wip23-tia, not on main)
+--------------------------------------------------------------------
 
 rx_mid at 0.9 GHz with the baseband saved from t = 0 (a copy of the deck), extracted lo_core,
 against 0504cf7 on this machine. The common mode is the one-LO-period mean of the outputs from
-vcm.
+vcm. The branch was merged (f2c1356) and reverted, because its sign-off run read the range_duty
+row's centre error at ff_cold and 52 % as 1.025 degrees, against 0.645 on the circuits without it
+(design notes, 'The baseband started at ground').
 
 .. csv-table::
    :header-rows: 1
