@@ -688,8 +688,8 @@ The TIA pair's phase followed its tail current
 ----------------------------------------------
 
 With the bias cell's own current, tia_pair's I-Q phase at 5 MHz spread to -0.88 to +0.70 degrees
-over 20 sets at ss_cold, against 0.5. A TIA's closed-loop phase sits about 1/|T| radian from the
-ideal one, so an I-Q difference in GBW moves it by (dT/T)/|T|, and the GBW follows the tail current,
+over 20 sets at ss_cold, against 0.5. A TIA's closed-loop phase sits about 1/``|T|`` radian from the
+ideal one, so an I-Q difference in GBW moves it by ``(dT/T)/|T|``, and the GBW follows the tail current,
 whose spread came mostly from the TIA's own 4 um2 mirror diode. The diode is now 16 um2 at 80 uA,
 each TIA output of the bias cell four 8 um units, and the bias core runs at 20 uA a branch on an
 n-diffusion resistor, whose temperature coefficient lifts ss_cold from 12.6 to 14.9 uA and trims
