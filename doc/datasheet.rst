@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at b48eda9
+.. |run| replace:: the sign-off run at 9b80ace
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -146,8 +146,8 @@ Two rules must be kept:
 
 phasegen starts a divider cycle after en (enretime), so its first pulses are whole. At ss_cold
 they run wide until phasegen's own legs are biased, and two adjacent switch gates can then be
-high together for up to 55.87 ps at 0.96 GHz, 10 to 38 ns after en (rx, extracted, and the
-recorded runs' 'Counted start, first attempts'). The whole-chain bench prints this time as
+high together for up to 55.87 ps at 0.96 GHz, 10 to 38 ns after en (rx in |run|, extracted,
+and the recorded runs' 'Counted start, first attempts'). The whole-chain bench prints this time as
 overlap_ps.
 
 With en low the receiver rests in a defined DC state:
