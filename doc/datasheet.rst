@@ -32,8 +32,7 @@ loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 The design does not meet its specification yet. Every binding row holds at every corner, the IRR
 among them (34.40 dB worst of 20 at ss_cold), and so do the project's own mismatch rows. Two
 adjacent switch gates overlap for up to 55.87 ps at ss_cold before phasegen's legs are biased,
-and the
-duty loop's OTA has under 40 dB at the points where a previous design settled. The table below
+and the duty loop's OTA has under 40 dB at the points where a previous design settled. The table below
 marks each row, and the project's pending list gives every open item with its reason.
 
 Pins
