@@ -85,13 +85,16 @@ def printed(text, names):
     return figures
 
 
-def post_figures(post, folder):
-    """Run a post function in-process and keep its figures, repeated names as lists."""
+def post_figures(post, folder, echo=False):
+    """Run a post function in-process and keep its figures, repeated names as lists. With echo,
+    its lines are printed as well, as the calling bench's own."""
     out = io.StringIO()
     with contextlib.redirect_stdout(out):
         post(folder)
     figures = {}
     for line in out.getvalue().splitlines():
+        if echo:
+            print(line)
         match = FIGURE.match(line)
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))

@@ -1,7 +1,5 @@
 """Whole chain at LO 0.9 GHz, then the real-number model against it, its parameters from this corner's blocks."""
 
-import contextlib
-import io
 import os
 import re
 import sys
@@ -10,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.block_runs import FIGURE, environment, phase_settle, simulate  # noqa: E402
+from benches.block_runs import environment, phase_settle, post_figures, simulate  # noqa: E402
 from measurement import MeasurementError  # noqa: E402
 from measurement.posts import emit, rx  # noqa: E402
 from model import params as model_params  # noqa: E402
@@ -43,20 +41,6 @@ def run_overrides(header, names):
     return found
 
 
-def chain_figures(folder):
-    """rx's figures, printed as the bench's own and kept, repeated names as lists."""
-    out = io.StringIO()
-    with contextlib.redirect_stdout(out):
-        rx(folder)
-    figures = {}
-    for line in out.getvalue().splitlines():
-        print(line)
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
-
-
 def model_parameters(header, netlist, folder, corner):
     """Run phase_short, swquad_ron and tia_pair in folder and write the model's parameter file."""
     simulate("phase_short", header, netlist, folder / "phase_short", {"flo": FLO, "settle": phase_settle(corner)})
@@ -82,7 +66,7 @@ def main():
 
         overrides = run_overrides(header, deck_parameters(ROOT / "benches" / "rx.sp"))
         simulate("rx", header, netlist, folder / "rx", overrides)
-        chain_gains = chain_figures(folder / "rx").get("gain_db", [])
+        chain_gains = post_figures(rx, folder / "rx", echo=True).get("gain_db", [])
 
         values = model_parameters(header, netlist, folder, os.environ.get("SIGNOFF_CORNER"))
         values, waves = model_run.simulate(values, folder / "model")
