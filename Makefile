@@ -89,10 +89,11 @@ pending:
 # them in build/runs/TARGET.log; the results are copied into doc/recorded_runs.rst with the
 # corner, failures too.
 .PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check long-run
+.PHONY: release-held
 .PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan window-step clock-range
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
-# lo_core open loop on the extraction, every vc_k forced: each pulse's width change over its
+# lo_core open loop on the extraction, every vc_k forced, at most 8 ngspice runs at once: each pulse's width change over its
 # window change for a 48, 50 and 52 % 2xLO at the middle of the corner's settled vc range, and
 # the widths at both ends of the OTA's range, at every corner and LO end.
 WINDOW_VC = f() { case $$1 in tt) echo 0.85 ;; ss_cold) echo 0.87 ;; ss_hot) echo 0.6 ;; \
@@ -102,9 +103,9 @@ window-step:
 	$(RECORD) for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	    pids=; for flo in 7e8 9.6e8; do \
 	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcall=$$($(WINDOW_VC) $$corner) \
-	            --at lo_duty=0.48,0.5,0.52 --out $(RUNS)/$@.$$corner.$$flo & pids="$$pids $$!"; \
+	            --at lo_duty=0.48,0.5,0.52 -j 2 --out $(RUNS)/$@.$$corner.$$flo & pids="$$pids $$!"; \
 	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcall=0.4,1.3 \
-	            --out $(RUNS)/$@.ends.$$corner.$$flo & pids="$$pids $$!"; \
+	            -j 2 --out $(RUNS)/$@.ends.$$corner.$$flo & pids="$$pids $$!"; \
 	    done; wait $$pids; done; \
 	status=0; for corner in tt ss_cold ss_hot ff_cold ff_hot; do for flo in 7e8 9.6e8; do \
 	    echo "== $$corner $$flo"; \
@@ -247,6 +248,15 @@ preset-span:
 	    echo "preset $${end%:*}"; \
 	    $(SIGNOFF) sim $$config phase --corner ss_cold --at flo=7e8 --out $(RUNS)/preset-$${end%:*}.sim; \
 	done
+
+# A deliberate test bug on a copy of dcc, to show that the loop_release row fails it: the
+# release delay's pull-up takes vdd on its gate, so the delay never charges and dcc's
+# averagers and integrators are never released. rx at tt and 0.96 GHz.
+RELEASE_PULLUP := xdp dtop enb vdd vdd
+
+release-held:
+	$(RECORD) config=$$($(PYTHON) tools/variant.py $@ dcc "$(RELEASE_PULLUP)=>xdp dtop vdd vdd vdd") || exit 1; \
+	$(SIGNOFF) sim $$config rx --corner tt --at vdd=1.8 --at flo=9.6e8 -j 1 --out $(RUNS)/$@.sim
 
 # Long records on the real-number model, with its parameters from block simulations at tt that
 # the target runs itself: swquad_ron, tia_pair, and phase_short on the extracted core at five

@@ -62,7 +62,7 @@ xdut rfin lo2x en vdd 0 phase_short_dut
 
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 .save v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3)
-.save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)
+.save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap) v(xdut.xdcc.rel)
 .options klu
 .tran 20p {tstop} 0 {tmax}
 
@@ -71,7 +71,7 @@ run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata phase.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3) v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)
+wrdata phase.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3) v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap) v(xdut.xdcc.rel)
 echo "flo $&flo" > phase.param
 echo "tstop $&tstop" >> phase.param
 echo "vdd $&supply" >> phase.param

@@ -20,7 +20,7 @@ nqm_rx whole chain, tone 5 MHz above the LO
 .save v(rfin) v(rfsrc) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 .save v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3)
-.save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)
+.save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap) v(xdut.xdcc.rel)
 .options klu
 
 * Kept from t = 0, so that the start-up row sees the whole start on the switch gates
@@ -33,7 +33,7 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata rx.dat v(rfin) v(rfsrc) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)
-wrdata gates.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3) v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap)
+wrdata gates.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3) v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap) v(xdut.xdcc.rel)
 echo "flo $&flo" > rx.param
 echo "fif $&fif" >> rx.param
 echo "vrf1 $&vrf1" >> rx.param

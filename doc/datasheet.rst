@@ -156,11 +156,15 @@ With en low the receiver rests in a defined DC state:
 - both stages of the clock buffer are cut, its input is held at half supply by a 200 kohm
   divider so that the coupled 2xLO swings inside the rails, and ck is held low
 - the divider holds its state, and every switch is off
-- every node of the TIAs, the inputs included, is pulled to ground and every mirror gate to vdd
-- the loop's integrators are preset and the averagers are held at the tap
+- the TIAs' mirror gates go to vdd and their first stages to ground, while their inputs and
+  outputs are held at vcm
+- the loop's integrators and its OTAs' mirror nodes are preset, and the averagers are open
+  between their two sections
 
 Note that en low is not a zero-current state. The loop's reference string stays on (about 60 uA)
-so that the tap is live at release, and the clock buffer's input divider draws about 9 uA.
+so that the tap is live at release, the bias cell's vcm string (about 10 uA) so that the
+baseband rests at vcm, the loop's preset (about 2.5 uA), and the clock buffer's input divider
+draws about 9 uA.
 
 Electrical characteristics
 --------------------------
@@ -231,7 +235,8 @@ schematics. For the transistors and poly resistors of the blocks outside lo_core
 gate and body area and scales it by the ratio that the drawn core shows between its bounding
 box, less its own MIM plates, and its own gate and resistor area (4.1).
 
-The table is from ``python3 doc/area_estimate.py`` on the schematics and GDS of b48eda9.
+The table is from ``python3 doc/area_estimate.py`` on the schematics
+of the sign-off run's commit and the GDS of b48eda9, whose lo_core is the same.
 
 .. list-table::
    :header-rows: 1
@@ -243,17 +248,17 @@ The table is from ``python3 doc/area_estimate.py`` on the schematics and GDS of 
      - 20,962
      - drawn
    * - MIM plates of rfin, two TIAs, dcc and bias
-     - 62,254
-     - schematics (rfin 10,000, TIAs 50,439, dcc 1,767, bias 49)
+     - 63,078
+     - schematics (rfin 10,000, TIAs 50,439, dcc 1,616, bias 1,024)
    * - Other devices of those blocks
-     - 24,528
+     - 27,366
      - schematics, at the drawn core's ratio
    * - Whole IP, before the routing between blocks
-     - about 107,700
+     - about 111,400
      - estimate
 
 The estimate leaves out the wiring between the blocks and the spacing around the MIM plates,
-so the whole IP will come out somewhat over 0.108 mm2.
+so the whole IP will come out somewhat over 0.111 mm2.
 
 Plots
 -----

@@ -709,7 +709,9 @@ centre error at ff_cold with a 52 % 2xLO read 1.025 degrees against 0.645 withou
 1 degree), although phase_short holds no TIA. The only change that reaches phase_short is the
 bias cell's vcm string and its capacitor, and a loop that is still moving when the window opens
 turns any change of the start into a different figure. That is the most likely cause (not
-probed), so the holds wait for the stationary loop. On the
+probed), so the holds waited for a loop that starts cleanly. They are back on main with the
+clamped start of dcc ('The duty loop's start kicked every vc'), where the same point reads +0.68
+degrees (recorded runs, 'Duty loop with a clamped start'). On the
 same bench the baseband is then within 5 mV of vcm 52 ns (I) and 104 ns (Q) after en at tt, but
 still 78 mV low at ss_cold. Note that the outputs, and with them the baseband, settle 0.6 to 5.1 mV
 above vcm over the corners (tia_ac's vocm), which leaves little of a 5 mV band above vcm at tt and
@@ -766,3 +768,50 @@ biased, not from the dcc preset, and only holding phasegen's pulses until its bi
 remove it. And vc does not hold its preset once the OTA tails are up: it drifts 0.1 to 0.3 V
 upward before release (ff_hot 0.89 to 1.10 V), most likely why ss_hot's early pulses ran at 19 %.
 The cause was not probed.
+
+The duty loop's start kicked every vc
+-------------------------------------
+
+On main up to 36a03c7 every vc left its preset before release (ff_hot 0.83 to 1.40 V) and the
+loop took 265 to 457 ns after en to stop moving (rx and rx_mid, sign-off run at 9b80ace). A
+design-study deck, not kept in the project, ran dcc and bias as drawn with phasegen replaced by
+ideal pulses whose width follows vc at each corner's measured slope (-4.8 %/V at ff_hot to -18
+%/V at ss_hot), and reproduced the ff_hot kick. It showed four causes, in order of size:
+
+- The OTA output drove vc from en, and the shared preset (about 80 kohm) is soft. While each
+  OTA's mirror node charged from ground (0.2 V on 0.4 pF at 5 uA, 15 to 40 ns after the tail
+  came on) the OTA pushed vc off the preset.
+- The release edge took about 15 ns (the first inverter at L = 0.5 drives every switch gate), so
+  the preset switches weakened before the integrator was free.
+- The pair's channel charge, drawn as the tails come on, kicked the shared tap by up to 92 mV
+  through the 0.42 um avg clamp, and the tap and the OTA's second gate recovered over about 50 ns.
+- The loop itself was slow: with the present trim's slopes (-5 to -19 %/V) and the OTA's 36 to
+  55 uS, the 350 fF integrator gave time constants of 65 to 150 ns.
+
+The fix, in dcc: both OTA inputs sit on a start string of five times lower resistance until
+release, the second input sees the tap through a copy of the averager's impedance, the mirror
+node waits at the preset while en is low, the OTA's output sits on its own mirror node until
+release and only then moves onto vc, three squaring stages follow the release RC, and the
+integrator capacitor is halved with Rz doubled. On the phase bench (extracted lo_core, 475 ns
+runs, recorded runs 'Duty loop with a clamped start') no vc leaves its preset before release
+at any corner at 0.96 GHz, and every vc is within 5 mV of its final value by about 175 ns at
+ff_hot, 200 ns at tt and 300 ns at ss_hot, where the high times overshoot to 25.7 % at 150 ns.
+The printed stationary time (10-pulse averages within 0.05 %, every vc within 5 mV) still reads
+262 to 477 ns, because single phases wander by 0.05 to 0.1 % about their means at tt and ff_hot
+after their vc has stopped, and because ff_cold and ss_cold still creep (below).
+
+Tried and not kept, on the design-study deck: a second, larger OTA tail for a fixed time after
+release (extra kicks at each switch-over and an overshoot), a fast start string on the tap itself
+(it needs an exact ratio, or the tap steps at release), and a third or a quarter of the
+capacitor (overshoot while the tails are still slow). A preset ten times stronger (23 uA, in
+place of the output switch, branch wip23-lt at cece92c) gave the same settled high times within
+0.1 % on the phase bench, at ten times the preset's current.
+
+What remains: at ss_cold and 0.96 GHz vc0 still creeps from 1.066 to 1.081 V between 250 and 475
+ns, and its high time from 25.59 to 25.51 %; phase_short at 0.9 GHz does not. There the trim is
+near its narrowing end, where the control slope is shallow and the OTA's gain falls at vc near
+1.07 V, so the loop gain is lowest. At ff_cold (slope about -6 %/V) vc0 moves from 0.885 to 0.902
+V and vc3 from 0.830 to 0.834 V between 250 and 450 ns while the high times hold within 0.05 %.
+Both are loops with too little gain, which the two-speed loop of the plan is for; it is not built.
+The preset still lies on the wide side at ss_cold (pulses of 28 to 31 % before release), so the
+gate_overlap row still misses there.

@@ -53,7 +53,7 @@ too.
    (review_c2_long_run, J6)."
    C3, "Integrators released at en left vc 0.6 V from its preset.", serious, "One delayed
    release of averagers and integrators.", "vc_start_v, vc_move_v and vc_min_v in the phase and
-   rx posts. The release still kicks (J1)."
+   rx posts. Fixed with J1: no vc moves 50 mV before release. Closed."
    C4, "Rows were read while the loop rang.", serious, "rx's window at 300 ns below 1.7 V and
    250 ns above.", "make late-window, met at 0918fb5; the loop still moves in the window (J6)."
    C5, "The TIA kept a second state with every node at VDD.", fatal, "A start-up clamp in
@@ -78,8 +78,8 @@ too.
    D1, "The sign-off did not fit 30 minutes with 40 mismatch sets.", serious, "Sets made once,
    merged fingers, short checks for faults.", "See J7."
    D2, "A release of the integrators alone left the averagers 0.23 to 0.41 V from the tap.",
-   serious, "Tap string always on, averagers held at the live tap.", "The tap is kicked at the
-   release (J1)."
+   serious, "Tap string always on; both OTA inputs on a start string until release.", "No tap
+   kick left (J1). Closed."
    D3, "A slope spread of four times left the loop slow at its shallowest corner.", serious,
    "Not met; no third averager section.", "lo_openloop at f8b3335: -6.0 to -41.2 %/V, 6.8 times.
    Open (review_d3_slope_spread)."
@@ -140,8 +140,9 @@ too.
    H7, "The range rows add phase runs to a spent budget.", minor, "Seven phase runs.", "See J7."
    J1, "dcc is released as its OTA tails come on: the tap is kicked 92 mV at ff_hot and every vc
    slews from 0.83 to 1.39 V.", serious, "Release by a count of divider cycles, avg held firmly
-   to the tap.", "Tried (wip23-dcc): tap within 1.3 mV at release at 9 of 10 points, but the loop
-   is no faster and each time point costs 2.1 times. Open."
+   to the tap.", "Both OTA inputs clamped to a start string and the OTA's output on its own mirror
+   until an RC release of 22 to 44 ns: no vc moves 50 mV before release (recorded runs, 'Duty loop
+   with a clamped start'). The count (wip23-dcc) is not on main. Open for K1."
    J2, "At ss_cold the pulses before release overlap for 55 ps, and the settled vc lie 0.3 to
    0.37 V from the OTA's balance.", serious, "Narrow-side preset; settled vc within 0.15 V of
    balance.", "gate_overlap row, 55.87 ps (rx). The early pulses are phasegen's fixed path before
@@ -154,8 +155,9 @@ too.
    and beyond_rail_mv; make window-step not rerun. Open."
    J5, "Netlists and comments misstate the evidence (clkbuf's loads, clock_path's NANDs, release
    times).", minor, "Drawn blocks lose their loads, clock_path as drawn, comments corrected.",
-   "clock_path has phasegen's NANDs and the extracted line loads. The ``cw_`` lines of the drawn
-   cells and the OTA rows' points are not changed. Open."
+   "clock_path has phasegen's NANDs and the extracted line loads; dcc's release comment gives its
+   runs, and the ff_cold and ff_hot OTA rows hold the settled ranges. The ``cw_`` lines of the
+   drawn cells, clkbuf's preset comment and the other OTA rows' points are not changed. Open."
    J6, "Every row is read on a loop still moving 300 ns after en.", serious, "Stationary by
    100 ns; every phase bench prints its moves and fails an unsettled run.", "rx and phase print
    high_move_pct and stationary_ns, and rx fits out a linear drift; the loop is not stationary
@@ -169,10 +171,11 @@ too.
    two-speed loop.", "Not built. Open."
    K3, "One preset cannot put every phase within 1 %, and a preset inside 24 to 26 % hides a dead
    loop.", serious, "Narrow-side preset, the loop's own start printed and held by a row.",
-   "vc_move_v and stationary_ns printed; no row and no release time yet. Open."
+   "release_ns, vc_move_v and stationary_ns printed; row loop_release (15 to 60 ns) on rx, which
+   make release-held misses. No row holds the stationary time yet (J6). Open."
    K4, "On rx the baseband starts at ground, 80 mV low 100 ns after en.", serious, "TIAs hold the
-   baseband at vcm while en is low.", "Holds tried (wip23-tia): within 5 mV from 52 ns at tt, 78 mV
-   low at ss_cold from the DC block's floating side, and they moved a range row past its limit, so
-   they are not on main. Open."
+   baseband at vcm while en is low.", "Holds on main with the clamped start (range_duty at ff_cold and 52 %: +0.68 degrees,
+   recorded runs): within 5 mV from 52 ns at tt on rx_mid (wip23-tia), 78 mV low at ss_cold from
+   the DC block's floating side. rx against phase_short not run. Open."
    K5, "The budget did not add up; 340 CPU minutes is the bottom-up figure.", serious, "The
    bottom-up table, side by side on one machine.", "CPU table. Open."

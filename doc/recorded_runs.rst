@@ -1369,3 +1369,73 @@ tia_ac, tia_start and bias_start rows stay met at every corner (phase margins 67
 degrees and -0.033 to +0.052 dB, against -0.275 to +0.422 degrees before, because the changed
 device list draws other samples; -0.464 degrees is 0.036 degrees inside the row's limit. The
 offset bench at tt over 2 samples reads 11.15 mV worst against 14.71 mV before.
+
+Duty loop with a clamped start
+------------------------------
+
+The dcc of this change (start string, output switch, halved integrator; design notes, 'The duty
+loop's start kicked every vc') with the TIA holds, extracted lo_core, one ngspice thread a run,
+on this machine with up to eight runs at once. Phase bench at 0.96 GHz unless said, 475 ns
+after en (``--at settle=475n``) so that the loop's tail shows. Stationary is the printed
+stationary_ns (every 10-pulse average within 0.05 % and every vc within 5 mV of the last 20
+periods).
+
+.. csv-table:: phase bench, 475 ns runs, vdd at the corner's own supply
+   :header-rows: 1
+
+   Corner, LO (GHz), high_pct, settle_ns, stationary (ns), overlap_ps, centre error (deg), vc at en (V), settled vc (V), averaged error (%)
+   tt, 0.96, 24.99 to 25.18, 50, 461, 7.5, +0.31, 0.829, 0.657 to 0.748, -0.02 to 0.04
+   tt, 0.70, 25.13 to 25.17, 50, 446, 7.6, +0.27, 0.829, 0.652 to 0.750, -0.03 to 0.08
+   ss_cold, 0.96, 25.32 to 25.53, 132, 364, 55.0, -0.70, 0.838, 0.986 to 1.081, 0.20 to 0.29
+   ss_hot, 0.96, 25.31 to 25.41, 130, 262, 11.7, +0.54, 0.780, 0.626 to 0.675, -0.02 to 0.01
+   ff_cold, 0.96, 25.13 to 25.28, 33, 476, 7.5, +0.55, 0.883, 0.801 to 0.903, 0.07 to 0.09
+   ff_hot, 0.96, 24.96 to 25.06, 62, 477, 5.0, +0.73, 0.831, 0.554 to 0.651, -0.06 to 0.00
+
+Read from the waveforms (10-period means every 25 ns): no vc moves more than 50 mV from its
+preset before release at any of these points, and none runs towards a rail; ff_hot's vc are
+within 5 mV of their final values from about 175 ns, tt's from 200 ns, ss_hot's from 300 ns
+(the high times overshoot to 25.7 % at 150 ns). At ss_cold vc0 creeps from 1.066 to 1.081 V
+between 250 and 475 ns, and at ff_cold vc0 from 0.885 to 0.902 V between 250 and 450 ns. On main
+at b48eda9 the same bench at ff_hot showed vc rising from 0.83 to 1.39 V before the loop took
+over, and the stationary times of the sign-off run at 9b80ace were 265 to 457 ns. Each vc falls
+by 25 to 50 mV between en and release at ss_cold, ss_hot and ff_hot (ss_cold 0.838 to 0.789 V),
+for a cause not probed.
+
+The rows' own points on the same circuits, at the rows' run lengths (phase 300 ns plus 20
+periods, rx its own window):
+
+.. csv-table:: rows' points, LO 0.96 GHz
+   :header-rows: 1
+
+   Bench, Corner, 2xLO, high_pct, settle_ns, release (ns), stationary (ns), overlap_ps, centre error (deg), settled vc (V)
+   phase, ss_cold, 48 %, 25.36 to 25.57, 139, 44.0, 302, 61.2, +0.78, 1.006 to 1.047
+   phase, ss_cold, 52 %, 25.39 to 25.56, 138, 44.0, 273, 52.6, +0.12, 1.009 to 1.068
+   phase, ff_cold, 48 %, 25.12 to 25.25, 49, 22.1, 316, 7.3, +0.10, 0.805 to 0.875
+   phase, ff_cold, 52 %, 25.09 to 25.24, 32, 22.1, 316, 9.7, +0.68, 0.770 to 0.876
+   phase, ss_cold, 0.8 V square, 25.17 to 25.51, 187, 44.0, 260, 57.9, +0.29, 1.004 to 1.056
+   phase, ss_cold, 0.8 Vpp sine, 25.45 to 25.67, 128, 44.0, 278, 63.1, +0.24, 0.980 to 1.034
+   rx, ss_cold, 1 V square, 25.32 to 25.53, 133, 44.0, 367, 56.1, -0.71, 0.986 to 1.078
+   rx, ff_hot, 1 V square, 24.95 to 25.07, 62, 24.3, 377, 4.5, +0.69, 0.552 to 0.650
+
+rx also gave gain 24.11 to 24.16 dB, S11 -11.54 dB and a chain IRR of 48.44 dB at ss_cold, and
+23.27 to 23.49 dB, -10.32 dB and 37.49 dB at ff_hot. The centre error at ff_cold and 52 %, which
+read 1.025 degrees when the TIA holds were first merged, reads +0.68 degrees here.
+
+dcc_ota (schematic, the bias cell's own current) at the settled ranges, which the ff_cold,
+ff_hot, ss_cold and tt rows now hold (the ranges at both LO ends of the sign-off run at b48eda9,
+and of f8b3335 for ss_cold, widened to the 0.96 GHz runs above; tt's from its two runs above):
+
+.. csv-table::
+   :header-rows: 1
+
+   Corner, vc (V), gain (dB), gm (uS), balance point (V)
+   ff_cold, 0.77 / 0.80 / 0.90, 41.84 / 41.86 / 41.84, 54.6 to 54.7, 0.694
+   ff_hot, 0.55 / 0.58 / 0.70, 40.75 / 40.94 / 41.34, 46.2 to 46.3, 0.651
+   ss_cold, 0.98 / 1.03 / 1.08, 41.64 / 41.42 / 41.05, 35.8 to 35.9, 0.686
+
+make release-held (a copy of dcc whose release delay never charges, rx at tt and 0.96 GHz,
+extracted lo_core): release_ns = 445, the run's length after en, released = 0, and the
+loop_release row misses (at most 60 ns). With every vc left at its preset (0.828 V) the high
+times read 24.17 to 24.67 % and settle_ns 409 ns, so the start-up row misses too; the high-time
+row alone would not have caught the dead loop at this corner.
+   tt, 0.65 / 0.75, 41.67 / 41.79, 44.8, 0.674

@@ -47,13 +47,14 @@ xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.6
 xod ibias_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vcm tap at a quarter of the supply
-* The switch is wide so that its on-resistance (about 0.1 kohm) stays under 0.1 % of the string.
-xvsw vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrv1 vtop vt1 vss sky130_fd_pr__res_high_po w=1 l=137
+* The string has no power-down switch because the TIAs hold their inputs and outputs at vcm
+* while en is low. It draws about 10 uA at all times.
+xrv1 vdd vt1 vss sky130_fd_pr__res_high_po w=1 l=137
 xrv2 vt1 vt2 vss sky130_fd_pr__res_high_po w=1 l=137
 xrv3 vt2 vcm vss sky130_fd_pr__res_high_po w=1 l=137
 xrv4 vcm vss vss sky130_fd_pr__res_high_po w=1 l=137
-xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 2 pF keeps the kick from the eight TIA holds at en under 2 mV.
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * Wire loads
 cw_pg pg vss 5f

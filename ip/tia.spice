@@ -71,8 +71,9 @@ xc3 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=1 nf=2 ad=2.09 as=4
 xc4 vcmref vcmref vss vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=1 nf=2 ad=2.09 as=4.18 pd=15 ps=30
 
 * power-down clamps
-* With en low every mirror gate goes to vdd and every signal node, the
-* inputs included, to vss, so each enable starts from the same state.
+* With en low every mirror gate goes to vdd and the first stage to vss, while the inputs and
+* outputs are held at vcm, so that the loop and the switches start from the settled common mode.
+* The vcm string stays on and every held node sits at vcm, so the holds carry no current.
 xoff1 ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff2 tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff3 ctail enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -80,10 +81,15 @@ xoff4 n1p enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xoff5 n1n enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff6 vcmfb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff7 vcmref enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff8 outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff9 outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff10 inp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff11 inn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* common-mode holds
+* The input holds are 1.1 to 1.8 kohm on, far below the 34 kohm of the vcm tap, which
+* therefore sets how fast the baseband returns after en falls (time constant near 3 us).
+* Off, each hold adds under 1 fF and leaks about 1 pA at ff_hot with the baseband 5 mV from vcm.
+xhold1 outp enb vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold2 outn enb vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold3 inp enb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold4 inn enb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up clamp
 * With the outputs near vdd the input pair is cut off and the cell can rest

@@ -8,7 +8,7 @@ import numpy as np
 from .errors import MeasurementError, NotSettled
 from .iq import iq_errors, irr_db
 from .rf import average_power, s11_db
-from .timing import crossings, duty_series, high_times, settling_time, stationary_time
+from .timing import crossings, duty_series, high_times, release_time, settling_time, stationary_time
 from .tone import phasor, phasor_detrended
 from .waveform import read_wrdata
 
@@ -143,7 +143,8 @@ GATES = [f"v(xdut.lo{k})" for k in range(4)]
 CONTROLS = [f"v(xdut.vc{k})" for k in range(4)]
 AVERAGES = [f"v(xdut.xdcc.avg{k})" for k in range(4)]
 TAP = "v(xdut.xdcc.tap)"
-LOOP_NODES = GATES + CONTROLS + AVERAGES + [TAP]
+RELEASE = "v(xdut.xdcc.rel)"
+LOOP_NODES = GATES + CONTROLS + AVERAGES + [TAP, RELEASE]
 
 
 def mean_duty(series, start, stop):
@@ -176,6 +177,14 @@ def gate_figures(waves, volts, period, enable_at, stop, window, halves, low=24.0
     except NotSettled:
         emit("settle_ns", 1e9 * (stop - enable_at))
         emit("settled", 0)
+    # dcc's release of its averagers and integrators; one that never comes prints the run's
+    # length after en, which fails the row
+    try:
+        emit("release_ns", 1e9 * (release_time(time, waves[RELEASE], volts / 2, enable_at) - enable_at))
+        emit("released", 1)
+    except NotSettled:
+        emit("release_ns", 1e9 * (stop - enable_at))
+        emit("released", 0)
     emit("iq_centre_err_deg", quadrature_centre_error(series, period, start))
     after = time >= enable_at
     emit("overlap_ps", 1e12 * longest_overlap(time[after], [waves[name][after] for name in GATES], volts / 2))

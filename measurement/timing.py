@@ -41,6 +41,15 @@ def duty_series(time, values, threshold, period, start, stop):
     return [(rise, 100.0 * width / period) for rise, width in pulses]
 
 
+def release_time(time, values, threshold, start):
+    """First rise of values through threshold at or after start; raises NotSettled if none."""
+    rising, _ = crossings(time, values, threshold)
+    later = rising[rising >= start]
+    if later.size == 0:
+        raise NotSettled("the release never rises after the enable")
+    return float(later[0])
+
+
 def settling_time(series_list, low, high, reference, stop, period):
     """Time after reference from which every pulse of every series stays within [low, high].
 

@@ -265,7 +265,12 @@ def test_quadrature_centre_error_sign_and_size():
 
 # averaged error of the duty loop
 
-def write_phase_run(folder, volts, offsets, flo=1e9, stop=40e-9):
+def ramp_release(at=30e-9, rise=1e-9):
+    """dcc's release rising through half supply at time at, with a linear edge of rise."""
+    return lambda time, volts: volts * np.clip((time - at) / rise + 0.5, 0.0, 1.0)
+
+
+def write_phase_run(folder, volts, offsets, flo=1e9, stop=40e-9, release=ramp_release(20e-9)):
     time = np.arange(0.0, stop + 1e-12, 5e-12)
     period = 1 / flo
     tap = 0.45 * volts
@@ -276,6 +281,7 @@ def write_phase_run(folder, volts, offsets, flo=1e9, stop=40e-9):
         columns[f"v(xdut.xdcc.avg{k})"] = np.full(time.size, tap + offsets[k])
         columns[f"v(xdut.vc{k})"] = np.full(time.size, 0.7)
     columns["v(xdut.xdcc.tap)"] = np.full(time.size, tap)
+    columns["v(xdut.xdcc.rel)"] = release(time, volts)
     names = list(columns)
     rows = np.column_stack([time] + [columns[name] for name in names])
     lines = ["time " + " ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
@@ -356,7 +362,7 @@ def figures(text):
     return found
 
 
-def write_gates(folder, duties, stop=500e-9, flo=9e8, step=10e-12, volts=1.8):
+def write_gates(folder, duties, stop=500e-9, flo=9e8, step=10e-12, volts=1.8, release=ramp_release()):
     """Switch gates from t = 0, each duties[k](t) in % of the period, and a loop at rest."""
     time = np.arange(0.0, stop + step / 2, step)
     period = 1 / flo
@@ -373,15 +379,16 @@ def write_gates(folder, duties, stop=500e-9, flo=9e8, step=10e-12, volts=1.8):
     for k in range(4):
         columns[f"v(xdut.xdcc.avg{k})"] = np.full(time.size, 0.45 * volts)
     columns["v(xdut.xdcc.tap)"] = np.full(time.size, 0.45 * volts)
+    columns["v(xdut.xdcc.rel)"] = release(time, volts)
     names = list(columns)
     rows = np.column_stack([time] + [columns[name] for name in names])
     np.savetxt(folder / "gates.dat", rows, fmt="%.6g", header="time " + " ".join(names), comments="")
 
 
-def rx_folder(tmp_path, duties):
+def rx_folder(tmp_path, duties, **options):
     for name in ("rx.dat", "rx.param"):
         (tmp_path / name).write_text((CASES / "rx_run" / name).read_text())
-    write_gates(tmp_path, duties)
+    write_gates(tmp_path, duties, **options)
     return tmp_path
 
 
@@ -399,6 +406,9 @@ def test_rx_figures_of_a_synthetic_run(tmp_path, capsys):
     assert found["high_pct"][2:] == pytest.approx([24.5, 24.5], abs=0.02)
     assert found["high_move_pct"] == pytest.approx([0.0, 0.0, 0.2, -0.2], abs=0.01)
     assert found["settle_ns"] == [0.0]
+    # the release rises through half supply 30 ns into the run, en 5 ns
+    assert found["release_ns"] == pytest.approx([25.0], abs=0.01)
+    assert found["released"] == [1]
     assert found["overlap_ps"] == [0.0]
     # lo1, lo2 and lo3 each 0.5 % narrow, so each centre comes 0.9 degrees early, the I pair's
     # by half that and the Q pair's by all of it
@@ -413,6 +423,35 @@ def test_rx_figures_of_a_synthetic_run(tmp_path, capsys):
     assert found["power_mw"][0] == pytest.approx(9.0, rel=1e-3)
     assert found["iq_phase_err_deg"][0] == pytest.approx(2.0, abs=0.05)
     assert found["iq_gain_err_db"][0] == pytest.approx(20 * math.log10(14 / 15), abs=0.01)
+
+
+def test_a_release_held_low_prints_the_run_length(tmp_path, capsys):
+    # no release: the figure is the whole run after en (500 - 5 ns), which fails its row
+    held = lambda time, volts: np.zeros(time.size)
+    posts.rx(rx_folder(tmp_path, [steady(25.0)] * 4, release=held))
+    found = figures(capsys.readouterr().out)
+    assert found["release_ns"] == pytest.approx([495.0], abs=0.01)
+    assert found["released"] == [0]
+
+
+def test_a_release_before_en_is_not_counted(tmp_path, capsys):
+    # a release that rises before en (here at 2 ns) and stays high is no release of this start
+    posts.rx(rx_folder(tmp_path, [steady(25.0)] * 4, release=ramp_release(2e-9)))
+    found = figures(capsys.readouterr().out)
+    assert found["released"] == [0]
+
+
+def test_rx_fails_without_its_release(tmp_path):
+    for name in ("rx.dat", "rx.param"):
+        (tmp_path / name).write_text((CASES / "rx_run" / name).read_text())
+    write_gates(tmp_path, [steady(25.0)] * 4)
+    gates = tmp_path / "gates.dat"
+    lines = gates.read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "v(xdut.xdcc.rel)"]
+    gates.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    with pytest.raises(MeasurementError):
+        posts.rx(tmp_path)
 
 
 def test_rx_fails_without_its_gates(tmp_path):
