@@ -146,18 +146,20 @@ too.
    J2, "At ss_cold the pulses before release overlap for 55 ps, and the settled vc lie 0.3 to
    0.37 V from the OTA's balance.", serious, "Narrow-side preset; settled vc within 0.15 V of
    balance.", "gate_overlap row, 55.87 ps (rx). The early pulses are phasegen's fixed path before
-   its legs are biased, whatever the preset (wip23-dcc). Open."
+   its legs are biased, whatever the preset (wip23-dcc). ss_cold settles 0.3 to 0.4 V above the
+   OTA's balance, 0.20 to 0.29 % of averaged error (review_j2_balance). Open."
    J3, "The servo leaves its preset before release and rings 120 % at ff_hot.", serious,
    "Averagers tied and vctl held until a counted release, a zero on xcint.", "Tried (wip23-clk):
    met on the schematic; the drawn counter misses edges at ss_cold and releases at 138 ns. Open."
    J4, "window_step saw only nd, x and y; ms reached 2.18 V on 1.98 V at ff_hot.", serious,
-   "Probe every path node, no node 0.1 V beyond a rail.", "window_step prints every node's reach
-   and beyond_rail_mv; make window-step not rerun. Open."
+   "Probe every path node, no node 0.1 V beyond a rail.", "make window-step at 4ce17ec: every node
+   161 to 261 mV beyond VDD, s2 at 95.5 % at ss_cold; the servo holds the windows, so the ratio
+   is noise. Open."
    J5, "Netlists and comments misstate the evidence (clkbuf's loads, clock_path's NANDs, release
    times).", minor, "Drawn blocks lose their loads, clock_path as drawn, comments corrected.",
    "clock_path has phasegen's NANDs and the extracted line loads; dcc's release comment gives its
-   runs, and the ff_cold and ff_hot OTA rows hold the settled ranges. The ``cw_`` lines of the
-   drawn cells, clkbuf's preset comment and the other OTA rows' points are not changed. Open."
+   runs, and every OTA row holds its corner's settled range. The ``cw_`` lines of the drawn cells
+   and clkbuf's preset comment are not changed. Open."
    J6, "Every row is read on a loop still moving 300 ns after en.", serious, "Stationary by
    100 ns; every phase bench prints its moves and fails an unsettled run.", "rx and phase print
    high_move_pct and stationary_ns, and rx fits out a linear drift; the loop is not stationary

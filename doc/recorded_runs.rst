@@ -1421,9 +1421,10 @@ rx also gave gain 24.11 to 24.16 dB, S11 -11.54 dB and a chain IRR of 48.44 dB a
 23.27 to 23.49 dB, -10.32 dB and 37.49 dB at ff_hot. The centre error at ff_cold and 52 %, which
 read 1.025 degrees when the TIA holds were first merged, reads +0.68 degrees here.
 
-dcc_ota (schematic, the bias cell's own current) at the settled ranges, which the ff_cold,
-ff_hot, ss_cold and tt rows now hold (the ranges at both LO ends of the sign-off run at b48eda9,
-and of f8b3335 for ss_cold, widened to the 0.96 GHz runs above; tt's from its two runs above):
+dcc_ota (schematic, the bias cell's own current) at the settled ranges, which the OTA rows of
+the five corners now hold (the ranges at both LO ends of the sign-off run at b48eda9, and of
+f8b3335 for ss_cold and ss_hot, widened to the 0.96 GHz runs above; tt's from its two runs
+above):
 
 .. csv-table::
    :header-rows: 1
@@ -1439,3 +1440,34 @@ loop_release row misses (at most 60 ns). With every vc left at its preset (0.828
 times read 24.17 to 24.67 % and settle_ns 409 ns, so the start-up row misses too; the high-time
 row alone would not have caught the dead loop at this corner.
    tt, 0.65 / 0.75, 41.67 / 41.79, 44.8, 0.674
+   ss_hot, 0.54 / 0.62 / 0.68, 41.22 / 41.53 / 41.61, 37.6 to 37.7, 0.655
+
+make window-step on the extracted lo_core of b48eda9 (lo_core unchanged since), run at 4ce17ec
+with at most 8 ngspice runs at once. Each corner forces one vc on all four phases (the
+target's WINDOW_VC), not each phase's own settled vc. Every point misses, on the rail bound at
+least:
+
+.. csv-table:: window_step, 48 against 52 % 2xLO at the corner's vc, and the widths at vc 0.4 and 1.3 V
+   :header-rows: 1
+
+   Corner, LO (GHz), vc (V), window move (%), ratio, beyond a rail (mV), highest node (% of VDD), lowest s2 peak (% of VDD), width at 0.4 / 1.3 V (%)
+   tt, 0.70, 0.85, 0.01 to 0.02, 0.48 to 1.52, 196, s1 106.5, 102.3, 26.03 to 26.32 / 22.94 to 23.23
+   tt, 0.96, 0.85, under 0.01, -6.92 to 2.00, 196, s1 106.2, 101.7, 26.38 to 26.65 / 22.05 to 22.31
+   ss_cold, 0.70, 0.87, under 0.01, nan to 1.44, 184, s1 109.1, 103.1, 28.47 to 29.20 / 23.15 to 23.88
+   ss_cold, 0.96, 0.87, 0.01 to 0.02, 1.56 to 2.09, 181, s1 108.7, 98.6, 31.78 to 32.64 / 24.16 to 25.03
+   ss_hot, 0.70, 0.60, 0.03 to 0.04, 1.06 to 1.16, 194, s1 106.6, 102.1, 26.43 to 26.85 / 21.61 to 22.04
+   ss_hot, 0.96, 0.60, 0.01, 1.45 to 1.87, 191, s1 105.8, 96.6, 26.59 to 27.77 / 18.82 to 20.34
+   ff_cold, 0.70, 1.20, 0.02, 0.16 to 1.37, 199, s1 106.1, 101.9, 26.12 to 26.35 / 23.94 to 24.16
+   ff_cold, 0.96, 1.20, 0.01, -1.39 to 1.42, 199, s1 106.1, 101.9, 26.47 to 26.93 / 23.49 to 23.93
+   ff_hot, 0.70, 1.00, 0.02 to 0.03, 0.65 to 0.96, 194, s1 104.4, 101.6, 25.51 to 25.65 / 23.23 to 23.36
+   ff_hot, 0.96, 1.00, 0.02 to 0.03, 0.83 to 0.97, 194, s1 104.2, 101.6, 25.65 to 25.99 / 22.50 to 22.83
+
+The clock buffer's servo now holds ck's crossings, so a 48 or 52 % 2xLO moves the div2 windows
+by 0.04 % or less, and the ratio of width change to window change is that of two differences of
+a few hundredths of a percent: it is noise at most points (nan where the window did not move at
+all) and reads 0.65 to 1.16 only where the windows moved 0.02 % or more. The target no longer
+measures what its bound is for; a forced window step is needed. Every node rises above VDD
+within its pulse, s1 by 4 to 9 % and the switch gates by 3 to 6 %, 161 to 261 mV beyond the rail
+in all (bound 100 mV), and at ss_cold and ss_hot at 0.96 GHz s2 reaches only 95.5 to 99.6 % of
+VDD (bound within 2 %). At ss_cold and 0.96 GHz the vc = 1.3 V end still gives 24.16 to 25.03 %,
+so the trim cannot narrow a phase much below 24 % there.
