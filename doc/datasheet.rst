@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at 9b80ace
+.. |run| replace:: the sign-off run at 54e0750
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -30,9 +30,10 @@ lo_core is drawn, and every figure of a bench that holds it comes from its extra
 loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
 The design does not meet its specification yet. Every binding row holds at every corner, the IRR
-among them (34.40 dB worst of 20 at ss_cold), and so do the project's own mismatch rows. Two
-adjacent switch gates overlap for up to 55.87 ps at ss_cold before phasegen's legs are biased,
-and the duty loop's OTA has under 40 dB at the points where a previous design settled. The table below
+among them (36.29 dB worst of 20 at ss_cold), and so do the project's own mismatch rows. Two
+adjacent switch gates overlap for up to 56.09 ps at ss_cold before phasegen's legs are biased,
+and the duty loop's OTA has under 40 dB at vc = 1.105 V, where no corner settles now; at each
+corner's settled range it has 40.75 dB or more. The table below
 marks each row, and the project's pending list gives every open item with its reason.
 
 Pins
@@ -147,7 +148,7 @@ Two rules must be kept:
 
 phasegen starts a divider cycle after en (enretime), so its first pulses are whole. At ss_cold
 they run wide until phasegen's own legs are biased, and two adjacent switch gates can then be
-high together for up to 55.87 ps at 0.96 GHz, 10 to 38 ns after en (rx in |run|, extracted,
+high together for up to 56.09 ps at 0.96 GHz, 10 to 38 ns after en (rx in |run|, extracted,
 and the recorded runs' 'Counted start, first attempts'). The whole-chain bench prints this time as
 overlap_ps.
 
@@ -222,7 +223,7 @@ source (780 ohm differential) and combines it with the source, switch and harmon
 in the noise factor of the passive mixer-first receiver, with the gain and switch resistance
 from the model (Real-number model, noise figure estimate).
 
-In |run| the estimate reads 11.93 dB at tt against the stretch target of 8 dB. The TIA's own
+In |run| the estimate reads 11.94 dB at tt against the stretch target of 8 dB. The TIA's own
 noise, mostly from its first-stage loads and input pair, makes most of the noise factor.
 
 Area
@@ -281,8 +282,8 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
 .. figure:: plots/irr.png
 
    Image rejection at LO 0.9 GHz of each of the 20 mismatch sets at tt and ss_cold (row irr,
-   model), for the tone above and below the LO, |run|. The worst, 34.40 dB, is in ss_cold set
-   19, whose I/Q centre error is -1.56 degrees.
+   model), for the tone above and below the LO, |run|. The worst, 36.29 dB, is in ss_cold set
+   1, whose I/Q centre error is -1.29 degrees.
 
 .. figure:: plots/s11.png
 

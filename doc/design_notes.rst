@@ -815,3 +815,12 @@ V and vc3 from 0.830 to 0.834 V between 250 and 450 ns while the high times hold
 Both are loops with too little gain, which the two-speed loop of the plan is for; it is not built.
 The preset still lies on the wide side at ss_cold (pulses of 28 to 31 % before release), so the
 gate_overlap row still misses there.
+
+A fault that came with this change and is not fixed: with the IF tone of the gain runs the
+control voltages carry the tone. At tt and 0.9 GHz (rx_mid's chain run) vc1 holds 12.4 mV at 5
+MHz and lo1's high time moves 0.28 % across the gain window, and the chain's own image
+rejection reads 26.05 dB against 31.90 dB on the circuits before it, side by side on one machine
+(recorded runs, 'Duty loop with a clamped start'). Restoring the 350 fF integrator leaves 7.4 mV
+and 26.96 dB, so the halved capacitor is not the cause; the input clamps, the reference filter
+and the output switch, which change what the OTA's second input and output see, are the
+candidates, and none was probed. No row holds the chain's image rejection yet.

@@ -15,10 +15,10 @@ too.
 
    R1, "The match cannot come from the TIA's Rf/(1+A), mostly reactive at 5 MHz (S11 -4.4 to
    -7.5 dB).", fatal, "Switches near 45 ohm with vcm at 0.45 V, TIA loop gain 10 or more at
-   5 MHz.", "s11 row, -8.90 dB worst (sign-off run at b48eda9). Closed."
+   5 MHz.", "s11 row, -8.75 dB worst (sign-off run at 54e0750). Closed."
    R2, "The offset noise gain is 5 to 10, so 10 mV of TIA offset gives 52 to 106 mV.", serious,
    "Noise gain about 5, TIA offset under 5 mV, tia_ac driven from 4(Rs + Rsw).", "offset row,
-   28.54 mV worst of 20 (b48eda9). The noise-gain estimate is 20 % high (review_r2_noise_gain)."
+   36.17 mV worst of 20 (54e0750). The noise-gain estimate is 20 % high (review_r2_noise_gain)."
    R3, "Moving one edge turns 2xLO duty error and pin skew into about 5 degrees of I/Q error.",
    serious, "Centre-keeping trim, every leading edge from one AND pin, ck held at 50 % by the
    clkbuf servo.", "make clock-range at b48eda9: within 0.80 degrees at 48 and 52 %; the range
@@ -27,7 +27,7 @@ too.
    "A defined en-low state; every bench raises en at 5 ns.", "make late-window, met at 13dce48;
    not rerun on today's circuits."
    R5, "The loop is slowest at ss_cold and 0.7 GHz.", serious, "Loop sized there, a zero in
-   each integrator.", "startup row, 50.6 to 191.4 ns (b48eda9). Met; the 100 ns target is J6."
+   each integrator.", "startup row, 29.8 to 133 ns (54e0750). Met; the 100 ns target is J6."
    R6, "The gate's C-V bend makes its average differ from the half-supply high time by 0.7 %.",
    serious, "Half-supply slicer before each averager.", "avg_pct beside high_pct: up to 0.65 %
    apart at ss_cold (9b5ce86). Open (review_r6_average)."
@@ -37,9 +37,9 @@ too.
    R8, "Whole-chain and phase runs take 41 to 73 minutes on 8 cores.", serious, "en-low start, a
    fast loop, a budget per run.", "CPU table; see J7. make step-size met at cf3dd56."
    R9, "10 to 14 ohm switches cost 5.6 mW of drive.", serious, "45 ohm switches.", "power row,
-   16.47 mW at tt (b48eda9). Closed."
+   16.45 mW at tt (54e0750). Closed."
    R10, "A TIA loop gain near 1 at the IF turns 5 % GBW mismatch into 1.3 degrees.", serious,
-   "Loop gain 10 or more at 5 MHz.", "tia_pair rows and irr, 34.40 dB worst (b48eda9). Closed."
+   "Loop gain 10 or more at 5 MHz.", "tia_pair rows and irr, 36.29 dB worst (54e0750). Closed."
    R11, "S11 left out the DC block (-7.4 dB with 10 pF).", minor, "20 pF, bottom plate on the
    pad side.", "s11 row. Closed."
    R12, "A 2xLO that stops with en high runs every integrator to a rail.", minor, "Datasheet rule:
@@ -47,7 +47,7 @@ too.
    the first cut. Open until the hold is built (review_h4_h6_clock_hold)."
    C1, "Mismatch moved the phases (4.2 degrees of centre error at tt) and no row looked.",
    fatal, "The starved stage carries only the trim beside a fixed path sized for matching.",
-   "mismatch rows at tt and ss_cold: 24.46 to 25.84 %, -1.56 to +1.88 degrees (b48eda9). Closed."
+   "mismatch rows at tt and ss_cold: 24.48 to 25.97 %, -1.30 to +1.62 degrees (54e0750). Closed."
    C2, "The loop rang (damping near 0.08 at ss_cold).", serious, "Faster integrator with a zero,
    larger OTA pair.", "make long-run at ad8d23c: ss_cold moved 0.43 % from 300 ns to 1 us. Open
    (review_c2_long_run, J6)."
@@ -57,10 +57,10 @@ too.
    C4, "Rows were read while the loop rang.", serious, "rx's window at 300 ns below 1.7 V and
    250 ns above.", "make late-window, met at 0918fb5; the loop still moves in the window (J6)."
    C5, "The TIA kept a second state with every node at VDD.", fatal, "A start-up clamp in
-   tia_amp.", "tia_recovery row, 49.82 to 90.43 ns (b48eda9). Closed."
+   tia_amp.", "tia_recovery row, 49.86 to 92.28 ns (54e0750). Closed."
    C6, "The gain sat 2 dB low and followed the supply (18.8 dB).", fatal, "63 um switches
-   behind a 21 ohm floor, Rf retuned.", "gain rows 23.33 to 24.40 dB, crossed supplies 22.33 to
-   25.27 dB (b48eda9). Closed."
+   behind a 21 ohm floor, Rf retuned.", "gain rows 23.25 to 24.42 dB, crossed supplies 22.39 to
+   25.03 dB (54e0750). Closed."
    C7, "A second rise of en put all four gates high for 2.4 to 3.5 ns.", serious, "enretime
    starts phasegen a divider cycle after en.", "make en-toggle at e50e72e: 1.6 and 14.0 ps at tt
    and ss_cold. Open (review_e4_overlap)."
@@ -74,7 +74,7 @@ too.
    C11, "A whole-chain run cost 380 CPU s and the offset sets dominated CI.", serious, "KLU, the
    short phase bench, one set of mismatch runs, cpu_s in every deck.", "See J7."
    C12, "One TIA per IRR sample cancelled the I and Q TIA mismatch.", serious, "tia_pair with
-   two TIAs, each its own draw.", "mismatch_tia rows met (b48eda9). Closed."
+   two TIAs, each its own draw.", "mismatch_tia rows met (54e0750); phase -0.464 degrees against 0.5. Closed."
    D1, "The sign-off did not fit 30 minutes with 40 mismatch sets.", serious, "Sets made once,
    merged fingers, short checks for faults.", "See J7."
    D2, "A release of the integrators alone left the averagers 0.23 to 0.41 V from the tap.",
@@ -106,17 +106,17 @@ too.
    E6, "CI took 3614 s at d3cd983.", serious, "Sets made once, faults on short benches.", "See
    J7."
    E7, "ff_cold gave S11 -7.54 dB with Rin 22.5 ohm.", serious, "63 um switches, 21 ohm floor.",
-   "s11 row -8.90 dB worst (b48eda9). Met; the design's -9 dB is missed at ff_cold."
+   "s11 row -8.75 dB worst (54e0750). Met; the design's -9 dB is missed at ff_cold."
    E8, "ss_hot ran out of widening range (19.69 %).", fatal, "Faster NAND, supply-divider
-   reference with low-Vt steering.", "high_time rows (b48eda9). Closed."
+   reference with low-Vt steering.", "high_time rows (54e0750). Closed."
    G1, "At ss_cold a pulse's width follows its window 2.1 to 2.3 times.", fatal, "Every path node
    at its rail within its pulse.", "window_step at ss_cold, 0.96 GHz (59fcf0e): 1.32 to 1.47
-   against 1.2; irr 34.40 dB (b48eda9). In part; make window-step not rerun (J4)."
+   against 1.2; irr 36.29 dB (54e0750). In part; make window-step at 4ce17ec misses (J4)."
    G2, "The clock path held only near a 1 V square; at 0.5 V one gate stayed high.", serious, "A
    stated range, low-Vt input stages, the servo, the clock-present hold.", "Range rows on the
    phase bench in CI. The sensitivity and a bench below it are not built."
    G3, "The irr row went back onto the pending list after a change missed it.", serious, "A
-   change that misses a met row does not land.", "irr met and off the list (b48eda9). Closed."
+   change that misses a met row does not land.", "irr met and off the list (54e0750). Closed."
    G4, "dcc_ota, tia_ac and tia_pair took an ideal 20 uA.", minor, "Bias from the bias cell.",
    "Closed (258ed42)."
    G5, "The loop still moved when the ss_cold sets were read.", minor, "Remove the slow tail,

@@ -1471,3 +1471,22 @@ within its pulse, s1 by 4 to 9 % and the switch gates by 3 to 6 %, 161 to 261 mV
 in all (bound 100 mV), and at ss_cold and ss_hot at 0.96 GHz s2 reaches only 95.5 to 99.6 % of
 VDD (bound within 2 %). At ss_cold and 0.96 GHz the vc = 1.3 V end still gives 24.16 to 25.03 %,
 so the trim cannot narrow a phase much below 24 % there.
+
+Side by side on this machine, after the sign-off run at 54e0750, seven runs at once: rx at tt
+and 0.9 GHz (the point of rx_mid's chain run) on the circuits of 36a03c7, on those of 54e0750,
+and on 54e0750 with the integrator restored to 350 fF and Rz to l = 120 (tools/variant.py),
+extracted lo_core. The 5 MHz column is the amplitude of the IF tone's frequency on vc1 over the
+gain window (250 to 450 ns), a linear drift removed.
+
+.. csv-table::
+   :header-rows: 1
+
+   Circuits, gain I / Q (dB), chain I/Q phase (deg), chain I/Q gain (dB), chain IRR (dB), lo1 move over the window (%), vc1 at 5 MHz (mV), stationary (ns), CPU (s)
+   36a03c7, 24.19 / 23.77, +0.96, -0.42, 31.90, -0.13, 5.7, 425, 472
+   54e0750, 24.42 / 23.64, -2.42, -0.78, 26.05, -0.28, 12.4, 427, 494
+   "54e0750, 350 fF", 24.33 / 23.59, -1.61, -0.74, 26.96, -0.28, 7.4, 425, 471
+
+The same runs at 54e0750 match rx_mid's chain run of the sign-off figure for figure. In that
+sign-off the other rx points carry 0.1 to 7 mV at 5 MHz on their vc (ff_cold at 0.96 GHz 7.0
+mV, ss_cold at 1.98 V 5.7 mV). The tone reaches the loop most likely through the switch gates,
+whose half-supply width the baseband moves, but the path was not probed.

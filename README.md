@@ -28,8 +28,8 @@ supply and temperature.
 ## Results
 
 The rows below are from the sign-off run of both configurations (`make test`, run by `bash .ci/run`
-on a clean clone with an empty HOME, CI wall time 65.9 minutes with nothing else on the 8-core
-machine) at commit 9b80ace, whose circuits are those of b48eda9. Every row whose bench holds
+on a clean clone with an empty HOME, CI wall time 108.5 minutes with nothing else on the 8-core
+machine) at commit 54e0750. Every row whose bench holds
 lo_core runs on its extraction (layout/lo_core.py, Magic, with the parallel fingers merged by
 layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at the five corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V,
@@ -39,66 +39,68 @@ rx_mid. The crossed supply pairs and the 2xLO range rows are rows of the project
 rows run on the schematic, and the IRR and model rows come from the real-number model
 (doc/model.rst). The full table per corner is in doc/results.rst, the datasheet is
 doc/datasheet.rst, the design runs that no row judges are in doc/recorded_runs.rst, and the CPU
-time of every bench is in doc/cpu_time.rst. The commits after 9b80ace change documents and the
+time of every bench is in doc/cpu_time.rst. The commits after 54e0750 change documents and the
 pending list only.
 
 | Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
-| Gain at LO 0.9 GHz, tt (20 to 27 dB) | 23.77 (tt) | 24.19 (tt) | lo_core extracted, other blocks schematic | met |
-| Gain at LO 0.9 GHz (20 to 27 dB) | 23.32 (ff_hot) | 24.23 (ss_cold) | lo_core extracted, other blocks schematic | met |
-| Gain, LO 0.7 and 0.96 GHz (20 to 27 dB) | 23.44 (ff_hot flo=960000000.0) | 24.4 (ss_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
-| S11, LO 0.7 and 0.96 GHz (at most -8 dB) | -12.73 (ss_cold flo=700000000.0) | -8.897 (ff_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
-| Supply power, LO 0.96 GHz (at most 18 mW) | 16.47 (tt flo=960000000.0) | 16.47 (tt flo=960000000.0) | lo_core extracted, other blocks schematic | met |
-| High time of each phase (24 to 26 %) | 24.7 (ff_hot flo=700000000.0) | 25.56 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | met |
-| Start-up from en (at most 300 ns) | 46.28 (ff_cold flo=700000000.0) | 191.4 (ss_hot flo=700000000.0) | lo_core extracted, other blocks schematic | met |
-| Output offset, worst of 20 (at most 50 mV) | 0.9457 (tt sample 19) | 28.54 (tt sample 15) | lo_core extracted, other blocks schematic | met |
-| TIA loop phase margin (at least 55 deg) | 67.18 (ff_cold) | 76.05 (ss_hot) | schematic | met |
-| TIA CMFB phase margin (at least 55 deg) | 67.25 (ff_cold) | 70.89 (ss_cold) | schematic | met |
+| Gain at LO 0.9 GHz, tt (20 to 27 dB) | 23.64 (tt) | 24.42 (tt) | lo_core extracted, other blocks schematic | met |
+| Gain at LO 0.9 GHz (20 to 27 dB) | 23.25 (ff_hot) | 24.42 (tt) | lo_core extracted, other blocks schematic | met |
+| Gain, LO 0.7 and 0.96 GHz (20 to 27 dB) | 23.27 (ff_hot flo=960000000.0) | 24.41 (ss_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
+| S11, LO 0.7 and 0.96 GHz (at most -8 dB) | -12.74 (ss_cold flo=700000000.0) | -8.748 (ff_cold flo=700000000.0) | lo_core extracted, other blocks schematic | met |
+| Supply power, LO 0.96 GHz (at most 18 mW) | 16.45 (tt flo=960000000.0) | 16.45 (tt flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| High time of each phase (24 to 26 %) | 24.92 (ff_hot flo=700000000.0) | 25.53 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| Start-up from en (at most 300 ns) | 29.84 (ff_cold flo=700000000.0) | 133 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| Output offset, worst of 20 (at most 50 mV) | 0.2631 (tt sample 18) | 36.17 (tt sample 13) | lo_core extracted, other blocks schematic | met |
+| TIA loop phase margin (at least 55 deg) | 67.18 (ff_cold) | 76.06 (ss_hot) | schematic | met |
+| TIA CMFB phase margin (at least 55 deg) | 67.92 (ff_cold) | 71.61 (ss_hot) | schematic | met |
 | Reference current after ramp (at least 1 uA) | 14.89 (ss_cold) | 24.06 (ff_hot) | schematic | met |
-| IRR at 0.9 GHz, model, worst of 20 (at least 30 dB) | 34.4 (ss_cold sample 19) | 63.02 (ss_cold sample 18) | model | met |
-| Model gain against transistors (at most 1 dB) | 3.871e-05 (ff_cold) | 0.3308 (tt) | model against transistors | met |
-| Out-of-band IIP3 (stretch) (at least 5 dBm) | 7.268 (tt) | 7.268 (tt) | lo_core extracted, other blocks schematic | stretch, met |
-| DSB noise figure, estimate (stretch) (at most 8 dB) | 11.93 (tt) | 11.93 (tt) | estimate, model and TIA .noise | stretch, missed |
-| Model gain, ideal phases (own row) (20 to 27 dB) | 23.68 (ff_hot) | 24.55 (ss_cold) | model | met |
-| Gain at 0.9 GHz, ss, 1.98 V, -40 C (own row) (20 to 27 dB) | 25.19 (ss_cold vdd=1.98) | 25.45 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
-| Gain at 0.9 GHz, ff, 1.62 V, 85 C (own row) (20 to 27 dB) | 22.31 (ff_hot vdd=1.62) | 22.44 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
-| S11 at 0.9 GHz, ss, 1.98 V, -40 C (own row) (at most -8 dB) | -12.15 (ss_cold vdd=1.98) | -12.15 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
-| S11 at 0.9 GHz, ff, 1.62 V, 85 C (own row) (at most -8 dB) | -10.86 (ff_hot vdd=1.62) | -10.86 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
-| High time at 0.96 GHz, ss, 1.98 V, -40 C (own row) (24 to 26 %) | 24.92 (ss_cold flo=960000000.0 vdd=1.98) | 25.02 (ss_cold flo=960000000.0 vdd=1.98) | lo_core extracted, other blocks schematic | met |
-| High time at 0.96 GHz, ff, 1.62 V, 85 C (own row) (24 to 26 %) | 25.17 (ff_hot flo=960000000.0 vdd=1.62) | 25.25 (ff_hot flo=960000000.0 vdd=1.62) | lo_core extracted, other blocks schematic | met |
+| IRR at 0.9 GHz, model, worst of 20 (at least 30 dB) | 36.29 (ss_cold sample 1) | 65.4 (tt sample 16) | model | met |
+| Model gain against transistors (at most 1 dB) | 0.00288 (ff_hot) | 0.5309 (tt) | model against transistors | met |
+| Out-of-band IIP3 (stretch) (at least 5 dBm) | 7.74 (tt) | 7.74 (tt) | lo_core extracted, other blocks schematic | stretch, met |
+| DSB noise figure, estimate (stretch) (at most 8 dB) | 11.94 (tt) | 11.94 (tt) | estimate, model and TIA .noise | stretch, missed |
+| Model gain, ideal phases (own row) (20 to 27 dB) | 23.68 (ff_hot) | 24.56 (ss_cold) | model | met |
+| Gain at 0.9 GHz, ss, 1.98 V, -40 C (own row) (20 to 27 dB) | 24.93 (ss_cold vdd=1.98) | 25.03 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| Gain at 0.9 GHz, ff, 1.62 V, 85 C (own row) (20 to 27 dB) | 22.39 (ff_hot vdd=1.62) | 22.49 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
+| S11 at 0.9 GHz, ss, 1.98 V, -40 C (own row) (at most -8 dB) | -11.99 (ss_cold vdd=1.98) | -11.99 (ss_cold vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| S11 at 0.9 GHz, ff, 1.62 V, 85 C (own row) (at most -8 dB) | -10.78 (ff_hot vdd=1.62) | -10.78 (ff_hot vdd=1.62) | lo_core extracted, other blocks schematic | met |
+| High time at 0.96 GHz, ss, 1.98 V, -40 C (own row) (24 to 26 %) | 24.93 (ss_cold flo=960000000.0 vdd=1.98) | 25.12 (ss_cold flo=960000000.0 vdd=1.98) | lo_core extracted, other blocks schematic | met |
+| High time at 0.96 GHz, ff, 1.62 V, 85 C (own row) (24 to 26 %) | 25.21 (ff_hot flo=960000000.0 vdd=1.62) | 25.26 (ff_hot flo=960000000.0 vdd=1.62) | lo_core extracted, other blocks schematic | met |
 | Duty-loop OTA gain at vc = 1.105 V (own row) (at least 40 dB) | 31.59 (ss_hot vc=1.105) | 41.14 (ff_cold vc=1.105) | schematic | missed (pending) |
-| Duty-loop OTA gain, settled vc at tt (own row) (at least 40 dB) | 41.32 (tt vc=0.94) | 41.79 (tt vc=0.77) | schematic | met |
-| Duty-loop OTA gain, settled vc at ss_cold (own row) (at least 40 dB) | 41.42 (ss_cold vc=1.03) | 41.86 (ss_cold vc=0.7) | schematic | met |
-| Duty-loop OTA gain, settled vc at ss_hot (own row) (at least 40 dB) | 41.22 (ss_hot vc=0.54) | 41.59 (ss_hot vc=0.65) | schematic | met |
-| Duty-loop OTA gain, settled vc at ff_cold (own row) (at least 40 dB) | 38 (ff_cold vc=1.27) | 41.01 (ff_cold vc=1.12) | schematic | missed (pending) |
-| Duty-loop OTA gain, settled vc at ff_hot (own row) (at least 40 dB) | 36.07 (ff_hot vc=1.09) | 40.31 (ff_hot vc=0.94) | schematic | missed (pending) |
-| Adjacent gates above half supply together (own row) (at most 15 ps) | 0.1819 (ff_hot flo=700000000.0) | 55.87 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
-| I/Q pulse centre error, LO 0.7 and 0.96 GHz (own row) (-1 to 1 deg) | -0.7407 (ss_cold flo=960000000.0) | 0.6674 (ff_hot flo=960000000.0) | lo_core extracted, other blocks schematic | met |
-| High time, 0.8 V square and sine 2xLO, ss_cold (own row) (24 to 26 %) | 25.23 (ss_cold flo=960000000.0 lo_amp=0.8 lo_sine=0) | 25.65 (ss_cold flo=960000000.0 lo_amp=0.8 lo_sine=1) | lo_core extracted, other blocks schematic | met |
-| Centre error, 0.8 V square and sine 2xLO, ss_cold (own row) (-1 to 1 deg) | 0.2145 (ss_cold flo=960000000.0 lo_amp=0.8 lo_sine=1) | 0.2744 (ss_cold flo=960000000.0 lo_amp=0.8 lo_sine=0) | lo_core extracted, other blocks schematic | met |
-| High time, 1.8 Vpp sine 2xLO, ss_hot (own row) (24 to 26 %) | 25.26 (ss_hot flo=960000000.0 lo_amp=1.8 lo_sine=1) | 25.4 (ss_hot flo=960000000.0 lo_amp=1.8 lo_sine=1) | lo_core extracted, other blocks schematic | met |
-| Centre error, 1.8 Vpp sine 2xLO, ss_hot (own row) (-1 to 1 deg) | 0.7863 (ss_hot flo=960000000.0 lo_amp=1.8 lo_sine=1) | 0.7863 (ss_hot flo=960000000.0 lo_amp=1.8 lo_sine=1) | lo_core extracted, other blocks schematic | met |
-| High time, 48 and 52 % 2xLO (own row) (24 to 26 %) | 24.99 (ff_cold flo=960000000.0 lo_duty=0.52) | 25.58 (ss_cold flo=960000000.0 lo_duty=0.48) | lo_core extracted, other blocks schematic | met |
-| Centre error, 48 and 52 % 2xLO (own row) (-1 to 1 deg) | 0.139 (ss_cold flo=960000000.0 lo_duty=0.52) | 0.8028 (ss_cold flo=960000000.0 lo_duty=0.48) | lo_core extracted, other blocks schematic | met |
-| TIA recovery from VDD (own row) (at most 200 ns) | 49.82 (ff_cold) | 90.43 (ss_cold) | schematic | met |
-| High time, 20 mismatch sets (own row) (24 to 26 %) | 24.46 (tt sample 12) | 25.84 (ss_cold sample 19) | lo_core extracted, other blocks schematic | met |
-| I/Q centre error, 20 sets (own row) (-2 to 2 deg) | -1.562 (ss_cold sample 19) | 1.879 (ss_cold sample 8) | lo_core extracted, other blocks schematic | met |
-| TIA I/Q ratio, 20 sets (own row) (-0.1 to 0.1 dB) | -0.0238 (ss_cold sample 6) | 0.05069 (ss_cold sample 10) | schematic (tia_pair) | met |
-| TIA I/Q phase, 20 sets (own row) (-0.5 to 0.5 deg) | -0.2751 (ss_cold sample 20) | 0.422 (ss_cold sample 10) | schematic (tia_pair) | met |
-| High time of each phase, drawn core (24 to 26 %) | 24.84 (tt flo=960000000.0) | 25.58 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
+| Duty-loop OTA gain, settled vc at tt (own row) (at least 40 dB) | 41.67 (tt vc=0.65) | 41.79 (tt vc=0.75) | schematic | met |
+| Duty-loop OTA gain, settled vc at ss_cold (own row) (at least 40 dB) | 41.05 (ss_cold vc=1.08) | 41.86 (ss_cold vc=0.7) | schematic | met |
+| Duty-loop OTA gain, settled vc at ss_hot (own row) (at least 40 dB) | 41.22 (ss_hot vc=0.54) | 41.61 (ss_hot vc=0.68) | schematic | met |
+| Duty-loop OTA gain, settled vc at ff_cold (own row) (at least 40 dB) | 41.84 (ff_cold vc=0.77) | 41.84 (ff_cold vc=0.9) | schematic | met |
+| Duty-loop OTA gain, settled vc at ff_hot (own row) (at least 40 dB) | 40.75 (ff_hot vc=0.55) | 41.34 (ff_hot vc=0.7) | schematic | met |
+| Adjacent gates above half supply together (own row) (at most 15 ps) | 2.899 (ff_hot flo=700000000.0) | 56.09 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
+| I/Q pulse centre error, LO 0.7 and 0.96 GHz (own row) (-1 to 1 deg) | -0.7098 (ss_cold flo=960000000.0) | 0.6928 (ff_hot flo=960000000.0) | lo_core extracted, other blocks schematic | met |
+| High time, 0.8 V square and sine 2xLO, ss_cold (own row) (24 to 26 %) | 25.17 (ss_cold flo=960000000.0 lo_amp=0.8 lo_sine=0) | 25.67 (ss_cold flo=960000000.0 lo_amp=0.8 lo_sine=1) | lo_core extracted, other blocks schematic | met |
+| Centre error, 0.8 V square and sine 2xLO, ss_cold (own row) (-1 to 1 deg) | 0.2436 (ss_cold flo=960000000.0 lo_amp=0.8 lo_sine=1) | 0.2874 (ss_cold flo=960000000.0 lo_amp=0.8 lo_sine=0) | lo_core extracted, other blocks schematic | met |
+| High time, 1.8 Vpp sine 2xLO, ss_hot (own row) (24 to 26 %) | 25.37 (ss_hot flo=960000000.0 lo_amp=1.8 lo_sine=1) | 25.5 (ss_hot flo=960000000.0 lo_amp=1.8 lo_sine=1) | lo_core extracted, other blocks schematic | met |
+| Centre error, 1.8 Vpp sine 2xLO, ss_hot (own row) (-1 to 1 deg) | 0.7724 (ss_hot flo=960000000.0 lo_amp=1.8 lo_sine=1) | 0.7724 (ss_hot flo=960000000.0 lo_amp=1.8 lo_sine=1) | lo_core extracted, other blocks schematic | met |
+| High time, 48 and 52 % 2xLO (own row) (24 to 26 %) | 25.09 (ff_cold flo=960000000.0 lo_duty=0.52) | 25.57 (ss_cold flo=960000000.0 lo_duty=0.48) | lo_core extracted, other blocks schematic | met |
+| Centre error, 48 and 52 % 2xLO (own row) (-1 to 1 deg) | 0.09942 (ff_cold flo=960000000.0 lo_duty=0.48) | 0.7789 (ss_cold flo=960000000.0 lo_duty=0.48) | lo_core extracted, other blocks schematic | met |
+| TIA recovery from VDD (own row) (at most 200 ns) | 49.86 (ff_cold) | 92.28 (ss_cold) | schematic | met |
+| High time, 20 mismatch sets (own row) (24 to 26 %) | 24.48 (tt sample 10) | 25.97 (ss_cold sample 3) | lo_core extracted, other blocks schematic | met |
+| I/Q centre error, 20 sets (own row) (-2 to 2 deg) | -1.295 (ss_cold sample 1) | 1.618 (ss_cold sample 8) | lo_core extracted, other blocks schematic | met |
+| TIA I/Q ratio, 20 sets (own row) (-0.1 to 0.1 dB) | -0.03265 (ss_cold sample 19) | 0.05173 (tt sample 1) | schematic (tia_pair) | met |
+| TIA I/Q phase, 20 sets (own row) (-0.5 to 0.5 deg) | -0.4636 (ss_cold sample 10) | 0.286 (ss_cold sample 2) | schematic (tia_pair) | met |
+| High time of each phase, drawn core (24 to 26 %) | 24.91 (tt flo=960000000.0) | 25.54 (ss_cold flo=960000000.0) | lo_core extracted, other blocks schematic | missed (pending) |
 
 The design does not meet its specification yet, though every binding row is met. In the sign-off
-run at 9b80ace the duty loop holds every phase within 24.70 to 25.56 % and inside 24 to 26 %
-within 191.4 ns of en at every corner and LO end, S11 holds -8.99 dB or better and the IRR at
-0.9 GHz is 34.40 dB worst of 20 at ss_cold (model). Every 2xLO range point (0.8 V square and sine
-at ss_cold, 1.8 Vpp sine at ss_hot, 48 and 52 % at ss_cold and ff_cold) holds 24 to 26 % with a
-centre error within 1 degree. What stays open: the loop is still moving when the rows are read
-(the whole-chain runs print stationary times of 265 to 457 ns after en, against the design's
-100 ns), adjacent gates overlap for up to 55.9 ps at ss_cold before phasegen's legs are biased,
-the dcc OTA rows sit at points where a previous design settled, and `make test` takes 65.9
-minutes against its 30 minute aim. The design review (doc/design_review.rst) and the design notes
-give the cause of each, and signoff/pending, which `make test` prints, lists every open item
-with its figure.
+run at 54e0750 the duty loop holds every phase within 24.92 to 25.53 % and inside 24 to 26 %
+within 133 ns of en at every corner and LO end, S11 holds -8.75 dB or better (ff_cold, 0.7 GHz)
+and the IRR at 0.9 GHz is 36.29 dB worst of 20 at ss_cold (model). dcc releases its loop 22 to
+44 ns after en with no control voltage moving before it. Every 2xLO range point (0.8 V square
+and sine at ss_cold, 1.8 Vpp sine at ss_hot, 48 and 52 % at ss_cold and ff_cold) holds 24 to 26 %
+with a centre error within 1 degree. What stays open: the loop is still moving when the rows are
+read (the whole-chain runs print stationary times of 246 to 480 ns after en, against the
+design's 100 ns), and the IF tone reaches the control voltages (12 mV at 5 MHz on vc1 at tt in
+rx_mid), which leaves the chain's own image rejection at 26.1 dB there; adjacent gates overlap
+for up to 56.1 ps at ss_cold before phasegen's legs are biased; and `make test` takes 108.5
+minutes on this machine against its 30 minute aim. The design review (doc/design_review.rst) and
+the design notes give the cause of each, and signoff/pending, which `make test` prints, lists
+every open item with its figure.
 
 The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 193.2 x 108.5 um (20,962 um2),
 the bounding box of its GDS as `make gds` draws it at b48eda9. It is mirrored about the divider, with the four phase paths drawn as one cell and the
@@ -114,16 +116,17 @@ with NumPy, pytest, gdstk and matplotlib (requirements.txt), Icarus Verilog for 
 installs the Python packages into a venv of the project's own (build/venv), draws and extracts
 lo_core, and runs rx_mid at tt: the whole chain with the LO at 0.9 GHz and a tone 5 MHz above it,
 then the real-number model from that corner's block simulations. The same bench at tt in the
-sign-off run at 9b80ace (two extracted runs, 418.5 and 287.6 CPU s) printed, among its lines,
+sign-off run at 54e0750 (two extracted runs, 605.8 and 522.0 CPU s on a fully loaded machine)
+printed, among its lines,
 
-    gain_db = 24.1899, gain_db = 23.7731, s11_db = -11.4106, rin_ohm = 37.2496,
-    power_mw = 15.9715, iq_phase_err_deg = 0.964319, iq_gain_err_db = -0.416755,
-    iq_irr_db = 31.8968, model_gain_db = 23.8591, model_gain_db = 23.8721,
-    model_gain_err_db = 0.330827, model_gain_err_db = 0.0990484
+    gain_db = 24.423, gain_db = 23.639, s11_db = -11.3492, rin_ohm = 37.1585,
+    power_mw = 15.9638, iq_phase_err_deg = -2.42125, iq_gain_err_db = -0.784036,
+    iq_irr_db = 26.0541, model_gain_db = 23.8921, model_gain_db = 23.8534,
+    model_gain_err_db = 0.53093, model_gain_err_db = 0.214401
 
 with gain_db for I and Q in dB, S11 in dB, the input resistance, the supply power in mW, the
-chain's own I/Q errors, which no row holds yet (its 31.9 dB is read on a loop that is still
-moving, and the image rejection row is the model's irr), the phase figures of the same run and the
+chain's own I/Q errors, which no row holds yet (its 26.1 dB is read on a loop that is still
+moving, with the IF tone on vc1, and the image rejection row is the model's irr), the phase figures of the same run and the
 model's gain and its difference from the chain's. `signoff sim` prints them on one line, then a
 line for each row that this bench holds. The other commands are:
 
