@@ -132,7 +132,7 @@ Operation
 In normal use the 2xLO is running when en is asserted. The bias then comes up, and 22 to 44 ns
 after en (release_ns of the whole-chain bench) the duty loop's averagers and integrators are
 released from their preset; until then each loop OTA runs with both inputs on a start string
-and its output on its own mirror, so that no control voltage moves. The loop pulls every phase
+and its output on its own mirror, and each control voltage stays within 50 mV of its preset. The loop pulls every phase
 into 24 to 26 % of the LO period, and the start-up row gives the time from en until every phase
 stays there. The baseband starts at vcm, where the TIAs hold it while en is low. Our whole-chain testbenches raise en at 5 ns and
 read the outputs from 250 ns on, or from 300 ns on below 1.7 V, where the loop takes longest

@@ -821,6 +821,10 @@ control voltages carry the tone. At tt and 0.9 GHz (rx_mid's chain run) vc1 hold
 MHz and lo1's high time moves 0.28 % across the gain window, and the chain's own image
 rejection reads 26.05 dB against 31.90 dB on the circuits before it, side by side on one machine
 (recorded runs, 'Duty loop with a clamped start'). Restoring the 350 fF integrator leaves 7.4 mV
-and 26.96 dB, so the halved capacitor is not the cause; the input clamps, the reference filter
-and the output switch, which change what the OTA's second input and output see, are the
-candidates, and none was probed. No row holds the chain's image rejection yet.
+and 26.96 dB, so the halved capacitor is not the cause. Taking out the reference filter, the
+output switch, the input clamps or the TIA holds one at a time, or tying the start node to the
+tap after release, leaves 10.4 to 13.6 mV and 25.5 to 29.7 dB, so no one of them is the cause
+either; the mirror-node preset, the squared release and the wider preset switches were not
+tried alone. Every one of these runs, main's included, is still moving in its window
+(stationary 421 to 429 ns), so part of the spread may be where each loop is in its slow wander.
+No row holds the chain's image rejection yet.

@@ -1485,8 +1485,18 @@ gain window (250 to 450 ns), a linear drift removed.
    36a03c7, 24.19 / 23.77, +0.96, -0.42, 31.90, -0.13, 5.7, 425, 472
    54e0750, 24.42 / 23.64, -2.42, -0.78, 26.05, -0.28, 12.4, 427, 494
    "54e0750, 350 fF", 24.33 / 23.59, -1.61, -0.74, 26.96, -0.28, 7.4, 425, 471
+   "54e0750, OTA's second gate on the tap", 24.27 / 23.75, -2.44, -0.52, 28.66, -0.23, 13.2, 421, 452
+   "54e0750, OTA's output on vc from en", 24.45 / 23.64, -2.93, -0.81, 25.52, -0.30, 13.6, 427, 452
+   "54e0750, TIA and bias of 36a03c7", 24.30 / 23.76, -1.15, -0.54, 29.71, -0.21, 10.4, 429, 447
+   "54e0750, start node tied to the tap after release", 24.34 / 23.74, -2.01, -0.59, 28.32, -0.24, 11.8, 427, 504
+   "54e0750, no input clamps", 24.35 / 23.74, -2.25, -0.61, 27.90, -0.28, 13.2, 427, 506
 
-The same runs at 54e0750 match rx_mid's chain run of the sign-off figure for figure. In that
+The last five rows ran three and two at a time, each a copy of one cell made by
+tools/variant.py (the TIA and bias row a copy of the configuration with both cells of
+36a03c7). No one part of the change brings vc1's 5 MHz back to main's 5.7 mV or the image
+rejection back to 31.90 dB; the mirror-node preset, the squared release and the wider preset
+switches were not tried alone. The same runs at 54e0750 match rx_mid's chain run of the
+sign-off figure for figure. In that
 sign-off the other rx points carry 0.1 to 7 mV at 5 MHz on their vc (ff_cold at 0.96 GHz 7.0
 mV, ss_cold at 1.98 V 5.7 mV). The tone reaches the loop most likely through the switch gates,
 whose half-supply width the baseband moves, but the path was not probed.

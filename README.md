@@ -91,7 +91,7 @@ The design does not meet its specification yet, though every binding row is met.
 run at 54e0750 the duty loop holds every phase within 24.92 to 25.53 % and inside 24 to 26 %
 within 133 ns of en at every corner and LO end, S11 holds -8.75 dB or better (ff_cold, 0.7 GHz)
 and the IRR at 0.9 GHz is 36.29 dB worst of 20 at ss_cold (model). dcc releases its loop 22 to
-44 ns after en with no control voltage moving before it. Every 2xLO range point (0.8 V square
+44 ns after en, each control voltage within 50 mV of its preset until then. Every 2xLO range point (0.8 V square
 and sine at ss_cold, 1.8 Vpp sine at ss_hot, 48 and 52 % at ss_cold and ff_cold) holds 24 to 26 %
 with a centre error within 1 degree. What stays open: the loop is still moving when the rows are
 read (the whole-chain runs print stationary times of 246 to 480 ns after en, against the
