@@ -93,9 +93,10 @@ pending:
 .PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan window-step clock-range
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
-# lo_core open loop on the extraction, every vc_k forced, at most 8 ngspice runs at once: each pulse's width change over its
+# lo_core open loop on the extraction, every vc_k forced: each pulse's width change over its
 # window change for a 48, 50 and 52 % 2xLO at the middle of the corner's settled vc range, and
-# the widths at both ends of the OTA's range, at every corner and LO end.
+# the widths at both ends of the OTA's range, at every corner and LO end, at most 8 ngspice
+# runs at once.
 WINDOW_VC = f() { case $$1 in tt) echo 0.85 ;; ss_cold) echo 0.87 ;; ss_hot) echo 0.6 ;; \
     ff_cold) echo 1.2 ;; ff_hot) echo 1.0 ;; esac; }; f
 

@@ -363,7 +363,8 @@ def figures(text):
 
 
 def write_gates(folder, duties, stop=500e-9, flo=9e8, step=10e-12, volts=1.8, release=ramp_release()):
-    """Switch gates from t = 0, each duties[k](t) in % of the period, and a loop at rest."""
+    """Switch gates from t = 0, each duties[k](t) in % of the period, and a loop at rest.
+    release=None leaves out dcc's release column."""
     time = np.arange(0.0, stop + step / 2, step)
     period = 1 / flo
     columns = {}
@@ -379,7 +380,8 @@ def write_gates(folder, duties, stop=500e-9, flo=9e8, step=10e-12, volts=1.8, re
     for k in range(4):
         columns[f"v(xdut.xdcc.avg{k})"] = np.full(time.size, 0.45 * volts)
     columns["v(xdut.xdcc.tap)"] = np.full(time.size, 0.45 * volts)
-    columns["v(xdut.xdcc.rel)"] = release(time, volts)
+    if release is not None:
+        columns["v(xdut.xdcc.rel)"] = release(time, volts)
     names = list(columns)
     rows = np.column_stack([time] + [columns[name] for name in names])
     np.savetxt(folder / "gates.dat", rows, fmt="%.6g", header="time " + " ".join(names), comments="")
@@ -442,16 +444,8 @@ def test_a_release_before_en_is_not_counted(tmp_path, capsys):
 
 
 def test_rx_fails_without_its_release(tmp_path):
-    for name in ("rx.dat", "rx.param"):
-        (tmp_path / name).write_text((CASES / "rx_run" / name).read_text())
-    write_gates(tmp_path, [steady(25.0)] * 4)
-    gates = tmp_path / "gates.dat"
-    lines = gates.read_text().splitlines()
-    header = lines[0].split()
-    keep = [index for index, name in enumerate(header) if name != "v(xdut.xdcc.rel)"]
-    gates.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
     with pytest.raises(MeasurementError):
-        posts.rx(tmp_path)
+        posts.rx(rx_folder(tmp_path, [steady(25.0)] * 4, release=None))
 
 
 def test_rx_fails_without_its_gates(tmp_path):
