@@ -51,8 +51,10 @@ let gain = db(ratio[0])
 echo "gain_db = $&gain"
 
 * Balance point, the vc0 at which the averaged input equals the tap. The servo holds vc0 at
-* the set value along the sweep.
-dc vset 0.05 $&supply 0.005
+* the set value along the sweep. Most points converge only by gmin stepping, so the sweep
+* spans 0.2 to 1.4 V in 10 mV steps (every corner balances near 0.65 to 0.7 V). The 5 mV
+* sweep over the whole supply took 2.5 times as long and gave the same balance point.
+dc vset 0.2 1.4 0.01
 let diff = v(xdcc.avg0) - v(xdcc.tap)
 meas dc bal find v(vc0) when diff=0 cross=1
 echo "balance_v = $&bal"

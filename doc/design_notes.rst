@@ -1,321 +1,253 @@
 Design notes
 ============
 
-Each note is a design failure met while building the receiver, with its cause, the fix and the run
-that shows it. Figures are schematic unless a note says extracted (lo_core extracted, the other
-blocks schematic) or model. The trials behind a note, with their figures and run folders, are in
-the recorded runs under "Trials behind the design notes", filed under the note's title.
+Each note is a design failure with its cause, the fix and the run that shows it. Figures are
+schematic unless a note says extracted (lo_core extracted, the other blocks schematic) or model. The
+trials behind a note are under its title in the recorded runs' "Trials behind the design notes".
 
-The DC block was 0.8 pF, not 20 pF
+Unit devices in the first netlists
 ----------------------------------
 
-The first rfin netlist used one 20 um MIM square with ``mult=25``. The kit's capacitor and
-transistor subcircuits use ``mult`` only in their mismatch terms, so the value stayed that of a
-single square (a DC check of one nfet_01v8 with ``mult=16`` gave the current of one device). rfin
-now has four separate 50 um squares. In ip/ ``mult`` appears only beside m on the drawn fingers,
-for the mismatch term ('The schematic did not simulate the drawn fingers').
-
-The whole chain cost 10 ms of CPU a time point
-----------------------------------------------
+The first rfin netlist built the DC block from one 20 um MIM square with ``mult=25``, but the kit's
+capacitor and transistor subcircuits use ``mult`` only in their mismatch terms, so it stayed at one
+square's 0.8 pF, not 20 pF (one nfet_01v8 with ``mult=16`` gave the current of one device). rfin now
+has four separate 50 um squares, and in ip/ ``mult`` appears only beside m on the drawn fingers.
 
 The first whole-chain netlist had about 420 MOSFETs, 183 of them in phasegen, where every current
 ratio was built from parallel unit devices. A 30 ns profile of rx_mid at tt spent 10.8 ms a time
 point at a 5 ps maximum step, because each BSIM4 instance costs about 6 us a Newton iteration
-whatever its width. We use one multi-finger instance in place of a unit array, fewer power-down
-devices and a 20 ps maximum step (clkbuf and div2 went from 80 to 51 MOSFETs). ``make step-size``
-found 5 and 20 ps within 0.005 dB on the first cut, and at cf3dd56 the 20 ps step reads the gain
-0.017 to 0.029 dB low against 2 ps (recorded runs).
+whatever its width. We now use one multi-finger instance in place of a unit array, fewer power-down
+devices and a 20 ps maximum step (clkbuf and div2 went from 80 to 51 MOSFETs), which at cf3dd56
+reads the gain 0.017 to 0.029 dB low against 2 ps (``make step-size``, recorded runs).
 
 The first phase generator could not reach 25 %
 ----------------------------------------------
 
-With vc_k at the control centre the first phasegen gave 26.8 % at tt and 27.4 % at ff_hot (0.96
-GHz), and the whole control range moved tt only from 27.4 to 25.8 %. In the first closed-loop run
-(rx_mid, tt) every vc_k ran to 1.13 V with the phases at 27.5 and 28.1 %. The starving devices sat
-next to the rails, so the charge on their inner nodes dumped into the starved node at each edge and
-swamped the current control.
+With vc_k at the control centre the first phasegen gave 26.8 % at tt and 27.4 % at ff_hot
+(0.96 GHz), the whole control range moved tt only from 27.4 to 25.8 %, and in the first closed-loop
+run (rx_mid, tt) every vc_k ran to 1.13 V with the phases at 27.5 and 28.1 %. The starving devices
+sat next to the rails, so the charge on their inner nodes dumped into the starved node at each edge
+and swamped the current control. The second cut puts each current source on the output side of its
+switch and adds fixed floors (25 uA up, 20 uA down) beside the steered 10 uA tails, in 100 MOSFETs
+against 183. lo_openloop then gave 24.2 to 26.3 % at the centre at every corner and LO end, but
+ff_hot at 0.7 GHz (22.3 % at 1.2 V) and ss_cold at 0.96 GHz (no pulse before 1.2 V) still missed the
+range. The pulse centre moves 10 to 19 ps over the range, as one edge's delay goes as 1/(I0 - dI)
+and the other's as 1/(I0 + dI), a second-order move near the centre, where the loop works.
 
-The second cut puts each current source on the output side of its switch and adds fixed floors (25
-uA up, 20 uA down) beside the steered 10 uA tails. lo_openloop then gave 24.2 to 26.3 % at the
-centre at every corner and LO end and 8 to 22 % a volt over 0.3 to 1.2 V, and phasegen went from
-183 to 100 MOSFETs. ff_hot at 0.7 GHz (22.3 % at 1.2 V) and ss_cold at 0.96 GHz (no pulse before
-1.2 V) still missed the range. The pulse centre moved 10 to 19 ps over the range, because one
-edge's delay goes as 1/(I0 - dI) and the other's as 1/(I0 + dI), but near the centre, where the
-loop works, the move is second order.
+The slicer read low and the loop rang at ss_cold
+------------------------------------------------
 
-The slicer read the gate's high time low
-----------------------------------------
+The switch gate rises slowly above mid-supply (its C-V curve), so on recorded gate waveforms a
+two-stage slicer read the high time 1.0 % (tt) and 1.9 % (ss_cold) below the half-supply value, and
+a faster one (four stages, 5 fF of input) 0.47 and 0.82 %. In the first whole-chain sign-off run the
+loop held the gates 0.6 % (tt) and 1.1 % (ss_cold, 0.7 GHz) above 25 %, so ss_cold failed the
+high-time row at 26.1 %. A slicer nfet widened from 0.84 to 1.26 um trips below half supply, and the
+phase bench then gave 24.7 % at tt and 25.2 to 25.7 % at ss_cold.
 
-The switch gate rises slowly above mid-supply (its C-V curve), so a two-stage slicer read the high
-time 1.0 % (tt) and 1.9 % (ss_cold) below the half-supply value on recorded gate waveforms. A
-faster slicer (four stages, 5 fF of input) left 0.47 and 0.82 %. In the first whole-chain sign-off
-run the loop still held the gates 0.6 % (tt) and 1.1 % (ss_cold, 0.7 GHz) above 25 %, so ss_cold
-failed the high-time row at 26.1 %. Widening the slicer's nfet from 0.84 to 1.26 um moves its trip
-point below half supply, and the phase bench then gave 24.7 % at tt and 25.2 to 25.7 % at ss_cold.
-
-The loop ran a limit cycle at ss_cold and 0.96 GHz
---------------------------------------------------
-
-In the same run the phases at ss_cold and 0.96 GHz swung between 25.8 and 27.2 % with a period of
-about 31 ns (vc_k 30 mV peak to peak). phasegen's slope there is about 20 %/V above the centre
-against the 5 %/V the loop was sized at, so the crossover reached the averagers' poles near 20 MHz.
-Doubling the integrator capacitance ended the cycle but took 357 ns to settle against the 300 ns
-limit. The later integrator (0.35 pF with a 57 kohm zero) and larger OTA pair of the design
-review's C2 settled phase_short in 28 to 78 ns at all ten points at 806c0f0.
+In the same run the phases at ss_cold and 0.96 GHz ran a limit cycle, swinging between 25.8 and
+27.2 % with a period of about 31 ns (vc_k 30 mV peak to peak). phasegen's slope there is about
+20 %/V above the centre against the 5 %/V the loop was sized at, so the crossover reached the
+averagers' poles near 20 MHz. Doubling the integrator capacitance ended the cycle but took 357 ns to
+settle against the 300 ns limit. The integrator of the design review's C2 (0.35 pF with a 57 kohm
+zero) and a larger OTA pair settled phase_short in 28 to 78 ns at all ten points at 806c0f0.
 
 The clock buffer's crossings were 25 ps apart
 ---------------------------------------------
 
 The first clkbuf made ck and ckb through different gate types, and their crossings were 12 ps apart
-at tt and 25 ps at ss_cold, which costs I/Q phase. ckb now goes through two inverters and ck
-through a pass gate and one inverter, and a cross-coupled pair at half the driver size aligns the
-crossings within 4 ps at every corner.
+at tt and 25 ps at ss_cold. ckb now goes through two inverters and ck through a pass gate and one
+inverter, and a cross-coupled pair at half the driver size aligns them within 4 ps at every corner.
 
-The TIA's loops had no break point
-----------------------------------
+The TIA benches lacked a loop break and misread the noise gain
+--------------------------------------------------------------
 
 With Rf, Cf, the baseband capacitors and the common-mode sense in one subcircuit, no port lay in
-either loop, so Tian's method could not be applied from a bench. The TIA is now the amplifier core
-(tia_amp) and its passive network (tia_network) joined in tia, and tia_ac breaks both loops at the
-core outputs.
+either loop for Tian's method. The TIA is now the amplifier core (tia_amp) and its passive network
+(tia_network) joined in tia, and tia_ac breaks both loops at the core outputs.
+
+benches/offset_step.sp places its source between the mixer and the TIA, outside the feedback
+network, so it reads Rf over the DC source resistance and not 1 + Rf/Rsource, and the first cut's
+3.6 was a noise gain of 4.6. The RF node's capacitance keeps the LO harmonics from the 50 ohm
+source, so the mixer's DC source per input is about 1.2 times 4(Rs + Rsw), and the TIA benches use
+the 780 ohm across the inputs that this bench gives.
 
 The TIA latched with its nodes at VDD
 -------------------------------------
 
-With the outputs high, Rf holds the inputs high and cuts off the PMOS input pair. The CMFB acts
-only through the first-stage loads, which have nothing to steer without pair current, and the
-DC-blocked mixer gives the common mode no path, so the cell rests there. The whole chain started
-with its baseband nodes at VDD stayed dead at tt (``make stuck-start`` at 9583fce, gain -43 dB). A
-detector now compares the output common mode with a mirror of the CMFB diode current and grounds
-both inputs until the pair conducts, and both inputs are clamped low while en is low. Note that
-tia_start must also start from the latched state (signal nodes at VDD, first stage at ground),
-because the all-VDD start alone recovered even in the first cut.
+With the outputs high, Rf holds the inputs high and cuts off the PMOS input pair, the CMFB (which
+acts only through the first-stage loads) has no pair current to steer, and the DC-blocked mixer
+gives the common mode no path. The whole chain started with its baseband at VDD stayed dead at tt
+(``make stuck-start`` at 9583fce, gain -43 dB). A detector now compares the output common mode with
+a mirror of the CMFB diode current and grounds both inputs until the pair conducts, and both inputs
+are clamped low while en is low. Note that tia_start must start from the latched state (signal nodes
+at VDD, first stage at ground), because the all-VDD start alone recovered even in the first cut.
 
-The TIA's operating point needed gmin stepping
-----------------------------------------------
+With the clamp in, tia_ac's operating point failed Newton from the all-zero start at every corner
+and needed gmin stepping, because the clamp gives the solver a second state near the rails. The TIA
+benches now put a .nodeset at vcm on the outputs and the sense node, and Newton converges at all
+five corners with the same figures (ss_cold: vocm 406.44 mV and 72.7 degrees either way, tia_ac).
 
-Once the start-up clamp was in, tia_ac's operating point failed Newton from ngspice's all-zero
-start at every corner and was found only by gmin stepping, because the clamp gives the solver a
-second state near the rails. The TIA benches now give the outputs and the sense node a .nodeset at
-vcm, and Newton converges directly at all five corners with the same figures (ss_cold: vocm 406.44
-mV and 72.7 degrees either way, tia_ac).
+The TIA at the crossed corners
+------------------------------
 
-The CMFB pair was in triode at ff_hot_1v62
-------------------------------------------
-
-The pair's drain headroom is vcm plus its own threshold less the diode's Vgs, whatever its size, so
-standard-Vt diodes left it at -63 mV at ff_hot_1v62. Low-Vt diodes and first-stage loads, 1.5 times
-wider, give 100 mV or more. The loads then run at a higher Vds than the diodes, which lifted the
-output common mode by 20 mV, so they are 2 % narrower than the diode ratio.
-
-The gain spread over the crossed corners
-----------------------------------------
+The CMFB pair's drain headroom is vcm plus its own threshold less the diode's Vgs, whatever its
+size, so standard-Vt diodes left it in triode at -63 mV at ff_hot_1v62. Low-Vt diodes and
+first-stage loads, 1.5 times wider, give 100 mV or more. The loads then run at a higher Vds than the
+diodes, which lifted the output common mode by 20 mV, so they are 2 % narrower than the diode ratio.
 
 The poly Rf (+14 % and -15 % at its corners) and the switch resistance (up at low supply and high
 temperature) add at ff_hot_1v62 and ss_cold_1v98. An n-diffusion Rf roughly halved the spread (21.8
-to 24.6 dB), but the kit models no mismatch for it, and a series poly resistor at each TIA input
-cut the spread to about 2 dB with S11 near -8.1 dB. We kept poly at 102 um2 (0.2 % per resistor)
-with 31.5 um switches (32 ohm at tt) and set Rf to 1.73 kohm, midway between the two ends, which
-left 21.40 dB at ff_hot_1v62 and 25.64 dB at ss_cold_1v98 (make test at 176fe5f).
+to 24.6 dB) but has no mismatch model in the kit, and a series poly resistor at each TIA input cut
+it to about 2 dB with S11 near -8.1 dB. We kept poly at 102 um2 (0.2 % per resistor) with 31.5 um
+switches (32 ohm at tt) and set Rf to 1.73 kohm, midway between the two ends, which left 21.40 dB at
+ff_hot_1v62 and 25.64 dB at ss_cold_1v98 (make test at 176fe5f).
 
-The offset-step bench read the noise gain less one
---------------------------------------------------
+The first trim stage's mismatch and range
+-----------------------------------------
 
-benches/offset_step.sp places its source between the mixer and the TIA, outside the feedback
-network, so it reads Rf over the DC source resistance and not 1 + Rf/Rsource. The first cut's 3.6
-was therefore a noise gain of 4.6. The mixer's DC source per input is about 1.2 times 4(Rs + Rsw),
-because the RF node's capacitance keeps the LO harmonics from the 50 ohm source, so the TIA benches
-use 780 ohm across the inputs, the figure that this bench gives.
-
-Small standard nfets set the edge mismatch
-------------------------------------------
-
-The kit scales the standard nfet's threshold spread up at small width, length and area, to about 44
-mV at 0.5/0.15. A trim-stage pull-down of that size set most of the I/Q error, which we found by
+The kit scales the standard nfet's threshold spread up at small width, length and area, to about
+44 mV at 0.5/0.15. A trim-stage pull-down of that size set most of the I/Q error, which we found by
 switching mismatch off one device group at a time. A 2.2/0.45 pull-down and a 1.8/0.35 low-Vt
 pull-up brought the open-loop I/Q standard deviation at tt from 3.3 to 0.58 degrees.
 
-The ck duty spread at ss_cold beats the trim range
---------------------------------------------------
+At ss and 1.98 V the fixed inverter is at its strongest, so the slope fell to 4 to 6 %/V and the
+open-loop width to 22.8 %, and vc reached its low rail before 25 % (lo_openloop at 75d1c47), a case
+of the slope spread of D3. The later trims hold that point, and the sign-off run at 9b5ce86 gives
+24.77 to 24.85 % there at 0.96 GHz (extracted).
 
-Open loop at ss_cold the split between even and odd widths has a standard deviation of 2.7 % of the
-LO period under mismatch, almost all from clkbuf's first two stages, while the trim covers about 2
-% each way, so vc rails and the centre-keeping fails (C1 at ss_cold). Four and two times larger
-stages cut the split to 1.6 % but narrowed ss_cold by 2 %, so they were not kept then. The fix that
-was kept is in 'The input stages were sized for the ck duty'.
-
-Four averagers pulled the held tap down
----------------------------------------
+The tap was pulled down and kicked, and the average moved
+---------------------------------------------------------
 
 With both averager nodes clamped to the tap while the slicer outputs sat at 0 V, four 40 kohm loads
-pulled the tap to 0.1 V. A gate between the two sections now leaves only the output node on the
-tap, and the first section already holds the pulse average at release.
+pulled the tap to 0.1 V. A gate between the two sections now leaves only the output node on the tap,
+and the first section already holds the pulse average at release.
 
-The tap was kicked at start-up
-------------------------------
-
-The OTAs turning on at release, and the bias coming up, kicked the tap by 25 to 57 mV, which took
-60 to 100 ns to decay. The OTAs now run from en, and the string has a quarter of its former
-resistance (with four times the area, which also cut the tap's mismatch).
-
-The averager path moved the average
------------------------------------
+The OTAs turning on at release, and the bias coming up, kicked the tap by 25 to 57 mV, which took 60
+to 100 ns to decay. The OTAs now run from en, and the string has a quarter of its former resistance
+(with four times the area, which also cut the tap's mismatch).
 
 A transmission gate in series with the averager's driver, and each extra inverter after the slicer,
-moved the average against the high time by up to 0.6 %. The gate moved to the quiet middle node,
-and a single P/N 3 driver follows the slicer.
-
-The trim runs out at ss_cold_1v98
----------------------------------
-
-At ss and 1.98 V the fixed inverter is at its strongest, so the slope fell to 4 to 6 %/V and the
-open-loop width to 22.8 %, and vc reached its low rail before 25 % (lo_openloop at 75d1c47). It is
-tied to the slope spread of D3. The later trims hold that point, and the sign-off run at 9b5ce86
-gives 24.77 to 24.85 % there at 0.96 GHz (extracted).
-
-En retiming did not start at ss_cold
-------------------------------------
-
-A two-flop retimer of en, clocked from the clkbuf input stage, never started in one of 12 mismatch
-samples at ss_cold and shifted the nominal ck duty, so it was not kept. enretime, clocked from the
-divider's own outputs, replaced it at e50e72e ('The first enable released phasegen before the clock
-ran').
-
-The first drawn core dropped pulses
------------------------------------
-
-The first extraction lost LO pulses at tt because the starved node x carried 33 fF, with the
-steering section between the starved stage and the driver. Putting the steering first and drawing
-each diffusion against the channel brought x to 11 fF. The quadrature lines differed by 7 fF,
-because their neighbours and track heights differed, and now run in a band with quiet neighbours
-and equal spans. The switch-gate tracks ran the full 163 um of the quad (42 fF) and now stop at
-their ends (10 fF).
+moved the average against the high time by up to 0.6 %. The gate moved to the quiet middle node, and
+a single P/N 3 driver follows the slicer.
 
 The drawn core is wired far over its budget
 -------------------------------------------
 
-Every block of the first drawn core was one row under a channel with one track a net, so most nets
-spanned their whole row. The extraction gave 49 to 51 fF on ck and ckb against a 6 fF budget, 52 to
-54 fF on each quadrature line against 10 fF, 11 fF on x against 1 fF and 32 fF on clkbuf's
-second-stage node. On it the clkbuf chain lost its swing at tt and div2 skipped cycles at ss_cold
-(8 output edges in 14 clock periods at 0.7 GHz). Line drivers after the latches narrowed every
-pulse by about 2.5 % at tt (schematic), and doubled div2 and clkbuf input stages still left the
-phases unsettled at tt and ss_cold, so neither was kept. The schematic keeps the floorplan's wire
-budget, and the core was redrawn compactly ('The redrawn core still misses some design loads').
+The first extraction lost LO pulses at tt because the starved node x carried 33 fF, with the
+steering section between the starved stage and the driver. Putting the steering first and drawing
+each diffusion against the channel brought x to 11 fF. The quadrature lines differed by 7 fF through
+their neighbours and track heights, and now run in a band with quiet neighbours and equal spans. The
+switch-gate tracks ran the full 163 um of the quad (42 fF) and now stop at their ends (10 fF).
+
+Every block of that core was one row under a channel with one track a net, so most nets spanned the
+row. The extraction gave 49 to 51 fF on ck and ckb against a 6 fF budget, 52 to 54 fF on each
+quadrature line against 10 fF, 11 fF on x against 1 fF and 32 fF on clkbuf's second-stage node, so
+the clkbuf chain lost its swing at tt and div2 skipped cycles at ss_cold (8 output edges in 14 clock
+periods at 0.7 GHz). Line drivers after the latches (every pulse about 2.5 % narrower at tt,
+schematic) and doubled div2 and clkbuf input stages (phases unsettled at tt and ss_cold) were not
+kept. The schematic keeps the floorplan's wire budget.
 
 The redrawn core still misses some design loads
 -----------------------------------------------
 
 The second drawing (layout/lo_core.py at 25651c5) puts the clock buffer and the divider in two rows
-between the path halves, runs the quadrature lines straight over the divider's middle, moves the
-gate contacts between diffusion and channel, shares diffusion stripes and n-taps, and keeps source
-and drain stripes on li. ck and the quadrature lines came down from 46 to 49 fF to 19 to 25 fF, but
-x (7.0 fF against 4), the div2 storage nodes (3.9 to 4.0 fF against 3) and clkbuf's in, n1, n3, a1
-and b0 stay over (layout notes, extracted wire loads). x is mostly the drain stripes of the two
-six-finger trim devices and in mostly the wiring between the input capacitor's own plates, so
-neither moves much with placement.
+between the path halves with the quadrature lines over the divider's middle, moves the gate contacts
+between diffusion and channel, shares diffusion stripes and n-taps, and keeps source and drain
+stripes on li. ck and the quadrature lines came down from 46 to 49 fF to 19 to 25 fF, but x (7.0 fF
+against 4), the div2 storage nodes (3.9 to 4.0 fF against 3) and clkbuf's in, n1, n3, a1 and b0 stay
+over (layout notes, extracted wire loads). x is mostly the drain stripes of the two six-finger trim
+devices and clkbuf's in mostly the wiring between the input capacitor's plates, which placement
+hardly changes.
 
-A wider quadrature pitch did not help
--------------------------------------
+Pitch and order of the quadrature lines
+---------------------------------------
 
-Magic's sidewall coupling falls off slowly with distance, so at a 2 um pitch each quadrature line
-couples 4 to 5 fF to its nearest neighbour. On a trial layout i carried 25.9, 26.3, 27.1 and 28.2
-fF at a 2, 3, 4 and 5 um pitch while its coupling to ib fell from 4.5 to 2.7 fF, because the edge
-tracks that cross the wider gap add more than the spacing saves. The pitch stayed at 2 um then. The
-3 um pitch came later for the duty match ('The drawn quadrature lines lost their duty match at
-ss_cold').
+Magic's sidewall coupling falls off slowly, so at a 2 um pitch each line couples 4 to 5 fF to its
+nearest neighbour. On a trial layout i carried 25.9, 26.3, 27.1 and 28.2 fF at a 2, 3, 4 and 5 um
+pitch while its coupling to ib fell from 4.5 to 2.7 fF, because the edge tracks across the wider gap
+add more than the spacing saves. The pitch stayed at 2 um until the duty match needed 3 um ('The
+drawn quadrature lines lost their duty match at ss_cold').
 
-The divider's enable inverter in the slave row spread the quadrature lines
---------------------------------------------------------------------------
-
-Moving div2's enable complement from the master row to the slave row took en off the clock chain
-and cut ckb by 0.6 to 1.1 fF, but the four quadrature loads spread to 1.2 fF against the 1 fF
-allowed (extracted). The move was kept, and the line order and position below closed the spread.
-
-Long met1 on the stripes loaded every node
-------------------------------------------
-
-With met1 along every stripe, neighbouring stripes of different nets faced each other over the
-whole diffusion height. Keeping the stripes on li, with met1 only over the end contacts, cut ck by
-1.6 fF, each quadrature line by about 1 fF, the gate lines by 2 fF and x by 1 fF. On the switches
-it lowered rf from 42 to 32 fF, but the li along each 2.5 um stripe would add several ohms that the
-capacitance-only extraction does not show, so the switches keep met1.
-
-Grid, implant and capacitor rules after closing the rows up
------------------------------------------------------------
-
-Spacers of any length put devices off the 5 nm grid, which Magic read as tap contacts short of
-their 0.12 um enclosure, so every device and resistor now starts on the grid. Devices of one type
-0.5 um apart left their implants 0.25 um apart (nsdm.1 and psdm.1 need 0.38 um), so each implant
-runs on from the one before, and a shared stripe between two widths starts the second implant at
-its own diffusion edge. Capacitor straps closer than 1.6 um over a MIM failed capm.11 (1.34 um to
-unrelated met3 and 0.4 um beside wide met3), so the runs keep 1.6 um and only their pitch went down
-to 0.8 um.
-
-The switch quad lost a dummy and its labels with resized switches
------------------------------------------------------------------
-
-The quad started at the top path's row, so when the rows moved the upper dummy fell outside the
-rail and its gate floated, and with wider switches the bb labels fell off their tracks because the
-switches were spaced by the first one's width. The quad now starts from the highest switch, and
-each switch is placed by its own width.
-
-A line order chosen for the static loads split the I and Q halves
------------------------------------------------------------------
+Moving div2's enable complement from the master row to the slave row took en off the clock chain and
+cut ckb by 0.6 to 1.1 fF, but the four quadrature loads spread to 1.2 fF against the 1 fF allowed
+(extracted). The move was kept, and the line order below closed the spread.
 
 The order q, i, ib, qb matched the four extracted loads best (0.6 fF), but on phase_short at tt and
 0.96 GHz (extracted, 5e0411b) lo0 and lo2 sat at 21.6 and 22.1 % with vc on the low rail while lo1
 and lo3 held at 24.7 and 25.1 %, with 1.2 degrees of centre error (391ed93, with the split driver's
 branches swapped, gave the same split). The lines switch against each other, so the static figure
-does not rank the orders. i, q, ib, qb gave 22.5 to 24.5 % and 0.56 degrees (2c75f90), and i, ib,
-q, qb, each line beside its complement, 23.0 to 24.0 % and 0.02 degrees. That order is kept,
-shifted 1 um left of the divider's middle to bring its static spread from 1.1 to 0.98 fF (25651c5).
+does not rank the orders. i, q, ib, qb gave 22.5 to 24.5 % and 0.56 degrees (2c75f90), and i, ib, q,
+qb, each line beside its complement, 23.0 to 24.0 % and 0.02 degrees. That order is kept, 1 um left
+of the divider's middle, which brings its static spread from 1.1 to 0.98 fF (25651c5).
 
-The clock path stopped at the design wire loads
------------------------------------------------
+Long met1 on the stripes loaded every node
+------------------------------------------
+
+With met1 along every stripe, neighbouring stripes of different nets faced each other over the whole
+diffusion height. Stripes on li, with met1 only over the end contacts, cut ck by 1.6 fF, each
+quadrature line by about 1 fF, the gate lines by 2 fF and x by 1 fF. On the switches they lowered rf
+from 42 to 32 fF, but the li along each 2.5 um stripe would add several ohms that the
+capacitance-only extraction does not show, so the switches keep met1.
+
+Grid, implant, capacitor and placement rules after closing the rows up
+----------------------------------------------------------------------
+
+Spacers of any length put devices off the 5 nm grid, which Magic read as tap contacts short of their
+0.12 um enclosure, so every device and resistor now starts on the grid. Devices of one type 0.5 um
+apart left their implants 0.25 um apart (nsdm.1 and psdm.1 need 0.38 um), so each implant runs on
+from the one before, and a shared stripe between two widths starts the second implant at its own
+diffusion edge. Capacitor straps closer than 1.6 um over a MIM failed capm.11 (1.34 um to unrelated
+met3 and 0.4 um beside wide met3), so they keep 1.6 um and only their pitch went down to 0.8 um.
+
+The quad started at the top path's row, so when the rows moved the upper dummy fell outside the rail
+and its gate floated, and with wider switches spaced by the first one's width the bb labels fell off
+their tracks. The quad now starts from the highest switch and places each switch by its own width.
+
+The clock buffer at the design wire loads
+-----------------------------------------
 
 With the redraw's design loads in the ``cw_`` lines (ck and ckb 20 fF, each quadrature line 25 fF,
 clkbuf's n2 6 fF) the first-cut clkbuf no longer switched at ss_cold and 0.96 GHz. n1 swung only
-from 0.19 to 1.16 V and n2 from 0.51 to 1.26 V, so ck sat at VDD (clock_path). The two input stages
-are now four times wider and the split driver twice, and n1 and n2 swing rail to rail at every
-corner. div2 at scale 2.0 divides at every corner, and at ss_cold still with a 2.3 GHz 2xLO (``make
+from 0.19 to 1.16 V and n2 from 0.51 to 1.26 V, so ck sat at VDD (clock_path). With the two input
+stages four times wider and the split driver twice, n1 and n2 swing rail to rail at every corner.
+div2 at scale 2.0 divides at every corner, and at ss_cold still with a 2.3 GHz 2xLO (``make
 divider-margin``, recorded runs), where scale 1.0 skipped cycles.
 
-The doubled coupling capacitor lifted the held input
-----------------------------------------------------
-
-A 200 fF coupling capacitor changed the ck duty by under 0.1 % but lifted the input held while en
-is low to 2.13 V at tt with a 1.8 V 2xLO (clkbuf_idle), over VDD + 0.3 V. The input starts from the
+A 200 fF coupling capacitor changed the ck duty by under 0.1 % but lifted the input held while en is
+low to 2.13 V at tt with a 1.8 V 2xLO (clkbuf_idle), over VDD + 0.3 V. The input starts from the
 first clock edge offset by half the swing and returns to half supply with the hold divider's time
 constant, which the larger capacitor doubles. The capacitor stays at 100 fF.
 
 The input stages were sized for the ck duty
 -------------------------------------------
 
-The AND of two quadrature signals keeps its pulse centres in quadrature whatever the ck duty, so
-the duty only sets how far the even phases (lo0, lo2) start from the odd ones (lo1, lo3), and the
-loops must trim half that split. A divider that takes one edge type alone would need a 4xLO, so the
-duty is held by sizing. It follows the offset between the two input stages' trip points over the
-slope of n1. With four-times stages ck's crossing duty has a standard deviation of 0.56 % at
-ss_cold, and six-times stages gave 0.50 % for 0.25 mW more at tt, so four was kept (clock_path, 20
-mismatch sets, 0.9 GHz). n1 rises more slowly than it falls, so an exact copy of the first stage
-put the crossings at 52.4 % at ss_cold and 51.0 % at tt. A second-stage pull-up 14 % narrower
-brings them within 1.2 % of 50 % at the five corners.
+Open loop at ss_cold the split between even and odd widths had a standard deviation of 2.7 % of the
+LO period under mismatch, almost all from clkbuf's first two stages, while the trim covers about 2 %
+each way, so vc railed and the centre-keeping failed (C1 at ss_cold). Four and two times larger
+stages cut the split to 1.6 % but narrowed ss_cold by 2 % and were not kept then.
+
+The AND of two quadrature signals keeps its pulse centres in quadrature whatever the ck duty, so the
+duty only sets how far the even phases (lo0, lo2) start from the odd ones (lo1, lo3), and the loops
+trim half that split. A divider using one edge type alone would need a 4xLO, so the duty is held by
+sizing, and follows the two input stages' trip-point offset over n1's slope. With four-times stages
+ck's crossing duty has a standard deviation of 0.56 % at ss_cold, and six-times stages gave 0.50 %
+for 0.25 mW more at tt, so four was kept (clock_path, 20 mismatch sets, 0.9 GHz). n1 rises slower
+than it falls, so a copy of the first stage put the crossings at 52.4 % (ss_cold) and 51.0 % (tt),
+and a second-stage pull-up 14 % narrower brings them within 1.2 % of 50 % at every corner.
 
 The ss_cold mismatch rows still miss
 ------------------------------------
 
 With the resized clock path, irr_est at ss_cold (20 sets, 4bb18b6) gives 23.56 to 26.02 % and -2.17
 to 3.21 degrees (standard deviation 1.29), against 17.0 to 31.6 % and -7.1 to 9.0 degrees at
-37ace62. The two high times that miss belong to sets that had not settled when their 110 ns runs
-ended (settle_ns 127). The centre errors correlate with half the even-odd vc difference at only
--0.44. That half difference has a standard deviation of 0.098 V against 0.070 V between two phases
-of one parity, so some of it is common to each parity, and the open-loop clock path accounts for
-only 0.29 % of the period a phase and 0.34 degrees (standard deviation, ss_cold), so the rest of
-the spread was not placed at that commit.
+37ace62, and its two misses are sets unsettled at the end of their 110 ns runs (settle_ns 127). The
+centre errors correlate with half the even-odd vc difference at only -0.44, and the open-loop clock
+path accounts for only 0.29 % of the period a phase and 0.34 degrees (standard deviation, ss_cold).
+That half difference has a standard deviation of 0.098 V against 0.070 V between two phases of one
+parity, so part of it is common to a parity, and the rest was not placed at that commit.
 
-The redrawn core's wire loads narrowed every phase
---------------------------------------------------
+The trim stage failed at the redrawn core's loads
+-------------------------------------------------
 
 With the redrawn core's design loads on x and y (4 fF each, against 1 and 2 fF) the open-loop width
 at the centre fell to 21.5 % at ss_cold_1v98 and 0.96 GHz, and full trim left tt's even phases at
@@ -324,64 +256,49 @@ at the centre fell to 21.5 % at ss_cold_1v98 and 0.96 GHz, and full trim left tt
 pull-down leg narrowed ss_cold by 3.4 %. The fixed inverter now carries more of each edge (a
 3.2/0.35 low-Vt pull-up and a 3.6/0.45 low-Vt pull-down).
 
-The pull-up mirror had no headroom at ss_cold
----------------------------------------------
+The pull-up mirror then had no headroom at ss_cold. The standard-Vt leg diodes needed about 1.4 V at
+the leg current, so gp sat near 0.2 V, the steering pair ran in triode, and gp moved by only 50 mV
+over the whole control range (gn by 110 mV, vc staircase). Low-Vt diodes and a low-Vt pull-up
+starving device lift gp to about 0.6 V there, and with the leg floors dropped and the tails raised
+from 20 to 60 uA the whole leg current is steered. A four times wider steering pair stretched vref's
+settling from 25 to 60 ns, and 4 um NAND pull-ups narrowed ss_cold at 0.96 GHz by 8 % (the NAND's
+rising output sets the trailing edge), so neither was kept at this stage.
 
-At ss_cold the standard-Vt leg diodes needed about 1.4 V at the leg current, so gp sat near 0.2 V,
-the steering pair ran in triode, and gp moved by only 50 mV over the whole control range (gn by 110
-mV, vc staircase on lo_core). Low-Vt diodes and a low-Vt pull-up starving device lift gp to about
-0.6 V there. A four times wider steering pair stretched vref's settling from 25 to 60 ns and was
-not kept. The leg floors were dropped and the tails raised from 20 to 60 uA, so that the whole leg
-current is steered. 4 um NAND pull-ups narrowed ss_cold at 0.96 GHz by 8 %, because the NAND's
-rising output sets the trailing edge, and were not kept at this stage.
-
-A standard fixed pull-down made the width follow the supply
------------------------------------------------------------
-
-With a standard-Vt 3.6/0.45 pull-down, ss_cold at 1.62 V came out 2.6 % wider than ss_cold_1v98 at
-0.96 GHz, more than the trim spans. A low-Vt pull-down of the same size cut that to 1.6 % (vc
-staircase on lo_core), and the low-Vt leg diodes raised it to 2.4 % again, which the wider trim
-covers. The even and odd phases still differed by up to 1.9 % open loop, which comes from the
-clock's duty ahead of phasegen.
+With a standard-Vt 3.6/0.45 pull-down the width followed the supply: ss_cold at 1.62 V was 2.6 %
+wider than ss_cold_1v98 at 0.96 GHz, more than the trim spans. A low-Vt pull-down of that size cut
+that to 1.6 % (vc staircase), and the low-Vt leg diodes raised it to 2.4 % again, which the wider
+trim covers. Even and odd phases still differed by up to 1.9 % open loop, from the clock's duty.
 
 The slicer read ss_cold's high time short again
 -----------------------------------------------
 
-With the new trim the loop held every averager within 1.2 mV of the tap at ss_cold and 0.96 GHz,
-yet the phases stood at 25.52 to 25.67 %, because the slicer read the half-supply high time 0.6 %
-short (0.45 % at tt). A 1.5 um slicer nfet overshot to 24.67 to 24.95 % and drove one vc_k to 0.95
-V, out of the OTA's range. At 1.35 um (P/N 2.8) ss_cold gives 25.16 to 25.38 % and tt 24.80 to
-25.07 % at 0.96 GHz, with average and high time within 0.25 % (phase_short). The ten corner and LO
-points, the 1 us runs, the slopes and the mismatch sets of this trim are in the recorded runs. Its
-slope spread grew to 5.7 times against 3.8 (lo_openloop), and at ss_cold 37 of the 80 high times of
-the mismatch sets still lay outside 24 to 26 % in 110 ns (irr_est).
-
-The extracted core runs out of narrowing trim at ss_cold
---------------------------------------------------------
-
-With the clock path, the new trim stage and the redrawn core together (806c0f0) the schematic meets
-the high-time target at all ten points (24.80 to 25.48 %, settled in 28 to 78 ns, phase_short), and
-the extracted core meets it at tt (25.00 to 25.16 %, 40 ns). At ss_cold and 0.96 GHz the extracted
-phases sat at 25.5 to 26.3 % after 300 ns with vc still creeping and the averagers up to 15 mV
-above the tap, and at 0.7 GHz the loop reached 25.2 to 25.7 % in 192 ns. The schematic with every
-extracted load lumped in did not show it (25.12 to 25.35 %). The cause was found in the next note.
+With the new trim the loop held each averager within 1.2 mV of the tap at ss_cold and 0.96 GHz, yet
+the phases sat at 25.52 to 25.67 %, as the slicer read the half-supply high time 0.6 % low (0.45 %
+at tt). A 1.5 um nfet overshot to 24.67 to 24.95 % and drove one vc_k to 0.95 V, out of the OTA's
+range. At 1.35 um (P/N 2.8) ss_cold gives 25.16 to 25.38 % and tt 24.80 to 25.07 % at 0.96 GHz, with
+average and high time within 0.25 % (phase_short). Its slope spread grew to 5.7 times from 3.8
+(lo_openloop), and at ss_cold 37 of 80 mismatch high times missed 24 to 26 % in 110 ns (irr_est).
 
 The schematic did not simulate the drawn fingers
 ------------------------------------------------
 
+With the clock path, the new trim stage and the redrawn core together (806c0f0) the schematic met
+the high-time target at all ten points (24.80 to 25.48 %, settled in 28 to 78 ns, phase_short), and
+the extracted core met it at tt (25.00 to 25.16 %, 40 ns). At ss_cold and 0.96 GHz, though, the
+extracted core ran out of narrowing trim, with the phases at 25.5 to 26.3 % after 300 ns, vc still
+creeping and the averagers up to 15 mV above the tap (25.2 to 25.7 % in 192 ns at 0.7 GHz). The
+schematic with every extracted load lumped in did not show it (25.12 to 25.35 %).
+
 The kit's MOSFET subcircuit takes its model bin and its narrow-width threshold term from the
 instance's own w, so w=6 nf=3 or one 6 um device is not the three 2 um fingers that the layout
-draws and Magic extracts. At ss_cold with 0.9 V on gate and drain three 2 um low-Vt nfets (l=0.35)
-carry 235 uA against 277 uA for one 6 um device, and w=6 nf=3 picked a bin that ngspice refused
-(101, 123 and 107 uA for the standard nfet). Every MOSFET of the five lo_core files is now written
-as its drawn fingers: w is one finger, m and mult are the count (m for the current, mult for the
-kit's mismatch term), and ad, as, pd and ps are one finger's share. The layout takes the finger
-count from m. The blocks that are not drawn still use nf.
-
-With the fingers in, the schematic with the extracted loads lumped in reproduces the drawn core at
-ss_cold and 0.96 GHz (25.63 to 25.93 % against 25.54 to 26.35 % extracted, phase), and bisecting
-the lumped loads put the cause on the top-level clock nets (ck, ckb, the quadrature lines and the
-gate lines), not on the trim stage.
+draws. At ss_cold with 0.9 V on gate and drain three 2 um low-Vt nfets (l=0.35) carry 235 uA against
+277 uA for one 6 um device, and w=6 nf=3 picked a bin that ngspice refused (101, 123 and 107 uA for
+the standard nfet). The five lo_core files now write every MOSFET as its drawn fingers, with w one
+finger, m (the current) and mult (the kit's mismatch term) the count, and ad, as, pd and ps one
+finger's share (the layout takes the count from m). The blocks that are not drawn still use nf. With
+the fingers in, the lumped schematic reproduces the drawn core at ss_cold and 0.96 GHz (25.63 to
+25.93 % against 25.54 to 26.35 % extracted, phase), and bisecting the lumped loads put the cause on
+the top-level clock nets (ck, ckb, the quadrature lines and the gate lines), not on the trim stage.
 
 The drawn quadrature lines lost their duty match at ss_cold
 -----------------------------------------------------------
@@ -390,73 +307,61 @@ On the extraction at ss_cold and 0.96 GHz the quadrature lines have 53.4 % (i), 
 (q) and 54.2 % (qb) duty at half supply and ck 48.1 %, against 52.9 to 53.0 % and 49.7 % on the
 schematic. The lines couple 3.5 to 5 fF to each other, ib most to q, so at the slow corner, where
 their edges overlap, ib stays high longest, and lo2 (ib rising to q falling) needed vc 1.16 V
-against 0.88 to 1.07 V for the others. Of the trials (recorded runs) a low-Vt narrowing leg (xcd)
-and a 3 um quadrature pitch were kept, which gave 25.35 to 25.86 % settled in 233 ns (extracted),
-0.14 % under the row's 26 %. A met3 shield between ib and q and matched div2 loads moved the worst
-phase by 0.03 % or less.
+against 0.88 to 1.07 V for the others. A low-Vt narrowing leg (xcd) and a 3 um quadrature pitch were
+kept, which gave 25.35 to 25.86 % settled in 233 ns (extracted), 0.14 % under the row's 26 %. A met3
+shield between ib and q and matched div2 loads moved the worst phase by 0.03 % or less.
 
-Magic's fingers tripled the cost of every extracted run
--------------------------------------------------------
+The extracted netlist differed from the schematic
+-------------------------------------------------
 
 Magic writes each finger as its own device, so the drawn core had 530 MOSFETs against 166 in the
-schematic, and an extracted phase run cost 3.2 times a schematic one. layout/merge_fingers.py
-merges the fingers that share all four nets into one instance with m and mult, keeps every
-capacitor and shares the junction areas out per net. The two netlists give the same high times,
-settling times and vc to the printed digit at tt and ss_cold (``make merge-check``, recorded runs)
-at a third of the CPU time, so both sign-off configurations run on the merged netlist.
-
-The drawn resistors read higher than the schematic's
-----------------------------------------------------
+schematic, and an extracted phase run cost 3.2 times a schematic one. layout/merge_fingers.py merges
+the fingers that share all four nets into one instance with m and mult, keeps every capacitor and
+shares the junction areas out per net. Both netlists give the same high times, settling times and vc
+to the printed digit at tt and ss_cold (``make merge-check``, recorded runs), the merged one in a
+third of the CPU time, so both sign-off configurations run on it.
 
 The layout draws each poly resistor as equal pieces in series, and the kit adds a head resistance
 for every piece. The extracted 250 um reference resistor (44 pieces) reads 18 % above the
-schematic's single device and the tail-bias resistor (10 pieces) about 16 % above, so the drawn
-core runs phasegen's bias 14 to 16 % lower. Written as pieces in the schematic this moved the
-ss_cold high times by under 0.06 %, because the loop takes it up, so the schematic keeps one device
-a resistor. The rows run on the extraction, which has the pieces.
+schematic's single device and the tail-bias resistor (10 pieces) about 16 % above, so the drawn core
+runs phasegen's bias 14 to 16 % lower. Written as pieces in the schematic this moved the ss_cold
+high times by under 0.06 %, because the loop takes it up, so the schematic keeps one device a
+resistor and the rows run on the extraction, which has the pieces.
 
-The whole-chain window opened before the drawn core settled at ss_cold
-----------------------------------------------------------------------
+Once lo_core ran as its flat extraction, swquad_ron stopped with "unknown subckt swquad". It now
+reads ip/swquad.spice, whose switches are the extracted ones, and extraction adds no resistance.
+
+Run windows that opened before the drawn core settled at ss_cold
+----------------------------------------------------------------
 
 On the extracted core the loop took up to 233 ns at ss and 1.62 V, and rx_mid's window at 250 ns
-read the gain up to 0.12 dB above a window 200 ns later (``make late-window`` at 13dce48). rx
-opened its window at 450 ns below 1.7 V, which agreed with one at 650 ns within 0.006 dB at
-ss_cold. With the faster trim it opens at 300 ns below 1.7 V (ccf408b, 'The pulses before
-release').
+read the gain up to 0.12 dB above a window 200 ns later (``make late-window`` at 13dce48). rx opened
+its window at 450 ns below 1.7 V, which agreed with one at 650 ns within 0.006 dB at ss_cold. The
+faster loop of 'The pulses before release' lets rx open at 300 ns below 1.7 V (ccf408b), where
+rx_mid at ss_cold and ss_hot reads within 0.05 dB and 0.08 dB of S11 of a 450 ns window
+(build/runs/win_ss_cold at 0918fb5, before the switches were widened).
 
-The mismatch sets at ss_cold ran out of time
---------------------------------------------
-
-irr_est ran every set for 110 ns plus 20 LO periods, enough while the loop settled within 90 ns. On
-the extracted core 14 of the 20 ss_cold sets had not settled by then and 19 high times fell outside
-24 to 26 % (sign-off run at f584e4f). The sets off tt now run the whole 300 ns of the start-up
-limit, which left 6 high times outside and 7 sets unsettled (irr_est at 13dce48).
+irr_est ran every set for 110 ns plus 20 LO periods, enough while the loop settled within 90 ns, but
+on the extracted core 14 of the 20 ss_cold sets had not settled by then and 19 high times fell
+outside 24 to 26 % (sign-off run at f584e4f). The sets off tt now run the whole 300 ns of the
+start-up limit, which left 6 high times outside and 7 sets unsettled (irr_est at 13dce48).
 
 The model read the gain 0.65 dB high
 ------------------------------------
 
-The first model closed each switch at full conductance for the whole half-supply width of its
-pulse. At tt and 0.9 GHz it read 24.33 dB against the transistors' 23.68 dB (rx_mid, sign-off run
-at 4c1d35d), because the gate takes about 39 ps to rise from half supply to 90 % of VDD and 31 ps
-to fall, and the switch conducts only partly on those ramps (``ron`` 5 ohm higher moved the model
-by 0.47 dB). Each window is now narrowed by the on-time its ramps cost, taken from the gate
-waveform in phase_short (``ramp0`` to ``ramp3``, about 0.037 of the period at tt), and the model
-reads 23.74 and 23.76 dB.
+The first model closed each switch at full conductance for the whole half-supply width of its pulse,
+and at tt and 0.9 GHz read 24.33 dB against the transistors' 23.68 dB (rx_mid, sign-off run at
+4c1d35d). The gate takes about 39 ps to rise from half supply to 90 % of VDD and 31 ps to fall, and
+the switch conducts only partly on those ramps (``ron`` 5 ohm higher moved the model by 0.47 dB).
+Each window is now narrowed by the on-time its ramps cost, from the gate waveform in phase_short
+(``ramp0`` to ``ramp3``, about 0.037 of the period at tt), and the model reads 23.74 and 23.76 dB.
 
 The model solved its network in 1.5 ms a step
 ---------------------------------------------
 
-The first model solved the eight-node nodal matrix by Gaussian elimination at every step, 1.5 ms a
-step in Icarus and 2 minutes 18 s for 400 ns at 256 steps a LO period. Each TIA is now reduced by
-hand to its two inputs as seen from rf, which leaves a two-node solve, and the same run takes 7.9 s
-with the same output to the printed digit.
-
-swquad_ron lost its cell to the drawn core
-------------------------------------------
-
-Once lo_core ran as its extraction, swquad existed only inside the flat lo_core and swquad_ron
-stopped with "unknown subckt swquad". The deck now reads ip/swquad.spice itself. The switch devices
-are the same in both, and extraction adds no resistance.
+The first model solved its eight-node matrix by Gaussian elimination, 1.5 ms a step in Icarus and 2
+minutes 18 s for 400 ns at 256 steps a LO period. Each TIA is now reduced by hand to its two inputs
+as seen from rf, and the two-node solve gives the same output to the printed digit in 7.9 s.
 
 The input match missed -9 dB at ff_cold
 ---------------------------------------
@@ -465,175 +370,149 @@ At ff_cold (ff, 1.98 V, -40 C) rx_mid at 0.9 GHz gave S11 = -7.54 dB with Rin = 
 0.7 GHz -7.30 dB, against the specification's -8 dB and the design's -9 dB (extracted). The input
 resistance follows the switches far more than the TIAs: swquad_ron gives 20.2 ohm at ff_cold and
 58.9 ohm at ss_hot, 2.9 times, and the TIA adds only a few ohm at the port. The model (ideal 25 %
-phases, the tt TIA fit) holds -9 dB at 0.7 to 0.96 GHz for a series resistance of about 28 to 70
-ohm, a window of 2.5 times.
-
-A poly resistor at each TIA input cost 1.5 dB of gain and failed at ss_hot, and was not kept. A
-floor of 9.4 ohm at tt in rfin (high_po w=80 l=1) with Rf 5.5 % longer (l = 23.9 um) met -9 dB at
-ff_cold (rx, -9.23 dB at 0.7 GHz), but ss_hot read -7.09 dB (rx_mid). The model with ss_hot's
-parameters gives -7.06 dB there and -7.59 dB even with ideal edges, so the series resistance, not
-the phases, sets ss_hot, and no floor outside lo_core holds both ends. The fix is wider switches
-behind a larger floor ('Twice the switch width behind a tapered gate driver'). The switch table,
-the model map, the trials and the TIA rows at l = 23.9 um are in the recorded runs.
+phases, the tt TIA fit) holds -9 dB at 0.7 to 0.96 GHz for a series resistance of about 28 to
+70 ohm, a window of 2.5 times. A poly resistor at each TIA input cost 1.5 dB of gain, failed at
+ss_hot and was not kept. A floor of 9.4 ohm at tt in rfin (high_po w=80 l=1) with Rf 5.5 % longer
+(l = 23.9 um) met -9 dB at ff_cold (rx, -9.23 dB at 0.7 GHz), but ss_hot read -7.09 dB (rx_mid). The
+model with ss_hot's parameters gives -7.06 dB there and -7.59 dB even with ideal edges, so the
+series resistance, not the phases, sets ss_hot, and no floor outside lo_core holds both ends. The
+fix is wider switches behind a larger floor ('Twice the switch width behind a tapered gate driver').
 
 The trim range does not reach slow and hot
 ------------------------------------------
 
 At ss_hot and 0.96 GHz the extracted core of 8e319b9 stayed too narrow with every vc at the bottom
 rail (19.69 to 24.21 %, vc 0.04 to 0.11 V, build/runs/base_ss_hot), lo0 the narrowest by 3 to 5 %.
-An open-loop deck that timed each stage's edges at ss_cold and ss_hot found the cause. The chain's
-edges take about 400 ps, and at ss and 1.62 V the NMOS pull-downs are slower hot and the PMOS
-pull-ups slower cold. The NAND and the driver's first stage start the pulse with an NMOS edge and
-end it with a PMOS edge, so both narrow the pulse hot (the NAND by 42 ps, the first stage by 20 ps).
-The kept design (0918fb5, build/scratch/m6, extracted) takes those edges faster with a 2.8 um NAND
-stack, 4 um NAND pull-ups and a 2.8 um first-stage pull-down, lowers every settled vc by about 0.3
-V with a standard-Vt reference side and a low-Vt reference diode, cuts the leg gate caps to 4 x 4
-um (ss_hot start-up 223 to 75 ns) and puts a floor of about 2.5 uA under the pull-up diode. Every
-point then met the 24 to 26 % row and settled within 150 ns, but ss_hot at 0.96 GHz (lo0 at
-24.29 %) and ss_cold (lo2 the widest) missed the design's 24.5 to 25.5 %, because of the quadrature
-lines' spread (recorded runs).
+An open-loop deck that timed each stage's edges (about 400 ps) showed that at ss and 1.62 V the NMOS
+pull-downs are slower hot and the PMOS pull-ups slower cold. The NAND and the driver's first stage
+start the pulse with an NMOS edge and end it with a PMOS edge, so both narrow the pulse hot (the
+NAND by 42 ps, the first stage by 20 ps). The kept design (0918fb5, build/scratch/m6, extracted)
+takes those edges faster with a 2.8 um NAND stack, 4 um NAND pull-ups and a 2.8 um first-stage
+pull-down, lowers every settled vc by about 0.3 V with a standard-Vt reference side and a low-Vt
+reference diode, cuts the leg gate caps to 4 x 4 um (ss_hot start-up 223 to 75 ns) and puts a floor
+of about 2.5 uA under the pull-up diode. Every point then met the 24 to 26 % row and settled within
+150 ns, but ss_hot at 0.96 GHz (lo0 at 24.29 %) and ss_cold (lo2 the widest) missed the design's
+24.5 to 25.5 %, from the quadrature lines' spread.
 
 The pulses before release
 -------------------------
 
-With the redesigned trim at ss_cold and 0.96 GHz the pulses come out 28 to 30 % wide from about 10
-to 25 ns after en, then fall to 19 to 22 % as the narrowing leg takes hold, and adjacent gates
-overlap for about 49 ps in that stretch (phase at 0918fb5, extracted). phasegen's enable starts its
-leg bias and its pulses together, and the tail bias (20 uA into about 1 pF) and the reference (5 uA
-into about 250 fF) take 15 to 20 ns to come up, so the first pulses are those of the fixed path
-alone, which is wide when cold. Three times the bias currents and a higher dcc preset left the same
-49 ps (recorded runs), so neither was kept. The pulses must wait for the bias.
+With the redesigned trim at ss_cold and 0.96 GHz the pulses are 28 to 30 % wide from about 10 to
+25 ns after en, then 19 to 22 % as the narrowing leg acts, and adjacent gates overlap by about 49 ps
+meanwhile (phase, 0918fb5, extracted). phasegen's enable starts its leg bias and pulses together,
+but the tail bias (20 uA into about 1 pF) and the reference (5 uA into about 250 fF) take 15 to
+20 ns, so the first pulses are the fixed path's alone, wide when cold. Triple bias currents or a
+higher dcc preset left the same 49 ps and were not kept. The pulses must wait for the bias.
 
-The faster loop let rx open its window at 300 ns below 1.7 V (ccf408b), where rx_mid at ss_cold
-and ss_hot reads within 0.05 dB and 0.08 dB of S11 of a 450 ns window (build/runs/win_ss_cold at
-0918fb5, before the switches were widened).
+On the trim of f8b3335, branch wip9-merge (aa564fc) held phasegen's pulses until the duty loop's
+release, with a preset at 0.75 VDD through transmission gates. It took gate_overlap to 0 ps at
+ss_cold, but the pulses then started about 95 ns after en and ss_cold took 245 ns to start up, so it
+waits for a loop that is faster at ss_cold, where the control slope is shallowest.
 
 Twice the switch width behind a tapered gate driver
 ---------------------------------------------------
 
-The switches are now twice as wide (20 fingers of 3.15 um, 63 um) behind rfin's floor of about 21
-ohm at tt (high_po w=35.6 l=1), as the map of 'The input match missed -9 dB at ff_cold' put it for
-this width. The model's c_rf is 0.29 pF, because the quad with one switch on gives about 200 fF at
-ss_hot against 112 fF before (build/runs/quad_crf at 2171b34). A first try scaled the gate driver's
-first stage with the switch (branch wip5-match), which loaded x 2.5 times, so lo0 never crossed
-half supply at ss_hot and 0.96 GHz and was not kept.
+The switches are now twice as wide (20 fingers of 3.15 um, 63 um) behind rfin's floor of about
+21 ohm at tt (high_po w=35.6 l=1), from the map in 'The input match missed -9 dB at ff_cold'. The
+model's c_rf is 0.29 pF, because the quad with one switch on gives about 200 fF at ss_hot against
+112 fF before (build/runs/quad_crf at 2171b34). Scaling the first stage with the switch too (branch
+wip5-match) loaded x 2.5 times, so lo0 never crossed half supply at ss_hot and 0.96 GHz.
 
-The output stage now doubles with the switch (twelve and four fingers of 2.8 um), and the first
-stage's pull-down doubles to two fingers of 2.8 um, because its edge starts the pulse, while the
-pull-up grows only from 4.2 to 5.2 um (x carries 10.8 um of gate against 7.0). The pull-up sets
-where the trim range falls between hot and cold, steeply, so it was found by trials A to J
-(recorded runs). H, with a fourth widening finger, was kept (b52dc84): at 0.96 GHz ss_hot gives
-24.98 to 25.25 % settled in 207 ns and ss_cold 24.77 to 25.55 % in 165 ns (phase, extracted,
-build/runs/H_ph_CORNER_9.6e8). ff_cold then settled at 0.86 to 1.11 V with its ceiling near 1.2 V,
-and gate_overlap read 85 ps at ss_cold from the overshoot 50 to 100 ns after en.
-
-The sign-off run at bee5a35 keeps b52dc84's 21 ohm floor, with which ff_cold at 0.7 GHz read -8.78
-dB (rx, m2a_rx_ff_cold_7e8). A 22.5 ohm floor (ad8142f, not in a sign-off run) met -9 dB at ff_cold
-and ss_hot at every LO end on the chain (-9.05 dB worst, recorded runs). The core measured 176.89 x
-94.08 um at this point against 169.72 x 92.31 um at 9912afd (make gds), with 69.8 fF on rf
-against 41.4 fF and the gate lines at 13.5 fF against a 15 fF design load (extracted).
-
-The dcc OTA is short of gain
-----------------------------
-
-dcc_ota runs channel 0's OTA with a servo on its slicer input that holds vc0 at a set value and
-reads the gain from the averaged input to vc0. With the VDD/4 tap it gave 36.4 to 39.2 dB at vc =
-0.7 V at the five corners, with the balance point at 0.65 to 0.74 V. At vc = 1.105 V, where lo2
-settled at ss_cold and 0.96 GHz (phase, extracted, 8e319b9), the gain fell to 24.9 dB at ss_cold
-and 3.3 dB at ss_hot, where the input pair leaves saturation (build/runs/dcc_ota and
-dcc_ota_1v105). Loads of 8/4 instead of 4/2 raised the gain by about 1.5 dB, not enough at ss_hot
-and ff_hot. The OTA that was kept is in 'Settled vc outside the OTA's range when hot and cold'.
+The output stage now doubles with the switch (twelve and four fingers of 2.8 um), and so does the
+first stage's pull-down (two fingers of 2.8 um), because its edge starts the pulse, while its
+pull-up grows only from 4.2 to 5.2 um (x carries 10.8 um of gate against 7.0). That pull-up sets
+where the trim range falls between hot and cold, steeply, and trials A to J found it. H, with a
+fourth widening finger, was kept (b52dc84): at 0.96 GHz ss_hot gives 24.98 to 25.25 % settled in
+207 ns and ss_cold 24.77 to 25.55 % in 165 ns (phase, extracted, build/runs/H_ph_CORNER_9.6e8),
+ff_cold settles at 0.86 to 1.11 V with its ceiling near 1.2 V, and gate_overlap read 85 ps at
+ss_cold from the overshoot 50 to 100 ns after en. With b52dc84's 21 ohm floor, kept in the sign-off
+run at bee5a35, ff_cold at 0.7 GHz read -8.78 dB (rx, m2a_rx_ff_cold_7e8), and a 22.5 ohm floor
+(ad8142f, not in a sign-off run) met -9 dB at ff_cold and ss_hot at every LO end on the chain
+(-9.05 dB worst). The core grew from 169.72 x 92.31 um (9912afd) to 176.89 x 94.08 um (make gds), rf
+from 41.4 to 69.8 fF, and the gate lines carry 13.5 fF against a 15 fF design load (extracted).
 
 The loop is released before phasegen's legs are biased
 ------------------------------------------------------
 
-A probe of the phase bench at ss_cold and 0.96 GHz (extracted, 8e319b9, the nodes averaged over one
-LO period, recorded runs) shows the release 34 ns after en, while the pull-up leg gate gp0 is still
-at 1.29 V on its way to 0.64 V and vref is 53 mV short. The pulses are narrow at release, the first
-averager section already holds that narrow average, and the loop drives vc0 down to 0.61 V. Once
-gp0 settles about 20 ns later the phases come out wide, which is the overshoot. ibias_dcc comes up
-about 25 ns after en and lifts the tap by 22 mV, 11 mV of it left at release. So the kick comes
-from the start-up order, not the release switches, and vref and the leg gates must reach their
-final values before release. A later release alone (a 300 um delay resistor) settled ss_cold in 193
-ns against 207 ns but slowed ss_cold at 1.98 V from 50 to 102 ns, and was not kept.
+A probe of the phase bench at ss_cold and 0.96 GHz (extracted, 8e319b9, nodes averaged per LO
+period) shows the release 34 ns after en, while the pull-up leg gate gp0 is at 1.29 V on its way to
+0.64 V and vref is 53 mV short. Pulses are narrow at release, the first averager section already
+holds their average, and the loop drives vc0 down to 0.61 V, so the phases overshoot wide once gp0
+settles about 20 ns later. ibias_dcc, up about 25 ns after en, lifts the tap by 22 mV, 11 mV of it
+left at release. The kick comes from the start-up order, not the release switches, and vref and the
+leg gates must settle before release. A later release alone (300 um delay resistor) settled ss_cold
+in 193 against 207 ns but slowed ss_cold at 1.98 V from 50 to 102 ns, and was not kept.
 
 The first enable released phasegen before the clock ran
 -------------------------------------------------------
 
 en released phasegen together with div2 and clkbuf. At ss_cold div2 sits in its reset state, with
-lo3's inputs qb and ib both high, until clkbuf's first edge, and that first ck high lasts about 1.8
-ns, so lo0's first pulse came out at 131 % of the LO period at 0.96 GHz and two gates stayed above
-half supply together for 129.6 ps (90.7 ps at 0.7 GHz, phase, extracted, circuits of de4e149,
+lo3's inputs qb and ib both high, until clkbuf's first edge, and that first ck high lasts about
+1.8 ns, so lo0's first pulse came out at 131 % of the LO period at 0.96 GHz and two gates stayed
+above half supply together for 129.6 ps (90.7 ps at 0.7 GHz, phase, extracted, circuits of de4e149,
 build/runs/base_phase_ss_cold). The 20 ps that the design review gave for the second rise of en at
 tt was one simulator step, because overlap_ps counted samples. It now interpolates each crossing
 (91b5b40), and the same run reads 3.3 ps, the settled overlap of lo1 and lo2.
 
-enretime (ip/enretime.spice, e50e72e) holds phasegen until div2 is dividing: two static
-set/reset stages clocked by the divider's own outputs release enpg a whole divider cycle after en,
-and a falling en still stops phasegen through one gate. A 16 ns probe at ss_cold
-(build/runs/probe3_ss_cold) shows the first pulses from 7.27 ns at 15.9 to 23.9 %, all narrower
-than settled ones. At ss_cold and 0.96 GHz the overlap fell from 129.6 to 33.1 ps, the rest from
-the release kick.
-
-en is kept off the retimer because clkbuf's stop is marginal at tt. When en falls, clkbuf's enb
-rises about 320 ps after its footers open, and a drawing that took en to the retimer (about 24 fF
-more on en) gave one more ck pulse and an extra lo0 pulse with lo3 for 206 ps
-(build/runs/probe_fall_tt_retime2). The retimer's 5.4 to 6.5 fF on each quadrature line lowers
-tt's settled high time by about 0.1 % (build/runs/exp_quad6_tt). The runs of both cuts are in the
-recorded runs.
+A two-flop retimer of en, clocked from the clkbuf input stage, never started in one of 12 mismatch
+samples at ss_cold and shifted the nominal ck duty. enretime (ip/enretime.spice, e50e72e) replaced
+it and holds phasegen until div2 divides. Two static set/reset stages clocked by the divider's
+outputs release enpg a whole divider cycle after en, and a falling en still stops phasegen through
+one gate. The first pulses then come from 7.27 ns at 15.9 to 23.9 %, all narrower than settled
+(16 ns probe at ss_cold, build/runs/probe3_ss_cold), and at ss_cold and 0.96 GHz the overlap fell
+from 129.6 to 33.1 ps, the rest from the release kick. en is kept off the retimer because clkbuf's
+stop is marginal at tt. When en falls, clkbuf's enb rises about 320 ps after its footers open, and a
+drawing that took en to the retimer (about 24 fF more on en) gave one more ck pulse and an extra lo0
+pulse with lo3 for 206 ps (build/runs/probe_fall_tt_retime2). The retimer's 5.4 to 6.5 fF on each
+quadrature line lowers tt's settled high time by about 0.1 % (build/runs/exp_quad6_tt).
 
 Narrowing range when cold at 1.62 V
 -----------------------------------
 
-The sign-off run at bee5a35 missed the IRR at ss_cold because one mismatch set in 20 ran out of
-narrowing range (27.19 %), and the PVT scan found ff at 1.62 V and -40 C unsettled at 26.31 % at
-0.7 GHz (recorded runs). Even without mismatch the widest phase sat near the top of vc (lo2 at
-ss_cold and 0.96 GHz, 25.55 % at 1.16 V). A thirteenth narrowing finger (xcd m=13, drawn, DRC and
-LVS passed, build/runs/x13_*) brought the cold end inside but took lo0 at ss_hot to the bottom of
-vc (23.37 to 25.62 %, not settled, recorded runs), as fourteen did before, so it was not kept. The
-trim's span is spent on the quadrature lines' per-phase spread, lo0 narrowest when hot and lo2
-widest when cold, which the next note takes out of div2 and the NAND.
+The sign-off run at bee5a35 missed the IRR at ss_cold because one set in 20 ran out of narrowing
+range (27.19 %), and the PVT scan found ff at 1.62 V and -40 C unsettled at 26.31 % at 0.7 GHz. Even
+without mismatch the widest phase sat near the top of vc (lo2 at ss_cold and 0.96 GHz, 25.55 % at
+1.16 V). A thirteenth narrowing finger (xcd m=13, drawn, DRC and LVS passed, build/runs/x13_*)
+brought the cold end inside but took lo0 at ss_hot to the bottom of vc (23.37 to 25.62 %, not
+settled), like fourteen before, and was not kept. The trim's span goes on the quadrature lines'
+per-phase spread, lo0 narrowest when hot and lo2 widest when cold, which the next note removes from
+div2 and the NAND.
 
 Settled vc outside the OTA's range when hot and cold
 ----------------------------------------------------
 
-On the design of bee5a35 the loop settled at vc 0.18 to 0.45 V at ss_hot and 0.80 to 1.16 V at
-ss_cold (0.96 GHz), at the two ends of the trim, where the OTA held neither with 40 dB. Every trial
-that moved one end moved the other with it. Three causes were found (phase and open-loop runs on
-variant extractions under build/scratch, recorded runs):
+dcc_ota runs channel 0's OTA with a servo on its slicer input that holds vc0 at a set value, and
+reads the gain from the averaged input to vc0. With the VDD/4 tap it gave 36.4 to 39.2 dB at
+vc = 0.7 V at the five corners, with the balance point at 0.65 to 0.74 V, but at vc = 1.105 V, where
+lo2 settled at ss_cold and 0.96 GHz (phase, extracted, 8e319b9), only 24.9 dB at ss_cold and 3.3 dB
+at ss_hot, where the input pair leaves saturation (build/runs/dcc_ota and dcc_ota_1v105). Loads of
+8/4 instead of 4/2 added about 1.5 dB, not enough at ss_hot and ff_hot.
 
-* The quadrature lines' windows differ on the drawn core. At ss_cold and vc = 0.8 V the four
-  phases are 25.82, 25.01, 28.91 and 26.95 % open loop on the extraction against 25.54 to
-  25.79 % on the schematic. ib rises about 10 ps early against i, which widens lo2's window by 8
-  to 10 ps, and phasegen stretches that about three times, because nd rises in about 300 ps and
-  its pulse never settles.
+On the design of bee5a35 the loop settled at vc 0.18 to 0.45 V at ss_hot and 0.80 to 1.16 V at
+ss_cold (0.96 GHz), the trim's two ends, where the OTA had under 40 dB, and every trial moved both
+ends together. Phase and open-loop runs on variant extractions (build/scratch) found three causes:
+
+* The quadrature lines' windows differ on the drawn core. At ss_cold and vc = 0.8 V the four phases
+  are 25.82, 25.01, 28.91 and 26.95 % open loop on the extraction against 25.54 to 25.79 % on the
+  schematic. ib rises about 10 ps early against i, which widens lo2's window by 8 to 10 ps, and
+  phasegen stretches that about three times, as nd rises in about 300 ps and never settles.
 * The steering reference was a low-Vt diode with a standard-Vt reference side, so the point where
   the narrowing leg takes over followed the threshold down when hot.
 * The NAND's stack widens the pulse most when hot and its pull-ups narrow it most when cold.
 
-t22 of the trials was drawn as f8b3335 (a 4 um NAND stack, 7 um pull-ups, div2's outputs 1.5 times,
-a supply divider at 0.36 of the supply as the steering reference, both steering sides low-Vt), and
-lo_core passed DRC and LVS. At 1.98 V the divider moves vc up with the supply, and with the old OTA
-ff_cold and ff_hot did not regulate (build/runs/n1_*). The OTA's tap therefore moved from VDD/4 to
-0.45 of the supply, with a 110 kohm pull-up on each averager's first section so that a 25 % pulse
-still averages to the tap, and its pair and loads got L = 4 um. dcc_ota then gives 40.2 dB or more
-from vc 0.45 to 0.95 V at every corner and 40.8 dB at 1.105 V at ss_cold (build/runs/ls4, ls7).
-
-On the drawn core of f8b3335 with that OTA (build/runs/n2_*, extracted) every phase settled within
-24.67 to 25.27 % at every corner, LO end and crossed supply, with vc from 0.54 V (ss_hot) to
-1.27 V (ff_cold) and start-up within 214 ns. The fast corners then settled above 1.05 V, where
-dcc_ota gives 36.2 to 38.0 dB, because the reference follows the supply. The loop's bandwidth
-follows phasegen's control slope, steepest at ff_hot_1v62 and shallowest at ss_cold, and the
-integrator is sized at the steep end. A halved integrator capacitor and a tap at half the supply
-each traded one corner for another (recorded runs) and were not kept.
-
-The start-up order on the trim of f8b3335
------------------------------------------
-
-Branch wip9-merge (aa564fc) holds phasegen's pulses until the duty loop's release, with a preset
-at 0.75 VDD through transmission gates. It took gate_overlap to 0 ps at ss_cold, but the pulses
-then start about 95 ns after en and ss_cold took 245 ns to start up, so it waits for a loop that
-is faster at ss_cold, where the control slope is shallowest (recorded runs).
+Trial t22, drawn as f8b3335 (DRC and LVS clean), has a 4 um NAND stack, 7 um pull-ups, div2's
+outputs at 1.5 times and a divider at 0.36 of the supply as the steering reference, with both
+steering sides low-Vt. The divider moves vc up with the supply, and with the old OTA ff_cold and
+ff_hot did not regulate at 1.98 V (build/runs/n1_*), so the OTA's tap moved from VDD/4 to 0.45 of
+the supply, with a 110 kohm pull-up on each averager's first section so that a 25 % pulse still
+averages to the tap, and its pair and loads got L = 4 um, which gives 40.2 dB or more from vc 0.45
+to 0.95 V at every corner and 40.8 dB at 1.105 V at ss_cold (dcc_ota, build/runs/ls4, ls7). With
+that OTA (build/runs/n2_*, extracted) every phase settled within 24.67 to 25.27 % at every corner,
+LO end and crossed supply, with vc from 0.54 V (ss_hot) to 1.27 V (ff_cold) and start-up within
+214 ns. The fast corners settle above 1.05 V, where dcc_ota gives 36.2 to 38.0 dB, as the reference
+follows the supply. The loop's bandwidth follows phasegen's control slope, steepest at ff_hot_1v62
+and shallowest at ss_cold, and the integrator is sized at the steep end. Half the integrator
+capacitor and a tap at half the supply each traded one corner for another and were not kept.
 
 Pulse widths that follow their windows at ss_cold
 -------------------------------------------------
@@ -641,190 +520,181 @@ Pulse widths that follow their windows at ss_cold
 At ss_cold each pulse's width followed its div2 window several times over, so an I/Q window
 difference became a centre error that the width loop cannot see (the design review, G1). On the
 extraction of f8b3335 at ss_cold and 0.96 GHz, with every vc at 0.87 V, each width moved 3.53 to
-4.42 times as much as its window between a 48 and a 52 % 2xLO, x peaked at 82.8 to 85.7 % of VDD
-and the centre error read -4.40 and +2.35 degrees. The trim narrowed ss_cold by a slow x, which
-ramped for about 300 ps into the driver's first stage while fe, the fixed pull-up's source behind
-the enable switch, sagged by 0.3 V, so each trailing edge started from wherever x had got to.
-
-The fix (59fcf0e) keeps every starved edge short and puts four restoring stages behind it:
+4.42 times as much as its window between a 48 and a 52 % 2xLO, x peaked at 82.8 to 85.7 % of VDD and
+the centre error read -4.40 and +2.35 degrees. The trim narrowed ss_cold by a slow x, which ramped
+for about 300 ps into the driver's first stage while fe (the fixed pull-up's source behind the
+enable switch) sagged by 0.3 V, so each trailing edge started from wherever x had got to. The fix
+(59fcf0e) keeps every starved edge short and puts four restoring stages behind it:
 
 * x drives only the small inverter s1 (9.7 to 5.8 fF), and fe's enable switch is 17.6 um wide.
-* The leading edge is trimmed at x's rise by the gp leg and the trailing edge at s1's rise by a
-  copy of gd, which has the whole rest of the period to finish. x's own fall is a plain 4 um
-  pull-down, so the level that x reached hardly moves the trailing edge.
+* The gp leg trims the leading edge at x's rise and a copy of gd the trailing edge at s1's rise,
+  with the rest of the period. A plain 4 um pull-down drops x, so its level hardly moves that edge.
 * The trailing leg's switch sits at its output, so its starved device holds the inner node at the
-  rail between pulses. In the old order that node charged during each pulse and kept its length.
-* At ss_cold vref leaves its steering tail in triode, so gp hardly moved (0.82 to 0.91 V for vc
-  0.2 to 1.4 V) and only the trailing edge was ever trimmed there. gp is now fed by an 80 uA sink
-  less a copy of gd's current, and swings from 0.46 to 1.23 V over the same range.
+  rail between pulses, where in the old order that node charged during each pulse.
+* At ss_cold vref left its steering tail in triode, so gp hardly moved (0.82 to 0.91 V for vc 0.2 to
+  1.4 V) and only the trailing edge was trimmed. gp is now fed by an 80 uA sink less a copy of gd's
+  current and swings from 0.46 to 1.23 V over the same range.
 * The narrowing that the slow x gave now comes from s2's weak pull-up and from y's pull-up at four
-  times its pull-down, and div2's data-gate pfets (1.5 times the nfets) and wider output
-  pull-downs take its lines at ss_cold from 54.6 to 51.3 % high (49.5 % at ff_hot).
+  times its pull-down, and div2's data-gate pfets (1.5 times the nfets) and wider output pull-downs
+  take its lines at ss_cold from 54.6 to 51.3 % high (49.5 % at ff_hot).
 
 On the extraction at ss_cold and 0.96 GHz the width now moves 1.32 to 1.47 times its window with
-every node at its rail, and the centre 2.2 to 2.5 ps for 48 against 52 % (7.5 ps before). The
-trials and the closed-loop runs are in the recorded runs, 'Trials on the pulse path at ss_cold'.
-With clkbuf's servo on ck against ckb as well (b48eda9) the irr bench reads 34.40 dB worst of 20 at
-ss_cold, every mismatch high time lies within 24.46 to 25.84 % and every centre error within 1.88
-degrees (sign-off run at b48eda9).
+every node at its rail, and the centre 2.2 to 2.5 ps for 48 against 52 % (7.5 ps before, recorded
+runs, 'Trials on the pulse path at ss_cold'). With clkbuf's servo on ck against ckb as well
+(b48eda9) the irr bench reads 34.40 dB worst of 20 at ss_cold, every mismatch high time lies within
+24.46 to 25.84 % and every centre error within 1.88 degrees (sign-off run at b48eda9).
 
 The duty servo of clkbuf held ck, not the crossings
 ---------------------------------------------------
 
 A first duty servo in clkbuf (branch wip10-clk) cut ck's duty spread over 20 sets at ss_cold only
-from 0.652 to 0.475 %, as its own offsets replaced the buffer's, and its low-gain input stage made
-a 48 to 52 % step read as a 40 % overshoot. The kept servo (wip11-clk, d223aa2) has low-Vt input
-and second stages, so that a 0.8 Vpp sine still swings n1 at ss_cold, and an integrator sized for
-its own offset (ck's spread 0.132 % over 20 sets at ss_cold, schematic). Drawn in a row of its own
-(5c55a71), it compared ck's average with a half-supply reference, and on the extraction at
-ss_cold and 0.96 GHz lo2 ended at 26.28 % and the loop never settled. ck sat at 49.6 % but ckb at
-46.2 %, so the ck/ckb crossings, which div2 follows, ran at 51.8 % (main's open-loop buffer gave
-48.3, 48.2 and 50.05 %). The crossing duty is about 50 % plus half the difference of the two high
-times, so the integrator now compares ck's average with ckb's (8a631d6). On the same extraction
-ck and ckb then settle at 47.8 % each and the crossings at 50.05 %, and the phases at 25.31 to
-25.56 % (recorded runs, 'Clock buffer with its duty servo').
+from 0.652 to 0.475 %, as its own offsets replaced the buffer's, and its low-gain input stage made a
+48 to 52 % step read as a 40 % overshoot. The kept servo (wip11-clk, d223aa2) has low-Vt input and
+second stages, so that a 0.8 Vpp sine still swings n1 at ss_cold, and an integrator sized for its
+own offset (ck's spread 0.132 % over 20 sets at ss_cold, schematic). Drawn in a row of its own
+(5c55a71), it compared ck's average with a half-supply reference, and on the extraction at ss_cold
+and 0.96 GHz lo2 ended at 26.28 % and the loop never settled, because ck sat at 49.6 % but ckb at
+46.2 %, so the ck/ckb crossings, which div2 follows, ran at 51.8 %. The crossing duty is about 50 %
+plus half the difference of the two high times, so the integrator now compares ck's average with
+ckb's (8a631d6), and on the same extraction ck and ckb settle at 47.8 % each, the crossings at
+50.05 % and the phases at 25.31 to 25.56 % (recorded runs, 'Clock buffer with its duty servo').
 
 The TIA pair's phase followed its tail current
 ----------------------------------------------
 
 With the bias cell's own current, tia_pair's I-Q phase at 5 MHz spread to -0.88 to +0.70 degrees
 over 20 sets at ss_cold, against 0.5. A TIA's closed-loop phase sits about 1/``|T|`` radian from the
-ideal one, so an I-Q difference in GBW moves it by ``(dT/T)/|T|``, and the GBW follows the tail current,
-whose spread came mostly from the TIA's own 4 um2 mirror diode. The diode is now 16 um2 at 80 uA,
-each TIA output of the bias cell four 8 um units, and the bias core runs at 20 uA a branch on an
-n-diffusion resistor, whose temperature coefficient lifts ss_cold from 12.6 to 14.9 uA and trims
+ideal one, so an I-Q difference in GBW moves it by ``(dT/T)/|T|``, and the GBW follows the tail
+current, whose spread came mostly from the TIA's own 4 um2 mirror diode. The diode is now 16 um2 at
+80 uA, each TIA output of the bias cell four 8 um units, and the bias core runs at 20 uA a branch on
+an n-diffusion resistor, whose temperature coefficient lifts ss_cold from 12.6 to 14.9 uA and trims
 ff_hot from 28.8 to 24.1 uA. tia_pair then reads -0.28 to +0.42 degrees at ss_cold (recorded runs,
 'Block benches after the TIA's tail matching').
 
 The baseband started at ground
 ------------------------------
 
-While en is low each TIA clamps its inputs and outputs to ground and the vcm string is switched
-off. On rx_mid at 0504cf7 the common mode then comes back through Rf into the baseband and feedback
+While en is low each TIA clamps its inputs and outputs to ground and the vcm string is switched off,
+so on rx_mid at 0504cf7 the common mode comes back through Rf into the baseband and feedback
 capacitors, and 100 ns after en the baseband is still 91 mV below vcm at tt and 133 mV below at
 ss_cold. On branch wip23-tia (525a08b, not on main) the string stays on (about 10 uA), its tap has
-2 pF, and NMOS holds on enb put the TIA inputs and outputs on vcm, so the operating point before en
-has the whole baseband at vcm. It was merged and taken out again, because with it the phase bench's
-centre error at ff_cold with a 52 % 2xLO read 1.025 degrees against 0.645 without (range_duty row,
-1 degree), although phase_short holds no TIA. The only change that reaches phase_short is the
-bias cell's vcm string and its capacitor, and a loop that is still moving when the window opens
-turns any change of the start into a different figure. That is the most likely cause (not
-probed), so the holds waited for a loop that starts cleanly. They are back on main with the
-clamped start of dcc ('The duty loop's start kicked every vc'), where the same point reads +0.68
-degrees (recorded runs, 'Duty loop with a clamped start'). On the
-same bench the baseband is then within 5 mV of vcm 52 ns (I) and 104 ns (Q) after en at tt, but
-still 78 mV low at ss_cold. Note that the outputs, and with them the baseband, settle 0.6 to 5.1 mV
-above vcm over the corners (tia_ac's vocm), which leaves little of a 5 mV band above vcm at tt and
-none at ss_hot.
+2 pF, and NMOS holds on enb put the TIA inputs and outputs on vcm, so the baseband starts at vcm,
+and on rx_mid it is within 5 mV of vcm 52 ns (I) and 104 ns (Q) after en at tt, but still 78 mV low
+at ss_cold. The outputs, and with them the baseband, settle 0.6 to 5.1 mV above vcm over the corners
+(tia_ac's vocm), which leaves little of a 5 mV band above vcm at tt and none at ss_hot.
 
-Two start-up effects remain, and neither is in the holds. The switch side of the DC block has no DC
-path while every switch is off, and the operating point leaves it at 0.10 V at tt and at ground at
-ss_cold, so the first switch pulses take 61 mV (tt) and 76 mV (ss_cold) from the baseband. The
-TIA's output stage also comes on about 5 ns before the tail has charged and lifts the outputs up to
-0.46 V above vcm. At ss_cold this trips the start-up clamp for 10 ns, which pulls the baseband 137
-mV low.
+The branch was merged and taken out again, because the phase bench's centre error at ff_cold with a
+52 % 2xLO then read 1.025 degrees against 0.645 without (range_duty row, 1 degree), although
+phase_short holds no TIA. The only change that reaches phase_short is the bias cell's vcm string and
+its capacitor, and a loop still moving when the window opens turns any change of the start into a
+different figure, the most likely cause (not probed). The holds are back on main with the clamped
+start of dcc ('The duty loop's start kicked every vc'), where the same point reads +0.68 degrees
+(recorded runs, 'Duty loop with a clamped start').
 
-In a trial the switch side was held at vcm by one more switch while en was low, and the gates of
-xp5 and xp6 were fed from ibias through 51 kohm. The baseband then stayed within 5.4 mV of vcm from
-en on at tt and within 8.2 mV at ss_cold (5 mV from 94 ns), while the TIA passed its signal about
-30 ns later than without the resistor. The soft start is not kept on its own, because with the
-baseband pulled low by the DC block the output stage could not lift the outputs, and at tt the TIA
-passed no signal until 90 ns after en.
+Two start-up effects remain outside the holds. The switch side of the DC block had no DC path while
+every switch was off (0.10 V at tt and ground at ss_cold), so the first pulses took 61 mV (tt) and
+76 mV (ss_cold) from the baseband. The TIA's output stage also comes on about 5 ns before the tail
+has charged and lifts the outputs up to 0.46 V above vcm, which at ss_cold trips the start-up clamp
+for 10 ns and pulls the baseband 137 mV low. In a trial the switch side was held at vcm by one more
+switch while en was low, and the gates of xp5 and xp6 were fed from ibias through 51 kohm. The
+baseband then stayed within 5.4 mV of vcm from en on at tt and within 8.2 mV at ss_cold (5 mV from
+94 ns), and the TIA passed its signal about 30 ns later. The soft start alone is not kept, because
+with the baseband pulled low by the DC block the output stage could not lift the outputs (at tt no
+signal until 90 ns after en). rfin now holds its switch side at vcm through about 200 kohm. On
+phase_short the baseband then stays within 3.6 mV of vcm from en on at ss_cold and tt, and rx at
+ss_cold and 0.96 GHz moves by 0.01 dB and 0.003 % against the sign-off run at 54e0750.
+
+Trapezoidal integration moved the pulse widths
+----------------------------------------------
+
+On phase_short at tt and 0.9 GHz (extracted lo_core, 320 ns) the default trapezoidal rule makes
+lo1's high time jump between 24.8 and 25.3 % (std 0.22 %) and vc1 wander by 19 mV. With the Gear
+method each high time's spread is 0.011 to 0.013 %, every vc holds within 6.2 mV and the stationary
+time reads 156 ns against 317 ns, for 31 % more CPU a run. The wander is the simulator's, and the
+benches still use the trapezoidal rule (recorded runs, 'Integration method').
 
 A counted start that did not land
 ---------------------------------
 
-We tried the counted start of the plan in two halves, each on its own branch, and neither is on
-main. Both are kept as branches (wip23-clk at f747417, wip23-dcc at 85da488) with their runs in
-the recorded runs ('Counted start, first attempts').
+We tried the plan's counted start in two halves on branches that are not on main (wip23-clk at
+f747417, wip23-dcc at 85da488, recorded runs, 'Counted start, first attempts'). The clock buffer's
+servo was made to start balanced (avp and avn tied, vctl held at vref by 6 um switches, om held at
+vref while en is low, a zero on the integrating capacitor) and released by a six-stage ripple
+counter in lo_core, 32 divider cycles after phasegen starts. On the schematic it works at every
+corner at 0.96 GHz with om under the supply (2.01 V on 1.98 V at ff_hot, 2.71 V on main) and the
+servo's step settling with 8 % overshoot or less. On the extraction the counter toggles on about one
+edge in seven at ss_cold, because its row's routing puts 8 to 21 fF on each node of the first stage,
+so the release comes at 138 ns and the start-up reads 307 ns, past the start-up row. The first stage
+needs a faster latch (a copy of div2's) or a slower clock, and the counter row grows lo_core from
+20,962 to 28,931 um2. Before release the servo sits at the buffer's own duty, +0.6 to +1.4 % at
+ss_cold and about -1.5 % at ff_hot and ss_hot, which one fixed preset cannot hold within 1 %.
 
-The clock buffer's servo was made to start balanced (avp and avn tied, vctl held at vref by 6 um
-switches, om held at vref while en is low, a zero on the integrating capacitor) and released by a
-six-stage ripple counter in lo_core, 32 divider cycles after phasegen starts. On the schematic
-it works at every corner at 0.96 GHz: om stays under the supply (2.01 V on 1.98 V at ff_hot, 2.71
-V on main), and the servo's step settles with 8 % overshoot or less. Two things keep it off main.
-The drawn counter toggles on about one edge in seven at ss_cold on the extraction, because its
-row's routing puts 8 to 21 fF on each node of the first stage, so the release comes at 138 ns and
-the start-up reads 307 ns, past the start-up row. The first stage needs a faster latch (a copy of
-div2's) or a slower clock. The counter row also grows lo_core from 20,962 to 28,931 um2. Before
-its release the servo sits at the buffer's own duty, +0.6 to +1.4 % at ss_cold and about -1.5 %
-at ff_hot and ss_hot, which one fixed preset cannot hold within 1 %.
-
-dcc was released on the 48th pulse of a seven-stage counter on channel 0's slicer, with avg held
-by a wide transmission gate, a second tap string running while en is high and a preset of 1.3
-times a substrate pnp's base-emitter voltage. At release the tap is within 1.3 mV of its final
-value and avg within 0.25 mV of the tap at nine of the ten corner and LO-end points (3.1 mV at
-ss_hot, 0.96 GHz), so the kick of the fixed release is gone. The loop is no faster for it: from a
-3 to 6 % start the present loop takes about 250 ns, the count alone puts the release at 72 to 78
-ns at 0.7 GHz, and the stationary times read 369 to 503 ns (261 and 295 ns on main at ss_cold and
-ff_hot). The counter's 190 transistors also doubled each time point's cost on the extracted
-bench, which the CPU budget cannot carry, and dcc_ota no longer finds its operating point with
-en high and no clock, because the release latch is bistable. The two-speed loop was not built.
+dcc was released on the 48th pulse of a seven-stage counter on channel 0's slicer, with avg held by
+a wide transmission gate, a second tap string running while en is high and a preset of 1.3 times a
+substrate pnp's Vbe. At release the tap is within 1.3 mV of its final value and avg within 0.25 mV
+of the tap at nine of the ten corner and LO-end points (3.1 mV at ss_hot, 0.96 GHz), so the fixed
+release's kick is gone. It is no faster. From a 3 to 6 % start the loop takes about 250 ns, the
+count alone puts the release at 72 to 78 ns at 0.7 GHz, and the stationary times read 369 to 503 ns
+(261 and 295 ns on main at ss_cold and ff_hot). The counter's 190 transistors doubled each extracted
+time point's cost, more than the CPU budget carries, and dcc_ota no longer finds its operating point
+with en high and no clock, as the release latch is bistable. The two-speed loop was not built.
 
 Two facts from this attempt change the plan's picture of the start. At ss_cold and 0.96 GHz the
 pulses from 10 to 38 ns after en are the same with presets of 0.84, 1.11 and 1.19 V, so the 55 ps
-overlap of the gate_overlap row comes from phasegen's fixed path running before its legs are
-biased, not from the dcc preset, and only holding phasegen's pulses until its bias is up can
-remove it. And vc does not hold its preset once the OTA tails are up: it drifts 0.1 to 0.3 V
-upward before release (ff_hot 0.89 to 1.10 V), most likely why ss_hot's early pulses ran at 19 %.
-The cause was not probed.
+overlap of the gate_overlap row comes from phasegen's fixed path running before its legs are biased,
+not from the dcc preset, and only holding phasegen's pulses until its bias is up can remove it. And
+vc does not hold its preset once the OTA tails are up but drifts 0.1 to 0.3 V upward before release
+(ff_hot 0.89 to 1.10 V), for a cause not probed, most likely why ss_hot's early pulses ran at 19 %.
 
 The duty loop's start kicked every vc
 -------------------------------------
 
-On main up to 36a03c7 every vc left its preset before release (ff_hot 0.83 to 1.40 V) and the
-loop took 265 to 457 ns after en to stop moving (rx and rx_mid, sign-off run at 9b80ace). A
-design-study deck, not kept in the project, ran dcc and bias as drawn with phasegen replaced by
-ideal pulses whose width follows vc at each corner's measured slope (-4.8 %/V at ff_hot to -18
-%/V at ss_hot), and reproduced the ff_hot kick. It showed four causes, in order of size:
+On main up to 36a03c7 every vc left its preset before release (ff_hot 0.83 to 1.40 V) and the loop
+took 265 to 457 ns after en to stop moving (rx and rx_mid, sign-off run at 9b80ace). A design-study
+deck, not kept in the project, ran dcc and bias as drawn with phasegen replaced by ideal pulses
+whose width follows vc at each corner's measured slope (-4.8 %/V at ff_hot to -18 %/V at ss_hot). It
+reproduced the ff_hot kick and showed four causes, in order of size:
 
-- The OTA output drove vc from en, and the shared preset (about 80 kohm) is soft. While each
-  OTA's mirror node charged from ground (0.2 V on 0.4 pF at 5 uA, 15 to 40 ns after the tail
-  came on) the OTA pushed vc off the preset.
-- The release edge took about 15 ns (the first inverter at L = 0.5 drives every switch gate), so
-  the preset switches weakened before the integrator was free.
+- The OTA output drove vc from en through the soft shared preset (about 80 kohm) and pushed it off
+  while its mirror node charged (0.2 V on 0.4 pF at 5 uA, 15 to 40 ns after the tail came on).
+- The release edge took about 15 ns (the first inverter at L = 0.5 drives every switch gate), so the
+  preset switches weakened before the integrator was free.
 - The pair's channel charge, drawn as the tails come on, kicked the shared tap by up to 92 mV
   through the 0.42 um avg clamp, and the tap and the OTA's second gate recovered over about 50 ns.
-- The loop itself was slow: with the present trim's slopes (-5 to -19 %/V) and the OTA's 36 to
-  55 uS, the 350 fF integrator gave time constants of 65 to 150 ns.
+- The loop was slow (time constants 65 to 150 ns, 350 fF, trim -5 to -19 %/V, OTA 36 to 55 uS).
 
-The fix, in dcc: both OTA inputs sit on a start string of five times lower resistance until
-release, the second input sees the tap through a copy of the averager's impedance, the mirror
-node waits at the preset while en is low, the OTA's output sits on its own mirror node until
-release and only then moves onto vc, three squaring stages follow the release RC, and the
-integrator capacitor is halved with Rz doubled. On the phase bench (extracted lo_core, 475 ns
-runs, recorded runs 'Duty loop with a clamped start') no vc leaves its preset before release
-at any corner at 0.96 GHz, and every vc is within 5 mV of its final value by about 175 ns at
-ff_hot, 200 ns at tt and 300 ns at ss_hot, where the high times overshoot to 25.7 % at 150 ns.
-The printed stationary time (10-pulse averages within 0.05 %, every vc within 5 mV) still reads
-262 to 477 ns, because single phases wander by 0.05 to 0.1 % about their means at tt and ff_hot
-after their vc has stopped, and because ff_cold and ss_cold still creep (below).
+In dcc both OTA inputs sit on a start string of five times lower resistance until release, the
+second input sees the tap through a copy of the averager's impedance, the mirror node waits at the
+preset while en is low, the OTA's output moves onto vc from its own mirror node only at release,
+three squaring stages follow the release RC, and the integrator capacitor is halved with Rz doubled.
+On the phase bench (extracted lo_core, 475 ns runs, recorded runs 'Duty loop with a clamped start')
+no vc leaves its preset before release at any corner at 0.96 GHz, and every vc is within 5 mV of its
+final value by 175 ns at ff_hot, 200 ns at tt and 300 ns at ss_hot, where the high times overshoot
+to 25.7 % at 150 ns. The printed stationary time (10-pulse averages within 0.05 %, every vc within
+5 mV) still reads 262 to 477 ns, as single phases wander by 0.05 to 0.1 % about their means at tt
+and ff_hot after their vc has stopped and ff_cold and ss_cold still creep. On the design-study deck
+a second, larger OTA tail for a fixed time after release (extra kicks at each switch-over and an
+overshoot), a fast start string on the tap (it needs an exact ratio, or the tap steps at release)
+and a third or a quarter of the capacitor (overshoot while the tails are still slow) were not kept.
+A preset ten times stronger (23 uA, in place of the output switch, branch wip23-lt at cece92c) gave
+the same settled high times within 0.1 % on the phase bench for ten times the current.
 
-Tried and not kept, on the design-study deck: a second, larger OTA tail for a fixed time after
-release (extra kicks at each switch-over and an overshoot), a fast start string on the tap itself
-(it needs an exact ratio, or the tap steps at release), and a third or a quarter of the
-capacitor (overshoot while the tails are still slow). A preset ten times stronger (23 uA, in
-place of the output switch, branch wip23-lt at cece92c) gave the same settled high times within
-0.1 % on the phase bench, at ten times the preset's current.
+At ss_cold and 0.96 GHz vc0 still creeps from 1.066 to 1.081 V between 250 and 475 ns, and its high
+time from 25.59 to 25.51 %, while phase_short at 0.9 GHz does not. The trim is there near its
+narrowing end, where the control slope is shallow and the OTA's gain falls at vc near 1.07 V, so the
+loop gain is lowest. At ff_cold (slope about -6 %/V) vc0 moves from 0.885 to 0.902 V and vc3 from
+0.830 to 0.834 V between 250 and 450 ns while the high times hold within 0.05 %. Both loops have too
+little gain, which the plan's two-speed loop (not built) is for. The preset still lies on the wide
+side at ss_cold (pulses of 28 to 31 % before release), so the gate_overlap row still misses there.
 
-What remains: at ss_cold and 0.96 GHz vc0 still creeps from 1.066 to 1.081 V between 250 and 475
-ns, and its high time from 25.59 to 25.51 %; phase_short at 0.9 GHz does not. There the trim is
-near its narrowing end, where the control slope is shallow and the OTA's gain falls at vc near
-1.07 V, so the loop gain is lowest. At ff_cold (slope about -6 %/V) vc0 moves from 0.885 to 0.902
-V and vc3 from 0.830 to 0.834 V between 250 and 450 ns while the high times hold within 0.05 %.
-Both are loops with too little gain, which the two-speed loop of the plan is for; it is not built.
-The preset still lies on the wide side at ss_cold (pulses of 28 to 31 % before release), so the
-gate_overlap row still misses there.
-
-A fault that came with this change and is not fixed: with the IF tone of the gain runs the
-control voltages carry the tone. At tt and 0.9 GHz (rx_mid's chain run) vc1 holds 12.4 mV at 5
-MHz and lo1's high time moves 0.28 % across the gain window, and the chain's own image
-rejection reads 26.05 dB against 31.90 dB on the circuits before it, side by side on one machine
-(recorded runs, 'Duty loop with a clamped start'). Restoring the 350 fF integrator leaves 7.4 mV
-and 26.96 dB, so the halved capacitor is not the cause. Taking out the reference filter, the
-output switch, the input clamps or the TIA holds one at a time, or tying the start node to the
-tap after release, leaves 10.4 to 13.6 mV and 25.5 to 29.7 dB, so no one of them is the cause
-either; the mirror-node preset, the squared release and the wider preset switches were not
-tried alone. Every one of these runs, main's included, is still moving in its window
-(stationary 421 to 429 ns), so part of the spread may be where each loop is in its slow wander.
-No row holds the chain's image rejection yet.
+A fault that came with this change is not fixed. The control voltages carry the IF tone of the gain
+runs. At tt and 0.9 GHz (rx_mid's chain run) vc1 holds 12.4 mV at 5 MHz and lo1's high time moves
+0.28 % across the gain window, and the chain's own image rejection reads 26.05 dB against 31.90 dB
+on the circuits before it, side by side on one machine (recorded runs, 'Duty loop with a clamped
+start'). Restoring the 350 fF integrator leaves 7.4 mV and 26.96 dB, so the halved capacitor is not
+the cause. Taking out the reference filter, the output switch, the input clamps or the TIA holds one
+at a time, or tying the start node to the tap after release, leaves 10.4 to 13.6 mV and 25.5 to
+29.7 dB, so no one of them is the cause either (the mirror-node preset, the squared release and the
+wider preset switches were not tried alone). Every one of these runs is still moving (stationary 421
+to 429 ns) and lo1 is the phase that the trapezoidal rule makes jump, so the tone may be the
+simulator's ('Trapezoidal integration moved the pulse widths'), not yet run with Gear.

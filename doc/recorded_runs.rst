@@ -2,10 +2,9 @@ Recorded runs
 =============
 
 These are design runs that no sign-off row judges. Each is a make target, and its log is kept in
-build/runs/TARGET.log (not committed). All figures here are schematic unless an entry says
-otherwise. The entries of the first cut ran on its netlists (commits c4a1335 to b469b1c) and stay
-as its record; the entries under "Second cut" name the commit they ran on. Failures stay in the
-list.
+build/runs/TARGET.log (not committed). Figures are schematic unless an entry says otherwise. The
+first-cut entries ran on its netlists (commits c4a1335 to b469b1c) and stay as its record, and the
+later entries name the commit they ran on. Failures stay in the list.
 
 Switch on-resistance (``make ron``)
 -----------------------------------
@@ -19,63 +18,65 @@ Offset noise gain (``make offset-step``)
 
 benches/offset_step.sp builds the receiver from its blocks with a DC source in series with the I
 TIA's positive input, no RF tone, LO at 0.9 GHz, tt, and averages the I output over 10 LO periods
-from 250 ns. With vstep at 0 and 5 mV the I output offset is 0.002 and -18.13 mV. The noise gain is
-18.13 / 5 = 3.63. The expected figure, 1 + Rf/(4(Rs + Rsw)) with Rf of 1.59 kohm and Rsw of 45 ohm,
-is 5.18, so the check (within 10 %) fails. The measured gain corresponds to about 600 ohm of DC
-source resistance a side instead of 380 ohm. A lower noise gain is the benign direction for the
-offset row, but the assumed DC source model is not confirmed, and the tia_ac bench still drives the
-TIA from 380 ohm.
+from 250 ns. With vstep at 0 and 5 mV the I output offset is 0.002 and -18.13 mV, a noise gain of
+18.13 / 5 = 3.63. The expected 1 + Rf/(4(Rs + Rsw)), with Rf of 1.59 kohm and Rsw of 45 ohm, is
+5.18, so the check (within 10 %) fails. The measured gain corresponds to about 600 ohm of DC source
+resistance a side instead of 380 ohm. A lower noise gain is benign for the offset row, but the
+assumed DC source model is not confirmed, and the tia_ac bench still drives the TIA from 380 ohm.
 
 I/Q centre error against 2xLO duty (``make duty-skew``)
 -------------------------------------------------------
 
-Phase bench at 0.96 GHz with the 2xLO at 48, 50 and 52 % duty. iq_centre_err_deg is the error from
-90 degrees between the centres of the I pair (lo0, lo2) and the Q pair (lo1, lo3). The check asks
-for under 0.5 degrees.
+.. csv-table:: Phase bench at 0.96 GHz, 2xLO at 48, 50 and 52 %, iq_centre_err_deg the error from 90 degrees between the centres of the I pair (lo0, lo2) and the Q pair (lo1, lo3), to stay under 0.5 degrees
+   :header: Corner, 48 %, 50 %, 52 %
 
-.. csv-table::
-   :header-rows: 1
-
-   Corner, 48 %, 50 %, 52 %
    ss_cold, -1.33 (fails), -0.58 (fails), +0.21
    ff_hot, -0.15, +0.11, +0.33
 
-At ss_cold the centres already sit 0.58 degrees from quadrature with a clean 2xLO, and a 2 % duty
-error moves them by a further 0.75 degrees. The centre-keeping trim does not hold the centres under
-the full-swing edges of clkbuf at ss_cold; the cause is not found yet.
-
-The same target on the design of f8b3335 at ad8d23c (phase on the extracted lo_core,
-build/runs/duty-skew.*):
+At ss_cold the centres sit 0.58 degrees from quadrature with a clean 2xLO, and a 2 % duty error
+moves them 0.75 degrees further, so the centre-keeping trim does not hold them under clkbuf's
+full-swing edges there. The cause was not found. The same target on the design of f8b3335 at ad8d23c
+(phase on the extracted lo_core, build/runs/duty-skew.*):
 
 .. csv-table::
-   :header-rows: 1
+   :header: Corner, 48 %, 50 %, 52 %
 
-   Corner, 48 %, 50 %, 52 %
    ss_cold, -6.07 (fails), -1.31 (fails), +2.05 (fails)
    ff_hot, +1.30 (fails), +0.71 (fails), +0.04
 
-At ss_cold a 2 % change of the 2xLO duty moves the I/Q centre by -4.8 and +3.4 degrees, close to
-the 3.6 degrees that a divide-by-2 gives when ck's duty follows the input one for one, and ck
-itself runs at 48.1 % there with a clean 2xLO (open loop on the extraction,
-build/scratch/ck_ss_cold). So at ss_cold the centre follows ck's duty almost fully, and the
-mismatch of clkbuf's stages, each of whose rise against fall delay moves that duty, is the likely
-lead of the centre error's spread over the mismatch sets (sigma 1.75 degrees at ss_cold against
-0.55 at tt, sign-off run at 9b5ce86). That was not run apart.
+At ss_cold a 2 % change of the 2xLO duty moves the centre by -4.8 and +3.4 degrees, near the
+3.6 degrees of a divide-by-2 whose ck duty follows the input one for one, and ck runs at 48.1 %
+there with a clean 2xLO (open loop on the extraction, build/scratch/ck_ss_cold). The centre thus
+follows ck's duty almost fully at ss_cold, and the mismatch of clkbuf's stages, each of whose rise
+against fall delay moves that duty, likely leads the centre error's spread over the mismatch sets
+(sigma 1.75 degrees at ss_cold against 0.55 at tt, sign-off run at 9b5ce86). It was not run apart.
+
+.. csv-table:: Phase bench at 0.96 GHz, 2xLO at 48, 50 and 52 %, extracted lo_core at 13dce48
+   :header: Corner, 2xLO duty (%), high_pct, settle_ns, iq_centre_err_deg
+
+   ss_cold, 48, 25.26 to 26.32, not settled by 316, -1.93
+   ss_cold, 50, 25.35 to 25.86, 233.0, -0.29
+   ss_cold, 52, 25.23 to 25.80, 185.9, 0.86
+   ff_hot, 48, 25.01 to 25.08, 42.5, -0.39
+   ff_hot, 50, 25.11 to 25.21, 36.2, -0.11
+   ff_hot, 52, 24.92 to 25.13, 34.4, 0.35
+
+ff_hot holds the centre within 0.4 degrees, but ss_cold moves it by 0.6 degrees for 1 % of 2xLO
+duty, and at 48 % lo2 runs out of narrowing range, so the check (0.5 degrees) fails there.
 
 Widths against their windows, open loop (``make window-step``)
 -----------------------------------------------------------------
 
 window_step runs lo_core's extraction with every vc forced (the middle of the corner's settled
-range) and the 2xLO at 48, 50 and 52 %, and again at vc 0.4 and 1.3 V with a 50 % 2xLO. Each
-phase's width change over its window change (both at half supply) should stay within 1.2, and
-every path node (nd, x, y) should reach its rail within 2 % over its pulse and over its rest. The
-run was at 29ab048 on the circuits of f8b3335 (build/runs/window-step.summary). Peaks are the
-least of the four phases and three duties, as a share of VDD.
+range) and the 2xLO at 48, 50 and 52 %, and again at vc 0.4 and 1.3 V with a 50 % 2xLO. Each phase's
+width change over its window change (both at half supply) should stay within 1.2, and every path
+node (nd, x, y) should reach its rail within 2 % over its pulse and its rest. Run at 29ab048 on the
+circuits of f8b3335 (build/runs/window-step.summary). Peaks are the least of the four phases and
+three duties, as a share of VDD.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Corner, LO (GHz), vc (V), Ratio, x peak (%), y peak (%), Widths at 0.4 V (%), Widths at 1.3 V (%), Result
 
-   Corner, LO (GHz), vc (V), Ratio, x peak (%), y peak (%), Widths at 0.4 V (%), Widths at 1.3 V (%), Result
    tt, 0.7, 0.85, 1.06 to 1.07, 102.7, 101.7, 29.38 to 29.95, 22.06 to 22.64, met
    tt, 0.96, 0.85, 1.14 to 1.21, 96.5 to 97.1, 101.5, 30.75 to 31.20, 20.17 to 20.68, misses (x; lo0's ratio)
    ss_cold, 0.7, 0.87, 1.11 to 1.15, 96.3 to 99.5, 102.4, 28.89 to 31.22, 20.99 to 23.46, misses (x of lo1 and lo3)
@@ -87,21 +88,17 @@ least of the four phases and three duties, as a share of VDD.
    ff_hot, 0.7, 1.0, 1.04, 102.8, 101.1, 29.39 to 29.96, 23.61 to 24.18, met
    ff_hot, 0.96, 1.0, 1.11 to 1.12, 98.6, 101.0, 30.64 to 31.75, 22.45 to 23.60, met
 
-nd reaches its rail everywhere. The I/Q centre error of the same runs at 0.96 GHz is -4.40, -1.12
-and +2.35 degrees at ss_cold for 48, 50 and 52 %, +1.71 to +2.37 at ss_hot and within 0.09 at tt,
-against -0.83 to +0.61 for an ideal AND of the same div2 outputs at ss_cold. The vc of each point is
-one value for all four phases, not each phase's own settled vc.
+nd reaches its rail everywhere. At 0.96 GHz the same runs give a centre error of -4.40, -1.12 and
++2.35 degrees at ss_cold for 48, 50 and 52 %, +1.71 to +2.37 at ss_hot and within 0.09 at tt,
+against -0.83 to +0.61 for an ideal AND of the same div2 outputs at ss_cold. Each point's vc is one
+value for all four phases, not each phase's own settled vc.
 
 Trials on the pulse path at ss_cold
 -----------------------------------
 
-window_step (or the same deck saving only the quadrature lines and gates) at ss_cold with a 48 and
-a 52 % 2xLO, in a worktree of 3c1c933. Ratios as above; centre errors at 48 and 52 %.
+.. csv-table:: window_step (or the same deck saving only the quadrature lines and gates) at ss_cold with a 48 and a 52 % 2xLO, worktree of 3c1c933, ratios as above, centre errors at 48 and 52 %
+   :header: Run, Change, LO (GHz), Ratio, Other figures
 
-.. csv-table::
-   :header-rows: 1
-
-   Run, Change, LO (GHz), Ratio, Other figures
    ws0, none (f8b3335), 0.9, 2.09 to 2.21, "x 84.0 to 87.0 %, centre -2.87 / +0.55 degrees"
    ws1, "pull-up from y onto x, gated by nd, 2 um", 0.9, 2.31 to 2.53, x 81.4 to 84.5 %
    nor1, "trim ahead of a NOR, first sizes", 0.96, "tt 1.00 to 1.03", "div2 skips cycles at ss_cold, tt widths 35 %"
@@ -118,15 +115,14 @@ a 52 % 2xLO, in a worktree of 3c1c933. Ratios as above; centre errors at 48 and 
    ro1, "path row redrawn, leg pairs adjacent (mu 11.5 to 4.7 fF)", 0.96, 3.58 to 4.49, x 10.7 fF
    x1, "legs of five 2.4 um fingers (x 9.7 to 8.2 fF)", 0.96, 3.68 to 4.63, centre -4.51 / +2.39
 
-Trials for the restored path (phasegen worktree of 59fcf0e, schematic of lo_core with the drawn
-loads unless named, ss_cold and 0.96 GHz, every vc at 0.87 V). "Ideal lines" is phasegen alone on
-four pulse sources with 100 ps edges through 50 ohm and 37 fF (build/pg_ideal.sp there), its
-window stepped by 10 ps.
+Restored-path trials (phasegen worktree of 59fcf0e, lo_core schematic with the drawn loads unless
+named, ss_cold and 0.96 GHz, every vc at 0.87 V). "Ideal lines" is phasegen alone on four pulse
+sources with 100 ps edges through 50 ohm and 37 fF (build/pg_ideal.sp there), window stepped by
+10 ps.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Run, Change, Ratio, Other figures
 
-   Run, Change, Ratio, Other figures
    base, "circuits of f8b3335, drawn loads on the schematic", 4.53 to 5.04, "x 79.1 to 80.0 %, centre shift 4.8 ps"
    T1 / T2, "fixed pull-up doubled / and a keeper from y gated by nd", 2.58 to 2.65 / 2.67 to 2.74, "widths 32 to 34 %"
    D2, "div2 data-gate pfets 1.5 times, output pull-downs 10 um", none, "lines 51.3 % high (54.6), 49.5 % at ff_hot (51.6)"
@@ -145,13 +141,9 @@ window stepped by 10 ps.
    R1, "Q3 with the trailing trim on s2's fall from gn (ideal lines)", 1.23, "ss_hot 1.36, not kept"
    W1, "Q3 with junction areas, s2 pull-up 3.5 um, y pull-up 16 um (drawn as 59fcf0e)", below, ""
 
-W1 closed loop (phase, schematic of lo_core with the drawn loads, each corner at its own supply,
-build/runs/ph.W1.* in the phasegen worktree):
+.. csv-table:: W1 closed loop (phase, schematic of lo_core with the drawn loads, each corner at its own supply, build/runs/ph.W1.* in the phasegen worktree)
+   :header: Corner, LO (GHz), High time (%), Start-up (ns), Centre error (deg), Settled vc (V), Overlap (ps)
 
-.. csv-table::
-   :header-rows: 1
-
-   Corner, LO (GHz), High time (%), Start-up (ns), Centre error (deg), Settled vc (V), Overlap (ps)
    tt, 0.7, 24.84 to 24.91, 147, -0.10, 0.63 to 0.66, 0
    tt, 0.96, 24.81 to 24.91, 151, -0.45, 0.55 to 0.66, 0.3
    ss_cold, 0.7, 25.01 to 25.22, 85, -0.04, 0.78 to 0.95, 24.9
@@ -163,23 +155,20 @@ build/runs/ph.W1.* in the phasegen worktree):
    ff_hot, 0.7, 24.58 to 24.81, 166, -0.40, 0.53 to 0.65, 0
    ff_hot, 0.96, 24.49 to 25.05, 163, -0.93, 0.38 to 0.62, 0.5
 
-The same with div2's data-gate pfets at twice the nfets (W1d3) took ss_hot at 0.96 GHz to
-22.22 to 24.28 % with vc down to 0.11 V, unsettled, and was not kept. dcc_ota (schematic, bias
-cell) gives 41.67 to 41.87 dB at ss_cold for vc 0.78 and 0.96 V, 41.28 to 41.69 at tt for 0.54
-and 0.66 V, 40.10 and 41.49 at ss_hot for 0.42 and 0.60 V, but 36.96 and 39.19 dB at ff_hot for
-0.37 and 0.45 V (build/runs/ota_*). window_step on the extraction of 59fcf0e at ss_cold and
-0.96 GHz (vc 0.9 V, build/runs/wsx.ss_cold): ratio 1.32 to 1.47, centre shift 2.2 to 2.5 ps for
-48 against 52 %, x at 104.2 to 104.3 %, nd 103.1 %, y 102.3 % of VDD at its lowest. The other
-nine points of ``make window-step`` were not rerun.
-
-On the extraction of 59fcf0e, ahead of the sign-off (phasegen worktree): phase at ss_hot 0.7 and
-0.96 GHz and at the two crossed supply points, and the irr bench over 20 sets at ss_cold (tt was
-stopped after 4 sets, which the sign-off run gives in full).
+W1 with div2's data-gate pfets at twice the nfets (W1d3, not kept) took ss_hot at 0.96 GHz to 22.22
+to 24.28 %, unsettled with vc down to 0.11 V. dcc_ota (schematic, bias cell) gives 41.67 to 41.87 dB
+at ss_cold for vc 0.78 and 0.96 V, 41.28 to 41.69 at tt for 0.54 and 0.66 V, 40.10 and 41.49 at
+ss_hot for 0.42 and 0.60 V, but 36.96 and 39.19 dB at ff_hot for 0.37 and 0.45 V (build/runs/ota_*).
+window_step on the extraction of 59fcf0e at ss_cold and 0.96 GHz (vc 0.9 V, build/runs/wsx.ss_cold)
+gives ratio 1.32 to 1.47, a centre shift of 2.2 to 2.5 ps for 48 against 52 % and x at 104.2 to
+104.3 %, nd 103.1 % and y 102.3 % of VDD at its lowest. The other nine points of ``make
+window-step`` were not rerun. On the extraction of 59fcf0e, ahead of the sign-off (phasegen
+worktree), phase ran at ss_hot at 0.7 and 0.96 GHz and at the two crossed supply points, and the irr
+bench over 20 sets at ss_cold (tt stopped after 4 sets, given in full by the sign-off run):
 
 .. csv-table::
-   :header-rows: 1
+   :header: Run, High time (%), Start-up (ns), Centre error (deg), Settled vc (V), Other
 
-   Run, High time (%), Start-up (ns), Centre error (deg), Settled vc (V), Other
    "phase ss_hot, 0.7 GHz", 24.58 to 24.66, 227, -0.27, 0.68 to 0.73, overlap 0 ps
    "phase ss_hot, 0.96 GHz", 25.12 to 25.24, 177, -0.72, 0.58 to 0.68, overlap 6.9 ps
    "phase ss 1.98 V -40 C, 0.96 GHz", 25.06 to 25.13, 89, +0.61, 0.75 to 0.85, overlap 4.1 ps
@@ -187,74 +176,64 @@ stopped after 4 sets, which the sign-off run gives in full).
    "irr, ss_cold, 20 sets", 24.44 to 26.08, up to 317, -0.29 to +2.14, , "irr 32.42 dB worst (sample 12), centre sigma 0.73 about +0.69"
    "irr, tt, sets 1 to 4", 24.39 to 25.28, up to 148, -0.03 to +0.35, , irr 44.04 dB worst
 
-Two ss_cold sets have lo0 over 26 %: sample 18 sits at vc 1.21 V, where the narrowing trim has
-flattened, and sample 13 reads 26.08 % with its averager only 0.26 % above the tap.
-
-On the schematic the extracted load on x (9.7 fF against a design load of 4 fF) turns the design's
-1.5 into 3 to 4 at ss_cold, and coupling between lines or from ck does not. Taking 1.5 fF off x in
-the layout (x1) did not lower the ratio, so the load must come down much further, or x must be
-driven to its rail whatever its load. clock_path (clkbuf and div2
-at their wire loads, schematic) moves every window by the same 6.0 to 6.3 ps at every threshold
-from 0.2 to 0.8 VDD for this duty step, so div2 alone does not shape its edges by the duty.
-
-A duty servo in clkbuf (branch wip10-clk, schematic clock_path) held ck at 49.87 to 50.48 % for
-a 0.8 and 1.8 V square, 0.8 and 1.8 Vpp sine and 48 and 52 % duty at ss_cold and ff_hot, 0.96 GHz,
-and settled within 0.5 % in 25 to 79 ns of en. Its 48 to 52 % step overshoots by about 40 % at
-ss_cold (28 ns at ff_hot without overshoot). Over 20 mismatch sets at ss_cold and 0.9 GHz the
-spread of ck's duty went from 0.652 to 0.475 % and the ideal AND's centre error from 0.297 to
-0.384 degrees (build/runs/mm_base_ss_cold and mm_servo_ss_cold).
+Two ss_cold sets have lo0 over 26 %. Sample 18 is at vc 1.21 V, where the narrowing trim is flat,
+and sample 13 reads 26.08 % with its averager 0.26 % above the tap. On the schematic, x's extracted
+load (9.7 fF against a 4 fF design load) turns the design's 1.5 into 3 to 4 at ss_cold, and coupling
+between lines or from ck does not. Taking 1.5 fF off x in the layout (x1) did not lower the ratio,
+so the load must fall much further or x be driven to its rail regardless. clock_path (clkbuf and
+div2 at their wire loads, schematic) moves every window by the same 6.0 to 6.3 ps at every threshold
+from 0.2 to 0.8 VDD for this duty step, so div2 alone does not shape its edges by the duty. A duty
+servo in clkbuf (branch wip10-clk, schematic clock_path) held ck at 49.87 to 50.48 % for a 0.8 and
+1.8 V square, a 0.8 and 1.8 Vpp sine and 48 and 52 % duty at ss_cold and ff_hot, 0.96 GHz, and
+settled within 0.5 % in 25 to 79 ns of en. Its 48 to 52 % step overshoots by about 40 % at ss_cold
+(28 ns at ff_hot without overshoot). Over 20 mismatch sets at ss_cold and 0.9 GHz the spread of ck's
+duty went from 0.652 to 0.475 % and the ideal AND's centre error from 0.297 to 0.384 degrees
+(build/runs/mm_base_ss_cold and mm_servo_ss_cold).
 
 Clock buffer with its duty servo
 --------------------------------
 
-The servo of wip11-clk drawn into lo_core (wip12-clk, 5c55a71 to 860926b) and then changed to
-compare ck with ckb (8a631d6). The schematic runs are clock_path (clkbuf and div2 at their wire
-loads, ``--at tstop=150n``) in the worktree of wip12-clkx (build/runs/cp_*, cpd_*, cps_*). The
-extracted runs are phase on each commit's own extraction, at the corner's own supply, with dcc,
-bias, rfin and the TIAs schematic. The crossing duty is the share of each ck period for which ck
-is above ckb.
+The servo of wip11-clk drawn into lo_core (wip12-clk, 5c55a71 to 860926b), then changed to compare
+ck with ckb (8a631d6). The schematic runs are clock_path (clkbuf and div2 at their wire loads,
+``--at tstop=150n``) in the worktree of wip12-clkx (build/runs/cp_*, cpd_*, cps_*), and the
+extracted runs are phase on each commit's own extraction at the corner's own supply, with dcc, bias,
+rfin and the TIAs schematic. The crossing duty is the share of each ck period with ck above ckb.
 
 .. csv-table:: clock_path with the servo on ck against ckb, schematic, LO 0.96 GHz
-   :header-rows: 1
+   :header: Corner, 2xLO, ck_duty_pct, cross_duty_pct, and_centre_err_deg
 
-   Corner, 2xLO, ck_duty_pct, cross_duty_pct, and_centre_err_deg
    ss_cold, "0.8 and 1.8 V square, 0.8 and 1.8 Vpp sine", 48.98 to 49.01, 50.11 to 50.13, -0.21 to -0.18
    ss_hot, "the same four", 51.13 to 51.31, 49.88 to 50.04, -0.07 to -0.03
    ff_hot, "the same four", 51.03 to 51.13, 49.98 to 50.07, 0.08 to 0.10
    ss_cold, "1 V square, 48 and 52 %", 48.91 and 48.93, 50.04 and 50.05, -0.20
    ff_cold, "1 V square, 48 and 52 %", 49.78 and 49.82, 50.01 and 50.04, 0.01 and 0.02
 
-A step of the 2xLO duty from 48 to 52 % at 100 ns (``--at lo_duty=0.48 --at lo_step=0.04``,
-crossing duty averaged over eight ck periods) moves the crossings to 51.84 % at ss_cold and
-52.05 % at ff_hot, after which they settle at 50.09 and 49.98 % with one undershoot to 49.72 and
-49.48 %, 9 and 13 % of the step, and no ringing.
+A 48 to 52 % 2xLO duty step at 100 ns (``--at lo_duty=0.48 --at lo_step=0.04``, crossings averaged
+over 8 ck periods) moves the crossings to 51.84 % at ss_cold and 52.05 % at ff_hot. They settle at
+50.09 and 49.98 % after one undershoot to 49.72 and 49.48 % (9 and 13 % of the step) and no ringing.
 
 .. csv-table:: Extracted lo_core, phase at LO 0.96 GHz and ss_cold, 1.62 V
-   :header-rows: 1
+   :header: Design, ck / ckb / crossing duty (%), high_pct, settle_ns, iq_centre_err_deg, overlap_ps
 
-   Design, ck / ckb / crossing duty (%), high_pct, settle_ns, iq_centre_err_deg, overlap_ps
    "main, bb57e0d (no servo)", 48.26 / 48.22 / 50.05, 25.22 to 25.47, 74.5, 0.19, 36.5
    "ck against vref, f2db17b", 49.64 / 46.16 / 51.79, 25.33 to 26.28, "315.8, not settled", -1.17, 52.2
    "ck against ckb, 8a631d6", 47.84 / 47.82 / 50.05, 25.31 to 25.56, 54.9, -0.74, 55.0
 
-The duties are 4-period means over 120 to 150 ns of a 150 ns copy of each deck with ck and ckb
-saved (build/probe in each worktree). On 8a631d6 vc settles at 0.99 to 1.07 V there, against 0.95
-to 0.99 V on main, so ss_cold sits nearer the end of its narrowing range. Its other points on the
-extraction: ss_cold at 0.7 GHz 25.06 to 25.38 % in 87.5 ns (overlap 32.0 ps), ss_hot at 0.7 GHz
-24.75 to 24.85 % in 217.1 ns, tt at 0.96 GHz 24.84 to 24.98 % in 141.3 ns (centre +0.47 degrees).
-The irr bench at ss_cold on f2db17b (ck against vref, 20 sets, build/runs/irr_ss_cold of
-wip12-clk) gave 24.52 to 26.24 % (three sets not settled), -2.22 to +2.20 degrees and 32.85 dB
-worst. On b48eda9 the sign-off run gives 34.40 dB worst of 20 (results).
-
-``make clock-range`` on b48eda9 (extracted lo_core, LO 0.96 GHz, the corner's own supply,
-build/runs/clock-range.*, run after the sign-off): every point holds 24.99 to 25.65 % and a centre
-error within 0.80 degrees. Two points run by hand on bb57e0d, which has no servo (cr_base.*),
-follow; with a 0.8 Vpp sine there clkbuf stops and lo1 stays at 1.62 V for the whole run.
+The duties are 4-period means over 120 to 150 ns of a 150 ns copy of each deck with ck and ckb saved
+(build/probe in each worktree). On 8a631d6 vc settles at 0.99 to 1.07 V there (0.95 to 0.99 V on
+main), nearer ss_cold's narrowing end. Its other extracted points are ss_cold at 0.7 GHz 25.06 to
+25.38 % in 87.5 ns (overlap 32.0 ps), ss_hot at 0.7 GHz 24.75 to 24.85 % in 217.1 ns and tt at
+0.96 GHz 24.84 to 24.98 % in 141.3 ns (centre +0.47 degrees). The irr bench at ss_cold on f2db17b
+(ck against vref, 20 sets, build/runs/irr_ss_cold of wip12-clk) gave 24.52 to 26.24 % (three
+unsettled), -2.22 to +2.20 degrees and 32.85 dB worst, and the sign-off on b48eda9 gives 34.40 dB
+worst of 20 (results). ``make clock-range`` on b48eda9 (extracted lo_core, LO 0.96 GHz, the corner's
+own supply, build/runs/clock-range.*, run after the sign-off) holds 24.99 to 25.65 % and a centre
+error within 0.80 degrees at every point. Two points run by hand on bb57e0d, which has no servo
+(cr_base.*), follow, and with a 0.8 Vpp sine there clkbuf stops, leaving lo1 at 1.62 V all run.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Corner, 2xLO, high_pct, settle_ns, iq_centre_err_deg, overlap_ps
 
-   Corner, 2xLO, high_pct, settle_ns, iq_centre_err_deg, overlap_ps
    ss_cold, 0.8 V square, 25.23 to 25.53, 98.7, 0.27, 56.1
    ss_cold, 0.8 Vpp sine, 25.42 to 25.65, 98.7, 0.21, 63.1
    ss_cold, 1.8 Vpp sine, 25.24 to 25.49, 55.4, 0.08, 59.4
@@ -271,37 +250,31 @@ follow; with a 0.8 Vpp sine there clkbuf stops and lo1 stays at 1.62 V for the w
 Duty-loop OTA and averager units (wip12-dcc, not merged)
 --------------------------------------------------------
 
-dcc with an OTA pair of 25/5 um and loads of 12/6 um, avg held at the tap by a transmission gate
-and the OTA's mirror node held on the preset diode until release (dec03c7), on the extraction of
-8f89371 (phase) and with the bias cell (dcc_ota), in /work/wt-dcc2/build/runs (H_*). dcc_ota gives
-40 dB or more from vc 0.4 to 1.0 V at every corner (40.01 dB at ss_hot and 1.0 V) and to 1.1 V at
-tt, ss_cold and ff_cold. Every phase stays within 24.66 to 25.42 % at the ten corner and LO-end
-points, and start-up improves where it was worst (ss_hot at 0.7 GHz, 198.9 against 227.5 ns) but
-slows at tt, ss_cold and ff_cold by 16 to 46 ns (ss_cold at 0.96 GHz 113.5 against 74.5 ns). The
-averager units of wip10-dcc (1.5 x 48.28 um) give a duty spread of 0.038 % against 0.138 % (make
-avg-spread, 20 sets at tt), but with them ss_cold at 0.96 GHz ends at 25.8 to 26.1 % with about
-0.4 % of cycle-to-cycle jitter and never settles, for a cause not found. Neither change is in the
-design yet.
-
-Block benches with the bias cell (eb0bf64)
-------------------------------------------
-
-dcc_ota and tia_ac with the bias cell in place of an ideal 20 uA (build/runs/g4_blocks, schematic)
-kept every row, and tia_pair with it gave -0.88 to +0.70 degrees at ss_cold over 20 sets
-(build/runs/tp_new_*), against 0.5, also with four times the area in the bias cell's TIA outputs.
+dcc with an OTA pair of 25/5 um and loads of 12/6 um, avg held at the tap by a transmission gate and
+the OTA's mirror node held on the preset diode until release (dec03c7), on the extraction of 8f89371
+(phase) and with the bias cell (dcc_ota), in /work/wt-dcc2/build/runs (H_*). dcc_ota gives 40 dB or
+more from vc 0.4 to 1.0 V at every corner (40.01 dB at ss_hot and 1.0 V) and to 1.1 V at tt, ss_cold
+and ff_cold. Every phase stays within 24.66 to 25.42 % at the ten corner and LO-end points, and
+start-up improves where it was worst (ss_hot at 0.7 GHz, 198.9 against 227.5 ns) but slows at tt,
+ss_cold and ff_cold by 16 to 46 ns (ss_cold at 0.96 GHz 113.5 against 74.5 ns). The averager units
+of wip10-dcc (1.5 x 48.28 um) give a duty spread of 0.038 % against 0.138 % (make avg-spread, 20
+sets at tt), but with them ss_cold at 0.96 GHz ends at 25.8 to 26.1 % with about 0.4 % of
+cycle-to-cycle jitter and never settles, for a cause not found. Neither change is in the design.
 
 Block benches after the TIA's tail matching
 -------------------------------------------
 
-tia_pair takes the bias cell since 258ed42. Block figures are schematic (``signoff sim``, tia_pair
-with 20 samples) in the worktree of wip12-tia at 901af67 (build/runs/blk_*, tp_*), against bb57e0d
-and cc1944c; the phase, rx and offset runs (ph_*, rx_*, off_tt, offset samples 1 to 4 only) use the
-extracted lo_core of bb57e0d.
+With the bias cell in place of an ideal 20 uA (eb0bf64, build/runs/g4_blocks, schematic) dcc_ota and
+tia_ac kept their rows, and tia_pair gave -0.88 to +0.70 degrees at ss_cold over 20 sets
+(build/runs/tp_new_*), against 0.5, even with four times the area in the bias cell's TIA outputs.
+tia_pair takes the bias cell from 258ed42. Block figures are schematic (``signoff sim``, tia_pair
+with 20 samples) in wip12-tia's worktree at 901af67 (build/runs/blk_*, tp_*), against bb57e0d and
+cc1944c. Phase, rx and offset (ph_*, rx_*, off_tt, offset samples 1 to 4 only) use bb57e0d's
+extracted lo_core.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Figure, Corner, Before, 901af67
 
-   Figure, Corner, Before, 901af67
    zt_phase_diff_deg (20 sets), tt, -0.39 to +0.31, -0.14 to +0.20
    zt_phase_diff_deg (20 sets), ss_cold, -0.88 to +0.70, -0.28 to +0.42
    zt_ratio_db (20 sets), ss_cold, -0.047 to +0.046, -0.024 to +0.051
@@ -315,56 +288,46 @@ extracted lo_core of bb57e0d.
    "rx power_mw, LO 0.96 GHz", tt, 15.68, 15.90
    "offset_mv, samples 1 to 4", tt, 0.04 to 13.64, 1.30 to 28.47
 
-The offset sets draw differently once the TIA's devices change, so samples 1 to 4 are new draws,
-not the same four sets moved. The dcc output current falls at ff_hot with the new bias core, which
-slows ff_hot's start-up by 18 ns.
+The offset sets draw differently once the TIA's devices change, so samples 1 to 4 are new draws. The
+dcc output current falls at ff_hot with the new bias core, slowing ff_hot's start-up by 18 ns.
 
 Later measurement window (``make late-window``)
 -----------------------------------------------
 
-rx_mid with its 200 ns window opening 250 ns after en (as signed off) and 450 ns after en. The
-check asks for the two gains to agree within 0.05 dB.
+.. csv-table:: rx_mid, 200 ns window opening 250 ns (as signed off) and 450 ns after en, the two gains to agree within 0.05 dB
+   :header: Corner, gain_db at 250 ns, gain_db at 450 ns, Change
 
-.. csv-table::
-   :header-rows: 1
-
-   Corner, gain_db at 250 ns, gain_db at 450 ns, Change
    tt, 21.51 to 21.53, 21.49 to 21.50, 0.02 dB
    ss_cold, 21.51 to 21.60, 21.38 to 21.45, 0.13 to 0.15 dB (fails)
    ff_hot, 20.79 to 20.81, 20.78 to 20.80, 0.01 dB
 
-At ss_cold the duty loop is still settling when the signed-off window opens (the phase bench gives
-357 ns at 0.96 GHz), so the ss_cold gains of the rx and rx_mid rows are read about 0.13 dB high. No
+At ss_cold the duty loop is still settling when the signed-off window opens (357 ns on the phase
+bench at 0.96 GHz), so the ss_cold gains of the rx and rx_mid rows read about 0.13 dB high. No
 ngspice log of these runs shows a transient operating point in place of the DC one.
 
 Start with the 2xLO 200 ns late (``make late-lo``)
 --------------------------------------------------
 
-Phase bench at tt with lo2x held low until 205 ns, 200 ns after en rose, and run to 560 ns.
-settle_ns counts from en. It reads 381.8 ns at 0.7 GHz (24.82 to 24.96 %) and 387.0 ns at 0.96 GHz
-(24.57 to 24.74 %). The loop recovers about 180 ns after the clock starts, so a late clock at tt is
-survived, but the start-up figure no longer holds. The datasheet keeps the rule that the 2xLO runs
-before en rises.
+Phase bench at tt with lo2x held low until 205 ns, 200 ns after en, run to 560 ns, settle_ns counted
+from en. It reads 381.8 ns at 0.7 GHz (24.82 to 24.96 %) and 387.0 ns at 0.96 GHz (24.57 to
+24.74 %). The loop recovers about 180 ns after the clock starts, so tt survives a late clock, but
+the start-up figure no longer holds, and the datasheet keeps the rule that the 2xLO runs before en
+rises.
 
 Integrator preset at the ends of its span (``make preset-span``)
 ----------------------------------------------------------------
 
-Phase bench at ss_cold and 0.7 GHz with the preset diode replaced by a poly divider
-(tools/variant.py). The low divider gave 0.29 V; the high one gave 1.00 V, short of the 1.2 V it
-was sized for. With vc_start_v at 0.29 V the loop settles in 187.5 ns at 25.29 to 25.32 %, and at
-1.00 V in 168.5 ns at 25.17 to 25.21 %. Both ends settle well inside 300 ns at the slowest LO end.
-The 1.2 V end was not reached and is not covered.
+Phase bench at ss_cold and 0.7 GHz with a poly divider (tools/variant.py) for the preset diode. The
+dividers gave 0.29 and 1.00 V, the high one short of its 1.2 V target. With vc_start_v at 0.29 V the
+loop settles in 187.5 ns at 25.29 to 25.32 %, and at 1.00 V in 168.5 ns at 25.17 to 25.21 %, both
+well inside 300 ns at the slowest LO end. The 1.2 V end is not covered.
 
 TIA bias moved by 30 % (``make tia-bias``)
 ------------------------------------------
 
-rx at tt with one of the two output units of each TIA mirror in bias resized, so that each TIA gets
-0.7 or 1.3 times its 20 uA. The check asks S11 to move by under 1 dB.
+.. csv-table:: rx at tt, one of the two output units of each TIA mirror in bias resized for 0.7 or 1.3 times the TIA's 20 uA, S11 to move by under 1 dB
+   :header: TIA bias, LO, s11_db, gain_db, power_mw
 
-.. csv-table::
-   :header-rows: 1
-
-   TIA bias, LO, s11_db, gain_db, power_mw
    x0.7, 0.7 GHz, -11.52, 21.74 to 21.76, 7.69
    x0.7, 0.96 GHz, -10.12, 21.34 to 21.35, 8.62
    x1.3, 0.7 GHz, -11.12, 21.77 to 21.78, 11.41
@@ -382,15 +345,16 @@ did not finish; the full check is the second cut below.
 Start with every baseband node at VDD (``make stuck-start``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/rx_stuck.sp solves the en-low operating point with the four baseband nodes and the four
-outputs held at VDD (.ic without uic), releases them, raises en at 5 ns and measures as rx_mid.
-recover_ns is the time from en after which each channel's output common mode stays within 50 mV of
-vcm.
+benches/rx_stuck.sp solves the en-low operating point with the four baseband nodes and four outputs
+held at VDD (.ic without uic), releases them, raises en at 5 ns and measures like rx_mid. recover_ns
+is the time from en after which each channel's output common mode stays within 50 mV of vcm. ``make
+stuck-start`` at e2c6fd2 (rx_stuck, every baseband node and output at VDD before en rises, lo_core
+extracted): the chain recovers in 92.4 to 96.5 ns at tt and 150.0 to 166.3 ns at ss_cold, and then
+reads 23.66 to 23.67 dB and 23.82 to 23.94 dB of gain.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Commit, Corner, gain_db, recover_ns, recovered
 
-   Commit, Corner, gain_db, recover_ns, recovered
    9583fce (first-cut TIA), tt, -43.6 to -40.4, 445 (the whole run), 0
    5f5b1d7, tt, 24.03 to 24.17, 92.6 to 96.4, 1
    5f5b1d7, ss_cold, 24.52 to 24.62, 149.1 to 158.5, 1
@@ -398,14 +362,9 @@ vcm.
 TIA pair under mismatch (tia_pair, 20 sets)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two TIAs, each with its own draw of Rf, Cf and the amplifier, closed loop from the same 780 ohm
-source, at 54988d6 (``signoff sim ... tia_pair --samples 20``). The budget for the TIAs in the IRR
-is 0.1 dB and 0.5 degrees.
+.. csv-table:: Two TIAs, each with its own draw of Rf, Cf and the amplifier, closed loop from the same 780 ohm source, at 54988d6 (``signoff sim ... tia_pair --samples 20``), IRR budget for the TIAs 0.1 dB and 0.5 degrees
+   :header: Corner, zt_ratio_db, zt_phase_diff_deg
 
-.. csv-table::
-   :header-rows: 1
-
-   Corner, zt_ratio_db, zt_phase_diff_deg
    tt, -0.046 to 0.024 (sigma 0.016), -0.32 to 0.33 (sigma 0.18)
    ss_cold, -0.040 to 0.022 (sigma 0.015), -0.39 to 0.40 (sigma 0.22)
 
@@ -415,51 +374,50 @@ tt, and with the first cut's 8 um2 poly Rf it read 0.062 dB (worst -0.163 dB), b
 Enable toggled with the 2xLO running (``make en-toggle``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-phase_toggle at tt and 0.96 GHz (en high at 5 ns, low at 400 ns, high at 500 ns), at 75d1c47,
-without en retiming: the loop settles 38 ns after the second rise, but two switch gates are high
-together for up to 20 ps. This fails the check (no overlap).
-
-The 20 ps was one simulator step (design notes, 'The first enable released phasegen before the
-clock ran'). The target now runs tt and ss_cold with phase_short's TIA stand-in. With the circuits
-of de4e149 (extracted, build/runs/base_toggle_tt and base_toggle_ss_cold) the second rise settles
-in 38.8 and 83.3 ns with overlaps of 3.3 and 11.0 ps. With enretime at 94d6a2b
-(build/runs/retime_toggle_tt and retime_toggle_ss_cold, the target's runs under other names) it
-settles in 38.8 ns at tt with 3.3 ps, and ss_cold does not settle (lo2 at 26.21 %, 16.9 ps). At tt
-one lo0 pulse gets through after en falls and overlaps lo3 for 185 ps, which overlap_ps does not
-see, because it starts at the second rise. This fails the check at both corners.
+On phase_toggle at tt and 0.96 GHz (en high at 5 ns, low at 400 ns, high at 500 ns) at 75d1c47,
+without en retiming, the loop settles 38 ns after the second rise, but two switch gates are high
+together for up to 20 ps, which fails the check (no overlap). The 20 ps was one simulator step
+(design notes, 'The first enable released phasegen before the clock ran'). The target now runs tt
+and ss_cold with phase_short's TIA stand-in. With the circuits of de4e149 (extracted,
+build/runs/base_toggle_tt and base_toggle_ss_cold) the second rise settles in 38.8 and 83.3 ns with
+overlaps of 3.3 and 11.0 ps. With enretime at 94d6a2b (build/runs/retime_toggle_tt and
+retime_toggle_ss_cold, the target's runs under other names) it settles in 38.8 ns at tt with 3.3 ps
+and ss_cold does not settle (lo2 at 26.21 %, 16.9 ps). At tt one lo0 pulse gets through after en
+falls and overlaps lo3 for 185 ps, unseen by overlap_ps, which starts at the second rise. This fails
+the check at both corners.
 
 With enretime clocked from i and q at e50e72e (extracted, build/runs/retime3_toggle_tt and
 retime3_toggle_ss_cold, the target's runs under other names) the second rise settles in 38.8 and
 81.3 ns with overlaps of 1.6 and 14.0 ps, at 24.95 to 25.14 % and 25.30 to 25.66 %. When en falls
-only lo3 stays high, as with the unchanged core, at both corners. Both overlaps are within the
-gate_overlap row's 15 ps, but the check (no overlap) still fails: 1.6 ps at tt is the settled
-overlap of lo1 and lo2, and 14.0 ps at ss_cold comes from the loop's overshoot 52 to 56 ns after
-the second rise.
+only lo3 stays high at both corners, as with the unchanged core. Both overlaps are within the
+gate_overlap row's 15 ps, but the check (no overlap) fails. 1.6 ps at tt is the settled overlap of
+lo1 and lo2, and 14.0 ps at ss_cold is the loop's overshoot 52 to 56 ns after the second rise.
 
 LO power (lo_power)
 ~~~~~~~~~~~~~~~~~~~
 
-At tt and 0.96 GHz, at 75d1c47 with the 22.5 um switches: clkbuf 1.19 mW, div2 0.52 mW, phasegen
-with its gate drive 2.33 mW, against 1.5, 1.5 and 3.5 mW. The gate drive for the 31.5 um switches
-was not measured apart; the whole-chain power row covers it.
+At tt and 0.96 GHz, at 75d1c47 with the 22.5 um switches, clkbuf takes 1.19 mW, div2 0.52 mW and
+phasegen with its gate drive 2.33 mW, against 1.5, 1.5 and 3.5 mW. The gate drive of the 31.5 um
+switches was not measured apart (the whole-chain power row covers it). At 4bb18b6, with the design
+wire loads, clkbuf takes 1.97 mW, div2 0.98 mW and phasegen with its gate drive 2.60 mW. clkbuf is
+0.47 mW over its own budget but, with div2, inside the 3.0 mW the two have together. The whole chain
+draws 11.90 mW (rx, tt, 0.96 GHz, at 4bb18b6) against the 18 mW row, up from 10.64 mW.
 
 Open-loop width and slope (lo_openloop)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 75d1c47, over the five corners and both LO ends: the width at mid control is 22.8 to 26.6 %
+At 75d1c47, over the five corners and both LO ends, the width at mid control is 22.8 to 26.6 %
 (ss_cold_1v98 at 0.96 GHz falls under the 23 % asked) and the control slope runs from -4.25 %/V
-(ss_cold_1v98, 0.7 GHz) to -16 %/V (ss_cold, 0.96 GHz), a spread of 3.8 times against 2.5.
-
-At f8b3335 the bench's window opens at 120 ns instead of 30 ns, because phasegen's tail bias now
-takes about 45 ns to come up at ss_cold, and its centre is a copy of phasegen's 0.36 supply divider
+(ss_cold_1v98, 0.7 GHz) to -16 %/V (ss_cold, 0.96 GHz), a spread of 3.8 times against 2.5. At
+f8b3335 the bench's window opens at 120 ns instead of 30 ns, because phasegen's tail bias now takes
+about 45 ns to come up at ss_cold, and its centre is a copy of phasegen's 0.36 supply divider
 (build/runs/d3b_openloop_*, extracted lo_core). With the 30 ns window every corner but ff read a
-slope near 0 %/V (build/runs/d3_openloop_*). The control slope at the centre, lo0 to lo3 within 1
-%/V of each other except at ss_hot and 0.96 GHz:
+slope near 0 %/V (build/runs/d3_openloop_*). The control slope at the centre, lo0 to lo3 within
+1 %/V of each other except at ss_hot and 0.96 GHz:
 
 .. csv-table::
-   :header-rows: 1
+   :header: Corner, Slope at 0.7 GHz (%/V), Slope at 0.96 GHz (%/V), Width at the centre (%)
 
-   Corner, Slope at 0.7 GHz (%/V), Slope at 0.96 GHz (%/V), Width at the centre (%)
    tt, -11.5 to -11.6, -16.2 to -16.3, 26.5 to 27.2
    ss_cold, -17.0 to -17.2, -23.3 to -24.3, 26.7 to 32.7
    ss_hot, -19.3 to -19.4, -33.1 to -41.2, 22.9 to 26.1
@@ -474,47 +432,38 @@ Offset window (``make offset-settle``)
 
 offset at tt on the first two mismatch sets, with the window opening at 150 ns and at 250 ns, at
 cf3dd56 (schematic). Every channel's offset agrees within 0.18 mV between the two, against a worst
-of 13.0 mV in these sets, so the offset deck now opens its window at 150 ns and each run costs 120
-to 125 CPU seconds instead of 197 to 219. offset_mv (I, Q) reads 12.90 and 7.90 at 150 ns against
-13.05 and 7.78 at 250 ns in the first set, and 5.41 and 1.02 against 5.33 and 0.84 in the second.
+of 13.0 mV in these sets, so the offset deck now opens at 150 ns and each run costs 120 to 125 CPU
+seconds instead of 197 to 219. offset_mv (I, Q) reads 12.90 and 7.90 at 150 ns against 13.05 and
+7.78 at 250 ns in the first set, and 5.41 and 1.02 against 5.33 and 0.84 in the second.
 
 Maximum step, second cut (``make step-size``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 rx_mid at tt with 2, 5 and 20 ps maximum step, at cf3dd56 (schematic). The 2 ps run did not finish
-inside signoff's 30 minute time-out, so it was run again from the same deck with ngspice alone
-(1762 CPU seconds) and measured with the same post-processing.
+inside signoff's 30 minute time-out, so it was run again from the same deck with ngspice alone (1762
+CPU seconds) and measured with the same post-processing.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Maximum step, "gain_db (I, Q)", s11_db, iq_phase_err_deg, cpu_s
 
-   Maximum step, "gain_db (I, Q)", s11_db, iq_phase_err_deg, cpu_s
    2 ps, "23.740, 23.901", -11.218, -0.034, 1762
    5 ps, "23.738, 23.900", -11.219, -0.037, 890
    20 ps, "23.722, 23.872", -11.243, -0.294, 364
 
-The 2 ps and 5 ps runs agree within 0.002 dB, which meets the check (0.05 dB). The 20 ps step of
-the signed-off decks reads the gains 0.017 to 0.029 dB low and S11 0.024 dB low, and the I/Q phase
-error 0.26 degrees off, so phase errors from rx at 20 ps are good to about a quarter of a degree.
-The mismatch rows take their phases from phase_short, whose step is also 20 ps.
+The 2 ps and 5 ps runs agree within 0.002 dB, which meets the check (0.05 dB). The 20 ps step of the
+signed-off decks reads the gains 0.017 to 0.029 dB low, S11 0.024 dB low and the I/Q phase error
+0.26 degrees off, so phase errors from rx at 20 ps are good to about a quarter of a degree. The
+mismatch rows take their phases from phase_short, whose step is also 20 ps.
 
-Window opening, tt only
-~~~~~~~~~~~~~~~~~~~~~~~
+.. csv-table:: rx_mid at tt, window opening at 150, 250 (as signed off, from the step-size run) and 350 ns, at cf3dd56 (schematic)
+   :header: Window opens at, "gain_db (I, Q)", s11_db, cpu_s
 
-rx_mid at tt with its window opening at 150, 250 (as signed off, from the step-size run) and 350
-ns, at cf3dd56 (schematic). The late-window check itself (a window 200 ns later at three corners)
-was not run on this cut.
-
-.. csv-table::
-   :header-rows: 1
-
-   Window opens at, "gain_db (I, Q)", s11_db, cpu_s
    150 ns, "23.774, 23.953", -11.235, 276
    250 ns, "23.722, 23.872", -11.243, 364
    350 ns, "23.713, 23.859", -11.254, 402
 
 250 and 350 ns agree within 0.013 dB, but 150 ns reads up to 0.09 dB high, so the gain window stays
-at 250 ns.
+at 250 ns. The late-window check (a window 200 ns later at three corners) was not run on this cut.
 
 Clock path under mismatch (``make clock-mismatch``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -523,29 +472,22 @@ clkbuf and div2 alone at the design wire loads, each quadrature line loaded by c
 phasegen NANDs it drives, open loop at 0.9 GHz, 20 mismatch sets, at 4bb18b6
 (benches/clock_path.sp). The crossing duty is the share of the 2xLO period from a rising to a
 falling crossing of ck against ckb. The trim a phase needs is half the difference between the even
-and odd widths of the AND of div2's outputs at half supply, and the centre error is that of the
-same AND pulses. Each cell gives the mean, the range and the standard deviation.
+and odd widths of the AND of div2's outputs at half supply, and the centre error is that of the same
+AND pulses. Each cell gives the mean, the range and the standard deviation.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Corner, Crossing duty (%), Trim a phase (% of the LO period), Centre error (deg)
 
-   Corner, Crossing duty (%), Trim a phase (% of the LO period), Centre error (deg)
    tt, "49.84, 49.33 to 50.28 (0.27)", "-0.08, -0.39 to 0.21 (0.15)", "0.00, -0.29 to 0.27 (0.15)"
    ss_cold, "50.70, 49.73 to 51.46 (0.57)", "0.26, -0.35 to 0.73 (0.29)", "-0.04, -0.79 to 0.49 (0.34)"
 
-With the first-cut sizes at the same loads, the same bench gave a ck duty at half supply of 48.4 %
-with a standard deviation of 1.24 % at tt, and ss_cold did not toggle.
-
-Divider at the slow corner (``make divider-margin``)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The same bench at ss_cold without mismatch, at 4bb18b6. The divider still divides a 2.3 GHz 2xLO,
-20 % above the top of the band.
+With the first-cut sizes at the same loads it gave a ck duty at half supply of 48.4 % (standard
+deviation 1.24 %) at tt, and ss_cold did not toggle. ``make divider-margin`` runs it at ss_cold
+without mismatch, at 4bb18b6, where the divider still divides a 2.3 GHz 2xLO, 20 % above the band.
 
 .. csv-table::
-   :header-rows: 1
+   :header: LO, Crossing duty (%), Centre error (deg), "clkbuf, div2 and loads (mW)"
 
-   LO, Crossing duty (%), Centre error (deg), "clkbuf, div2 and loads (mW)"
    0.7 GHz, 51.29, -0.11, 1.82
    0.96 GHz, 50.48, -0.10, 2.44
    1.15 GHz, 49.14, 0.25, 2.85
@@ -554,12 +496,14 @@ Clock input while en is low, every corner (``make clkbuf-idle``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 clkbuf_idle with a 1.8 V 2xLO at 4bb18b6. The input stays between 0.06 V and VDD + 0.3 V at every
-corner, closest at ss_cold (0.05 V under), and no corner draws crowbar current.
+corner, closest at ss_cold (0.05 V under), and no corner draws crowbar current. ``make clkbuf-idle``
+at e2c6fd2 (clkbuf schematic in its finger form, en low, 1.8 V 2xLO): the input peaks at 1.91 V
+(tt), 1.87 V (ss_cold), 1.95 V (ff_hot), 2.05 V (ss_cold_1v98) and 1.76 V (ff_hot_1v62), each under
+VDD + 0.3 V, and the block draws 5.7 to 11.5 uA.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Corner, in_peak_v, in_limit_v, in_min_v, idle_ua
 
-   Corner, in_peak_v, in_limit_v, in_min_v, idle_ua
    tt, 1.91, 2.10, 0.16, 7.4
    ss_cold, 1.87, 1.92, 0.08, 5.7
    ff_hot, 1.95, 2.28, 0.24, 11.2
@@ -569,13 +513,9 @@ corner, closest at ss_cold (0.05 V under), and no corner draws crowbar current.
 Phase bench at the design wire loads (phase_short)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-phase_short at the five corners and both LO ends at 4bb18b6, with the design wire loads in lo_core,
-clkbuf and div2 (``signoff sim ... phase_short --at flo=7e8,9.6e8``).
+.. csv-table:: phase_short at the five corners and both LO ends at 4bb18b6, design wire loads in lo_core, clkbuf and div2 (``signoff sim ... phase_short --at flo=7e8,9.6e8``)
+   :header: Corner, LO, high_pct, settle_ns, iq_centre_err_deg
 
-.. csv-table::
-   :header-rows: 1
-
-   Corner, LO, high_pct, settle_ns, iq_centre_err_deg
    tt, 0.7 GHz, 25.20 to 25.22, 32.8, -0.09
    tt, 0.96 GHz, 25.23 to 25.29, 47.2, -0.03
    ss_cold, 0.7 GHz, 25.28 to 25.41, 57.7, -0.30
@@ -587,84 +527,42 @@ clkbuf and div2 (``signoff sim ... phase_short --at flo=7e8,9.6e8``).
    ff_hot_1v62, 0.7 GHz, 25.34 to 25.46, 35.7, -0.37
    ff_hot_1v62, 0.96 GHz, 25.30 to 25.45, 50.9, -0.44
 
-At ss_cold_1v98 and 0.96 GHz every vc_k sits at its low rail (0.07 to 0.30 V), the open item of
-phasegen's trim at that corner. The first switch-gate pulse after en at ss_cold is about 1.3 ns
-long, because the clock starts only once the input has moved from its held level to the first
-stage's trip point.
+At ss_cold_1v98 and 0.96 GHz every vc_k sits at its low rail (0.07 to 0.30 V), the trim's open item
+there. The first switch-gate pulse after en at ss_cold is about 1.3 ns long, because the clock
+starts only once the input has moved from its held level to the first stage's trip point.
 
 Mismatch sets at the design wire loads (irr_est, 20 sets)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-irr_est at 4bb18b6 (``signoff sim ... irr_est --corner C``), phase_short at 0.9 GHz and tia_pair on
-each set. The rows ask for 24 to 26 %, within 2 degrees and 30 dB.
+.. csv-table:: irr_est at 4bb18b6 (``signoff sim ... irr_est --corner C``), phase_short at 0.9 GHz and tia_pair on each set, the rows asking for 24 to 26 %, within 2 degrees and 30 dB
+   :header: Corner, high_pct, iq_centre_err_deg, irr_est_db
 
-.. csv-table::
-   :header-rows: 1
-
-   Corner, high_pct, iq_centre_err_deg, irr_est_db
    tt, 24.32 to 25.49 (sigma 0.23), -0.99 to 1.10 (sigma 0.53), 37.6 to 48.0
    ss_cold, "23.56 to 26.02 (sigma 0.43), 2 of 80 outside", "-2.17 to 3.21 (sigma 1.29), 2 of 20 outside", 30.4 to 49.3
 
 Before the clock path was resized, ss_cold gave 17.0 to 31.6 % and -7.1 to 9.0 degrees (irr_est at
 37ace62, at the floorplan's wire budget).
 
-LO power at the design wire loads (lo_power)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At tt and 0.96 GHz, at 4bb18b6: clkbuf 1.97 mW, div2 0.98 mW, phasegen with its gate drive 2.60 mW,
-against budgets of 1.5, 1.5 and 3.5 mW. clkbuf is over its own budget by 0.47 mW, and with div2 it
-stays inside the 3.0 mW the two have together. The whole chain draws 11.90 mW (rx, tt, 0.96 GHz, at
-4bb18b6) against the 18 mW row, up from 10.64 mW.
-
 Merged extraction against Magic's own (``make merge-check``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The phase bench at 0.96 GHz on lo_core's extraction as Magic writes it (530 MOSFETs, one a finger)
-and as layout/merge_fingers.py merges it (166), at the circuit of f584e4f.
+.. csv-table:: Phase bench at 0.96 GHz on lo_core's extraction as Magic writes it (530 MOSFETs, one a finger) and as layout/merge_fingers.py merges it (166), at the circuit of f584e4f
+   :header: Corner, Netlist, high_pct, settle_ns, iq_centre_err_deg, CPU (s)
 
-.. csv-table::
-   :header-rows: 1
-
-   Corner, Netlist, high_pct, settle_ns, iq_centre_err_deg, CPU (s)
    tt, Magic, 24.967 to 24.998, 45.735, 0.22239, 266
    tt, merged, 24.967 to 24.998, 45.735, 0.22237, 96
    ss_cold, Magic, 25.353 to 25.859, 233.02, -0.29258, 292
    ss_cold, merged, 25.353 to 25.859, 233.02, -0.29272, 83
 
-The figures agree to the printed digit but for the fourth decimal of the centre error, so every row
-runs on the merged netlist.
-
-I/Q centre error against 2xLO duty, extracted core (``make duty-skew``)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The phase bench at 0.96 GHz with the 2xLO at 48, 50 and 52 % duty, on the extracted lo_core at
-13dce48.
-
-.. csv-table::
-   :header-rows: 1
-
-   Corner, 2xLO duty (%), high_pct, settle_ns, iq_centre_err_deg
-   ss_cold, 48, 25.26 to 26.32, not settled by 316, -1.93
-   ss_cold, 50, 25.35 to 25.86, 233.0, -0.29
-   ss_cold, 52, 25.23 to 25.80, 185.9, 0.86
-   ff_hot, 48, 25.01 to 25.08, 42.5, -0.39
-   ff_hot, 50, 25.11 to 25.21, 36.2, -0.11
-   ff_hot, 52, 24.92 to 25.13, 34.4, 0.35
-
-ff_hot holds the centre within 0.4 degrees, but ss_cold moves it by 0.6 degrees for 1 % of 2xLO
-duty, and at 48 % lo2 runs out of narrowing range, so the check (0.5 degrees) fails there.
+The figures agree to the printed digit but for the centre error's fourth decimal, so every row runs
+on the merged netlist.
 
 Loop held to 1 us, extracted core (``make long-run``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The phase bench on the extracted lo_core at every corner and LO end, measured over the last 20 LO
-periods before 300 ns plus 20 periods (the rows' window) and before 1 us, at 686aa6c. The figure is
-each phase's high time at 1 us less the one at 300 ns.
+.. csv-table:: Phase bench on the extracted lo_core at 686aa6c, each phase's high time at 1 us less the one at 300 ns plus 20 periods (the rows' window), each over the last 20 LO periods
+   :header: "Corner, LO", "lo0, lo1, lo2, lo3 (%)"
 
-.. csv-table::
-   :header-rows: 1
-
-   "Corner, LO", "lo0, lo1, lo2, lo3 (%)"
    "tt, 0.7 GHz", "+0.037, +0.040, +0.038, +0.039"
    "tt, 0.96 GHz", "+0.033, +0.032, +0.058, +0.035"
    "ss_cold, 0.7 GHz", "+0.007, +0.043, -0.053, +0.042"
@@ -677,16 +575,13 @@ each phase's high time at 1 us less the one at 300 ns.
    "ff_hot_1v62, 0.96 GHz", "+0.046, +0.052, +0.043, +0.034"
 
 Four of the ten points hold within the 0.05 % asked. Nearly every phase still widens slowly after
-the loop has settled, by the most at ss_cold_1v98, and at ss_cold the wide lo2 and lo3 still
-narrow. Every figure at 1 us stays inside the high-time row.
-
-The same target on the design of f8b3335 at ad8d23c (the corners of the new lock, each at its own
-supply, build/runs/long-run.*):
+the loop has settled, by the most at ss_cold_1v98, and at ss_cold the wide lo2 and lo3 still narrow.
+Every figure at 1 us stays inside the high-time row. The same target on the design of f8b3335 at
+ad8d23c (the corners of the new lock, each at its own supply, build/runs/long-run.*):
 
 .. csv-table:: make long-run on the design of f8b3335, high time at 1 us less at 300 ns
-   :header-rows: 1
+   :header: "Corner, LO", "lo0, lo1, lo2, lo3 (%)"
 
-   "Corner, LO", "lo0, lo1, lo2, lo3 (%)"
    "tt, 0.7 GHz", "+0.003, +0.028, -0.015, -0.005"
    "tt, 0.96 GHz", "-0.002, -0.005, -0.008, -0.010"
    "ss_cold, 0.7 GHz", "+0.003, +0.078, -0.092, +0.105"
@@ -698,36 +593,24 @@ supply, build/runs/long-run.*):
    "ff_hot, 0.7 GHz", "+0.051, +0.022, +0.018, +0.008"
    "ff_hot, 0.96 GHz", "+0.007, -0.003, +0.001, -0.004"
 
-Eight of the ten points hold within 0.05 % (ff_hot at 0.7 GHz by 0.051 %). ss_cold misses at both
-LO ends, by 0.105 % at 0.7 GHz and 0.430 % at 0.96 GHz, where the loop's slow tail after its
-undershoot is still running at 300 ns. At 1 us ss_cold at 0.96 GHz reads 24.55 to 24.84 %, inside
-the high-time row, and below 25 % by the averager's offset against the half-supply high time.
-
-Start from VDD and clock input with en low, extracted core
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make stuck-start`` at e2c6fd2 (rx_stuck, every baseband node and output at VDD before en rises,
-lo_core extracted): the chain recovers in 92.4 to 96.5 ns at tt and 150.0 to 166.3 ns at ss_cold,
-and then reads 23.66 to 23.67 dB and 23.82 to 23.94 dB of gain.
-
-``make clkbuf-idle`` at e2c6fd2 (clkbuf schematic in its finger form, en low, 1.8 V 2xLO): the
-input peaks at 1.91 V (tt), 1.87 V (ss_cold), 1.95 V (ff_hot), 2.05 V (ss_cold_1v98) and 1.76 V
-(ff_hot_1v62), each under VDD + 0.3 V, and the block draws 5.7 to 11.5 uA.
+Eight of the ten points hold within 0.05 % (ff_hot at 0.7 GHz by 0.051 %). ss_cold misses at both LO
+ends, by 0.105 % at 0.7 GHz and 0.430 % at 0.96 GHz, where the loop's slow tail after its undershoot
+is still running at 300 ns. At 1 us ss_cold at 0.96 GHz reads 24.55 to 24.84 %, inside the high-time
+row, and below 25 % by the averager's offset against the half-supply high time.
 
 Real-number model at tt (``make model-records``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The target, started at 8bb4d70, ran swquad_ron (33.4 ohm), tia_pair (70.20 dB and -17.17 degrees of
 transimpedance, 36.06 dB and -63.66 degrees of loaded amplifier gain, both TIAs alike) and
-phase_short on the extracted lo_core at tt, at five LO frequencies and at 48 and 52 % 2xLO duty
-(139 to 232 CPU s each). Its last step, model/records.py, ran on the tree of 7274f1c, and every
-figure below is model (doc/model.rst), with a 2 mV EMF tone. With no mismatch the I/Q errors come
-from the drawn core's own edges, so these IRR figures are not the mismatch row's.
+phase_short on the extracted lo_core at tt, at five LO frequencies and at 48 and 52 % 2xLO duty (139
+to 232 CPU s each). Its last step, model/records.py, ran on the tree of 7274f1c, and every figure
+below is model (the 'Real-number model' document), with a 2 mV EMF tone. With no mismatch the I/Q
+errors come from the drawn core's own edges, so these IRR figures are not the mismatch row's.
 
 .. csv-table:: IRR against LO frequency, tone at LO + 5 MHz
-   :header-rows: 1
+   :header: LO, High time, "Gain I, Q", I/Q phase error, Q over I, IRR, S11
 
-   LO, High time, "Gain I, Q", I/Q phase error, Q over I, IRR, S11
    0.70 GHz, 25.14 to 25.22 %, "23.90, 23.90 dB", 0.067 deg, -0.001 dB, 64.7 dB, -11.38 dB
    0.78 GHz, 25.16 to 25.19 %, "23.83, 23.83 dB", 0.069 deg, 0.000 dB, 64.4 dB, -11.41 dB
    0.86 GHz, 25.15 to 25.19 %, "23.77, 23.77 dB", 0.077 deg, 0.006 dB, 62.4 dB, -11.31 dB
@@ -735,9 +618,8 @@ from the drawn core's own edges, so these IRR figures are not the mismatch row's
    0.96 GHz, 25.13 to 25.20 %, "23.68, 23.71 dB", 0.174 deg, 0.031 dB, 52.6 dB, -11.08 dB
 
 .. csv-table:: IRR against 2xLO duty, LO 0.9 GHz
-   :header-rows: 1
+   :header: 2xLO duty, High time, "Gain I, Q", I/Q phase error, Q over I, IRR
 
-   2xLO duty, High time, "Gain I, Q", I/Q phase error, Q over I, IRR
    48 %, 25.04 to 25.21 %, "23.78, 23.74 dB", 0.158 deg, -0.041 dB, 51.3 dB
    50 %, 25.06 to 25.15 %, "23.74, 23.76 dB", 0.077 deg, 0.019 dB, 58.0 dB
    52 %, 25.03 to 25.22 %, "23.73, 23.79 dB", -0.016 deg, 0.062 dB, 48.9 dB
@@ -746,9 +628,8 @@ A skewed 2xLO alternates the pulse widths, and the loop's residue shows as an I/
 0.04 to 0.06 dB, which costs about 7 to 9 dB of IRR. Every point stays far above 30 dB.
 
 .. csv-table:: Gain against IF, LO 0.9 GHz
-   :header-rows: 1
+   :header: IF, 1 MHz, 2 MHz, 5 MHz, 10 MHz, 15 MHz, 20 MHz
 
-   IF, 1 MHz, 2 MHz, 5 MHz, 10 MHz, 15 MHz, 20 MHz
    Gain I, 23.93 dB, 23.91 dB, 23.74 dB, 23.08 dB, 22.08 dB, 20.90 dB
    S11, -10.22 dB, -10.47 dB, -11.22 dB, -12.09 dB, -12.07 dB, -11.43 dB
 
@@ -756,9 +637,8 @@ The 5 MHz IF loses 0.19 dB against 1 MHz and the gain is 3.0 dB down at 20 MHz. 
 steps a LO period the 5 MHz gain reads 23.70, 23.74 and 23.76 dB.
 
 .. csv-table:: Spectrum with the tone at LO + 5 MHz (512 steps), dB from the available source voltage
-   :header-rows: 1
+   :header: Line, I output, Port, rf node
 
-   Line, I output, Port, rf node
    5 MHz, 23.8, "", -51.3
    "LO - 5 MHz, LO + 5 MHz", "-83.3, -82.7", "-61.0, -0.6", "-60.3, -0.8"
    "2LO - 5 MHz, 2LO + 5 MHz", "-51.0, -43.4", "-59.2, -52.6", "-58.6, -52.0"
@@ -771,17 +651,16 @@ available voltage. In an ideal four-phase mixer the even lines cancel in each di
 so these come from the phases' unequal edges.
 
 .. csv-table:: Tone at n LO + 5 MHz, LO 0.9 GHz (512 steps)
-   :header-rows: 1
+   :header: n, "Gain I, Q", Q from I, Against the fundamental
 
-   n, "Gain I, Q", Q from I, Against the fundamental
    1, "23.76, 23.78 dB", +90.1 deg, 0
    3, "14.95, 14.90 dB", -89.7 deg, -8.8 dB
    5, "4.50, 4.64 dB", +90.5 deg, -19.3 dB
 
-The third harmonic comes down on the other sideband, as the four-phase mixer predicts, and the
-fifth on the same one. An ideal 25 % switch passes each at 1/n of the fundamental (-9.5 and -14.0
-dB). The 3rd reads 0.7 dB more than that and the 5th 5.3 dB less. The 1.3 pF at the port and the
-narrowed windows both move these figures, and the records do not separate the two.
+The third harmonic comes down on the other sideband, as the four-phase mixer predicts, and the fifth
+on the same one. An ideal 25 % switch passes each at 1/n of the fundamental (-9.5 and -14.0 dB), and
+the 3rd reads 0.7 dB more than that and the 5th 5.3 dB less. The 1.3 pF at the port and the narrowed
+windows both move these figures, and the records do not separate the two.
 
 Fresh clone (``make run``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -797,12 +676,11 @@ Stand-in against the whole chain (``make short-vs-chain``)
 
 ``make short-vs-chain`` at 104a720 (lo_core extracted, dcc, bias and rfin schematics, the whole
 chain with the TIAs as schematics) runs phase_short and phase.sp at 0.96 GHz over the same window
-(phase.sp's tstop set to phase_short's 320.8 ns), and tools/compare_phase.py compares them.
+(phase.sp's tstop set to phase_short's 320.8 ns) and compares them with tools/compare_phase.py.
 
 .. csv-table:: phase_short against the whole chain, LO 0.96 GHz
-   :header-rows: 1
+   :header: Corner, phase_short high time (%), Whole chain high time (%), Worst difference, "Settled (ns), short and chain"
 
-   Corner, phase_short high time (%), Whole chain high time (%), Worst difference, "Settled (ns), short and chain"
    tt, "25.131, 25.145, 25.202, 25.176", "25.129, 25.146, 25.201, 25.177", 0.002 %, "44.7, 45.7"
    ss_cold, "25.284, 25.268, 25.759, 25.483", "25.313, 25.295, 25.785, 25.520", 0.037 %, "207.0, 225.7"
    ss_hot, "19.692, 23.491, 22.586, 24.212", "19.692, 23.491, 22.586, 24.213", 0.000 %, not settled in either
@@ -813,73 +691,59 @@ and ss_cold settles 18.7 ns sooner on it. At ss_hot neither bench settles (E8).
 CPU against d3cd983
 ~~~~~~~~~~~~~~~~~~~
 
-One run of each sign-off bench at tt at d3cd983, times the run counts of that sign-off, gives 246
-CPU minutes; the CI sums, the only figures that compare, were 423 at e08daca against about 410 at
-d3cd983 (CPU time document).
+One run of each sign-off bench at tt at d3cd983, times that sign-off's run counts, gives 246 CPU
+minutes. Only the CI sums compare, 423 at e08daca against about 410 at d3cd983 (CPU time document).
 
-Whole temperature range, design of b2e8d33 (``make pvt-scan``)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Whole temperature range (``make pvt-scan``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make pvt-scan`` at b2e8d33 (phase at 0.96 GHz, lo_core extracted, each process at its own
-resistor and capacitor corner; the 0.7 GHz half at 85eb18f, the same circuits). A point is inside
-when every phase settled within the design's 24.5 to 25.5 %. At 0.96 GHz six of the 18 points
-missed: ss at 1.62 V and 85 C (19.69 to 24.21 %), ss at 1.98 V and 85 C (22.83 to 24.41 %) and tt
-at 1.62 V and 85 C (23.96 to 25.26 %) never settled with every vc near the bottom rail (E8), ss at
-1.98 V and 27 C settled with lo0 at 24.16 %, and ss_cold (25.76 %) and ff at 1.62 V and -40 C
-(25.55 %) were wide, lo2 the widest. At 0.7 GHz five missed, ss at 1.62 V and 85 C never settling
-(23.98 to 24.86 %) and the three processes cold at 1.62 V passing 25.5 % (up to 25.89 %). rx_mid
-at the same points kept the gain within 21.18 to 24.75 dB, and only ss_hot missed S11 (-7.09 dB),
-with an I/Q phase error of 1.25 degrees there (27.6 dB of IRR with no mismatch).
-
-Whole temperature range, redesigned trim and wider switches
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make pvt-scan`` at b2e8d33 (phase at 0.96 GHz, lo_core extracted, each process at its own resistor
+and capacitor corner, the 0.7 GHz half at 85eb18f on the same circuits). A point is inside when
+every phase settled within the design's 24.5 to 25.5 %. At 0.96 GHz six of the 18 points missed. ss
+at 1.62 V and 85 C (19.69 to 24.21 %), ss at 1.98 V and 85 C (22.83 to 24.41 %) and tt at 1.62 V and
+85 C (23.96 to 25.26 %) never settled with every vc near the bottom rail (E8), ss at 1.98 V and 27 C
+settled with lo0 at 24.16 %, and ss_cold (25.76 %) and ff at 1.62 V and -40 C (25.55 %) were wide,
+lo2 the widest. At 0.7 GHz five missed, ss at 1.62 V and 85 C never settling (23.98 to 24.86 %) and
+the three processes cold at 1.62 V passing 25.5 % (up to 25.89 %). rx_mid at the same points kept
+the gain within 21.18 to 24.75 dB, and only ss_hot missed S11 (-7.09 dB), with an I/Q phase error of
+1.25 degrees there (27.6 dB of IRR with no mismatch).
 
 ``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of bee5a35 (the
 trim of b52dc84, switches twice as wide, rfin's 21 ohm floor), run at 97283bc, phase and rx_mid,
-lo_core extracted. 32 of the 36 points were inside the design's 24.5 to 25.5 %. All four misses
-were cold at 1.62 V, where the widest phase needs the most narrowing: tt at 0.7 GHz (24.74 to
-25.66 %, vc up to 1.08 V), ss at 0.96 GHz (24.77 to 25.55 %, vc up to 1.16 V), ff at 0.96 GHz
-(24.88 to 25.70 %) and ff at 0.7 GHz, which did not settle within 300 ns and read 26.31 %. Hot
-at 1.62 V ss settled at vc 0.18 to 0.45 V. rx_mid at the same 18 points (LO 0.9 GHz) kept the
-gain within 22.18 to 24.94 dB, S11 at -9.28 dB or better, the I/Q phase error within 0.75 degrees
-and the I/Q gain error within 0.206 dB.
-
-Whole temperature range, trim of f8b3335
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+lo_core extracted. 32 of the 36 points were inside the design's 24.5 to 25.5 %. All four misses were
+cold at 1.62 V, where the widest phase needs most narrowing: tt at 0.7 GHz (24.74 to 25.66 %, vc up
+to 1.08 V), ss at 0.96 GHz (24.77 to 25.55 %, vc up to 1.16 V), ff at 0.96 GHz (24.88 to 25.70 %)
+and ff at 0.7 GHz, unsettled in 300 ns at 26.31 %. Hot at 1.62 V ss settled at vc 0.18 to 0.45 V.
+rx_mid at the same 18 points (LO 0.9 GHz) kept the gain within 22.18 to 24.94 dB, S11 at -9.28 dB or
+better, the I/Q phase error within 0.75 degrees and the I/Q gain error within 0.206 dB.
 
 ``make pvt-scan SIM="signoff sim signoff/nextquadmixer.toml -j 8"`` on the design of f8b3335 (the
 trim with the 4 um NAND stack, 7 um pull-ups, div2's output stage 1.5 times, the steering reference
-at 0.36 of the supply and the dcc OTA at 0.45 of the supply), run at ad8d23c, whose circuits are
-those of f8b3335. phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs schematics,
-each process at its own resistor and capacitor corner. A point is inside when every phase settled
-and stayed within the design's 24.5 to 25.5 %.
-
-All 36 phase points were inside, from 24.56 to 25.44 %, and every point settled within 214 ns (ss at
-1.62 V and -40 C, 0.96 GHz, the slowest). The four cold points at 1.62 V that missed on the design
-of bee5a35 read 24.67 to 25.44 %. The settled vc ran from 0.54 V (ss, 1.62 V, 85 C) to 1.27 V (ff,
-1.98 V, -40 C), and every point at 1.98 V but ss settled above 0.9 V, where the OTA's gain falls
-under 40 dB at the top of the range. rx_mid at the same 18 points (LO 0.9 GHz) kept the gain within
-22.18 to 24.93 dB, S11 at -9.23 dB or better (ff, 1.98 V and -40 C) and the I/Q phase error within
-1.53 degrees (ff, 1.98 V and 27 C), against 0.75 degrees on the design of bee5a35. The per-point
-tables of this scan are in the recorded runs of ad8d23c.
+at 0.36 of the supply and the dcc OTA at 0.45 of the supply), run at ad8d23c (the same circuits),
+with phase and rx_mid, lo_core extracted, dcc, bias, rfin and the TIAs schematics, and each process
+at its own resistor and capacitor corner. A point is inside when every phase settled and stayed
+within the design's 24.5 to 25.5 %. All 36 phase points were inside, from 24.56 to 25.44 %, and
+every point settled within 214 ns (ss at 1.62 V and -40 C, 0.96 GHz, the slowest). The four cold
+points at 1.62 V that missed on the design of bee5a35 read 24.67 to 25.44 %. The settled vc ran from
+0.54 V (ss, 1.62 V, 85 C) to 1.27 V (ff, 1.98 V, -40 C), and every point at 1.98 V but ss settled
+above 0.9 V, where the OTA's gain falls under 40 dB at the top of the range. rx_mid at the same 18
+points (LO 0.9 GHz) kept the gain within 22.18 to 24.93 dB, S11 at -9.23 dB or better (ff, 1.98 V
+and -40 C) and the I/Q phase error within 1.53 degrees (ff, 1.98 V and 27 C), against 0.75 degrees
+on the design of bee5a35. The per-point tables of this scan are in the recorded runs of ad8d23c.
 
 Trials behind the design notes
 ------------------------------
 
 These are the trials and tables behind the design notes, filed under each note's title. Each names
-its commit or run folder (build/runs or build/scratch, not committed), and each is extracted
-(lo_core extracted, the other blocks schematic) unless it says schematic or model.
+its commit or run folder (build/runs or build/scratch, not committed) and is extracted (lo_core
+extracted, the other blocks schematic) unless it says schematic or model.
 
 The slicer read ss_cold's high time short again
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-phase_short (schematic) with the 1.35 um slicer nfet and the new trim stage, at the ten corner and
-LO points of that lock. High - avg is the high time less the averaged slicer output.
+.. csv-table:: phase_short (schematic) with the 1.35 um slicer nfet and the new trim stage at the ten corner and LO points of that lock, High - avg the high time less the averaged slicer output
+   :header: Corner, LO (GHz), High time (%), Settle (ns), I/Q centre (deg), High - avg (%)
 
-.. csv-table::
-   :header-rows: 1
-
-   Corner, LO (GHz), High time (%), Settle (ns), I/Q centre (deg), High - avg (%)
    tt, 0.7, 24.97 to 25.04, 57.1, 0.15, 0.10 to 0.18
    tt, 0.96, 24.80 to 25.07, 71.7, 0.90, 0.16 to 0.22
    ss_cold, 0.7, 25.06 to 25.27, 45.6, -0.52, 0.09 to 0.14
@@ -892,33 +756,27 @@ LO points of that lock. High - avg is the high time less the averaged slicer out
    ff_hot_1v62, 0.96, 25.03 to 25.20, 61.9, 0.18, 0.34
 
 Between 150 and 300 ns the phases still moved by up to 0.3 % (tt and ss_cold_1v98 at 0.96 GHz),
-where vc_k settles towards the wide end (down to 0.32 V at tt) and the slope is shallow. Run to 1
-us at 0.96 GHz, ss_cold held within 0.02 % from 420 ns to 1 us and overshot its start-up step by
-about 5 %, but tt's even phases gained 0.09 % (phase_short). At ff_hot_1v62 and 0.7 GHz adjacent
-gates overlapped by up to 8 ps once the phases sat above 25 %.
+where vc_k settles towards the wide end (down to 0.32 V at tt) and the slope is shallow. Run to 1 us
+at 0.96 GHz, ss_cold held within 0.02 % from 420 ns to 1 us and overshot its start-up step by about
+5 %, but tt's even phases gained 0.09 % (phase_short). At ff_hot_1v62 and 0.7 GHz adjacent gates
+overlapped by up to 8 ps once the phases sat above 25 %. lo_openloop gave -28, -11 and -9.5 %/V at
+ss_cold, ff_hot_1v62 and tt at 0.96 GHz and -5 %/V at ss_cold_1v98 and 0.7 GHz, 5.7 times against
+3.8. Its window opened 25 ns after en with the widths still moving, and a settled staircase with
+0.1 V steps on a near copy of this trim gave about -10 %/V at ss_cold.
 
-lo_openloop gave -28 %/V at ss_cold and 0.96 GHz, -11 %/V at ff_hot_1v62 and 0.96 GHz, -9.5 %/V at
-tt and 0.96 GHz and -5 %/V at ss_cold_1v98 and 0.7 GHz, 5.7 times against 3.8 before. Its window
-opened 25 ns after en while the widths still moved, and a settled staircase with 0.1 V steps on a
-near copy of this trim gave about -10 %/V at ss_cold.
-
-irr_est (schematic): over 19 of the 20 sets at tt the high times span 23.55 to 25.32 %, with 6 of
-76 phases under 24 %, all in the 4 sets unsettled in the bench's 110 ns, and the centre error -0.80
-to 1.52 degrees (standard deviation 0.67), against -0.97 to 1.33 degrees (0.60) and 23.14 to 25.56
-% at 37ace62. The twentieth set ended without output (signal 7) and was not rerun. At ss_cold the
-20 sets gave 19.6 to 31.6 % (37 of 80 outside 24 to 26 %) and -7.3 to 8.7 degrees (12 of 20 outside
+irr_est (schematic): over 19 of the 20 sets at tt the high times span 23.55 to 25.32 %, with 6 of 76
+phases under 24 %, all in the 4 sets unsettled in the bench's 110 ns, and the centre error -0.80 to
+1.52 degrees (standard deviation 0.67), against -0.97 to 1.33 degrees (0.60) and 23.14 to 25.56 % at
+37ace62. The twentieth set ended without output (signal 7) and was not rerun. At ss_cold the 20 sets
+gave 19.6 to 31.6 % (37 of 80 outside 24 to 26 %) and -7.3 to 8.7 degrees (12 of 20 outside
 2 degrees), 15 sets unsettled in 110 ns, against 42 and 13 outside at 37ace62.
 
 The drawn quadrature lines lost their duty match at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ss_cold, 0.96 GHz, on the schematic with the extracted loads lumped in unless the row says
-extracted.
+.. csv-table:: ss_cold, 0.96 GHz, schematic with the extracted loads lumped in unless the row says extracted
+   :header: Change, Result, Kept
 
-.. csv-table::
-   :header-rows: 1
-
-   Change, Result, Kept
    steering tails of 16 fingers instead of 12, "25.67 to 26.13 %, unsettled (the leg current is not the limit)", no
    NAND pull-ups 3.5 um instead of 2.5 um, "every corner 1 to 3 % narrower, ss_cold_1v98 out of widening range (21.3 to 22.6 %)", no
    half of the fixed pull-up standard-Vt, "as above, tt at 0.96 GHz at 22.7 to 23.2 %", no
@@ -934,42 +792,33 @@ the other three (2.2 to 3.5 fF each).
 The input match missed -9 dB at ff_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-swquad_ron, the switch alone (ohm), before the switches were widened:
+.. csv-table:: swquad_ron, the switch alone (ohm), before the switches were widened
+   :header: ff_cold, tt at 1.98 V, ss_cold_1v98, ff_hot, tt, ss_cold, ff_hot_1v62, ss_hot
 
-.. csv-table::
-   :header-rows: 1
-
-   ff_cold, tt at 1.98 V, ss_cold_1v98, ff_hot, tt, ss_cold, ff_hot_1v62, ss_hot
    20.2, 28.4, 25.3, 29.6, 33.4, 40.6, 43.2, 58.9
 
 The TIA's input impedance at 5 MHz is about 26 ohm differential at ff_cold and 58 ohm at ss_hot (an
 AC deck of the tia cell alone, schematic, not kept), and the port sees roughly a tenth of it. Among
-the points where the loop regulates, the greatest Rin is at ff_hot_1v62. The model map
-(model/run.py, ideal 25 % phases, no ramp loss, the tt TIA fit Rf = 1726 ohm, Cf = 4.23 pF, a0 =
-143, fp = 2.48 MHz, ``ron`` swept) gives S11 in dB:
+the points where the loop regulates, the greatest Rin is at ff_hot_1v62.
 
-.. csv-table::
-   :header-rows: 1
+.. csv-table:: S11 (dB) from the model map (model/run.py, ideal 25 % phases, no ramp loss, the tt TIA fit Rf = 1726 ohm, Cf = 4.23 pF, a0 = 143, fp = 2.48 MHz, ``ron`` swept)
+   :header: "ron, ohm (model)", 20, 26, 28, 45, 60, 70, 78
 
-   "ron, ohm (model)", 20, 26, 28, 45, 60, 70, 78
    0.7 GHz, -7.17, -8.81, -9.31, -11.74, -10.98, -9.97, -9.17
    0.9 GHz, -7.28, -8.87, -9.35, -11.29, -10.33, -9.34, -8.59
    0.96 GHz, -7.28, -8.86, -9.31, -11.09, -10.10, -9.12, -8.39
 
-Trials on the whole chain:
-
-1. A poly resistor in series with each TIA input (high_po w=12 l=1, 53 ohm at ff_cold, 62 ohm at
-   tt, 72 ohm at ss_hot), with the baseband capacitor on the mixer side: rx_mid at ff_cold
-   Rin = 29.0 ohm, -9.07 dB and 22.34 dB of gain (1.5 dB less), at ss_hot Rin = 54.5 ohm,
+1. On the whole chain, a poly resistor in series with each TIA input (high_po w=12 l=1, 53 ohm at
+   ff_cold, 62 ohm at tt, 72 ohm at ss_hot), with the baseband capacitor on the mixer side: rx_mid
+   at ff_cold Rin = 29.0 ohm, -9.07 dB and 22.34 dB of gain (1.5 dB less), at ss_hot Rin = 54.5 ohm,
    -6.79 dB and 20.46 to 21.08 dB. tia_ac gave pm_deg 89.2, 86.1 and 92.7 and cm_pm_deg 68.5, 66.5
    and 70.3 at tt, ff_cold and ss_hot. Not kept.
-2. A floor of 9.4 ohm at tt in rfin (high_po w=80 l=1, 7.96 ohm at ff_cold and 10.8 ohm at
-   ss_hot) with Rf at l = 23.9 um, kept until the switches were widened:
+2. On the whole chain, a floor of 9.4 ohm at tt in rfin (high_po w=80 l=1, 7.96 ohm at ff_cold and
+   10.8 ohm at ss_hot) with Rf at l = 23.9 um, kept until the switches were widened:
 
 .. csv-table::
-   :header-rows: 1
+   :header: "Run (rfin floor, Rf l = 23.9)", "Gain I, Q (dB)", S11 (dB), Rin (ohm)
 
-   "Run (rfin floor, Rf l = 23.9)", "Gain I, Q (dB)", S11 (dB), Rin (ohm)
    "rx, tt, 0.96 GHz (12.23 mW)", "23.20, 23.21", -10.79, 41.9
    "rx, ff_cold, 0.7 GHz", "23.41, 23.42", -9.23, 29.1
    "rx, ff_cold, 0.96 GHz", "23.34, 23.42", -9.32, 28.4
@@ -980,24 +829,21 @@ Trials on the whole chain:
    "rx_mid, ss_hot", "21.20, 21.90", -7.09, 56.5
 
 ss_hot read -8.07 dB before the floor (rx_mid at 0.9 GHz on the earlier netlist). The loop left its
-phases short of 25 % there (21.9 to 24.9 % in the model bench's phase_short), but the model with
-the ss_hot parameters (``ron`` 69.7 ohm, Rf 2134 ohm) reads -7.06 dB at 0.9 GHz with the drawn
-edges and -7.59 dB with ideal 25 % edges. At 0.96 GHz doubling the TIA's amplifier gain in the
-model moved S11 by 0.1 dB and taking the 0.3 pF bottom-plate load off the port by 0.5 dB. With
-ideal edges the model gives -9.17 dB at 0.96 GHz for ``ron`` = 53.5 ohm and -10.28 dB for 45 ohm,
-and without the floor ss_hot reads -7.81 dB (model, drawn edges, ``ron`` 9.4 ohm lower). Switches
-twice as wide (10.1 to 29.5 ohm) with a floor of about 21 ohm at tt (18 ohm at ff_cold, 24 ohm at
-ss_hot) would give 28 ohm at ff_cold and 53.5 ohm at ss_hot, because the poly floor spreads only
-about 1.35 times.
-
-The TIA rows with Rf at l = 23.9 um (tia_ac and tia_start, schematic) hold at every corner and
-crossed pair. With the 825 ohm source that the floor implies by the 4(Rs + Rsw) estimate (``--at
-rsource=825``) pm_deg reads 66.6 at ff_cold and 74.7 at ss_hot, and cm_pm_deg does not move.
+phases short of 25 % there (21.9 to 24.9 % in the model bench's phase_short), but the model with the
+ss_hot parameters (``ron`` 69.7 ohm, Rf 2134 ohm) reads -7.06 dB at 0.9 GHz with the drawn edges and
+-7.59 dB with ideal 25 % edges. At 0.96 GHz doubling the TIA's amplifier gain in the model moved S11
+by 0.1 dB and taking the 0.3 pF bottom-plate load off the port by 0.5 dB. With ideal edges the model
+gives -9.17 dB at 0.96 GHz for ``ron`` = 53.5 ohm and -10.28 dB for 45 ohm, and without the floor
+ss_hot reads -7.81 dB (model, drawn edges, ``ron`` 9.4 ohm lower). Switches twice as wide (10.1 to
+29.5 ohm) with a floor of about 21 ohm at tt (18 ohm at ff_cold, 24 ohm at ss_hot) would give 28 ohm
+at ff_cold and 53.5 ohm at ss_hot, because the poly floor spreads only about 1.35 times. The TIA
+rows with Rf at l = 23.9 um (tia_ac and tia_start, schematic) hold at every corner and crossed pair.
+With the 825 ohm source that the floor implies by the 4(Rs + Rsw) estimate (``--at rsource=825``)
+pm_deg reads 66.6 at ff_cold and 74.7 at ss_hot, and cm_pm_deg does not move.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Point, pm_deg, cm_pm_deg, lg5_db, recover_ns
 
-   Point, pm_deg, cm_pm_deg, lg5_db, recover_ns
    tt, 71.7, 68.1, 21.6, 96.7
    ss_cold, 73.2, 69.7, 21.7, 89.1
    ss_hot, 75.7, 70.0, 18.6, 79.7
@@ -1006,32 +852,28 @@ rsource=825``) pm_deg reads 66.6 at ff_cold and 74.7 at ss_hot, and cm_pm_deg do
    ss_cold_1v98, 72.6, 69.0, 22.2, 83.2
    ff_hot_1v62, 73.2, 68.5, 19.8, 65.0
 
-The offset bench at tt with three mismatch samples (``--samples 3``) gave 3.4 to 22.3 mV for I and
-Q against the specification's 50 mV. The 20 samples at every corner did not run then.
+The offset bench at tt with three mismatch samples (``--samples 3``) gave 3.4 to 22.3 mV for I and Q
+against the specification's 50 mV. The 20 samples at every corner did not run then.
 
 The trim range does not reach slow and hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each change was drawn by layout/lo_core.py and passed DRC and LVS, phase at 0.96 GHz and 1.62 V
-unless said.
+.. csv-table:: Each change drawn by layout/lo_core.py, DRC and LVS passed, phase at 0.96 GHz and 1.62 V unless said
+   :header: Change, ss_hot, ss_cold and others, Runs
 
-.. csv-table::
-   :header-rows: 1
-
-   Change, ss_hot, ss_cold and others, Runs
    "1.9/1 pull-up diode of two fingers, low-Vt pull-down diode of one, fixed pull-up of four, narrowing leg of twelve", "22.90 to 25.74 %, unsettled, lo0 vc 0.076 V", "25.33 to 26.12 %, unsettled, lo2 vc 1.18 V", "g4_ss_hot, g4_ss_cold"
    "with that, an enable switch of four fingers", "25.60 to 25.69 %, 137 ns, vc 0.49 to 0.63 V (25.37 to 25.43 % at 1.98 V)", "ss_cold 29.71 to 31.60 %, ff_cold 27.60 to 28.16 %, vc near 1.3 V", "fe4_ss_hot, fe4_ss_cold, fe4_ff_cold"
    "with that, a standard-Vt reference side, a low-Vt switch under the narrowing leg, sixteen narrowing fingers", "25.02 to 25.61 %, 188 ns, lo0 at vc 0.15 V and 12.4 mV below the tap (25.35 to 25.39 % at 1.98 V)", "26.02 to 28.00 %, unsettled, vc 1.17 to 1.24 V (25.15 to 25.27 % at 1.98 V)", "s2_ss_hot, s2_ss_cold"
 
-Held open loop with single devices changed: narrowing switches of four and six fingers (with the
+Held open loop with single devices changed, narrowing switches of four and six fingers (with the
 four-finger enable switch) gave 26.48 to 28.54 % and 24.26 to 26.79 % at ss_cold with vc at 1.4 V.
 With a six-finger pull-up switch the six-finger narrowing switch took lo0 at ss_hot and vc = 0 from
 26.39 to 13.30 % through its gate load on nd. Wider NAND pull-ups narrowed ss_hot by about 7 % and
 ss_cold by 6.5 % for each added um. A 4 or 6 um degeneration resistor against 12 um moved the
-pull-up cut-off by only about 0.15 V. The unchanged core at 8e319b9 gives 19.69 to 24.21 % at
-ss_hot (vc 0.04 to 0.11 V, unsettled), 22.82 to 24.42 % at ss, 1.98 V and 85 C, 23.97 to 25.27 % at
-tt, 1.62 V and 85 C (unsettled) and 25.27 to 25.76 % at ss_cold (207 ns, vc 0.81 to 1.105 V,
-avg_err up to 9.7 mV) (build/runs/base_ss_hot, base_tt_hot, base_ss_cold).
+pull-up cut-off by only about 0.15 V. The unchanged core at 8e319b9 gives 19.69 to 24.21 % at ss_hot
+(vc 0.04 to 0.11 V, unsettled), 22.82 to 24.42 % at ss, 1.98 V and 85 C, 23.97 to 25.27 % at tt,
+1.62 V and 85 C (unsettled) and 25.27 to 25.76 % at ss_cold (207 ns, vc 0.81 to 1.105 V, avg_err up
+to 9.7 mV) (build/runs/base_ss_hot, base_tt_hot, base_ss_cold).
 
 A trim range that follows the temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1041,9 +883,8 @@ ss_cold and takes 1 to 2.4 % off at ss_hot (the same deck on the extraction, 150
 change below ran with the loop closed (phase, 0.96 GHz):
 
 .. csv-table::
-   :header-rows: 1
+   :header: Change (build/scratch), Result
 
-   Change (build/scratch), Result
    "c1: 2.8 um NAND stack, 4 um NAND pull-ups, 2.8 um first-stage pull-down, three-finger enable switch, 6 um degeneration resistor", "schematic width at vc = 0 spreads 3.6 % between ss_cold and ss_hot against 6.4 %; ss_hot 25.30 to 25.44 % in 100 ns, ss_cold 26.37 to 28.05 % at vc 1.19 to 1.25 V"
    "k8: with a standard-Vt reference side and a low-Vt reference diode", "settled vc about 0.3 V lower; ss_cold 25.20 to 25.32 % in 69 ns (vc 0.77 to 1.01 V), ss_hot 24.46 to 25.19 %, lo0 at the bottom of vc"
    "k9: three fingers on the widening switch", "lo0 at ss_hot 24.85 %"
@@ -1053,13 +894,9 @@ change below ran with the loop closed (phase, 0.96 GHz):
    "a 2.5 uA bleed on the narrowing gate", "ss_hot rings for 100 ns"
    "a standard-Vt OTA pair in the dcc (43 dB at vc = 1.05 V in dcc_ota against 31 dB)", "ss_cold start 166 to 197 ns"
 
-The design kept at 0918fb5 (build/scratch/m6 runs of the same netlist, extracted again at 0918fb5
-to the same file):
+.. csv-table:: The design kept at 0918fb5 (build/scratch/m6 runs of the same netlist, extracted again at 0918fb5 to the same file)
+   :header: Point, LO (GHz), High time (%), Settled (ns), vc (V)
 
-.. csv-table::
-   :header-rows: 1
-
-   Point, LO (GHz), High time (%), Settled (ns), vc (V)
    tt, 0.96, 24.94 to 24.98, 57, 0.45 to 0.50
    ss_cold, 0.96, 24.98 to 25.46, 136, 0.76 to 1.04
    ss_cold, 0.7, 24.79 to 25.05, 74, 0.55 to 0.71
@@ -1071,24 +908,22 @@ to the same file):
    "ff, 1.62 V, 85 C", 0.96, 24.90 to 25.05, 60, 0.40 to 0.49
 
 At ss_hot and 0.96 GHz the quadrature lines make lo0's NAND output 1.4 to 2.4 % shorter than the
-other three (27.56 % against 28.73 to 29.36 %, open loop), and at ss_cold lo2 is the widest phase
-by about 1.9 %, still approaching its final value at 300 ns (vc 1.04 V, 8 mV above the tap). The
+other three (27.56 % against 28.73 to 29.36 %, open loop), and at ss_cold lo2 is the widest phase by
+about 1.9 %, still approaching its final value at 300 ns (vc 1.04 V, 8 mV above the tap). The
 release kicks ss_hot to the narrow side (averaged error -290 mV 55 ns after en), because the 0.83 V
-preset lies far above where ss_hot settles.
-
-The wider switches on the previous phasegen (branch wip5-match, 2171b34 and 1d9965d, 2.5 times the
-width, a 24 ohm floor, the whole gate driver scaled): the model with ideal phases read -8.91 dB at
-ss_hot and 0.96 GHz, and ff_cold met -9 dB on the chain (-9.01 to -9.24 dB), but phase_short at
-ss_hot gave 14.8 to 20.4 % at 0.9 GHz, lo0 never crossed half supply at 0.96 GHz, and rx at ss_hot
-read 5.82 dB gain on I and -2.77 dB S11. First-stage splits of 1 and 1.6 times did no better.
+preset lies far above where ss_hot settles. The wider switches on the previous phasegen (branch
+wip5-match, 2171b34 and 1d9965d, 2.5 times the width, a 24 ohm floor, the whole gate driver scaled)
+gave -8.91 dB in the model with ideal phases at ss_hot and 0.96 GHz, and ff_cold met -9 dB on the
+chain (-9.01 to -9.24 dB), but phase_short at ss_hot gave 14.8 to 20.4 % at 0.9 GHz, lo0 never
+crossed half supply at 0.96 GHz, and rx at ss_hot read 5.82 dB gain on I and -2.77 dB S11.
+First-stage splits of 1 and 1.6 times did no better.
 
 The pulses before release
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. csv-table::
-   :header-rows: 1
+   :header: Trial on 0918fb5, Overlap at ss_cold, Start-up
 
-   Trial on 0918fb5, Overlap at ss_cold, Start-up
    "three times the tail bias and reference current at the same density (xrbias l=18.3, twelve diode fingers, xrref l=83.3, six), build/scratch/m9", "49 ps, 28 to 30 % before 25 ns as before", "131 ns ss_cold, 151 ns ss_hot (136 and 145 before)"
    "dcc preset 0.1 and 0.15 V higher (xrofs l=140 and 220, tools/variant.py), build/runs/pre140, pre220", 49 ps, 118 and 109 ns
 
@@ -1097,12 +932,9 @@ rx_mid at ss_hot with the window at 300 and 450 ns ran as win300_ss_hot and rxmi
 Twice the switch width behind a tapered gate driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-swquad_ron at ad8142f (22.5 ohm floor, build/runs/ron_m2f_CORNER and ron_m2f_CORNER_VDD), ohm:
+.. csv-table:: swquad_ron at ad8142f (22.5 ohm floor, build/runs/ron_m2f_CORNER and ron_m2f_CORNER_VDD), ohm
+   :header: Point, Switch, Floor, Series
 
-.. csv-table::
-   :header-rows: 1
-
-   Point, Switch, Floor, Series
    ff_cold, 9.99, 19.11, 29.10
    ff_hot, 14.66, 19.76, 34.42
    "ss, 1.98 V, -40 C", 12.40, 25.06, 37.46
@@ -1111,13 +943,9 @@ swquad_ron at ad8142f (22.5 ohm floor, build/runs/ron_m2f_CORNER and ron_m2f_COR
    ss_cold, 19.71, 25.06, 44.77
    ss_hot, 28.80, 25.92, 54.72
 
-Trials of the driver's first stage, each drawn, DRC and LVS passed, phase with the loop closed
-(0.96 GHz, 1.62 V, build/runs/NAME_ph_CORNER_9.6e8), the four high times with the settled vc:
+.. csv-table:: Trials of the driver's first stage, each drawn, DRC and LVS passed, phase with the loop closed (0.96 GHz, 1.62 V, build/runs/NAME_ph_CORNER_9.6e8), the four high times with the settled vc
+   :header: Trial, First stage P / N (um), xsu / xcd fingers, ss_hot (%), ss_cold (%)
 
-.. csv-table::
-   :header-rows: 1
-
-   Trial, First stage P / N (um), xsu / xcd fingers, ss_hot (%), ss_cold (%)
    A, 4.2 / 5.6, 3 / 10, 25.07 to 25.21 (0.47 to 0.58 V), "28.01 to 31.66 (1.26 to 1.33 V), not settled"
    B, 6.3 / 5.6, 3 / 10, "22.75 to 25.44, lo0 at 0.08 V, not settled", 24.79 to 25.10 (0.73 to 1.03 V)
    C, 8.4 / 5.6, 3 / 10, 16.60 to 21.74 (0.02 to 0.07 V), 24.96 to 25.10 (0.56 to 0.66 V)
@@ -1131,13 +959,11 @@ G's larger pull-down widened ff_cold too, which ran out of narrowing range (25.0
 1.06 to 1.20 V, 5 to 22 mV left on the averagers, G_ph_ff_cold_9.6e8). H's fourth widening finger
 gave lo0 at ss_hot its range and moved ss_cold's lo2 up by 0.44 %, and J's fourteen narrowing
 fingers took lo0 at ss_hot back to the bottom of vc. H is b52dc84 with the 21 ohm floor (w=35.6),
-and ad8142f's lo_core extraction is the same file. The kept trim at b52dc84
-(build/runs/H_ph_CORNER_9.6e8 and H_ph_CORNER_7e8):
+and ad8142f's lo_core extraction is the same file.
 
-.. csv-table::
-   :header-rows: 1
+.. csv-table:: The kept trim at b52dc84 (build/runs/H_ph_CORNER_9.6e8 and H_ph_CORNER_7e8)
+   :header: Point, LO (GHz), High time (%), Settled (ns), vc (V)
 
-   Point, LO (GHz), High time (%), Settled (ns), vc (V)
    ss_hot, 0.96, 24.98 to 25.25, 207, 0.18 to 0.45
    ss_hot, 0.7, 24.96 to 25.00, 65, 0.51 to 0.55
    ss_cold, 0.96, 24.77 to 25.55, 165, 0.80 to 1.16
@@ -1145,24 +971,21 @@ and ad8142f's lo_core extraction is the same file. The kept trim at b52dc84
    ff_cold, 0.96, 25.08 to 25.27, 36, 0.86 to 1.08
    ff_cold, 0.7, 25.05 to 25.33, 32, 0.86 to 1.11
 
-Every point meets the 24 to 26 % row and settles within 210 ns, and every point but ss_hot at 0.96
-GHz within the design's 200 ns. Only ss_cold at 0.96 GHz misses the design's 24.5 to 25.5 %, with
-lo2 at 25.55 %. At ss_hot and 0.96 GHz lo0 still crept at 300 ns (vc0 from 0.14 to 0.18 V between
-200 and 300 ns, 6 mV below the tap), and the other three rang by about 10 mV on their averagers
-until 250 ns. At ss_cold lo2 sat at the top of the narrowing range, 15 mV above the tap. The gate
-overlap from en on was 85 ps at ss_cold (from the overshoot 50 to 100 ns after en), 31 ps at ss_hot
-(held at 27 to 31 ps by ringing until 200 ns) and 38 ps at ff_cold within 50 ns of en, against 33.1
-ps at ss_cold at e50e72e. From 200 ns on the same measure gives 6.0, 13.6 and 2.9 ps. On the chain
-the 21 ohm floor gave -9.20 dB at ff_cold and 0.96 GHz (m2a_rx_ff_cold_9.6e8) and -11.10 dB at
-ss_hot and 0.7 GHz (m2a_rx_ss_hot_7e8).
-
-The chain with ad8142f's 22.5 ohm floor, not kept (ss_hot at 0.96 GHz read 20.27 dB of gain in the
-sign-off run at b2e8d33):
+Every point meets the 24 to 26 % row and settles within 210 ns, and every point but ss_hot at
+0.96 GHz within the design's 200 ns. Only ss_cold at 0.96 GHz misses the design's 24.5 to 25.5 %,
+with lo2 at 25.55 %. At ss_hot and 0.96 GHz lo0 still crept at 300 ns (vc0 from 0.14 to 0.18 V
+between 200 and 300 ns, 6 mV below the tap), and the other three rang by about 10 mV on their
+averagers until 250 ns. At ss_cold lo2 sat at the top of the narrowing range, 15 mV above the tap.
+The gate overlap from en on was 85 ps at ss_cold (from the overshoot 50 to 100 ns after en), 31 ps
+at ss_hot (held at 27 to 31 ps by ringing until 200 ns) and 38 ps at ff_cold within 50 ns of en,
+against 33.1 ps at ss_cold at e50e72e, and from 200 ns on the same measure gives 6.0, 13.6 and
+2.9 ps. On the chain the 21 ohm floor gave -9.20 dB at ff_cold and 0.96 GHz (m2a_rx_ff_cold_9.6e8)
+and -11.10 dB at ss_hot and 0.7 GHz (m2a_rx_ss_hot_7e8). The chain with ad8142f's 22.5 ohm floor,
+not kept (ss_hot at 0.96 GHz read 20.27 dB of gain in the sign-off run at b2e8d33):
 
 .. csv-table::
-   :header-rows: 1
+   :header: Run, Gain I and Q (dB), S11 (dB), Rin (ohm), Power (mW)
 
-   Run, Gain I and Q (dB), S11 (dB), Rin (ohm), Power (mW)
    "rx, tt, 0.96 GHz (m3_rx_tt_9.6e8)", 23.66 to 23.67, -11.27, 39.3, 13.73
    "rx, ff_cold, 0.7 GHz (m3_rx_ff_cold_7e8)", 23.51 to 23.58, -9.05, 28.3, 15.61
    "rx_mid, ff_cold (m3_rx_mid_ff_cold)", 23.35 to 23.41, -9.51, 29.1, 17.35
@@ -1171,108 +994,92 @@ sign-off run at b2e8d33):
    "rx_mid, ss_hot (m3_rx_mid_ss_hot)", 23.19 to 23.27, -9.68, 51.6, 10.33
    "rx, ss_hot, 0.96 GHz (m3_rx_ss_hot_9.6e8)", 23.13 to 23.19, -9.36, 50.1, 10.57
 
-ff_cold at 0.7 GHz keeps the least margin (0.05 dB), and the tt power rises by 1.5 mW against 12.23
-mW with the 9.4 ohm floor. The core's y carried 6.0 fF against 4.1 fF and x 9.7 fF against 8.9 fF
-(design loads 4 fF, extracted, every capacitor at its full value).
+ff_cold at 0.7 GHz keeps the least margin (0.05 dB), and the tt power rises by 1.5 mW against
+12.23 mW with the 9.4 ohm floor. The core's y carried 6.0 fF against 4.1 fF and x 9.7 fF against
+8.9 fF (design loads 4 fF, extracted, every capacitor at its full value).
 
 The loop is released before phasegen's legs are biased
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Phase at ss_cold and 0.96 GHz, extracted at 8e319b9, run to 81 ns with vref, vbias, the leg gates,
-ibias_dcc, the tap, vpre and channel 0's OTA saved, each node averaged over one LO period (V). mb
-falls from 0.418 to 0.298 V within 3 ns of release.
+.. csv-table:: Phase at ss_cold and 0.96 GHz, extracted at 8e319b9, run to 81 ns with vref, vbias, the leg gates, ibias_dcc, the tap, vpre and channel 0's OTA saved, each node averaged over one LO period (V)
+   :header: Time (ns), vref, vbias, gp0, gn0, tap, vc0
 
-.. csv-table::
-   :header-rows: 1
-
-   Time (ns), vref, vbias, gp0, gn0, tap, vc0
    20, 0.448, 0.543, 1.417, 0.294, 0.405, 0.831
    30, 0.564, 0.687, 1.417, 0.295, 0.427, 0.852
    39 (release), 0.667, 0.738, 1.289, 0.911, 0.416, 0.861
    60, 0.717, 0.744, 0.638, 0.758, 0.408, 0.613
    80, 0.720, 0.745, 0.638, 0.890, 0.407, 0.734
 
-A release delay resistor of 300 um instead of 140 um (phase, 0.96 GHz, build/runs/rel300_ss_cold,
-rel300_tt, rel300_ff_hot) settled ss_cold in 193 ns against 207 ns and ss_cold at 1.98 V in 102 ns
-against 50 ns, with tt at 85 to 88 ns and ff_hot at 67 to 74 ns.
+mb drops from 0.418 to 0.298 V within 3 ns of release. A 300 um release delay resistor, up from
+140 um (phase, 0.96 GHz, build/runs/rel300_ss_cold, rel300_tt, rel300_ff_hot) settled ss_cold in 193
+against 207 ns and ss_cold at 1.98 V in 102 against 50 ns, tt in 85 to 88 and ff_hot in 67 to 74 ns.
 
 The first enable released phasegen before the clock ran
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 16 ns probe at ss_cold and 0.96 GHz (build/runs/probe3_ss_cold): the first ck high runs from
-0.60 to 2.42 ns after en, i rises at 0.77 ns and q at 2.59 ns, a sets at 1.22 ns and enpg rises at
-3.36 ns. phasegen's enb falls through the NAND's two 0.42 um nfets in series and crosses half
-supply at 5.23 ns. The first pulses come from 7.27 ns, lo3 at 15.9 % and lo0 to lo2 at 18.9 to 23.9
-%. At 0.7 GHz they are 17.0 to 22.7 %, and at tt 16.4 to 19.5 % from 3.6 ns after en.
+The 16 ns probe at ss_cold and 0.96 GHz (build/runs/probe3_ss_cold) has the first ck high from 0.60
+to 2.42 ns after en, i rising at 0.77 ns and q at 2.59 ns, a setting at 1.22 ns and enpg rising at
+3.36 ns. phasegen's enb falls through the NAND's two 0.42 um nfets in series and crosses half supply
+at 5.23 ns. The first pulses come from 7.27 ns, lo3 at 15.9 % and lo0 to lo2 at 18.9 to 23.9 %, at
+0.7 GHz 17.0 to 22.7 %, and at tt 16.4 to 19.5 % from 3.6 ns after en. When en falls (phase_toggle,
+en low at 400 ns) lo3 stays high alone for 2.1 and 3.2 periods at tt and ss_cold, its inputs ib and
+qb both high in div2's reset state (2.4 and 3.6 periods on the unchanged core), and no other gate
+rises. At tt phasegen's enb crosses half supply 0.99 ns after en against 0.95 ns before
+(build/runs/probe3_fall_tt and probe_fall_tt_base, 17.5 ns probes). On the second rise at tt the
+first lo1 pulse is cut to 2.2 % (23 ps above half supply), because enpg rises while i and q are both
+high. A drawing that still took en to the retimer passed the extra lo0 pulse with the NAND in place
+(206 ps with lo3, build/runs/retime2_toggle_tt).
 
-When en falls (phase_toggle, en low at 400 ns) lo3 stays high alone for 2.1 and 3.2 periods at tt
-and ss_cold, its inputs ib and qb both high in div2's reset state (2.4 and 3.6 periods on the
-unchanged core), and no other gate rises. At tt phasegen's enb crosses half supply 0.99 ns after en
-against 0.95 ns before (build/runs/probe3_fall_tt and probe_fall_tt_base, 17.5 ns probes). On the
-second rise at tt the first lo1 pulse is cut to 2.2 % (23 ps above half supply), because enpg rises
-while i and q are both high. A drawing that still took en to the retimer passed the extra lo0 pulse
-with the NAND in place (206 ps with lo3, build/runs/retime2_toggle_tt).
-
-The retimer adds 0.10 and 0.09 fF to ck and ckb (from crossings), and its gates and 5.4 to 6.5 fF
-to each quadrature line (27.5, 26.4, 27.5 and 27.0 fF before). The first drawings took the four
-nets across the divider, which added 6.6 to 9.5 fF each, up to 3.5 fF of it between i and ib, and
-gave 25.01 to 25.10 % at tt (build/runs/retime2_phase_tt). The same 6 fF on each line of the
-unchanged extraction gives 25.00 to 25.05 % against 25.13 to 25.20 % (build/runs/exp_quad6_tt). The
-retimer rows widen the core to 163.0 x 101.2 um, and lo_core passes DRC and LVS at e50e72e.
+The retimer adds 0.10 and 0.09 fF to ck and ckb (from crossings), and its gates and 5.4 to 6.5 fF to
+each quadrature line (27.5, 26.4, 27.5 and 27.0 fF before). The first drawings took the four nets
+across the divider, which added 6.6 to 9.5 fF each, up to 3.5 fF of it between i and ib, and gave
+25.01 to 25.10 % at tt (build/runs/retime2_phase_tt). The same 6 fF on each line of the unchanged
+extraction gives 25.00 to 25.05 % against 25.13 to 25.20 % (build/runs/exp_quad6_tt). The retimer
+rows widen the core to 163.0 x 101.2 um, and lo_core passes DRC and LVS at e50e72e.
 
 .. csv-table:: First enable, extracted core, de4e149 then e50e72e (enretime from i and q)
-   :header-rows: 1
+   :header: Run, High time (%), Settled (ns), overlap_ps
 
-   Run, High time (%), Settled (ns), overlap_ps
    "phase, ss_cold, 0.7 GHz", "25.06 to 25.54, then 24.98 to 25.39", "112.5, then 96.8", "90.7, then 14.5"
    "phase, ss_cold, 0.96 GHz", "25.27 to 25.76, then 25.24 to 25.61", "207.0, then 188.3", "129.6, then 33.1"
    "phase, tt, 0.96 GHz", "25.13 to 25.20, then 25.03 to 25.11", "44.7, then 45.7", "3.5, then 1.7"
    "phase_toggle, tt, after the second rise", "25.06 to 25.19, then 24.95 to 25.14", "38.8, then 38.8", "3.3, then 1.6"
    "phase_toggle, ss_cold, after the second rise", "25.30 to 25.78, then 25.30 to 25.66", "83.3, then 81.3", "11.0, then 14.0"
 
-The runs are build/runs/base_* (de4e149, phase_toggle with the stand-in of 91b5b40, overlaps read
-with the interpolating overlap_ps of 91b5b40) and build/runs/retime3_* (e50e72e). ss_hot, ff_cold
-and ff_hot were not run. The first cut (94d6a2b) clocked the same stages from ck and ckb, and was
-not kept for two reasons. ck and ckb carried 6.9 and 7.3 fF more wire (20.7 and 22.4 fF before) and
-one 0.42 um gate pair each, so lo2 at ss_cold and 0.96 GHz reached 26.19 % and did not settle in
-300 ns (build/runs/retime_phase_ss_cold), and the same 7 fF on ck and ckb of the unchanged
-extraction gives 26.05 % (exp_ck) against 25.76 % for 0.5 fF on each quadrature line (exp_quad). At
-tt one more lo0 pulse got through after en fell (400.93 to 401.12 ns), above half supply with lo3
-for 185 ps (build/runs/retime_toggle_tt). On e50e72e the overshoot 55 to 62 ns after en left 33.1
-ps at ss_cold and 0.96 GHz, and taking tt's 0.1 % shift back needs the retimer's load on the
-quadrature lines down to about 2 fF.
+Runs are build/runs/base_* (de4e149, phase_toggle with the stand-in of 91b5b40, overlaps by the
+interpolating overlap_ps of 91b5b40) and build/runs/retime3_* (e50e72e), with ss_hot, ff_cold and
+ff_hot not run. The first cut (94d6a2b) clocked the same stages from ck and ckb and was not kept for
+two reasons. ck and ckb carried 6.9 and 7.3 fF more wire (20.7 and 22.4 fF before) and one 0.42 um
+gate pair each, so lo2 at ss_cold and 0.96 GHz reached 26.19 %, unsettled in 300 ns
+(build/runs/retime_phase_ss_cold), and the same 7 fF on ck and ckb of the unchanged extraction gives
+26.05 % (exp_ck) against 25.76 % for 0.5 fF on each line (exp_quad). At tt an extra lo0 pulse passed
+after en fell (400.93 to 401.12 ns), above half supply with lo3 for 185 ps
+(build/runs/retime_toggle_tt). On e50e72e the overshoot 55 to 62 ns after en left 33.1 ps at ss_cold
+and 0.96 GHz, and taking back tt's 0.1 % shift needs about 2 fF of retimer load a line.
 
 Narrowing range when cold at 1.62 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A thirteenth narrowing finger (xcd m=13) on the design of bee5a35, not committed, drawn, DRC and
-LVS passed, phase on the extraction (build/runs/x13_*):
+.. csv-table:: A thirteenth narrowing finger (xcd m=13) on the design of bee5a35, not committed, drawn, DRC and LVS passed, phase on the extraction (build/runs/x13_*), lo0 at ss_hot at vc 0.09 V
+   :header: Point, LO (GHz), High time (%), Settled (ns)
 
-.. csv-table::
-   :header-rows: 1
-
-   Point, LO (GHz), High time (%), Settled (ns)
    "ss, 1.62 V, -40 C", 0.96, 24.73 to 24.99, 117
    "ff, 1.62 V, -40 C", 0.7, 24.97 to 25.97, 120
    "tt, 1.62 V, -40 C", 0.7, 24.73 to 25.40, 63
    "ss, 1.62 V, 85 C", 0.96, 23.37 to 25.62, not in 316
 
-lo0 at ss_hot sat at vc 0.09 V.
-
 Settled vc outside the OTA's range when hot and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The runs are phase and an open-loop deck with every vc forced, on variant extractions under
-build/scratch, drawn and not checked by DRC or LVS unless said. The open-loop widths at ss_cold and
-vc = 0.8 V are from build/scratch/olp_ss_cold (extracted) and s0/olp_ss_cold (schematic). Turning
-the clock-to-latch couplings of the extraction (sm to ck 1.06 fF, ss to ckb 1.11 fF) into ground
-capacitance halves the spread (cpl4), and turning every coupling of the lines into ground
-capacitance does not remove it (cpl3).
+Phase and an open-loop deck with every vc forced, on variant extractions under build/scratch, drawn
+but not checked by DRC or LVS unless said. The open-loop widths at ss_cold and vc = 0.8 V are from
+build/scratch/olp_ss_cold (extracted) and s0/olp_ss_cold (schematic). Turning the clock-to-latch
+couplings of the extraction (sm to ck 1.06 fF, ss to ckb 1.11 fF) into ground capacitance halves the
+spread (cpl4), and grounding every coupling of the lines does not remove it (cpl3).
 
 .. csv-table::
-   :header-rows: 1
+   :header: Trial (build/scratch), "ss_cold, 0.96 GHz", "ss_hot, 0.96 GHz"
 
-   Trial (build/scratch), "ss_cold, 0.96 GHz", "ss_hot, 0.96 GHz"
    "t1 to t3: 13 narrowing fingers, 5 or 6 widening switch fingers, 6 to 8 widening fingers", "settled, vc 0.73 to 1.08 V", "lo0 22.4 to 23.3 %, vc 0.07 to 0.09 V, not settled"
    "t4 to t6: a 2.5 or 5 uA sink beside the narrowing leg's diode", not run, "not settled, 23.0 to 28.1 %"
    "t14, t15: the pull-up floor halved or quartered", "lo2 at vc 1.14 V, or settled at 0.75 to 1.00 V", "settled, or lo0 23.8 % at 0.11 V"
@@ -1281,17 +1088,15 @@ capacitance does not remove it (cpl3).
    "t16 to t18: stack 3.6 or 4 um, pull-ups 6 or 7 um, div2 outputs 1.5 times", "t17: settled, vc 0.74 to 0.93 V", "t17: settled, vc 0.21 to 0.43 V"
    "t19 to t22: t17 or bee5a35 with a divider reference at 0.36 to 0.48 of the supply and a low-Vt reference side (netlist edit of the extraction)", "t22: settled, vc 0.75 to 0.95 V", "t22: settled, vc 0.44 to 0.53 V"
 
-f8b3335 with the old OTA held 1.62 V, but ff_cold and ff_hot read 25.37 to 25.98 % with the
-averaged error up to 19 mV (build/runs/n1_*). The bee5a35 OTA on this core took ss_cold at 0.96 GHz
-to its band in 144 ns but was still 6 mV off at 300 ns (n1_ss_cold_1.62_9.6e8). The OTA trials
-(dcc_ota): the 0.45 tap gave 40.8 dB at 1.105 V at ss_cold where the VDD/4 tap gave 24.9 dB (ls4,
-ls7), a tap at 0.4 of the supply left 37.8 dB at 1.1 V (ls1), and wider loads (ls5, ls6) did not
-bring ss_hot at 0.2 V above 30 dB.
+f8b3335 with the old OTA held 1.62 V, but ff_cold and ff_hot read 25.37 to 25.98 % with up to 19 mV
+averaged error (build/runs/n1_*). The bee5a35 OTA on this core took ss_cold at 0.96 GHz to its band
+in 144 ns but was 6 mV off at 300 ns (n1_ss_cold_1.62_9.6e8). In the OTA trials (dcc_ota) the 0.45
+tap gave 40.8 dB at 1.105 V at ss_cold against the VDD/4 tap's 24.9 dB (ls4, ls7), a tap at 0.4 of
+the supply left 37.8 dB at 1.1 V (ls1), and wider loads (ls5, ls6) left ss_hot at 0.2 V under 30 dB.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Trial on f8b3335, Result, Kept
 
-   Trial on f8b3335, Result, Kept
    "integrator capacitor halved (build/runs/ci_half, phase at 0.96 GHz)", "ss_cold start-up 214 to 176 ns, ss_hot 147 to 239 ns, ff at 1.62 V and 85 C 83 to 118 ns", no
    "tap at half the supply, pull-up cut to 8 units (build/runs/tap50, dcc_ota at each corner's settled vc)", "40.1 dB at ff_cold and 1.27 V, 39.2 dB at ff_hot and 1.09 V, OTA input error at the top of the range 4 to 5 mV (0.3 to 0.4 % of duty at 1.98 V)", no
 
@@ -1301,17 +1106,16 @@ at half the supply grew the input error.
 Counted start, first attempts
 -----------------------------
 
-Runs of the two branches that tried the counted start (design notes, 'A counted start that did
-not land'), made with copies of phase_short that save the start-up nodes, to about 500 ns, on
-each branch's own extraction. Neither branch is on main. The stationary time is the first moment
-after which every 10-period average of each high time stays within 0.05 % of its final value and
-every vc within 5 mV, stamped at the start of its window. The pre-release high time is read from
-50 ns after en to the release. Tap and avg are read 1 ns before the release.
+Runs of the two branches that tried the counted start (design notes, 'A counted start that did not
+land'), neither on main, made with copies of phase_short that save the start-up nodes, to about
+500 ns, on each branch's own extraction. The stationary time is the first moment after which every
+10-period average of each high time stays within 0.05 % of its final value and every vc within 5 mV,
+stamped at the start of its window. The pre-release high time is read from 50 ns after en to the
+release, and tap and avg 1 ns before the release.
 
 .. csv-table:: dcc released on the 48th pulse (wip23-dcc at efb6e0e), extracted lo_core of main
-   :header-rows: 1
+   :header: Corner, LO (GHz), high_pct, stationary (ns), settle_ns, overlap_ps, release (ns), tap off (mV), pre-release high %
 
-   Corner, LO (GHz), high_pct, stationary (ns), settle_ns, overlap_ps, release (ns), tap off (mV), pre-release high %
    tt, 0.96, 25.06 to 25.13, 463, 168, 5.6, 55.2, -0.35, 22.5 to 23.2
    tt, 0.70, 25.05 to 25.19, 460, 110, 4.6, 72.9, -0.07, 23.3 to 24.1
    ss_cold, 0.96, 25.24 to 25.49, 369, 54, 55.0, 59.5, 1.27, 24.6 to 27.2
@@ -1323,16 +1127,15 @@ every vc within 5 mV, stamped at the start of its window. The pre-release high t
    ff_hot, 0.96, 25.02 to 25.10, 412, 145, 4.4, 53.4, -0.53, 22.3 to 23.8
    ff_hot, 0.70, 24.97 to 25.00, 466, 106, 2.6, 72.2, -0.10, 23.3 to 24.0
 
-On main's circuits the same bench gives at 0.96 GHz a stationary time of 261 ns at ss_cold (55.0
-ps of overlap, tap 17.6 mV high and avg 36 mV above it at the RC release) and 295 ns at ff_hot
-(tap 90 mV high, avg 106 mV above it). These runs cost 600 to 820 CPU s for 500 ns against 219 s
-for 321 ns on main, on a loaded machine and not side by side; the time points per ns are the same
-and each costs about 2.1 times as much, from the counter's 190 transistors.
+On main's circuits the same bench gives at 0.96 GHz a stationary time of 261 ns at ss_cold (55.0 ps
+of overlap, tap 17.6 mV high and avg 36 mV above it at the RC release) and 295 ns at ff_hot (tap
+90 mV high, avg 106 mV above it). These runs cost 600 to 820 CPU s for 500 ns against 219 s for
+321 ns on main, on a loaded machine and not side by side. The time points per ns are the same, and
+each costs about 2.1 times as much, from the counter's 190 transistors.
 
 .. csv-table:: clkbuf servo released by a 32-cycle counter (wip23-clk at f747417), LO 0.96 GHz, dcc on its RC release
-   :header-rows: 1
+   :header: Netlist, Corner, high_pct, settle_ns, overlap_ps, servo release (ns), crossings before release (%), overshoot within 60 ns
 
-   Netlist, Corner, high_pct, settle_ns, overlap_ps, servo release (ns), crossings before release (%), overshoot within 60 ns
    schematic, ss_cold, 25.30 to 25.43, 61.2, 27.9, 42.1, 50.64 to 51.07, none
    schematic, ff_hot, 24.78 to 24.79, 152, 0, 39.4, 48.43 to 48.60, 8 %
    schematic, tt, 24.79 to 25.01, 107.8, 1.6, 39.9, 49.20 to 49.63, none
@@ -1342,48 +1145,45 @@ and each costs about 2.1 times as much, from the counter's 190 transistors.
    extracted, tt, 24.11 to 24.64 (150 ns run), 148.1, 0, 47.0, 48.57 to 48.96, 2.3 %
    extracted, ss_cold, 25.47 to 25.66, 307, 61.4, 138.5, 49.70 to 50.85, 2 %
 
-On the schematic at ss_cold the 2xLO range points (0.8 V square and sine, 48 and 52 %, 150 ns
-runs) held 25.04 to 25.35 % with the crossings at 50.05 to 50.12 % at the end. On the extraction
-at ss_cold the counter's first stage missed most edges and the release came at 138.5 ns.
+On the schematic at ss_cold the 2xLO range points (0.8 V square and sine, 48 and 52 %, 150 ns runs)
+held 25.04 to 25.35 % with the crossings at 50.05 to 50.12 % at the end. On the extraction at
+ss_cold the counter's first stage missed most edges and the release came at 138.5 ns.
 
 Baseband held at vcm while en is low (branch wip23-tia, not on main)
 --------------------------------------------------------------------
 
 rx_mid at 0.9 GHz with the baseband saved from t = 0 (a copy of the deck), extracted lo_core,
-against 0504cf7 on this machine. The common mode is the one-LO-period mean of the outputs from
-vcm. The branch was merged (f2c1356) and reverted, because its sign-off run read the range_duty
-row's centre error at ff_cold and 52 % as 1.025 degrees, against 0.645 on the circuits without it
-(design notes, 'The baseband started at ground').
+against 0504cf7 on this machine. The common mode is the one-LO-period mean of the outputs from vcm.
+The branch was merged (f2c1356) and reverted, because its sign-off run read the range_duty row's
+centre error at ff_cold and 52 % as 1.025 degrees, against 0.645 on the circuits without it (design
+notes, 'The baseband started at ground').
 
 .. csv-table::
-   :header-rows: 1
+   :header: Corner, Circuits, gain I/Q (dB), chain I/Q phase (deg), chain I/Q gain (dB), chain IRR (dB), CM at 20/50/100 ns (mV), within 5 mV from (ns)
 
-   Corner, Circuits, gain I/Q (dB), chain I/Q phase (deg), chain I/Q gain (dB), chain IRR (dB), CM at 20/50/100 ns (mV), within 5 mV from (ns)
    tt, 0504cf7, 24.022 / 23.777, 0.888, -0.244, 35.89, -420 / -223 / -91, 237
    tt, holds, 24.032 / 23.870, 0.480, -0.161, 39.84, -61 / +5.1 / +4.4, 52 (Q 104)
    ss_cold, 0504cf7, 24.265 / 24.181, -0.105, -0.085, 46.10, -358 / -271 / -133, 323
    ss_cold, holds, 24.242 / 24.176, -0.096, -0.066, 48.16, -76 / -73 / -78, 284
 
 tia_ac, tia_start and bias_start rows stay met at every corner (phase margins 67.18 to 76.06 and
-67.92 to 71.61 degrees, recovery 49.9 to 92.3 ns). tia_pair over 20 sets gives -0.464 to +0.286
-degrees and -0.033 to +0.052 dB, against -0.275 to +0.422 degrees before, because the changed
-device list draws other samples; -0.464 degrees is 0.036 degrees inside the row's limit. The
+67.92 to 71.61 degrees, recovery 49.9 to 92.3 ns). tia_pair over 20 sets gives -0.464 to
++0.286 degrees and -0.033 to +0.052 dB, against -0.275 to +0.422 degrees before, because the changed
+device list draws other samples, and -0.464 degrees is 0.036 degrees inside the row's limit. The
 offset bench at tt over 2 samples reads 11.15 mV worst against 14.71 mV before.
 
 Duty loop with a clamped start
 ------------------------------
 
-The dcc of this change (start string, output switch, halved integrator; design notes, 'The duty
-loop's start kicked every vc') with the TIA holds, extracted lo_core, one ngspice thread a run,
-on this machine with up to eight runs at once. Phase bench at 0.96 GHz unless said, 475 ns
-after en (``--at settle=475n``) so that the loop's tail shows. Stationary is the printed
-stationary_ns (every 10-pulse average within 0.05 % and every vc within 5 mV of the last 20
-periods).
+The dcc of this change (start string, output switch and halved integrator, design notes, 'The duty
+loop's start kicked every vc') with the TIA holds, extracted lo_core, one ngspice thread a run, on
+this machine with up to eight runs at once. Phase bench at 0.96 GHz unless said, 475 ns after en
+(``--at settle=475n``) so that the loop's tail shows. Stationary is the printed stationary_ns (every
+10-pulse average within 0.05 % and every vc within 5 mV of the last 20 periods).
 
 .. csv-table:: phase bench, 475 ns runs, vdd at the corner's own supply
-   :header-rows: 1
+   :header: Corner, LO (GHz), high_pct, settle_ns, stationary (ns), overlap_ps, centre error (deg), vc at en (V), settled vc (V), averaged error (%)
 
-   Corner, LO (GHz), high_pct, settle_ns, stationary (ns), overlap_ps, centre error (deg), vc at en (V), settled vc (V), averaged error (%)
    tt, 0.96, 24.99 to 25.18, 50, 461, 7.5, +0.31, 0.829, 0.657 to 0.748, -0.02 to 0.04
    tt, 0.70, 25.13 to 25.17, 50, 446, 7.6, +0.27, 0.829, 0.652 to 0.750, -0.03 to 0.08
    ss_cold, 0.96, 25.32 to 25.53, 132, 364, 55.0, -0.70, 0.838, 0.986 to 1.081, 0.20 to 0.29
@@ -1391,23 +1191,19 @@ periods).
    ff_cold, 0.96, 25.13 to 25.28, 33, 476, 7.5, +0.55, 0.883, 0.801 to 0.903, 0.07 to 0.09
    ff_hot, 0.96, 24.96 to 25.06, 62, 477, 5.0, +0.73, 0.831, 0.554 to 0.651, -0.06 to 0.00
 
-Read from the waveforms (10-period means every 25 ns): no vc moves more than 50 mV from its
-preset before release at any of these points, and none runs towards a rail; ff_hot's vc are
-within 5 mV of their final values from about 175 ns, tt's from 200 ns, ss_hot's from 300 ns
-(the high times overshoot to 25.7 % at 150 ns). At ss_cold vc0 creeps from 1.066 to 1.081 V
-between 250 and 475 ns, and at ff_cold vc0 from 0.885 to 0.902 V between 250 and 450 ns. On main
-at b48eda9 the same bench at ff_hot showed vc rising from 0.83 to 1.39 V before the loop took
-over, and the stationary times of the sign-off run at 9b80ace were 265 to 457 ns. Each vc falls
-by 25 to 50 mV between en and release at ss_cold, ss_hot and ff_hot (ss_cold 0.838 to 0.789 V),
-for a cause not probed.
-
-The rows' own points on the same circuits, at the rows' run lengths (phase 300 ns plus 20
-periods, rx its own window):
+Read from the waveforms (10-period means every 25 ns), no vc moves more than 50 mV from its preset
+before release at any point, and none runs towards a rail. ff_hot's vc are within 5 mV of their
+final values from about 175 ns, tt's from 200 ns and ss_hot's from 300 ns (the high times overshoot
+to 25.7 % at 150 ns). At ss_cold vc0 creeps from 1.066 to 1.081 V between 250 and 475 ns, and at
+ff_cold vc0 from 0.885 to 0.902 V between 250 and 450 ns. On main at b48eda9 the same bench at
+ff_hot showed vc rising from 0.83 to 1.39 V before the loop took over, and the stationary times of
+the sign-off run at 9b80ace were 265 to 457 ns. Each vc falls by 25 to 50 mV between en and release
+at ss_cold, ss_hot and ff_hot (ss_cold 0.838 to 0.789 V), cause not probed. The rows' own points on
+the same circuits, at the rows' run lengths (phase 300 ns plus 20 periods, rx its own window):
 
 .. csv-table:: rows' points, LO 0.96 GHz
-   :header-rows: 1
+   :header: Bench, Corner, 2xLO, high_pct, settle_ns, release (ns), stationary (ns), overlap_ps, centre error (deg), settled vc (V)
 
-   Bench, Corner, 2xLO, high_pct, settle_ns, release (ns), stationary (ns), overlap_ps, centre error (deg), settled vc (V)
    phase, ss_cold, 48 %, 25.36 to 25.57, 139, 44.0, 302, 61.2, +0.78, 1.006 to 1.047
    phase, ss_cold, 52 %, 25.39 to 25.56, 138, 44.0, 273, 52.6, +0.12, 1.009 to 1.068
    phase, ff_cold, 48 %, 25.12 to 25.25, 49, 22.1, 316, 7.3, +0.10, 0.805 to 0.875
@@ -1417,40 +1213,34 @@ periods, rx its own window):
    rx, ss_cold, 1 V square, 25.32 to 25.53, 133, 44.0, 367, 56.1, -0.71, 0.986 to 1.078
    rx, ff_hot, 1 V square, 24.95 to 25.07, 62, 24.3, 377, 4.5, +0.69, 0.552 to 0.650
 
-rx also gave gain 24.11 to 24.16 dB, S11 -11.54 dB and a chain IRR of 48.44 dB at ss_cold, and
-23.27 to 23.49 dB, -10.32 dB and 37.49 dB at ff_hot. The centre error at ff_cold and 52 %, which
-read 1.025 degrees when the TIA holds were first merged, reads +0.68 degrees here.
-
-dcc_ota (schematic, the bias cell's own current) at the settled ranges, which the OTA rows of
-the five corners now hold (the ranges at both LO ends of the sign-off run at b48eda9, and of
-f8b3335 for ss_cold and ss_hot, widened to the 0.96 GHz runs above; tt's from its two runs
-above):
+rx also gave gain 24.11 to 24.16 dB, S11 -11.54 dB and a chain IRR of 48.44 dB at ss_cold, and 23.27
+to 23.49 dB, -10.32 dB and 37.49 dB at ff_hot. The centre error at ff_cold and 52 %, which read
+1.025 degrees when the TIA holds were first merged, reads +0.68 degrees here. dcc_ota (schematic,
+the bias cell's own current) at the settled ranges, which the OTA rows of the five corners now hold
+(the ranges at both LO ends of the sign-off run at b48eda9, and of f8b3335 for ss_cold and ss_hot,
+widened to the 0.96 GHz runs above, tt's from its two runs above):
 
 .. csv-table::
-   :header-rows: 1
+   :header: Corner, vc (V), gain (dB), gm (uS), balance point (V)
 
-   Corner, vc (V), gain (dB), gm (uS), balance point (V)
    ff_cold, 0.77 / 0.80 / 0.90, 41.84 / 41.86 / 41.84, 54.6 to 54.7, 0.694
    ff_hot, 0.55 / 0.58 / 0.70, 40.75 / 40.94 / 41.34, 46.2 to 46.3, 0.651
    ss_cold, 0.98 / 1.03 / 1.08, 41.64 / 41.42 / 41.05, 35.8 to 35.9, 0.686
-
-make release-held (a copy of dcc whose release delay never charges, rx at tt and 0.96 GHz,
-extracted lo_core): release_ns = 445, the run's length after en, released = 0, and the
-loop_release row misses (at most 60 ns). With every vc left at its preset (0.828 V) the high
-times read 24.17 to 24.67 % and settle_ns 409 ns, so the start-up row misses too; the high-time
-row alone would not have caught the dead loop at this corner.
    tt, 0.65 / 0.75, 41.67 / 41.79, 44.8, 0.674
    ss_hot, 0.54 / 0.62 / 0.68, 41.22 / 41.53 / 41.61, 37.6 to 37.7, 0.655
 
-make window-step on the extracted lo_core of b48eda9 (lo_core unchanged since), run at 4ce17ec
-with at most 8 ngspice runs at once. Each corner forces one vc on all four phases (the
-target's WINDOW_VC), not each phase's own settled vc. Every point misses, on the rail bound at
-least:
+make release-held (a copy of dcc whose release delay never charges, rx at tt and 0.96 GHz, extracted
+lo_core) gives release_ns = 445, the run's length after en, and released = 0, and the loop_release
+row misses (at most 60 ns). With every vc left at its preset (0.828 V) the high times read 24.17 to
+24.67 % and settle_ns 409 ns, so the start-up row misses too, and the high-time row alone would not
+have caught the dead loop at this corner. make window-step on the extracted lo_core of b48eda9
+(lo_core unchanged since), run at 4ce17ec with at most 8 ngspice runs at once, forces one vc on all
+four phases at each corner (the target's WINDOW_VC), not each phase's own settled vc. Every point
+misses, on the rail bound at least:
 
 .. csv-table:: window_step, 48 against 52 % 2xLO at the corner's vc, and the widths at vc 0.4 and 1.3 V
-   :header-rows: 1
+   :header: Corner, LO (GHz), vc (V), window move (%), ratio, beyond a rail (mV), highest node (% of VDD), lowest s2 peak (% of VDD), width at 0.4 / 1.3 V (%)
 
-   Corner, LO (GHz), vc (V), window move (%), ratio, beyond a rail (mV), highest node (% of VDD), lowest s2 peak (% of VDD), width at 0.4 / 1.3 V (%)
    tt, 0.70, 0.85, 0.01 to 0.02, 0.48 to 1.52, 196, s1 106.5, 102.3, 26.03 to 26.32 / 22.94 to 23.23
    tt, 0.96, 0.85, under 0.01, -6.92 to 2.00, 196, s1 106.2, 101.7, 26.38 to 26.65 / 22.05 to 22.31
    ss_cold, 0.70, 0.87, under 0.01, nan to 1.44, 184, s1 109.1, 103.1, 28.47 to 29.20 / 23.15 to 23.88
@@ -1462,26 +1252,23 @@ least:
    ff_hot, 0.70, 1.00, 0.02 to 0.03, 0.65 to 0.96, 194, s1 104.4, 101.6, 25.51 to 25.65 / 23.23 to 23.36
    ff_hot, 0.96, 1.00, 0.02 to 0.03, 0.83 to 0.97, 194, s1 104.2, 101.6, 25.65 to 25.99 / 22.50 to 22.83
 
-The clock buffer's servo now holds ck's crossings, so a 48 or 52 % 2xLO moves the div2 windows
-by 0.04 % or less, and the ratio of width change to window change is that of two differences of
-a few hundredths of a percent: it is noise at most points (nan where the window did not move at
-all) and reads 0.65 to 1.16 only where the windows moved 0.02 % or more. The target no longer
-measures what its bound is for; a forced window step is needed. Every node rises above VDD
-within its pulse, s1 by 4 to 9 % and the switch gates by 3 to 6 %, 161 to 261 mV beyond the rail
-in all (bound 100 mV), and at ss_cold and ss_hot at 0.96 GHz s2 reaches only 95.5 to 99.6 % of
-VDD (bound within 2 %). At ss_cold and 0.96 GHz the vc = 1.3 V end still gives 24.16 to 25.03 %,
-so the trim cannot narrow a phase much below 24 % there.
-
-Side by side on this machine, after the sign-off run at 54e0750, seven runs at once: rx at tt
-and 0.9 GHz (the point of rx_mid's chain run) on the circuits of 36a03c7, on those of 54e0750,
-and on 54e0750 with the integrator restored to 350 fF and Rz to l = 120 (tools/variant.py),
-extracted lo_core. The 5 MHz column is the amplitude of the IF tone's frequency on vc1 over the
-gain window (250 to 450 ns), a linear drift removed.
+The clock buffer's servo now holds ck's crossings, so a 48 or 52 % 2xLO moves the div2 windows by
+0.04 % or less, and the ratio of width change to window change is that of two differences of a few
+hundredths of a percent. It is noise at most points (nan where the window did not move at all) and
+reads 0.65 to 1.16 only where the windows moved 0.02 % or more, so the target no longer measures
+what its bound is for, and a forced window step is needed. Every node rises above VDD within its
+pulse, s1 by 4 to 9 % and the switch gates by 3 to 6 %, 161 to 261 mV beyond the rail in all (bound
+100 mV), and at ss_cold and ss_hot at 0.96 GHz s2 reaches only 95.5 to 99.6 % of VDD (bound within
+2 %). At ss_cold and 0.96 GHz the vc = 1.3 V end still gives 24.16 to 25.03 %, so the trim cannot
+narrow a phase much below 24 % there. Side by side on this machine, after the sign-off run at
+54e0750, seven runs at once: rx at tt and 0.9 GHz (the point of rx_mid's chain run) on the circuits
+of 36a03c7, on those of 54e0750, and on 54e0750 with the integrator restored to 350 fF and Rz to
+l = 120 (tools/variant.py), extracted lo_core. The 5 MHz column is the amplitude of the IF tone's
+frequency on vc1 over the gain window (250 to 450 ns), a linear drift removed.
 
 .. csv-table::
-   :header-rows: 1
+   :header: Circuits, gain I / Q (dB), chain I/Q phase (deg), chain I/Q gain (dB), chain IRR (dB), lo1 move over the window (%), vc1 at 5 MHz (mV), stationary (ns), CPU (s)
 
-   Circuits, gain I / Q (dB), chain I/Q phase (deg), chain I/Q gain (dB), chain IRR (dB), lo1 move over the window (%), vc1 at 5 MHz (mV), stationary (ns), CPU (s)
    36a03c7, 24.19 / 23.77, +0.96, -0.42, 31.90, -0.13, 5.7, 425, 472
    54e0750, 24.42 / 23.64, -2.42, -0.78, 26.05, -0.28, 12.4, 427, 494
    "54e0750, 350 fF", 24.33 / 23.59, -1.61, -0.74, 26.96, -0.28, 7.4, 425, 471
@@ -1491,12 +1278,23 @@ gain window (250 to 450 ns), a linear drift removed.
    "54e0750, start node tied to the tap after release", 24.34 / 23.74, -2.01, -0.59, 28.32, -0.24, 11.8, 427, 504
    "54e0750, no input clamps", 24.35 / 23.74, -2.25, -0.61, 27.90, -0.28, 13.2, 427, 506
 
-The last five rows ran three and two at a time, each a copy of one cell made by
-tools/variant.py (the TIA and bias row a copy of the configuration with both cells of
-36a03c7). No one part of the change brings vc1's 5 MHz back to main's 5.7 mV or the image
-rejection back to 31.90 dB; the mirror-node preset, the squared release and the wider preset
-switches were not tried alone. The same runs at 54e0750 match rx_mid's chain run of the
-sign-off figure for figure. In that
-sign-off the other rx points carry 0.1 to 7 mV at 5 MHz on their vc (ff_cold at 0.96 GHz 7.0
-mV, ss_cold at 1.98 V 5.7 mV). The tone reaches the loop most likely through the switch gates,
-whose half-supply width the baseband moves, but the path was not probed.
+The last five rows ran three and two at a time, each a copy of one cell made by tools/variant.py
+(the TIA and bias row a copy of the configuration with both cells of 36a03c7). No one part of the
+change brings vc1's 5 MHz back to main's 5.7 mV or the image rejection back to 31.90 dB, and the
+mirror-node preset, the squared release and the wider preset switches were not tried alone. The same
+runs at 54e0750 match rx_mid's chain run of the sign-off figure for figure. In that sign-off the
+other rx points carry 0.1 to 7 mV at 5 MHz on their vc (ff_cold at 0.96 GHz 7.0 mV, ss_cold at
+1.98 V 5.7 mV). The tone reaches the loop most likely through the switch gates, whose half-supply
+width the baseband moves, but the path was not probed.
+
+Integration method
+------------------
+
+.. csv-table:: phase_short at tt and 0.9 GHz, 320 ns, extracted lo_core, at 62b374d (first three rows without rfin's keeper), three runs at a time; spread is the standard deviation of single high times after 150 ns, worst phase
+   :header: Method, maximum step, keeper, CPU (s), spread (%), lo1 jumps over 0.2 %, centre error (deg), stationary (ns)
+
+   trapezoidal, 20 ps, no, 338.3, 0.199, 69, 0.26, 286
+   trapezoidal, 50 ps, no, 338.8, 0.314, 87, 0.71, 318
+   trapezoidal, 100 ps, no, 345.2, 0.317, 71, 0.64, 317
+   trapezoidal, 20 ps, yes, 357.5, 0.222, 77, 0.43, 317
+   Gear, 20 ps, yes, 469.0, 0.013, 0, 0.41, 156
