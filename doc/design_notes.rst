@@ -607,11 +607,18 @@ ss_cold and 0.96 GHz moves by 0.01 dB and 0.003 % against the sign-off run at 54
 Trapezoidal integration moved the pulse widths
 ----------------------------------------------
 
-On phase_short at tt and 0.9 GHz (extracted lo_core, 320 ns) the default trapezoidal rule makes
-lo1's high time jump between 24.8 and 25.3 % (std 0.22 %) and vc1 wander by 19 mV. With the Gear
-method each high time's spread is 0.011 to 0.013 %, every vc holds within 6.2 mV and the stationary
-time reads 156 ns against 317 ns, for 31 % more CPU a run. The wander is the simulator's, and the
-benches still use the trapezoidal rule (recorded runs, 'Integration method').
+The benches run ngspice's defaults (trapezoidal rule, reltol 1e-3) with a 20 ps maximum step, which
+at the loop's scale of 0.05 % (0.5 ps) are not accurate enough. On phase_short (extracted lo_core,
+320 ns) a reference run with reltol 1e-4, at about twice the CPU, gives at tt and 0.9 GHz high times
+of 25.20 to 25.23 %, vc of 0.665 to 0.706 V and a stationary time of 170 ns, where the defaults give
+25.05 to 25.15 %, 0.691 to 0.779 V and 317 ns, with lo1 jumping between 24.8 and 25.3 % from pulse to
+pulse. At ss_cold and 0.96 GHz the reference reads a centre error of -0.09 degrees against -0.72. The
+Gear method (31 % more CPU) clears tt's jumps but spreads ss_cold's pulses by 0.15 to 0.23 % and
+puts its start-up at 269 ns, a trapezoidal damping of 0.3 moves ss_cold's vc 80 mV up, and reltol
+3e-4 or trtol 2 come within 0.1 % of the reference's high times for the same doubled CPU. Every
+phase figure of the sign-off therefore carries up to 0.15 % and 0.6 degrees of simulator error, more
+than the stationary time's 0.05 % band. The benches keep the defaults until the CPU budget carries a
+tighter setting (recorded runs, 'Integration method').
 
 A counted start that did not land
 ---------------------------------

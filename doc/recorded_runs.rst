@@ -1290,11 +1290,21 @@ width the baseband moves, but the path was not probed.
 Integration method
 ------------------
 
-.. csv-table:: phase_short at tt and 0.9 GHz, 320 ns, extracted lo_core, at 62b374d (first three rows without rfin's keeper), three runs at a time; spread is the standard deviation of single high times after 150 ns, worst phase
-   :header: Method, maximum step, keeper, CPU (s), spread (%), lo1 jumps over 0.2 %, centre error (deg), stationary (ns)
+.. csv-table:: phase_short, 320 ns, extracted lo_core, at 62b374d (the first three rows without rfin's keeper), two to seven runs at a time; spread is the standard deviation of single high times after 150 ns, worst phase; high times are the four phases' range
+   :header: Setting, tt CPU (s), tt high times (%), tt spread (%), tt centre (deg), tt stationary (ns), ss_cold CPU (s), ss_cold high times (%), ss_cold spread (%), ss_cold centre (deg), ss_cold stationary (ns)
 
-   trapezoidal, 20 ps, no, 338.3, 0.199, 69, 0.26, 286
-   trapezoidal, 50 ps, no, 338.8, 0.314, 87, 0.71, 318
-   trapezoidal, 100 ps, no, 345.2, 0.317, 71, 0.64, 317
-   trapezoidal, 20 ps, yes, 357.5, 0.222, 77, 0.43, 317
-   Gear, 20 ps, yes, 469.0, 0.013, 0, 0.41, 156
+   "trapezoidal, 20 ps", 338.3, 24.94 to 25.15, 0.199, 0.26, 286, , , , ,
+   "trapezoidal, 50 ps", 338.8, 24.99 to 25.14, 0.314, 0.71, 318, , , , ,
+   "trapezoidal, 100 ps", 345.2, 24.97 to 25.13, 0.317, 0.64, 317, , , , ,
+   "trapezoidal, 20 ps (defaults)", 357.5, 25.05 to 25.15, 0.222, 0.43, 317, 397.0, 25.32 to 25.54, 0.088, -0.72, 263
+   "Gear, 20 ps", 469.0, 25.10 to 25.19, 0.013, 0.41, 156, 450.2, 25.50 to 25.54, 0.233, 0.07, 311
+   "Gear, 40 ps", 579.0, 25.11 to 25.18, 0.019, 0.37, 182, , , , ,
+   "trapezoidal, damping xmu 0.3", 370.4, 24.99 to 25.12, 0.045, 0.37, 212, 345.3, 25.37 to 25.81, 0.087, 0.06, 294
+   "trapezoidal, trtol 2", 772.7, 25.16 to 25.23, 0.039, 0.20, 198, 744.4, 25.43 to 25.50, 0.215, -0.07, 316
+   "trapezoidal, reltol 3e-4", 778.3, 25.17 to 25.20, 0.056, 0.19, 282, 748.5, 25.44 to 25.50, 0.239, -0.12, 316
+   "trapezoidal, reltol 1e-4 (reference)", 891.3, 25.20 to 25.23, 0.020, 0.37, 170, 812.2, 25.39 to 25.45, 0.057, -0.09, 230
+
+tt is at 0.9 GHz and 1.8 V, ss_cold at 0.96 GHz and 1.62 V. The trtol 2 and reltol 3e-4 rows ran
+seven at a time and the others two to four, so their CPU reads high against the rest. With the defaults lo1 and
+lo3 at tt jump between two widths 0.45 % apart; at ss_cold Gear, trtol 2 and reltol 3e-4 show the
+same kind of jumps on every phase.
