@@ -21,7 +21,7 @@ rlo losrc lo2x 50
 rrf rfin 0 50
 cpad rfin 0 1p
 
-xrfin rfin rf vcm 0 rfin
+xrfin rfin rf 0 rfin
 xlo lo2x en vc0 vc1 vc2 vc3 rf bb0 bb1 bb2 bb3 lo0 lo1 lo2 lo3 vdd 0 lo_core
 xdcc lo0 lo1 lo2 lo3 ibias_dcc en vc0 vc1 vc2 vc3 vdd 0 dcc
 xbias en ibias_tia_i ibias_tia_q ibias_dcc vcm vdd 0 bias

@@ -16,7 +16,7 @@ nqm_rx short phase bench: lo_core, dcc and bias with a passive stand-in for the 
 .csparam supply={vdd}
 
 .subckt phase_short_dut rfin lo2x en vdd vss
-xrfin rfin rf vcm vss rfin
+xrfin rfin rf vss rfin
 xlo lo2x en vc0 vc1 vc2 vc3 rf bb0 bb1 bb2 bb3 lo0 lo1 lo2 lo3 vdd vss lo_core
 xdcc lo0 lo1 lo2 lo3 ibias_dcc en vc0 vc1 vc2 vc3 vdd vss dcc
 xbias en ibias_tia_i ibias_tia_q ibias_dcc vcm vdd vss bias

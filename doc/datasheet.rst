@@ -213,11 +213,11 @@ are targets beyond the specification's binding rows, and rows marked own are the
 
 .. include:: datasheet_table.rst
 
-The phase figures (high times, I/Q centre error, start-up) come from ngspice's default
-tolerances, which at this loop's scale are not exact. On phase_short at tt and ss_cold a run with
-ten times tighter relative tolerance reads the high times up to 0.15 % and the centre error up to
-0.63 degrees away from the default run, with a tighter spread between the phases (design notes,
-'Trapezoidal integration moved the pulse widths').
+The phase figures (high times, I/Q centre error, start-up) come from ngspice's default tolerances,
+which at this loop's scale are not exact. On phase_short at tt and ss_cold (with a trial keeper on
+the DC block, not kept) a run with ten times tighter relative tolerance reads the high times up to
+0.15 % and the centre error up to 0.63 degrees away from the default run, with a tighter spread
+between the phases (design notes, 'Trapezoidal integration moved the pulse widths').
 
 Noise figure
 ------------

@@ -600,25 +600,30 @@ switch while en was low, and the gates of xp5 and xp6 were fed from ibias throug
 baseband then stayed within 5.4 mV of vcm from en on at tt and within 8.2 mV at ss_cold (5 mV from
 94 ns), and the TIA passed its signal about 30 ns later. The soft start alone is not kept, because
 with the baseband pulled low by the DC block the output stage could not lift the outputs (at tt no
-signal until 90 ns after en). rfin now holds its switch side at vcm through about 200 kohm. On
-phase_short the baseband then stays within 3.6 mV of vcm from en on at ss_cold and tt, and rx at
-ss_cold and 0.96 GHz moves by 0.01 dB and 0.003 % against the sign-off run at 54e0750.
+signal until 90 ns after en). A keeper of about 200 kohm from the switch side to vcm (a vcm port on
+rfin, at 62b374d) kept phase_short's baseband within 3.6 mV of vcm from en on at ss_cold and tt and
+moved rx at ss_cold and 0.96 GHz by 0.01 dB and 0.003 % against the sign-off run at 54e0750, but on
+the offset bench's 150 ns window it moved tt's sets 1 and 2 from 8.8 and 6.7 mV (I) and 1.8 and
+3.1 mV (Q) to 29.1, -6.8, 15.9 and 14.7 mV. With the window at 400 ns set 1 still reads 28.0 and
+17.4 mV (set 2 without the keeper 8.3 and 1.1 mV), so the offset comes through the keeper's DC path
+into the switches, not from the start. It is not kept, and a keeper switched on only while en is low
+was not tried alone.
 
 Trapezoidal integration moved the pulse widths
 ----------------------------------------------
 
 The benches run ngspice's defaults (trapezoidal rule, reltol 1e-3) with a 20 ps maximum step, which
 at the loop's scale of 0.05 % (0.5 ps) are not accurate enough. On phase_short (extracted lo_core,
-320 ns) a reference run with reltol 1e-4, at about twice the CPU, gives at tt and 0.9 GHz high times
-of 25.20 to 25.23 %, vc of 0.665 to 0.706 V and a stationary time of 170 ns, where the defaults give
-25.05 to 25.15 %, 0.691 to 0.779 V and 317 ns, with lo1 jumping between 24.8 and 25.3 % from pulse to
-pulse. At ss_cold and 0.96 GHz the reference reads a centre error of -0.09 degrees against -0.72. The
-Gear method (31 % more CPU) clears tt's jumps but spreads ss_cold's pulses by 0.15 to 0.23 % and
-puts its start-up at 269 ns, a trapezoidal damping of 0.3 moves ss_cold's vc 80 mV up, and reltol
-3e-4 or trtol 2 come within 0.1 % of the reference's high times for the same doubled CPU. Every
-phase figure of the sign-off therefore carries up to 0.15 % and 0.6 degrees of simulator error, more
-than the stationary time's 0.05 % band. The benches keep the defaults until the CPU budget carries a
-tighter setting (recorded runs, 'Integration method').
+320 ns, with the trial keeper above) a reference run with reltol 1e-4, at about twice the CPU, gives
+at tt and 0.9 GHz high times of 25.20 to 25.23 %, vc of 0.665 to 0.706 V and a stationary time of
+170 ns, where the defaults give 25.05 to 25.15 %, 0.691 to 0.779 V and 317 ns, with lo1 jumping
+between 24.8 and 25.3 % from pulse to pulse. At ss_cold and 0.96 GHz the reference reads a centre
+error of -0.09 degrees against -0.72. The Gear method (31 % more CPU) clears tt's jumps but spreads
+ss_cold's pulses by 0.15 to 0.23 % and puts its start-up at 269 ns, a trapezoidal damping of 0.3
+moves ss_cold's vc 80 mV up, and reltol 3e-4 or trtol 2 come within 0.1 % of the reference's high
+times for the same doubled CPU. Every phase figure of the sign-off therefore carries up to 0.15 %
+and 0.6 degrees of simulator error, more than the stationary time's 0.05 % band. The benches keep
+the defaults until the CPU budget carries a tighter setting (recorded runs, 'Integration method').
 
 A counted start that did not land
 ---------------------------------

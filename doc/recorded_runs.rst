@@ -1290,7 +1290,7 @@ width the baseband moves, but the path was not probed.
 Integration method
 ------------------
 
-.. csv-table:: phase_short, 320 ns, extracted lo_core, at 62b374d (the first three rows without rfin's keeper), two to seven runs at a time; spread is the standard deviation of single high times after 150 ns, worst phase; high times are the four phases' range
+.. csv-table:: phase_short, 320 ns, extracted lo_core, at 62b374d (from the fourth row on with a trial keeper from rfin's switch side to vcm, not kept), two to seven runs at a time; spread is the standard deviation of single high times after 150 ns, worst phase; high times are the four phases' range
    :header: Setting, tt CPU (s), tt high times (%), tt spread (%), tt centre (deg), tt stationary (ns), ss_cold CPU (s), ss_cold high times (%), ss_cold spread (%), ss_cold centre (deg), ss_cold stationary (ns)
 
    "trapezoidal, 20 ps", 338.3, 24.94 to 25.15, 0.199, 0.26, 286, , , , ,
@@ -1302,9 +1302,12 @@ Integration method
    "trapezoidal, damping xmu 0.3", 370.4, 24.99 to 25.12, 0.045, 0.37, 212, 345.3, 25.37 to 25.81, 0.087, 0.06, 294
    "trapezoidal, trtol 2", 772.7, 25.16 to 25.23, 0.039, 0.20, 198, 744.4, 25.43 to 25.50, 0.215, -0.07, 316
    "trapezoidal, reltol 3e-4", 778.3, 25.17 to 25.20, 0.056, 0.19, 282, 748.5, 25.44 to 25.50, 0.239, -0.12, 316
+   "Gear, reltol 3e-4", 1067.4, 25.19 to 25.21, 0.030, 0.33, 150, 969.9, 25.41 to 25.51, 0.070, -0.10, 245
    "trapezoidal, reltol 1e-4 (reference)", 891.3, 25.20 to 25.23, 0.020, 0.37, 170, 812.2, 25.39 to 25.45, 0.057, -0.09, 230
+   "trapezoidal, reltol 3e-5", 1385.3, 25.21 to 25.24, 0.017, 0.38, 170, 1294.6, 25.39 to 25.46, 0.054, -0.09, 226
 
-tt is at 0.9 GHz and 1.8 V, ss_cold at 0.96 GHz and 1.62 V. The trtol 2 and reltol 3e-4 rows ran
-seven at a time and the others two to four, so their CPU reads high against the rest. With the defaults lo1 and
+tt is at 0.9 GHz and 1.8 V, ss_cold at 0.96 GHz and 1.62 V. The trtol 2 and both reltol 3e-4 rows
+ran seven at a time and the others two to four, so their CPU reads high against the rest. With the defaults lo1 and
 lo3 at tt jump between two widths 0.45 % apart; at ss_cold Gear, trtol 2 and reltol 3e-4 show the
-same kind of jumps on every phase.
+same kind of jumps on every phase. reltol 3e-5 moves no high time by more than 0.02 % and no
+centre error by more than 0.004 degrees from the reference.

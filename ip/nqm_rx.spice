@@ -1,7 +1,7 @@
 * nqm_rx: mixer-first quadrature receiver, top level
 .subckt nqm_rx rfin lo2x en bbip bbin bbqp bbqn vdd vss
 
-xrfin rfin rf vcm vss rfin
+xrfin rfin rf vss rfin
 
 xlo lo2x en vc0 vc1 vc2 vc3 rf bb0 bb1 bb2 bb3 lo0 lo1 lo2 lo3 vdd vss lo_core
 

@@ -1,5 +1,5 @@
 * rfin: RF input DC block
-.subckt rfin rfin rf vcm vss
+.subckt rfin rfin rf vss
 
 * 20 pF so that the block stays a short at 0.7 GHz beside the match (2 fF/um2).
 * Four separate 50 um squares, because the kit's capacitor ignores mult in its value.
@@ -10,12 +10,6 @@ xcblock2 rfb rfin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcblock3 rfb rfin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 xfloor rfb rf vss rfin_floor
-
-* Switch-side keeper
-* While every switch is off the switch side has no DC path but leakage, and it sat near
-* ground at ss_cold. The first pulses then shared its 20 pF with the baseband, which fell by
-* 75 mV on the phase bench's stand-in. About 200 kohm to vcm holds it where the baseband sits.
-xkeep rf vcm vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * estimated plate and wire loads
 * metal3 bottom plates over field, about 0.03 fF/um2 over 10000 um2

@@ -37,7 +37,7 @@ def test_a_deck_skips_a_cell_that_the_netlist_holds(tmp_path):
 
 def test_a_deck_reads_the_kit_cells_it_does_not_hold(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt rfin rfin rf vcm vss\n.ends\n")
+    netlist.write_text(".subckt rfin rfin rf vss\n.ends\n")
     text = block_runs.deck_text("swquad_ron", "/models/header.spice", netlist, {})
     assert f".include {block_runs.ROOT}/ip/swquad.spice" in text
     assert "ip/rfin.spice" not in text
