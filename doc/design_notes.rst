@@ -603,11 +603,11 @@ with the baseband pulled low by the DC block the output stage could not lift the
 signal until 90 ns after en). A keeper of about 200 kohm from the switch side to vcm (a vcm port on
 rfin, at 62b374d) kept phase_short's baseband within 3.6 mV of vcm from en on at ss_cold and tt and
 moved rx at ss_cold and 0.96 GHz by 0.01 dB and 0.003 % against the sign-off run at 54e0750, but on
-the offset bench's 150 ns window it moved tt's sets 1 and 2 from 8.8 and 6.7 mV (I) and 1.8 and
-3.1 mV (Q) to 29.1, -6.8, 15.9 and 14.7 mV. With the window at 400 ns set 1 still reads 28.0 and
-17.4 mV (set 2 without the keeper 8.3 and 1.1 mV), so the offset comes through the keeper's DC path
-into the switches, not from the start. It is not kept, and a keeper switched on only while en is low
-was not tried alone.
+the offset bench's 150 ns window it moved tt's sets 1 and 2 from 8.8 and 6.7 mV (I) and 1.8 and 3.1
+mV (Q) to 29.1, -6.8, 15.9 and 14.7 mV. With the window at 400 ns they read 28.0, -6.6, 17.4 and
+14.2 mV, and 8.1, 8.3, 1.7 and 1.1 mV without the keeper (within 2 mV of their 150 ns figures), so
+the offset comes through the keeper's DC path into the switches, not from the start. It is not kept,
+and a keeper switched on only while en is low was not tried alone.
 
 Trapezoidal integration moved the pulse widths
 ----------------------------------------------
