@@ -163,7 +163,8 @@ too.
    J6, "Every row is read on a loop still moving 300 ns after en.", serious, "Stationary by
    100 ns; every phase bench prints its moves and fails an unsettled run.", "rx and phase print
    high_move_pct and stationary_ns, and rx fits out a linear drift; the loop is not stationary
-   by 100 ns. Open."
+   by 100 ns. A reltol 1e-4 reference reads 170 ns (tt) and 230 ns (ss_cold), where the
+   defaults' error (0.15 %, 0.6 degrees) is above the 0.05 % band. Open."
    J7, "The sign-off costs 782 CPU minutes, and three groups of runs repeat one point.",
    serious, "Shared benches, shorter windows, 8 ngspice at most.", "The lock reads shared rows,
    the model bench is gone, make signoff runs 8 ngspice at most. The CPU table gives the rest."
