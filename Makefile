@@ -67,19 +67,21 @@ test: tables extract pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run one after the other, lo_core first, each with as many jobs as it can
-# use, so that no more than 8 ngspice processes run together (two configurations at -j 8 each
-# slowed every run by 9 to 19 %). Run side by side at -j 7 and -j 1, lo_core's core stood idle
-# for the last 67 of 106 minutes. Each log is printed when every run has ended, then the pending
-# list, whatever the verdicts.
+# Every configuration runs whole, all of them at once, because lo_core's five runs would
+# otherwise wait for the other's last runs on a mostly idle machine. The cores are shared out so
+# that no more than 8 ngspice processes run together (two configurations at -j 8 each slowed
+# every run by 9 to 19 %). lo_core alone at -j 5 and then nextquadmixer at -j 8 was no faster,
+# because a mismatch set's phase run took 375 s at 7 runs at once and 425 s at 8, the same
+# throughput. Each log is printed when every run has ended, then the pending list, whatever
+# the verdicts.
 signoff:
-	@mkdir -p build; for config in $(CONFIGS); do name=$$(basename $$config .toml); case $$name in \
-	    lo_core|nextquadmixer) ;; *) echo "signoff: $$name is not in the run order" >&2; exit 1 ;; esac; done; \
-	status=0; for name in lo_core nextquadmixer; do \
-	    case $$name in nextquadmixer) jobs=8 ;; lo_core) jobs=5 ;; esac; \
-	    $(SIGNOFF) run signoff/$$name.toml -j $$jobs > build/$$name.signoff.log 2>&1 || status=1; \
-	done; \
-	for name in lo_core nextquadmixer; do cat build/$$name.signoff.log; done; \
+	@mkdir -p build; pids=; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    case $$name in nextquadmixer) jobs=7 ;; lo_core) jobs=1 ;; \
+	        *) echo "signoff: no share of the cores for $$name" >&2; exit 1 ;; esac; \
+	    $(SIGNOFF) run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
