@@ -621,9 +621,9 @@ between 24.8 and 25.3 % from pulse to pulse. At ss_cold and 0.96 GHz the referen
 error of -0.09 degrees against -0.72. The Gear method (31 % more CPU) clears tt's jumps but spreads
 ss_cold's pulses by 0.15 to 0.23 % and puts its start-up at 269 ns, a trapezoidal damping of 0.3
 moves ss_cold's vc 80 mV up, and reltol 3e-4 or trtol 2 come within 0.1 % of the reference's high
-times for the same doubled CPU. Every phase figure of the sign-off therefore carries up to 0.15 %
-and 0.6 degrees of simulator error, more than the stationary time's 0.05 % band. The benches keep
-the defaults until the CPU budget carries a tighter setting (recorded runs, 'Integration method').
+times for the same doubled CPU. The sign-off's phase figures can therefore carry up to 0.15 % and
+0.6 degrees of simulator error, more than the stationary time's 0.05 % band. The benches keep the
+defaults until the CPU budget carries a tighter setting (recorded runs, 'Integration method').
 
 A counted start that did not land
 ---------------------------------

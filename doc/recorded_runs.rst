@@ -1307,7 +1307,8 @@ Integration method
    "trapezoidal, reltol 3e-5", 1385.3, 25.21 to 25.24, 0.017, 0.38, 170, 1294.6, 25.39 to 25.46, 0.054, -0.09, 226
 
 tt is at 0.9 GHz and 1.8 V, ss_cold at 0.96 GHz and 1.62 V. The trtol 2 and both reltol 3e-4 rows
-ran seven at a time and the others two to four, so their CPU reads high against the rest. With the defaults lo1 and
-lo3 at tt jump between two widths 0.45 % apart; at ss_cold Gear, trtol 2 and reltol 3e-4 show the
-same kind of jumps on every phase. reltol 3e-5 moves no high time by more than 0.02 % and no
-centre error by more than 0.004 degrees from the reference.
+ran seven at a time, the reltol 3e-5 row beside up to four other runs and the rest two to four at a
+time, so the CPU of those rows reads high against the rest. With the defaults lo1 and lo3 at tt jump
+between two widths 0.45 % apart; at ss_cold Gear, trtol 2 and reltol 3e-4 show the same kind of
+jumps on every phase. reltol 3e-5 moves no high time by more than 0.02 % and no centre error by more
+than 0.004 degrees from the reference.
