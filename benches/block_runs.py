@@ -13,6 +13,7 @@ from measurement import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+PARAMETER = re.compile(r"(?i)^\.param\s+(.*)$")
 
 # phase_short's start-up window at 0.9 GHz, the whole start-up limit at every corner. tt ran
 # 110 ns while its loop settled in about 50 ns, but since the restoring path of 59fcf0e tt
@@ -22,6 +23,34 @@ PHASE_SETTLE = "300n"
 
 def phase_settle(corner):
     return PHASE_SETTLE
+
+
+def deck_parameters(deck):
+    """Names that a deck's .param lines define."""
+    names = set()
+    for line in Path(deck).read_text().splitlines():
+        match = PARAMETER.match(line.strip())
+        if match:
+            names.update(name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", match.group(1)))
+    return names
+
+
+def header_settings(header, names):
+    """The values that the sample's header gives to the named parameters (the run's --at
+    settings). A deck defines its own after the header, so they must come again at its end."""
+    found = {}
+    for line in Path(header).read_text().splitlines():
+        match = PARAMETER.match(line.strip())
+        if match:
+            for name, value in re.findall(r"([A-Za-z_]\w*)\s*=\s*(\S+)", match.group(1)):
+                if name.lower() in names:
+                    found[name.lower()] = value
+    return found
+
+
+def tolerance_setting(header):
+    """The run's reltol, if it sets one, for every transient block run that it makes."""
+    return header_settings(header, {"reltol"})
 
 
 def environment():

@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.block_runs import environment, phase_settle, post_figures, printed, simulate  # noqa: E402
+from benches.block_runs import (environment, phase_settle, post_figures, printed, simulate,  # noqa: E402
+                                tolerance_setting)
 from measurement import MeasurementError, iq_errors, irr_db, phasor  # noqa: E402
 from measurement.posts import emit, phase  # noqa: E402
 from model import params as model_params  # noqa: E402
@@ -16,6 +17,7 @@ from model import run as model_run  # noqa: E402
 FLO = "9e8"
 IF = 5e6
 TIA_FIGURES = ["zt_ratio_db", "zt_phase_diff_deg"]
+PHASE_FIGURES = ("spread_pct", "iq_centre_err_deg", "settled", "settle_ns")
 
 
 def sideband_irr(time, i_wave, q_wave, start, stop, upper):
@@ -40,11 +42,11 @@ def model_irr(values, folder):
 
 
 def lo_figures(folder):
-    """phase_short's high times, centre error and settling; four phases and one of each other."""
+    """phase_short's high times, their spread, centre error and settling; four phases and one of each other."""
     lo = post_figures(phase, folder)
     if len(lo.get("high_pct", [])) != 4:
         raise MeasurementError("phase_short did not give four high times")
-    for name in ("iq_centre_err_deg", "settled", "settle_ns"):
+    for name in PHASE_FIGURES:
         if len(lo.get(name, [])) != 1:
             raise MeasurementError(f"phase_short did not give one {name}")
     return lo
@@ -56,7 +58,8 @@ def main():
         folder = Path(folder)
 
         simulate("phase_short", header, netlist, folder / "phase_short",
-                 {"flo": FLO, "settle": phase_settle(os.environ.get("SIGNOFF_CORNER"))})
+                 {"flo": FLO, "settle": phase_settle(os.environ.get("SIGNOFF_CORNER")),
+                  **tolerance_setting(header)})
         lo = lo_figures(folder / "phase_short")
         tia = printed(simulate("tia_pair", header, netlist, folder / "tia_pair", {}), TIA_FIGURES)
         simulate("swquad_ron", header, netlist, folder / "swquad_ron", {})
@@ -66,7 +69,7 @@ def main():
 
         for value in lo["high_pct"]:
             emit("high_pct", value)
-        for name in ("iq_centre_err_deg", "settled", "settle_ns"):
+        for name in PHASE_FIGURES:
             emit(name, lo[name][0])
         for name in TIA_FIGURES:
             emit(name, tia[name])

@@ -1,49 +1,32 @@
 """Whole chain at LO 0.9 GHz, then the real-number model against it, its parameters from this corner's blocks."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.block_runs import environment, phase_settle, post_figures, simulate  # noqa: E402
+from benches.block_runs import (deck_parameters, environment, header_settings, phase_settle,  # noqa: E402
+                                post_figures, simulate, tolerance_setting)
 from measurement import MeasurementError  # noqa: E402
 from measurement.posts import emit, rx  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model import run as model_run  # noqa: E402
 
 FLO = "9e8"
-PARAMETER = re.compile(r"(?i)^\.param\s+(.*)$")
-
-
-def deck_parameters(deck):
-    """Names that a deck's .param lines define."""
-    names = set()
-    for line in Path(deck).read_text().splitlines():
-        match = PARAMETER.match(line.strip())
-        if match:
-            names.update(name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", match.group(1)))
-    return names
 
 
 def run_overrides(header, names):
-    """The run's own settings (--at) that the header carries for parameters of the deck. The deck
-    defines them after the header, so they must come again at its end."""
-    found = {"flo": FLO}
-    for line in Path(header).read_text().splitlines():
-        match = PARAMETER.match(line.strip())
-        if match:
-            for name, value in re.findall(r"([A-Za-z_]\w*)\s*=\s*(\S+)", match.group(1)):
-                if name.lower() in names:
-                    found[name.lower()] = value
-    return found
+    """The run's own settings (--at) that the header carries for parameters of the deck, over
+    the chain's LO."""
+    return {"flo": FLO, **header_settings(header, names)}
 
 
 def model_parameters(header, netlist, folder, corner):
     """Run phase_short, swquad_ron and tia_pair in folder and write the model's parameter file."""
-    simulate("phase_short", header, netlist, folder / "phase_short", {"flo": FLO, "settle": phase_settle(corner)})
+    simulate("phase_short", header, netlist, folder / "phase_short",
+             {"flo": FLO, "settle": phase_settle(corner), **tolerance_setting(header)})
     simulate("swquad_ron", header, netlist, folder / "swquad_ron", {})
     simulate("tia_pair", header, netlist, folder / "tia_pair", {})
     values = model_params.collect(folder / "phase_short", folder / "swquad_ron" / "run.log",

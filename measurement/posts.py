@@ -8,7 +8,8 @@ import numpy as np
 from .errors import MeasurementError, NotSettled
 from .iq import iq_errors, irr_db
 from .rf import average_power, s11_db
-from .timing import crossings, duty_series, high_times, release_time, settling_time, stationary_time
+from .timing import (crossings, duty_series, high_times, pulse_spread, release_time, settling_time,
+                     stationary_time)
 from .tone import phasor, phasor_detrended
 from .waveform import read_wrdata
 
@@ -165,6 +166,7 @@ def gate_figures(waves, volts, period, enable_at, stop, window, halves, low=24.0
         if len(late) < wanted - 2:
             raise MeasurementError(f"only {len(late)} pulses in a window of {wanted} periods")
         emit("high_pct", float(np.mean(late)))
+    emit("spread_pct", pulse_spread(series, start, end))
     for one in series:
         earlier, later = (mean_duty(one, *half) for half in halves)
         if earlier is None or later is None:

@@ -1,23 +1,105 @@
 """Edge times, high times and settling of clock waveforms."""
 
+import math
+
 import numpy as np
 
 from .errors import MeasurementError, NotSettled
 
 
 def crossings(time, values, threshold):
-    """Rising and falling crossing times of a threshold, linearly interpolated."""
+    """Rising and falling crossing times of a threshold, each the root of the cubic through the
+    two samples that bracket it and the nearest one beyond each of them, taken inside the bracket."""
     time = np.asarray(time, dtype=float)
-    above = np.asarray(values, dtype=float) > threshold
-    change = np.nonzero(above[1:] != above[:-1])[0]
     values = np.asarray(values, dtype=float)
-    rising, falling = [], []
-    for index in change:
-        v0, v1 = values[index], values[index + 1]
-        t0, t1 = time[index], time[index + 1]
-        when = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-        (rising if v1 > v0 else falling).append(when)
-    return np.array(rising), np.array(falling)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise MeasurementError(f"{values.size} values against {time.size} time points")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and math.isfinite(threshold)):
+        raise MeasurementError("a time, value or threshold is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not increase monotonically")
+    above = values > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    when = edge_times(time, values - threshold, index)
+    up = values[index + 1] > values[index]
+    return when[up], when[~up]
+
+
+def outer_samples(time, index):
+    """The nearest sample before each bracket and after it at another time than the bracket's
+    own ends, or -1 where the record has none."""
+    before, after = index - 1, index + 2
+    for k in np.nonzero((before >= 0) & (time[np.maximum(before, 0)] == time[index]))[0]:
+        while before[k] >= 0 and time[before[k]] == time[index[k]]:
+            before[k] -= 1
+    last = time.size - 1
+    for k in np.nonzero((after <= last) & (time[np.minimum(after, last)] == time[index + 1]))[0]:
+        while after[k] <= last and time[after[k]] == time[index[k] + 1]:
+            after[k] += 1
+    after[after > last] = -1
+    return before, after
+
+
+def edge_times(time, offset, index):
+    """Where offset (the waveform less its threshold) passes zero between samples index and
+    index + 1, which lie on either side of it."""
+    left, right = time[index], time[index + 1]
+    when = left.copy()
+    before, after = outer_samples(time, index)
+
+    # The first and last intervals of the record have no sample on one side, so a crossing
+    # there is interpolated linearly. No window reaches the ends of a record. A step written
+    # twice at one time crosses at that time.
+    ends = ((before < 0) | (after < 0)) & (right > left)
+    when[ends] = left[ends] - offset[index[ends]] * (right[ends] - left[ends]) / (
+        offset[index[ends] + 1] - offset[index[ends]])
+    cubic = (before >= 0) & (after >= 0) & (right > left)
+    if not cubic.any():
+        return when
+    index, before, after = index[cubic], before[cubic], after[cubic]
+    left, step = left[cubic], right[cubic] - left[cubic]
+
+    # Newton's form on the bracket's ends first (positions 0 and 1 of the local time), then the
+    # outer samples, so that the terms stay well scaled when the outer steps are far longer
+    early = (time[before] - left) / step
+    late = (time[after] - left) / step
+    y0, y1, y2, y3 = offset[index], offset[index + 1], offset[before], offset[after]
+    d1 = y1 - y0
+    d2 = ((y2 - y1) / (early - 1) - d1) / early
+    d3 = (((y3 - y2) / (late - early) - (y2 - y1) / (early - 1)) / (late - 1) - d2) / late
+    # y0 + d1 s + d2 s (s - 1) + d3 s (s - 1) (s - early) in powers of s, signed to rise
+    sign = np.where(y1 > y0, 1.0, -1.0)
+    c0, c1 = sign * y0, sign * (d1 - d2 + d3 * early)
+    c2, c3 = sign * (d2 - d3 * (1 + early)), sign * d3
+    cubic_at = lambda s: ((c3 * s + c2) * s + c1) * s + c0
+
+    # The bracket's ends lie on either side of zero, so the cubic crosses once or three times
+    # inside it. Three crossings (a maximum at or above zero followed by a minimum at or below
+    # it, both inside) mean that the samples do not resolve the edge, and no crossing is guessed.
+    a, b = 3 * c3, 2 * c2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        root = np.sqrt(b * b - 4 * a * c1)
+        first = (-b - root) / (2 * a)
+        second = (-b + root) / (2 * a)
+    low, high = np.minimum(first, second), np.maximum(first, second)
+    both_inside = (c3 > 0) & (low > 0) & (high < 1)
+    unresolved = both_inside & (cubic_at(low) >= 0) & (cubic_at(high) <= 0)
+    if unresolved.any():
+        at = left[np.argmax(unresolved)]
+        raise MeasurementError(f"the edge at {1e9 * at:.4f} ns is not resolved by its samples "
+                               "(its cubic crosses the threshold three times between two of them)")
+
+    # bisection, down to the last bit of the step
+    lower, upper = np.zeros(index.size), np.ones(index.size)
+    for _ in range(60):
+        middle = 0.5 * (lower + upper)
+        positive = cubic_at(middle) > 0
+        upper = np.where(positive, middle, upper)
+        lower = np.where(positive, lower, middle)
+    when[cubic] = left + 0.5 * (lower + upper) * step
+    return when
 
 
 def high_times(time, values, threshold, start, stop):
@@ -39,6 +121,20 @@ def duty_series(time, values, threshold, period, start, stop):
     if not pulses:
         raise MeasurementError("no whole pulse crosses the threshold in the window")
     return [(rise, 100.0 * width / period) for rise, width in pulses]
+
+
+def pulse_spread(series_list, start, stop):
+    """Standard deviation (over N) of the single high times of each series of (rise, high time)
+    with rises from start to stop, in the unit of the high times, worst series."""
+    if not series_list:
+        raise MeasurementError("no series to read a spread from")
+    spreads = []
+    for series in series_list:
+        inside = [duty for rise, duty in series if start <= rise < stop]
+        if len(inside) < 2:
+            raise MeasurementError(f"{len(inside)} pulses in the window, at least two are needed for a spread")
+        spreads.append(float(np.std(inside)))
+    return max(spreads)
 
 
 def release_time(time, values, threshold, start):

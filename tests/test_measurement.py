@@ -6,7 +6,7 @@ import pytest
 
 from measurement import posts
 from measurement.posts import control_range, longest_overlap, quadrature_centre_error
-from measurement.timing import stationary_time
+from measurement.timing import crossings, pulse_spread, stationary_time
 from measurement import (MeasurementError, NotSettled, average_power, duty_series, high_times, iq_errors,
                          irr_db, irr_from_phasors, phasor, phasor_detrended, read_wrdata, s11_db, settling_time,
                          worst)
@@ -119,6 +119,140 @@ def test_settling_fails_when_a_phase_stops():
 def test_settling_counts_a_missing_pulse():
     gap = [(index * 1e-9, 25.0) for index in (0, 1, 2, 5, 6, 7, 8, 9)]
     assert settling_time([gap], 24, 26, 0.0, 10e-9, 1e-9) == pytest.approx(5e-9)
+
+
+# crossings of sampled edges
+
+LO_PERIOD = 1 / 9e8
+SAMPLES_20PS = np.arange(0.0, 100e-9, 20e-12)
+
+
+def edge(time, constant):
+    """A tanh step from 0 to 1, half way at time 0."""
+    return 0.5 * (1 + np.tanh(time / constant))
+
+
+def tanh_clock(time, width, rise_constant, fall_constant, period=LO_PERIOD, start=0.2e-9):
+    """1.8 V pulses every period from start, at half supply for exactly width, with tanh edges."""
+    rise = start + np.round((time - start - width / 2) / period) * period
+    return 1.8 * np.minimum(edge(time - rise, rise_constant), edge(rise + width - time, fall_constant))
+
+
+def linear_crossings(time, values, threshold):
+    """The straight line through the two samples that bracket each crossing."""
+    above = values > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    slope = (values[index + 1] - values[index]) / (time[index + 1] - time[index])
+    when = time[index] + (threshold - values[index]) / slope
+    return when[slope > 0], when[slope < 0]
+
+
+@pytest.mark.parametrize("width", [0.25, 0.125])
+def test_cubic_crossings_of_tanh_edges_at_20_ps(width):
+    # rises of 40 ps and falls of 60 ps time constant, about two samples an edge
+    values = tanh_clock(SAMPLES_20PS, width * LO_PERIOD, 40e-12, 60e-12)
+    rising, falling = crossings(SAMPLES_20PS, values, 0.9)
+    rises = 0.2e-9 + LO_PERIOD * np.arange(90)
+    assert rising.size == falling.size == 90
+    assert np.max(np.abs(rising - rises)) < 0.06e-12
+    assert np.max(np.abs(falling - rises - width * LO_PERIOD)) < 0.06e-12
+    duties = [duty for _, duty in duty_series(SAMPLES_20PS, values, 0.9, LO_PERIOD, 0.0, 100e-9)]
+    assert len(duties) == 90
+    assert np.max(np.abs(np.array(duties) - 100 * width)) < 0.005
+    # the straight line is 0.16 ps off on the rises and 0.008 % on the widths
+    line_rising, line_falling = linear_crossings(SAMPLES_20PS, values, 0.9)
+    assert np.max(np.abs(line_rising - rises)) > 0.12e-12
+    assert np.max(np.abs((line_falling - line_rising) / LO_PERIOD * 100 - 100 * width)) > 0.008
+
+
+@pytest.mark.parametrize("constant", [60e-12, 120e-12])
+def test_an_rc_edge_crosses_half_supply_after_its_time_constant_times_ln_2(constant):
+    # The straight line reads every such edge late (by 0.06 to 0.83 ps at 60 ps), a bias that
+    # does not average out over pulses.
+    for start in np.linspace(0.5e-9, 0.52e-9, 11):
+        values = 1.8 * (1 - np.exp(-np.clip(SAMPLES_20PS - start, 0, None) / constant))
+        rising, falling = crossings(SAMPLES_20PS, values, 0.9)
+        assert falling.size == 0
+        assert rising == pytest.approx([start + constant * math.log(2)], abs=0.03e-12)
+        assert linear_crossings(SAMPLES_20PS, values, 0.9)[0][0] > start + constant * math.log(2) + 0.01e-12
+
+
+def test_an_inverted_clock_swaps_its_edges():
+    values = tanh_clock(SAMPLES_20PS, LO_PERIOD / 4, 40e-12, 60e-12)
+    rising, falling = crossings(SAMPLES_20PS, values, 0.9)
+    inverted_rising, inverted_falling = crossings(SAMPLES_20PS, 1.8 - values, 0.9)
+    assert inverted_rising == pytest.approx(falling, abs=1e-18)
+    assert inverted_falling == pytest.approx(rising, abs=1e-18)
+    duties = [duty for _, duty in duty_series(SAMPLES_20PS, 1.8 - values, 0.9, LO_PERIOD, 0.0, 100e-9)]
+    assert np.max(np.abs(np.array(duties) - 75.0)) < 0.006
+
+
+def test_a_crossing_at_an_end_of_the_record_is_linear():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    rising, falling = crossings(time, np.array([0.0, 1.8, 1.8, 1.8, 0.0]), 0.9)
+    assert rising == pytest.approx([0.5e-9])
+    assert falling == pytest.approx([3.5e-9])
+
+
+def test_a_step_written_twice_at_one_time_crosses_there():
+    time = np.array([0.0, 1.0, 2.0, 2.0, 3.0, 4.0]) * 1e-9
+    rising, _ = crossings(time, np.array([0.0, 0.0, 0.0, 1.8, 1.8, 1.8]), 0.9)
+    assert rising == pytest.approx([2e-9])
+
+
+def test_an_edge_that_its_samples_do_not_resolve_fails():
+    # monotone samples whose cubic passes the threshold three times between the middle two
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
+    with pytest.raises(MeasurementError, match="not resolved"):
+        crossings(time, 0.9 + np.array([-3.24, -0.08, 0.08, 3.24]), 0.9)
+
+
+def test_garbled_edges_fail():
+    time = np.arange(0.0, 1e-9, 20e-12)
+    values = 1.8 * edge(time - 0.5e-9, 40e-12)
+    for bad_time, bad_values in [(time, values[:-1]), (time[:1], values[:1]), (time[::-1], values),
+                                 (time, np.where(time > 0.6e-9, np.nan, values))]:
+        with pytest.raises(MeasurementError):
+            crossings(bad_time, bad_values, 0.9)
+    with pytest.raises(MeasurementError):
+        crossings(time, values, float("nan"))
+
+
+# pulse-to-pulse spread of single high times
+
+def alternating(low, high, count=40, period=1e-9):
+    return [(index * period, low if index % 2 == 0 else high) for index in range(count)]
+
+
+def test_spread_of_widths_that_alternate_pulse_to_pulse():
+    # alternating between 24.7 and 25.2 % is 0.25 % about the mean, twice that for 24.45 and 25.45
+    steady = alternating(25.0, 25.0)
+    assert pulse_spread([steady, alternating(24.7, 25.2)], 0.0, 40e-9) == pytest.approx(0.25, abs=1e-9)
+    assert pulse_spread([alternating(25.2, 24.7), steady], 0.0, 40e-9) == pytest.approx(0.25, abs=1e-9)
+    assert pulse_spread([steady, alternating(24.45, 25.45)], 0.0, 40e-9) == pytest.approx(0.5, abs=1e-9)
+    assert pulse_spread([steady, steady], 0.0, 40e-9) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_is_the_worst_phase_in_both_orders(order):
+    phases = [alternating(24.9, 25.1), alternating(24.6, 25.4), alternating(24.8, 25.2)][::order]
+    assert pulse_spread(phases, 0.0, 40e-9) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_spread_reads_only_its_window():
+    # a start-up pulse of 20 % at 0 ns lies before the window
+    jumped = [(0.0, 20.0)] + alternating(24.9, 25.1)[1:]
+    assert pulse_spread([jumped], 1e-9, 40e-9) == pytest.approx(0.1, abs=2e-3)
+    assert pulse_spread([jumped], 0.0, 40e-9) > 0.7
+
+
+def test_spread_without_two_pulses_in_its_window_fails():
+    with pytest.raises(MeasurementError):
+        pulse_spread([alternating(24.7, 25.2), alternating(25.0, 25.0)[:1]], 0.0, 40e-9)
+    with pytest.raises(MeasurementError):
+        pulse_spread([alternating(24.7, 25.2)], 50e-9, 60e-9)
+    with pytest.raises(MeasurementError):
+        pulse_spread([], 0.0, 40e-9)
 
 
 # S11 and power
@@ -343,12 +477,12 @@ def test_overlap_of_wide_phases_and_a_stuck_pair():
 
 
 def test_overlap_between_coarse_samples():
-    # 20 ps steps and 60 ps edges, as the phase bench writes them. The gates are above half
-    # supply together from 515 to 525 ps, and the samples alone would read the whole step.
+    # 20 ps steps, as the phase bench writes them, and tanh edges of 40 ps time constant. The
+    # gates are above half supply together from 515 to 525 ps, and the samples alone would read
+    # the whole step.
     time = np.arange(0.0, 2e-9, 20e-12)
-    ramp = lambda start: np.clip((time - start) / 60e-12, 0.0, 1.0) * 1.8
-    first = ramp(0.2e-9) - ramp(0.495e-9)
-    second = ramp(0.485e-9) - ramp(0.8e-9)
+    first = 1.8 * np.minimum(edge(time - 0.2e-9, 40e-12), edge(0.525e-9 - time, 40e-12))
+    second = 1.8 * np.minimum(edge(time - 0.515e-9, 40e-12), edge(0.8e-9 - time, 40e-12))
     assert longest_overlap(time, [first, second], 0.9) == pytest.approx(10e-12, abs=0.1e-12)
 
 
@@ -368,11 +502,12 @@ def write_gates(folder, duties, stop=500e-9, flo=9e8, step=10e-12, volts=1.8, re
     time = np.arange(0.0, stop + step / 2, step)
     period = 1 / flo
     columns = {}
-    edge = 2 * step
+    edge = 4 * step
     for k in range(4):
         phase = (time - k * period / 4) % period
         width = duties[k](time - phase) / 100 * period
-        # 20 ps ramps centred on each edge, so that the interpolated crossings are exact
+        # linear ramps of four steps centred on each edge, so that the four samples around every
+        # crossing lie on its ramp and the crossings are exact
         ramp = np.maximum(np.minimum(phase, width - phase), phase - period) / edge + 0.5
         columns[f"v(xdut.lo{k})"] = volts * np.clip(ramp, 0.0, 1.0)
     for k in range(4):
@@ -425,6 +560,29 @@ def test_rx_figures_of_a_synthetic_run(tmp_path, capsys):
     assert found["power_mw"][0] == pytest.approx(9.0, rel=1e-3)
     assert found["iq_phase_err_deg"][0] == pytest.approx(2.0, abs=0.05)
     assert found["iq_gain_err_db"][0] == pytest.approx(20 * math.log10(14 / 15), abs=0.01)
+
+
+def test_rx_prints_the_spread_of_single_high_times(tmp_path, capsys):
+    # lo1 alternates between 24.7 and 25.2 % pulse to pulse, lo3 between 24.9 and 25.0 %
+    def alternate(low, high):
+        return lambda rise: np.where(np.floor(rise * 9e8 + 1e-6) % 2 == 0, low, high)
+    posts.rx(rx_folder(tmp_path, [steady(25.0), alternate(24.7, 25.2), steady(24.5), alternate(24.9, 25.0)]))
+    found = figures(capsys.readouterr().out)
+    assert found["spread_pct"] == pytest.approx([0.25], abs=1e-4)
+    assert found["high_pct"][1] == pytest.approx(24.95, abs=3e-3)
+
+
+def test_phase_prints_the_spread_of_its_window(tmp_path, capsys):
+    # lo2 alternates between 24.8 and 25.0 % over the last 20 periods, and a 22 % start lies
+    # before them
+    late = lambda low, high: lambda rise: np.where(rise < 60e-9, 22.0,
+                                                   np.where(np.floor(rise * 9e8 + 1e-6) % 2 == 0, low, high))
+    write_gates(tmp_path, [steady(25.0), steady(25.0), late(24.8, 25.0), late(25.0, 25.0)], stop=100e-9)
+    (tmp_path / "gates.dat").rename(tmp_path / "phase.dat")
+    (tmp_path / "phase.param").write_text("flo 9e8\ntstop 100e-9\nvdd 1.8\n")
+    posts.phase(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["spread_pct"] == pytest.approx([0.1], abs=1e-4)
 
 
 def test_a_release_held_low_prints_the_run_length(tmp_path, capsys):

@@ -69,7 +69,9 @@ for corner in ("tt", "ss_cold"):
 
 flo, supply, enable, stop = 9.6e8, 1.62, 5e-9, 25e-9
 period, edge = 1 / flo, 40e-12
-time = np.arange(0, stop + 1e-15, 25e-12)
+# Sampled at 10 ps, so that the four samples around every crossing lie on its linear ramp
+# and the cubic crossings read the widths exactly
+time = np.arange(0, stop + 1e-15, 10e-12)
 columns = []
 for k in range(4):
     wave = np.zeros_like(time)
