@@ -92,7 +92,7 @@ pending:
 # corner, failures too.
 .PHONY: ron offset-step offset-settle duty-skew late-window step-size late-lo en-toggle clkbuf-idle tia-bias preset-span stuck-start merge-check long-run
 .PHONY: release-held
-.PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan window-step clock-range
+.PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan window-step clock-range tolerance-check
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
 # lo_core open loop on the extraction, every vc_k forced: each pulse's width change over its
@@ -118,6 +118,26 @@ window-step:
 # A corner's own supply. The phase and rx_mid benches also hold the crossed-supply rows, so a
 # run at one corner names its supply to stay a single point.
 CORNER_VDD = f() { case $$1 in tt) echo 1.8 ;; ss_*) echo 1.62 ;; ff_*) echo 1.98 ;; esac; }; f
+
+# The sign-off's own setting (ngspice's defaults at a 20 ps maximum step) beside a reltol 1e-4
+# reference: phase_short at 0.9 GHz and rx's gates at both LO ends, tt and ss_cold, and irr's 20
+# mismatch sets at ss_cold. Each point's high times must stay within 0.05 % and its centre error
+# within 0.1 degree of the reference. The irr sets take two runs of three at a time, beside two
+# runs of phase_short and rx, so at most 8 ngspice runs are under way.
+TOLERANCE := --at reltol=1e-4
+
+tolerance-check:
+	$(RECORD) rm -rf $(RUNS)/$@ && pids=; \
+	$(SIM) irr --corner ss_cold --samples 20 -j 3 --out $(RUNS)/$@/irr.own & pids="$$pids $$!"; \
+	$(SIM) irr --corner ss_cold --samples 20 $(TOLERANCE) -j 3 --out $(RUNS)/$@/irr.reference & pids="$$pids $$!"; \
+	for corner in tt ss_cold; do vdd=$$($(CORNER_VDD) $$corner); \
+	    for setting in own reference; do at=; [ $$setting = reference ] && at="$(TOLERANCE)"; \
+	        $(SIM) phase_short --corner $$corner --at vdd=$$vdd --at flo=9e8 $$at -j 1 \
+	            --out $(RUNS)/$@/phase_short.$$corner.$$setting & short=$$!; \
+	        $(SIM) rx --corner $$corner --at vdd=$$vdd --at flo=7e8,9.6e8 $$at -j 1 \
+	            --out $(RUNS)/$@/rx.$$corner.$$setting; wait $$short; \
+	done; done; wait $$pids; \
+	$(PYTHON) tools/tolerance_check.py $(RUNS)/$@/*
 
 ron:
 	$(RECORD) for corner in tt ss_cold ff_hot; do \

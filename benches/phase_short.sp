@@ -9,7 +9,7 @@ nqm_rx short phase bench: lo_core, dcc and bias with a passive stand-in for the 
 * instead (about 33 kohm into 80 pF) left them near ground for the whole run.
 * By default the run lasts the start-up limit plus 20 LO periods, so that a corner that never
 * settles reports more than the limit.
-.param flo=9e8 settle=300n tstop={settle+20/flo} tmax=20p
+.param flo=9e8 settle=300n tstop={settle+20/flo} tmax=20p reltol=1e-3
 .param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
 .csparam tstop={tstop}
@@ -63,7 +63,9 @@ xdut rfin lo2x en vdd 0 phase_short_dut
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 .save v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3)
 .save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap) v(xdut.xdcc.rel)
-.options klu
+* reltol 1e-3 is ngspice's own default and the sign-off's setting. make tolerance-check sets
+* 1e-4 for its reference
+.options klu reltol={reltol}
 .tran 20p {tstop} 0 {tmax}
 
 .control

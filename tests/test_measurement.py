@@ -830,3 +830,30 @@ def test_the_drift_fit_needs_a_tone_and_whole_periods():
         phasor_detrended(time, values, 0, 300e-9, 500e-9)
     with pytest.raises(MeasurementError):
         phasor_detrended(time, values, 5e6, 300e-9, 450e-9)
+
+
+# the tolerance setting of the block runs
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("setting, expected", [("", {}), (".param reltol=1e-4\n", {"reltol": "1e-4"})])
+def test_irr_runs_phase_short_at_the_runs_own_tolerance(tmp_path, monkeypatch, setting, expected):
+    from benches import irr
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ss_cold\n.param vdd=1.62\n.param MC_MM_SWITCH=1\n{setting}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    runs = []
+
+    def simulate(name, header, netlist, folder, overrides):
+        runs.append((name, overrides))
+        raise Stop
+
+    monkeypatch.setattr(irr, "simulate", simulate)
+    with pytest.raises(Stop):
+        irr.main()
+    assert runs == [("phase_short", {"flo": "9e8", "settle": "300n", **expected})]
