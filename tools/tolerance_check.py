@@ -65,6 +65,11 @@ def points(folders):
     return found
 
 
+def natural(key):
+    """Sort order with sample 2 ahead of sample 10."""
+    return [(int(part) if part.isdigit() else 0, part) for part in re.split(r"(\d+)", " ".join(key))]
+
+
 def row(name, own, reference, digits):
     cells = lambda values: " ".join(f"{value:.{digits}f}" for value in values)
     difference = [a - b for a, b in zip(own, reference)]
@@ -77,7 +82,7 @@ def main():
     args = parser.parse_args()
 
     found = points(args.folders)
-    keys = sorted({key for key, _ in found})
+    keys = sorted({key for key, _ in found}, key=natural)
     misses = []
     print(f"{'':<20} {'sign-off setting':<32} {'reltol 1e-4':<32} difference")
     for key in keys:
