@@ -486,6 +486,32 @@ def test_overlap_between_coarse_samples():
     assert longest_overlap(time, [first, second], 0.9) == pytest.approx(10e-12, abs=0.1e-12)
 
 
+
+# Listed misses: the cubic reads piecewise-linear ramps whose corners fall among its four
+# samples off their exact crossings. ngspice's edges are smooth, so these cases stay in as
+# known misses of the crossing method (signoff/pending, measurement_linear_ramps).
+
+@pytest.mark.xfail(strict=True, reason="the cubic reads 9.62 ps on 60 ps linear ramps at 20 ps steps")
+def test_overlap_of_linear_ramps_between_coarse_samples():
+    time = np.arange(0.0, 2e-9, 20e-12)
+    ramp = lambda start: np.clip((time - start) / 60e-12, 0.0, 1.0) * 1.8
+    first = ramp(0.2e-9) - ramp(0.495e-9)
+    second = ramp(0.485e-9) - ramp(0.8e-9)
+    assert longest_overlap(time, [first, second], 0.9) == pytest.approx(10e-12, abs=0.1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="the cubic reads 24.98 to 25.05 % on 40 ps linear ramps at 25 ps steps")
+def test_duty_of_linear_ramps_at_25_ps_steps():
+    flo, volts, edge_time = 9.6e8, 1.62, 40e-12
+    period = 1 / flo
+    time = np.arange(0.0, 25e-9 + 1e-15, 25e-12)
+    phase = time % period
+    ramp = np.maximum(np.minimum(phase, 0.25 * period - phase), phase - period) / edge_time + 0.5
+    wave = volts * np.clip(ramp, 0.0, 1.0)
+    duties = [duty for _, duty in duty_series(time, wave, volts / 2, period, 2e-9, 24e-9)]
+    assert duties == pytest.approx([25.0] * len(duties), abs=0.01)
+
+
 # whole-chain figures from a synthetic run
 
 def figures(text):
