@@ -95,25 +95,35 @@ pending:
 .PHONY: clock-mismatch divider-margin short-vs-chain pvt-scan window-step clock-range
 RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 
-# lo_core open loop on the extraction, every vc_k forced: each pulse's width change over its
-# window change for a 48, 50 and 52 % 2xLO at the middle of the corner's settled vc range, and
-# the widths at both ends of the OTA's range, at every corner and LO end, at most 8 ngspice
-# runs at once.
-WINDOW_VC = f() { case $$1 in tt) echo 0.85 ;; ss_cold) echo 0.87 ;; ss_hot) echo 0.6 ;; \
-    ff_cold) echo 1.2 ;; ff_hot) echo 1.0 ;; esac; }; f
+# lo_core open loop on the extraction, every vc_k forced to its phase's settled value: each
+# pulse's width change over its window change, with clkbuf's servo held and stepped by -0.1, 0
+# and +0.1 V (about 1 % of window each way), and the widths at both ends of the OTA's range, at
+# every corner and LO end, at most 3 ngspice runs at once. WINDOW_VC gives vc0 to vc3 for a
+# corner and LO end, the settled values of phase_short on the extraction.
+WINDOW_VC = f() { case $$1.$$2 in \
+    tt.7e8) echo 0.70 0.70 0.70 0.70 ;; tt.9.6e8) echo 0.70 0.70 0.70 0.70 ;; \
+    ss_cold.7e8) echo 0.70 0.70 0.70 0.70 ;; ss_cold.9.6e8) echo 0.70 0.70 0.70 0.70 ;; \
+    ss_hot.7e8) echo 0.70 0.70 0.70 0.70 ;; ss_hot.9.6e8) echo 0.70 0.70 0.70 0.70 ;; \
+    ff_cold.7e8) echo 0.70 0.70 0.70 0.70 ;; ff_cold.9.6e8) echo 0.70 0.70 0.70 0.70 ;; \
+    ff_hot.7e8) echo 0.70 0.70 0.70 0.70 ;; ff_hot.9.6e8) echo 0.70 0.70 0.70 0.70 ;; \
+    *) echo "WINDOW_VC: no settled vc for $$1 at $$2" >&2; exit 1 ;; esac; }; f
 
 window-step:
 	$(RECORD) for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	    pids=; for flo in 7e8 9.6e8; do \
-	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcall=$$($(WINDOW_VC) $$corner) \
-	            --at lo_duty=0.48,0.5,0.52 -j 2 --out $(RUNS)/$@.$$corner.$$flo & pids="$$pids $$!"; \
-	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcall=0.4,1.3 \
-	            -j 2 --out $(RUNS)/$@.ends.$$corner.$$flo & pids="$$pids $$!"; \
-	    done; wait $$pids; done; \
-	status=0; for corner in tt ss_cold ss_hot ff_cold ff_hot; do for flo in 7e8 9.6e8; do \
-	    echo "== $$corner $$flo"; \
-	    $(PYTHON) tools/window_step.py $(RUNS)/$@.$$corner.$$flo $(RUNS)/$@.ends.$$corner.$$flo || status=1; \
-	done; done; exit $$status
+	    for flo in 7e8 9.6e8; do \
+	        vcs=($$($(WINDOW_VC) $$corner $$flo)) || exit 1; \
+	        $(SIM) window_step --corner $$corner --at flo=$$flo --at vcs0=$${vcs[0]} --at vcs1=$${vcs[1]} \
+	            --at vcs2=$${vcs[2]} --at vcs3=$${vcs[3]} --at vstep=-0.1,0,0.1 -j 3 \
+	            --out $(RUNS)/$@.$$corner.$$flo; \
+	    done; \
+	    $(SIM) window_step --corner $$corner --at flo=7e8,9.6e8 --at vcall=0.4,1.3 -j 3 \
+	        --out $(RUNS)/$@.ends.$$corner; \
+	done; \
+	status=0; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    echo "== $$corner"; \
+	    $(PYTHON) tools/window_step.py $(RUNS)/$@.$$corner.7e8 $(RUNS)/$@.$$corner.9.6e8 \
+	        $(RUNS)/$@.ends.$$corner || status=1; \
+	done; exit $$status
 
 # A corner's own supply. The phase and rx_mid benches also hold the crossed-supply rows, so a
 # run at one corner names its supply to stay a single point.

@@ -37,21 +37,28 @@ xcgd vdd gd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Leading trim
 * A weak fixed pull-up and the gp leg set x's rise, which is the leading edge's crossing.
-* The leg's switch is at the rail, so its starved device alone loads x.
+* The leg's switch is at the rail, so its starved device alone loads x. Once s1 has fallen,
+* the keeper xxk takes x to the supply and holds it there through nd's rise. The fixed pull-up
+* and the leg's switch are kept small, because their channel charge at nd's rise lifted x and
+* mu 110 to 150 mV over the supply. The keeper is on while x falls and delays that edge by a
+* few ps.
 xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=8 mult=8 ad=0.594 as=0.426 pd=3.84 ps=2.6
-xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 m=2 mult=2 ad=0.432 as=0.432 pd=2.94 ps=2.94
-xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=3 mult=3 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
+xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 m=2 mult=2 ad=0.297 as=0.297 pd=2.64 ps=2.64
+xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
 xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4 ad=0.42 as=0.42 pd=2.753 ps=2.753
 xfn x nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+xxk x s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
 
 * Trailing trim
 * The trailing edge is trimmed one stage later, at s1's rise, which has the whole rest of the
-* period to finish. The gd leg's switch is at s1, so its starved device is held at the
-* supply while s1 is low and each pulse starts it from the same state.
-xs1p s1 x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-xs1s s1 x ms vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
-xs1c ms gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.456 as=0.456 pd=3.013 ps=3.013
+* period to finish. The gd leg's starved device drives s1 directly, with no switch, so s1 has
+* no inner node to start from. A switch between them at s1 left that node held only by the
+* starved device, x's rise lifted it to 1.99 V on a 1.8 V supply, and the charge it dumped
+* into s1 at each rise depended on the last pulse. While s1 is low the leg's current (a few
+* uA) flows through xs1n.
+xs1p s1 x vdd vdd sky130_fd_pr__pfet_01v8 w=1.35 l=0.15 ad=0.3645 as=0.3645 pd=3.24 ps=3.24
+xs1c s1 gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.456 as=0.456 pd=3.013 ps=3.013
 xs1n s1 x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * Gate driver
@@ -59,7 +66,7 @@ xs1n s1 x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=
 * rail within the shortest pulse at ss_cold. The narrowing that the slow x used to give comes
 * from s2's weak pull-up, which delays the leading edge most when cold, and from y's pull-up
 * at four times its pull-down, which ends the pulse early.
-xs2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=2 mult=2 ad=0.4725 as=0.4725 pd=3.29 ps=3.29
+xs2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=2 mult=2 ad=0.675 as=0.675 pd=4.04 ps=4.04
 xs2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 xyp y s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.54 as=0.54 pd=3.54 ps=3.54
 xyn y s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
@@ -73,7 +80,6 @@ cw_x x vss 6f
 cw_mu mu vss 6f
 cw_fe fe vss 8f
 cw_s1 s1 vss 5f
-cw_ms ms vss 3f
 cw_s2 s2 vss 4f
 cw_y y vss 8f
 

@@ -656,8 +656,8 @@ def path_row(subckts, lines, lead=0.0):
     # cross the row. The lead puts the quadrature lines over the middle of the divider.
     order = ["xtr", "xtc", "xrd", "xsr", "xsc", "xdd", "xgk", "xdu", "xgf", "xgs",
              lead, gap_width(len(QUAD_NETS), QUAD_PITCH),
-             "xna", "xnb", "xpa", "xpb", "xsu", "xfe", "xxoff", "xfn", "xfp", "xcu",
-             "xs1n", "xs1p", "xs1s", "xs1c", "xs2n", "xs2p", "xyn", "xyp", "xon", "xop", "xcgp", "xcgd"]
+             "xna", "xnb", "xpa", "xpb", "xsu", "xfe", "xxoff", "xfn", "xfp", "xxk", "xcu",
+             "xs1n", "xs1p", "xs1c", "xs2n", "xs2p", "xyn", "xyp", "xon", "xop", "xcgp", "xcgd"]
     fast = ("a", "b", "nd", "x", "s1", "s2", "y", "lo")
     return Row("phasegen_path", pick(subckt, order), finger=2.8, right_ports=("lo",),
                caps_left=True, reach={net: [lines[net]] for net in ("vref", "vbias", "enb")},

@@ -254,7 +254,7 @@ def window_step(folder):
     # the path's pulse nodes, each high (True) or low during its pulse, and the inner nodes of
     # its stacks, which are only held to the rails
     nodes = {"nd": False, "x": True, "s1": False, "s2": True, "y": False}
-    inner = ("nm", "fe", "mu", "ms")
+    inner = ("nm", "fe", "mu")
     names = [f"v(lo{k})" for k in range(4)] + [f"v(xcore.{n})" for n in ("i", "ib", "q", "qb")]
     names += [f"v(xcore.xphasegen_xpath{k}_{n})" for n in (*nodes, *inner) for k in range(4)]
     waves = read_wrdata(folder / "window.dat", required=names)

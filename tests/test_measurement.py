@@ -540,9 +540,9 @@ def write_window_run(folder, volts=1.8, period=1e-9, lead=100e-12, width=0.23):
         columns[f"v(xcore.xphasegen_xpath{k}_nd)"] = volts - trapezoid(time, period, start, width, 0.95 * volts)
         columns[f"v(xcore.xphasegen_xpath{k}_s1)"] = volts - trapezoid(time, period, start, width, volts)
         columns[f"v(xcore.xphasegen_xpath{k}_s2)"] = trapezoid(time, period, start, width, 0.97 * volts)
-        # inner stack nodes: ms of path k overshoots the supply by 50 mV times k
-        columns[f"v(xcore.xphasegen_xpath{k}_ms)"] = volts + 0.05 * k * trapezoid(time, period, start, width, 1.0)
-        for inner in ("nm", "fe", "mu"):
+        # inner stack nodes: mu of path k overshoots the supply by 50 mV times k
+        columns[f"v(xcore.xphasegen_xpath{k}_mu)"] = volts + 0.05 * k * trapezoid(time, period, start, width, 1.0)
+        for inner in ("nm", "fe"):
             columns[f"v(xcore.xphasegen_xpath{k}_{inner})"] = np.full(time.size, 0.5 * volts)
     for name, values in lines.items():
         columns[f"v(xcore.{name})"] = values
@@ -571,7 +571,7 @@ def test_window_step_of_a_synthetic_run(tmp_path, capsys):
 def test_window_step_fails_without_a_path_node(tmp_path):
     write_window_run(tmp_path)
     original = (tmp_path / "window.dat").read_text()
-    for node in ("v(xcore.xphasegen_xpath2_x)", "v(xcore.xphasegen_xpath3_ms)"):
+    for node in ("v(xcore.xphasegen_xpath2_x)", "v(xcore.xphasegen_xpath3_mu)"):
         (tmp_path / "window.dat").write_text(original.replace(node, "v(xcore.other)"))
         with pytest.raises(MeasurementError):
             posts.window_step(tmp_path)
