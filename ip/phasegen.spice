@@ -63,9 +63,10 @@ xs1n s1 x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=
 
 * Gate driver
 * Four stages after the trim, so that x and s1 carry small loads and every node reaches its
-* rail within the shortest pulse at ss_cold. The narrowing that the slow x used to give comes
-* from s2's weak pull-up, which delays the leading edge most when cold, and from y's pull-up
-* at four times its pull-down, which ends the pulse early.
+* rail within the shortest pulse at ss_cold. y's pull-up at four times its pull-down ends the
+* pulse early. s2's pull-up was 3.5 um to narrow ss_cold, and s2 then reached only 95.5 to
+* 99.6 % of the supply within its pulse at ss_cold and ss_hot at 0.96 GHz. At 5 um it
+* reaches its rail, and the wider fixed pull-up of s1 ends the pulses earlier instead.
 xs2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=2 mult=2 ad=0.675 as=0.675 pd=4.04 ps=4.04
 xs2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 xyp y s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.54 as=0.54 pd=3.54 ps=3.54
@@ -75,11 +76,11 @@ xon lo y vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=4 mult=4 ad=0.63 as=0.63
 
 * Wire loads
 * The drawn path's own, rounded up from its extraction
-cw_nd nd vss 12f
+cw_nd nd vss 11f
 cw_x x vss 6f
-cw_mu mu vss 6f
+cw_mu mu vss 8f
 cw_fe fe vss 8f
-cw_s1 s1 vss 5f
+cw_s1 s1 vss 6f
 cw_s2 s2 vss 4f
 cw_y y vss 8f
 
