@@ -40,11 +40,12 @@ xcgd vdd gd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * The leg's switch is at the rail, so its starved device alone loads x. Once s1 has fallen,
 * the keeper xxk takes x to the supply and holds it there through nd's rise. The fixed pull-up
 * and the leg's switch are kept small, because their channel charge at nd's rise lifted x and
-* mu 110 to 150 mV over the supply. The keeper is on while x falls and delays that edge by a
-* few ps.
+* mu 110 to 150 mV over the supply. The switch has two fingers, not one, because with one x
+* reached only 96.7 % of the supply within the pulse at ss_hot and 0.96 GHz. The keeper is on
+* while x falls and delays that edge by a few ps.
 xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=8 mult=8 ad=0.594 as=0.426 pd=3.84 ps=2.6
 xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 m=2 mult=2 ad=0.297 as=0.297 pd=2.64 ps=2.64
-xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
+xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
 xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4 ad=0.42 as=0.42 pd=2.753 ps=2.753
 xfn x nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
