@@ -99,13 +99,13 @@ RECORD = mkdir -p $(RUNS) && exec > >(tee $(RUNS)/$@.log) 2>&1 &&
 # pulse's width change over its window change, with clkbuf's servo held and stepped by -0.1, 0
 # and +0.1 V (about 1 % of window each way), and the widths at both ends of the OTA's range, at
 # every corner and LO end, at most 3 ngspice runs at once. WINDOW_VC gives vc0 to vc3 for a
-# corner and LO end, the settled values of phase_short on the extraction of 4b4c551.
+# corner and LO end, the settled values of phase_short on the extraction of b3050ac.
 WINDOW_VC = f() { case $$1.$$2 in \
-    tt.7e8) echo 0.66 0.65 0.71 0.64 ;; tt.9.6e8) echo 0.69 0.64 0.72 0.65 ;; \
-    ss_cold.7e8) echo 0.79 0.78 0.83 0.79 ;; ss_cold.9.6e8) echo 1.00 0.98 1.04 1.00 ;; \
-    ss_hot.7e8) echo 0.51 0.52 0.57 0.52 ;; ss_hot.9.6e8) echo 0.47 0.47 0.55 0.45 ;; \
-    ff_cold.7e8) echo 0.98 0.92 1.07 0.93 ;; ff_cold.9.6e8) echo 0.97 0.91 0.99 0.86 ;; \
-    ff_hot.7e8) echo 0.64 0.62 0.66 0.61 ;; ff_hot.9.6e8) echo 0.64 0.60 0.69 0.63 ;; \
+    tt.7e8) echo 0.78 0.75 0.84 0.76 ;; tt.9.6e8) echo 0.78 0.77 0.84 0.77 ;; \
+    ss_cold.7e8) echo 0.86 0.85 0.89 0.87 ;; ss_cold.9.6e8) echo 1.01 1.00 1.04 1.01 ;; \
+    ss_hot.7e8) echo 0.65 0.66 0.68 0.66 ;; ss_hot.9.6e8) echo 0.68 0.67 0.71 0.67 ;; \
+    ff_cold.7e8) echo 1.06 1.03 1.08 1.01 ;; ff_cold.9.6e8) echo 1.04 1.03 1.06 1.02 ;; \
+    ff_hot.7e8) echo 0.75 0.75 0.81 0.74 ;; ff_hot.9.6e8) echo 0.76 0.79 0.88 0.73 ;; \
     *) echo "WINDOW_VC: no settled vc for $$1 at $$2" >&2; exit 1 ;; esac; }; f
 
 window-step:
