@@ -5,7 +5,7 @@ nqm_rx phase bench with en toggled while the 2xLO runs
 * and a poly resistor of about 400 ohm (the kit's figure for w=1.41 l=0.54) to a VDD/4 string of
 * the stand-in's own, which holds it near vcm before en rises.
 * en rises at 5 ns, falls at 400 ns and rises again at 500 ns. The figures are taken after
-* the second rise, overlap_ps among them.
+* the second rise, overlap_ps among them. The divider's outputs are saved for their swing.
 .param flo=9.6e8 settle=150n tstop={500n+settle+20/flo} tmax=20p
 .param lo_duty=0.5 lo_delay=0 lo_amp=1.0 lo_sine=0 lo_edge=40p
 .csparam flo={flo}
@@ -60,6 +60,7 @@ xdut rfin lo2x en vdd 0 phase_short_dut
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 .save v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3)
 .save v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap) v(xdut.xdcc.rel)
+.save v(xdut.xlo.i) v(xdut.xlo.ib) v(xdut.xlo.q) v(xdut.xlo.qb)
 .options klu
 .tran 20p {tstop} 0 {tmax}
 
@@ -69,9 +70,11 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata phase.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.vc0) v(xdut.vc1) v(xdut.vc2) v(xdut.vc3) v(xdut.xdcc.avg0) v(xdut.xdcc.avg1) v(xdut.xdcc.avg2) v(xdut.xdcc.avg3) v(xdut.xdcc.tap) v(xdut.xdcc.rel)
+wrdata divider.dat v(xdut.xlo.i) v(xdut.xlo.ib) v(xdut.xlo.q) v(xdut.xlo.qb)
 echo "flo $&flo" > phase.param
 echo "tstop $&tstop" >> phase.param
 echo "vdd $&supply" >> phase.param
+echo "disable 4e-7" >> phase.param
 echo "enable 5e-7" >> phase.param
 shell python3 $ROOT/measurement/cpu.py
 .endc

@@ -96,6 +96,10 @@ xrsr vdd sr vss sky130_fd_pr__res_high_po w=0.35 l=110
 xrt tail tf vss sky130_fd_pr__res_high_po w=0.35 l=50
 xmt tf en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcint vctl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* om is pulled to the supply while en is low, so that the loads are off and the preset alone
+* sets vctl. Left floating, om let the output device hold vctl 40 to 50 mV above the
+* preset at ss_cold.
+xomh om en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Injector
 * Split tails with xrdeg between them give about 26 uS and a range of -4.7 to +16 uA at
@@ -124,19 +128,30 @@ xrv4 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=98.4
 xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Servo preset
-* While en is low and for 10 to 20 ns after it rises, vctl is held at vref, so the injector
-* starts balanced. The delay lets vref recover from the pair's inversion charge and the
-* averager reach ck's average. Released at en, the integrator slewed on the averager's rise
-* from ground, and ck's duty swung between 48.4 and 51.8 % at ff_hot before settling.
+* While en is low and for 10 to 20 ns after it rises, vctl is held at vref, and from en to
+* that release the averagers are tied together, so the integrator starts balanced. The delay lets vref recover from the
+* pair's inversion charge. Released at en, the integrator slewed on the averager's rise from
+* ground, and ck's duty swung between 48.4 and 51.8 % at ff_hot before settling. A falling
+* en empties the delay at once, because through the delay resistors the preset came back
+* about 100 ns late, and a second enable 100 ns later started with vctl 60 mV off.
 xrd1 en ed1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrd2 ed1 ed vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcd ed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xdn ed enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp relb ed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrn relb ed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp2 rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrn2 rel relb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn vctl relb vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp vctl rel vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The preset's nfet is low-Vt, because at ss_cold both standard devices sit near threshold at
+* half supply and the switch could not hold vctl against the load's leakage.
+xsn vctl relb vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp vctl rel vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tie is open while en is low, because ck low and ckb high would draw about 40 uA
+* through the averagers.
+xtn1 avp en at vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp1 avp enb at vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtn2 at relb avn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp2 at rel avn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads
 * Design loads of the compact redraw, which the drawn core must come in under. They replace

@@ -89,22 +89,27 @@ xenn enb en ens vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd
 xpgp enb enpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xpgn ens enpg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
+* Bias enable
+* The reference and the tail bias run from en itself, a divider cycle ahead of the paths.
+xoffp enoff en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
+xoffn enoff en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+
 * Steering reference
 * A divider at 0.36 of the supply, about 4 uA. Its share was set so that the settled vc of
 * ss_cold and ss_hot lie on either side of 0.7 V, where the dcc OTA has most gain.
-xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
+xrsw rtop enoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xrref rtop vref vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrlow vref vss vss sky130_fd_pr__res_high_po w=0.35 l=141
-xrefoff vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.3768 as=0.1512 pd=2.44 ps=1.56
+xrefoff vref enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.3768 as=0.1512 pd=2.44 ps=1.56
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Tail bias
 * About 20 uA into four 2/0.5 fingers, so every finger of that size below carries 5 uA.
 * L = 0.5 keeps the gate load small enough for the bias to settle within about 25 ns of en.
-xbsw btop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
+xbsw btop enoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xrbias btop vbias vss sky130_fd_pr__res_high_po w=0.35 l=55
 xbias vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.3643 as=0.45 pd=2.38 ps=2.95
-xbiasoff vbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.3768 pd=1.56 ps=2.44
+xbiasoff vbias enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.3768 pd=1.56 ps=2.44
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Phase paths

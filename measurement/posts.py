@@ -308,9 +308,39 @@ def control_range(time, controls, after):
     return float(values.min()), float(values.max())
 
 
+DIVIDER = [f"v(xdut.xlo.{name})" for name in ("i", "ib", "q", "qb")]
+
+
 def phase_toggle(folder):
-    """The phase figures, overlap_ps among them, from the last rise of en on."""
+    """The phase figures from the last rise of en on, then the longest gate overlap from en's
+    fall on and from its second rise on, and the divider's swing after the second rise."""
+    folder = Path(folder)
     phase(folder)
+    params = read_params(folder / "phase.param")
+    fall, rise, volts = need(params, "disable", "enable", "vdd")
+    waves = read_wrdata(folder / "phase.dat", required=GATES)
+    time = waves.time
+    for name, start in (("overlap_fall_ps", fall), ("overlap_after_ps", rise)):
+        after = time >= start
+        emit(name, 1e12 * longest_overlap(time[after], [waves[gate][after] for gate in GATES], volts / 2))
+    divider = read_wrdata(folder / "divider.dat", required=DIVIDER)
+    for name in DIVIDER:
+        emit("div_high_min_v", swing_end(divider.time, divider[name], volts / 2, rise, True))
+    for name in DIVIDER:
+        emit("div_low_max_v", swing_end(divider.time, divider[name], volts / 2, rise, False))
+
+
+def swing_end(time, values, threshold, start, high):
+    """Least peak of the high pulses (or greatest trough of the low ones) from start on. A line
+    that never crosses the threshold gives its extreme on that side, which fails any bound."""
+    after = np.asarray(time) >= start
+    time, values = np.asarray(time)[after], np.asarray(values)[after]
+    if not values.size:
+        raise MeasurementError("no sample after the enable")
+    extremes = [value for _, value in pulse_extremes(time, values, threshold, high)]
+    if not extremes:
+        return float(values.max() if high else values.min())
+    return float(min(extremes) if high else max(extremes))
 
 
 def longest_overlap(time, gates, threshold):
