@@ -184,10 +184,21 @@ stuck-start:
 late-lo:
 	$(RECORD) $(SIM) phase --corner tt --at vdd=1.8 --at lo_delay=205n --at tstop=560n --out $(RUNS)/$@.sim
 
-# en high at 5 ns, low at 400 ns, high at 500 ns with the 2xLO running, tt and ss_cold, 0.96 GHz
+# en high at 5 ns, low at 400 ns, high at 500 ns with the 2xLO running, at every corner and
+# 0.96 GHz, two runs at a time. Each prints the overlap from en's fall on (overlap_fall_ps) and
+# after the second rise (overlap_after_ps), and the divider's least high and greatest low
+# after the second rise (div_high_min_v, div_low_max_v).
+TOGGLE_PAIRS := "tt ss_cold" "ss_hot ff_cold" "ff_hot"
+
 en-toggle:
-	$(RECORD) for corner in tt ss_cold; do \
-	    $(SIM) phase_toggle --corner $$corner -j 1 --out $(RUNS)/$@.$$corner; done
+	$(RECORD) for pair in $(TOGGLE_PAIRS); do \
+	    pids=; for corner in $$pair; do \
+	        $(SIM) phase_toggle --corner $$corner --at vdd=$$($(CORNER_VDD) $$corner) --at flo=9.6e8 \
+	            -j 1 --out $(RUNS)/$@.$$corner > $(RUNS)/$@.$$corner.log 2>&1 & pids="$$pids $$!"; \
+	    done; wait $$pids; \
+	done; \
+	for pair in $(TOGGLE_PAIRS); do for corner in $$pair; do \
+	    echo "== $$corner"; cat $(RUNS)/$@.$$corner.log; done; done
 
 # clkbuf input and supply current with en low and a full-swing 2xLO, at every corner
 clkbuf-idle:
