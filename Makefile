@@ -188,7 +188,7 @@ late-lo:
 # 0.96 GHz, two runs at a time. Each prints the overlap from en's fall on (overlap_fall_ps) and
 # after the second rise (overlap_after_ps), and the divider's least high and greatest low
 # after the second rise (div_high_min_v, div_low_max_v).
-TOGGLE_PAIRS := "tt ss_cold" "ss_hot ff_cold" "ff_hot"
+TOGGLE_PAIRS := "tt ss_cold" "ss_hot ff_hot" "ff_cold"
 
 en-toggle:
 	$(RECORD) for pair in $(TOGGLE_PAIRS); do \

@@ -99,8 +99,10 @@ xomp vo rel m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xrz vc iz vss sky130_fd_pr__res_high_po w=0.69 l=220
 xci iz vss sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 xcp vc vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xpv vc relb vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpz iz relb vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The preset switches are low-Vt, because with its source near 0.85 V a standard nfet is off at
+* ss_cold, and vc kept the value it had when en fell.
+xpv vc relb vpre vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpz iz relb vpre vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads
 cw_lo lo vss 2f
@@ -194,13 +196,16 @@ xr4p rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xr4n rel relb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Integrator preset
-* The OTA load at half its current (W = 2 um, L = 2 um at about 2.5 uA) plus 60 kohm sets vc
+* The OTA load's current density (W = 12 um, L = 2 um at about 15 uA) plus 10 kohm sets vc
 * at 0.78 V (ss_hot) to 0.88 V (ff_cold). That is on the narrow side of 25 % at every corner
-* but ss_cold, where the pulses before release run 28 to 31 %.
-xpsw ptop rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrpre ptop vpre vss sky130_fd_pr__res_high_po w=0.35 l=433
-xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=62
-xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* but ss_cold, where the pulses before release run 28 to 31 %. The string runs at six times
+* the current of the first cut, because vpre holds the integrator, zero and mirror nodes
+* (about 2 pF), and behind 400 kohm vc was still 0.01 to 0.07 V off its preset 100 ns after
+* en fell.
+xpsw ptop rel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpre ptop vpre vss sky130_fd_pr__res_high_po w=0.35 l=72.2
+xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=10.33
+xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpoff vpre rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads

@@ -83,8 +83,11 @@ cw_y y vss 8f
 
 * Enable complement
 * A NAND of en and the retimed enpg. en keeps its own pull-up, so a falling en stops the
-* paths in one gate delay. enpg falls only after en, so its pull-up is the least width.
-xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
+* paths in one gate delay. enpg falls only after en, so its pull-up is the least width. The en
+* pull-up is 4.2 um, because enb carries the four paths' leading-edge switches (about 120 fF),
+* and through 0.84 um it rose 2 ns after en fell at ss_cold, after div2's reset had opened two
+* windows (136 ps of overlap).
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 m=2 mult=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xenn enb en ens vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xpgp enb enpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xpgn ens enpg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
