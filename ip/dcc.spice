@@ -197,8 +197,8 @@ xr4n rel relb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * Integrator preset
 * The OTA load's current density (W = 12 um, L = 2 um at about 15 uA) plus 10 kohm sets vc
-* at 0.78 V (ss_hot) to 0.88 V (ff_cold). That is on the narrow side of 25 % at every corner
-* but ss_cold, where the pulses before release run 28 to 31 %. The string runs at six times
+* at 0.77 V (ss_hot) to 0.83 V (ss_cold, ff_hot). That is on the narrow side of 25 % at every
+* corner but ss_cold, where the pulses before release run 28 to 31 %. The string runs at six times
 * the current of the first cut, because vpre holds the integrator, zero and mirror nodes
 * (about 2 pF), and behind 400 kohm vc was still 0.01 to 0.07 V off its preset 100 ns after
 * en fell.

@@ -710,7 +710,8 @@ def centre_levels(subckts):
 SERVO_LEFT = ["xnl", "xnr", "xia", "xib", "xnit", "xrta", "xrtb", "xcint", "xrdeg",
               "xml", "xmr", "xma", "xmb", "xmt", "xrt", "xcv", "xrsl", "xca", "xrsr", "xcb",
               "xsn", "xsp", "xrv1", "xrb", "xra"]
-SERVO_RIGHT = ["xomh", "xtn1", "xtp1", "xtp2", "xtn2", "xrv2", "xrv3", "xrv4", "xcd", "xrd1", "xrd2", "xdn", "xrp", "xrn", "xrp2", "xrn2"]
+SERVO_RIGHT = ["xomh", "xtn1", "xtp1", "xtp2", "xtn2", "xrv2", "xrv3", "xrv4", "xcd", "xrd1",
+               "xrd2", "xdn", "xrp", "xrn", "xrp2", "xrn2"]
 # The resistors set this row's height, so a 4 um diffusion costs nothing and keeps the
 # integrator pair and the injector mirror in their 4 um fingers.
 SERVO_FINGER = 4.0
