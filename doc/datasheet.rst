@@ -146,6 +146,13 @@ Two rules must be kept:
 - en must stay low across any gap in the 2xLO. With en high and no clock the loop's integrators
   run to a rail, and the restart from there is not covered by the start-up row.
 
+en may be toggled while the 2xLO runs. The servo's preset is back within 5 mV 10.5 ns after en
+falls at ss_cold (3.4 ns at tt), every control voltage of the loop is back at its preset before a
+100 ns off time ends, and the divider keeps its rails through the restart at tt, ss_cold, ss_hot
+and ff_hot (phase_toggle with en low from 400 to 500 ns, extracted lo_core, recorded runs, 'Enable
+toggle with the servo held'). The restart at ss_cold overlaps as the first enable does (49.18 ps),
+and at ff_cold the toggle run did not finish, so a toggle is not covered there.
+
 phasegen starts a divider cycle after en (enretime), so its first pulses are whole. At ss_cold
 they run wide until phasegen's own legs are biased, and two adjacent switch gates can then be
 high together for up to 56.09 ps at 0.96 GHz, 10 to 38 ns after en (rx in |run|, extracted,
@@ -162,10 +169,12 @@ With en low the receiver rests in a defined DC state:
   outputs are held at vcm
 - the loop's integrators and its OTAs' mirror nodes are preset, and the averagers are open
   between their two sections
+- the clock buffer's duty servo holds its integrator at its reference and its mirror node at
+  the supply
 
 Note that en low is not a zero-current state. The loop's reference string stays on (about 60 uA)
 so that the tap is live at release, the bias cell's vcm string (about 10 uA) so that the
-baseband rests at vcm, the loop's preset (about 2.5 uA), and the clock buffer's input divider
+baseband rests at vcm, the loop's preset (about 15 uA, so that every control voltage is back at its preset well inside a 100 ns off time), and the clock buffer's input divider
 draws about 9 uA.
 
 Electrical characteristics
@@ -214,10 +223,12 @@ are targets beyond the specification's binding rows, and rows marked own are the
 .. include:: datasheet_table.rst
 
 The phase figures (high times, I/Q centre error, start-up) come from ngspice's default tolerances,
-which at this loop's scale are not exact. On phase_short at tt and ss_cold (with a trial keeper on
-the DC block, not kept) a run with ten times tighter relative tolerance reads the high times up to
-0.15 % and the centre error up to 0.63 degrees away from the default run, with a tighter spread
-between the phases (design notes, 'Trapezoidal integration moved the pulse widths').
+which at this loop's scale are not exact. Since every node of the phase path starts each cycle
+from its rail, single high times no longer jump from pulse to pulse at tt, but on phase_short and
+rx at tt and ss_cold (6525a8e, the circuits of 87c25dc) a run with ten times tighter relative
+tolerance still reads the high times up to 0.117 % and the I/Q centre error up to 1.07 degrees
+(ss_cold, 0.96 GHz) away from the default run (recorded runs, 'Tolerance check'). Read every phase
+figure with that error beside it.
 
 Noise figure
 ------------
@@ -235,7 +246,7 @@ noise, mostly from its first-stage loads and input pair, makes most of the noise
 Area
 ----
 
-lo_core measures 193.2 x 108.5 um (20,962 um2), the bounding box of its GDS as ``make gds``
+lo_core measures 201.0 x 108.5 um (21,800 um2), the bounding box of its GDS as ``make gds``
 prints it. The rest of the IP is not drawn, so its area is an estimate, and most of it is MIM
 capacitance: the DC block and the two TIAs' 20 pF baseband capacitors alone are over half of
 it. doc/area_estimate.py sums the plate area (w times l) of every MIM capacitor in the
@@ -244,7 +255,7 @@ gate and body area and scales it by the ratio that the drawn core shows between 
 box, less its own MIM plates, and its own gate and resistor area (4.1).
 
 The table is from ``python3 doc/area_estimate.py`` on the schematics
-of the sign-off run's commit and the GDS of b48eda9, whose lo_core is the same.
+at 87c25dc, with its own GDS.
 
 .. list-table::
    :header-rows: 1
@@ -253,20 +264,20 @@ of the sign-off run's commit and the GDS of b48eda9, whose lo_core is the same.
      - Area (um2)
      - Basis
    * - lo_core
-     - 20,962
+     - 21,800
      - drawn
    * - MIM plates of rfin, two TIAs, dcc and bias
      - 63,078
      - schematics (rfin 10,000, TIAs 50,439, dcc 1,616, bias 1,024)
    * - Other devices of those blocks
-     - 27,366
+     - 27,998
      - schematics, at the drawn core's ratio
    * - Whole IP, before the routing between blocks
-     - about 111,400
+     - about 112,900
      - estimate
 
 The estimate leaves out the wiring between the blocks and the spacing around the MIM plates,
-so the whole IP will come out somewhat over 0.111 mm2.
+so the whole IP will come out somewhat over 0.113 mm2.
 
 Plots
 -----

@@ -710,3 +710,83 @@ at a time, or tying the start node to the tap after release, leaves 10.4 to 13.6
 wider preset switches were not tried alone). Every one of these runs is still moving (stationary 421
 to 429 ns) and lo1 is the phase that the trapezoidal rule makes jump, so the tone may be the
 simulator's ('Trapezoidal integration moved the pulse widths'), not yet run with Gear.
+
+The trailing leg's inner node rode above the supply
+---------------------------------------------------
+
+At 567d962 the trailing trim drove s1 through a series pfet (gate x) from the node ms, which only
+the starved gd device held. x's rise pushed the series device's channel charge into ms, so ms
+peaked at 1.99 V on 1.8 V at tt and 2.19 V on 1.98 V at ff_hot, and it dumped that charge into s1
+at the next trailing edge. How much it dumped depended on where ngspice's steps fell on the
+previous pulse, so at the default setting lo1 alternated between about 24.7 and 25.2 % from pulse
+to pulse at tt (the design review, L6). Every node kicked over a rail was kicked by the channel
+charge of a device switching beside it while the node was held only weakly: ms and s1 by the
+series pfet at x's rise, x and mu by the fixed pull-up and the leg switch at nd's rise.
+
+A 1 um clamp on ms (gate nd) cut ms only from 168 to 106 mV over the supply, because the series
+device moves about 180 uA for 60 ps. We took the series device out instead, so the starved gd
+device now drives s1 directly and no inner node is left. While s1 is low its few uA run through
+the pull-down. That change alone widened every pulse by 1.3 to 1.4 %, because the ms dump had
+been a fixed part of s1's rise, so s1's fixed pull-up went from 1 to 1.35 um to bring the widths
+back. x's own bump came from the fixed leading pull-up, now 2 x 1.1 um in place of 2 x 1.6 um,
+with a 0.8 um keeper from s1 (xxk) that takes x to the supply once s1 has fallen. The leg switch
+went from three fingers to two, because one finger left x at 96.7 % of VDD at ss_hot, and s2's
+pull-up from 3.5 to 5 um, because s2 reached only 95.5 to 99.6 % of VDD at ss_cold and ss_hot.
+A keeper on s2 from y did not finish s2's rise, since y falls late. The path keeps its 29
+devices, and phase_short at tt costs 1.3 % more CPU side by side.
+
+On the extraction (b3050ac) ms is gone, s1 stays within 71 to 95 mV of the rails (172 to 177 mV
+before) and every pulse node reaches within 2 % of its rail. On phase_short at tt and 0.9 GHz
+the worst phase's pulse-to-pulse spread fell from 0.209 to 0.003 %, and the stationary time from
+286 to 241 ns. Three misses remain (recorded runs, 'Window step with every node at its rail'):
+mu is still 102 to 106 mV over the supply at ff_cold and on one phase at ss_cold, the width
+follows its window 1.58 to 2.02 times at ss_cold at 0.96 GHz, where nd itself already moves 1.26 to
+1.62 times the window, and 1.21 to 1.26 times at ss_hot at 0.96 GHz, where the 260 ps pulse is
+shorter than the leading edge's trip through x, s1 and s2. The fast corners' spread (0.056 to
+0.074 % at ff_cold and at ff_hot at 0.96 GHz) was not probed, and the ff_cold trim now narrows
+only to 24.5 % at vc = 1.3 V. With every node at its rail the default setting still reads the
+ss_cold centre error about 1 degree off a reltol 1e-4 reference, for a cause not found
+(recorded runs, 'Tolerance check').
+
+The servo's preset did not hold through a short off time
+--------------------------------------------------------
+
+After 100 ns with en low at ss_cold the clock buffer's servo still sat 50 to 80 mV from its
+preset, so the second enable ran ck to 55.6 % and div2's outputs missed their rails (the design
+review, L7). The preset was released through the two 100 kohm delay resistors, which took about
+100 ns to empty after en fell, and with the integrator's mirror node floating its output device
+held vctl 40 to 50 mV above vref while en was low. An nfet (xdn) now empties the delay as soon as
+en falls, a pfet (xomh) holds the mirror node at the supply while en is low, and the preset
+switches are 2 um with a low-Vt nfet. Two transmission gates in series also tie the servo's two
+averagers together from en until the release, so the integrator starts balanced. The tie is open
+while en is low, because ck low and ckb high would draw about 40 uA through it. vctl is now within
+5 mV of its preset 10.5 ns after en falls at ss_cold and 3.4 ns at tt, and the divider keeps its
+rails after every toggle run. The tie lets the servo correct ck while dcc settles, so the start
+takes longer (settle_ns 112.5 against 56.8 ns at ss_cold and 0.7 GHz on the phase bench), well
+inside the 300 ns of the start-up row.
+
+dcc's preset had the same fault. Its nfet switches have their source near 0.85 V, so at ss_cold
+they were off with 1.62 V on the gate, and vc kept most of its settled value (up to 1.08 V)
+through the off time. They are low-Vt now, and the preset string runs at six times the current
+(about 15 uA while en is low and until release) at the same level, so every vc is back within
+1 mV of its 0.830 V preset before the second enable. Finally, phasegen's enb rose 2 ns after en
+fell at ss_cold, because its 0.84 um pull-up from en carries the four paths' leading switches, and
+by then div2's reset had opened windows for three phases in turn (136 ps of overlap as en fell).
+That pull-up is 4.2 um now, and the overlap as en falls reads 4.7 ps.
+
+A counted hold that did not fit
+-------------------------------
+
+The overlap of the gate_overlap row comes from pulses before phasegen's vbias and vref are up, so
+we meant to hold the pulse path by a ripple counter on i and switch phasegen's bias on with en
+itself. The bias now switches with en, but at ss_cold vbias and vref come within about 5 % of
+their final values only 45 to 60 ns after en, because vbias charges about 1.3 pF of tail gates
+and vref dips 60 mV as the tails come on. The hold therefore needs 48 to 64 LO cycles, 6 or 7
+stages. A copy of div2's latch as the first stage is about 25 devices, the clock stop about 6 and
+each further stage 10 to 16, so the counter would be 80 to 130 devices. Side by side, 80 idle
+devices added to the extraction raised a phase_short run at tt from 105.28 to 121.59 CPU s, every
+figure unchanged, so the counter alone would cost 15 to 25 % of every phase run against the 10 %
+that the CPU budget allows for this work. On the schematic a 40 ns hold from an ideal source left
+30 ps of overlap with today's dcc preset, and 9.6 ps with the preset 0.175 V higher, which one
+preset cannot also hold at ss_hot and ff_hot. The counter is not built. It fits only if the bias
+comes up several times faster and devices are saved elsewhere.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the first circuit, and again after each large change: the first
 cut (C), the changed plan (D, S), the drawn core (E), the whole-range design (G), the plan for
-G1 and G2 (H), the servo and the restored path (J) and the changed start and budget (K). Each
+G1 and G2 (H), the servo and the restored path (J), the changed start and budget (K) and the clamped start (L). Each
 row is a case that was worked through the design and failed. The status is that of the circuits
 on main today, and a figure names its run. Rows that are open are also on signoff/pending, whose
 reasons give the longer history. Runs named as make targets are in the recorded runs, failures
@@ -150,11 +150,14 @@ too.
    OTA's balance, 0.20 to 0.29 % of averaged error (review_j2_balance). Open."
    J3, "The servo leaves its preset before release and rings 120 % at ff_hot.", serious,
    "Averagers tied and vctl held until a counted release, a zero on xcint.", "Tried (wip23-clk):
-   met on the schematic; the drawn counter misses edges at ss_cold and releases at 138 ns. Open."
+   met on the schematic; the drawn counter misses edges at ss_cold and releases at 138 ns. On main
+   the servo starts balanced (averagers tied until its RC release) and its preset holds while en
+   is low; the count is not built (L7). Open."
    J4, "window_step saw only nd, x and y; ms reached 2.18 V on 1.98 V at ff_hot.", serious,
-   "Probe every path node, no node 0.1 V beyond a rail.", "make window-step at 4ce17ec: every node
-   161 to 261 mV beyond VDD, s2 at 95.5 % at ss_cold; the servo holds the windows, so the ratio
-   is noise. Open."
+   "Probe every path node, no node 0.1 V beyond a rail.", "make window-step on the rail-held path
+   (b3050ac) with a forced window step: ms is gone and every pulse node reaches its rail, but mu
+   is 102 to 106 mV beyond VDD at ff_cold and the ratio reads 1.58 to 2.02 at ss_cold and 1.21 to
+   1.26 at ss_hot, 0.96 GHz (review_g1_window_step). Open."
    J5, "Netlists and comments misstate the evidence (clkbuf's loads, clock_path's NANDs, release
    times).", minor, "Drawn blocks lose their loads, clock_path as drawn, comments corrected.",
    "clock_path has phasegen's NANDs and the extracted line loads; dcc's release comment gives its
@@ -182,3 +185,21 @@ too.
    the DC block's floating side. rx against phase_short not run. Open."
    K5, "The budget did not add up; 340 CPU minutes is the bottom-up figure.", serious, "The
    bottom-up table, side by side on one machine.", "CPU table. Open."
+   L4, "Every switch-gate edge is solved at the 20 ps maximum step, and the irr sets move by 4 to
+   8 dB between settings.", serious, "Cubic crossings; the sign-off's setting checked against a
+   reltol 1e-4 reference within 0.05 % and 0.1 degree.", "The measurement package's crossings
+   are cubic, with tests of known edges. make tolerance-check's phase_short and rx parts on the
+   rail-held path (6525a8e) still miss: high times within 0.117 %, the centre error at ss_cold
+   1.07 degree off; the irr part ran on 567d962's circuits only (review_l4_tolerance). Open."
+   L6, "lo1's width alternates pulse to pulse between 24.7 and 25.2 % at tt, from ms charged to
+   1.99 V on 1.8 V.", serious, "Every path node starts each cycle from its rail; the spread of
+   single high times held at 0.02 % on rx.", "The series device of the trailing leg is gone and a
+   keeper holds x (b3050ac): spread 0.003 % on phase_short at tt against 0.209 %. The row
+   gate_spread misses at tt and 0.7 GHz on rx (0.035 %), and the fast corners read 0.056 to
+   0.074 % on phase_short. Open."
+   L7, "An en toggle at ss_cold runs ck to 55.6 % and div2's qb peaks at 1.41 V.", serious,
+   "Servo preset held while en is low, released by a count; the toggle run repeated.", "make
+   en-toggle (098a02b): vctl within 5 mV of its preset 10.5 ns after en falls, the divider at its
+   rails at every corner run; the overlap after the second rise at ss_cold reads 49.18 ps against
+   the 15 ps of row toggle_overlap, the ff_cold run does not finish (review_l7_toggle), and the
+   count is not built. Open."

@@ -130,33 +130,38 @@ The design loads are the wire loads that the schematics are simulated with, roun
 drawn core's own extraction. LVS compares the layout with build/lvs/, which ``make gds`` writes as
 the six lo_core files less their cw_* lines. The table gives, for each net, the sum of every
 capacitor that Magic extracts on it (to ground, to the supplies and to other nets, each at its
-full value), from ``make extract`` at b48eda9.
+full value), from ``make extract`` at 87c25dc.
 
-.. csv-table:: Wire loads, design load against extraction at b48eda9
+.. csv-table:: Wire loads, design load against extraction at 87c25dc
    :header-rows: 1
 
    Net, Design load (fF), Extracted (fF)
-   "ck, ckb", "25, 28", "24.68, 27.04"
-   "i, ib, q, qb", 42, "41.55, 38.08, 40.71, 40.35"
-   lo0 to lo3, 15, 13.26 to 13.28
-   nd (each path), 12, 11.08 to 11.12
-   x (each path), 6, 5.76 to 5.77
-   s1 (each path), 5, 4.31 to 4.32
-   s2 (each path), 4, 3.82 to 3.83
+   "ck, ckb", "25, 28", "24.85, 27.20"
+   "i, ib, q, qb", 42, "41.75, 38.28, 40.91, 40.55"
+   lo0 to lo3, 15, 14.01 to 14.03
+   nd (each path), 11, 10.45 to 10.49
+   x (each path), 6, 5.27 to 5.28
+   s1 (each path), 6, 5.05 to 5.07
+   s2 (each path), 4, 3.95 to 3.96
    y (each path), 8, 7.47 to 7.50
-   mu (each path), 6, 5.35 to 5.37
-   fe (each path), 8, 7.91 to 7.95
+   mu (each path), 8, 7.59 to 7.62
+   fe (each path), 8, 7.76 to 7.78
    "sm, tm, ss, ts (div2)", 8, "8.19, 8.07, 7.96, 7.96"
    in (clkbuf), 5, 20.52
-   n1 (clkbuf), 4, 17.88
-   "n2, n3 (clkbuf)", "6, 5", "8.19, 7.68"
+   n1 (clkbuf), 4, 18.04
+   "n2, n3 (clkbuf)", "6, 5", "8.32, 7.68"
    "a1, b0 (clkbuf)", 3, "3.22, 3.84"
    rf, 12, 70.92
+
+The gate lines are 0.75 fF heavier than at b48eda9, because the servo row now runs past the phase
+paths to hold the servo's held-start devices and the switch quad moved 7.7 um right with it,
+which lengthens all four lines alike. The path row is 0.9 um narrower than before, with the
+trailing leg's series device gone.
 
 The quadrature lines cross the servo row's tracks and run 16.4 um further, which adds 1.7 to 1.9 fF
 to each. clkbuf keeps the design loads of its first floorplan, which its drawn nodes exceed (its
 rows are simulated on the extraction only), and div2's sm lies 0.19 fF over its 8 fF. The
-extraction holds 1723 fF of wiring in all at b48eda9 (1421 fF at 59fcf0e). The static lines run
+extraction holds 1776 fF of wiring in all at 87c25dc (1723 fF at b48eda9, 1421 fF at 59fcf0e). The static lines run
 from the left edge to the steering devices and are not fast nodes.
 
 Verification

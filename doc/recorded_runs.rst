@@ -1312,3 +1312,148 @@ time, so the CPU of those rows reads high against the rest. With the defaults lo
 between two widths 0.45 % apart; at ss_cold Gear, trtol 2 and reltol 3e-4 show the same kind of
 jumps on every phase. reltol 3e-5 moves no high time by more than 0.02 % and no centre error by more
 than 0.004 degrees from the reference.
+
+Tolerance check (``make tolerance-check``)
+------------------------------------------
+
+The target runs phase_short at 0.9 GHz and rx at 0.7 and 0.96 GHz at tt (1.8 V) and ss_cold
+(1.62 V), and irr's 20 ss_cold sets, each at the sign-off's setting (trapezoidal, reltol 1e-3,
+20 ps maximum step) and at reltol 1e-4, and tools/tolerance_check.py lists every point whose high
+times differ by more than 0.05 % or whose centre error differs by more than 0.1 degree. The
+crossings are the measurement package's cubic ones. The target was not run whole. Its parts
+were run with the same benches and settings, three to eight runs at a time, so the CPU figures
+below compare only within one row.
+
+.. csv-table:: Sign-off setting less reference, extracted lo_core, circuits of 567d962 (branch of the cubic crossings)
+   :header: Point, High time difference lo0 to lo3 (%), "Centre error, own and reference (deg)", "CPU, own and reference (s)"
+
+   "phase_short, tt, 0.9 GHz", -0.058 -0.248 -0.138 -0.191, "0.269, 0.373", "99.4, 242.9"
+   "phase_short, ss_cold, 0.9 GHz", +0.108 -0.148 -0.136 -0.226, "0.059, 0.246", "102.9, 220.8"
+   "rx, tt, 0.7 GHz", -0.006 +0.007 -0.018 -0.008, "0.276, 0.270", "153.6, 324.3"
+   "rx, tt, 0.96 GHz", -0.040 -0.105 -0.091 -0.193, "0.396, 0.356", "171.7, 367.2"
+   "rx, ss_cold, 0.7 GHz", +0.015 -0.061 +0.026 -0.099, "0.230, 0.110", "166.2, 344.0"
+   "rx, ss_cold, 0.96 GHz", +0.105 -0.070 +0.080 -0.075, "-0.714, -0.068", "185.8, 401.4"
+
+On those circuits only rx at tt and 0.7 GHz lies inside both bounds (21 misses). irr's 20 ss_cold
+sets on the same circuits miss on high time in every set and on centre error in 17 of 20, by
+-0.324 to +0.149 % and -0.881 to +0.617 degree. The worst IRR reads 36.45 dB (set 1) at the
+sign-off's setting and 38.97 dB (set 14) at the reference, and set 18 settles lo2 at 26.017 % at
+the reference, past the mismatch high-time row.
+
+.. csv-table:: The same on the rail-held path with the servo's held start (6525a8e, the circuits of 87c25dc)
+   :header: Point, High time difference lo0 to lo3 (%), "Centre error, own and reference (deg)", "CPU, own and reference (s)"
+
+   "phase_short, tt, 0.9 GHz", -0.018 -0.046 -0.095 -0.028, "0.212, 0.257", "166.0, 393.3"
+   "phase_short, ss_cold, 0.9 GHz", -0.035 -0.055 +0.065 -0.053, "0.326, 0.044", "173.9, 370.9"
+   "rx, tt, 0.7 GHz", +0.056 -0.086 +0.069 -0.077, "-0.011, 0.174", "279.9, 546.8"
+   "rx, tt, 0.96 GHz", -0.102 -0.016 -0.034 -0.023, "-0.101, 0.265", "357.7, 805.4"
+   "rx, ss_cold, 0.7 GHz", -0.029 -0.053 +0.005 -0.027, "0.519, 0.068", "335.7, 565.1"
+   "rx, ss_cold, 0.96 GHz", -0.009 -0.063 -0.117 -0.093, "0.668, -0.405", "410.1, 797.2"
+
+The worst high-time difference fell from 0.248 to 0.117 %, and 18 misses remain. The centre
+error at ss_cold got worse: 1.07 degree between the settings on rx at 0.96 GHz, where the reference
+itself moved from -0.07 to -0.41 degree. Its cause was not found. The irr part was not run on
+these circuits. At the sign-off's setting the spread of single high times on these runs reads
+0.006 to 0.035 % (rx at tt and 0.7 GHz the largest, where the loop is still moving at 356 ns),
+and at the reference 0.011 to 0.037 %.
+
+Window step with every node at its rail (``make window-step``)
+--------------------------------------------------------------
+
+lo_core open loop on the extraction of b3050ac (the rail-held path), every vc forced to its phase's
+settled value, with clkbuf's servo held from 100 ns and stepped by -0.1, 0 and +0.1 V, which moves
+every window by about 1 % of the period. The ratio is each pulse's width change over its window's
+change, the peak each pulse node's least reach towards its rail within its pulse and between
+pulses, and beyond the most that any path node goes past a rail.
+
+.. csv-table:: Bounds: ratio at most 1.2, every node within 2 % of its rail, none more than 100 mV beyond a rail
+   :header: Corner, LO (GHz), Ratio, Beyond (mV), Least peak (%), Result
+
+   tt, 0.7, 1.00 to 1.01, 99.6, 101.6, met
+   tt, 0.96, 1.03 to 1.04, 93.4, 101.5, met
+   ss_cold, 0.7, 1.02 to 1.03, 98.7, 102.9, met
+   ss_cold, 0.96, 1.58 to 2.02, 102.1, 99.5, "misses, ratio on every phase and beyond on lo2 (mu)"
+   ss_hot, 0.7, 1.03 to 1.04, 85.3, 101.8, met
+   ss_hot, 0.96, 1.21 to 1.26, 80.8, 99.2, "misses, ratio on every phase"
+   ff_cold, 0.7, 1.01 to 1.02, 105.6, 101.3, "misses, beyond on every phase (mu)"
+   ff_cold, 0.96, 1.00 to 1.01, 103.3, 101.3, "misses, beyond on every phase (mu)"
+   ff_hot, 0.7, 1.00, 98.2, 101.0, met
+   ff_hot, 0.96, 1.01, 97.7, 100.9, met
+
+A peak above 100 % is a node that overshoots its rail within its pulse. At the trim ends (vc 0.4
+and 1.3 V) the widths span 23.0 to 27.6 % at tt, 23.6 to 32.9 % at ss_cold, 19.7 to 27.7 % at
+ss_hot, 24.5 to 27.5 % at ff_cold and 23.6 to 26.5 % at ff_hot.
+
+Settled loop on the rail-held path
+----------------------------------
+
+phase_short on the extraction of b3050ac (the path change alone), each corner at its own supply,
+the default setting, spread computed from each run's waveforms over the last 20 LO periods.
+
+.. csv-table::
+   :header: Corner, LO (GHz), vc lo0 to lo3 (V), High times (%), Spread (%), Centre (deg), Stationary (ns)
+
+   tt, 0.7, 0.78 0.75 0.84 0.76, 25.11 to 25.33, 0.007, +0.04, 286
+   tt, 0.9, 0.81 0.76 0.84 0.75, 25.21 to 25.23, 0.003, +0.26, 241
+   tt, 0.96, 0.78 0.77 0.84 0.77, 25.18 to 25.25, 0.002, -0.18, 261
+   ss_cold, 0.7, 0.86 0.85 0.89 0.87, 25.32 to 25.46, 0.003, +0.38, 241
+   ss_cold, 0.96, 1.01 1.00 1.04 1.01, 25.25 to 25.33, 0.004, +0.68, 244
+   ss_hot, 0.7, 0.65 0.66 0.68 0.66, 25.25 to 25.27, 0.003, +0.27, 224
+   ss_hot, 0.96, 0.68 0.67 0.71 0.67, 25.34 to 25.47, 0.007, +0.60, 261
+   ff_cold, 0.7, 1.06 1.03 1.08 1.01, 25.05 to 25.19, 0.067, +0.32, 323
+   ff_cold, 0.96, 1.04 1.03 1.06 1.02, 25.25 to 25.38, 0.074, +0.57, 316
+   ff_hot, 0.7, 0.75 0.75 0.81 0.74, 25.11 to 25.17, 0.002, +0.32, 264
+   ff_hot, 0.96, 0.76 0.79 0.88 0.73, 25.11 to 25.20, 0.056, +0.39, 298
+
+The circuits of 567d962 read 0.209 % of spread at tt and 0.9 GHz (lo1) and 0.170 % at ff_cold and
+0.7 GHz, with vc of 0.70 to 0.78 V at tt and 0.77 to 0.87 V at ff_cold. ff_cold now settles about
+0.2 V higher. At ff_cold and 0.96 GHz most of the spread is the loop still drifting at the run's
+end, and at ff_cold and 0.7 GHz and ff_hot and 0.96 GHz it is pulse to pulse.
+
+With the servo's held start merged (6525a8e) the 2xLO range points on the phase bench read
+-0.935 degree at ss_cold with a 48 % 2xLO (+0.78 in the sign-off run at 54e0750) and -0.367 at
+52 %, -0.44 and -0.002 degree with a 0.8 V sine and square, +0.51 degree at ss_hot with a 1.8 Vpp
+sine and +0.07 and +0.27 degree at ff_cold at 48 and 52 %, every high time within 25.18 to
+25.54 %. These are the range rows' points, met, with 0.065 degree left at ss_cold and 48 %.
+
+Enable toggle with the servo held (``make en-toggle``)
+-------------------------------------------------------
+
+phase_toggle at 0.96 GHz on the extraction of 098a02b (the servo's held start and dcc's faster
+preset), en high at 5 ns, low at 400 ns and high again at 500 ns, each corner at its own supply.
+The divider's swing is the least high and greatest low of i, ib, q and qb after the second rise.
+
+.. csv-table::
+   :header: Corner, Overlap from en's fall (ps), Overlap after the second rise (ps), Divider least high (V), Divider greatest low (V), vc at the second rise (V), CPU (s)
+
+   tt, 6.62, 6.62, 1.834, -0.019, 0.8247, 240.6
+   ss_cold, 49.18, 49.18, 1.680, -0.025, 0.8299, 223.9
+   ss_hot, 14.13, 14.13, 1.654, -0.018, 0.7727, 215.3
+   ff_hot, 4.57, 2.95, 2.018, -0.014, 0.8318, 239.3
+   ff_cold, no figure, no figure, , , ,
+
+The ff_cold run does not end within signoff's 30 minute limit, and on the circuits before this
+change it stopped with "Timestep too small" at the bias cell's node ns 0.57 ns after en fell, a
+cause not confirmed. At ss_cold the overlap after the second rise is the first enable's, from the
+pulses before phasegen's bias is up, so the project's row of 15 ps misses there. Before the change
+(b3b23c2) the same target gave 136.44 ps from en's fall at ss_cold, with vc at 0.843 to 0.906 V at
+the second rise, and the circuits of 567d962 let qb peak at only 1.41 V after it. vctl comes within
+5 mV of its preset 10.5 ns after en falls at ss_cold and 3.4 ns at tt. In a design copy of
+clock_path at ss_cold and 0.96 GHz (schematic, not kept) with a DC current into clkbuf's input
+setting ck's duty, div2 divided at full swing from 45.2 to 55.2 % and skipped cycles beyond about
+41 and 58 %.
+
+Mismatch sets on the rail-held path
+-----------------------------------
+
+irr at tt and ss_cold, 20 sets each, on the extraction of 6525a8e (the circuits of 87c25dc), at
+the sign-off's setting:
+
+.. csv-table::
+   :header: Corner, IRR worst (dB), High times (%), Centre error (deg), Spread (%), TIA ratio (dB), TIA phase (deg)
+
+   tt, 37.13 (set 15), 24.598 to 25.707, -0.713 to +1.156, 0.002 to 0.070, -0.031 to +0.052, -0.262 to +0.163
+   ss_cold, 36.18 (set 15), 24.502 to 25.991, -1.901 to +1.672, 0.001 to 0.153, -0.033 to +0.046, -0.464 to +0.286
+
+Every mismatch row is met, but with 0.009 % of high time (ss_cold set 17) and 0.10 degree of
+centre error (ss_cold set 20) to spare, less than the simulator error of the tolerance check.

@@ -102,11 +102,11 @@ minutes on this machine against its 30 minute aim. The design review (doc/design
 the design notes give the cause of each, and signoff/pending, which `make test` prints, lists
 every open item with its figure.
 
-The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 193.2 x 108.5 um (20,962 um2),
-the bounding box of its GDS as `make gds` draws it at b48eda9. It is mirrored about the divider, with the four phase paths drawn as one cell and the
+The drawn core, lo_core (layout/lo_core.py, `make gds`), measures 201.0 x 108.5 um (21,800 um2),
+the bounding box of its GDS as `make gds` draws it at 87c25dc. It is mirrored about the divider, with the four phase paths drawn as one cell and the
 clock buffer's duty servo, the clock buffer and the divider in three rows between the path halves. The layout notes (doc/layout.rst)
 give the extracted wire loads against the design loads. The whole IP, not drawn, is estimated at
-about 0.11 mm2 before the routing between blocks, most of it MIM capacitance (datasheet, Area).
+about 0.113 mm2 before the routing between blocks, most of it MIM capacitance (datasheet, Area).
 
 ## Set-up
 
