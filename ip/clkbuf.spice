@@ -128,11 +128,11 @@ xrv4 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=98.4
 xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Servo preset
-* While en is low and for 10 to 20 ns after it rises, vctl is held at vref, and from en to
-* that release the averagers are tied together, so the integrator starts balanced. The delay
-* lets vref recover from the pair's inversion charge. Released at en, the integrator slewed on
-* the averager's rise from ground, and ck's duty swung between 48.4 and 51.8 % at ff_hot
-* before settling. A falling en empties the delay at once, because through the delay
+* While en is low and for about 15 ns (ff_hot) to 30 ns (ss_cold) after it rises, vctl is held
+* at vref, and from en to that release the averagers are tied together, so the integrator
+* starts balanced. The delay lets vref recover from the pair's inversion charge. Released at
+* en, the integrator slewed on the averager's rise from ground, and ck's duty swung between
+* 48.4 and 51.8 % at ff_hot before settling. A falling en empties the delay at once, because through the delay
 * resistors the preset came back about 100 ns late, and a second enable 100 ns later started
 * with vctl about 50 mV off.
 xrd1 en ed1 vss sky130_fd_pr__res_high_po w=0.35 l=100
