@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at 54e0750
+.. |run| replace:: the sign-off run at 87c25dc
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -30,10 +30,10 @@ lo_core is drawn, and every figure of a bench that holds it comes from its extra
 loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
 The design does not meet its specification yet. Every binding row holds at every corner, the IRR
-among them (36.29 dB worst of 20 at ss_cold), and so do the project's own mismatch rows. Two
-adjacent switch gates overlap for up to 56.09 ps at ss_cold before phasegen's legs are biased,
+among them (36.18 dB worst of 20 at ss_cold), and so do the project's own mismatch rows. Two
+adjacent switch gates overlap for up to 48.98 ps at ss_cold before phasegen's legs are biased,
 and the duty loop's OTA has under 40 dB at vc = 1.105 V, where no corner settles now; at each
-corner's settled range it has 40.75 dB or more. The table below
+corner's settled range it has 40.74 dB or more. The table below
 marks each row, and the project's pending list gives every open item with its reason.
 
 Pins
@@ -129,7 +129,7 @@ project's own at LO 0.9 GHz (gain and S11) and 0.96 GHz (high time), listed in t
 Operation
 ---------
 
-In normal use the 2xLO is running when en is asserted. The bias then comes up, and 22 to 44 ns
+In normal use the 2xLO is running when en is asserted. The bias then comes up, and 22.1 to 44.3 ns
 after en (release_ns of the whole-chain bench) the duty loop's averagers and integrators are
 released from their preset; until then each loop OTA runs with both inputs on a start string
 and its output on its own mirror, and each control voltage stays within 50 mV of its preset. The loop pulls every phase
@@ -150,13 +150,13 @@ en may be toggled while the 2xLO runs. The servo's preset is back within 5 mV 10
 falls at ss_cold (3.4 ns at tt), every control voltage of the loop is back at its preset before a
 100 ns off time ends, and the divider keeps its rails through the restart at tt, ss_cold, ss_hot
 and ff_hot (phase_toggle with en low from 400 to 500 ns, extracted lo_core, recorded runs, 'Enable
-toggle with the servo held'). The restart at ss_cold overlaps as the first enable does (49.18 ps),
+toggle with the servo held'). The restart at ss_cold overlaps as the first enable does (40.19 ps in |run|),
 and at ff_cold the toggle run did not finish, so a toggle is not covered there.
 
 phasegen starts a divider cycle after en (enretime), so its first pulses are whole. At ss_cold
 they run wide until phasegen's own legs are biased, and two adjacent switch gates can then be
-high together for up to 56.09 ps at 0.96 GHz, 10 to 38 ns after en (rx in |run|, extracted,
-and the recorded runs' 'Counted start, first attempts'). The whole-chain bench prints this time as
+high together for up to 48.98 ps at 0.96 GHz (rx in |run|, extracted), from pulses 10 to 38 ns
+after en (the recorded runs' 'Counted start, first attempts'). The whole-chain bench prints this time as
 overlap_ps.
 
 With en low the receiver rests in a defined DC state:
@@ -299,8 +299,8 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
 .. figure:: plots/irr.png
 
    Image rejection at LO 0.9 GHz of each of the 20 mismatch sets at tt and ss_cold (row irr,
-   model), for the tone above and below the LO, |run|. The worst, 36.29 dB, is in ss_cold set
-   1, whose I/Q centre error is -1.29 degrees.
+   model), for the tone above and below the LO, |run|. The worst, 36.18 dB, is in ss_cold set
+   15, whose I/Q centre error is -1.60 degrees.
 
 .. figure:: plots/s11.png
 
