@@ -190,7 +190,9 @@ too.
    reltol 1e-4 reference within 0.05 % and 0.1 degree.", "The measurement package's crossings
    are cubic, with tests of known edges. make tolerance-check's phase_short and rx parts on the
    rail-held path (6525a8e) still miss: high times within 0.117 %, the centre error at ss_cold
-   1.07 degree off; the irr part ran on 567d962's circuits only (review_l4_tolerance). Open."
+   1.07 degree off. In its irr part no set is inside both bounds, and set 20's centre error reads
+   -2.47 degrees at the reference, past the mismatch row that the sign-off's setting meets
+   (review_l4_tolerance). Open."
    L6, "lo1's width alternates pulse to pulse between 24.7 and 25.2 % at tt, from ms charged to
    1.99 V on 1.8 V.", serious, "Every path node starts each cycle from its rail; the spread of
    single high times held at 0.02 % on rx.", "The series device of the trailing leg is gone and a

@@ -167,7 +167,7 @@ from the left edge to the steering devices and are not fast nodes.
 Verification
 ------------
 
-The checks ran in the sign-off run of signoff/lo_core.toml at 4c1d35d (``make test``).
+The checks ran in the sign-off run of signoff/lo_core.toml at 87c25dc (``make test``).
 
 .. list-table:: Checks on the drawn core
    :header-rows: 1
@@ -183,13 +183,13 @@ The checks ran in the sign-off run of signoff/lo_core.toml at 4c1d35d (``make te
      - match, with parallel fingers and series resistor pieces merged
    * - pex
      - Magic, capacitance only
-     - 1204 fF of wiring in total
+     - passes, 1776 fF of wiring in total
    * - faults
      - tests/faults/layout_open_gate.patch, rebuilt with ``make gds``
      - LVS fails on the open gate, the clean layout passes
    * - area
      - bounding box
-     - 162.0 x 101.2 um, 16388 um2 at f584e4f with the 3 um quadrature pitch (budget 20000 um2)
+     - 201.0 x 108.5 um, 21800 um2 (16388 um2 at f584e4f, budget 20000 um2)
 
 The planted fault leaves out the via that lands the lo2 gate line on the switch quad, so the
 gate of xsw2 is open while its driver still reaches the lo2 port.

@@ -1352,8 +1352,14 @@ the reference, past the mismatch high-time row.
 
 The worst high-time difference fell from 0.248 to 0.117 %, and 18 misses remain. The centre
 error at ss_cold got worse: 1.07 degree between the settings on rx at 0.96 GHz, where the reference
-itself moved from -0.07 to -0.41 degree. Its cause was not found. The irr part was not run on
-these circuits. At the sign-off's setting the spread of single high times on these runs reads
+itself moved from -0.07 to -0.41 degree. Its cause was not found. irr's 20 ss_cold sets on
+these circuits (sign-off setting from the integration run, reference with --at reltol=1e-4, six
+runs at a time) give 55 misses and no set inside both bounds, with high-time differences of
+-0.21 to +0.11 % and centre differences of -0.38 to +0.84 degree. The worst IRR reads 36.18 dB
+(set 15) at the sign-off's setting and 34.78 dB (set 15) at the reference, and at the reference
+set 20's centre error is -2.47 degrees, past the 2 degrees of the mismatch centre-error row that
+the sign-off's setting meets at -1.90 degrees. The reference's high times lie within 24.60 to
+25.93 %. At the sign-off's setting the spread of single high times on these runs reads
 0.006 to 0.035 % (rx at tt and 0.7 GHz the largest, where the loop is still moving at 356 ns),
 and at the reference 0.011 to 0.037 %.
 
