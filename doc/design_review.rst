@@ -197,11 +197,11 @@ too.
    1.99 V on 1.8 V.", serious, "Every path node starts each cycle from its rail; the spread of
    single high times held at 0.02 % on rx.", "The series device of the trailing leg is gone and a
    keeper holds x (b3050ac): spread 0.003 % on phase_short at tt against 0.209 %. The row
-   gate_spread misses at tt and 0.7 GHz on rx (0.035 %), and the fast corners read 0.056 to
-   0.074 % on phase_short. Open."
+   gate_spread misses at 4 of 10 points on rx in the sign-off run at 87c25dc (0.048 % worst,
+   ff_cold at 0.96 GHz), where the loop is still moving. Open."
    L7, "An en toggle at ss_cold runs ck to 55.6 % and div2's qb peaks at 1.41 V.", serious,
    "Servo preset held while en is low, released by a count; the toggle run repeated.", "make
    en-toggle (098a02b): vctl within 5 mV of its preset 10.5 ns after en falls, the divider at its
-   rails at every corner run; the overlap after the second rise at ss_cold reads 49.18 ps against
-   the 15 ps of row toggle_overlap, the ff_cold run does not finish (review_l7_toggle), and the
+   rails at every corner run; the overlap after the second rise at ss_cold reads 40.19 ps (sign-off
+   run at 87c25dc) against the 15 ps of row toggle_overlap, the ff_cold run does not finish (review_l7_toggle), and the
    count is not built. Open."
