@@ -223,6 +223,7 @@ def phase(folder, window_periods=20, low=24.0, high=26.0, enable_at=5e-9):
     start = stop - window_periods * period
     halves = ((start - window_periods * period, start), (start, stop))
     gate_figures(waves, volts, period, enable_at, stop, (start, stop), halves, low, high)
+    return params, waves
 
 
 # leading and trailing input of each phase path
@@ -317,10 +318,8 @@ def phase_toggle(folder):
     """The phase figures from the last rise of en on, then the longest gate overlap from en's
     fall on and from its second rise on, and the divider's swing after the second rise."""
     folder = Path(folder)
-    phase(folder)
-    params = read_params(folder / "phase.param")
+    params, waves = phase(folder)
     fall, rise, volts = need(params, "disable", "enable", "vdd")
-    waves = read_wrdata(folder / "phase.dat", required=GATES)
     time = waves.time
     for name, start in (("overlap_fall_ps", fall), ("overlap_after_ps", rise)):
         after = time >= start
