@@ -24,6 +24,11 @@ xn2d pg ng ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 * (1.4e-3/K against 0.5e-3/K for high_po) lifts the dcc output at ss_cold from 12.6 to
 * 14.9 uA and trims ff_hot from 28.8 to 24.1 uA. Its mismatch does not matter here.
 xrs ns vss vss sky130_fd_pr__res_generic_nd w=1 l=31.75
+* ns is clamped to ground while en is low. As en falls, the pair's channel charge pulls ns
+* below ground, 0.12 V at ff_cold, and the kit's junction diode inside the n-diffusion
+* resistor stops ngspice with "Timestep too small" when its forward bias falls back through
+* 0.1 V. The clamp holds ns within 30 mV of ground at every corner.
+xnsoff ns enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start-up
 * The weak pull-up only wins while the core carries no current. Once the sense device
