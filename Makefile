@@ -133,15 +133,17 @@ CORNER_VDD = f() { case $$1 in tt) echo 1.8 ;; ss_*) echo 1.62 ;; ff_*) echo 1.9
 # reference: phase_short at 0.9 GHz and rx's gates at both LO ends, tt and ss_cold, and irr's 20
 # mismatch sets at ss_cold. Each point's high times must stay within 0.05 % and its centre error
 # within 0.1 degree of the reference. The irr sets take two runs of three at a time, beside two
-# runs of phase_short and rx, so at most 8 ngspice runs are under way.
+# runs of phase_short and rx, so at most 8 ngspice runs are under way. CANDIDATE puts another
+# setting on the own runs, for example CANDIDATE="--at tmax=10p".
 TOLERANCE := --at reltol=1e-4
+CANDIDATE ?=
 
 tolerance-check:
 	$(RECORD) rm -rf $(RUNS)/$@ && pids=; \
-	$(SIM) irr --corner ss_cold --samples 20 -j 3 --out $(RUNS)/$@/irr.own & pids="$$pids $$!"; \
+	$(SIM) irr --corner ss_cold --samples 20 $(CANDIDATE) -j 3 --out $(RUNS)/$@/irr.own & pids="$$pids $$!"; \
 	$(SIM) irr --corner ss_cold --samples 20 $(TOLERANCE) -j 3 --out $(RUNS)/$@/irr.reference & pids="$$pids $$!"; \
 	for corner in tt ss_cold; do vdd=$$($(CORNER_VDD) $$corner); \
-	    for setting in own reference; do at=; [ $$setting = reference ] && at="$(TOLERANCE)"; \
+	    for setting in own reference; do at="$(CANDIDATE)"; [ $$setting = reference ] && at="$(TOLERANCE)"; \
 	        $(SIM) phase_short --corner $$corner --at vdd=$$vdd --at flo=9e8 $$at -j 1 \
 	            --out $(RUNS)/$@/phase_short.$$corner.$$setting & short=$$!; \
 	        $(SIM) rx --corner $$corner --at vdd=$$vdd --at flo=7e8,9.6e8 $$at -j 1 \

@@ -49,8 +49,9 @@ def header_settings(header, names):
 
 
 def tolerance_setting(header):
-    """The run's reltol, if it sets one, for every transient block run that it makes."""
-    return header_settings(header, {"reltol"})
+    """The run's reltol and maximum step, if it sets them, for every transient block run that it
+    makes."""
+    return header_settings(header, {"reltol", "tmax"})
 
 
 def environment():

@@ -864,7 +864,8 @@ class Stop(Exception):
     pass
 
 
-@pytest.mark.parametrize("setting, expected", [("", {}), (".param reltol=1e-4\n", {"reltol": "1e-4"})])
+@pytest.mark.parametrize("setting, expected", [("", {}), (".param reltol=1e-4\n", {"reltol": "1e-4"}),
+                                              (".param tmax=10p\n", {"tmax": "10p"})])
 def test_irr_runs_phase_short_at_the_runs_own_tolerance(tmp_path, monkeypatch, setting, expected):
     from benches import irr
     header = tmp_path / "header.spice"

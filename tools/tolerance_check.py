@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""High times and centre errors at the sign-off's setting against a reltol 1e-4 reference, point by point."""
+"""High times and centre errors at the sign-off's setting, or at a candidate setting, against a reltol 1e-4
+reference, point by point."""
 
 import argparse
 import math
@@ -11,8 +12,8 @@ from compare_phase import FIGURE
 
 HIGH_BOUND_PCT = 0.05
 CENTRE_BOUND_DEG = 0.1
-REFERENCE = "0.0001"
-SETTING = re.compile(r"_reltol_([^_]+)")
+REFERENCE = "reltol 0.0001"
+SETTING = re.compile(r"_(reltol|tmax)_([^_]+)")
 
 
 def figures(log):
@@ -45,21 +46,25 @@ def cpu_seconds(point):
     return total if found else float("nan")
 
 
+def setting_of(name):
+    """The simulator setting that a point's name gives, "" for the sign-off's own."""
+    return ", ".join(f"{match.group(1)} {match.group(2)}" for match in SETTING.finditer(name))
+
+
 def points(folders):
     """Figures and CPU of every point under the folders, keyed by bench and point less its
-    reltol, with the point's reltol (None for the sign-off's own)."""
+    setting, with the point's setting."""
     found = {}
     for folder in folders:
         for log in sorted(Path(folder).glob("spec/*/*/*.log")):
             if log.name not in ("post.log", "command.log"):
                 continue
             point = log.parent
-            setting = SETTING.search(point.name)
             key = (point.parent.name, SETTING.sub("", point.name))
-            reltol = setting.group(1) if setting else None
-            if (key, reltol) in found:
-                raise SystemExit(f"{key[0]} {key[1]} at reltol {reltol or 'as signed off'} is run twice")
-            found[key, reltol] = (figures(log), cpu_seconds(point))
+            setting = setting_of(point.name)
+            if (key, setting) in found:
+                raise SystemExit(f"{key[0]} {key[1]} at {setting or 'the sign-off setting'} is run twice")
+            found[key, setting] = (figures(log), cpu_seconds(point))
     if not found:
         raise SystemExit(f"no post.log or command.log under {', '.join(folders)}")
     return found
@@ -76,36 +81,46 @@ def row(name, own, reference, digits):
     return f"  {name:<18} {cells(own):<32} {cells(reference):<32} {cells(difference)}"
 
 
+def compared(key, setting, own, reference, misses):
+    """Prints one point at one setting beside the reference and adds its misses."""
+    label = f"{key[0]} {key[1]}" + (f" at {setting}" if setting else "")
+    if reference is None:
+        misses.append(f"{label}: not compared, no reference run")
+        return
+    (mine, cpu), (theirs, reference_cpu) = own, reference
+    broken = [values for values in (mine, theirs) if isinstance(values, str)]
+    if broken:
+        misses += [f"{label}: not compared, {reason}" for reason in broken]
+        return
+    print(label)
+    print(row("high_pct", mine["high_pct"], theirs["high_pct"], 3))
+    print(row("iq_centre_err_deg", mine["iq_centre_err_deg"], theirs["iq_centre_err_deg"], 3))
+    print(row("spread_pct", mine["spread_pct"], theirs["spread_pct"], 3))
+    print(row("cpu_s", [cpu], [reference_cpu], 1))
+    for phase, (a, b) in enumerate(zip(mine["high_pct"], theirs["high_pct"])):
+        if not abs(a - b) <= HIGH_BOUND_PCT:
+            misses.append(f"{label}: lo{phase} high time {a:.3f} against {b:.3f} %")
+    a, b = mine["iq_centre_err_deg"][0], theirs["iq_centre_err_deg"][0]
+    if not abs(a - b) <= CENTRE_BOUND_DEG:
+        misses.append(f"{label}: centre error {a:.3f} against {b:.3f} degrees")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folders", nargs="+", help="signoff sim --out folders, both settings")
+    parser.add_argument("folders", nargs="+", help="signoff sim --out folders, the reference and one or more settings")
     args = parser.parse_args()
 
     found = points(args.folders)
     keys = sorted({key for key, _ in found}, key=natural)
     misses = []
-    print(f"{'':<20} {'sign-off setting':<32} {'reltol 1e-4':<32} difference")
+    print(f"{'':<20} {'setting':<32} {'reltol 1e-4':<32} difference")
     for key in keys:
-        own, reference = found.get((key, None)), found.get((key, REFERENCE))
-        if own is None or reference is None:
-            misses.append(f"{key[0]} {key[1]}: not compared, run at one setting only")
-            continue
-        (mine, cpu), (theirs, reference_cpu) = own, reference
-        broken = [values for values in (mine, theirs) if isinstance(values, str)]
-        if broken:
-            misses += [f"{key[0]} {key[1]}: not compared, {reason}" for reason in broken]
-            continue
-        print(f"{key[0]} {key[1]}")
-        print(row("high_pct", mine["high_pct"], theirs["high_pct"], 3))
-        print(row("iq_centre_err_deg", mine["iq_centre_err_deg"], theirs["iq_centre_err_deg"], 3))
-        print(row("spread_pct", mine["spread_pct"], theirs["spread_pct"], 3))
-        print(row("cpu_s", [cpu], [reference_cpu], 1))
-        for phase, (a, b) in enumerate(zip(mine["high_pct"], theirs["high_pct"])):
-            if not abs(a - b) <= HIGH_BOUND_PCT:
-                misses.append(f"{key[0]} {key[1]}: lo{phase} high time {a:.3f} against {b:.3f} %")
-        a, b = mine["iq_centre_err_deg"][0], theirs["iq_centre_err_deg"][0]
-        if not abs(a - b) <= CENTRE_BOUND_DEG:
-            misses.append(f"{key[0]} {key[1]}: centre error {a:.3f} against {b:.3f} degrees")
+        reference = found.get((key, REFERENCE))
+        settings = sorted(setting for point, setting in found if point == key and setting != REFERENCE)
+        if not settings:
+            misses.append(f"{key[0]} {key[1]}: not compared, run at the reference setting only")
+        for setting in settings:
+            compared(key, setting, found[key, setting], reference, misses)
     print(f"bounds: high time within {HIGH_BOUND_PCT} % and centre error within {CENTRE_BOUND_DEG} degree "
           "of the reference")
     for miss in misses:
