@@ -24,11 +24,6 @@ xn2d pg ng ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 * (1.4e-3/K against 0.5e-3/K for high_po) lifts the dcc output at ss_cold from 12.6 to
 * 14.9 uA and trims ff_hot from 28.8 to 24.1 uA. Its mismatch does not matter here.
 xrs ns vss vss sky130_fd_pr__res_generic_nd w=1 l=31.75
-* ns is clamped to ground while en is low. As en falls, the pair's channel charge pulls ns
-* below ground, 0.12 V at ff_cold, and the kit's junction diode inside the n-diffusion
-* resistor stops ngspice with "Timestep too small" when its forward bias falls back through
-* 0.1 V. The clamp holds ns within 30 mV of ground at every corner.
-xnsoff ns enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start-up
 * The weak pull-up only wins while the core carries no current. Once the sense device
@@ -40,7 +35,12 @@ xkick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * Power-down clamps
 xpgoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xngoff ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ng's clamp is the narrowest device, so ng falls over 2 to 5 ns. Pulled down in under a
+* nanosecond, the pair's channel charge drove ns 0.12 V below ground at ff_cold, and ngspice
+* stopped with "Timestep too small" where the n-diffusion resistor's junction diode came back
+* through 0.1 V of forward bias. ns now dips to -64 mV at ff_cold. A clamp device on ns did
+* the same but shifted every later device's mismatch draw.
+xngoff ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Outputs, 80 uA for each TIA and 20 uA for dcc
 * Each TIA output is four units in two devices, 32 um2 together, so that the I and Q
