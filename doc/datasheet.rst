@@ -150,8 +150,9 @@ en may be toggled while the 2xLO runs. The servo's preset is back within 5 mV 10
 falls at ss_cold (3.4 ns at tt), every control voltage of the loop is back at its preset before a
 100 ns off time ends, and the divider keeps its rails through the restart at tt, ss_cold, ss_hot
 and ff_hot (phase_toggle with en low from 400 to 500 ns, extracted lo_core, recorded runs, 'Enable
-toggle with the servo held'). The restart at ss_cold overlaps as the first enable does (40.19 ps in |run|),
-and at ff_cold the toggle run did not finish, so a toggle is not covered there.
+toggle with the servo held'), and at ff_cold (12.41 ps of overlap, divider at 2.012 V and -0.016 V,
+c5fd973, extracted, recorded runs, 'Enable toggle at ff_cold'). The restart at ss_cold overlaps as
+the first enable does (40.19 ps in |run|).
 
 phasegen starts a divider cycle after en (enretime), so its first pulses are whole. At ss_cold
 they run wide until phasegen's own legs are biased, and two adjacent switch gates can then be

@@ -146,8 +146,10 @@ too.
    J2, "At ss_cold the pulses before release overlap for 55 ps, and the settled vc lie 0.3 to
    0.37 V from the OTA's balance.", serious, "Narrow-side preset; settled vc within 0.15 V of
    balance.", "gate_overlap row, 55.87 ps (rx). The early pulses are phasegen's fixed path before
-   its legs are biased, whatever the preset (wip23-dcc). ss_cold settles 0.3 to 0.4 V above the
-   OTA's balance, 0.20 to 0.29 % of averaged error (review_j2_balance). Open."
+   its legs are biased, whatever the preset (wip23-dcc). A fast bias, a counted hold and a pnp
+   preset on the narrow side (branch wip28-hold) give 8.80 and 10.31 ps, but redraw the mismatch
+   sets and miss two mismatch rows, so they did not land (gate_overlap). ss_cold settles 0.3 to
+   0.4 V above the OTA's balance, 0.20 to 0.29 % of averaged error (review_j2_balance). Open."
    J3, "The servo leaves its preset before release and rings 120 % at ff_hot.", serious,
    "Averagers tied and vctl held until a counted release, a zero on xcint.", "Tried (wip23-clk):
    met on the schematic; the drawn counter misses edges at ss_cold and releases at 138 ns. On main
@@ -157,7 +159,8 @@ too.
    "Probe every path node, no node 0.1 V beyond a rail.", "make window-step on the rail-held path
    (b3050ac) with a forced window step: ms is gone and every pulse node reaches its rail, but mu
    is 102 to 106 mV beyond VDD at ff_cold and the ratio reads 1.58 to 2.02 at ss_cold and 1.21 to
-   1.26 at ss_hot, 0.96 GHz (review_g1_window_step). Open."
+   1.26 at ss_hot, 0.96 GHz. A smaller leg switch (branch wip28-path2) fixes mu but redraws the
+   mismatch sets and misses the centre-error row, so it did not land (review_g1_window_step). Open."
    J5, "Netlists and comments misstate the evidence (clkbuf's loads, clock_path's NANDs, release
    times).", minor, "Drawn blocks lose their loads, clock_path as drawn, comments corrected.",
    "clock_path has phasegen's NANDs and the extracted line loads; dcc's release comment gives its
@@ -188,10 +191,12 @@ too.
    L4, "Every switch-gate edge is solved at the 20 ps maximum step, and the irr sets move by 4 to
    8 dB between settings.", serious, "Cubic crossings; the sign-off's setting checked against a
    reltol 1e-4 reference within 0.05 % and 0.1 degree.", "The measurement package's crossings
-   are cubic, with tests of known edges. make tolerance-check's phase_short and rx parts on the
-   rail-held path (6525a8e) still miss: high times within 0.117 %, the centre error at ss_cold
-   1.07 degree off. In its irr part no set is inside both bounds, and set 20's centre error reads
-   -2.47 degrees at the reference, past the mismatch row that the sign-off's setting meets
+   are cubic, with tests of known edges. make tolerance-check's parts on the rail-held path still
+   miss: high times within 0.117 %, the centre error at ss_cold 1.07 degree off, and set 20's
+   centre error at -2.47 degrees at the reference, past the mismatch row that the sign-off's
+   setting meets. The cause is phasegen's s1 ramp taken in 20 ps steps (design notes, 'The
+   trailing trim's ramp at the maximum step'). A 10 ps step leaves one miss of 0.106 degree at
+   1.4 times the iterations but misses the mismatch centre-error row, so it is not taken
    (review_l4_tolerance). Open."
    L6, "lo1's width alternates pulse to pulse between 24.7 and 25.2 % at tt, from ms charged to
    1.99 V on 1.8 V.", serious, "Every path node starts each cycle from its rail; the spread of
@@ -202,6 +207,7 @@ too.
    L7, "An en toggle at ss_cold runs ck to 55.6 % and div2's qb peaks at 1.41 V.", serious,
    "Servo preset held while en is low, released by a count; the toggle run repeated.", "make
    en-toggle (098a02b): vctl within 5 mV of its preset 10.5 ns after en falls, the divider at its
-   rails at every corner run; the overlap after the second rise at ss_cold reads 40.19 ps (sign-off
-   run at 87c25dc) against the 15 ps of row toggle_overlap, the ff_cold run does not finish (review_l7_toggle), and the
-   count is not built. Open."
+   rails at every corner run. The ff_cold run finishes since the bias cell's ng clamp is the
+   narrowest device (12.41 ps, c5fd973). The overlap after the second rise at ss_cold reads 40.19
+   ps (sign-off run at 87c25dc) against the 15 ps of row toggle_overlap. The counted hold of branch
+   wip28-hold gives 6.32 ps but did not land (review_l7_toggle, toggle_overlap). Open."

@@ -1363,6 +1363,35 @@ the sign-off's setting meets at -1.90 degrees. The reference's high times lie wi
 0.006 to 0.035 % (rx at tt and 0.7 GHz the largest, where the loop is still moving at 356 ns),
 and at the reference 0.011 to 0.037 %.
 
+The cause was found on the same circuits (6525a8e's design at f6177ce), phase_short at ss_cold and
+0.96 GHz. Run to 1 us, both settings are stationary from about 250 ns and keep the whole
+difference over 600 to 1000 ns (centre +0.669 against -0.412 degree), with ck's crossing duty at
+50.091 % in both and dcc's averages within 0.15 mV, so neither the run's length, nor the clock
+buffer's servo, nor dcc is the cause. With every vc forced to the reference's settled value the
+gap stays (+0.539 against -0.409 degree), and the first node whose timing departs is s1, the
+trailing trim's starved ramp (design notes, 'The trailing trim's ramp at the maximum step'). The
+check's points with a 10 ps maximum step (``--at tmax=10p``, one run a point, sign-off setting and
+candidate less the same reference):
+
+.. csv-table:: Setting less reference, extracted lo_core, f6177ce
+   :header: Point, "Sign-off setting, high times (%)", "tmax 10 ps, high times (%)", "Centre: sign-off, tmax 10 ps, reference (deg)", "Newton iterations: sign-off, tmax 10 ps, reference"
+
+   "phase_short, tt, 0.9 GHz", -0.018 -0.049 -0.097 -0.026, +0.006 -0.004 -0.040 -0.022, "0.223, 0.245, 0.257", "106033, 144648, 239632"
+   "phase_short, ss_cold, 0.9 GHz", -0.022 -0.054 +0.071 -0.044, +0.005 +0.002 -0.010 -0.007, "0.326, 0.078, 0.051", "106452, 149759, 223399"
+   "rx, tt, 0.7 GHz", not rerun, +0.006 -0.002 -0.020 -0.005, "not rerun, 0.176, 0.174", "not rerun, 199996, 312923"
+   "rx, tt, 0.96 GHz", -0.104 -0.016 -0.034 -0.022, -0.024 -0.010 -0.005 -0.014, "-0.101, 0.250, 0.263", "152923, 211472, 333742"
+   "rx, ss_cold, 0.7 GHz", -0.029 -0.054 +0.005 -0.028, -0.003 +0.005 +0.005 +0.015, "0.519, -0.038, 0.068", "151412, 219106, 302863"
+   "rx, ss_cold, 0.96 GHz", -0.009 -0.062 -0.119 -0.091, -0.013 +0.002 -0.014 -0.027, "0.668, -0.320, -0.393", "163948, 233608, 354812"
+
+At 10 ps one point misses, rx at ss_cold and 0.7 GHz by 0.106 degree (0.092 at 7 ps, which costs
+1.84 times the sign-off's iterations). A 10 ps step costs 1.36 to 1.45 times the iterations, and
+on irr's 20 ss_cold sets (first cut of the bias cell's fix, whose added device drew new TIA
+mismatch) it read set 20's centre error at -2.595 degrees, so the mismatch centre-error row, which
+the sign-off's setting meets, misses once the simulator resolves the trim. The sign-off keeps its
+setting. The error it leaves on the present circuits is up to 0.12 % of high time and 1.1 degree
+of centre error at ss_cold and 0.10 % and 0.36 degree at tt. The mismatch rows and the duty-range
+centre error are met with less margin than that (pending, review_margins).
+
 Window step with every node at its rail (``make window-step``)
 --------------------------------------------------------------
 
@@ -1389,6 +1418,31 @@ pulses, and beyond the most that any path node goes past a rail.
 A peak above 100 % is a node that overshoots its rail within its pulse. At the trim ends (vc 0.4
 and 1.3 V) the widths span 23.0 to 27.6 % at tt, 23.6 to 32.9 % at ss_cold, 19.7 to 27.7 % at
 ss_hot, 24.5 to 27.5 % at ff_cold and 23.6 to 26.5 % at ff_hot.
+
+With the leg switch at 2 x 1.1 um (db8692e, branch wip28-path2, not on main, its extraction, the
+same forced vc, two runs at a time) 8 of the 10 points are inside the bounds. The change did not
+land, because its extraction draws the mismatch sets afresh and irr's 20 ss_cold sets then miss the
+mismatch centre-error row (+2.53 degrees, set 9; design notes, 'Widths that follow their windows,
+second attempt').
+
+.. csv-table:: The same bounds, db8692e
+   :header: Corner, LO (GHz), Ratio, Beyond (mV), Least peak (%), Result
+
+   tt, 0.7, 1.00 to 1.01, 91.2, 101.6, met
+   tt, 0.96, 1.03 to 1.04, 87.3, 101.5, met
+   ss_cold, 0.7, 1.02 to 1.03, 98.6, 102.9, met
+   ss_cold, 0.96, 1.61 to 1.98, 98.6, 99.5, "misses, ratio on every phase"
+   ss_hot, 0.7, 1.04, 84.7, 101.7, met
+   ss_hot, 0.96, 1.24 to 1.30, 80.6, 98.5, "misses, ratio on every phase"
+   ff_cold, 0.7, 1.01 to 1.02, 96.0, 101.3, met
+   ff_cold, 0.96, 1.00 to 1.01, 93.0, 101.3, met
+   ff_hot, 0.7, 1.00, 90.0, 101.0, met
+   ff_hot, 0.96, 1.01 to 1.02, 84.0, 100.9, met
+
+WINDOW_VC still holds b3050ac's settled values. At ss_hot and 0.96 GHz the design's own settled vc
+(0.60 to 0.65 V) give 1.23 to 1.29, and at ff_hot and 0.96 GHz 1.01 to 1.02. The other points were
+not run at the design's own vc. Why the two points miss is in the design notes ('Widths that follow
+their windows, second attempt').
 
 Settled loop on the rail-held path
 ----------------------------------
@@ -1449,6 +1503,23 @@ clock_path at ss_cold and 0.96 GHz (schematic, not kept) with a DC current into 
 setting ck's duty, div2 divided at full swing from 45.2 to 55.2 % and skipped cycles beyond about
 41 and 58 %.
 
+Enable toggle at ff_cold
+------------------------
+
+phase_toggle at ff_cold, 0.96 GHz and 1.98 V (make en-toggle's command), on the extraction of
+f6177ce with the bias cell of c5fd973, whose ng clamp is the narrowest device (design notes, 'The
+bias cell stalled as en fell at ff_cold'). The run finishes in 481.5 CPU s, where before it
+stopped with "Timestep too small" at the bias cell's ns or ran past signoff's 30 minutes.
+
+.. csv-table::
+   :header: Overlap from en's fall (ps), Overlap after the second rise (ps), Divider least high (V), Divider greatest low (V), High times (%), Centre error (deg), stationary_ns
+
+   12.41, 12.41, 2.012, -0.016, 25.417 to 25.472, +0.276, 170.8
+
+bias_start reads the same reference current at every corner before and after (19.592, 14.89,
+17.944, 21.137 and 24.059 uA at tt, ss_cold, ss_hot, ff_cold and ff_hot). tt, ss_hot and ff_hot
+were not rerun on the changed bias cell, and ss_cold's figure comes from the sign-off run.
+
 Mismatch sets on the rail-held path
 -----------------------------------
 
@@ -1463,3 +1534,56 @@ the sign-off's setting:
 
 Every mismatch row is met, but with 0.009 % of high time (ss_cold set 17) and 0.10 degree of
 centre error (ss_cold set 20) to spare, less than the simulator error of the tolerance check.
+
+Held start with a fast bias and a narrow-side preset
+----------------------------------------------------
+
+phasegen's bias kick, enretime's count and dcc's pnp preset (design notes, 'A held start that met
+the overlap rows and missed two mismatch rows'), on branch wip28-hold, not on main, on the
+extraction of each commit named, with dcc, bias, rfin and the TIAs as schematics,
+at most two runs at a time. vbias and vref come within 5 % of their settled values 7.7 and 12.0 ns
+after en at ss_cold (6d5cf06, phase_short probe at 0.96 GHz), against 40.0 and 44.8 ns on
+f6177ce's extraction, and enpg rises 10.9 to 12.5 ns after en.
+
+.. csv-table:: rx at ss_cold (1.62 V), 67cfc2d, every row that rx holds met
+   :header: LO (GHz), overlap_ps, spread_pct, Centre error (deg), release_ns, settle_ns, High times (%), IRR (dB), stationary_ns
+
+   0.7, 8.80, 0.0196, 0.597, 44.07, 116.39, 25.303 to 25.423, 45.65, 350.40
+   0.96, 10.31, 0.0079, 0.445, 44.07, 85.61, 25.296 to 25.448, 51.94, 246.81
+
+.. csv-table:: phase at the other corners (each at its own supply), 6d5cf06
+   :header: Corner, LO (GHz), overlap_ps, settle_ns, release_ns, High times (%), spread_pct, Preset (V), Settled vc (V)
+
+   ss_hot, 0.7, 6.55, 97.11, 44.26, 25.265 to 25.301, 0.0016, 0.869, 0.648 to 0.675
+   ss_hot, 0.96, 9.89, 113.99, 44.26, 25.426 to 25.528, 0.0132, 0.869, 0.663 to 0.703
+   ff_hot, 0.7, 4.09, 34.90, 24.31, 25.111 to 25.141, 0.0021, 0.922, 0.745 to 0.783
+   ff_hot, 0.96, 4.71, 54.72, 24.31, 25.107 to 25.187, 0.0089, 0.922, 0.734 to 0.806
+   ff_cold, 0.7, 4.54, 28.05, 22.10, 25.019 to 25.181, 0.0023, 1.191, 0.994 to 1.088
+   ff_cold, 0.96, 6.39, 50.24, 22.10, 25.332 to 25.339, 0.0446, 1.191, 1.017 to 1.094
+   tt, 0.7, 4.33, 69.68, 31.48, 25.009 to 25.292, 0.0207, 1.017, 0.770 to 0.839
+   tt, 0.96, 3.88, 71.53, 31.48, 25.159 to 25.253, 0.0016, 1.017, 0.779 to 0.823
+
+Every preset lies above its corner's highest settled vc, so every phase approaches 25 % from
+below. phase_toggle at ss_cold and 0.96 GHz read 24.84 ps after the second rise at 6d5cf06, whose
+nfet preset switches left vc at 0.95 V after the off time, and 6.32 ps at 67cfc2d with the
+transmission gates (vc back at 1.118 V, the divider's least high 1.679 V and greatest low
+-0.030 V). Side by side with f6177ce (phase_short at tt and 0.9 GHz, started together on a loaded
+machine) 67cfc2d read 222.81 against 183.71 CPU s (+21.3 %), and three earlier pairs +13.9 to
++51.6 %. The simulator's own counts do not depend on the load: 110239 against 105983 Newton
+iterations, 26879 against 25503 time points and 3006 against 2825 equations.
+
+Merged with the leg-switch change and the bias cell's fix (67cfc2d, db8692e and c5fd973, a branch
+that is not on main), irr at ss_cold (20 sets, extracted) misses two rows that main meets:
+
+.. csv-table:: irr at ss_cold on the merged held start
+   :header: Row, Worst, Set, On main (sign-off run at 87c25dc)
+
+   irr, 31.64 dB (met), 10, 36.18 dB (set 15)
+   mismatch_high_time, 26.182 % (missed), 18, 25.991 % (set 17)
+   mismatch_centre_error, -3.120 degrees (missed), 10, -1.901 degrees (set 20)
+   mismatch_tia_phase, -0.464 degrees (met), 10, -0.464 degrees (set 10)
+
+The TIA's figures are the same, because tia_pair's draws do not change, and every lo_core and dcc
+draw does. The range rows at the phase bench (ss_cold, ff_cold and ss_hot, 0.96 GHz) were met on
+the same merged design: range_duty_centre_error -0.930 degree at ss_cold and 48 %, the high times
+within 25.12 to 25.54 %.
