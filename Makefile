@@ -267,8 +267,8 @@ divider-margin:
 	$(RECORD) $(SIM) clock_path --corner ss_cold --at flo=7e8,9.6e8,1.15e9 --out $(RUNS)/$@.sim
 
 # Variants of one cell, written to build/runs by tools/variant.py
-PRESET_DIODE := xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-PRESET_OFFSET := xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=62
+PRESET_DIODE := xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+PRESET_OFFSET := xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=10.33
 TIA_MIRROR_I := xoib ibias_tia_i ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1
 TIA_MIRROR_Q := xoqb ibias_tia_q ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1
 
@@ -287,7 +287,7 @@ tia-bias:
 # Integrator preset moved to about 0.3 V and 1.2 V (a poly divider in place of the preset
 # diode and its offset resistor), phase bench at ss_cold and 0.7 GHz, the slowest case
 preset-span:
-	$(RECORD) for end in low:30 high:302; do \
+	$(RECORD) for end in low:16 high:206; do \
 	    config=$$($(PYTHON) tools/variant.py preset-$${end%:*} dcc \
 	        "$(PRESET_OFFSET)=>xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=0.5" \
 	        "$(PRESET_DIODE)=>xpre vpd vss vss sky130_fd_pr__res_high_po w=0.35 l=$${end#*:}") || exit 1; \

@@ -906,3 +906,18 @@ afresh, and irr's 20 ss_cold sets then read a centre error of +2.53 degrees in s
 outside the mismatch row's 2 degrees, worst IRR 34.11 dB). So no change to lo_core's drawing can
 land until the I/Q centre error's spread over mismatch comes down, because on the one draw that
 main meets the row is met with 0.10 degree to spare.
+
+The centre error's spread over mismatch
+---------------------------------------
+
+The mismatch centre-error row holds on main's one draw of the 20 ss_cold sets with 0.10 degree to
+spare, and the two redraws above put one or two sets past it, so the spread itself is too wide, at
+about 1 degree where the row needs well under 0.7. Probe copies of two sets of the leg-switch
+redraw (set 9 at +2.53 degrees against set 3 at +1.56 degrees, extracted, every clock and path node
+saved, tools/probe_deck.py and tools/edge_phases.py) show where it comes from. Between the two sets
+the divider's lines move by -3.9 to +1.5 ps (ib the most), and each path's leading edge adds its
+own delay mismatch on top: lo0 rises 0.3 ps later than its line i, lo1 3.3 ps later than q, lo2
+8.0 ps later than ib and lo3 4.1 ps later than qb. One degree at 0.9 GHz is 3.1 ps, so the paths'
+leading stages and the divider's line drivers both need to be sized for matching, as the
+architecture's fixed path intends, before a redraw of the sets can hold the row. This was not
+started.

@@ -164,8 +164,10 @@ too.
    J5, "Netlists and comments misstate the evidence (clkbuf's loads, clock_path's NANDs, release
    times).", minor, "Drawn blocks lose their loads, clock_path as drawn, comments corrected.",
    "clock_path has phasegen's NANDs and the extracted line loads; dcc's release comment gives its
-   runs, and every OTA row holds its corner's settled range. The ``cw_`` lines of the drawn cells
-   and clkbuf's preset comment are not changed. Open."
+   runs. The OTA rows' points no longer span the settled vc at ff_cold (1.04 to 1.11 V on rx in
+   the sign-off run at 87c25dc, the row at 0.77 and 0.90 V) and ff_hot (0.75 to 0.84 V, the row at
+   0.55 and 0.70 V), although dcc_ota reads 41.10 and 41.14 dB at their upper ends (schematic).
+   The ``cw_`` lines of the drawn cells are not changed. Open."
    J6, "Every row is read on a loop still moving 300 ns after en.", serious, "Stationary by
    100 ns; every phase bench prints its moves and fails an unsettled run.", "rx and phase print
    high_move_pct and stationary_ns, and rx fits out a linear drift; the loop is not stationary

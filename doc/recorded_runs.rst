@@ -321,6 +321,9 @@ Phase bench at ss_cold and 0.7 GHz with a poly divider (tools/variant.py) for th
 dividers gave 0.29 and 1.00 V, the high one short of its 1.2 V target. With vc_start_v at 0.29 V the
 loop settles in 187.5 ns at 25.29 to 25.32 %, and at 1.00 V in 168.5 ns at 25.17 to 25.21 %, both
 well inside 300 ns at the slowest LO end. The 1.2 V end is not covered.
+The figures above come from the preset string of that time (xrpre l=433). The target now edits
+today's string (xrpre l=72.2, dividers of l=16 and l=206 for about 0.3 and 1.2 V) and was not
+rerun.
 
 TIA bias moved by 30 % (``make tia-bias``)
 ------------------------------------------
