@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at 87c25dc
+.. |run| replace:: the sign-off run at ca8a79d
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -31,7 +31,7 @@ loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
 The design does not meet its specification yet. Every binding row holds at every corner, the IRR
 among them (36.18 dB worst of 20 at ss_cold), and so do the project's own mismatch rows. Two
-adjacent switch gates overlap for up to 48.98 ps at ss_cold before phasegen's legs are biased,
+adjacent switch gates overlap for up to 48.97 ps at ss_cold before phasegen's legs are biased,
 and the duty loop's OTA has under 40 dB at vc = 1.105 V, where no corner settles now; at each
 corner's settled range it has 40.74 dB or more. The table below
 marks each row, and the project's pending list gives every open item with its reason.
@@ -156,7 +156,7 @@ the first enable does (40.19 ps in |run|).
 
 phasegen starts a divider cycle after en (enretime), so its first pulses are whole. At ss_cold
 they run wide until phasegen's own legs are biased, and two adjacent switch gates can then be
-high together for up to 48.98 ps at 0.96 GHz (rx in |run|, extracted), from pulses 10 to 38 ns
+high together for up to 48.97 ps at 0.96 GHz (rx in |run|, extracted), from pulses 10 to 38 ns
 after en (the recorded runs' 'Counted start, first attempts'). The whole-chain bench prints this time as
 overlap_ps.
 
@@ -230,7 +230,9 @@ rx at tt and ss_cold (6525a8e, the circuits of 87c25dc) a run with ten times tig
 tolerance still reads the high times up to 0.117 % and the I/Q centre error up to 1.07 degrees
 (ss_cold, 0.96 GHz) away from the default run, and on the 20 ss_cold mismatch sets the worst IRR
 reads 34.78 dB against the default's 36.18 dB, with one set's I/Q centre error at -2.47 degrees
-(recorded runs, 'Tolerance check'). Read every phase figure with that error beside it.
+(recorded runs, 'Tolerance check'). The error comes from the trailing trim's slow ramp, which the
+default setting takes in 20 ps steps, and a 10 ps maximum step removes most of it at 1.4 times the
+simulation cost. Read every phase figure with that error beside it.
 
 Noise figure
 ------------

@@ -1522,6 +1522,11 @@ stopped with "Timestep too small" at the bias cell's ns or ran past signoff's 30
 bias_start reads the same reference current at every corner before and after (19.592, 14.89,
 17.944, 21.137 and 24.059 uA at tt, ss_cold, ss_hot, ff_cold and ff_hot). tt, ss_hot and ff_hot
 were not rerun on the changed bias cell, and ss_cold's figure comes from the sign-off run.
+In the sign-off run at ca8a79d, whose only change against 87c25dc is this clamp, the start moved
+enough to move figures read on the still-moving loop and baseband, most at ff_cold (S11 at 0.96
+GHz -9.16 to -8.90 dB, gain at 0.96 GHz 23.51 to 23.36 dB, start-up at 0.7 GHz 65.5 to 68.4 ns) and
+one irr set by 2.7 dB (ss_cold set 16), while the worst figure of every row stayed within 0.01 of
+its value (S11 -8.816 dB, IRR 36.18 dB, mismatch centre error -1.901 degrees).
 
 Mismatch sets on the rail-held path
 -----------------------------------
