@@ -921,3 +921,11 @@ own delay mismatch on top: lo0 rises 0.3 ps later than its line i, lo1 3.3 ps la
 leading stages and the divider's line drivers both need to be sized for matching, as the
 architecture's fixed path intends, before a redraw of the sets can hold the row. This was not
 started.
+
+Over the three draws of 20 ss_cold sets that this work made (main's, the held start's and the leg
+switch's, extracted, the sign-off's setting) the centre error has a mean of +0.24 degree and a
+standard deviation of 1.19 degrees, and the high times a mean of 25.33 % and a standard deviation
+of 0.30 %. At those figures one draw of 20 sets holds the centre-error row with a chance of about
+13 % and the high-time row (80 values) with about 35 %, so main meets both on a fortunate draw.
+A standard deviation of about 0.6 degree, and ss_cold's high times centred on 25 %, would let
+every redraw hold them.
