@@ -926,6 +926,6 @@ Over the three draws of 20 ss_cold sets that this work made (main's, the held st
 switch's, extracted, the sign-off's setting) the centre error has a mean of +0.24 degree and a
 standard deviation of 1.19 degrees, and the high times a mean of 25.33 % and a standard deviation
 of 0.30 %. At those figures one draw of 20 sets holds the centre-error row with a chance of about
-13 % and the high-time row (80 values) with about 35 %, so main meets both on a fortunate draw.
+12 % and the high-time row (80 values) with about 36 %, so main meets both on a fortunate draw.
 A standard deviation of about 0.6 degree, and ss_cold's high times centred on 25 %, would let
 every redraw hold them.
