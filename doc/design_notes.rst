@@ -929,3 +929,11 @@ of 0.30 %. At those figures one draw of 20 sets holds the centre-error row with 
 12 % and the high-time row (80 values) with about 36 %, so main meets both on a fortunate draw.
 A standard deviation of about 0.6 degree, and ss_cold's high times centred on 25 %, would let
 every redraw hold them.
+
+Probe copies of main's own sets 1 to 8 (ca8a79d, ss_cold, 0.9 GHz, tools/probe_deck.py) split each
+set's centre error, the Q pair against the I pair, into three parts that add up to it within
+0.002 degree: the skew of the divider lines that start the pulses (i, q, ib, qb, less a quarter
+period), the paths' leading-edge delays from those lines, and half the width differences. Over
+the eight sets they spread by 0.51, 0.64 and 0.27 degree (the centre error by 0.65), with means of
++0.53, -0.35 and +0.24 degree. The divider's lines and the paths' leading stages therefore matter
+about equally, and the loop's widths less.
