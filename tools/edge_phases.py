@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measurement.posts import quadrature_centre_error  # noqa: E402
-from measurement.timing import crossings, duty_series  # noqa: E402
+from measurement.timing import crossings, duty_series, pulse_spread  # noqa: E402
 from measurement.waveform import read_wrdata  # noqa: E402
 
 GATES = [f"v(xdut.lo{k})" for k in range(4)]
@@ -31,7 +31,7 @@ def read_run(folder, period, volts, start, stop):
     series = [duty_series(gates.time, gates[name], volts / 2, period, start, stop) for name in GATES]
     summary = {
         "high": [float(np.mean([duty for _, duty in one])) for one in series],
-        "spread": [float(np.std([duty for _, duty in one])) for one in series],
+        "spread": pulse_spread(series, start, stop),
         "centre": quadrature_centre_error(series, period, start),
     }
     edges = {}
@@ -74,7 +74,7 @@ def main():
     runs = [read_run(folder, period, args.vdd, start, stop) for folder in args.runs]
     for folder, (summary, _, _) in zip(args.runs, runs):
         print(f"{folder}: high {' '.join(f'{value:.3f}' for value in summary['high'])} %, "
-              f"spread up to {max(summary['spread']):.3f} %, centre {summary['centre']:+.3f} deg")
+              f"spread up to {summary['spread']:.3f} %, centre {summary['centre']:+.3f} deg")
 
     # Differences are taken modulo the LO period, so a node at twice the LO rate reads alike.
     print("node, rise and fall of the first run (ps), then each other run less it (ps)")
