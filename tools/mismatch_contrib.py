@@ -39,7 +39,9 @@ MATCHING = {
     "sky130_fd_pr__pfet_01v8": 5.856e-3,
     "sky130_fd_pr__pfet_01v8_lvt": 10.89e-3,
 }
-CORNERS = {"ss_cold": ("ss", -40, 1.62), "tt": ("tt", 27, 1.8)}
+# the sign-off's corners: process, temperature, supply and the passives' corner
+CORNERS = {"tt": ("tt", 27, 1.8, "nom"), "ss_cold": ("ss", -40, 1.62, "high"), "ss_hot": ("ss", 85, 1.62, "high"),
+           "ff_cold": ("ff", -40, 1.98, "low"), "ff_hot": ("ff", 85, 1.98, "low")}
 CELLS = ["lo_core", "clkbuf", "div2", "enretime", "phasegen", "swquad", "rfin", "dcc", "bias"]
 # the cells whose devices are stepped; the path is phasegen_path's copy used by path 1
 STEPPED = {"clkbuf": "c", "div2": "d", "phasegen": "g", "phasegen_path": "p"}
@@ -53,16 +55,17 @@ MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]
 
 
 def header(corner, pdk):
-    process, temp, vdd = CORNERS[corner]
+    process, temp, vdd, passive = CORNERS[corner]
     kit = Path(pdk) / KIT
+    rescap = "typical" if passive == "nom" else passive
     lines = [f"* {corner}, no mismatch", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    files = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_high.spice",
-             "continuous/parameters_cap_high.spice", "continuous/models_global.spice",
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{passive}.spice",
+             f"continuous/parameters_cap_{passive}.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
              f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-             "rescap/res_high__cap_high.spice", "rescap/res_high__cap_high__lin.spice"]
+             f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
     lines += [f".include {kit / name}" for name in files]
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
