@@ -36,17 +36,19 @@ xcgp vdd gp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcgd vdd gd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Leading trim
-* A weak fixed pull-up and the gp leg set x's rise, which is the leading edge's crossing.
+* A fixed pull-up and the gp leg set x's rise, which is the leading edge's crossing.
 * The leg's switch is at the rail, so its starved device alone loads x. Once s1 has fallen,
-* the keeper xxk takes x to the supply and holds it there through nd's rise. The fixed pull-up
-* and the leg's switch are kept small, because their channel charge at nd's rise lifted x and
-* mu 110 to 150 mV over the supply. The switch has two fingers, not one, because with one x
-* reached only 96.7 % of the supply within the pulse at ss_hot and 0.96 GHz. The keeper is on
+* the keeper xxk takes x to the supply and holds it there through nd's rise. The keeper is on
 * while x falls and delays that edge by a few ps.
+* Both edges are fast fixed paths with the starved legs beside them. With a weak fixed pull-up
+* here and on s1 the slow trailing rise set the width, and xs1p alone carried about two
+* thirds of the centre error's spread over mismatch. The fixed pull-up and the leg are twice
+* their first size, and the leg's switch with them, so the leading edge keeps its share of
+* the trim and the trim keeps the centre.
 xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=8 mult=8 ad=0.594 as=0.426 pd=3.84 ps=2.6
-xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 m=2 mult=2 ad=0.297 as=0.297 pd=2.64 ps=2.64
-xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
-xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 mult=4 ad=0.42 as=0.42 pd=2.753 ps=2.753
+xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 m=4 mult=4 ad=0.297 as=0.297 pd=2.64 ps=2.64
+xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 mult=4 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
+xcu x gp mu vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 mult=8 ad=0.42 as=0.42 pd=2.753 ps=2.753
 xfn x nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
 xxoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xxk x s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
@@ -57,19 +59,21 @@ xxk x s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 
 * no inner node to start from. A switch between them at s1 left that node held only by the
 * starved device, x's rise lifted it to 1.99 V on a 1.8 V supply, and the charge it dumped
 * into s1 at each rise depended on the last pulse. While s1 is low the leg's current (a few
-* uA) flows through xs1n.
-xs1p s1 x vdd vdd sky130_fd_pr__pfet_01v8 w=1.35 l=0.15 ad=0.3645 as=0.3645 pd=3.24 ps=3.24
-xs1c s1 gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.456 as=0.456 pd=3.013 ps=3.013
-xs1n s1 x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* uA) flows through xs1n. The stage is 3 um a side, with the starved device at three quarters
+* of its mirror diode's width, so that the devices' threshold spread moves s1 little.
+xs1p s1 x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.405 pd=3.54 ps=3.54
+xs1c s1 gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 m=2 mult=2 ad=0.516 as=0.516 pd=3.26 ps=3.26
+xs1n s1 x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.405 pd=3.54 ps=3.54
 
 * Gate driver
 * Four stages after the trim, so that x and s1 carry small loads and every node reaches its
 * rail within the shortest pulse at ss_cold. y's pull-up at four times its pull-down ends the
 * pulse early. s2's pull-up was 3.5 um to narrow ss_cold, and s2 then reached only 95.5 to
 * 99.6 % of the supply within its pulse at ss_cold and ss_hot at 0.96 GHz. At 5 um it
-* reaches its rail, and the wider fixed pull-up of s1 ends the pulses earlier instead.
-xs2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=2 mult=2 ad=0.675 as=0.675 pd=4.04 ps=4.04
-xs2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* reaches its rail, and the wider fixed pull-up of s1 ends the pulses earlier instead. s2 is
+* 1.5 times that, with s1, for matching.
+xs2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=3 mult=3 ad=0.675 as=0.675 pd=4.04 ps=4.04
+xs2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.405 as=0.405 pd=3.54 ps=3.54
 xyp y s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.54 as=0.54 pd=3.54 ps=3.54
 xyn y s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.54 as=0.54 pd=3.54 ps=3.54
 xop lo y vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 m=12 mult=12 ad=0.546 as=0.546 pd=3.424 ps=3.424

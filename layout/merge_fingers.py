@@ -9,6 +9,17 @@ import argparse
 import re
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number; Magic writes a perimeter over 1000 um as 1.02436k."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    value = float(match.group(1))
+    return value * SCALE[match.group(2).lower()] if match.group(2) else value
 
 
 def merge(lines):
@@ -29,8 +40,8 @@ def merge(lines):
             out.append(key)
         device["count"] += 1
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            device["area"][net] = device["area"].get(net, 0.0) + float(params.get(area, 0))
-            device["perimeter"][net] = device["perimeter"].get(net, 0.0) + float(params.get(perimeter, 0))
+            device["area"][net] = device["area"].get(net, 0.0) + number(params.get(area, "0"))
+            device["perimeter"][net] = device["perimeter"].get(net, 0.0) + number(params.get(perimeter, "0"))
     text = []
     for item in out:
         if not isinstance(item, tuple):
