@@ -106,22 +106,33 @@ xoffp enoff en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024
 xoffn enoff en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 
 * Steering reference
-* A divider at 0.36 of the supply, about 4 uA. Its share was set so that the settled vc of
-* ss_cold and ss_hot lie on either side of 0.7 V, where the dcc OTA has most gain.
-xrsw rtop enoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
-xrref rtop vref vss sky130_fd_pr__res_high_po w=0.35 l=250
-xrlow vref vss vss sky130_fd_pr__res_high_po w=0.35 l=141
+* A divider at 0.36 of the supply, about 20 uA. Its share was set so that the settled vc of
+* ss_cold and ss_hot lie on either side of 0.7 V, where the dcc OTA has most gain. At 4 uA the
+* divider took 45 to 60 ns after en to recover from the dip that the tails' coupling puts on
+* vref at ss_cold, so it runs at five times the current. The switch is five times wider too,
+* which keeps its drop, and with it the settled vref.
+xrsw rtop enoff vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=4 mult=4 ad=0.675 as=0.675 pd=5.54 ps=5.54
+xrref rtop vref vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlow vref vss vss sky130_fd_pr__res_high_po w=0.35 l=28.2
 xrefoff vref enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.3768 as=0.1512 pd=2.44 ps=1.56
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Tail bias
 * About 20 uA into four 2/0.5 fingers, so every finger of that size below carries 5 uA.
-* L = 0.5 keeps the gate load small enough for the bias to settle within about 25 ns of en.
 xbsw btop enoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xrbias btop vbias vss sky130_fd_pr__res_high_po w=0.35 l=55
 xbias vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.3643 as=0.45 pd=2.38 ps=2.95
 xbiasoff vbias enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.3768 pd=1.56 ps=2.44
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* Bias kick
+* Through its 43 kohm alone vbias took 40 ns to charge the paths' 1.3 pF of tail gates at
+* ss_cold. xkn pours current from btop into vbias until xkd, one finger of the diode, pulls
+* kg low. xkp's 0.8 to 2.4 uA puts xkd's trip 54 to 89 mV below the settled vbias at every corner,
+* so once settled kg sits within 35 mV of ground and xkn is off.
+xkp kg vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+xkd kg vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkn btop kg vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Phase paths
 * Each path takes its leading edge on pin a.
