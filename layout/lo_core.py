@@ -824,12 +824,16 @@ def swquad_row(subckts, levels):
 # Enable retimer
 # The gates on the quadrature lines come first, so that their runs end at the retimer's start.
 RETIMER_ORDERS = [
-    ["xna2", "xdi1", "xna3", "xna1", "xia1", "xenn", "xdi2", "xpa3", "xpa2", "xpa1", "xia2",
-     "xenp"],
-    ["xnb3", "xdq1", "xnb4", "xnb2", "xnb1", "xib1", "xon", "xdq2", "xpb1", "xpb2", "xpb3",
-     "xpb4", "xib2", "xop"]]
+    ["xna2", "xng2", "xpg2", "xpa2", "xna3", "xna1", "xia1", "xpa3", "xpa1", "xia2", "xenn",
+     "xenp", "xng1", "xnc2", "xnc3", "xng3", "xig1", "xpg1", "xpc2", "xpc3", "xpg3", "xig2",
+     "xc3n1", "xc3n2", "xc3n3", "xc3n4", "xc3p1", "xc3p2", "xc3p3", "xc3p4", "xc3p5", "xc3r"],
+    ["xnb3", "xtn1", "xtp1", "xpb3", "xnb4", "xnb2", "xnb1", "xib1", "xpb1", "xpb2", "xpb4",
+     "xib2", "xon", "xop", "xtn2", "xtp2",
+     "xc1n1", "xc1n2", "xc1n3", "xc1n4", "xc1p1", "xc1p2", "xc1p3", "xc1p4", "xc1p5", "xc1r",
+     "xc2n1", "xc2n2", "xc2n3", "xc2n4", "xc2p1", "xc2p2", "xc2p3", "xc2p4", "xc2p5", "xc2r"]]
 # nets that leave the retimer rows, each on a met3 column of its own
-RETIMER_NETS = ["i", "ib", "q", "qb", "xenretime.a", "xenretime.en", "reset", "enpg"]
+RETIMER_NETS = ["i", "ib", "q", "qb", "xenretime.a", "xenretime.en", "reset", "enpg",
+                "xenretime.na", "xenretime.o2"]
 RETIMER_PITCH = 1.0
 # Centre row and height of each run from the end of a divider track, over the devices. The
 # quadrature runs start there, because runs from the quadrature lines added 7 fF to each.
