@@ -196,16 +196,17 @@ xr4p rel relb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xr4n rel relb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Integrator preset
-* The OTA load's current density (W = 12 um, L = 2 um at about 15 uA) plus 10 kohm sets vc
-* at 0.77 V (ss_hot) to 0.83 V (ss_cold, ff_hot). That is on the narrow side of 25 % at every
-* corner but ss_cold, where the pulses before release run 28 to 31 %. The string runs at six times
-* the current of the first cut, because vpre holds the integrator, zero and mirror nodes
-* (about 2 pF), and behind 400 kohm vc was still 0.01 to 0.07 V off its preset 100 ns after
-* en fell.
+* The settled vc fall with temperature (about 1.08 V at ss_cold, 0.65 V at ss_hot), so the
+* preset is a substrate pnp's emitter-base voltage times 1 + 42/150, which puts it on the
+* narrow side of 25 % at every corner: 1.12 V at ss_cold, 0.87 V at ss_hot, 0.92 V at ff_hot
+* and 1.02 V at tt. An nfet diode gave 0.77 to 0.83 V everywhere, on the wide side at ss_cold.
+* The string runs 13 to 33 uA while en is low and until release, because vpre holds about
+* 2 pF of integrator, zero and mirror nodes and must settle well inside the shortest off time.
 xpsw ptop rel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpre ptop vpre vss sky130_fd_pr__res_high_po w=0.35 l=72.2
-xrofs vpre vpd vss sky130_fd_pr__res_high_po w=0.35 l=10.33
-xpre vpd vpd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrpre ptop vpre vss sky130_fd_pr__res_high_po w=0.35 l=33
+xqpre vss vpb vpre sky130_fd_pr__pnp_05v5_W3p40L3p40
+xrpe vpre vpb vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrpb vpb vss vss sky130_fd_pr__res_high_po w=0.35 l=42
 xpoff vpre rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads

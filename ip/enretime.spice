@@ -11,25 +11,27 @@ xenp en reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 
 * Count done, set while ib is high
 * go = en and (ib and o2 and o3 or go). o2 and o3 are both high from the sixth fall of q, but
 * the ripple takes up to a cycle at ss_cold, so go waits for ib. The first stage then always
-* sets on a whole rise of i, whenever the count lands.
-xng1 ngo en g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
-xng2 g1 ib g2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
-xnc2 g2 o2 g3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
-xnc3 g3 o3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
-xng3 g1 go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+* sets on a whole rise of i, whenever the count lands. ib is next to ngo and en next to
+* ground, so that only ngo is left to discharge when ib rises. With en on top, the 4-stack
+* did not set go within a half cycle at ss_cold on the extraction.
+xng2 ngo ib g2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
+xnc2 g2 o2 g3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
+xnc3 g3 o3 g1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
+xng3 ngo go g1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.2304 as=0.2304 pd=2.0 ps=2.0
+xng1 g1 en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
 xpg1 ngo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xpg2 ngo ib gp vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xpc2 ngo o2 gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xpc3 ngo o3 gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xpg3 gp go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
-xig1 go ngo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
-xig2 go ngo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
+xig1 go ngo vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.2304 as=0.2304 pd=2.0 ps=2.0
+xig2 go ngo vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.4536 as=0.4536 pd=3.24 ps=3.24
 
 * First stage, set while i is high once go is set
-* a = go and (i or a). i rises on the first ck rise after go.
-xna1 na go n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
-xna2 n1 i vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
-xna3 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+* a = go and (i or a). i rises on the first ck rise after go, and go sits next to ground.
+xna2 na i n1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
+xna3 na a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+xna1 n1 go vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
 xpa1 na go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xpa2 na i pa vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xpa3 pa a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
