@@ -99,10 +99,13 @@ xomp vo rel m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xrz vc iz vss sky130_fd_pr__res_high_po w=0.69 l=220
 xci iz vss sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 xcp vc vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-* The preset switches are low-Vt, because with its source near 0.85 V a standard nfet is off at
-* ss_cold, and vc kept the value it had when en fell.
+* The preset switches are transmission gates of low-Vt devices. With vpre at 1.12 V the nfet
+* alone is off at ss_cold, and after 100 ns with en low vc still sat at 0.95 V, below the
+* preset. The nfet carries the low presets of the hot corners.
 xpv vc relb vpre vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpvp vc rel vpre vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xpz iz relb vpre vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpzp iz rel vpre vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * Wire loads
 cw_lo lo vss 2f
