@@ -10,10 +10,10 @@ xenp en reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 
 
 * Count done, set while ib is high
 * go = en and (ib and o2 and o3 or go). o2 and o3 are both high from the sixth fall of q, but
-* the ripple takes up to a cycle at ss_cold, so go waits for ib. The first stage then always
-* sets on a whole rise of i, whenever the count lands. ib is next to ngo and en next to
-* ground, so that only ngo is left to discharge when ib rises. With en on top, the 4-stack
-* did not set go within a half cycle at ss_cold on the extraction.
+* the ripple takes up to a cycle at ss_cold, so go waits for ib and the first stage always
+* sets on a whole rise of i. ib sits next to ngo and en next to ground, so that only ngo is
+* left to discharge when ib rises. With en on top the stack did not set go within a half
+* cycle at ss_cold on the extraction.
 xng2 ngo ib g2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
 xnc2 g2 o2 g3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
 xnc3 g3 o3 g1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
@@ -53,10 +53,10 @@ xib1 b nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1512 as=0.1512 pd=1
 xib2 b nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3024 as=0.3024 pd=2.4 ps=2.4
 
 * Count clock
-* tick = not (qb and na), so it follows q until a is set and then stays high. It takes qb's
-* gate pair, and ib's goes to go, so each quadrature line still carries one gate pair of one
-* size. The falls of tick are the counted edges, and a NAND gives them through its series
-* nfets, which at ss_cold are faster than a NOR's series pfets.
+* tick = not (qb and na) follows q until a is set and then stays high, so the count adds no
+* edges once the start is done. It takes qb's gate pair, and ib's goes to go, so each
+* quadrature line still carries one gate pair of one size. A NAND, because at ss_cold its
+* series nfets give the counted falls in time where a NOR's series pfets missed edges.
 xtn1 tick qb tn vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
 xtn2 tn na vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 xtp1 tick qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
