@@ -107,12 +107,12 @@ xop enpg nb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 p
 * Wire loads
 * The drawn count's own, rounded up from its extraction
 cw_tick tick vss 11f
-cw_x1 x1 vss 3f
 cw_y1 y1 vss 6f
 cw_o1 o1 vss 8f
-cw_o2 o2 vss 14f
-cw_o3 o3 vss 8f
-cw_go go vss 10f
-cw_na na vss 9f
+cw_o2 o2 vss 16f
+cw_o3 o3 vss 9f
+cw_go go vss 9f
+cw_ngo ngo vss 14f
+cw_na na vss 13f
 
 .ends enretime
