@@ -824,8 +824,8 @@ def swquad_row(subckts, levels):
 # Enable retimer
 # The gates on the quadrature lines come first, so that their runs end at the retimer's start.
 RETIMER_ORDERS = [
-    ["xna2", "xng2", "xpg2", "xpa2", "xna3", "xna1", "xia1", "xpa3", "xpa1", "xia2", "xenn",
-     "xenp", "xng1", "xnc2", "xnc3", "xng3", "xig1", "xpg1", "xpc2", "xpc3", "xpg3", "xig2",
+    ["xna2", "xng2", "xpg2", "xpa2", "xng3", "xnc2", "xnc3", "xng1", "xig1", "xpg1", "xpc2",
+     "xpc3", "xpg3", "xig2", "xna3", "xna1", "xia1", "xpa3", "xpa1", "xia2", "xenn", "xenp",
      "xc3n1", "xc3n2", "xc3n3", "xc3n4", "xc3p1", "xc3p2", "xc3p3", "xc3p4", "xc3p5", "xc3r"],
     ["xnb3", "xtn1", "xtp1", "xpb3", "xnb4", "xnb2", "xnb1", "xib1", "xpb1", "xpb2", "xpb4",
      "xib2", "xon", "xop", "xtn2", "xtp2",
