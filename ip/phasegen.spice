@@ -82,11 +82,11 @@ xon lo y vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 m=4 mult=4 ad=0.63 as=0.63
 * Wire loads
 * The drawn path's own, rounded up from its extraction
 cw_nd nd vss 11f
-cw_x x vss 6f
-cw_mu mu vss 8f
+cw_x x vss 8f
+cw_mu mu vss 11f
 cw_fe fe vss 8f
-cw_s1 s1 vss 6f
-cw_s2 s2 vss 4f
+cw_s1 s1 vss 7f
+cw_s2 s2 vss 5f
 cw_y y vss 8f
 
 .ends phasegen_path
