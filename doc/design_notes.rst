@@ -937,3 +937,86 @@ period), the paths' leading-edge delays from those lines, and half the width dif
 the eight sets they spread by 0.51, 0.64 and 0.27 degree (the centre error by 0.65), with means of
 +0.53, -0.35 and +0.24 degree. The divider's lines and the paths' leading stages therefore matter
 about equally, and the loop's widths less.
+
+Fast fixed edges beside the starved legs
+----------------------------------------
+
+tools/mismatch_contrib.py steps each MOSFET's threshold by the kit's one-device sigma (the
+matching constants of the kit's global model file over the root of W L mult), one device a
+run, on phase_short with every vc forced and no mismatch drawn, at reltol 1e-4. A device of
+one phase path stands for all four, so its square counts four times. On main's circuits at
+ss_cold (vc 0.93 V, 0.9 GHz, schematic cells) the centre error's sum of squares came to 0.82
+degree, 0.71 of it from the paths, 0.39 from div2 and 0.07 from clkbuf. One device carried two
+thirds of the paths' share: xs1p, the 1.35 um fixed pull-up of s1, at 0.29 degree a sigma
+(13 mV). s1's rise was slow enough that it set the pulse's end, and the trim only moved it, which
+is the whole-edge design that the architecture warns against. The next were s2's devices, the
+leading fixed pull-up xfp and the trailing trim's own starved device, near 0.06 to 0.10 degree
+each. div2's share sits in its pfets, about 0.13 degree a sigma for each of the eight data-gate
+and output pfets.
+
+Area alone did not help. xs1p at 2.7/0.3 um (four times the area) cut its sigma in half and
+its share by only 18 %, because the longer device is weaker, s1 rose later still (widths
++1.7 %) and each millivolt counted for more. A stronger xs1p at 0.15 um length made the edge
+fast but moved the widths to 17 to 21 % at the same vc, beyond any trim. Both edges have to be
+fast together, and both starved legs have to keep their share of the edge, or the trim stops
+steering about a fixed centre:
+
+.. csv-table:: phase path variants at ss_cold, schematic, vc forced (tools/mismatch_contrib.py)
+   :header: Variant, High times at vc (%), Trim slope (%/V), Centre per % of width (deg), Paths' share (deg)
+
+   main (xs1p 1.35 um, xfp 2 fingers), 25.22 to 25.61 at 0.93 V, -13.2, -0.03, 0.71
+   xs1p 2.0 um and xfp 4 fingers, 25.03 to 25.38 at 0.93 V, -5.9, +0.29, 0.48
+   and both starved devices doubled, 23.24 to 23.61 at 0.93 V, -10.2, +0.38,
+   and the leading leg's switch doubled with them, 24.37 to 24.75 at 0.93 V, -11.6, -0.01, 0.47 (at 0.85 V)
+   and the s1 stage 3 um a side and s2 1.5 times, 24.62 to 24.98 at 0.85 V, -8.4, -0.01, 0.36
+   the same in fingers of 2.8 um or less (this design), 25.08 to 25.43 at 0.85 V, -10.4, +0.17,
+
+The leading leg runs through its switch xsu, so doubling the starved device alone added little
+leading authority, and the trim moved the centre by 0.38 degree a percent of width until the
+switch grew with it. In the design now on the paths the fixed pull-ups and the starved legs have
+twice their first size, the s1 stage is 3 um a side with its starved device at three quarters of
+its mirror diode's width, and s2 is 1.5 times its first size. The path's two edges are each
+about 48 ps earlier at ss_cold (extracted, reltol 1e-4 probe), and the widths at a given vc are
+narrower, so every corner settles lower. Over irr's 20 ss_cold sets the vc lie within 0.68 to
+0.97 V (0.80 V mean) against 0.85 to 1.16 V (0.96 V) on main, nearer the OTA's balance point,
+where the design review's J2 wants them. The trim's slope fell at ss_cold (-13.2 to -10.4 %/V)
+and held at ff_hot and ss_hot (-3.8 and -12.0 %/V against -3.4 and -13.6, schematic).
+
+On the extraction the paths' nominal systematic grew. A probe of phase_short at ss_cold without
+mismatch at reltol 1e-4 reads a centre error of +0.37 degree against +0.06 on main, because the
+I pair's paths now run about 1 ps faster than the Q pair's. The path parasitics agree within
+0.03 fF between the four paths, so the difference most likely comes from the quadrature lines'
+unequal loads (i 41.8, ib 38.3, q 40.9 and qb 40.6 fF), to which the faster paths respond more.
+That was not checked. At the sign-off's setting the same probe reads +0.57 against +0.33 degree.
+
+irr's 20 ss_cold sets on the new paths alone (c5e8c70, extracted, the sign-off's setting) read a
+centre error of -0.70 to +1.77 degrees, with a mean of +0.71 and a standard deviation of 0.71
+degree against 0.90 on main's draw, and high times of 24.39 to 25.84 % (mean 25.17 %, standard
+deviation 0.28 %). Merged with the held start ('A held start that met the overlap rows and missed two mismatch
+rows'), whose devices draw
+every set afresh once more, they read -1.58 to +1.15 degrees (mean +0.08, standard deviation 0.69)
+and 24.54 to 25.99 % (mean 25.23 %, standard deviation 0.33 %). Both rows hold on that draw, the
+high-time row with 0.014 % to spare in set 8, where lo0 still creeps up by 0.01 % in the last 20
+ns of the run. So the centre error's spread came down by about a quarter, short of the
+architecture's 0.6 degree, and the high times' spread and ss_cold's static error are unchanged,
+which leaves the high-time row as fragile on a redraw as before.
+
+The fast edges cost the spread row at the fast corners. On rx at ff_cold and 0.96 GHz single
+high times now spread by 0.089 % (0.049 % on main), and detrending the window leaves the same
+figure, so it is not the loop moving. Alternate pulses differ (0.058 % at half the LO rate),
+the pattern that the design review's L6 traced to two step patterns of the sign-off's setting. The leading
+leg's source node mu also falls to 1.09 V between pulses at ff_cold (1.36 V on main, schematic,
+vc forced), so it starts each leading edge well below the supply, against the rail rule of the
+architecture. That was not worked further.
+
+We also sized div2 for matching on a branch that is not on main (wip28-div2). Five data-gate
+pfet fingers and ten output pfet fingers (from three and six) bring div2's share at ss_cold from
+0.39 to 0.24 degree and at tt from 0.11 to 0.09 degree (schematic, tools/mismatch_contrib.py),
+most of it from faster line rises (101 to 67 ps at ss_cold). Six data-gate fingers loaded ck so
+that it peaked at 1.574 V at ss_cold. With its keepers at 1 um one ss_cold mismatch set locked
+with i and ib both low, because only the keeper makes a storage node the complement of its twin,
+and 2 um keepers fix that. It did not land: on its own phase_short draw at ss_cold the centre
+error reached +2.71 degrees (set 19) and a high time 26.02 % (set 3), and its faster lines widen
+the pulses at the fast corners, where vc then settles at 1.26 to 1.32 V (ff_cold) and 1.05 to
+1.12 V (ff_hot) against 1.01 to 1.08 and 0.74 to 0.84 V on main, at the end of the OTA's range.
+The paths above move every corner's vc the other way, so the two belong together on a later draw.

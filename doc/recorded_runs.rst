@@ -1595,3 +1595,50 @@ The TIA's figures are the same, because tia_pair's draws do not change, and ever
 draw does. The range rows at the phase bench (ss_cold, ff_cold and ss_hot, 0.96 GHz) were met on
 the same merged design: range_duty_centre_error -0.930 degree at ss_cold and 48 %, the high times
 within 25.12 to 25.54 %.
+
+Mismatch contributions (``tools/mismatch_contrib.py``)
+------------------------------------------------------
+
+phase_short at 0.9 GHz with every vc forced and no mismatch drawn, schematic cells (clkbuf, div2,
+enretime, phasegen and swquad with their wire loads), reltol 1e-4, the window the last 16 of 20
+periods after 64 ns (the centre error holds within 0.02 degree from 56 ns there). Each run steps
+one MOSFET's threshold by three of the kit's one-device sigmas, and the table gives the change per
+sigma. A path device stands for all four paths. The looped column takes off the centre that the
+trims would move in restoring every width. On main at e2f4344, ss_cold, vc 0.93 V:
+
+.. csv-table:: largest contributions to the centre error, main, ss_cold
+   :header: Device, Sigma (mV), Centre (deg per sigma), lo1 width (% per sigma)
+
+   path xs1p (pfet 1.35/0.15), 13.01, -0.294, -0.324
+   div2 xsd4 / xmd2 / xmd4 / xsd2 (data-gate pfets), 6.17, 0.134 to 0.136,
+   div2 xmp1 / xmp2 / xsp1 / xsp2 (output pfets), 4.36, 0.124 to 0.131,
+   path xs2n, 6.13, +0.099, +0.107
+   path xfp, 12.41, -0.081, +0.153
+   path xs2p, 6.76, -0.069, +0.154
+   path xs1c, 7.90, -0.060, -0.086
+   path xpb, 4.41, -0.059, -0.055
+   div2 output nfets, 2.74, 0.054 to 0.058,
+
+The sums of squares: clkbuf 0.069, div2 0.392, phasegen's shared part 0.005, the paths 0.711 and
+all 0.815 degree. The variants of the phase path are in the design notes ('Fast fixed edges
+beside the starved legs'). On the last unfingered variant (vc 0.85 V) the paths sum to 0.355
+degree, with xs1p at -0.117, xpb at -0.053 and xs2p at -0.052 degree a sigma. The drawn design's
+fingered sizes were run only without steps (high times 25.08 to 25.43 % at 0.85 V, slope
+-10.4 %/V), so its own table was not made.
+
+Mismatch sets on the fast fixed edges
+-------------------------------------
+
+irr at ss_cold, 20 sets, extracted, the sign-off's setting, each on its own draw:
+
+.. csv-table::
+   :header: Design, IRR worst (dB), High times (%), Centre error (deg), Centre mean and sigma (deg), vc (V)
+
+   main (sign-off run at ca8a79d), 36.18 (set 15), 24.50 to 25.99, -1.90 to +1.67, +0.28 and 0.90, 0.85 to 1.16
+   fast fixed edges (c5e8c70), 37.17 (set 2), 24.39 to 25.84, -0.70 to +1.77, +0.71 and 0.71, 0.71 to 0.90
+   and the held start (b8185ff), 33.73 (set 9), 24.54 to 25.99, -1.58 to +1.15, +0.08 and 0.69, 0.68 to 0.97
+
+The high times' standard deviations are 0.30, 0.28 and 0.33 %. phase_short without mismatch at
+ss_cold (probe copies, every path node saved, tools/probe_deck.py) reads a centre error of +0.33
+(main) and +0.57 degree (c5e8c70) at the sign-off's setting and +0.06 and +0.37 degree at reltol
+1e-4, where each path's edges are 47.7 to 50.4 ps earlier than main's.
