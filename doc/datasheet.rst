@@ -1,7 +1,7 @@
 nextquadmixer datasheet
 =======================
 
-.. |run| replace:: the sign-off run at ca8a79d
+.. |run| replace:: the sign-off run at 333af50
 
 nextquadmixer is a mixer-first quadrature receiver front end for 0.7 to 0.96 GHz in SKY130 with
 1.8 V devices. Four NMOS switches, each driven by one 25 % phase of the LO, sample the RF input
@@ -30,9 +30,9 @@ lo_core is drawn, and every figure of a bench that holds it comes from its extra
 loop (dcc), the bias, the DC block (rfin) and the TIAs are schematics.
 
 The design does not meet its specification yet. Every binding row holds at every corner, the IRR
-among them (36.18 dB worst of 20 at ss_cold), and so do the project's own mismatch rows. Two
-adjacent switch gates overlap for up to 48.97 ps at ss_cold before phasegen's legs are biased,
-and the duty loop's OTA has under 40 dB at vc = 1.105 V, where no corner settles now; at each
+among them (33.73 dB worst of 20 at ss_cold), and so do the project's own mismatch rows, the
+high-time row with 0.014 % to spare. Single high times spread from pulse to pulse by up to
+0.089 % against the project's 0.02 % (ff_cold), and the duty loop's OTA has under 40 dB at vc = 1.105 V, where no corner settles now; at each
 corner's settled range it has 40.74 dB or more. The table below
 marks each row, and the project's pending list gives every open item with its reason.
 
@@ -151,14 +151,15 @@ falls at ss_cold (3.4 ns at tt), every control voltage of the loop is back at it
 100 ns off time ends, and the divider keeps its rails through the restart at tt, ss_cold, ss_hot
 and ff_hot (phase_toggle with en low from 400 to 500 ns, extracted lo_core, recorded runs, 'Enable
 toggle with the servo held'), and at ff_cold (12.41 ps of overlap, divider at 2.012 V and -0.016 V,
-c5fd973, extracted, recorded runs, 'Enable toggle at ff_cold'). The restart at ss_cold overlaps as
-the first enable does (40.19 ps in |run|).
+c5fd973, extracted, recorded runs, 'Enable toggle at ff_cold'). After the restart at ss_cold two
+adjacent gates are high together for at most 7.18 ps (|run|), as after the first enable.
 
-phasegen starts a divider cycle after en (enretime), so its first pulses are whole. At ss_cold
-they run wide until phasegen's own legs are biased, and two adjacent switch gates can then be
-high together for up to 48.97 ps at 0.96 GHz (rx in |run|, extracted), from pulses 10 to 38 ns
-after en (the recorded runs' 'Counted start, first attempts'). The whole-chain bench prints this time as
-overlap_ps.
+phasegen's bias is up within about 12 ns of en at ss_cold, and enretime holds phasegen's first
+pulse until the sixth fall of q, retimed on ib, so the first pulses are whole and come from
+biased legs. The duty loop starts from a preset above every corner's settled control voltage,
+so the first pulses are narrower than 25 % and the loop widens them. Two adjacent switch gates
+are high together for at most 7.61 ps (ss_cold, 0.96 GHz, rx in |run|, extracted). The
+whole-chain bench prints this time as overlap_ps.
 
 With en low the receiver rests in a defined DC state:
 
@@ -230,7 +231,8 @@ rx at tt and ss_cold (6525a8e, the circuits of 87c25dc) a run with ten times tig
 tolerance still reads the high times up to 0.117 % and the I/Q centre error up to 1.07 degrees
 (ss_cold, 0.96 GHz) away from the default run, and on the 20 ss_cold mismatch sets the worst IRR
 reads 34.78 dB against the default's 36.18 dB, with one set's I/Q centre error at -2.47 degrees
-(recorded runs, 'Tolerance check'). The error comes from the trailing trim's slow ramp, which the
+(recorded runs, 'Tolerance check'). That check was not repeated on the present phase paths. The
+error comes from the trailing trim's slow ramp, which the
 default setting takes in 20 ps steps, and a 10 ps maximum step removes most of it at 1.4 times the
 simulation cost. Read every phase figure with that error beside it.
 
@@ -244,7 +246,7 @@ source (780 ohm differential) and combines it with the source, switch and harmon
 in the noise factor of the passive mixer-first receiver, with the gain and switch resistance
 from the model (Real-number model, noise figure estimate).
 
-In |run| the estimate reads 11.94 dB at tt against the stretch target of 8 dB. The TIA's own
+In |run| the estimate reads 11.91 dB at tt against the stretch target of 8 dB. The TIA's own
 noise, mostly from its first-stage loads and input pair, makes most of the noise factor.
 
 Area
@@ -303,8 +305,8 @@ Every plot below is made by ``make plots`` (doc/plots/make_plots.py) from the ru
 .. figure:: plots/irr.png
 
    Image rejection at LO 0.9 GHz of each of the 20 mismatch sets at tt and ss_cold (row irr,
-   model), for the tone above and below the LO, |run|. The worst, 36.18 dB, is in ss_cold set
-   15, whose I/Q centre error is -1.60 degrees.
+   model), for the tone above and below the LO, |run|. The worst, 33.73 dB, is in ss_cold set
+   9, whose I/Q centre error is -1.58 degrees.
 
 .. figure:: plots/s11.png
 

@@ -47,7 +47,9 @@ too.
    the first cut. Open until the hold is built (review_h4_h6_clock_hold)."
    C1, "Mismatch moved the phases (4.2 degrees of centre error at tt) and no row looked.",
    fatal, "The starved stage carries only the trim beside a fixed path sized for matching.",
-   "mismatch rows at tt and ss_cold: 24.48 to 25.97 %, -1.30 to +1.62 degrees (54e0750). Closed."
+   "mismatch rows at tt and ss_cold met: 24.54 to 25.99 %, -1.58 to +1.15 degrees (sign-off run at
+   333af50). The paths now have fast fixed edges, and the centre error's standard deviation at
+   ss_cold is 0.69 degree and the high times' 0.33 % against 0.6 and 0.2 (review_margins). Open."
    C2, "The loop rang (damping near 0.08 at ss_cold).", serious, "Faster integrator with a zero,
    larger OTA pair.", "make long-run at ad8d23c: ss_cold moved 0.43 % from 300 ns to 1 us. Open
    (review_c2_long_run, J6)."
@@ -145,11 +147,10 @@ too.
    with a clamped start'). The count (wip23-dcc) is not on main. Open for K1."
    J2, "At ss_cold the pulses before release overlap for 55 ps, and the settled vc lie 0.3 to
    0.37 V from the OTA's balance.", serious, "Narrow-side preset; settled vc within 0.15 V of
-   balance.", "gate_overlap row, 55.87 ps (rx). The early pulses are phasegen's fixed path before
-   its legs are biased, whatever the preset (wip23-dcc). A fast bias, a counted hold and a pnp
-   preset on the narrow side (branch wip28-hold) give 8.80 and 10.31 ps, but redraw the mismatch
-   sets and miss two mismatch rows, so they did not land (gate_overlap). ss_cold settles 0.3 to
-   0.4 V above the OTA's balance, 0.20 to 0.29 % of averaged error (review_j2_balance). Open."
+   balance.", "gate_overlap row met with a fast bias, a counted hold and a pnp preset on the
+   narrow side: 7.61 ps worst (rx, sign-off run at 333af50). With the paths' fast fixed edges
+   ss_cold settles at 0.69 to 0.94 V, still up to 0.25 V above the OTA's balance, with 0.15 to
+   0.17 % of averaged error at 0.96 GHz (review_j2_balance). Open."
    J3, "The servo leaves its preset before release and rings 120 % at ff_hot.", serious,
    "Averagers tied and vctl held until a counted release, a zero on xcint.", "Tried (wip23-clk):
    met on the schematic; the drawn counter misses edges at ss_cold and releases at 138 ns. On main
@@ -211,5 +212,5 @@ too.
    en-toggle (098a02b): vctl within 5 mV of its preset 10.5 ns after en falls, the divider at its
    rails at every corner run. The ff_cold run finishes since the bias cell's ng clamp is the
    narrowest device (12.41 ps, c5fd973). The overlap after the second rise at ss_cold reads 40.19
-   ps (sign-off run at 87c25dc) against the 15 ps of row toggle_overlap. The counted hold of branch
-   wip28-hold gives 6.32 ps but did not land (review_l7_toggle, toggle_overlap). Open."
+   ps before the counted hold. With it toggle_overlap is met at ss_cold, 7.18 ps (sign-off run at
+   333af50). tt, ss_hot, ff_hot and ff_cold were not rerun on it (review_l7_toggle). Open."
