@@ -1001,6 +1001,14 @@ ns of the run. So the centre error's spread came down by about a quarter, short 
 architecture's 0.6 degree, and the high times' spread and ss_cold's static error are unchanged,
 which leaves the high-time row as fragile on a redraw as before.
 
+The fast edges and the held start landed together. In the sign-off run at 333af50 (extracted)
+adjacent gates are high together for at most 7.61 ps on rx (ss_cold, 0.96 GHz) and 7.18 ps after
+an enable toggle at ss_cold, every row met before is still met, and the settled vc on rx lie at
+0.69 to 0.94 V at ss_cold, 0.70 to 0.75 V at ff_cold, 0.58 to 0.62 V at ff_hot, 0.48 to 0.59 V at
+ss_hot and 0.58 to 0.64 V at tt. The preset of the held start was set against the old settled
+vc, so vc now travels 0.18 to 0.49 V after release, and the loop is stationary 250 to 449 ns
+after en on rx and rx_mid.
+
 The fast edges cost the spread row at the fast corners. On rx at ff_cold and 0.96 GHz single
 high times now spread by 0.089 % (0.049 % on main), and detrending the window leaves the same
 figure, so it is not the loop moving. Alternate pulses differ (0.058 % at half the LO rate),
