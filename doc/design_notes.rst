@@ -845,7 +845,8 @@ with the worst IRR at 31.64 dB (set 10) against 36.18 dB. Set 10's four high tim
 pair's, so the miss is a timing skew of the clock chain or the paths, not the loop's widths. Both
 rows were met before with 0.009 % and 0.10 degree to spare on one draw of the sets, and the
 reference setting already missed the centre error on that draw, so they hold on a redraw only
-once ss_cold's static error (the design review, J2) and the I/Q skew spread come down.
+once ss_cold's static error (the design review, J2) and the I/Q skew spread come down. It
+landed later with the paths' fast fixed edges ('Fast fixed edges beside the starved legs').
 
 The trailing trim's ramp at the maximum step
 --------------------------------------------
@@ -919,8 +920,8 @@ the divider's lines move by -3.9 to +1.5 ps (ib the most), and each path's leadi
 own delay mismatch on top: lo0 rises 0.3 ps later than its line i, lo1 3.3 ps later than q, lo2
 8.0 ps later than ib and lo3 4.1 ps later than qb. One degree at 0.9 GHz is 3.1 ps, so the paths'
 leading stages and the divider's line drivers both need to be sized for matching, as the
-architecture's fixed path intends, before a redraw of the sets can hold the row. This was not
-started.
+architecture's fixed path intends, before a redraw of the sets can hold the row. The paths'
+share is taken up in 'Fast fixed edges beside the starved legs'.
 
 Over the three draws of 20 ss_cold sets that this work made (main's, the held start's and the leg
 switch's, extracted, the sign-off's setting) the centre error has a mean of +0.24 degree and a
