@@ -1642,3 +1642,25 @@ The high times' standard deviations are 0.30, 0.28 and 0.33 %. phase_short witho
 ss_cold (probe copies, every path node saved, tools/probe_deck.py) reads a centre error of +0.33
 (main) and +0.57 degree (c5e8c70) at the sign-off's setting and +0.06 and +0.37 degree at reltol
 1e-4, where each path's edges are 47.7 to 50.4 ps earlier than main's.
+
+div2 sized for matching (branch wip28-div2, not on main)
+--------------------------------------------------------
+
+Five data-gate pfet fingers and ten output pfet fingers (from three and six), with the keepers
+at 1 um (7f85a47) or 2 um (0b9d9fa). tools/mismatch_contrib.py on 7f85a47's div2 (schematic,
+vc forced) gives div2's share as 0.236 degree at ss_cold and 0.086 degree at tt, against 0.392
+and 0.111 on main. clock_path (schematic, no mismatch) divides at every corner at 0.7 and 0.96
+GHz with every line within 104.6 % and -2.6 % of the supply at its extremes, the lines rising in
+40 to 67 ps (60 to 101 ps on main), and ck's peak at ss_cold and 0.96 GHz at 1.611 V (1.618 V on
+main). The two commits' own phase_short draws at ss_cold (20 sets, extracted, 0.9 GHz):
+
+.. csv-table::
+   :header: Commit, Centre error (deg), Mean and sigma (deg), High times (%)
+
+   7f85a47, -1.50 to +1.04 (19 sets; set 13 locked with i and ib low), -0.34 and 0.72, 24.39 to 25.93
+   0b9d9fa, -1.47 to +2.71 (set 19), +0.80 and 1.00, 24.34 to 26.02 (set 3)
+
+On 7f85a47's extraction closed-loop phase_short at 0.96 GHz settles vc at 1.255 to 1.317 V at
+ff_cold and 1.047 to 1.117 V at ff_hot (1.013 to 1.083 and 0.737 to 0.841 V on main), with 0.34
+to 0.41 % and 0.26 to 0.45 % of averaged error, because the faster lines widen the pulses there.
+These runs were made on main's phase paths, before the fast fixed edges.
