@@ -44,7 +44,8 @@ xcgd vdd gd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * here and on s1 the slow trailing rise set the width, and xs1p alone carried about two
 * thirds of the centre error's spread over mismatch. The fixed pull-up and the leg are twice
 * their first size, and the leg's switch with them, so the leading edge keeps its share of
-* the trim and the trim keeps the centre.
+* the trim and the trim keeps the centre. Their channel charge at nd's rise lifts x and mu over
+* the supply, by 81 and 86 mV at ff_cold on the schematic.
 xfe fe enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=8 mult=8 ad=0.594 as=0.426 pd=3.84 ps=2.6
 xfp x nd fe vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 m=4 mult=4 ad=0.297 as=0.297 pd=2.64 ps=2.64
 xsu mu nd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 mult=4 ad=0.3544 as=0.3544 pd=2.2 ps=2.2
