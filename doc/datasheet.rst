@@ -225,9 +225,8 @@ are targets beyond the specification's binding rows, and rows marked own are the
 .. include:: datasheet_table.rst
 
 The phase figures (high times, I/Q centre error, start-up) come from ngspice's default tolerances,
-which at this loop's scale are not exact. Since every node of the phase path starts each cycle
-from its rail, single high times no longer jump from pulse to pulse at tt, but on phase_short and
-rx at tt and ss_cold (6525a8e, the circuits of 87c25dc) a run with ten times tighter relative
+which at this loop's scale are not exact. Single high times spread from pulse to pulse by up to
+0.089 % on rx (ff_cold, 0.96 GHz, |run|), and on phase_short and rx at tt and ss_cold (6525a8e, the circuits of 87c25dc) a run with ten times tighter relative
 tolerance still reads the high times up to 0.117 % and the I/Q centre error up to 1.07 degrees
 (ss_cold, 0.96 GHz) away from the default run, and on the 20 ss_cold mismatch sets the worst IRR
 reads 34.78 dB against the default's 36.18 dB, with one set's I/Q centre error at -2.47 degrees

@@ -204,9 +204,10 @@ too.
    L6, "lo1's width alternates pulse to pulse between 24.7 and 25.2 % at tt, from ms charged to
    1.99 V on 1.8 V.", serious, "Every path node starts each cycle from its rail; the spread of
    single high times held at 0.02 % on rx.", "The series device of the trailing leg is gone and a
-   keeper holds x (b3050ac): spread 0.003 % on phase_short at tt against 0.209 %. The row
-   gate_spread misses at 4 of 10 points on rx in the sign-off run at 87c25dc (0.048 % worst,
-   ff_cold at 0.96 GHz), where the loop is still moving. Open."
+   keeper holds x (b3050ac): spread 0.003 % on phase_short at tt against 0.209 %. With the fast
+   fixed edges the row gate_spread misses at 8 of 10 points on rx (0.089 % worst, ff_cold at 0.96
+   GHz, sign-off run at 333af50; 4 points and 0.049 % before), alternate pulses differ there, and
+   the leading leg's mu falls to 1.09 V between pulses. Open."
    L7, "An en toggle at ss_cold runs ck to 55.6 % and div2's qb peaks at 1.41 V.", serious,
    "Servo preset held while en is low, released by a count; the toggle run repeated.", "make
    en-toggle (098a02b): vctl within 5 mV of its preset 10.5 ns after en falls, the divider at its
