@@ -29,7 +29,8 @@ supply and temperature.
 
 The rows below are from the sign-off run of both configurations at commit 333af50 (`signoff run`
 on each, the same runs as `make test`, about 78 minutes of wall time with five runs at a time on
-the 8-core machine). Every row whose bench holds
+the 8-core machine). `bash .ci/run` on a clean clone of de404e2, whose circuits are the same,
+gave every value alike in 48.5 minutes. Every row whose bench holds
 lo_core runs on its extraction (layout/lo_core.py, Magic, with the parallel fingers merged by
 layout/merge_fingers.py), with dcc, bias, rfin and the TIAs as schematics, at the five corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V,
@@ -103,8 +104,7 @@ to about 0.7 degree. What stays open: the spread of single high times reads up t
 0.014 % to spare (ss_cold set 8), because ss_cold's static error is unchanged; the default
 simulator setting still reads the high times up to 0.12 % and the ss_cold centre error about 1
 degree off a tighter reference; the loop is still moving when the rows are read (stationary
-times of 250 to 449 ns after en on rx and rx_mid); and `make test` took 51.6 minutes on this machine at ca8a79d,
-before the held start's devices, against its 30 minute aim. The design review (doc/design_review.rst) and the design notes give
+times of 250 to 449 ns after en on rx and rx_mid); and `make test` took 48.4 minutes on this machine at de404e2 (302 CPU minutes of ngspice) against its 30 minute aim. The design review (doc/design_review.rst) and the design notes give
 the cause of each, and signoff/pending, which `make test` prints, lists every open item with its
 figure.
 
