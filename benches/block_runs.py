@@ -83,12 +83,17 @@ def deck_text(name, header, netlist, overrides):
 
 def simulate(name, header, netlist, folder, overrides):
     """Run one bench deck in its own folder and return the simulator's log."""
+    return run_deck(name, deck_text(name, header, netlist, overrides), folder)
+
+
+def run_deck(name, deck, folder):
+    """Run a deck's text in its own folder and return the simulator's log; an error fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # The kit's mismatch expressions need the HSPICE-compatible parser, and every run gets one
     # thread, so ngspice reads its start-up file from this folder.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (folder / "run.sp").write_text(deck_text(name, header, netlist, overrides))
+    (folder / "run.sp").write_text(deck)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,

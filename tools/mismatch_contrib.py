@@ -16,8 +16,8 @@ trim's centre movement per width, and the table's looped column takes every path
 
 import argparse
 import math
+import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,6 +27,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.block_runs import deck_text, run_deck  # noqa: E402
 from measurement.posts import quadrature_centre_error  # noqa: E402
 from measurement.timing import duty_series  # noqa: E402
 from measurement.waveform import read_wrdata  # noqa: E402
@@ -141,9 +142,9 @@ def netlist():
     return params + text, devices
 
 
-def deck(vc, settle, reltol, tmax):
-    lines = (ROOT / "benches" / "phase_short.sp").read_text().splitlines()
-    text = "\n".join(line for line in lines[1:] if not line.startswith(".include ip/"))
+def deck(header_file, cells_file, vc, settle, reltol, tmax):
+    settings = {**{f"vc{k}": vc for k in range(4)}, "settle": settle, "reltol": reltol, "tmax": tmax}
+    text = deck_text("phase_short", header_file, cells_file, settings)
     if DUTY_LOOP not in text:
         raise SystemExit("phase_short's duty loop line not found")
     # dcc is replaced by its slicers' loads on the gates and its bias diodes on the bias cell's
@@ -153,34 +154,21 @@ def deck(vc, settle, reltol, tmax):
                       f"xsln{k} sl{k} lo{k} vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" for k in range(4))
     forced += "xbd ibias_dcc ibias_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 m=2 mult=2\n"
     text = text.replace(DUTY_LOOP, forced)
-    text = text.replace("shell python3 $ROOT/measurement/cpu.py\n", "")
+    text = re.sub(r"(?m)^shell python3 \S+/measurement/cpu\.py\n", "", text)
     # ngspice's own sparse solver: with KLU some stepped runs stopped at their first time point
     text = text.replace(".options klu reltol", ".options reltol")
     saved = " ".join([f"v(xdut.lo{k})" for k in range(4)] + [f"v(xdut.vc{k})" for k in range(4)])
     text = re.sub(r"(?m)^\.save v\(xdut\.xdcc.*$", "", text)
     text = re.sub(r"(?m)^wrdata phase\.dat .*$", f"wrdata phase.dat {saved}", text)
-    body = text.rstrip()
-    if not body.endswith(".end"):
+    if not text.endswith(".end\n"):
         raise SystemExit("phase_short does not end with .end")
-    tail = "".join(f".param vc{k}={vc}\n" for k in range(4))
-    tail += f".param settle={settle} reltol={reltol} tmax={tmax}\n"
-    return lines[0] + "\n.include header.spice\n.include cells.spice\n" + body[:-4] + tail + ".end\n"
+    return text
 
 
 def run(folder, base, settings):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    text = base.replace(".end\n", "".join(f".param {k}={v}\n" for k, v in settings.items()) + ".end\n")
-    (folder / "run.sp").write_text(text.replace("$ROOT", str(ROOT)))
-    for name in ("header.spice", "cells.spice"):
-        target = folder / name
-        if not target.exists():
-            target.symlink_to(folder.parent / name)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"})
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder}")
+    """One stepped run; a .param after the deck's own takes effect."""
+    tail = "".join(f".param {key}={value}\n" for key, value in settings.items())
+    run_deck(folder.name, base[:-len(".end\n")] + tail + ".end\n", folder)
     return figures(folder)
 
 
@@ -213,12 +201,11 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "runs" / "mismatch_contrib")
     args = parser.parse_args()
 
-    import os
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "header.spice").write_text(header(args.corner, os.environ["PDK_ROOT"]))
     text, devices = netlist()
     (args.out / "cells.spice").write_text(text)
-    base = deck(args.vc, args.settle, args.reltol, args.tmax)
+    base = deck(args.out / "header.spice", args.out / "cells.spice", args.vc, args.settle, args.reltol, args.tmax)
     if args.only:
         devices = [d for d in devices if re.search(args.only, d[1])]
 
