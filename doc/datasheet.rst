@@ -138,8 +138,11 @@ stays there. The baseband starts at vcm, where the TIAs hold it while en is low.
 read the outputs from 250 ns on, or from 300 ns on below 1.7 V, where the loop takes longest
 to settle.
 
-Two rules must be kept:
+Three rules must be kept:
 
+- en must rise only once the supply is steady within 1.62 to 1.98 V. With en tied to the supply,
+  the phases were seen to settle later than the start-up row allows after a slow supply ramp at
+  ss_cold, so the start-up figure does not hold then.
 - The 2xLO must run before en rises. A 2xLO started 200 ns after en at tt was recovered about
   180 ns after its first edge, but the start-up figure does not hold then (Recorded runs, start
   with the 2xLO 200 ns late).
@@ -198,7 +201,8 @@ Each row of the table is defined as follows.
      - At the switch gates, crossing half the supply, share of the LO period, mean of the last
        20 LO periods of the run
    * - Start-up from en
-     - Supply steady and 2xLO running, until every phase stays within 24 to 26 %
+     - en raised once the supply is steady, 2xLO running, until every phase stays within 24 to
+       26 %
    * - Output offset
      - No RF input, untrimmed, I and Q, worst of 20 fixed-seed mismatch sets at tt
    * - TIA phase margins

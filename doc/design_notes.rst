@@ -1029,3 +1029,16 @@ error reached +2.71 degrees (set 19) and a high time 26.02 % (set 3), and its fa
 the pulses at the fast corners, where vc then settles at 1.26 to 1.32 V (ff_cold) and 1.05 to
 1.12 V (ff_hot) against 1.01 to 1.08 and 0.74 to 0.84 V on main, at the end of the OTA's range.
 The paths above move every corner's vc the other way, so the two belong together on a later draw.
+
+en rising with the supply
+-------------------------
+
+Every start-up bench of the project raises en on a steady supply, and bias_start, which ramps the
+supply with en following it, holds the bias cell and its loads alone, so no bench runs the receiver
+with en rising with the supply. A whole-chain run at ss_cold and LO 0.7 GHz with the supply ramped
+slowly and en following it, made outside the project's benches and not among the recorded runs,
+settled later than the start-up row allows, and two adjacent gates were high together for longer
+than after a steady-supply enable. The same ramp with en raised once the supply was steady met the
+row. The cause inside the loop was not probed. The datasheet now states the start-up row for en
+raised on a steady supply and makes that a rule of use, so an always-on receiver must not tie en to
+the supply.
