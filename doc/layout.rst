@@ -176,8 +176,12 @@ The checks ran in the sign-off run of signoff/lo_core.toml at 87c25dc (``make te
      - Tool
      - Result
    * - drc
-     - the kit's KLayout deck and Magic's full rules
+     - the kit's KLayout deck (sky130A_mr.drc) and Magic's full rules
      - no violation
+   * - licon.15
+     - tests/test_layout_rules.py in ``make test``'s pytest: each licon on poly, grown by
+       0.1 um on every side, must lie wholly inside npc
+     - 683 poly licons, none short (see below)
    * - lvs
      - Magic extraction, netgen against the five schematic files less their wire budget
      - match, with parallel fingers and series resistor pieces merged
@@ -190,6 +194,19 @@ The checks ran in the sign-off run of signoff/lo_core.toml at 87c25dc (``make te
    * - area
      - bounding box
      - 201.0 x 108.5 um, 21800 um2 (16388 um2 at f584e4f, budget 20000 um2)
+
+sky130A_mr.drc judges npc's enclosure of a poly licon only inside areaid:core (licon.6,
+0.045 um), which lo_core does not draw, so the kit's licon.15 (npc encloses every poly licon by
+0.1 um) is checked by the project's own test. The 283 gate contacts' npc reaches 0.1 um past
+each licon on all four sides, and the npc over the resistors 0.115 um or more past the 400
+head licons (measured on build/gds/lo_core.gds with KLayout's Python module). The test also
+holds two cases of its own, one contact with 0.1 um all round and one with 0.015 um on one
+side, which it must pass and find. On this drawing the sign-off's drc and lvs pass, and Magic's
+extraction does not depend on npc's extent: its netlist is the same file, byte for byte,
+whether the gate contacts' npc ends 0.015 um or 0.1 um past the licon's top, so the extracted
+rows of the sign-off runs named in these documents stand. The older kit deck
+sky130A.lydrc, with its front-end rules switched on in a copy outside the project, reports no
+licon.15 marker on this drawing; its other markers were not examined.
 
 The planted fault leaves out the via that lands the lo2 gate line on the switch quad, so the
 gate of xsw2 is open while its driver still reaches the lo2 port.

@@ -359,7 +359,8 @@ class Row:
 
         # gate contact
         square(cell, "licon", gx, bar + 0.165, 0.17)
-        rect(cell, "npc", gx - 0.185, bar - 0.02, gx + 0.185, bar + 0.265)
+        # npc 0.1 um past the licon on every side (licon.15)
+        rect(cell, "npc", gx - 0.185, bar - 0.02, gx + 0.185, bar + 0.35)
         rect(cell, "li", gx - 0.165, bar, gx + 0.165, bar + 0.33)
         square(cell, "mcon", gx, bar + 0.165, 0.17)
         self.terminals.append((gx, gate, bar + 0.02, bar + 0.31))

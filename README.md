@@ -154,5 +154,5 @@ range rows at that corner unless `--at` names every 2xLO setting (lo_amp, lo_sin
 | model/ | the real-number model (nqm_rx.sv), its ideal testbench, parameters from block simulations (params.py), runner (run.py) and long records (records.py); doc/model.rst describes it |
 | sizing/ | scripts that build the gm/ID and delay tables (`make tables`, into build/tables) |
 | signoff/ | the two sign-off configurations (nextquadmixer, lo_core), the locked limits and the pending list |
-| tests/ | pytest tests of the measurement package, their cases in tests/cases/, and the planted layout fault in tests/faults/ |
+| tests/ | pytest tests of the measurement package, their cases in tests/cases/, the check of the kit's licon.15 rule on lo_core that the sign-off's deck does not make, and the planted layout fault in tests/faults/ |
 | doc/ | datasheet, results, CPU time, layout notes, design notes and the design review |
