@@ -40,8 +40,11 @@ rx_mid. The crossed supply pairs and the 2xLO range rows are rows of the project
 rows run on the schematic, and the IRR and model rows come from the real-number model
 (doc/model.rst). The full table per corner is in doc/results.rst, the datasheet is
 doc/datasheet.rst, the design runs that no row judges are in doc/recorded_runs.rst, and the CPU
-time of every bench is in doc/cpu_time.rst. The commits after 333af50 change documents and the
-pending list only.
+time of every bench is in doc/cpu_time.rst. The commits after 333af50 change no simulated netlist:
+besides documents and the pending list, they change a comment in ip/phasegen.spice, a split of
+benches/block_runs.py's run into its deck and its run for tools/mismatch_contrib.py, the npc around
+lo_core's gate contacts, which leaves Magic's extraction the same file (doc/layout.rst), and a
+layout test. `bash .ci/run` on a clean clone of 6e075c1 gave every value of the table below alike.
 
 | Row (limit) | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|
