@@ -357,12 +357,12 @@ class Row:
             gate_left = x0 + SD + k * pitch
             rect(cell, "poly", gate_left, bottom - 0.13, gate_left + length, bar)
 
-        # gate contact
-        square(cell, "licon", gx, bar + 0.165, 0.17)
-        # npc 0.1 um past the licon on every side (licon.15)
-        rect(cell, "npc", gx - 0.185, bar - 0.02, gx + 0.185, bar + 0.35)
+        # gate contact, its npc 0.1 um past the licon on every side (licon.15)
+        contact_y = bar + 0.165
+        square(cell, "licon", gx, contact_y, 0.17)
+        square(cell, "npc", gx, contact_y, 0.17 + 2 * 0.1)
         rect(cell, "li", gx - 0.165, bar, gx + 0.165, bar + 0.33)
-        square(cell, "mcon", gx, bar + 0.165, 0.17)
+        square(cell, "mcon", gx, contact_y, 0.17)
         self.terminals.append((gx, gate, bar + 0.02, bar + 0.31))
 
         # Source and drain stripes, less the one shared with the device before. Each stripe
